@@ -1,0 +1,36 @@
+# Outquad
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/outquad.toml
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+.PHONY: setup test pytest signoff lock cell power clean
+
+# Install the Python packages
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# Run every test, then the whole sign-off
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	mkdir -p build
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# Close the loop on transistors at the typical corner
+lock: setup
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+cell: setup
+	$(SIGNOFF) sim $(CONFIG) cell --corner tt
+
+power: setup
+	$(SIGNOFF) sim $(CONFIG) power --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Outquad model and measurement code"""

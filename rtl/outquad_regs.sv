@@ -1,0 +1,240 @@
+// Outquad register port
+
+module outquad_regs #(
+    parameter int DEAD_CYCLES = 64
+) (
+    // clk_logic side
+    input  logic       clk_logic,
+    input  logic       reset_n,
+    input  logic [7:0] status,
+    input  logic [4:0] coarse,
+    input  logic [6:0] fine,
+    input  logic [6:0] step,
+    output logic       restart,
+    output logic       freeze,
+    output logic       override_en,
+    output logic [4:0] override_coarse,
+    output logic [6:0] override_fine,
+    output logic       clear_loss,
+    output logic       clock_dead,
+
+    // APB side
+    input  logic       pclk,
+    input  logic       presetn,
+    input  logic       psel,
+    input  logic       penable,
+    input  logic       pwrite,
+    input  logic [2:0] paddr,
+    // Bit 7 of every writable register is reserved and ignored
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [7:0] pwdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [7:0] prdata,
+    output logic       pready
+);
+
+    localparam logic [2:0] ADDR_STATUS          = 3'd0;
+    localparam logic [2:0] ADDR_COARSE          = 3'd1;
+    localparam logic [2:0] ADDR_FINE            = 3'd2;
+    localparam logic [2:0] ADDR_STEP            = 3'd3;
+    localparam logic [2:0] ADDR_CONTROL         = 3'd4;
+    localparam logic [2:0] ADDR_OVERRIDE_COARSE = 3'd5;
+    localparam logic [2:0] ADDR_OVERRIDE_FINE   = 3'd6;
+
+    localparam int COUNT_BITS = $clog2(DEAD_CYCLES + 1);
+    localparam logic [COUNT_BITS-1:0] DEAD_COUNT = COUNT_BITS'(DEAD_CYCLES);
+
+    // Request held on pclk while a handshake is open
+    logic       request;
+    logic [2:0] request_addr;
+    logic       request_write;
+    logic [2:0] request_data;
+
+    // Written values on pclk
+    logic [4:0] shadow_coarse;
+    logic [6:0] shadow_fine;
+    logic       shadow_freeze;
+    logic       shadow_override;
+
+    logic       request_sync;
+    logic       acknowledge;
+    logic       acknowledge_sync;
+    logic       command;
+    logic [7:0] snapshot;
+
+    logic       ping;
+    logic       ping_sync;
+    logic       echo;
+    logic       echo_sync;
+    logic [COUNT_BITS-1:0] idle_count;
+    logic       clock_lost;
+
+    logic       busy;
+    logic [2:0] read_addr;
+    logic       access;
+    logic       link_idle;
+    logic [7:0] read_data;
+
+    // Take commands on clk_logic
+    outquad_sync u_request_sync (
+        .clk   (clk_logic),
+        .rst_n (reset_n),
+        .d     (request),
+        .q     (request_sync)
+    );
+
+    assign command = request_sync ^ acknowledge;
+
+    // The request registers and shadows are quiet while a command is open, so
+    // they are sampled here without synchronisers (asynchronous paths in timing)
+    always_ff @(posedge clk_logic or negedge reset_n) begin
+        if (!reset_n) begin
+            acknowledge     <= 1'b0;
+            snapshot        <= 8'd0;
+            restart         <= 1'b0;
+            clear_loss      <= 1'b0;
+            freeze          <= 1'b0;
+            override_en     <= 1'b0;
+            override_coarse <= 5'd0;
+            override_fine   <= 7'd0;
+            echo            <= 1'b0;
+        end else begin
+            echo       <= ping_sync;
+            restart    <= 1'b0;
+            clear_loss <= 1'b0;
+
+            if (command) begin
+                acknowledge <= request_sync;
+
+                // Snapshot the addressed register
+                case (request_addr)
+                    ADDR_STATUS: snapshot <= status;
+                    ADDR_COARSE: snapshot <= {3'd0, coarse};
+                    ADDR_FINE:   snapshot <= {1'b0, fine};
+                    ADDR_STEP:   snapshot <= {1'b0, step};
+                    default:     snapshot <= 8'd0;
+                endcase
+
+                // Commit CONTROL and both OVERRIDE codes in one cycle
+                if (request_write && request_addr == ADDR_CONTROL) begin
+                    restart         <= request_data[0];
+                    freeze          <= request_data[1];
+                    override_en     <= request_data[2];
+                    override_coarse <= shadow_coarse;
+                    override_fine   <= shadow_fine;
+                end
+
+                if (request_write && request_addr == ADDR_STATUS) clear_loss <= request_data[1];
+            end
+        end
+    end
+
+    // Watch clk_logic from pclk by a ping that clk_logic echoes. A free-running
+    // toggle would alias at some clock ratios (pclk at half clk_logic sees it still)
+    outquad_sync u_ping_sync (
+        .clk   (clk_logic),
+        .rst_n (reset_n),
+        .d     (ping),
+        .q     (ping_sync)
+    );
+
+    outquad_sync u_echo_sync (
+        .clk   (pclk),
+        .rst_n (presetn),
+        .d     (echo),
+        .q     (echo_sync)
+    );
+
+    always_ff @(posedge pclk or negedge presetn) begin
+        if (!presetn) begin
+            ping       <= 1'b0;
+            idle_count <= '0;
+            clock_dead <= 1'b0;
+        end else if (echo_sync == ping) begin
+            ping       <= ~ping;
+            idle_count <= '0;
+            clock_dead <= 1'b0;
+        end else if (idle_count != DEAD_COUNT) begin
+            idle_count <= idle_count + COUNT_BITS'(1);
+        end else begin
+            clock_dead <= 1'b1;
+        end
+    end
+
+    outquad_sync u_acknowledge_sync (
+        .clk   (pclk),
+        .rst_n (presetn),
+        .d     (acknowledge),
+        .q     (acknowledge_sync)
+    );
+
+    assign access    = psel && penable && !pready;
+    assign link_idle = (request == acknowledge_sync);
+
+    // Read data on pclk
+    always_comb begin
+        case (read_addr)
+            ADDR_STATUS:          read_data = clock_dead ? 8'b0000_0010
+                                                         : (snapshot | {6'd0, clock_lost, 1'b0});
+            ADDR_COARSE,
+            ADDR_FINE,
+            ADDR_STEP:            read_data = clock_dead ? 8'd0 : snapshot;
+            ADDR_CONTROL:         read_data = {5'd0, shadow_override, shadow_freeze, 1'b0};
+            ADDR_OVERRIDE_COARSE: read_data = {3'd0, shadow_coarse};
+            ADDR_OVERRIDE_FINE:   read_data = {1'b0, shadow_fine};
+            default:              read_data = 8'd0;
+        endcase
+    end
+
+    // Run each access as one handshake; a stopped clk_logic completes it at once
+    always_ff @(posedge pclk or negedge presetn) begin
+        if (!presetn) begin
+            request         <= 1'b0;
+            request_addr    <= ADDR_STATUS;
+            request_write   <= 1'b0;
+            request_data    <= 3'd0;
+            read_addr       <= ADDR_STATUS;
+            shadow_coarse   <= 5'd0;
+            shadow_fine     <= 7'd0;
+            shadow_freeze   <= 1'b0;
+            shadow_override <= 1'b0;
+            clock_lost      <= 1'b0;
+            busy            <= 1'b0;
+            pready          <= 1'b0;
+            prdata          <= 8'd0;
+        end else begin
+            pready <= 1'b0;
+            if (clock_dead) clock_lost <= 1'b1;
+
+            if (busy) begin
+                if (clock_dead || link_idle) begin
+                    busy   <= 1'b0;
+                    pready <= 1'b1;
+                    prdata <= read_data;
+                end
+            end else if (access && clock_dead) begin
+                // Drop writes while clk_logic is stopped, to keep the shadows still under an open command
+                read_addr <= paddr;
+                busy      <= 1'b1;
+            end else if (access && link_idle) begin
+                request       <= ~request;
+                request_addr  <= paddr;
+                read_addr     <= paddr;
+                request_write <= pwrite;
+                request_data  <= pwdata[2:0];
+                busy          <= 1'b1;
+
+                if (pwrite) begin
+                    case (paddr)
+                        ADDR_STATUS:          if (pwdata[1]) clock_lost <= 1'b0;
+                        ADDR_CONTROL:         {shadow_override, shadow_freeze} <= pwdata[2:1];
+                        ADDR_OVERRIDE_COARSE: shadow_coarse <= pwdata[4:0];
+                        ADDR_OVERRIDE_FINE:   shadow_fine   <= pwdata[6:0];
+                        default:              ;
+                    endcase
+                end
+            end
+        end
+    end
+
+endmodule

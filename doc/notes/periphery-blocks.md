@@ -1,0 +1,100 @@
+# Periphery blocks
+
+The receiver, detector, divider, spine root and spine are hand-sized transistor blocks on the ASAP7 kit models. Each has a block check under `benches/blocks/` that you run by hand with the corners as arguments (all three when none is given), for example `python3 benches/blocks/pd.py tt ss`. A check writes its decks, logs and waveforms to `build/blocks/<block>/<corner>/`, prints its figures as `name = value` on stdout and exits non-zero when a run fails or a target is missed. Every figure below is from the schematic and names the check and corner that produced it. The checks include tapdrv (eight slvt fins a side) and ckbuf (four rvt fins a side) as they stand in the work tree, so a change to either needs a new run.
+
+| File | Transistors | Instantiates | Leaf block |
+|---|---|---|---|
+| spice/rx.sp | 7 (5 and a tapdrv) | tapdrv | no |
+| spice/pd.sp | 33 | nothing | yes |
+| spice/div8.sp | 74 (72 and a ckbuf) | ckbuf | no |
+| spice/root.sp | 4 | nothing | yes |
+| spice/spine.sp | 48 (12 roots) | root | no |
+
+## Receiver
+
+The forwarded clock is coupled by a 100 fF capacitor onto the input of a four-fin inverter, which a 20 kohm feedback resistor holds at its trip point. A two-fin inverter restores the edge and drives a tapdrv instance, which is tap 0. A weak extra pmos (one fin, 40 nm) on the restoring inverter shifts its trip point by a few millivolts, so a receiver without input rests with tap 0 low and not half-way. The time constant of the coupling network is 2 ns (Rf times Cc), shortened by the gain of the input inverter.
+
+The check (`benches/blocks/rx.py`) drives the pad through 50 ohm with a 200 mVpp square wave with 40 ps edges. Tap 0 is loaded by a root, a detector `ref` pin, a detector `clk` pin, two ckbufs, 2 fF for the cell input and its 0.15 fF wire. The run starts from zero with vdda ramping up in 200 ps, and the start-up time is the first cycle after which every duty cycle stays within 1 % of the settled value. Duty is measured over the last ten of 40 cycles.
+
+| Corner, clock | Swing | Duty | Tap 20-80 % rise | Start-up | Power |
+|---|---|---|---|---|---|
+| tt, 2.0 GHz | full | 49.78 % | 9.8 ps | 2.92 ns | 20.1 uW |
+| tt, 2.5 GHz | full | 49.70 % | 9.8 ps | 3.15 ns | 23.3 uW |
+| ss, 2.0 GHz | full | 49.72 % | 14.6 ps | 3.93 ns | 17.0 uW |
+| ss, 2.5 GHz | full | 49.61 % | 14.7 ps | 4.36 ns | 19.9 uW |
+| ff, 2.0 GHz | full | 49.68 % | 7.5 ps | 2.41 ns | 26.3 uW |
+| ff, 2.5 GHz | full | 49.59 % | 7.5 ps | 2.34 ns | 30.1 uW |
+
+The swing reaches both rails at every corner (the largest minus the smallest output is 101 to 102 % of vdda, with overshoot). The worst duty error is 0.41 % (ff, 2.5 GHz) against the 1 % share, and the bias settles within 4.4 ns of the supply ramp (ss, 2.5 GHz).
+
+## Detector
+
+A StrongARM sense amplifier samples `ref` on the rising edge of `clk`. Its reference input is `clk` itself, so the two input devices see the same kind of edge and the amplifier balances exactly at zero skew when the two taps have equal slews. Each amplifier output drives a one-fin inverter, and the inverters set and reset a NOR latch, so that the latch state never loads the amplifier. A transmission-gate latch after it follows the decision while `hold` is high and keeps it while `hold` is low. `late` is high when `ref` was high at the `clk` edge.
+
+| Devices | Fins | Length |
+|---|---|---|
+| Tail (clk) | 4 | 20 nm |
+| Input pair (ref, clk) | 2 each | 20 nm |
+| Cross-coupled nmos and pmos | 2 and 1 | 20 nm |
+| Precharge, inverters, latches | 1 | 20 nm |
+
+The check (`benches/blocks/pd.py`) drives `ref` and `clk` from two tapdrv instances. Each tap carries one `ref` pin and one `clk` pin (the second detector sits on the taps the other way round, as in the ring), a root, a ckbuf and 2 fF. The skew is stepped by 0.1 ps once a cycle around the flip, upward and then downward, and read at each tap's vdda/2 crossing. The offset is the mean of the two flips, each the midpoint between the last 1 and the first 0, so the 0.1 ps step sets a resolution of 0.05 ps. The hysteresis is the difference of the two flips. The resolution time is the longest time from the `clk` edge to the last excursion of the latch output by more than 10 % of vdda, over the fine sweeps. The hold figure checks that `late` keeps a 1 over a 0 decision with `hold` low, follows when `hold` rises, and keeps a 0 over 1 decisions.
+
+| Corner | Offset | Hysteresis | Resolution | Hold latch | Offset with 1 fF more on the clk tap |
+|---|---|---|---|---|---|
+| tt | -0.020 ps | below 0.001 ps | 67 ps | passes | +0.62 ps (slews 1.6 ps apart) |
+| ss | -0.021 ps | below 0.001 ps | 101 ps | passes | +1.14 ps (slews 2.4 ps apart) |
+| ff | -0.024 ps | below 0.001 ps | 48 ps | passes | +0.42 ps (slews 1.2 ps apart) |
+
+The last column shows what a tap slew mismatch costs: the detector moves by about 0.35 to 0.5 ps for each picosecond of slew difference between its two taps. The taps' 20 to 80 % slews must therefore agree well within 1 ps if the offset is to stay inside 0.6 ps.
+
+## Divider
+
+The divider is a twisted ring of four TSPC flops of the n type, clocked on `ckb` from its own ckbuf, so the count advances on the rising edges of `ck`. Flop 1 takes `o0 NAND (o2 OR o3)` in place of the inverted `o0`. That gate agrees with the plain ring on every legal state and sends every illegal state into the legal count within five edges, so no reset pin is needed. `clk_logic` is `o0` through two inverters.
+
+The strobes come from two more flops whose first stages decode the count one edge early (`o0 AND c` for `load`, `o1 AND o2` for `hold`). Each strobe flop's output is low for one reference period and high otherwise. An n-type TSPC output bumps only when it stays low across an edge, which these outputs never do, and a three-fin and a two-fin inverter turn them into `load` and `hold`. `load` is high in the fifth reference period after the rising edge of `clk_logic` (it rises four periods after it) and `hold` in the seventh.
+
+The check (`benches/blocks/div8.py`) drives `ck` from a tapdrv, loads `load` with twelve one-fin inverters, `hold` with ten (two gates for each of five detectors) and `clk_logic` with one, each with 1 fF of wire. Each run starts with `uic` from a set state of the counter and strobe flops (a legal one, and two illegal ones taking four and five edges to recover) and judges seven logic cycles after eight reference cycles. Every run at 1.5 and 3.0 GHz gave a `clk_logic` period of exactly 8 T, `load` once per logic cycle in slot 4 and `hold` once in slot 6. The first correct `clk_logic` rise came at reference edge 4 or 5 from every state.
+
+| Corner, clock | clk_logic high | load width | hold width | Largest bump (load, hold) | ck to clk_logic, load, hold |
+|---|---|---|---|---|---|
+| tt, 1.5 GHz | 4.013 T | 0.987 T | 0.984 T | 2 mV, 8 mV | 42.8, 45.3, 47.1 ps |
+| tt, 3.0 GHz | 4.025 T | 0.976 T | 0.969 T | 2 mV, 8 mV | 42.9, 45.1, 46.9 ps |
+| ss, 1.5 GHz | 4.021 T | 0.979 T | 0.974 T | 13 mV, 31 mV | 61.8, 66.7, 69.9 ps |
+| ss, 3.0 GHz | 4.040 T | 0.959 T | 0.949 T | 14 mV, 31 mV | 61.9, 66.2, 69.5 ps |
+| ff, 1.5 GHz | 4.008 T | 0.992 T | 0.990 T | 1 mV, 3 mV | 31.6, 33.3, 34.3 ps |
+| ff, 3.0 GHz | 4.016 T | 0.985 T | 0.980 T | 1 mV, 3 mV | 31.7, 33.2, 34.1 ps |
+
+The figures are the same from all three starting states. Widths are taken at vdda/2, and the delays run from the rising `ck` crossing to each rising output crossing.
+
+## Root repeater and spine
+
+The root is two inverters: eight fins a side, then 36 pmos fins against 32 nmos fins. The four extra pmos fins keep the rise and fall delays within 2.1 ps of each other at every corner. Per phase, one root drives the bar of an H (two 20 fF branches), and a root at each end of the bar drives two 20 fF legs to the lane ends. Each branch is a pi of two 10 fF halves with 100 ohm (scaled by rscale) between them. Every path from a tap to a lane end passes the same two roots and the same branches, so the sixteen paths match by construction.
+
+The check (`benches/blocks/spine.py`) drives the four phases a quarter period apart from tapdrv instances and loads each lane end with the kit flop DFFHQNx1_ASAP7_75t_R (data low, own supply). The spine has its own supply, so its current is the spine's power, lane-flop clock pins included. The supplies ramp up from zero and the last four of eight cycles are measured. Duty error is the lane-end duty less the duty of its tap.
+
+| Corner, clock | Tap to lane, rise and fall | Spread of 16 paths | Lane 20-80 % rise | Lane duty error | Spine power |
+|---|---|---|---|---|---|
+| tt, 2.5 GHz | 62.8, 64.2 ps | below 0.001 ps | 22.4 ps | +0.35 % | 0.690 mW |
+| tt, 2.0 GHz | 62.8, 64.2 ps | below 0.001 ps | 22.4 ps | +0.28 % | 0.551 mW |
+| ss, 2.5 GHz | 94.8, 93.4 ps | below 0.001 ps | 36.9 ps | -0.35 % | 0.686 mW |
+| ss, 2.0 GHz | 94.8, 93.4 ps | below 0.001 ps | 36.9 ps | -0.28 % | 0.543 mW |
+| ff, 2.5 GHz | 44.1, 46.2 ps | below 0.001 ps | 14.6 ps | +0.52 % | 0.706 mW |
+| ff, 2.0 GHz | 44.1, 46.2 ps | below 0.001 ps | 14.6 ps | +0.42 % | 0.568 mW |
+
+With `--mismatch tt` the check also runs four seeds with a threshold offset on every root device (sigma from the architecture) and compares each path with the nominal spine. The path delay moved by 0.80 ps rms on both edges (tt, 2.5 GHz, 64 paths), which misses the 0.45 ps target (see the note on spine mismatch).
+
+## Kit flop in ngspice
+
+The kit netlist does not load as it stands. Its devices are named M, which ngspice refuses for an OSDI model ("incorrect model type"). Renamed N, they fail on `W`, which BSIM-CMG does not take ("unknown parameter (w)"). With `W` dropped, the operating point is NaN at every node, because the extracted netlist shorts nets with 10 uohm resistors. The spine check therefore writes its own copy of the flop and its parasitic subcircuits, with the devices renamed N, `W` removed and every resistor below 10 mohm raised to 10 mohm (`kit_flop` in `benches/blocks/blockrun.py`). The `%` in the parasitic subcircuit names is accepted. The flop's clock pin is 0.470 fF at tt, 0.446 fF at ss and 0.506 fF at ff (charge of a full-swing edge, `benches/blocks/spine.py`).
+
+## Starting a deck
+
+ngspice does not find an operating point for the receiver with its detector loads at ff, nor for sixteen kit flops on the spine at tt, so these checks start from zero with the supplies ramping up (`uic`). The detector check converges at ff only with a `.nodeset` on `q` and `qb` of each detector. A deck that holds these blocks should start the same way or give initial conditions, and the receiver bias then settles within 4.4 ns (ss). The design failure notes in this folder (detector offset, latch memory, operating points) give the history of these choices.
+
+## Open points
+
+- The spine path mismatch is 0.80 ps rms against 0.45 ps (tt, four seeds). The root's first stage needs more gate area and a sharper edge.
+- The lane-end duty error of the spine (up to 0.52 % at ff) has no share in the duty budget of the architecture. Other root sizings tried (six-fin first stage, 34 pmos fins, seven against six fins) spread wider across the corners.
+- The divider is 74 transistors against an aim of 30 to 60. The self-correcting ring needs four flops and one complex first stage, and retiming the strobes in their own flops is what keeps them free of the TSPC output bumps.
+- The hold strobe falls 34 to 70 ps after a rising edge of tap 0, less 1 to 5 % of a period (ck to hold and hold width above), which is about when the detector's decision from the tap 4 edge at that time arrives (resolution above). Whether the hold window takes that decision or the one before it depends on the corner. Both reflect the new code, but the timing should be checked in the loop.

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Power bench at the lock code"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import BenchError, environment, includes, ngspice, progress  # noqa: E402
+from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, SOURCE_VPP, SUPPLY_RAMP, bits, lock_estimate  # noqa: E402
+
+from model import measure  # noqa: E402
+
+SETTLE_PERIODS = 20
+MEASURE_PERIODS = 8
+LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
+SUPPLIES = {"receiver": "vrx", "line": "vline", "detectors": "vpd", "divider": "vdiv", "spine": "vspine"}
+
+
+def power_deck(corner, period, coarse, fine):
+    half = SOURCE_VPP / 2
+    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
+    codes = "\n".join(f"V{name} {name} 0 {bit * corner['vdd']:.4g}" for name, bit in zip(CODE_NAMES, bits(coarse, fine)))
+    supplies = "\n".join(f"V{node} {node} 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})" for node in [*SUPPLIES.values(), "vlanes"])
+    flops = "\n".join(f"Xflop_{lane} 0 vlanes {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES)
+    measures = "\n".join(
+        f".meas tran i_{block} avg i(V{node}) from={SETTLE_PERIODS * period:.6e} to={stop:.6e}"
+        for block, node in SUPPLIES.items())
+    return f"""* Outquad power at the lock code, corner {corner['name']}
+{includes(corner, LEVELS + ['spine'])}
+
+* one supply a block, so each share is measured apart, ramped from zero
+{supplies}
+
+* forwarded clock through a 50 ohm source
+Vsrc src 0 pulse({-half} {half} 0 {SOURCE_EDGE} {SOURCE_EDGE} {period / 2 - SOURCE_EDGE} {period})
+Rsrc src pad 50
+
+* lock code
+{codes}
+
+* receiver, line, detectors, divider and spine, as in the top level
+Xcore pad tap0 tap1 tap2 tap3 tap4 clk_logic late {' '.join(CODE_NAMES)} vrx vline vpd vdiv 0 core
+Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vspine 0 spine
+
+* lane sampling flops, on a supply of their own
+{flops}
+
+{measures}
+.options method=trap
+.tran 2p {stop:.6e} uic
+.control
+run
+rusage trantime tranpoints
+.endc
+.end
+"""
+
+
+def main():
+    corner = environment()
+    fclk = corner["fclk"] or 2.5e9
+    period = 1.0 / fclk
+    estimate = []
+    coarse, fine, _ = lock_estimate(corner, period, estimate)
+    fine = int(np.clip(round(fine), 0, 127))
+    deck = corner["dir"] / "power.sp"
+    deck.write_text(power_deck(corner, period, coarse, fine))
+    text, cpu = ngspice(deck, corner["dir"] / "power.log")
+
+    # Read each supply's mean current
+    shares = {}
+    for block in SUPPLIES:
+        # ngspice prints the measures twice in batch mode; both copies must agree
+        found = {line.split("=")[1].split()[0] for line in text.splitlines()
+                 if line.strip().lower().startswith(f"i_{block} ") and "=" in line}
+        if len(found) != 1:
+            raise BenchError(f"measure i_{block} missing or ambiguous in power.log: {sorted(found)}")
+        current = float(found.pop())
+        shares[block] = -current * corner["vdd"] * 1e3
+    total = sum(shares.values())
+    lines = [f"Power at {corner['name']}, {fclk / 1e9:g} GHz, coarse {coarse} fine {fine} (schematic)", *estimate]
+    lines += [f"{block:10s} {value:7.4f} mW" for block, value in shares.items()]
+    lines += [f"{'total':10s} {total:7.4f} mW", f"CPU {cpu:.0f} s"]
+    (corner["dir"] / "power_log.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        progress(line)
+    if min(shares.values()) <= 0:
+        raise BenchError("a block drew no current; the run is not trustworthy")
+    print(f"power_mw = {total:.4f}")
+    for block, value in shares.items():
+        print(f"power_{block}_mw = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"power bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,46 @@
+# Outquad
+
+Outquad is a digitally controlled delay-locked loop for the forwarded-clock receiver of a 10 Gb/s serial link. It takes one forwarded clock of 2.0 to 2.5 GHz and gives four phases spaced by a quarter period (0, 90, 180 and 270 degrees), which a balanced repeater spine carries to four quarter-rate receive lanes. The circuits are hand-written SPICE on the ASAP7 predictive FinFET PDK at 0.7 V, the loop logic is synthesisable SystemVerilog, and the measurement code is Python. It is a pre-layout design: every figure below is from the schematic with estimated wire loads.
+
+```
+ ck_in --Cc--+--[rx]-- tap0 --[cell 1]-- tap1 --[cell 2]-- tap2 --[cell 3]-- tap3 --[cell 4]-- tap4
+  50 ohm     Rf          |                 |                 |                 |                 |
+                         +-> spine ph0     +-> spine ph90    +-> spine ph180   +-> spine ph270   |
+                         |                                                                       |
+                         +------------------------ ref  [pd]  clk <---------------------------------+
+                         +--[div8]-- clk_logic                  |
+                                         |                  pd_late (held)
+                                    [logic] <-------------------+
+                                     |  coarse[4:0], fine[6:0] --> cell 1 --> cell 2 --> cell 3 --> cell 4
+                                     +-- APB register port, lock
+```
+
+The master line is four identical delay cells locked to one clock period. Each cell is a power-of-two coarse line (segments of 16, 8, 4, 2 and 1 unit delays, each bypassed by a 2:1 multiplexer, with the segment's first unit as its AND gate) followed by a fine stage of seven binary-weighted complementary MOS capacitor bits. The power-of-two line follows *A Sub-10-μW Digitally Controlled Oscillator Based on Hysteresis Delay Cell Topologies for WBAN Applications*, Section II. Each cell retimes its code with flops clocked from its own output, so a segment switches only while the cell is quiet. A sense-amplifier detector compares tap 4 with tap 0, a TSPC divide-by-8 makes the logic clock, and the logic searches, tracks, calibrates its coarse step and carries drift from the fine code into the coarse code.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine's tools on the PATH: ngspice 45 with the XSPICE code models and its Icarus co-simulation library (`ivlng`), Icarus Verilog 13, Python 3.11 with pip, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make lock` | Installs the Python packages and closes the loop on transistors at the typical corner (`signoff sim signoff/outquad.toml loop --corner tt`), about 35 CPU minutes |
+| `make test` | Installs the Python packages, runs the unit tests (pytest, including the Icarus logic tests), then `signoff run signoff/outquad.toml` over every bench and corner |
+
+While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One block a file, plus the line, core and top that include them |
+| benches/ | The command benches that signoff runs (cell, loop, power) and the block checks in benches/blocks/ |
+| rtl/, tb/ | The loop logic, its Icarus reset test, the behavioural closed-loop test and the loop bench's preset wrapper |
+| model/ | Measurement code, tested by pytest in tests/ |
+| signoff/ | outquad.toml, the locked limits copy outquad.limits.toml and the open items in pending |
+| doc/ | The design review table and the design notes |

@@ -5,7 +5,7 @@ CONFIG = signoff/outquad.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup test pytest signoff lock cell power clean
+.PHONY: setup test pytest signoff lock cell power blocks clean
 
 # Install the Python packages
 setup:
@@ -31,6 +31,10 @@ cell: setup
 
 power: setup
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
+
+# Check the receiver, detector, divider and spine on their own, at every corner
+blocks: setup
+	for block in rx pd div8 spine; do $(PYTHON) benches/blocks/$$block.py || exit 1; done
 
 clean:
 	rm -rf build

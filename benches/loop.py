@@ -236,14 +236,23 @@ def main():
     times, errors = line_errors(folder / "loop.txt", period, corner["vdd"])
     edges, coarse_codes, fine_codes = trajectory(folder / "loop.txt", period, corner["vdd"], stop)
     codes = coarse_codes * 128 + fine_codes
-    locked, window = measure.dither_lock(codes[1:])
+
+    # Judge the settling from the phase step up to the first coarse move. The logic steps coarse
+    # on purpose after its first lock to measure the coarse step, and that calibration is judged
+    # by the logic bench, not here.
+    moved = np.nonzero(coarse_codes != coarse_codes[0])[0]
+    settling = int(moved[0]) if moved.size else len(codes)
+    if moved.size:
+        log.append(f"coarse moved at cycle {settling} (step calibration after the first lock); "
+                   f"the dither is judged on cycles 1 to {settling - 1}")
+    locked, window = measure.dither_lock(codes[1:settling])
     if locked:
         first, last = window[0] + 1, window[1] + 1
         start, end = edges[first] + 5 * period, edges[last] + 5 * period
         how = f"mean over logic cycles {first} to {last}, the last two dither periods"
     else:
-        start, end = edges[-3] + 5 * period, edges[-1] + 5 * period
-        how = "not locked: mean over the last two logic cycles"
+        start, end = edges[settling - 3] + 5 * period, edges[settling - 1] + 5 * period
+        how = f"not locked: mean over logic cycles {settling - 3} to {settling - 1}"
     error = measure.static_phase_error(times, errors, start, end)
 
     # Record the run

@@ -25,16 +25,19 @@ names a bench that is not built yet; signoff/pending lists it.
        segment adds exactly 2^k units. Both multiplexer inputs have equal delay and load. The fine range is
        sized on the largest measured step.
      - Cell bench at every corner logs all 31 coarse steps, and fine_cover_steps divides by the largest.
-       The planted patch that puts the AND gate back in front of the units is *to come*.
+       The planted patch tests/faults/segment_and_gate.patch puts a separate AND gate back in front of
+       each segment's units and must fail fine_cover (1.51 steps at ss in a cell bench run on a patched
+       copy, schematic).
    * - 2
      - Step calibration was undone by its own drift carry, and carries then ran away to an end-stop.
      - high
      - Carries are held off until calibration ends. The calibration direction follows the first-lock fine
        code, the step is averaged over the dither and accepted only within 24 to 80 LSB, else the default
        stays and STATUS says so. End-stop is set only when fine really saturates.
-     - Behavioural closed-loop test in Icarus (tests/test_logic.py), including a calibration that can't
-       succeed. The sweep over 2.0 to 2.5 GHz and the delay ramp against the model are *to come* with the
-       logic bench.
+     - Behavioural closed-loop test in Icarus (tests/test_logic.py): STEP against the line's own step
+       after reset at 2.0 and 2.5 GHz, two calibrations that can't succeed, and plus and minus 20 % delay
+       drift across carries with no loss of lock. The sweep over 2.0 to 2.5 GHz in 20 steps against each
+       corner's delay tables is *to come* with the logic bench.
    * - 3
      - A single-polarity MOS capacitor loaded the falling edge 1.5 to 3.4 times more than the rising one,
        which moved phase 270 by up to 33 ps at ss.
@@ -84,7 +87,9 @@ names a bench that is not built yet; signoff/pending lists it.
      - high
      - Releasing an override always restarts the search from minimum delay. The search fits the lock-time
        budget.
-     - Behavioural closed-loop test in Icarus (tests/test_logic.py); the logic bench case is *to come*.
+     - Behavioural closed-loop test in Icarus (tests/test_logic.py): an override released at about
+       1.55 periods restarts the search from minimum delay and locks at one period. The logic bench case
+       against the model is *to come*.
    * - R2
      - At 2.5 GHz the search stops at a coarse code 0.5 ps short, and a 2 mV supply drop then makes the line
        1 ps late at fine 0. Every decision reads late, fine sits at 0, carries are held off before
@@ -92,18 +97,22 @@ names a bench that is not built yet; signoff/pending lists it.
      - high
      - Before calibration ends, a fine code clamped at 0 or 127 with the decision still pushing outward
        carries one coarse step with the default step.
-     - Behavioural closed-loop test in Icarus (tests/test_logic.py); the logic bench case is *to come*.
+     - Behavioural closed-loop test in Icarus (tests/test_logic.py): fine clamped at 0 before calibration
+       carries coarse 5 to 4 with fine 48 and then locks. The logic bench case against the model is
+       *to come*.
    * - R3
      - The forwarded clock stops while the loop is locked. The divider and clk_logic stop, so the lock pin
        stays high and a register read waits for an acknowledge that never comes.
      - high
      - A watchdog in the pclk domain sees clk_logic stop, clears lock, sets loss of lock in STATUS and
        completes register accesses without clk_logic.
-     - Logic bench case, *to come*.
+     - Icarus reset test (tests/test_logic.py): with clk_logic stopped, lock falls, STATUS shows loss of
+       lock and a write completes, and a pclk at half the clk_logic rate never reads as a stop.
    * - R4
      - Loss of lock is flagged in good states: after freeze (16 like decisions at a frozen code about
        0.6 ps short) and after a carry whose default step is 10 LSB off the real one.
      - medium
      - The like-decision counter pauses during freeze. After each coarse move it restarts, and tracking
        steps 4 LSB a decision until the first reversal.
-     - Logic bench case, *to come*.
+     - Behavioural closed-loop test in Icarus (tests/test_logic.py): freeze holds the codes and the lock
+       flag, and drift across carries keeps lock with no loss of lock in STATUS.

@@ -17,6 +17,33 @@ Outquad is a digitally controlled delay-locked loop for the forwarded-clock rece
 
 The master line is four identical delay cells locked to one clock period. Each cell is a power-of-two coarse line (segments of 16, 8, 4, 2 and 1 unit delays, each bypassed by a 2:1 multiplexer, with the segment's first unit as its AND gate) followed by a fine stage of seven binary-weighted complementary MOS capacitor bits. The power-of-two line follows *A Sub-10-μW Digitally Controlled Oscillator Based on Hysteresis Delay Cell Topologies for WBAN Applications*, Section II. Each cell retimes its code with flops clocked from its own output, so a segment switches only while the cell is quiet. A sense-amplifier detector compares tap 4 with tap 0, a TSPC divide-by-8 makes the logic clock, and the logic searches, tracks, calibrates its coarse step and carries drift from the fine code into the coarse code.
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ck_in (pad) | input | Forwarded clock from a 50 ohm source, 200 mVpp or more, AC-coupled inside the receiver |
+| lane0_ph0 to lane3_ph270 | output | 16 lane-end clocks (`l0_0` to `l3_270` in `spice/top.sp`), each loading one DFFHQNx1_ASAP7_75t_R clock pin |
+| lock | output | Lock flag, also bit 0 of STATUS |
+| rst_n | input | Asynchronous reset of the logic, released in step with clk_logic |
+| pclk, presetn, psel, penable, pwrite, paddr[2:0], pwdata[7:0], prdata[7:0], pready | APB | Register port on its own clock |
+| vddc | supply | Line and spine, 0.7 V |
+| vdda | supply | Receiver, detector and divider, 0.7 V |
+| vddd, vss | supply | Logic, and the common ground |
+
+## Registers
+
+| Address | Name | Contents |
+|---|---|---|
+| 0 | STATUS | bit 0 lock, 1 loss of lock (sticky, write 1 to clear), 2 end-stop, 3 calibration failed, 4 calibration skipped, 7:5 state |
+| 1 | COARSE | coarse code, read only |
+| 2 | FINE | fine code, read only |
+| 3 | STEP | calibrated coarse step in fine LSB, read only (48 until calibrated) |
+| 4 | CONTROL | bit 0 restart, 1 freeze, 2 override |
+| 5 | OVERRIDE_COARSE | coarse code while override is set |
+| 6 | OVERRIDE_FINE | fine code while override is set |
+
+The state field reads 0 and 1 during the search, 2 while acquiring, 3 while calibrating, 4 while tracking, 5 under override and 6 when the search has reached its end-stop. Releasing an override always restarts the search from minimum delay, so the loop can never lock at two periods from a stale code. OVERRIDE_COARSE and OVERRIDE_FINE take effect at the next CONTROL write. When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lock, sets loss of lock and completes every register access without waiting for clk_logic.
+
 ## Results
 
 RESULTS_TABLE

@@ -98,3 +98,7 @@ ngspice does not find an operating point for the receiver with its detector load
 - The lane-end duty error of the spine (up to 0.52 % at ff) has no share in the duty budget of the architecture. Other root sizings tried (six-fin first stage, 34 pmos fins, seven against six fins) spread wider across the corners.
 - The divider is 74 transistors against an aim of 30 to 60. The self-correcting ring needs four flops and one complex first stage, and retiming the strobes in their own flops is what keeps them free of the TSPC output bumps.
 - The hold strobe falls 34 to 70 ps after a rising edge of tap 0, less 1 to 5 % of a period (ck to hold and hold width above), which is about when the detector's decision from the tap 4 edge at that time arrives (resolution above). Whether the hold window takes that decision or the one before it depends on the corner. Both reflect the new code, but the timing should be checked in the loop.
+
+## Sizes changed since these checks
+
+After these checks ran, the tap driver was resized to nine slvt fins a side and the local clock buffer moved from rvt to lvt devices (see the delay cell notes). The receiver and divider instantiate them, so the figures above are for the earlier sizes, and the checks have not been rerun with the new ones.

@@ -36,7 +36,10 @@ def main():
     # Draw codes over line error
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     top.step(edges * 1e9, fine, where="post", color="tab:blue")
-    top.set_ylabel(f"fine code (coarse {coarse[-1]})")
+    top.set_ylabel("fine code")
+    for index in [0, *np.nonzero(np.diff(coarse))[0] + 1]:
+        top.annotate(f"coarse {coarse[index]}", (edges[index] * 1e9, fine[index]), fontsize=8,
+                     xytext=(3, 6), textcoords="offset points")
     top.set_title(args.title, fontsize=9)
     bottom.plot(times * 1e9, errors * 1e12, ".", markersize=2, color="tab:red")
     bottom.axhline(0, color="black", linewidth=0.5)

@@ -46,7 +46,22 @@ The state field reads 0 and 1 during the search, 2 while acquiring, 3 while cali
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic, in the `signoff run` of the clean-clone CI check. The whole loop's lock and static phase error are the loop bench's analysis of that run's waveforms (see `doc/notes/loop-bench.md`). The rows that are not built yet are listed in `signoff/pending`, so the verdict this configuration aims at is SIGNOFF OPEN. The one clean-clone run so far ended in SIGNOFF FAIL, because the loop bench then still judged the dither after the step calibration had moved coarse, which its analysis no longer does.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Coarse steps below 100 ps at the shortest code | at least 1 | 5.47 | 2.47 | 7.87 | cell bench, 2.0 GHz |
+| Coarse steps above 125 ps at the longest code | at least 1 | 22.7 | 26.0 | 19.9 | cell bench, 2.0 GHz |
+| Fine range over the largest coarse step | at least 2 | 3.52 | 2.84 | 4.49 | cell bench, 2.0 GHz |
+| Whole loop locks on transistors | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
+| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.75 ps | -0.84 ps | -1.36 ps | loop bench, 2.5 GHz |
+| Power of loop and spine, logic excluded | at most 2.0 mW | 1.05 mW | | | power bench, 2.5 GHz |
+
+The power at tt divides into the spine 0.70 mW (lane flops' clock pins included), the line 0.32 mW, the receiver 0.015 mW, the detector ring 0.009 mW and the divider 0.006 mW. The zero-code cell delay is 58.9 ps at tt, 75.7 ps at ss and 49.6 ps at ff (`doc/notes/cell-bench.md`).
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+The plot (made by `doc/plots/plot_loop.py` from the tt loop bench run) shows the loop settling from its preset 8 LSB below lock into the dither between fine 47 and 48 within three logic cycles. At cycle 16 the logic steps coarse down and adds its default step to fine, which starts its step calibration.
 
 ## Getting started
 

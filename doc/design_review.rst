@@ -26,8 +26,8 @@ names a bench that is not built yet; signoff/pending lists it.
        sized on the largest measured step.
      - Cell bench at every corner logs all 31 coarse steps, and fine_cover_steps divides by the largest.
        The planted patch tests/faults/segment_and_gate.patch puts a separate AND gate back in front of
-       each segment's units and must fail fine_cover (1.51 steps at ss in a cell bench run on a patched
-       copy, schematic).
+       each segment's units and must fail fine_cover. In signoff's faults check on a clean clone it gave
+       1.84 steps at tt, 1.51 at ss and 2.39 at ff (schematic), so the row fails.
    * - 2
      - Step calibration was undone by its own drift carry, and carries then ran away to an end-stop.
      - high

@@ -47,6 +47,21 @@ Xcore pad tap0 tap1 tap2 tap3 tap4 clk_logic late {' '.join(CODE_NAMES)} vddc vd
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(4))
 
 
+def transient(stop, data_file, nets):
+    """The transient from the supply ramp, and the waveforms it keeps."""
+    return f""".options method=trap
+.tran 2p {stop:.6e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage trantime tranpoints
+wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
+.endc
+.end
+"""
+
+
 def probe_deck(corner, period, codes, hold_periods):
     """Open loop: the codes step by PWL sources, one code for hold_periods reference periods each."""
     stop = len(codes) * hold_periods * period
@@ -65,17 +80,7 @@ def probe_deck(corner, period, codes, hold_periods):
 * codes
 {chr(10).join(sources)}
 
-.options method=trap
-.tran 2p {stop:.6e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-rusage trantime tranpoints
-wrdata probe.txt v(tap0) v(tap4)
-.endc
-.end
-"""
+{transient(stop, "probe.txt", ["tap0", "tap4"])}"""
 
 
 def loop_deck(corner, period, vvp, cycles):
@@ -97,17 +102,7 @@ Alogic [clkg lated] [{digital}] logic
 Adac [{digital}] [{analog}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
-.options method=trap
-.tran 2p {stop:.6e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-rusage trantime tranpoints
-wrdata loop.txt v(tap0) v(tap4) v(clk_logic) v(late) v(lock) {' '.join(f'v({name})' for name in CODE_NAMES)}
-.endc
-.end
-"""
+{transient(stop, "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES])}"""
 
 
 def compile_logic(folder, coarse, fine):

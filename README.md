@@ -71,7 +71,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages and closes the loop on transistors at the typical corner (`signoff sim signoff/outquad.toml loop --corner tt`), about 35 CPU minutes |
+| `make lock` | Installs the Python packages and closes the loop on transistors at the typical corner (`signoff sim signoff/outquad.toml loop --corner tt`), about 45 CPU minutes |
 | `make test` | Installs the Python packages, runs the unit tests (pytest, including the Icarus logic tests), then `signoff run signoff/outquad.toml` over every bench and corner |
 
 While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`.

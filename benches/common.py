@@ -75,3 +75,14 @@ def ngspice(deck_path, log_path):
         raise BenchError(f"ngspice failed on {deck_path.name}: {reason}; see {log_path}")
     progress(f"{deck_path.name}: {cpu:.0f} CPU s, {time.monotonic() - start:.0f} s")
     return text, cpu
+
+
+def run_bench(main, name):
+    """Run a bench's main and turn a bench or measurement error into a failed exit."""
+    from model.measure import MeasureError
+
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"{name} bench: {error}", file=sys.stderr)
+        sys.exit(1)

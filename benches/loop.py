@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, BenchError, environment, includes, ngspice, progress  # noqa: E402
+from common import ROOT, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 
 from model import measure  # noqa: E402
 
@@ -62,7 +62,7 @@ wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
 """
 
 
-def probe_deck(corner, period, codes, hold_periods):
+def probe_deck(corner, period, codes, hold_periods, data_file="probe.txt"):
     """Open loop: the codes step by PWL sources, one code for hold_periods reference periods each."""
     stop = len(codes) * hold_periods * period
     sources = []
@@ -80,7 +80,7 @@ def probe_deck(corner, period, codes, hold_periods):
 * codes
 {chr(10).join(sources)}
 
-{transient(stop, "probe.txt", ["tap0", "tap4"])}"""
+{transient(stop, data_file, ["tap0", "tap4"])}"""
 
 
 def loop_deck(corner, period, vvp, cycles):
@@ -136,7 +136,7 @@ def line_errors(path, period, vdd):
 def probe_errors(corner, period, codes, name, hold=12):
     """Mean line error over the last three periods of each code's window, open loop."""
     deck = corner["dir"] / f"{name}.sp"
-    deck.write_text(probe_deck(corner, period, codes, hold).replace("probe.txt", f"{name}.txt"))
+    deck.write_text(probe_deck(corner, period, codes, hold, f"{name}.txt"))
     _, cpu = ngspice(deck, corner["dir"] / f"{name}.log")
     times, errors = line_errors(corner["dir"] / f"{name}.txt", period, corner["vdd"])
     found = []
@@ -246,8 +246,10 @@ def main():
         start, end = edges[first] + 5 * period, edges[last] + 5 * period
         how = f"mean over logic cycles {first} to {last}, the last two dither periods"
     else:
-        start, end = edges[settling - 3] + 5 * period, edges[settling - 1] + 5 * period
-        how = f"not locked: mean over logic cycles {settling - 3} to {settling - 1}"
+        # A coarse move in the first cycles leaves too short a window, which static_phase_error refuses
+        first = max(settling - 3, 0)
+        start, end = edges[first] + 5 * period, edges[settling - 1] + 5 * period
+        how = f"not locked: mean over logic cycles {first} to {settling - 1}"
     error = measure.static_phase_error(times, errors, start, end)
 
     # Record the run
@@ -269,8 +271,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loop")

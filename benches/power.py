@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import BenchError, environment, includes, ngspice, progress  # noqa: E402
+from common import BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, SOURCE_VPP, SUPPLY_RAMP, bits, lock_estimate  # noqa: E402
 
-from model import measure  # noqa: E402
 
 SETTLE_PERIODS = 20
 MEASURE_PERIODS = 8
@@ -94,8 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError) as error:
-        print(f"power bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "power")

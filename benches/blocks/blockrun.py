@@ -49,6 +49,7 @@ def header(corner, title, wload=1.0):
         f".include {MODELS.format(process=values['process'])}",
         f".param vdd={values['vdd']} rscale={values['rscale']} cscale={values['cscale']} wload={wload}",
         f".temp {values['temp']}",
+        f".include {ROOT / 'spice' / 'mismatch.sp'}",
         "",
     ])
 

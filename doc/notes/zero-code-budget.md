@@ -1,0 +1,15 @@
+# Zero-code delay budget at ss
+
+The shortest code sets the low end of the range. At ss (0.665 V, 100 C) the cell must reach its zero-code delay with at least one coarse step to spare below 100 ps, and calibration needs coarse 1 at 2.5 GHz, so the target is 100 ps less 1.5 of the largest ss coarse step, about 86 ps. The slower of ss 100 C and ss 0 C governs, and the first cell was slower hot (75.7 ps against 69.2 ps).
+
+Three repairs add delay to this path: the split fine stage (a second inverter with its half of the capacitor bank), the larger spine root on every tap, and one wire load per net, which removes load. The 86 ps was divided among the parts of the path before any of them changed:
+
+| Part | First cell at ss | Allocated |
+|---|---|---|
+| Five multiplexers | 53 ps (10.6 ps each) | 45 ps (9 ps each) |
+| Fine stage, both inverters with the off-state bank | about 10 ps (one inverter) | 21 ps |
+| Tap driver into its six tap loads, spine root included | about 13 ps | 17 ps |
+| Margin | | 3 ps |
+| Zero-code delay | 75.7 ps | 86 ps |
+
+The first-cell figures come from `signoff sim signoff/outquad.toml cell --corner ss` and the one-cell check of the delay cell (schematic), with the split between the fine stage and the tap driver estimated from the 22.7 ps that the two took together. The multiplexer share is the one that must shrink, because the fine stage doubles its inverters and the tap driver takes a root whose first stage grows from 8/8 to 20/20 fins.

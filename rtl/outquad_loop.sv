@@ -31,15 +31,16 @@ module outquad_loop (
     localparam logic [2:0] TRACK        = 3'd4;
     localparam logic [2:0] OVERRIDE     = 3'd5;
     localparam logic [2:0] HALT         = 3'd6;
+    localparam logic [2:0] UNUSED       = 3'd7;
 
     localparam logic [4:0] COARSE_MAX   = 5'd31;
     localparam logic [6:0] FINE_MAX     = 7'd127;
-    localparam logic [6:0] DEFAULT_STEP = 7'd48;
+    localparam logic [6:0] DEFAULT_STEP = 7'd33;
     localparam logic [6:0] CARRY_HIGH   = 7'd111;
     localparam logic [6:0] CARRY_LOW    = 7'd16;
     localparam logic [6:0] CAL_SPLIT    = 7'd64;
-    localparam logic signed [10:0] STEP_MIN = 11'sd24;
-    localparam logic signed [10:0] STEP_MAX = 11'sd80;
+    localparam logic signed [11:0] STEP_MIN = 12'sd12;
+    localparam logic signed [11:0] STEP_MAX = 12'sd80;
 
     // Search votes
     logic [1:0] samples;
@@ -59,6 +60,21 @@ module outquad_loop (
     logic signed [10:0] balance;
     logic               cal_down;
 
+    // Step of each boundary class, and which of them have been measured
+    logic [34:0] class_steps;
+    logic [4:0]  class_known;
+
+    // Fine code summed over windows of eight tracking cycles
+    logic [9:0]  window_sum;
+    logic [2:0]  window_count;
+    logic [9:0]  window_last;
+    logic        window_settled;
+    logic        window_valid;
+    logic        learning;
+    logic        learn_up;
+    logic [2:0]  learn_class;
+    logic [9:0]  learn_reference;
+
     // Lock qualification
     logic [6:0] anchor;
     logic [5:0] window;
@@ -68,25 +84,33 @@ module outquad_loop (
     logic tracking, calibrated, advance;
     logic reversal, like;
     logic push_out, coarse_at_end;
-    logic drift_up, drift_down, clamp_carry, carry;
+    logic drift_up, drift_down, drift_carry, clamp_carry, carry;
+    logic verified_carry, relock_carry;
     logic hit_end;
     logic cal_finish, cal_move, cal_skip;
     logic begin_search, search_done, search_vote, majority, search_end;
     logic track_step, track_restart;
     logic [4:0] carry_coarse;
     logic [6:0] carry_fine, fine_up, fine_down, fine_tracked;
+    logic [2:0] carry_class, cal_class;
+    logic [6:0] carry_step;
     logic [4:0] run_next;
-    logic lock_lost;
+    logic lock_lost, end_lost;
     logic signed [7:0] band_offset;
-    logic in_band;
+    logic in_band, settled;
     logic signed [10:0] balance_next, measured, rounded;
     logic step_accepted;
+    logic [9:0] window_total;
+    logic window_end;
+    logic signed [11:0] learn_measured, learn_rounded;
+    logic learn_done;
 
     assign tracking   = (state == ACQUIRE) || (state == CALIBRATE) || (state == TRACK);
     assign calibrated = (state == TRACK);
 
-    // Give override priority, then restart; freeze holds everything else
-    assign begin_search = !override_en && (restart || state == OVERRIDE);
+    // Give override priority, then restart; freeze holds everything else.
+    // The unused state code also restarts, so an upset never parks the loop
+    assign begin_search = !override_en && (restart || state == OVERRIDE || state == UNUSED);
     assign advance      = !override_en && !begin_search && !freeze;
 
     assign reversal = have_last && (pd_late != last_late);
@@ -97,23 +121,46 @@ module outquad_loop (
     assign coarse_at_end = pd_late ? (coarse == 5'd0) : (coarse == COARSE_MAX);
     assign hit_end       = tracking && push_out && coarse_at_end;
 
-    // Carry by the calibrated step once calibration has ended
-    assign drift_up   = calibrated && (fine > CARRY_HIGH) && (coarse != COARSE_MAX);
-    assign drift_down = calibrated && (fine < CARRY_LOW) && (coarse != 5'd0);
+    // Carry on drift once calibration has ended
+    assign drift_up    = calibrated && (fine > CARRY_HIGH) && (coarse != COARSE_MAX);
+    assign drift_down  = calibrated && (fine < CARRY_LOW) && (coarse != 5'd0);
+    assign drift_carry = advance && (drift_up || drift_down);
 
     // Carry by the default step at a clamp before calibration has ended, so
     // that start-up never sits at fine 0 or 127 with no lock and no flag
     assign clamp_carry = tracking && !calibrated && push_out && !coarse_at_end;
 
-    assign carry = advance && (drift_up || drift_down || clamp_carry);
+    assign carry = drift_carry || (advance && clamp_carry);
+
+    // A power-of-two line's step from coarse c to c + 1 depends only on the
+    // trailing ones of c, which name the segments that switch, so each of the
+    // five classes keeps its own step
+    function automatic logic [2:0] boundary_class(input logic [4:0] lower);
+        casez (lower)
+            5'b????0: boundary_class = 3'd0;
+            5'b???01: boundary_class = 3'd1;
+            5'b??011: boundary_class = 3'd2;
+            5'b?0111: boundary_class = 3'd3;
+            default:  boundary_class = 3'd4;
+        endcase
+    endfunction
+
+    assign carry_class = drift_up ? boundary_class(coarse) : boundary_class(coarse - 5'd1);
+    assign carry_step  = class_steps[7 * carry_class +: 7];
+
+    // A carry across a measured class lands within a few LSB, so tracking and
+    // lock carry on across it. Any other carry can land far off at a corner,
+    // so it drops lock and restarts tracking in the 4 LSB gear
+    assign verified_carry = drift_carry && class_known[carry_class];
+    assign relock_carry   = carry && !verified_carry;
 
     always_comb begin
         if (drift_up) begin
             carry_coarse = coarse + 5'd1;
-            carry_fine   = fine - step;
+            carry_fine   = fine - carry_step;
         end else if (drift_down) begin
             carry_coarse = coarse - 5'd1;
-            carry_fine   = fine + step;
+            carry_fine   = fine + carry_step;
         end else if (pd_late) begin
             carry_coarse = coarse - 5'd1;
             carry_fine   = fine + DEFAULT_STEP;
@@ -129,10 +176,11 @@ module outquad_loop (
     assign cal_skip   = cal_finish && (state == ACQUIRE)
                         && ((fine <= CAL_SPLIT) ? (coarse == 5'd0) : (coarse == COARSE_MAX));
     assign cal_move   = cal_finish && (state == ACQUIRE) && !cal_skip;
+    assign cal_class  = cal_down ? boundary_class(coarse) : boundary_class(coarse - 5'd1);
 
-    assign balance_next = (state == ACQUIRE) ? balance + $signed({4'd0, fine})
-                                             : balance - $signed({4'd0, fine});
-    assign measured     = cal_down ? -balance_next : balance_next;
+    assign balance_next  = (state == ACQUIRE) ? balance + $signed({4'd0, fine})
+                                              : balance - $signed({4'd0, fine});
+    assign measured      = cal_down ? -balance_next : balance_next;
     assign rounded       = (measured + 11'sd4) >>> 3;
     assign step_accepted = (rounded >= STEP_MIN) && (rounded <= STEP_MAX);
 
@@ -141,7 +189,7 @@ module outquad_loop (
     assign majority    = votes[1] || (votes[0] && pd_late);
     assign search_done = search_vote && (samples == 2'd2) && (state == SEARCH_LONG) && majority;
     assign search_end  = search_vote && (samples == 2'd2) && !search_done
-                         && (coarse == COARSE_MAX - 5'd1);
+                         && (coarse == COARSE_MAX);
 
     // Step fine by the tracking gear
     assign fine_up   = (fine > FINE_MAX - 7'd4) ? FINE_MAX : fine + 7'd4;
@@ -157,7 +205,8 @@ module outquad_loop (
     end
 
     assign track_step    = advance && tracking && !carry && !cal_finish;
-    assign track_restart = begin_search || override_en || search_done || carry || cal_move;
+    assign track_restart = begin_search || override_en || search_done || relock_carry || cal_move
+                           || end_lost || lock_lost;
 
     // Count like decisions for loss of lock
     always_comb begin
@@ -167,23 +216,39 @@ module outquad_loop (
     end
 
     assign lock_lost = track_step && lock && (run_next == 5'd16);
+    assign end_lost  = track_step && hit_end;
 
     assign band_offset = $signed({1'b0, fine}) - $signed({1'b0, anchor});
     assign in_band     = (band_offset >= -8'sd4) && (band_offset <= 8'sd4);
 
+    // Tracking has settled into its dither three reversals after a coarse move
+    assign settled = fine_gear && (settle == 2'd3);
+
+    // Learn a carry's real step from the mean fine code in the last window
+    // before it and the first settled window after it
+    assign window_total   = window_sum + {3'd0, fine};
+    assign window_end     = track_step && calibrated && (window_count == 3'd7);
+    assign learn_measured = learn_up ? $signed({2'd0, learn_reference}) - $signed({2'd0, window_total})
+                                     : $signed({2'd0, window_total}) - $signed({2'd0, learn_reference});
+    assign learn_rounded  = (learn_measured + 12'sd4) >>> 3;
+    assign learn_done     = window_end && learning && settled && window_settled
+                            && (learn_rounded >= STEP_MIN) && (learn_rounded <= STEP_MAX);
+
     // State, codes and flags
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= SEARCH_SHORT;
-            coarse      <= 5'd0;
-            fine        <= 7'd0;
-            step        <= DEFAULT_STEP;
-            end_stop    <= 1'b0;
-            cal_failed  <= 1'b0;
-            cal_skipped <= 1'b0;
-            cal_down    <= 1'b0;
-            samples     <= 2'd0;
-            votes       <= 2'd0;
+            state         <= SEARCH_SHORT;
+            coarse        <= 5'd0;
+            fine          <= 7'd0;
+            step          <= DEFAULT_STEP;
+            class_steps   <= {5{DEFAULT_STEP}};
+            class_known   <= 5'd0;
+            end_stop      <= 1'b0;
+            cal_failed    <= 1'b0;
+            cal_skipped   <= 1'b0;
+            cal_down      <= 1'b0;
+            samples       <= 2'd0;
+            votes         <= 2'd0;
         end else if (override_en) begin
             state  <= OVERRIDE;
             coarse <= override_coarse;
@@ -191,15 +256,17 @@ module outquad_loop (
         end else if (begin_search) begin
             // Start every search from minimum delay, since a stale or torn coarse
             // code could otherwise lock the line at two periods
-            state       <= SEARCH_SHORT;
-            coarse      <= 5'd0;
-            fine        <= 7'd0;
-            step        <= DEFAULT_STEP;
-            end_stop    <= 1'b0;
-            cal_failed  <= 1'b0;
-            cal_skipped <= 1'b0;
-            samples     <= 2'd0;
-            votes       <= 2'd0;
+            state         <= SEARCH_SHORT;
+            coarse        <= 5'd0;
+            fine          <= 7'd0;
+            step          <= DEFAULT_STEP;
+            class_steps   <= {5{DEFAULT_STEP}};
+            class_known   <= 5'd0;
+            end_stop      <= 1'b0;
+            cal_failed    <= 1'b0;
+            cal_skipped   <= 1'b0;
+            samples       <= 2'd0;
+            votes         <= 2'd0;
         end else if (search_vote) begin
             if (samples != 2'd2) begin
                 samples <= samples + 2'd1;
@@ -211,13 +278,12 @@ module outquad_loop (
                     state  <= ACQUIRE;
                     coarse <= coarse - 5'd1;
                     fine   <= 7'd0;
+                end else if (search_end) begin
+                    state    <= HALT;
+                    end_stop <= 1'b1;
                 end else begin
                     coarse <= coarse + 5'd1;
                     if (!majority) state <= SEARCH_LONG;
-                    if (search_end) begin
-                        state    <= HALT;
-                        end_stop <= 1'b1;
-                    end
                 end
             end
         end else if (carry) begin
@@ -245,16 +311,26 @@ module outquad_loop (
                 end
             end else begin
                 state <= TRACK;
-                if (step_accepted) step <= rounded[6:0];
-                else               cal_failed <= 1'b1;
+                if (step_accepted) begin
+                    step          <= rounded[6:0];
+                    class_steps   <= {5{rounded[6:0]}};
+                    class_known   <= 5'd1 << cal_class;
+                end else begin
+                    cal_failed <= 1'b1;
+                end
             end
         end else if (track_step) begin
             fine <= fine_tracked;
             if (hit_end) end_stop <= 1'b1;
+            if (learn_done) begin
+                class_steps[7 * learn_class +: 7] <= learn_rounded[6:0];
+                class_known[learn_class]           <= 1'b1;
+            end
         end
     end
 
-    // Keep the gear and the decision history. Every coarse move restarts the
+    // Keep the gear and the decision history. A verified carry leaves both
+    // alone. Every other coarse move and every loss of lock restarts the
     // like-decision count and returns to 4 LSB a decision, and freeze holds the count
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -271,6 +347,8 @@ module outquad_loop (
             pending   <= 1'b0;
             settle    <= 2'd0;
             run       <= 5'd0;
+        end else if (drift_carry) begin
+            settle <= 2'd0;
         end else if (track_step) begin
             have_last <= 1'b1;
             last_late <= pd_late;
@@ -314,6 +392,46 @@ module outquad_loop (
         end
     end
 
+    // Sum fine over windows and learn from each drift carry. A carry is learned
+    // only if the loop had settled before it, so the last window is clean
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_sum      <= 10'd0;
+            window_count    <= 3'd0;
+            window_last     <= 10'd0;
+            window_settled  <= 1'b0;
+            window_valid    <= 1'b0;
+            learning        <= 1'b0;
+            learn_up        <= 1'b0;
+            learn_class     <= 3'd0;
+            learn_reference <= 10'd0;
+        end else if (drift_carry) begin
+            window_sum      <= 10'd0;
+            window_count    <= 3'd0;
+            window_valid    <= 1'b0;
+            learning        <= window_valid && settled;
+            learn_up        <= drift_up;
+            learn_class     <= carry_class;
+            learn_reference <= window_last;
+        end else if (track_restart) begin
+            window_sum   <= 10'd0;
+            window_count <= 3'd0;
+            window_valid <= 1'b0;
+            learning     <= 1'b0;
+        end else if (track_step && calibrated) begin
+            window_count <= window_count + 3'd1;
+            if (window_count == 3'd0) window_settled <= settled;
+            if (window_end) begin
+                window_sum   <= 10'd0;
+                window_last  <= window_total;
+                window_valid <= settled && window_settled;
+                if (settled && window_settled) learning <= 1'b0;
+            end else begin
+                window_sum <= window_total;
+            end
+        end
+    end
+
     // Qualify lock and watch for its loss
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -329,9 +447,15 @@ module outquad_loop (
                 lock      <= 1'b0;
                 window    <= 6'd0;
                 reversals <= 4'd0;
-            end else if (search_end || (track_step && hit_end) || lock_lost) begin
+            end else if (search_end || end_lost || lock_lost) begin
                 lock      <= 1'b0;
                 loss      <= 1'b1;
+                window    <= 6'd0;
+                reversals <= 4'd0;
+            end else if (relock_carry) begin
+                // Qualify afresh after a carry whose landing is not known
+                lock      <= 1'b0;
+                anchor    <= carry_fine;
                 window    <= 6'd0;
                 reversals <= 4'd0;
             end else if (advance && tracking) begin

@@ -5,7 +5,8 @@ module outquad_regs #(
 ) (
     // clk_logic side
     input  logic       clk_logic,
-    input  logic       reset_n,
+    input  logic       command_reset_n,
+    input  logic       watchdog_reset_n,
     input  logic [7:0] status,
     input  logic [4:0] coarse,
     input  logic [6:0] fine,
@@ -16,11 +17,12 @@ module outquad_regs #(
     output logic [4:0] override_coarse,
     output logic [6:0] override_fine,
     output logic       clear_loss,
-    output logic       clock_dead,
 
     // APB side
+    output logic       clock_dead,
+    output logic       loop_hold,
     input  logic       pclk,
-    input  logic       presetn,
+    input  logic       port_reset_n,
     input  logic       psel,
     input  logic       penable,
     input  logic       pwrite,
@@ -49,8 +51,9 @@ module outquad_regs #(
     logic [2:0] request_addr;
     logic       request_write;
     logic [2:0] request_data;
+    logic       request_clear;
 
-    // Written values on pclk
+    // Register values in force, kept on pclk
     logic [4:0] shadow_coarse;
     logic [6:0] shadow_fine;
     logic       shadow_freeze;
@@ -68,17 +71,22 @@ module outquad_regs #(
     logic       echo_sync;
     logic [COUNT_BITS-1:0] idle_count;
     logic       clock_lost;
+    logic       restore;
+    logic       restoring;
 
     logic       busy;
     logic [2:0] read_addr;
     logic       access;
     logic       link_idle;
-    logic [7:0] read_data;
+    logic       issue;
+    logic       dead_access;
+    logic [7:0] live_data;
+    logic [7:0] dead_data;
 
     // Take commands on clk_logic
     outquad_sync u_request_sync (
         .clk   (clk_logic),
-        .rst_n (reset_n),
+        .rst_n (command_reset_n),
         .d     (request),
         .q     (request_sync)
     );
@@ -87,8 +95,8 @@ module outquad_regs #(
 
     // The request registers and shadows are quiet while a command is open, so
     // they are sampled here without synchronisers (asynchronous paths in timing)
-    always_ff @(posedge clk_logic or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk_logic or negedge command_reset_n) begin
+        if (!command_reset_n) begin
             acknowledge     <= 1'b0;
             snapshot        <= 8'd0;
             restart         <= 1'b0;
@@ -97,9 +105,7 @@ module outquad_regs #(
             override_en     <= 1'b0;
             override_coarse <= 5'd0;
             override_fine   <= 7'd0;
-            echo            <= 1'b0;
         end else begin
-            echo       <= ping_sync;
             restart    <= 1'b0;
             clear_loss <= 1'b0;
 
@@ -124,7 +130,7 @@ module outquad_regs #(
                     override_fine   <= shadow_fine;
                 end
 
-                if (request_write && request_addr == ADDR_STATUS) clear_loss <= request_data[1];
+                clear_loss <= request_clear;
             end
         end
     end
@@ -133,20 +139,25 @@ module outquad_regs #(
     // toggle would alias at some clock ratios (pclk at half clk_logic sees it still)
     outquad_sync u_ping_sync (
         .clk   (clk_logic),
-        .rst_n (reset_n),
+        .rst_n (watchdog_reset_n),
         .d     (ping),
         .q     (ping_sync)
     );
 
+    always_ff @(posedge clk_logic or negedge watchdog_reset_n) begin
+        if (!watchdog_reset_n) echo <= 1'b0;
+        else                   echo <= ping_sync;
+    end
+
     outquad_sync u_echo_sync (
         .clk   (pclk),
-        .rst_n (presetn),
+        .rst_n (port_reset_n),
         .d     (echo),
         .q     (echo_sync)
     );
 
-    always_ff @(posedge pclk or negedge presetn) begin
-        if (!presetn) begin
+    always_ff @(posedge pclk or negedge port_reset_n) begin
+        if (!port_reset_n) begin
             ping       <= 1'b0;
             idle_count <= '0;
             clock_dead <= 1'b0;
@@ -163,76 +174,127 @@ module outquad_regs #(
 
     outquad_sync u_acknowledge_sync (
         .clk   (pclk),
-        .rst_n (presetn),
+        .rst_n (port_reset_n),
         .d     (acknowledge),
         .q     (acknowledge_sync)
     );
 
-    assign access    = psel && penable && !pready;
-    assign link_idle = (request == acknowledge_sync);
+    assign access      = psel && penable && !pready;
+    assign link_idle   = (request == acknowledge_sync);
+    assign issue       = access && !clock_dead && !busy && !restore && link_idle;
+    assign dead_access = access && clock_dead && !busy;
 
-    // Read data on pclk
-    always_comb begin
-        case (read_addr)
-            ADDR_STATUS:          read_data = clock_dead ? 8'b0000_0010
-                                                         : (snapshot | {6'd0, clock_lost, 1'b0});
-            ADDR_COARSE,
-            ADDR_FINE,
-            ADDR_STEP:            read_data = clock_dead ? 8'd0 : snapshot;
-            ADDR_CONTROL:         read_data = {5'd0, shadow_override, shadow_freeze, 1'b0};
-            ADDR_OVERRIDE_COARSE: read_data = {3'd0, shadow_coarse};
-            ADDR_OVERRIDE_FINE:   read_data = {1'b0, shadow_fine};
-            default:              read_data = 8'd0;
-        endcase
-    end
-
-    // Run each access as one handshake; a stopped clk_logic completes it at once
-    always_ff @(posedge pclk or negedge presetn) begin
-        if (!presetn) begin
-            request         <= 1'b0;
-            request_addr    <= ADDR_STATUS;
-            request_write   <= 1'b0;
-            request_data    <= 3'd0;
-            read_addr       <= ADDR_STATUS;
+    // Keep written values on pclk
+    always_ff @(posedge pclk or negedge port_reset_n) begin
+        if (!port_reset_n) begin
             shadow_coarse   <= 5'd0;
             shadow_fine     <= 7'd0;
             shadow_freeze   <= 1'b0;
             shadow_override <= 1'b0;
+        end else if ((issue || dead_access) && pwrite) begin
+            case (paddr)
+                ADDR_CONTROL:         {shadow_override, shadow_freeze} <= pwdata[2:1];
+                ADDR_OVERRIDE_COARSE: shadow_coarse <= pwdata[4:0];
+                ADDR_OVERRIDE_FINE:   shadow_fine   <= pwdata[6:0];
+                default:              ;
+            endcase
+        end
+    end
+
+    // Read data from the snapshot, or straight from the loop while clk_logic is
+    // stopped, since the loop is then still and held in reset
+    always_comb begin
+        case (read_addr)
+            ADDR_STATUS:          live_data = snapshot | {6'd0, clock_lost, 1'b0};
+            ADDR_COARSE,
+            ADDR_FINE,
+            ADDR_STEP:            live_data = snapshot;
+            ADDR_CONTROL:         live_data = {5'd0, shadow_override, shadow_freeze, 1'b0};
+            ADDR_OVERRIDE_COARSE: live_data = {3'd0, shadow_coarse};
+            ADDR_OVERRIDE_FINE:   live_data = {1'b0, shadow_fine};
+            default:              live_data = 8'd0;
+        endcase
+    end
+
+    always_comb begin
+        case (paddr)
+            ADDR_STATUS:          dead_data = (status & 8'b1111_1110) | 8'b0000_0010;
+            ADDR_COARSE:          dead_data = {3'd0, coarse};
+            ADDR_FINE:            dead_data = {1'b0, fine};
+            ADDR_STEP:            dead_data = {1'b0, step};
+            ADDR_CONTROL:         dead_data = {5'd0, shadow_override, shadow_freeze, 1'b0};
+            ADDR_OVERRIDE_COARSE: dead_data = {3'd0, shadow_coarse};
+            ADDR_OVERRIDE_FINE:   dead_data = {1'b0, shadow_fine};
+            default:              dead_data = 8'd0;
+        endcase
+    end
+
+    // Run each access as one handshake. While clk_logic is stopped an access
+    // completes at once, and a write goes to the shadows alone. When the clock
+    // returns, one CONTROL command restores the shadows before any other access,
+    // and the loop stays in reset until it is acknowledged
+    always_ff @(posedge pclk or negedge port_reset_n) begin
+        if (!port_reset_n) begin
+            request         <= 1'b0;
+            request_addr    <= ADDR_STATUS;
+            request_write   <= 1'b0;
+            request_data    <= 3'd0;
+            request_clear   <= 1'b0;
+            read_addr       <= ADDR_STATUS;
             clock_lost      <= 1'b0;
+            restore         <= 1'b0;
+            restoring       <= 1'b0;
+            loop_hold       <= 1'b0;
             busy            <= 1'b0;
             pready          <= 1'b0;
             prdata          <= 8'd0;
         end else begin
             pready <= 1'b0;
-            if (clock_dead) clock_lost <= 1'b1;
 
-            if (busy) begin
-                if (clock_dead || link_idle) begin
+            if (restoring && link_idle) begin
+                restoring <= 1'b0;
+                loop_hold <= 1'b0;
+            end
+
+            if (clock_dead) begin
+                clock_lost <= 1'b1;
+                restore    <= 1'b1;
+                restoring  <= 1'b0;
+                loop_hold  <= 1'b1;
+
+                // Match the acknowledge, which clock_dead holds in reset
+                request <= 1'b0;
+
+                // The master holds paddr until pready, so a cut-short access
+                // answers for the register it addressed
+                if (busy || dead_access) begin
                     busy   <= 1'b0;
                     pready <= 1'b1;
-                    prdata <= read_data;
+                    prdata <= pwrite ? 8'd0 : dead_data;
                 end
-            end else if (access && clock_dead) begin
-                // Drop writes while clk_logic is stopped, to keep the shadows still under an open command
-                read_addr <= paddr;
-                busy      <= 1'b1;
-            end else if (access && link_idle) begin
+            end else if (busy) begin
+                if (link_idle) begin
+                    busy   <= 1'b0;
+                    pready <= 1'b1;
+                    prdata <= live_data;
+                end
+            end else if (restore && link_idle) begin
+                request       <= ~request;
+                request_addr  <= ADDR_CONTROL;
+                request_write <= 1'b1;
+                request_data  <= {shadow_override, shadow_freeze, 1'b0};
+                request_clear <= 1'b0;
+                restore       <= 1'b0;
+                restoring     <= 1'b1;
+            end else if (issue) begin
                 request       <= ~request;
                 request_addr  <= paddr;
                 read_addr     <= paddr;
                 request_write <= pwrite;
                 request_data  <= pwdata[2:0];
+                request_clear <= pwrite && paddr == ADDR_STATUS && pwdata[1];
                 busy          <= 1'b1;
-
-                if (pwrite) begin
-                    case (paddr)
-                        ADDR_STATUS:          if (pwdata[1]) clock_lost <= 1'b0;
-                        ADDR_CONTROL:         {shadow_override, shadow_freeze} <= pwdata[2:1];
-                        ADDR_OVERRIDE_COARSE: shadow_coarse <= pwdata[4:0];
-                        ADDR_OVERRIDE_FINE:   shadow_fine   <= pwdata[6:0];
-                        default:              ;
-                    endcase
-                end
+                if (pwrite && paddr == ADDR_STATUS && pwdata[1]) clock_lost <= 1'b0;
             end
         end
     end

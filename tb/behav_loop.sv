@@ -4,16 +4,34 @@
 
 module behav_loop;
 
-    localparam real STEP_C_PS = 7.0;
+    // Line LSB: 0.93 ps on the line, 0.2325 ps a cell
+    localparam real LSB_PS     = 0.2325;
+    localparam real RESIDUE_PS = 0.15;
+    localparam real PHASE_PS   = 3.0;
 
-    // Wrapper presets: first late fine code 17 at coarse 4 (2.5 GHz) and 50 at coarse 7 (2.0 GHz)
+    // Corners: zero-code cell delay and unit step, 19.5 to 44.5 LSB. The wide
+    // line has a residue that spreads its steps from 19 LSB (15 to 16) to 45 LSB
+    localparam real FF_D0_PS     = 50.0;
+    localparam real FF_UNIT_PS   = 19.5 * LSB_PS;
+    localparam real TT_D0_PS     = 59.0;
+    localparam real TT_UNIT_PS   = 33.0 * LSB_PS;
+    localparam real SS_D0_PS     = 76.0;
+    localparam real SS_UNIT_PS   = 44.5 * LSB_PS;
+    localparam real WIDE_D0_PS   = 50.0;
+    localparam real WIDE_UNIT_PS = 38.5 * LSB_PS;
+    localparam real WIDE_RESIDUE = 6.5 * LSB_PS;
+
+    // Wrapper presets on the tt line. At 2.5 GHz the first late fine code is 44
+    // at coarse 4; at 2.0 GHz it is 51 at coarse 7 and 118 at coarse 5
     localparam int BELOW_COARSE = 4;
-    localparam int BELOW_FINE   = 17 - 8;
+    localparam int BELOW_FINE   = 44 - 8;
     localparam int ABOVE_COARSE = 7;
-    localparam int ABOVE_FINE   = 49 + 8;
-    localparam int OFFSET_FINE  = 50 + 8;
-    localparam int CLAMP_COARSE = 5;
-    localparam int CLAMP_FINE   = 0;
+    localparam int ABOVE_FINE   = 50 + 8;
+    localparam int CARRY_COARSE = 5;
+    localparam int CARRY_FINE   = 118 - 14;
+    localparam int LOW_COARSE   = 8;
+    localparam int LOW_FINE     = 0;
+    localparam int WRAPPER_STEP = 34;
 
     localparam logic [2:0] ADDR_STATUS          = 3'd0;
     localparam logic [2:0] ADDR_COARSE          = 3'd1;
@@ -23,15 +41,24 @@ module behav_loop;
     localparam logic [2:0] ADDR_OVERRIDE_COARSE = 3'd5;
     localparam logic [2:0] ADDR_OVERRIDE_FINE   = 3'd6;
 
-    localparam logic [2:0] STATE_TRACK = 3'd4;
+    localparam logic [2:0] STATE_SEARCH_SHORT = 3'd0;
+    localparam logic [2:0] STATE_TRACK        = 3'd4;
+    localparam logic [2:0] STATE_OVERRIDE     = 3'd5;
+    localparam logic [2:0] STATE_HALT         = 3'd6;
+
+    localparam int    DEFAULT_STEP = 33;
+    localparam real   LOCK_TIME_PS = 1.5e6;
 
     localparam int CAL_OK      = 0;
     localparam int CAL_FAILED  = 1;
     localparam int CAL_SKIPPED = 2;
 
-    real period_ps;
-    real step_f_ps;
-    real d0_ps = 70.0;
+    // Behavioural line
+    real period_ps   = 500.0;
+    real d0_ps       = TT_D0_PS;
+    real unit_ps     = TT_UNIT_PS;
+    real residue_ps  = RESIDUE_PS;
+    real scale       = 1.0;
 
     integer passed = 0;
     integer failed = 0;
@@ -79,7 +106,7 @@ module behav_loop;
     wire  [6:0] wrapper_fine   [4];
     wire  [3:0] wrapper_lock;
 
-    loop_wrapper #(.PRESET_COARSE(BELOW_COARSE), .PRESET_FINE(BELOW_FINE)) u_below (
+    loop_wrapper #(.PRESET_COARSE(BELOW_COARSE), .PRESET_FINE(BELOW_FINE), .PRESET_STEP(WRAPPER_STEP)) u_below (
         .clk_logic (wrapper_clk[0]),
         .pd_late   (wrapper_late[0]),
         .coarse    (wrapper_coarse[0]),
@@ -87,7 +114,7 @@ module behav_loop;
         .lock      (wrapper_lock[0])
     );
 
-    loop_wrapper #(.PRESET_COARSE(ABOVE_COARSE), .PRESET_FINE(ABOVE_FINE)) u_above (
+    loop_wrapper #(.PRESET_COARSE(ABOVE_COARSE), .PRESET_FINE(ABOVE_FINE), .PRESET_STEP(WRAPPER_STEP)) u_above (
         .clk_logic (wrapper_clk[1]),
         .pd_late   (wrapper_late[1]),
         .coarse    (wrapper_coarse[1]),
@@ -95,7 +122,7 @@ module behav_loop;
         .lock      (wrapper_lock[1])
     );
 
-    loop_wrapper #(.PRESET_COARSE(CLAMP_COARSE), .PRESET_FINE(CLAMP_FINE)) u_clamp (
+    loop_wrapper #(.PRESET_COARSE(CARRY_COARSE), .PRESET_FINE(CARRY_FINE), .PRESET_STEP(WRAPPER_STEP)) u_carry (
         .clk_logic (wrapper_clk[2]),
         .pd_late   (wrapper_late[2]),
         .coarse    (wrapper_coarse[2]),
@@ -103,11 +130,41 @@ module behav_loop;
         .lock      (wrapper_lock[2])
     );
 
-    // Line of four cells; the detector reads late when tap 4 rises while tap 0 is high
-    function automatic real line_delay(input logic [4:0] c, input logic [6:0] f);
-        return 4.0 * (d0_ps + STEP_C_PS * c + step_f_ps * f);
+    loop_wrapper #(.PRESET_COARSE(LOW_COARSE), .PRESET_FINE(LOW_FINE), .PRESET_STEP(WRAPPER_STEP)) u_low (
+        .clk_logic (wrapper_clk[3]),
+        .pd_late   (wrapper_late[3]),
+        .coarse    (wrapper_coarse[3]),
+        .fine      (wrapper_fine[3]),
+        .lock      (wrapper_lock[3])
+    );
+
+    // Power-of-two line: every selected segment adds its residue to 2^k units
+    function automatic integer ones(input logic [4:0] c);
+        return c[0] + c[1] + c[2] + c[3] + c[4];
     endfunction
 
+    function automatic real line_delay(input logic [4:0] c, input logic [6:0] f);
+        return 4.0 * scale * (d0_ps + unit_ps * c + residue_ps * ones(c) + LSB_PS * f);
+    endfunction
+
+    function automatic real line_error(input logic [4:0] c, input logic [6:0] f);
+        return line_delay(c, f) - period_ps;
+    endfunction
+
+    // Boundary class: trailing ones of the lower coarse code
+    function automatic integer boundary_class(input integer b);
+        integer n;
+        n = 0;
+        while (n < 4 && b[n]) n++;
+        return n;
+    endfunction
+
+    // Step from coarse b to b + 1 in fine LSB
+    function automatic real boundary_step(input integer b);
+        return (unit_ps + residue_ps * (ones(5'(b + 1)) - ones(5'(b)))) / LSB_PS;
+    endfunction
+
+    // The detector reads late when tap 4 rises while tap 0 is high
     function automatic logic detector(input real delay);
         real turns;
         turns = delay / period_ps;
@@ -128,14 +185,6 @@ module behav_loop;
     // Decide on the code issued at the last rising edge, for the next one
     always @(negedge clk_logic) pd_late <= detector(line_delay(coarse, fine));
 
-    loop_wrapper #(.PRESET_COARSE(ABOVE_COARSE), .PRESET_FINE(OFFSET_FINE)) u_offset (
-        .clk_logic (wrapper_clk[3]),
-        .pd_late   (wrapper_late[3]),
-        .coarse    (wrapper_coarse[3]),
-        .fine      (wrapper_fine[3]),
-        .lock      (wrapper_lock[3])
-    );
-
     genvar g;
     generate
         for (g = 0; g < 4; g++) begin : g_line
@@ -143,6 +192,30 @@ module behav_loop;
                 wrapper_late[g] <= detector(line_delay(wrapper_coarse[g], wrapper_fine[g]));
         end
     endgenerate
+
+    // Classes whose step the logic should know: the calibrated one, then every
+    // class crossed from lock
+    logic [4:0] expected_known = 5'd0;
+
+    // Watch the line on every edge while lock is asserted
+    logic   watching = 1'b0;
+    real    worst_locked_ps = 0.0;
+    integer locked_cycles = 0;
+
+    always @(posedge clk_logic) begin
+        #1;
+        if (watching && lock === 1'b1) begin
+            locked_cycles++;
+            if (line_error(coarse, fine) > worst_locked_ps)  worst_locked_ps = line_error(coarse, fine);
+            if (-line_error(coarse, fine) > worst_locked_ps) worst_locked_ps = -line_error(coarse, fine);
+        end
+    end
+
+    task automatic watch_start;
+        watching = 1'b1;
+        worst_locked_ps = 0.0;
+        locked_cycles = 0;
+    endtask
 
     // Reduce to x when any bit is x or z
     function automatic logic known(input logic [25:0] bits);
@@ -194,8 +267,32 @@ module behav_loop;
         apb(1'b1, addr, data, unused);
     endtask
 
-    // Run the product loop until lock, printing every code change
-    task automatic run_to_lock(input integer limit, output integer cycles);
+    localparam int FF   = 0;
+    localparam int TT   = 1;
+    localparam int SS   = 2;
+    localparam int WIDE = 3;
+
+    task automatic set_corner(input integer corner);
+        residue_ps = RESIDUE_PS;
+        scale      = 1.0;
+        if (corner == FF) begin
+            d0_ps   = FF_D0_PS;
+            unit_ps = FF_UNIT_PS;
+        end else if (corner == SS) begin
+            d0_ps   = SS_D0_PS;
+            unit_ps = SS_UNIT_PS;
+        end else if (corner == WIDE) begin
+            d0_ps      = WIDE_D0_PS;
+            unit_ps    = WIDE_UNIT_PS;
+            residue_ps = WIDE_RESIDUE;
+        end else begin
+            d0_ps   = TT_D0_PS;
+            unit_ps = TT_UNIT_PS;
+        end
+    endtask
+
+    // Run the product loop until lock, printing every code change when asked
+    task automatic run_to_lock(input integer limit, input logic verbose, output integer cycles);
         logic [11:0] last_code;
         last_code = 12'hfff;
         cycles = 0;
@@ -203,7 +300,7 @@ module behav_loop;
             @(posedge clk_logic);
             cycles++;
             #1;
-            if ({coarse, fine} != last_code)
+            if (verbose && {coarse, fine} != last_code)
                 $display("    cycle %4d  coarse %2d  fine %3d  state %0d  line %7.2f ps",
                          cycles, coarse, fine, dut.u_loop.state, line_delay(coarse, fine));
             last_code = {coarse, fine};
@@ -230,9 +327,8 @@ module behav_loop;
         check(held && (high - low == 1), {name, ": lock held in a two-code dither"});
     endtask
 
-    task automatic start_from_reset(input real period, input real step_f);
+    task automatic start_from_reset(input real period);
         period_ps = period;
-        step_f_ps = step_f;
         run_clock = 1'b0;
         rst_n     = 1'b0;
         presetn   = 1'b0;
@@ -245,37 +341,108 @@ module behav_loop;
     endtask
 
     // Lock from reset and check the period, STATUS and STEP
-    task automatic reset_case(input string name, input real period, input real step_f,
-                              input integer limit, input integer calibration, output integer cycles);
+    task automatic reset_case(input string name, input real period, input integer calibration,
+                              input logic verbose, output integer cycles);
         logic [7:0] status, step_read;
-        real delay, expected_step;
-        $display("%s: reset at T = %0.0f ps, cell %0.0f ps + coarse x %0.0f ps + fine x %0.2f ps",
-                 name, period, d0_ps, STEP_C_PS, step_f);
-        start_from_reset(period, step_f);
-        run_to_lock(limit, cycles);
-        delay = line_delay(coarse, fine);
-        $display("    lock after %0d logic cycles (%0.1f ns), line %0.2f ps", cycles,
-                 cycles * 8.0 * period / 1000.0, delay);
-        check(lock === 1'b1 && cycles <= limit, $sformatf("%s: lock within %0d cycles", name, limit));
-        check(delay > period - 4.0 * step_f - 0.01 && delay < period + 4.0 * step_f + 0.01,
-              $sformatf("%s: locked at one period (%0.2f ps)", name, delay));
-
+        integer limit, boundary;
+        real error, expected_step;
+        string verdict;
+        start_from_reset(period);
+        limit = $rtoi(LOCK_TIME_PS / (8.0 * period));
+        run_to_lock(limit, verbose, cycles);
+        error = line_error(coarse, fine);
         read(ADDR_STATUS, status);
         read(ADDR_STEP, step_read);
-        expected_step = STEP_C_PS / step_f;
-        $display("    STATUS 0x%02h, STEP %0d (line step %0.1f LSB)", status, step_read, expected_step);
-        check(status[0] && !status[2] && status[7:5] == STATE_TRACK,
-              {name, ": STATUS shows lock in tracking, no end-stop"});
+
+        // The calibration measured the boundary between its two coarse codes
+        boundary = dut.u_loop.cal_down ? coarse : coarse - 1;
+        expected_step = boundary_step(boundary);
+        expected_known = (calibration == CAL_OK) ? 5'd1 << boundary_class(boundary) : 5'd0;
+        verdict = $sformatf("%s: lock after %0d cycles (%0.0f ns), line %+0.2f ps, STATUS 0x%02h, STEP %0d",
+                            name, cycles, cycles * 8.0 * period / 1000.0, error, status, step_read);
+        check(lock === 1'b1 && cycles <= limit && error > -PHASE_PS && error < PHASE_PS
+              && status[0] && !status[2] && status[7:5] == STATE_TRACK,
+              {verdict, ", locked at one period within 1.5 us"});
         case (calibration)
             CAL_OK:     check(!status[3] && !status[4] && step_read >= expected_step - 2.0
                               && step_read <= expected_step + 2.0,
-                              {name, ": STEP within 2 LSB of the line step"});
-            CAL_FAILED: check(status[3] && !status[4] && step_read == 8'd48,
+                              $sformatf("%s: STEP %0d within 2 LSB of the %0d-to-%0d step, %0.1f LSB",
+                                        name, step_read, boundary, boundary + 1, expected_step));
+            CAL_FAILED: check(status[3] && !status[4] && step_read == DEFAULT_STEP,
                               {name, ": calibration failed in STATUS, default step kept"});
-            default:    check(!status[3] && status[4] && step_read == 8'd48,
+            default:    check(!status[3] && status[4] && step_read == DEFAULT_STEP,
                               {name, ": calibration skipped in STATUS, default step kept"});
         endcase
-        check_dither(64, name);
+    endtask
+
+    // Scale the whole line from its present scale to a new one, one edge at a time.
+    // A carry across a class already measured must keep lock, and the first
+    // carry across any other class must drop it
+    integer carries_up, carries_down, first_crossings, wrong_crossings;
+
+    task automatic ramp(input real target, input integer length);
+        integer i, boundary;
+        logic [4:0] last_coarse;
+        logic       last_lock;
+        logic       first;
+        real start;
+        start = scale;
+        last_coarse = coarse;
+        last_lock = lock;
+        for (i = 0; i < length; i++) begin
+            @(posedge clk_logic);
+            scale = start + (target - start) * (i + 1) / length;
+            #1;
+            if (coarse != last_coarse) begin
+                if (coarse > last_coarse) begin
+                    carries_up++;
+                    boundary = last_coarse;
+                end else begin
+                    carries_down++;
+                    boundary = coarse;
+                end
+                first = !expected_known[boundary_class(boundary)];
+                if (last_lock) begin
+                    if (first) first_crossings++;
+                    if (lock == first) wrong_crossings++;
+                    if (first) expected_known[boundary_class(boundary)] = 1'b1;
+                end
+                $display("    cycle %5d  scale %0.3f  carry %2d to %2d  class %0d %s  fine %3d  line %+6.2f ps  lock %b  known %b steps %h",
+                         i, scale, last_coarse, coarse, boundary_class(boundary), first ? "first " : "repeat",
+                         fine, line_error(coarse, fine), lock, dut.u_loop.class_known, dut.u_loop.class_steps);
+            end
+            last_coarse = coarse;
+            last_lock = lock;
+        end
+    endtask
+
+    // Ramp the whole line, then back to its start; lock must end asserted
+    task automatic drift_case(input string name, input real first, input real second);
+        logic [7:0] status;
+        carries_up = 0;
+        carries_down = 0;
+        first_crossings = 0;
+        wrong_crossings = 0;
+        write(ADDR_STATUS, 8'b10);
+        watch_start();
+        ramp(first, $rtoi(15000.0 * (first > 1.0 ? first - 1.0 : 1.0 - first)));
+        ramp(second, $rtoi(15000.0 * (second > first ? second - first : first - second)));
+        ramp(1.0, $rtoi(15000.0 * (second > 1.0 ? second - 1.0 : 1.0 - second)));
+        repeat (80) @(posedge clk_logic);
+        #1;
+        watching = 1'b0;
+        read(ADDR_STATUS, status);
+        $display("    %0d carries up, %0d down, %0d first crossings, worst line error with lock high %0.2f ps over %0d cycles",
+                 carries_up, carries_down, first_crossings, worst_locked_ps, locked_cycles);
+        check(carries_up >= 3 && carries_down >= 3 && lock && !status[1],
+              $sformatf("%s: three or more carries each way, locked at the end, no loss in STATUS (0x%02h)",
+                        name, status));
+        check(wrong_crossings == 0,
+              $sformatf("%s: lock kept across every repeat crossing, dropped at every first crossing", name));
+        check(worst_locked_ps <= PHASE_PS,
+              $sformatf("%s: line within %0.0f ps whenever lock is high (worst %0.2f ps)", name, PHASE_PS,
+                        worst_locked_ps));
+        scale = 1.0;
     endtask
 
     // Two adjacent codes over 12 cycles, changing every second cycle
@@ -301,61 +468,36 @@ module behav_loop;
         return (high - low == 1) && last_change >= 10;
     endfunction
 
-    // Ramp the cell delay and count carries; lock must hold throughout
-    task automatic drift_case(input real change_ps, input integer length);
-        integer i, up, down;
-        logic [4:0] last_coarse;
-        logic       held;
-        real start_ps;
-        start_ps = d0_ps;
-        up = 0;
-        down = 0;
-        held = 1'b1;
-        last_coarse = coarse;
-        for (i = 0; i < length; i++) begin
-            @(posedge clk_logic);
-            d0_ps = start_ps + change_ps * (i + 1) / length;
-            #1;
-            if (coarse > last_coarse) up++;
-            if (coarse < last_coarse) down++;
-            if (coarse != last_coarse)
-                $display("    cycle %5d  carry to coarse %2d  fine %3d  line %7.2f ps", i, coarse, fine,
-                         line_delay(coarse, fine));
-            last_coarse = coarse;
-            if (!lock) held = 1'b0;
-        end
-        repeat (40) @(posedge clk_logic);
-        #1;
-        if (!lock) held = 1'b0;
-        $display("    cell delay %0.1f to %0.1f ps: %0d carries up, %0d down", start_ps, d0_ps, up, down);
-        check(held && (change_ps > 0.0 ? down >= 3 && up == 0 : up >= 3 && down == 0),
-              $sformatf("drift %0.0f ps: three or more carries, lock held", change_ps));
-        check(line_delay(coarse, fine) > period_ps - 1.0 && line_delay(coarse, fine) < period_ps + 1.0,
-              $sformatf("drift %0.0f ps: still at one period (%0.2f ps)", change_ps, line_delay(coarse, fine)));
-    endtask
-
-    // Run a preset wrapper and check that it settles into a two-code dither
+    // Run a preset wrapper and check the preset, then the settled dither
     task automatic wrapper_case(input integer index, input string name, input real period,
+                                input logic [4:0] preset_coarse, input logic [6:0] preset_fine,
                                 input logic [4:0] settle_coarse, input integer dither_limit,
                                 input integer lock_limit);
         integer cycle, dither_start, lock_cycle;
-        logic       defined;
+        logic   defined;
         $display("%s: preset wrapper at T = %0.0f ps", name, period);
         period_ps = period;
-        step_f_ps = 0.12;
+        set_corner(TT);
         defined = 1'b1;
         lock_cycle = -1;
         for (cycle = 0; cycle < 200; cycle++) begin
             #(4.0 * period_ps) wrapper_clk[index] = 1'b1;
             #1;
+            if (cycle == 0) begin
+                $display("    first edge: coarse %0d, fine %0d, lock %b", wrapper_coarse[index],
+                         wrapper_fine[index], wrapper_lock[index]);
+                check(wrapper_coarse[index] == preset_coarse && wrapper_fine[index] == preset_fine
+                      && wrapper_lock[index] === 1'b0,
+                      {name, ": preset codes and lock low through the first edge"});
+            end
             coarse_history[cycle] = wrapper_coarse[index];
             history[cycle]        = wrapper_fine[index];
             if (!known({13'd0, wrapper_coarse[index], wrapper_fine[index], wrapper_lock[index]})) defined = 1'b0;
             if (wrapper_lock[index] && lock_cycle < 0) lock_cycle = cycle;
-            if (cycle < 24)
-                $display("    cycle %3d  coarse %2d  fine %3d  late %b  lock %b  line %7.2f ps", cycle,
+            if (cycle < 16)
+                $display("    cycle %3d  coarse %2d  fine %3d  late %b  lock %b  line %+7.2f ps", cycle,
                          wrapper_coarse[index], wrapper_fine[index], wrapper_late[index],
-                         wrapper_lock[index], line_delay(wrapper_coarse[index], wrapper_fine[index]));
+                         wrapper_lock[index], line_error(wrapper_coarse[index], wrapper_fine[index]));
             #(4.0 * period_ps - 1) wrapper_clk[index] = 1'b0;
         end
         check(defined, {name, ": outputs never unknown"});
@@ -366,13 +508,24 @@ module behav_loop;
             if (is_dither(cycle, settle_coarse)) dither_start = cycle;
         $display("    two-code dither from cycle %0d, lock flag at cycle %0d", dither_start, lock_cycle);
         check(dither_start >= 0 && dither_start <= dither_limit,
-              $sformatf("%s: two-code dither, each code held two cycles, from cycle %0d or earlier",
-                        name, dither_limit));
+              $sformatf("%s: two-code dither at coarse %0d, each code held two cycles, from cycle %0d or earlier",
+                        name, settle_coarse, dither_limit));
         check(lock_cycle > 0 && lock_cycle <= lock_limit,
               $sformatf("%s: lock flag within %0d cycles", name, lock_limit));
     endtask
 
-    integer lock_cycles_2g0, lock_cycles_2g5, cycles;
+    // Stop clk_logic for longer than the watchdog allows
+    task automatic stop_clock;
+        @(negedge clk_logic);
+        run_clock = 1'b0;
+        wait (dut.clock_dead === 1'b1);
+        repeat (4) @(posedge pclk);
+    endtask
+
+    integer lock_cycles [4];
+    integer cycles, i, corner;
+    logic [7:0] value;
+    string corner_names [4] = '{"ff", "tt", "ss", "wide"};
 
     // Codes one edge after an override is released
     logic [2:0]  watched_state;
@@ -380,11 +533,10 @@ module behav_loop;
 
     always @(posedge clk_logic) begin
         #1;
-        if (watched_state == 3'd5 && dut.u_loop.state != 3'd5) code_after_override = {coarse, fine};
+        if (watched_state == STATE_OVERRIDE && dut.u_loop.state != STATE_OVERRIDE)
+            code_after_override = {coarse, fine};
         watched_state = dut.u_loop.state;
     end
-
-    logic [7:0] value;
 
     initial begin
         // Wrapper outputs must be defined from time 0
@@ -395,16 +547,36 @@ module behav_loop;
                         wrapper_coarse[3], wrapper_fine[3], wrapper_lock[3]}),
               "wrappers: outputs defined at time 0");
 
-        reset_case("reset 2.0 GHz", 500.0, 0.12, 375, CAL_OK, lock_cycles_2g0);
-        // Ramp the line by over 20 % each way, then freeze across a step
-        $display("drift 2.0 GHz: cell delay ramp from lock");
-        drift_case(30.0, 3000);
-        drift_case(-60.0, 6000);
-        drift_case(30.0, 3000);
-        read(ADDR_STATUS, value);
-        check(value[0] && !value[1], $sformatf("drift: no loss of lock in STATUS (0x%02h)", value));
+        // Cold start at 21 frequencies a corner, each with its step calibration
+        for (corner = FF; corner <= WIDE; corner++) begin
+            set_corner(corner);
+            $display("cold start %s: zero-code cell %0.1f ps, unit %0.2f ps, residue %0.2f ps, fine LSB %0.4f ps a cell",
+                     corner_names[corner], d0_ps, unit_ps, residue_ps, LSB_PS);
+            for (i = 0; i <= 20; i++) begin
+                set_corner(corner);
+                reset_case($sformatf("cold start %s %0.3f GHz", corner_names[corner], 2.0 + 0.025 * i),
+                           1000.0 / (2.0 + 0.025 * i), CAL_OK, 1'b0, cycles);
+                if (i == 0) lock_cycles[corner] = cycles;
+            end
+        end
 
+        // Drift across carries at 2.0 GHz at every corner
+        for (corner = FF; corner <= WIDE; corner++) begin
+            $display("drift %s 2.0 GHz: whole line scaled 1.0, 0.8, 1.2, 1.0", corner_names[corner]);
+            set_corner(corner);
+            reset_case({"drift ", corner_names[corner], " start"}, 500.0, CAL_OK, 1'b0, cycles);
+            drift_case({"drift ", corner_names[corner], " short first"}, 0.8, 1.2);
+            $display("drift %s 2.0 GHz: whole line scaled 1.0, 1.2, 0.8, 1.0", corner_names[corner]);
+            set_corner(corner);
+            reset_case({"drift ", corner_names[corner], " start"}, 500.0, CAL_OK, 1'b0, cycles);
+            drift_case({"drift ", corner_names[corner], " long first"}, 1.2, 0.8);
+        end
+
+        // Freeze across a small move of the line
         $display("freeze 2.0 GHz: freeze, move the line by 2 ps, hold 40 cycles, release");
+        set_corner(TT);
+        reset_case("freeze start", 500.0, CAL_OK, 1'b1, cycles);
+        check_dither(64, "freeze start");
         write(ADDR_CONTROL, 8'b010);
         repeat (2) @(posedge clk_logic);
         #1;
@@ -425,21 +597,33 @@ module behav_loop;
         repeat (60) @(posedge clk_logic);
         #1;
         read(ADDR_STATUS, value);
-        check(value[0] && !value[1] && line_delay(coarse, fine) > period_ps - 1.0
-              && line_delay(coarse, fine) < period_ps + 1.0,
-              $sformatf("freeze release: re-tracked with no loss of lock (STATUS 0x%02h, line %0.2f ps)",
-                        value, line_delay(coarse, fine)));
-        d0_ps = 70.0;
+        check(value[0] && !value[1] && line_error(coarse, fine) > -1.0 && line_error(coarse, fine) < 1.0,
+              $sformatf("freeze release: re-tracked with no loss of lock (STATUS 0x%02h, line %+0.2f ps)",
+                        value, line_error(coarse, fine)));
 
-        reset_case("small line step 2.0 GHz", 500.0, 0.35, 375, CAL_FAILED, cycles);
-        reset_case("large line step 2.0 GHz", 500.0, 0.07, 375, CAL_FAILED, cycles);
-        d0_ps = 120.0;
-        reset_case("lock at coarse 0, 2.0 GHz", 500.0, 0.12, 375, CAL_SKIPPED, cycles);
-        d0_ps = 70.0;
-        reset_case("reset 2.5 GHz", 400.0, 0.12, 468, CAL_OK, lock_cycles_2g5);
+        // Lines that calibration must refuse or cannot reach
+        set_corner(TT);
+        unit_ps = 10.0 * LSB_PS;
+        reset_case("10 LSB step 2.0 GHz", 500.0, CAL_FAILED, 1'b0, cycles);
+        check_dither(64, "10 LSB step 2.0 GHz");
+
+        set_corner(TT);
+        unit_ps = 90.0 * LSB_PS;
+        reset_case("90 LSB step 2.0 GHz (fine saturates)", 500.0, CAL_FAILED, 1'b1, cycles);
+        set_corner(TT);
+        d0_ps = 118.0;
+        reset_case("lock at coarse 0, 2.0 GHz", 500.0, CAL_SKIPPED, 1'b1, cycles);
+
+        // With no calibrated step the first carry of each class drops lock,
+        // and the classes it has measured then keep it
+        $display("drift after a skipped calibration: whole line scaled 1.0, 0.75, 1.0");
+        drift_case("drift after a skipped calibration", 0.75, 1.0);
 
         // Override at about 1.55 T, then release: the search must restart and lock at T
-        $display("override release 2.5 GHz: override at coarse 12, fine 0 (line %0.2f ps)", line_delay(5'd12, 7'd0));
+        set_corner(TT);
+        reset_case("override start 2.5 GHz", 400.0, CAL_OK, 1'b0, cycles);
+        $display("override release 2.5 GHz: override at coarse 12, fine 0 (line %0.2f ps)",
+                 line_delay(5'd12, 7'd0));
         write(ADDR_OVERRIDE_COARSE, 8'd12);
         write(ADDR_OVERRIDE_FINE, 8'd0);
         write(ADDR_CONTROL, 8'b100);
@@ -452,38 +636,227 @@ module behav_loop;
             #1;
         end
         check(code_after_override == 12'd0, "override release: search restarts at minimum delay");
-        run_to_lock(468, cycles);
-        check(lock && line_delay(coarse, fine) < period_ps + 1.0 && line_delay(coarse, fine) > period_ps - 1.0,
-              $sformatf("override release: locked at one period (%0.2f ps)", line_delay(coarse, fine)));
+        run_to_lock(468, 1'b0, cycles);
+        check(lock && line_error(coarse, fine) < 1.0 && line_error(coarse, fine) > -1.0,
+              $sformatf("override release: locked at one period (%+0.2f ps)", line_error(coarse, fine)));
         read(ADDR_STATUS, value);
         check(value[0] && value[7:5] == STATE_TRACK, "override release: STATUS shows lock in tracking");
 
-        // Presets 8 LSB from the dither codes, then one 8 LSB above the first late code
-        wrapper_case(0, "wrapper 8 LSB below lock", 400.0, 5'(BELOW_COARSE), 4, 80);
-        wrapper_case(1, "wrapper 8 LSB above lock", 500.0, 5'(ABOVE_COARSE), 4, 80);
-        wrapper_case(3, "wrapper 8 LSB above the first late code", 500.0, 5'(ABOVE_COARSE), 10, 80);
-
-        // Fine at 0 with the line long: a clamp carry must step coarse down by one
-        $display("clamp carry: preset coarse 5, fine 0, line longer than T");
-        period_ps = 400.0;
-        step_f_ps = 0.12;
-        #(4.0 * period_ps) wrapper_clk[2] = 1'b1;
-        #(4.0 * period_ps) wrapper_clk[2] = 1'b0;
-        #(4.0 * period_ps) wrapper_clk[2] = 1'b1;
+        // Clock stop at 2.5 GHz, back at 2.0 GHz
+        $display("clock stop: lock at 2.5 GHz, stop clk_logic, restart at 2.0 GHz");
+        set_corner(SS);
+        reset_case("clock stop start 2.5 GHz", 400.0, CAL_OK, 1'b0, cycles);
+        read(ADDR_STATUS, value);
+        stop_clock();
+        check(lock === 1'b0, "clock stop: lock output clear while clk_logic is stopped");
+        period_ps = 500.0;
+        watch_start();
+        run_clock = 1'b1;
+        begin : restart_block
+            integer first_lock;
+            logic   searched;
+            first_lock = -1;
+            searched = 1'b0;
+            for (i = 0; i < 500 && first_lock < 0; i++) begin
+                @(posedge clk_logic);
+                #1;
+                if (dut.u_loop.state == STATE_SEARCH_SHORT && coarse == 5'd0) searched = 1'b1;
+                if (lock) first_lock = i;
+            end
+            $display("    after the restart: search from coarse 0 %b, lock at cycle %0d, line %+0.2f ps",
+                     searched, first_lock, line_error(coarse, fine));
+            check(searched && first_lock > 40,
+                  "clock restart: search from minimum delay, lock qualified afresh");
+        end
+        repeat (20) @(posedge clk_logic);
         #1;
-        $display("    after the first decision: coarse %0d, fine %0d", wrapper_coarse[2], wrapper_fine[2]);
-        check(wrapper_coarse[2] == 5'd4 && wrapper_fine[2] == 7'd48, "clamp carry: coarse 5 to 4, fine 0 to 48");
+        watching = 1'b0;
+        check(worst_locked_ps <= PHASE_PS && locked_cycles > 0,
+              $sformatf("clock restart: line within %0.0f ps whenever lock is high (worst %0.2f ps)",
+                        PHASE_PS, worst_locked_ps));
+        read(ADDR_STATUS, value);
+        check(value[1] && value[0], $sformatf("clock restart: loss of lock kept in STATUS (0x%02h)", value));
+        write(ADDR_STATUS, 8'b10);
+
+        // Writes while stopped are held and applied when the clock returns
+        $display("writes while clk_logic is stopped: OVERRIDE 12 and 40, then CONTROL override");
+        stop_clock();
+        write(ADDR_OVERRIDE_COARSE, 8'd12);
+        write(ADDR_OVERRIDE_FINE, 8'd40);
+        write(ADDR_CONTROL, 8'b100);
+        begin : held_block
+            logic [7:0] control, override_coarse, override_fine;
+            read(ADDR_CONTROL, control);
+            read(ADDR_OVERRIDE_COARSE, override_coarse);
+            read(ADDR_OVERRIDE_FINE, override_fine);
+            check(control == 8'b100 && override_coarse == 8'd12 && override_fine == 8'd40,
+                  $sformatf("held writes: CONTROL 0x%02h, OVERRIDE 0x%02h 0x%02h read back while stopped",
+                            control, override_coarse, override_fine));
+            check(dut.u_regs.override_en === 1'b0, "held writes: nothing applied while stopped");
+        end
+        run_clock = 1'b1;
+        repeat (40) @(posedge clk_logic);
+        #1;
+        check(coarse == 5'd12 && fine == 7'd40 && dut.u_loop.state == STATE_OVERRIDE && !lock,
+              $sformatf("held writes: override in force when the clock returns (coarse %0d, fine %0d, state %0d)",
+                        coarse, fine, dut.u_loop.state));
+        write(ADDR_CONTROL, 8'b000);
+        run_to_lock(468, 1'b0, cycles);
+        check(lock && line_error(coarse, fine) > -1.0 && line_error(coarse, fine) < 1.0,
+              $sformatf("held writes: override released, locked at one period (%+0.2f ps)",
+                        line_error(coarse, fine)));
+
+        // Reads back to back across the watchdog's clear, with the loop frozen so
+        // that every register has one right answer after the clock returns
+        $display("reads around the watchdog clear: STATUS read in lock, freeze, stop, then STEP, COARSE, FINE");
+        read(ADDR_STATUS, value);
+        write(ADDR_CONTROL, 8'b010);
+        read(ADDR_STATUS, value);
+        stop_clock();
+        begin : read_block
+            integer dead_reads, live_reads, wrong;
+            logic [2:0] addr;
+            logic [7:0] expected;
+            logic       was_dead;
+            dead_reads = 0;
+            live_reads = 0;
+            wrong = 0;
+            fork
+                begin
+                    repeat (6) @(posedge pclk);
+                    run_clock = 1'b1;
+                end
+                for (i = 0; i < 30; i++) begin
+                    addr = (i % 3 == 0) ? ADDR_STEP : (i % 3 == 1) ? ADDR_COARSE : ADDR_FINE;
+                    was_dead = dut.clock_dead;
+                    read(addr, value);
+                    if (was_dead) dead_reads++;
+                    else          live_reads++;
+                    expected = (addr == ADDR_STEP) ? 8'(DEFAULT_STEP) : 8'd0;
+                    if (value !== expected) begin
+                        wrong++;
+                        $display("    read %0d of register %0d returned 0x%02h", i, addr, value);
+                    end
+                end
+            join
+            $display("    %0d reads started while stopped, %0d after the clear", dead_reads, live_reads);
+            check(dead_reads > 0 && live_reads > 0 && wrong == 0,
+                  "reads around the watchdog clear: each returns the register it addressed");
+        end
+        read(ADDR_CONTROL, value);
+        check(value == 8'b010 && dut.u_regs.freeze && dut.u_loop.state == STATE_SEARCH_SHORT && coarse == 5'd0,
+              $sformatf("clock return: freeze restored and in force, CONTROL 0x%02h", value));
+        write(ADDR_CONTROL, 8'b000);
+
+        // Loss of lock returns tracking to the 4 LSB gear
+        $display("loss of lock: move the locked line by 30 ps");
+        set_corner(TT);
+        reset_case("loss start 2.0 GHz", 500.0, CAL_OK, 1'b0, cycles);
+        write(ADDR_STATUS, 8'b10);
+        d0_ps = d0_ps - 7.5;
+        while (lock) @(posedge clk_logic);
+        #1;
+        begin : loss_block
+            logic [6:0] dropped_fine;
+            integer change;
+            dropped_fine = fine;
+            @(posedge clk_logic);
+            #1;
+            change = fine - dropped_fine;
+            $display("    lock dropped at fine %0d, next fine %0d, gear %b", dropped_fine, fine, dut.u_loop.fine_gear);
+            check(change == 4 || change == -4, "loss of lock: next step is 4 LSB");
+        end
+        run_to_lock(468, 1'b0, cycles);
+        read(ADDR_STATUS, value);
+        check(lock && value[1] && line_error(coarse, fine) > -1.0 && line_error(coarse, fine) < 1.0,
+              $sformatf("loss of lock: flagged and relocked at one period (STATUS 0x%02h)", value));
+
+        // An upset into the unused state code restarts the search
+        $display("unused state: force state 7 for one edge");
+        @(posedge clk_logic);
+        #1;
+        force dut.u_loop.state = 3'd7;
+        #1;
+        release dut.u_loop.state;
+        @(posedge clk_logic);
+        #1;
+        check(dut.u_loop.state == STATE_SEARCH_SHORT && coarse == 5'd0 && fine == 7'd0 && !lock,
+              $sformatf("unused state: search restarts at minimum delay (state %0d)", dut.u_loop.state));
+        run_to_lock(468, 1'b0, cycles);
+        check(lock === 1'b1, "unused state: locked again");
+
+        // A line that reaches one period only at coarse 31
+        set_corner(TT);
+        unit_ps = 15.0 * LSB_PS;
+        d0_ps = 125.0 - 30.5 * unit_ps - 4.5 * RESIDUE_PS;
+        $display("search to coarse 31: line at fine 0 %0.2f ps at coarse 30, %0.2f ps at 31",
+                 line_delay(5'd30, 7'd0), line_delay(5'd31, 7'd0));
+        start_from_reset(500.0);
+        begin : top_block
+            integer highest;
+            highest = 0;
+            cycles = 0;
+            while (dut.u_loop.state < 3'd2 && cycles < 200) begin
+                @(posedge clk_logic);
+                #1;
+                cycles++;
+                if (coarse > highest) highest = coarse;
+            end
+            check(highest == 31 && dut.u_loop.state == 3'd2 && coarse == 5'd30,
+                  $sformatf("search to coarse 31: tests 31 and hands over at 30 (highest %0d, state %0d, coarse %0d)",
+                            highest, dut.u_loop.state, coarse));
+        end
+        run_to_lock(468, 1'b0, cycles);
+        check(lock && line_error(coarse, fine) > -1.0 && line_error(coarse, fine) < 1.0,
+              $sformatf("search to coarse 31: locked at one period (%+0.2f ps)", line_error(coarse, fine)));
+
+        // A line that never reaches one period stops at coarse 31
+        d0_ps = d0_ps - 5.0;
+        $display("end-stop: line at coarse 31, fine 0 %0.2f ps", line_delay(5'd31, 7'd0));
+        start_from_reset(500.0);
+        repeat (150) @(posedge clk_logic);
+        #1;
+        read(ADDR_STATUS, value);
+        check(coarse == 5'd31 && value[2] && value[7:5] == STATE_HALT && !lock,
+              $sformatf("end-stop: halts at coarse 31 with the flag (STATUS 0x%02h)", value));
+        write(ADDR_CONTROL, 8'b001);
+        read(ADDR_STATUS, value);
+        check(value[7:5] <= 3'd1 && !value[2],
+              $sformatf("end-stop: restart leaves the halt and searches again (STATUS 0x%02h)", value));
+        run_clock = 1'b0;
+
+        // Presets 8 LSB from the dither codes, then one that carries up on its way
+        wrapper_case(0, "wrapper 8 LSB below lock", 400.0, 5'(BELOW_COARSE), 7'(BELOW_FINE),
+                     5'(BELOW_COARSE), 4, 80);
+        wrapper_case(1, "wrapper 8 LSB above lock", 500.0, 5'(ABOVE_COARSE), 7'(ABOVE_FINE),
+                     5'(ABOVE_COARSE), 4, 80);
+        wrapper_case(2, "wrapper carry by PRESET_STEP", 500.0, 5'(CARRY_COARSE), 7'(CARRY_FINE),
+                     5'(CARRY_COARSE + 1), 12, 80);
+
+        // Fine below the carry threshold: the first decision carries down by PRESET_STEP
+        $display("wrapper low fine: preset coarse %0d, fine %0d", LOW_COARSE, LOW_FINE);
+        period_ps = 500.0;
+        set_corner(TT);
+        #(4.0 * period_ps) wrapper_clk[3] = 1'b1;
+        #(4.0 * period_ps) wrapper_clk[3] = 1'b0;
+        #(4.0 * period_ps) wrapper_clk[3] = 1'b1;
+        #1;
+        $display("    after the first decision: coarse %0d, fine %0d", wrapper_coarse[3], wrapper_fine[3]);
+        check(wrapper_coarse[3] == 5'(LOW_COARSE - 1) && wrapper_fine[3] == 7'(LOW_FINE + WRAPPER_STEP),
+              $sformatf("wrapper low fine: carry to coarse %0d, fine %0d", LOW_COARSE - 1,
+                        LOW_FINE + WRAPPER_STEP));
         repeat (150) begin
-            #(4.0 * period_ps - 1) wrapper_clk[2] = 1'b0;
-            #(4.0 * period_ps) wrapper_clk[2] = 1'b1;
+            #(4.0 * period_ps - 1) wrapper_clk[3] = 1'b0;
+            #(4.0 * period_ps) wrapper_clk[3] = 1'b1;
             #1;
         end
-        check(wrapper_lock[2] && line_delay(wrapper_coarse[2], wrapper_fine[2]) < period_ps + 1.0
-              && line_delay(wrapper_coarse[2], wrapper_fine[2]) > period_ps - 1.0,
-              "clamp carry: locked at one period");
+        check(wrapper_lock[3] && line_error(wrapper_coarse[3], wrapper_fine[3]) < 1.0
+              && line_error(wrapper_coarse[3], wrapper_fine[3]) > -1.0,
+              "wrapper low fine: locked at one period");
 
-        $display("lock time at 2.0 GHz: %0d logic cycles (%0.1f ns)", lock_cycles_2g0, lock_cycles_2g0 * 4.0);
-        $display("lock time at 2.5 GHz: %0d logic cycles (%0.1f ns)", lock_cycles_2g5, lock_cycles_2g5 * 3.2);
+        for (corner = FF; corner <= WIDE; corner++)
+            $display("lock time %s at 2.0 GHz: %0d logic cycles (%0.1f ns)", corner_names[corner],
+                     lock_cycles[corner], lock_cycles[corner] * 4.0);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "behavioural loop failed");
         $finish;

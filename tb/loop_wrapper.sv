@@ -1,28 +1,36 @@
 // Loop bench preset wrapper
 //
-// The loop starts in tracking before calibration (carries held off), at 4 LSB a
-// decision, with the codes at PRESET_COARSE and PRESET_FINE. The preset holds from
-// time 0 through the first rising edge of clk_logic and is released at the falling
-// edge after it, so the first decision acted on is the one that saw the preset codes.
+// The loop starts in tracking with its step calibration done, so carries are
+// enabled with STEP = PRESET_STEP and no calibration move follows. It starts at
+// 4 LSB a decision, with lock low and the codes at PRESET_COARSE and PRESET_FINE.
+// The preset holds from time 0 through the first rising edge of clk_logic and is
+// released at the falling edge after it, so the first decision acted on is the
+// one that saw the preset codes.
 //
 // Forced registers:
-//   u_logic.reset_chain      held at 00 (internal reset asserted) so that every other
-//                            clk_logic register takes its reset value at the first edge,
-//                            then set to 11 and released
-//   u_logic.u_loop.state     ACQUIRE (tracking before calibration)
-//   u_logic.u_loop.coarse    PRESET_COARSE
-//   u_logic.u_loop.fine      PRESET_FINE
-//   u_logic.u_loop.lock      0
-//   u_logic.u_regs.request   0 (no register command, since pclk never runs)
-//   u_logic.u_regs.clock_dead 0 (the clk_logic watchdog runs on pclk, which is tied low)
+//   u_logic.loop_reset_chain       held at 00 (internal resets asserted) so that
+//   u_logic.command_reset_chain    every other clk_logic register takes its reset
+//   u_logic.watchdog_reset_chain   value at the first edge, then set to 11 and released
+//   u_logic.u_loop.state           TRACK (tracking after calibration)
+//   u_logic.u_loop.coarse          PRESET_COARSE
+//   u_logic.u_loop.fine            PRESET_FINE
+//   u_logic.u_loop.step            PRESET_STEP
+//   u_logic.u_loop.class_steps     PRESET_STEP in each of its five 7-bit fields
+//   u_logic.u_loop.class_known     all ones (every carry is taken as measured, so it
+//                                  keeps the tracking gear and lock)
+//   u_logic.u_loop.lock            0
+//   u_logic.u_regs.request         0 (no register command, since pclk never runs)
+//   u_logic.u_regs.clock_dead      0 (the clk_logic watchdog runs on pclk, which is tied low)
+//   u_logic.u_regs.loop_hold       0 (the loop's hold after a clock stop, also on pclk)
 // A released register keeps its forced value until its next assignment, and the
-// two pclk registers are never assigned again.
+// three pclk registers are never assigned again.
 
 `timescale 1ps / 1ps
 
 module loop_wrapper #(
     parameter int PRESET_COARSE = 0,
-    parameter int PRESET_FINE   = 64
+    parameter int PRESET_FINE   = 64,
+    parameter int PRESET_STEP   = 33
 ) (
     input  wire       clk_logic,
     input  wire       pd_late,
@@ -31,7 +39,7 @@ module loop_wrapper #(
     output wire       lock
 );
 
-    localparam logic [2:0] ACQUIRE = 3'd2;
+    localparam logic [2:0] TRACK = 3'd4;
 
     // Hold the last known input levels through the bridges' unknown band, where
     // 0-x-1 would count as two rising edges and step the loop twice
@@ -61,25 +69,39 @@ module loop_wrapper #(
 
     // Preset, then hand the registers back to the logic
     initial begin
-        force u_logic.reset_chain       = 2'b00;
-        force u_logic.u_loop.state      = ACQUIRE;
-        force u_logic.u_loop.coarse     = 5'(PRESET_COARSE);
-        force u_logic.u_loop.fine       = 7'(PRESET_FINE);
-        force u_logic.u_loop.lock       = 1'b0;
-        force u_logic.u_regs.request    = 1'b0;
-        force u_logic.u_regs.clock_dead = 1'b0;
+        force u_logic.loop_reset_chain       = 2'b00;
+        force u_logic.command_reset_chain    = 2'b00;
+        force u_logic.watchdog_reset_chain   = 2'b00;
+        force u_logic.u_loop.state           = TRACK;
+        force u_logic.u_loop.coarse          = 5'(PRESET_COARSE);
+        force u_logic.u_loop.fine            = 7'(PRESET_FINE);
+        force u_logic.u_loop.step            = 7'(PRESET_STEP);
+        force u_logic.u_loop.class_steps     = {5{7'(PRESET_STEP)}};
+        force u_logic.u_loop.class_known     = 5'b11111;
+        force u_logic.u_loop.lock            = 1'b0;
+        force u_logic.u_regs.request         = 1'b0;
+        force u_logic.u_regs.clock_dead      = 1'b0;
+        force u_logic.u_regs.loop_hold       = 1'b0;
 
         @(posedge clk_level);
         @(negedge clk_level);
 
-        force u_logic.reset_chain = 2'b11;
-        release u_logic.reset_chain;
+        force u_logic.loop_reset_chain     = 2'b11;
+        force u_logic.command_reset_chain  = 2'b11;
+        force u_logic.watchdog_reset_chain = 2'b11;
+        release u_logic.loop_reset_chain;
+        release u_logic.command_reset_chain;
+        release u_logic.watchdog_reset_chain;
         release u_logic.u_loop.state;
         release u_logic.u_loop.coarse;
         release u_logic.u_loop.fine;
+        release u_logic.u_loop.step;
+        release u_logic.u_loop.class_steps;
+        release u_logic.u_loop.class_known;
         release u_logic.u_loop.lock;
         release u_logic.u_regs.request;
         release u_logic.u_regs.clock_dead;
+        release u_logic.u_regs.loop_hold;
     end
 
 endmodule

@@ -469,6 +469,20 @@ module behav_loop;
     endfunction
 
     // Run a preset wrapper and check the preset, then the settled dither
+    // Internal state of a preset wrapper's logic
+    function automatic logic [13:0] wrapper_state(input integer index);
+        case (index)
+            0:       return {u_below.u_logic.u_loop.state, u_below.u_logic.u_loop.fine_gear,
+                             u_below.u_logic.u_loop.class_known, u_below.u_logic.u_loop.step[4:0]};
+            1:       return {u_above.u_logic.u_loop.state, u_above.u_logic.u_loop.fine_gear,
+                             u_above.u_logic.u_loop.class_known, u_above.u_logic.u_loop.step[4:0]};
+            2:       return {u_carry.u_logic.u_loop.state, u_carry.u_logic.u_loop.fine_gear,
+                             u_carry.u_logic.u_loop.class_known, u_carry.u_logic.u_loop.step[4:0]};
+            default: return {u_low.u_logic.u_loop.state, u_low.u_logic.u_loop.fine_gear,
+                             u_low.u_logic.u_loop.class_known, u_low.u_logic.u_loop.step[4:0]};
+        endcase
+    endfunction
+
     task automatic wrapper_case(input integer index, input string name, input real period,
                                 input logic [4:0] preset_coarse, input logic [6:0] preset_fine,
                                 input logic [4:0] settle_coarse, input integer dither_limit,
@@ -487,8 +501,9 @@ module behav_loop;
                 $display("    first edge: coarse %0d, fine %0d, lock %b", wrapper_coarse[index],
                          wrapper_fine[index], wrapper_lock[index]);
                 check(wrapper_coarse[index] == preset_coarse && wrapper_fine[index] == preset_fine
-                      && wrapper_lock[index] === 1'b0,
-                      {name, ": preset codes and lock low through the first edge"});
+                      && wrapper_lock[index] === 1'b0
+                      && wrapper_state(index) == {STATE_TRACK, 1'b0, 5'b11111, 5'(WRAPPER_STEP)},
+                      {name, ": preset codes, tracking, STEP, 4 LSB gear and lock low through the first edge"});
             end
             coarse_history[cycle] = wrapper_coarse[index];
             history[cycle]        = wrapper_fine[index];
@@ -707,40 +722,48 @@ module behav_loop;
                         line_error(coarse, fine)));
 
         // Reads back to back across the watchdog's clear, with the loop frozen so
-        // that every register has one right answer after the clock returns
+        // that every register has one right answer after the clock returns. The
+        // restart moves by a pclk cycle each round to sweep the clear across a read
         $display("reads around the watchdog clear: STATUS read in lock, freeze, stop, then STEP, COARSE, FINE");
         read(ADDR_STATUS, value);
         write(ADDR_CONTROL, 8'b010);
-        read(ADDR_STATUS, value);
-        stop_clock();
         begin : read_block
-            integer dead_reads, live_reads, wrong;
+            integer dead_reads, live_reads, across, wrong, delay;
             logic [2:0] addr;
             logic [7:0] expected;
             logic       was_dead;
             dead_reads = 0;
             live_reads = 0;
+            across = 0;
             wrong = 0;
-            fork
-                begin
-                    repeat (6) @(posedge pclk);
-                    run_clock = 1'b1;
-                end
-                for (i = 0; i < 30; i++) begin
-                    addr = (i % 3 == 0) ? ADDR_STEP : (i % 3 == 1) ? ADDR_COARSE : ADDR_FINE;
-                    was_dead = dut.clock_dead;
-                    read(addr, value);
-                    if (was_dead) dead_reads++;
-                    else          live_reads++;
-                    expected = (addr == ADDR_STEP) ? 8'(DEFAULT_STEP) : 8'd0;
-                    if (value !== expected) begin
-                        wrong++;
-                        $display("    read %0d of register %0d returned 0x%02h", i, addr, value);
+            for (delay = 2; delay < 10; delay++) begin
+                read(ADDR_STATUS, value);
+                stop_clock();
+                fork
+                    begin
+                        repeat (delay) @(posedge pclk);
+                        run_clock = 1'b1;
                     end
-                end
-            join
-            $display("    %0d reads started while stopped, %0d after the clear", dead_reads, live_reads);
-            check(dead_reads > 0 && live_reads > 0 && wrong == 0,
+                    for (i = 0; i < 12; i++) begin
+                        addr = (i % 3 == 0) ? ADDR_STEP : (i % 3 == 1) ? ADDR_COARSE : ADDR_FINE;
+                        was_dead = dut.clock_dead;
+                        read(addr, value);
+                        if (was_dead && !dut.clock_dead) across++;
+                        if (was_dead) dead_reads++;
+                        else          live_reads++;
+                        expected = (addr == ADDR_STEP) ? 8'(DEFAULT_STEP) : 8'd0;
+                        if (value !== expected) begin
+                            wrong++;
+                            $display("    restart after %0d: read %0d of register %0d returned 0x%02h",
+                                     delay, i, addr, value);
+                        end
+                    end
+                join
+                repeat (20) @(posedge clk_logic);
+            end
+            $display("    %0d reads started while stopped, %0d of them ending after the clear, %0d after it",
+                     dead_reads, across, live_reads);
+            check(across > 0 && live_reads > 0 && wrong == 0,
                   "reads around the watchdog clear: each returns the register it addressed");
         end
         read(ADDR_CONTROL, value);

@@ -177,11 +177,17 @@ module reset_test;
         check(done && value[1] && !value[0] && lock == 1'b0,
               $sformatf("clk_logic stopped: STATUS 0x%02h, loss of lock set, lock clear", value));
         apb(1'b1, 3'd4, 8'b010, value, done);
-        check(done, "clk_logic stopped: write completes");
+        check(done && dut.u_regs.freeze === 1'b0, "clk_logic stopped: write completes, held");
+        apb(1'b0, 3'd4, 8'd0, value, done);
+        check(done && value == 8'b010, $sformatf("clk_logic stopped: CONTROL reads back 0x%02h", value));
         clock_on = 1'b1;
         repeat (20) @(posedge clk_logic);
         apb(1'b0, 3'd1, 8'd0, value, done);
         check(done && known({14'd0, value}), "clk_logic restarted: read completes");
+        apb(1'b0, 3'd4, 8'd0, value, done);
+        check(done && value == 8'b010 && dut.u_regs.freeze === 1'b1,
+              "clk_logic restarted: held freeze in force, CONTROL reads it");
+        apb(1'b1, 3'd4, 8'b000, value, done);
         apb(1'b1, 3'd0, 8'b10, value, done);
         apb(1'b0, 3'd0, 8'd0, value, done);
         check(done && !value[1], $sformatf("loss of lock clears on write (STATUS 0x%02h)", value));
@@ -197,6 +203,87 @@ module reset_test;
             end
             check(!false_dead, "pclk at half clk_logic: clk_logic never reported stopped");
             pclk_half = 3500;
+        end
+
+        // Logic reset alone after an odd number of accesses: nothing may replay
+        $display("logic reset with the last command a freeze");
+        apb(1'b1, 3'd4, 8'b010, value, done);
+        if (dut.u_regs.request !== 1'b1) begin
+            apb(1'b0, 3'd0, 8'd0, value, done);
+            apb(1'b1, 3'd4, 8'b010, value, done);
+        end
+        check(dut.u_regs.request === 1'b1 && dut.u_regs.freeze === 1'b1, "freeze in force, request toggled");
+        #1000;
+        rst_n = 1'b0;
+        #20000;
+        @(negedge clk_logic);
+        rst_n = 1'b1;
+        begin : replay_block
+            logic replayed;
+            replayed = 1'b0;
+            repeat (40) begin
+                @(posedge clk_logic);
+                #1;
+                if (dut.u_regs.freeze !== 1'b0) replayed = 1'b1;
+            end
+            apb(1'b0, 3'd4, 8'd0, value, done);
+            check(done && !replayed && value == 8'd0,
+                  $sformatf("logic reset: no command replayed, CONTROL reads 0x%02h", value));
+        end
+
+        // A write made after pclk's release but before clk_logic's must be kept
+        $display("logic reset released while clk_logic is held");
+        @(negedge clk_logic);
+        clock_on = 1'b0;
+        rst_n = 1'b0;
+        #20000;
+        rst_n = 1'b1;
+        repeat (3) @(posedge pclk);
+        fork
+            apb(1'b1, 3'd4, 8'b010, value, done);
+            begin
+                repeat (12) @(posedge pclk);
+                clock_on = 1'b1;
+            end
+        join
+        check(done && dut.u_regs.clock_dead === 1'b0, "logic reset: write completes once clk_logic runs");
+        repeat (4) @(posedge clk_logic);
+        apb(1'b0, 3'd4, 8'd0, value, done);
+        check(done && value == 8'b010 && dut.u_regs.freeze === 1'b1,
+              $sformatf("logic reset: write kept, in force, CONTROL reads 0x%02h", value));
+
+        // Register port reset alone clears the commands in force, not the loop
+        $display("register port reset alone");
+        begin : port_block
+            logic loop_reset;
+            loop_reset = 1'b0;
+            fork
+                begin
+                    #1000;
+                    presetn = 1'b0;
+                    #20000;
+                    presetn = 1'b1;
+                end
+                repeat (12) begin
+                    @(posedge pclk);
+                    if (dut.loop_reset_chain !== 2'b11) loop_reset = 1'b1;
+                end
+            join
+            repeat (4) @(posedge clk_logic);
+            apb(1'b0, 3'd4, 8'd0, value, done);
+            check(done && value == 8'd0 && dut.u_regs.freeze === 1'b0 && !loop_reset,
+                  $sformatf("port reset: freeze cleared, CONTROL reads 0x%02h, loop not reset", value));
+        end
+
+        // Plant an unknown fine bit on request, to show that the watch catches it
+        if ($test$plusargs("plant_unknown")) begin
+            $display("planting an unknown fine bit for one logic cycle");
+            @(posedge clk_logic);
+            #1;
+            force dut.u_loop.fine[0] = 1'bx;
+            @(posedge clk_logic);
+            #1;
+            release dut.u_loop.fine[0];
         end
 
         // Reset again in mid-run

@@ -10,12 +10,16 @@ mkdir -p "$out"
 echo "compiling reset_test" >&2
 iverilog -g2012 -o "$out/reset_test.vvp" -s reset_test "$root"/rtl/*.sv "$root/tb/reset_test.sv"
 
-# Run; vvp exits non-zero on $fatal
-echo "running reset_test" >&2
-vvp -n "$out/reset_test.vvp" | tee "$out/reset_test.log"
+# Run, passing any plusargs on; vvp exits non-zero on $fatal
+log="$out/reset_test.log"
+if [ "$#" -gt 0 ]; then
+    log="$out/reset_test_planted.log"
+fi
+echo "running reset_test $*" >&2
+vvp -n "$out/reset_test.vvp" "$@" | tee "$log"
 
 # Require the summary line, so that a crash or a cut-off run never passes
-summary="$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/reset_test.log" | tail -n 1 || true)"
+summary="$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" | tail -n 1 || true)"
 if [ -z "$summary" ]; then
     echo "reset_test: no summary line" >&2
     exit 1

@@ -407,9 +407,9 @@ module behav_loop;
                     if (lock == first) wrong_crossings++;
                     if (first) expected_known[boundary_class(boundary)] = 1'b1;
                 end
-                $display("    cycle %5d  scale %0.3f  carry %2d to %2d  class %0d %s  fine %3d  line %+6.2f ps  lock %b  known %b steps %h",
+                $display("    cycle %5d  scale %0.3f  carry %2d to %2d  class %0d %s  fine %3d  line %+6.2f ps  lock %b  measured classes %b",
                          i, scale, last_coarse, coarse, boundary_class(boundary), first ? "first " : "repeat",
-                         fine, line_error(coarse, fine), lock, dut.u_loop.class_known, dut.u_loop.class_steps);
+                         fine, line_error(coarse, fine), lock, dut.u_loop.class_known);
             end
             last_coarse = coarse;
             last_lock = lock;

@@ -98,7 +98,8 @@ module outquad_loop (
     logic lock_lost, end_lost;
     logic signed [7:0] band_offset;
     logic in_band, settled;
-    logic signed [10:0] balance_next, measured, rounded;
+    logic signed [10:0] balance_next, measured;
+    logic signed [11:0] rounded;
     logic step_accepted;
     logic [9:0] window_total;
     logic window_end;
@@ -181,7 +182,7 @@ module outquad_loop (
     assign balance_next  = (state == ACQUIRE) ? balance + $signed({4'd0, fine})
                                               : balance - $signed({4'd0, fine});
     assign measured      = cal_down ? -balance_next : balance_next;
-    assign rounded       = (measured + 11'sd4) >>> 3;
+    assign rounded       = ($signed({measured[10], measured}) + 12'sd4) >>> 3;
     assign step_accepted = (rounded >= STEP_MIN) && (rounded <= STEP_MAX);
 
     // Search by majority of three decisions

@@ -116,3 +116,122 @@ names a bench that is not built yet; signoff/pending lists it.
        steps 4 LSB a decision until the first reversal.
      - Behavioural closed-loop test in Icarus (tests/test_logic.py): freeze holds the codes and the lock
        flag, and drift across carries keeps lock with no loss of lock in STATUS.
+
+Second round
+------------
+
+The first loop was read as built, netlists, benches, measurement code and RTL, with short block simulations
+and Icarus runs where a case needed a number. The plan was revised, and the revision was read once more with
+only the specification, its limits and the first loop's figures. Rows 9 to 24 are that round's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Tap 0 was driven from a small inverter with one wire load, taps 1 to 4 from the loaded fine node with
+       three, so tap 0 rose 0.9 to 3.0 ps faster than tap 4 at the lock codes and the loop settled 0.75 to
+       1.36 ps short with both dither codes negative.
+     - high
+     - One wire load per net, at its driver. The receiver's output path copies a cell's own (the fine stage
+       at the mid code, then the tap driver), and every tap drives the same six loads.
+     - COVERED_9
+   * - 10
+     - The fine stage's rise minus fall reached -4.2 ps a cell at ss, and no fin ratio of a single driver
+       with one bank trims it.
+     - high
+     - The bank is split in two equal halves on two nodes of opposite polarity, so each edge sees one rising
+       and one falling half.
+     - COVERED_10
+   * - 11
+     - Spine path mismatch was 0.80 ps rms against 0.45 ps, 78 % of it in the roots' 8/8-fin first stages.
+     - high
+     - The root's first stage is sized for matching first.
+     - COVERED_11
+   * - 12
+     - The segment residue o (0.79, 1.03 and 0.52 ps at tt, ss and ff) spread the coarse steps from 19 to
+       45 fine LSB, so one calibrated step misfit other boundaries.
+     - high
+     - Segment outputs carry the same wire as multiplexer outputs, and o is held under 0.15 ps. The logic
+       also learns one step for each of the five boundary classes of a power-of-two line.
+     - COVERED_12
+   * - 13
+     - Step calibration refused correct steps under its 24 LSB floor, and its 48 LSB default then put
+       carries 13.6 to 22.8 ps off with lock high.
+     - high
+     - Default 33 LSB, acceptance 12 to 80 LSB.
+     - Behavioural closed-loop test in Icarus (tests/test_logic.py): cold start at 21 frequencies from 2.0
+       to 2.5 GHz on lines with tt, ss, ff and widely spread steps, STEP within 2 LSB of the calibrated
+       boundary's step. The logic bench against the model is *to come*.
+   * - 14
+     - After a carry, tracking restarted in the 4 LSB gear and threw a well-landed line 3.3 ps off for two
+       or three cycles with lock high.
+     - high
+     - A carry across a boundary class whose step is measured keeps lock and the 1 LSB gear. The first
+       carry across any other class drops lock (without loss of lock) and restarts in the 4 LSB gear.
+     - Behavioural closed-loop test: plus and minus 20 % drift ramps in both orders on each line, worst
+       error with lock high 2.00 ps (tt line) to 2.42 ps (widely spread steps), no loss of lock.
+   * - 15
+     - A reset of the logic alone replayed or dropped the last register command.
+     - high
+     - rst_n resets both clock domains, released by a synchroniser in each.
+     - Icarus reset test: a freeze written before a logic reset does not come back after it, and CONTROL
+       reads back what is in force.
+   * - 16
+     - Writes made while clk_logic was stopped completed but were dropped.
+     - high
+     - Writes to CONTROL, OVERRIDE_COARSE and OVERRIDE_FINE during a stop are held, read back as written,
+       and applied together when the clock returns.
+     - Icarus reset test: an override written during the stop takes effect when the clock returns.
+   * - 17
+     - After a clock stop the lock pin came back from the old lock state with the line 95 ps short.
+     - high
+     - The loop is held in reset while clk_logic is stopped, so it searches again and qualifies lock afresh.
+     - Behavioural closed-loop test: a stop at 2.5 GHz and a restart at 2.0 GHz search from coarse 0 and
+       lock at one period.
+   * - 18
+     - A read taken as the watchdog cleared returned STATUS for a COARSE read.
+     - medium
+     - During a stop, reads answer at once from the loop's reset state, each from the register it addressed.
+     - Icarus reset test: 96 reads swept across the watchdog's clear each return their own register.
+   * - 19
+     - The loop bench judged lock only before the logic's own calibration moved coarse, and printed a static
+       phase error for a loop that was not locked.
+     - high
+     - The bench's wrapper presets calibration done with the step measured on the same transistors. The
+       bench judges the whole run's tail, fails on any coarse move and prints no phase error unless locked.
+     - COVERED_19
+   * - 20
+     - A fixed run of 14 logic cycles showed lock for only some starting distances D.
+     - high
+     - The preset is D = 4m + 2 LSB below the estimated first late code, and the run is sized for the
+       worst D the estimate allows.
+     - COVERED_20
+   * - 21
+     - The model left out the detector's offset and the tap slew offset, which decide both model rows.
+     - high
+     - The model carries both offsets and a fine table every 4 codes around lock.
+     - The edge model and the loop bench's trajectory_error_pct and settled_phase_error_pct are *to come*.
+   * - 22
+     - The cell bench dropped every pulse under 0.2 T without a word, which hid two runts of 39 and 33 ps at
+       ss.
+     - high
+     - Every dropped pulse is counted and logged, and a pulse under 0.4 T at a code inside the quiet window
+       fails the bench.
+     - COVERED_22
+   * - 23
+     - The repairs added about 7 to 14 ps to the ss zero-code delay against a target of about 86 ps.
+     - high
+     - The 86 ps was divided before the change (doc/notes/zero-code-budget.md), the zero-code path stays on
+       slvt, and every tap load is on the cell bench.
+     - COVERED_23
+   * - 24
+     - The CI budget did not close: the benches to come added about 450 CPU minutes.
+     - medium
+     - CI stays under 80 minutes on 8 cores, from CPU time measured on the revised netlists.
+     - doc/notes/ci-time.md, from the report.json of the clean-clone run.

@@ -55,24 +55,87 @@ def progress(message):
     print(message, file=sys.stderr, flush=True)
 
 
-_FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+# Log lines that void a run, and the warnings among them that don't
+_FATAL = re.compile(r"(?i)error|fatal|failed|timestep too small|aborted|interrupted|no simulations run|singular|"
                     r"is not a valid|undefined parameter|unable to open|too (few|many) parameters|can't find")
+# Gmin stepping may fail, with singular-matrix warnings, before source stepping finds the operating
+# point. A point that is never found ends in error lines, which are not excused.
+_HARMLESS = re.compile(r"(?i)unrecognized parameter|model issue|^\s*\.model|warning: singular matrix"
+                       r"|warning: (dynamic|true) gmin stepping failed")
+_POINTS = re.compile(r"(?im)^\s*transient time-?points\s*=\s*(\d+)\s*$")
+_END = re.compile(r"(?im)^\s*tran_end\s*=\s*(\S+)\s*$")
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# Control lines that put the time-point count and the last time point in the log
+ACCOUNTING = "rusage trantime tranpoints traniter\nlet tran_end = time[length(time)-1]\nprint tran_end"
 
 
-def ngspice(deck_path, log_path):
-    """Run one ngspice batch job, single-threaded, and return its log text and CPU seconds."""
+def spice_number(word):
+    """A SPICE number such as 2.5e-9, 500p or 1.2meg."""
+    match = re.fullmatch(r"(?i)\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*", str(word))
+    if not match:
+        raise BenchError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * _SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+def time_points(text):
+    """The transient time-point count that rusage wrote to a log."""
+    found = _POINTS.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} transient time-point lines in the log, expected 1")
+    return int(found[0])
+
+
+def check_log(text, stop=None):
+    """Raise on a failure line, a missing time-point count or, when stop is given, a run that ended early."""
+    for line in text.splitlines():
+        if _FATAL.search(line) and not _HARMLESS.search(line):
+            raise BenchError(f"failure line: {line.strip()}")
+    points = time_points(text)
+    if points < 2:
+        raise BenchError(f"only {points} transient time points")
+    if stop is None:
+        return points
+
+    # compare the last time point with the planned stop
+    ends = _END.findall(text)
+    if len(ends) != 1:
+        raise BenchError(f"{len(ends)} tran_end lines in the log, expected 1")
+    try:
+        end = float(ends[0])
+    except ValueError:
+        raise BenchError(f"tran_end is not a number: {ends[0]!r}") from None
+    if not end >= stop * (1 - 1e-5):
+        raise BenchError(f"the run stopped at {end:.6e} s, planned {stop:.6e} s")
+    return points
+
+
+def ngspice(deck_path, log_path, stop=None):
+    """Run one ngspice batch job in the deck's folder and return its log text and CPU seconds.
+
+    The deck's control block must print the time-point count, and with stop given the last time
+    point too (ACCOUNTING after its run line).
+    """
+    deck_path, log_path = Path(deck_path), Path(log_path)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                              cwd=Path(deck_path).parent)
+    try:
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=log, stderr=subprocess.STDOUT,
+                                  cwd=deck_path.parent)
+    except FileNotFoundError as error:
+        raise BenchError(f"ngspice can't run: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = Path(log_path).read_text(errors="replace")
-    failed = _FATAL.search(text)
-    if done.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {deck_path.name}: {reason}; see {log_path}")
+
+    # judge the log, not only the exit code
+    try:
+        if done.returncode != 0:
+            raise BenchError(f"exit code {done.returncode}")
+        check_log(text, stop)
+    except BenchError as error:
+        raise BenchError(f"ngspice failed on {deck_path.name}: {error}; see {log_path}") from None
     progress(f"{deck_path.name}: {cpu:.0f} CPU s, {time.monotonic() - start:.0f} s")
     return text, cpu
 

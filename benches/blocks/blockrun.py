@@ -1,14 +1,14 @@
 """Corner header and ngspice runner for the block checks"""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import common  # noqa: E402
 from model.measure import MeasureError, crossings, duty_cycle, load_wrdata  # noqa: E402,F401
 
 MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{process}.pm"
@@ -20,14 +20,6 @@ CORNERS = {
     "ss": dict(process="SS", vdd=0.665, temp=100, rscale=1.15, cscale=1.10),
     "ff": dict(process="FF", vdd=0.735, temp=0, rscale=0.85, cscale=0.90),
 }
-
-# ngspice log lines that mean the run is not to be trusted
-FAILURES = re.compile(r"error|failed|timestep too small|interrupted|no simulations run|singular", re.IGNORECASE)
-# Gmin stepping may fail, with singular-matrix warnings, before source stepping finds the operating
-# point. A point that is never found ends in error lines, which are not excused.
-HARMLESS = re.compile(r"unrecognized parameter|model issue|^\s*\.model|warning: singular matrix"
-                      r"|warning: (dynamic|true) gmin stepping failed", re.IGNORECASE)
-
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
@@ -94,18 +86,23 @@ def kit_flop(folder):
 
 
 def ngspice(folder, name, deck):
-    """Run one deck in folder; raise on any sign of failure in its log."""
+    """Run one deck in folder through the shared runner; raise on any sign of failure in its log."""
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
+
+    # Add the runner's accounting after the deck's own run line, and take the planned stop from .tran.
+    runs = re.findall(r"(?im)^\s*run\s*$", deck)
+    if len(runs) != 1 or not re.search(r"(?im)^\s*\.control\s*$", deck):
+        raise MeasureError(f"{deck_path}: needs a .control block with one run line, has {len(runs)}")
+    deck = re.sub(r"(?im)^(\s*run\s*)$", lambda match: match.group(1) + "\n" + common.ACCOUNTING, deck, count=1)
+    stops = re.findall(r"(?im)^\s*\.tran\s+\S+\s+(\S+)", deck)
+    if len(stops) != 1:
+        raise MeasureError(f"{deck_path}: needs one .tran line, has {len(stops)}")
     deck_path.write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with log_path.open("w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=3600)
-    bad = [line for line in log_path.read_text().splitlines()
-           if FAILURES.search(line) and not HARMLESS.search(line)]
-    if result.returncode != 0 or bad:
-        raise MeasureError(f"{log_path}: ngspice failed (exit {result.returncode}): {'; '.join(bad[:3])}")
+    try:
+        common.ngspice(deck_path, log_path, common.spice_number(stops[0]))
+    except common.BenchError as error:
+        raise MeasureError(str(error)) from None
     return log_path
 
 

@@ -1,0 +1,103 @@
+"""ngspice runner tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from common import BenchError, check_log, spice_number, time_points  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def good_log():
+    return (CASES / "ngspice_ok.log").read_text()
+
+
+# spice_number
+
+@pytest.mark.parametrize("word, value", [("500p", 5e-10), ("2.5e-9", 2.5e-9), ("1.2meg", 1.2e6), ("3M", 3e-3),
+                                         ("10ns", 1e-8), (".5u", 5e-7), ("7", 7.0), ("-2k", -2e3)])
+def test_spice_number(word, value):
+    assert spice_number(word) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("word", ["", "p5", "{stop}", "1e-9.5", "none"])
+def test_spice_number_rejects_garbled(word):
+    with pytest.raises(BenchError, match="not a SPICE number"):
+        spice_number(word)
+
+
+# check_log
+
+def test_good_log_passes(good_log):
+    assert time_points(good_log) == 1065
+    assert check_log(good_log) == 1065
+    assert check_log(good_log, stop=1e-9) == 1065
+
+
+def test_planned_stop_beyond_the_run_fails(good_log):
+    with pytest.raises(BenchError, match="stopped at 1.000000e-09 s, planned 2.000000e-09"):
+        check_log(good_log, stop=2e-9)
+
+
+def test_stop_rounded_in_the_deck_passes(good_log):
+    assert check_log(good_log, stop=1.000004e-9) == 1065
+
+
+def test_no_time_points_fails(good_log):
+    text = good_log.replace("Transient timepoints = 1065\n", "")
+    with pytest.raises(BenchError, match="0 transient time-point lines"):
+        check_log(text)
+
+
+def test_two_time_point_lines_fail(good_log):
+    with pytest.raises(BenchError, match="2 transient time-point lines"):
+        check_log(good_log + "Transient timepoints = 12\n")
+
+
+def test_garbled_time_points_fail(good_log):
+    text = good_log.replace("Transient timepoints = 1065", "Transient timepoints = 10x65")
+    with pytest.raises(BenchError, match="0 transient time-point lines"):
+        check_log(text)
+
+
+def test_missing_end_fails_only_with_a_stop(good_log):
+    text = good_log.replace("tran_end = 1.000000e-09\n", "")
+    assert check_log(text) == 1065
+    with pytest.raises(BenchError, match="0 tran_end lines"):
+        check_log(text, stop=1e-9)
+
+
+def test_garbled_end_fails(good_log):
+    text = good_log.replace("tran_end = 1.000000e-09", "tran_end = 1.0000x0e-09")
+    with pytest.raises(BenchError, match="not a number"):
+        check_log(text, stop=1e-9)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"tap1\"",
+    "Error: no such vector tap9",
+    "simulation(s) aborted",
+    "Error on line 12 : xbad a b nosuch",
+    "Warning: source stepping failed",
+    "Fatal error: out of memory",
+])
+def test_failure_line_fails(good_log, line):
+    with pytest.raises(BenchError, match="failure line"):
+        check_log(good_log + line + "\n", stop=1e-9)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: Model issue on line 35 :",
+    "  .model nmos_lvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...",
+    "unrecognized parameter (version) - ignored",
+    "Warning: singular matrix:  check node tap2",
+    "Warning: Dynamic gmin stepping failed",
+])
+def test_known_warnings_pass(good_log, line):
+    assert check_log(good_log + line + "\n", stop=1e-9) == 1065

@@ -297,3 +297,27 @@ def static_phase_error(phase_error_times, phase_errors, t_start, t_stop):
     if not np.any(inside):
         raise MeasureError(f"no phase error between {t_start:.6g} and {t_stop:.6g}")
     return float(np.mean(errors[inside]))
+
+
+def trailing_ones(value):
+    count = 0
+    while value & 1:
+        value >>= 1
+        count += 1
+    return count
+
+
+def residue_fit(delays):
+    """Least-squares fit of coarse delays d(c), c from 0, to d0 + u c + o s(c).
+
+    s(c) sums 1 - t(k) over k below c, t(k) being the trailing ones of k, so the step from c to
+    c + 1 is u + o (1 - t(c)). Returns d0, u, o and the rms residue.
+    """
+    delays = _vector(delays, "coarse delays", size=4)
+    codes = np.arange(delays.size)
+    steps = np.array([1 - trailing_ones(int(c)) for c in codes])
+    overhead = np.concatenate([[0], np.cumsum(steps)[:-1]])
+    design = np.column_stack([np.ones(delays.size), codes, overhead])
+    (d0, u, o), *_ = np.linalg.lstsq(design, delays, rcond=None)
+    residue = delays - design @ np.array([d0, u, o])
+    return {"d0": float(d0), "u": float(u), "o": float(o), "rms": float(np.sqrt(np.mean(residue ** 2)))}

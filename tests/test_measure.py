@@ -13,9 +13,11 @@ from model.measure import (
     edge_delays,
     load_wrdata,
     phase_errors,
+    residue_fit,
     sample_bus,
     spacing_errors,
     static_phase_error,
+    trailing_ones,
     worst_duty,
     worst_spacing,
 )
@@ -562,3 +564,53 @@ def test_chain_from_wrdata(tmp_path):
     np.testing.assert_allclose(duty_cycle(rises[0], falls), 47.0, atol=1e-4)
     delays = edge_delays(rises[0], rises[1])
     np.testing.assert_allclose(delays, cell, rtol=0, atol=1e-16)
+
+
+# residue_fit
+
+def residue_line(d0, u, o, count=32):
+    """Coarse delays whose step from c to c + 1 is u + o (1 - t(c))."""
+    delays = [d0]
+    for c in range(count - 1):
+        delays.append(delays[-1] + u + o * (1 - trailing_ones(c)))
+    return np.array(delays)
+
+
+@pytest.mark.parametrize("value, ones", [(0, 0), (1, 1), (6, 0), (7, 3), (15, 4), (23, 3), (31, 5)])
+def test_trailing_ones(value, ones):
+    assert trailing_ones(value) == ones
+
+
+@pytest.mark.parametrize("o", [0.8 * PS, -0.5 * PS])
+def test_residue_fit_known_line(o):
+    delays = residue_line(60 * PS, 7 * PS, o)
+    assert delays[16] - delays[15] == pytest.approx(7 * PS - 3 * o)
+    assert delays[9] - delays[8] == pytest.approx(7 * PS + o)
+    fit = residue_fit(delays)
+    assert fit["d0"] == pytest.approx(60 * PS, abs=1e-16)
+    assert fit["u"] == pytest.approx(7 * PS, abs=1e-16)
+    assert fit["o"] == pytest.approx(o, abs=1e-16)
+    assert fit["rms"] < 1e-18
+
+
+def test_residue_fit_tells_unit_from_residue():
+    plain = residue_fit(residue_line(60 * PS, 7.8 * PS, 0.0))
+    loaded = residue_fit(residue_line(60 * PS, 7 * PS, 0.8 * PS))
+    assert plain["o"] == pytest.approx(0, abs=1e-16) and plain["u"] == pytest.approx(7.8 * PS)
+    assert loaded["o"] == pytest.approx(0.8 * PS) and loaded["u"] == pytest.approx(7 * PS)
+
+
+def test_residue_fit_least_squares_under_noise():
+    delays = residue_line(60 * PS, 7 * PS, 0.8 * PS)
+    noise = np.random.default_rng(7).normal(0, 0.05 * PS, delays.size)
+    fit = residue_fit(delays + noise)
+    assert fit["u"] == pytest.approx(7 * PS, abs=0.05 * PS)
+    assert fit["o"] == pytest.approx(0.8 * PS, abs=0.1 * PS)
+    assert 0.02 * PS < fit["rms"] < 0.1 * PS
+
+
+@pytest.mark.parametrize("delays, message", [(None, "missing"), ([], "empty"), ([1e-12, 2e-12, 3e-12], "at least 4"),
+                                             ([1e-12, np.nan, 3e-12, 4e-12], "NaN"), (["a", "b", "c", "d"], "not numbers")])
+def test_residue_fit_rejects_bad_input(delays, message):
+    with pytest.raises(MeasureError, match=message):
+        residue_fit(delays)

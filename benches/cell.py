@@ -3,17 +3,17 @@
 
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.measure import MeasureError, crossings, load_wrdata  # noqa: E402
+from common import ACCOUNTING, BenchError, ngspice, time_points  # noqa: E402
+from model.cell import (TAPS, cell_delays, clock_to_select, coarse_figures, pulses, quiet_window,  # noqa: E402
+                        split_pulses, change_of)
+from model.measure import MeasureError, load_wrdata  # noqa: E402
 
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
 FINE_CODES = [0, 16, 64, 112, 127]
@@ -21,8 +21,7 @@ WARMUP_PERIODS = 3
 RAMP = 40e-12
 SOURCE_EDGE = 20e-12
 CODE_EDGE = 10e-12
-LOW_TARGET = 100e-12
-HIGH_TARGET = 125e-12
+SHORT_PULSE = 0.4
 MAX_STEP = 2.5e-12
 SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
 
@@ -77,10 +76,38 @@ def schedule(codes, period):
     return windows, edge
 
 
+def leaf_includes(netlist):
+    """Leaf blocks of the tap loads that the bench's netlist lacks, taken from their schematics."""
+    text = Path(netlist).read_text(errors="replace")
+    lines, taken = [], []
+    for name in ("pd", "root"):
+        if not re.search(rf"(?im)^\s*\.subckt\s+{name}\s", text):
+            lines.append(f'.include "{ROOT / "spice" / (name + ".sp")}"')
+            taken.append(name)
+    return lines, taken
+
+
+def tap_loads(tap):
+    """Spine root with its first branch, detector pins and divider pin of one tap; tap 0 adds the local buffer."""
+    lines = [
+        f"Xroot{tap} tap{tap} bar{tap} vddc vss root",
+        f"Cbar{tap}_near bar{tap} vss {{10f*cscale*wload}}",
+        f"Rbar{tap} bar{tap} end{tap} {{100*rscale}}",
+        f"Cbar{tap}_far end{tap} vss {{10f*cscale*wload}}",
+        f"Cw_end{tap} end{tap} vss {{0.15f*cscale*wload}}",
+        f"Xfar{tap} end{tap} rep{tap} vddc vss root",
+        f"Xdiv{tap} tap{tap} div{tap} vddc vss ckbuf",
+    ]
+    if tap == 0:
+        lines.append("Xlocal0 tap0 local0 vddc vss ckbuf")
+    return lines
+
+
 def build_deck(codes, header, netlist, period, vdd, data_file):
     first_edge = 100e-12
     windows, edges = schedule(codes, period)
-    stop = first_edge + (edges + 2.2) * period
+    stop = float(f"{first_edge + (edges + 2.2) * period:.4e}")
+    leaves, taken = leaf_includes(netlist)
 
     # Change cell 1's code inputs just after the input's falling edge before each window, well
     # clear of the flops' sampling instant at the falling edge of tap 1 for every code and corner.
@@ -90,6 +117,7 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
         f'.include "{header}"',
         f'.include "{netlist}"',
     ]
+    lines += leaves
     lines += [f'.include "{ROOT / "spice" / (level + ".sp")}"' for level in UPPER_LEVELS]
     lines += [
         "",
@@ -110,6 +138,7 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
     for index, name in enumerate(names):
         levels = [bits_of(*window["code"])[index] for window in windows]
         lines.append(pwl_source(name, name, levels, change_times, vdd))
+        lines.append(f"Cw_{name} {name} vss {{0.15f*cscale*wload}}")
     q1 = " ".join(f"qa{k}" for k in range(12))
     q2 = " ".join(f"qb{k}" for k in range(12))
     q3 = " ".join(f"qc{k}" for k in range(12))
@@ -121,24 +150,18 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
         f"X3 tap2 tap3 vddc {q2} {q3} vddc vss dcell",
         "Xin3 tap3 vddc vss cellin",
         "",
+        "* detector ring, each tap on one ref pin and one clk pin, latches transparent",
+        "Xpd1 tap1 tap0 vddc late1 vddc vss pd",
+        "Xpd2 tap2 tap1 vddc late2 vddc vss pd",
+        "Xpd3 tap3 tap2 vddc late3 vddc vss pd",
+        "Xpd0 tap0 tap3 vddc late0 vddc vss pd",
+        "",
         "* other tap loads",
-        "* The spine root is stood in for by a ckbuf behind a 1 fF wire, and each detector pin",
-        "* by a ckbuf.",
     ]
     for tap in range(3):
-        loads = ["root", "ref", "clk"] + (["div", "local"] if tap == 0 else ["div"])
-        for load in loads:
-            node = f"t{tap}_{load}"
-            if load == "root":
-                lines.append(f"Rw_{node} tap{tap} {node}_in {{20*rscale}}")
-                lines.append(f"Cw_{node}_in {node}_in vss {{1f*cscale*wload}}")
-                lines.append(f"X{node} {node}_in {node} vddc vss ckbuf")
-            else:
-                lines.append(f"X{node} tap{tap} {node} vddc vss ckbuf")
-    for net in ["tap0", "tap1", "tap2", "tap3"] + [f"q{p}{k}" for p in "abc" for k in range(12)]:
-        lines.append(f"Cw_{net} {net} vss {{0.15f*cscale*wload}}")
+        lines += tap_loads(tap)
 
-    saved = ["tap0", "tap1", "tap2"] + [f"qa{k}" for k in range(12)] + [f"qb{k}" for k in range(12)]
+    saved = list(TAPS) + [f"qa{k}" for k in range(12)] + [f"qb{k}" for k in range(12)]
     lines += [
         "",
         f".options method=trap {SOLVER_OPTIONS}",
@@ -147,131 +170,70 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "rusage trantime tranpoints traniter",
+        ACCOUNTING,
         f"wrdata {data_file} " + " ".join(f"v({net})" for net in saved),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", saved, first_edge, windows
+    changes = [(0.0, windows[0]["code"], windows[0]["code"])]
+    changes += [(moment, before["code"], window["code"])
+                for moment, before, window in zip(change_times[1:], windows, windows[1:])]
+    warm_end = first_edge + (windows[0]["first"] - 0.5) * period
+    run = {"saved": saved, "first_edge": first_edge, "warm_end": warm_end, "windows": windows, "stop": stop,
+           "changes": changes, "taken": taken, "data_file": data_file}
+    return "\n".join(lines) + "\n", run
 
 
-def run_ngspice(deck_text, folder, name):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    before = os.times()
-    with log.open("w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    text = log.read_text(errors="replace")
-    problems = [line.strip() for line in text.splitlines()
-                if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error", line, re.I)]
-    if done.returncode != 0:
-        problems.append(f"ngspice exit code {done.returncode}")
-    points = re.search(r"(?i)transient time-?points\s*=\s*(\d+)", text)
-    if points is None:
-        problems.append("no time-point count in the log")
-    return cpu, int(points.group(1)) if points else 0, problems
+def short_pulses(time, waves, level, limit):
+    """Every pulse under limit on taps 0 to 2, as rows of (tap, start, width, high)."""
+    rows = []
+    for tap, name in enumerate(TAPS):
+        for start, width, high in pulses(time, waves[name], level):
+            if width < limit:
+                rows.append((tap, start, width, int(high)))
+    return sorted(rows, key=lambda row: row[1])
 
 
-def clean_edges(time, value, level, minimum):
-    """Rising and falling crossings with runt pulses shorter than minimum removed."""
-    rises, falls = crossings(time, value, level, "rise"), crossings(time, value, level, "fall")
-    events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
-    kept = []
-    for event in events:
-        if kept and kept[-1][1] != event[1] and event[0] - kept[-1][0] < minimum:
-            kept.pop()
-            continue
-        if kept and kept[-1][1] == event[1]:
-            continue
-        kept.append(event)
-    return np.array([t for t, edge in kept if edge == 1]), np.array([t for t, edge in kept if edge == 0])
+def pulse_report(time, waves, run, results, period, vdd):
+    """Short pulses, dropped pulses, the quiet window and the pulses that split inside it."""
+    first_edge, changes = run["first_edge"], run["changes"]
+    short = short_pulses(time, waves, vdd / 2, SHORT_PULSE * period)
+    select = clock_to_select(time, waves, changes[1:], period, vdd)
+    worst = {code: max(max(entry[1]), max(entry[2])) for code, entry in results.items()}
+    windows = {frequency: quiet_window(worst, select, 1 / frequency) for frequency in (2.0e9, 2.5e9)}
+    own = quiet_window(worst, select, period)
+
+    # Judge pulses from half a period before the first window's input edge. Before it cell 2 still
+    # holds the code its flops woke up with, since every node starts at zero.
+    judged = [row for row in short if row[1] >= run["warm_end"]]
+    split = split_pulses(judged, changes, own["inside"])
+    return {"short": short, "select": select, "windows": windows, "own": own, "split": split}
 
 
-def after(times, moment):
-    later = times[times > moment]
-    if later.size == 0:
-        raise MeasureError(f"no edge after {moment:.4e} s")
-    return later[0]
+def code_text(code):
+    return f"({code[0]},{code[1]})"
 
 
-def code_at(time, bits, moment, vdd):
-    index = min(np.searchsorted(time, moment), len(time) - 1)
-    word = [int(bit[index] > vdd / 2) for bit in bits]
-    coarse = sum(word[k] << k for k in range(5))
-    fine = sum(word[5 + k] << k for k in range(7))
-    return coarse, fine
-
-
-def measure(data_file, saved, windows, first_edge, period, vdd):
-    time, vectors = load_wrdata(data_file, [f"v({net})" for net in saved])
-    waves = {net: vectors[f"v({net})"] for net in saved}
-    level = vdd / 2
-    edges = {tap: clean_edges(time, waves[tap], level, 0.2 * period) for tap in ("tap0", "tap1", "tap2")}
-    cell_bits = {1: [waves[f"qa{k}"] for k in range(12)], 2: [waves[f"qb{k}"] for k in range(12)]}
-    results = {}
-    for window in windows:
-        code = window["code"]
-        expected = first_edge + window["measured"] * period
-        rise_source = after(edges["tap0"][0], expected - 0.2 * period)
-        if abs(rise_source - expected) > 0.2 * period:
-            raise MeasureError(f"code {code}: input edge at {rise_source:.4e} s, not near {expected:.4e} s")
-        fall_source = after(edges["tap0"][1], rise_source)
-        entry = {}
-        # Pair each edge with the first edge after it one tap on; every code's delay is under a period.
-        for cell, target in ((1, "tap1"), (2, "tap2")):
-            rise_out = after(edges[target][0], rise_source)
-            fall_out = after(edges[target][1], fall_source)
-            rise, fall = rise_out - rise_source, fall_out - fall_source
-            if not (0 < rise < period and 0 < fall < period):
-                raise MeasureError(f"code {code}: cell {cell} delays {rise:.3e} s and {fall:.3e} s out of range")
-            for moment in (rise_source, fall_out - 2e-12):
-                seen = code_at(time, cell_bits[cell], moment, vdd)
-                if seen != code:
-                    raise MeasureError(f"code {code}: cell {cell} held {seen} at {moment:.4e} s")
-            entry[cell] = (rise, fall)
-            rise_source, fall_source = rise_out, fall_out
-        results[code] = entry
-    return results, len(time)
-
-
-def figures(results):
-    """Per-cell delays of cell 2 and the three figures, each edge judged apart."""
-    delay = {code: results[code][2] for code in results}
-    coarse = [delay[(c, 0)] for c in range(32)]
-    steps = [[coarse[c + 1][edge] - coarse[c][edge] for c in range(31)] for edge in (0, 1)]
-    largest = max(max(steps[0]), max(steps[1]))
-    covered = [c for c in range(32) if (c, 127) in delay]
-    spans = [delay[(c, 127)][edge] - delay[(c, 0)][edge] for c in covered for edge in (0, 1)]
-    zero = max(delay[(0, 0)])
-    longest = min(delay[(31, 127)])
-    return {
-        "delay": delay,
-        "steps": steps,
-        "largest": largest,
-        "zero": zero,
-        "longest": longest,
-        "fine_span": min(spans),
-        "spare_low_steps": (LOW_TARGET - zero) / largest,
-        "spare_high_steps": (longest - HIGH_TARGET) / largest,
-        "fine_cover_steps": min(spans) / largest,
-    }
-
-
-def write_log(path, corner, fclk, results, result, runs):
+def write_log(path, corner, fclk, results, result, report, dropped, run, runs):
     ps = 1e12
     lines = [f"Delay cell bench at {corner}, {fclk / 1e9:.3f} GHz (schematic)",
              "Per-cell delay is the second cell's (tap 1 to tap 2); cell 1 is listed beside it.",
              "Figures take the worse edge: the larger zero-code delay, the larger step, the smaller fine span.",
-             "",
-             f"zero-code delay: {result['zero'] * ps:.3f} ps",
-             f"largest coarse step: {result['largest'] * ps:.3f} ps",
-             f"longest code (31, 127): {result['longest'] * ps:.3f} ps",
-             f"smallest fine span: {result['fine_span'] * ps:.3f} ps",
-             "",
-             "coarse  rise_ps  fall_ps  step_rise  step_fall  cell1_rise  cell1_fall"]
+             "Tap loads: cell input, spine root with its first branch into the far-end root, a detector ref pin",
+             "and a detector clk pin, a divider ckbuf, and on tap 0 the local ckbuf.",
+             ""]
+    if run["taken"]:
+        lines += [f"Taken from spice/ because the bench's netlist lacks them: {', '.join(run['taken'])}", ""]
+    lines += [f"zero-code delay: {result['zero'] * ps:.3f} ps",
+              f"largest coarse step: {result['largest'] * ps:.3f} ps",
+              f"longest code (31, 127): {result['longest'] * ps:.3f} ps",
+              f"smallest fine span: {result['fine_span'] * ps:.3f} ps",
+              "",
+              "Segment residue fit of the 32 coarse delays at fine 0, d(c) = d0 + u c + o s(c)",
+              "edge  d0_ps  u_ps  o_ps  rms_ps"]
+    for edge, fit in zip(("rise", "fall"), result["fits"]):
+        lines.append(f"{edge} {fit['d0'] * ps:.3f} {fit['u'] * ps:.3f} {fit['o'] * ps:.3f} {fit['rms'] * ps:.3f}")
+    lines += ["", "coarse  rise_ps  fall_ps  step_rise  step_fall  cell1_rise  cell1_fall"]
     delay = result["delay"]
     for c in range(32):
         rise, fall = delay[(c, 0)]
@@ -281,11 +243,35 @@ def write_log(path, corner, fclk, results, result, runs):
                      f"{first[0] * ps:11.3f} {first[1] * ps:11.3f}")
     lines += ["", "coarse  fine  rise_ps  fall_ps  inc_rise  inc_fall  rise_minus_fall"]
     for (c, f) in sorted(delay):
-        if (c, 0) not in delay:
-            continue
         rise, fall = delay[(c, f)]
         lines.append(f"{c:6d} {f:5d} {rise * ps:8.3f} {fall * ps:8.3f} {(rise - delay[(c, 0)][0]) * ps:9.3f} "
                      f"{(fall - delay[(c, 0)][1]) * ps:9.3f} {(rise - fall) * ps:16.3f}")
+
+    # quiet window
+    lines += ["", f"Quiet window: clock to select {report['select'] * ps:.3f} ps (worst over both cells and every change)",
+              "A code is inside when its worst delay over both edges and both cells is under the limit.",
+              "fclk_ghz  limit_ps  longest_coarse_inside"]
+    for frequency, window in report["windows"].items():
+        mark = " (this run)" if abs(frequency - fclk) < 1e6 else " (from this run's delays)"
+        lines.append(f"{frequency / 1e9:.1f} {window['limit'] * ps:.3f} {window['longest_coarse']}{mark}")
+
+    # pulses
+    lines += ["", f"Pulses under {SHORT_PULSE} periods on taps 0 to 2; those before {run['warm_end'] * ps:.0f} ps are "
+              "warm-up and not judged",
+              "tap  start_ps  width_ps  level  change  dropped"]
+    dropped_starts = {(tap, round(row[0] * 1e15)) for tap, name in enumerate(TAPS) for row in dropped[name]}
+    for tap, start, width, high in report["short"]:
+        old, new = change_of(start, run["changes"])
+        where = "warm-up" if start < run["warm_end"] else f"{code_text(old)}->{code_text(new)}"
+        mark = "yes" if (tap, round(start * 1e15)) in dropped_starts else "no"
+        lines.append(f"{tap} {start * ps:.1f} {width * ps:.1f} {'high' if high else 'low'} {where} {mark}")
+    count = sum(len(dropped[name]) for name in TAPS)
+    lines += [f"dropped pulses (under 0.2 periods): {count}",
+              f"split pulses inside the quiet window: {len(report['split'])}"]
+    for tap, start, width, high, old, new in report["split"]:
+        lines.append(f"SPLIT PULSE tap {tap} at {start * ps:.1f} ps, {width * ps:.1f} ps {'high' if high else 'low'}, "
+                     f"{code_text(old)}->{code_text(new)}")
+
     lines += ["", "run  cpu_s  time_points"]
     lines += [f"{name} {cpu:.1f} {points}" for name, cpu, points in runs]
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
@@ -306,35 +292,65 @@ def main():
     # Run every code in one transient
     codes = code_sequence()
     data_file = folder / "cell_waves.txt"
-    deck, saved, first_edge, windows = build_deck(codes, header, netlist, period, vdd, data_file)
+    deck, run = build_deck(codes, header, netlist, period, vdd, data_file)
+    if run["taken"]:
+        progress(f"{', '.join(run['taken'])} taken from spice/, because the bench's netlist lacks them")
+    windows = run["windows"]
     progress(f"{corner}: {len(codes)} codes in {windows[-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
+    deck_path = folder / "cell_run.sp"
+    deck_path.write_text(deck)
     started = time.time()
-    cpu, points, problems = run_ngspice(deck, folder, "cell_run")
-    progress(f"{corner}: ngspice took {cpu:.1f} s of CPU ({time.time() - started:.0f} s wall), {points} time points")
-    if problems:
-        for problem in problems[:5]:
-            progress(f"simulation failed: {problem}")
-        return 1
-
-    # Measure both cells at every code
     try:
-        results, rows = measure(data_file, saved, windows, first_edge, period, vdd)
+        text, cpu = ngspice(deck_path, folder / "cell_run.log", run["stop"])
+    except BenchError as error:
+        progress(f"simulation failed: {error}")
+        return 1
+    points = time_points(text)
+    progress(f"{corner}: ngspice took {cpu:.1f} s of CPU ({time.time() - started:.0f} s wall), {points} time points")
+
+    return analyse(folder, corner, fclk, vdd, run, cpu, points)
+
+
+def analyse(folder, corner, fclk, vdd, run, cpu, points):
+    """Measure both cells at every code, then the pulses; write the log and print the figures."""
+    period = 1 / fclk
+    try:
+        stamps, vectors = load_wrdata(run["data_file"], [f"v({net})" for net in run["saved"]])
+        waves = {net: vectors[f"v({net})"] for net in run["saved"]}
+        results, dropped = cell_delays(stamps, waves, run["windows"], run["first_edge"], period, vdd)
+        result = coarse_figures(results)
+        report = pulse_report(stamps, waves, run, results, period, vdd)
     except MeasureError as error:
         progress(f"measurement failed: {error}")
         return 1
-    result = figures(results)
+    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, dropped, run,
+              [("cell_run", cpu, points)])
+
+    # Report what the figures leave out
     negative = [(edge, c) for edge in (0, 1) for c in range(31) if result["steps"][edge][c] < 0]
-    write_log(folder / "cell_log.txt", corner, fclk, results, result, [("cell_run", cpu, points)])
     for edge, c in negative:
         progress(f"NEGATIVE COARSE STEP: {'fall' if edge else 'rise'} {c} to {c + 1} is "
                  f"{result['steps'][edge][c] * 1e12:.3f} ps")
     if negative:
         with (folder / "cell_log.txt").open("a") as stream:
             stream.write(f"NEGATIVE COARSE STEPS: {len(negative)}\n")
+    count = sum(len(dropped[name]) for name in TAPS)
+    progress(f"{corner}: {count} pulses under 0.2 periods dropped, {len(report['short'])} under {SHORT_PULSE} "
+             f"periods, listed in cell_log.txt")
+    for fit, edge in zip(result["fits"], ("rise", "fall")):
+        progress(f"{corner}: residue fit {edge}: u {fit['u'] * 1e12:.3f} ps, o {fit['o'] * 1e12:.3f} ps")
+    own = report["own"]
+    progress(f"{corner}: quiet window under {own['limit'] * 1e12:.1f} ps (clock to select "
+             f"{report['select'] * 1e12:.1f} ps), up to coarse {own['longest_coarse']} at fine 0")
     progress(f"{corner}: zero-code delay {result['zero'] * 1e12:.2f} ps, largest step {result['largest'] * 1e12:.2f} ps")
 
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         print(f"{name} = {result[name]:.4f}")
+    if report["split"]:
+        for tap, start, width, high, old, new in report["split"]:
+            progress(f"SPLIT PULSE inside the quiet window: tap {tap} at {start * 1e12:.1f} ps, "
+                     f"{width * 1e12:.1f} ps, {code_text(old)} to {code_text(new)}")
+        return 1
     return 0
 
 

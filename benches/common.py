@@ -110,19 +110,21 @@ def check_log(text, stop=None):
     return points
 
 
-def ngspice(deck_path, log_path, stop=None):
+def ngspice(deck_path, log_path, stop=None, init_dir=None):
     """Run one ngspice batch job in the deck's folder and return its log text and CPU seconds.
 
     The deck's control block must print the time-point count, and with stop given the last time
-    point too (ACCOUNTING after its run line).
+    point too (ACCOUNTING after its run line). init_dir names the folder of .spiceinit when the
+    environment's is not the one to use.
     """
     deck_path, log_path = Path(deck_path), Path(log_path)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init_dir)) if init_dir else None
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     try:
         with open(log_path, "w") as log:
             done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=log, stderr=subprocess.STDOUT,
-                                  cwd=deck_path.parent)
+                                  cwd=deck_path.parent, env=env)
     except FileNotFoundError as error:
         raise BenchError(f"ngspice can't run: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

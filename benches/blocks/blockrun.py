@@ -100,7 +100,7 @@ def ngspice(folder, name, deck):
         raise MeasureError(f"{deck_path}: needs one .tran line, has {len(stops)}")
     deck_path.write_text(deck)
     try:
-        common.ngspice(deck_path, log_path, common.spice_number(stops[0]))
+        common.ngspice(deck_path, log_path, common.spice_number(stops[0]), init_dir=folder)
     except common.BenchError as error:
         raise MeasureError(str(error)) from None
     return log_path

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from common import ACCOUNTING, BenchError, ngspice, time_points  # noqa: E402
-from model.cell import (TAPS, cell_delays, clock_to_select, coarse_figures, pulses, quiet_window,  # noqa: E402
-                        split_pulses, change_of)
+from model.cell import (TAPS, cell_delays, change_of, clock_to_select, coarse_figures, quiet_window,  # noqa: E402
+                        short_pulses, split_pulses)
 from model.measure import MeasureError, load_wrdata  # noqa: E402
 
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
@@ -88,7 +88,7 @@ def leaf_includes(netlist):
 
 
 def tap_loads(tap):
-    """Spine root with its first branch, detector pins and divider pin of one tap; tap 0 adds the local buffer."""
+    """Spine root with its first branch and the divider pin of one tap; tap 0 adds the local buffer."""
     lines = [
         f"Xroot{tap} tap{tap} bar{tap} vddc vss root",
         f"Cbar{tap}_near bar{tap} vss {{10f*cscale*wload}}",
@@ -184,20 +184,10 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
     return "\n".join(lines) + "\n", run
 
 
-def short_pulses(time, waves, level, limit):
-    """Every pulse under limit on taps 0 to 2, as rows of (tap, start, width, high)."""
-    rows = []
-    for tap, name in enumerate(TAPS):
-        for start, width, high in pulses(time, waves[name], level):
-            if width < limit:
-                rows.append((tap, start, width, int(high)))
-    return sorted(rows, key=lambda row: row[1])
-
-
 def pulse_report(time, waves, run, results, period, vdd):
-    """Short pulses, dropped pulses, the quiet window and the pulses that split inside it."""
-    first_edge, changes = run["first_edge"], run["changes"]
-    short = short_pulses(time, waves, vdd / 2, SHORT_PULSE * period)
+    """Short pulses, the quiet window and the pulses that split inside it."""
+    changes = run["changes"]
+    short = short_pulses(time, {name: waves[name] for name in TAPS}, vdd / 2, SHORT_PULSE * period)
     select = clock_to_select(time, waves, changes[1:], period, vdd)
     worst = {code: max(max(entry[1]), max(entry[2])) for code, entry in results.items()}
     windows = {frequency: quiet_window(worst, select, 1 / frequency) for frequency in (2.0e9, 2.5e9)}

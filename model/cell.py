@@ -18,6 +18,19 @@ def pulses(time, value, level):
     return np.array(rows, dtype=float).reshape(-1, 3)
 
 
+def short_pulses(time, taps, level, limit):
+    """Every pulse under limit on the taps, given as waves in tap order, as rows of (tap, start, width, high)."""
+    limit = _number(limit, "limit", positive=True)
+    if not taps:
+        raise MeasureError("no tap waves")
+    rows = []
+    for tap, wave in enumerate(taps.values()):
+        for start, width, high in pulses(time, wave, level):
+            if width < limit:
+                rows.append((tap, start, width, int(high)))
+    return sorted(rows, key=lambda row: row[1])
+
+
 def clean_edges(time, value, level, minimum):
     """Rising and falling crossings with pulses shorter than minimum removed, and the removed pulses.
 

@@ -12,6 +12,7 @@ from model.cell import (
     code_at,
     pulses,
     quiet_window,
+    short_pulses,
     split_pulses,
 )
 from model.measure import MeasureError, trailing_ones
@@ -75,6 +76,26 @@ def test_pulses_widths_and_levels():
 def test_pulses_of_a_flat_wave_are_none():
     time = np.arange(0, 100 * PS, STEP)
     assert pulses(time, np.full_like(time, VDD), VDD / 2).shape == (0, 3)
+
+
+def test_short_pulses_in_time_order_across_taps():
+    time = np.arange(0, 1000 * PS, STEP)
+    taps = {"tap0": square(time, [100 * PS], [700 * PS]),
+            "tap1": square(time, [300 * PS, 600 * PS], [340 * PS, 900 * PS]),
+            "tap2": square(time, [200 * PS, 500 * PS], [450 * PS, 560 * PS])}
+    rows = short_pulses(time, taps, VDD / 2, 0.4 * PERIOD)
+    assert [(row[0], row[3]) for row in rows] == [(1, 1), (2, 0), (2, 1)]
+    np.testing.assert_allclose([row[1] for row in rows], [300 * PS, 450 * PS, 500 * PS], atol=1e-15)
+    np.testing.assert_allclose([row[2] for row in rows], [40 * PS, 50 * PS, 60 * PS], atol=1e-15)
+    assert short_pulses(time, taps, VDD / 2, 39 * PS) == []
+
+
+def test_short_pulses_reject_bad_input():
+    time = np.arange(0, 100 * PS, STEP)
+    with pytest.raises(MeasureError, match="no tap waves"):
+        short_pulses(time, {}, VDD / 2, 0.4 * PERIOD)
+    with pytest.raises(MeasureError, match="positive"):
+        short_pulses(time, {"tap0": np.zeros_like(time)}, VDD / 2, 0.0)
 
 
 def test_clean_edges_drops_a_high_runt_and_a_low_runt():

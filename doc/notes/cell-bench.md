@@ -2,48 +2,73 @@
 
 The cell bench measures the delay cell on transistors. Three dcells are placed in series and driven from a pulse source with 20 ps edges through 1 kohm and a tapdrv, so the first cell sees a tap edge. The third cell is the load of the second. Cell 1 takes its code from ideal sources through its own retime flops, with `load` tied high, and the other cells take the q outputs of the cell before them, as in the line. The per-cell delay is that of the second cell (tap 1 to tap 2), and cell 1 is logged beside it. Run it one corner at a time:
 
-    cd /work/main && signoff sim signoff/outquad.toml cell --corner ss
+    signoff sim signoff/outquad.toml cell --corner ss
 
-The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` and writes `cell_log.txt` to its run folder, with every coarse delay and step, the rise and fall increment of every fine code, the rise minus fall of every code, and the CPU time and time points of the ngspice run. Each edge is judged on its own: the zero-code delay is the slower edge, the largest coarse step is the largest over both edges, and the fine span is the smaller one. A negative coarse step is reported on stderr and in the log.
+The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` and writes `cell_log.txt` to its run folder. The log holds every coarse delay and step, the rise and fall increment of every fine code, the rise minus fall of every code, the segment residue fit, the quiet window, every short pulse, and the CPU time and time points of the ngspice run. Each edge is judged on its own: the zero-code delay is the slower edge, the largest coarse step is the largest over both edges, and the fine span is the smaller one. A negative coarse step is reported on stderr and in the log.
 
 ## Tap loads
 
-Every tap carries the six loads that the line will give it. The spine root and the detector pins are stood in for until those blocks are in the bench.
+Every tap carries the six loads that the line gives it, and every load is the real block except the divider pin and tap 0's local buffer. The detector pins form a ring of four pd instances (pd's ref on tap k and clk on tap k-1, and tap 0's ref against tap 3), so taps 0 to 3 each drive one ref pin and one clk pin, as in the core. Each pd has `hold` tied high.
 
-| Load | Tap 0 | Taps 1 and 2 |
-|---|---|---|
-| Cell input | cell 1 | cell 2, cell 3 |
-| Local clock buffer | ckbuf | ckbuf inside the cell that drives the tap |
-| Divider clock pin | ckbuf | ckbuf |
-| Spine root | ckbuf behind 20 ohm and 1 fF | ckbuf behind 20 ohm and 1 fF |
-| Detector ref and clk pins | a ckbuf each | a ckbuf each |
+| Load | Tap 0 | Tap 1 | Tap 2 |
+|---|---|---|---|
+| Cell input | cell 1 | cell 2 | cell 3 |
+| Local clock buffer | ckbuf | ckbuf inside cell 1 | ckbuf inside cell 2 |
+| Divider clock pin | ckbuf | ckbuf | ckbuf |
+| Spine root | root, with a bar branch of 10 fF, 100 ohm and 10 fF into the far-end root | as tap 0 | as tap 0 |
+| Detector ref pin | pd (ref tap 0, clk tap 3) | pd (ref tap 1, clk tap 0) | pd (ref tap 2, clk tap 1) |
+| Detector clk pin | pd (ref tap 1, clk tap 0) | pd (ref tap 2, clk tap 1) | pd (ref tap 3, clk tap 2) |
+
+The branch capacitors scale with `cscale` and `wload` and the resistor with `rscale`, as in the spine. The bench adds wire loads only to the nets it drives itself (the source node into the tap driver, the code inputs and the far end of each branch). Every other net takes its wire load from the block that drives it.
+
+The bench's netlist from signoff holds only the cells listed for the bench, which do not yet include `pd` and `root`. Until they are listed, the bench includes `spice/pd.sp` and `spice/root.sp` itself and says so on stderr and in the log.
+
+Against the earlier stand-ins (a ckbuf behind 20 ohm and 1 fF for the root, a ckbuf for each detector pin), the real loads make each cell faster, not slower. In two short runs of the bench's deck at ss with coarse 0, 8, 16 and 31 at fine 0 (schematic), cell 2's delay falls by 2.5 to 2.8 ps on the rising edge and 2.2 to 2.5 ps on the falling edge. The stand-in run had no detector pins on tap 3. The same runs took 108 CPU s with the real loads and 87 CPU s with the stand-ins.
 
 ## Run structure
 
-One transient at 2.0 GHz (or `$SIGNOFF_FCLK`) steps through 40 codes: fine 0, 16, 64, 112 and 127 at coarse 0, coarse 1 to 31 at fine 0, then fine 16, 64, 112 and 127 at coarse 31. A code is set up just after the falling edge of the input, so cell 1 loads it at the falling edge of tap 1 and both cells hold it for the next rising edge. A long code can still hold an edge when the next code loads, so codes from coarse 11 up are held two periods and only the second one is measured. At every measured edge the bench reads the retimed code of both cells back from their q outputs, and a wrong code stops it.
+One transient at 2.0 GHz (or `$SIGNOFF_FCLK`) steps through 40 codes: fine 0, 16, 64, 112 and 127 at coarse 0, coarse 1 to 31 at fine 0, then fine 16, 64, 112 and 127 at coarse 31. Three warm-up periods come first. A code is set up just after the falling edge of the input, so cell 1 loads it at the falling edge of tap 1 and both cells hold it for the next rising edge. A long code can still hold an edge when the next code loads, so codes from coarse 11 up (at 2.0 GHz) are held two periods and only the second one is measured. At every measured edge the bench reads the retimed code of both cells back from their q outputs, and a wrong code stops it.
 
 The dcell has no unique operating point, so the run starts with `uic` and a 40 ps supply ramp. It uses trap integration with a 2.5 ps maximum step and `abstol=1e-10 vntol=1e-5`, which halves the Newton iterations a step against the defaults with a change in delay of 0.03 ps in a one-cell check. With a 3 ps maximum step the ff run aborted at 1.2 ns with a time step too small.
 
+Every ngspice run of the benches and block checks goes through one runner, `ngspice` in `benches/common.py`. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
+
+## Pulses and the quiet window
+
+Pulses shorter than 0.2 periods are dropped before the edges are paired, and each one is logged. Every pulse under 0.4 periods on taps 0 to 2 is listed in the log with its tap, start, width, level, the code change it follows and whether it was dropped.
+
+A code change is clean only while the cell delay is under half a period less the clock-to-select time. The bench measures the clock-to-select time at every code change, from the falling edge of a cell's output to the last retimed bit that the change moves, and takes the worst over both cells. A code is inside the window when its worst delay over both edges and both cells is under that limit. The bench fails on any pulse under 0.4 periods at a change whose two codes are both inside the window. The log gives the limit and the longest coarse code inside it at the run's frequency and, from the same delays, at the other end of the band.
+
+Pulses before half a period ahead of the first measured window are listed as warm-up and not judged, because cell 2 holds an arbitrary code until its first falling output edge.
+
+## Segment residue
+
+The 32 coarse delays at fine 0 are fitted by least squares, each edge apart, to d(c) = d0 + u c + o s(c), where s(c) sums 1 - t(k) over the codes k below c and t(k) is the number of trailing ones of k. The step from c to c + 1 is then u + o (1 - t(c)), so the step from 15 to 16 is u - 3o. The log gives d0, u, o and the rms residue for each edge.
+
 ## Results
 
-All figures are from the schematic, each from `signoff sim signoff/outquad.toml cell` at the corner named.
+All figures are from the schematic, each from `signoff sim signoff/outquad.toml cell` at the corner named, at 2.0 GHz. The ff corner was not run with these tap loads.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Zero-code delay (ps) | 58.9 | 75.7 | 49.6 |
-| Mean coarse step, (d(31,0) - d(0,0)) / 31, rise (ps) | 6.79 | 8.94 | 5.59 |
-| Smallest and largest coarse step (ps) | 4.36, 7.51 | 5.72, 9.82 | 4.35, 6.41 |
-| Fine span at coarse 0, rise and fall (ps) | 26.7, 28.8 | 28.0, 32.6 | 28.8, 28.9 |
-| Fine LSB, largest span / 127 (ps) | 0.23 | 0.26 | 0.23 |
-| Longest code d(31,127) (ps) | 295.8 | 380.6 | 252.8 |
-| Rise minus fall over all codes (ps) | -4.10 to 0.91 | -4.43 to 2.23 | -4.33 to 1.74 |
-| spare_low_steps | 5.47 | 2.47 | 7.87 |
-| spare_high_steps | 22.7 | 26.0 | 19.9 |
-| fine_cover_steps | 3.52 | 2.84 | 4.49 |
-| CPU (s) and time points | 500, 15,187 | 464, 15,179 | 544, 15,198 |
-
-The smallest step is always the one from 15 to 16, where four segments leave the path and one enters, each adding 0.4 ps (ff) to 0.9 ps (ss) to its units in a fit of the 32 coarse delays.
+| Figure | tt | ss |
+|---|---|---|
+| Zero-code delay (ps) | 56.8 | 72.8 |
+| Mean coarse step, (d(31,0) - d(0,0)) / 31, rise (ps) | 6.79 | 8.94 |
+| Smallest and largest coarse step (ps) | 4.94, 7.52 | 6.13, 9.77 |
+| Segment residue fit, u and o, rise (ps) | 6.68, 0.61 | 8.81, 0.86 |
+| Segment residue fit, u and o, fall (ps) | 6.79, 0.56 | 8.76, 0.77 |
+| Fine span at coarse 0, rise and fall (ps) | 26.1, 27.4 | 27.2, 30.8 |
+| Fine LSB, largest span / 127 (ps) | 0.22 | 0.24 |
+| Longest code d(31,127) (ps) | 293.2 | 376.8 |
+| Rise minus fall over all codes (ps) | -3.85 to 0.60 | -3.94 to 1.86 |
+| Clock to select, worst (ps) | 38.4 | 50.9 |
+| Quiet window limit at 2.0 GHz (ps) and longest coarse code inside | 211.6, 22 | 199.1, 14 |
+| Quiet window limit at 2.5 GHz (ps) and longest coarse code inside | 161.6, 15 | 149.1, 8 |
+| Pulses under 0.4 periods after warm-up | none | three on each of taps 1 and 2 at coarse 15 to 16, outside the window, with runts of 37.8 and 31.4 ps |
+| spare_low_steps | 5.75 | 2.78 |
+| spare_high_steps | 22.4 | 25.8 |
+| fine_cover_steps | 3.44 | 2.76 |
+| CPU (s) and time points | 788, 15,189 | 692, 15,187 |
 
 ## Open points
 
-The rise minus fall reaches 4.4 ps a cell at the ends of the fine code and 2 to 4 ps at long coarse codes, against the 0.3 ps a cell in the duty budget. Around the lock codes it is -0.5 to 0.9 ps at coarse 5 to 10 and fine 0, and the fine code from 16 to 112 adds up to -1.9 ps at tt, -4.2 ps at ss and 0.4 ps at ff, because the fine stage's driver and plate drivers share their pmos-to-nmos ratio with no other stage. The fine span is 3.5 to 4.5 largest steps at tt and ff, over the 2.2 to 3 aimed for, because the span hardly moves with the corner while the step does. A multiplexer takes about 10.6 ps at ss against its 9 ps target, and the zero-code delay still meets its budget. The ff and tt runs take 8 to 9 CPU minutes.
+The segment residue o is 0.56 to 0.86 ps, against the 0.15 ps that lets one calibrated step serve every boundary. The steps from 15 to 16 (4.9 ps at tt, 6.1 ps at ss) are the smallest, as u - 3o predicts. The rise minus fall reaches -3.9 ps a cell at the top of the fine code at both corners, against the 0.3 ps a cell in the duty budget. The runs take 11.5 to 13 CPU minutes, over the 9 that the Outquad architecture (Verification) gives the cell bench.

@@ -23,7 +23,12 @@ The branch capacitors scale with `cscale` and `wload` and the resistor with `rsc
 
 The bench's netlist from signoff holds only the cells listed for the bench, which do not yet include `pd` and `root`. Until they are listed, the bench includes `spice/pd.sp` and `spice/root.sp` itself and says so on stderr and in the log.
 
-Against the earlier stand-ins (a ckbuf behind 20 ohm and 1 fF for the root, a ckbuf for each detector pin), the real loads make each cell faster, not slower. In two short runs of the bench's deck at ss with coarse 0, 8, 16 and 31 at fine 0 (schematic), cell 2's delay falls by 2.5 to 2.8 ps on the rising edge and 2.2 to 2.5 ps on the falling edge. The stand-in run had no detector pins on tap 3. The same runs took 108 CPU s with the real loads and 87 CPU s with the stand-ins.
+Against the earlier stand-ins (a ckbuf behind 20 ohm and 1 fF for the root, a ckbuf for each detector pin), the real loads make each cell faster, not slower. Two short runs of the bench's deck at each corner, with coarse 0, 8, 16 and 31 at fine 0 and the stand-in run without detector pins on tap 3 (schematic), give these changes in cell 2's delay.
+
+| Corner | Rising edge (ps) | Falling edge (ps) | CPU, real loads against stand-ins (s) |
+|---|---|---|---|
+| tt | -1.5 to -1.8 | -1.4 to -1.5 | 133, 108 |
+| ss | -2.5 to -2.8 | -2.2 to -2.5 | 108, 87 |
 
 ## Run structure
 

@@ -54,7 +54,7 @@ The slews were checked in a core deck at 2.5 GHz: the receiver driven from a 50 
 | ss, coarse 0 fine 43 (line 385.9 ps) | 9.59, 6.68 | 9.49, 6.83 | 0.10, -0.15 |
 | ff, coarse 6 fine 31 (line 380.2 ps) | 6.21, 5.02 | 6.15, 5.01 | 0.06, 0.01 |
 
-The slews agree within 0.15 ps at every corner, against the 1 ps allowed. The line length is tap 4 less tap 0 on the rising edge, within 20 ps of the 400 ps period, and the tap slews do not depend on the code because the output inverter stands between the bank and the tap driver. The tap driver keeps its 9/9 fins with the larger root. At tt the duty cycle of tap 0 is 50.27 % in the same run, and that of tap 4 is 49.08 %, which is the coarse line's rise minus fall over four cells.
+The slews agree within 0.15 ps at every corner, against the 1 ps allowed. The line length is tap 4 less tap 0 on the rising edge, within 20 ps of the 400 ps period, and the tap slews do not depend on the code because the output inverter stands between the bank and the tap driver. The tap driver keeps its 9/9 fins with the larger root. In the same runs the duty cycle of tap 0 is 50.27 %, 50.46 % and 50.13 % at tt, ss and ff, and that of tap 4 is 49.08 %, 49.07 % and 49.60 %, which is mostly the coarse line's rise minus fall over four cells.
 
 ## Not run
 

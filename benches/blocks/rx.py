@@ -19,7 +19,7 @@ def deck(corner, folder, name, frequency):
     vdd = CORNERS[corner]["vdd"]
     period = 1 / frequency
     stop = CYCLES * period
-    return header(corner, "Receiver check") + spice("tapdrv", "ckbuf", "root", "pd", "rx") + f"""
+    return header(corner, "Receiver check") + spice("tapdrv", "fine", "ckbuf", "root", "pd", "rx") + f"""
 Vdd vdda 0 pwl(0 0 {RAMP} {vdd})
 Vsrc src 0 pulse({-SWING / 2} {SWING / 2} {period / 4:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
 Rsrc src pad 50

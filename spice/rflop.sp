@@ -10,7 +10,7 @@ Np1 dm en q vddc pmos_slvt nfin=1 l=20n delvtrand={offset(1, 20)} ; recirculates
 * A 0 captured while clk is high leaves a floating high. If the code rises during a clock stop,
 * Nn4 would pull a down and leave b floating low, so Npka holds a near mid-rail whenever b is low.
 * A captured 1 leaves a floating low, and a code that falls during a stop lets it leak up until
-* b discharges (at 280 ns at ff and 100 C), so Nnka holds a low whenever b is high. Its source is
+* b discharges, so Nnka holds a low whenever b is high. Its source is
 * the clocked foot of the second stage, so it is cut off while clk is low and never fights the
 * stage. b is never low while clk is low, so Npka never fights it either.
 Np4 s1 dm vddc vddc pmos_lvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum

@@ -34,7 +34,7 @@ power: setup
 
 # Check the receiver, detector, divider and spine on their own, at every corner
 blocks: setup
-	for block in rx pd div8 spine; do $(PYTHON) benches/blocks/$$block.py || exit 1; done
+	for block in rx pd div8 spine rflop; do $(PYTHON) benches/blocks/$$block.py || exit 1; done
 
 clean:
 	rm -rf build

@@ -6,46 +6,25 @@ import sys
 
 import numpy as np
 
-from blockrun import (CORNERS, ROOT, MeasureError, corners, crossings, duty_cycle, figure, header, kit_flop,
-                      ngspice, progress, run_folder, spice, waves, wrdata)
+from blockrun import (CORNERS, MeasureError, corners, crossings, duty_cycle, figure, header, kit_flop, ngspice,
+                      progress, run_folder, spice, waves, wrdata)
+from model.measure import edge_delays
 
 PHASES = ["0", "90", "180", "270"]
 LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in PHASES]
 CYCLES = 8
 MEASURED = 4
 
-
-def mismatched_spine(seed):
-    """Spine and root netlists with a threshold offset on every root device, drawn for one seed.
-
-    Each of the twelve root instances gets its own copy of the root subcircuit. The offset's sigma is
-    1.0 mV um over the square root of the gate area, with 70.5 nm of gate width a fin.
-    """
-    rng = np.random.default_rng(seed)
-    root = (ROOT / "spice" / "root.sp").read_text().splitlines()
-    spine = (ROOT / "spice" / "spine.sp").read_text().splitlines()
-    copies, lines, count = [], [], 0
-    for line in spine:
-        fields = line.split()
-        if line.startswith("X") and fields[-1] == "root":
-            count += 1
-            line = " ".join(fields[:-1] + [f"root_{count}"])
-            for device in root:
-                if device.startswith(".subckt"):
-                    copies.append(device.replace(" root ", f" root_{count} "))
-                elif device.startswith("N"):
-                    text, _, comment = device.partition(" ;")
-                    nfin = float(re.search(r"nfin=(\S+)", text).group(1))
-                    length = float(re.search(r"l=(\S+)n", text).group(1)) * 1e-3
-                    sigma = 1.0e-3 / np.sqrt(nfin * 0.0705 * length)
-                    copies.append(f"{text} delvtrand={rng.normal(0, sigma):.5f}")
-                elif device.startswith((".ends", "Cw_")):
-                    copies.append(device.replace(".ends root", f".ends root_{count}"))
-        lines.append(line)
-    return "\n".join(copies + lines) + "\n"
+# The path delays settle within two cycles of the supply ramp, so the mismatch runs are cut to six cycles.
+MISMATCH_CYCLES = 6
+MISMATCH_MEASURED = 2
+SEEDS = range(1, 9)
+PATH_RMS_PS = 0.45
+POWER_MW = 1.0
+ROOT_DEVICES = ["np1", "nn1", "np2", "nn2"]
 
 
-def deck(corner, folder, name, frequency, seed=None):
+def deck(corner, folder, name, frequency, seed=None, cycles=CYCLES):
     vdd = CORNERS[corner]["vdd"]
     period = 1 / frequency
     flop = kit_flop(folder)
@@ -61,13 +40,12 @@ def deck(corner, folder, name, frequency, seed=None):
                  f"Cload{phase} p{phase} 0 {{3f*cscale}}"]
     flops = [f"Xff_{lane} 0 vflop {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES]
     ports = " ".join(f"p{phase}" for phase in PHASES) + " " + " ".join(LANES)
-    if seed is None:
-        blocks = spice("tapdrv", "ckbuf", "root", "spine")
-    else:
-        mismatched = folder / f"spine_seed{seed}.sp"
-        mismatched.write_text(mismatched_spine(seed))
-        blocks = spice("tapdrv", "ckbuf") + f".include {mismatched}\n"
-    return header(corner, "Spine check") + blocks + f""".include {flop}
+    # draw every device's offset under the seed, after a first parse with the offsets at zero
+    seeded, switch = "", ""
+    if seed is not None:
+        seeded = f".option seed={seed}\n"
+        switch = "alterparam mismatch=1\nreset\n"
+    return header(corner, "Spine check") + seeded + spice("tapdrv", "ckbuf", "root", "spine") + f""".include {flop}
 
 * spine on its own supply, so its current is the spine's power
 * The deck with sixteen kit flops has no operating point that ngspice finds, so the supplies ramp up
@@ -81,10 +59,10 @@ Xspine {ports} vddc 0 spine
 * sampling flops at the lane ends, data low
 {chr(10).join(flops)}
 
-.tran 0.5p {CYCLES * period:.6e} uic
+.tran 0.5p {cycles * period:.6e} uic
 .options method=trap maxstep=1p
 .control
-run
+{switch}run
 {wrdata(folder, name, ["i(vspine)"] + [f"v(p{phase})" for phase in PHASES] + [f"v({lane})" for lane in LANES])}
 .endc
 .end
@@ -119,51 +97,145 @@ def pin_capacitance(corner, folder):
     return np.mean(np.abs(charges)) / CORNERS[corner]["vdd"] * 1e15
 
 
-def lane_delays(corner, folder, name, frequency):
-    """Rise and fall delay from each tap to its lane ends over the last cycles, in lane order."""
+def lane_delays(corner, folder, name, frequency, measured):
+    """Rise and fall delay from each tap to its lane ends, averaged over the last cycles, in lane order."""
     vdd = CORNERS[corner]["vdd"]
     period = 1 / frequency
     vectors = [f"v(p{phase})" for phase in PHASES] + [f"v({lane})" for lane in LANES]
     time, v = waves(folder, name, vectors)
+    start = time[-1] - (measured + 1) * period
     rise, fall = [], []
     for lane in LANES:
-        tap = f"v(p{lane.split('_')[1]})"
-        tap_up = crossings(time, v[tap], vdd / 2, "rise")
-        tap_down = crossings(time, v[tap], vdd / 2, "fall")
-        tap_up = tap_up[tap_up > time[-1] - (MEASURED + 1) * period]
-        tap_down = tap_down[tap_down > tap_up[0]]
-        lane_up = crossings(time, v[f"v({lane})"], vdd / 2, "rise")
-        lane_down = crossings(time, v[f"v({lane})"], vdd / 2, "fall")
-        rise.append(np.mean([lane_up[lane_up > t][0] - t for t in tap_up if np.any(lane_up > t)]))
-        fall.append(np.mean([lane_down[lane_down > t][0] - t for t in tap_down if np.any(lane_down > t)]))
+        tap = v[f"v(p{lane.split('_')[1]})"]
+        lane_wave = v[f"v({lane})"]
+        for edge, delays in (("rise", rise), ("fall", fall)):
+            tap_edges = crossings(time, tap, vdd / 2, edge)
+            lane_edges = crossings(time, lane_wave, vdd / 2, edge)
+            tap_edges = tap_edges[tap_edges > start]
+            if tap_edges.size < measured or lane_edges.size == 0:
+                raise MeasureError(f"{folder}/{name}: {lane} has too few {edge} edges in the last {measured} cycles")
+            delays.append(np.mean(edge_delays(tap_edges, lane_edges)))
     return np.array(rise), np.array(fall)
 
 
+def spine_power(corner, folder, name, frequency, measured):
+    """Mean power drawn from the spine supply over the last cycles, in W."""
+    time, v = waves(folder, name, ["i(vspine)"])
+    window = time > time[-1] - measured / frequency
+    return -np.mean(v["i(vspine)"][window]) * CORNERS[corner]["vdd"]
+
+
+def path_rms(delays, nominal):
+    """Rms shift of every path over every seed from its nominal delay.
+
+    delays holds one row of path delays a seed, nominal one delay a path.
+    """
+    delays = np.asarray(delays, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if delays.ndim != 2 or delays.size == 0:
+        raise MeasureError(f"path delays: expected seeds by paths, got shape {delays.shape}")
+    if nominal.shape != delays.shape[1:]:
+        raise MeasureError(f"nominal delays: {nominal.size} paths against {delays.shape[1]}")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(nominal))):
+        raise MeasureError("path delays hold NaN or infinite values")
+    return np.sqrt(np.mean((delays - nominal) ** 2))
+
+
+def offsets(log, instances):
+    """Threshold offsets printed in a log, as {instance: [offset of each root device]}, in V."""
+    values = {}
+    for instance in instances:
+        row = []
+        for device in ROOT_DEVICES:
+            found = re.findall(rf"^@n\.{instance}\.{device}\[delvtrand\]\s*=\s*(\S+)", log, re.MULTILINE)
+            if len(found) != 1:
+                raise MeasureError(f"offset of {instance}.{device}: {len(found)} values in the log, expected 1")
+            try:
+                row.append(float(found[0]))
+            except ValueError:
+                raise MeasureError(f"offset of {instance}.{device}: not a number: {found[0]!r}") from None
+        values[instance] = row
+    return values
+
+
+def seed_deck(corner, seed, mismatch):
+    """Two roots side by side, printing every device's offset with the mismatch switch at 0 or 1."""
+    switch = "alterparam mismatch=1\nreset\n" if mismatch else ""
+    prints = " ".join(f"@n.{instance}.{device}[delvtrand]" for instance in ("xa", "xb") for device in ROOT_DEVICES)
+    return header(corner, "Root offset draw") + f".option seed={seed}\n" + spice("root") + f"""
+Vsupply vddc 0 {CORNERS[corner]['vdd']}
+Vin in 0 0
+Xa in out_a vddc 0 root
+Xb in out_b vddc 0 root
+.control
+{switch}op
+print {prints}
+.endc
+.end
+"""
+
+
+def seed_check(corner, folder, seed):
+    """Offsets are zero with the switch off, differ between instances and repeat on a rerun of one seed."""
+    progress(f"spine {corner}: offset draws under seed {seed}")
+    off = offsets(ngspice(folder, "draw_off", seed_deck(corner, seed, False)).read_text(), ("xa", "xb"))
+    first = offsets(ngspice(folder, "draw_first", seed_deck(corner, seed, True)).read_text(), ("xa", "xb"))
+    again = offsets(ngspice(folder, "draw_again", seed_deck(corner, seed, True)).read_text(), ("xa", "xb"))
+    other = offsets(ngspice(folder, "draw_other", seed_deck(corner, seed + 1, True)).read_text(), ("xa", "xb"))
+    for instance in ("xa", "xb"):
+        progress(f"  {instance}: " + ", ".join(f"{device} {value * 1e3:+.3f} mV"
+                                            for device, value in zip(ROOT_DEVICES, first[instance])))
+    if any(value != 0 for row in off.values() for value in row):
+        raise MeasureError("offsets are drawn with the mismatch switch off")
+    if any(a == b for a, b in zip(first["xa"], first["xb"])) or 0 in first["xa"] + first["xb"]:
+        raise MeasureError("two instances of the root draw the same offset under one seed")
+    if first != again:
+        raise MeasureError("a rerun under the same seed draws other offsets")
+    if first == other:
+        raise MeasureError("another seed draws the same offsets")
+
+
 def mismatch(corner, seeds):
-    """Path delay spread over seeds, against the nominal spine, at 2.5 GHz."""
+    """Path delay shifts over the seeds against the nominal spine, and the spine power, at 2.5 GHz."""
     folder = run_folder("spine", corner)
     frequency = 2.5e9
+    seed_check(corner, folder, seeds[0])
+
+    # measure the nominal spine
     progress(f"spine {corner}: nominal paths")
-    ngspice(folder, "nominal", deck(corner, folder, "nominal", frequency))
-    rise0, fall0 = lane_delays(corner, folder, "nominal", frequency)
-    rise_error, fall_error = [], []
+    ngspice(folder, "nominal", deck(corner, folder, "nominal", frequency, cycles=MISMATCH_CYCLES))
+    rise0, fall0 = lane_delays(corner, folder, "nominal", frequency, MISMATCH_MEASURED)
+    power = spine_power(corner, folder, "nominal", frequency, MISMATCH_MEASURED)
+
+    # measure every seed
+    rise, fall = [], []
     for seed in seeds:
         progress(f"spine {corner}: mismatch seed {seed}")
         name = f"seed{seed}"
-        ngspice(folder, name, deck(corner, folder, name, frequency, seed))
-        rise, fall = lane_delays(corner, folder, name, frequency)
-        rise_error.append(rise - rise0)
-        fall_error.append(fall - fall0)
-    rise_error, fall_error = np.concatenate(rise_error), np.concatenate(fall_error)
+        ngspice(folder, name, deck(corner, folder, name, frequency, seed, MISMATCH_CYCLES))
+        seed_rise, seed_fall = lane_delays(corner, folder, name, frequency, MISMATCH_MEASURED)
+        rise.append(seed_rise)
+        fall.append(seed_fall)
+        progress(f"  worst path shift: rise {np.max(np.abs(seed_rise - rise0)) * 1e12:.3f} ps, "
+                 f"fall {np.max(np.abs(seed_fall - fall0)) * 1e12:.3f} ps")
+    rise_rms = path_rms(rise, rise0) * 1e12
+    fall_rms = path_rms(fall, fall0) * 1e12
+
     figure(f"{corner}.mismatch_seeds", len(seeds))
-    figure(f"{corner}.path_rise_rms_ps", np.sqrt(np.mean(rise_error ** 2)) * 1e12)
-    figure(f"{corner}.path_fall_rms_ps", np.sqrt(np.mean(fall_error ** 2)) * 1e12)
-    return 0
+    figure(f"{corner}.delay_rise_ps", np.mean(rise0) * 1e12)
+    figure(f"{corner}.delay_fall_ps", np.mean(fall0) * 1e12)
+    figure(f"{corner}.path_rise_rms_ps", rise_rms)
+    figure(f"{corner}.path_fall_rms_ps", fall_rms)
+    figure(f"{corner}.2.5g.power_mw", power * 1e3)
+    return max(rise_rms, fall_rms) <= PATH_RMS_PS and power * 1e3 <= POWER_MW
 
 
 def main(argv):
     if argv[:1] == ["--mismatch"]:
-        return mismatch(argv[1] if len(argv) > 1 else "tt", range(1, 5))
+        ok = True
+        for corner in corners(argv[1:]):
+            ok &= mismatch(corner, list(SEEDS))
+        return 0 if ok else 1
     ok = True
     for corner in corners(argv):
         folder = run_folder("spine", corner)

@@ -1,7 +1,47 @@
 # Spine path mismatch
 
-The mismatch run of the spine check (`python3 benches/blocks/spine.py --mismatch tt`, schematic) gives every root device a threshold offset with the architecture's sigma (9.4 mV on the eight-fin first stages, 4.4 and 4.7 mV on the 36 and 32 fins of the output stages). Over four seeds and sixteen paths the tap-to-lane delay moved by 0.80 ps rms on the rising edge and 0.80 ps on the falling edge, against the 0.45 ps share of each spine path in the spacing budget.
+Each spine path passes two roots, the one on its phase's tap and the repeater at the end of the bar, so four inverting stages. The root is one subcircuit everywhere, the dummy root on tap 4 included:
 
-Each path passes four inverting stages, two in the root and two in the repeater at the end of the bar. The first stage of each root drives its output stage at a fanout of about eight, so its edge is slow and its small first-stage devices carry the largest offsets. Their delay shifts add along the path.
+| Stage | pmos | nmos | Device | Offset sigma |
+|---|---|---|---|---|
+| First | 17 fins | 17 fins | slvt, l=20n | 6.5 mV |
+| Output | 64 fins | 60 fins | slvt, l=20n | 3.3 and 3.4 mV |
 
-This is not yet fixed. The first stages need more gate area (more fins or a longer channel) and a sharper edge, which has to be weighed against the root's load on the tap and the spine power (0.69 mW of the 1.0 mW share at tt, 2.5 GHz). The same run then shows whether the path reaches 0.45 ps.
+The first stage takes a little less charge from the tap than a 20/20-fin rvt inverter, the load the tap driver is sized for. It drives the output stage at a fanout of about four, so its edge is sharp and its offsets move the path little. The reasons for slvt and for these fin counts are in Spine mismatch at the slow corner.
+
+## Running the check
+
+You run the mismatch check one or more corners at a time, all three when none is given:
+
+    python3 benches/blocks/spine.py --mismatch tt ss ff
+
+Each corner runs at 2.5 GHz for six cycles and measures the last two. The nominal spine runs first, then one run for each of eight seeds (1 to 8). Every path's rise and fall delay, from its tap to its lane end, is compared with the nominal path, and the rms of the shifts over 8 seeds and 16 paths is printed for each edge. The spine power is from the nominal run, lane flops' clock pins included. The check exits non-zero when either rms exceeds 0.45 ps or the power exceeds 1.0 mW.
+
+The offsets come from the netlists. Each device line takes `delvtrand` from `offset(FINS, LENGTH_NM)`, which is zero until a deck sets `mismatch` to 1. A seed run writes `.option seed=N` below the deck header, and its control block runs `alterparam mismatch=1` and `reset` before the transient, so every device in the deck draws its own offset (the roots, the tap drivers and the tap-load buffers, but not the kit flops, which have no offset parameter).
+
+## Offset draws
+
+Before its seeds, the check runs a short deck of two roots side by side and stops unless every offset is zero with the switch off, the two instances draw different offsets under one seed, a rerun under that seed draws the same offsets exactly, and the next seed draws others. Under seed 1 at ss the draws were:
+
+| Instance | np1 | nn1 | np2 | nn2 |
+|---|---|---|---|---|
+| xa | -7.361 mV | +5.839 mV | +3.675 mV | -1.448 mV |
+| xb | +3.443 mV | -1.664 mV | -2.728 mV | -6.339 mV |
+
+A separate short deck of 300 roots under one seed (the earlier eight-fin root, tt, schematic) gave a spread of 8.99 mV on the 8-fin devices against the stated 9.42 mV, and 4.32 mV on the 36-fin devices against 4.44 mV.
+
+## Results
+
+All figures are from the schematic, each from `python3 benches/blocks/spine.py --mismatch` at the corner named (2.5 GHz, 8 seeds, 16 paths).
+
+| Corner | Rise rms | Fall rms | Nominal rise, fall delay | Spine power |
+|---|---|---|---|---|
+| tt | 0.233 ps | 0.208 ps | 31.21, 31.92 ps | 0.805 mW |
+| ss | 0.352 ps | 0.299 ps | 43.64, 43.56 ps | 0.775 mW |
+| ff | 0.165 ps | 0.148 ps | 23.95, 24.84 ps | 0.863 mW |
+
+Every corner is within the 0.45 ps share of each spine path in the spacing budget, and the power is within the spine's 1.0 mW share at tt. The nominal rise and fall delays differ by at most 0.9 ps at any corner. The mismatch check was not run at 2.0 GHz or with the doubled wire load, and the lanes bench has not been run with this root.
+
+## Earlier sizings
+
+The first root had an 8/8-fin rvt first stage and a 36/32-fin rvt output stage. With offsets written into a copy of the netlists for each of four seeds (root devices only), its paths moved by 0.80 ps rms on both edges (tt). The first stage drove its output stage at a fanout of about eight, and its small devices carried 9.4 mV offsets, so they held 78 % of the variance. A 20/20-fin rvt first stage with a 64/56-fin output stage met the budget at tt (0.362 and 0.348 ps) but not at ss (0.572 and 0.528 ps), which led to the slvt root above.

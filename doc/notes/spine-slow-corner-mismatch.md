@@ -26,4 +26,4 @@ The sizes were chosen on a one-phase study deck (the root, its H tree and the ta
 | slvt 20/20 | slvt 64/56 | 0.32 ps | 0.31 ps |
 | slvt 17/17 | slvt 64/60 | 0.35 ps | 0.34 ps |
 
-The spine check's figures for the slvt root are in the note on spine path mismatch.
+The spine check's figures for the slvt root are in Spine path mismatch (Results).

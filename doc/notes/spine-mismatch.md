@@ -42,6 +42,8 @@ All figures are from the schematic, each from `python3 benches/blocks/spine.py -
 
 Every corner is within the 0.45 ps share of each spine path in the spacing budget, and the power is within the spine's 1.0 mW share at tt. The nominal rise and fall delays differ by at most 0.9 ps at any corner. The mismatch check was not run at 2.0 GHz or with the doubled wire load, and the lanes bench has not been run with this root.
 
+The nominal spine check (`python3 benches/blocks/spine.py tt`, schematic, eight cycles, last four measured) gave the same tap-to-lane delays as the six-cycle nominal run above (31.21 and 31.92 ps), a lane-end duty error of +0.18 % at 2.5 GHz and +0.14 % at 2.0 GHz, a 20 to 80 % lane rise of 10.1 ps, and a spine power of 0.805 mW at 2.5 GHz and 0.649 mW at 2.0 GHz. It was not rerun at ss or ff with this root.
+
 ## Earlier sizings
 
 The first root had an 8/8-fin rvt first stage and a 36/32-fin rvt output stage. With offsets written into a copy of the netlists for each of four seeds (root devices only), its paths moved by 0.80 ps rms on both edges (tt). The first stage drove its output stage at a fanout of about eight, and its small devices carried 9.4 mV offsets, so they held 78 % of the variance. A 20/20-fin rvt first stage with a 64/56-fin output stage met the budget at tt (0.362 and 0.348 ps) but not at ss (0.572 and 0.528 ps), which led to the slvt root above.

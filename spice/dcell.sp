@@ -33,30 +33,4 @@ Xr8 f3 q8 ck load vddc vss rflop
 Xr9 f4 q9 ck load vddc vss rflop
 Xr10 f5 q10 ck load vddc vss rflop
 Xr11 f6 q11 ck load vddc vss rflop
-
-Cw_o16 o16 vss {0.15f*cscale*wload}
-Cw_y16 y16 vss {0.15f*cscale*wload}
-Cw_o8 o8 vss {0.15f*cscale*wload}
-Cw_y8 y8 vss {0.15f*cscale*wload}
-Cw_o4 o4 vss {0.15f*cscale*wload}
-Cw_y4 y4 vss {0.15f*cscale*wload}
-Cw_o2 o2 vss {0.15f*cscale*wload}
-Cw_y2 y2 vss {0.15f*cscale*wload}
-Cw_o1 o1 vss {0.15f*cscale*wload}
-Cw_y1 y1 vss {0.15f*cscale*wload}
-Cw_xf xf vss {0.15f*cscale*wload}
-Cw_ck ck vss {0.15f*cscale*wload}
-Cw_out out vss {0.15f*cscale*wload}
-Cw_q0 q0 vss {0.15f*cscale*wload}
-Cw_q1 q1 vss {0.15f*cscale*wload}
-Cw_q2 q2 vss {0.15f*cscale*wload}
-Cw_q3 q3 vss {0.15f*cscale*wload}
-Cw_q4 q4 vss {0.15f*cscale*wload}
-Cw_q5 q5 vss {0.15f*cscale*wload}
-Cw_q6 q6 vss {0.15f*cscale*wload}
-Cw_q7 q7 vss {0.15f*cscale*wload}
-Cw_q8 q8 vss {0.15f*cscale*wload}
-Cw_q9 q9 vss {0.15f*cscale*wload}
-Cw_q10 q10 vss {0.15f*cscale*wload}
-Cw_q11 q11 vss {0.15f*cscale*wload}
 .ends dcell

@@ -3,7 +3,4 @@
 * The first unit is the segment's AND gate, so an idle segment stays low.
 Xu1 in en n1 vddc vss unit
 Xu2 n1 vddc out vddc vss unit
-
-Cw_n1 n1 vss {0.15f*cscale*wload}
-Cw_out out vss {0.15f*cscale*wload}
 .ends seg2

@@ -5,9 +5,4 @@ Xu1 in en n1 vddc vss unit
 Xu2 n1 vddc n2 vddc vss unit
 Xu3 n2 vddc n3 vddc vss unit
 Xu4 n3 vddc out vddc vss unit
-
-Cw_n1 n1 vss {0.15f*cscale*wload}
-Cw_n2 n2 vss {0.15f*cscale*wload}
-Cw_n3 n3 vss {0.15f*cscale*wload}
-Cw_out out vss {0.15f*cscale*wload}
 .ends seg4

@@ -2,7 +2,7 @@
 .subckt cellin in vddc vss
 * multiplexer input gate, a side with the segment bypassed
 Np1 na in vddc vddc pmos_slvt nfin=4 l=20n delvtrand={offset(4, 20)} ; as mux2 Np1
-Np2 na vss vddc vddc pmos_slvt nfin=1 l=20n delvtrand={offset(1, 20)} ; as mux2 Np2, select inverted
+Np2 na vddc vddc vddc pmos_slvt nfin=1 l=20n delvtrand={offset(1, 20)} ; as mux2 Np2, off with the segment bypassed
 Nn1 na in sa vss nmos_slvt nfin=4 l=20n delvtrand={offset(4, 20)} ; as mux2 Nn1
 Nn2 sa vddc vss vss nmos_slvt nfin=8 l=20n delvtrand={offset(8, 20)} ; as mux2 Nn2
 

@@ -121,16 +121,4 @@ Cw_l3_0 l3_0 vss {0.15f*cscale*wload}
 Cw_l3_180 l3_180 vss {0.15f*cscale*wload}
 Cw_l3_270 l3_270 vss {0.15f*cscale*wload}
 Cw_l3_90 l3_90 vss {0.15f*cscale*wload}
-Cw_ra0 ra0 vss {0.15f*cscale*wload}
-Cw_ra180 ra180 vss {0.15f*cscale*wload}
-Cw_ra270 ra270 vss {0.15f*cscale*wload}
-Cw_ra90 ra90 vss {0.15f*cscale*wload}
-Cw_rb0 rb0 vss {0.15f*cscale*wload}
-Cw_rb180 rb180 vss {0.15f*cscale*wload}
-Cw_rb270 rb270 vss {0.15f*cscale*wload}
-Cw_rb90 rb90 vss {0.15f*cscale*wload}
-Cw_t0 t0 vss {0.15f*cscale*wload}
-Cw_t180 t180 vss {0.15f*cscale*wload}
-Cw_t270 t270 vss {0.15f*cscale*wload}
-Cw_t90 t90 vss {0.15f*cscale*wload}
 .ends spine

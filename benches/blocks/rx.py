@@ -32,7 +32,6 @@ Xpdc other tap vdda late_c vdda 0 pd
 Xdiv tap div_out vdda 0 ckbuf
 Xbuf tap buf_out vdda 0 ckbuf
 Ccell tap 0 {{2f*cscale}}
-Cwire tap 0 {{0.15f*cscale*wload}}
 Vother other 0 0
 
 * The receiver with detector loads has no ff operating point that ngspice finds, so the run

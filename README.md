@@ -37,12 +37,16 @@ The master line is four identical delay cells locked to one clock period. Each c
 | 0 | STATUS | bit 0 lock, 1 loss of lock (sticky, write 1 to clear), 2 end-stop, 3 calibration failed, 4 calibration skipped, 7:5 state |
 | 1 | COARSE | coarse code, read only |
 | 2 | FINE | fine code, read only |
-| 3 | STEP | calibrated coarse step in fine LSB, read only (48 until calibrated) |
+| 3 | STEP | calibrated coarse step in fine LSB, read only (33 until calibrated) |
 | 4 | CONTROL | bit 0 restart, 1 freeze, 2 override |
 | 5 | OVERRIDE_COARSE | coarse code while override is set |
 | 6 | OVERRIDE_FINE | fine code while override is set |
 
-The state field reads 0 and 1 during the search, 2 while acquiring, 3 while calibrating, 4 while tracking, 5 under override and 6 when the search has reached its end-stop. Releasing an override always restarts the search from minimum delay, so the loop can never lock at two periods from a stale code. OVERRIDE_COARSE and OVERRIDE_FINE take effect at the next CONTROL write. When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lock, sets loss of lock and completes every register access without waiting for clk_logic.
+The state field reads 0 and 1 during the search, 2 while acquiring, 3 while calibrating, 4 while tracking, 5 under override and 6 when the search has reached its end-stop. State 7 is never entered, and restarts the search if it is. Releasing an override always restarts the search from minimum delay, so the loop can never lock at two periods from a stale code. OVERRIDE_COARSE and OVERRIDE_FINE take effect at the next CONTROL write.
+
+The logic keeps one coarse step for each of the five boundary classes of the power-of-two line (the step from code c to c+1 depends on the trailing ones of c). Calibration writes its step to all five, and each class learns its own step from the first drift carry across it. A carry across a class already measured keeps lock and the 1 LSB gear. The first carry across any other class drops lock without setting loss of lock, and lock is qualified again about 40 logic cycles later.
+
+When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lock, sets loss of lock and completes every register access at once. The loop is held in reset while the clock is stopped, so it searches again from minimum delay when the clock returns and qualifies lock afresh. Writes to CONTROL, OVERRIDE_COARSE and OVERRIDE_FINE made during the stop are held, read back as written, and applied together when the clock returns. Reads during the stop answer from the loop's reset state. `rst_n` resets both clock domains, each released by its own synchroniser, and `presetn` resets the register port but not the loop.
 
 ## Results
 

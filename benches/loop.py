@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-loop transistor bench"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,41 +11,99 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ROOT, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 
-from model import measure  # noqa: E402
+from model import loop as measure  # noqa: E402
+from model.measure import load_wrdata  # noqa: E402
 
-LOGIC_CYCLES = 20
-PRESET_OFFSET_LSB = 8
-SOURCE_VPP = 0.3
+LOGIC_CYCLES = 19
+PRESET_DISTANCE = 6
+SOURCE_VPP = 0.2
 SOURCE_EDGE = 20e-12
 BRANCH_FF = 20.0
 SUPPLY_RAMP = 200e-12
 SETTLE_PERIODS = 14
+PROBE_HOLD = 3
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "line", "rx", "div8", "core"]
+PROBE_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "rx"]
+
+# Detector offset and its shift for each ps that the clk tap (tap 4) is slower than the ref tap
+# (tap 0), from the detector block check at each corner (schematic)
+DETECTOR = {"tt": (-0.020e-12, 0.40), "ss": (-0.021e-12, 0.48), "ff": (-0.024e-12, 0.37)}
 
 
 def bits(coarse, fine):
     return [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(7)]
 
 
-def loop_circuit(corner, period):
-    """The loop's analog part: receiver, line, detector ring, divider, dummy loads and spine roots."""
+def supplies_and_source(period):
     half = SOURCE_VPP / 2
-    return f"""{includes(corner, LEVELS)}
-
-* supplies, ramped from zero
+    return f"""* supplies, ramped from zero
 Vvddc vddc 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})
 Vvdda vdda 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})
 
 * forwarded clock through a 50 ohm source
 Vsrc src 0 pulse({-half} {half} 0 {SOURCE_EDGE} {SOURCE_EDGE} {period / 2 - SOURCE_EDGE} {period})
-Rsrc src pad 50
+Rsrc src pad 50"""
+
+
+def loop_circuit(corner, period):
+    """The loop's analog part: receiver, line, detector ring, divider, dummy loads and spine roots."""
+    return f"""{includes(corner, LEVELS)}
+
+{supplies_and_source(period)}
 
 * receiver, line, detectors and divider
 Xcore pad tap0 tap1 tap2 tap3 tap4 clk_logic late {' '.join(CODE_NAMES)} vddc vddc vdda vdda 0 core
 
 * spine roots as tap loads, each with its first branch
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(4))
+
+
+def tap_wire_loads():
+    """The line's own wire loads on taps 1 and 2, copied so the probe's taps match the line's."""
+    path = ROOT / "spice" / "line.sp"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines()
+             if re.match(r"^C\S*\s+tap[12]\s", line.strip(), flags=re.IGNORECASE)]
+    if any(len(fields) != 4 for fields in lines):
+        raise BenchError(f"unreadable wire load of tap 1 or 2 in {path}")
+    return "\n".join(f"{name} {node} 0 {value}" for name, node, _, value in lines)
+
+
+def probe_circuit(corner, period):
+    """Receiver and the first two cells, every tap with the loads it has in the loop."""
+    qa = " ".join(f"qa{k}" for k in range(12))
+    qb = " ".join(f"qb{k}" for k in range(12))
+    return f"""{includes(corner, PROBE_LEVELS)}
+
+{supplies_and_source(period)}
+
+* receiver and two cells, each cell taking its code at its own falling edge
+Xrx pad tap0 vdda 0 rx
+X1 tap0 tap1 vddc {' '.join(CODE_NAMES)} {qa} vddc 0 dcell
+X2 tap1 tap2 vddc {qa} {qb} vddc 0 dcell
+
+* next cell input on tap 2
+Xin tap2 vddc 0 cellin
+
+* detector pins as in the ring, the first detector clocked by tap 2 as the real one is by tap 4
+Xpd0 tap0 tap2 vdda late0 vdda 0 pd
+Xpd1 tap1 tap0 vdda late1 vdda 0 pd
+Xpd2 tap2 tap1 vdda late2 vdda 0 pd
+
+* divider pin on tap 0 and its dummies, and the dummy local clock buffer of tap 0
+Xdv0 tap0 dv0 vdda 0 ckbuf
+Xdv1 tap1 dv1 vdda 0 ckbuf
+Xdv2 tap2 dv2 vdda 0 ckbuf
+Xdl0 tap0 dl0 vddc 0 ckbuf
+
+* spine roots, each with its first branch
+""" + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(3)) + f"""
+
+* wire loads of the nets that the line drives
+{tap_wire_loads()}
+""" + "\n".join(f"Cw_{net} {net} 0 {{0.15f*cscale*wload}}" for net in (qa + " " + qb).split())
 
 
 def transient(stop, data_file, nets):
@@ -62,30 +121,115 @@ wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
 """
 
 
-def probe_deck(corner, period, codes, hold_periods, data_file="probe.txt"):
-    """Open loop: the codes step by PWL sources, one code for hold_periods reference periods each."""
-    stop = len(codes) * hold_periods * period
+def window_ends(count, period):
+    """End of each code window: the first code through the receiver's settling, then PROBE_HOLD periods each."""
+    return [(SETTLE_PERIODS + index * PROBE_HOLD) * period for index in range(count)]
+
+
+def probe_deck(corner, period, codes, data_file):
+    """Open loop: the codes step by PWL sources at the end of each window."""
+    ends = window_ends(len(codes), period)
     sources = []
     for index, name in enumerate(CODE_NAMES):
         points = [f"0 {bits(*codes[0])[index] * corner['vdd']:.4g}"]
         for step, code in enumerate(codes[1:], start=1):
-            start = step * hold_periods * period
             before = bits(*codes[step - 1])[index] * corner["vdd"]
             after = bits(*code)[index] * corner["vdd"]
-            points.append(f"{start:.6e} {before:.4g} {start + 20e-12:.6e} {after:.4g}")
+            points.append(f"{ends[step - 1]:.6e} {before:.4g} {ends[step - 1] + 20e-12:.6e} {after:.4g}")
         sources.append(f"V{name} {name} 0 pwl({' '.join(points)})")
-    return f"""* Outquad open loop, corner {corner['name']}
-{loop_circuit(corner, period)}
+    return f"""* Outquad receiver and two cells, open loop, corner {corner['name']}
+{probe_circuit(corner, period)}
 
 * codes
 {chr(10).join(sources)}
 
-{transient(stop, data_file, ["tap0", "tap4"])}"""
+{transient(ends[-1], data_file, ["tap0", "tap1", "tap2"])}"""
 
 
-def loop_deck(corner, period, vvp, cycles):
+def run_usage(text, name, log):
+    seconds, points = measure.ngspice_usage(text)
+    log.append(f"{name}: transient {seconds:.0f} s, {points} time points")
+    return points
+
+
+def probe(corner, period, codes, name, log):
+    """Line error, scaled from two cells, and the tap 0 and tap 2 slews at each code."""
+    folder = corner["dir"]
+    deck = folder / f"{name}.sp"
+    deck.write_text(probe_deck(corner, period, codes, f"{name}.txt"))
+    text, cpu = ngspice(deck, folder / f"{name}.log")
+    run_usage(text, name, log)
+    ends = window_ends(len(codes), period)
+    time, waves = load_wrdata(folder / f"{name}.txt", ["v(tap0)", "v(tap1)", "v(tap2)"])
+    time, waves = measure.unique_rows(time, waves)
+    measure.check_end(time, ends[-1])
+    errors, tap0, tap2 = measure.probe_windows(time, waves, period, corner["vdd"], ends)
+    for (coarse, fine), error, first, last in zip(codes, errors, tap0, tap2):
+        log.append(f"{name}, coarse {coarse} fine {fine}: line error {error * 1e12:+.3f} ps, "
+                   f"slews tap 0 {first * 1e12:.2f} ps, tap 2 {last * 1e12:.2f} ps")
+    return errors, tap0, tap2, cpu
+
+
+def preset_estimate(corner, period, log):
+    """Coarse code, lock crossing, coarse step and detector threshold, from the receiver and two cells."""
+    if corner["name"] not in DETECTOR:
+        raise BenchError(f"no detector offset is recorded for corner {corner['name']}")
+    offset, sensitivity = DETECTOR[corner["name"]]
+
+    # Place the lock near mid fine from two coarse codes and a fine span
+    codes = [(0, 64), (4, 64), (4, 96)]
+    (zero, four, upper), tap0, tap2, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
+    unit, lsb = (four - zero) / 4, (upper - four) / 32
+    if unit <= 0 or lsb <= 0:
+        raise BenchError(f"the line does not lengthen with its code (coarse step {unit * 1e12:.3f} ps, "
+                         f"fine {lsb * 1e12:.4f} ps on the whole line)")
+    threshold = measure.detector_threshold(offset, sensitivity, tap0[1], tap2[1])
+    coarse = int(np.clip(round((threshold - zero) / unit), 0, 31))
+    guess = 64 + (threshold - zero - coarse * unit) / lsb
+    step_guess = unit / lsb
+    log.append(f"coarse step {unit * 1e12:.3f} ps and fine LSB {lsb * 1e12:.4f} ps on the whole line; "
+               f"first guess coarse {coarse} fine {guess:.1f}, step {step_guess:.1f} LSB")
+    progress(log[-1])
+
+    # Table the fine code every 4 LSB at that coarse code and at the one calibration would use
+    neighbour = coarse - 1 if (guess <= 64 and coarse > 0) or coarse == 31 else coarse + 1
+    centre = guess + (coarse - neighbour) * step_guess
+    table = sorted({int(np.clip(round(guess) + offset_lsb, 0, 127)) for offset_lsb in range(-12, 13, 4)})
+    side = sorted({int(np.clip(round(centre) + offset_lsb, 0, 127)) for offset_lsb in range(-8, 9, 4)})
+    codes = [(coarse, fine) for fine in table] + [(neighbour, fine) for fine in side]
+    errors, tap0, tap2, cpu_fine = probe(corner, period, codes, "probe_fine", log)
+    main_errors, side_errors = errors[:len(table)], errors[len(table):]
+
+    # Take the detector threshold from the slews nearest the crossing
+    nearest = int(np.argmin(np.abs(main_errors - threshold)))
+    threshold = measure.detector_threshold(offset, sensitivity, tap0[nearest], tap2[nearest])
+    crossing = measure.code_at(table, main_errors, threshold)
+    crossing_side = measure.code_at(side, side_errors, threshold)
+    step = (crossing_side - crossing) / (coarse - neighbour)
+    if not 1 <= step <= 127:
+        raise BenchError(f"coarse step of {step:.1f} LSB measured between coarse {coarse} and {neighbour}")
+    log.append(f"detector threshold {threshold * 1e12:+.3f} ps of line error (offset {offset * 1e12:+.3f} ps, "
+               f"{sensitivity:.2f} ps/ps on slews tap 0 {tap0[nearest] * 1e12:.2f} ps, tap 4 as tap 2 "
+               f"{tap2[nearest] * 1e12:.2f} ps)")
+    log.append(f"crossing at coarse {coarse} fine {crossing:.2f}, at coarse {neighbour} fine {crossing_side:.2f}; "
+               f"coarse step {step:.2f} LSB")
+    progress(log[-1])
+    return {"coarse": coarse, "crossing": crossing, "step": step, "threshold": threshold,
+            "cpu": cpu_coarse + cpu_fine}
+
+
+def lock_estimate(corner, period, log):
+    """Coarse code and fine crossing of the lock, and the CPU seconds spent finding them."""
+    found = preset_estimate(corner, period, log)
+    return found["coarse"], found["crossing"], found["cpu"]
+
+
+def loop_stop(period):
+    return (SETTLE_PERIODS + LOGIC_CYCLES * 8 + 6) * period
+
+
+def loop_deck(corner, period, vvp):
     settle = SETTLE_PERIODS * period
-    stop = settle + (cycles * 8 + 2) * period
     digital = " ".join([f"c{k}d" for k in range(4, -1, -1)] + [f"f{k}d" for k in range(6, -1, -1)] + ["lockd"])
     analog = " ".join([f"c{k}" for k in range(4, -1, -1)] + [f"f{k}" for k in range(6, -1, -1)] + ["lock"])
     return f"""* Outquad whole loop, corner {corner['name']}
@@ -102,15 +246,19 @@ Alogic [clkg lated] [{digital}] logic
 Adac [{digital}] [{analog}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
-{transient(stop, "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES])}"""
+{transient(loop_stop(period), "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES])}"""
 
 
-def compile_logic(folder, coarse, fine):
+def compile_logic(folder, coarse, fine, step):
     """Build the RTL inside the bench's preset wrapper, for d_cosim."""
-    sources = [str(ROOT / "tb" / "loop_wrapper.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    wrapper = ROOT / "tb" / "loop_wrapper.sv"
+    if not re.search(r"\bparameter\b[^;]*\bPRESET_STEP\b", wrapper.read_text()):
+        raise BenchError(f"{wrapper} has no PRESET_STEP parameter, so the step calibration would not be preset")
+    sources = [str(wrapper)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     target = folder / "loop.vvp"
     command = ["iverilog", "-g2012", "-s", "loop_wrapper", "-o", str(target),
-               f"-Ploop_wrapper.PRESET_COARSE={coarse}", f"-Ploop_wrapper.PRESET_FINE={fine}", *sources]
+               f"-Ploop_wrapper.PRESET_COARSE={coarse}", f"-Ploop_wrapper.PRESET_FINE={fine}",
+               f"-Ploop_wrapper.PRESET_STEP={step}", *sources]
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not target.is_file():
@@ -118,92 +266,17 @@ def compile_logic(folder, coarse, fine):
     return target
 
 
-def unique_rows(time, vectors):
-    """Drop rows whose printed time repeats the one before, which wrdata's nine digits can give."""
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    return time[keep], {name: vector[keep] for name, vector in vectors.items()}
-
-
-def line_errors(path, period, vdd):
-    """Tap 4 against tap 0 plus one period, for every tap-4 rising edge after the receiver has settled."""
-    time, waves = unique_rows(*measure.load_wrdata(path, ["v(tap0)", "v(tap4)"]))
-    settled = SETTLE_PERIODS * period
-    tap0 = measure.crossings(time, waves["v(tap0)"], vdd / 2, "rise")
-    tap4 = measure.crossings(time, waves["v(tap4)"], vdd / 2, "rise")
-    return measure.phase_errors(tap0[tap0 > settled - period], tap4[tap4 > settled], period)
-
-
-def probe_errors(corner, period, codes, name, hold=12):
-    """Mean line error over the last three periods of each code's window, open loop."""
-    deck = corner["dir"] / f"{name}.sp"
-    deck.write_text(probe_deck(corner, period, codes, hold, f"{name}.txt"))
-    _, cpu = ngspice(deck, corner["dir"] / f"{name}.log")
-    times, errors = line_errors(corner["dir"] / f"{name}.txt", period, corner["vdd"])
-    found = []
-    for window in range(1, len(codes)):
-        stop = (window + 1) * hold * period
-        picked = errors[(times > stop - 3.2 * period) & (times <= stop)]
-        if picked.size < 2:
-            raise BenchError(f"{name}: no settled edges at code {codes[window]}")
-        found.append(float(np.mean(picked)))
-    return found, cpu
-
-
-def lock_estimate(corner, period, log):
-    """Coarse and fine codes near one period, from two coarse and two fine codes on the loop's own transistors."""
-    codes = [(0, 64), (0, 64), (4, 64), (4, 96)]
-    (zero, four, upper), cpu = probe_errors(corner, period, codes, "probe_coarse")
-
-    # Unwrap: the error is taken against the nearest tap-0 edge, so a line that grew past
-    # half a period reads one period short
-    four += period if four < zero else 0
-    upper += period if upper < four - period / 2 else 0
-    unit = (four - zero) / 4
-    lsb = (upper - four) / 32
-    for (coarse, fine), error in zip(codes[1:], (zero, four, upper)):
-        log.append(f"open loop, coarse {coarse} fine {fine}: line error {error * 1e12:+.3f} ps")
-    if unit <= 0 or lsb <= 0:
-        raise BenchError(f"the line does not lengthen with its code (coarse step {unit * 1e12:.3f} ps, "
-                         f"fine {lsb * 1e12:.4f} ps on the whole line)")
-    coarse = int(np.clip(round(-zero / unit), 0, 31))
-    fine = 64 - (zero + coarse * unit) / lsb
-    log.append(f"coarse step {unit * 1e12:.3f} ps and fine LSB {lsb * 1e12:.4f} ps on the whole line; "
-               f"estimate coarse {coarse} fine {fine:.1f}")
-    progress(log[-1])
-    return coarse, fine, cpu
-
-
-def lock_code(corner, period, coarse, estimate, log):
-    """Refine the fine code where the whole line is one period long, between two codes that bracket it."""
-    probe = [int(np.clip(round(estimate) + offset, 0, 127)) for offset in (-12, 12)]
-    codes = [(coarse, probe[0]), (coarse, probe[0]), (coarse, probe[1])]
-    (low, high), cpu = probe_errors(corner, period, codes, "probe_fine")
-    for fine, error in zip(probe, (low, high)):
-        log.append(f"open loop, coarse {coarse} fine {fine}: line error {error * 1e12:+.3f} ps")
-    slope = (high - low) / (probe[1] - probe[0])
-    if slope <= 0:
-        raise BenchError(f"the line gets shorter as fine rises ({slope * 1e12:.4f} ps a code)")
-    fine = probe[0] - low / slope
-    log.append(f"lock at fine {fine:.2f} by interpolation")
-    if not 16 <= fine <= 111:
-        raise BenchError(f"lock at fine {fine:.1f} sits in the carry band")
-    return fine, cpu
-
-
-def trajectory(path, period, vdd, stop):
-    """Codes after each rising edge of clk_logic, and that edge's time."""
-    names = ["v(clk_logic)"] + [f"v({name})" for name in CODE_NAMES]
-    time, waves = unique_rows(*measure.load_wrdata(path, names))
-    edges = measure.crossings(time, waves["v(clk_logic)"], vdd / 2, "rise")
-    edges = edges[edges > SETTLE_PERIODS * period]
-    # keep edges whose codes reach tap 4 inside the run
-    edges = edges[edges + 6 * period < stop]
-    if edges.size < 4:
-        raise BenchError(f"only {edges.size} clk_logic edges in the run")
-    moments = edges + period / 2
-    coarse = measure.sample_bus(time, [waves[f"v(c{k})"] for k in range(5)], moments, vdd / 2)
-    fine = measure.sample_bus(time, [waves[f"v(f{k})"] for k in range(7)], moments, vdd / 2)
-    return edges, coarse, fine
+def read_loop(path, period, vdd):
+    """The closed loop's waveforms, checked to run to the planned end with no unknown logic level."""
+    names = ["v(tap0)", "v(tap4)", "v(clk_logic)", "v(lock)"] + [f"v({name})" for name in CODE_NAMES]
+    time, waves = measure.unique_rows(*load_wrdata(path, names))
+    measure.check_end(time, loop_stop(period))
+    settle = SETTLE_PERIODS * period
+    for name in ["v(lock)"] + [f"v({name})" for name in CODE_NAMES]:
+        unknown = measure.unknown_levels(time, waves[name], vdd, settle)
+        if unknown:
+            raise BenchError(f"{name} is unknown (x or z) from {unknown[0] * 1e9:.3f} ns")
+    return time, waves
 
 
 def main():
@@ -211,63 +284,67 @@ def main():
     folder = corner["dir"]
     fclk = corner["fclk"] or 2.5e9
     period = 1.0 / fclk
-    log = [f"Whole loop at {corner['name']}, {fclk / 1e9:g} GHz (schematic, logic RTL in Icarus by d_cosim)"]
+    vdd = corner["vdd"]
+    log = [f"Whole loop at {corner['name']}, {fclk / 1e9:g} GHz, {SOURCE_VPP * 1e3:.0f} mVpp "
+           f"(schematic, logic RTL in Icarus by d_cosim)"]
 
-    # Find the lock code
-    coarse, estimate, cpu_coarse = lock_estimate(corner, period, log)
-    fine_lock, cpu_fine = lock_code(corner, period, coarse, estimate, log)
-    preset = int(np.ceil(fine_lock)) - PRESET_OFFSET_LSB
-    log.append(f"preset: coarse {coarse}, fine {preset} ({PRESET_OFFSET_LSB} LSB below the first late code)")
+    # Estimate the lock from the receiver and two cells
+    found = preset_estimate(corner, period, log)
+    first_late = measure.first_late_code(found["crossing"])
+    preset = measure.preset_fine(first_late, PRESET_DISTANCE)
+    step = int(round(found["step"]))
+    log.append(f"preset: coarse {found['coarse']}, fine {preset} ({PRESET_DISTANCE} LSB below the first late "
+               f"code {first_late}), STEP {step}, tracking with calibration done, 4 LSB gear")
     progress(log[-1])
 
     # Close the loop
-    vvp = compile_logic(folder, coarse, preset)
+    vvp = compile_logic(folder, found["coarse"], preset, step)
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(corner, period, vvp, LOGIC_CYCLES))
-    _, cpu_loop = ngspice(deck, folder / "loop.log")
-    stop = (SETTLE_PERIODS + LOGIC_CYCLES * 8 + 2) * period
+    deck.write_text(loop_deck(corner, period, vvp))
+    text, cpu_loop = ngspice(deck, folder / "loop.log")
+    points = run_usage(text, "closed loop", log)
+    time, waves = read_loop(folder / "loop.txt", period, vdd)
 
-    # Judge the dither and the phase error
-    times, errors = line_errors(folder / "loop.txt", period, corner["vdd"])
-    edges, coarse_codes, fine_codes = trajectory(folder / "loop.txt", period, corner["vdd"], stop)
-    codes = coarse_codes * 128 + fine_codes
-
-    # Judge the settling from the phase step up to the first coarse move. The logic steps coarse
-    # on purpose after its first lock to measure the coarse step, and that calibration is judged
-    # by the logic bench, not here.
-    moved = np.nonzero(coarse_codes != coarse_codes[0])[0]
-    settling = int(moved[0]) if moved.size else len(codes)
-    if moved.size:
-        log.append(f"coarse moved at cycle {settling} (step calibration after the first lock); "
-                   f"the dither is judged on cycles 1 to {settling - 1}")
-    locked, window = measure.dither_lock(codes[1:settling])
-    if locked:
-        first, last = window[0] + 1, window[1] + 1
-        start, end = edges[first] + 5 * period, edges[last] + 5 * period
-        how = f"mean over logic cycles {first} to {last}, the last two dither periods"
-    else:
-        # A coarse move in the first cycles leaves too short a window, which static_phase_error refuses
-        first = max(settling - 3, 0)
-        start, end = edges[first] + 5 * period, edges[settling - 1] + 5 * period
-        how = f"not locked: mean over logic cycles {first} to {settling - 1}"
-    error = measure.static_phase_error(times, errors, start, end)
-
-    # Record the run
-    rows = sum(1 for _ in open(folder / "loop.txt")) - 1
+    # Follow the codes and the line
+    settle = SETTLE_PERIODS * period
+    stop = loop_stop(period)
+    times, errors = measure.line_errors(time, waves["v(tap0)"], waves["v(tap4)"], period, vdd, settle)
+    edges, coarse_codes, fine_codes = measure.trajectory(time, waves, period, vdd, settle, stop)
     log.append("cycle  time_ns  coarse  fine  mean_error_ps")
+    starts, ends = measure.cycle_windows(edges, period)
     for index, edge in enumerate(edges):
-        span = (times >= edge + 5 * period) & (times < edge + 13 * period)
+        span = (times >= starts[index]) & (times < ends[index])
         mean = f"{np.mean(errors[span]) * 1e12:+.3f}" if span.any() else "-"
         log.append(f"{index:5d} {edge * 1e9:8.3f} {coarse_codes[index]:7d} {fine_codes[index]:5d} {mean:>13}")
-    log.append(f"locked {int(locked)}; static phase error {error * 1e12:+.3f} ps, {how}")
-    log.append(f"CPU: open loop {cpu_coarse + cpu_fine:.0f} s, closed loop {cpu_loop:.0f} s")
-    log.append(f"closed loop: {stop * 1e9:.2f} ns in {rows} points, mean step {stop / rows * 1e12:.2f} ps")
+
+    # Judge the last two dither periods of the run
+    locked, first, reason = measure.judge_lock(coarse_codes, fine_codes)
+    log.append(f"locked {int(locked)}: {reason}")
+    if locked:
+        window = (times >= starts[first]) & (times < ends[-1])
+        error = float(np.mean(errors[window]))
+        dither = measure.code_errors(times, errors, edges[first:], fine_codes[first:], period)
+        log.append("dither codes: " + ", ".join(f"fine {code} line error {value * 1e12:+.3f} ps"
+                                                for code, value in dither.items()))
+        log.append(f"static phase error {error * 1e12:+.3f} ps, mean over logic cycles {first} to "
+                   f"{len(edges) - 1}, the last two dither periods")
+        slew_window = (starts[first], ends[-1])
+    else:
+        error = None
+        slew_window = (starts[0], ends[-1])
+    for tap in ("tap0", "tap4"):
+        at, slews = measure.rise_slews(time, waves[f"v({tap})"], vdd)
+        picked = slews[(at >= slew_window[0]) & (at < slew_window[1])]
+        log.append(f"{tap} 20-80 % rise {np.mean(picked) * 1e12:.2f} ps over the judged cycles")
+    log.append(f"CPU: open loop {found['cpu']:.0f} s, closed loop {cpu_loop:.0f} s; closed loop "
+               f"{stop * 1e9:.2f} ns in {points} time points, mean step {stop / points * 1e12:.2f} ps")
     (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
-    for line in log[-3:]:
+    for line in log[-6:]:
         progress(line)
 
     print(f"locked = {int(locked)}")
-    print(f"static_phase_error_ps = {error * 1e12:.4f}")
+    if locked:
+        print(f"static_phase_error_ps = {error * 1e12:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,317 @@
+"""Loop and power bench measurements"""
+
+import math
+import re
+
+import numpy as np
+
+from model.measure import MeasureError, _increasing, _number, _vector, crossings, edge_delays, phase_errors, sample_bus
+
+# Cycles of one two-code dither in the 1 LSB gear, and the periods that lock is judged on
+DITHER_CYCLES = 4
+JUDGED_PERIODS = 2
+
+
+def unique_rows(time, vectors):
+    """Drop rows whose printed time repeats the one before, which wrdata's nine digits can give."""
+    time = _vector(time, "time", size=2)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards in the waveform file")
+    return time[keep], {name: _vector(vector, name)[keep] for name, vector in vectors.items()}
+
+
+def check_end(time, stop, tolerance=1e-12):
+    """Fail when the waveforms stop short of the planned end of the run."""
+    time = _vector(time, "time")
+    stop = _number(stop, "stop", positive=True)
+    if time[-1] < stop - tolerance:
+        raise MeasureError(f"the data end at {time[-1] * 1e9:.4f} ns, short of the planned {stop * 1e9:.4f} ns")
+
+
+def rise_slews(time, value, vdd):
+    """20 to 80 % rise time of every rising edge."""
+    vdd = _number(vdd, "vdd", positive=True)
+    low = crossings(time, value, 0.2 * vdd, "rise")
+    high = crossings(time, value, 0.8 * vdd, "rise")
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("no complete rising edge")
+    starts = np.searchsorted(high, low, side="right")
+    ends = np.append(low[1:], np.inf)
+    whole = (starts < high.size) & (high[np.minimum(starts, high.size - 1)] < ends)
+    if not np.any(whole):
+        raise MeasureError("no complete rising edge")
+    return low[whole], high[starts[whole]] - low[whole]
+
+
+def line_errors(time, tap0, tap4, period, vdd, settled):
+    """Tap 4 against tap 0 plus one period, for every tap-4 rise after the receiver has settled."""
+    vdd = _number(vdd, "vdd", positive=True)
+    period = _number(period, "period", positive=True)
+    first = crossings(time, tap0, vdd / 2, "rise")
+    last = crossings(time, tap4, vdd / 2, "rise")
+    first, last = first[first > settled - period], last[last > settled]
+    if first.size < 2 or last.size == 0:
+        raise MeasureError(f"too few tap rises after {settled * 1e9:.3f} ns")
+    return phase_errors(first, last, period)
+
+
+def probe_windows(time, waves, period, vdd, ends, measured=(2.7, 0.5)):
+    """Line error estimated from two cells, and the tap 0 and tap 2 slews, for each code window.
+
+    Each window ends at one of ends. The tap-0 rises between measured[0] and measured[1] periods
+    before that end count, so the new code has passed both cells' retime flops. Cell 1 is driven
+    by the receiver and cell 2 by a cell, so the line is cell 1 plus three times cell 2.
+    """
+    vdd = _number(vdd, "vdd", positive=True)
+    period = _number(period, "period", positive=True)
+    ends = _increasing(ends, "window ends")
+    for name in ("v(tap0)", "v(tap1)", "v(tap2)"):
+        if name not in waves:
+            raise MeasureError(f"probe waveforms: no vector {name}")
+    rises = {name: crossings(time, waves[name], vdd / 2, "rise") for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
+    if any(edges.size < 2 for edges in rises.values()):
+        raise MeasureError("probe waveforms: the taps do not toggle")
+    slews = {name: rise_slews(time, waves[name], vdd) for name in ("v(tap0)", "v(tap2)")}
+
+    # measure the cells in each window
+    first_cell = edge_delays(rises["v(tap0)"], rises["v(tap1)"])
+    starts = rises["v(tap0)"][:first_cell.size]
+    rows = []
+    for end in ends:
+        picked = (starts >= end - measured[0] * period) & (starts < end - measured[1] * period)
+        if not np.any(picked):
+            raise MeasureError(f"no tap-0 rise in the window ending at {end * 1e9:.3f} ns")
+        cell1 = first_cell[picked]
+        cell2 = np.array([rises["v(tap2)"][np.searchsorted(rises["v(tap2)"], edge, side="right")] - edge
+                          if np.searchsorted(rises["v(tap2)"], edge, side="right") < rises["v(tap2)"].size
+                          else np.nan for edge in starts[picked] + cell1])
+        if np.any(~np.isfinite(cell2)):
+            raise MeasureError(f"tap 2 does not follow tap 1 in the window ending at {end * 1e9:.3f} ns")
+        if np.any(cell1 >= period / 2) or np.any(cell2 >= period / 2):
+            raise MeasureError(f"a cell delay reaches half a period in the window ending at {end * 1e9:.3f} ns")
+        slew = {}
+        for name, middles in (("v(tap0)", starts[picked]), ("v(tap2)", starts[picked] + cell1 + cell2)):
+            edges, values = slews[name]
+            index = np.searchsorted(edges, middles) - 1
+            if np.any(index < 0) or np.any(middles - edges[np.maximum(index, 0)] > period / 4):
+                raise MeasureError(f"a {name} rise has no 20 % crossing before its middle")
+            slew[name] = float(np.mean(values[index]))
+        rows.append((float(np.mean(cell1) + 3 * np.mean(cell2) - period), slew["v(tap0)"], slew["v(tap2)"]))
+    errors, tap0, tap2 = (np.array(column) for column in zip(*rows))
+    return errors, tap0, tap2
+
+
+def detector_threshold(offset, sensitivity, tap0_slew, tap4_slew):
+    """Line error at which the detector turns from early to late.
+
+    The detector's offset is the skew of ref (tap 0) after clk (tap 4) at which it flips, and a
+    slower clk tap adds sensitivity times the slew difference to it. The line error is the
+    negative of that skew.
+    """
+    offset = _number(offset, "detector offset")
+    sensitivity = _number(sensitivity, "slew sensitivity")
+    if sensitivity < 0:
+        raise MeasureError(f"slew sensitivity must not be negative, got {sensitivity:.4g}")
+    difference = _number(tap4_slew, "tap 4 slew", positive=True) - _number(tap0_slew, "tap 0 slew", positive=True)
+    return -(offset + sensitivity * difference)
+
+
+def code_at(codes, errors, threshold, reach=8.0):
+    """Fine code, by linear interpolation, where the line error reaches threshold.
+
+    The codes must rise and the error must grow with them. Extrapolation past the table is
+    allowed by at most reach codes.
+    """
+    codes = _increasing(codes, "codes", size=2)
+    errors = _vector(errors, "errors", size=2)
+    threshold = _number(threshold, "threshold")
+    if codes.shape != errors.shape:
+        raise MeasureError(f"{codes.size} codes but {errors.size} errors")
+    if np.any(np.diff(errors) <= 0):
+        index = int(np.argmax(np.diff(errors) <= 0))
+        raise MeasureError(f"the line does not lengthen from code {codes[index]:g} to {codes[index + 1]:g}")
+
+    # pick the segment around the threshold, or the end one
+    index = int(np.clip(np.searchsorted(errors, threshold) - 1, 0, codes.size - 2))
+    slope = (errors[index + 1] - errors[index]) / (codes[index + 1] - codes[index])
+    code = codes[index] + (threshold - errors[index]) / slope
+    if code < codes[0] - reach or code > codes[-1] + reach:
+        raise MeasureError(f"the threshold lies at code {code:.1f}, beyond the table {codes[0]:g} to {codes[-1]:g}")
+    return float(code)
+
+
+def first_late_code(code):
+    """The first whole code whose line is longer than the crossing at code."""
+    return int(math.floor(_number(code, "crossing code"))) + 1
+
+
+def preset_fine(first_late, distance, low=16, high=111):
+    """Preset fine code distance LSB below the first late code, kept clear of the carry thresholds."""
+    if isinstance(distance, bool) or not isinstance(distance, int) or distance < 2 or distance % 4 != 2:
+        raise MeasureError(f"distance must be 4m + 2 LSB, not {distance!r}")
+    preset = int(first_late) - distance
+    if preset < low or first_late + 3 > high:
+        raise MeasureError(f"first late code {first_late} leaves no room for a preset {distance} LSB below it "
+                           f"inside fine {low} to {high}")
+    return preset
+
+
+def trajectory(time, waves, period, vdd, after, stop):
+    """Codes after each rising edge of clk_logic past after, and that edge's time.
+
+    An edge counts only if its code has reached tap 4 for a whole logic cycle inside the run,
+    which is 13 reference periods after it.
+    """
+    period = _number(period, "period", positive=True)
+    vdd = _number(vdd, "vdd", positive=True)
+    names = ["v(clk_logic)"] + [f"v(c{k})" for k in range(5)] + [f"v(f{k})" for k in range(7)]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise MeasureError(f"loop waveforms: no vector {', '.join(missing)}")
+    edges = crossings(time, waves["v(clk_logic)"], vdd / 2, "rise")
+    edges = edges[(edges > after) & (edges + 13 * period <= stop + period / 100)]
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} whole clk_logic cycles in the run")
+    moments = edges + period / 2
+    coarse = sample_bus(time, [waves[f"v(c{k})"] for k in range(5)], moments, vdd / 2)
+    fine = sample_bus(time, [waves[f"v(f{k})"] for k in range(7)], moments, vdd / 2)
+    return edges, coarse, fine
+
+
+def unknown_levels(time, value, vdd, after, dwell=30e-12, band=(0.3, 0.7)):
+    """Start times of every stretch after after where a logic level rests inside the band for over dwell.
+
+    The bridge from the logic drives an unknown (x or z) bit to half the supply, so a level that
+    stays between the two bands is an unknown. A clean edge crosses the band in a fraction of its
+    20 ps ramp.
+    """
+    time = _increasing(time, "time", size=2)
+    value = _vector(value, "value", size=2)
+    vdd = _number(vdd, "vdd", positive=True)
+    if time.shape != value.shape:
+        raise MeasureError(f"time has {time.size} points but value has {value.size}")
+    inside = (value > band[0] * vdd) & (value < band[1] * vdd) & (time > after)
+    if not np.any(inside):
+        return []
+
+    # find each run of points inside the band
+    change = np.diff(inside.astype(np.int8))
+    starts = list(np.nonzero(change == 1)[0] + 1)
+    stops = list(np.nonzero(change == -1)[0] + 1)
+    if inside[0]:
+        starts.insert(0, 0)
+    if inside[-1]:
+        stops.append(inside.size)
+    found = []
+    for begin, end in zip(starts, stops):
+        left = time[max(begin - 1, 0)]
+        right = time[min(end, time.size - 1)]
+        if right - left > dwell:
+            found.append(float(time[begin]))
+    return found
+
+
+def judge_lock(coarse, fine, periods=JUDGED_PERIODS, cycles=DITHER_CYCLES):
+    """Lock judged on the last periods dither periods of the run: (locked, first judged cycle, reason).
+
+    Every coarse code must equal the first. Over the last periods x cycles logic cycles, counting
+    the move into the first of them, the fine code must stay on two adjacent codes and move at
+    least twice a period, which a dither in the 1 LSB gear does.
+    """
+    coarse = _vector(coarse, "coarse codes")
+    fine = _vector(fine, "fine codes")
+    if coarse.shape != fine.shape:
+        raise MeasureError(f"{coarse.size} coarse codes but {fine.size} fine codes")
+    if np.any(coarse != np.round(coarse)) or np.any(fine != np.round(fine)):
+        raise MeasureError("codes: not whole numbers")
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+        raise MeasureError(f"periods: must be a whole number of 1 or more, not {periods!r}")
+    span = periods * cycles
+    first = fine.size - span
+    if first < 1:
+        raise MeasureError(f"{fine.size} logic cycles cannot hold {periods} dither periods and the code before them")
+
+    # judge the whole run's coarse code, then the tail's fine code
+    moved = np.nonzero(coarse != coarse[0])[0]
+    if moved.size:
+        return False, first, f"coarse moved from {int(coarse[0])} to {int(coarse[moved[0]])} at cycle {moved[0]}"
+    tail = fine[first - 1:]
+    if tail.max() - tail.min() != 1:
+        return False, first, f"fine spans {int(tail.min())} to {int(tail.max())} over the last {span} cycles"
+    moves = np.count_nonzero(np.diff(tail))
+    if moves < 2 * periods:
+        return False, first, f"only {moves} fine moves in the last {span} cycles, a dither makes {2 * periods}"
+    return True, first, f"two-code dither between {int(tail.min())} and {int(tail.max())} over the last {span} cycles"
+
+
+def cycle_windows(edges, period):
+    """Tap-4 span of each logic cycle's code: from 5 to 13 reference periods after its edge."""
+    edges = _increasing(edges, "edges")
+    period = _number(period, "period", positive=True)
+    return edges + 5 * period, edges + 13 * period
+
+
+def code_errors(times, errors, edges, codes, period):
+    """Mean line error at each code, over every tap-4 edge that the code's logic cycles reach."""
+    times = _vector(times, "error times")
+    errors = _vector(errors, "errors")
+    codes = _vector(codes, "codes")
+    if times.shape != errors.shape or codes.size != np.size(edges):
+        raise MeasureError("code_errors: mismatched inputs")
+    starts, stops = cycle_windows(edges, period)
+    found = {}
+    for code in np.unique(codes):
+        inside = np.zeros(times.size, dtype=bool)
+        for start, stop in zip(starts[codes == code], stops[codes == code]):
+            inside |= (times >= start) & (times < stop)
+        if not np.any(inside):
+            raise MeasureError(f"no tap-4 edge at code {int(code)}")
+        found[int(code)] = float(np.mean(errors[inside]))
+    return found
+
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def ngspice_usage(text):
+    """Transient CPU seconds and time points from the log of rusage trantime tranpoints."""
+    found = {}
+    for key, pattern in (("seconds", r"^\s*Transient analysis time\s*=\s*(\S+)"),
+                         ("points", r"^\s*Transient timepoints\s*=\s*(\S+)")):
+        values = re.findall(pattern, text, flags=re.MULTILINE)
+        if len(values) != 1:
+            raise MeasureError(f"ngspice log: {len(values)} lines of {key}, expected 1")
+        if not re.fullmatch(_NUMBER, values[0]):
+            raise MeasureError(f"ngspice log: {key} is not a number: {values[0]!r}")
+        found[key] = float(values[0])
+    if found["points"] < 1 or found["points"] != round(found["points"]):
+        raise MeasureError(f"ngspice log: {found['points']:g} time points")
+    return found["seconds"], int(found["points"])
+
+
+def measures(text, names):
+    """Values of the named .meas results in an ngspice log.
+
+    ngspice prints each measure twice in batch mode, so every copy must agree, and a name that is
+    missing, unparsed or reported as failed is an error.
+    """
+    if not names:
+        raise MeasureError("no measure names given")
+    found = {}
+    for name in names:
+        values = set()
+        for line in text.splitlines():
+            head = line.strip()
+            if not head.lower().startswith(f"{name.lower()} ") and not head.lower().startswith(f"{name.lower()}="):
+                continue
+            if "failed" in head.lower():
+                raise MeasureError(f"measure {name} failed: {head}")
+            match = re.match(rf"{re.escape(name)}\s*=\s*({_NUMBER})(\s|$)", head, flags=re.IGNORECASE)
+            if not match:
+                raise MeasureError(f"measure {name}: unparsed line {head!r}")
+            values.add(float(match.group(1)))
+        if len(values) != 1:
+            raise MeasureError(f"measure {name} missing or ambiguous: {sorted(values)}")
+        found[name] = values.pop()
+    return found

@@ -1,0 +1,409 @@
+"""Loop and power bench measurement tests"""
+
+import numpy as np
+import pytest
+
+from model.loop import (
+    check_end,
+    code_at,
+    code_errors,
+    detector_threshold,
+    first_late_code,
+    judge_lock,
+    line_errors,
+    measures,
+    ngspice_usage,
+    preset_fine,
+    probe_windows,
+    rise_slews,
+    trajectory,
+    unique_rows,
+    unknown_levels,
+)
+from model.measure import MeasureError
+
+pytestmark = pytest.mark.filterwarnings("error")
+
+PS = 1e-12
+PERIOD = 400 * PS
+VDD = 0.7
+
+
+def clock(time, first_rise, rise_time=10 * PS, period=PERIOD):
+    """Clock whose rising ramps start at first_rise and then every period, high for half a period."""
+    phase = np.mod(time - first_rise, period)
+    wave = np.interp(phase, [0, rise_time, period / 2, period / 2 + rise_time, period], [0, VDD, VDD, 0, 0])
+    wave[time < first_rise] = 0.0
+    return wave
+
+
+def grid(stop, step=0.5 * PS):
+    return np.arange(0, stop, step)
+
+
+# unique_rows and check_end
+
+def test_unique_rows_drops_repeated_times():
+    time, waves = unique_rows(np.array([0, 1, 1, 2.0]), {"v(a)": np.array([0, 1, 2, 3.0])})
+    assert list(time) == [0, 1, 2]
+    assert list(waves["v(a)"]) == [0, 1, 3]
+
+
+@pytest.mark.parametrize("time", [[0, 2, 1], [0, 1, np.nan], [0]])
+def test_unique_rows_rejects_bad_time(time):
+    with pytest.raises(MeasureError):
+        unique_rows(np.array(time, dtype=float), {"v(a)": np.zeros(len(time))})
+
+
+def test_check_end_short_run_fails():
+    check_end(np.linspace(0, 10e-9, 11), 10e-9)
+    with pytest.raises(MeasureError, match="short of the planned"):
+        check_end(np.linspace(0, 9.9e-9, 11), 10e-9)
+
+
+@pytest.mark.parametrize("stop", [None, "x", 0.0, -1e-9])
+def test_check_end_rejects_bad_stop(stop):
+    with pytest.raises(MeasureError):
+        check_end(np.linspace(0, 10e-9, 11), stop)
+
+
+# rise_slews
+
+def test_rise_slews_known_ramps():
+    time = grid(2e-9)
+    _, fast = rise_slews(time, clock(time, 50 * PS, 10 * PS), VDD)
+    at, slow = rise_slews(time, clock(time, 50 * PS, 20 * PS), VDD)
+    assert fast == pytest.approx(np.full(fast.size, 6 * PS), abs=0.01 * PS)
+    assert slow == pytest.approx(np.full(slow.size, 12 * PS), abs=0.01 * PS)
+    assert at[0] == pytest.approx(52 * PS + 2 * PS, abs=0.01 * PS)
+
+
+def test_rise_slews_ignore_falling_edges():
+    time = grid(2e-9)
+    wave = clock(time, 50 * PS, 10 * PS)
+    falling = VDD - wave
+    _, slews = rise_slews(time, falling, VDD)
+    assert slews == pytest.approx(np.full(slews.size, 6 * PS), abs=0.01 * PS)
+    assert slews.size == 5
+
+
+@pytest.mark.parametrize("value", [np.zeros(100), np.full(100, VDD)])
+def test_rise_slews_rejects_flat(value):
+    with pytest.raises(MeasureError):
+        rise_slews(np.arange(100) * PS, value, VDD)
+
+
+# line_errors
+
+def test_line_errors_long_and_short():
+    time = grid(4e-9)
+    tap0 = clock(time, 100 * PS)
+    _, long_line = line_errors(time, tap0, clock(time, 102.5 * PS), PERIOD, VDD, 0.5e-9)
+    _, short_line = line_errors(time, tap0, clock(time, 98 * PS), PERIOD, VDD, 0.5e-9)
+    assert long_line == pytest.approx(np.full(long_line.size, 2.5 * PS), abs=0.01 * PS)
+    assert short_line == pytest.approx(np.full(short_line.size, -2 * PS), abs=0.01 * PS)
+
+
+def test_line_errors_keeps_only_settled_edges():
+    time = grid(4e-9)
+    times, _ = line_errors(time, clock(time, 100 * PS), clock(time, 101 * PS), PERIOD, VDD, 2e-9)
+    assert times.min() > 2e-9
+    assert times.size == 5
+
+
+def test_line_errors_rejects_dead_tap():
+    time = grid(4e-9)
+    with pytest.raises(MeasureError):
+        line_errors(time, clock(time, 100 * PS), np.zeros(time.size), PERIOD, VDD, 0.5e-9)
+
+
+# probe_windows
+
+def probe_waves(delays, rise0=10 * PS, rise2=14 * PS, windows=3, hold=3):
+    """Taps of a receiver and two cells, the cells' delays stepping at each window end."""
+    ends = [(4 + index * hold) * PERIOD for index in range(windows)]
+    time = grid(ends[-1] + 2 * PERIOD, 0.25 * PS)
+    starts = 40 * PS + np.arange(int(time[-1] / PERIOD) + 1) * PERIOD
+    waves = {name: np.zeros(time.size) for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
+    for start in starts:
+        window = min(np.searchsorted(ends, start - PERIOD, side="right"), windows - 1)
+        first, second = delays[window]
+        for name, at, rise in (("v(tap0)", start, rise0), ("v(tap1)", start + first, rise0),
+                               ("v(tap2)", start + first + second, rise2)):
+            inside = (time >= at) & (time < at + PERIOD)
+            phase = time[inside] - at
+            waves[name][inside] = np.interp(phase, [0, rise, PERIOD / 2, PERIOD / 2 + rise, PERIOD],
+                                            [0, VDD, VDD, 0, 0])
+    return time, waves, ends
+
+
+def test_probe_windows_scales_two_cells_to_the_line():
+    delays = [(90 * PS, 100 * PS), (95 * PS, 101 * PS), (97 * PS, 103 * PS)]
+    time, waves, ends = probe_waves(delays)
+    errors, tap0, tap2 = probe_windows(time, waves, PERIOD, VDD, ends)
+    # tap 2's slower ramp puts its mid crossing 2 ps later than tap 1's
+    expected = [first + 3 * (second + 2 * PS) - PERIOD for first, second in delays]
+    assert errors == pytest.approx(expected, abs=0.02 * PS)
+    assert tap0 == pytest.approx([6 * PS] * 3, abs=0.02 * PS)
+    assert tap2 == pytest.approx([8.4 * PS] * 3, abs=0.02 * PS)
+
+
+def test_probe_windows_cells_apart():
+    # swapping the receiver-driven cell and the cell-driven cell moves the estimate by 2 x 10 ps
+    time, waves, ends = probe_waves([(100 * PS, 90 * PS)] * 3, rise2=10 * PS)
+    errors, _, _ = probe_windows(time, waves, PERIOD, VDD, ends)
+    assert errors == pytest.approx([-30 * PS] * 3, abs=0.02 * PS)
+    time, waves, ends = probe_waves([(90 * PS, 100 * PS)] * 3, rise2=10 * PS)
+    errors, _, _ = probe_windows(time, waves, PERIOD, VDD, ends)
+    assert errors == pytest.approx([-10 * PS] * 3, abs=0.02 * PS)
+
+
+def test_probe_windows_rejects_missing_tap():
+    time, waves, ends = probe_waves([(90 * PS, 100 * PS)] * 3)
+    del waves["v(tap2)"]
+    with pytest.raises(MeasureError, match="tap2"):
+        probe_windows(time, waves, PERIOD, VDD, ends)
+
+
+def test_probe_windows_rejects_window_without_edges():
+    time, waves, ends = probe_waves([(90 * PS, 100 * PS)] * 3)
+    with pytest.raises(MeasureError, match="no tap-0 rise"):
+        probe_windows(time, waves, PERIOD, VDD, [ends[0], 100 * PERIOD])
+
+
+# detector_threshold
+
+def test_detector_threshold_sign_and_scale():
+    assert detector_threshold(-0.02 * PS, 0.4, 10 * PS, 12 * PS) == pytest.approx(-0.78 * PS)
+    assert detector_threshold(-0.02 * PS, 0.4, 12 * PS, 10 * PS) == pytest.approx(0.82 * PS)
+    assert detector_threshold(0.3 * PS, 0.0, 10 * PS, 12 * PS) == pytest.approx(-0.3 * PS)
+
+
+@pytest.mark.parametrize("args", [(0, -0.4, 10 * PS, 12 * PS), (None, 0.4, 10 * PS, 12 * PS),
+                                  (0, 0.4, 0.0, 12 * PS), (0, 0.4, 10 * PS, "x")])
+def test_detector_threshold_rejects_bad_input(args):
+    with pytest.raises(MeasureError):
+        detector_threshold(*args)
+
+
+# code_at and the preset
+
+def test_code_at_interpolates():
+    codes = [40, 44, 48, 52]
+    errors = np.array([-4.0, -2.0, 0.0, 2.0]) * PS
+    assert code_at(codes, errors, -1.0 * PS) == pytest.approx(46.0)
+    assert code_at(codes, errors, 1.5 * PS) == pytest.approx(51.0)
+
+
+def test_code_at_uneven_steps():
+    codes = [40, 44, 48]
+    errors = np.array([-4.0, -3.0, 1.0]) * PS
+    assert code_at(codes, errors, -1.0 * PS) == pytest.approx(46.0)
+
+
+def test_code_at_extrapolates_a_little():
+    codes = [40, 44, 48]
+    errors = np.array([-4.0, -2.0, 0.0]) * PS
+    assert code_at(codes, errors, 1.0 * PS) == pytest.approx(50.0)
+    with pytest.raises(MeasureError, match="beyond the table"):
+        code_at(codes, errors, 10.0 * PS)
+
+
+@pytest.mark.parametrize("codes, errors", [([40, 44, 48], [-1, -2, 0]), ([48, 44, 40], [-2, 0, 2]),
+                                           ([40, 44], [0]), ([40], [0]), ([40, 44], [0, np.nan])])
+def test_code_at_rejects_bad_table(codes, errors):
+    with pytest.raises(MeasureError):
+        code_at(codes, np.array(errors, dtype=float) * PS, 0.0)
+
+
+def test_first_late_code_and_preset():
+    assert first_late_code(47.3) == 48
+    assert first_late_code(47.9) == 48
+    assert preset_fine(48, 6) == 42
+    assert preset_fine(48, 10) == 38
+
+
+@pytest.mark.parametrize("first_late, distance", [(48, 8), (48, 4), (48, 6.0), (20, 6), (110, 6)])
+def test_preset_fine_rejects(first_late, distance):
+    with pytest.raises(MeasureError):
+        preset_fine(first_late, distance)
+
+
+# trajectory
+
+def bus_waves(time, values, changes, width):
+    """Bit waves of a bus that takes values[i] from changes[i] on."""
+    code = np.zeros(time.size, dtype=int)
+    for value, at in zip(values, changes):
+        code[time >= at] = value
+    return [((code >> bit) & 1) * VDD for bit in range(width)]
+
+
+def test_trajectory_reads_codes_after_each_edge():
+    time = grid(60 * PERIOD, 2 * PS)
+    logic = clock(time, 4 * PERIOD, 20 * PS, 8 * PERIOD)
+    edges = 4 * PERIOD + np.arange(7) * 8 * PERIOD + 10 * PS
+    fine = [42, 46, 50, 50, 49]
+    coarse = [5, 5, 5, 6, 6]
+    waves = {"v(clk_logic)": logic}
+    for bit, wave in enumerate(bus_waves(time, fine, edges + 50 * PS, 7)):
+        waves[f"v(f{bit})"] = wave
+    for bit, wave in enumerate(bus_waves(time, coarse, edges + 50 * PS, 5)):
+        waves[f"v(c{bit})"] = wave
+    found, coarse_codes, fine_codes = trajectory(time, waves, PERIOD, VDD, 2 * PERIOD, 60 * PERIOD)
+    assert list(fine_codes) == [42, 46, 50, 50, 49, 49]
+    assert list(coarse_codes) == [5, 5, 5, 6, 6, 6]
+    assert found[0] == pytest.approx(edges[0], abs=1 * PS)
+
+
+def test_trajectory_rejects_missing_bit():
+    time = grid(60 * PERIOD, 2 * PS)
+    waves = {"v(clk_logic)": clock(time, 4 * PERIOD, 20 * PS, 8 * PERIOD)}
+    waves.update({f"v(c{bit})": np.zeros(time.size) for bit in range(5)})
+    waves.update({f"v(f{bit})": np.zeros(time.size) for bit in range(6)})
+    with pytest.raises(MeasureError, match="f6"):
+        trajectory(time, waves, PERIOD, VDD, 2 * PERIOD, 60 * PERIOD)
+
+
+# unknown_levels
+
+def test_unknown_levels_finds_a_held_half_level():
+    time = grid(2e-9, 1 * PS)
+    clean = np.interp(time, [0, 500 * PS, 520 * PS, 1e-9, 1.02e-9], [0, 0, VDD, VDD, 0])
+    unknown = np.interp(time, [0, 500 * PS, 510 * PS, 700 * PS, 710 * PS], [0, 0, VDD / 2, VDD / 2, VDD])
+    assert unknown_levels(time, clean, VDD, 100 * PS) == []
+    found = unknown_levels(time, unknown, VDD, 100 * PS)
+    assert len(found) == 1 and 500 * PS < found[0] < 520 * PS
+    assert unknown_levels(time, unknown, VDD, 800 * PS) == []
+
+
+def test_unknown_levels_held_to_the_end():
+    time = grid(1e-9, 1 * PS)
+    value = np.where(time > 900 * PS, VDD / 2, 0.0)
+    assert len(unknown_levels(time, value, VDD, 0.0)) == 1
+
+
+def test_unknown_levels_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        unknown_levels(np.arange(10) * PS, np.zeros(9), VDD, 0.0)
+
+
+# judge_lock
+
+def dither(start, count):
+    """Codes of a 1 LSB gear dither that starts moving up from start."""
+    pattern = [start, start + 1, start + 1, start]
+    return [pattern[(index + 1) % 4] if index else start for index in range(count)]
+
+
+def test_judge_lock_settled_dither():
+    fine = [42, 46, 50, 50, 49, 49, 48, 48, 47, 47, 48, 48, 47, 47, 48, 48, 47, 47, 48]
+    locked, first, reason = judge_lock([5] * len(fine), fine)
+    assert locked, reason
+    assert first == len(fine) - 8
+
+
+@pytest.mark.parametrize("moved_at", [1, 10, 18])
+def test_judge_lock_any_coarse_move_fails(moved_at):
+    fine = [42, 46, 50, 50, 49, 49, 48, 48, 47, 47, 48, 48, 47, 47, 48, 48, 47, 47, 48]
+    coarse = [5] * len(fine)
+    coarse[moved_at] = 4
+    locked, _, reason = judge_lock(coarse, fine)
+    assert not locked and "coarse" in reason
+
+
+def test_judge_lock_still_settling_fails():
+    fine = [38, 42, 46, 50, 50, 49, 49, 48, 48, 47, 47, 48]
+    locked, _, reason = judge_lock([5] * len(fine), fine)
+    assert not locked and "spans" in reason
+
+
+def test_judge_lock_stuck_code_fails():
+    fine = [42, 46, 50, 50, 49, 49, 48, 48, 47, 47, 47, 47, 47, 47, 48, 48, 47]
+    locked, _, reason = judge_lock([5] * len(fine), fine)
+    assert not locked and "moves" in reason
+
+
+def test_judge_lock_three_codes_fail_either_way():
+    up = [47, 48, 48, 47, 47, 48, 48, 47, 47, 48, 49, 48, 48]
+    down = [47, 48, 48, 47, 47, 48, 48, 47, 47, 46, 47, 47, 48]
+    assert not judge_lock([5] * len(up), up)[0]
+    assert not judge_lock([5] * len(down), down)[0]
+
+
+@pytest.mark.parametrize("coarse, fine, periods", [([5] * 8, [47] * 8, 2), ([5] * 9, [47] * 10, 2),
+                                                   ([5] * 12, [47.5] * 12, 2), ([5] * 12, [47] * 12, 0),
+                                                   (None, [47] * 12, 2)])
+def test_judge_lock_rejects_bad_input(coarse, fine, periods):
+    with pytest.raises(MeasureError):
+        judge_lock(coarse, fine, periods)
+
+
+# code_errors
+
+def test_code_errors_per_code():
+    edges = np.arange(4) * 8 * PERIOD
+    codes = np.array([47, 48, 48, 47])
+    times = np.arange(0, 40) * PERIOD + 1 * PS
+    errors = np.zeros(times.size)
+    for edge, code in zip(edges, codes):
+        span = (times >= edge + 5 * PERIOD) & (times < edge + 13 * PERIOD)
+        errors[span] = (-0.6 if code == 47 else 0.4) * PS
+    found = code_errors(times, errors, edges, codes, PERIOD)
+    assert found[47] == pytest.approx(-0.6 * PS)
+    assert found[48] == pytest.approx(0.4 * PS)
+
+
+def test_code_errors_rejects_mismatch():
+    with pytest.raises(MeasureError):
+        code_errors(np.arange(4.0), np.zeros(4), np.arange(3.0), np.array([1, 2]), PERIOD)
+
+
+# ngspice logs
+
+USAGE = """No. of Data Rows : 37394
+Transient analysis time = 1674.52
+
+Transient timepoints = 37394
+"""
+
+
+def test_ngspice_usage_reads_time_and_points():
+    assert ngspice_usage(USAGE) == (pytest.approx(1674.52), 37394)
+
+
+@pytest.mark.parametrize("text", ["", USAGE.replace("37394\n", "many\n"), USAGE + USAGE,
+                                  "Transient analysis time = 3.1\n"])
+def test_ngspice_usage_rejects_garbled(text):
+    with pytest.raises(MeasureError):
+        ngspice_usage(text)
+
+
+POWER_LOG = """i_receiver          =  -2.10000e-05 from=  8.00000e-09 to=  1.12000e-08
+i_spine             =  -1.00000e-03 from=  8.00000e-09 to=  1.12000e-08
+
+i_receiver          =  -2.10000e-05 from=  8.00000e-09 to=  1.12000e-08
+i_spine             =  -1.00000e-03 from=  8.00000e-09 to=  1.12000e-08
+"""
+
+
+def test_measures_reads_each_supply():
+    found = measures(POWER_LOG, ["i_receiver", "i_spine"])
+    assert found["i_receiver"] == pytest.approx(-2.1e-5)
+    assert found["i_spine"] == pytest.approx(-1.0e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (POWER_LOG.replace("-1.00000e-03", "-2.00000e-03", 1), "ambiguous"),
+    (POWER_LOG.replace("i_spine", "i_spin"), "missing"),
+    (POWER_LOG.replace("-2.10000e-05 from", "nan from"), "unparsed"),
+    (POWER_LOG + "i_receiver failed\n", "failed"),
+])
+def test_measures_rejects_garbled(text, message):
+    with pytest.raises(MeasureError, match=message):
+        measures(text, ["i_receiver", "i_spine"])
+
+
+def test_measures_needs_names():
+    with pytest.raises(MeasureError):
+        measures(POWER_LOG, [])

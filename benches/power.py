@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, SOURCE_VPP, SUPPLY_RAMP, bits, lock_estimate  # noqa: E402
 
+from model.loop import measures, ngspice_usage  # noqa: E402
+
 
 SETTLE_PERIODS = 20
 MEASURE_PERIODS = 8
@@ -62,26 +64,21 @@ def main():
     fclk = corner["fclk"] or 2.5e9
     period = 1.0 / fclk
     estimate = []
-    coarse, fine, _ = lock_estimate(corner, period, estimate)
+    coarse, fine, estimate_cpu = lock_estimate(corner, period, estimate)
     fine = int(np.clip(round(fine), 0, 127))
     deck = corner["dir"] / "power.sp"
     deck.write_text(power_deck(corner, period, coarse, fine))
     text, cpu = ngspice(deck, corner["dir"] / "power.log")
 
     # Read each supply's mean current
-    shares = {}
-    for block in SUPPLIES:
-        # ngspice prints the measures twice in batch mode; both copies must agree
-        found = {line.split("=")[1].split()[0] for line in text.splitlines()
-                 if line.strip().lower().startswith(f"i_{block} ") and "=" in line}
-        if len(found) != 1:
-            raise BenchError(f"measure i_{block} missing or ambiguous in power.log: {sorted(found)}")
-        current = float(found.pop())
-        shares[block] = -current * corner["vdd"] * 1e3
+    _, points = ngspice_usage(text)
+    currents = measures(text, [f"i_{block}" for block in SUPPLIES])
+    shares = {block: -currents[f"i_{block}"] * corner["vdd"] * 1e3 for block in SUPPLIES}
     total = sum(shares.values())
     lines = [f"Power at {corner['name']}, {fclk / 1e9:g} GHz, coarse {coarse} fine {fine} (schematic)", *estimate]
     lines += [f"{block:10s} {value:7.4f} mW" for block, value in shares.items()]
-    lines += [f"{'total':10s} {total:7.4f} mW", f"CPU {cpu:.0f} s"]
+    lines += [f"{'total':10s} {total:7.4f} mW",
+              f"CPU: open loop {estimate_cpu:.0f} s, power run {cpu:.0f} s ({points} time points)"]
     (corner["dir"] / "power_log.txt").write_text("\n".join(lines) + "\n")
     for line in lines:
         progress(line)

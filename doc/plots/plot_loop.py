@@ -16,6 +16,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import loop  # noqa: E402
 
+from model import loop as measure  # noqa: E402
+from model.measure import load_wrdata  # noqa: E402
+
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the code trajectory and line error of a loop bench run.")
@@ -26,11 +29,13 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "lock_transient_tt.png")
     args = parser.parse_args()
     period = 1 / args.fclk
-    stop = (loop.SETTLE_PERIODS + loop.LOGIC_CYCLES * 8 + 2) * period
+    settle = loop.SETTLE_PERIODS * period
 
     # Read the run
-    times, errors = loop.line_errors(args.run / "loop.txt", period, args.vdd)
-    edges, coarse, fine = loop.trajectory(args.run / "loop.txt", period, args.vdd, stop)
+    names = ["v(tap0)", "v(tap4)", "v(clk_logic)"] + [f"v({name})" for name in loop.CODE_NAMES]
+    time, waves = measure.unique_rows(*load_wrdata(args.run / "loop.txt", names))
+    times, errors = measure.line_errors(time, waves["v(tap0)"], waves["v(tap4)"], period, args.vdd, settle)
+    edges, coarse, fine = measure.trajectory(time, waves, period, args.vdd, settle, loop.loop_stop(period))
     print(f"plot: {len(edges)} logic cycles, {len(errors)} reference cycles", file=sys.stderr)
 
     # Draw codes over line error

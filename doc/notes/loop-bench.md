@@ -1,21 +1,54 @@
 # Loop bench
 
-The loop bench closes the whole loop on transistors: receiver, four delay cells, the five-detector ring, the divider, the dummy tap loads and four spine roots with their first branch as tap loads, about 2,300 transistors. The RTL runs in Icarus through ngspice's d_cosim, inside the bench's preset wrapper (`tb/loop_wrapper.sv`). The supplies ramp up from zero in 200 ps, because the dcells and the detector latches have no unique operating point, and the logic clock is held off for 14 reference periods while the receiver's bias settles.
+The loop bench closes the whole loop on transistors: the receiver, four delay cells, the five-detector ring, the divider, the dummy tap loads and four spine roots with their first branch as tap loads, about 2,300 transistors. The RTL runs in Icarus through ngspice's d_cosim, inside the bench's preset wrapper (`tb/loop_wrapper.sv`). The forwarded clock is a 200 mVpp square wave with 20 ps edges through 50 ohm, the specification's minimum swing. The supplies ramp up from zero in 200 ps, because the cells and the detector latches have no unique operating point, and the logic clock is held off for 14 reference periods while the receiver's bias settles.
 
-The preset comes from two open-loop runs of the same circuit with the codes set by sources: coarse 0 and 4 at fine 64, and fine 96 at coarse 4, give the coarse step and the fine LSB on the whole line; two fine codes 24 apart at the chosen coarse code then bracket the lock point. The loop starts 8 LSB below the first late code, in tracking before calibration, at the 4 LSB gear. It runs 20 logic cycles. `locked` is judged up to the first coarse move, because the logic steps coarse on purpose after its first lock to calibrate the coarse step.
+## Preset
+
+You get the preset from two short open-loop runs of the receiver and the first two cells, with every tap loaded as in the loop (the next cell input, a spine root with its branch, a detector clock pin and data pin, a divider clock pin and a local clock buffer). Cell 1 is driven by the receiver and cell 2 by cell 1, so the line is estimated as cell 1 plus three times cell 2. Each cell's delay is read from its own input to its own output, so no reading wraps at half a period.
+
+| Run | Codes | What it gives |
+|---|---|---|
+| probe_coarse | coarse 0 and 4 at fine 64, fine 96 at coarse 4 | the coarse code that puts the lock nearest fine 64 |
+| probe_fine | every 4 fine codes over 24 codes at that coarse code, and over 16 codes at the coarse code that step calibration would move to | the fine code where the line reaches the detector's threshold, and the coarse step in fine LSB |
+
+Each code is held for 3 reference periods, and its delays are read on the tap-0 rise that follows the retiming of both cells. The first code of each run is held through the 14 periods of the receiver's settling.
+
+The detector turns late at a line error equal to minus its offset, less its slew sensitivity times the amount by which tap 4 is slower than tap 0. The offset and sensitivity of each corner come from the detector block check (`benches/blocks/pd.py`, schematic).
+
+| Corner | Detector offset | Slew sensitivity |
+|---|---|---|
+| tt | -0.020 ps | 0.40 ps/ps |
+| ss | -0.021 ps | 0.48 ps/ps |
+| ff | -0.024 ps | 0.37 ps/ps |
+
+Tap 4's slew is taken as tap 2's in the probe, and the threshold is computed from the slews at the table code nearest the crossing. The preset is 6 LSB below the first late code, at the coarse code of the table, with STEP set to the measured coarse step rounded to a whole LSB. The wrapper starts the logic in tracking with calibration done, carries enabled, the 4 LSB gear and lock low. The bench fails if the wrapper has no PRESET_STEP parameter, so that the step can never be left at its default unnoticed.
+
+## Closed loop and judgement
+
+The closed loop runs 19 logic cycles after the receiver has settled, and 6 reference periods more, so that the last cycle's code reaches tap 4 for a whole logic cycle. The bench fails when the waveforms stop short of that end, or when a code bit or the lock output rests at half the supply (the bridge's level for x or z) anywhere after the preset.
+
+`locked` is 1 only if the coarse code never moves and the fine code sits in a two-code dither over the last two dither periods of the run (its last 8 logic cycles, counting the move into the first of them), with at least four moves. The static phase error is the mean line error (tap 4 against tap 0 plus one period) over the tap-4 edges of those 8 cycles, and it is printed only when `locked` is 1. The log lists every cycle's codes and mean line error, the two dither codes' line errors, the tap 0 and tap 4 slews over the judged cycles, and the CPU time and time points of each ngspice run.
 
 ## Results
 
-From the `signoff run` of the clean-clone CI check at 2.5 GHz, schematic. The lock and static phase error below were computed by the bench's current analysis from that run's waveforms (`loop.txt` of each corner). That run itself printed `locked = 0`, because its analysis still judged the dither after calibration had moved coarse.
+From `signoff sim signoff/outquad.toml loop --corner tt`, 2.5 GHz, schematic, with the wrapper's PRESET_STEP supplied by a local copy of the wrapper that forces the logic's state to tracking and its STEP register to the measured step. The ss and ff corners were not run with this bench.
 
-| Corner | Preset (coarse, fine) | Dither codes | First dither cycle | Coarse move (calibration) | Static phase error |
-|---|---|---|---|---|---|
-| tt | 5, 41 | 47, 48 | 3 | cycle 16 | -0.75 ps |
-| ss | 2, 37 | 44, 45 | 3 | cycle 14 | -0.84 ps |
-| ff | 7, 55 | 61, 62 | 3 | cycle 16 | -1.36 ps |
+| Item | tt |
+|---|---|
+| Probe: coarse step and fine LSB on the whole line | 26.86 ps, 0.85 ps |
+| Probe: slews of tap 0 and of tap 2 at the crossing | 7.93 ps, 9.80 ps |
+| Detector threshold | -0.73 ps of line error |
+| Crossing at coarse 5, and at coarse 4 | fine 47.59, fine 81.18 |
+| Coarse step, and STEP | 33.59 LSB, 34 |
+| Preset | coarse 5, fine 42 |
+| Dither codes and their line errors | 47 at -1.280 ps, 48 at -0.248 ps |
+| First cycle at a dither code | 5 |
+| Tap 0 and tap 4 slews over the judged cycles | 7.72 ps, 9.69 ps |
+| locked | 1 |
+| Static phase error | -0.764 ps |
 
-The two dither codes give line errors that are both negative at every corner (-1.27 and -0.26 ps at tt, -1.38 and -0.30 ps at ss, -1.93 and -0.82 ps at ff), so the detector turns from early to late somewhat before the line is one period long. The detector alone is within 0.03 ps of zero in its own check (`benches/blocks/pd.py`), so the offset is expected to come from the different edges of tap 0 and tap 4. It has not been traced yet. The lanes bench checks the tap slews.
+The first late code that the probe predicted (48) is the late code of the dither, so the preset was exactly 6 LSB below it. Both dither codes give negative line errors, because tap 4 is still about 2 ps slower than tap 0, which is twice the 1 ps that the tap loads are meant to hold. The detector threshold the probe predicted from that slew difference (-0.73 ps) lies between the two dither errors, as it must.
 
 ## CPU time
 
-At tt the two open-loop runs took 784 CPU s and the closed loop 1,675 CPU s (70.4 ns in 37,394 time points, a mean step of 1.88 ps). At ss the figures were 781 s and 1,554 s, and at ff 869 s and 1,815 s. A whole loop bench takes 41 to 45 CPU minutes a corner, within the 100-minute limit that `signoff/outquad.toml` gives it.
+At tt the two open-loop runs took 80 and 219 CPU s (4,249 and 9,973 time points), and the closed loop 2,169 CPU s (68.8 ns in 36,542 time points, a mean step of 1.88 ps), 2,467 CPU s in all. The closed loop is over its 30-minute share. Its time points are as many as in the first loop's 20-cycle run (37,394 for 70.4 ns, 1,675 CPU s), but each took about 33 % more CPU time, for a cause not traced yet. A larger maximum step is not an option (see the note on the loop's time step).

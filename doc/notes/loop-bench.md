@@ -52,3 +52,18 @@ The first late code that the probe predicted (48) is the late code of the dither
 ## CPU time
 
 At tt the two open-loop runs took 80 and 219 CPU s (4,249 and 9,973 time points), and the closed loop 2,169 CPU s (68.8 ns in 36,542 time points, a mean step of 1.88 ps), 2,467 CPU s in all. The closed loop is over its 30-minute share. Its time points are as many as in the first loop's 20-cycle run (37,394 for 70.4 ns, 1,675 CPU s), but each took about 33 % more CPU time, for a cause not traced yet. A larger maximum step is not an option (see the note on the loop's time step).
+
+## Power bench
+
+The power bench takes its lock code from the same two probe runs and holds it with sources (coarse 5, fine 48 at tt, the first late code). From `signoff sim signoff/outquad.toml power --corner tt`, 2.5 GHz, 200 mVpp, schematic:
+
+| Block | Power |
+|---|---|
+| Receiver | 0.0138 mW |
+| Line | 0.3197 mW |
+| Detectors | 0.0087 mW |
+| Divider | 0.0064 mW |
+| Spine, lane flops' clock pins included | 0.7039 mW |
+| Total | 1.0525 mW |
+
+The probes took 316 CPU s and the power run 1,149 CPU s (11.2 ns in 5,954 time points).

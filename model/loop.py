@@ -83,18 +83,18 @@ def probe_windows(time, waves, period, vdd, ends, measured=(2.7, 0.5)):
         if not np.any(picked):
             raise MeasureError(f"no tap-0 rise in the window ending at {end * 1e9:.3f} ns")
         cell1 = first_cell[picked]
-        cell2 = np.array([rises["v(tap2)"][np.searchsorted(rises["v(tap2)"], edge, side="right")] - edge
-                          if np.searchsorted(rises["v(tap2)"], edge, side="right") < rises["v(tap2)"].size
-                          else np.nan for edge in starts[picked] + cell1])
-        if np.any(~np.isfinite(cell2)):
+        middles = starts[picked] + cell1
+        following = np.searchsorted(rises["v(tap2)"], middles, side="right")
+        if np.any(following >= rises["v(tap2)"].size):
             raise MeasureError(f"tap 2 does not follow tap 1 in the window ending at {end * 1e9:.3f} ns")
+        cell2 = rises["v(tap2)"][following] - middles
         if np.any(cell1 >= period / 2) or np.any(cell2 >= period / 2):
             raise MeasureError(f"a cell delay reaches half a period in the window ending at {end * 1e9:.3f} ns")
         slew = {}
-        for name, middles in (("v(tap0)", starts[picked]), ("v(tap2)", starts[picked] + cell1 + cell2)):
+        for name, crossing in (("v(tap0)", starts[picked]), ("v(tap2)", middles + cell2)):
             edges, values = slews[name]
-            index = np.searchsorted(edges, middles) - 1
-            if np.any(index < 0) or np.any(middles - edges[np.maximum(index, 0)] > period / 4):
+            index = np.searchsorted(edges, crossing) - 1
+            if np.any(index < 0) or np.any(crossing - edges[np.maximum(index, 0)] > period / 4):
                 raise MeasureError(f"a {name} rise has no 20 % crossing before its middle")
             slew[name] = float(np.mean(values[index]))
         rows.append((float(np.mean(cell1) + 3 * np.mean(cell2) - period), slew["v(tap0)"], slew["v(tap2)"]))

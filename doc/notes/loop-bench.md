@@ -31,27 +31,27 @@ The closed loop runs 19 logic cycles after the receiver has settled, and 6 refer
 
 ## Results
 
-From `signoff sim signoff/outquad.toml loop --corner tt`, 2.5 GHz, schematic, with the wrapper's PRESET_STEP supplied by a local copy of the wrapper that forces the logic's state to tracking and its STEP register to the measured step. The ss and ff corners were not run with this bench.
+From `signoff sim signoff/outquad.toml loop --corner tt` and `--corner ss`, 2.5 GHz, schematic, with the wrapper's PRESET_STEP supplied by a local copy of the wrapper that forces the logic's state to tracking and its STEP register to the measured step. The ff corner was not run with this bench.
 
-| Item | tt |
-|---|---|
-| Probe: coarse step and fine LSB on the whole line | 26.86 ps, 0.85 ps |
-| Probe: slews of tap 0 and of tap 2 at the crossing | 7.93 ps, 9.80 ps |
-| Detector threshold | -0.73 ps of line error |
-| Crossing at coarse 5, and at coarse 4 | fine 47.59, fine 81.18 |
-| Coarse step, and STEP | 33.59 LSB, 34 |
-| Preset | coarse 5, fine 42 |
-| Dither codes and their line errors | 47 at -1.280 ps, 48 at -0.248 ps |
-| First cycle at a dither code | 5 |
-| Tap 0 and tap 4 slews over the judged cycles | 7.72 ps, 9.69 ps |
-| locked | 1 |
-| Static phase error | -0.764 ps |
+| Item | tt | ss |
+|---|---|---|
+| Probe: coarse step and fine LSB on the whole line | 26.86 ps, 0.85 ps | 35.72 ps, 0.86 ps |
+| Probe: slews of tap 0 and of tap 2 at the crossing | 7.93 ps, 9.80 ps | 11.46 ps, 12.67 ps |
+| Detector threshold | -0.73 ps of line error | -0.56 ps of line error |
+| Crossing at the lock coarse code, and at its neighbour | fine 47.59 at 5, fine 81.18 at 4 | fine 44.54 at 2, fine 83.55 at 1 |
+| Coarse step, and STEP | 33.59 LSB, 34 | 39.01 LSB, 39 |
+| Preset | coarse 5, fine 42 | coarse 2, fine 39 |
+| Dither codes and their line errors | 47 at -1.280 ps, 48 at -0.248 ps | 45 at -0.299 ps, 46 at +0.704 ps |
+| First cycle at a dither code | 5 | 6 |
+| Tap 0 and tap 4 slews over the judged cycles | 7.72 ps, 9.69 ps | 11.15 ps, 12.40 ps |
+| locked | 1 | 1 |
+| Static phase error | -0.764 ps | +0.202 ps |
 
-The first late code that the probe predicted (48) is the late code of the dither, so the preset was exactly 6 LSB below it. Both dither codes give negative line errors, because tap 4 is still about 2 ps slower than tap 0, which is twice the 1 ps that the tap loads are meant to hold. The detector threshold the probe predicted from that slew difference (-0.73 ps) lies between the two dither errors, as it must.
+At tt the first late code that the probe predicted (48) is the late code of the dither, so the preset was exactly 6 LSB below it. At ss the prediction (45) was one code low, so the preset was 7 LSB below, which the 6 LSB distance allows for. At tt both dither codes give negative line errors, because tap 4 is still about 2 ps slower than tap 0, twice the 1 ps that the tap loads are meant to hold. At ss the slews are 1.25 ps apart and the dither codes straddle zero.
 
 ## CPU time
 
-At tt the two open-loop runs took 80 and 219 CPU s (4,249 and 9,973 time points), and the closed loop 2,169 CPU s (68.8 ns in 36,542 time points, a mean step of 1.88 ps), 2,467 CPU s in all. The closed loop is over its 30-minute share. Its time points are as many as in the first loop's 20-cycle run (37,394 for 70.4 ns, 1,675 CPU s), but each took about 33 % more CPU time, for a cause not traced yet. A larger maximum step is not an option (see the note on the loop's time step).
+At tt the two open-loop runs took 80 and 219 CPU s (4,249 and 9,973 time points), and the closed loop 2,169 CPU s (68.8 ns in 36,542 time points, a mean step of 1.88 ps), 2,467 CPU s in all. At ss the figures were 79, 238 and 2,120 CPU s with the same time points, 2,437 CPU s in all. The closed loop is over its 30-minute share at both corners. Its time points are as many as in the first loop's 20-cycle run (37,394 for 70.4 ns, 1,675 CPU s), but each took about 33 % more CPU time, for a cause not traced yet. A larger maximum step is not an option (see the note on the loop's time step).
 
 ## Power bench
 

@@ -42,7 +42,7 @@ From `signoff sim signoff/outquad.toml loop --corner tt` and `--corner ss`, 2.5 
 | Coarse step, and STEP | 33.59 LSB, 34 | 39.01 LSB, 39 |
 | Preset | coarse 5, fine 42 | coarse 2, fine 39 |
 | Dither codes and their line errors | 47 at -1.280 ps, 48 at -0.248 ps | 45 at -0.299 ps, 46 at +0.704 ps |
-| First cycle at a dither code | 5 | 6 |
+| First cycle at a dither code | 5 | 4 |
 | Tap 0 and tap 4 slews over the judged cycles | 7.72 ps, 9.69 ps | 11.15 ps, 12.40 ps |
 | locked | 1 | 1 |
 | Static phase error | -0.764 ps | +0.202 ps |

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
+from common import ACCOUNTING, ROOT, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 
 from model import loop as measure  # noqa: E402
 from model.measure import load_wrdata  # noqa: E402
@@ -59,18 +59,6 @@ Xcore pad tap0 tap1 tap2 tap3 tap4 clk_logic late {' '.join(CODE_NAMES)} vddc vd
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(4))
 
 
-def tap_wire_loads():
-    """The line's own wire loads on taps 1 and 2, copied so the probe's taps match the line's."""
-    path = ROOT / "spice" / "line.sp"
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines()
-             if re.match(r"^C\S*\s+tap[12]\s", line.strip(), flags=re.IGNORECASE)]
-    if any(len(fields) != 4 for fields in lines):
-        raise BenchError(f"unreadable wire load of tap 1 or 2 in {path}")
-    return "\n".join(f"{name} {node} 0 {value}" for name, node, _, value in lines)
-
-
 def probe_circuit(corner, period):
     """Receiver and the first two cells, every tap with the loads it has in the loop."""
     qa = " ".join(f"qa{k}" for k in range(12))
@@ -99,11 +87,7 @@ Xdv2 tap2 dv2 vdda 0 ckbuf
 Xdl0 tap0 dl0 vddc 0 ckbuf
 
 * spine roots, each with its first branch
-""" + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(3)) + f"""
-
-* wire loads of the nets that the line drives
-{tap_wire_loads()}
-""" + "\n".join(f"Cw_{net} {net} 0 {{0.15f*cscale*wload}}" for net in (qa + " " + qb).split())
+""" + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(3)) + "\n"
 
 
 def transient(stop, data_file, nets):
@@ -114,7 +98,7 @@ def transient(stop, data_file, nets):
 set wr_singlescale
 set wr_vecnames
 run
-rusage trantime tranpoints
+{ACCOUNTING}
 wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
 .endc
 .end
@@ -157,9 +141,9 @@ def probe(corner, period, codes, name, log):
     folder = corner["dir"]
     deck = folder / f"{name}.sp"
     deck.write_text(probe_deck(corner, period, codes, f"{name}.txt"))
-    text, cpu = ngspice(deck, folder / f"{name}.log")
-    run_usage(text, name, log)
     ends = window_ends(len(codes), period)
+    text, cpu = ngspice(deck, folder / f"{name}.log", stop=ends[-1])
+    run_usage(text, name, log)
     time, waves = load_wrdata(folder / f"{name}.txt", ["v(tap0)", "v(tap1)", "v(tap2)"])
     time, waves = measure.unique_rows(time, waves)
     measure.check_end(time, ends[-1])
@@ -301,7 +285,7 @@ def main():
     vvp = compile_logic(folder, found["coarse"], preset, step)
     deck = folder / "loop.sp"
     deck.write_text(loop_deck(corner, period, vvp))
-    text, cpu_loop = ngspice(deck, folder / "loop.log")
+    text, cpu_loop = ngspice(deck, folder / "loop.log", stop=loop_stop(period))
     points = run_usage(text, "closed loop", log)
     time, waves = read_loop(folder / "loop.txt", period, vdd)
 

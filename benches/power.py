@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
+from common import ACCOUNTING, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, SOURCE_VPP, SUPPLY_RAMP, bits, lock_estimate  # noqa: E402
 
 from model.loop import measures, ngspice_usage  # noqa: E402
@@ -53,7 +53,7 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vspine 0 spine
 .tran 2p {stop:.6e} uic
 .control
 run
-rusage trantime tranpoints
+{ACCOUNTING}
 .endc
 .end
 """
@@ -68,7 +68,7 @@ def main():
     fine = int(np.clip(round(fine), 0, 127))
     deck = corner["dir"] / "power.sp"
     deck.write_text(power_deck(corner, period, coarse, fine))
-    text, cpu = ngspice(deck, corner["dir"] / "power.log")
+    text, cpu = ngspice(deck, corner["dir"] / "power.log", stop=(SETTLE_PERIODS + MEASURE_PERIODS) * period)
 
     # Read each supply's mean current
     _, points = ngspice_usage(text)

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Supply-ripple jitter bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import BenchError, environment, ngspice, progress, run_bench  # noqa: E402
+from lanes import LANES, header_without_seed, lanes_deck, lock_point, receiver_bias  # noqa: E402
+
+from model import lanes, measure  # noqa: E402
+
+RIPPLE_VPP = 10e-3
+RIPPLE_HZ = 50e6
+START_PERIODS = 2
+POINTS_A_PERIOD = 200
+
+
+def main():
+    corner = environment()
+    if not corner["fclk"]:
+        raise BenchError("SIGNOFF_FCLK is not set; the row names its frequencies")
+    period = 1.0 / corner["fclk"]
+    folder = corner["dir"]
+    header = header_without_seed(corner)
+    bias = receiver_bias(corner)
+    log = [f"Jitter at {corner['name']}, {corner['fclk'] / 1e9:g} GHz, {RIPPLE_VPP * 1e3:g} mVpp "
+           f"{RIPPLE_HZ / 1e6:g} MHz on vddc (schematic, receiver, line, spine and lane flops)"]
+
+    # Find the lock code
+    coarse, fine, cpu = lock_point(corner, header, bias, period, log)
+    code = (coarse, int(round(fine)))
+    log.append(f"codes held at coarse {code[0]} fine {code[1]}")
+    progress(log[-1])
+
+    # Run one whole ripple period after the start
+    start = START_PERIODS * period
+    stop = start + 1.0 / RIPPLE_HZ + period
+    deck = folder / "jitter.sp"
+    deck.write_text(lanes_deck(corner, header, bias, period, code, code, 0, "jitter.txt", stop=stop,
+                               step=period / POINTS_A_PERIOD, ripple=(RIPPLE_VPP / 2, RIPPLE_HZ),
+                               nets=["src", *LANES]))
+    text, seconds = ngspice(deck, folder / "jitter.log")
+    cpu += seconds
+    if "ic on non-existent node" in text.lower():
+        raise BenchError("jitter: an initial condition names a node that does not exist; see jitter.log")
+
+    # Measure each lane end against the source edge that starts its period
+    time, waves = measure.load_wrdata(folder / "jitter.txt", ["v(src)", *(f"v({net})" for net in LANES)])
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time = time[keep]
+    inputs = measure.crossings(time, waves["v(src)"][keep], 0.0, "fall")
+    inputs = inputs[(inputs >= start - period) & (inputs < start + 1.0 / RIPPLE_HZ)]
+    worst, worst_net = -1.0, None
+    log.append("lane end  edges  mean lag (ps)  peak-to-peak (ps)")
+    for net in LANES:
+        rises = measure.crossings(time, waves[f"v({net})"][keep], corner["vdd"] / 2, "rise")
+        rises = rises[(rises >= start) & (rises < start + 1.0 / RIPPLE_HZ)]
+        spread, lags = lanes.jitter_pp(inputs, rises, period)
+        log.append(f"{net:8s} {rises.size:6d} {np.mean(lags) * 1e12:14.2f} {spread * 1e12:18.3f}")
+        if spread > worst:
+            worst, worst_net = spread, net
+    log.append(f"worst {worst_net}: {worst * 1e12:.3f} ps peak to peak over {1e9 / RIPPLE_HZ:g} ns")
+    log.append(f"CPU {cpu:.0f} s")
+    (folder / "jitter_log.txt").write_text("\n".join(log) + "\n")
+    for line in log[-2:]:
+        progress(line)
+    print(f"jitter_pp_ps = {worst * 1e12:.4f}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "jitter")

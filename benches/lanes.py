@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Lane-end spacing and duty bench under mismatch"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
+from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, bits  # noqa: E402
+
+from model import lanes, measure  # noqa: E402
+
+SEEDS = range(1, 9)
+SOURCE_VPP = 0.2
+BRACKET_LSB = 4
+COARSE_PROBE = [(0, 64), (4, 64)]
+FINE_PROBE = (40, 88)
+STOP_PERIODS = 3.7
+MAX_STEP = 2e-12
+LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in lanes.PHASES]
+TAPS = [f"tap{k}" for k in range(5)]
+
+# Divider state at the operating point. From this count the load strobe is high through the
+# second reference period alone, so cell 1 takes the second code once, at the falling edge of
+# tap 1 in that period, and cells 2 to 4 follow a quarter period apart.
+DIVIDER_START = {"o0": 1, "o1": 0, "o2": 1, "o3": 1}
+
+
+def source(period):
+    """Clock at the pad's mean level at time zero, so the receiver's bias starts where it settles.
+
+    The receiver inverts, so the pad falls at the start of each period and tap 0 rises.
+    """
+    half, edge = -SOURCE_VPP / 2, SOURCE_EDGE / 2
+    points = [(0, 0), (edge, half), (period / 2 - edge, half), (period / 2 + edge, -half),
+              (period - edge, -half), (period + edge, half)]
+    text = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+    return f"Vsrc src 0 pwl({text} r={edge:.6e})"
+
+
+def flop_states(vdd, coarse, fine):
+    """Initial conditions that hold every retime flop of the line at one code."""
+    lines = []
+    for cell, outputs in zip(range(1, 5), "abcd"):
+        for index, bit in enumerate(bits(coarse, fine)):
+            flop = f"xcore.xline.x{cell}.xr{index}"
+            high, low = bit * vdd, (1 - bit) * vdd
+            lines.append(f".ic v(xcore.xline.q{outputs}{index})={high:.2f} v({flop}.dm)={high:.2f} "
+                         f"v({flop}.qb)={low:.2f} v({flop}.a)={low:.2f}")
+    divider = " ".join(f"v(xcore.xdiv.{node})={level * vdd:.2f}" for node, level in DIVIDER_START.items())
+    return "\n".join(lines + [f".ic {divider}"])
+
+
+def receiver_bias(corner):
+    """The receiver's self-bias without mismatch, from its own operating point."""
+    deck = corner["dir"] / "bias.sp"
+    deck.write_text(f"""* Outquad receiver bias, corner {corner['name']}
+{includes(corner, ["rx"])}
+Vvdda vdda 0 {{vdd}}
+Rsrc pad 0 50
+Xrx pad tap0 vdda 0 rx
+.control
+op
+print v(xrx.in) v(xrx.amp)
+.endc
+.end
+""")
+    text, _ = ngspice(deck, corner["dir"] / "bias.log")
+    levels = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip().lower() in ("v(xrx.in)", "v(xrx.amp)"):
+            levels[name.strip().lower()[6:-1]] = float(value)
+    if set(levels) != {"in", "amp"} or not 0.1 * corner["vdd"] < levels["in"] < 0.9 * corner["vdd"]:
+        raise BenchError(f"receiver bias not found or off the rails: {levels}")
+    return levels
+
+
+def header_without_seed(corner):
+    """signoff's header less its seed line, since ngspice keeps the first seed that it reads."""
+    text = Path(corner["header"]).read_text()
+    kept = [line for line in text.splitlines() if not line.strip().lower().startswith(".option seed")]
+    if len(kept) == len(text.splitlines()):
+        raise BenchError(f"{corner['header']} holds no seed line; the mismatch draw would be unknown")
+    if not any("mismatch.sp" in line for line in kept):
+        raise BenchError(f"{corner['header']} does not include spice/mismatch.sp")
+    path = corner["dir"] / "header_seeded.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def lanes_deck(corner, header, bias, period, first, second, seed, data_file,
+               stop=None, step=None, ripple=None, nets=None):
+    """Receiver, line, detectors, divider, spine and lane flops, first code held, second loaded once."""
+    stop = stop or STOP_PERIODS * period
+    step = step or min(MAX_STEP, period / 200)
+    line_supply = f"sin({{vdd}} {ripple[0]:.4g} {ripple[1]:.6g})" if ripple else "{vdd}"
+    codes = "\n".join(f"V{name} {name} 0 {bit * corner['vdd']:.4g}" for name, bit in zip(CODE_NAMES, bits(*second)))
+    flops = "\n".join(f"Xflop_{lane} 0 vlanes {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES)
+    levels = includes(corner, LEVELS + ["spine"]).splitlines()
+    body = "\n".join(line for line in levels if corner["header"] not in line)
+    mismatch = "alterparam mismatch=1\nreset\n" if seed else ""
+    nets = nets or ["src", *TAPS, *LANES, "xcore.load"]
+    return f"""* Outquad lanes, corner {corner['name']}, seed {seed or 'none'}
+.include {header}
+.option seed={seed or 1}
+{body}
+
+* supplies
+Vvdda vdda 0 {{vdd}}
+Vvddc vddc 0 {line_supply}
+Vlanes vlanes 0 {{vdd}}
+
+* forwarded clock through a 50 ohm source
+{source(period)}
+Rsrc src pad 50
+
+* second code at cell 1's inputs
+{codes}
+
+* receiver, line, detectors and divider, as in the top level
+Xcore pad tap0 tap1 tap2 tap3 tap4 clk_logic late {' '.join(CODE_NAMES)} vdda vddc vdda vdda 0 core
+Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vddc 0 spine
+
+* lane sampling flops
+{flops}
+
+* first code in every cell, and the divider count
+{flop_states(corner['vdd'], *first)}
+
+* receiver at its own bias, so the coupling capacitor starts charged
+.ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}
+
+.options method=trap
+.tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+{mismatch}run
+rusage trantime tranpoints
+wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
+.endc
+.end
+"""
+
+
+def run_codes(corner, header, bias, period, first, second, seed, name):
+    """One transient: its waveforms, CPU time and the two cycles' anchors."""
+    folder = corner["dir"]
+    deck = folder / f"{name}.sp"
+    deck.write_text(lanes_deck(corner, header, bias, period, first, second, seed, f"{name}.txt"))
+    text, cpu = ngspice(deck, folder / f"{name}.log")
+    if "ic on non-existent node" in text.lower():
+        raise BenchError(f"{name}: an initial condition names a node that does not exist; see {name}.log")
+    names = ["v(src)", *(f"v({net})" for net in TAPS + LANES), "v(xcore.load)"]
+    time, waves = measure.load_wrdata(folder / f"{name}.txt", names)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time = time[keep]
+    waves = {net[2:-1]: wave[keep] for net, wave in waves.items()}
+    check_strobe(time, waves["xcore.load"], period, corner["vdd"], name)
+    return time, waves, cpu
+
+
+def check_strobe(time, load, period, vdd, name):
+    """The load strobe must be high through the second period alone."""
+    samples = np.array([0.25, 0.75, 1.5, 1.9, 2.6, 3.0, 3.5]) * period
+    expected = np.array([0, 0, 1, 1, 0, 0, 0], dtype=bool)
+    seen = np.interp(samples, time, load) > vdd / 2
+    if np.any(seen != expected):
+        raise BenchError(f"{name}: load strobe reads {seen.astype(int).tolist()} at "
+                         f"{(samples / period).tolist()} periods, expected {expected.astype(int).tolist()}")
+
+
+def cycle_figures(time, waves, period, vdd, anchor, full=True):
+    """Line error, 16 spacing errors, 16 duties and the tap slews of the cycle from anchor."""
+    rises = {net: measure.crossings(time, waves[net], vdd / 2, "rise") for net in TAPS + LANES}
+    start = lanes.first_after(rises["tap0"], anchor, "tap 0 rises", anchor + period / 2)
+    error = lanes.line_error([rises[tap] for tap in TAPS], start, period)
+    if not full:
+        return error, None, None, None
+    spacing, duty = [], []
+    for lane in range(4):
+        nets = [f"l{lane}_{phase}" for phase in lanes.PHASES]
+        edges = lanes.cycle_rises([rises[net] for net in nets], start, period)
+        spacing.extend(np.diff(edges) - period / 4)
+        for net, rise in zip(nets, edges):
+            duty.append(lanes.cycle_duty(rise, measure.crossings(time, waves[net], vdd / 2, "fall"), period))
+    slews = []
+    for index, tap in enumerate(TAPS):
+        begin = start + index * period / 4 - period / 8
+        slews.append(lanes.slew(time, waves[tap], vdd, "rise", begin, begin + period / 2))
+        slews.append(lanes.slew(time, waves[tap], vdd, "fall", begin + period / 2, begin + period))
+    return error, np.array(spacing), np.array(duty), np.array(slews)
+
+
+def two_codes(corner, header, bias, period, first, second, seed, name, full=True):
+    """Figures of both codes from one transient."""
+    time, waves, cpu = run_codes(corner, header, bias, period, first, second, seed, name)
+    vdd = corner["vdd"]
+    return cycle_figures(time, waves, period, vdd, 0.75 * period, full), \
+        cycle_figures(time, waves, period, vdd, 1.75 * period, full), cpu
+
+
+def lock_point(corner, header, bias, period, log):
+    """Coarse code and fine lock point of the line without mismatch."""
+    (zero, *_), (four, *_), cpu_coarse = two_codes(corner, header, bias, period, *COARSE_PROBE, 0, "probe_coarse",
+                                                   full=False)
+    step = (four - zero) / (COARSE_PROBE[1][0] - COARSE_PROBE[0][0])
+    log.append(f"no mismatch, coarse 0 fine 64: line error {zero * 1e12:+.2f} ps; coarse 4 fine 64: "
+               f"{four * 1e12:+.2f} ps, so {step * 1e12:.2f} ps a coarse code on the whole line")
+    if step <= 0:
+        raise BenchError(f"the line does not lengthen with the coarse code ({step * 1e12:.3f} ps a code)")
+    coarse = int(np.clip(round(-zero / step), 0, 31))
+
+    (low, *_), (high, *_), cpu_fine = two_codes(corner, header, bias, period, (coarse, FINE_PROBE[0]),
+                                                (coarse, FINE_PROBE[1]), 0, "probe_fine", full=False)
+    fine, slope = lanes.lock_fine(FINE_PROBE[0], low, FINE_PROBE[1], high)
+    log.append(f"no mismatch, coarse {coarse} fine {FINE_PROBE[0]}: {low * 1e12:+.2f} ps; fine {FINE_PROBE[1]}: "
+               f"{high * 1e12:+.2f} ps, so {slope * 1e12:.3f} ps a fine code and lock at fine {fine:.2f}")
+    progress(log[-1])
+    if not BRACKET_LSB <= fine <= 127 - BRACKET_LSB:
+        raise BenchError(f"lock at fine {fine:.1f} leaves no room for the bracket at coarse {coarse}")
+    return coarse, fine, cpu_coarse + cpu_fine
+
+
+def at_lock(corner, header, bias, period, low, high, seed, log, rows):
+    """Spacing errors, duties and tap slews of one seed at its own lock point."""
+    name = f"seed{seed}" if seed else "nominal"
+    first, second, cpu = two_codes(corner, header, bias, period, low, high, seed, name)
+    weight = lanes.bracket_weight(first[0], second[0])
+    spacing, duty, slews = (lanes.interpolate(first[index], second[index], weight) for index in (1, 2, 3))
+    label = f"seed {seed}" if seed else "no mismatch"
+    log.append(f"{label}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, {second[0] * 1e12:+.2f} ps "
+               f"at fine {high[1]}, lock at fine {low[1] + weight * (high[1] - low[1]):.2f}")
+    log.append("  tap slews 20-80 % (rise/fall, ps): " + "  ".join(
+        f"tap{tap} {slews[2 * tap] * 1e12:.2f}/{slews[2 * tap + 1] * 1e12:.2f}" for tap in range(5)))
+    log.append(f"  tap 0 less tap 4 slew: rise {(slews[0] - slews[8]) * 1e12:+.2f} ps, "
+               f"fall {(slews[1] - slews[9]) * 1e12:+.2f} ps")
+    for index, net in enumerate(LANES):
+        rows.append(f"{seed:4d}  {net:7s} {spacing[index] * 1e12:+8.3f} {duty[index]:8.3f}")
+    progress(f"{label}: worst spacing {lanes.worst_signed(spacing) * 1e12:+.3f} ps, "
+             f"worst duty {lanes.worst_signed(duty, 50.0):.3f} %, CPU {cpu:.0f} s")
+    return spacing, duty, cpu
+
+
+def spacing_summary(spacings):
+    """Worst 270-to-0 and other spacing errors, and their means, as one log line."""
+    grid = np.asarray(spacings).reshape(-1, 4, 4)
+    wrap, inner = grid[:, :, 3], grid[:, :, :3]
+    return (f"270 to 0 worst {lanes.worst_signed(wrap) * 1e12:+.3f} ps (mean {np.mean(wrap) * 1e12:+.3f}), "
+            f"others worst {lanes.worst_signed(inner) * 1e12:+.3f} ps (mean {np.mean(inner) * 1e12:+.3f})")
+
+
+def main():
+    corner = environment()
+    if not corner["fclk"]:
+        raise BenchError("SIGNOFF_FCLK is not set; the row names its frequencies")
+    period = 1.0 / corner["fclk"]
+    header = header_without_seed(corner)
+    bias = receiver_bias(corner)
+    log = [f"Lanes at {corner['name']}, {corner['fclk'] / 1e9:g} GHz (schematic, receiver, line, spine and lane flops)"]
+
+    # Find the lock point without mismatch
+    coarse, fine, cpu = lock_point(corner, header, bias, period, log)
+    low = (coarse, int(np.floor(fine)) - BRACKET_LSB)
+    high = (coarse, int(np.ceil(fine)) + BRACKET_LSB)
+    log.append(f"every run takes coarse {coarse} at fine {low[1]}, then fine {high[1]}")
+    rows = []
+
+    # Measure the line without mismatch, apart from the seeds
+    spacing, duty, seconds = at_lock(corner, header, bias, period, low, high, 0, log, rows)
+    cpu += seconds
+    log.append(f"no mismatch: {spacing_summary(spacing)}; duty {lanes.worst_signed(duty, 50.0):.3f} %")
+
+    # Run each seed at both codes
+    spacings, duties = [], []
+    for seed in SEEDS:
+        spacing, duty, seconds = at_lock(corner, header, bias, period, low, high, seed, log, rows)
+        cpu += seconds
+        spacings.append(spacing)
+        duties.append(duty)
+
+    # Pick the worst of every lane and seed
+    worst = lanes.worst_signed(spacings)
+    log.append("seed  lane    spacing to the next phase (ps)  duty (%)   (seed 0 has no mismatch)")
+    log.extend(rows)
+    log.append(f"seeds {SEEDS[0]} to {SEEDS[-1]}: worst spacing error {worst * 1e12:+.3f} ps; {spacing_summary(spacings)}")
+    log.append(f"seeds {SEEDS[0]} to {SEEDS[-1]}: worst duty {lanes.worst_signed(duties, 50.0):.3f} %")
+    log.append(f"CPU {cpu:.0f} s")
+    (corner["dir"] / "lanes_log.txt").write_text("\n".join(log) + "\n")
+    for line in log[-3:]:
+        progress(line)
+
+    print(f"spacing_error_ps = {worst * 1e12:.4f}")
+    print(f"duty_pct = {lanes.worst_signed(duties, 50.0):.4f}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "lanes")

@@ -1,0 +1,231 @@
+"""Lane-end measurement tests"""
+
+import numpy as np
+import pytest
+
+from model.lanes import (
+    bracket_weight,
+    cycle_duty,
+    cycle_rises,
+    cycle_spacing,
+    interpolate,
+    jitter_pp,
+    line_error,
+    lock_fine,
+    slew,
+    worst_signed,
+)
+from model.measure import MeasureError
+
+pytestmark = pytest.mark.filterwarnings("error")
+
+PS = 1e-12
+PERIOD = 400 * PS
+
+
+def line_taps(excess, cycles=4, start=50 * PS):
+    """Rises of taps 0 to 4 for four equal cells whose line is one period plus excess."""
+    cell = (PERIOD + excess) / 4
+    anchors = start + np.arange(cycles) * PERIOD
+    return [anchors + tap * cell for tap in range(5)]
+
+
+def trapezoid(time, rise_at, fall_at, rise_time, fall_time, vdd=0.7):
+    """One pulse whose edges cross vdd/2 at rise_at and fall_at."""
+    points = [rise_at - rise_time / 2, rise_at + rise_time / 2, fall_at - fall_time / 2, fall_at + fall_time / 2]
+    return np.interp(time, points, [0.0, vdd, vdd, 0.0])
+
+
+# line_error
+
+@pytest.mark.parametrize("excess", [2.6 * PS, -2.6 * PS, 0.0])
+def test_line_error_reads_excess_with_sign(excess):
+    taps = line_taps(excess)
+    assert line_error(taps, taps[0][1], PERIOD) == pytest.approx(excess, abs=1e-16)
+
+
+def test_line_error_follows_a_line_longer_than_a_period():
+    taps = line_taps(0.2 * PERIOD)
+    assert line_error(taps, taps[0][0], PERIOD) == pytest.approx(0.2 * PERIOD, abs=1e-16)
+
+
+def test_line_error_fails_on_a_missing_tap_edge():
+    taps = line_taps(0.0)
+    taps[3] = taps[3][2:]
+    with pytest.raises(MeasureError, match="tap 3"):
+        line_error(taps, taps[0][0], PERIOD)
+
+
+def test_line_error_needs_five_taps():
+    with pytest.raises(MeasureError, match="five"):
+        line_error(line_taps(0.0)[:4], 0.0, PERIOD)
+
+
+# spacing
+
+def test_spacing_of_a_long_line_lands_on_270_to_0():
+    taps = line_taps(2.6 * PS)
+    errors = cycle_spacing(taps[:4], taps[0][1] - 10 * PS, PERIOD)
+    assert errors / PS == pytest.approx([0.65, 0.65, 0.65, -1.95], abs=1e-6)
+
+
+def test_spacing_of_a_short_line_has_the_opposite_sign():
+    taps = line_taps(-2.6 * PS)
+    errors = cycle_spacing(taps[:4], taps[0][0], PERIOD)
+    assert errors / PS == pytest.approx([-0.65, -0.65, -0.65, 1.95], abs=1e-6)
+
+
+def test_spacing_takes_the_cycle_from_the_anchor():
+    taps = line_taps(0.0)
+    taps[2] = taps[2] + np.array([0, 0, 3 * PS, 0])
+    errors = cycle_spacing(taps[:4], taps[0][2], PERIOD)
+    assert errors / PS == pytest.approx([0, 3, -3, 0], abs=1e-6)
+    rises = cycle_rises(taps[:4], taps[0][2], PERIOD)
+    assert rises[-1] == pytest.approx(taps[0][3])
+
+
+def test_spacing_fails_on_a_missing_phase():
+    taps = line_taps(0.0)
+    taps[2] = np.delete(taps[2], 1)
+    with pytest.raises(MeasureError, match="phase 180"):
+        cycle_spacing(taps[:4], taps[0][1], PERIOD)
+
+
+def test_spacing_needs_four_phases():
+    with pytest.raises(MeasureError, match="four"):
+        cycle_spacing(line_taps(0.0)[:3], 0.0, PERIOD)
+
+
+def test_spacing_refuses_nan_edges():
+    taps = line_taps(0.0)
+    taps[1] = taps[1].copy()
+    taps[1][0] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        cycle_spacing(taps[:4], 0.0, PERIOD)
+
+
+# duty and slew
+
+def test_duty_is_high_time_over_period():
+    falls = np.array([50, 242, 450]) * PS
+    assert cycle_duty(50 * PS, falls, PERIOD) == pytest.approx(48.0)
+    assert cycle_duty(50 * PS, np.array([262]) * PS, PERIOD) == pytest.approx(53.0)
+
+
+def test_duty_fails_without_a_fall_in_the_period():
+    with pytest.raises(MeasureError, match="falls"):
+        cycle_duty(50 * PS, np.array([500]) * PS, PERIOD)
+    with pytest.raises(MeasureError, match="missing"):
+        cycle_duty(50 * PS, None, PERIOD)
+
+
+def test_slew_tells_rise_from_fall():
+    time = np.linspace(0, PERIOD, 4001)
+    wave = trapezoid(time, 100 * PS, 300 * PS, 20 * PS, 30 * PS)
+    assert slew(time, wave, 0.7, "rise", 0.0, 200 * PS) == pytest.approx(12 * PS, rel=1e-3)
+    assert slew(time, wave, 0.7, "fall", 200 * PS, PERIOD) == pytest.approx(18 * PS, rel=1e-3)
+
+
+def test_slew_fails_without_an_edge():
+    time = np.linspace(0, PERIOD, 401)
+    wave = trapezoid(time, 100 * PS, 300 * PS, 20 * PS, 30 * PS)
+    with pytest.raises(MeasureError):
+        slew(time, wave, 0.7, "rise", 150 * PS, PERIOD)
+    with pytest.raises(MeasureError):
+        slew(time, wave, 0.7, "up", 0.0, PERIOD)
+
+
+# lock point
+
+def test_bracket_weight_in_both_orders():
+    assert bracket_weight(-1 * PS, 3 * PS) == pytest.approx(0.25)
+    assert bracket_weight(3 * PS, -1 * PS) == pytest.approx(0.75)
+    assert bracket_weight(0.0, 2 * PS) == pytest.approx(0.0)
+
+
+def test_bracket_weight_refuses_codes_on_one_side():
+    with pytest.raises(MeasureError, match="same sign"):
+        bracket_weight(1 * PS, 3 * PS)
+    with pytest.raises(MeasureError, match="same sign"):
+        bracket_weight(-3 * PS, -1 * PS)
+    with pytest.raises(MeasureError, match="equal"):
+        bracket_weight(0.0, 0.0)
+    with pytest.raises(MeasureError, match="not a number"):
+        bracket_weight("late", 1 * PS)
+
+
+def test_interpolate_weighs_the_second_code():
+    values = interpolate([0.0, 10.0], [4.0, 20.0], 0.25)
+    assert values == pytest.approx([1.0, 12.5])
+
+
+def test_interpolate_refuses_bad_inputs():
+    with pytest.raises(MeasureError, match="outside"):
+        interpolate([0.0], [1.0], 1.5)
+    with pytest.raises(MeasureError, match="values"):
+        interpolate([0.0, 1.0], [1.0], 0.5)
+    with pytest.raises(MeasureError, match="NaN"):
+        interpolate([np.nan], [1.0], 0.5)
+
+
+def test_lock_fine_interpolates_and_extrapolates():
+    fine, slope = lock_fine(40, -8 * PS, 88, 4 * PS)
+    assert fine == pytest.approx(72.0)
+    assert slope == pytest.approx(0.25 * PS)
+    fine, _ = lock_fine(40, -20 * PS, 88, -8 * PS)
+    assert fine == pytest.approx(120.0)
+
+
+def test_lock_fine_refuses_a_line_that_shortens():
+    with pytest.raises(MeasureError, match="lengthen"):
+        lock_fine(40, 4 * PS, 88, -8 * PS)
+    with pytest.raises(MeasureError, match="equal"):
+        lock_fine(64, 0.0, 64, 1 * PS)
+
+
+# worst
+
+def test_worst_signed_in_both_orders():
+    assert worst_signed([1.0, -3.0, 2.0]) == -3.0
+    assert worst_signed([-1.0, 3.0, -2.0]) == 3.0
+    assert worst_signed([48.0, 53.5], 50.0) == 53.5
+    assert worst_signed([53.5, 48.0], 50.0) == 53.5
+    assert worst_signed([46.0, 52.0], 50.0) == 46.0
+
+
+def test_worst_signed_refuses_empty_or_nan():
+    with pytest.raises(MeasureError, match="empty"):
+        worst_signed([])
+    with pytest.raises(MeasureError, match="NaN"):
+        worst_signed([1.0, np.nan])
+
+
+# jitter
+
+def test_jitter_is_peak_to_peak_of_the_lag():
+    inputs = np.arange(50) * PERIOD
+    wobble = 3 * PS * np.sin(2 * np.pi * np.arange(50) / 50)
+    spread, lags = jitter_pp(inputs, inputs + 100 * PS + wobble, PERIOD)
+    assert spread == pytest.approx(np.ptp(wobble), rel=1e-6)
+    assert np.mean(lags) == pytest.approx(100 * PS, abs=1e-15)
+
+
+def test_jitter_follows_a_lag_longer_than_a_period():
+    inputs = np.arange(50) * PERIOD
+    wobble = np.where(np.arange(50) % 2, 2 * PS, -2 * PS)
+    spread, lags = jitter_pp(inputs, inputs + 1.05 * PERIOD + wobble, PERIOD)
+    assert spread == pytest.approx(4 * PS, rel=1e-6)
+    assert lags.size == 49
+    assert np.mean(lags) == pytest.approx(0.05 * PERIOD, abs=0.1 * PS)
+
+
+def test_jitter_refuses_a_wrong_period_or_missing_edges():
+    inputs = np.arange(20) * PERIOD
+    with pytest.raises(MeasureError, match="period"):
+        jitter_pp(inputs, inputs + 100 * PS, PERIOD / 2)
+    with pytest.raises(MeasureError, match="lag"):
+        jitter_pp(inputs, np.concatenate([inputs[:5] + 100 * PS, inputs[5:] + 300 * PS]), PERIOD)
+    with pytest.raises(MeasureError, match="missing"):
+        jitter_pp(inputs, None, PERIOD)
+    with pytest.raises(MeasureError, match="output edges"):
+        jitter_pp(inputs, inputs[:1] + 100 * PS, PERIOD)

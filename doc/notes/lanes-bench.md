@@ -1,0 +1,61 @@
+# Lanes bench
+
+The lanes bench (`benches/lanes.py`) measures the adjacent phase spacing and the duty cycle at all 16 lane ends under threshold mismatch. Its circuit is the top level without the logic: the receiver driven through 50 ohm with 200 mVpp and 20 ps edges, the core (line, detector ring, divider and dummy tap loads), the spine, and one DFFHQNx1_ASAP7_75t_R clock pin on every lane end. It is about 2,550 transistors. signoff runs it at tt, ss and ff, at 2.0 and 2.5 GHz (`SIGNOFF_FCLK`), and it prints two figures.
+
+| Figure | Meaning |
+|---|---|
+| spacing_error_ps | Adjacent rising-edge spacing less a quarter period, the one of largest magnitude over 4 lanes, 4 spacings and 8 seeds, sign kept |
+| duty_pct | High time over the period, the lane end and seed farthest from 50 % |
+
+The log (`lanes_log.txt` in the run folder) lists every lane end of every seed at its lock point, the 270-to-0 spacing apart from the other three, the rise and fall slews (20 to 80 %) of taps 0 to 4 and the tap 0 less tap 4 slew difference, and the CPU time.
+
+## How a run works
+
+Every transient starts from initial conditions (`uic`), because the receiver, the dynamic retime flops and the detector latches have no operating point that ngspice finds in reasonable time: a first attempt with the full operating point was still in source stepping after 10 CPU minutes. The bench sets these nodes at time zero:
+
+| Nodes | Value |
+|---|---|
+| Receiver input and amplifier (`xcore.xrx.in`, `amp`) | The receiver's own self-bias, from an operating point of the receiver alone without mismatch (`bias.sp`) |
+| Retime flops of all four cells (`q`, `dm`, `qb`, `a`) | The first code |
+| Divider count (`o0` to `o3`) | 1, 0, 1, 1 |
+
+The pad source starts at its mean level, so the coupling capacitor is already charged to the bias. The receiver inverts, so the pad falls at the start of each period and tap 0 rises about 28 ps later (tt).
+
+The second code sits at cell 1's code inputs from the start. From the divider count above, the load strobe is high through the second reference period only, so cell 1 takes the second code once, at the falling edge of tap 1 in that period, and cells 2 to 4 take it a quarter period apart at their own falling edges. Every code change therefore falls in a quiet window. The bench reads the strobe from the waveform and fails the run if it is not high through the second period alone.
+
+The cycle from the tap-0 rise near one period (about 1.07 T) runs wholly at the first code, and the cycle from the rise near two periods runs wholly at the second code. The run stops at 3.7 periods, after the last fall of tap 4 in the second cycle.
+
+## Lock point
+
+The lock point is found from the tap waveforms, without the logic.
+
+1. Without mismatch, one run at coarse 0 and then coarse 4 (fine 64) gives the line's coarse step, and the coarse code is the one nearest to a line of one period.
+2. Without mismatch, one run at that coarse code and fine 40, then fine 88, gives the fine slope and the fine lock point by interpolation.
+3. Every seed runs at the fine codes 4 below the floor and 4 above the ceiling of that lock point (9 or 10 codes apart). The line error (tap 4 less tap 0 less one period) must change sign between the two codes, or the run fails. Every spacing, duty and slew is then interpolated linearly in the line error to the point where it is zero.
+
+Four codes each side cover a line offset of about 5.5 ps at tt (line LSB 1.39 ps), which is more than four times the budgeted line sigma of 1.2 ps. A run without mismatch at the same two codes is logged as seed 0 and is not counted in the figures.
+
+## Mismatch draw
+
+Every device takes `delvtrand={offset(FINS, NM)}` from `spice/mismatch.sp`. The offsets are zero until the deck runs `alterparam mismatch=1` and `reset`, and then follow the deck's `.option seed`. A short check deck of two instances of a one-fin, 20 nm NMOS subcircuit, with signoff's tt header, gave these draws (read with `@n.x1.nn1[delvtrand]`, schematic):
+
+| Deck | First instance | Second instance |
+|---|---|---|
+| signoff's header (seed 1) | -30.35 mV | +24.08 mV |
+| the same, run again | -30.35 mV | +24.08 mV |
+| `.option seed=7` placed after signoff's header | -30.35 mV | +24.08 mV |
+| `setseed 7` or `set rndseed=7` before `reset` | -30.35 mV | +24.08 mV |
+| signoff's header without its seed line, then `.option seed=7` | -24.81 mV | -25.13 mV |
+
+Two instances of one subcircuit draw different offsets, and a rerun repeats them. A seed line after the header does not take effect: ngspice warns "Multiple 'option seed=val|random' found" and keeps the first, and `reset` applies that first seed again, which also undoes `setseed`. The bench therefore includes a copy of signoff's header with its seed line dropped (`header_seeded.spice`) and places `.option seed=N` after it, for seeds 1 to 8. It fails if the header has no seed line to drop. The sigma is the architecture's (27 mV for a one-fin, 20 nm device). The lane flops are the kit's cells and carry no offset.
+
+## Results
+
+| Corner | fclk | spacing_error_ps | 270 to 0 worst | duty_pct | CPU |
+|---|---|---|---|---|---|
+
+## Limits of the bench
+
+The receiver's starting bias is its self-bias without mismatch. With mismatch its trip point moves by about 10 mV, which the 2 ns bias loop has not removed by the first measured cycle. At the input's slope of 10 mV/ps that moves each pad crossing by about 1 ps, so the duty at phase 0 can read up to about 0.5 % off for that seed, against 0.37 % once the bias has settled.
+
+Each code is measured on one cycle. The spacing and duty are read on rising edges at vdd/2, and the duty is the high time over the nominal period.

@@ -17,15 +17,21 @@ SOURCE_VPP = 0.2
 BRACKET_LSB = 4
 COARSE_PROBE = [(0, 64), (4, 64)]
 FINE_PROBE = (40, 88)
-STOP_PERIODS = 3.7
+STOP_PERIODS = 5.7
+CODE_EDGE = 20e-12
 MAX_STEP = 2e-12
 LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in lanes.PHASES]
 TAPS = [f"tap{k}" for k in range(5)]
 
-# Divider state at the operating point. From this count the load strobe is high through the
-# second reference period alone, so cell 1 takes the second code once, at the falling edge of
-# tap 1 in that period, and cells 2 to 4 follow a quarter period apart.
-DIVIDER_START = {"o0": 1, "o1": 0, "o2": 1, "o3": 1}
+# Divider count at time zero. This count is off the divider's cycle, and on its way back the
+# load strobe is high through the second and the fourth reference periods. Cell 1 takes the
+# first code at the falling edge of tap 1 in the second period and the second code in the
+# fourth, and cells 2 to 4 follow a quarter period apart each time. The retime flops' own
+# start-up state is never used, because they start from zero with clocks still settling.
+DIVIDER_START = {"o0": 1, "o1": 1, "o2": 1, "o3": 1}
+STROBE_CHECK = [(0.75, 0), (1.5, 1), (1.9, 1), (2.6, 0), (3.5, 1), (3.9, 1), (4.6, 0), (5.0, 0), (5.5, 0)]
+CODE_SWITCH_PERIODS = 2.5
+CYCLE_STARTS = (1.75, 3.75)
 
 
 def source(period):
@@ -40,17 +46,14 @@ def source(period):
     return f"Vsrc src 0 pwl({text} r={edge:.6e})"
 
 
-def flop_states(vdd, coarse, fine):
-    """Initial conditions that hold every retime flop of the line at one code."""
+def code_sources(vdd, period, first, second):
+    """Cell 1's code inputs, from the first code to the second between the two load strobes."""
+    switch = CODE_SWITCH_PERIODS * period
     lines = []
-    for cell, outputs in zip(range(1, 5), "abcd"):
-        for index, bit in enumerate(bits(coarse, fine)):
-            flop = f"xcore.xline.x{cell}.xr{index}"
-            high, low = bit * vdd, (1 - bit) * vdd
-            lines.append(f".ic v(xcore.xline.q{outputs}{index})={high:.2f} v({flop}.dm)={high:.2f} "
-                         f"v({flop}.qb)={low:.2f} v({flop}.a)={low:.2f}")
-    divider = " ".join(f"v(xcore.xdiv.{node})={level * vdd:.2f}" for node, level in DIVIDER_START.items())
-    return "\n".join(lines + [f".ic {divider}"])
+    for name, before, after in zip(CODE_NAMES, bits(*first), bits(*second)):
+        lines.append(f"V{name} {name} 0 pwl(0 {before * vdd:.4g} {switch:.6e} {before * vdd:.4g} "
+                     f"{switch + CODE_EDGE:.6e} {after * vdd:.4g})")
+    return "\n".join(lines)
 
 
 def receiver_bias(corner):
@@ -86,7 +89,7 @@ def header_without_seed(corner):
         raise BenchError(f"{corner['header']} holds no seed line; the mismatch draw would be unknown")
     if not any("mismatch.sp" in line for line in kept):
         raise BenchError(f"{corner['header']} does not include spice/mismatch.sp")
-    path = corner["dir"] / "header_seeded.spice"
+    path = corner["dir"] / "header_unseeded.spice"
     path.write_text("\n".join(kept) + "\n")
     return path
 
@@ -97,7 +100,8 @@ def lanes_deck(corner, header, bias, period, first, second, seed, data_file,
     stop = stop or STOP_PERIODS * period
     step = step or min(MAX_STEP, period / 200)
     line_supply = f"sin({{vdd}} {ripple[0]:.4g} {ripple[1]:.6g})" if ripple else "{vdd}"
-    codes = "\n".join(f"V{name} {name} 0 {bit * corner['vdd']:.4g}" for name, bit in zip(CODE_NAMES, bits(*second)))
+    codes = code_sources(corner["vdd"], period, first, second)
+    divider = " ".join(f"v(xcore.xdiv.{node})={level * corner['vdd']:.2f}" for node, level in DIVIDER_START.items())
     flops = "\n".join(f"Xflop_{lane} 0 vlanes {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES)
     levels = includes(corner, LEVELS + ["spine"]).splitlines()
     body = "\n".join(line for line in levels if corner["header"] not in line)
@@ -117,7 +121,7 @@ Vlanes vlanes 0 {{vdd}}
 {source(period)}
 Rsrc src pad 50
 
-* second code at cell 1's inputs
+* codes at cell 1's inputs
 {codes}
 
 * receiver, line, detectors and divider, as in the top level
@@ -127,13 +131,13 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vddc 0 spine
 * lane sampling flops
 {flops}
 
-* first code in every cell, and the divider count
-{flop_states(corner['vdd'], *first)}
+* divider count
+.ic {divider}
 
 * receiver at its own bias, so the coupling capacitor starts charged
 .ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}
 
-.options method=trap
+.options method=trap klu
 .tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
 .control
 set wr_singlescale
@@ -164,9 +168,9 @@ def run_codes(corner, header, bias, period, first, second, seed, name):
 
 
 def check_strobe(time, load, period, vdd, name):
-    """The load strobe must be high through the second period alone."""
-    samples = np.array([0.25, 0.75, 1.5, 1.9, 2.6, 3.0, 3.5]) * period
-    expected = np.array([0, 0, 1, 1, 0, 0, 0], dtype=bool)
+    """The load strobe must be high through the second and fourth periods alone."""
+    samples = np.array([moment for moment, _ in STROBE_CHECK]) * period
+    expected = np.array([level for _, level in STROBE_CHECK], dtype=bool)
     seen = np.interp(samples, time, load) > vdd / 2
     if np.any(seen != expected):
         raise BenchError(f"{name}: load strobe reads {seen.astype(int).tolist()} at "
@@ -199,8 +203,7 @@ def two_codes(corner, header, bias, period, first, second, seed, name, full=True
     """Figures of both codes from one transient."""
     time, waves, cpu = run_codes(corner, header, bias, period, first, second, seed, name)
     vdd = corner["vdd"]
-    return cycle_figures(time, waves, period, vdd, 0.75 * period, full), \
-        cycle_figures(time, waves, period, vdd, 1.75 * period, full), cpu
+    return tuple(cycle_figures(time, waves, period, vdd, start * period, full) for start in CYCLE_STARTS) + (cpu,)
 
 
 def lock_point(corner, header, bias, period, log):

@@ -11,19 +11,18 @@ The log (`lanes_log.txt` in the run folder) lists every lane end of every seed a
 
 ## How a run works
 
-Every transient starts from initial conditions (`uic`), because the receiver, the dynamic retime flops and the detector latches have no operating point that ngspice finds in reasonable time: a first attempt with the full operating point was still in source stepping after 10 CPU minutes. The bench sets these nodes at time zero:
+Every transient starts from initial conditions (`uic`) with the supplies already up. A first attempt to start from the full operating point was still in source stepping after 10 CPU minutes, because the receiver sits at its trip point and the dynamic retime flops, detector latches and divider have no unique operating point. The bench sets two groups of nodes at time zero:
 
 | Nodes | Value |
 |---|---|
 | Receiver input and amplifier (`xcore.xrx.in`, `amp`) | The receiver's own self-bias, from an operating point of the receiver alone without mismatch (`bias.sp`) |
-| Retime flops of all four cells (`q`, `dm`, `qb`, `a`) | The first code |
-| Divider count (`o0` to `o3`) | 1, 0, 1, 1 |
+| Divider count (`o0` to `o3`) | 1, 1, 1, 1 |
 
-The pad source starts at its mean level, so the coupling capacitor is already charged to the bias. The receiver inverts, so the pad falls at the start of each period and tap 0 rises about 28 ps later (tt).
+The pad source starts at its mean level, so the coupling capacitor is already charged to the bias. The receiver inverts, so the pad falls at the start of each period and tap 0 rises about 28 ps later (tt, 2.5 GHz).
 
-The second code sits at cell 1's code inputs from the start. From the divider count above, the load strobe is high through the second reference period only, so cell 1 takes the second code once, at the falling edge of tap 1 in that period, and cells 2 to 4 take it a quarter period apart at their own falling edges. Every code change therefore falls in a quiet window. The bench reads the strobe from the waveform and fails the run if it is not high through the second period alone.
+The count 1111 lies off the divider's cycle. On its way back the load strobe is high through the second and the fourth reference periods, and not again before the run ends. Cell 1's code inputs hold the first code until 2.5 periods and the second code after that. Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform and fails the run if it is not high through the second and fourth periods alone.
 
-The cycle from the tap-0 rise near one period (about 1.07 T) runs wholly at the first code, and the cycle from the rise near two periods runs wholly at the second code. The run stops at 3.7 periods, after the last fall of tap 4 in the second cycle.
+The cycle from the tap-0 rise near two periods runs wholly at the first code, and the cycle from the rise near four periods wholly at the second. The run stops at 5.7 periods, after the last fall of tap 4 in the second cycle. It uses trap with a largest step of 2 ps and the KLU solver, which ran a run of 5.7 periods in 96 CPU s where the sparse solver took about 130 (tt, 2.5 GHz, schematic). Both solvers gave the same line error and spacings within 1 fs on the same deck.
 
 ## Lock point
 
@@ -47,12 +46,16 @@ Every device takes `delvtrand={offset(FINS, NM)}` from `spice/mismatch.sp`. The 
 | `setseed 7` or `set rndseed=7` before `reset` | -30.35 mV | +24.08 mV |
 | signoff's header without its seed line, then `.option seed=7` | -24.81 mV | -25.13 mV |
 
-Two instances of one subcircuit draw different offsets, and a rerun repeats them. A seed line after the header does not take effect: ngspice warns "Multiple 'option seed=val|random' found" and keeps the first, and `reset` applies that first seed again, which also undoes `setseed`. The bench therefore includes a copy of signoff's header with its seed line dropped (`header_seeded.spice`) and places `.option seed=N` after it, for seeds 1 to 8. It fails if the header has no seed line to drop. The sigma is the architecture's (27 mV for a one-fin, 20 nm device). The lane flops are the kit's cells and carry no offset.
+Two instances of one subcircuit draw different offsets, and a rerun repeats them. A seed line after the header does not take effect: ngspice warns "Multiple 'option seed=val|random' found" and keeps the first, and `reset` applies that first seed again, which also undoes `setseed`. The bench therefore includes a copy of signoff's header with its seed line dropped (`header_unseeded.spice`) and places `.option seed=N` after it, for seeds 1 to 8. It fails if the header has no seed line to drop. The sigma is the architecture's (27 mV for a one-fin, 20 nm device). The lane flops are the kit's cells and carry no offset.
 
 ## Results
 
 | Corner | fclk | spacing_error_ps | 270 to 0 worst | duty_pct | CPU |
 |---|---|---|---|---|---|
+
+## Failures met while building the bench
+
+The first version held both codes in the retime flops by initial conditions on their `q`, `dm`, `qb` and `a` nodes and loaded only the second code by the strobe. A run at tt, 2.5 GHz without mismatch, with the flops' outputs saved, showed that the flops lost bits at start-up: cell 1 read fine 4 instead of 60, and cells 2 to 4 read 52, 48 and 56. The other nodes of the flops and of the line start from zero, the local clocks settle with an edge, and the load strobe starts high for a few picoseconds. The first code therefore now reaches the line by the load strobe as well, and the flops' start-up state is never used. That run's figures were discarded.
 
 ## Limits of the bench
 

@@ -22,12 +22,14 @@ CODE_EDGE = 20e-12
 MAX_STEP = 2e-12
 LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in lanes.PHASES]
 TAPS = [f"tap{k}" for k in range(5)]
+CODE_NETS = [f"xcore.xline.q{cell}{index}" for cell in "abcd" for index in range(12)]
 
 # Divider count at time zero. This count is off the divider's cycle, and on its way back the
 # load strobe is high through the second and the fourth reference periods. Cell 1 takes the
 # first code at the falling edge of tap 1 in the second period and the second code in the
 # fourth, and cells 2 to 4 follow a quarter period apart each time. The retime flops' own
-# start-up state is never used, because they start from zero with clocks still settling.
+# start-up state is never used, because their clocks still settle at time zero. They start at
+# code zero instead, which keeps every cell short enough to pass the first code on in time.
 DIVIDER_START = {"o0": 1, "o1": 1, "o2": 1, "o3": 1}
 STROBE_CHECK = [(0.75, 0), (1.5, 1), (1.9, 1), (2.6, 0), (3.5, 1), (3.9, 1), (4.6, 0), (5.0, 0), (5.5, 0)]
 CODE_SWITCH_PERIODS = 2.5
@@ -44,6 +46,17 @@ def source(period):
               (period - edge, -half), (period + edge, half)]
     text = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
     return f"Vsrc src 0 pwl({text} r={edge:.6e})"
+
+
+def zero_code(vdd):
+    """Initial conditions that start every retime flop of the line at zero."""
+    lines = []
+    for cell, outputs in zip(range(1, 5), "abcd"):
+        for index in range(12):
+            flop = f"xcore.xline.x{cell}.xr{index}"
+            lines.append(f".ic v(xcore.xline.q{outputs}{index})=0 v({flop}.dm)=0 "
+                         f"v({flop}.qb)={vdd:.4g} v({flop}.a)={vdd:.4g}")
+    return "\n".join(lines)
 
 
 def code_sources(vdd, period, first, second):
@@ -106,7 +119,7 @@ def lanes_deck(corner, header, bias, period, first, second, seed, data_file,
     levels = includes(corner, LEVELS + ["spine"]).splitlines()
     body = "\n".join(line for line in levels if corner["header"] not in line)
     mismatch = "alterparam mismatch=1\nreset\n" if seed else ""
-    nets = nets or ["src", *TAPS, *LANES, "xcore.load"]
+    nets = nets or ["src", *TAPS, *LANES, "xcore.load", *CODE_NETS]
     return f"""* Outquad lanes, corner {corner['name']}, seed {seed or 'none'}
 .include {header}
 .option seed={seed or 1}
@@ -131,8 +144,9 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vddc 0 spine
 * lane sampling flops
 {flops}
 
-* divider count
+* divider count and retime flops
 .ic {divider}
+{zero_code(corner["vdd"])}
 
 * receiver at its own bias, so the coupling capacitor starts charged
 .ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}
@@ -158,7 +172,7 @@ def run_codes(corner, header, bias, period, first, second, seed, name):
     text, cpu = ngspice(deck, folder / f"{name}.log")
     if "ic on non-existent node" in text.lower():
         raise BenchError(f"{name}: an initial condition names a node that does not exist; see {name}.log")
-    names = ["v(src)", *(f"v({net})" for net in TAPS + LANES), "v(xcore.load)"]
+    names = ["v(src)", *(f"v({net})" for net in TAPS + LANES), "v(xcore.load)", *(f"v({net})" for net in CODE_NETS)]
     time, waves = measure.load_wrdata(folder / f"{name}.txt", names)
     keep = np.concatenate(([True], np.diff(time) > 0))
     time = time[keep]
@@ -177,10 +191,27 @@ def check_strobe(time, load, period, vdd, name):
                          f"{(samples / period).tolist()} periods, expected {expected.astype(int).tolist()}")
 
 
-def cycle_figures(time, waves, period, vdd, anchor, full=True):
+def check_codes(time, waves, rises, falls, start, code, period, vdd):
+    """Every cell must hold code while the cycle's rising and falling edges enter it."""
+    expected = bits(*code)
+    for cell, outputs in zip(range(4), "abcd"):
+        rise = lanes.first_after(rises[TAPS[cell]], start + cell * period / 8, f"tap {cell} rises")
+        fall = lanes.first_after(falls[TAPS[cell]], rise, f"tap {cell} falls")
+        moments = np.array([rise, fall])
+        held = measure.sample_bus(time, [waves[f"xcore.xline.q{outputs}{index}"] for index in range(12)],
+                                  moments, vdd / 2)
+        wanted = sum(bit << index for index, bit in enumerate(expected))
+        if np.any(held != wanted):
+            raise BenchError(f"cell {cell + 1} holds code word {held.tolist()} while the cycle from "
+                             f"{start * 1e12:.0f} ps enters it, expected {wanted} (coarse {code[0]}, fine {code[1]})")
+
+
+def cycle_figures(time, waves, period, vdd, anchor, code, full=True):
     """Line error, 16 spacing errors, 16 duties and the tap slews of the cycle from anchor."""
     rises = {net: measure.crossings(time, waves[net], vdd / 2, "rise") for net in TAPS + LANES}
     start = lanes.first_after(rises["tap0"], anchor, "tap 0 rises", anchor + period / 2)
+    tap_falls = {net: measure.crossings(time, waves[net], vdd / 2, "fall") for net in TAPS}
+    check_codes(time, waves, rises, tap_falls, start, code, period, vdd)
     error = lanes.line_error([rises[tap] for tap in TAPS], start, period)
     if not full:
         return error, None, None, None
@@ -203,7 +234,8 @@ def two_codes(corner, header, bias, period, first, second, seed, name, full=True
     """Figures of both codes from one transient."""
     time, waves, cpu = run_codes(corner, header, bias, period, first, second, seed, name)
     vdd = corner["vdd"]
-    return tuple(cycle_figures(time, waves, period, vdd, start * period, full) for start in CYCLE_STARTS) + (cpu,)
+    return tuple(cycle_figures(time, waves, period, vdd, start * period, code, full)
+                 for start, code in zip(CYCLE_STARTS, (first, second))) + (cpu,)
 
 
 def lock_point(corner, header, bias, period, log):

@@ -8,13 +8,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError, environment, ngspice, progress, run_bench  # noqa: E402
-from lanes import LANES, header_without_seed, lanes_deck, lock_point, receiver_bias  # noqa: E402
+from lanes import CODE_NETS, LANES, header_without_seed, lanes_deck, lock_point, receiver_bias  # noqa: E402
+from loop import bits  # noqa: E402
 
 from model import lanes, measure  # noqa: E402
 
 RIPPLE_VPP = 10e-3
 RIPPLE_HZ = 50e6
-START_PERIODS = 2
+START_PERIODS = 3
 POINTS_A_PERIOD = 200
 
 
@@ -41,16 +42,25 @@ def main():
     deck = folder / "jitter.sp"
     deck.write_text(lanes_deck(corner, header, bias, period, code, code, 0, "jitter.txt", stop=stop,
                                step=period / POINTS_A_PERIOD, ripple=(RIPPLE_VPP / 2, RIPPLE_HZ),
-                               nets=["src", *LANES]))
+                               nets=["src", *LANES, *CODE_NETS]))
     text, seconds = ngspice(deck, folder / "jitter.log")
     cpu += seconds
     if "ic on non-existent node" in text.lower():
         raise BenchError("jitter: an initial condition names a node that does not exist; see jitter.log")
 
     # Measure each lane end against the source edge that starts its period
-    time, waves = measure.load_wrdata(folder / "jitter.txt", ["v(src)", *(f"v({net})" for net in LANES)])
+    time, waves = measure.load_wrdata(folder / "jitter.txt", ["v(src)", *(f"v({net})" for net in LANES + CODE_NETS)])
     keep = np.concatenate(([True], np.diff(time) > 0))
     time = time[keep]
+
+    # Check that every cell holds the code through the window
+    moments = np.arange(start, start + 1.0 / RIPPLE_HZ, period / 4)
+    wanted = sum(bit << index for index, bit in enumerate(bits(*code)))
+    for cell in range(4):
+        held = measure.sample_bus(time, [waves[f"v({CODE_NETS[12 * cell + index]})"][keep] for index in range(12)],
+                                  moments, corner["vdd"] / 2)
+        if np.any(held != wanted):
+            raise BenchError(f"cell {cell + 1} leaves code word {wanted} at {moments[np.argmax(held != wanted)] * 1e9:.3f} ns")
     inputs = measure.crossings(time, waves["v(src)"][keep], 0.0, "fall")
     inputs = inputs[(inputs >= start - period) & (inputs < start + 1.0 / RIPPLE_HZ)]
     worst, worst_net = -1.0, None

@@ -10,11 +10,27 @@ The lag of each lane end is taken against the falling crossing of the source vol
 
 ## How a run works
 
-The lock point is found as in the lanes bench, from two runs without mismatch (coarse 0 and 4 at fine 64, then fine 40 and 88 at the chosen coarse code), and the codes are held at the nearest fine code. The transient starts from the same initial conditions as the lanes bench. The ripple is `sin(vdd 5m 50MHz)` from time zero. The lags are measured from the second reference period over exactly 20 ns, one whole ripple period, and the run ends one period after that. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
+The lock point is found as in the lanes bench, from two runs without mismatch (coarse 0 and 4 at fine 64, then fine 40 and 88 at the chosen coarse code), and the codes are held at the fine code nearest to the interpolated lock point. The transient starts from the same initial conditions as the lanes bench, and the divider's two load strobes load the lock code into the line. The ripple is `sin(vdd 5m 50MHz)` from time zero. The lags are measured from three periods after the start over exactly 20 ns, one whole ripple period, and the run ends one period after that. The bench saves the 48 retime flop outputs and fails unless every cell holds the lock code at every quarter period of that window. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
 
 The transistors are noiseless in an ngspice transient, so this figure is the deterministic jitter from the ripple alone. It is no estimate of random jitter.
 
 ## Results
 
-| Corner | fclk | jitter_pp_ps | Worst lane end | CPU |
-|---|---|---|---|---|
+One run so far, `signoff sim signoff/outquad.toml jitter --corner tt --at fclk=2.5e9`, schematic. The bench was not run at 2.0 GHz, nor at ss or ff.
+
+| Corner | fclk | Codes | jitter_pp_ps | Worst lane ends | CPU |
+|---|---|---|---|---|---|
+| tt | 2.5 GHz | coarse 5, fine 49 | 3.68 | every lane's phase 270 | 1,153 s |
+
+| Phase | Mean lag behind the pad (ps) | Peak to peak (ps) |
+|---|---|---|
+| 0 | 87.7 | 1.52 |
+| 90 | 188.2 | 2.13 |
+| 180 | 288.4 | 2.85 |
+| 270 | 388.7 | 3.68 |
+
+The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced. Phase 0 passes only the spine on vddc (the receiver is on vdda), and each cell adds about 0.7 ps peak to peak. The 20 ns transient took 979 CPU s in 11,469 time points, and the two lock-point runs 173 s.
+
+## CPU time
+
+The whole bench took 1,153 CPU s (19 minutes) at tt, 2.5 GHz, against a target of 10 CPU minutes for each corner and frequency. The 20 ns window is fixed by one ripple period and the largest step by 200 points a period, so the run costs about 85 ms a time point for the 2,550 transistors. The target is not met. At 2.0 GHz the step is 2.5 ps, so the transient should take about a fifth less.

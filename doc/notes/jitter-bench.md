@@ -29,8 +29,8 @@ One run so far, `signoff sim signoff/outquad.toml jitter --corner tt --at fclk=2
 | 180 | 288.4 | 2.85 |
 | 270 | 388.7 | 3.68 |
 
-The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced. Phase 0 passes only the spine on vddc (the receiver is on vdda), and each cell adds about 0.7 ps peak to peak. The 20 ns transient took 979 CPU s in 11,469 time points, and the two lock-point runs 173 s.
+The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced. Phase 0 passes only the spine on vddc (the receiver is on vdda), and each cell adds 0.6 to 0.8 ps peak to peak. The 20 ns transient took 979 CPU s in 11,469 time points, and the two lock-point runs 173 s.
 
 ## CPU time
 
-The whole bench took 1,153 CPU s (19 minutes) at tt, 2.5 GHz, against a target of 10 CPU minutes for each corner and frequency. The 20 ns window is fixed by one ripple period and the largest step by 200 points a period, so the run costs about 85 ms a time point for the 2,550 transistors. The target is not met. At 2.0 GHz the step is 2.5 ps, so the transient should take about a fifth less.
+The whole bench took 1,153 CPU s (19 minutes) at tt, 2.5 GHz, against a target of 10 CPU minutes for each corner and frequency. The 20 ns window is fixed by one ripple period and the largest step by 200 points a period, so the run costs about 85 ms a time point for the 2,550 transistors. The target is not met. At 2.0 GHz the step is 2.5 ps, so its transient is expected to take about a fifth less, which has not been run.

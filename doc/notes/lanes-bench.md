@@ -33,7 +33,7 @@ The lock point is found from the tap waveforms, without the logic.
 2. Without mismatch, one run at that coarse code and fine 40, then fine 88, gives the fine slope and the fine lock point by interpolation.
 3. Every seed runs at the fine codes 4 below the floor and 4 above the ceiling of that lock point (9 or 10 codes apart). The line error (tap 4 less tap 0 less one period) must change sign between the two codes, or the run fails. Every spacing, duty and slew is then interpolated linearly in the line error to the point where it is zero.
 
-Four codes each side cover a line offset of about 3.4 ps at tt, 2.5 GHz (0.855 ps a fine code on the whole line between fine 40 and 88 at coarse 5), which is nearly three times the budgeted line sigma of 1.2 ps. A run without mismatch at the same two codes is logged as seed 0 and is not counted in the figures.
+Four codes each side cover a line offset of about 3.4 ps at tt, 2.5 GHz (0.857 ps a fine code on the whole line between fine 40 and 88 at coarse 5), which is nearly three times the budgeted line sigma of 1.2 ps. A run without mismatch at the same two codes is logged as seed 0 and is not counted in the figures.
 
 ## Mismatch draw
 

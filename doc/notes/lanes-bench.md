@@ -51,15 +51,20 @@ Two instances of one subcircuit draw different offsets, and a rerun repeats them
 
 ## Results
 
-One run so far, `signoff sim signoff/outquad.toml lanes --corner tt --at fclk=2.5e9`, schematic. The bench was not run at 2.0 GHz, nor at ss or ff.
+Two runs so far, `signoff sim signoff/outquad.toml lanes --corner tt --at fclk=2.5e9` and the same at `fclk=2.0e9`, schematic. The bench was not run at ss or ff.
 
 | Corner | fclk | spacing_error_ps | 270 to 0, worst and mean | Others, worst and mean | duty_pct | CPU |
 |---|---|---|---|---|---|---|
 | tt | 2.5 GHz | -3.24 | -3.24, -0.48 ps | +2.75, -0.01 ps | 48.12 | 996 s |
+| tt | 2.0 GHz | -3.75 | -3.22, -0.82 ps | -3.75, +0.14 ps | 51.52 | 1,304 s |
 
-The lock point without mismatch was coarse 5, fine 48.5 (27.0 ps a coarse code and 0.857 ps a fine code on the whole line). Every seed bracketed its lock point between fine 45 and 54, at fine 46.2 to 50.3. Each transient took 88 to 101 CPU s.
+At 2.0 GHz the lock point without mismatch was coarse 8, fine 75.0, every seed locked between fine 71 and 80 (at 72.5 to 77.6), and without mismatch the 270-to-0 spacing was -1.17 ps, the others up to +0.57 ps and the duty 49.41 %. Tap 0 was sharper than tap 4 by 3.03 ps on the rise and 5.99 ps on the fall. Each transient took 105 to 130 CPU s.
+
+At 2.5 GHz the lock point without mismatch was coarse 5, fine 48.5 (27.0 ps a coarse code and 0.857 ps a fine code on the whole line). Every seed bracketed its lock point between fine 45 and 54, at fine 46.2 to 50.3. Each transient took 88 to 101 CPU s.
 
 Without mismatch the 270-to-0 spacing is -0.93 ps, the other spacings -0.01 to +0.37 ps, and the duty 49.15 to 49.34 %. Tap 0 is sharper than tap 4 by 2.07 ps on the rise (7.77 against 9.83 ps) and by 4.08 ps on the fall (6.32 against 10.40 ps). The architecture asks for slews within 1 ps and a mean spacing error within 0.5 ps, so both are missed on the schematic at tt. Taps 1 to 4 agree within 0.2 ps.
+
+The lane-end table below is from the 2.5 GHz run.
 
 | Lane end | Spacing to the next phase, no mismatch (ps) | Worst over seeds 1 to 8 (ps) | Duty, no mismatch (%) | Worst over seeds 1 to 8 (%) |
 |---|---|---|---|---|

@@ -5,7 +5,7 @@ CONFIG = signoff/outquad.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup test pytest signoff lock cell power blocks clean
+.PHONY: setup test pytest signoff lock cell power lanes jitter blocks clean
 
 # Install the Python packages
 setup:
@@ -31,6 +31,12 @@ cell: setup
 
 power: setup
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
+
+lanes: setup
+	$(SIGNOFF) sim $(CONFIG) lanes --corner tt
+
+jitter: setup
+	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
 
 # Check the receiver, detector, divider and spine on their own, at every corner
 blocks: setup

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
+from common import ACCOUNTING, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, bits  # noqa: E402
 
 from model import lanes, measure  # noqa: E402
@@ -70,25 +70,35 @@ def code_sources(vdd, period, first, second):
 
 
 def receiver_bias(corner):
-    """The receiver's self-bias without mismatch, from its own operating point."""
+    """The receiver's self-bias without mismatch, where a quiet transient from power-up settles.
+
+    A transient replaces the operating point, which fails to converge at ff now that the receiver
+    carries a copy of the cell's output path. Twelve nanoseconds are six times the Cc Rf constant.
+    """
     deck = corner["dir"] / "bias.sp"
+    stop = 12e-9
     deck.write_text(f"""* Outquad receiver bias, corner {corner['name']}
 {includes(corner, ["rx"])}
-Vvdda vdda 0 {{vdd}}
+Vvdda vdda 0 pwl(0 0 40p {{vdd}})
 Rsrc pad 0 50
 Xrx pad tap0 vdda 0 rx
+.options method=trap
+.tran 1p {stop:.4e} 0 5p uic
 .control
-op
-print v(xrx.in) v(xrx.amp)
+run
+{ACCOUNTING}
+let in_end = v(xrx.in)[length(time)-1]
+let amp_end = v(xrx.amp)[length(time)-1]
+print in_end amp_end
 .endc
 .end
 """)
-    text, _ = ngspice(deck, corner["dir"] / "bias.log")
+    text, _ = ngspice(deck, corner["dir"] / "bias.log", stop=stop)
     levels = {}
     for line in text.splitlines():
         name, _, value = line.partition("=")
-        if name.strip().lower() in ("v(xrx.in)", "v(xrx.amp)"):
-            levels[name.strip().lower()[6:-1]] = float(value)
+        if name.strip().lower() in ("in_end", "amp_end"):
+            levels[name.strip().lower()[:-4]] = float(value)
     if set(levels) != {"in", "amp"} or not 0.1 * corner["vdd"] < levels["in"] < 0.9 * corner["vdd"]:
         raise BenchError(f"receiver bias not found or off the rails: {levels}")
     return levels
@@ -157,7 +167,7 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vddc 0 spine
 set wr_singlescale
 set wr_vecnames
 {mismatch}run
-rusage trantime tranpoints
+{ACCOUNTING}
 wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
 .endc
 .end

@@ -45,7 +45,7 @@ names a bench that is not built yet; signoff/pending lists it.
      - Each fine bit is a complementary NMOS and PMOS pair. The duty budget carries at most 0.3 ps of
        rise-fall difference a cell at any code.
      - Cell bench logs the rise and fall increments of fine codes 0, 16, 64, 112 and 127 at every corner.
-       The lanes bench is *to come*.
+       The lanes bench prints duty_pct at each seed's lock point at every corner and both frequencies.
    * - 4
      - The 270-to-0 spacing took three quarters of the line's error, and tap 0 was lighter than the other
        taps, so phase 0 ran 1.5 to 2.5 ps early.
@@ -54,7 +54,8 @@ names a bench that is not built yet; signoff/pending lists it.
        within 1.5 ps. Each cell clocks its flops through one local buffer, and every tap drives the same six
        loads, real or dummy (spice/core.sp).
      - The spacing measurement's known-answer test (a line 2.6 ps long gives -1.95 ps on 270 to 0 and
-       +0.65 ps on the others) in tests/test_measure.py. The lanes bench with mismatch off is *to come*.
+       +0.65 ps on the others) in tests/test_measure.py and tests/test_lanes.py. The lanes bench logs a run
+       without mismatch and the tap slews at every corner.
    * - 5
      - The zero-code delay budget at ss left out most of the fine stage, which put range_low_spare at 0.6
        steps.
@@ -140,26 +141,26 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - high
      - One wire load per net, at its driver. The receiver's output path copies a cell's own (the fine stage
        at the mid code, then the tap driver), and every tap drives the same six loads.
-     - COVERED_9
+     - The loop bench logs the tap 0 and tap 4 slews and both dither codes' line errors at every corner. The receiver's own check (benches/blocks/rx.py) and a core deck gave slews within 0.15 ps at tt, ss and ff (doc/notes/fine-split.md). The lanes bench logs the tap slews at each seed.
    * - 10
      - The fine stage's rise minus fall reached -4.2 ps a cell at ss, and no fin ratio of a single driver
        with one bank trims it.
      - high
      - The bank is split in two equal halves on two nodes of opposite polarity, so each edge sees one rising
        and one falling half.
-     - COVERED_10
+     - Cell bench at every corner logs the rise and fall increments of fine 16, 64, 112 and 127. At ss they agree within 0.15 ps (doc/notes/fine-split.md, doc/notes/cell-bench.md).
    * - 11
      - Spine path mismatch was 0.80 ps rms against 0.45 ps, 78 % of it in the roots' 8/8-fin first stages.
      - high
      - The root's first stage is sized for matching first.
-     - COVERED_11
+     - Spine check with the stated sigma and 8 seeds (benches/blocks/spine.py --mismatch): 0.23, 0.35 and 0.17 ps rms at tt, ss and ff (doc/notes/spine-mismatch.md). The lanes bench prints spacing_error_ps.
    * - 12
      - The segment residue o (0.79, 1.03 and 0.52 ps at tt, ss and ff) spread the coarse steps from 19 to
        45 fine LSB, so one calibrated step misfit other boundaries.
      - high
      - Segment outputs carry the same wire as multiplexer outputs, and o is held under 0.15 ps. The logic
        also learns one step for each of the five boundary classes of a power-of-two line.
-     - COVERED_12
+     - Cell bench logs u and o from a fit of the 32 coarse delays at every corner (o of -0.01 and -0.06 ps at ss). The behavioural closed-loop test runs drift ramps across every boundary class (doc/notes/logic-carry-boundary-classes.md).
    * - 13
      - Step calibration refused correct steps under its 24 LSB floor, and its 48 LSB default then put
        carries 13.6 to 22.8 ps off with lock high.
@@ -205,13 +206,13 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - high
      - The bench's wrapper presets calibration done with the step measured on the same transistors. The
        bench judges the whole run's tail, fails on any coarse move and prints no phase error unless locked.
-     - COVERED_19
+     - Loop bench at every corner: the wrapper's PRESET_STEP, the judgement of the last two dither periods, and a failed exit on short data or an unknown logic output (tests/test_loop.py tests the judgement).
    * - 20
      - A fixed run of 14 logic cycles showed lock for only some starting distances D.
      - high
      - The preset is D = 4m + 2 LSB below the estimated first late code, and the run is sized for the
        worst D the estimate allows.
-     - COVERED_20
+     - Loop bench at every corner, preset 6 LSB below the estimated first late code with a run of 19 logic cycles (doc/notes/loop-run-length.md).
    * - 21
      - The model left out the detector's offset and the tap slew offset, which decide both model rows.
      - high
@@ -223,13 +224,13 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - high
      - Every dropped pulse is counted and logged, and a pulse under 0.4 T at a code inside the quiet window
        fails the bench.
-     - COVERED_22
+     - Cell bench at every corner logs every pulse under 0.4 T with its tap, width and code change, and fails on one inside the quiet window (tests/test_cell.py tests the pulse measurement).
    * - 23
      - The repairs added about 7 to 14 ps to the ss zero-code delay against a target of about 86 ps.
      - high
      - The 86 ps was divided before the change (doc/notes/zero-code-budget.md), the zero-code path stays on
        slvt, and every tap load is on the cell bench.
-     - COVERED_23
+     - Cell bench at ss: zero-code delay 85.3 ps and range_low_spare 1.80 steps (doc/notes/zero-code-budget.md). The slow-cold and fast-hot crossings are *to come*.
    * - 24
      - The CI budget did not close: the benches to come added about 450 CPU minutes.
      - medium

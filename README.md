@@ -48,6 +48,17 @@ The logic keeps one coarse step for each of the five boundary classes of the pow
 
 When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lock, sets loss of lock and completes every register access at once. The loop is held in reset while the clock is stopped, so it searches again from minimum delay when the clock returns and qualifies lock afresh. Writes to CONTROL, OVERRIDE_COARSE and OVERRIDE_FINE made during the stop are held, read back as written, and applied together when the clock returns. Reads during the stop answer from the loop's reset state. `rst_n` resets both clock domains, each released by its own synchroniser, and `presetn` resets the register port but not the loop.
 
+## Safe override codes
+
+Each cell takes a code change at the falling edge of its own output, through its local clock buffer and retime flops, so a segment switches only while the whole cell is low. That quiet window exists only while the cell delay is below half a period less the clock-to-select time. The search and tracking never leave it, because they stop at one period (a cell delay of a quarter period plus at most one coarse step). An override beyond it can split a pulse, which the divider and the lane flops would count.
+
+| Corner | Clock to select | 2.5 GHz, any fine code | 2.5 GHz, fine 0 | 2.0 GHz, any fine code | 2.0 GHz, fine 0 |
+|---|---|---|---|---|---|
+| tt | 36.5 ps | coarse 0 to 10 | coarse 0 to 15 | coarse 0 to 19 | coarse 0 to 23 |
+| ss | 46.6 ps | coarse 0 to 4 | coarse 0 to 8 | coarse 0 to 11 | coarse 0 to 14 |
+
+The figures come from the cell bench at each corner (`signoff sim signoff/outquad.toml cell --corner tt` and `--corner ss`, schematic), which logs the clock-to-select time and the longest coarse code inside the window at fine 0. The columns for any fine code add the corner's fine span (28.7 ps at tt, 31.1 ps at ss) to the delay at fine 0. Keep an override inside the ss columns at every corner.
+
 ## Results
 
 Every figure is from the schematic, in the `signoff run` of the clean-clone CI check. The whole loop's lock and static phase error are the loop bench's analysis of that run's waveforms (see `doc/notes/loop-bench.md`). The rows that are not built yet are listed in `signoff/pending`, so the verdict this configuration aims at is SIGNOFF OPEN. The one clean-clone run so far ended in SIGNOFF FAIL, because the loop bench then still judged the dither after the step calibration had moved coarse, which its analysis no longer does.

@@ -157,8 +157,10 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
         "Xpd0 tap0 tap3 vddc late0 vddc vss pd",
         "",
         "* other tap loads",
+        "* Tap 3 carries them too. With only a cell input and two detector pins, cell 3's output edge",
+        "* was so sharp at ff that the run stopped on a time step too small at one of its edges.",
     ]
-    for tap in range(3):
+    for tap in range(4):
         lines += tap_loads(tap)
 
     saved = list(TAPS) + [f"qa{k}" for k in range(12)] + [f"qb{k}" for k in range(12)]

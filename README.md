@@ -15,7 +15,7 @@ Outquad is a digitally controlled delay-locked loop for the forwarded-clock rece
                                      +-- APB register port, lock
 ```
 
-The master line is four identical delay cells locked to one clock period. Each cell is a power-of-two coarse line (segments of 16, 8, 4, 2 and 1 unit delays, each bypassed by a 2:1 multiplexer, with the segment's first unit as its AND gate) followed by a fine stage of seven binary-weighted complementary MOS capacitor bits. The power-of-two line follows *A Sub-10-μW Digitally Controlled Oscillator Based on Hysteresis Delay Cell Topologies for WBAN Applications*, Section II. Each cell retimes its code with flops clocked from its own output, so a segment switches only while the cell is quiet. A sense-amplifier detector compares tap 4 with tap 0, a TSPC divide-by-8 makes the logic clock, and the logic searches, tracks, calibrates its coarse step and carries drift from the fine code into the coarse code.
+The master line is four identical delay cells locked to one clock period. Each cell is a power-of-two coarse line (segments of 16, 8, 4, 2 and 1 unit delays, each bypassed by a 2:1 multiplexer, with the segment's first unit as its AND gate) followed by a fine stage of seven binary-weighted complementary MOS capacitor bits, split in two equal halves on nodes of opposite polarity so that the rising and falling edges move alike. The receiver's output path copies a cell's own (the fine stage at the mid code, then the tap driver), and every tap drives the same six loads, so tap 0 has the edge of tap 4. The power-of-two line follows *A Sub-10-μW Digitally Controlled Oscillator Based on Hysteresis Delay Cell Topologies for WBAN Applications*, Section II. Each cell retimes its code with flops clocked from its own output, so a segment switches only while the cell is quiet. A sense-amplifier detector compares tap 4 with tap 0, a TSPC divide-by-8 makes the logic clock, and the logic searches, tracks, calibrates its coarse step and carries drift from the fine code into the coarse code.
 
 ## Ports
 
@@ -61,22 +61,37 @@ The figures come from the cell bench at each corner (`signoff sim signoff/outqua
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone CI check. The whole loop's lock and static phase error are the loop bench's analysis of that run's waveforms (see `doc/notes/loop-bench.md`). The rows that are not built yet are listed in `signoff/pending`, so the verdict this configuration aims at is SIGNOFF OPEN. The one clean-clone run so far ended in SIGNOFF FAIL, because the loop bench then still judged the dither after the step calibration had moved coarse, which its analysis no longer does.
+Every figure is from the schematic, in the `signoff run` of one clean-clone run of `.ci/run`, except where a row names another run. The rows that are not built yet, and those still missed, are listed in `signoff/pending` with their reasons, so the verdict this configuration aims at is SIGNOFF OPEN.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Coarse steps below 100 ps at the shortest code | at least 1 | 5.47 | 2.47 | 7.87 | cell bench, 2.0 GHz |
-| Coarse steps above 125 ps at the longest code | at least 1 | 22.7 | 26.0 | 19.9 | cell bench, 2.0 GHz |
-| Fine range over the largest coarse step | at least 2 | 3.52 | 2.84 | 4.49 | cell bench, 2.0 GHz |
+| Coarse steps below 100 ps at the shortest code | at least 1 | 5.07 | 1.80 | 6.91 | cell bench, 2.0 GHz |
+| Coarse steps above 125 ps at the longest code | at least 1 | 25.1 | 28.7 | 20.2 | cell bench, 2.0 GHz |
+| Fine range over the largest coarse step | at least 2 | 4.44 | 3.79 | 4.88 | cell bench, 2.0 GHz |
 | Whole loop locks on transistors | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
-| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.75 ps | -0.84 ps | -1.36 ps | loop bench, 2.5 GHz |
-| Power of loop and spine, logic excluded | at most 2.0 mW | 1.05 mW | | | power bench, 2.5 GHz |
+| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, 2.5 GHz |
+| Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
+| Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / no figure (see signoff/pending) | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
+| Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / no figure (see signoff/pending) | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
+| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 1.82 ps / 2.88 ps | 2.96 ps / 3.84 ps | 1.79 ps / 2.39 ps | jitter bench, 2.5 / 2.0 GHz |
 
-The power at tt divides into the spine 0.70 mW (lane flops' clock pins included), the line 0.32 mW, the receiver 0.015 mW, the detector ring 0.009 mW and the divider 0.006 mW. The zero-code cell delay is 58.9 ps at tt, 75.7 ps at ss and 49.6 ps at ff (`doc/notes/cell-bench.md`).
+The cell bench also fits the segment residue and logs the quiet window. Its figures from the same run:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Zero-code cell delay | 67.2 ps | 85.3 ps | 57.5 ps |
+| Largest coarse step | 6.47 ps | 8.19 ps | 6.16 ps |
+| Unit delay u, rise and fall | 6.15, 6.25 ps | 7.95, 7.91 ps | 5.16, 5.33 ps |
+| Segment residue o, rise and fall | 0.05, -0.04 ps | -0.01, -0.06 ps | 0.13, -0.11 ps |
+| Fine span, smaller edge | 28.7 ps | 31.1 ps | 30.1 ps |
+| Fine increments, rise minus fall, fine 16 to 112 | -0.10 to -0.06 ps | -0.15 to -0.02 ps | -0.37 to 0.00 ps |
+| Clock to select | 36.5 ps | 46.6 ps | 31.4 ps |
+
+The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-code-budget.md`). The whole cell still shows about +1.8 ps of rise minus fall at ss, which comes from the multiplexers and not from the fine stage (`doc/notes/fine-split.md`).
+
+In the loop bench the wrapper presets the logic in tracking with its step calibration done (STEP from the bench's own probe), 6 LSB below the estimated first late code. The loop settles into a two-code dither and holds it with no coarse move to the end of its 19 logic cycles at every corner. At tt the dither codes 69 and 70 read line errors of -1.16 and +0.17 ps, on either side of zero. The closed loop took 2,532 CPU s at tt, over its 30-minute aim (`doc/notes/loop-bench.md`). The plot (made by `doc/plots/plot_loop.py` from that tt run) shows the codes and the line error cycle by cycle.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
-
-The plot (made by `doc/plots/plot_loop.py` from the tt loop bench run) shows the loop settling from its preset 8 LSB below lock into the dither between fine 47 and 48 within three logic cycles. At cycle 16 the logic steps coarse down and adds its default step to fine, which starts its step calibration.
 
 ## Getting started
 
@@ -86,7 +101,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages and closes the loop on transistors at the typical corner (`signoff sim signoff/outquad.toml loop --corner tt`), about 45 CPU minutes |
+| `make lock` | Installs the Python packages and closes the loop on transistors at the typical corner (`signoff sim signoff/outquad.toml loop --corner tt`), about 50 CPU minutes |
 | `make test` | Installs the Python packages, runs the unit tests (pytest, including the Icarus logic tests), then `signoff run signoff/outquad.toml` over every bench and corner |
 
 While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`.

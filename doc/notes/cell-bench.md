@@ -1,6 +1,6 @@
 # Cell bench
 
-The cell bench measures the delay cell on transistors. Three dcells are placed in series and driven from a pulse source with 20 ps edges through 1 kohm and a tapdrv, so the first cell sees a tap edge. The third cell is the load of the second. Cell 1 takes its code from ideal sources through its own retime flops, with `load` tied high, and the other cells take the q outputs of the cell before them, as in the line. The per-cell delay is that of the second cell (tap 1 to tap 2), and cell 1 is logged beside it. Run it one corner at a time:
+The cell bench measures the delay cell on transistors. Three dcells are placed in series and driven from a pulse source with 20 ps edges through 1 kohm and a tapdrv, so the first cell sees a tap edge. The third cell is the load of the second, and its own output (tap 3) carries the same loads as the other taps. Cell 1 takes its code from ideal sources through its own retime flops, with `load` tied high, and the other cells take the q outputs of the cell before them, as in the line. The per-cell delay is that of the second cell (tap 1 to tap 2), and cell 1 is logged beside it. Run it one corner at a time:
 
     signoff sim signoff/outquad.toml cell --corner ss
 
@@ -21,7 +21,7 @@ Every tap carries the six loads that the line gives it, and every load is the re
 
 The branch capacitors scale with `cscale` and `wload` and the resistor with `rscale`, as in the spine. The bench adds wire loads only to the nets it drives itself (the source node into the tap driver, the code inputs and the far end of each branch). Every other net takes its wire load from the block that drives it.
 
-The bench's netlist from signoff holds only the cells listed for the bench, which do not yet include `pd` and `root`. Until they are listed, the bench includes `spice/pd.sp` and `spice/root.sp` itself and says so on stderr and in the log.
+Tap 3 also carries a spine root with its branch, a divider pin and the next cell's input replica (cellin). Without the root and the divider pin the ff run stopped on a time step too small (doc/notes/cell-bench-ff-tap3.md).
 
 Against the earlier stand-ins (a ckbuf behind 20 ohm and 1 fF for the root, a ckbuf for each detector pin), the real loads make each cell faster, not slower. Two short runs of the bench's deck at each corner, with coarse 0, 8, 16 and 31 at fine 0 and the stand-in run without detector pins on tap 3 (schematic), give these changes in cell 2's delay.
 

@@ -76,15 +76,12 @@ def schedule(codes, period):
     return windows, edge
 
 
-def leaf_includes(netlist):
-    """Leaf blocks of the tap loads that the bench's netlist lacks, taken from their schematics."""
+def check_leaves(netlist):
+    """Fail when the bench's netlist lacks a leaf block of the tap loads."""
     text = Path(netlist).read_text(errors="replace")
-    lines, taken = [], []
-    for name in ("pd", "root"):
-        if not re.search(rf"(?im)^\s*\.subckt\s+{name}\s", text):
-            lines.append(f'.include "{ROOT / "spice" / (name + ".sp")}"')
-            taken.append(name)
-    return lines, taken
+    missing = [name for name in ("pd", "root") if not re.search(rf"(?im)^\s*\.subckt\s+{name}\s", text)]
+    if missing:
+        raise BenchError(f"the netlist {netlist} lacks {', '.join(missing)}; list them in the cell bench's cells")
 
 
 def tap_loads(tap):
@@ -107,7 +104,7 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
     first_edge = 100e-12
     windows, edges = schedule(codes, period)
     stop = float(f"{first_edge + (edges + 2.2) * period:.4e}")
-    leaves, taken = leaf_includes(netlist)
+    check_leaves(netlist)
 
     # Change cell 1's code inputs just after the input's falling edge before each window, well
     # clear of the flops' sampling instant at the falling edge of tap 1 for every code and corner.
@@ -117,7 +114,6 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
         f'.include "{header}"',
         f'.include "{netlist}"',
     ]
-    lines += leaves
     lines += [f'.include "{ROOT / "spice" / (level + ".sp")}"' for level in UPPER_LEVELS]
     lines += [
         "",
@@ -182,7 +178,7 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
                 for moment, before, window in zip(change_times[1:], windows, windows[1:])]
     warm_end = first_edge + (windows[0]["first"] - 0.5) * period
     run = {"saved": saved, "first_edge": first_edge, "warm_end": warm_end, "windows": windows, "stop": stop,
-           "changes": changes, "taken": taken, "data_file": data_file}
+           "changes": changes, "data_file": data_file}
     return "\n".join(lines) + "\n", run
 
 
@@ -214,8 +210,6 @@ def write_log(path, corner, fclk, results, result, report, dropped, run, runs):
              "Tap loads: cell input, spine root with its first branch into the far-end root, a detector ref pin",
              "and a detector clk pin, a divider ckbuf, and on tap 0 the local ckbuf.",
              ""]
-    if run["taken"]:
-        lines += [f"Taken from spice/ because the bench's netlist lacks them: {', '.join(run['taken'])}", ""]
     lines += [f"zero-code delay: {result['zero'] * ps:.3f} ps",
               f"largest coarse step: {result['largest'] * ps:.3f} ps",
               f"longest code (31, 127): {result['longest'] * ps:.3f} ps",
@@ -285,8 +279,6 @@ def main():
     codes = code_sequence()
     data_file = folder / "cell_waves.txt"
     deck, run = build_deck(codes, header, netlist, period, vdd, data_file)
-    if run["taken"]:
-        progress(f"{', '.join(run['taken'])} taken from spice/, because the bench's netlist lacks them")
     windows = run["windows"]
     progress(f"{corner}: {len(codes)} codes in {windows[-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
     deck_path = folder / "cell_run.sp"

@@ -324,3 +324,22 @@ def test_coarse_figures_fail_on_a_line_that_never_grows():
     results = coarse_table(0.0, 0.0, -1.0, 0.0, 0.0)
     with pytest.raises(MeasureError, match="largest coarse step"):
         coarse_figures(results)
+
+
+def test_cell_bench_needs_tap_load_leaves(tmp_path):
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    from cell import check_leaves
+    from common import BenchError
+
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt root a b vdd vss\n.ends\n.SUBCKT pd in ref late vdd vss\n.ends\n")
+    print("checking a netlist with both tap-load leaves")
+    check_leaves(netlist)
+
+    netlist.write_text(".subckt root a b vdd vss\n.ends\n")
+    print("checking a netlist without the detector")
+    with pytest.raises(BenchError, match="lacks pd"):
+        check_leaves(netlist)

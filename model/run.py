@@ -1,0 +1,105 @@
+"""Model runs: the RTL in Icarus under cocotb, closed through the edge model"""
+
+import json
+import shutil
+import sys
+from pathlib import Path
+
+from model.edge import load_tables
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+WRAPPER = ROOT / "tb" / "loop_wrapper.sv"
+TEST_MODULE = "tb.edge_loop"
+TIMESCALE = ("1ps", "1fs")
+
+
+def _runner():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("Icarus Verilog (iverilog, vvp) is not installed")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise RuntimeError(f"cocotb 2.x is not installed: {error}") from None
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    return get_runner("icarus")
+
+
+def simulate(folder, toplevel, sources, parameters, config, module=TEST_MODULE, seed=1):
+    """Build and run one cocotb simulation in folder; returns the result its test module wrote."""
+    load_tables(config["tables"])
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "sim.log"
+    result_path = folder / "result.json"
+    results_xml = folder / "results.xml"
+    for stale in (result_path, results_xml, log):
+        stale.unlink(missing_ok=True)
+    config = dict(config, result=str(result_path))
+    config_path = folder / "config.json"
+    config_path.write_text(json.dumps(config, indent=1) + "\n")
+
+    runner = _runner()
+    try:
+        runner.build(sources=[str(source) for source in sources], hdl_toplevel=toplevel,
+                     build_dir=str(folder / "build"), parameters=parameters, timescale=TIMESCALE, always=True,
+                     log_file=str(folder / "build.log"))
+    except (RuntimeError, SystemExit) as error:
+        raise RuntimeError(f"iverilog failed ({error}); see {folder / 'build.log'}") from None
+    try:
+        runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=str(folder / "build"),
+                    test_dir=str(folder), extra_env={"OUTQUAD_RUN": str(config_path)}, seed=seed,
+                    results_xml=str(results_xml), log_file=str(log))
+    except (RuntimeError, SystemExit) as error:
+        raise RuntimeError(f"the simulation failed ({error}); see {log}") from None
+
+    # Require a passed test and a whole result
+    from cocotb_tools.runner import get_results
+    try:
+        tests, failed = get_results(results_xml)
+    except RuntimeError as error:
+        raise RuntimeError(f"no cocotb results ({error}); see {log}") from None
+    if tests == 0 or failed:
+        raise RuntimeError(f"{failed} of {tests} cocotb tests failed; see {log}")
+    if not result_path.is_file():
+        raise RuntimeError(f"the run ended without a result; see {log}")
+    result = json.loads(result_path.read_text())
+    if not result.get("complete"):
+        raise RuntimeError(f"the run ended early; see {log}")
+    if result.get("unknown"):
+        raise RuntimeError(f"unknown logic outputs at cycles {result['unknown'][:5]}; see {log}")
+    result["log"] = log
+    return result
+
+
+def cold_start(tables_path, fclk_hz, folder, seed=1, max_ns=3000.0):
+    """Run outquad_logic from reset until the lock flag or max_ns after reset release.
+
+    Cycle 0 is the first rising edge of clk_logic after reset release, and time_ns counts from that
+    release, as lock_time_ns does. Each row's error_ps is the mean line error of the tap 4 rises
+    from 5 to 13 reference periods after its edge, the loop bench's window.
+    """
+    config = {"mode": "cold_start", "tables": str(Path(tables_path).resolve()), "fclk_hz": float(fclk_hz),
+              "seed": int(seed), "max_ns": float(max_ns)}
+    result = simulate(folder, "outquad_logic", RTL, {}, config, seed=seed)
+    if result.get("incomplete"):
+        raise RuntimeError(f"a register read did not complete; see {result['log']}")
+    if not result["cycles"]:
+        raise RuntimeError(f"no logic cycle after reset; see {result['log']}")
+    return {key: result[key] for key in ("locked", "lock_time_ns", "step", "cycles", "log")}
+
+
+def from_preset(tables_path, fclk_hz, coarse, fine, step, cycles, folder, seed=1):
+    """Run the loop bench's preset wrapper for cycles logic cycles from its first clk_logic edge.
+
+    The line holds the preset codes from the start. Cycle 0 is the first rising edge of clk_logic,
+    placed 14 reference periods after time 0 as in the loop bench, and time_ns counts from time 0.
+    """
+    parameters = {"PRESET_COARSE": int(coarse), "PRESET_FINE": int(fine), "PRESET_STEP": int(step)}
+    config = {"mode": "preset", "tables": str(Path(tables_path).resolve()), "fclk_hz": float(fclk_hz),
+              "seed": int(seed), "coarse": int(coarse), "fine": int(fine), "cycles": int(cycles)}
+    result = simulate(folder, "loop_wrapper", [WRAPPER, *RTL], parameters, config, seed=seed)
+    if len(result["cycles"]) != int(cycles):
+        raise RuntimeError(f"{len(result['cycles'])} of {cycles} cycles; see {result['log']}")
+    return {"cycles": result["cycles"], "log": result["log"]}

@@ -1,0 +1,157 @@
+"""Edge model tests"""
+
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from model.edge import DECISION_EDGE, LOAD_EDGE, Detector, EdgeModel, load_tables, parse_tables, window_errors
+
+FINE_CODES = list(range(0, 125, 4)) + [127]
+
+
+def table_data():
+    """Cells of 90 + 2c ps at fine 64, 0.25 ps a fine code at coarse 4 and 0.5 ps at coarse 8."""
+    return {
+        "generator": "tests/test_edge.py, hand-made",
+        "corner": "tt", "vdd": 0.70, "temp": 25.0, "fclk_hz": 2.5e9,
+        "coarse": {"fine": 64, "codes": list(range(32)),
+                   "rise_ps": [90.0 + 2 * code for code in range(32)],
+                   "fall_ps": [91.0 + 2 * code for code in range(32)]},
+        "fine": [{"coarse": coarse, "codes": FINE_CODES,
+                  "rise_ps": [80.0 + slope * code for code in FINE_CODES],
+                  "fall_ps": [81.0 + slope * code for code in FINE_CODES]}
+                 for coarse, slope in ((4, 0.25), (8, 0.5))],
+        "detector": {"offset_ps": 0.0, "window_ps": 0.0},
+        "slew_offset_ps": 0.0,
+        "supply_pct_per_pct": 1.3,
+        "retime_ps": 36.5,
+    }
+
+
+@pytest.fixture
+def tables():
+    return parse_tables(table_data())
+
+
+def test_cell_delay_known_answer(tables):
+    print("coarse table at fine 64, fine table of the nearest coarse code")
+    assert tables.cell_delay(5, 64) == pytest.approx(100.0)
+    assert tables.cell_delay(5, 68) == pytest.approx(101.0)
+    assert tables.cell_delay(5, 66) == pytest.approx(100.5)
+    assert tables.cell_delay(7, 60) == pytest.approx(104.0 - 2.0)
+    assert tables.cell_delay(6, 60) == pytest.approx(102.0 - 1.0)
+    assert tables.cell_delay(5, 127, "fall") == pytest.approx(101.0 + 63 * 0.25)
+
+
+def test_line_error_and_decision(tables):
+    print("four cells of 100 ps against a 400 ps period")
+    model = EdgeModel(tables, 2.5e9, coarse=5, fine=64)
+    edge = model.reference_edge(0.0)
+    assert edge.error_ps == pytest.approx(0.0)
+    model = EdgeModel(tables, 2.5e9, coarse=5, fine=68)
+    edge = model.reference_edge(0.0)
+    assert edge.error_ps == pytest.approx(4.0)
+    assert edge.late == 1
+    model = EdgeModel(tables, 2.5e9, coarse=5, fine=60)
+    edge = model.reference_edge(0.0)
+    assert edge.error_ps == pytest.approx(-4.0)
+    assert edge.late == 0
+
+
+def test_code_reaches_the_line_after_the_load_edge(tables):
+    print("a new code issued at the logic edge reaches every cell from the edge after the load")
+    model = EdgeModel(tables, 2.5e9, coarse=5, fine=64)
+    edges, late = model.logic_cycle(0.0, 5, 68)
+    errors = [edge.error_ps for edge in edges]
+    assert errors[:LOAD_EDGE + 1] == pytest.approx([0.0] * (LOAD_EDGE + 1))
+    assert errors[LOAD_EDGE + 1:] == pytest.approx([4.0] * (len(edges) - LOAD_EDGE - 1))
+    assert edges[LOAD_EDGE + 1].codes == [(5, 68)] * 4
+    assert late == edges[DECISION_EDGE].late == 1
+    assert model.window_misses == 0
+
+
+def test_supply_and_scale(tables):
+    print("5 % low supply makes the line 6.5 % slower")
+    model = EdgeModel(tables, 2.5e9, coarse=5, fine=64)
+    model.supply_pct = -5.0
+    assert model.reference_edge(0.0).error_ps == pytest.approx(400.0 * 0.065)
+    model.supply_pct = 0.0
+    model.scale = 0.5
+    assert model.reference_edge(400.0).error_ps == pytest.approx(-200.0)
+
+
+def test_detector_offsets_and_half_period(tables):
+    print("late when e + slew offset > offset, and below half a period")
+    data = table_data()
+    data["detector"]["offset_ps"] = 0.5
+    data["slew_offset_ps"] = 0.3
+    detector = Detector(parse_tables(data), seed=1)
+    assert detector.late(0.3, 400.0) == 1
+    assert detector.late(0.1, 400.0) == 0
+    data["slew_offset_ps"] = -0.3
+    detector = Detector(parse_tables(data), seed=1)
+    assert detector.late(0.7, 400.0) == 0
+    assert detector.late(0.9, 400.0) == 1
+    assert detector.late(-250.0, 400.0) == 1
+    assert detector.late(-150.0, 400.0) == 0
+
+
+def test_metastable_draws_repeat_under_one_seed():
+    print("decisions inside the window repeat under one seed and differ under another")
+    data = table_data()
+    data["detector"]["window_ps"] = 1.0
+    tables = parse_tables(data)
+    first = Detector(tables, 1)
+    again = Detector(tables, 1)
+    other = Detector(tables, 2)
+    one = [first.late(0.1, 400.0) for _ in range(64)]
+    assert one == [again.late(0.1, 400.0) for _ in range(64)]
+    assert one != [other.late(0.1, 400.0) for _ in range(64)]
+    assert 10 < sum(one) < 54
+    assert first.draws == 64
+    assert first.late(0.6, 400.0) == 1 and first.draws == 64
+
+
+def test_window_errors_known_answer():
+    print("mean over tap 4 rises from 5 to 13 periods after each logic edge")
+    tap4 = np.arange(1, 30) * 100.0
+    errors = np.arange(1, 30, dtype=float)
+    means = window_errors([0.0, 800.0, 1700.0], tap4, errors, [100.0] * 3)
+    assert means[0] == pytest.approx(np.mean(np.arange(5, 13)))
+    assert means[1] == pytest.approx(np.mean(np.arange(13, 21)))
+    assert means[2] is None
+
+
+@pytest.mark.parametrize("garble", [
+    lambda data: data.pop("retime_ps"),
+    lambda data: data["detector"].pop("window_ps"),
+    lambda data: data["coarse"]["rise_ps"].pop(),
+    lambda data: data["coarse"].__setitem__("codes", list(range(31)) + [30]),
+    lambda data: data["fine"][0]["codes"].__setitem__(3, 4),
+    lambda data: data["fine"][1]["fall_ps"].__setitem__(5, 0.0),
+    lambda data: data["coarse"]["fall_ps"].__setitem__(2, -1.0),
+    lambda data: data["coarse"]["rise_ps"].__setitem__(2, "fast"),
+    lambda data: data.__setitem__("fine", []),
+    lambda data: data["fine"][0]["rise_ps"].pop(),
+    lambda data: data["detector"].__setitem__("window_ps", -0.5),
+])
+def test_garbled_table_fails(garble):
+    data = copy.deepcopy(table_data())
+    garble(data)
+    with pytest.raises(ValueError):
+        parse_tables(data)
+
+
+def test_unreadable_table_fails(tmp_path):
+    print("missing file, text that is not JSON")
+    with pytest.raises(ValueError):
+        load_tables(tmp_path / "absent.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps(table_data())[:-20])
+    with pytest.raises(ValueError):
+        load_tables(broken)
+    whole = tmp_path / "whole.json"
+    whole.write_text(json.dumps(table_data()))
+    assert load_tables(whole).corner == "tt"

@@ -308,3 +308,27 @@ def window_errors(edge_times_ps, tap4_ps, errors_ps, period_ps):
         inside = (tap4 >= start) & (tap4 < stop)
         means.append(float(np.mean(errors[inside])) if inside.any() else None)
     return means
+
+
+def boundary_step(tables, lower, fine):
+    """Coarse step from lower to lower + 1 in fine codes, as the fine code at lower + 1 that matches
+    the delay at (lower, fine), counted down from fine. Solved by bisection on the table."""
+    if not 0 <= lower < COARSE_CODES - 1:
+        raise ValueError(f"no coarse boundary above code {lower}")
+    target = tables.cell_delay(lower, fine)
+    low, high = -4.0 * FINE_MAX, float(fine)
+    upper = tables.fine_table(lower + 1)
+    base = tables.coarse_rise[lower + 1] - upper.delay(tables.coarse_fine, "rise")
+
+    def delay(code):
+        return base + upper.delay(code, "rise")
+
+    if delay(high) < target:
+        raise ValueError(f"coarse {lower + 1} is shorter than coarse {lower} at fine {fine}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if delay(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return fine - (low + high) / 2

@@ -49,6 +49,7 @@ class ClosedLoop:
         self.running = False
         self.stopping = False
         self.resumed = Event()
+        self.stopped = Event()
         self.watchers = []
         self.task = None
         self.last_code = None
@@ -59,7 +60,14 @@ class ClosedLoop:
 
     def stop(self):
         """Stop the clock low at the end of the present cycle."""
-        self.stopping = True
+        self.stopping = self.running
+
+    async def halt(self):
+        """Stop the clock and wait until it has stopped."""
+        if self.running:
+            self.stopped.clear()
+            self.stopping = True
+            await self.stopped.wait()
 
     async def run(self):
         while True:
@@ -93,6 +101,7 @@ class ClosedLoop:
             if self.stopping:
                 self.stopping = False
                 self.running = False
+                self.stopped.set()
 
     async def cycles(self, count):
         """Wait for count more rising edges of clk_logic and the rows they make."""

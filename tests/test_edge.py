@@ -6,7 +6,8 @@ import json
 import numpy as np
 import pytest
 
-from model.edge import DECISION_EDGE, LOAD_EDGE, Detector, EdgeModel, load_tables, parse_tables, window_errors
+from model.edge import (DECISION_EDGE, LOAD_EDGE, Detector, EdgeModel, boundary_step, load_tables, parse_tables,
+                        window_errors)
 
 FINE_CODES = list(range(0, 125, 4)) + [127]
 
@@ -155,3 +156,12 @@ def test_unreadable_table_fails(tmp_path):
     whole = tmp_path / "whole.json"
     whole.write_text(json.dumps(table_data()))
     assert load_tables(whole).corner == "tt"
+
+
+def test_boundary_step_known_answer(tables):
+    print("a 2 ps coarse step over 0.25 ps a code is 8 codes, over 0.5 ps a code 4")
+    assert boundary_step(tables, 5, 64) == pytest.approx(8.0)
+    assert boundary_step(tables, 5, 100) == pytest.approx(8.0)
+    assert boundary_step(tables, 6, 64) == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        boundary_step(tables, 31, 64)

@@ -5,7 +5,7 @@ CONFIG = signoff/outquad.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup test pytest signoff lock cell power lanes jitter blocks clean
+.PHONY: setup test pytest signoff lock cell power lanes jitter logic blocks clean
 
 # Install the Python packages
 setup:
@@ -37,6 +37,10 @@ lanes: setup
 
 jitter: setup
 	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
+
+# Run the RTL against the edge model at every corner's tables, with the reset test
+logic: setup
+	$(PYTHON) tb/run_logic.py
 
 # Check the receiver, detector, divider and spine on their own, at every corner
 blocks: setup

@@ -90,6 +90,7 @@ class Tables:
     supply_pct_per_pct: float
     retime_ps: float
     path: str = ""
+    cache: dict = field(default_factory=dict, repr=False)
 
     def fine_table(self, coarse):
         """The fine table nearest the coarse code, the lower one on a tie."""
@@ -97,13 +98,19 @@ class Tables:
 
     def cell_delay(self, coarse, fine, edge="rise"):
         """One cell's delay in ps at (coarse, fine) for an output rising or falling edge."""
+        key = (coarse, fine, edge)
+        if key not in self.cache:
+            self.cache[key] = self._cell_delay(coarse, fine, edge)
+        return self.cache[key]
+
+    def _cell_delay(self, coarse, fine, edge):
         if edge not in ("rise", "fall"):
             raise ValueError(f"edge: 'rise' or 'fall', not {edge!r}")
         if not 0 <= coarse < COARSE_CODES or not 0 <= fine <= FINE_MAX:
             raise ValueError(f"code out of range: coarse {coarse}, fine {fine}")
         base = (self.coarse_rise if edge == "rise" else self.coarse_fall)[coarse]
         table = self.fine_table(coarse)
-        return base + table.delay(fine, edge) - table.delay(self.coarse_fine, edge)
+        return float(base + table.delay(fine, edge) - table.delay(self.coarse_fine, edge))
 
 
 def parse_tables(data, path=""):

@@ -63,6 +63,8 @@ def cases(tables, group, folder):
         raise BenchError(str(error)) from None
     if not result["checks"]:
         raise BenchError(f"no check ran; see {result['log']}")
+    progress(f"  {len(result['checks'])} checks, {result['window_misses']} code changes outside the quiet window, "
+             f"log {result['log']}")
     return result["checks"]
 
 
@@ -86,7 +88,7 @@ def main():
     for corner in CORNERS:
         progress(f"corner {corner}: cold starts, out-of-band starts and drift, tables {tables[corner]}")
         checks += cases(tables[corner], "corner", arguments.folder / corner)
-    progress("calibration, phase jump, clock stop, controls, resets and register port, tt tables")
+    progress("calibration, line jump, clock stop, controls, resets and register port, tt tables")
     checks += cases(tables["tt"], "common", arguments.folder / "common")
 
     # Name every case with its verdict

@@ -93,6 +93,25 @@ In the loop bench the wrapper presets the logic in tracking with its step calibr
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
+## Logic bench
+
+The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs the RTL in Icarus under cocotb and closes the loop through the edge model (`model/edge.py`), which passes every reference edge through the four cells at the codes they hold. A new code reaches cell 1 at the falling edge of tap 1 in the fifth reference period of a logic cycle and each later cell a quarter period after, and the logic reads the decision on the sixth rising edge at its next clock. The model takes its delays from the tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, which the model bench writes from the cell and block runs at each corner. The bench prints every check with PASS or FAIL and ends with `failures`, the number of failed checks, the Icarus reset test included.
+
+| Case | Tables | Passes when |
+|---|---|---|
+| Cold start at 20 frequencies from 2.0 to 2.5 GHz | each corner | lock at one period (line within 3 ps) within 1.5 us of reset release, STEP within 2 LSB of the table's step across the boundary that calibration measured |
+| Cold start at 1.9 and 2.6 GHz | each corner | lock at one period, or an end-stop with lock low |
+| Drift, line scaled 1.0, 0.8, 1.2, 1.0 and 1.0, 1.2, 0.8, 1.0 at 2.0 GHz | each corner | three or more carries each way, lock kept across every repeat crossing and dropped at every first one, line within 3 ps whenever lock is high |
+| Calibration with steps below 12 LSB, and a line that locks at coarse 0 | tt | calibration failed or skipped in STATUS, STEP stays 33, lock at one period |
+| Line jump of 30 ps | tt | lock drops, tracking returns to 4 LSB, loss of lock in STATUS, relock |
+| Clock stop at 2.5 GHz, restart at 2.0 GHz | tt | lock clear while stopped, search from minimum delay, lock qualified afresh |
+| Freeze, override and its release, restart | tt | codes held under freeze, override codes in force, search from minimum delay after release and restart |
+| rst_n during a CONTROL write | tt | the write completes and CONTROL reads what is in force |
+| Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
+| pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
+
+The drift ramps move the line by 500 ps x 1/15000 a logic cycle. Much faster drift biases the step that the logic learns at a first crossing (`doc/notes/logic-learning-drift-rate.md`). The bench takes under a minute of CPU time. `model/run.py` gives the same closed loop to the model and loop benches (`cold_start` from reset, `from_preset` from the loop bench's preset wrapper).
+
 ## Getting started
 
 You need the machine's tools on the PATH: ngspice 45 with the XSPICE code models and its Icarus co-simulation library (`ivlng`), Icarus Verilog 13, Python 3.11 with pip, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
@@ -112,7 +131,7 @@ While designing, run one bench at one corner, for example `signoff sim signoff/o
 |---|---|
 | spice/ | One block a file, plus the line, core and top that include them |
 | benches/ | The command benches that signoff runs (cell, loop, power) and the block checks in benches/blocks/ |
-| rtl/, tb/ | The loop logic, its Icarus reset test, the behavioural closed-loop test and the loop bench's preset wrapper |
-| model/ | Measurement code, tested by pytest in tests/ |
+| rtl/, tb/ | The loop logic, its Icarus reset test, the behavioural closed-loop test, the loop bench's preset wrapper and the cocotb logic bench |
+| model/ | Measurement code and the edge model, tested by pytest in tests/ |
 | signoff/ | outquad.toml, the locked limits copy outquad.limits.toml and the open items in pending |
 | doc/ | The design review table and the design notes |

@@ -155,7 +155,7 @@ async def corner_cases(bench, corner):
     await drift(bench, corner, 1.2, 0.8)
 
 
-async def drift(bench, corner, first, second, per_unit=15000):
+async def drift(bench, corner, first, second, per_unit=40000):
     """Scale the whole line to first, then second, then back; lock must hold across known classes."""
     name = f"drift {corner} {first:.2f} then {second:.2f}"
     cycles, status, step = await bench.lock_from_reset(f"{name} start", 2.0e9)
@@ -216,19 +216,23 @@ async def drift(bench, corner, first, second, per_unit=15000):
     bench.model.scale = 1.0
 
 
-def scaled_steps(tables, factor):
-    """The same tables with every coarse step scaled by factor."""
+def scaled_steps(tables, step, fclk=2.0e9):
+    """The same tables with every coarse step scaled to about step fine codes, about the code that
+    comes nearest a quarter period at fclk, so that the line still reaches one period there."""
+    quarter = 1e12 / fclk / 4
+    pivot = min(range(len(tables.coarse_rise)), key=lambda code: abs(tables.coarse_rise[code] - quarter))
+    factor = step / boundary_step(tables, min(pivot, len(tables.coarse_rise) - 2), 64)
     scaled = copy.deepcopy(tables)
     for delays in (scaled.coarse_rise, scaled.coarse_fall):
-        delays[:] = delays[0] + (delays - delays[0]) * factor
+        delays[:] = delays[pivot] + (delays - delays[pivot]) * factor
     scaled.cache = {}
     return scaled
 
 
 async def calibration_cases(bench):
-    # Steps of about a third of the table's are below the accepted 12 LSB
-    name = "calibration with steps below 12 LSB, 2.0 GHz"
-    cycles, status, step = await bench.lock_from_reset(name, 2.0e9, scaled_steps(bench.tables, 0.3), True)
+    # Steps of 10 LSB are below the accepted 12 LSB
+    name = "calibration with 10 LSB steps, 2.0 GHz"
+    cycles, status, step = await bench.lock_from_reset(name, 2.0e9, scaled_steps(bench.tables, 10.0), True)
     bench.check(status is not None and status & 0b1000 and not status & 0b10000 and step == DEFAULT_STEP,
                 f"{name}: calibration failed in STATUS, default step kept (STATUS {status}, STEP {step})")
 

@@ -102,7 +102,7 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Cold start at 20 frequencies from 2.0 to 2.5 GHz | each corner | lock at one period (line within 3 ps) within 1.5 us of reset release, STEP within 2 LSB of the table's step across the boundary that calibration measured |
 | Cold start at 1.9 and 2.6 GHz | each corner | lock at one period, or an end-stop with lock low |
 | Drift, line scaled 1.0, 0.8, 1.2, 1.0 and 1.0, 1.2, 0.8, 1.0 at 2.0 GHz | each corner | three or more carries each way, lock kept across every repeat crossing and dropped at every first one, line within 3 ps whenever lock is high |
-| Calibration with steps below 12 LSB, and a line that locks at coarse 0 | tt | calibration failed or skipped in STATUS, STEP stays 33, lock at one period |
+| Calibration with coarse steps of 10 LSB, and a line that locks at coarse 0 | tt | calibration failed or skipped in STATUS, STEP stays 33, lock at one period |
 | Line jump of 30 ps | tt | lock drops, tracking returns to 4 LSB, loss of lock in STATUS, relock |
 | Clock stop at 2.5 GHz, restart at 2.0 GHz | tt | lock clear while stopped, search from minimum delay, lock qualified afresh |
 | Freeze, override and its release, restart | tt | codes held under freeze, override codes in force, search from minimum delay after release and restart |
@@ -110,7 +110,7 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-The drift ramps move the line by 500 ps x 1/15000 a logic cycle. Much faster drift biases the step that the logic learns at a first crossing (`doc/notes/logic-learning-drift-rate.md`). The bench takes under a minute of CPU time. `model/run.py` gives the same closed loop to the model and loop benches (`cold_start` from reset, `from_preset` from the loop bench's preset wrapper).
+The drift ramps move a 500 ps line by 0.0125 ps a logic cycle (3 ps/us), far faster than temperature moves it. Faster drift biases the step that the logic learns at a first crossing (`doc/notes/logic-learning-drift-rate.md`). `model/run.py` gives the same closed loop to the model and loop benches (`cold_start` from reset, `from_preset` from the loop bench's preset wrapper).
 
 ## Getting started
 

@@ -103,7 +103,7 @@ class Bench:
         period = self.model.period_ps
         limit = int(LOCK_TIME_NS * 1000 / (8 * period))
         cycles = await self.run_to_lock(limit)
-        lock_ns = None if cycles is None else (self.loop.rows[-1].time_ps - self.release) / 1000
+        lock_ns = "no lock" if cycles is None else f"{(self.loop.rows[-1].time_ps - self.release) / 1000:.1f} ns"
         error = self.line_error()
         status = await self.port.read(STATUS)
         step = await self.port.read(STEP)
@@ -111,7 +111,7 @@ class Bench:
             self.note(f"{name}: lock after {cycles} cycles, line {error:+.2f} ps, STATUS {status}, STEP {step}")
         ok = (cycles is not None and abs(error) < PHASE_PS and status is not None and status & 1
               and not status & 0b100 and status >> 5 == STATE_TRACK)
-        self.check(ok, f"{name}: locked at one period within 1.5 us ({lock_ns} ns, line {error:+.2f} ps)")
+        self.check(ok, f"{name}: locked at one period within 1.5 us ({lock_ns}, line {error:+.2f} ps)")
         return cycles, status, step
 
     def expected_step(self, tables):
@@ -127,8 +127,12 @@ class Bench:
         if cycles is None or status is None or step is None:
             self.check(False, f"{name}: STEP within 2 LSB of the table's step (no lock)")
             return
+        if status & 0b11000:
+            self.check(False, f"{name}: STEP within 2 LSB of the table's step (calibration failed or skipped, "
+                              f"STATUS {status})")
+            return
         lower, expected = self.expected_step(self.tables)
-        self.check(not status & 0b11000 and abs(step - expected) <= STEP_TOLERANCE,
+        self.check(abs(step - expected) <= STEP_TOLERANCE,
                    f"{name}: STEP {step} within 2 LSB of the {lower}-to-{lower + 1} step, {expected:.1f} LSB")
 
     async def out_of_range(self, name, fclk):
@@ -162,8 +166,9 @@ async def drift(bench, corner, first, second, per_unit=40000):
     if cycles is None:
         bench.check(False, f"{name}: no lock to start from")
         return
-    lower, _ = bench.expected_step(bench.tables)
-    known = {boundary_class(lower)} if status is not None and not status & 0b11000 else set()
+    known = set()
+    if status is not None and not status & 0b11000:
+        known.add(boundary_class(bench.expected_step(bench.tables)[0]))
     await bench.port.write(STATUS, 0b10)
     tally = {"up": 0, "down": 0, "first": 0, "wrong": 0, "worst": 0.0, "locked": 0, "at": None, "over": 0}
     last = {"coarse": bench.loop.last_code[0], "lock": bench.loop.rows[-1].lock}
@@ -248,7 +253,7 @@ async def calibration_cases(bench):
                 f"{name}: calibration skipped in STATUS, default step kept (STATUS {status}, STEP {step})")
 
 
-async def phase_jump(bench):
+async def line_jump(bench):
     name = "line jump of 30 ps, tap 4 against tap 0, 2.0 GHz"
     cycles, _, _ = await bench.lock_from_reset(f"{name} start", 2.0e9)
     await bench.port.write(STATUS, 0b10)
@@ -472,7 +477,7 @@ async def pclk_ratios(bench):
     bench.start_pclk(10000)
 
 
-COMMON = [calibration_cases, phase_jump, clock_stop, controls, reset_with_command, clock_stop_access, pclk_ratios]
+COMMON = [calibration_cases, line_jump, clock_stop, controls, reset_with_command, clock_stop_access, pclk_ratios]
 
 
 @cocotb.test()

@@ -10,3 +10,5 @@ The patch was applied with `patch -p1` to an export of the branch, and the logic
 | Patched | 58 | 238 | 94.7 s |
 
 In the patched copy every cold start at tt and ss and 14 of the 20 at ff failed their STEP check (for example STEP 27 against a 31.7 LSB step at tt, 2.0 GHz), and four drift cases saw the line more than 3 ps off with lock high.
+
+With the model bench's tt table (written from the loop bench's tt run, schematic) the tt corner cases alone gave 2 failed checks in the clean worktree (the two drift cases, see `doc/notes/logic-learning-drift-rate.md`) and 22 in the patched copy, where every cold start failed its STEP check (STEP 27 against a 30.6 LSB step at 2.0 GHz).

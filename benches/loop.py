@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ACCOUNTING, ROOT, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 
 from model import loop as measure  # noqa: E402
+from model import tables  # noqa: E402
 from model.measure import load_wrdata  # noqa: E402
 
 LOGIC_CYCLES = 19
@@ -22,13 +23,14 @@ BRANCH_FF = 20.0
 SUPPLY_RAMP = 200e-12
 SETTLE_PERIODS = 14
 PROBE_HOLD = 3
+LOOP_STEP = 2.5e-12
+LOOP_OPTIONS = "abstol=1e-10 vntol=1e-5"
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "line", "rx", "div8", "core"]
 PROBE_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "rx"]
 
-# Detector offset and its shift for each ps that the clk tap (tap 4) is slower than the ref tap
-# (tap 0), from the detector block check at each corner (schematic)
-DETECTOR = {"tt": (-0.020e-12, 0.40), "ss": (-0.021e-12, 0.48), "ff": (-0.024e-12, 0.37)}
+# Detector offset and slew sensitivity at each corner (schematic), kept with the delay tables
+DETECTOR = tables.DETECTOR
 
 
 def bits(coarse, fine):
@@ -90,10 +92,14 @@ Xdl0 tap0 dl0 vddc 0 ckbuf
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(3)) + "\n"
 
 
-def transient(stop, data_file, nets):
-    """The transient from the supply ramp, and the waveforms it keeps."""
-    return f""".options method=trap
-.tran 2p {stop:.6e} uic
+def transient(stop, data_file, nets, step=None):
+    """The transient from the supply ramp, and the waveforms it keeps.
+
+    With step given, the maximum step is that and the tolerances are the cell bench's.
+    """
+    options = f"method=trap {LOOP_OPTIONS}" if step else "method=trap"
+    return f""".options {options}
+.tran {(step or 2e-12) * 1e12:g}p {stop:.6e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -230,7 +236,7 @@ Alogic [clkg lated] [{digital}] logic
 Adac [{digital}] [{analog}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
-{transient(loop_stop(period), "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES])}"""
+{transient(loop_stop(period), "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES], LOOP_STEP)}"""
 
 
 def compile_logic(folder, coarse, fine, step):
@@ -263,29 +269,14 @@ def read_loop(path, period, vdd):
     return time, waves
 
 
-def main():
-    corner = environment()
+def closed_loop(corner, period, coarse, preset, step, log):
+    """Run the transistor loop from the preset and judge it; return the trajectory and the figures."""
     folder = corner["dir"]
-    fclk = corner["fclk"] or 2.5e9
-    period = 1.0 / fclk
     vdd = corner["vdd"]
-    log = [f"Whole loop at {corner['name']}, {fclk / 1e9:g} GHz, {SOURCE_VPP * 1e3:.0f} mVpp "
-           f"(schematic, logic RTL in Icarus by d_cosim)"]
-
-    # Estimate the lock from the receiver and two cells
-    found = preset_estimate(corner, period, log)
-    first_late = measure.first_late_code(found["crossing"])
-    preset = measure.preset_fine(first_late, PRESET_DISTANCE)
-    step = int(round(found["step"]))
-    log.append(f"preset: coarse {found['coarse']}, fine {preset} ({PRESET_DISTANCE} LSB below the first late "
-               f"code {first_late}), STEP {step}, tracking with calibration done, 4 LSB gear")
-    progress(log[-1])
-
-    # Close the loop
-    vvp = compile_logic(folder, found["coarse"], preset, step)
+    vvp = compile_logic(folder, coarse, preset, step)
     deck = folder / "loop.sp"
     deck.write_text(loop_deck(corner, period, vvp))
-    text, cpu_loop = ngspice(deck, folder / "loop.log", stop=loop_stop(period))
+    text, cpu = ngspice(deck, folder / "loop.log", stop=loop_stop(period))
     points = run_usage(text, "closed loop", log)
     time, waves = read_loop(folder / "loop.txt", period, vdd)
 
@@ -296,39 +287,47 @@ def main():
     edges, coarse_codes, fine_codes = measure.trajectory(time, waves, period, vdd, settle, stop)
     log.append("cycle  time_ns  coarse  fine  mean_error_ps")
     starts, ends = measure.cycle_windows(edges, period)
+    means = []
     for index, edge in enumerate(edges):
         span = (times >= starts[index]) & (times < ends[index])
-        mean = f"{np.mean(errors[span]) * 1e12:+.3f}" if span.any() else "-"
+        means.append(float(np.mean(errors[span])) if span.any() else None)
+        mean = f"{means[-1] * 1e12:+.3f}" if span.any() else "-"
         log.append(f"{index:5d} {edge * 1e9:8.3f} {coarse_codes[index]:7d} {fine_codes[index]:5d} {mean:>13}")
 
     # Judge the last two dither periods of the run
     locked, first, reason = measure.judge_lock(coarse_codes, fine_codes)
     log.append(f"locked {int(locked)}: {reason}")
+    window = (times >= starts[first]) & (times < ends[-1])
+    if not window.any():
+        raise BenchError("no tap-4 edge in the last two dither periods")
+    settled = float(np.mean(errors[window]))
     if locked:
-        window = (times >= starts[first]) & (times < ends[-1])
-        error = float(np.mean(errors[window]))
         dither = measure.code_errors(times, errors, edges[first:], fine_codes[first:], period)
         log.append("dither codes: " + ", ".join(f"fine {code} line error {value * 1e12:+.3f} ps"
                                                 for code, value in dither.items()))
-        log.append(f"static phase error {error * 1e12:+.3f} ps, mean over logic cycles {first} to "
+        log.append(f"static phase error {settled * 1e12:+.3f} ps, mean over logic cycles {first} to "
                    f"{len(edges) - 1}, the last two dither periods")
         slew_window = (starts[first], ends[-1])
     else:
-        error = None
         slew_window = (starts[0], ends[-1])
     for tap in ("tap0", "tap4"):
         at, slews = measure.rise_slews(time, waves[f"v({tap})"], vdd)
         picked = slews[(at >= slew_window[0]) & (at < slew_window[1])]
         log.append(f"{tap} 20-80 % rise {np.mean(picked) * 1e12:.2f} ps over the judged cycles")
-    log.append(f"CPU: open loop {found['cpu']:.0f} s, closed loop {cpu_loop:.0f} s; closed loop "
-               f"{stop * 1e9:.2f} ns in {points} time points, mean step {stop / points * 1e12:.2f} ps")
-    (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
-    for line in log[-6:]:
-        progress(line)
+    log.append(f"closed loop: {cpu:.0f} CPU s, {stop * 1e9:.2f} ns in {points} time points, "
+               f"mean step {stop / points * 1e12:.2f} ps")
+    return {"locked": locked, "first": first, "settled": settled, "edges": edges, "coarse": coarse_codes,
+            "fine": fine_codes, "means": means, "cpu": cpu}
 
-    print(f"locked = {int(locked)}")
-    if locked:
-        print(f"static_phase_error_ps = {error * 1e12:.4f}")
+
+def main():
+    import importlib.util
+
+    # benches/model.py holds the loop bench too; load it by path, since "model" names the package
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).with_name("model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    bench.loop_main()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,548 @@
+"""Delay tables for the edge model"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from model.measure import MeasureError, _increasing, _number, _vector
+
+COARSE_CODES = 32
+COARSE_FINE = 64
+FINE_CODES = list(range(0, 128, 4)) + [127]
+CELLS = 4
+
+# Detector offset and its shift for each ps that the clk tap (tap 4) is slower than the ref tap
+# (tap 0), from the detector block check at each corner (benches/blocks/pd.py, schematic). The
+# same check stepped the skew by 0.1 ps and saw one clean flip with no repeated decision, so the
+# metastable window is taken as that step.
+DETECTOR = {"tt": (-0.020e-12, 0.40), "ss": (-0.021e-12, 0.48), "ff": (-0.024e-12, 0.37)}
+DETECTOR_WINDOW = 0.1e-12
+
+KEYS = ["generator", "corner", "vdd", "temp", "fclk_hz", "coarse", "fine", "detector", "slew_offset_ps",
+        "supply_pct_per_pct", "retime_ps"]
+
+
+def long_code(code, period):
+    """True when a code's cell delay may pass half a period less the clock to select.
+
+    The bound takes 75 ps plus 10 ps a coarse step and 60 ps clock to select, as the cell bench
+    does, which covers the slow corner.
+    """
+    return code[0] >= int((period / 2 - 135e-12) / 10e-12)
+
+
+def schedule(codes, period, warmup=3):
+    """Input edge of each code window: the first one and the one measured.
+
+    A window takes two periods when its own code or the one before it is long, because the first
+    edge after such a change can pass the cell while its selects move.
+    """
+    if not codes:
+        raise MeasureError("no codes to schedule")
+    windows, edge, before = [], warmup, None
+    for code in codes:
+        count = 2 if long_code(code, period) or (before is not None and long_code(before, period)) else 1
+        windows.append({"code": tuple(code), "first": edge, "measured": edge + count - 1})
+        edge += count
+        before = code
+    return windows, edge
+
+
+def around_lock(coarse_rise, coarse_fall, period):
+    """The coarse code whose line at fine 64 is nearest one period, and the one calibration moves to."""
+    delays = _cell_delays(coarse_rise, coarse_fall)
+    period = _number(period, "period", positive=True)
+    line = CELLS * delays
+    nearest = int(np.argmin(np.abs(line - period)))
+    if line[nearest] > period and nearest > 0 or nearest == COARSE_CODES - 1:
+        return [nearest - 1, nearest]
+    return [nearest, nearest + 1]
+
+
+def search_lock(coarse_rise, coarse_fall, below, period):
+    """The coarse code where the search hands over (the last whose line at fine 0 is short) and the one below.
+
+    below is the delay that fine 0 takes off fine 64 in one cell.
+    """
+    delays = _cell_delays(coarse_rise, coarse_fall)
+    below = _number(below, "fine span below 64", positive=True)
+    period = _number(period, "period", positive=True)
+    short = np.nonzero(CELLS * (delays - below) < period)[0]
+    if short.size == 0:
+        raise MeasureError("the line at coarse 0 fine 0 is already longer than a period")
+    last = int(short[-1])
+    if last == COARSE_CODES - 1:
+        raise MeasureError("the line at coarse 31 fine 0 is still shorter than a period")
+    return [max(last - 1, 0), last] if last > 0 else [0, 1]
+
+
+def lock_span(coarse_rise, coarse_fall, below, above, periods):
+    """Every coarse code at which some fine code puts the line at one of the periods, in order."""
+    delays = _cell_delays(coarse_rise, coarse_fall)
+    below = _number(below, "fine span below 64", positive=True)
+    above = _number(above, "fine span above 64", positive=True)
+    shortest, longest = min(periods), max(periods)
+    codes = [c for c in range(COARSE_CODES)
+             if CELLS * (delays[c] - below) <= longest and CELLS * (delays[c] + above) >= shortest]
+    if not codes:
+        raise MeasureError("no coarse code can hold lock over the periods")
+    return codes
+
+
+def _cell_delays(rise, fall):
+    rise = _vector(rise, "coarse rise delays", size=COARSE_CODES)
+    fall = _vector(fall, "coarse fall delays", size=COARSE_CODES)
+    if rise.size != COARSE_CODES or fall.size != COARSE_CODES:
+        raise MeasureError(f"need {COARSE_CODES} coarse delays of each edge")
+    return (rise + fall) / 2
+
+
+def supply_sensitivity(nominal, lowered, drop):
+    """Relative change of delay for a relative change of supply, positive when a lower supply slows the line."""
+    nominal = _number(nominal, "nominal delay", positive=True)
+    lowered = _number(lowered, "delay at the lower supply", positive=True)
+    drop = _number(drop, "supply drop", positive=True)
+    return (lowered - nominal) / nominal / drop
+
+
+def slew_offset(sensitivity, tap0_slew, tap4_slew):
+    """Line error that a slower tap 4 adds to the detector's input, in seconds."""
+    sensitivity = _number(sensitivity, "slew sensitivity")
+    if sensitivity < 0:
+        raise MeasureError(f"slew sensitivity must not be negative, got {sensitivity:.4g}")
+    return sensitivity * (_number(tap4_slew, "tap 4 slew", positive=True)
+                          - _number(tap0_slew, "tap 0 slew", positive=True))
+
+
+def build(info, coarse, fine, detector, slew, supply, retime):
+    """The table as the edge model reads it, in ps, checked.
+
+    coarse maps a coarse code to its (rise, fall) at fine 64, and fine maps a coarse code to a dict
+    of fine code to (rise, fall), all in seconds.
+    """
+    ps = 1e12
+    missing = [c for c in range(COARSE_CODES) if c not in coarse]
+    if missing:
+        raise MeasureError(f"no coarse delay at code {', '.join(map(str, missing))}")
+    table = {
+        "generator": info["generator"], "corner": info["corner"], "vdd": float(info["vdd"]),
+        "temp": float(info["temp"]), "fclk_hz": float(info["fclk_hz"]),
+        "coarse": {"fine": COARSE_FINE, "codes": list(range(COARSE_CODES)),
+                   "rise_ps": [round(coarse[c][0] * ps, 4) for c in range(COARSE_CODES)],
+                   "fall_ps": [round(coarse[c][1] * ps, 4) for c in range(COARSE_CODES)]},
+        "fine": [],
+        "detector": {"offset_ps": round(detector[0] * ps, 4), "window_ps": round(detector[1] * ps, 4)},
+        "slew_offset_ps": round(slew * ps, 4),
+        "supply_pct_per_pct": round(float(supply), 4),
+        "retime_ps": round(retime * ps, 3),
+    }
+    for c in sorted(fine):
+        codes = sorted(fine[c])
+        table["fine"].append({"coarse": int(c), "codes": codes,
+                              "rise_ps": [round(fine[c][f][0] * ps, 4) for f in codes],
+                              "fall_ps": [round(fine[c][f][1] * ps, 4) for f in codes]})
+    check(table)
+    return table
+
+
+def check(table):
+    """Raise ValueError on a missing key, a wrong length, codes out of order or a delay that is not positive."""
+    if not isinstance(table, dict):
+        raise MeasureError("the table is not a JSON object")
+    missing = [key for key in KEYS if key not in table]
+    if missing:
+        raise MeasureError(f"table: no {', '.join(missing)}")
+    coarse = table["coarse"]
+    for key in ("fine", "codes", "rise_ps", "fall_ps"):
+        if key not in coarse:
+            raise MeasureError(f"table: coarse has no {key}")
+    if list(coarse["codes"]) != list(range(COARSE_CODES)):
+        raise MeasureError("table: coarse codes must be 0 to 31")
+    for edge in ("rise_ps", "fall_ps"):
+        if len(coarse[edge]) != COARSE_CODES:
+            raise MeasureError(f"table: coarse {edge} holds {len(coarse[edge])} delays, not {COARSE_CODES}")
+        _positive(coarse[edge], f"coarse {edge}")
+    if not isinstance(table["fine"], list) or not table["fine"]:
+        raise MeasureError("table: no fine table")
+    for entry in table["fine"]:
+        for key in ("coarse", "codes", "rise_ps", "fall_ps"):
+            if key not in entry:
+                raise MeasureError(f"table: a fine table has no {key}")
+        codes = _increasing(entry["codes"], f"fine codes at coarse {entry['coarse']}", size=2)
+        if codes[0] < 0 or codes[-1] > 127 or not 0 <= entry["coarse"] < COARSE_CODES:
+            raise MeasureError(f"table: fine table at coarse {entry['coarse']} outside the codes")
+        for edge in ("rise_ps", "fall_ps"):
+            if len(entry[edge]) != codes.size:
+                raise MeasureError(f"table: fine table at coarse {entry['coarse']} has {len(entry[edge])} "
+                                   f"{edge} for {codes.size} codes")
+            _positive(entry[edge], f"fine {edge} at coarse {entry['coarse']}")
+    for key in ("offset_ps", "window_ps"):
+        if key not in table["detector"]:
+            raise MeasureError(f"table: detector has no {key}")
+        _number(table["detector"][key], f"detector {key}")
+    for key in ("slew_offset_ps", "supply_pct_per_pct", "vdd", "fclk_hz"):
+        _number(table[key], key)
+    _number(table["retime_ps"], "retime_ps", positive=True)
+    return table
+
+
+def _positive(values, what):
+    array = _vector(values, what)
+    if np.any(array <= 0):
+        raise MeasureError(f"table: {what} holds a delay that is not positive")
+
+
+def load(path):
+    """Read and check a table file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    try:
+        table = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: not JSON: {error}") from None
+    return check(table)
+
+
+def write(path, table):
+    check(table)
+    Path(path).write_text(json.dumps(table, indent=1) + "\n")
+
+
+def cell_delay(table, coarse, fine, edge="rise_ps"):
+    """One cell's delay in ps at a code: the coarse table plus the nearest fine table's change from fine 64."""
+    base = table["coarse"][edge][coarse]
+    nearest = min(table["fine"], key=lambda entry: (abs(entry["coarse"] - coarse), entry["coarse"]))
+    codes = nearest["codes"]
+    values = nearest[edge]
+    return base + float(np.interp(fine, codes, values)) - float(np.interp(table["coarse"]["fine"], codes, values))
+
+
+def line_error(table, coarse, fine, period_ps):
+    """Line error in ps at a code held by all four cells, for a rising edge at tap 4."""
+    return CELLS * cell_delay(table, coarse, fine) - period_ps
+
+
+def crossing(table, coarse, period_ps):
+    """Fine code, continuous, where the detector turns late at a coarse code, by the table."""
+    threshold = table["detector"]["offset_ps"] - table["slew_offset_ps"]
+    codes = np.arange(128)
+    errors = np.array([line_error(table, coarse, f, period_ps) for f in codes])
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError(f"the tabled line does not lengthen with the fine code at coarse {coarse}")
+    if not errors[0] <= threshold <= errors[-1]:
+        raise MeasureError(f"the detector threshold lies outside the fine range at coarse {coarse}")
+    return float(np.interp(threshold, errors, codes))
+
+
+def preset(table, period_ps):
+    """Coarse code, crossing and coarse step in LSB for the loop bench's preset, from the table.
+
+    The coarse code is the fine table whose crossing lies nearest fine 64, and the step is the
+    change of crossing to the other fine table's code.
+    """
+    found = []
+    for entry in table["fine"]:
+        try:
+            found.append((entry["coarse"], crossing(table, entry["coarse"], period_ps)))
+        except MeasureError:
+            continue
+    if len(found) < 2:
+        raise MeasureError("the detector threshold is inside fewer than two fine tables")
+    found.sort(key=lambda item: abs(item[1] - 64))
+    (coarse, cross), (other, other_cross) = found[0], found[1]
+    step = (other_cross - cross) / (coarse - other)
+    if not 1 <= step <= 127 or math.isnan(step):
+        raise MeasureError(f"coarse step of {step:.1f} LSB between coarse {coarse} and {other}")
+    return {"coarse": int(coarse), "crossing": cross, "step": step, "other": int(other), "other_crossing": other_cross}
+
+
+# Block runs
+
+ROOT = Path(__file__).resolve().parents[1]
+UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
+SPAN_COARSE = 4
+SUPPLY_DROP = 0.02
+SUPPLY_PERIODS = 3
+SLEW_PERIODS = 16
+SOURCE_VPP = 0.2
+CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
+FIRST_EDGE = 100e-12
+
+
+def _benches():
+    """The bench plumbing, imported as the bench scripts import it."""
+    import sys
+
+    folder = str(ROOT / "benches")
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    import cell as cell_bench
+    import common
+
+    return common, cell_bench
+
+
+def table_deck(corner, period, windows, data_file, supply=None):
+    """Tap driver from a 1 kohm source, two cells and the tap loads of the cell bench; cell 2 is tabled.
+
+    Tap 2 carries a cell input replica, a spine root with its branch, a detector ref pin and clk pin
+    and a divider pin, and cell 2's own local buffer, the six loads of every tap. supply is the
+    window whose code is held while vddc drops by SUPPLY_DROP.
+    """
+    common, cell_bench = _benches()
+    vdd = corner["vdd"]
+    last = windows[-1]["measured"] + 1
+    stop = float(f"{FIRST_EDGE + (last + 1.2) * period:.4e}")
+    _check_leaves(corner["netlist"])
+
+    # change cell 1's code inputs just after the input's falling edge before each window
+    change_times = [FIRST_EDGE + (window["first"] - 1) * period + 0.52 * period for window in windows]
+    sources = []
+    for index, name in enumerate(CODE_NAMES):
+        levels = [cell_bench.bits_of(*window["code"])[index] for window in windows]
+        sources.append(cell_bench.pwl_source(name, name, levels, change_times, vdd))
+        sources.append(f"Cw_{name} {name} vss {{0.15f*cscale*wload}}")
+
+    # lower vddc over one period before the supply window's measured edge less SUPPLY_PERIODS
+    rail = f"0 0 {cell_bench.RAMP:.3e} {{vdd}}"
+    if supply is not None:
+        start = FIRST_EDGE + (supply["measured"] - SUPPLY_PERIODS) * period
+        rail += f" {start:.4e} {{vdd}} {start + period:.4e} {{vdd*{1 - SUPPLY_DROP}}}"
+    loads = []
+    for tap in range(3):
+        loads += cell_bench.tap_loads(tap)
+    qa = " ".join(f"qa{k}" for k in range(12))
+    qb = " ".join(f"qb{k}" for k in range(12))
+    saved = ["tap0", "tap1", "tap2"] + [f"qa{k}" for k in range(12)] + [f"qb{k}" for k in range(12)]
+    text = f"""* Delay tables, corner {corner['name']}
+{common.includes(corner, UPPER_LEVELS)}
+
+* supply, ramped because the flops and capacitor bits have no unique operating point
+Vdd vddc vss pwl({rail})
+Vss vss 0 0
+
+* clock source, inverted by the tap driver
+Vsrc src vss pulse({{vdd}} 0 {FIRST_EDGE - cell_bench.SOURCE_EDGE:.4e} {cell_bench.SOURCE_EDGE:.4e} \
+{cell_bench.SOURCE_EDGE:.4e} {period / 2 - cell_bench.SOURCE_EDGE:.4e} {period:.4e})
+Rsrc src drv {{1k*rscale}}
+Cw_drv drv vss {{0.15f*cscale*wload}}
+Xdrv drv tap0 vddc vss tapdrv
+
+* code for cell 1
+{chr(10).join(sources)}
+
+* two cells, the second one tabled
+X1 tap0 tap1 vddc {' '.join(CODE_NAMES)} {qa} vddc vss dcell
+X2 tap1 tap2 vddc {qa} {qb} vddc vss dcell
+Xin2 tap2 vddc vss cellin
+
+* detector pins, each tap on one ref pin and one clk pin, latches transparent
+Xpd1 tap1 tap0 vddc late1 vddc vss pd
+Xpd2 tap2 tap1 vddc late2 vddc vss pd
+Xpd0 tap0 tap2 vddc late0 vddc vss pd
+
+* other tap loads
+{chr(10).join(loads)}
+
+.options method=trap {cell_bench.SOLVER_OPTIONS}
+.tran 1p {stop:.4e} 0 {cell_bench.MAX_STEP:.3e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+{common.ACCOUNTING}
+wrdata {data_file} {' '.join(f'v({net})' for net in saved)}
+.endc
+.end
+"""
+    changes = [(0.0, windows[0]["code"], windows[0]["code"])]
+    changes += [(moment, before["code"], window["code"])
+                for moment, before, window in zip(change_times[1:], windows, windows[1:])
+                if before["code"] != window["code"]]
+    return text, {"stop": stop, "saved": saved, "changes": changes}
+
+
+def _check_leaves(netlist):
+    """Fail when the bench's netlist lacks a leaf block of the tap loads."""
+    import re
+
+    text = Path(netlist).read_text(errors="replace")
+    missing = [name for name in ("pd", "root") if not re.search(rf"(?im)^\s*\.subckt\s+{name}\s", text)]
+    if missing:
+        raise MeasureError(f"the netlist {netlist} lacks {', '.join(missing)}; list them in the bench's cells")
+
+
+def slew_deck(corner, period, data_file):
+    """The receiver from a 200 mVpp 50 ohm source, tap 0 with its six loads.
+
+    The pad starts at its mean level, so the receiver's bias starts near where it settles. A tap
+    driver a quarter period early stands in for the neighbouring tap on the detector pins.
+    """
+    common, cell_bench = _benches()
+    half, edge = SOURCE_VPP / 2, 10e-12
+    points = [(0, 0), (edge, -half), (period / 2 - edge, -half), (period / 2 + edge, half),
+              (period - edge, half), (period + edge, -half)]
+    pad = " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
+    stop = SLEW_PERIODS * period
+    return f"""* Tap 0 slew, corner {corner['name']}
+{common.includes(corner, ['rx'])}
+
+* supply and forwarded clock
+Vdd vddc vss {{vdd}}
+Vss vss 0 0
+Vsrc src vss pwl({pad} r={edge:.6e})
+Rsrc src pad 50
+
+* receiver and the tap before it
+Xrx pad tap0 vddc vss rx
+Vnear near vss pulse({{vdd}} 0 {period / 2:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})
+Xnear near tapq vddc vss tapdrv
+
+* tap 0 loads: cell input, detector pins, spine root, divider pin and local buffer
+Xin0 tap0 vddc vss cellin
+Xpda tap0 tapq vddc lata vddc vss pd
+Xpdb tapq tap0 vddc latb vddc vss pd
+{chr(10).join(cell_bench.tap_loads(0))}
+
+.options method=trap {cell_bench.SOLVER_OPTIONS}
+.tran 1p {stop:.4e} 0 {cell_bench.MAX_STEP:.3e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+{common.ACCOUNTING}
+wrdata {data_file} v(tap0)
+.endc
+.end
+""", stop
+
+
+def _run(corner, folder, name, text, stop, log):
+    common, _ = _benches()
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    output, cpu = common.ngspice(deck, folder / f"{name}.log", stop=stop)
+    points = common.time_points(output)
+    log.append(f"{name}: {cpu:.0f} CPU s, {points} time points, {stop * 1e9:.2f} ns")
+    common.progress(log[-1])
+    return cpu
+
+
+def _delays(folder, name, saved, windows, period, vdd):
+    from model.cell import cell_delays
+    from model.measure import load_wrdata
+
+    time, vectors = load_wrdata(folder / f"{name}.txt", [f"v({net})" for net in saved])
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    waves = {net: vectors[f"v({net})"][keep] for net in saved}
+    time = time[keep]
+    results, _ = cell_delays(time, waves, windows, FIRST_EDGE, period, vdd)
+    return time, waves, {code: entry[2] for code, entry in results.items()}
+
+
+def make(corner, period, folder, purpose, generator, log, periods=None):
+    """Measure the tables at the corner and write tables.json in folder; return the table and CPU seconds.
+
+    purpose is "search" (fine tables where a cold start locks), "preset" (the code nearest fine 64
+    and its neighbour) or "span" (every code that holds lock at one of periods).
+    """
+    from model.cell import clock_to_select
+    from model.loop import rise_slews
+
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    cpu = 0.0
+    if corner["name"] not in DETECTOR:
+        raise MeasureError(f"no detector offset is recorded for corner {corner['name']}")
+    offset, sensitivity = DETECTOR[corner["name"]]
+
+    # Coarse table at fine 64, and the fine span at one short code
+    codes = [(SPAN_COARSE, 0), (SPAN_COARSE, 127), (SPAN_COARSE, COARSE_FINE)]
+    codes += [(c, COARSE_FINE) for c in range(COARSE_CODES) if c != SPAN_COARSE]
+    windows, _ = schedule(codes, period)
+    text, run = table_deck(corner, period, windows, "coarse.txt")
+    cpu += _run(corner, folder, "coarse", text, run["stop"], log)
+    time, waves, coarse = _delays(folder, "coarse", run["saved"], windows, period, vdd)
+    select = [clock_to_select(time, waves, run["changes"][1:], period, vdd)]
+    span = {f: sum(coarse[(SPAN_COARSE, f)]) / 2 for f in (0, 127, COARSE_FINE)}
+    below, above = span[COARSE_FINE] - span[0], span[127] - span[COARSE_FINE]
+    rise = [coarse[(c, COARSE_FINE)][0] for c in range(COARSE_CODES)]
+    fall = [coarse[(c, COARSE_FINE)][1] for c in range(COARSE_CODES)]
+    if purpose == "search":
+        chosen = search_lock(rise, fall, below, period)
+    elif purpose == "preset":
+        chosen = around_lock(rise, fall, period)
+    elif purpose == "span":
+        chosen = lock_span(rise, fall, below, above, periods)
+    else:
+        raise MeasureError(f"unknown table purpose {purpose!r}")
+    log.append(f"fine span at coarse {SPAN_COARSE}: {below * 1e12:.2f} ps below fine 64, {above * 1e12:.2f} ps "
+               f"above; fine tables at coarse {', '.join(map(str, chosen))}")
+    common, _ = _benches()
+    common.progress(log[-1])
+
+    # Fine tables, then the supply step at the first table's fine 64
+    codes = [(c, f) for c in chosen for f in FINE_CODES]
+    windows, _ = schedule(codes, period)
+    hold = windows[-1]["measured"] + 1
+    supply = {"code": (chosen[0], COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
+    nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
+    text, run = table_deck(corner, period, windows + [supply], "fine.txt", supply=supply)
+    cpu += _run(corner, folder, "fine", text, run["stop"], log)
+    time, waves, fine = _delays(folder, "fine", run["saved"], windows, period, vdd)
+    _, _, held = _delays(folder, "fine", run["saved"], [nominal], period, vdd)
+    _, _, lowered = _delays(folder, "fine", run["saved"], [supply], period, vdd)
+    select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
+    code = supply["code"]
+    supply_ratio = supply_sensitivity(sum(held[code]), sum(lowered[code]), SUPPLY_DROP)
+
+    # Tap 0 with the receiver
+    text, stop = slew_deck(corner, period, "slew.txt")
+    cpu += _run(corner, folder, "slew", text, stop, log)
+    from model.measure import load_wrdata
+
+    slew_time, slew_waves = load_wrdata(folder / "slew.txt", ["v(tap0)"])
+    keep = np.concatenate(([True], np.diff(slew_time) > 0))
+    at, slews = rise_slews(slew_time[keep], slew_waves["v(tap0)"][keep], vdd)
+    tail = slews[at > stop - 6 * period]
+    if tail.size < 4:
+        raise MeasureError(f"only {tail.size} tap 0 rises in the last 6 periods of the slew run")
+    tap0_slew = float(np.mean(tail))
+
+    # Tap 2, as tap 4, at the fine code nearest the crossing
+    table = build(_info(corner, period, generator),
+                  {c: coarse[(c, COARSE_FINE)] for c in range(COARSE_CODES)},
+                  {c: {f: fine[(c, f)] for f in FINE_CODES} for c in chosen},
+                  (-offset, DETECTOR_WINDOW), 0.0, supply_ratio, max(select))
+    period_ps = period * 1e12
+    errors = {(c, f): line_error(table, c, f, period_ps) for c in chosen for f in FINE_CODES}
+    nearest = min(errors, key=lambda key: abs(errors[key] - table["detector"]["offset_ps"]))
+    window = next(entry for entry in windows if entry["code"] == nearest)
+    moment = FIRST_EDGE + window["measured"] * period
+    at, slews = rise_slews(time, waves["tap2"], vdd)
+    picked = slews[(at > moment) & (at < moment + period)]
+    if picked.size != 1:
+        raise MeasureError(f"{picked.size} tap 2 rises in the window of code {nearest}")
+    tap4_slew = float(picked[0])
+    table["slew_offset_ps"] = round(slew_offset(sensitivity, tap0_slew, tap4_slew) * 1e12, 4)
+    check(table)
+    log.append(f"slews: tap 0 {tap0_slew * 1e12:.2f} ps (receiver), tap 4 as tap 2 {tap4_slew * 1e12:.2f} ps at "
+               f"coarse {nearest[0]} fine {nearest[1]}; slew offset {table['slew_offset_ps']:+.3f} ps "
+               f"({sensitivity:.2f} ps/ps)")
+    log.append(f"supply: {supply_ratio:.3f} %/% at coarse {code[0]} fine {code[1]} for a {SUPPLY_DROP:.0%} drop; "
+               f"clock to select {table['retime_ps']:.2f} ps")
+    for c in chosen:
+        log.append(f"coarse {c}: fine 64 in the coarse run {sum(coarse[(c, COARSE_FINE)]) * 5e11:.3f} ps, "
+                   f"in the fine run {sum(fine[(c, COARSE_FINE)]) * 5e11:.3f} ps (mean of rise and fall)")
+    for line in log[-3 - len(chosen):]:
+        common.progress(line)
+    write(folder / "tables.json", table)
+    return table, cpu
+
+
+def _info(corner, period, generator):
+    return {"generator": generator, "corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
+            "fclk_hz": 1 / period}

@@ -9,13 +9,19 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import BenchError, environment, progress, run_bench  # noqa: E402
+from common import ROOT, BenchError, environment, progress, run_bench  # noqa: E402
 
-import loop as transistors  # noqa: E402
-
+# Import the model package before the loop bench, which puts benches/ first on the path again
 from model import loop as measure  # noqa: E402
 from model import tables  # noqa: E402
 from model.agreement import settled_error, trajectory_error  # noqa: E402
+
+import loop as transistors  # noqa: E402
+
+# Put the root ahead of benches/ again, since the model runs' Python inherits this path
+while str(ROOT) in sys.path:
+    sys.path.remove(str(ROOT))
+sys.path.insert(0, str(ROOT))
 
 MODEL_FCLK = 2.0e9
 LOOP_FCLK = 2.5e9

@@ -1,0 +1,203 @@
+"""Delay table and model agreement tests"""
+
+import json
+
+import numpy as np
+import pytest
+
+from model import tables
+from model.agreement import settled_error, trajectory_error
+from model.measure import MeasureError
+
+PS = 1e-12
+PERIOD = 400 * PS
+
+
+def linear_table(unit=6.0, lsb=0.25, zero=70.0, coarse_codes=(4, 5)):
+    """A table whose cell delay is zero + unit c + lsb (f - 64) ps, equal rise and fall."""
+    delays = [zero + unit * c for c in range(32)]
+    fine = []
+    for c in coarse_codes:
+        codes = list(tables.FINE_CODES)
+        values = [zero + unit * c + lsb * (f - 64) for f in codes]
+        fine.append({"coarse": c, "codes": codes, "rise_ps": list(values), "fall_ps": list(values)})
+    return {"generator": "test", "corner": "tt", "vdd": 0.7, "temp": 25.0, "fclk_hz": 2.5e9,
+            "coarse": {"fine": 64, "codes": list(range(32)), "rise_ps": delays, "fall_ps": list(delays)},
+            "fine": fine, "detector": {"offset_ps": 0.0, "window_ps": 0.1}, "slew_offset_ps": 0.0,
+            "supply_pct_per_pct": 1.3, "retime_ps": 36.5}
+
+
+# schedule
+
+def test_schedule_gives_long_codes_and_their_successors_two_periods():
+    windows, end = tables.schedule([(0, 64), (1, 64), (20, 64), (2, 64)], PERIOD)
+    assert [window["measured"] - window["first"] for window in windows] == [0, 0, 1, 1]
+    assert windows[0]["first"] == 3
+    assert end == 3 + 1 + 1 + 2 + 2
+
+
+def test_schedule_rejects_no_codes():
+    with pytest.raises(MeasureError):
+        tables.schedule([], PERIOD)
+
+
+# choice of the fine tables
+
+def test_around_lock_picks_the_code_nearest_one_period_and_the_side_of_the_lock():
+    delays = [70 * PS + 6 * PS * c for c in range(32)]
+    # line at coarse 5 is 400 ps exactly, so the lock sits at fine 64 and the table below is used
+    assert tables.around_lock(delays, delays, PERIOD) == [5, 6]
+    # a period a little shorter puts the lock below fine 64 at coarse 5
+    assert tables.around_lock(delays, delays, 398 * PS) == [4, 5]
+    assert tables.around_lock(delays, delays, 403 * PS) == [5, 6]
+
+
+def test_search_lock_is_the_last_short_code_at_fine_zero_and_the_one_below():
+    delays = [70 * PS + 6 * PS * c for c in range(32)]
+    # fine 0 is 16 ps shorter: line 4 (54 + 6 c) ps is under 400 ps up to c = 7
+    assert tables.search_lock(delays, delays, 16 * PS, PERIOD) == [6, 7]
+    with pytest.raises(MeasureError):
+        tables.search_lock(delays, delays, 16 * PS, 100 * PS)
+
+
+def test_lock_span_covers_both_periods():
+    delays = [70 * PS + 6 * PS * c for c in range(32)]
+    codes = tables.lock_span(delays, delays, 16 * PS, 16 * PS, [400 * PS, 500 * PS])
+    # 4 (d - 16) <= 500 gives c <= 11.8, 4 (d + 16) >= 400 gives c >= 2.3
+    assert codes == list(range(3, 12))
+    # the order of the periods does not matter
+    assert tables.lock_span(delays, delays, 16 * PS, 16 * PS, [500 * PS, 400 * PS]) == codes
+
+
+def test_coarse_delays_of_the_wrong_length_fail():
+    with pytest.raises(MeasureError):
+        tables.around_lock([1 * PS] * 31, [1 * PS] * 31, PERIOD)
+
+
+# supply and slew
+
+def test_supply_sensitivity_is_positive_for_a_slower_line_at_lower_supply():
+    assert tables.supply_sensitivity(100 * PS, 102.6 * PS, 0.02) == pytest.approx(1.3)
+    assert tables.supply_sensitivity(100 * PS, 97.4 * PS, 0.02) == pytest.approx(-1.3)
+
+
+def test_slew_offset_is_positive_when_tap4_is_slower():
+    assert tables.slew_offset(0.4, 8 * PS, 10 * PS) == pytest.approx(0.8 * PS)
+    assert tables.slew_offset(0.4, 10 * PS, 8 * PS) == pytest.approx(-0.8 * PS)
+    with pytest.raises(MeasureError):
+        tables.slew_offset(-0.4, 8 * PS, 10 * PS)
+
+
+# building and checking
+
+def test_build_writes_ps_and_checks():
+    coarse = {c: (70 * PS + c * PS, 71 * PS + c * PS) for c in range(32)}
+    fine = {5: {f: (75 * PS + f * 0.2 * PS, 76 * PS + f * 0.2 * PS) for f in tables.FINE_CODES}}
+    info = {"generator": "test", "corner": "tt", "vdd": 0.7, "temp": 25, "fclk_hz": 2.5e9}
+    table = tables.build(info, coarse, fine, (0.02 * PS, 0.1 * PS), 0.3 * PS, 1.3, 36.5 * PS)
+    assert table["coarse"]["rise_ps"][3] == pytest.approx(73.0)
+    assert table["coarse"]["fall_ps"][3] == pytest.approx(74.0)
+    assert table["fine"][0]["codes"][-1] == 127
+    assert table["detector"]["offset_ps"] == pytest.approx(0.02)
+    assert table["retime_ps"] == pytest.approx(36.5)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.pop("retime_ps"),
+    lambda t: t["coarse"]["rise_ps"].pop(),
+    lambda t: t["fine"][0]["codes"].reverse(),
+    lambda t: t["fine"][0]["fall_ps"].__setitem__(3, 0.0),
+    lambda t: t["coarse"]["fall_ps"].__setitem__(7, -1.0),
+    lambda t: t["detector"].pop("window_ps"),
+    lambda t: t.__setitem__("fine", []),
+])
+def test_check_rejects_a_garbled_table(garble):
+    table = linear_table()
+    tables.check(table)
+    garble(table)
+    with pytest.raises(ValueError):
+        tables.check(table)
+
+
+def test_load_rejects_a_file_that_is_not_json(tmp_path):
+    path = tmp_path / "tables.json"
+    path.write_text("{ coarse: ")
+    with pytest.raises(ValueError):
+        tables.load(path)
+    path.write_text(json.dumps(linear_table()))
+    assert tables.load(path)["corner"] == "tt"
+
+
+# reading the table back
+
+def test_cell_delay_takes_the_nearest_fine_table_and_the_lower_on_a_tie():
+    table = linear_table(coarse_codes=(4, 6))
+    # both tables have a lsb of 0.25 ps, so make the upper one steeper to tell them apart
+    table["fine"][1]["rise_ps"] = [70 + 36 + 0.5 * (f - 64) for f in tables.FINE_CODES]
+    assert tables.cell_delay(table, 5, 68) == pytest.approx(100 + 0.25 * 4)
+    assert tables.cell_delay(table, 6, 68) == pytest.approx(106 + 0.5 * 4)
+    assert tables.cell_delay(table, 4, 62) == pytest.approx(94 - 0.25 * 2)
+
+
+def test_crossing_and_preset_from_a_linear_table():
+    table = linear_table()
+    # line at coarse 5 fine f is 4 (100 + 0.25 (f - 64)) = 400 + (f - 64) ps
+    assert tables.crossing(table, 5, 400.0) == pytest.approx(64.0)
+    table["detector"]["offset_ps"] = 2.0
+    assert tables.crossing(table, 5, 400.0) == pytest.approx(66.0)
+    table["slew_offset_ps"] = 0.5
+    assert tables.crossing(table, 5, 400.0) == pytest.approx(65.5)
+    found = tables.preset(table, 400.0)
+    assert found["coarse"] == 5
+    # a coarse step is 6 ps, 24 LSB of 0.25 ps, and coarse 4 crosses 24 codes higher
+    assert found["step"] == pytest.approx(24.0)
+    assert found["other_crossing"] == pytest.approx(89.5)
+
+
+def test_crossing_outside_the_fine_range_fails():
+    with pytest.raises(MeasureError):
+        tables.crossing(linear_table(), 5, 300.0)
+
+
+# agreement
+
+def rows(coarse, fine, errors):
+    return [{"cycle": n, "time_ns": 5.6 + 3.2 * n, "coarse": c, "fine": f, "late": 0, "lock": 0, "error_ps": e}
+            for n, (c, f, e) in enumerate(zip(coarse, fine, errors))]
+
+
+def test_trajectory_error_is_the_largest_code_difference_over_the_phase_step():
+    transistor = {"coarse": [5, 5, 5, 5], "fine": [42, 46, 50, 49]}
+    model = rows([5, 5, 5, 5], [42, 46, 48, 49], [0, 0, 0, 0])
+    pct, worst = trajectory_error(transistor, model, 34, 0.85, 5.1)
+    assert worst == {"cycle": 2, "difference": 2.0}
+    assert pct == pytest.approx(2 * 0.85 / 5.1 * 100)
+    # the model ahead instead of behind gives the same figure
+    swapped = rows([5, 5, 5, 5], [42, 46, 52, 49], [0, 0, 0, 0])
+    assert trajectory_error(transistor, swapped, 34, 0.85, 5.1)[0] == pytest.approx(pct)
+
+
+def test_trajectory_error_counts_a_coarse_move_as_a_step():
+    transistor = {"coarse": [5, 5], "fine": [42, 46]}
+    model = rows([5, 4], [42, 46 + 34], [0, 0])
+    assert trajectory_error(transistor, model, 34, 0.85, 5.1)[0] == pytest.approx(0.0)
+    model = rows([5, 4], [42, 46], [0, 0])
+    assert trajectory_error(transistor, model, 34, 0.85, 5.1)[1]["difference"] == pytest.approx(34.0)
+
+
+def test_trajectory_error_fails_on_a_missing_cycle():
+    transistor = {"coarse": [5, 5, 5], "fine": [42, 46, 50]}
+    with pytest.raises(MeasureError):
+        trajectory_error(transistor, rows([5, 5], [42, 46], [0, 0]), 34, 0.85, 5.1)
+    with pytest.raises(MeasureError):
+        trajectory_error(transistor, rows([5, 5, 5], [42, 46, 50], [0, 0, 0]), 34, 0.85, 0.0)
+
+
+def test_settled_error_compares_the_means_of_the_judged_cycles():
+    model = rows([5] * 6, [40, 41, 47, 48, 47, 48], [9, 9, -1.0, 0.2, -1.0, 0.2])
+    found = settled_error(-0.6, model, 2, 6, 5.0)
+    assert found["model_ps"] == pytest.approx(-0.4)
+    assert found["pct"] == pytest.approx(4.0)
+    assert settled_error(-0.2, model, 2, 6, 5.0)["pct"] == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        settled_error(-0.6, model, 6, 6, 5.0)

@@ -5,7 +5,7 @@ CONFIG = signoff/outquad.toml
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup test pytest signoff lock cell power lanes jitter blocks clean
+.PHONY: setup test pytest signoff lock cell power lanes jitter model tables blocks clean
 
 # Install the Python packages
 setup:
@@ -37,6 +37,13 @@ lanes: setup
 
 jitter: setup
 	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
+
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Remake the logic bench's delay tables in tests/cases, one model bench run a corner
+tables: setup
+	for corner in tt ss ff; do OUTQUAD_TABLES_OUT=$(CURDIR)/tests/cases $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; done
 
 # Check the receiver, detector, divider and spine on their own, at every corner
 blocks: setup

@@ -93,6 +93,30 @@ In the loop bench the wrapper presets the logic in tracking with its step calibr
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
+## Model against transistors
+
+The edge model (`model/edge.py`) propagates every reference edge through the four cells at the codes they hold, using delay tables measured on the schematic at the corner, and closes the loop through the RTL in Icarus under cocotb (`model/run.py`). The tables come from `model/tables.py`, which runs three short decks through the corner's header and netlist:
+
+| Run | Contents | What it gives |
+|---|---|---|
+| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 4 | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
+| fine | The same circuit, fine codes 0 to 124 in steps of 4 and 127 at two or more coarse codes, then vddc lowered by 2 % at one code | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity |
+| slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
+
+Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The detector's offset and slew sensitivity are taken from the detector block check (`benches/blocks/pd.py`, schematic) rather than measured in these runs, and its metastable window is set to the 0.1 ps skew step of that check, which showed one clean flip. The slew offset is the slew sensitivity times the amount by which tap 4 is slower than tap 0.
+
+The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`. The `loop` bench takes the tables at 2.5 GHz with fine tables at the coarse code whose crossing lies nearest fine 64 and its neighbour, places the preset 6 LSB below the first late code that the tables predict, with STEP set to the tabled coarse step, closes the loop on transistors, and then runs the model from the same preset for the same number of logic cycles. It compares the two on a common scale:
+
+| Figure | Definition |
+|---|---|
+| Phase step | The distance of the preset from the tabled crossing, in ps (crossing minus preset fine code, times the line's LSB at the preset coarse code) |
+| trajectory_error_pct | The largest difference over the run of the line code (coarse x STEP + fine, in LSB) between the model and the transistors, times the line LSB, in % of the phase step |
+| settled_phase_error_pct | The difference of the mean line errors of the model and the transistors over the last two dither periods (the cycles that `locked` is judged on), in % of the phase step |
+
+Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 17 % of a 6 LSB step.
+
+The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, which carry fine tables at every coarse code that can hold lock from 2.0 to 2.5 GHz at the corner. To remake them, run `make tables`, which runs the model bench at each corner with `OUTQUAD_TABLES_OUT` set and copies each table into `tests/cases/`. Each file names the run that made it in its `generator` field.
+
 ## Getting started
 
 You need the machine's tools on the PATH: ngspice 45 with the XSPICE code models and its Icarus co-simulation library (`ivlng`), Icarus Verilog 13, Python 3.11 with pip, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.

@@ -27,13 +27,20 @@ KEYS = ["generator", "corner", "vdd", "temp", "fclk_hz", "coarse", "fine", "dete
 def long_code(code, period):
     """True when a code's cell delay may pass half a period less the clock to select.
 
-    The bound takes 75 ps plus 10 ps a coarse step and 60 ps clock to select, as the cell bench
-    does, which covers the slow corner.
+    The bound takes 90 ps plus 10 ps a coarse step and 0.25 ps a fine code, and 60 ps clock to
+    select, which covers the slow corner.
     """
-    return code[0] >= int((period / 2 - 135e-12) / 10e-12)
+    return 90e-12 + 10e-12 * code[0] + 0.25e-12 * code[1] + 60e-12 > period / 2
 
 
-def schedule(codes, period, warmup=3):
+def measured_long(delays, select, margin=15e-12):
+    """A long_code test from measured cell delays by code and the measured clock to select."""
+    def test(code, period):
+        return delays(code) + select + margin > period / 2
+    return test
+
+
+def schedule(codes, period, warmup=3, long=long_code):
     """Input edge of each code window: the first one and the one measured.
 
     A window takes two periods when its own code or the one before it is long, because the first
@@ -43,7 +50,7 @@ def schedule(codes, period, warmup=3):
         raise MeasureError("no codes to schedule")
     windows, edge, before = [], warmup, None
     for code in codes:
-        count = 2 if long_code(code, period) or (before is not None and long_code(before, period)) else 1
+        count = 2 if long(code, period) or (before is not None and long(before, period)) else 1
         windows.append({"code": tuple(code), "first": edge, "measured": edge + count - 1})
         edge += count
         before = code
@@ -263,7 +270,7 @@ def preset(table, period_ps):
 
 ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
-SPAN_COARSE = 4
+SPAN_COARSE = 0
 SUPPLY_DROP = 0.02
 SUPPLY_PERIODS = 3
 SLEW_PERIODS = 16
@@ -485,8 +492,12 @@ def make(corner, period, folder, purpose, generator, log, periods=None):
     common.progress(log[-1])
 
     # Fine tables, then the supply step at the first table's fine 64
+    def estimate(code):
+        middle = sum(coarse[(code[0], COARSE_FINE)]) / 2
+        return middle + (code[1] - COARSE_FINE) * (below if code[1] < COARSE_FINE else above) / 64
+
     codes = [(c, f) for c in chosen for f in FINE_CODES]
-    windows, _ = schedule(codes, period)
+    windows, _ = schedule(codes, period, long=measured_long(estimate, select[0]))
     hold = windows[-1]["measured"] + 1
     supply = {"code": (chosen[0], COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
     nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}

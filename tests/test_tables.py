@@ -36,6 +36,19 @@ def test_schedule_gives_long_codes_and_their_successors_two_periods():
     assert end == 3 + 1 + 1 + 2 + 2
 
 
+def test_long_code_counts_the_fine_code():
+    # 90 + 40 + 0.25 f + 60 ps against 200 ps at 2.5 GHz
+    assert not tables.long_code((4, 0), PERIOD)
+    assert tables.long_code((4, 127), PERIOD)
+    assert tables.long_code((3, 64), 1 / 2.0e9) is False
+
+
+def test_measured_long_uses_the_delays_and_clock_to_select():
+    test = tables.measured_long(lambda code: 100 * PS + code[1] * PS, 40 * PS)
+    assert not test((0, 44), PERIOD)
+    assert test((0, 46), PERIOD)
+
+
 def test_schedule_rejects_no_codes():
     with pytest.raises(MeasureError):
         tables.schedule([], PERIOD)

@@ -11,6 +11,7 @@ from model.measure import MeasureError, _increasing, _number, _vector
 COARSE_CODES = 32
 COARSE_FINE = 64
 FINE_CODES = list(range(0, 128, 4)) + [127]
+SPAN_CODES = list(range(0, 128, 8)) + [127]
 CELLS = 4
 
 # Detector offset and its shift for each ps that the clk tap (tap 4) is slower than the ref tap
@@ -496,7 +497,9 @@ def make(corner, period, folder, purpose, generator, log, periods=None):
         middle = sum(coarse[(code[0], COARSE_FINE)]) / 2
         return middle + (code[1] - COARSE_FINE) * (below if code[1] < COARSE_FINE else above) / 64
 
-    codes = [(c, f) for c in chosen for f in FINE_CODES]
+    # The span tables step by 8 codes, which keeps their run near the length of two tables by 4
+    fine_codes = SPAN_CODES if purpose == "span" else FINE_CODES
+    codes = [(c, f) for c in chosen for f in fine_codes]
     windows, _ = schedule(codes, period, long=measured_long(estimate, select[0]))
     hold = windows[-1]["measured"] + 1
     supply = {"code": (chosen[0], COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
@@ -526,10 +529,10 @@ def make(corner, period, folder, purpose, generator, log, periods=None):
     # Tap 2, as tap 4, at the fine code nearest the crossing
     table = build(_info(corner, period, generator),
                   {c: coarse[(c, COARSE_FINE)] for c in range(COARSE_CODES)},
-                  {c: {f: fine[(c, f)] for f in FINE_CODES} for c in chosen},
+                  {c: {f: fine[(c, f)] for f in fine_codes} for c in chosen},
                   (-offset, DETECTOR_WINDOW), 0.0, supply_ratio, max(select))
     period_ps = period * 1e12
-    errors = {(c, f): line_error(table, c, f, period_ps) for c in chosen for f in FINE_CODES}
+    errors = {(c, f): line_error(table, c, f, period_ps) for c in chosen for f in fine_codes}
     nearest = min(errors, key=lambda key: abs(errors[key] - table["detector"]["offset_ps"]))
     window = next(entry for entry in windows if entry["code"] == nearest)
     moment = FIRST_EDGE + window["measured"] * period

@@ -23,8 +23,6 @@ BRANCH_FF = 20.0
 SUPPLY_RAMP = 200e-12
 SETTLE_PERIODS = 14
 PROBE_HOLD = 3
-LOOP_STEP = 2.5e-12
-LOOP_OPTIONS = "abstol=1e-10 vntol=1e-5"
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "line", "rx", "div8", "core"]
 PROBE_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "rx"]
@@ -92,14 +90,10 @@ Xdl0 tap0 dl0 vddc 0 ckbuf
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(3)) + "\n"
 
 
-def transient(stop, data_file, nets, step=None):
-    """The transient from the supply ramp, and the waveforms it keeps.
-
-    With step given, the maximum step is that and the tolerances are the cell bench's.
-    """
-    options = f"method=trap {LOOP_OPTIONS}" if step else "method=trap"
-    return f""".options {options}
-.tran {(step or 2e-12) * 1e12:g}p {stop:.6e} uic
+def transient(stop, data_file, nets):
+    """The transient from the supply ramp, and the waveforms it keeps."""
+    return f""".options method=trap
+.tran 2p {stop:.6e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -236,7 +230,7 @@ Alogic [clkg lated] [{digital}] logic
 Adac [{digital}] [{analog}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
-{transient(loop_stop(period), "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES], LOOP_STEP)}"""
+{transient(loop_stop(period), "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES])}"""
 
 
 def compile_logic(folder, coarse, fine, step):

@@ -303,7 +303,7 @@ def table_deck(corner, period, windows, data_file, supply=None):
     common, cell_bench = _benches()
     vdd = corner["vdd"]
     last = windows[-1]["measured"] + 1
-    stop = float(f"{FIRST_EDGE + (last + 1.2) * period:.4e}")
+    stop = float(f"{FIRST_EDGE + (last + 2.2) * period:.4e}")
     _check_leaves(corner["netlist"])
 
     # change cell 1's code inputs just after the input's falling edge before each window
@@ -415,8 +415,10 @@ Xpda tap0 tapq vddc lata vddc vss pd
 Xpdb tapq tap0 vddc latb vddc vss pd
 {chr(10).join(cell_bench.tap_loads(0))}
 
-.options method=trap {cell_bench.SOLVER_OPTIONS}
-.tran 1p {stop:.4e} 0 {cell_bench.MAX_STEP:.3e} uic
+* The receiver needs the loop's 2 ps step and default tolerances: at ff the cell bench's
+* 2.5 ps and looser tolerances stopped on a time step too small at the pad.
+.options method=trap
+.tran 2p {stop:.4e} uic
 .control
 set wr_singlescale
 set wr_vecnames

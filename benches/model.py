@@ -70,7 +70,7 @@ def model_main():
     # Take the tables at the corner
     span_folder = os.environ.get(SPAN_VARIABLE)
     if span_folder:
-        generator = (f"benches/model.py by make tables (signoff sim), bench model, corner {corner['name']}, "
+        generator = (f"benches/model.py with OUTQUAD_TABLES_OUT set, as make tables runs it, under signoff sim, bench model, corner {corner['name']}, "
                      f"{fclk / 1e9:g} GHz, fine tables at every code that holds lock from 2.0 to 2.5 GHz, schematic")
         table, cpu_tables = tables.make(corner, period, folder, "span", generator, log,
                                         periods=[1 / frequency for frequency in SPAN_FCLK])

@@ -86,17 +86,16 @@ def search_lock(coarse_rise, coarse_fall, below, period):
     return [max(last - 1, 0), last] if last > 0 else [0, 1]
 
 
-def lock_span(coarse_rise, coarse_fall, below, above, periods):
-    """Every coarse code at which some fine code puts the line at one of the periods, in order."""
-    delays = _cell_delays(coarse_rise, coarse_fall)
-    below = _number(below, "fine span below 64", positive=True)
-    above = _number(above, "fine span above 64", positive=True)
+def lock_span(coarse_rise, coarse_fall, below, periods):
+    """Every coarse code that a cold start locks at from the shortest to the longest of periods.
+
+    That is the search's hand-over code at each period and the code below it, where calibration
+    moves the lock.
+    """
     shortest, longest = min(periods), max(periods)
-    codes = [c for c in range(COARSE_CODES)
-             if CELLS * (delays[c] - below) <= longest and CELLS * (delays[c] + above) >= shortest]
-    if not codes:
-        raise MeasureError("no coarse code can hold lock over the periods")
-    return codes
+    low = search_lock(coarse_rise, coarse_fall, below, shortest)[0]
+    high = search_lock(coarse_rise, coarse_fall, below, longest)[1]
+    return list(range(low, high + 1))
 
 
 def _cell_delays(rise, fall):
@@ -486,7 +485,7 @@ def make(corner, period, folder, purpose, generator, log, periods=None):
     elif purpose == "preset":
         chosen = around_lock(rise, fall, period)
     elif purpose == "span":
-        chosen = lock_span(rise, fall, below, above, periods)
+        chosen = lock_span(rise, fall, below, periods)
     else:
         raise MeasureError(f"unknown table purpose {purpose!r}")
     log.append(f"fine span at coarse {SPAN_COARSE}: {below * 1e12:.2f} ps below fine 64, {above * 1e12:.2f} ps "

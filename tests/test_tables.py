@@ -73,13 +73,13 @@ def test_search_lock_is_the_last_short_code_at_fine_zero_and_the_one_below():
         tables.search_lock(delays, delays, 16 * PS, 100 * PS)
 
 
-def test_lock_span_covers_both_periods():
+def test_lock_span_runs_from_the_short_period_search_code_less_one_to_the_long_one():
     delays = [70 * PS + 6 * PS * c for c in range(32)]
-    codes = tables.lock_span(delays, delays, 16 * PS, 16 * PS, [400 * PS, 500 * PS])
-    # 4 (d - 16) <= 500 gives c <= 11.8, 4 (d + 16) >= 400 gives c >= 2.3
-    assert codes == list(range(3, 12))
+    # hand-over codes: 4 (54 + 6 c) < 400 gives 7, < 500 gives 11
+    codes = tables.lock_span(delays, delays, 16 * PS, [400 * PS, 500 * PS])
+    assert codes == list(range(6, 12))
     # the order of the periods does not matter
-    assert tables.lock_span(delays, delays, 16 * PS, 16 * PS, [500 * PS, 400 * PS]) == codes
+    assert tables.lock_span(delays, delays, 16 * PS, [500 * PS, 400 * PS]) == codes
 
 
 def test_coarse_delays_of_the_wrong_length_fail():

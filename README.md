@@ -115,7 +115,7 @@ The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse cod
 
 Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 17 % of a 6 LSB step.
 
-The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, which carry fine tables at every coarse code that can hold lock from 2.0 to 2.5 GHz at the corner, each in steps of 8 codes and 127 to keep the run short. To remake them, run `make tables`, which runs the model bench at each corner with `OUTQUAD_TABLES_OUT` set and copies each table into `tests/cases/`. Each file names the run that made it in its `generator` field.
+The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. `make tables` makes them by running the model bench at each corner with `OUTQUAD_TABLES_OUT` set, which takes fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it), and copies each table into `tests/cases/`. Each file names the run that made it in its `generator` field. The files committed so far come from the loop bench's table runs at 2.5 GHz, with fine tables only at the two codes around the 2.5 GHz lock, and there is no ff file yet.
 
 ## Getting started
 

@@ -14,6 +14,6 @@ The closed loop at tt took 2,532 CPU s in the clean-clone run, against 30 minute
 
 The co-simulation costs about 4 %. The step is mostly held by the truncation error rather than by the maximum step, so a larger maximum step saves under 10 %, and each point then needs more iterations. The first 8 ns (supply ramp and the receiver's settling) cost about 50 CPU s a ns, against about 37 over the whole run.
 
-A whole tt loop bench with the 2.5 ps step and the cell bench's tolerances in the closed loop was then run (`signoff sim signoff/outquad.toml loop --corner tt`, schematic). Its closed loop took longer than 2,700 CPU s, no gain on the 2 ps run. In the same change the receiver's slew run at ff stopped on a time step too small at the pad with those settings, so the closed loop is back at the 2 ps step and the default tolerances that ran at every corner.
+A whole tt loop bench with the 2.5 ps step and the cell bench's tolerances in the closed loop was then run (`signoff sim signoff/outquad.toml loop --corner tt`, schematic). Its closed loop had used 3,346 CPU s without finishing when it was stopped, more than the whole 2 ps run, so it gave no figure. In the same change the receiver's slew run at ff stopped on a time step too small at the pad with those settings, so the closed loop is back at the 2 ps step and the default tolerances that ran at every corner.
 
 The closed loop stays over its share. What is left is the architecture's fallback (a settling run with a behavioural line fitted to the corner's cell bench, and ten reference cycles on transistors started in lock), or fewer devices in the deck, neither of which was built here.

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ACCOUNTING, ROOT, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 
 from model import loop as measure  # noqa: E402
+from model import tables  # noqa: E402
 from model.measure import load_wrdata  # noqa: E402
 
 LOGIC_CYCLES = 19
@@ -26,9 +27,8 @@ CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "line", "rx", "div8", "core"]
 PROBE_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "rx"]
 
-# Detector offset and its shift for each ps that the clk tap (tap 4) is slower than the ref tap
-# (tap 0), from the detector block check at each corner (schematic)
-DETECTOR = {"tt": (-0.020e-12, 0.40), "ss": (-0.021e-12, 0.48), "ff": (-0.024e-12, 0.37)}
+# Detector offset and slew sensitivity at each corner (schematic), kept with the delay tables
+DETECTOR = tables.DETECTOR
 
 
 def bits(coarse, fine):
@@ -263,12 +263,62 @@ def read_loop(path, period, vdd):
     return time, waves
 
 
+def closed_loop(corner, period, coarse, preset, step, log):
+    """Run the transistor loop from the preset and judge it; return the trajectory and the figures."""
+    folder = corner["dir"]
+    vdd = corner["vdd"]
+    vvp = compile_logic(folder, coarse, preset, step)
+    deck = folder / "loop.sp"
+    deck.write_text(loop_deck(corner, period, vvp))
+    text, cpu = ngspice(deck, folder / "loop.log", stop=loop_stop(period))
+    points = run_usage(text, "closed loop", log)
+    time, waves = read_loop(folder / "loop.txt", period, vdd)
+
+    # Follow the codes and the line
+    settle = SETTLE_PERIODS * period
+    stop = loop_stop(period)
+    times, errors = measure.line_errors(time, waves["v(tap0)"], waves["v(tap4)"], period, vdd, settle)
+    edges, coarse_codes, fine_codes = measure.trajectory(time, waves, period, vdd, settle, stop)
+    log.append("cycle  time_ns  coarse  fine  mean_error_ps")
+    starts, ends = measure.cycle_windows(edges, period)
+    means = []
+    for index, edge in enumerate(edges):
+        span = (times >= starts[index]) & (times < ends[index])
+        means.append(float(np.mean(errors[span])) if span.any() else None)
+        mean = f"{means[-1] * 1e12:+.3f}" if span.any() else "-"
+        log.append(f"{index:5d} {edge * 1e9:8.3f} {coarse_codes[index]:7d} {fine_codes[index]:5d} {mean:>13}")
+
+    # Judge the last two dither periods of the run
+    locked, first, reason = measure.judge_lock(coarse_codes, fine_codes)
+    log.append(f"locked {int(locked)}: {reason}")
+    window = (times >= starts[first]) & (times < ends[-1])
+    if not window.any():
+        raise BenchError("no tap-4 edge in the last two dither periods")
+    settled = float(np.mean(errors[window]))
+    if locked:
+        dither = measure.code_errors(times, errors, edges[first:], fine_codes[first:], period)
+        log.append("dither codes: " + ", ".join(f"fine {code} line error {value * 1e12:+.3f} ps"
+                                                for code, value in dither.items()))
+        log.append(f"static phase error {settled * 1e12:+.3f} ps, mean over logic cycles {first} to "
+                   f"{len(edges) - 1}, the last two dither periods")
+        slew_window = (starts[first], ends[-1])
+    else:
+        slew_window = (starts[0], ends[-1])
+    for tap in ("tap0", "tap4"):
+        at, slews = measure.rise_slews(time, waves[f"v({tap})"], vdd)
+        picked = slews[(at >= slew_window[0]) & (at < slew_window[1])]
+        log.append(f"{tap} 20-80 % rise {np.mean(picked) * 1e12:.2f} ps over the judged cycles")
+    log.append(f"closed loop: {cpu:.0f} CPU s, {stop * 1e9:.2f} ns in {points} time points, "
+               f"mean step {stop / points * 1e12:.2f} ps")
+    return {"locked": locked, "first": first, "settled": settled, "edges": edges, "coarse": coarse_codes,
+            "fine": fine_codes, "means": means, "cpu": cpu}
+
+
 def main():
     corner = environment()
     folder = corner["dir"]
     fclk = corner["fclk"] or 2.5e9
     period = 1.0 / fclk
-    vdd = corner["vdd"]
     log = [f"Whole loop at {corner['name']}, {fclk / 1e9:g} GHz, {SOURCE_VPP * 1e3:.0f} mVpp "
            f"(schematic, logic RTL in Icarus by d_cosim)"]
 
@@ -282,53 +332,15 @@ def main():
     progress(log[-1])
 
     # Close the loop
-    vvp = compile_logic(folder, found["coarse"], preset, step)
-    deck = folder / "loop.sp"
-    deck.write_text(loop_deck(corner, period, vvp))
-    text, cpu_loop = ngspice(deck, folder / "loop.log", stop=loop_stop(period))
-    points = run_usage(text, "closed loop", log)
-    time, waves = read_loop(folder / "loop.txt", period, vdd)
-
-    # Follow the codes and the line
-    settle = SETTLE_PERIODS * period
-    stop = loop_stop(period)
-    times, errors = measure.line_errors(time, waves["v(tap0)"], waves["v(tap4)"], period, vdd, settle)
-    edges, coarse_codes, fine_codes = measure.trajectory(time, waves, period, vdd, settle, stop)
-    log.append("cycle  time_ns  coarse  fine  mean_error_ps")
-    starts, ends = measure.cycle_windows(edges, period)
-    for index, edge in enumerate(edges):
-        span = (times >= starts[index]) & (times < ends[index])
-        mean = f"{np.mean(errors[span]) * 1e12:+.3f}" if span.any() else "-"
-        log.append(f"{index:5d} {edge * 1e9:8.3f} {coarse_codes[index]:7d} {fine_codes[index]:5d} {mean:>13}")
-
-    # Judge the last two dither periods of the run
-    locked, first, reason = measure.judge_lock(coarse_codes, fine_codes)
-    log.append(f"locked {int(locked)}: {reason}")
-    if locked:
-        window = (times >= starts[first]) & (times < ends[-1])
-        error = float(np.mean(errors[window]))
-        dither = measure.code_errors(times, errors, edges[first:], fine_codes[first:], period)
-        log.append("dither codes: " + ", ".join(f"fine {code} line error {value * 1e12:+.3f} ps"
-                                                for code, value in dither.items()))
-        log.append(f"static phase error {error * 1e12:+.3f} ps, mean over logic cycles {first} to "
-                   f"{len(edges) - 1}, the last two dither periods")
-        slew_window = (starts[first], ends[-1])
-    else:
-        error = None
-        slew_window = (starts[0], ends[-1])
-    for tap in ("tap0", "tap4"):
-        at, slews = measure.rise_slews(time, waves[f"v({tap})"], vdd)
-        picked = slews[(at >= slew_window[0]) & (at < slew_window[1])]
-        log.append(f"{tap} 20-80 % rise {np.mean(picked) * 1e12:.2f} ps over the judged cycles")
-    log.append(f"CPU: open loop {found['cpu']:.0f} s, closed loop {cpu_loop:.0f} s; closed loop "
-               f"{stop * 1e9:.2f} ns in {points} time points, mean step {stop / points * 1e12:.2f} ps")
+    run = closed_loop(corner, period, found["coarse"], preset, step, log)
+    log.append(f"CPU: open loop {found['cpu']:.0f} s, closed loop {run['cpu']:.0f} s")
     (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
     for line in log[-6:]:
         progress(line)
 
-    print(f"locked = {int(locked)}")
-    if locked:
-        print(f"static_phase_error_ps = {error * 1e12:.4f}")
+    print(f"locked = {int(run['locked'])}")
+    if run["locked"]:
+        print(f"static_phase_error_ps = {run['settled'] * 1e12:.4f}")
 
 
 if __name__ == "__main__":

@@ -2,10 +2,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/outquad.toml
+CROSSINGS = signoff/crossings/crossings.toml
+BLOCKS = rx pd div8 spine rflop
+CROSSING_CORNERS = ss_cold,ff_lowv_hot,ss_passive_low,ff_passive_high
+JOBS ?= 2
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup test pytest signoff lock cell power lanes jitter blocks clean
+.PHONY: setup test pytest signoff lock cell power lanes jitter blocks crossings clean
 
 # Install the Python packages
 setup:
@@ -38,9 +42,15 @@ lanes: setup
 jitter: setup
 	$(SIGNOFF) sim $(CONFIG) jitter --corner tt
 
-# Check the receiver, detector, divider and spine on their own, at every corner
+# Check the receiver, detector, divider, spine and retime flop on their own, at every signed-off corner
 blocks: setup
-	for block in rx pd div8 spine rflop; do $(PYTHON) benches/blocks/$$block.py || exit 1; done
+	mkdir -p build
+	$(SIGNOFF) sim $(CROSSINGS) $(BLOCKS) --corner tt,ss,ff -j $(JOBS) --out build/blocks | tee build/blocks.log
+
+# Run every block check and the cell bench at the crossing corners, outside CI
+crossings: setup
+	mkdir -p build
+	$(SIGNOFF) sim $(CROSSINGS) $(BLOCKS) cell --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

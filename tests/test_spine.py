@@ -16,7 +16,7 @@ pytestmark = pytest.mark.filterwarnings("error")
 PS = 1e-12
 PERIOD = 400 * PS
 FREQUENCY = 1 / PERIOD
-VDD = spine.CORNERS["tt"]["vdd"]
+VDD = 0.70
 
 
 def clock(time, first_rise, high):
@@ -51,7 +51,7 @@ def test_lane_delays_follow_each_lane_and_edge(tmp_path):
     rise = (40 + np.arange(16)) * PS
     fall = (60 - np.arange(16) * 0.5) * PS
     write_spine(tmp_path, rise, fall)
-    measured_rise, measured_fall = spine.lane_delays("tt", tmp_path, "case", FREQUENCY, 2)
+    measured_rise, measured_fall = spine.lane_delays(VDD, tmp_path, "case", FREQUENCY, 2)
     assert measured_rise == pytest.approx(rise, abs=0.01 * PS)
     assert measured_fall == pytest.approx(fall, abs=0.01 * PS)
 
@@ -59,12 +59,12 @@ def test_lane_delays_follow_each_lane_and_edge(tmp_path):
 def test_lane_delays_fail_on_a_missing_lane(tmp_path):
     write_spine(tmp_path, np.full(16, 40 * PS), np.full(16, 40 * PS), drop="l2_180")
     with pytest.raises(MeasureError):
-        spine.lane_delays("tt", tmp_path, "case", FREQUENCY, 2)
+        spine.lane_delays(VDD, tmp_path, "case", FREQUENCY, 2)
 
 
 def test_lane_delays_fail_on_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
-        spine.lane_delays("tt", tmp_path, "case", FREQUENCY, 2)
+        spine.lane_delays(VDD, tmp_path, "case", FREQUENCY, 2)
 
 
 # path rms

@@ -1,5 +1,6 @@
-"""Corner header and ngspice runner for the block checks"""
+"""Block check plumbing on signoff's header and netlist"""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -11,78 +12,44 @@ sys.path.insert(0, str(ROOT / "benches"))
 import common  # noqa: E402
 from model.measure import MeasureError, crossings, duty_cycle, load_wrdata  # noqa: E402,F401
 
-MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{process}.pm"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
-KIT_NETLIST = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp")
+# CPU seconds of every ngspice run of this check
+CPU = []
 
-CORNERS = {
-    "tt": dict(process="TT", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
-    "ss": dict(process="SS", vdd=0.665, temp=100, rscale=1.15, cscale=1.10),
-    "ff": dict(process="FF", vdd=0.735, temp=0, rscale=0.85, cscale=0.90),
-}
 
 def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def corners(argv):
-    """Corner names from the command line, all three when none is given."""
-    names = argv or list(CORNERS)
-    unknown = [name for name in names if name not in CORNERS]
-    if unknown:
-        raise SystemExit(f"unknown corner {', '.join(unknown)} (use {', '.join(CORNERS)})")
-    return names
+def environment():
+    """The corner that signoff hands the check, with its process and run folder."""
+    try:
+        corner = common.environment()
+    except common.BenchError as error:
+        raise MeasureError(str(error)) from None
+    process = os.environ.get("SIGNOFF_PROCESS", "").lower()
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise MeasureError(f"SIGNOFF_PROCESS is {process!r}; run the check through signoff")
+    corner["process"] = process
+    corner["dir"].mkdir(parents=True, exist_ok=True)
+    return corner
 
 
-def header(corner, title, wload=1.0):
-    values = CORNERS[corner]
-    return "\n".join([
-        f"* {title}, {corner}",
-        f".include {MODELS.format(process=values['process'])}",
-        f".param vdd={values['vdd']} rscale={values['rscale']} cscale={values['cscale']} wload={wload}",
-        f".temp {values['temp']}",
-        f".include {ROOT / 'spice' / 'mismatch.sp'}",
-        "",
-    ])
+def frequency(corner, allowed):
+    """The row's clock frequency from SIGNOFF_FCLK, which must be one of those the check knows."""
+    fclk = corner["fclk"]
+    if not any(abs(fclk - value) < 1e3 for value in allowed):
+        known = ", ".join(f"{value / 1e9:g}" for value in allowed)
+        raise MeasureError(f"SIGNOFF_FCLK is {fclk:g}; this check runs at {known} GHz")
+    return fclk
 
 
-def spice(*names):
-    """.include lines for blocks in spice/, by path."""
-    return "".join(f".include {ROOT / 'spice' / (name + '.sp')}\n" for name in names)
-
-
-def run_folder(block, corner):
-    folder = ROOT / "build" / "blocks" / block / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    return folder
-
-
-def kit_flop(folder):
-    """Write DFFHQNx1_ASAP7_75t_R with its parasitic subcircuits in a form ngspice loads with the OSDI models.
-
-    The kit netlist names its devices M, which ngspice refuses for an OSDI model, gives them a W that
-    BSIM-CMG does not take, and shorts nets with 10 uohm resistors that make the operating point NaN.
-    The devices are renamed N, W is dropped and those shorts are raised to 10 mohm.
-    """
-    lines = KIT_NETLIST.read_text().splitlines()
-    first = next(i for i, line in enumerate(lines) if line.startswith(".subckt PM_DFFHQNx1_ASAP7_75t_R%"))
-    main = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt dffhqnx1_asap7_75t_r "))
-    last = next(i for i in range(main, len(lines)) if lines[i].lower().startswith(".ends"))
-
-    out = []
-    for line in lines[first:last + 1]:
-        if line.startswith("M"):
-            line = re.sub(r" W=\S+", "", "N" + line)
-        short = re.match(r"^(r\w+ \S+ \S+ )(\S+)(.*)$", line)
-        if short and float(short.group(2)) < 0.01:
-            line = short.group(1) + "0.01" + short.group(3)
-        out.append(line)
-    if sum(line.startswith("NM") for line in out) != 24:
-        raise MeasureError("kit flop: expected 24 devices in DFFHQNx1_ASAP7_75t_R")
-    path = folder / "dffhqnx1.sp"
-    path.write_text("\n".join(out) + "\n")
-    return path
+def header(corner, title, *levels):
+    """Title line, signoff's header and netlist, then the named levels above the leaf cells."""
+    try:
+        includes = common.includes(corner, levels)
+    except common.BenchError as error:
+        raise MeasureError(str(error)) from None
+    return f"* {title}, {corner['name']}\n{includes}\n"
 
 
 def ngspice(folder, name, deck):
@@ -100,9 +67,10 @@ def ngspice(folder, name, deck):
         raise MeasureError(f"{deck_path}: needs one .tran line, has {len(stops)}")
     deck_path.write_text(deck)
     try:
-        common.ngspice(deck_path, log_path, common.spice_number(stops[0]), init_dir=folder)
+        _, cpu = common.ngspice(deck_path, log_path, common.spice_number(stops[0]))
     except common.BenchError as error:
         raise MeasureError(str(error)) from None
+    CPU.append(cpu)
     return log_path
 
 
@@ -117,4 +85,23 @@ def wrdata(folder, name, vectors):
 
 
 def figure(name, value):
-    print(f"{name} = {value:.6g}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def farthest(values, target):
+    """The value farthest from target, sign kept, so one row with a min and a max judges them all."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("farthest: no values")
+    return max(values, key=lambda value: abs(value - target))
+
+
+def run(main, block):
+    """Run a check's main under signoff and log its CPU time; a measurement error fails the run."""
+    try:
+        code = main()
+    except MeasureError as error:
+        progress(f"{block}: {error}")
+        code = 1
+    progress(f"{block}: {len(CPU)} ngspice runs, {sum(CPU):.0f} CPU s, " + ("pass" if code == 0 else "FAIL"))
+    return code

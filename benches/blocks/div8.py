@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from blockrun import (CORNERS, MeasureError, corners, crossings, figure, header, ngspice, progress,
-                      run_folder, spice, waves, wrdata)
+from blockrun import (MeasureError, crossings, environment, farthest, figure, frequency, header, ngspice, progress,
+                      run, waves, wrdata)
 
 LOGIC_CYCLES = 7
 SETTLE_CYCLES = 8
@@ -19,16 +19,26 @@ STATES = {
     "illegal_b": (1, 1, 1, 0, 0, 1),
 }
 
+# figures judged by their cycle farthest from target over every state
+WORST = [
+    ("period_t", 8, "period_worst_t"),
+    ("high_t", 4, "high_worst_t"),
+    ("load_slot", 4, "load_slot_worst"),
+    ("hold_slot", 6, "hold_slot_worst"),
+    ("load_width_t", 1, "load_width_worst_t"),
+    ("hold_width_t", 1, "hold_width_worst_t"),
+]
 
-def deck(corner, folder, name, frequency, state):
-    vdd = CORNERS[corner]["vdd"]
-    period = 1 / frequency
+
+def deck(corner, folder, name, fclk, state):
+    vdd = corner["vdd"]
+    period = 1 / fclk
     stop = (LOGIC_CYCLES * 8 + SETTLE_CYCLES) * period
     nodes = ["o0", "o1", "o2", "o3", "lb", "hb"]
     initial = " ".join(f"v(xdiv.{node})={value * vdd}" for node, value in zip(nodes, state))
     loads = "\n".join(f"Xen{index} load en{index} vdda 0 ckbuf_small" for index in range(12))
     holds = "\n".join(f"Xho{index} hold ho{index} vdda 0 ckbuf_small" for index in range(10))
-    return header(corner, "Divider check") + spice("tapdrv", "ckbuf", "div8") + f"""
+    return header(corner, "Divider check", "div8") + f"""
 .subckt ckbuf_small in out vddc vss
 Np out in vddc vddc pmos_rvt nfin=1 l=20n
 Nn out in vss vss nmos_rvt nfin=1 l=20n
@@ -59,10 +69,9 @@ run
 """
 
 
-def check(corner, folder, name, frequency):
+def check(vdd, folder, name, fclk):
     """Figures of one run; raise when the count or a strobe is wrong."""
-    vdd = CORNERS[corner]["vdd"]
-    period = 1 / frequency
+    period = 1 / fclk
     time, v = waves(folder, name, ["v(ck)", "v(clk_logic)", "v(load)", "v(hold)"])
     ck = crossings(time, v["v(ck)"], vdd / 2, "rise")
     edges = {key: (crossings(time, v[f"v({key})"], vdd / 2, "rise"),
@@ -110,35 +119,40 @@ def check(corner, folder, name, frequency):
     return result
 
 
-def main(argv):
-    ok = True
-    for corner in corners(argv):
-        folder = run_folder("div8", corner)
-        for frequency in (1.5e9, 3.0e9):
-            for label, state in STATES.items():
-                name = f"div8_{frequency / 1e9:.1f}g_{label}"
-                tag = f"{corner}.{frequency / 1e9:.1f}g.{label}"
-                progress(f"div8 {corner}: {frequency / 1e9:.1f} GHz from {label} state {state}")
-                ngspice(folder, name, deck(corner, folder, name, frequency, state))
-                r = check(corner, folder, name, frequency)
-                figure(f"{tag}.period_t", r["period_t"].mean())
-                figure(f"{tag}.period_spread_t", np.ptp(r["period_t"]))
-                figure(f"{tag}.high_t", r["high_t"].mean())
-                figure(f"{tag}.load_slot", np.median(r["load_slot"]))
-                figure(f"{tag}.load_width_t", r["load_width_t"].mean())
-                figure(f"{tag}.hold_slot", np.median(r["hold_slot"]))
-                figure(f"{tag}.hold_width_t", r["hold_width_t"].mean())
-                figure(f"{tag}.load_bump_mv", r["load_bump_mv"])
-                figure(f"{tag}.hold_bump_mv", r["hold_bump_mv"])
-                figure(f"{tag}.start_cycles", r["start_cycles"])
-                figure(f"{tag}.ck_to_clk_logic_ps", r["clk_delay_ps"].mean())
-                figure(f"{tag}.ck_to_load_ps", r["load_delay_ps"].mean())
-                figure(f"{tag}.ck_to_hold_ps", r["hold_delay_ps"].mean())
-                ok &= (np.all(np.abs(r["period_t"] - 8) < 0.1) and np.all(np.abs(r["high_t"] - 4) < 0.1)
-                       and np.all(r["load_slot"] == 4) and np.all(r["hold_slot"] == 6)
-                       and np.all(np.abs(r["load_width_t"] - 1) < 0.1) and np.all(np.abs(r["hold_width_t"] - 1) < 0.1))
+def main():
+    corner = environment()
+    folder = corner["dir"]
+    fclk = frequency(corner, (1.5e9, 3.0e9))
+    results = {}
+    for label, state in STATES.items():
+        name = f"div8_{fclk / 1e9:.1f}g_{label}"
+        progress(f"div8 {corner['name']}: {fclk / 1e9:.1f} GHz from {label} state {state}")
+        ngspice(folder, name, deck(corner, folder, name, fclk, state))
+        r = results[label] = check(corner["vdd"], folder, name, fclk)
+        figure(f"{label}_period_t", r["period_t"].mean())
+        figure(f"{label}_period_spread_t", np.ptp(r["period_t"]))
+        figure(f"{label}_high_t", r["high_t"].mean())
+        figure(f"{label}_load_slot", np.median(r["load_slot"]))
+        figure(f"{label}_load_width_t", r["load_width_t"].mean())
+        figure(f"{label}_hold_slot", np.median(r["hold_slot"]))
+        figure(f"{label}_hold_width_t", r["hold_width_t"].mean())
+        figure(f"{label}_load_bump_mv", r["load_bump_mv"])
+        figure(f"{label}_hold_bump_mv", r["hold_bump_mv"])
+        figure(f"{label}_start_cycles", r["start_cycles"])
+        figure(f"{label}_ck_to_clk_logic_ps", r["clk_delay_ps"].mean())
+        figure(f"{label}_ck_to_load_ps", r["load_delay_ps"].mean())
+        figure(f"{label}_ck_to_hold_ps", r["hold_delay_ps"].mean())
+
+    # worst cycle of every state against its target, for the rows
+    worst = {}
+    for key, target, name in WORST:
+        worst[key] = farthest(np.concatenate([r[key] for r in results.values()]), target)
+        figure(name, worst[key])
+    ok = (abs(worst["period_t"] - 8) < 0.1 and abs(worst["high_t"] - 4) < 0.1
+          and worst["load_slot"] == 4 and worst["hold_slot"] == 6
+          and abs(worst["load_width_t"] - 1) < 0.1 and abs(worst["hold_width_t"] - 1) < 0.1)
     return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run(main, "div8"))

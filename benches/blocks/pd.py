@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from blockrun import (CORNERS, MeasureError, corners, crossings, figure, header, ngspice, progress,
-                      run_folder, spice, waves, wrdata)
+from blockrun import MeasureError, crossings, environment, figure, header, ngspice, progress, run, waves, wrdata
 
 PERIOD = 400e-12
 START = 200e-12
@@ -15,7 +14,7 @@ HOLD_CYCLES = 6
 
 def deck(corner, folder, name, skews, extra=0.0):
     """One clk edge a cycle, ref offset by the next skew; then a hold-latch sequence of large skews."""
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     hold_skews = [-20e-12, 20e-12, 20e-12, 20e-12, -20e-12, -20e-12]
     holds = [1, 0, 0, 1, 0, 0]
     cycles = len(skews) + HOLD_CYCLES
@@ -43,7 +42,7 @@ def deck(corner, folder, name, skews, extra=0.0):
 
     # the taps are driven by the inverting tap driver, so feed it the inverse
     inverse = lambda points: [(t, vdd - v) for t, v in points]
-    return header(corner, "Phase detector check") + spice("tapdrv", "ckbuf", "root", "pd") + f"""
+    return header(corner, "Phase detector check") + f"""
 Vdd vdda 0 {vdd}
 Vclk clk_src 0 pwl({pwl(inverse(clk_points))})
 Vref ref_src 0 pwl({pwl(inverse(ref_points))})
@@ -77,7 +76,7 @@ run
 
 def decisions(corner, folder, name, skews, extra=0.0):
     """Measured skew, decision and resolution time for every sweep cycle, plus the hold-latch result."""
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     ngspice(folder, name, deck(corner, folder, name, skews, extra))
     time, v = waves(folder, name, ["v(clk)", "v(ref)", "v(late)", "v(xdut.q)"])
     clk = crossings(time, v["v(clk)"], vdd / 2, "rise")
@@ -97,68 +96,70 @@ def decisions(corner, folder, name, skews, extra=0.0):
     return measured, late, np.array(settle)
 
 
-def main(argv):
-    ok = True
-    for corner in corners(argv):
-        folder = run_folder("pd", corner)
+def main():
+    corner = environment()
+    folder = corner["dir"]
+    label = corner["name"]
 
-        # find the flip coarsely, then step the skew by 0.1 ps around it
-        progress(f"pd {corner}: coarse sweep")
-        coarse = np.arange(-8e-12, 8.01e-12, 1e-12)
-        measured, late, _ = decisions(corner, folder, "coarse", coarse)
-        sweep = late[:coarse.size]
-        if sweep[0] != 1 or sweep[-1] != 0:
-            raise MeasureError(f"pd {corner}: decision does not flip across +-8 ps ({sweep.astype(int)})")
-        flip = coarse[np.nonzero(sweep)[0][-1]] + (measured[0] - coarse[0])
+    # find the flip coarsely, then step the skew by 0.1 ps around it
+    progress(f"pd {label}: coarse sweep")
+    coarse = np.arange(-8e-12, 8.01e-12, 1e-12)
+    measured, late, _ = decisions(corner, folder, "coarse", coarse)
+    sweep = late[:coarse.size]
+    if sweep[0] != 1 or sweep[-1] != 0:
+        raise MeasureError(f"pd {label}: decision does not flip across +-8 ps ({sweep.astype(int)})")
+    flip = coarse[np.nonzero(sweep)[0][-1]] + (measured[0] - coarse[0])
 
-        # sweep up and down, so a decision that favours the last one shows as two flips
-        offsets, settles = [], []
-        for direction in ("up", "down"):
-            progress(f"pd {corner}: fine sweep {direction} around {flip * 1e12:.2f} ps")
-            fine = np.round(np.arange(-2e-12, 2.001e-12, 0.1e-12) + flip, 16)
-            fine = fine if direction == "up" else fine[::-1]
-            measured, late, settle = decisions(corner, folder, f"fine_{direction}", fine)
-            sweep = late[:fine.size]
-            ones, zeros = measured[:fine.size][sweep], measured[:fine.size][~sweep]
-            if ones.size == 0 or zeros.size == 0:
-                raise MeasureError(f"pd {corner}: fine sweep {direction} holds one decision only")
-            if ones.max() > zeros.min():
-                raise MeasureError(f"pd {corner}: decisions not monotonic in skew ({direction})")
-            offsets.append((ones.max() + zeros.min()) / 2)
-            settles.append(settle.max())
-            step = np.median(np.abs(np.diff(measured[:fine.size])))
-        offset = np.mean(offsets)
+    # sweep up and down, so a decision that favours the last one shows as two flips
+    offsets, settles = [], []
+    for direction in ("up", "down"):
+        progress(f"pd {label}: fine sweep {direction} around {flip * 1e12:.2f} ps")
+        fine = np.round(np.arange(-2e-12, 2.001e-12, 0.1e-12) + flip, 16)
+        fine = fine if direction == "up" else fine[::-1]
+        measured, late, settle = decisions(corner, folder, f"fine_{direction}", fine)
+        sweep = late[:fine.size]
+        ones, zeros = measured[:fine.size][sweep], measured[:fine.size][~sweep]
+        if ones.size == 0 or zeros.size == 0:
+            raise MeasureError(f"pd {label}: fine sweep {direction} holds one decision only")
+        if ones.max() > zeros.min():
+            raise MeasureError(f"pd {label}: decisions not monotonic in skew ({direction})")
+        offsets.append((ones.max() + zeros.min()) / 2)
+        settles.append(settle.max())
+        step = np.median(np.abs(np.diff(measured[:fine.size])))
+    offset = np.mean(offsets)
 
-        # slow the clk tap by 1 fF to show what a tap slew mismatch costs
-        progress(f"pd {corner}: fine sweep with 1 fF more on the clk tap")
-        wide = np.round(np.arange(-4e-12, 4.001e-12, 0.2e-12) + flip, 16)
-        measured, late, _ = decisions(corner, folder, "fine_slow_clk", wide, 1e-15)
-        sweep = late[:wide.size]
-        ones, zeros = measured[:wide.size][sweep], measured[:wide.size][~sweep]
-        if ones.size == 0 or zeros.size == 0 or ones.max() > zeros.min():
-            raise MeasureError(f"pd {corner}: no single flip with the slower clk tap")
-        slow_offset = (ones.max() + zeros.min()) / 2
-        time, v = waves(folder, "fine_slow_clk", ["v(clk)", "v(ref)"])
-        vdd = CORNERS[corner]["vdd"]
-        slews = {}
-        for node in ("v(clk)", "v(ref)"):
-            slews[node] = np.mean(crossings(time, v[node], 0.8 * vdd, "rise")[:10]
-                                  - crossings(time, v[node], 0.2 * vdd, "rise")[:10])
+    # slow the clk tap by 1 fF to show what a tap slew mismatch costs
+    progress(f"pd {label}: fine sweep with 1 fF more on the clk tap")
+    wide = np.round(np.arange(-4e-12, 4.001e-12, 0.2e-12) + flip, 16)
+    measured, late, _ = decisions(corner, folder, "fine_slow_clk", wide, 1e-15)
+    sweep = late[:wide.size]
+    ones, zeros = measured[:wide.size][sweep], measured[:wide.size][~sweep]
+    if ones.size == 0 or zeros.size == 0 or ones.max() > zeros.min():
+        raise MeasureError(f"pd {label}: no single flip with the slower clk tap")
+    slow_offset = (ones.max() + zeros.min()) / 2
+    time, v = waves(folder, "fine_slow_clk", ["v(clk)", "v(ref)"])
+    vdd = corner["vdd"]
+    slews = {}
+    for node in ("v(clk)", "v(ref)"):
+        slews[node] = np.mean(crossings(time, v[node], 0.8 * vdd, "rise")[:10]
+                              - crossings(time, v[node], 0.2 * vdd, "rise")[:10])
 
-        # hold latch: late keeps 1 over a 0 decision, follows when hold rises, then keeps 0 over 1s
-        tail = late[fine.size:]
-        held = list(tail.astype(int)) == [1, 1, 0, 0, 0, 0]
+    # hold latch: late keeps 1 over a 0 decision, follows when hold rises, then keeps 0 over 1s
+    tail = late[wide.size:]
+    held = list(tail.astype(int)) == [1, 1, 0, 0, 0, 0]
 
-        figure(f"{corner}.offset_ps", offset * 1e12)
-        figure(f"{corner}.hysteresis_ps", (offsets[1] - offsets[0]) * 1e12)
-        figure(f"{corner}.step_ps", step * 1e12)
-        figure(f"{corner}.resolve_ps", max(settles) * 1e12)
-        figure(f"{corner}.hold_ok", int(held))
-        figure(f"{corner}.slow_clk_offset_ps", slow_offset * 1e12)
-        figure(f"{corner}.slow_clk_slew_difference_ps", (slews["v(clk)"] - slews["v(ref)"]) * 1e12)
-        ok &= held and max(abs(value) for value in offsets) <= 0.6e-12 and max(settles) < PERIOD
+    figure("offset_ps", offset * 1e12)
+    figure("offset_up_ps", offsets[0] * 1e12)
+    figure("offset_down_ps", offsets[1] * 1e12)
+    figure("hysteresis_ps", (offsets[1] - offsets[0]) * 1e12)
+    figure("step_ps", step * 1e12)
+    figure("resolve_ps", max(settles) * 1e12)
+    figure("hold_ok", int(held))
+    figure("slow_clk_offset_ps", slow_offset * 1e12)
+    figure("slow_clk_slew_difference_ps", (slews["v(clk)"] - slews["v(ref)"]) * 1e12)
+    ok = held and max(abs(value) for value in offsets) <= 0.6e-12 and max(settles) < PERIOD
     return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run(main, "pd"))

@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from blockrun import (CORNERS, MeasureError, corners, crossings, figure, header, ngspice, progress,
-                      run_folder, spice, waves, wrdata)
+from blockrun import MeasureError, crossings, environment, figure, header, ngspice, progress, run, waves, wrdata
 
 PERIOD = 400e-12
 SOURCE_EDGE = 20e-12
@@ -24,9 +23,10 @@ QUIET = 2e-9
 # the small plates that the flops drive directly.
 SELECT_WINDOW = 0.4 * PERIOD
 
-# Hold is judged where leakage is highest. CORNERS has ff at 0 C, so its decks get a second .temp
+# Hold is judged where leakage is highest. An ff corner below 100 C gets a second .temp line after the
+# header, so every deck of the check runs hot there, and ngspice keeps the last one.
 # line after the header, and ngspice keeps the last one.
-HOT_FF = ".temp 100\n"
+HOT = 100
 
 BITS = 12
 COARSE = 5
@@ -35,7 +35,12 @@ CODE_B = [1 - bit for bit in CODE_A]
 
 
 def temperature(corner):
-    return 100 if corner == "ff" else CORNERS[corner]["temp"]
+    return max(corner["temp"], HOT) if corner["process"] == "ff" else corner["temp"]
+
+
+def hot(corner):
+    """Extra deck lines that run an ff corner at the hold temperature."""
+    return f".temp {HOT}\n" if temperature(corner) != corner["temp"] else ""
 
 
 def pwl(points):
@@ -82,7 +87,7 @@ def circuit(corner, source, data, enable):
     source holds the rise and fall times of the clock source, which the flop clock follows. data holds
     one list of (time, level) changes a bit, enable the changes of the load enable.
     """
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     rises, falls = source
     later = ([time + PERIOD / 4 for time in rises], [time + PERIOD / 4 for time in falls])
     lines = [
@@ -280,12 +285,12 @@ def read_code(time, q, at, vdd):
 
 def timing(corner, folder):
     """Clock to select of every flop at every capture, from the falling tap edge."""
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     name = "timing"
     source, data, enable, captures, stop = timing_schedule()
     vectors = ["v(tap)", "v(ck)"] + [f"v(q{bit})" for bit in range(BITS)]
-    extra = HOT_FF if corner == "ff" else ""
-    deck = header(corner, "Retime flop clock to select") + extra + spice("unit", "mux2", "fine", "tapdrv", "ckbuf", "cellin", "rflop")
+    extra = hot(corner)
+    deck = header(corner, "Retime flop clock to select") + extra
     deck += circuit(corner, source, data, enable) + f"""
 .tran 0.5p {stop:.6e}
 .options method=trap
@@ -295,7 +300,7 @@ run
 .endc
 .end
 """
-    progress(f"rflop {corner}: clock to select, {len(captures)} captures")
+    progress(f"rflop {corner['name']}: clock to select, {len(captures)} captures")
     ngspice(folder, name, deck)
     time, v = waves(folder, name, vectors)
     q = [v[f"v(q{bit})"] for bit in range(BITS)]
@@ -306,7 +311,7 @@ run
     for index, capture in enumerate(captures):
         edge = taps[np.argmin(np.abs(taps - capture))]
         if abs(edge - capture) > PERIOD / 4:
-            raise MeasureError(f"rflop {corner}: no tap fall near the capture at {capture:.6g}")
+            raise MeasureError(f"rflop {corner['name']}: no tap fall near the capture at {capture:.6g}")
         code = CODE_B if index % 2 == 0 else CODE_A
         if read_code(time, q, edge + SELECT_WINDOW, vdd) != code:
             wrong += 1
@@ -324,12 +329,12 @@ run
 
 def hold(corner, folder):
     """Worst droop on q through each clock stop, and the code read after each restart."""
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     name = "hold"
     source, data, enable, windows, held, loaded, stop, busy = hold_schedule()
     vectors = ["v(ck)"] + [f"v(q{bit})" for bit in range(BITS)]
-    extra = HOT_FF if corner == "ff" else ""
-    deck = header(corner, "Retime flop hold through a clock stop") + extra + spice("unit", "mux2", "fine", "tapdrv", "ckbuf", "cellin", "rflop")
+    extra = hot(corner)
+    deck = header(corner, "Retime flop hold through a clock stop") + extra
 
     # let the step grow through the stops only
     deck += circuit(corner, source, data, enable) + step_grid(busy) + f"""
@@ -341,7 +346,7 @@ run
 .endc
 .end
 """
-    progress(f"rflop {corner}: hold through a {STOP * 1e6:.0f} us stop with the clock high, then low, at {temperature(corner)} C")
+    progress(f"rflop {corner['name']}: hold through a {STOP * 1e6:.0f} us stop with the clock high, then low, at {temperature(corner)} C")
     ngspice(folder, name, deck)
     time, v = waves(folder, name, vectors)
     q = [v[f"v(q{bit})"] for bit in range(BITS)]
@@ -353,9 +358,9 @@ run
         inside = (time >= window["start"]) & (time <= window["stop"])
         level = 1 if label == "clk_high" else 0
         if droop(time, ck, window["start"], window["stop"], level, vdd) > SETTLED * vdd:
-            raise MeasureError(f"rflop {corner}: the flop clock left its {label} level during the stop")
+            raise MeasureError(f"rflop {corner['name']}: the flop clock left its {label} level during the stop")
         if np.count_nonzero(inside) < 50:
-            raise MeasureError(f"rflop {corner}: only {np.count_nonzero(inside)} samples in the {label} stop")
+            raise MeasureError(f"rflop {corner['name']}: only {np.count_nonzero(inside)} samples in the {label} stop")
 
         # droop of every bit, and the code one period after the restart
         droops = [droop(time, q[bit], window["start"], window["stop"], window["code"][bit], vdd) for bit in range(BITS)]
@@ -373,13 +378,13 @@ run
 
 def pin_load(corner, folder):
     """Charge drawn by one flop's clock pin on a rising and a falling edge, with q held at 0 and at 1."""
-    vdd = CORNERS[corner]["vdd"]
+    vdd = corner["vdd"]
     name = "pin"
     edge = 20e-12
     times = [200e-12, 400e-12, 600e-12, 800e-12]
     points = steps([(0.0, 0)] + [(at, 1 - index % 2) for index, at in enumerate(times)], vdd, edge)
-    extra = HOT_FF if corner == "ff" else ""
-    deck = header(corner, "Retime flop clock pin") + extra + spice("rflop") + f"""
+    extra = hot(corner)
+    deck = header(corner, "Retime flop clock pin") + extra + f"""
 Vdd vdda 0 pwl(0 0 {RAMP:.3e} {vdd})
 Vck0 ck0 0 pwl({pwl(points)})
 Vck1 ck1 0 pwl({pwl(points)})
@@ -393,7 +398,7 @@ run
 .endc
 .end
 """
-    progress(f"rflop {corner}: clock pin charge")
+    progress(f"rflop {corner['name']}: clock pin charge")
     ngspice(folder, name, deck)
     time, v = waves(folder, name, ["i(vck0)", "i(vck1)"])
 
@@ -404,50 +409,46 @@ run
     return dict(rise=max(rise) / vdd, fall=max(-charge for charge in fall) / vdd)
 
 
-def main(argv):
-    ok = True
-    for corner in corners(argv):
-        folder = run_folder("rflop", corner)
-        tag = f"{corner}_{temperature(corner)}c"
-        vdd = CORNERS[corner]["vdd"]
+def main():
+    corner = environment()
+    folder = corner["dir"]
+    label = corner["name"]
+    vdd = corner["vdd"]
+    if temperature(corner) != corner["temp"]:
+        progress(f"rflop {label}: every deck at {temperature(corner)} C in place of {corner['temp']:g} C")
 
-        pin = pin_load(corner, folder)
-        figure(f"{tag}.clock_pin_rise_ff", pin["rise"] * 1e15)
-        figure(f"{tag}.clock_pin_fall_ff", pin["fall"] * 1e15)
+    pin = pin_load(corner, folder)
+    figure("clock_pin_rise_ff", pin["rise"] * 1e15)
+    figure("clock_pin_fall_ff", pin["fall"] * 1e15)
 
-        t = timing(corner, folder)
-        select = max(t["rise"].max(), t["fall"].max())
-        figure(f"{tag}.clock_to_select_ps", select * 1e12)
-        figure(f"{tag}.clock_to_select_rise_ps", t["rise"].max() * 1e12)
-        figure(f"{tag}.clock_to_select_fall_ps", t["fall"].max() * 1e12)
-        figure(f"{tag}.clock_to_q_half_ps", t["midway"].max() * 1e12)
-        figure(f"{tag}.ck_slew_ps", t["ck_slew"] * 1e12)
-        figure(f"{tag}.timing_wrong_codes", t["wrong"])
-        ok &= select <= SELECT_LIMIT and t["wrong"] == 0
+    t = timing(corner, folder)
+    select = max(t["rise"].max(), t["fall"].max())
+    figure("clock_to_select_ps", select * 1e12)
+    figure("clock_to_select_rise_ps", t["rise"].max() * 1e12)
+    figure("clock_to_select_fall_ps", t["fall"].max() * 1e12)
+    figure("clock_to_q_half_ps", t["midway"].max() * 1e12)
+    figure("ck_slew_ps", t["ck_slew"] * 1e12)
+    figure("timing_wrong_codes", t["wrong"])
+    ok = select <= SELECT_LIMIT and t["wrong"] == 0
 
-        # hold only where leakage is highest, because the stop run takes ten minutes
-        if corner != "ff":
-            progress(f"rflop {corner}: hold not run, it is judged at ff and 100 C")
-            continue
-        h = hold(corner, folder)
-        for label in ("clk_high", "clk_low"):
-            r = h[label]
-            figure(f"{tag}.{label}.droop_mv", r["droop"] * 1e3)
-            figure(f"{tag}.{label}.droop_pct", r["droop"] / vdd * 100)
-            figure(f"{tag}.{label}.worst_bit", r["worst_bit"])
-            figure(f"{tag}.{label}.code_before", int(r["before"]))
-            figure(f"{tag}.{label}.code_after_restart", int(r["after"]))
-            ok &= r["droop"] <= SETTLED * vdd and r["before"] and r["after"]
-        figure(f"{tag}.enable_held", int(h["enable_held"]))
-        figure(f"{tag}.enable_loaded", int(h["enable_loaded"]))
-        ok &= h["enable_held"] and h["enable_loaded"]
-    progress("rflop: " + ("pass" if ok else "FAIL"))
+    # hold only where leakage is highest, because the stop run takes ten minutes
+    if corner["process"] != "ff":
+        progress(f"rflop {label}: hold not run, it is judged at ff and {HOT} C")
+        return 0 if ok else 1
+    h = hold(corner, folder)
+    for stop in ("clk_high", "clk_low"):
+        r = h[stop]
+        figure(f"{stop}_droop_mv", r["droop"] * 1e3)
+        figure(f"{stop}_droop_pct", r["droop"] / vdd * 100)
+        figure(f"{stop}_worst_bit", r["worst_bit"])
+        figure(f"{stop}_code_before", int(r["before"]))
+        figure(f"{stop}_code_after_restart", int(r["after"]))
+        ok &= r["droop"] <= SETTLED * vdd and r["before"] and r["after"]
+    figure("enable_held", int(h["enable_held"]))
+    figure("enable_loaded", int(h["enable_loaded"]))
+    ok &= h["enable_held"] and h["enable_loaded"]
     return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except MeasureError as error:
-        print(f"rflop: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run(main, "rflop"))

@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from blockrun import (CORNERS, corners, crossings, duty_cycle, figure, header, ngspice,
-                      progress, run_folder, spice, waves, wrdata)
+from blockrun import crossings, duty_cycle, environment, figure, frequency, header, ngspice, progress, run, waves, wrdata
 
 SWING = 0.2
 EDGE = 40e-12
@@ -14,12 +13,12 @@ CYCLES = 40
 RAMP = 200e-12
 
 
-def deck(corner, folder, name, frequency):
+def deck(corner, folder, name, fclk):
     """50 ohm source with 40 ps edges into the receiver, the output loaded as tap 0."""
-    vdd = CORNERS[corner]["vdd"]
-    period = 1 / frequency
+    vdd = corner["vdd"]
+    period = 1 / fclk
     stop = CYCLES * period
-    return header(corner, "Receiver check") + spice("tapdrv", "fine", "ckbuf", "root", "pd", "rx") + f"""
+    return header(corner, "Receiver check", "rx") + f"""
 Vdd vdda 0 pwl(0 0 {RAMP} {vdd})
 Vsrc src 0 pulse({-SWING / 2} {SWING / 2} {period / 4:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
 Rsrc src pad 50
@@ -46,45 +45,43 @@ run
 """
 
 
-def main(argv):
-    ok = True
-    for corner in corners(argv):
-        folder = run_folder("rx", corner)
-        vdd = CORNERS[corner]["vdd"]
-        for frequency in (2.0e9, 2.5e9):
-            name = f"rx_{frequency / 1e9:.1f}g"
-            tag = f"{corner}.{frequency / 1e9:.1f}g"
-            progress(f"rx {corner}: {frequency / 1e9:.1f} GHz, {SWING * 1e3:.0f} mVpp")
-            ngspice(folder, name, deck(corner, folder, name, frequency))
-            time, v = waves(folder, name, ["v(pad)", "v(xrx.in)", "v(tap)", "i(vdd)"])
-            period = 1 / frequency
-            settled = time > time[-1] - 10 * period
+def main():
+    corner = environment()
+    folder = corner["dir"]
+    vdd = corner["vdd"]
+    fclk = frequency(corner, (2.0e9, 2.5e9))
+    name = f"rx_{fclk / 1e9:.1f}g"
+    progress(f"rx {corner['name']}: {fclk / 1e9:.1f} GHz, {SWING * 1e3:.0f} mVpp")
+    ngspice(folder, name, deck(corner, folder, name, fclk))
+    time, v = waves(folder, name, ["v(pad)", "v(xrx.in)", "v(tap)", "i(vdd)"])
+    period = 1 / fclk
+    settled = time > time[-1] - 10 * period
 
-            # swing and duty over the last ten cycles
-            low, high = v["v(tap)"][settled].min(), v["v(tap)"][settled].max()
-            rises = crossings(time, v["v(tap)"], vdd / 2, "rise")
-            falls = crossings(time, v["v(tap)"], vdd / 2, "fall")
-            last = rises[rises > time[-1] - 10 * period]
-            duty = duty_cycle(last, falls)
-            start = crossings(time, v["v(tap)"], 0.2 * vdd, "rise")
-            end = crossings(time, v["v(tap)"], 0.8 * vdd, "rise")
-            start = start[(start > time[-1] - 10 * period) & (start < end[-1])]
-            slew = np.mean([end[end > t][0] - t for t in start])
+    # swing and duty over the last ten cycles
+    low, high = v["v(tap)"][settled].min(), v["v(tap)"][settled].max()
+    rises = crossings(time, v["v(tap)"], vdd / 2, "rise")
+    falls = crossings(time, v["v(tap)"], vdd / 2, "fall")
+    last = rises[rises > time[-1] - 10 * period]
+    duty = duty_cycle(last, falls)
+    start = crossings(time, v["v(tap)"], 0.2 * vdd, "rise")
+    end = crossings(time, v["v(tap)"], 0.8 * vdd, "rise")
+    start = start[(start > time[-1] - 10 * period) & (start < end[-1])]
+    slew = np.mean([end[end > t][0] - t for t in start])
 
-            # start-up: first cycle after which every duty lies within 1 % of the settled value
-            all_duty = duty_cycle(rises, falls)
-            wrong = np.nonzero(np.abs(all_duty - np.mean(duty)) > 1.0)[0]
-            startup = rises[wrong[-1] + 1] if wrong.size else rises[0]
+    # start-up: first cycle after which every duty lies within 1 % of the settled value
+    all_duty = duty_cycle(rises, falls)
+    wrong = np.nonzero(np.abs(all_duty - np.mean(duty)) > 1.0)[0]
+    startup = rises[wrong[-1] + 1] if wrong.size else rises[0]
 
-            figure(f"{tag}.swing_pct", 100 * (high - low) / vdd)
-            figure(f"{tag}.duty_pct", np.mean(duty))
-            figure(f"{tag}.duty_spread_pct", np.ptp(duty))
-            figure(f"{tag}.slew_ps", slew * 1e12)
-            figure(f"{tag}.startup_ns", startup * 1e9)
-            figure(f"{tag}.power_uw", -np.mean(v["i(vdd)"][settled]) * vdd * 1e6)
-            ok &= (high - low) > 0.95 * vdd and abs(np.mean(duty) - 50) <= 1.0
+    figure("swing_pct", 100 * (high - low) / vdd)
+    figure("duty_pct", np.mean(duty))
+    figure("duty_spread_pct", np.ptp(duty))
+    figure("slew_ps", slew * 1e12)
+    figure("startup_ns", startup * 1e9)
+    figure("power_uw", -np.mean(v["i(vdd)"][settled]) * vdd * 1e6)
+    ok = (high - low) > 0.95 * vdd and abs(np.mean(duty) - 50) <= 1.0
     return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run(main, "rx"))

@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from blockrun import (CORNERS, MeasureError, corners, crossings, duty_cycle, figure, header, kit_flop, ngspice,
-                      progress, run_folder, spice, waves, wrdata)
+from blockrun import (MeasureError, crossings, duty_cycle, environment, figure, frequency, header, ngspice, progress,
+                      run, waves, wrdata)
 from model.measure import edge_delays
 
 PHASES = ["0", "90", "180", "270"]
@@ -24,10 +24,9 @@ POWER_MW = 1.0
 ROOT_DEVICES = ["np1", "nn1", "np2", "nn2"]
 
 
-def deck(corner, folder, name, frequency, seed=None, cycles=CYCLES):
-    vdd = CORNERS[corner]["vdd"]
-    period = 1 / frequency
-    flop = kit_flop(folder)
+def deck(corner, folder, name, fclk, seed=None, cycles=CYCLES):
+    vdd = corner["vdd"]
+    period = 1 / fclk
 
     # taps a quarter period apart, each through a tap driver with part of a tap's load
     taps = []
@@ -45,7 +44,7 @@ def deck(corner, folder, name, frequency, seed=None, cycles=CYCLES):
     if seed is not None:
         seeded = f".option seed={seed}\n"
         switch = "alterparam mismatch=1\nreset\n"
-    return header(corner, "Spine check") + seeded + spice("tapdrv", "ckbuf", "root", "spine") + f""".include {flop}
+    return header(corner, "Spine check", "spine") + seeded + f"""
 
 * spine on its own supply, so its current is the spine's power
 * The deck with sixteen kit flops has no operating point that ngspice finds, so the supplies ramp up
@@ -71,8 +70,8 @@ Xspine {ports} vddc 0 spine
 
 def pin_deck(corner, folder, name):
     """One kit flop whose clock pin is ramped up and down by an ideal source, data low."""
-    vdd = CORNERS[corner]["vdd"]
-    return header(corner, "Kit flop clock pin") + f""".include {kit_flop(folder)}
+    vdd = corner["vdd"]
+    return header(corner, "Kit flop clock pin") + f"""
 Vflop vflop 0 {vdd}
 Vclk clk 0 pwl(0 0 100p 0 120p {vdd} 300p {vdd} 320p 0)
 Xff 0 vflop clk 0 qn DFFHQNx1_ASAP7_75t_R
@@ -94,13 +93,12 @@ def pin_capacitance(corner, folder):
                if line.startswith(("charge_up", "charge_down"))]
     if len(charges) != 2:
         raise MeasureError(f"{folder}/flop_pin.log: clock-pin charge not measured")
-    return np.mean(np.abs(charges)) / CORNERS[corner]["vdd"] * 1e15
+    return np.mean(np.abs(charges)) / corner["vdd"] * 1e15
 
 
-def lane_delays(corner, folder, name, frequency, measured):
+def lane_delays(vdd, folder, name, fclk, measured):
     """Rise and fall delay from each tap to its lane ends, averaged over the last cycles, in lane order."""
-    vdd = CORNERS[corner]["vdd"]
-    period = 1 / frequency
+    period = 1 / fclk
     vectors = [f"v(p{phase})" for phase in PHASES] + [f"v({lane})" for lane in LANES]
     time, v = waves(folder, name, vectors)
     start = time[-1] - (measured + 1) * period
@@ -118,11 +116,11 @@ def lane_delays(corner, folder, name, frequency, measured):
     return np.array(rise), np.array(fall)
 
 
-def spine_power(corner, folder, name, frequency, measured):
+def spine_power(vdd, folder, name, fclk, measured):
     """Mean power drawn from the spine supply over the last cycles, in W."""
     time, v = waves(folder, name, ["i(vspine)"])
-    window = time > time[-1] - measured / frequency
-    return -np.mean(v["i(vspine)"][window]) * CORNERS[corner]["vdd"]
+    window = time > time[-1] - measured / fclk
+    return -np.mean(v["i(vspine)"][window]) * vdd
 
 
 def path_rms(delays, nominal):
@@ -162,13 +160,16 @@ def seed_deck(corner, seed, mismatch):
     """Two roots side by side, printing every device's offset with the mismatch switch at 0 or 1."""
     switch = "alterparam mismatch=1\nreset\n" if mismatch else ""
     prints = " ".join(f"@n.{instance}.{device}[delvtrand]" for instance in ("xa", "xb") for device in ROOT_DEVICES)
-    return header(corner, "Root offset draw") + f".option seed={seed}\n" + spice("root") + f"""
-Vsupply vddc 0 {CORNERS[corner]['vdd']}
+    return header(corner, "Root offset draw") + f".option seed={seed}\n" + f"""
+Vsupply vddc 0 {corner['vdd']}
 Vin in 0 0
 Xa in out_a vddc 0 root
 Xb in out_b vddc 0 root
+
+* a short transient, because the shared runner judges a run by its time points
+.tran 1p 10p
 .control
-{switch}op
+{switch}run
 print {prints}
 .endc
 .end
@@ -177,7 +178,7 @@ print {prints}
 
 def seed_check(corner, folder, seed):
     """Offsets are zero with the switch off, differ between instances and repeat on a rerun of one seed."""
-    progress(f"spine {corner}: offset draws under seed {seed}")
+    progress(f"spine {corner['name']}: offset draws under seed {seed}")
     off = offsets(ngspice(folder, "draw_off", seed_deck(corner, seed, False)).read_text(), ("xa", "xb"))
     first = offsets(ngspice(folder, "draw_first", seed_deck(corner, seed, True)).read_text(), ("xa", "xb"))
     again = offsets(ngspice(folder, "draw_again", seed_deck(corner, seed, True)).read_text(), ("xa", "xb"))
@@ -197,23 +198,25 @@ def seed_check(corner, folder, seed):
 
 def mismatch(corner, seeds):
     """Path delay shifts over the seeds against the nominal spine, and the spine power, at 2.5 GHz."""
-    folder = run_folder("spine", corner)
-    frequency = 2.5e9
+    folder = corner["dir"]
+    label = corner["name"]
+    vdd = corner["vdd"]
+    fclk = 2.5e9
     seed_check(corner, folder, seeds[0])
 
     # measure the nominal spine
-    progress(f"spine {corner}: nominal paths")
-    ngspice(folder, "nominal", deck(corner, folder, "nominal", frequency, cycles=MISMATCH_CYCLES))
-    rise0, fall0 = lane_delays(corner, folder, "nominal", frequency, MISMATCH_MEASURED)
-    power = spine_power(corner, folder, "nominal", frequency, MISMATCH_MEASURED)
+    progress(f"spine {label}: nominal paths")
+    ngspice(folder, "nominal", deck(corner, folder, "nominal", fclk, cycles=MISMATCH_CYCLES))
+    rise0, fall0 = lane_delays(vdd, folder, "nominal", fclk, MISMATCH_MEASURED)
+    power = spine_power(vdd, folder, "nominal", fclk, MISMATCH_MEASURED)
 
     # measure every seed
     rise, fall = [], []
     for seed in seeds:
-        progress(f"spine {corner}: mismatch seed {seed}")
+        progress(f"spine {label}: mismatch seed {seed}")
         name = f"seed{seed}"
-        ngspice(folder, name, deck(corner, folder, name, frequency, seed, MISMATCH_CYCLES))
-        seed_rise, seed_fall = lane_delays(corner, folder, name, frequency, MISMATCH_MEASURED)
+        ngspice(folder, name, deck(corner, folder, name, fclk, seed, MISMATCH_CYCLES))
+        seed_rise, seed_fall = lane_delays(vdd, folder, name, fclk, MISMATCH_MEASURED)
         rise.append(seed_rise)
         fall.append(seed_fall)
         progress(f"  worst path shift: rise {np.max(np.abs(seed_rise - rise0)) * 1e12:.3f} ps, "
@@ -221,72 +224,74 @@ def mismatch(corner, seeds):
     rise_rms = path_rms(rise, rise0) * 1e12
     fall_rms = path_rms(fall, fall0) * 1e12
 
-    figure(f"{corner}.mismatch_seeds", len(seeds))
-    figure(f"{corner}.delay_rise_ps", np.mean(rise0) * 1e12)
-    figure(f"{corner}.delay_fall_ps", np.mean(fall0) * 1e12)
-    figure(f"{corner}.path_rise_rms_ps", rise_rms)
-    figure(f"{corner}.path_fall_rms_ps", fall_rms)
-    figure(f"{corner}.2.5g.power_mw", power * 1e3)
+    figure("mismatch_seeds", len(seeds))
+    figure("delay_rise_ps", np.mean(rise0) * 1e12)
+    figure("delay_fall_ps", np.mean(fall0) * 1e12)
+    figure("path_rise_rms_ps", rise_rms)
+    figure("path_fall_rms_ps", fall_rms)
+    figure("power_mw", power * 1e3)
     return max(rise_rms, fall_rms) <= PATH_RMS_PS and power * 1e3 <= POWER_MW
 
 
-def main(argv):
-    if argv[:1] == ["--mismatch"]:
-        ok = True
-        for corner in corners(argv[1:]):
-            ok &= mismatch(corner, list(SEEDS))
-        return 0 if ok else 1
-    ok = True
-    for corner in corners(argv):
-        folder = run_folder("spine", corner)
-        vdd = CORNERS[corner]["vdd"]
-        progress(f"spine {corner}: kit flop clock pin")
-        figure(f"{corner}.flop_clock_pin_ff", pin_capacitance(corner, folder))
-        for frequency in (2.5e9, 2.0e9):
-            name = f"spine_{frequency / 1e9:.1f}g"
-            tag = f"{corner}.{frequency / 1e9:.1f}g"
-            period = 1 / frequency
-            progress(f"spine {corner}: {frequency / 1e9:.1f} GHz, 16 lane flops")
-            ngspice(folder, name, deck(corner, folder, name, frequency))
-            vectors = ["i(vspine)"] + [f"v(p{phase})" for phase in PHASES] + [f"v({lane})" for lane in LANES]
-            time, v = waves(folder, name, vectors)
-            window = time > time[-1] - MEASURED * period
+def nominal(corner):
+    """Delay, duty, slew and power at every lane end at the row's frequency, with the kit flop's pin load."""
+    folder = corner["dir"]
+    label = corner["name"]
+    vdd = corner["vdd"]
+    fclk = frequency(corner, (2.0e9, 2.5e9))
+    progress(f"spine {label}: kit flop clock pin")
+    figure("flop_clock_pin_ff", pin_capacitance(corner, folder))
 
-            # delay, slew and duty at every lane end against its tap
-            rise_delay, fall_delay, duty, duty_error, slew = [], [], [], [], []
-            for lane in LANES:
-                tap = f"v(p{lane.split('_')[1]})"
-                edges = {}
-                for node in (tap, f"v({lane})"):
-                    up = crossings(time, v[node], vdd / 2, "rise")
-                    down = crossings(time, v[node], vdd / 2, "fall")
-                    edges[node] = (up[up > time[-1] - (MEASURED + 1) * period], down)
-                tap_up, tap_down = edges[tap]
-                lane_up, lane_down = edges[f"v({lane})"]
-                rise_delay.append(np.mean([lane_up[lane_up > t][0] - t for t in tap_up if np.any(lane_up > t)]))
-                fall_delay.append(np.mean([lane_down[lane_down > t][0] - t
-                                           for t in tap_down[tap_down > tap_up[0]] if np.any(lane_down > t)]))
-                lane_duty = np.mean(duty_cycle(lane_up, lane_down))
-                duty.append(lane_duty)
-                duty_error.append(lane_duty - np.mean(duty_cycle(tap_up, tap_down)))
-                low = crossings(time, v[f"v({lane})"], 0.2 * vdd, "rise")
-                high = crossings(time, v[f"v({lane})"], 0.8 * vdd, "rise")
-                low = low[(low > time[-1] - MEASURED * period) & (low < high[-1])]
-                slew.append(np.mean([high[high > t][0] - t for t in low]))
-            rise_delay, fall_delay = np.array(rise_delay), np.array(fall_delay)
-            duty_error = np.array(duty_error)
-            power = -np.mean(v["i(vspine)"][window]) * vdd
+    name = f"spine_{fclk / 1e9:.1f}g"
+    period = 1 / fclk
+    progress(f"spine {label}: {fclk / 1e9:.1f} GHz, 16 lane flops")
+    ngspice(folder, name, deck(corner, folder, name, fclk))
+    vectors = ["i(vspine)"] + [f"v(p{phase})" for phase in PHASES] + [f"v({lane})" for lane in LANES]
+    time, v = waves(folder, name, vectors)
+    window = time > time[-1] - MEASURED * period
 
-            figure(f"{tag}.delay_rise_ps", rise_delay.mean() * 1e12)
-            figure(f"{tag}.delay_fall_ps", fall_delay.mean() * 1e12)
-            figure(f"{tag}.delay_spread_ps", max(np.ptp(rise_delay), np.ptp(fall_delay)) * 1e12)
-            figure(f"{tag}.lane_duty_pct", np.mean(duty))
-            figure(f"{tag}.duty_error_pct", duty_error[np.argmax(np.abs(duty_error))])
-            figure(f"{tag}.lane_slew_ps", np.mean(slew) * 1e12)
-            figure(f"{tag}.power_mw", power * 1e3)
-            ok &= np.all(np.isfinite(rise_delay)) and np.all(np.isfinite(fall_delay))
+    # delay, slew and duty at every lane end against its tap
+    rise_delay, fall_delay, duty, duty_error, slew = [], [], [], [], []
+    for lane in LANES:
+        tap = f"v(p{lane.split('_')[1]})"
+        edges = {}
+        for node in (tap, f"v({lane})"):
+            up = crossings(time, v[node], vdd / 2, "rise")
+            down = crossings(time, v[node], vdd / 2, "fall")
+            edges[node] = (up[up > time[-1] - (MEASURED + 1) * period], down)
+        tap_up, tap_down = edges[tap]
+        lane_up, lane_down = edges[f"v({lane})"]
+        rise_delay.append(np.mean([lane_up[lane_up > t][0] - t for t in tap_up if np.any(lane_up > t)]))
+        fall_delay.append(np.mean([lane_down[lane_down > t][0] - t
+                                   for t in tap_down[tap_down > tap_up[0]] if np.any(lane_down > t)]))
+        lane_duty = np.mean(duty_cycle(lane_up, lane_down))
+        duty.append(lane_duty)
+        duty_error.append(lane_duty - np.mean(duty_cycle(tap_up, tap_down)))
+        low = crossings(time, v[f"v({lane})"], 0.2 * vdd, "rise")
+        high = crossings(time, v[f"v({lane})"], 0.8 * vdd, "rise")
+        low = low[(low > time[-1] - MEASURED * period) & (low < high[-1])]
+        slew.append(np.mean([high[high > t][0] - t for t in low]))
+    rise_delay, fall_delay = np.array(rise_delay), np.array(fall_delay)
+    duty_error = np.array(duty_error)
+    power = -np.mean(v["i(vspine)"][window]) * vdd
+    timed = int(np.sum(np.isfinite(rise_delay) & np.isfinite(fall_delay)))
+
+    figure("lanes_timed", timed)
+    figure("delay_rise_ps", rise_delay.mean() * 1e12)
+    figure("delay_fall_ps", fall_delay.mean() * 1e12)
+    figure("delay_spread_ps", max(np.ptp(rise_delay), np.ptp(fall_delay)) * 1e12)
+    figure("lane_duty_pct", np.mean(duty))
+    figure("duty_error_pct", duty_error[np.argmax(np.abs(duty_error))])
+    figure("lane_slew_ps", np.mean(slew) * 1e12)
+    figure("power_mw", power * 1e3)
+    return timed == len(LANES)
+
+
+def main():
+    corner = environment()
+    ok = mismatch(corner, list(SEEDS)) if sys.argv[1:] == ["--mismatch"] else nominal(corner)
     return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(run(main, "spine"))

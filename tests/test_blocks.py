@@ -1,0 +1,123 @@
+"""Block check plumbing tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
+
+import blockrun  # noqa: E402
+import rflop  # noqa: E402
+from blockrun import MeasureError  # noqa: E402
+
+pytestmark = pytest.mark.filterwarnings("error")
+
+SIGNOFF = {
+    "SIGNOFF_DIR": "run",
+    "SIGNOFF_HEADER": "header.spice",
+    "SIGNOFF_NETLIST": "cells.spice",
+    "SIGNOFF_CORNER": "ss_cold",
+    "SIGNOFF_PROCESS": "ss",
+    "SIGNOFF_VDD": "0.665",
+    "SIGNOFF_TEMP": "0",
+    "SIGNOFF_RSCALE": "1.15",
+    "SIGNOFF_CSCALE": "1.1",
+    "SIGNOFF_WLOAD": "1",
+    "SIGNOFF_FCLK": "2.5e9",
+}
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    for key, value in SIGNOFF.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return tmp_path
+
+
+# corner from signoff's environment
+
+def test_environment_reads_the_corner(signoff_env):
+    corner = blockrun.environment()
+    assert corner["name"] == "ss_cold"
+    assert corner["process"] == "ss"
+    assert corner["vdd"] == pytest.approx(0.665)
+    assert corner["temp"] == 0
+    assert corner["rscale"] == pytest.approx(1.15)
+    assert corner["cscale"] == pytest.approx(1.1)
+    assert corner["fclk"] == pytest.approx(2.5e9)
+    assert corner["dir"].is_dir()
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_PROCESS"])
+def test_environment_fails_outside_signoff(signoff_env, monkeypatch, missing):
+    monkeypatch.delenv(missing)
+    with pytest.raises(MeasureError, match="signoff"):
+        blockrun.environment()
+
+
+def test_environment_refuses_an_unknown_process(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(MeasureError, match="nokit"):
+        blockrun.environment()
+
+
+def test_frequency_takes_a_known_row_frequency(signoff_env):
+    corner = blockrun.environment()
+    assert blockrun.frequency(corner, (2.0e9, 2.5e9)) == pytest.approx(2.5e9)
+
+
+@pytest.mark.parametrize("fclk", ["", "1.25e9", "5e9"])
+def test_frequency_refuses_a_missing_or_other_frequency(signoff_env, monkeypatch, fclk):
+    monkeypatch.setenv("SIGNOFF_FCLK", fclk)
+    corner = blockrun.environment()
+    with pytest.raises(MeasureError, match="SIGNOFF_FCLK"):
+        blockrun.frequency(corner, (2.0e9, 2.5e9))
+
+
+def test_header_includes_signoff_files_then_levels(signoff_env):
+    corner = blockrun.environment()
+    lines = blockrun.header(corner, "Divider check", "div8").splitlines()
+    assert lines[0] == "* Divider check, ss_cold"
+    assert lines[1] == ".include header.spice"
+    assert lines[2] == ".include cells.spice"
+    assert lines[3].endswith("spice/div8.sp")
+
+
+def test_header_fails_on_a_missing_level(signoff_env):
+    corner = blockrun.environment()
+    with pytest.raises(MeasureError, match="missing"):
+        blockrun.header(corner, "Check", "nokit")
+
+
+# worst of a set against its target
+
+def test_farthest_keeps_the_sign_in_both_orders():
+    assert blockrun.farthest([7.95, 8.0, 8.12], 8) == pytest.approx(8.12)
+    assert blockrun.farthest([8.12, 8.0, 7.95], 8) == pytest.approx(8.12)
+    assert blockrun.farthest([3.8, 4.0, 4.1], 4) == pytest.approx(3.8)
+    assert blockrun.farthest([4.1, 4.0, 3.8], 4) == pytest.approx(3.8)
+
+
+def test_farthest_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        blockrun.farthest([], 8)
+
+
+# hot ff decks of the flop check
+
+def flop_corner(process, temp):
+    return dict(name="c", process=process, temp=temp, vdd=0.7)
+
+
+def test_flop_check_runs_a_cold_ff_corner_hot():
+    assert rflop.temperature(flop_corner("ff", 0)) == 100
+    assert rflop.hot(flop_corner("ff", 0)) == ".temp 100\n"
+
+
+def test_flop_check_keeps_a_hot_ff_corner_and_other_processes():
+    assert rflop.temperature(flop_corner("ff", 100)) == 100
+    assert rflop.hot(flop_corner("ff", 100)) == ""
+    assert rflop.temperature(flop_corner("ss", 0)) == 0
+    assert rflop.hot(flop_corner("ss", 0)) == ""

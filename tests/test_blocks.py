@@ -121,3 +121,38 @@ def test_flop_check_keeps_a_hot_ff_corner_and_other_processes():
     assert rflop.hot(flop_corner("ff", 100)) == ""
     assert rflop.temperature(flop_corner("ss", 0)) == 0
     assert rflop.hot(flop_corner("ss", 0)) == ""
+
+
+# seeded header for the mismatch runs
+
+def write_header(folder, seed_line=True, mismatch=True):
+    lines = ["* ss_cold", ".include /models/7nm_SS.pm"]
+    lines += [".option seed=1"] if seed_line else []
+    lines += [".temp 0", '.include "spice/mismatch.sp"' if mismatch else ""]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_seeded_header_drops_signoff_seed_and_places_its_own(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(signoff_env)))
+    corner = blockrun.environment()
+    lines = blockrun.header(corner, "Spine check", seed=7).splitlines()
+    assert lines[1] == f".include {corner['dir'] / 'header_unseeded.spice'}"
+    assert lines[2] == ".option seed=7"
+    copy = (corner["dir"] / "header_unseeded.spice").read_text()
+    assert "seed" not in copy and ".temp 0" in copy
+
+
+def test_unseeded_header_is_signoff_own(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(signoff_env)))
+    corner = blockrun.environment()
+    assert blockrun.header(corner, "Spine check").splitlines()[1] == f".include {corner['header']}"
+
+
+@pytest.mark.parametrize("seed_line, mismatch, message", [(False, True, "no seed line"), (True, False, "mismatch.sp")])
+def test_seeded_header_fails_on_an_unexpected_header(signoff_env, monkeypatch, seed_line, mismatch, message):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(signoff_env, seed_line, mismatch)))
+    corner = blockrun.environment()
+    with pytest.raises(MeasureError, match=message):
+        blockrun.header(corner, "Spine check", seed=3)

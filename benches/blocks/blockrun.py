@@ -43,13 +43,33 @@ def frequency(corner, allowed):
     return fclk
 
 
-def header(corner, title, *levels):
-    """Title line, signoff's header and netlist, then the named levels above the leaf cells."""
+def header(corner, title, *levels, seed=None):
+    """Title line, signoff's header and netlist, then the named levels above the leaf cells.
+
+    With a seed, the header is a copy without signoff's seed line and the seed follows it, because
+    ngspice keeps the first seed line that it reads.
+    """
     try:
         includes = common.includes(corner, levels)
     except common.BenchError as error:
         raise MeasureError(str(error)) from None
+    if seed is not None:
+        includes = includes.replace(f".include {corner['header']}",
+                                    f".include {header_without_seed(corner)}\n.option seed={seed}", 1)
     return f"* {title}, {corner['name']}\n{includes}\n"
+
+
+def header_without_seed(corner):
+    """signoff's header less its seed line, written to the run folder."""
+    lines = Path(corner["header"]).read_text().splitlines()
+    kept = [line for line in lines if not line.strip().lower().startswith(".option seed")]
+    if len(kept) == len(lines):
+        raise MeasureError(f"{corner['header']} holds no seed line; the mismatch draw would be unknown")
+    if not any("mismatch.sp" in line for line in kept):
+        raise MeasureError(f"{corner['header']} does not include spice/mismatch.sp")
+    path = corner["dir"] / "header_unseeded.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
 
 
 def ngspice(folder, name, deck):

@@ -40,11 +40,8 @@ def deck(corner, folder, name, fclk, seed=None, cycles=CYCLES):
     flops = [f"Xff_{lane} 0 vflop {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES]
     ports = " ".join(f"p{phase}" for phase in PHASES) + " " + " ".join(LANES)
     # draw every device's offset under the seed, after a first parse with the offsets at zero
-    seeded, switch = "", ""
-    if seed is not None:
-        seeded = f".option seed={seed}\n"
-        switch = "alterparam mismatch=1\nreset\n"
-    return header(corner, "Spine check", "spine") + seeded + f"""
+    switch = "alterparam mismatch=1\nreset\n" if seed is not None else ""
+    return header(corner, "Spine check", "spine", seed=seed) + f"""
 
 * spine on its own supply, so its current is the spine's power
 * The deck with sixteen kit flops has no operating point that ngspice finds, so the supplies ramp up
@@ -160,7 +157,7 @@ def seed_deck(corner, seed, mismatch):
     """Two roots side by side, printing every device's offset with the mismatch switch at 0 or 1."""
     switch = "alterparam mismatch=1\nreset\n" if mismatch else ""
     prints = " ".join(f"@n.{instance}.{device}[delvtrand]" for instance in ("xa", "xb") for device in ROOT_DEVICES)
-    return header(corner, "Root offset draw") + f".option seed={seed}\n" + f"""
+    return header(corner, "Root offset draw", seed=seed) + f"""
 Vsupply vddc 0 {corner['vdd']}
 Vin in 0 0
 Xa in out_a vddc 0 root

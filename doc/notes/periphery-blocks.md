@@ -1,6 +1,6 @@
 # Periphery blocks
 
-The receiver, detector, divider, spine root and spine are hand-sized transistor blocks on the ASAP7 kit models. Each has a block check under `benches/blocks/` that you run by hand with the corners as arguments (all three when none is given), for example `python3 benches/blocks/pd.py tt ss`. A check writes its decks, logs and waveforms to `build/blocks/<block>/<corner>/`, prints its figures as `name = value` on stdout and exits non-zero when a run fails or a target is missed. Every figure below is from the schematic and names the check and corner that produced it. The checks include tapdrv (eight slvt fins a side) and ckbuf (four rvt fins a side) as they stand in the work tree, so a change to either needs a new run.
+The receiver, detector, divider, spine root and spine are hand-sized transistor blocks on the ASAP7 kit models. Each has a block check under `benches/blocks/`, a command bench of the configuration `signoff/crossings/crossings.toml`, which you run through signoff at one or more corners, for example `signoff sim signoff/crossings/crossings.toml pd --corner tt,ss`, or at tt, ss and ff with `make blocks`. A check takes its models, corner and leaf cells from signoff's header and netlist, writes its decks, logs and waveforms to its run folder, prints its figures as `name = value` and exits non-zero when a run fails or a target is missed. The figures quoted below were printed by the earlier form of the checks, which wrote their own corner header, under names prefixed by the corner. Every figure below is from the schematic and names the check and corner that produced it. The checks include tapdrv (eight slvt fins a side) and ckbuf (four rvt fins a side) as they stand in the work tree, so a change to either needs a new run.
 
 | File | Transistors | Instantiates | Leaf block |
 |---|---|---|---|
@@ -86,7 +86,7 @@ With `--mismatch tt` the check also runs four seeds with a threshold offset on e
 
 ## Kit flop in ngspice
 
-The kit netlist does not load as it stands. Its devices are named M, which ngspice refuses for an OSDI model ("incorrect model type"). Renamed N, they fail on `W`, which BSIM-CMG does not take ("unknown parameter (w)"). With `W` dropped, the operating point is NaN at every node, because the extracted netlist shorts nets with 10 uohm resistors. The spine check therefore writes its own copy of the flop and its parasitic subcircuits, with the devices renamed N, `W` removed and every resistor below 10 mohm raised to 10 mohm (`kit_flop` in `benches/blocks/blockrun.py`). The `%` in the parasitic subcircuit names is accepted. The flop's clock pin is 0.470 fF at tt, 0.446 fF at ss and 0.506 fF at ff (charge of a full-swing edge, `benches/blocks/spine.py`).
+The kit netlist does not load as it stands. Its devices are named M, which ngspice refuses for an OSDI model ("incorrect model type"). Renamed N, they fail on `W`, which BSIM-CMG does not take ("unknown parameter (w)"). With `W` dropped, the operating point is NaN at every node, because the extracted netlist shorts nets with 10 uohm resistors. The spine check first wrote its own copy of the flop and its parasitic subcircuits, with the devices renamed N, `W` removed and every resistor below 10 mohm raised to 10 mohm. It now takes the flop from signoff's netlist, as the lanes and power benches do. The `%` in the parasitic subcircuit names is accepted. The flop's clock pin is 0.470 fF at tt, 0.446 fF at ss and 0.506 fF at ff (charge of a full-swing edge, `benches/blocks/spine.py`).
 
 ## Starting a deck
 

@@ -11,11 +11,11 @@ The first stage takes a little less charge from the tap than a 20/20-fin rvt inv
 
 ## Running the check
 
-You run the mismatch check one or more corners at a time, all three when none is given:
+You run the mismatch check through signoff, one or more corners at a time:
 
-    python3 benches/blocks/spine.py --mismatch tt ss ff
+    signoff sim signoff/crossings/crossings.toml spine_mismatch --corner tt,ss,ff
 
-Each corner runs at 2.5 GHz for six cycles and measures the last two. The nominal spine runs first, then one run for each of eight seeds (1 to 8). Every path's rise and fall delay, from its tap to its lane end, is compared with the nominal path, and the rms of the shifts over 8 seeds and 16 paths is printed for each edge. The spine power is from the nominal run, lane flops' clock pins included. The check exits non-zero when either rms exceeds 0.45 ps or the power exceeds 1.0 mW.
+Each corner runs at 2.5 GHz for six cycles and measures the last two. The nominal spine runs first, then one run for each of eight seeds (1 to 8). Every path's rise and fall delay, from its tap to its lane end, is compared with the nominal path, and the rms of the shifts over 8 seeds and 16 paths is printed for each edge. The spine power is from the nominal run, lane flops' clock pins included. The check exits non-zero when either rms exceeds 0.45 ps or the power exceeds 1.0 mW, and the configuration holds the same limits as rows.
 
 The offsets come from the netlists. Each device line takes `delvtrand` from `offset(FINS, LENGTH_NM)`, which is zero until a deck sets `mismatch` to 1. A seed run writes `.option seed=N` below the deck header, and its control block runs `alterparam mismatch=1` and `reset` before the transient, so every device in the deck draws its own offset (the roots, the tap drivers and the tap-load buffers, but not the kit flops, which have no offset parameter).
 

@@ -12,6 +12,12 @@ START = 200e-12
 HOLD_CYCLES = 6
 
 
+def nodeset(vdd):
+    """Clock-low state of both detectors: outputs precharged high, q set, late following qb through the hold latch."""
+    levels = dict(q=vdd, qb=0, sq=vdd, rq=vdd, oa=vdd, ob=vdd, ia=0, ib=0, xa=vdd, xb=vdd)
+    return " ".join(f"v({instance}.{node})={level:.4g}" for instance in ("xdut", "xnext") for node, level in levels.items())
+
+
 def deck(corner, folder, name, skews, extra=0.0):
     """One clk edge a cycle, ref offset by the next skew; then a hold-latch sequence of large skews."""
     vdd = corner["vdd"]
@@ -61,8 +67,10 @@ Cin_c clk 0 {{2f*cscale}}
 Cin_r ref 0 {{2f*cscale}}
 Cextra clk 0 {extra + 1e-21:.4e}
 
-* The set-reset latches are bistable and the ff operating point fails without a hint
-.nodeset v(xdut.q)={vdd} v(xdut.qb)=0 v(xnext.q)={vdd} v(xnext.qb)=0
+* The set-reset latches are bistable, so the operating point needs a hint. At ff the latch outputs
+* were enough, but at ss and 0 C gmin stepping still went singular, so every latch and precharged node
+* of both detectors is set to its clock-low state.
+.nodeset {nodeset(vdd)}
 
 .tran 0.5p {stop:.4e}
 .options method=trap maxstep=0.5p

@@ -46,11 +46,13 @@ jitter: setup
 blocks: setup
 	mkdir -p build
 	$(SIGNOFF) sim $(CROSSINGS) $(BLOCKS) --corner tt,ss,ff -j $(JOBS) --out build/blocks | tee build/blocks.log
+	$(SIGNOFF) sim $(CROSSINGS) rflop_hold --corner ff -j 1 --out build/blocks_hold | tee build/blocks_hold.log
 
 # Run every block check and the cell bench at the crossing corners, outside CI
 crossings: setup
 	mkdir -p build
 	$(SIGNOFF) sim $(CROSSINGS) $(BLOCKS) cell --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim $(CROSSINGS) rflop_hold --corner ff_lowv_hot,ff_passive_high -j $(JOBS) --out build/crossings_hold | tee build/crossings_hold.log
 
 clean:
 	rm -rf build

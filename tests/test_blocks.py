@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
@@ -12,6 +13,8 @@ import rflop  # noqa: E402
 from blockrun import MeasureError  # noqa: E402
 
 pytestmark = pytest.mark.filterwarnings("error")
+
+VDD = 0.7
 
 SIGNOFF = {
     "SIGNOFF_DIR": "run",
@@ -156,3 +159,20 @@ def test_seeded_header_fails_on_an_unexpected_header(signoff_env, monkeypatch, s
     corner = blockrun.environment()
     with pytest.raises(MeasureError, match=message):
         blockrun.header(corner, "Spine check", seed=3)
+
+
+# clock rise time of the flop check
+
+def test_rise_times_skip_a_start_up_bump():
+    time = np.arange(0, 1000e-12, 0.5e-12)
+    bump = np.interp(time, [0, 50e-12, 100e-12, 150e-12], [0, 0.3 * VDD, 0, 0])
+    edges = np.interp(time, [0, 300e-12, 310e-12, 600e-12, 620e-12, 1000e-12], [0, 0, VDD, VDD, 0, 0])
+    edges += np.interp(time, [0, 700e-12, 720e-12, 1000e-12], [0, 0, VDD, VDD])
+    rises = rflop.rise_times(time, bump + edges, VDD)
+    assert rises == pytest.approx([6e-12, 12e-12], abs=0.05e-12)
+
+
+def test_rise_times_fail_without_a_full_rise():
+    time = np.arange(0, 500e-12, 0.5e-12)
+    with pytest.raises(MeasureError):
+        rflop.rise_times(time, np.interp(time, [0, 100e-12, 500e-12], [0, 0.5 * VDD, 0.5 * VDD]), VDD)

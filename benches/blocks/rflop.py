@@ -275,6 +275,20 @@ def edge_charge(time, current, start, stop):
     return float(-np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
 
 
+def rise_times(time, value, vdd):
+    """20 to 80 % time of every rise that reaches 80 %, each from the last 20 % crossing before it.
+
+    A bump below 80 % while the supply ramps up, seen at ss and 0 C, is left out, not paired with the
+    next edge.
+    """
+    time, value = vectors("rise times", time, value)
+    low = crossings(time, value, 0.2 * vdd, "rise")
+    high = crossings(time, value, 0.8 * vdd, "rise")
+    if high.size == 0 or low.size == 0 or low[0] > high[0]:
+        raise MeasureError("rise times: no rise from 20 % to 80 %")
+    return np.array([at - low[low < at][-1] for at in high])
+
+
 def read_code(time, q, at, vdd):
     """Bits of the flops at one time, or None where a bit is not within the band of a rail."""
     levels = [float(np.interp(at, time, vector)) for vector in q]
@@ -322,7 +336,7 @@ run
             midway.append(half[half > edge][0] - edge)
 
     # clock slew at the flop pins
-    ck_rise = crossings(time, v["v(ck)"], 0.8 * vdd, "rise") - crossings(time, v["v(ck)"], 0.2 * vdd, "rise")
+    ck_rise = rise_times(time, v["v(ck)"], vdd)
     return dict(rise=np.array(rising), fall=np.array(falling), midway=np.array(midway), wrong=wrong,
                 ck_slew=ck_rise.mean())
 
@@ -409,33 +423,29 @@ run
     return dict(rise=max(rise) / vdd, fall=max(-charge for charge in fall) / vdd)
 
 
-def main():
-    corner = environment()
+def select(corner):
+    """Clock pin load and clock to select of every flop."""
     folder = corner["dir"]
-    label = corner["name"]
-    vdd = corner["vdd"]
-    if temperature(corner) != corner["temp"]:
-        progress(f"rflop {label}: every deck at {temperature(corner)} C in place of {corner['temp']:g} C")
-
     pin = pin_load(corner, folder)
     figure("clock_pin_rise_ff", pin["rise"] * 1e15)
     figure("clock_pin_fall_ff", pin["fall"] * 1e15)
 
     t = timing(corner, folder)
-    select = max(t["rise"].max(), t["fall"].max())
-    figure("clock_to_select_ps", select * 1e12)
+    worst = max(t["rise"].max(), t["fall"].max())
+    figure("clock_to_select_ps", worst * 1e12)
     figure("clock_to_select_rise_ps", t["rise"].max() * 1e12)
     figure("clock_to_select_fall_ps", t["fall"].max() * 1e12)
     figure("clock_to_q_half_ps", t["midway"].max() * 1e12)
     figure("ck_slew_ps", t["ck_slew"] * 1e12)
     figure("timing_wrong_codes", t["wrong"])
-    ok = select <= SELECT_LIMIT and t["wrong"] == 0
+    return worst <= SELECT_LIMIT and t["wrong"] == 0
 
-    # hold only where leakage is highest, because the stop run takes ten minutes
-    if corner["process"] != "ff":
-        progress(f"rflop {label}: hold not run, it is judged at ff and {HOT} C")
-        return 0 if ok else 1
-    h = hold(corner, folder)
+
+def stops(corner):
+    """Hold through a clock stop high and low, then the load enable; the stop run takes ten minutes."""
+    vdd = corner["vdd"]
+    h = hold(corner, corner["dir"])
+    ok = True
     for stop in ("clk_high", "clk_low"):
         r = h[stop]
         figure(f"{stop}_droop_mv", r["droop"] * 1e3)
@@ -446,7 +456,14 @@ def main():
         ok &= r["droop"] <= SETTLED * vdd and r["before"] and r["after"]
     figure("enable_held", int(h["enable_held"]))
     figure("enable_loaded", int(h["enable_loaded"]))
-    ok &= h["enable_held"] and h["enable_loaded"]
+    return ok and h["enable_held"] and h["enable_loaded"]
+
+
+def main():
+    corner = environment()
+    if temperature(corner) != corner["temp"]:
+        progress(f"rflop {corner['name']}: every deck at {temperature(corner)} C in place of {corner['temp']:g} C")
+    ok = stops(corner) if sys.argv[1:] == ["--hold"] else select(corner)
     return 0 if ok else 1
 
 

@@ -69,10 +69,12 @@ def pin_deck(corner, folder, name):
     """One kit flop whose clock pin is ramped up and down by an ideal source, data low."""
     vdd = corner["vdd"]
     return header(corner, "Kit flop clock pin") + f"""
-Vflop vflop 0 {vdd}
+* The kit netlist shorts nets with 10 uohm resistors, so no operating point is found and the supply
+* ramps up from zero before the first clock edge.
+Vflop vflop 0 pwl(0 0 50p {vdd})
 Vclk clk 0 pwl(0 0 100p 0 120p {vdd} 300p {vdd} 320p 0)
 Xff 0 vflop clk 0 qn DFFHQNx1_ASAP7_75t_R
-.tran 0.2p 500p
+.tran 0.2p 500p uic
 .options method=trap
 .control
 run

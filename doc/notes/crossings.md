@@ -17,7 +17,90 @@ You run every crossing with `make crossings` (two simulations at a time, about 1
 
 Every figure below is from the schematic, printed by `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER -j 1 --out build/crossings/BENCH_CORNER` in a work tree of this branch. The runs were made one bench and corner at a time, in the order that two simulation slots allowed, and not by one `make crossings`. The run folder is the `--out` folder. The CPU time is the sum that the bench logs for its ngspice runs, over both frequencies where a row names two. Where a row gives two frequencies, the worst value is shown.
 
-RESULTS
+The tables below were written by `doc/notes/crossings_table.py` from each run's `spec/table.md`.
+
+| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run folder |
+|---|---|---|---|---|---|---|---|
+| ss_cold | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 2.9707 steps | met on the schematic | 1188 | /work/wt/cross-2/build/crossings/cell_ss_cold |
+| ss_cold | cell | Coarse steps above 125 ps at the longest code | at least 1 | 26.688 steps | met on the schematic | 1188 | /work/wt/cross-2/build/crossings/cell_ss_cold |
+| ss_cold | cell | Fine range over the largest coarse step | at least 2 | 3.4789 steps | met on the schematic | 1188 | /work/wt/cross-2/build/crossings/cell_ss_cold |
+| ss_cold | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 103.04 % | met on the schematic | 211 | /work/wt/cross/build/crossings/rx_ss_cold |
+| ss_cold | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.409 % | met on the schematic | 211 | /work/wt/cross/build/crossings/rx_ss_cold |
+| ss_cold | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | none | not measured | 0 | /work/wt/cross/build/crossings/pd_ss_cold |
+| ss_cold | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | none | not measured | 0 | /work/wt/cross/build/crossings/pd_ss_cold |
+| ss_cold | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | none | not measured | 0 | /work/wt/cross/build/crossings/pd_ss_cold |
+| ss_cold | pd | Hold latch keeps and follows its decision | at least 1 | none | not measured | 0 | /work/wt/cross/build/crossings/pd_ss_cold |
+| ss_cold | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.02986 ps | met on the schematic | 153 | /work/wt/cross-3/build/crossings/pd_ss_cold |
+| ss_cold | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.029792 ps | met on the schematic | 153 | /work/wt/cross-3/build/crossings/pd_ss_cold |
+| ss_cold | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 96.583 ps | met on the schematic | 153 | /work/wt/cross-3/build/crossings/pd_ss_cold |
+| ss_cold | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 153 | /work/wt/cross-3/build/crossings/pd_ss_cold |
+| ss_cold | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
+| ss_cold | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0337 T | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
+| ss_cold | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
+| ss_cold | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
+| ss_cold | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.96533 T | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
+| ss_cold | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.95703 T | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
+| ss_cold | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 545 | /work/wt/cross/build/crossings/spine_ss_cold |
+| ss_cold | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 48.642 ps | met on the schematic | 146 | /work/wt/cross/build/crossings/rflop_ss_cold |
+| ss_cold | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 146 | /work/wt/cross/build/crossings/rflop_ss_cold |
+| ff_lowv_hot | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 5.2624 steps | met on the schematic | 1239 | /work/wt/cross-3/build/crossings/cell_ff_lowv_hot |
+| ff_lowv_hot | cell | Coarse steps above 125 ps at the longest code | at least 1 | 24.729 steps | met on the schematic | 1239 | /work/wt/cross-3/build/crossings/cell_ff_lowv_hot |
+| ff_lowv_hot | cell | Fine range over the largest coarse step | at least 2 | 5.0208 steps | met on the schematic | 1239 | /work/wt/cross-3/build/crossings/cell_ff_lowv_hot |
+| ff_lowv_hot | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 101.83 % | met on the schematic | 175 | /work/wt/cross/build/crossings/rx_ff_lowv_hot |
+| ff_lowv_hot | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.588 % | met on the schematic | 175 | /work/wt/cross/build/crossings/rx_ff_lowv_hot |
+| ff_lowv_hot | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027779 ps | met on the schematic | 174 | /work/wt/cross/build/crossings/pd_ff_lowv_hot |
+| ff_lowv_hot | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027775 ps | met on the schematic | 174 | /work/wt/cross/build/crossings/pd_ff_lowv_hot |
+| ff_lowv_hot | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 62.412 ps | met on the schematic | 174 | /work/wt/cross/build/crossings/pd_ff_lowv_hot |
+| ff_lowv_hot | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 174 | /work/wt/cross/build/crossings/pd_ff_lowv_hot |
+| ff_lowv_hot | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 43.052 ps | met on the schematic | 140 | /work/wt/cross/build/crossings/rflop_ff_lowv_hot |
+| ff_lowv_hot | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 140 | /work/wt/cross/build/crossings/rflop_ff_lowv_hot |
+| ss_passive_low | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 1.98 steps | met on the schematic | 1272 | /work/wt/cross-2/build/crossings/cell_ss_passive_low |
+| ss_passive_low | cell | Coarse steps above 125 ps at the longest code | at least 1 | 26.8 steps | met on the schematic | 1272 | /work/wt/cross-2/build/crossings/cell_ss_passive_low |
+| ss_passive_low | cell | Fine range over the largest coarse step | at least 2 | 3.6969 steps | met on the schematic | 1272 | /work/wt/cross-2/build/crossings/cell_ss_passive_low |
+| ss_passive_low | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.01 % | met on the schematic | 157 | /work/wt/cross/build/crossings/rx_ss_passive_low |
+| ss_passive_low | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.531 % | met on the schematic | 157 | /work/wt/cross/build/crossings/rx_ss_passive_low |
+| ss_passive_low | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027184 ps | met on the schematic | 195 | /work/wt/cross/build/crossings/pd_ss_passive_low |
+| ss_passive_low | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027169 ps | met on the schematic | 195 | /work/wt/cross/build/crossings/pd_ss_passive_low |
+| ss_passive_low | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 92.056 ps | met on the schematic | 195 | /work/wt/cross/build/crossings/pd_ss_passive_low |
+| ss_passive_low | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 195 | /work/wt/cross/build/crossings/pd_ss_passive_low |
+| ss_passive_low | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
+| ss_passive_low | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0335 T | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
+| ss_passive_low | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
+| ss_passive_low | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
+| ss_passive_low | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.96644 T | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
+| ss_passive_low | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.95678 T | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
+| ss_passive_low | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 484 | /work/wt/cross/build/crossings/spine_ss_passive_low |
+| ss_passive_low | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 52.621 ps | met on the schematic | 141 | /work/wt/cross/build/crossings/rflop_ss_passive_low |
+| ss_passive_low | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 141 | /work/wt/cross/build/crossings/rflop_ss_passive_low |
+| ff_passive_high | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 6.528 steps | met on the schematic | 1509 | /work/wt/cross-3/build/crossings/cell_ff_passive_high |
+| ff_passive_high | cell | Coarse steps above 125 ps at the longest code | at least 1 | 20.505 steps | met on the schematic | 1509 | /work/wt/cross-3/build/crossings/cell_ff_passive_high |
+| ff_passive_high | cell | Fine range over the largest coarse step | at least 2 | 4.71 steps | met on the schematic | 1509 | /work/wt/cross-3/build/crossings/cell_ff_passive_high |
+| ff_passive_high | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.51 % | met on the schematic | 208 | /work/wt/cross-3/build/crossings/rx_ff_passive_high |
+| ff_passive_high | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.102 % | met on the schematic | 208 | /work/wt/cross-3/build/crossings/rx_ff_passive_high |
+| ff_passive_high | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027064 ps | met on the schematic | 167 | /work/wt/cross-3/build/crossings/pd_ff_passive_high |
+| ff_passive_high | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027025 ps | met on the schematic | 167 | /work/wt/cross-3/build/crossings/pd_ff_passive_high |
+| ff_passive_high | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 52.795 ps | met on the schematic | 167 | /work/wt/cross-3/build/crossings/pd_ff_passive_high |
+| ff_passive_high | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 167 | /work/wt/cross-3/build/crossings/pd_ff_passive_high |
+| ff_passive_high | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
+| ff_passive_high | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0197 T | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
+| ff_passive_high | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
+| ff_passive_high | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
+| ff_passive_high | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.98128 T | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
+| ff_passive_high | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.97655 T | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
+| ff_passive_high | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 505 | /work/wt/cross-3/build/crossings/spine_ff_passive_high |
+| ff_passive_high | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 41.975 ps | met on the schematic | 130 | /work/wt/cross-3/build/crossings/rflop_ff_passive_high |
+| ff_passive_high | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 130 | /work/wt/cross-3/build/crossings/rflop_ff_passive_high |
+
+The cell bench also logs figures that carry no row here. They are from the same runs, at 2.0 GHz:
+
+| Corner | Zero-code delay | Largest coarse step | Quiet window at fine 0 | Clock to select |
+|---|---|---|---|---|
+| ss_cold | 77.55 ps | 7.56 ps | up to coarse 18 | 42.0 ps |
+| ff_lowv_hot | 65.94 ps | 6.47 ps | up to coarse 24 | 36.4 ps |
+| ss_passive_low | 83.52 ps | 8.32 ps | up to coarse 15 | 45.3 ps |
+| ff_passive_high | 58.33 ps | 6.38 ps | up to coarse 29 | 32.1 ps |
+
+Low passives at ss give the longest zero-code delay of the four corners and the least low-end spare (1.98 steps, against 2.97 at ss_cold). Its cause was not looked into, and the row is still met by almost one step.
 
 ## Failures found and mended
 
@@ -29,10 +112,32 @@ Three checks failed in their first crossing run at ss_cold, before any figure wa
 | spine | The kit flop's clock-pin deck found no operating point | signoff's netlist of DFFHQNx1_ASAP7_75t_R keeps the kit's 10 uohm shorts, which the check's own copy of the flop had raised to 10 mohm | The pin deck ramps its supply from zero with `uic`, as the spine deck already did |
 | rflop | The clock slew measurement stopped on arrays of 10 and 11 edges | At ss 0 C the local clock rises to 0.22 V while the supply ramps up, which crossed 20 % but not 80 % | Each 80 % crossing is paired with the last 20 % crossing before it |
 
-The spine and flop failures came from moving the checks onto signoff's header and netlist, and the detector's from the cold corner. After each fix the failed check was run again at the same corner (the rows above with a second run folder). The detector fix changes only the bench's start, so its check was run again at tt, ss and ff:
+The spine and flop failures came from moving the checks onto signoff's header and netlist, and the detector's from the cold corner. After each fix the failed check was run again at ss_cold. The detector's failed run keeps its own folder and appears in the table with no values. The spine and flop reruns used the failed runs' folders, which signoff empties first, so those two failures are recorded here from the logs of the first runs and not in the table. The detector fix changes only the bench's start, so its check was run again at tt, ss and ff:
 
-PDRERUN
+| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run folder |
+|---|---|---|---|---|---|---|---|
+| tt | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.026389 ps | met on the schematic | 186 | /work/wt/cross-3/build/crossings/pd_tt |
+| tt | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.026352 ps | met on the schematic | 186 | /work/wt/cross-3/build/crossings/pd_tt |
+| tt | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 67.896 ps | met on the schematic | 186 | /work/wt/cross-3/build/crossings/pd_tt |
+| tt | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 186 | /work/wt/cross-3/build/crossings/pd_tt |
+| ss | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028757 ps | met on the schematic | 183 | /work/wt/cross-3/build/crossings/pd_ss |
+| ss | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028737 ps | met on the schematic | 183 | /work/wt/cross-3/build/crossings/pd_ss |
+| ss | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 100.95 ps | met on the schematic | 183 | /work/wt/cross-3/build/crossings/pd_ss |
+| ss | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 183 | /work/wt/cross-3/build/crossings/pd_ss |
+| ff | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028084 ps | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
+| ff | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028054 ps | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
+| ff | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 48.147 ps | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
+| ff | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
 
 ## Open
 
-OPEN
+Every row that was run is met at the four crossings, apart from the detector's first run at ss_cold, which was mended. These runs were not made before the work stopped, so `make crossings` has not been run whole, and its CPU total above is estimated from the runs that were made:
+
+| Bench | Corner | Reason |
+|---|---|---|
+| div8 | ff_lowv_hot | not started, no simulation slot left |
+| spine | ff_lowv_hot | not started, no simulation slot left |
+| rflop_hold | ff_lowv_hot | stopped unfinished at the end of the work, after about 14 CPU minutes |
+| rflop_hold | ff_passive_high | not started, no simulation slot left |
+
+The other block checks (rx, div8, spine, rflop and rflop_hold) have not been run at tt, ss and ff since they moved onto signoff's header and netlist, so `make blocks` has not been run whole either. The spine's mismatch mode (bench spine_mismatch) has not been run in its new form.

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-# Put the root first, ahead of benches/, where model.py would shadow the model package
+# Put the root first, ahead of benches/, so that the model package wins over any bench script
 if str(ROOT) in sys.path:
     sys.path.remove(str(ROOT))
 sys.path.insert(0, str(ROOT))

@@ -70,12 +70,12 @@ def model_main():
     # Take the tables at the corner
     span_folder = os.environ.get(SPAN_VARIABLE)
     if span_folder:
-        generator = (f"benches/model.py with OUTQUAD_TABLES_OUT set, as make tables runs it, under signoff sim, bench model, corner {corner['name']}, "
+        generator = (f"benches/model_bench.py with OUTQUAD_TABLES_OUT set, under signoff sim, bench model, corner {corner['name']}, "
                      f"{fclk / 1e9:g} GHz, fine tables at every code that holds lock from 2.0 to 2.5 GHz, schematic")
         table, cpu_tables = tables.make(corner, period, folder, "span", generator, log,
                                         periods=[1 / frequency for frequency in SPAN_FCLK])
     else:
-        generator = f"benches/model.py, bench model, corner {corner['name']}, {fclk / 1e9:g} GHz, schematic"
+        generator = f"benches/model_bench.py, bench model, corner {corner['name']}, {fclk / 1e9:g} GHz, schematic"
         table, cpu_tables = tables.make(corner, period, folder, "search", generator, log)
     path = folder / "tables.json"
     if span_folder:
@@ -114,7 +114,7 @@ def loop_main():
            f"(schematic, logic RTL in Icarus by d_cosim), then the edge model from the same preset"]
 
     # Place the preset from the tables
-    generator = f"benches/model.py, bench loop, corner {corner['name']}, {fclk / 1e9:g} GHz, schematic"
+    generator = f"benches/model_bench.py, bench loop, corner {corner['name']}, {fclk / 1e9:g} GHz, schematic"
     table, cpu_tables = tables.make(corner, period, folder, "preset", generator, log)
     found = tables.preset(table, period_ps)
     first_late = measure.first_late_code(found["crossing"])

@@ -15,7 +15,7 @@ You run every crossing with `make crossings` (two simulations at a time, about 1
 
 ## Results
 
-Every figure below is from the schematic, printed by `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER -j 1 --out build/crossings/BENCH_CORNER` in a work tree of this branch. The runs were made one bench and corner at a time, in the order that two simulation slots allowed, and not by one `make crossings`. The run folder is the `--out` folder. The CPU time is the sum that the bench logs for its ngspice runs, over both frequencies where a row names two. Where a row gives two frequencies, the worst value is shown.
+Every figure below is from the schematic, printed by `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER -j 1 --out build/crossings/BENCH_CORNER` in a work tree of the project. Their folders were not kept. The runs were made one bench and corner at a time, in the order that two simulation slots allowed, and not by one `make crossings`. The run folder is the `--out` folder. The CPU time is the sum that the bench logs for its ngspice runs, over both frequencies where a row names two. Where a row gives two frequencies, the worst value is shown.
 
 The tables below were written by `doc/notes/crossings_table.py` from each run's `spec/table.md`.
 

@@ -2,7 +2,7 @@
 
 The planted fault `tests/faults/calibration_short_count.patch` ends the step calibration's measurement at the seventh sample (`measured_cycles == 6`), so the logic sums seven fine codes at each end and still divides the difference by eight. STEP then reads about 7/8 of the real step, and every carry made with it lands several LSB off.
 
-The patch was applied with `patch -p1` to an export of the branch, and the logic bench was run there and in the clean worktree (`python3 tb/run_logic.py --tables DIR`, with provisional tables of the three corners made from the behavioural loop bench's lines, not committed).
+The patch was applied with `patch -p1` to an exported copy of the tree, and the logic bench was run there and in the clean worktree (`python3 tb/run_logic.py --tables DIR`, with provisional tables of the three corners made from the behavioural loop bench's lines, not committed).
 
 | Copy | failures | Checks | CPU |
 |---|---|---|---|

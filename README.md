@@ -89,6 +89,8 @@ The cell bench also fits the segment residue and logs the quiet window. Its figu
 
 The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-code-budget.md`). The whole cell still shows about +1.8 ps of rise minus fall at ss, which comes from the multiplexers and not from the fine stage (`doc/notes/fine-split.md`).
 
+The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every run that was made met its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic). Four runs are still to be made, and each result is listed in `doc/notes/crossings.md`.
+
 In the loop bench the wrapper presets the logic in tracking with its step calibration done (STEP from the bench's own probe), 6 LSB below the estimated first late code. The loop settles into a two-code dither and holds it with no coarse move to the end of its 19 logic cycles at every corner. At tt the dither codes 69 and 70 read line errors of -1.16 and +0.17 ps, on either side of zero. The closed loop took 2,532 CPU s at tt, over its 30-minute aim (`doc/notes/loop-bench.md`). The plot (made by `doc/plots/plot_loop.py` from that tt run) shows the codes and the line error cycle by cycle.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
@@ -109,6 +111,8 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | rst_n during a CONTROL write | tt | the write completes and CONTROL reads what is in force |
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
+
+With the committed tt and ss tables the bench passes every case except the four drift ramps, which leave the line 4.90 ps (tt) and 3.65 ps (ss) off while lock is high, against 3 ps. The tt coarse steps spread from 6.02 to 6.47 ps inside one boundary class, up to 1.9 LSB on the line, while the logic keeps one step a class. There is no ff table yet, so the bench stops on the missing file in `signoff run`, and the row stays open in `signoff/pending`. These figures are from the edge model (runs of `python3 tb/run_logic.py` on the tt and ss cases, whose logs were not kept).
 
 The drift ramps move a 500 ps line by 0.0125 ps a logic cycle (3 ps/us), far faster than temperature moves it. Faster drift biases the step that the logic learns at a first crossing (`doc/notes/logic-learning-drift-rate.md`). `model/run.py` gives the same closed loop to the model and loop benches (`cold_start` from reset, `from_preset` from the loop bench's preset wrapper).
 

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError, environment, progress, run_bench  # noqa: E402
-from lanes import (CODE_NETS, LANES, PAUSE_PERIODS, TAPS, check_held, coarse_point, header_without_seed,  # noqa: E402
+from lanes import (CODE_NETS, LANES, PAUSE_PERIODS, TAPS, check_choice, check_held, coarse_point, header_without_seed,  # noqa: E402
                    lanes_deck, receiver_bias, run_deck)
 
 from model import lanes, measure  # noqa: E402
@@ -41,8 +41,9 @@ def main():
     deck = lanes_deck(corner, header, bias, period, (coarse, fine), None, 0, "jitter.txt", stop=stop,
                       step=period / POINTS_A_PERIOD, ripple=(RIPPLE_VPP / 2, RIPPLE_HZ, PAUSE_PERIODS * period),
                       nets=["src", *TAPS, *LANES, *CODE_NETS], rule="nearest", slope=lsb)
-    _, seconds, chosen = run_deck(corner, "jitter", deck, stop=stop)
+    _, seconds, (chosen, excess) = run_deck(corner, "jitter", deck, stop=stop)
     cpu += seconds
+    check_choice("jitter", (coarse, fine), chosen, excess, lsb, "nearest")
     code = (coarse, chosen)
 
     # Read the waveforms
@@ -58,7 +59,7 @@ def main():
     rises = [measure.crossings(time, waves[tap], corner["vdd"] / 2, "rise") for tap in TAPS]
     anchors = rises[0][(rises[0] >= start) & (rises[0] < start + window)]
     errors = np.array([lanes.line_error(rises, anchor, period) for anchor in anchors])
-    log.append(f"codes held at coarse {code[0]} fine {code[1]} (chosen in the run from fine {fine}); line error over "
+    log.append(f"codes held at coarse {code[0]} fine {code[1]} (chosen in the run from {excess * 1e12:+.2f} ps at fine {fine}); line error over "
                f"the window {np.mean(errors) * 1e12:+.2f} ps mean, {np.min(errors) * 1e12:+.2f} to "
                f"{np.max(errors) * 1e12:+.2f} ps")
     progress(log[-1])

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Lane-end spacing and duty bench under mismatch"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -38,8 +37,6 @@ CYCLE_STARTS = (1.75, 3.75)
 # Where the second code is chosen inside the run. The run pauses after the first cycle's tap 4
 # rise, measures its line error and sets the second code before the fourth-period load.
 PAUSE_PERIODS = 3.4
-PAUSE_LINES = (r"\d+ : condition met: stop\s+when time = \S+", r"doAnalyses: pause requested",
-               r"run simulation interrupted", r"")
 
 # Fine codes to a coarse code, used only to place the first fine code and to guess the fine
 # step before any fine code has been measured (24.2 ps against 0.926 ps at tt, 2.5 GHz)
@@ -48,6 +45,7 @@ FINE_PER_COARSE = 26
 # The second code of a bracket is placed as if the fine step were this much smaller than its
 # estimate, so that it overshoots the crossing rather than falls short of it
 BRACKET_MARGIN = 0.7
+CHOICE_AGREEMENT = 0.05e-12
 CODE_RC = ("1k", "10f")
 
 
@@ -125,21 +123,20 @@ def choose_code(vdd, period, first, slope, rule, name):
     return "\n".join(lines)
 
 
-def chosen_code(text, folder, name, coarse):
-    """The second code that the run chose, after checking that the pause was the only interruption."""
+def chosen_code(text, folder, name):
+    """The second fine code that the run chose and the line error it chose it from."""
     pause = folder / f"{name}_pause.txt"
     if not pause.is_file():
         raise BenchError(f"{name}: the run wrote no pause record")
-    lines = pause.read_text(errors="replace").splitlines()
-    for line in lines:
-        if not any(re.fullmatch(pattern, line.strip()) for pattern in PAUSE_LINES):
-            raise BenchError(f"{name}: unexpected line before the pause: {line.strip()}")
-    if sum("pause requested" in line for line in lines) != 1:
-        raise BenchError(f"{name}: the run did not pause exactly once; see {pause}")
-    code = measures(text, ["adapt_code"])["adapt_code"]
+    try:
+        lanes.check_pause(pause.read_text(errors="replace"))
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}; see {pause}") from None
+    found = measures(text, ["adapt_code", "adapt_excess"])
+    code = found["adapt_code"]
     if code != round(code) or not 0 <= code <= 127:
         raise BenchError(f"{name}: the run chose fine code {code:g}, outside the fine range")
-    return coarse, int(code)
+    return int(code), found["adapt_excess"]
 
 
 def receiver_bias(corner):
@@ -268,7 +265,7 @@ def run_deck(corner, name, text, stop=None):
     log, cpu = ngspice(deck, folder / f"{name}.log", stop=stop)
     if "ic on non-existent node" in log.lower():
         raise BenchError(f"{name}: an initial condition names a node that does not exist; see {name}.log")
-    chosen = chosen_code(log, folder, name, 0)[1] if "adapt_code" in text else None
+    chosen = chosen_code(log, folder, name) if "adapt_code" in text else (None, None)
     return log, cpu, chosen
 
 
@@ -276,18 +273,25 @@ def run_codes(corner, header, bias, period, first, second, seed, name, rule=None
     """One transient: its waveforms, CPU time and the second code, chosen in the run when none is given."""
     folder = corner["dir"]
     deck = lanes_deck(corner, header, bias, period, first, second, seed, f"{name}.txt", rule=rule, slope=slope)
-    _, cpu, chosen = run_deck(corner, name, deck, stop=STOP_PERIODS * period)
+    _, cpu, (chosen, excess) = run_deck(corner, name, deck, stop=STOP_PERIODS * period)
     if second is None:
+        check_choice(name, first, chosen, excess, slope, rule)
         second = (first[0], chosen)
-        if second == first:
-            raise BenchError(f"{name}: the run chose its first code again")
     names = ["v(src)", *(f"v({net})" for net in TAPS + LANES), "v(xcore.load)", *(f"v({net})" for net in CODE_NETS)]
     time, waves = measure.load_wrdata(folder / f"{name}.txt", names)
     keep = np.concatenate(([True], np.diff(time) > 0))
     time = time[keep]
     waves = {net[2:-1]: wave[keep] for net, wave in waves.items()}
     check_strobe(time, waves["xcore.load"], period, corner["vdd"], name)
-    return time, waves, cpu, second
+    return time, waves, cpu, second, excess
+
+
+def check_choice(name, first, chosen, excess, slope, rule):
+    """The code that the run chose must follow the rule from the line error it printed."""
+    expected = lanes.next_fine(first[1], excess, slope, rule, BRACKET_MARGIN if rule == "bracket" else 1.0)
+    if chosen != expected or (rule == "bracket" and chosen == first[1]):
+        raise BenchError(f"{name}: the run chose fine {chosen} from a line error of {excess * 1e12:+.3f} ps at "
+                         f"fine {first[1]}, where the {rule} rule gives {expected}")
 
 
 def check_strobe(time, load, period, vdd, name):
@@ -351,10 +355,16 @@ def cycle_figures(time, waves, period, vdd, anchor, code, full=True):
 
 def two_codes(corner, header, bias, period, first, second, seed, name, full=True, rule=None, slope=None):
     """Figures of both codes from one transient, the CPU time and the second code."""
-    time, waves, cpu, second = run_codes(corner, header, bias, period, first, second, seed, name, rule, slope)
+    time, waves, cpu, chosen, excess = run_codes(corner, header, bias, period, first, second, seed, name, rule, slope)
     vdd = corner["vdd"]
-    return tuple(cycle_figures(time, waves, period, vdd, start * period, code, full)
-                 for start, code in zip(CYCLE_STARTS, (first, second))) + (cpu, second)
+    figures = tuple(cycle_figures(time, waves, period, vdd, start * period, code, full)
+                    for start, code in zip(CYCLE_STARTS, (first, chosen)))
+
+    # the run's own reading of the first cycle must agree with this one
+    if second is None and abs(figures[0][0] - excess) > CHOICE_AGREEMENT:
+        raise BenchError(f"{name}: the run read a first-cycle line error of {excess * 1e12:+.3f} ps, "
+                         f"the waveforms {figures[0][0] * 1e12:+.3f} ps")
+    return figures + (cpu, chosen)
 
 
 def coarse_point(corner, header, bias, period, log):

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError, environment, progress, run_bench  # noqa: E402
-from lanes import (CODE_NETS, coarse_point, check_held, header_without_seed, lanes_deck, receiver_bias,  # noqa: E402
+from lanes import (CODE_NETS, check_choice, check_held, coarse_point, header_without_seed, lanes_deck, receiver_bias,  # noqa: E402
                    run_deck)
 
 from model import measure  # noqa: E402
@@ -40,7 +40,8 @@ def main():
     deck = lanes_deck(corner, header, bias, period, (coarse, fine), None, 0, "power.txt", stop=stop,
                       nets=["xcore.load", *CODE_NETS], rule="nearest", slope=lsb, rails=SUPPLIES,
                       after=averages + "\n")
-    text, cpu, chosen = run_deck(corner, "power", deck, stop=stop)
+    text, cpu, (chosen, excess) = run_deck(corner, "power", deck, stop=stop)
+    check_choice("power", (coarse, fine), chosen, excess, lsb, "nearest")
     code = (coarse, chosen)
     _, points = ngspice_usage(text)
 
@@ -60,7 +61,7 @@ def main():
     currents = measures(text, [f"i_{block}" for block in SUPPLIES])
     shares = {block: -currents[f"i_{block}"] * corner["vdd"] * 1e3 for block in SUPPLIES}
     total = sum(shares.values())
-    lines.append(f"lock code coarse {code[0]} fine {code[1]} (chosen in the run from fine {fine}), averaged from "
+    lines.append(f"lock code coarse {code[0]} fine {code[1]} (chosen in the run from {excess * 1e12:+.2f} ps at fine {fine}), averaged from "
                  f"{SETTLE_PERIODS} to {SETTLE_PERIODS + MEASURE_PERIODS} periods, load strobe at "
                  f"{strobes[0] / period:.2f} periods")
     lines += [f"{block:10s} {value:7.4f} mW" for block, value in shares.items()]

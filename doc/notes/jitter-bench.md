@@ -10,7 +10,9 @@ The lag of each lane end is taken against the falling crossing of the source vol
 
 ## How a run works
 
-The lock point is found as in the lanes bench, from two runs without mismatch (coarse 0 and 4 at fine 64, then fine 40 and 88 at the chosen coarse code), and the codes are held at the fine code nearest to the interpolated lock point. The transient starts from the same initial conditions as the lanes bench, and the divider's two load strobes load the lock code into the line. The ripple is `sin(vdd 5m 50MHz)` from time zero. The lags are measured from three periods after the start over exactly 20 ns, one whole ripple period, and the run ends one period after that. The bench saves the 48 retime flop outputs and fails unless every cell holds the lock code at every quarter period of that window. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
+The coarse code comes from the lanes bench's coarse probe without mismatch (coarse 0 and 4 at fine 64). The jitter run itself then finds the fine code, as the lanes bench's runs choose their second code. It starts from the lanes bench's initial conditions and loads a first fine code, placed from the probe's residual line error and a fine step guessed as a 26th of the coarse step. At 3.4 periods it pauses, measures the first cycle's line error, sets the fine code nearest the crossing with the same guessed step (`model.lanes.next_fine`, rule "nearest"), and resumes. The fourth-period load strobe takes that code into the line, and it is held from then on. The log gives the line error at the held code over the window, so you can see how far from lock the run sits.
+
+The ripple is `sin(vdd 5m 50MHz)` on vddc and starts at the pause, so the code is chosen on a quiet supply. The lags are measured from five periods after the start over exactly 20 ns, one whole ripple period, and the run ends one period after that. The bench saves the 48 retime flop outputs and fails unless every cell holds the held code at every quarter period of that window. It uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
 
 The transistors are noiseless in an ngspice transient, so this figure is the deterministic jitter from the ripple alone. It is no estimate of random jitter.
 

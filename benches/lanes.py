@@ -16,7 +16,7 @@ from model.loop import measures  # noqa: E402
 SEEDS = range(1, 9)
 SOURCE_VPP = 0.2
 COARSE_PROBE = [(0, 64), (4, 64)]
-STOP_PERIODS = 5.7
+STOP_PERIODS = 5.9
 CODE_EDGE = 20e-12
 MAX_STEP = 2e-12
 LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in lanes.PHASES]

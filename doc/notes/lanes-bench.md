@@ -23,7 +23,7 @@ The pad source starts at its mean level, so the coupling capacitor is already ch
 
 The count 1111 lies off the divider's cycle. On its way back the load strobe is high through the second and the fourth reference periods, and not again before the run ends. Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform and fails the run if it is not high through the second and fourth periods alone. It also saves the 48 flop outputs and fails the run unless every cell holds the expected code while the measured cycle's rising and falling edges enter it.
 
-The cycle from the tap-0 rise near two periods runs wholly at the first code, and the cycle from the rise near four periods wholly at the second. The run stops at 5.7 periods, after the last fall of tap 4 in the second cycle. It uses trap with a largest step of 2 ps and the KLU solver. On one deck of 3.7 periods without mismatch (tt, 2.5 GHz, schematic) KLU took 57 CPU s and the sparse solver 78, and their line errors and spacings agreed within 1 fs.
+The cycle from the tap-0 rise near two periods runs wholly at the first code, and the cycle from the rise near four periods wholly at the second. The run stops at 5.9 periods, after the last fall of tap 4 in the second cycle, which the tap slews need. It uses trap with a largest step of 2 ps and the KLU solver. On one deck of 3.7 periods without mismatch (tt, 2.5 GHz, schematic) KLU took 57 CPU s and the sparse solver 78, and their line errors and spacings agreed within 1 fs.
 
 ## Second code chosen inside the run
 
@@ -85,13 +85,15 @@ Lanes 0 and 1 read alike to the femtosecond, and so do lanes 2 and 3, because ea
 
 ## CPU time
 
-A bench run is 11 ngspice runs of 5.7 periods at a largest step of 2 ps, about 1,230 time points each at 2.5 GHz and 1,430 at 2.0 GHz, with 4.2 Newton iterations a time point on about 2,900 transistors. The earlier version took 12 runs. The aim of about 15 CPU minutes a corner and frequency is not met, and on the loaded machine the limit of 25 minutes is missed at ss, 2.0 GHz (31 minutes). A largest step of 4 ps was tried on the nominal deck at tt, 2.5 GHz and stopped at 76 ps with "timestep too small" at the receiver's amplifier node, so the step stays at 2 ps. The step of 2.5 ps (a two-hundredth of the period) at 2.0 GHz, which would save about a fifth of the time points there, has not been tried.
+A bench run is 11 ngspice runs of 5.9 periods at a largest step of 2 ps (5.7 periods in the runs above that name an earlier stop), about 1,230 time points each at 2.5 GHz and 1,430 at 2.0 GHz for 5.7 periods, with 4.2 Newton iterations a time point on about 2,900 transistors. The earlier version took 12 runs. The aim of about 15 CPU minutes a corner and frequency is not met, and on the loaded machine the limit of 25 minutes is missed at ss, 2.0 GHz (31 minutes). A largest step of 4 ps was tried on the nominal deck at tt, 2.5 GHz and stopped at 76 ps with "timestep too small" at the receiver's amplifier node, so the step stays at 2 ps. The step of 2.5 ps (a two-hundredth of the period) at 2.0 GHz, which would save about a fifth of the time points there, has not been tried.
 
 ## Failures met while building the bench
 
 The first version held both codes in the retime flops by initial conditions on their `q`, `dm`, `qb` and `a` nodes and loaded only the second code by the strobe. A run at tt, 2.5 GHz without mismatch, with the flops' outputs saved, showed that the flops lost bits at start-up: cell 1 read fine 4 instead of 60, and cells 2 to 4 read 52, 48 and 56. The other nodes of the flops and of the line start from zero, the local clocks settle with an edge, and the load strobe starts high for a few picoseconds. The first code therefore now reaches the line by the load strobe as well.
 
 The second version left the flops to start from zero volts on every node. Seed 2 at tt, 2.5 GHz then failed with line errors of +18.3 and +3.8 ps at fine 45 and 54 (the line shorter at the longer code). Its flops had come up at coarse 27, 27 and 25 in cells 2 to 4, so those cells were longer than half a period and took the first code late, and cell 4 still held coarse 25 when the first measured edge passed it. The flops now start at code zero by initial conditions on `q`, `dm`, `qb` and `a`. Seed 2 then read -5.29 and +3.78 ps, and the code check described above guards against a repeat. The figures of both earlier versions were discarded.
+
+The first run of the in-run code choice at ss, 2.5 GHz stopped at seed 1 with "fall through 80 %: no edge after 2.226 ns and before 2.426 ns". The runs then stopped at 5.7 periods (2.28 ns). At ss the receiver is slower (the second cycle's tap 0 rose near 4.19 periods), and seed 1's line was long at its second code, so the fall of tap 4 that the slew needs came after the end of the run. The runs now stop at 5.9 periods.
 
 ## Limits of the bench
 

@@ -439,12 +439,14 @@ def main():
         raise BenchError(f"the line does not lengthen with the fine code ({slope * 1e12:.3f} ps a code)")
     first = (coarse, int(round(lock)))
     log.append(f"every seed starts at coarse {coarse} fine {first[1]} and chooses its second fine code "
-               f"from its own line error there")
+               f"from its own line error there and the guessed {lsb * 1e12:.3f} ps a fine code")
 
     # Run each seed at its own two codes
+    # The guessed step spans the coarse probe's four codes. The nominal run's own step spans its two
+    # codes only, where a small local step can push a seed's second code far past its crossing.
     spacings, duties = [], []
     for seed in SEEDS:
-        spacing, duty, seconds, *_ = at_lock(corner, header, bias, period, first, slope, seed, log, rows)
+        spacing, duty, seconds, *_ = at_lock(corner, header, bias, period, first, lsb, seed, log, rows)
         cpu += seconds
         spacings.append(spacing)
         duties.append(duty)

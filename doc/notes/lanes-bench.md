@@ -100,3 +100,5 @@ The first run of the in-run code choice at ss, 2.5 GHz stopped at seed 1 with "f
 The receiver starts at its self-bias without mismatch. Under mismatch its trip point moves, by about 10 mV for a one-sigma draw on its four-fin input pair (an estimate from the stated sigma, not simulated), and the bias loop (20 kohm and 100 fF, 2 ns) has not followed it by the first measured cycle. At the pad's slope of 10 mV/ps such an offset moves each crossing by about 1 ps, so the duty at phase 0 can read about 0.5 % off for that seed. The receiver's duty share in the budget is 1 %.
 
 Each code is measured on one cycle, so the figures carry no cycle-to-cycle averaging. Spacing and duty are read at vdd/2, spacing on rising edges, and the duty is the high time over the nominal period.
+
+The figures are interpolated linearly in the line error between two codes, and the spacings are not quite linear in it over many codes. Without mismatch at tt, 2.5 GHz the worst spacing read -0.36 ps from fine 64 and 75 (a trial run of the nominal deck) and -0.59 ps from fine 70 and 72 (the bench run). The seeds' brackets are 3 to 9 codes wide, because the second code is placed with a margin on the fine step.

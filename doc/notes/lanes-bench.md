@@ -35,7 +35,7 @@ second = first + sign x (ceil(|line error| / (0.7 x fine step)) + 1)
 
 The sign is up for a short line and down for a long one. The factor 0.7 makes the code overshoot the crossing when the fine step is overestimated by up to 1/0.7. The bench then checks three things from its own reading of the waveforms: the first cycle's line error agrees with the run's within 0.05 ps, the chosen code follows the rule from the printed line error (`model.lanes.next_fine`), and the two line errors have opposite signs. Every spacing, duty and slew is interpolated linearly in the line error to the point where it is zero.
 
-Before the nominal run, one probe without mismatch at coarse 0 and then coarse 4 (fine 64, codes switched by PWL at 2.5 periods) gives the coarse step, and the coarse code is the one nearest to a line of one period. The nominal run starts at fine 64 plus the residual line error over a guessed fine step of a 26th of the coarse step (24.2 ps against 0.926 ps measured at tt, 2.5 GHz), and its two codes give the fine step measured on the whole line. Each seed then starts at the fine code nearest the nominal lock point and chooses its second code from its own line error and that measured step. A seed whose mismatch moves its line far from the nominal one therefore still gets two codes around its own lock point, which a fixed bracket of 4 codes around the nominal point did not give at ss, 2.0 GHz (seed 1).
+Before the nominal run, one probe without mismatch at coarse 0 and then coarse 4 (fine 64, codes switched by PWL at 2.5 periods) gives the coarse step, and the coarse code is the one nearest to a line of one period. The nominal run starts at fine 64 plus the residual line error over a guessed fine step of a 26th of the coarse step (24.2 ps against 0.926 ps measured at tt, 2.5 GHz), and its two codes give the fine step measured on the whole line. Each seed then starts at the fine code nearest the nominal lock point and chooses its second code from its own line error and the guessed step. The first runs at tt, 2.5 GHz, ss, 2.0 GHz, tt, 2.0 GHz and ff, 2.5 GHz used the nominal run's measured step instead. That step spans only the nominal run's two codes, and at ss, 2.5 GHz it was so small that seed 1 took fine 92 after a line error of -3.48 ps at fine 64, 28 codes away. The bracket held, but so wide a bracket spoils the interpolation (see the limits below), so the seeds now use the guess, which spans the coarse probe's four coarse codes. A seed whose mismatch moves its line far from the nominal one therefore still gets two codes around its own lock point, which a fixed bracket of 4 codes around the nominal point did not give at ss, 2.0 GHz (seed 1).
 
 A bench run is 11 ngspice runs: the receiver bias, the coarse probe, the nominal line and 8 seeds. The fine probe of the earlier version (fine 40 and 88 at the chosen coarse code) is no longer run.
 

@@ -60,9 +60,12 @@ Runs of `signoff sim signoff/outquad.toml lanes --corner CORNER --at fclk=F` wit
 | Corner | fclk | spacing_error_ps | 270 to 0, worst and mean | Others, worst and mean | duty_pct | Time points | CPU |
 |---|---|---|---|---|---|---|---|
 | tt | 2.5 GHz | -2.15 | -2.15, -0.61 ps | -1.92, +0.06 ps | 47.92 | 14,684 | 1,557 s |
+| tt | 2.0 GHz | -2.14 | -2.14, -0.65 ps | +1.86, +0.07 ps | 48.70 | 17,534 | 1,994 s |
 | ss | 2.0 GHz | -2.92 | -2.92, -0.70 ps | +2.55, +0.04 ps | 47.69 | 17,521 | 1,863 s |
+| ff | 2.5 GHz | -1.55 | -1.55, -0.62 ps | +1.47, +0.08 ps | 48.61 | 14,681 | 1,687 s |
+| ss | 2.5 GHz | no figure (first run stopped at seed 1, see the failures below) | | | | | |
 
-RESULTS_MORE
+These runs stopped at 5.7 periods and placed the seeds' second codes with the nominal run's measured step. The bench was not run in this version at ff, 2.0 GHz for lack of time. Without mismatch the lock point was coarse 3, fine 70.19 (tt, 2.5 GHz), coarse 3, fine 73.45 (tt, 2.0 GHz), coarse 3, fine 70.21 (ss, 2.0 GHz) and coarse 6, fine 57.23 (ff, 2.5 GHz). There the 270-to-0 spacing was -0.41 to -0.59 ps, the other spacings within 0.12 ps and the duty at least 48.5 %.
 
 Every figure meets its row (spacing within 4 ps, duty 47 to 53 %). At ss, 2.0 GHz, where the fixed bracket of the earlier version gave no figure, seed 1 locked at fine 74.90 against 70.21 without mismatch, and its own two codes bracketed it.
 
@@ -85,7 +88,7 @@ Lanes 0 and 1 read alike to the femtosecond, and so do lanes 2 and 3, because ea
 
 ## CPU time
 
-A bench run is 11 ngspice runs of 5.9 periods at a largest step of 2 ps (5.7 periods in the runs above that name an earlier stop), about 1,230 time points each at 2.5 GHz and 1,430 at 2.0 GHz for 5.7 periods, with 4.2 Newton iterations a time point on about 2,900 transistors. The earlier version took 12 runs. The aim of about 15 CPU minutes a corner and frequency is not met, and on the loaded machine the limit of 25 minutes is missed at ss, 2.0 GHz (31 minutes). A largest step of 4 ps was tried on the nominal deck at tt, 2.5 GHz and stopped at 76 ps with "timestep too small" at the receiver's amplifier node, so the step stays at 2 ps. The step of 2.5 ps (a two-hundredth of the period) at 2.0 GHz, which would save about a fifth of the time points there, has not been tried.
+A bench run is 11 ngspice runs of 5.9 periods at a largest step of 2 ps (5.7 periods in the runs above that name an earlier stop), about 1,230 time points each at 2.5 GHz and 1,430 at 2.0 GHz for 5.7 periods, with 4.2 Newton iterations a time point on about 2,900 transistors. The earlier version took 12 runs. The aim of about 15 CPU minutes a corner and frequency is not met, and on the loaded machine the limit of 25 minutes is missed at every corner and frequency run (26 to 33 minutes). At the lighter load of the first trial the nominal deck took 116 CPU s, which puts the 11 runs near 21 minutes at 2.5 GHz and 25 minutes at 2.0 GHz. A largest step of 4 ps was tried on the nominal deck at tt, 2.5 GHz and stopped at 76 ps with "timestep too small" at the receiver's amplifier node, so the step stays at 2 ps. The step of 2.5 ps (a two-hundredth of the period) at 2.0 GHz, which would save about a fifth of the time points there, has not been tried.
 
 ## Failures met while building the bench
 

@@ -15,7 +15,7 @@ The earlier version ramped the supplies from zero and settled for 20 periods bef
 
 ## Results
 
-`signoff sim signoff/outquad.toml power --corner tt --at fclk=2.5e9`, schematic, run from the commit that first started the run from initial conditions (the later commit adds only the cross-check of the chosen code and its log line).
+`signoff sim signoff/outquad.toml power --corner tt --at fclk=2.5e9`, schematic. Two runs, one before and one after the cross-check of the chosen code was added, gave the same figures.
 
 | Block | Power (mW) |
 |---|---|
@@ -26,4 +26,4 @@ The earlier version ramped the supplies from zero and settled for 20 periods bef
 | Spine | 0.8270 |
 | Total | 1.2647 |
 
-The lock code was coarse 3, fine 70, and the load strobe rose at 8.24 periods. The earlier version gave 1.26 mW. The bench took 545 CPU s: 4 s for the receiver bias, 148 s for the coarse probe and 393 s for the power run (3,409 time points), on a machine shared with other simulations.
+The lock code was coarse 3, fine 70, and the load strobe rose at 8.24 periods. The earlier version gave 1.26 mW. The later run took 568 CPU s (the earlier 545 s): 3 s for the receiver bias, 146 s for the coarse probe and 419 s for the power run (3,409 time points), on a machine shared with other simulations. The earlier version took 1,655 CPU s.

@@ -63,9 +63,9 @@ Runs of `signoff sim signoff/outquad.toml lanes --corner CORNER --at fclk=F` wit
 | tt | 2.0 GHz | -2.14 | -2.14, -0.65 ps | +1.86, +0.07 ps | 48.70 | 17,534 | 1,994 s |
 | ss | 2.0 GHz | -2.92 | -2.92, -0.70 ps | +2.55, +0.04 ps | 47.69 | 17,521 | 1,863 s |
 | ff | 2.5 GHz | -1.55 | -1.55, -0.62 ps | +1.47, +0.08 ps | 48.61 | 14,681 | 1,687 s |
-| ss | 2.5 GHz | no figure (first run stopped at seed 1, see the failures below) | | | | | |
+| ss | 2.5 GHz | +2.12 | -2.11, -0.65 ps | +2.12, +0.04 ps | 47.20 | 15,071 | 1,378 s |
 
-These runs stopped at 5.7 periods and placed the seeds' second codes with the nominal run's measured step. The bench was not run in this version at ff, 2.0 GHz for lack of time. Without mismatch the lock point was coarse 3, fine 70.19 (tt, 2.5 GHz), coarse 3, fine 73.45 (tt, 2.0 GHz), coarse 3, fine 70.21 (ss, 2.0 GHz) and coarse 6, fine 57.23 (ff, 2.5 GHz). There the 270-to-0 spacing was -0.41 to -0.59 ps, the other spacings within 0.12 ps and the duty at least 48.5 %.
+The runs other than ss, 2.5 GHz stopped at 5.7 periods and placed the seeds' second codes with the nominal run's measured step. The ss, 2.5 GHz row is from the second run there, which stopped at 5.9 periods and used the guessed step (the first run stopped at seed 1, see the failures below). Its nominal run measured 0.188 ps a fine code between fine 65 and 63, and its seeds locked at fine 61.02 to 67.17. The bench was not run in this version at ff, 2.0 GHz for lack of time. Without mismatch the lock point was coarse 3, fine 70.19 (tt, 2.5 GHz), coarse 3, fine 73.45 (tt, 2.0 GHz), coarse 3, fine 70.21 (ss, 2.0 GHz), coarse 6, fine 57.23 (ff, 2.5 GHz) and coarse 0, fine 63.83 (ss, 2.5 GHz). There the 270-to-0 spacing was -0.41 to -0.59 ps, the other spacings within 0.12 ps and the duty at least 48.5 %.
 
 Every figure meets its row (spacing within 4 ps, duty 47 to 53 %). At ss, 2.0 GHz, where the fixed bracket of the earlier version gave no figure, seed 1 locked at fine 74.90 against 70.21 without mismatch, and its own two codes bracketed it.
 

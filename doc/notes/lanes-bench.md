@@ -88,7 +88,7 @@ Lanes 0 and 1 read alike to the femtosecond, and so do lanes 2 and 3, because ea
 
 ## CPU time
 
-A bench run is 11 ngspice runs of 5.9 periods at a largest step of 2 ps (5.7 periods in the runs above that name an earlier stop), about 1,230 time points each at 2.5 GHz and 1,430 at 2.0 GHz for 5.7 periods, with 4.2 Newton iterations a time point on about 2,900 transistors. The earlier version took 12 runs. The aim of about 15 CPU minutes a corner and frequency is not met, and on the loaded machine the limit of 25 minutes is missed at every corner and frequency run (26 to 33 minutes). At the lighter load of the first trial the nominal deck took 116 CPU s, which puts the 11 runs near 21 minutes at 2.5 GHz and 25 minutes at 2.0 GHz. A largest step of 4 ps was tried on the nominal deck at tt, 2.5 GHz and stopped at 76 ps with "timestep too small" at the receiver's amplifier node, so the step stays at 2 ps. The step of 2.5 ps (a two-hundredth of the period) at 2.0 GHz, which would save about a fifth of the time points there, has not been tried.
+A bench run is 11 ngspice runs of 5.9 periods at a largest step of 2 ps (5.7 periods in the runs above that name an earlier stop), about 1,230 time points each at 2.5 GHz and 1,430 at 2.0 GHz for 5.7 periods, with 4.2 Newton iterations a time point on about 2,900 transistors. The earlier version took 12 runs. The aim of about 15 CPU minutes a corner and frequency is not met, and on the loaded machine the limit of 25 minutes is missed at tt and ss, 2.0 GHz and at tt and ff, 2.5 GHz (26 to 33 minutes) and met at ss, 2.5 GHz (23 minutes). At the lighter load of the first trial the nominal deck took 116 CPU s, which puts the 11 runs near 21 minutes at 2.5 GHz and 25 minutes at 2.0 GHz. A largest step of 4 ps was tried on the nominal deck at tt, 2.5 GHz and stopped at 76 ps with "timestep too small" at the receiver's amplifier node, so the step stays at 2 ps. The step of 2.5 ps (a two-hundredth of the period) at 2.0 GHz, which would save about a fifth of the time points there, has not been tried.
 
 ## Failures met while building the bench
 

@@ -153,7 +153,7 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - Spine path mismatch was 0.80 ps rms against 0.45 ps, 78 % of it in the roots' 8/8-fin first stages.
      - high
      - The root's first stage is sized for matching first.
-     - Spine check with the stated sigma and 8 seeds (benches/blocks/spine.py --mismatch): 0.23, 0.35 and 0.17 ps rms at tt, ss and ff (doc/notes/spine-mismatch.md). The lanes bench prints spacing_error_ps.
+     - Spine check with the stated sigma and 8 seeds (benches/blocks/spine.py --mismatch, before it became the spine_mismatch bench of signoff/crossings/crossings.toml): 0.23, 0.35 and 0.17 ps rms at tt, ss and ff (doc/notes/spine-mismatch.md). The bench in its new form has not been run yet. The lanes bench prints spacing_error_ps.
    * - 12
      - The segment residue o (0.79, 1.03 and 0.52 ps at tt, ss and ff) spread the coarse steps from 19 to
        45 fine LSB, so one calibrated step misfit other boundaries.
@@ -168,7 +168,8 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - Default 33 LSB, acceptance 12 to 80 LSB.
      - Behavioural closed-loop test in Icarus (tests/test_logic.py): cold start at 21 frequencies from 2.0
        to 2.5 GHz on lines with tt, ss, ff and widely spread steps, STEP within 2 LSB of the calibrated
-       boundary's step. The logic bench against the model is *to come*.
+       boundary's step. The cocotb logic bench repeats the cold start at 20 frequencies against the edge model
+       with the model's tt and ss tables, and passes it there; its drift cases still miss (README, Logic bench).
    * - 14
      - After a carry, tracking restarted in the 4 LSB gear and threw a well-landed line 3.3 ps off for two
        or three cycles with lock high.
@@ -217,7 +218,7 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - The model left out the detector's offset and the tap slew offset, which decide both model rows.
      - high
      - The model carries both offsets and a fine table every 4 codes around lock.
-     - The edge model and the loop bench's trajectory_error_pct and settled_phase_error_pct are *to come*.
+     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench's comparison (benches/model_bench.py) has not finished a run yet, so trajectory_error_pct and settled_phase_error_pct are still *to come*.
    * - 22
      - The cell bench dropped every pulse under 0.2 T without a word, which hid two runts of 39 and 33 ps at
        ss.

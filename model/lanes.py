@@ -1,7 +1,5 @@
 """Lane-end measurements"""
 
-import re
-
 import numpy as np
 
 from model.measure import MeasureError, _increasing, _number, _vector, crossings
@@ -148,35 +146,3 @@ def jitter_pp(input_edges, output_edges, period):
     if np.any(np.abs(lags - lag) >= period / 2):
         raise MeasureError("an output edge has no input edge near its first lag")
     return float(np.ptp(lags)), lags
-
-
-def next_fine(first, excess, slope, rule, margin=1.0):
-    """Second fine code from the line error (excess) at the first code and the fine step slope.
-
-    "bracket" steps past the crossing to the far side of the first code, as if the step were margin
-    times slope, so that a step overestimated by up to 1/margin still brackets it. "nearest" takes
-    the code nearest to the crossing. The bench's ngspice control lines use the same rule.
-    """
-    excess = _number(excess, "line error at the first code")
-    slope = _number(slope, "fine step", positive=True)
-    margin = _number(margin, "margin", positive=True)
-    if rule == "bracket":
-        codes = int(np.ceil(abs(excess) / (margin * slope))) + 1
-        return int(first) + (-codes if excess > 0 else codes)
-    if rule == "nearest":
-        return int(np.floor(first - excess / slope + 0.5))
-    raise MeasureError(f"unknown code rule {rule!r}")
-
-
-PAUSE_LINES = (r"\d+ : condition met: stop\s+when time = \S+", r"doAnalyses: pause requested",
-               r"run simulation interrupted", r"")
-
-
-def check_pause(text):
-    """The record of a run's first part must hold its one requested pause and nothing else."""
-    lines = str(text).splitlines()
-    for line in lines:
-        if not any(re.fullmatch(pattern, line.strip()) for pattern in PAUSE_LINES):
-            raise MeasureError(f"unexpected line before the pause: {line.strip()}")
-    if sum(line.strip() == "doAnalyses: pause requested" for line in lines) != 1:
-        raise MeasureError("the run did not pause exactly once")

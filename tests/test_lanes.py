@@ -11,9 +11,7 @@ from model.lanes import (
     interpolate,
     jitter_pp,
     line_error,
-    check_pause,
     lock_fine,
-    next_fine,
     slew,
     worst_signed,
 )
@@ -231,54 +229,3 @@ def test_jitter_refuses_a_wrong_period_or_missing_edges():
         jitter_pp(inputs, None, PERIOD)
     with pytest.raises(MeasureError, match="output edges"):
         jitter_pp(inputs, inputs[:1] + 100 * PS, PERIOD)
-
-
-# next_fine
-
-def test_bracket_steps_up_from_a_short_line_and_down_from_a_long_one():
-    assert next_fine(70, -2.0 * PS, 1.0 * PS, "bracket", 0.5) == 75
-    assert next_fine(70, +2.0 * PS, 1.0 * PS, "bracket", 0.5) == 65
-
-
-def test_bracket_overshoots_a_step_guessed_too_large():
-    # true step 0.5 ps, guessed 0.7 ps: the crossing lies 6 codes up, the rule goes 7 or more
-    true_step, guess = 0.5 * PS, 0.7 * PS
-    excess = -6 * true_step
-    second = next_fine(64, excess, guess, "bracket", 0.7)
-    assert second - 64 > 6
-
-
-def test_nearest_rounds_to_the_crossing():
-    assert next_fine(64, -2.6 * PS, 1.0 * PS, "nearest") == 67
-    assert next_fine(64, +2.4 * PS, 1.0 * PS, "nearest") == 62
-
-
-def test_next_fine_refuses_bad_inputs():
-    with pytest.raises(MeasureError, match="fine step"):
-        next_fine(64, 1 * PS, -1 * PS, "bracket")
-    with pytest.raises(MeasureError, match="line error"):
-        next_fine(64, float("nan"), 1 * PS, "nearest")
-    with pytest.raises(MeasureError, match="rule"):
-        next_fine(64, 1 * PS, 1 * PS, "middle")
-
-
-# check_pause
-
-PAUSED = "1 : condition met: stop  when time = 1.36e-09\ndoAnalyses: pause requested\n\nrun simulation interrupted\n"
-
-
-def test_pause_record_passes():
-    check_pause(PAUSED)
-
-
-def test_pause_record_refuses_a_failure_before_the_pause():
-    text = "doAnalyses: TRAN:  Timestep too small; time = 7.6e-11\n" + PAUSED
-    with pytest.raises(MeasureError, match="Timestep"):
-        check_pause(text)
-
-
-def test_pause_record_refuses_a_run_that_did_not_pause():
-    with pytest.raises(MeasureError, match="exactly once"):
-        check_pause("")
-    with pytest.raises(MeasureError, match="exactly once"):
-        check_pause(PAUSED + PAUSED)

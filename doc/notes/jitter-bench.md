@@ -10,37 +10,27 @@ The lag of each lane end is taken against the falling crossing of the source vol
 
 ## How a run works
 
-The coarse code comes from the lanes bench's coarse probe without mismatch (coarse 0 and 4 at fine 64). The jitter run itself then finds the fine code, as the lanes bench's runs choose their second code. It starts from the lanes bench's initial conditions and loads a first fine code, placed from the probe's residual line error and a fine step guessed as a 26th of the coarse step. At 3.4 periods it pauses, measures the first cycle's line error, sets the fine code nearest the crossing with the same guessed step (`model.lanes.next_fine`, rule "nearest"), and resumes. The fourth-period load strobe takes that code into the line, and it is held from then on. The log gives the line error at the held code over the window, so you can see how far from lock the run sits.
-
-The ripple is `sin(vdd 5m 50MHz)` on vddc and starts at the pause, so the code is chosen on a quiet supply. The lags are measured from five periods after the start over exactly 20 ns, one whole ripple period, and the run ends one period after that. The bench saves the 48 retime flop outputs and fails unless every cell holds the held code at every quarter period of that window. It uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
+The lock point is found as in the lanes bench, from two runs without mismatch (coarse 0 and 4 at fine 64, then fine 40 and 88 at the chosen coarse code), and the codes are held at the fine code nearest to the interpolated lock point. The transient starts from the same initial conditions as the lanes bench, and the divider's two load strobes load the lock code into the line. The ripple is `sin(vdd 5m 50MHz)` from time zero. The lags are measured from three periods after the start over exactly 20 ns, one whole ripple period, and the run ends one period after that. The bench saves the 48 retime flop outputs and fails unless every cell holds the lock code at every quarter period of that window. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
 
 The transistors are noiseless in an ngspice transient, so this figure is the deterministic jitter from the ripple alone. It is no estimate of random jitter.
 
 ## Results
 
-One run of this version, `signoff sim signoff/outquad.toml jitter --corner tt --at fclk=2.5e9`, schematic. It was not run at 2.0 GHz, nor at ss or ff, for lack of time. The clean-clone run of the earlier version (lock code from two runs without mismatch, codes loaded in the second period) gave 1.82 and 2.88 ps at tt, 2.96 and 3.84 ps at ss and 1.79 and 2.39 ps at ff (2.5 and 2.0 GHz).
+One run so far, `signoff sim signoff/outquad.toml jitter --corner tt --at fclk=2.5e9`, schematic. The bench was not run at 2.0 GHz, nor at ss or ff.
 
-| Corner | fclk | Codes | Line error at the held code | jitter_pp_ps | Worst lane ends | CPU |
-|---|---|---|---|---|---|---|
-| tt | 2.5 GHz | coarse 3, fine 70 | +0.39 ps mean, -0.80 to +1.35 ps | 1.86 | every lane's phase 270 | 1,624 s |
+| Corner | fclk | Codes | jitter_pp_ps | Worst lane ends | CPU |
+|---|---|---|---|---|---|
+| tt | 2.5 GHz | coarse 5, fine 49 | 3.68 | every lane's phase 270 | 1,153 s |
 
 | Phase | Mean lag behind the pad (ps) | Peak to peak (ps) |
 |---|---|---|
-| 0 | 89.1 | 0.57 |
-| 90 | 189.4 | 0.84 |
-| 180 | 289.4 | 1.36 |
-| 270 | 389.6 | 1.86 |
+| 0 | 87.7 | 1.52 |
+| 90 | 188.2 | 2.13 |
+| 180 | 288.4 | 2.85 |
+| 270 | 388.7 | 3.68 |
 
-The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced. Phase 0 passes only the spine on vddc (the receiver is on vdda), and each cell adds 0.3 to 0.5 ps peak to peak.
+The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced. Phase 0 passes only the spine on vddc (the receiver is on vdda), and each cell adds 0.6 to 0.8 ps peak to peak. The 20 ns transient took 979 CPU s in 11,469 time points, and the two lock-point runs 173 s.
 
 ## CPU time
 
-The bench took 1,624 CPU s (27 minutes) at tt, 2.5 GHz, against a target of 10 CPU minutes for each corner and frequency, on a machine shared with other simulations (load average about 7 on 8 cores). The target is not met. The CPU went to three runs:
-
-| Run | Time points | Newton iterations | CPU |
-|---|---|---|---|
-| Receiver bias (receiver alone) | - | - | 2 s |
-| Coarse probe (5.7 periods) | 1,229 | 5,111 | 161 s |
-| Jitter run (5 periods, 20 ns, 1 period) | 11,892 | 49,604 | 1,461 s |
-
-The earlier version spent about 2,460 time points in its two lock-point runs and 11,469 in its transient. This version drops the fine probe, because the jitter run chooses its own fine code, and its transient is 2 periods longer, so it saves about 6 % of the time points. The jitter run alone is at least 10,000 time points, since the 20 ns window is fixed by one ripple period and the largest step by 200 points a period, and each point costs 4.2 Newton iterations on about 2,900 transistors (85 ms a point on a lightly loaded machine, 123 ms on this one). Reaching 10 minutes therefore needs fewer devices or fewer iterations a point, and neither was found. At 2.0 GHz the step is 2.5 ps, so the transient has about a fifth fewer time points.
+The whole bench took 1,153 CPU s (19 minutes) at tt, 2.5 GHz, against a target of 10 CPU minutes for each corner and frequency. The 20 ns window is fixed by one ripple period and the largest step by 200 points a period, so the run costs about 85 ms a time point for the 2,550 transistors. The target is not met. At 2.0 GHz the step is 2.5 ps, so its transient is expected to take about a fifth less, which has not been run.

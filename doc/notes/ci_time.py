@@ -21,9 +21,20 @@ print("\n| Bench | Corner | ngspice runs | CPU (s) |")
 print("|---|---|---|---|")
 total = 0.0
 for log in sorted(build.glob("spec/*/*/command.log")):
-    runs = [float(value) for value in re.findall(r"(?m)^\S+\.sp: (\d+) CPU s", log.read_text(errors="replace"))]
+    text = log.read_text(errors="replace")
+    runs = [float(value) for value in re.findall(r"(?m)^\S+\.sp: (\d+) CPU s", text)]
+
+    # Take the logic bench's own CPU line, or the reason it stopped before any run
     if not runs:
-        sys.exit(f"{log}: no CPU line")
+        own = re.findall(r"(?m)checks, \d+ failed; CPU ([\d.]+) s", text)
+        stopped = re.search(r"(?m)^logic bench cannot run: (.+)$", text)
+        if own:
+            runs = [float(own[-1])]
+        elif stopped:
+            print(f"| {log.parent.parent.name} | {log.parent.name} | 0 | stopped before any run: {stopped.group(1)} |")
+            continue
+        else:
+            sys.exit(f"{log}: no CPU line")
     total += sum(runs)
     print(f"| {log.parent.parent.name} | {log.parent.name} | {len(runs)} | {sum(runs):.0f} |")
 print(f"\nCPU of the spec check's benches: {total / 60:.0f} minutes")

@@ -122,7 +122,7 @@ def lanes_deck(corner, header, bias, period, first, second, seed, data_file,
     """Receiver, line, detectors, divider, spine and lane flops, first code held, second loaded once."""
     stop = stop or STOP_PERIODS * period
     step = step or min(MAX_STEP, period / 200)
-    line_supply = f"sin({{vdd}} {ripple[0]:.4g} {ripple[1]:.6g})" if ripple else "{vdd}"
+    line_supply = f"sin({{vdd}} {ripple[0]:.4g} {ripple[1]:.6g} 0 0 {ripple[2]:.4f})" if ripple else "{vdd}"
     codes = code_sources(corner["vdd"], period, first, second)
     divider = " ".join(f"v(xcore.xdiv.{node})={level * corner['vdd']:.2f}" for node, level in DIVIDER_START.items())
     flops = "\n".join(f"Xflop_{lane} 0 vlanes {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES)
@@ -248,16 +248,22 @@ def two_codes(corner, header, bias, period, first, second, seed, name, full=True
                  for start, code in zip(CYCLE_STARTS, (first, second))) + (cpu,)
 
 
-def lock_point(corner, header, bias, period, log):
-    """Coarse code and fine lock point of the line without mismatch."""
-    (zero, *_), (four, *_), cpu_coarse = two_codes(corner, header, bias, period, *COARSE_PROBE, 0, "probe_coarse",
-                                                   full=False)
+def coarse_point(corner, header, bias, period, log):
+    """Coarse code nearest the lock without mismatch, the line error left there and the coarse step."""
+    (zero, *_), (four, *_), cpu = two_codes(corner, header, bias, period, *COARSE_PROBE, 0, "probe_coarse",
+                                            full=False)
     step = (four - zero) / (COARSE_PROBE[1][0] - COARSE_PROBE[0][0])
     log.append(f"no mismatch, coarse 0 fine 64: line error {zero * 1e12:+.2f} ps; coarse 4 fine 64: "
                f"{four * 1e12:+.2f} ps, so {step * 1e12:.2f} ps a coarse code on the whole line")
     if step <= 0:
         raise BenchError(f"the line does not lengthen with the coarse code ({step * 1e12:.3f} ps a code)")
     coarse = int(np.clip(round(-zero / step), 0, 31))
+    return coarse, zero + coarse * step, step, cpu
+
+
+def lock_point(corner, header, bias, period, log):
+    """Coarse code and fine lock point of the line without mismatch."""
+    coarse, _, _, cpu_coarse = coarse_point(corner, header, bias, period, log)
 
     (low, *_), (high, *_), cpu_fine = two_codes(corner, header, bias, period, (coarse, FINE_PROBE[0]),
                                                 (coarse, FINE_PROBE[1]), 0, "probe_fine", full=False)

@@ -154,8 +154,8 @@ def probe(corner, period, codes, name, log):
     return errors, tap0, tap2, cpu
 
 
-def preset_estimate(corner, period, log):
-    """Coarse code, lock crossing, coarse step and detector threshold, from the receiver and two cells."""
+def coarse_estimate(corner, period, log):
+    """Coarse code and a first fine guess of the lock, from the receiver and two cells at three codes."""
     if corner["name"] not in DETECTOR:
         raise BenchError(f"no detector offset is recorded for corner {corner['name']}")
     offset, sensitivity = DETECTOR[corner["name"]]
@@ -174,38 +174,13 @@ def preset_estimate(corner, period, log):
     log.append(f"coarse step {unit * 1e12:.3f} ps and fine LSB {lsb * 1e12:.4f} ps on the whole line; "
                f"first guess coarse {coarse} fine {guess:.1f}, step {step_guess:.1f} LSB")
     progress(log[-1])
-
-    # Table the fine code every 4 LSB at that coarse code and at the one calibration would use
-    neighbour = coarse - 1 if (guess <= 64 and coarse > 0) or coarse == 31 else coarse + 1
-    centre = guess + (coarse - neighbour) * step_guess
-    table = sorted({int(np.clip(round(guess) + offset_lsb, 0, 127)) for offset_lsb in range(-12, 13, 4)})
-    side = sorted({int(np.clip(round(centre) + offset_lsb, 0, 127)) for offset_lsb in range(-8, 9, 4)})
-    codes = [(coarse, fine) for fine in table] + [(neighbour, fine) for fine in side]
-    errors, tap0, tap2, cpu_fine = probe(corner, period, codes, "probe_fine", log)
-    main_errors, side_errors = errors[:len(table)], errors[len(table):]
-
-    # Take the detector threshold from the slews nearest the crossing
-    nearest = int(np.argmin(np.abs(main_errors - threshold)))
-    threshold = measure.detector_threshold(offset, sensitivity, tap0[nearest], tap2[nearest])
-    crossing = measure.code_at(table, main_errors, threshold)
-    crossing_side = measure.code_at(side, side_errors, threshold)
-    step = (crossing_side - crossing) / (coarse - neighbour)
-    if not 1 <= step <= 127:
-        raise BenchError(f"coarse step of {step:.1f} LSB measured between coarse {coarse} and {neighbour}")
-    log.append(f"detector threshold {threshold * 1e12:+.3f} ps of line error (offset {offset * 1e12:+.3f} ps, "
-               f"{sensitivity:.2f} ps/ps on slews tap 0 {tap0[nearest] * 1e12:.2f} ps, tap 4 as tap 2 "
-               f"{tap2[nearest] * 1e12:.2f} ps)")
-    log.append(f"crossing at coarse {coarse} fine {crossing:.2f}, at coarse {neighbour} fine {crossing_side:.2f}; "
-               f"coarse step {step:.2f} LSB")
-    progress(log[-1])
-    return {"coarse": coarse, "crossing": crossing, "step": step, "threshold": threshold,
-            "cpu": cpu_coarse + cpu_fine}
+    return {"coarse": coarse, "guess": guess, "step": step_guess, "threshold": threshold, "cpu": cpu_coarse}
 
 
-def lock_estimate(corner, period, log):
-    """Coarse code and fine crossing of the lock, and the CPU seconds spent finding them."""
-    found = preset_estimate(corner, period, log)
-    return found["coarse"], found["crossing"], found["cpu"]
+def near_lock(corner, period, log):
+    """Coarse code and the first fine guess of the lock from the coarse probe alone, and its CPU seconds."""
+    found = coarse_estimate(corner, period, log)
+    return found["coarse"], found["guess"], found["cpu"]
 
 
 def loop_stop(period):
@@ -322,9 +297,9 @@ def main():
     log = [f"Whole loop at {corner['name']}, {fclk / 1e9:g} GHz, {SOURCE_VPP * 1e3:.0f} mVpp "
            f"(schematic, logic RTL in Icarus by d_cosim)"]
 
-    # Estimate the lock from the receiver and two cells
-    found = preset_estimate(corner, period, log)
-    first_late = measure.first_late_code(found["crossing"])
+    # Estimate the lock and the coarse step from the receiver and two cells at three codes
+    found = coarse_estimate(corner, period, log)
+    first_late = measure.first_late_code(found["guess"])
     preset = measure.preset_fine(first_late, PRESET_DISTANCE)
     step = int(round(found["step"]))
     log.append(f"preset: coarse {found['coarse']}, fine {preset} ({PRESET_DISTANCE} LSB below the first late "

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ACCOUNTING, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
-from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, SOURCE_VPP, SUPPLY_RAMP, bits, lock_estimate  # noqa: E402
+from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, SOURCE_VPP, SUPPLY_RAMP, bits, near_lock  # noqa: E402
 
 from model.loop import measures, ngspice_usage  # noqa: E402
 
@@ -64,7 +64,7 @@ def main():
     fclk = corner["fclk"] or 2.5e9
     period = 1.0 / fclk
     estimate = []
-    coarse, fine, estimate_cpu = lock_estimate(corner, period, estimate)
+    coarse, fine, estimate_cpu = near_lock(corner, period, estimate)
     fine = int(np.clip(round(fine), 0, 127))
     deck = corner["dir"] / "power.sp"
     deck.write_text(power_deck(corner, period, coarse, fine))

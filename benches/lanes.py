@@ -279,10 +279,22 @@ def lock_point(corner, header, bias, period, log):
 def at_lock(corner, header, bias, period, low, high, seed, log, rows):
     """Spacing errors, duties and tap slews of one seed at its own lock point."""
     name = f"seed{seed}" if seed else "nominal"
+    label = f"seed {seed}" if seed else "no mismatch"
     first, second, cpu = two_codes(corner, header, bias, period, low, high, seed, name)
+
+    # Bracket a lock point outside the two codes once more, around the point its own two codes give
+    if first[0] * second[0] > 0:
+        fine, _ = lanes.lock_fine(low[1], first[0], high[1], second[0])
+        if not BRACKET_LSB <= fine <= 127 - BRACKET_LSB:
+            raise BenchError(f"{label}: lock at fine {fine:.1f} leaves no room for a bracket")
+        log.append(f"{label}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, {second[0] * 1e12:+.2f} ps "
+                   f"at fine {high[1]}, outside the bracket; run again around fine {fine:.2f}")
+        progress(log[-1])
+        low, high = (low[0], int(np.floor(fine)) - BRACKET_LSB), (high[0], int(np.ceil(fine)) + BRACKET_LSB)
+        first, second, again = two_codes(corner, header, bias, period, low, high, seed, f"{name}_again")
+        cpu += again
     weight = lanes.bracket_weight(first[0], second[0])
     spacing, duty, slews = (lanes.interpolate(first[index], second[index], weight) for index in (1, 2, 3))
-    label = f"seed {seed}" if seed else "no mismatch"
     log.append(f"{label}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, {second[0] * 1e12:+.2f} ps "
                f"at fine {high[1]}, lock at fine {low[1] + weight * (high[1] - low[1]):.2f}")
     log.append("  tap slews 20-80 % (rise/fall, ps): " + "  ".join(

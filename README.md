@@ -140,7 +140,7 @@ Both are normalised by the phase step rather than by the settled error, which ca
 
 The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The files committed so far come from the table-preset loop bench's table runs at tt and ss, 2.5 GHz, with fine tables only at the two codes around the 2.5 GHz lock, and there is no ff file yet.
 
-The model bench and the table-preset loop bench have not yet finished a run at every corner (`doc/notes/model-bench.md`). Until they have, `signoff/outquad.toml` lists no `model` bench, and its `loop` bench keeps the preset from its open-loop probes and prints `locked` and `static_phase_error_ps` only. `benches/model_bench.py` holds the table-preset flow (`loop_main`) for that change. The rows lock_time, model_trajectory and model_settled_phase stay in `signoff/pending`.
+The model bench and the table-preset loop bench have not yet finished a run at every corner (`doc/notes/model-bench.md`). Until they have, `signoff/outquad.toml` lists no `model` bench, and its `loop` bench keeps the preset from its open-loop probe and prints `locked` and `static_phase_error_ps` only. `benches/model_bench.py` holds the table-preset flow (`loop_main`) for that change. The rows lock_time, model_trajectory and model_settled_phase stay in `signoff/pending`.
 
 ## Getting started
 

@@ -4,13 +4,15 @@ The jitter bench (`benches/jitter.py`) measures how far a 10 mVpp, 50 MHz ripple
 
 | Figure | Meaning |
 |---|---|
-| jitter_pp_ps | Peak-to-peak lag of a lane end's rising edges behind the pad's edges over one whole ripple period, the worst of the 16 lane ends |
+| jitter_pp_ps | Peak-to-peak lag of a lane end's rising edges behind the pad's edges from a ripple trough to 1 ns past the next crest, the worst of the 16 lane ends |
 
 The lag of each lane end is taken against the falling crossing of the source voltage through zero, which the receiver turns into the rising edge of tap 0. These crossings are exactly one period apart. The log (`jitter_log.txt`) lists every lane end's edge count, mean lag and peak-to-peak lag, and the CPU time.
 
 ## How a run works
 
-The lock point is found as in the lanes bench, from two runs without mismatch (coarse 0 and 4 at fine 64, then fine 40 and 88 at the chosen coarse code), and the codes are held at the fine code nearest to the interpolated lock point. The transient starts from the same initial conditions as the lanes bench, and the divider's two load strobes load the lock code into the line. The ripple is `sin(vdd 5m 50MHz)` from time zero. The lags are measured from three periods after the start over exactly 20 ns, one whole ripple period, and the run ends one period after that. The bench saves the 48 retime flop outputs and fails unless every cell holds the lock code at every quarter period of that window. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
+The codes are placed from one run without mismatch (coarse 0 and 4 at fine 64): the coarse code nearest the lock, and the fine code that would cancel the line error left at fine 64 if a coarse code were 26 fine codes (the loop bench's probes measured 26.2 at tt, 32.8 at ss and 20.1 at ff, 2.5 GHz, so the held code lies a few fine codes from the lock at most, which moves the lags by a few ps and their spread by far less). The transient starts from the same initial conditions as the lanes bench, and the divider's two load strobes load the code into the line. The ripple is `sin(vdd 5m 50MHz 0 0 phase)`, with the phase set so that the supply is at its trough three periods after the start. The lags are measured from there over 11 ns, half a ripple period to the next crest and 1 ns more for the line and spine to follow it, and the run ends one period after that. The ripple is 50 MHz and the longest phase path answers in under 1 ns, so the delay follows the supply without memory, and the window passes every supply level of the period once, in order; the peak to peak is that of the whole period. The bench saves the 48 retime flop outputs and fails unless every cell holds the code at every quarter period of that window, and it fails when the run stops short of its planned end. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
+
+Until the version of this paragraph, the bench ran one whole ripple period (20 ns) at the interpolated lock code from a second probe run (fine 40 and 88). That version gave 1.82/2.88 ps (tt), 2.96/3.84 ps (ss) and 1.79/2.39 ps (ff) at 2.0/2.5 GHz in the clean-clone run of a4bb8f1; the half-period version was cut to save CPU, and the comparison of the two is under Results.
 
 The transistors are noiseless in an ngspice transient, so this figure is the deterministic jitter from the ripple alone. It is no estimate of random jitter.
 

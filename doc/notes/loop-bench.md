@@ -4,14 +4,15 @@ The loop bench closes the whole loop on transistors: the receiver, four delay ce
 
 ## Preset
 
-You get the preset from two short open-loop runs of the receiver and the first two cells, with every tap loaded as in the loop (the next cell input, a spine root with its branch, a detector clock pin and data pin, a divider clock pin and a local clock buffer). Cell 1 is driven by the receiver and cell 2 by cell 1, so the line is estimated as cell 1 plus three times cell 2. Each cell's delay is read from its own input to its own output, so no reading wraps at half a period.
+You get the preset from one short open-loop run of the receiver and the first two cells, with every tap loaded as in the loop (the next cell input, a spine root with its branch, a detector clock pin and data pin, a divider clock pin and a local clock buffer). Cell 1 is driven by the receiver and cell 2 by cell 1, so the line is estimated as cell 1 plus three times cell 2. Each cell's delay is read from its own input to its own output, so no reading wraps at half a period.
 
 | Run | Codes | What it gives |
 |---|---|---|
-| probe_coarse | coarse 0 and 4 at fine 64, fine 96 at coarse 4 | the coarse code that puts the lock nearest fine 64 |
-| probe_fine | every 4 fine codes over 24 codes at that coarse code, and over 16 codes at the coarse code that step calibration would move to | the fine code where the line reaches the detector's threshold, and the coarse step in fine LSB |
+| probe_coarse | coarse 0 and 4 at fine 64, fine 96 at coarse 4 | the coarse step and the fine LSB on the whole line, the coarse code that puts the lock nearest fine 64, the fine code where the line reaches the detector's threshold, and the coarse step in fine LSB |
 
-Each code is held for 3 reference periods, and its delays are read on the tap-0 rise that follows the retiming of both cells. The first code of each run is held through the 14 periods of the receiver's settling.
+Each code is held for 3 reference periods, and its delays are read on the tap-0 rise that follows the retiming of both cells. The first code is held through the 14 periods of the receiver's settling.
+
+A second run (`probe_fine`, every 4 fine codes over 24 codes at that coarse code and over 16 at the neighbour) refined the crossing and the step until the clean-clone run of a4bb8f1. In that run the coarse probe's guess of the crossing was 70.0, 64.8 and 57.7 against 69.56, 64.41 and 57.55 from the fine run at tt, ss and ff, so both give the same first late code and the same preset fine code, and its step 25.7, 31.3 and 20.5 LSB against 26.16, 32.79 and 20.06. The preset needs the crossing within 1.5 LSB, and STEP counts only at a carry, which fails the run anyway, so the fine run (400 to 440 CPU s a corner, ahead of the closed loop) was dropped.
 
 The detector turns late at a line error equal to minus its offset, less its slew sensitivity times the amount by which tap 4 is slower than tap 0. The offset and sensitivity of each corner come from the detector block check (`benches/blocks/pd.py`, schematic).
 
@@ -21,7 +22,7 @@ The detector turns late at a line error equal to minus its offset, less its slew
 | ss | -0.021 ps | 0.48 ps/ps |
 | ff | -0.024 ps | 0.37 ps/ps |
 
-Tap 4's slew is taken as tap 2's in the probe, and the threshold is computed from the slews at the table code nearest the crossing. The preset is 6 LSB below the first late code, at the coarse code of the table, with STEP set to the measured coarse step rounded to a whole LSB. The wrapper starts the logic in tracking with calibration done, carries enabled, the 4 LSB gear and lock low. The bench fails if the wrapper has no PRESET_STEP parameter, so that the step can never be left at its default unnoticed.
+Tap 4's slew is taken as tap 2's in the probe, and the threshold is computed from the slews at coarse 4, fine 64. The preset is 6 LSB below the first late code, at the coarse code of the table, with STEP set to the measured coarse step rounded to a whole LSB. The wrapper starts the logic in tracking with calibration done, carries enabled, the 4 LSB gear and lock low. The bench fails if the wrapper has no PRESET_STEP parameter, so that the step can never be left at its default unnoticed.
 
 ## Closed loop and judgement
 

@@ -15,7 +15,9 @@ from model import lanes, measure  # noqa: E402
 
 RIPPLE_VPP = 10e-3
 RIPPLE_HZ = 50e6
-START_PERIODS = 3
+# The lags settle from the initial conditions with a time constant of about 1 ns (phase 0 lags
+# 1.0 ps long at 1.6 ns and 0.02 ps at 4.6 ns, tt 2.0 GHz), so the window starts after 5 ns
+SETTLE = 5e-9
 POINTS_A_PERIOD = 200
 
 # The window runs from a trough of the ripple to the next crest and on past it by the line's
@@ -46,7 +48,7 @@ def main():
     progress(log[-1])
 
     # Run from a trough of the ripple to past the next crest
-    start = START_PERIODS * period
+    start = np.ceil(SETTLE / period - 1e-9) * period
     window = 0.5 / RIPPLE_HZ + RESPONSE
     stop = start + window + period
     phase = -90.0 - 360.0 * RIPPLE_HZ * start

@@ -10,9 +10,9 @@ The lag of each lane end is taken against the falling crossing of the source vol
 
 ## How a run works
 
-The codes are placed from one run without mismatch (coarse 0 and 4 at fine 64): the coarse code nearest the lock, and the fine code that would cancel the line error left at fine 64 if a coarse code were 26 fine codes (the loop bench's probes measured 26.2 at tt, 32.8 at ss and 20.1 at ff, 2.5 GHz, so the held code lies a few fine codes from the lock at most, which moves the lags by a few ps and their spread by far less). The transient starts from the same initial conditions as the lanes bench, and the divider's two load strobes load the code into the line. The ripple is `sin(vdd 5m 50MHz 0 0 phase)`, with the phase set so that the supply is at its trough three periods after the start. The lags are measured from there over 11 ns, half a ripple period to the next crest and 1 ns more for the line and spine to follow it, and the run ends one period after that. The ripple is 50 MHz and the longest phase path answers in under 1 ns, so the delay follows the supply without memory, and the window passes every supply level of the period once, in order; the peak to peak is that of the whole period. The bench saves the 48 retime flop outputs and fails unless every cell holds the code at every quarter period of that window, and it fails when the run stops short of its planned end. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
+The codes are placed from one run without mismatch (coarse 0 and 4 at fine 64): the coarse code nearest the lock, and the fine code that would cancel the line error left at fine 64 if a coarse code were 26 fine codes (the loop bench's probes measured 26.2 at tt, 32.8 at ss and 20.1 at ff, 2.5 GHz, so the held code lies a few fine codes from the lock at most, which moves the lags by a few ps and their spread by far less). The transient starts from the same initial conditions as the lanes bench, and the divider's two load strobes load the code into the line. The ripple is `sin(vdd 5m 50MHz 0 0 phase)`, with the phase set so that the supply is at its trough at the first whole period after 5 ns. The lags settle from the initial conditions with a time constant of about 1 ns: at tt, 2.0 GHz, phase 0 (which passes only the spine) lagged 1.0 ps long at 1.6 ns, 0.3 ps at 2.6 ns and 0.02 ps at 4.6 ns, and phase 270 settled alike under the ripple. The lags are measured from there over 11 ns, half a ripple period to the next crest and 1 ns more for the line and spine to follow it, and the run ends one period after that. The ripple is 50 MHz and the longest phase path answers in under 1 ns, so the delay follows the supply without memory, and the window passes every supply level of the period once, in order; the peak to peak is that of the whole period. The bench saves the 48 retime flop outputs and fails unless every cell holds the code at every quarter period of that window, and it fails when the run stops short of its planned end. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
 
-Until the version of this paragraph, the bench ran one whole ripple period (20 ns) at the interpolated lock code from a second probe run (fine 40 and 88). That version gave 1.82/2.88 ps (tt), 2.96/3.84 ps (ss) and 1.79/2.39 ps (ff) at 2.0/2.5 GHz in the clean-clone run of a4bb8f1; the half-period version was cut to save CPU, and the comparison of the two is under Results.
+Until this version, the bench ran one whole ripple period (20 ns) from three periods after the start, at the interpolated lock code from a second probe run (fine 40 and 88). That version gave 1.82/2.88 ps (tt), 2.96/3.84 ps (ss) and 1.79/2.39 ps (ff) at 2.5/2.0 GHz in the clean-clone run of a4bb8f1, and those figures hold the settling from the initial conditions: in its tt 2.0 GHz run phase 0 had 1.06 ps peak to peak, of which about 1.0 ps is the settling seen in its first 2 ns. A first half-period version that still started three periods in (`signoff sim signoff/outquad.toml jitter --corner tt,ss,ff`, schematic) put the settling at the ripple's trough, where it adds to the ripple's own delay, and gave 2.84/4.00 (tt), 5.11/5.28 (ss) and 2.64/2.69 ps (ff) at 2.5/2.0 GHz, which is how the settling was found. The window now starts after it.
 
 The transistors are noiseless in an ngspice transient, so this figure is the deterministic jitter from the ripple alone. It is no estimate of random jitter.
 

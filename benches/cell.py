@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from common import ACCOUNTING, BenchError, ngspice, time_points  # noqa: E402
+from common import ACCOUNTING, BenchError, ngspice_together, time_points  # noqa: E402
 from model.cell import (TAPS, cell_delays, change_of, clock_to_select, coarse_figures, quiet_window,  # noqa: E402
                         short_pulses, split_pulses)
 from model.measure import MeasureError, load_wrdata  # noqa: E402
@@ -24,6 +24,7 @@ CODE_EDGE = 10e-12
 SHORT_PULSE = 0.4
 MAX_STEP = 2.5e-12
 SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
+PARTS = ("cell_part1", "cell_part2")
 
 
 def progress(message):
@@ -64,6 +65,27 @@ def periods_of(code, period):
     coarse, fine = code
     short = int((period / 2 - 135e-12) / 10e-12)
     return 1 if coarse < short else 2
+
+
+def split_codes(codes, period):
+    """Two parts of nearly equal run time that share one code, the last of the first part.
+
+    Every change between consecutive codes then happens inside one of the two runs.
+    """
+    if len(codes) < 3:
+        raise BenchError(f"{len(codes)} codes are too few to split")
+    lengths = [periods_of(code, period) for code in codes]
+    longer = [max(sum(lengths[:index + 1]), sum(lengths[index:])) for index in range(1, len(codes) - 1)]
+    index = 1 + longer.index(min(longer))
+    return codes[:index + 1], codes[index:]
+
+
+def merge_results(first, second):
+    """Delays of both parts by code, the shared code taken from the first part."""
+    shared = set(first) & set(second)
+    if len(shared) != 1:
+        raise MeasureError(f"the two parts share {len(shared)} codes, expected 1")
+    return {**second, **first}
 
 
 def schedule(codes, period):
@@ -182,29 +204,42 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
     return "\n".join(lines) + "\n", run
 
 
-def pulse_report(time, waves, run, results, period, vdd):
-    """Short pulses, the quiet window and the pulses that split inside it."""
-    changes = run["changes"]
+def part_pulses(time, waves, run, period, vdd):
+    """Short pulses and the clock to select of one part's run."""
     short = short_pulses(time, {name: waves[name] for name in TAPS}, vdd / 2, SHORT_PULSE * period)
-    select = clock_to_select(time, waves, changes[1:], period, vdd)
+    select = clock_to_select(time, waves, run["changes"][1:], period, vdd)
+    return short, select
+
+
+def pulse_report(parts, results, period):
+    """Short pulses, the quiet window and the pulses that split inside it, over both parts."""
+    select = max(part["select"] for part in parts)
     worst = {code: max(max(entry[1]), max(entry[2])) for code, entry in results.items()}
     windows = {frequency: quiet_window(worst, select, 1 / frequency) for frequency in (2.0e9, 2.5e9)}
     own = quiet_window(worst, select, period)
 
     # Judge pulses from half a period before the first window's input edge. Before it cell 2 still
     # holds the code its flops woke up with, since every node starts at zero.
-    judged = [row for row in short if row[1] >= run["warm_end"]]
-    split = split_pulses(judged, changes, own["inside"])
-    return {"short": short, "select": select, "windows": windows, "own": own, "split": split}
+    split = []
+    for part in parts:
+        run = part["run"]
+        judged = [row for row in part["short"] if row[1] >= run["warm_end"]]
+        split += [(part["name"],) + tuple(row) for row in split_pulses(judged, run["changes"], own["inside"])]
+    return {"select": select, "windows": windows, "own": own, "split": split}
 
 
 def code_text(code):
     return f"({code[0]},{code[1]})"
 
 
-def write_log(path, corner, fclk, results, result, report, dropped, run, runs):
+def write_log(path, corner, fclk, results, result, report, parts):
     ps = 1e12
+    first, second = parts
     lines = [f"Delay cell bench at {corner}, {fclk / 1e9:.3f} GHz (schematic)",
+             f"Two runs side by side: {first['name']} holds codes {code_text(first['run']['windows'][0]['code'])} "
+             f"to {code_text(first['run']['windows'][-1]['code'])}, {second['name']} codes "
+             f"{code_text(second['run']['windows'][0]['code'])} to {code_text(second['run']['windows'][-1]['code'])}.",
+             f"The shared code is measured in {first['name']}, where it follows the code before it.",
              "Per-cell delay is the second cell's (tap 1 to tap 2); cell 1 is listed beside it.",
              "Figures take the worse edge: the larger zero-code delay, the larger step, the smaller fine span.",
              "Tap loads: cell input, spine root with its first branch into the far-end root, a detector ref pin",
@@ -241,25 +276,27 @@ def write_log(path, corner, fclk, results, result, report, dropped, run, runs):
         mark = " (this run)" if abs(frequency - fclk) < 1e6 else " (from this run's delays)"
         lines.append(f"{frequency / 1e9:.1f} {window['limit'] * ps:.3f} {window['longest_coarse']}{mark}")
 
-    # pulses
-    lines += ["", f"Pulses under {SHORT_PULSE} periods on taps 0 to 2; those before {run['warm_end'] * ps:.0f} ps are "
-              "warm-up and not judged",
-              "tap  start_ps  width_ps  level  change  dropped"]
-    dropped_starts = {(tap, round(row[0] * 1e15)) for tap, name in enumerate(TAPS) for row in dropped[name]}
-    for tap, start, width, high in report["short"]:
-        old, new = change_of(start, run["changes"])
-        where = "warm-up" if start < run["warm_end"] else f"{code_text(old)}->{code_text(new)}"
-        mark = "yes" if (tap, round(start * 1e15)) in dropped_starts else "no"
-        lines.append(f"{tap} {start * ps:.1f} {width * ps:.1f} {'high' if high else 'low'} {where} {mark}")
-    count = sum(len(dropped[name]) for name in TAPS)
-    lines += [f"dropped pulses (under 0.2 periods): {count}",
+    # pulses of each part, timed from its own start
+    for part in parts:
+        run = part["run"]
+        lines += ["", f"Pulses under {SHORT_PULSE} periods on taps 0 to 2 in {part['name']}; those before "
+                  f"{run['warm_end'] * ps:.0f} ps are warm-up and not judged",
+                  "tap  start_ps  width_ps  level  change  dropped"]
+        dropped_starts = {(tap, round(row[0] * 1e15)) for tap, name in enumerate(TAPS) for row in part["dropped"][name]}
+        for tap, start, width, high in part["short"]:
+            old, new = change_of(start, run["changes"])
+            where = "warm-up" if start < run["warm_end"] else f"{code_text(old)}->{code_text(new)}"
+            mark = "yes" if (tap, round(start * 1e15)) in dropped_starts else "no"
+            lines.append(f"{tap} {start * ps:.1f} {width * ps:.1f} {'high' if high else 'low'} {where} {mark}")
+    count = sum(len(part["dropped"][name]) for part in parts for name in TAPS)
+    lines += ["", f"dropped pulses (under 0.2 periods): {count}",
               f"split pulses inside the quiet window: {len(report['split'])}"]
-    for tap, start, width, high, old, new in report["split"]:
-        lines.append(f"SPLIT PULSE tap {tap} at {start * ps:.1f} ps, {width * ps:.1f} ps {'high' if high else 'low'}, "
-                     f"{code_text(old)}->{code_text(new)}")
+    for name, tap, start, width, high, old, new in report["split"]:
+        lines.append(f"SPLIT PULSE {name} tap {tap} at {start * ps:.1f} ps, {width * ps:.1f} ps "
+                     f"{'high' if high else 'low'}, {code_text(old)}->{code_text(new)}")
 
     lines += ["", "run  cpu_s  time_points"]
-    lines += [f"{name} {cpu:.1f} {points}" for name, cpu, points in runs]
+    lines += [f"{part['name']} {part['cpu']:.1f} {part['points']}" for part in parts]
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         lines.append(f"{name} = {result[name]:.4f}")
     path.write_text("\n".join(lines) + "\n")
@@ -275,40 +312,48 @@ def main():
     period = 1 / fclk
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Run every code in one transient
-    codes = code_sequence()
-    data_file = folder / "cell_waves.txt"
-    deck, run = build_deck(codes, header, netlist, period, vdd, data_file)
-    windows = run["windows"]
-    progress(f"{corner}: {len(codes)} codes in {windows[-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
-    deck_path = folder / "cell_run.sp"
-    deck_path.write_text(deck)
+    # Run the codes as two transients side by side
+    parts = []
+    for name, codes in zip(PARTS, split_codes(code_sequence(), period)):
+        deck, run = build_deck(codes, header, netlist, period, vdd, folder / f"{name}_waves.txt")
+        deck_path = folder / f"{name}.sp"
+        deck_path.write_text(deck)
+        parts.append({"name": name, "run": run, "deck": deck_path, "log": folder / f"{name}.log"})
+        progress(f"{corner}: {name} runs {len(codes)} codes, {code_text(codes[0])} to {code_text(codes[-1])}, "
+                 f"in {run['windows'][-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
     started = time.time()
     try:
-        text, cpu = ngspice(deck_path, folder / "cell_run.log", run["stop"])
+        outcomes = ngspice_together([(part["deck"], part["log"], part["run"]["stop"]) for part in parts])
+        for part, (text, cpu) in zip(parts, outcomes):
+            part["cpu"], part["points"] = cpu, time_points(text)
     except BenchError as error:
         progress(f"simulation failed: {error}")
         return 1
-    points = time_points(text)
-    progress(f"{corner}: ngspice took {cpu:.1f} s of CPU ({time.time() - started:.0f} s wall), {points} time points")
+    progress(f"{corner}: ngspice took {sum(part['cpu'] for part in parts):.1f} s of CPU in all "
+             f"({time.time() - started:.0f} s wall), " + ", ".join(f"{part['name']} {part['points']} time points"
+                                                                   for part in parts))
 
-    return analyse(folder, corner, fclk, vdd, run, cpu, points)
+    return analyse(folder, corner, fclk, vdd, parts)
 
 
-def analyse(folder, corner, fclk, vdd, run, cpu, points):
-    """Measure both cells at every code, then the pulses; write the log and print the figures."""
+def analyse(folder, corner, fclk, vdd, parts):
+    """Measure both cells at every code of each part, then the pulses; write the log and print the figures."""
     period = 1 / fclk
     try:
-        stamps, vectors = load_wrdata(run["data_file"], [f"v({net})" for net in run["saved"]])
-        waves = {net: vectors[f"v({net})"] for net in run["saved"]}
-        results, dropped = cell_delays(stamps, waves, run["windows"], run["first_edge"], period, vdd)
+        for part in parts:
+            run = part["run"]
+            stamps, vectors = load_wrdata(run["data_file"], [f"v({net})" for net in run["saved"]])
+            waves = {net: vectors[f"v({net})"] for net in run["saved"]}
+            part["results"], part["dropped"] = cell_delays(stamps, waves, run["windows"], run["first_edge"],
+                                                           period, vdd)
+            part["short"], part["select"] = part_pulses(stamps, waves, run, period, vdd)
+        results = merge_results(parts[0]["results"], parts[1]["results"])
         result = coarse_figures(results)
-        report = pulse_report(stamps, waves, run, results, period, vdd)
+        report = pulse_report(parts, results, period)
     except MeasureError as error:
         progress(f"measurement failed: {error}")
         return 1
-    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, dropped, run,
-              [("cell_run", cpu, points)])
+    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts)
 
     # Report what the figures leave out
     negative = [(edge, c) for edge in (0, 1) for c in range(31) if result["steps"][edge][c] < 0]
@@ -318,8 +363,9 @@ def analyse(folder, corner, fclk, vdd, run, cpu, points):
     if negative:
         with (folder / "cell_log.txt").open("a") as stream:
             stream.write(f"NEGATIVE COARSE STEPS: {len(negative)}\n")
-    count = sum(len(dropped[name]) for name in TAPS)
-    progress(f"{corner}: {count} pulses under 0.2 periods dropped, {len(report['short'])} under {SHORT_PULSE} "
+    count = sum(len(part["dropped"][name]) for part in parts for name in TAPS)
+    short = sum(len(part["short"]) for part in parts)
+    progress(f"{corner}: {count} pulses under 0.2 periods dropped, {short} under {SHORT_PULSE} "
              f"periods, listed in cell_log.txt")
     for fit, edge in zip(result["fits"], ("rise", "fall")):
         progress(f"{corner}: residue fit {edge}: u {fit['u'] * 1e12:.3f} ps, o {fit['o'] * 1e12:.3f} ps")
@@ -331,8 +377,8 @@ def analyse(folder, corner, fclk, vdd, run, cpu, points):
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         print(f"{name} = {result[name]:.4f}")
     if report["split"]:
-        for tap, start, width, high, old, new in report["split"]:
-            progress(f"SPLIT PULSE inside the quiet window: tap {tap} at {start * 1e12:.1f} ps, "
+        for name, tap, start, width, high, old, new in report["split"]:
+            progress(f"SPLIT PULSE inside the quiet window: {name} tap {tap} at {start * 1e12:.1f} ps, "
                      f"{width * 1e12:.1f} ps, {code_text(old)} to {code_text(new)}")
         return 1
     return 0

@@ -112,6 +112,25 @@ def check_log(text, stop=None):
     return points
 
 
+def _judge(deck_path, log_path, returncode, stop):
+    """Log text of a finished job, or BenchError on a failed exit, a missing log or a failure in it."""
+    try:
+        if returncode != 0:
+            raise BenchError(f"exit code {returncode}")
+        try:
+            text = Path(log_path).read_text(errors="replace")
+        except OSError as error:
+            raise BenchError(f"no log: {error}") from None
+        check_log(text, stop)
+    except BenchError as error:
+        raise BenchError(f"ngspice failed on {Path(deck_path).name}: {error}; see {log_path}") from None
+    return text
+
+
+def _spiceinit(init_dir):
+    return dict(os.environ, SPICE_USERINIT_DIR=str(init_dir)) if init_dir else None
+
+
 def ngspice(deck_path, log_path, stop=None, init_dir=None):
     """Run one ngspice batch job in the deck's folder and return its log text and CPU seconds.
 
@@ -120,28 +139,67 @@ def ngspice(deck_path, log_path, stop=None, init_dir=None):
     environment's is not the one to use.
     """
     deck_path, log_path = Path(deck_path), Path(log_path)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(init_dir)) if init_dir else None
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     try:
         with open(log_path, "w") as log:
             done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=log, stderr=subprocess.STDOUT,
-                                  cwd=deck_path.parent, env=env)
+                                  cwd=deck_path.parent, env=_spiceinit(init_dir))
     except FileNotFoundError as error:
         raise BenchError(f"ngspice can't run: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = Path(log_path).read_text(errors="replace")
 
     # judge the log, not only the exit code
-    try:
-        if done.returncode != 0:
-            raise BenchError(f"exit code {done.returncode}")
-        check_log(text, stop)
-    except BenchError as error:
-        raise BenchError(f"ngspice failed on {deck_path.name}: {error}; see {log_path}") from None
+    text = _judge(deck_path, log_path, done.returncode, stop)
     progress(f"{deck_path.name}: {cpu:.0f} CPU s, {time.monotonic() - start:.0f} s")
     return text, cpu
+
+
+def ngspice_together(jobs, init_dir=None):
+    """Run ngspice batch jobs side by side and return each one's log text and CPU seconds, in job order.
+
+    jobs lists (deck path, log path, stop). Each job is judged as ngspice() judges its one, and
+    the first failure raises once every job has ended.
+    """
+    jobs = [(Path(deck), Path(log), stop) for deck, log, stop in jobs]
+    if not jobs:
+        raise BenchError("no ngspice jobs")
+    start = time.monotonic()
+    started = []
+    try:
+        for deck_path, log_path, _ in jobs:
+            with open(log_path, "w") as log:
+                started.append(subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=log,
+                                                stderr=subprocess.STDOUT, cwd=deck_path.parent,
+                                                env=_spiceinit(init_dir)))
+
+        # Reap each job with wait4 to get its own CPU time, which RUSAGE_CHILDREN would sum.
+        ended = []
+        for process in started:
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            ended.append((process.returncode, usage.ru_utime + usage.ru_stime, time.monotonic() - start))
+    except FileNotFoundError as error:
+        raise BenchError(f"ngspice can't run: {error}") from None
+    finally:
+        for process in started:
+            if process.returncode is None:
+                process.kill()
+                process.wait()
+
+    # judge every log, not only the exit codes
+    outcomes, failures = [], []
+    for (deck_path, log_path, stop), (code, cpu, wall) in zip(jobs, ended):
+        try:
+            outcomes.append((_judge(deck_path, log_path, code, stop), cpu))
+            progress(f"{deck_path.name}: {cpu:.0f} CPU s, {wall:.0f} s")
+        except BenchError as error:
+            progress(str(error))
+            failures.append(error)
+    if failures:
+        raise failures[0]
+    return outcomes
 
 
 def run_bench(main, name):

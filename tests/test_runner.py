@@ -1,5 +1,6 @@
 """ngspice runner tests"""
 
+import stat
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import BenchError, check_log, spice_number, time_points  # noqa: E402
+from common import BenchError, check_log, ngspice_together, spice_number, time_points  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -101,3 +102,68 @@ def test_failure_line_fails(good_log, line):
 ])
 def test_known_warnings_pass(good_log, line):
     assert check_log(good_log + line + "\n", stop=1e-9) == 1065
+
+
+# ngspice_together, with a stand-in ngspice that runs each deck as a shell script
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text('#!/bin/sh\nexec sh "$2"\n')
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    return tmp_path
+
+
+def job(folder, name, script):
+    deck = folder / f"{name}.sp"
+    deck.write_text(script)
+    return deck, folder / f"{name}.log"
+
+
+def test_jobs_run_side_by_side(fake_ngspice):
+    good = CASES / "ngspice_ok.log"
+    # Each deck marks its start and waits, for at most 400 polls, until it sees the other's mark.
+    wait = 'i=0; while [ ! -f {other} ] && [ $i -lt 400 ]; do sleep 0.05; i=$((i+1)); done; [ -f {other} ] && cat "{log}"'
+    first = job(fake_ngspice, "first", "touch first.mark\n" + wait.format(other="second.mark", log=good))
+    second = job(fake_ngspice, "second", "touch second.mark\n" + wait.format(other="first.mark", log=good))
+    outcomes = ngspice_together([first + (1e-9,), second + (1e-9,)])
+    assert [time_points(text) for text, _ in outcomes] == [1065, 1065]
+    assert all(cpu >= 0 for _, cpu in outcomes)
+
+
+@pytest.mark.parametrize("broken", [0, 1])
+def test_short_stop_in_either_job_fails(fake_ngspice, broken):
+    good = CASES / "ngspice_ok.log"
+    jobs = [job(fake_ngspice, name, f'cat "{good}"\n') for name in ("first", "second")]
+    stops = [1e-9, 1e-9]
+    stops[broken] = 2e-9
+    name = ("first", "second")[broken]
+    with pytest.raises(BenchError, match=f"{name}.sp: the run stopped at 1.000000e-09 s, planned 2.000000e-09"):
+        ngspice_together([deck + (stop,) for deck, stop in zip(jobs, stops)])
+
+
+def test_missing_log_fails(fake_ngspice):
+    good = CASES / "ngspice_ok.log"
+    kept = job(fake_ngspice, "kept", f'cat "{good}"\n')
+    lost = job(fake_ngspice, "lost", f'cat "{good}"\nrm -f lost.log\n')
+    with pytest.raises(BenchError, match="lost.sp: no log"):
+        ngspice_together([kept + (1e-9,), lost + (1e-9,)])
+
+
+def test_failed_exit_fails(fake_ngspice):
+    good = CASES / "ngspice_ok.log"
+    deck = job(fake_ngspice, "exits", f'cat "{good}"\nexit 3\n')
+    with pytest.raises(BenchError, match="exits.sp: exit code 3"):
+        ngspice_together([deck + (1e-9,)])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    deck = job(tmp_path, "deck", "")
+    with pytest.raises(BenchError, match="can't run"):
+        ngspice_together([deck + (1e-9,)])
+    with pytest.raises(BenchError, match="no ngspice jobs"):
+        ngspice_together([])

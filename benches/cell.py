@@ -81,11 +81,16 @@ def split_codes(codes, period):
 
 
 def merge_results(first, second):
-    """Delays of both parts by code, the shared code taken from the first part."""
+    """Delays of both parts by code, the shared code taken from the second part.
+
+    The second part measures the shared code with the next code's inputs changing while cell 2's
+    measured edges are in flight, as for every other code but the last. The end of the first part
+    has no such change, and at tt its cell 2 delay came out 0.4 ps longer than in the single run.
+    """
     shared = set(first) & set(second)
     if len(shared) != 1:
         raise MeasureError(f"the two parts share {len(shared)} codes, expected 1")
-    return {**second, **first}
+    return {**first, **second}
 
 
 def schedule(codes, period):
@@ -239,7 +244,7 @@ def write_log(path, corner, fclk, results, result, report, parts):
              f"Two runs side by side: {first['name']} holds codes {code_text(first['run']['windows'][0]['code'])} "
              f"to {code_text(first['run']['windows'][-1]['code'])}, {second['name']} codes "
              f"{code_text(second['run']['windows'][0]['code'])} to {code_text(second['run']['windows'][-1]['code'])}.",
-             f"The shared code is measured in {first['name']}, where it follows the code before it.",
+             f"The shared code is measured in {second['name']}, where the next code follows it.",
              "Per-cell delay is the second cell's (tap 1 to tap 2); cell 1 is listed beside it.",
              "Figures take the worse edge: the larger zero-code delay, the larger step, the smaller fine span.",
              "Tap loads: cell input, spine root with its first branch into the far-end root, a detector ref pin",

@@ -53,12 +53,12 @@ def test_split_needs_three_codes():
         bench.split_codes([(0, 0), (1, 0)], 0.5e-9)
 
 
-def test_merge_takes_the_shared_code_from_the_first_part():
+def test_merge_takes_the_shared_code_from_the_second_part():
     first = {(0, 0): {1: (1, 2), 2: (3, 4)}, (1, 0): {1: (5, 6), 2: (7, 8)}}
     second = {(1, 0): {1: (50, 60), 2: (70, 80)}, (2, 0): {1: (9, 10), 2: (11, 12)}}
     merged = bench.merge_results(first, second)
-    assert merged == {(0, 0): first[(0, 0)], (1, 0): first[(1, 0)], (2, 0): second[(2, 0)]}
-    assert bench.merge_results(second, first)[(1, 0)] == second[(1, 0)]
+    assert merged == {(0, 0): first[(0, 0)], (1, 0): second[(1, 0)], (2, 0): second[(2, 0)]}
+    assert bench.merge_results(second, first)[(1, 0)] == first[(1, 0)]
 
 
 @pytest.mark.parametrize("second", [{(2, 0): {}}, {(0, 0): {}, (1, 0): {}}])

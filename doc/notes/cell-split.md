@@ -1,0 +1,54 @@
+# Cell bench as two runs side by side
+
+The faults check reruns the cell bench at tt, ss and ff with the planted segment fault, and it runs after the spec check with few other benches beside it. Its wall time was the wall time of the cell bench's one transient, about 15,200 time points and 1,150 to 1,420 CPU s. The bench now runs its codes as two ngspice transients at once, so that wall time is close to that of the longer half.
+
+## How the codes are split
+
+`split_codes` in `benches/cell.py` cuts `code_sequence()` where the two parts hold nearly equal run time. A code held two periods counts twice. The first part ends with the code that the second part starts with, so every change from one code to the next (coarse 15 to 16 among them) still happens inside one run, and its pulses are still listed and judged. Each part has its own three warm-up periods and its own deck, log and data file (`cell_part1.sp`, `cell_part1.log`, `cell_part1_waves.txt` and the same for part 2) in the bench's run folder, with one ngspice thread each. At 2.0 GHz the first part runs (0,0) to (19,0), 24 codes in 36 input periods, and the second (19,0) to (31,127), 17 codes in 37 periods.
+
+Both decks are started by `ngspice_together` in `benches/common.py`, which judges each log exactly as `ngspice` does (exit code, failure lines, the time-point line and the planned stop) and reads each run's CPU time from its own `wait4`. The bench fails if either run fails, stops short or leaves no data.
+
+Each part is measured with the same functions as before. The delays are then merged, every code once, and the shared code is taken from the second part. There the next code's inputs change while cell 2's measured edges are in flight, as for every other code except the last. At the end of the first part nothing changes, and the tt run gave a cell 2 rise delay at (19,0) 0.40 ps longer than the single run's. The second part gave the single run's value to 0.001 ps. The coarse figures come from the merged delays, the quiet window from the longer clock to select of the two runs, and the pulse list, split pulses and dropped pulses from both runs. The pulse list in `cell_log.txt` has one table for each run, with times from that run's start, and the run table at its end names both runs with their CPU seconds and time points.
+
+## Figures before and after
+
+"Single run" is the spec check of the last clean-clone signoff run, made at an earlier commit of main whose SPICE files, cell bench, runner and measurement code are the same as those this change starts from. "Split" is `signoff sim signoff/outquad.toml cell --corner CORNER` of this change. All figures are schematic, at 2.0 GHz.
+
+| Corner | Figure | Single run | Split |
+|---|---|---|---|
+| tt | spare_low_steps | 5.0659 | 4.9100 |
+| tt | spare_high_steps | 25.1153 | 24.3435 |
+| tt | fine_cover_steps | 4.4351 | 4.2986 |
+| ss | spare_low_steps | 1.7974 | 1.7974 |
+| ss | spare_high_steps | 28.6702 | 28.6702 |
+| ss | fine_cover_steps | 3.7937 | 3.7937 |
+| ff | spare_low_steps | 6.9069 | 6.9069 |
+| ff | spare_high_steps | 20.2390 | 20.2851 |
+| ff | fine_cover_steps | 4.8847 | 4.8847 |
+
+The ss and ff runs were simulated with an earlier merge that took the shared code from the first part. Their split figures above come from the final merge, applied to the same runs' data files with no new simulation. With the earlier merge, ss gave 1.7720, 28.2642 and 3.7400, because its largest step then ended at (19,0). The tt figures are the same under both merges.
+
+At ss and ff the split agrees within 0.05 steps. At tt it does not. The largest coarse step is 6.674 ps (fall, coarse 26 to 27) against 6.468 ps in the single run, because the fall delay at coarse 26 came out 0.272 ps shorter. The first part repeats the single run's delays at coarse 0 to 18 exactly, to the 0.001 ps that the log prints, at every corner, since its deck is the same up to the first code it leaves out. The second part starts at another time, so ngspice takes other time steps there. At tt four of its codes moved by 0.1 to 0.27 ps, and at ss one code moved by 0.11 ps. Every code in it is set up and followed by the same code changes as in the single run, so these shifts are numerical error of the time-step grid, not a change in the cell. The largest step is the worst of 62 steps, so such a shift can move the three figures by up to about 3 %. Every figure stays well inside its limit.
+
+## CPU and wall time
+
+The single runs are from the same clean-clone spec check. The split runs shared the 8 cores with other work at a load of 9 to 15, and two of these benches ran at a time, so their CPU share was 70 to 97 %.
+
+| Corner | Single run CPU s | Single run wall s | Single run time points | Split CPU s (part 1 + part 2) | Split wall s | Split time points |
+|---|---|---|---|---|---|---|
+| tt | 1,350.5 | 1,369 | 15,210 | 1,730.5 (837 + 893) | 921 | 8,314 + 8,488 |
+| ss | 1,144.4 | 1,148 | 15,179 | 1,475.2 (713 + 763) | 1,067 | 8,296 + 8,469 |
+| ff | 1,413.3 | 1,424 | 15,213 | 1,811.6 (864 + 947) | 1,260 | 8,309 + 8,502 |
+
+The two parts add 10 % time points (a second warm-up, the shared code and a second stop margin) and, on this loaded machine, 28 to 29 % CPU, as each time point cost more CPU than in the clean-clone run. Wall time fell by 33 % at tt and by only 7 and 12 % at ss and ff, where the runs got about 72 % of a core. On idle cores the wall time of each corner should be close to the CPU time of its longer part (763 to 947 s here).
+
+## Planted fault
+
+`tests/faults/segment_and_gate.patch` was applied to a scratch copy of this change and the cell bench run there at tt and ss (schematic).
+
+| Corner | fine_cover_steps, split | Single run | Split CPU s | Split wall s |
+|---|---|---|---|---|
+| tt | 2.2535 | not run | 1,805.3 | 963 |
+| ss | 1.8982 | 1.8976 (fault check of the clean-clone run) | 1,641.7 | 1,150 |
+
+At ss the row is missed, so the fault is still caught. At tt the row is met, with a largest step of 12.73 ps against a smallest fine span of 28.68 ps. The design review gives 1.84 at tt and 1.51 at ss for this fault, from an earlier state of the design, and the clean-clone fault check already gave 1.8976 at ss. The single run with the fault at tt was not run here, and the clean-clone fault check left its tt and ff runs unfinished (their logs stop after the first line). The first part repeats the single run exactly in the clean runs, and every coarse step of the fault run at tt is under 12.75 ps in either part, so the single run would very likely give about 2.25 at tt as well. The fault was not run at ff.

@@ -26,7 +26,7 @@ Each part is measured with the same functions as before. The delays are then mer
 | ff | spare_high_steps | 20.2390 | 20.2851 |
 | ff | fine_cover_steps | 4.8847 | 4.8847 |
 
-The ss and ff runs were simulated with an earlier merge that took the shared code from the first part. Their split figures above come from the final merge, applied to the same runs' data files with no new simulation. With the earlier merge, ss gave 1.7720, 28.2642 and 3.7400, because its largest step then ended at (19,0). The tt figures are the same under both merges.
+The ss and ff runs were simulated with an earlier merge that took the shared code from the first part. Their split figures above come from the final merge, applied to the same runs' data files with no new simulation. With the earlier merge, ss gave 1.7720, 28.2642 and 3.7400, because its largest step then ended at (19,0). The tt figures are the same under both merges, and a second tt run of the final bench gave the same three figures and the same time points (1,873.2 CPU s, 978 s wall).
 
 At ss and ff the split agrees within 0.05 steps. At tt it does not. The largest coarse step is 6.674 ps (fall, coarse 26 to 27) against 6.468 ps in the single run, because the fall delay at coarse 26 came out 0.272 ps shorter. The first part repeats the single run's delays at coarse 0 to 18 exactly, to the 0.001 ps that the log prints, at every corner, since its deck is the same up to the first code it leaves out. The second part starts at another time, so ngspice takes other time steps there. At tt four of its codes moved by 0.1 to 0.27 ps, and at ss one code moved by 0.11 ps. Every code in it is set up and followed by the same code changes as in the single run, so these shifts are numerical error of the time-step grid, not a change in the cell. The largest step is the worst of 62 steps, so such a shift can move the three figures by up to about 3 %. Every figure stays well inside its limit.
 

@@ -26,8 +26,11 @@ names a bench that is not built yet; signoff/pending lists it.
        sized on the largest measured step.
      - Cell bench at every corner logs all 31 coarse steps, and fine_cover_steps divides by the largest.
        The planted patch tests/faults/segment_and_gate.patch puts a separate AND gate back in front of
-       each segment's units and must fail fine_cover. In signoff's faults check on a clean clone it gave
-       1.84 steps at tt, 1.51 at ss and 2.39 at ff (schematic), so the row fails.
+       each segment's units and must fail fine_cover. In signoff's faults check on a clean clone of the
+       first loop it gave 1.84 steps at tt, 1.51 at ss and 2.39 at ff (schematic), so the row failed.
+       On the present design, with the cell bench split in two runs, it gave 1.90 at ss (missed, so the
+       fault is caught) and 2.25 at tt (met), each from one run of the bench on a patched copy; ff was
+       not run (doc/notes/cell-split.md).
    * - 2
      - Step calibration was undone by its own drift carry, and carries then ran away to an end-stop.
      - high

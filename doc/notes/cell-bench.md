@@ -4,7 +4,7 @@ The cell bench measures the delay cell on transistors. Three dcells are placed i
 
     signoff sim signoff/outquad.toml cell --corner ss
 
-The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` and writes `cell_log.txt` to its run folder. The log holds every coarse delay and step, the rise and fall increment of every fine code, the rise minus fall of every code, the segment residue fit, the quiet window, every short pulse, and the CPU time and time points of the ngspice run. Each edge is judged on its own: the zero-code delay is the slower edge, the largest coarse step is the largest over both edges, and the fine span is the smaller one. A negative coarse step is reported on stderr and in the log.
+The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` and writes `cell_log.txt` to its run folder. The log holds every coarse delay and step, the rise and fall increment of every fine code, the rise minus fall of every code, the segment residue fit, the quiet window, every short pulse, and the CPU time and time points of each ngspice run. The codes run as two transients side by side, which share one code (doc/notes/cell-split.md). Each edge is judged on its own: the zero-code delay is the slower edge, the largest coarse step is the largest over both edges, and the fine span is the smaller one. A negative coarse step is reported on stderr and in the log.
 
 ## Tap loads
 
@@ -36,7 +36,7 @@ One transient at 2.0 GHz (or `$SIGNOFF_FCLK`) steps through 40 codes: fine 0, 16
 
 The dcell has no unique operating point, so the run starts with `uic` and a 40 ps supply ramp. It uses trap integration with a 2.5 ps maximum step and `abstol=1e-10 vntol=1e-5`, which halves the Newton iterations a step against the defaults with a change in delay of 0.03 ps in a one-cell check. With a 3 ps maximum step the ff run aborted at 1.2 ns with a time step too small.
 
-Every ngspice run of the benches and block checks goes through one runner, `ngspice` in `benches/common.py`. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
+Every ngspice run of the benches and block checks goes through one runner in `benches/common.py`: `ngspice` for one run and `ngspice_together` for the cell bench's two side by side, with the same checks. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
 
 ## Pulses and the quiet window
 

@@ -31,7 +31,9 @@ The lock point is found from the tap waveforms, without the logic.
 
 1. Without mismatch, one run at coarse 0 and then coarse 4 (fine 64) gives the line's coarse step, and the coarse code is the one nearest to a line of one period.
 2. Without mismatch, one run at that coarse code and fine 40, then fine 88, gives the fine slope and the fine lock point by interpolation.
-3. Every seed runs at the fine codes 4 below the floor and 4 above the ceiling of that lock point (9 or 10 codes apart). The line error (tap 4 less tap 0 less one period) must change sign between the two codes, or the run fails. Every spacing, duty and slew is then interpolated linearly in the line error to the point where it is zero.
+3. Every seed runs at the fine codes 4 below the floor and 4 above the ceiling of that lock point (9 or 10 codes apart). When the line error (tap 4 less tap 0 less one period) has the same sign at both codes, the seed's lock point lies outside them: the bench places it by the seed's own two codes, logs it, and runs the seed once more at 4 codes below the floor and 4 above the ceiling of that point (`seedN_again`). The line error must then change sign between the two codes, or the run fails. Every spacing, duty and slew is interpolated linearly in the line error to the point where it is zero.
+
+At ss 2.0 GHz seed 1's lock lies at fine 75.1 against 69.94 without mismatch, outside the first bracket (fine 65 and 74, line errors -10.80 and -1.21 ps), which stopped that corner in the clean-clone run of a4bb8f1. Its second bracket (fine 71 and 80) holds it.
 
 Four codes each side cover a line offset of about 3.4 ps at tt, 2.5 GHz (0.857 ps a fine code on the whole line between fine 40 and 88 at coarse 5), which is nearly three times the budgeted line sigma of 1.2 ps. A run without mismatch at the same two codes is logged as seed 0 and is not counted in the figures.
 

@@ -2,6 +2,7 @@
 """Whole-loop transistor bench"""
 
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -9,10 +10,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ACCOUNTING, ROOT, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
+from common import (ACCOUNTING, ROOT, BenchError, environment, includes, ngspice, ngspice_together,  # noqa: E402
+                    progress, run_bench)
 
 from model import loop as measure  # noqa: E402
 from model import tables  # noqa: E402
+from model.cell import clock_to_select  # noqa: E402
 from model.measure import load_wrdata  # noqa: E402
 
 LOGIC_CYCLES = 19
@@ -23,6 +26,9 @@ BRANCH_FF = 20.0
 SUPPLY_RAMP = 200e-12
 SETTLE_PERIODS = 14
 PROBE_HOLD = 3
+HELD_PERIODS = 10
+SETTLING_CYCLES = 64
+SEED = 1
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "line", "rx", "div8", "core"]
 PROBE_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "rx"]
@@ -110,7 +116,7 @@ def window_ends(count, period):
     return [(SETTLE_PERIODS + index * PROBE_HOLD) * period for index in range(count)]
 
 
-def probe_deck(corner, period, codes, data_file):
+def probe_deck(corner, period, codes, data_file, extra=()):
     """Open loop: the codes step by PWL sources at the end of each window."""
     ends = window_ends(len(codes), period)
     sources = []
@@ -127,7 +133,7 @@ def probe_deck(corner, period, codes, data_file):
 * codes
 {chr(10).join(sources)}
 
-{transient(ends[-1], data_file, ["tap0", "tap1", "tap2"])}"""
+{transient(ends[-1], data_file, ["tap0", "tap1", "tap2", *extra])}"""
 
 
 def run_usage(text, name, log):
@@ -137,21 +143,26 @@ def run_usage(text, name, log):
 
 
 def probe(corner, period, codes, name, log):
-    """Line error, scaled from two cells, and the tap 0 and tap 2 slews at each code."""
+    """Line error, scaled from two cells, the tap 0 and tap 2 slews at each code, and the clock to select."""
     folder = corner["dir"]
     deck = folder / f"{name}.sp"
-    deck.write_text(probe_deck(corner, period, codes, f"{name}.txt"))
+    bits_saved = [f"{prefix}{k}" for prefix in ("qa", "qb") for k in range(12)]
+    deck.write_text(probe_deck(corner, period, codes, f"{name}.txt", bits_saved))
     ends = window_ends(len(codes), period)
     text, cpu = ngspice(deck, folder / f"{name}.log", stop=ends[-1])
     run_usage(text, name, log)
-    time, waves = load_wrdata(folder / f"{name}.txt", ["v(tap0)", "v(tap1)", "v(tap2)"])
+    names = ["tap0", "tap1", "tap2", *bits_saved]
+    time, waves = load_wrdata(folder / f"{name}.txt", [f"v({net})" for net in names])
     time, waves = measure.unique_rows(time, waves)
     measure.check_end(time, ends[-1])
     errors, tap0, tap2 = measure.probe_windows(time, waves, period, corner["vdd"], ends)
+    changes = [(ends[index], codes[index], codes[index + 1]) for index in range(len(codes) - 1)]
+    select = clock_to_select(time, {net: waves[f"v({net})"] for net in names}, changes, period, corner["vdd"])
     for (coarse, fine), error, first, last in zip(codes, errors, tap0, tap2):
         log.append(f"{name}, coarse {coarse} fine {fine}: line error {error * 1e12:+.3f} ps, "
                    f"slews tap 0 {first * 1e12:.2f} ps, tap 2 {last * 1e12:.2f} ps")
-    return errors, tap0, tap2, cpu
+    log.append(f"{name}: clock to select {select * 1e12:.2f} ps")
+    return errors, tap0, tap2, select, cpu
 
 
 def coarse_estimate(corner, period, log):
@@ -162,7 +173,7 @@ def coarse_estimate(corner, period, log):
 
     # Place the lock near mid fine from two coarse codes and a fine span
     codes = [(0, 64), (4, 64), (4, 96)]
-    (zero, four, upper), tap0, tap2, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
+    (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
     unit, lsb = (four - zero) / 4, (upper - four) / 32
     if unit <= 0 or lsb <= 0:
         raise BenchError(f"the line does not lengthen with its code (coarse step {unit * 1e12:.3f} ps, "
@@ -174,7 +185,8 @@ def coarse_estimate(corner, period, log):
     log.append(f"coarse step {unit * 1e12:.3f} ps and fine LSB {lsb * 1e12:.4f} ps on the whole line; "
                f"first guess coarse {coarse} fine {guess:.1f}, step {step_guess:.1f} LSB")
     progress(log[-1])
-    return {"coarse": coarse, "guess": guess, "step": step_guess, "threshold": threshold, "cpu": cpu_coarse}
+    return {"coarse": coarse, "guess": guess, "step": step_guess, "threshold": threshold, "cpu": cpu_coarse,
+            "zero": zero, "unit": unit, "lsb": lsb, "slews": (tap0[1], tap2[1]), "select": select}
 
 
 def near_lock(corner, period, log):
@@ -208,11 +220,17 @@ Adac [{digital}] [{analog}] fromlogic
 {transient(loop_stop(period), "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES])}"""
 
 
-def compile_logic(folder, coarse, fine, step):
-    """Build the RTL inside the bench's preset wrapper, for d_cosim."""
+def check_wrapper():
+    """The preset wrapper, which must take PRESET_STEP, since a step left at its default goes unnoticed."""
     wrapper = ROOT / "tb" / "loop_wrapper.sv"
     if not re.search(r"\bparameter\b[^;]*\bPRESET_STEP\b", wrapper.read_text()):
         raise BenchError(f"{wrapper} has no PRESET_STEP parameter, so the step calibration would not be preset")
+    return wrapper
+
+
+def compile_logic(folder, coarse, fine, step):
+    """Build the RTL inside the bench's preset wrapper, for d_cosim."""
+    wrapper = check_wrapper()
     sources = [str(wrapper)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     target = folder / "loop.vvp"
     command = ["iverilog", "-g2012", "-s", "loop_wrapper", "-o", str(target),
@@ -289,13 +307,92 @@ def closed_loop(corner, period, coarse, preset, step, log):
             "fine": fine_codes, "means": means, "cpu": cpu}
 
 
+def held_stop(period):
+    return (SETTLE_PERIODS + HELD_PERIODS + 1) * period
+
+
+def held_deck(corner, period, code, data_file):
+    sources = "\n".join(f"V{name} {name} 0 {bit * corner['vdd']:.4g}" for name, bit in zip(CODE_NAMES, bits(*code)))
+    return f"""* Outquad loop on transistors with its codes held at coarse {code[0]} fine {code[1]}, corner {corner['name']}
+{loop_circuit(corner, period)}
+
+* codes held from the start
+{sources}
+
+{transient(held_stop(period), data_file, [*(f"tap{k}" for k in range(5)), "clk_logic", "late"])}"""
+
+
+def held_runs(corner, period, coarse, fines, log):
+    """Ten reference periods on transistors after the receiver's settling at each fine code, run side by side."""
+    folder = corner["dir"]
+    jobs = []
+    for fine in fines:
+        deck = folder / f"held_{fine}.sp"
+        deck.write_text(held_deck(corner, period, (coarse, fine), f"held_{fine}.txt"))
+        jobs.append((deck, folder / f"held_{fine}.log", held_stop(period)))
+    found = {}
+    names = [f"v(tap{k})" for k in range(5)] + ["v(clk_logic)", "v(late)"]
+    for fine, (text, cpu) in zip(fines, ngspice_together(jobs)):
+        run_usage(text, f"held code {fine}", log)
+        time, waves = measure.unique_rows(*load_wrdata(folder / f"held_{fine}.txt", names))
+        measure.check_end(time, held_stop(period))
+        found[fine] = measure.held_code(time, waves, period, corner["vdd"], SETTLE_PERIODS * period)
+        found[fine]["cpu"] = cpu
+        run = found[fine]
+        log.append(f"held coarse {coarse} fine {fine}: line error {run['error'] * 1e12:+.3f} ps over {run['edges']} "
+                   f"tap-4 edges, line {run['periods']:.3f} periods, decisions {run['decisions']}")
+        progress(log[-1])
+    return found
+
+
+def own_cpu():
+    """CPU seconds of this process and its finished children."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def settling_run(corner, period, found, preset, step, log):
+    """The RTL from the preset against a behavioural line fitted to the probe, in the edge model."""
+    folder = corner["dir"]
+    offset, sensitivity = DETECTOR[corner["name"]]
+    slew = tables.slew_offset(sensitivity, *found["slews"])
+    generator = (f"benches/loop.py, bench loop, corner {corner['name']}, {1e-9 / period:g} GHz: a linear line "
+                 f"fitted to the coarse probe (schematic)")
+    info = {"generator": generator, "corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
+            "fclk_hz": 1 / period}
+    table = tables.linear(info, period, found["zero"], found["unit"], found["lsb"], found["coarse"],
+                          (-offset, tables.DETECTOR_WINDOW), slew, found["select"])
+    path = folder / "settling_tables.json"
+    tables.write(path, table)
+
+    # Run the model with the root ahead of benches/, since the simulator's Python inherits the path
+    while str(ROOT) in sys.path:
+        sys.path.remove(str(ROOT))
+    sys.path.insert(0, str(ROOT))
+    from model.run import from_preset
+    check_wrapper()
+    before = own_cpu()
+    try:
+        result = from_preset(path, 1 / period, found["coarse"], preset, step, SETTLING_CYCLES, folder / "settling",
+                             seed=SEED)
+    except RuntimeError as error:
+        raise BenchError(f"settling run: {error}") from None
+    rows = result["cycles"]
+    log.append("settling run (edge model, behavioural line, RTL in Icarus under cocotb):")
+    log.append("cycle  time_ns  coarse  fine  late  lock  error_ps")
+    for row in rows:
+        log.append(f"{row['cycle']:5d} {row['time_ns']:8.2f} {row['coarse']:7d} {row['fine']:5d} "
+                   f"{row['late']:5d} {row['lock']:5d} {row['error_ps']:+9.3f}")
+    return rows, own_cpu() - before
+
+
 def main():
     corner = environment()
     folder = corner["dir"]
     fclk = corner["fclk"] or 2.5e9
     period = 1.0 / fclk
-    log = [f"Whole loop at {corner['name']}, {fclk / 1e9:g} GHz, {SOURCE_VPP * 1e3:.0f} mVpp "
-           f"(schematic, logic RTL in Icarus by d_cosim)"]
+    log = [f"Loop at {corner['name']}, {fclk / 1e9:g} GHz, {SOURCE_VPP * 1e3:.0f} mVpp: a settling run of the RTL "
+           f"against a behavioural line, then the transistor loop held at the dither codes (schematic)"]
 
     # Estimate the lock and the coarse step from the receiver and two cells at three codes
     found = coarse_estimate(corner, period, log)
@@ -306,16 +403,45 @@ def main():
                f"code {first_late}), STEP {step}, tracking with calibration done, 4 LSB gear")
     progress(log[-1])
 
-    # Close the loop
-    run = closed_loop(corner, period, found["coarse"], preset, step, log)
-    log.append(f"CPU: open loop {found['cpu']:.0f} s, closed loop {run['cpu']:.0f} s")
+    # Settle the loop in the model
+    rows, cpu_model = settling_run(corner, period, found, preset, step, log)
+    coarse_codes = [row["coarse"] for row in rows]
+    fine_codes = [row["fine"] for row in rows]
+    settled, first, reason = measure.judge_lock(coarse_codes, fine_codes)
+    flag = rows[-1]["lock"]
+    log.append(f"settling run: {reason}; lock flag {flag} at cycle {rows[-1]['cycle']}")
+    progress(log[-1])
+    cpu = found["cpu"]
+    locked, static = False, None
+    if settled:
+        lower, upper, share = measure.dither_share(fine_codes, first)
+
+        # Hold the dither codes on transistors, and the next code once where the detector disagrees
+        held = held_runs(corner, period, found["coarse"], [lower, upper], log)
+        if not any(held[lower]["decisions"] + held[upper]["decisions"]):
+            lower, upper = upper, upper + 1
+            held.update(held_runs(corner, period, found["coarse"], [upper], log))
+        elif all(held[lower]["decisions"] + held[upper]["decisions"]):
+            lower, upper = lower - 1, lower
+            held.update(held_runs(corner, period, found["coarse"], [lower], log))
+        cpu += sum(run["cpu"] for run in held.values())
+        agreed, why = measure.judge_held(held[lower], held[upper])
+        log.append(f"transistors at fine {lower} and {upper}: {why}")
+        locked = bool(flag) and agreed
+        if locked:
+            static = (1 - share) * held[lower]["error"] + share * held[upper]["error"]
+            log.append(f"static phase error {static * 1e12:+.3f} ps: the transistor line errors at fine {lower} and "
+                       f"{upper}, weighted {1 - share:.3f} and {share:.3f} as the settling run's last "
+                       f"{len(fine_codes) - first} cycles hold them")
+    log.append(f"locked {int(locked)}")
+    log.append(f"CPU: ngspice {cpu:.0f} s (probe {found['cpu']:.0f} s), settling run {cpu_model:.0f} s")
     (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
-    for line in log[-6:]:
+    for line in log[-4:]:
         progress(line)
 
-    print(f"locked = {int(run['locked'])}")
-    if run["locked"]:
-        print(f"static_phase_error_ps = {run['settled'] * 1e12:.4f}")
+    print(f"locked = {int(locked)}")
+    if locked:
+        print(f"static_phase_error_ps = {static * 1e12:.4f}")
 
 
 if __name__ == "__main__":

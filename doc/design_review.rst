@@ -71,7 +71,7 @@ names a bench that is not built yet; signoff/pending lists it.
      - high
      - The transistor run drops the lane flops, starts in acquisition 8 LSB from lock and judges lock by the
        settled dither, while the model and the logic bench show the lock flag.
-     - The loop bench at every corner. Its CPU time and mean step at tt are in doc/notes/loop-bench.md.
+     - The loop bench at every corner: a settling run of the RTL against a behavioural line that must show the dither and the lock flag, and the transistor loop held at both dither codes (doc/notes/loop-bench.md). The closed transistor loop took 37 to 79 CPU minutes a corner and now runs only by hand.
    * - 7
      - A torn coarse code read from the register port and restored with resume could lock the loop at two
        periods with the lock flag set.
@@ -210,13 +210,13 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - high
      - The bench's wrapper presets calibration done with the step measured on the same transistors. The
        bench judges the whole run's tail, fails on any coarse move and prints no phase error unless locked.
-     - Loop bench at every corner: the wrapper's PRESET_STEP, the judgement of the last two dither periods, and a failed exit on short data or an unknown logic output (tests/test_loop.py tests the judgement).
+     - Loop bench at every corner: the wrapper's PRESET_STEP, the settling run's judgement of its last two dither periods with any coarse move failing, the transistor runs' detector decisions and line length at both dither codes, and a failed exit on short data (tests/test_loop.py tests the judgements).
    * - 20
      - A fixed run of 14 logic cycles showed lock for only some starting distances D.
      - high
      - The preset is D = 4m + 2 LSB below the estimated first late code, and the run is sized for the
        worst D the estimate allows.
-     - Loop bench at every corner, preset 6 LSB below the estimated first late code with a run of 19 logic cycles (doc/notes/loop-run-length.md).
+     - Loop bench at every corner, preset 6 LSB below the estimated first late code. The settling run lasts 64 logic cycles, which covers the worst D and the lock flag's qualification (doc/notes/loop-run-length.md, doc/notes/loop-bench.md).
    * - 21
      - The model left out the detector's offset and the tap slew offset, which decide both model rows.
      - high

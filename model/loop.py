@@ -245,6 +245,74 @@ def judge_lock(coarse, fine, periods=JUDGED_PERIODS, cycles=DITHER_CYCLES):
     return True, first, f"two-code dither between {int(tail.min())} and {int(tail.max())} over the last {span} cycles"
 
 
+def held_code(time, waves, period, vdd, start):
+    """Line error, line length in periods and detector decisions of a run whose codes are held.
+
+    The tap-4 rises after start count. Each one's line length is the sum of the four cells' delays,
+    each cell's taken from the last rise of the tap before it, so a line one period too long shows
+    as two periods rather than as a small error. The decisions are the detector's output at every
+    rising edge of clk_logic after start, where the logic reads it.
+    """
+    period = _number(period, "period", positive=True)
+    vdd = _number(vdd, "vdd", positive=True)
+    names = [f"v(tap{k})" for k in range(5)] + ["v(clk_logic)", "v(late)"]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise MeasureError(f"held-code waveforms: no vector {', '.join(missing)}")
+    rises = [crossings(time, waves[f"v(tap{k})"], vdd / 2, "rise") for k in range(5)]
+    last = rises[4][rises[4] > start]
+    if last.size < 2:
+        raise MeasureError(f"only {last.size} tap-4 rises after {start * 1e9:.3f} ns")
+
+    # walk each tap-4 rise back through the cells
+    lengths = np.zeros(last.size)
+    edge = last.copy()
+    for k in range(4, 0, -1):
+        index = np.searchsorted(rises[k - 1], edge, side="left") - 1
+        if np.any(index < 0):
+            raise MeasureError(f"a tap-{k} rise has no tap-{k - 1} rise before it")
+        delay = edge - rises[k - 1][index]
+        if np.any(delay >= period / 2):
+            raise MeasureError(f"a cell delay of {delay.max() * 1e12:.1f} ps into tap {k} reaches half a period")
+        lengths += delay
+        edge = rises[k - 1][index]
+    _, errors = phase_errors(rises[0], last, period)
+
+    # read the detector where the logic does
+    clocks = crossings(time, waves["v(clk_logic)"], vdd / 2, "rise")
+    clocks = clocks[clocks > start]
+    if clocks.size == 0:
+        raise MeasureError(f"no rising edge of clk_logic after {start * 1e9:.3f} ns")
+    levels = np.interp(clocks, time, waves["v(late)"])
+    if np.any((levels > 0.3 * vdd) & (levels < 0.7 * vdd)):
+        raise MeasureError("the detector output is between levels at a clk_logic edge")
+    return {"error": float(np.mean(errors)), "edges": int(errors.size),
+            "periods": float(np.mean(lengths) / period), "decisions": [int(level > vdd / 2) for level in levels]}
+
+
+def judge_held(lower, upper):
+    """(locked, reason) from held runs at two adjacent codes: a one-period line that the detector
+    calls early at the lower code and late at the upper one, so the loop corrects towards both."""
+    for name, run in (("lower", lower), ("upper", upper)):
+        if not run["decisions"]:
+            raise MeasureError(f"no detector decision at the {name} code")
+        if round(run["periods"]) != 1:
+            return False, f"the line is {run['periods']:.2f} periods long at the {name} code"
+    if any(lower["decisions"]) or not all(upper["decisions"]):
+        return False, (f"decisions {lower['decisions']} at the lower code and {upper['decisions']} at the upper "
+                       f"code, not early then late")
+    return True, "early at the lower code and late at the upper one, with a one-period line"
+
+
+def dither_share(fine, first):
+    """The two codes of a dither over fine[first:] and the share of those cycles at the upper one."""
+    tail = _vector(fine, "fine codes")[first:]
+    if tail.size == 0 or tail.max() - tail.min() != 1:
+        raise MeasureError("the judged cycles do not hold a two-code dither")
+    upper = int(tail.max())
+    return upper - 1, upper, float(np.count_nonzero(tail == upper) / tail.size)
+
+
 def cycle_windows(edges, period):
     """Tap-4 span of each logic cycle's code: from 5 to 13 reference periods after its edge."""
     edges = _increasing(edges, "edges")

@@ -154,6 +154,28 @@ def build(info, coarse, fine, detector, slew, supply, retime):
     return table
 
 
+def linear(info, period, zero, unit, lsb, coarse, detector, slew, retime):
+    """A behavioural line: every cell a quarter of a line that grows linearly with both codes.
+
+    zero is the line error at coarse 0, fine 64, unit the line's coarse step and lsb its fine LSB,
+    all in seconds, as the loop bench's probe measures them. Rise and fall are alike. The one fine
+    table sits at coarse, spans fine 0 to 127 and serves every coarse code.
+    """
+    period = _number(period, "period", positive=True)
+    unit = _number(unit, "coarse step", positive=True)
+    lsb = _number(lsb, "fine LSB", positive=True)
+    zero = _number(zero, "line error at coarse 0")
+
+    def cell(c, f):
+        value = (period + zero + c * unit + (f - COARSE_FINE) * lsb) / CELLS
+        return value, value
+
+    if cell(0, 0)[0] <= 0:
+        raise MeasureError(f"the behavioural cell at coarse 0 fine 0 is {cell(0, 0)[0] * 1e12:.2f} ps")
+    return build(info, {c: cell(c, COARSE_FINE) for c in range(COARSE_CODES)},
+                 {coarse: {f: cell(coarse, f) for f in (0, 127)}}, detector, slew, 0.0, retime)
+
+
 def check(table):
     """Raise ValueError on a missing key, a wrong length, codes out of order or a delay that is not positive."""
     if not isinstance(table, dict):

@@ -8,7 +8,10 @@ from model.loop import (
     code_at,
     code_errors,
     detector_threshold,
+    dither_share,
     first_late_code,
+    held_code,
+    judge_held,
     judge_lock,
     line_errors,
     measures,
@@ -407,3 +410,103 @@ def test_measures_rejects_garbled(text, message):
 def test_measures_needs_names():
     with pytest.raises(MeasureError):
         measures(POWER_LOG, [])
+
+
+# held_code, judge_held and dither_share
+
+def held_waves(cell, late_level, stop=24 * PERIOD, first=20 * PS):
+    time = grid(stop)
+    waves = {f"v(tap{k})": clock(time, first + k * cell) for k in range(5)}
+    waves["v(clk_logic)"] = clock(time, first + 3 * PERIOD, period=8 * PERIOD)
+    waves["v(late)"] = np.full(time.size, late_level)
+    return time, waves
+
+
+@pytest.mark.parametrize("cell, error", [(100.5 * PS, 2 * PS), (99.25 * PS, -3 * PS)])
+def test_held_code_long_and_short_line(cell, error):
+    time, waves = held_waves(cell, 0.0)
+    found = held_code(time, waves, PERIOD, VDD, 10 * PERIOD)
+    assert found["error"] == pytest.approx(error, abs=0.05 * PS)
+    assert found["periods"] == pytest.approx(4 * cell / PERIOD, abs=1e-3)
+    assert found["edges"] >= 10
+    assert found["decisions"] == [0, 0]
+
+
+def test_held_code_reads_late_at_each_clock_edge():
+    time, waves = held_waves(100 * PS, VDD)
+    assert held_code(time, waves, PERIOD, VDD, 10 * PERIOD)["decisions"] == [1, 1]
+    waves["v(late)"] = np.where(time < 15 * PERIOD, 0.0, VDD)
+    assert held_code(time, waves, PERIOD, VDD, 10 * PERIOD)["decisions"] == [0, 1]
+
+
+def test_held_code_counts_a_line_near_two_periods():
+    # 190 ps cells make a 760 ps line: 40 ps short of the next period, but 1.9 periods long
+    time, waves = held_waves(190 * PS, 0.0)
+    found = held_code(time, waves, PERIOD, VDD, 10 * PERIOD)
+    assert found["error"] == pytest.approx(-40 * PS, abs=0.05 * PS)
+    assert found["periods"] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_held_code_rejects_a_cell_of_half_a_period():
+    time, waves = held_waves(205 * PS, 0.0)
+    with pytest.raises(MeasureError, match="half a period"):
+        held_code(time, waves, PERIOD, VDD, 10 * PERIOD)
+
+
+def test_held_code_rejects_an_undecided_detector():
+    time, waves = held_waves(100 * PS, VDD / 2)
+    with pytest.raises(MeasureError, match="between levels"):
+        held_code(time, waves, PERIOD, VDD, 10 * PERIOD)
+
+
+def test_held_code_rejects_missing_or_dead_nets():
+    time, waves = held_waves(100 * PS, 0.0)
+    del waves["v(late)"]
+    with pytest.raises(MeasureError, match="late"):
+        held_code(time, waves, PERIOD, VDD, 10 * PERIOD)
+    time, waves = held_waves(100 * PS, 0.0)
+    waves["v(tap4)"] = np.zeros(time.size)
+    with pytest.raises(MeasureError, match="tap-4"):
+        held_code(time, waves, PERIOD, VDD, 10 * PERIOD)
+    time, waves = held_waves(100 * PS, 0.0)
+    waves["v(clk_logic)"] = np.zeros(time.size)
+    with pytest.raises(MeasureError, match="clk_logic"):
+        held_code(time, waves, PERIOD, VDD, 10 * PERIOD)
+
+
+def held(decisions, periods=1.0, error=0.0):
+    return {"error": error, "edges": 10, "periods": periods, "decisions": decisions}
+
+
+def test_judge_held_early_then_late():
+    assert judge_held(held([0, 0]), held([1]))[0]
+
+
+@pytest.mark.parametrize("lower, upper", [(held([0]), held([0])), (held([1]), held([1])),
+                                          (held([1]), held([0])), (held([0, 1]), held([1])),
+                                          (held([0]), held([1, 0]))])
+def test_judge_held_needs_early_below_and_late_above(lower, upper):
+    assert not judge_held(lower, upper)[0]
+
+
+@pytest.mark.parametrize("lower, upper", [(held([0], periods=1.9), held([1])), (held([0]), held([1], periods=0.4))])
+def test_judge_held_needs_one_period_at_both_codes(lower, upper):
+    locked, reason = judge_held(lower, upper)
+    assert not locked and "periods" in reason
+
+
+def test_judge_held_rejects_no_decision():
+    with pytest.raises(MeasureError):
+        judge_held(held([]), held([1]))
+
+
+def test_dither_share_counts_the_upper_code():
+    assert dither_share([40, 44, 47, 47, 48, 48, 47, 47, 48, 48], 2) == (47, 48, 0.5)
+    assert dither_share([40, 47, 48, 48, 48, 47], 1) == (47, 48, 0.6)
+    assert dither_share([40, 48, 47, 47, 47, 48], 1) == (47, 48, 0.4)
+
+
+@pytest.mark.parametrize("fine, first", [([40, 46, 47, 48], 1), ([47, 47, 47], 0), ([47, 48], 2)])
+def test_dither_share_rejects_no_dither(fine, first):
+    with pytest.raises(MeasureError):
+        dither_share(fine, first)

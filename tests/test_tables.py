@@ -214,3 +214,32 @@ def test_settled_error_compares_the_means_of_the_judged_cycles():
     assert settled_error(-0.2, model, 2, 6, 5.0)["pct"] == pytest.approx(4.0)
     with pytest.raises(MeasureError):
         settled_error(-0.6, model, 6, 6, 5.0)
+
+
+# linear, the loop bench's behavioural line
+
+INFO = {"generator": "test", "corner": "tt", "vdd": 0.7, "temp": 25.0, "fclk_hz": 2.5e9}
+
+
+def test_linear_line_gives_a_quarter_of_the_probed_line_at_every_code():
+    table = tables.linear(INFO, PERIOD, -40 * PS, 28 * PS, 0.8 * PS, 3, (0.02 * PS, 0.1 * PS), 1.5 * PS, 36 * PS)
+    assert tables.cell_delay(table, 0, 64) == pytest.approx((400 - 40) / 4, abs=1e-3)
+    assert tables.cell_delay(table, 5, 64) == pytest.approx((400 - 40 + 5 * 28) / 4, abs=1e-3)
+    assert tables.cell_delay(table, 5, 74) == pytest.approx((400 - 40 + 5 * 28 + 8) / 4, abs=1e-3)
+    assert tables.cell_delay(table, 1, 0, "fall_ps") == pytest.approx((400 - 40 + 28 - 64 * 0.8) / 4, abs=1e-3)
+    assert tables.line_error(table, 2, 64, 400) == pytest.approx(-40 + 56, abs=1e-3)
+    assert table["slew_offset_ps"] == pytest.approx(1.5)
+    assert table["retime_ps"] == pytest.approx(36.0)
+
+
+def test_linear_line_crossing_follows_the_detector_threshold():
+    table = tables.linear(INFO, PERIOD, -40 * PS, 28 * PS, 0.8 * PS, 1, (0.4 * PS, 0.1 * PS), 0.0, 36 * PS)
+    # line error -12 ps at fine 64 of coarse 1, so the +0.4 ps threshold is 15.5 LSB above it
+    assert tables.crossing(table, 1, 400) == pytest.approx(64 + 12.4 / 0.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("zero, unit, lsb", [(-40 * PS, 0.0, 0.8 * PS), (-40 * PS, 28 * PS, -0.8 * PS),
+                                             (-400 * PS, 28 * PS, 0.8 * PS), (float("nan"), 28 * PS, 0.8 * PS)])
+def test_linear_line_rejects_bad_figures(zero, unit, lsb):
+    with pytest.raises(MeasureError):
+        tables.linear(INFO, PERIOD, zero, unit, lsb, 1, (0.0, 0.1 * PS), 0.0, 36 * PS)

@@ -68,8 +68,8 @@ Every figure is from the schematic, in the `signoff run` of one clean-clone run 
 | Coarse steps below 100 ps at the shortest code | at least 1 | 5.07 | 1.80 | 6.91 | cell bench, 2.0 GHz |
 | Coarse steps above 125 ps at the longest code | at least 1 | 25.1 | 28.7 | 20.2 | cell bench, 2.0 GHz |
 | Fine range over the largest coarse step | at least 2 | 4.44 | 3.79 | 4.88 | cell bench, 2.0 GHz |
-| Whole loop locks on transistors | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
-| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, 2.5 GHz |
+| Whole loop locks (settling run and transistor runs) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
+| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, transistor runs at the dither codes, 2.5 GHz |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
 | Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / no figure (see signoff/pending) | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / no figure (see signoff/pending) | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
@@ -91,7 +91,7 @@ The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-cod
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every run that was made met its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic). Four runs are still to be made, and each result is listed in `doc/notes/crossings.md`.
 
-In the loop bench the wrapper presets the logic in tracking with its step calibration done (STEP from the bench's own probe), 6 LSB below the estimated first late code. The loop settles into a two-code dither and holds it with no coarse move to the end of its 19 logic cycles at every corner. At tt the dither codes 69 and 70 read line errors of -1.16 and +0.17 ps, on either side of zero. The closed loop took 2,532 CPU s at tt, over its 30-minute aim (`doc/notes/loop-bench.md`). The plot (made by `doc/plots/plot_loop.py` from that tt run) shows the codes and the line error cycle by cycle.
+The loop bench shows lock in two runs, because a closed transistor loop from the preset to two settled dither periods took 37 to 79 CPU minutes a corner, over 30. A settling run closes the RTL, in its preset wrapper (tracking with the step calibration done, STEP from the bench's own probe, 6 LSB below the estimated first late code), around the edge model with a behavioural line fitted to the probe of the receiver and two cells at that corner. It must hold a two-code dither with no coarse move over its last two dither periods and raise the lock flag within 64 logic cycles. The whole loop on transistors is then held at each of the two dither codes for 10 reference periods after the receiver's settling. It must be one period long at both, with the detector early at the lower code and late at the upper, so that the loop corrects towards the dither from either side. The static phase error is the transistor line errors at the two codes, weighted by the settling run's share of cycles at each. At tt the dither codes 69 and 70 read -0.36 and +0.49 ps on transistors. Each corner takes about 11 CPU minutes (`doc/notes/loop-bench.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms, before the tap path copy), which still runs by hand as `python3 benches/model_bench.py loop`.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 

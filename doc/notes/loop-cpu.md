@@ -16,4 +16,4 @@ The co-simulation costs about 4 %. The step is mostly held by the truncation err
 
 A whole tt loop bench with the 2.5 ps step and the cell bench's tolerances in the closed loop was then run (`signoff sim signoff/outquad.toml loop --corner tt`, schematic). Its closed loop had used 3,346 CPU s without finishing when it was stopped, more than the whole 2 ps run, so it gave no figure. In the same change the receiver's slew run at ff stopped on a time step too small at the pad with those settings, so the closed loop is back at the 2 ps step and the default tolerances that ran at every corner.
 
-The closed loop stays over its share. What is left is the architecture's fallback (a settling run with a behavioural line fitted to the corner's cell bench, and ten reference cycles on transistors started in lock), or fewer devices in the deck, neither of which was built here.
+The closed loop stayed over its share, at 62 to 79 CPU minutes a corner on a slower machine later. The bench now uses the architecture's fallback: a settling run of the RTL against a behavioural line fitted to the corner's probe, and the whole loop on transistors held at the two dither codes for ten reference periods after the receiver's settling, both codes side by side. From `signoff sim signoff/outquad.toml loop` at tt, ss and ff (schematic, 2.5 GHz) the bench took 640, 627 and 702 CPU s and 6.0 to 6.7 minutes wall a corner (`doc/notes/loop-bench.md`).

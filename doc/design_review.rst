@@ -65,7 +65,7 @@ names a bench that is not built yet; signoff/pending lists it.
      - high
      - The zero-code delay is budgeted with the multiplexers, the fine driver, the capacitor load and the
        output stage driving a real tap load, and it was closed on the ss cell bench first.
-     - range_low_spare on the cell bench at every corner. The slow-cold and fast-hot crossings are *to come*.
+     - range_low_spare on the cell bench at every corner, and in the crossing runs at ss 0 C (2.97 steps), ff 0.665 V 100 C (5.26) and with low and high passives (1.98, 6.53), schematic (doc/notes/crossings.md).
    * - 6
      - The whole-loop run was too short to show lock, and the CPU plan undercounted.
      - high
@@ -234,7 +234,7 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - high
      - The 86 ps was divided before the change (doc/notes/zero-code-budget.md), the zero-code path stays on
        slvt, and every tap load is on the cell bench.
-     - Cell bench at ss: zero-code delay 85.3 ps and range_low_spare 1.80 steps (doc/notes/zero-code-budget.md). The slow-cold and fast-hot crossings are *to come*.
+     - Cell bench at ss: zero-code delay 85.3 ps and range_low_spare 1.80 steps (doc/notes/zero-code-budget.md). The crossing runs of the cell bench kept at least 1.98 steps (ss with low passives, schematic, doc/notes/crossings.md).
    * - 24
      - The CI budget did not close: the benches to come added about 450 CPU minutes.
      - medium

@@ -18,21 +18,16 @@ The transistors are noiseless in an ngspice transient, so this figure is the det
 
 ## Results
 
-One run so far, `signoff sim signoff/outquad.toml jitter --corner tt --at fclk=2.5e9`, schematic. The bench was not run at 2.0 GHz, nor at ss or ff.
+From `signoff sim signoff/outquad.toml jitter --corner tt,ss,ff`, both frequencies, schematic, on a machine loaded with other runs. The clean-clone CI run's figures are in the README.
 
-| Corner | fclk | Codes | jitter_pp_ps | Worst lane ends | CPU |
-|---|---|---|---|---|---|
-| tt | 2.5 GHz | coarse 5, fine 49 | 3.68 | every lane's phase 270 | 1,153 s |
-
-| Phase | Mean lag behind the pad (ps) | Peak to peak (ps) |
+| Corner | 2.5 GHz | 2.0 GHz |
 |---|---|---|
-| 0 | 87.7 | 1.52 |
-| 90 | 188.2 | 2.13 |
-| 180 | 288.4 | 2.85 |
-| 270 | 388.7 | 3.68 |
+| tt | 1.88 ps | 2.98 ps |
+| ss | 3.13 ps | 4.00 ps |
+| ff | 1.76 ps | 2.58 ps |
 
-The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced. Phase 0 passes only the spine on vddc (the receiver is on vdda), and each cell adds 0.6 to 0.8 ps peak to peak. The 20 ns transient took 979 CPU s in 11,469 time points, and the two lock-point runs 173 s.
+The worst lane ends are phase 270 at every run, since each cell adds to the spine's own spread. The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced.
 
 ## CPU time
 
-The whole bench took 1,153 CPU s (19 minutes) at tt, 2.5 GHz, against a target of 10 CPU minutes for each corner and frequency. The 20 ns window is fixed by one ripple period and the largest step by 200 points a period, so the run costs about 85 ms a time point for the 2,550 transistors. The target is not met. At 2.0 GHz the step is 2.5 ps, so its transient is expected to take about a fifth less, which has not been run.
+These six runs took 1,214 to 1,528 CPU s each, probe included, against a target of 10 CPU minutes for each corner and frequency, on a machine whose ngspice runs were then about 1.5 times slower than in the runs before and after. The window is fixed by half a ripple period plus the line's response, the settling by the lags' 1 ns time constant, and the largest step by 200 points a period, so the run costs about 85 ms a time point for the 2,550 transistors. The target is not met, and the row `bench_cpu` in `signoff/pending` says so.

@@ -32,6 +32,13 @@ def boundary_class(lower):
     return count
 
 
+def class_steps(dut):
+    """The logic's step of each boundary class, class 0 first, with * on the measured ones."""
+    steps = int(dut.u_loop.class_steps.value)
+    known = int(dut.u_loop.class_known.value)
+    return " ".join(f"{(steps >> (7 * index)) & 0x7f}{'*' if known >> index & 1 else ''}" for index in range(5))
+
+
 class Bench:
     def __init__(self, dut, tables, seed):
         self.dut = dut
@@ -171,7 +178,8 @@ async def drift(bench, corner, first, second, per_unit=40000):
         known.add(boundary_class(bench.expected_step(bench.tables)[0]))
     await bench.port.write(STATUS, 0b10)
     tally = {"up": 0, "down": 0, "first": 0, "wrong": 0, "worst": 0.0, "locked": 0, "at": None, "over": 0}
-    last = {"coarse": bench.loop.last_code[0], "lock": bench.loop.rows[-1].lock}
+    last = {"coarse": bench.loop.last_code[0], "lock": bench.loop.rows[-1].lock,
+            "fine": bench.loop.last_code[1], "error": bench.line_error()}
 
     def watch(row):
         if row.lock == 1:
@@ -193,9 +201,12 @@ async def drift(bench, corner, first, second, per_unit=40000):
                 tally["wrong"] += (row.lock == 1) == first_crossing
                 known.add(boundary_class(boundary))
             bench.note(f"cycle {row.cycle}: scale {bench.model.scale:.3f}, carry {last['coarse']} to {row.coarse}, "
-                       f"class {boundary_class(boundary)} {'first' if first_crossing else 'repeat'}, fine {row.fine}, "
-                       f"lock {row.lock}")
+                       f"class {boundary_class(boundary)} {'first' if first_crossing else 'repeat'}, fine {last['fine']} "
+                       f"to {row.fine} (line {last['error']:+.2f} to {row.edges[-1].error_ps:+.2f} ps), "
+                       f"table step {boundary_step(bench.tables, boundary, last['fine'] if up else row.fine):.2f} LSB, "
+                       f"class steps {class_steps(bench.dut)}, lock {row.lock}")
         last["coarse"], last["lock"] = row.coarse, row.lock
+        last["fine"], last["error"] = row.fine, row.edges[-1].error_ps
 
     bench.loop.watchers.append(watch)
     try:

@@ -41,6 +41,9 @@ module outquad_loop (
     localparam logic [6:0] CAL_SPLIT    = 7'd64;
     localparam logic signed [11:0] STEP_MIN = 12'sd12;
     localparam logic signed [11:0] STEP_MAX = 12'sd80;
+    localparam logic signed [8:0]  NEAR_MARGIN = 9'sd8;
+    localparam logic signed [8:0]  NEAR_SPAN   = 9'sd16;
+    localparam logic signed [8:0]  NEAR_FLOOR  = 9'sd4;
 
     // Search votes
     logic [1:0] samples;
@@ -60,9 +63,19 @@ module outquad_loop (
     logic signed [10:0] balance;
     logic               cal_down;
 
-    // Step of each boundary class, and which of them have been measured
+    // Step of each boundary class for carries up and for carries down, which
+    // classes have been measured at all and in each direction, and the mean
+    // difference of the two directions
     logic [34:0] class_steps;
+    logic [34:0] down_steps;
     logic [4:0]  class_known;
+    logic [4:0]  up_measured;
+    logic [4:0]  down_measured;
+    logic signed [7:0] direction_offset;
+
+    // Carry thresholds about the fine codes that calibration measured
+    logic [6:0]  near_high;
+    logic [6:0]  near_low;
 
     // Fine code summed over windows of eight tracking cycles
     logic [9:0]  window_sum;
@@ -105,6 +118,15 @@ module outquad_loop (
     logic window_end;
     logic signed [11:0] learn_measured, learn_rounded;
     logic learn_done;
+    logic near_ready, centre_up, centre_down;
+    logic signed [8:0] cal_low, cal_high, cal_step;
+    logic signed [11:0] offset_wide;
+    logic [6:0] outer_low, up_near, down_near, up_step, down_step;
+    logic [2:0] up_class, down_class;
+    logic       up_held, down_held;
+    logic [6:0] learn_other;
+    logic       learn_other_measured;
+    logic signed [11:0] seeded;
 
     assign tracking   = (state == ACQUIRE) || (state == CALIBRATE) || (state == TRACK);
     assign calibrated = (state == TRACK);
@@ -122,9 +144,15 @@ module outquad_loop (
     assign coarse_at_end = pd_late ? (coarse == 5'd0) : (coarse == COARSE_MAX);
     assign hit_end       = tracking && push_out && coarse_at_end;
 
-    // Carry on drift once calibration has ended
-    assign drift_up    = calibrated && (fine > CARRY_HIGH) && (coarse != COARSE_MAX);
-    assign drift_down  = calibrated && (fine < CARRY_LOW) && (coarse != 5'd0);
+    // Carry on drift once calibration has ended. A settled loop carries at the
+    // near thresholds, so that its carries span the fine codes where the steps
+    // were measured; the outer ones catch every other case
+    assign near_ready  = settled && !learning;
+    assign drift_up    = calibrated && (coarse != COARSE_MAX)
+                         && (((fine > CARRY_HIGH) && !up_held) || (near_ready && fine > up_near));
+    assign outer_low   = (near_low < CARRY_LOW) ? near_low : CARRY_LOW;
+    assign drift_down  = calibrated && (coarse != 5'd0)
+                         && (((fine < outer_low) && !down_held) || (near_ready && fine < down_near));
     assign drift_carry = advance && (drift_up || drift_down);
 
     // Carry by the default step at a clamp before calibration has ended, so
@@ -146,8 +174,27 @@ module outquad_loop (
         endcase
     endfunction
 
-    assign carry_class = drift_up ? boundary_class(coarse) : boundary_class(coarse - 5'd1);
-    assign carry_step  = class_steps[7 * carry_class +: 7];
+    assign up_class    = boundary_class(coarse);
+    assign down_class  = boundary_class(coarse - 5'd1);
+    assign up_step     = class_steps[7 * up_class +: 7];
+    assign down_step   = down_steps[7 * down_class +: 7];
+    assign carry_class = drift_up ? up_class : down_class;
+    assign carry_step  = drift_up ? up_step : down_step;
+
+    // Keep a near carry's landing inside the fine range for a class whose
+    // step is larger than the calibrated one
+    assign up_near   = ({1'b0, near_high} > {1'b0, up_step} + 8'd8) ? near_high : up_step + 7'd8;
+    assign down_near = ({1'b0, near_low} + {1'b0, down_step} < 8'd119) ? near_low : 7'd119 - down_step;
+
+    // Hold the outer carry back across a class still being learned, unless
+    // fine has reached its end, so that a carry that landed far off settles
+    // and is measured before it can be undone with the same step
+    assign up_held   = learning && (learn_class == up_class) && !(fine == FINE_MAX && !pd_late);
+    assign down_held = learning && (learn_class == down_class) && !(fine == 7'd0 && pd_late);
+
+    // Carry from the middle of a settled dither rather than from its outer code
+    assign centre_up   = settled && pd_late;
+    assign centre_down = settled && !pd_late;
 
     // A carry across a measured class lands within a few LSB, so tracking and
     // lock carry on across it. Any other carry can land far off at a corner,
@@ -158,10 +205,10 @@ module outquad_loop (
     always_comb begin
         if (drift_up) begin
             carry_coarse = coarse + 5'd1;
-            carry_fine   = fine - carry_step;
+            carry_fine   = fine - carry_step - {6'd0, centre_up};
         end else if (drift_down) begin
             carry_coarse = coarse - 5'd1;
-            carry_fine   = fine + carry_step;
+            carry_fine   = fine + carry_step + {6'd0, centre_down};
         end else if (pd_late) begin
             carry_coarse = coarse - 5'd1;
             carry_fine   = fine + DEFAULT_STEP;
@@ -184,6 +231,20 @@ module outquad_loop (
     assign measured      = cal_down ? -balance_next : balance_next;
     assign rounded       = ($signed({measured[10], measured}) + 12'sd4) >>> 3;
     assign step_accepted = (rounded >= STEP_MIN) && (rounded <= STEP_MAX);
+
+    // Place the near thresholds 8 codes outside the two lock codes of calibration,
+    // at least 16 codes of hysteresis apart
+    assign cal_step = rounded[8:0];
+    always_comb begin
+        cal_low  = $signed({2'd0, fine}) - cal_step - NEAR_MARGIN;
+        if (cal_low < NEAR_FLOOR) cal_low = NEAR_FLOOR;
+        cal_high = $signed({2'd0, fine}) + NEAR_MARGIN;
+        if (cal_high < cal_low + cal_step + NEAR_SPAN) cal_high = cal_low + cal_step + NEAR_SPAN;
+        if (cal_high > $signed({2'd0, CARRY_HIGH})) begin
+            cal_high = $signed({2'd0, CARRY_HIGH});
+            cal_low  = cal_high - cal_step - NEAR_SPAN;
+        end
+    end
 
     // Search by majority of three decisions
     assign search_vote = advance && (state == SEARCH_SHORT || state == SEARCH_LONG);
@@ -235,6 +296,17 @@ module outquad_loop (
     assign learn_done     = window_end && learning && settled && window_settled
                             && (learn_rounded >= STEP_MIN) && (learn_rounded <= STEP_MAX);
 
+    // Seed the other direction of a class from its first measurement, moved by
+    // the difference of the two directions where a class has shown it
+    assign learn_other          = learn_up ? down_steps[7 * learn_class +: 7] : class_steps[7 * learn_class +: 7];
+    assign learn_other_measured = learn_up ? down_measured[learn_class] : up_measured[learn_class];
+    assign offset_wide = {{4{direction_offset[7]}}, direction_offset};
+    always_comb begin
+        seeded = learn_up ? learn_rounded + offset_wide : learn_rounded - offset_wide;
+        if (seeded < STEP_MIN) seeded = STEP_MIN;
+        if (seeded > STEP_MAX) seeded = STEP_MAX;
+    end
+
     // State, codes and flags
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -243,7 +315,13 @@ module outquad_loop (
             fine          <= 7'd0;
             step          <= DEFAULT_STEP;
             class_steps   <= {5{DEFAULT_STEP}};
+            down_steps    <= {5{DEFAULT_STEP}};
             class_known   <= 5'd0;
+            up_measured   <= 5'd0;
+            down_measured <= 5'd0;
+            direction_offset <= 8'sd0;
+            near_high     <= CARRY_HIGH;
+            near_low      <= CARRY_LOW;
             end_stop      <= 1'b0;
             cal_failed    <= 1'b0;
             cal_skipped   <= 1'b0;
@@ -262,7 +340,13 @@ module outquad_loop (
             fine          <= 7'd0;
             step          <= DEFAULT_STEP;
             class_steps   <= {5{DEFAULT_STEP}};
+            down_steps    <= {5{DEFAULT_STEP}};
             class_known   <= 5'd0;
+            up_measured   <= 5'd0;
+            down_measured <= 5'd0;
+            direction_offset <= 8'sd0;
+            near_high     <= CARRY_HIGH;
+            near_low      <= CARRY_LOW;
             end_stop      <= 1'b0;
             cal_failed    <= 1'b0;
             cal_skipped   <= 1'b0;
@@ -315,7 +399,10 @@ module outquad_loop (
                 if (step_accepted) begin
                     step          <= rounded[6:0];
                     class_steps   <= {5{rounded[6:0]}};
+                    down_steps    <= {5{rounded[6:0]}};
                     class_known   <= 5'd1 << cal_class;
+                    near_high     <= cal_high[6:0];
+                    near_low      <= cal_low[6:0];
                 end else begin
                     cal_failed <= 1'b1;
                 end
@@ -324,8 +411,19 @@ module outquad_loop (
             fine <= fine_tracked;
             if (hit_end) end_stop <= 1'b1;
             if (learn_done) begin
-                class_steps[7 * learn_class +: 7] <= learn_rounded[6:0];
-                class_known[learn_class]           <= 1'b1;
+                class_known[learn_class] <= 1'b1;
+                if (learn_up) begin
+                    class_steps[7 * learn_class +: 7] <= learn_rounded[6:0];
+                    up_measured[learn_class]           <= 1'b1;
+                    if (!learn_other_measured) down_steps[7 * learn_class +: 7] <= seeded[6:0];
+                end else begin
+                    down_steps[7 * learn_class +: 7]  <= learn_rounded[6:0];
+                    down_measured[learn_class]         <= 1'b1;
+                    if (!learn_other_measured) class_steps[7 * learn_class +: 7] <= seeded[6:0];
+                end
+                if (learn_other_measured)
+                    direction_offset <= learn_up ? $signed({1'b0, learn_other}) - $signed(learn_rounded[7:0])
+                                                 : $signed(learn_rounded[7:0]) - $signed({1'b0, learn_other});
             end
         end
     end

@@ -33,10 +33,12 @@ def boundary_class(lower):
 
 
 def class_steps(dut):
-    """The logic's step of each boundary class, class 0 first, with * on the measured ones."""
-    steps = int(dut.u_loop.class_steps.value)
+    """The logic's steps of each boundary class (up/down), class 0 first, with * on the measured ones."""
+    up = int(dut.u_loop.class_steps.value)
+    down = int(dut.u_loop.down_steps.value)
     known = int(dut.u_loop.class_known.value)
-    return " ".join(f"{(steps >> (7 * index)) & 0x7f}{'*' if known >> index & 1 else ''}" for index in range(5))
+    return " ".join(f"{(up >> (7 * index)) & 0x7f}/{(down >> (7 * index)) & 0x7f}{'*' if known >> index & 1 else ''}"
+                    for index in range(5))
 
 
 class Bench:

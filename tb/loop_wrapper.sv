@@ -15,7 +15,8 @@
 //   u_logic.u_loop.coarse          PRESET_COARSE
 //   u_logic.u_loop.fine            PRESET_FINE
 //   u_logic.u_loop.step            PRESET_STEP
-//   u_logic.u_loop.class_steps     PRESET_STEP in each of its five 7-bit fields
+//   u_logic.u_loop.class_steps     PRESET_STEP in each of its five 7-bit fields (carries up)
+//   u_logic.u_loop.down_steps      PRESET_STEP in each of its five 7-bit fields (carries down)
 //   u_logic.u_loop.class_known     all ones (every carry is taken as measured, so it
 //                                  keeps the tracking gear and lock)
 //   u_logic.u_loop.lock            0
@@ -77,6 +78,7 @@ module loop_wrapper #(
         force u_logic.u_loop.fine            = 7'(PRESET_FINE);
         force u_logic.u_loop.step            = 7'(PRESET_STEP);
         force u_logic.u_loop.class_steps     = {5{7'(PRESET_STEP)}};
+        force u_logic.u_loop.down_steps      = {5{7'(PRESET_STEP)}};
         force u_logic.u_loop.class_known     = 5'b11111;
         force u_logic.u_loop.lock            = 1'b0;
         force u_logic.u_regs.request         = 1'b0;
@@ -97,6 +99,7 @@ module loop_wrapper #(
         release u_logic.u_loop.fine;
         release u_logic.u_loop.step;
         release u_logic.u_loop.class_steps;
+        release u_logic.u_loop.down_steps;
         release u_logic.u_loop.class_known;
         release u_logic.u_loop.lock;
         release u_logic.u_regs.request;

@@ -20,4 +20,30 @@ The fine 64 delays of the two runs agree within 0.03 ps, so the code windows do 
 
 At ss the tables put the lock at coarse 0, so the loop is preset there. The ss closed loop with this preset was still running when these notes were written. The tt closed loop of the first run used a 2.5 ps step and was stopped unfinished (see the note on the closed loop's CPU time), so it gave no figure, and the ff run was stopped after a failed slew run to free its slot.
 
-The model bench's first tt run (2.0 GHz) took fine tables at every code from 1 to 9 for the committed tables and passed the bench's 40-minute limit in its fine run, so it gave no lock time. The committed tables now take the cold start's codes only (about 6 at tt), and that mode has not been run yet. A run of the edge model from the tt 2.5 GHz tables by hand (`model.run.cold_start`, not a bench) locked at 2.0 GHz in 338 ns with STEP 31, and at 2.5 GHz in 238 ns with STEP 30.
+The model bench's first tt run (2.0 GHz) took fine tables at every code from 1 to 9 for the committed tables and passed the bench's 40-minute limit in its fine run, so it gave no lock time. The committed tables now take the cold start's codes only (six at each corner), in steps of 8 codes (see below). A run of the edge model from the tt 2.5 GHz tables by hand (`model.run.cold_start`, not a bench) locked at 2.0 GHz in 338 ns with STEP 31, and at 2.5 GHz in 238 ns with STEP 30.
+
+## Span runs at 2.0 GHz
+
+The model bench now stands in `signoff/outquad.toml` with a 40-minute limit, over twice the wall time of these runs, since runs on a loaded machine have been about 1.5 times slower. Its span runs made the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, one corner a run, three runs side by side with one ngspice thread each:
+
+```
+OUTQUAD_TABLES_OUT=/work/val/logic/tables signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/logic/model_tt
+```
+
+and the same with `--corner ss` and `--corner ff`. The lock times come from the edge model running the RTL from reset, and the tables from the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_ns (model) | 346 | 298 | 418 |
+| STEP after calibration | 30 | 34 | 25 |
+| Fine tables at coarse | 4 to 9 | 0 to 5 | 7 to 12 |
+| Table CPU (coarse, fine, slew) | 356, 656, 12 s | 333, 599, 12 s | 368, 683, 13 s |
+| Table CPU in all | 1,024 s | 944 s | 1,064 s |
+| Model run | 1 s | 1 s | 1 s |
+| Wall time of the bench | 17.1 min | 15.8 min | 17.8 min |
+| Slew offset | +0.032 ps | -0.317 ps | -0.044 ps |
+| Supply sensitivity | 0.517 %/% | 0.660 %/% | 0.475 %/% |
+
+Every lock time is well inside the specification's 1.5 us. The fine run holds 102 code windows and the supply step in 56.7 ns, and at fine 64 the coarse and fine runs agree within 0.07 ps at every tabled code.
+
+Note that the ff fine tables are much rougher than the others. Their rise increments over 8 codes run from 0.27 to 2.83 ps, against 1.17 to 2.25 ps at tt and 1.41 to 2.27 ps at ss, and the low ones come in alternate windows, which looks like a measurement artefact of the run rather than the fine stage. The cause has not been traced. The edge model takes the tables as they are, so the coarse step in fine codes at ff differs by up to about 4 LSB between boundaries of one class (`doc/notes/logic-carry-fine-range.md`).

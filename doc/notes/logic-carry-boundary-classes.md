@@ -16,3 +16,5 @@ The same bench now gives, for each line and ramp order:
 | wide | 19 to 45 | 2.42 ps | 2 in each ramp |
 
 The wide line's first crossings landed up to 20 ps off, with lock low, and its repeated crossings stayed within 2.42 ps. Expect lock to drop once for each class that drift crosses for the first time after a search. A preset from the loop bench's wrapper marks every class measured.
+
+Each class now keeps one step for carries up and one for carries down, because the fine stage's LSB changes over its range and the two directions of one boundary differ by 1 to 3.5 LSB (`doc/notes/logic-carry-fine-range.md`).

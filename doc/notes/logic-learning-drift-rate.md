@@ -19,3 +19,5 @@ The RTL is left as it is. Temperature and a slow supply move the line by far les
 The first tables from the model bench (tt and ss, written from the loop bench's runs at 2.5 GHz, schematic, with fine tables at coarse 3 and 4 only) were run through the tt and ss corner cases and the tt common cases of the bench at 40000 cycles per unit. The ff table did not exist yet. Every cold start, out-of-band start and common case passed, but all four drift cases failed their 3 ps check: 4.90 ps at tt in both patterns, 3.65 and 3.55 ps at ss. At tt a carry from 11 to 10 (class 0, a repeat crossing with lock high) landed at -4.75 ps from a dither code at -0.42 ps.
 
 The cause is in the table, not in the drift rate. The coarse steps at tt spread from 6.02 to 6.47 ps within class 0 alone (4 to 5 is 6.05 ps, 14 to 15 is 6.47 ps), which is up to 1.9 LSB on the line, while the logic keeps one step for each class. The class model holds only while the segment residue dominates the spread. The miss stays listed. Note that the drift also takes the lock to coarse codes far from the two fine tables, where the model uses the fine table of coarse 4.
+
+With the span tables of all three corners the same drift cases showed that most of these misses came from the direction of the carry rather than from the class, since a step learned on the way up was used on the way down. The fix and its figures are in `doc/notes/logic-carry-fine-range.md`.

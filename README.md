@@ -44,7 +44,9 @@ The master line is four identical delay cells locked to one clock period. Each c
 
 The state field reads 0 and 1 during the search, 2 while acquiring, 3 while calibrating, 4 while tracking, 5 under override and 6 when the search has reached its end-stop. State 7 is never entered, and restarts the search if it is. Releasing an override always restarts the search from minimum delay, so the loop can never lock at two periods from a stale code. OVERRIDE_COARSE and OVERRIDE_FINE take effect at the next CONTROL write.
 
-The logic keeps one coarse step for each of the five boundary classes of the power-of-two line (the step from code c to c+1 depends on the trailing ones of c). Calibration writes its step to all five, and each class learns its own step from the first drift carry across it. A carry across a class already measured keeps lock and the 1 LSB gear. The first carry across any other class drops lock without setting loss of lock, and lock is qualified again about 40 logic cycles later.
+The logic keeps a coarse step for each of the five boundary classes of the power-of-two line (the step from code c to c+1 depends on the trailing ones of c), one for carries up and one for carries down, because the fine stage's LSB is not the same over its range. Calibration writes its step to all ten, and each carry after it is learned for its own class and direction. The first measurement of a direction also sets the other direction of that class, moved by the difference of the two directions where a class has shown it. A carry across a class already measured keeps lock and the 1 LSB gear. The first carry across any other class drops lock without setting loss of lock, and lock is qualified again about 40 logic cycles later.
+
+A settled loop carries at near thresholds, 8 codes outside the two lock codes of calibration and at least 16 codes of hysteresis apart, so that its carries span the fine codes where the steps were measured, and it carries from the middle of its dither. The thresholds at fine 111 and 16 (or the near one, if lower) catch every other case, except across a class still being learned (`doc/notes/logic-carry-fine-range.md`).
 
 When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lock, sets loss of lock and completes every register access at once. The loop is held in reset while the clock is stopped, so it searches again from minimum delay when the clock returns and qualifies lock afresh. Writes to CONTROL, OVERRIDE_COARSE and OVERRIDE_FINE made during the stop are held, read back as written, and applied together when the clock returns. Reads during the stop answer from the loop's reset state. `rst_n` resets both clock domains, each released by its own synchroniser, and `presetn` resets the register port but not the loop.
 
@@ -112,7 +114,17 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-With the committed tt and ss tables the bench passes every case except the four drift ramps, which leave the line 4.90 ps (tt) and 3.65 ps (ss) off while lock is high, against 3 ps. The tt coarse steps spread from 6.02 to 6.47 ps inside one boundary class, up to 1.9 LSB on the line, while the logic keeps one step a class. There is no ff table yet, so the bench stops on the missing file in `signoff run`, and the row stays open in `signoff/pending`. These figures are from the edge model (runs of `python3 tb/run_logic.py` on the tt and ss cases, whose logs were not kept).
+With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic --out /work/val/logic/logic2`, edge model with schematic tables) the bench runs 238 checks in 50 CPU s and fails 3 of them, so the row stays open in `signoff/pending`:
+
+| Case | Result |
+|---|---|
+| Drift at tt, both orders | worst line error with lock high 1.88 and 2.69 ps, pass |
+| Drift at ss, both orders | 1.64 and 1.64 ps, pass |
+| Drift at ff, both orders | 3.89 and 4.02 ps, fail |
+| Calibration with 10 LSB steps | calibration read 12 LSB and accepted it (STATUS 129), fail |
+| Every other case | pass |
+
+The ff misses are first crossings of a boundary whose step in fine codes differs from its class's by 3.5 to 4 LSB, because the ff fine tables scatter from code to code (`doc/notes/logic-carry-fine-range.md`). Before the steps were kept for each direction, the same tables gave 8 failed checks, with drift errors of 3.70 and 3.73 ps at tt, 4.69 and 4.70 ps at ss and 3.96 and 5.56 ps at ff (run `/work/val/logic/logic1`).
 
 The drift ramps move a 500 ps line by 0.0125 ps a logic cycle (3 ps/us), far faster than temperature moves it. Faster drift biases the step that the logic learns at a first crossing (`doc/notes/logic-learning-drift-rate.md`). `model/run.py` gives the same closed loop to the model and loop benches (`cold_start` from reset, `from_preset` from the loop bench's preset wrapper).
 
@@ -138,9 +150,9 @@ The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse cod
 
 Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 17 % of a 6 LSB step.
 
-The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The files committed so far come from the table-preset loop bench's table runs at tt and ss, 2.5 GHz, with fine tables only at the two codes around the 2.5 GHz lock, and there is no ff file yet.
+The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt`, and ss and ff), with fine tables at coarse 4 to 9 (tt), 0 to 5 (ss) and 7 to 12 (ff).
 
-The model bench and the table-preset loop bench have not yet finished a run at every corner (`doc/notes/model-bench.md`). Until they have, `signoff/outquad.toml` lists no `model` bench, and its `loop` bench keeps the preset from its open-loop probe and prints `locked` and `static_phase_error_ps` only. `benches/model_bench.py` holds the table-preset flow (`loop_main`) for that change. The rows lock_time, model_trajectory and model_settled_phase stay in `signoff/pending`.
+The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 346 (tt), 298 (ss) and 418 (ff) against the specification's 1,500, from the edge model with schematic tables, with 1,024, 944 and 1,064 CPU s of table runs and 16 to 18 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop bench has not yet finished a run at every corner, so the configuration's `loop` bench keeps the preset from its open-loop probe and prints `locked` and `static_phase_error_ps` only. `benches/model_bench.py` holds the table-preset flow (`loop_main`) for that change. The rows model_trajectory and model_settled_phase stay in `signoff/pending`.
 
 ## Getting started
 
@@ -160,7 +172,7 @@ While designing, run one bench at one corner, for example `signoff sim signoff/o
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, plus the line, core and top that include them |
-| benches/ | The command benches that signoff runs (cell, loop, power) and the block checks in benches/blocks/ |
+| benches/ | The command benches that signoff runs (cell, lanes, jitter, power, loop and model) and the block checks in benches/blocks/ |
 | rtl/, tb/ | The loop logic, its Icarus reset test, the behavioural closed-loop test, the loop bench's preset wrapper and the cocotb logic bench |
 | model/ | Measurement code and the edge model, tested by pytest in tests/ |
 | signoff/ | outquad.toml, the locked limits copy outquad.limits.toml and the open items in pending |

@@ -121,7 +121,7 @@ With the committed tables of the three corners (`signoff sim signoff/outquad.tom
 | Drift at tt, both orders | worst line error with lock high 1.88 and 2.69 ps, pass |
 | Drift at ss, both orders | 1.64 and 1.64 ps, pass |
 | Drift at ff, both orders | 3.89 and 4.02 ps, fail |
-| Calibration with 10 LSB steps | calibration read 12 LSB and accepted it (STATUS 129), fail |
+| Calibration with 10 LSB steps | calibration read 12 LSB and accepted it (STATUS 129), fail, since the scaled steps are 10 LSB at fine 64 but about 12 LSB at the low fine codes where calibration measures |
 | Every other case | pass |
 
 The ff misses are first crossings of a boundary whose step in fine codes differs from its class's by 3.5 to 4 LSB, because the ff fine tables scatter from code to code (`doc/notes/logic-carry-fine-range.md`). Before the steps were kept for each direction, the same tables gave 8 failed checks, with drift errors of 3.70 and 3.73 ps at tt, 4.69 and 4.70 ps at ss and 3.96 and 5.56 ps at ff (run `/work/val/logic/logic1`).

@@ -162,7 +162,8 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
        45 fine LSB, so one calibrated step misfit other boundaries.
      - high
      - Segment outputs carry the same wire as multiplexer outputs, and o is held under 0.15 ps. The logic
-       also learns one step for each of the five boundary classes of a power-of-two line.
+       also learns a step for each of the five boundary classes of a power-of-two line and each direction
+       of carry.
      - Cell bench logs u and o from a fit of the 32 coarse delays at every corner (o of -0.01 and -0.06 ps at ss). The behavioural closed-loop test runs drift ramps across every boundary class (doc/notes/logic-carry-boundary-classes.md).
    * - 13
      - Step calibration refused correct steps under its 24 LSB floor, and its 48 LSB default then put
@@ -172,7 +173,8 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - Behavioural closed-loop test in Icarus (tests/test_logic.py): cold start at 21 frequencies from 2.0
        to 2.5 GHz on lines with tt, ss, ff and widely spread steps, STEP within 2 LSB of the calibrated
        boundary's step. The cocotb logic bench repeats the cold start at 20 frequencies against the edge model
-       with the model's tt and ss tables, and passes it there; its drift cases still miss (README, Logic bench).
+       with the model bench's tables of the three corners, and passes it there; its ff drift cases still miss
+       (README, Logic bench).
    * - 14
      - After a carry, tracking restarted in the 4 LSB gear and threw a well-landed line 3.3 ps off for two
        or three cycles with lock high.

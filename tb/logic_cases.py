@@ -32,6 +32,14 @@ def boundary_class(lower):
     return count
 
 
+def table_step(tables, lower, fine):
+    """The table's step across a boundary for the log, or the reason there is none."""
+    try:
+        return f"{boundary_step(tables, lower, fine):.2f} LSB"
+    except ValueError as error:
+        return f"none ({error})"
+
+
 def class_steps(dut):
     """The logic's steps of each boundary class (up/down), class 0 first, with * on the measured ones."""
     up = int(dut.u_loop.class_steps.value)
@@ -205,7 +213,7 @@ async def drift(bench, corner, first, second, per_unit=40000):
             bench.note(f"cycle {row.cycle}: scale {bench.model.scale:.3f}, carry {last['coarse']} to {row.coarse}, "
                        f"class {boundary_class(boundary)} {'first' if first_crossing else 'repeat'}, fine {last['fine']} "
                        f"to {row.fine} (line {last['error']:+.2f} to {row.edges[-1].error_ps:+.2f} ps), "
-                       f"table step {boundary_step(bench.tables, boundary, last['fine'] if up else row.fine):.2f} LSB, "
+                       f"table step {table_step(bench.tables, boundary, last['fine'] if up else row.fine)}, "
                        f"class steps {class_steps(bench.dut)}, lock {row.lock}")
         last["coarse"], last["lock"] = row.coarse, row.lock
         last["fine"], last["error"] = row.fine, row.edges[-1].error_ps

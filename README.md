@@ -114,7 +114,7 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic --out /work/val/logic/logic2`, edge model with schematic tables) the bench runs 238 checks in 50 CPU s and fails 3 of them, so the row stays open in `signoff/pending`:
+With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic --out /work/val/logic/logic2`, edge model with schematic tables) the bench runs 238 checks in 56 CPU s and fails 3 of them, so the row stays open in `signoff/pending`:
 
 | Case | Result |
 |---|---|

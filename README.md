@@ -154,6 +154,17 @@ The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables
 
 The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 346 (tt), 298 (ss) and 418 (ff) against the specification's 1,500, from the edge model with schematic tables, with 1,024, 944 and 1,064 CPU s of table runs and 16 to 18 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop run needs the whole closed loop on transistors, 37 to 79 CPU minutes a corner, so it has not finished at every corner and is not in the configuration. The configuration's `loop` bench keeps the preset from its open-loop probe and prints `locked` and `static_phase_error_ps` only. The rows model_trajectory and model_settled_phase stay in `signoff/pending`.
 
+## Planted faults
+
+Each fault is a patch of a slip that a designer could make, which signoff's faults check applies to a copy of the tree. The bench named must then fail a row that it meets without the patch.
+
+| Fault | Patch | Row that must fail | How the bench catches it |
+|---|---|---|---|
+| segment_and_gate | `tests/faults/segment_and_gate.patch`, a separate AND gate in front of each segment's units | fine_cover (cell bench) | the larger coarse step leaves the fine range under two steps at ss |
+| coarse_bit_order | `tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0 and the shortest on bit 4 | lock_time (model bench) | coarse 1 grows by 16 units, a cell leaves its quiet window in the coarse table run, and the table's hold check stops the bench |
+
+The logic fault (`tests/faults/calibration_short_count.patch`) is built but not in the configuration, because the logic bench does not yet pass clean (see `signoff/pending`).
+
 ## Getting started
 
 You need the machine's tools on the PATH: ngspice 45 with the XSPICE code models and its Icarus co-simulation library (`ivlng`), Icarus Verilog 13, Python 3.11 with pip, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
@@ -162,7 +173,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages and closes the loop on transistors at the typical corner (`signoff sim signoff/outquad.toml loop --corner tt`), about 50 CPU minutes |
+| `make lock` | Installs the Python packages and shows lock at the typical corner (`signoff sim signoff/outquad.toml loop --corner tt`), about 11 CPU minutes |
 | `make test` | Installs the Python packages, runs the unit tests (pytest, including the Icarus logic tests), then `signoff run signoff/outquad.toml` over every bench and corner |
 
 While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`.

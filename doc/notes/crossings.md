@@ -11,7 +11,7 @@ The signed-off corners pair the slow process with low supply and heat, and the f
 
 The corners, benches and rows are in `signoff/crossings/crossings.toml`, which also holds tt, ss and ff for `make blocks`. It sits below `signoff/`, so CI does not run it. `signoff validate` accepts it, and it includes no locked limits file, so `make crossings` runs it with `signoff sim` and never with `signoff run`. The rows are the project's own and not the specification's. Each block check's row holds the limit that the check itself applies, and the cell bench keeps the range rows of the specification (spare_low_steps and spare_high_steps at least 1, fine_cover_steps at least 2).
 
-You run every crossing with `make crossings` (two simulations at a time, about 215 CPU minutes in all, the sum of the CPU column over every run that met its rows). The flop hold runs as its own bench at the two ff crossings, because it is judged where leakage is highest and a stop run takes about ten minutes. The flop check runs all of its decks at 100 C at an ff corner, so ff_passive_high is run hot there.
+You run every crossing with `make crossings` (two simulations at a time, about 215 CPU minutes in all, the sum of the CPU column over the crossing runs that met their rows). The flop hold runs as its own bench at the two ff crossings, because it is judged where leakage is highest and a stop run takes about ten minutes. The flop check runs all of its decks at 100 C at an ff corner, so ff_passive_high is run hot there.
 
 ## Results
 
@@ -168,8 +168,87 @@ The spine and flop failures came from moving the checks onto signoff's header an
 | ff | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 48.147 ps | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
 | ff | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
 
+## Block checks at tt, ss and ff
+
+The block checks of `make blocks` were run again at the signed-off corners after they moved onto signoff's header and netlist. As in `make blocks`, the flop hold runs at ff only. Each check and corner was its own `signoff sim` run with `-j 1`, two at a time, rather than one `make blocks`. Every row is met at every corner. Every figure is from the schematic. The table was written by `doc/notes/crossings_table.py` from the sixteen run folders, which lie outside the work tree.
+
+| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run folder |
+|---|---|---|---|---|---|---|---|
+| tt | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.56 % | met on the schematic | 99 | /work/val/cross/rx_tt |
+| tt | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.526 % | met on the schematic | 99 | /work/val/cross/rx_tt |
+| tt | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.026389 ps | met on the schematic | 110 | /work/val/cross/pd_tt |
+| tt | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.026352 ps | met on the schematic | 110 | /work/val/cross/pd_tt |
+| tt | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 67.896 ps | met on the schematic | 110 | /work/val/cross/pd_tt |
+| tt | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 110 | /work/val/cross/pd_tt |
+| tt | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 410 | /work/val/cross/div8_tt |
+| tt | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0245 T | met on the schematic | 410 | /work/val/cross/div8_tt |
+| tt | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 410 | /work/val/cross/div8_tt |
+| tt | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 410 | /work/val/cross/div8_tt |
+| tt | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.97567 T | met on the schematic | 410 | /work/val/cross/div8_tt |
+| tt | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.96913 T | met on the schematic | 410 | /work/val/cross/div8_tt |
+| tt | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 262 | /work/val/cross/spine_tt |
+| tt | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 42.566 ps | met on the schematic | 80 | /work/val/cross/rflop_tt |
+| tt | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 80 | /work/val/cross/rflop_tt |
+| ss | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 101.9 % | met on the schematic | 103 | /work/val/cross/rx_ss |
+| ss | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.721 % | met on the schematic | 103 | /work/val/cross/rx_ss |
+| ss | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028757 ps | met on the schematic | 111 | /work/val/cross/pd_ss |
+| ss | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028737 ps | met on the schematic | 111 | /work/val/cross/pd_ss |
+| ss | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 100.95 ps | met on the schematic | 111 | /work/val/cross/pd_ss |
+| ss | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 111 | /work/val/cross/pd_ss |
+| ss | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 425 | /work/val/cross/div8_ss |
+| ss | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0401 T | met on the schematic | 425 | /work/val/cross/div8_ss |
+| ss | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 425 | /work/val/cross/div8_ss |
+| ss | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 425 | /work/val/cross/div8_ss |
+| ss | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.95884 T | met on the schematic | 425 | /work/val/cross/div8_ss |
+| ss | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.94927 T | met on the schematic | 425 | /work/val/cross/div8_ss |
+| ss | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 276 | /work/val/cross/spine_ss |
+| ss | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 54.507 ps | met on the schematic | 73 | /work/val/cross/rflop_ss |
+| ss | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 73 | /work/val/cross/rflop_ss |
+| ff | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.64 % | met on the schematic | 95 | /work/val/cross/rx_ff |
+| ff | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.288 % | met on the schematic | 95 | /work/val/cross/rx_ff |
+| ff | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028084 ps | met on the schematic | 110 | /work/val/cross/pd_ff |
+| ff | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028054 ps | met on the schematic | 110 | /work/val/cross/pd_ff |
+| ff | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 48.147 ps | met on the schematic | 110 | /work/val/cross/pd_ff |
+| ff | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 110 | /work/val/cross/pd_ff |
+| ff | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 415 | /work/val/cross/div8_ff |
+| ff | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0163 T | met on the schematic | 415 | /work/val/cross/div8_ff |
+| ff | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 415 | /work/val/cross/div8_ff |
+| ff | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 415 | /work/val/cross/div8_ff |
+| ff | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.98495 T | met on the schematic | 415 | /work/val/cross/div8_ff |
+| ff | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.9801 T | met on the schematic | 415 | /work/val/cross/div8_ff |
+| ff | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 263 | /work/val/cross/spine_ff |
+| ff | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 41.325 ps | met on the schematic | 79 | /work/val/cross/rflop_ff |
+| ff | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 79 | /work/val/cross/rflop_ff |
+| ff | rflop_hold | Worst select droop through a 2 us stop with the clock high | at most 10 | 0.062999 % | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+| ff | rflop_hold | Code in place as the clock stops high | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+| ff | rflop_hold | New code taken at the first edge after a stop with the clock high | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+| ff | rflop_hold | Worst select droop through a 2 us stop with the clock low | at most 10 | 0.083478 % | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+| ff | rflop_hold | Code in place as the clock stops low | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+| ff | rflop_hold | New code taken at the first edge after a stop with the clock low | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+| ff | rflop_hold | Code held while the load enable is low | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+| ff | rflop_hold | Code loaded when the load enable returns | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+
+| Bench | Corner | Command | CPU (s) | Wall time (s) |
+|---|---|---|---|---|
+| rx | tt | `signoff sim signoff/crossings/crossings.toml rx --corner tt -j 1 --out /work/val/cross/rx_tt` | 99 | 100 |
+| pd | tt | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1 --out /work/val/cross/pd_tt` | 110 | 111 |
+| div8 | tt | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1 --out /work/val/cross/div8_tt` | 410 | 411 |
+| spine | tt | `signoff sim signoff/crossings/crossings.toml spine --corner tt -j 1 --out /work/val/cross/spine_tt` | 262 | 263 |
+| rflop | tt | `signoff sim signoff/crossings/crossings.toml rflop --corner tt -j 1 --out /work/val/cross/rflop_tt` | 80 | 81 |
+| rx | ss | `signoff sim signoff/crossings/crossings.toml rx --corner ss -j 1 --out /work/val/cross/rx_ss` | 103 | 104 |
+| pd | ss | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1 --out /work/val/cross/pd_ss` | 111 | 112 |
+| div8 | ss | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1 --out /work/val/cross/div8_ss` | 425 | 427 |
+| spine | ss | `signoff sim signoff/crossings/crossings.toml spine --corner ss -j 1 --out /work/val/cross/spine_ss` | 276 | 277 |
+| rflop | ss | `signoff sim signoff/crossings/crossings.toml rflop --corner ss -j 1 --out /work/val/cross/rflop_ss` | 73 | 74 |
+| rx | ff | `signoff sim signoff/crossings/crossings.toml rx --corner ff -j 1 --out /work/val/cross/rx_ff` | 95 | 96 |
+| pd | ff | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1 --out /work/val/cross/pd_ff` | 110 | 112 |
+| div8 | ff | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1 --out /work/val/cross/div8_ff` | 415 | 417 |
+| spine | ff | `signoff sim signoff/crossings/crossings.toml spine --corner ff -j 1 --out /work/val/cross/spine_ff` | 263 | 265 |
+| rflop | ff | `signoff sim signoff/crossings/crossings.toml rflop --corner ff -j 1 --out /work/val/cross/rflop_ff` | 79 | 79 |
+| rflop_hold | ff | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1 --out /work/val/cross/rflop_hold_ff` | 551 | 552 |
+
+The sixteen runs add up to 3462 CPU s, about 58 CPU minutes. The detector repeats, to the printed digits, the figures of its earlier runs at tt, ss and ff under the failures above, in 110 CPU s against 183 to 186 s. The tightest rows are the flop's clock to select at ss (54.5 ps against 60 ps) and the divider's hold strobe width at ss (0.949 T against 0.9 T). The same spine runs log, without a row, rise and fall delays from the tap of 31.2 and 31.9 ps at tt, 43.6 and 43.5 ps at ss and 23.9 and 24.8 ps at ff, and a lane duty cycle of 49.55 to 50.01 %.
+
 ## Open
 
-Every bench has been run at every crossing, and every row is met at all four, apart from the detector's first run at ss_cold, which was mended. The runs were made one bench and corner at a time, so `make crossings` has not been run whole as one command, and its CPU total above is the sum of the separate runs.
-
-The other block checks (rx, div8, spine, rflop and rflop_hold) have not been run at tt, ss and ff since they moved onto signoff's header and netlist, so `make blocks` has not been run whole either. The spine's mismatch mode (bench spine_mismatch) has not been run in its new form.
+Every bench has been run at every crossing, and every row is met at all four, apart from the detector's first run at ss_cold, which was mended. The block checks of `make blocks` meet every row at tt, ss and ff. The runs were made one bench and corner at a time, so neither `make crossings` nor `make blocks` has been run whole as one command, and the CPU totals above are sums of the separate runs. The spine's mismatch mode (bench spine_mismatch) has not been run in its new form.

@@ -15,6 +15,7 @@ from common import (ACCOUNTING, ROOT, BenchError, environment, includes, ngspice
 
 from model import loop as measure  # noqa: E402
 from model import tables  # noqa: E402
+from model.agreement import settled_error  # noqa: E402
 from model.cell import clock_to_select  # noqa: E402
 from model.measure import load_wrdata  # noqa: E402
 
@@ -351,6 +352,23 @@ def own_cpu():
     return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
+def model_from_preset(path, period, coarse, preset, step, folder):
+    """The RTL in its preset wrapper closed through the edge model on the tables at path, and its CPU seconds."""
+
+    # Put the root ahead of benches/, since the simulator's Python inherits the path
+    while str(ROOT) in sys.path:
+        sys.path.remove(str(ROOT))
+    sys.path.insert(0, str(ROOT))
+    from model.run import from_preset
+    check_wrapper()
+    before = own_cpu()
+    try:
+        result = from_preset(path, 1 / period, coarse, preset, step, SETTLING_CYCLES, folder, seed=SEED)
+    except RuntimeError as error:
+        raise BenchError(f"model run in {folder}: {error}") from None
+    return result["cycles"], own_cpu() - before
+
+
 def settling_run(corner, period, found, preset, step, log):
     """The RTL from the preset against a behavioural line fitted to the probe, in the edge model."""
     folder = corner["dir"]
@@ -365,25 +383,41 @@ def settling_run(corner, period, found, preset, step, log):
     path = folder / "settling_tables.json"
     tables.write(path, table)
 
-    # Run the model with the root ahead of benches/, since the simulator's Python inherits the path
-    while str(ROOT) in sys.path:
-        sys.path.remove(str(ROOT))
-    sys.path.insert(0, str(ROOT))
-    from model.run import from_preset
-    check_wrapper()
-    before = own_cpu()
-    try:
-        result = from_preset(path, 1 / period, found["coarse"], preset, step, SETTLING_CYCLES, folder / "settling",
-                             seed=SEED)
-    except RuntimeError as error:
-        raise BenchError(f"settling run: {error}") from None
-    rows = result["cycles"]
+    rows, cpu = model_from_preset(path, period, found["coarse"], preset, step, folder / "settling")
     log.append("settling run (edge model, behavioural line, RTL in Icarus under cocotb):")
     log.append("cycle  time_ns  coarse  fine  late  lock  error_ps")
     for row in rows:
         log.append(f"{row['cycle']:5d} {row['time_ns']:8.2f} {row['coarse']:7d} {row['fine']:5d} "
                    f"{row['late']:5d} {row['lock']:5d} {row['error_ps']:+9.3f}")
-    return rows, own_cpu() - before
+    return rows, cpu
+
+
+def settled_comparison(corner, period, coarse, preset, step, static, log):
+    """The model's settled error on measured tables from the same preset, against the transistors', in % of the phase step."""
+    folder = corner["dir"] / "model"
+    folder.mkdir(exist_ok=True)
+    generator = f"benches/loop.py, bench loop, corner {corner['name']}, {1e-9 / period:g} GHz, schematic"
+    table, cpu_tables = tables.make(corner, period, folder, "preset", generator, log)
+    period_ps = period * 1e12
+    crossing = tables.crossing(table, coarse, period_ps)
+    lsb = tables.CELLS * (tables.cell_delay(table, coarse, 127) - tables.cell_delay(table, coarse, 0)) / 127
+    phase_step = (crossing - preset) * lsb
+    rows, cpu_model = model_from_preset(folder / "tables.json", period, coarse, preset, step, folder / "run")
+    log.append("model from the preset on the measured tables:")
+    log.append("cycle  time_ns  coarse  fine  late  lock  error_ps")
+    for row in rows:
+        log.append(f"{row['cycle']:5d} {row['time_ns']:8.2f} {row['coarse']:7d} {row['fine']:5d} "
+                   f"{row['late']:5d} {row['lock']:5d} {row['error_ps']:+9.3f}")
+    held, first, reason = measure.judge_lock([row["coarse"] for row in rows], [row["fine"] for row in rows])
+    if not held:
+        raise BenchError(f"the model on the measured tables does not settle: {reason}")
+    settled = settled_error(static * 1e12, rows, first, len(rows), phase_step)
+    log.append(f"settled: transistors {static * 1e12:+.3f} ps, model {settled['model_ps']:+.3f} ps over its last "
+               f"{len(rows) - first} cycles ({reason}); phase step {phase_step:.2f} ps (crossing at fine "
+               f"{crossing:.2f}, line LSB {lsb:.3f} ps), {settled['pct']:.1f} %")
+    log.append(f"CPU: tables {cpu_tables:.0f} s (ngspice), model {cpu_model:.0f} s")
+    progress(log[-2])
+    return settled["pct"]
 
 
 def main():
@@ -439,9 +473,22 @@ def main():
     for line in log[-4:]:
         progress(line)
 
-    print(f"locked = {int(locked)}")
-    if locked:
-        print(f"static_phase_error_ps = {static * 1e12:.4f}")
+    print(f"locked = {int(locked)}", flush=True)
+    if not locked:
+        return
+    print(f"static_phase_error_ps = {static * 1e12:.4f}", flush=True)
+
+    # Set the model on measured tables against the transistors. A failure here leaves the
+    # agreement row without a figure, and so failed, but keeps the lock figures above.
+    try:
+        pct = settled_comparison(corner, period, found["coarse"], preset, step, static, log)
+    except (BenchError, ValueError) as error:
+        log.append(f"model comparison failed, so settled_phase_error_pct is not printed: {error}")
+        progress(log[-1])
+        pct = None
+    (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
+    if pct is not None:
+        print(f"settled_phase_error_pct = {pct:.3f}")
 
 
 if __name__ == "__main__":

@@ -39,8 +39,9 @@ names a bench that is not built yet; signoff/pending lists it.
        stays and STATUS says so. End-stop is set only when fine really saturates.
      - Behavioural closed-loop test in Icarus (tests/test_logic.py): STEP against the line's own step
        after reset at 2.0 and 2.5 GHz, two calibrations that can't succeed, and plus and minus 20 % delay
-       drift across carries with no loss of lock. The sweep over 2.0 to 2.5 GHz in 20 steps against each
-       corner's delay tables is *to come* with the logic bench.
+       drift across carries with no loss of lock. The logic bench's cold starts at 20 frequencies from
+       2.0 to 2.5 GHz against each corner's delay tables, with STEP checked against the table's step
+       (edge model, schematic tables; results and misses in signoff/pending).
    * - 3
      - A single-polarity MOS capacitor loaded the falling edge 1.5 to 3.4 times more than the rising one,
        which moved phase 270 by up to 33 ps at ss.
@@ -223,7 +224,7 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - The model left out the detector's offset and the tap slew offset, which decide both model rows.
      - high
      - The model carries both offsets and a fine table every 4 codes around lock.
-     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench's comparison (benches/model_bench.py) has not finished a run yet, so trajectory_error_pct and settled_phase_error_pct are still *to come*.
+     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench sets the model on the 2.5 GHz tables against the transistors from the same preset: settled_phase_error_pct 7.3, 4.8 and 11.8 % at tt, ss and ff (doc/notes/loop-bench.md). trajectory_error_pct needs the whole closed loop on transistors and is still *to come*.
    * - 22
      - The cell bench dropped every pulse under 0.2 T without a word, which hid two runts of 39 and 33 ps at
        ss.

@@ -72,6 +72,8 @@ Every figure is from the schematic, in the `signoff run` of one clean-clone run 
 | Fine range over the largest coarse step | at least 2 | 4.44 | 3.79 | 4.88 | cell bench, 2.0 GHz |
 | Whole loop locks (settling run and transistor runs) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
 | Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, transistor runs at the dither codes, 2.5 GHz |
+| Lock time from reset at 2.0 GHz | at most 1.5 us | 346 ns | 298 ns | 418 ns | model bench (edge model, schematic tables) |
+| Settled phase, model against transistors, in % of the phase step | at most 20 % | 7.3 % | 4.8 % | 11.8 % | loop bench (edge model on schematic tables, transistor runs), 2.5 GHz |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
 | Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / no figure (see signoff/pending) | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / no figure (see signoff/pending) | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
@@ -140,7 +142,7 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 
 Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The detector's offset and slew sensitivity are taken from the detector block check (`benches/blocks/pd.py`, schematic) rather than measured in these runs, and its metastable window is set to the 0.1 ps skew step of that check, which showed one clean flip. The slew offset is the slew sensitivity times the amount by which tap 4 is slower than tap 0.
 
-The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`. The table-preset loop run (`benches/model_bench.py loop`, not in the configuration) takes the tables at 2.5 GHz with fine tables at the coarse code whose crossing lies nearest fine 64 and its neighbour, places the preset 6 LSB below the first late code that the tables predict, with STEP set to the tabled coarse step, closes the loop on transistors, and then runs the model from the same preset for the same number of logic cycles. It compares the two on a common scale:
+The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`. The table-preset loop run (`benches/model_bench.py loop`, not in the configuration) takes the tables at 2.5 GHz with fine tables at the coarse code whose crossing lies nearest fine 64 and its neighbour, places the preset 6 LSB below the first late code that the tables predict, with STEP set to the tabled coarse step, closes the loop on transistors, and then runs the model from the same preset for the same number of logic cycles. The configured `loop` bench makes the settled comparison only: after its own runs it takes the same 2.5 GHz tables, runs the model from its probe preset for 64 logic cycles, and sets the model's settled error against the transistors' static phase error. The figures are defined on a common scale:
 
 | Figure | Definition |
 |---|---|
@@ -152,7 +154,7 @@ Both are normalised by the phase step rather than by the settled error, which ca
 
 The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt`, and ss and ff), with fine tables at coarse 4 to 9 (tt), 0 to 5 (ss) and 7 to 12 (ff).
 
-The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 346 (tt), 298 (ss) and 418 (ff) against the specification's 1,500, from the edge model with schematic tables, with 1,024, 944 and 1,064 CPU s of table runs and 16 to 18 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop run needs the whole closed loop on transistors, 37 to 79 CPU minutes a corner, so it has not finished at every corner and is not in the configuration. The configuration's `loop` bench keeps the preset from its open-loop probe and prints `locked` and `static_phase_error_ps` only. The rows model_trajectory and model_settled_phase stay in `signoff/pending`.
+The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 346 (tt), 298 (ss) and 418 (ff) against the specification's 1,500, from the edge model with schematic tables, with 1,024, 944 and 1,064 CPU s of table runs and 16 to 18 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop run needs the whole closed loop on transistors, 37 to 79 CPU minutes a corner, so it has not finished at every corner and is not in the configuration, and the row model_trajectory stays in `signoff/pending`. The configured `loop` bench's settled comparison gave 7.3, 4.8 and 11.8 % at tt, ss and ff (`signoff sim signoff/outquad.toml loop`, edge model on schematic tables against the transistor runs). The tables put the lock 2 to 4 fine codes below the transistors', and both loops settle at the detector's threshold, so the settled errors agree within 0.19 ps while the codes do not (`doc/notes/loop-bench.md`).
 
 ## Planted faults
 

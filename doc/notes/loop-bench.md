@@ -33,7 +33,7 @@ A closed loop on transistors from the preset to two settled dither periods took 
 | Settling run | The RTL in Icarus under cocotb, in the preset wrapper, against the edge model with a behavioural line (`model.tables.linear`): every cell a quarter of a line that grows linearly with the coarse step and fine LSB of the probe, the probe's clock to select, the detector's offset and slew offset as above. 64 logic cycles from the preset. | the codes cycle by cycle, the judgement of lock on the last two dither periods, the lock flag, the two dither codes and the share of cycles at each |
 | Transistor runs | The whole loop circuit (receiver, line, detector ring, divider, dummy loads and spine roots) with the codes held from the start at one of the two dither codes, 14 reference periods of the receiver's settling and then 10 more. The two codes run side by side. | at each code, the mean line error over the 11 tap-4 rises after the settling, the line length in periods (the sum of the four cells' delays), and the detector's output at every rising edge of clk_logic after the settling |
 
-`locked` is 1 when the settling run holds a two-code dither with no coarse move over its last two dither periods, its lock flag is high at its end, and on transistors the line is one period long at both codes and the detector calls the lower code early and the upper code late, so the loop corrects towards the dither from either side. When the detector calls both codes early (or both late), the next code up (or down) is run once more on transistors and the pair is judged again. The static phase error is the mean of the two codes' transistor line errors, weighted by the settling run's share of cycles at each, and it is printed only when `locked` is 1. The log lists the settling run cycle by cycle, each transistor run's line error, length and decisions, and the CPU time of every run. The full closed loop is still available by hand (`python3 benches/model_bench.py loop` under `signoff sim`), which the model's agreement rows need.
+`locked` is 1 when the settling run holds a two-code dither with no coarse move over its last two dither periods, its lock flag is high at its end, and on transistors the line is one period long at both codes and the detector calls the lower code early and the upper code late, so the loop corrects towards the dither from either side. When the detector calls both codes early (or both late), the next code up (or down) is run once more on transistors and the pair is judged again. The static phase error is the mean of the two codes' transistor line errors, weighted by the settling run's share of cycles at each, and it is printed only when `locked` is 1. The log lists the settling run cycle by cycle, each transistor run's line error, length and decisions, and the CPU time of every run. The full closed loop is still available by hand (`benches/model_bench.py loop`, not in the configuration), which the code trajectory row needs.
 
 ## Results
 
@@ -52,27 +52,45 @@ From `signoff sim signoff/outquad.toml loop --corner tt`, `--corner ss` and `--c
 
 At every corner the transistor detector flipped between the two codes where the settling run dithered, so no further code was run. Both dither codes' line errors straddle zero at every corner, which the tap path copy was meant to give.
 
+## Model comparison
+
+When the loop has locked, the bench takes the model's delay tables at the corner and 2.5 GHz (`model.tables.make`, preset mode: the coarse table, fine tables every 4 codes at the two coarse codes around the tabled lock, and the receiver's slew run), runs the RTL from the same preset through the edge model on those tables for 64 logic cycles, and prints `settled_phase_error_pct`: the difference between the model's mean line error over its last two dither periods and the transistors' static phase error, in % of the phase step. The phase step is the preset's distance below the tabled crossing, times the tabled line LSB. A failure of this part is logged and leaves the row without a figure, and so failed, while the lock figures above it stand.
+
+From the runs `signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff` (2.5 GHz, schematic tables and transistors, edge model):
+
+| Item | tt | ss | ff |
+|---|---|---|---|
+| Tabled crossing at the preset coarse code | fine 66.85 | fine 62.94 | fine 53.67 |
+| Tabled line LSB | 0.908 ps | 0.981 ps | 0.958 ps |
+| Phase step (preset to tabled crossing) | 1.68 ps | 3.87 ps | 1.60 ps |
+| Model's dither codes | 66 and 67 | 62 and 63 | 53 and 54 |
+| Transistors' dither codes | 69 and 70 | 64 and 65 | 57 and 58 |
+| Settled line error, model and transistors | -0.061, +0.062 ps | -0.117, -0.303 ps | -0.012, -0.200 ps |
+| settled_phase_error_pct | 7.3 % | 4.8 % | 11.8 % |
+
+Both loops settle at the detector's threshold, so their settled errors agree within 0.19 ps. The tables put that threshold 2 to 4 fine codes below the transistors' (the table deck drives cell 1 from the cell bench's tap driver, the probe and the loop from the receiver), which shortens the model's phase step from the same preset. That normalises the difference by a smaller step than the transistors see, so the percentages are on the strict side. The same offset of 2 to 4 codes in the trajectory is why the code trajectory cannot agree within 20 % of a 6 LSB step until the tables and the loop are driven alike (`signoff/pending`).
+
 ## CPU time
 
-| Corner | Probe | Transistor runs, lower and upper code | Settling run | Wall |
-|---|---|---|---|---|
-| tt | 92 s | 272, 276 s | 1 s | 6.2 min |
-| ss | 90 s | 268, 269 s | 1 s | 6.0 min |
-| ff | 93 s | 302, 307 s | 1 s | 6.7 min |
+| Corner | Probe | Transistor runs, lower and upper code | Tables (coarse, fine, slew) | Model runs | Total | Wall |
+|---|---|---|---|---|---|---|
+| tt | 102 s | 302, 303 s | 362, 397, 12 s | 1 s each | 1,478 s | 23.4 min |
+| ss | 95 s | 286, 287 s | 326, 367, 10 s | 1 s each | 1,371 s | 22.0 min |
+| ff | 101 s | 321, 321 s | 372, 410, 10 s | 1 s each | 1,535 s | 24.1 min |
 
-Each transistor run covers 25 reference periods (10 ns at 2.5 GHz) in one ngspice thread, and the two of a corner run side by side. The ss and ff corners ran at the same time, beside one other ngspice job.
+Each transistor run covers 25 reference periods (10 ns at 2.5 GHz) in one ngspice thread, and the two of a corner run side by side. The three corners ran at the same time on a machine loaded with about ten ngspice jobs, which stretched the transistor runs' wall time to about 510 s. The first runs of the bench without the model comparison took 640, 627 and 702 CPU s.
 
 ## Power bench
 
-The power bench takes its lock code from the same two probe runs and holds it with sources (coarse 5, fine 48 at tt, the first late code). From `signoff sim signoff/outquad.toml power --corner tt`, 2.5 GHz, 200 mVpp, schematic:
+The power bench takes its lock code from the same probe run and holds it with sources (coarse 3, fine 70 at tt, the first late code). From `signoff sim signoff/outquad.toml power --corner tt`, 2.5 GHz, 200 mVpp, schematic:
 
 | Block | Power |
 |---|---|
-| Receiver | 0.0138 mW |
-| Line | 0.3197 mW |
-| Detectors | 0.0087 mW |
-| Divider | 0.0064 mW |
-| Spine, lane flops' clock pins included | 0.7039 mW |
-| Total | 1.0525 mW |
+| Receiver | 0.0548 mW |
+| Line | 0.3677 mW |
+| Detectors | 0.0089 mW |
+| Divider | 0.0062 mW |
+| Spine, lane flops' clock pins included | 0.8270 mW |
+| Total | 1.2646 mW |
 
-The probes took 316 CPU s and the power run 1,149 CPU s (11.2 ns in 5,954 time points).
+The probe took 92 CPU s and the power run 1,097 CPU s (5,970 time points).

@@ -95,7 +95,7 @@ The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-cod
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic), and each result is listed in `doc/notes/crossings.md`.
 
-The loop bench shows lock in two runs, because a closed transistor loop from the preset to two settled dither periods took 37 to 79 CPU minutes a corner, over 30. A settling run closes the RTL, in its preset wrapper (tracking with the step calibration done, STEP from the bench's own probe, 6 LSB below the estimated first late code), around the edge model with a behavioural line fitted to the probe of the receiver and two cells at that corner. It must hold a two-code dither with no coarse move over its last two dither periods and raise the lock flag within 64 logic cycles. The whole loop on transistors is then held at each of the two dither codes for 10 reference periods after the receiver's settling. It must be one period long at both, with the detector early at the lower code and late at the upper, so that the loop corrects towards the dither from either side. The static phase error is the transistor line errors at the two codes, weighted by the settling run's share of cycles at each. At tt the dither codes 69 and 70 read -0.36 and +0.49 ps on transistors. Each corner takes about 11 CPU minutes (`doc/notes/loop-bench.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms), a loop that still runs by hand as `python3 benches/model_bench.py loop`.
+The loop bench shows lock in two runs, because a closed transistor loop from the preset to two settled dither periods took 37 to 79 CPU minutes a corner, over 30. A settling run closes the RTL, in its preset wrapper (tracking with the step calibration done, STEP from the bench's own probe, 6 LSB below the estimated first late code), around the edge model with a behavioural line fitted to the probe of the receiver and two cells at that corner. It must hold a two-code dither with no coarse move over its last two dither periods and raise the lock flag within 64 logic cycles. The whole loop on transistors is then held at each of the two dither codes for 10 reference periods after the receiver's settling. It must be one period long at both, with the detector early at the lower code and late at the upper, so that the loop corrects towards the dither from either side. The static phase error is the transistor line errors at the two codes, weighted by the settling run's share of cycles at each. At tt the dither codes 69 and 70 read -0.36 and +0.49 ps on transistors. These runs take about 11 CPU minutes a corner, and the model comparison that follows about 13 more (`doc/notes/loop-bench.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms), a loop that still runs by hand as `python3 benches/model_bench.py loop`.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -175,7 +175,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages and shows lock at the typical corner (`signoff sim signoff/outquad.toml loop --corner tt`), about 11 CPU minutes |
+| `make lock` | Installs the Python packages and shows lock at the typical corner and sets the model against it (`signoff sim signoff/outquad.toml loop --corner tt`), about 25 CPU minutes |
 | `make test` | Installs the Python packages, runs the unit tests (pytest, including the Icarus logic tests), then `signoff run signoff/outquad.toml` over every bench and corner |
 
 While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`.

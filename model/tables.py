@@ -21,6 +21,14 @@ CELLS = 4
 DETECTOR = {"tt": (-0.020e-12, 0.40), "ss": (-0.021e-12, 0.48), "ff": (-0.024e-12, 0.37)}
 DETECTOR_WINDOW = 0.1e-12
 
+# Cell 1 is tabled. Its edges start from the source's breakpoint at the same moment of every
+# period, so the solver's 2.5 ps step meets them alike at every code. Cell 2 starts wherever cell 1
+# ends, its edges fall on another part of the step at each code, and at ff its delays scattered by
+# about 1 ps either way (doc/notes/tables-time-step.md).
+TABLED_CELL = 1
+CELL_AGREEMENT = 3e-12
+FINE_STEP_RANGE = (0.4, 1.6)
+
 KEYS = ["generator", "corner", "vdd", "temp", "fclk_hz", "coarse", "fine", "detector", "slew_offset_ps",
         "supply_pct_per_pct", "retime_ps"]
 
@@ -217,6 +225,61 @@ def check(table):
     return table
 
 
+def tabled_delays(results, limit=CELL_AGREEMENT):
+    """The tabled cell's (rise, fall) by code, after checking that the other cell agrees within limit.
+
+    results maps a code to a dict of cell number to (rise, fall), as model.cell.cell_delays gives
+    it. Returns the delays and the largest difference of the other cell, in seconds.
+    """
+    if not results:
+        raise MeasureError("no cell delays")
+    limit = _number(limit, "cell agreement limit", positive=True)
+    delays, worst = {}, 0.0
+    for code, entry in results.items():
+        if not isinstance(entry, dict) or 1 not in entry or 2 not in entry:
+            raise MeasureError(f"code {code}: need the delays of cells 1 and 2")
+        own = _vector(entry[TABLED_CELL], f"cell {TABLED_CELL} delays at {code}", size=2)
+        other = _vector(entry[3 - TABLED_CELL], f"cell {3 - TABLED_CELL} delays at {code}", size=2)
+        if own.size != 2 or other.size != 2 or np.any(own <= 0) or np.any(other <= 0):
+            raise MeasureError(f"code {code}: a cell delay is missing or not positive")
+        difference = float(np.max(np.abs(other - own)))
+        if not difference <= limit:
+            raise MeasureError(f"code {code}: cells 1 and 2 differ by {difference * 1e12:.2f} ps, "
+                               f"over {limit * 1e12:.1f} ps")
+        worst = max(worst, difference)
+        delays[code] = (float(own[0]), float(own[1]))
+    return delays, worst
+
+
+def fine_steps(table, bounds=FINE_STEP_RANGE):
+    """The smallest and largest fine step of the table's fine tables, each a multiple of its table's mean LSB.
+
+    A step is the change between neighbouring tabled codes over the codes between them. Raises
+    when a step leaves bounds, since the fine stage has no such step and a scattered table
+    misleads the logic's carries.
+    """
+    low, high = bounds
+    ratios = []
+    for entry in table["fine"]:
+        codes = _increasing(entry["codes"], f"fine codes at coarse {entry['coarse']}", size=2)
+        for edge in ("rise_ps", "fall_ps"):
+            values = _vector(entry[edge], f"fine {edge} at coarse {entry['coarse']}", size=codes.size)
+            if values.size != codes.size:
+                raise MeasureError(f"fine {edge} at coarse {entry['coarse']} has {values.size} delays "
+                                   f"for {codes.size} codes")
+            mean = (values[-1] - values[0]) / (codes[-1] - codes[0])
+            if not mean > 0:
+                raise MeasureError(f"fine {edge} at coarse {entry['coarse']} does not grow with the code")
+            steps = np.diff(values) / np.diff(codes) / mean
+            worst = int(np.argmin(steps)) if steps.min() < low else int(np.argmax(steps))
+            if not low <= steps[worst] <= high:
+                raise MeasureError(f"fine {edge} at coarse {entry['coarse']}: the step from code "
+                                   f"{codes[worst]:.0f} to {codes[worst + 1]:.0f} is {steps[worst]:.2f} "
+                                   f"of the mean LSB, outside {low} to {high}")
+            ratios += list(steps)
+    return min(ratios), max(ratios)
+
+
 def _positive(values, what):
     array = _vector(values, what)
     if np.any(array <= 0):
@@ -315,7 +378,7 @@ def _benches():
 
 
 def table_deck(corner, period, windows, data_file, supply=None):
-    """Tap driver from a 1 kohm source, two cells and the tap loads of the cell bench; cell 2 is tabled.
+    """Tap driver from a 1 kohm source, two cells and the tap loads of the cell bench; cell 1 is tabled.
 
     Tap 2 carries a cell input replica, a spine root with its branch, a detector ref pin and clk pin
     and a divider pin, and cell 2's own local buffer, the six loads of every tap. supply is the
@@ -363,7 +426,7 @@ Xdrv drv tap0 vddc vss tapdrv
 * code for cell 1
 {chr(10).join(sources)}
 
-* two cells, the second one tabled
+* two cells, the first one tabled
 X1 tap0 tap1 vddc {' '.join(CODE_NAMES)} {qa} vddc vss dcell
 X2 tap1 tap2 vddc {qa} {qb} vddc vss dcell
 Xin2 tap2 vddc vss cellin
@@ -471,7 +534,8 @@ def _delays(folder, name, saved, windows, period, vdd):
     waves = {net: vectors[f"v({net})"][keep] for net in saved}
     time = time[keep]
     results, _ = cell_delays(time, waves, windows, FIRST_EDGE, period, vdd)
-    return time, waves, {code: entry[2] for code, entry in results.items()}
+    delays, worst = tabled_delays(results)
+    return time, waves, delays, worst
 
 
 def make(corner, period, folder, purpose, generator, log, periods=None):
@@ -496,7 +560,7 @@ def make(corner, period, folder, purpose, generator, log, periods=None):
     windows, _ = schedule(codes, period)
     text, run = table_deck(corner, period, windows, "coarse.txt")
     cpu += _run(corner, folder, "coarse", text, run["stop"], log)
-    time, waves, coarse = _delays(folder, "coarse", run["saved"], windows, period, vdd)
+    time, waves, coarse, agreement = _delays(folder, "coarse", run["saved"], windows, period, vdd)
     select = [clock_to_select(time, waves, run["changes"][1:], period, vdd)]
     span = {f: sum(coarse[(SPAN_COARSE, f)]) / 2 for f in (0, 127, COARSE_FINE)}
     below, above = span[COARSE_FINE] - span[0], span[127] - span[COARSE_FINE]
@@ -529,9 +593,10 @@ def make(corner, period, folder, purpose, generator, log, periods=None):
     nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
     text, run = table_deck(corner, period, windows + [supply], "fine.txt", supply=supply)
     cpu += _run(corner, folder, "fine", text, run["stop"], log)
-    time, waves, fine = _delays(folder, "fine", run["saved"], windows, period, vdd)
-    _, _, held = _delays(folder, "fine", run["saved"], [nominal], period, vdd)
-    _, _, lowered = _delays(folder, "fine", run["saved"], [supply], period, vdd)
+    time, waves, fine, fine_agreement = _delays(folder, "fine", run["saved"], windows, period, vdd)
+    agreement = max(agreement, fine_agreement)
+    _, _, held, _ = _delays(folder, "fine", run["saved"], [nominal], period, vdd)
+    _, _, lowered, _ = _delays(folder, "fine", run["saved"], [supply], period, vdd)
     select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
     code = supply["code"]
     supply_ratio = supply_sensitivity(sum(held[code]), sum(lowered[code]), SUPPLY_DROP)
@@ -566,15 +631,18 @@ def make(corner, period, folder, purpose, generator, log, periods=None):
     tap4_slew = float(picked[0])
     table["slew_offset_ps"] = round(slew_offset(sensitivity, tap0_slew, tap4_slew) * 1e12, 4)
     check(table)
+    smallest, largest = fine_steps(table)
     log.append(f"slews: tap 0 {tap0_slew * 1e12:.2f} ps (receiver), tap 4 as tap 2 {tap4_slew * 1e12:.2f} ps at "
                f"coarse {nearest[0]} fine {nearest[1]}; slew offset {table['slew_offset_ps']:+.3f} ps "
                f"({sensitivity:.2f} ps/ps)")
     log.append(f"supply: {supply_ratio:.3f} %/% at coarse {code[0]} fine {code[1]} for a {SUPPLY_DROP:.0%} drop; "
                f"clock to select {table['retime_ps']:.2f} ps")
+    log.append(f"cells: cell {TABLED_CELL} tabled, the other within {agreement * 1e12:.2f} ps of it at every code; "
+               f"fine steps {smallest:.2f} to {largest:.2f} of each table's mean LSB")
     for c in chosen:
         log.append(f"coarse {c}: fine 64 in the coarse run {sum(coarse[(c, COARSE_FINE)]) * 5e11:.3f} ps, "
                    f"in the fine run {sum(fine[(c, COARSE_FINE)]) * 5e11:.3f} ps (mean of rise and fall)")
-    for line in log[-3 - len(chosen):]:
+    for line in log[-4 - len(chosen):]:
         common.progress(line)
     write(folder / "tables.json", table)
     return table, cpu

@@ -243,3 +243,75 @@ def test_linear_line_crossing_follows_the_detector_threshold():
 def test_linear_line_rejects_bad_figures(zero, unit, lsb):
     with pytest.raises(MeasureError):
         tables.linear(INFO, PERIOD, zero, unit, lsb, 1, (0.0, 0.1 * PS), 0.0, 36 * PS)
+
+
+# tabled cell and fine steps
+
+def cell_results(first, second):
+    return {code: {1: first[code], 2: second[code]} for code in first}
+
+
+def test_tabled_delays_take_cell_one_and_report_the_other_cells_difference():
+    first = {(7, 0): (94.5 * PS, 92.8 * PS), (7, 8): (95.9 * PS, 94.7 * PS)}
+    second = {(7, 0): (94.8 * PS, 92.7 * PS), (7, 8): (95.1 * PS, 95.1 * PS)}
+    delays, worst = tables.tabled_delays(cell_results(first, second))
+    assert delays[(7, 8)] == pytest.approx((95.9 * PS, 94.7 * PS))
+    assert worst == pytest.approx(0.8 * PS)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda results: results[(7, 8)].pop(1),
+    lambda results: results[(7, 8)].pop(2),
+    lambda results: results[(7, 8)].__setitem__(1, (95.9 * PS,)),
+    lambda results: results[(7, 8)].__setitem__(1, (95.9 * PS, float("nan"))),
+    lambda results: results[(7, 8)].__setitem__(1, (-95.9 * PS, 94.7 * PS)),
+    lambda results: results[(7, 8)].__setitem__(2, (95.9 * PS + 500 * PS, 94.7 * PS)),
+    lambda results: results.clear(),
+])
+def test_tabled_delays_fail_on_a_missing_or_garbled_cell(garble):
+    first = {(7, 0): (94.5 * PS, 92.8 * PS), (7, 8): (95.9 * PS, 94.7 * PS)}
+    results = cell_results(first, dict(first))
+    garble(results)
+    with pytest.raises(MeasureError):
+        tables.tabled_delays(results)
+
+
+def test_fine_steps_of_a_linear_table_are_one_lsb():
+    assert tables.fine_steps(linear_table()) == pytest.approx((1.0, 1.0))
+
+
+def test_fine_steps_give_the_steps_against_the_mean_lsb():
+    table = linear_table(coarse_codes=(5,))
+    codes = table["fine"][0]["codes"]
+    # 0.2 ps a code to fine 64 and 0.3 ps after it: mean 0.25 ps a code
+    values = [100 + 0.2 * min(f, 64) + 0.3 * max(f - 64, 0) for f in codes]
+    table["fine"][0]["rise_ps"] = values
+    table["fine"][0]["fall_ps"] = list(values)
+    mean = (values[-1] - values[0]) / 127
+    assert tables.fine_steps(table) == pytest.approx((0.2 / mean, 0.3 / mean))
+
+
+def test_fine_steps_reject_the_scattered_ff_table():
+    # rise at coarse 11 of the ff span table made from cell 2 (steps of 8 codes, 0 to 127)
+    steps = [2.10, 0.27, 2.58, 2.29, 0.89, 1.79, 2.17, 2.83, 2.03, 0.91, 2.25, 1.79, 2.62, 2.47, 0.83, 1.85]
+    table = linear_table(coarse_codes=(11,))
+    table["fine"][0]["codes"] = list(tables.SPAN_CODES)
+    table["fine"][0]["rise_ps"] = list(129.0 - 30.0 + np.concatenate(([0.0], np.cumsum(steps))))
+    table["fine"][0]["fall_ps"] = [99.0 + 0.24 * f for f in tables.SPAN_CODES]
+    with pytest.raises(MeasureError):
+        tables.fine_steps(table)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda entry: entry["rise_ps"].__setitem__(5, entry["rise_ps"][4]),
+    lambda entry: entry["fall_ps"].__setitem__(5, entry["fall_ps"][6] + 1.0),
+    lambda entry: entry["rise_ps"].pop(),
+    lambda entry: entry["fall_ps"].__setitem__(3, float("nan")),
+    lambda entry: entry["codes"].reverse(),
+    lambda entry: entry["rise_ps"].reverse(),
+])
+def test_fine_steps_fail_on_a_flat_reversed_or_missing_step(garble):
+    table = linear_table()
+    garble(table["fine"][1])
+    with pytest.raises(MeasureError):
+        tables.fine_steps(table)

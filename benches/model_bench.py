@@ -71,7 +71,8 @@ def model_main():
     span_folder = os.environ.get(SPAN_VARIABLE)
     if span_folder:
         generator = (f"benches/model_bench.py with OUTQUAD_TABLES_OUT set, under signoff sim, bench model, corner {corner['name']}, "
-                     f"{fclk / 1e9:g} GHz, fine tables at every code that holds lock from 2.0 to 2.5 GHz, schematic")
+                     f"{fclk / 1e9:g} GHz, fine tables at every code that holds lock from 2.0 to 2.5 GHz, schematic, "
+                     f"cell {tables.TABLED_CELL} tabled, run folder {folder}")
         table, cpu_tables = tables.make(corner, period, folder, "span", generator, log,
                                         periods=[1 / frequency for frequency in SPAN_FCLK])
     else:

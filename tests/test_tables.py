@@ -315,3 +315,13 @@ def test_fine_steps_fail_on_a_flat_reversed_or_missing_step(garble):
     garble(table["fine"][1])
     with pytest.raises(MeasureError):
         tables.fine_steps(table)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_span_tables_pass_the_checks_and_name_their_run(corner):
+    path = tables.ROOT / "tests" / "cases" / f"tables_{corner}.json"
+    table = tables.load(path)
+    assert table["corner"] == corner
+    assert "run folder" in table["generator"]
+    low, high = tables.fine_steps(table)
+    assert tables.FINE_STEP_RANGE[0] <= low <= high <= tables.FINE_STEP_RANGE[1]

@@ -173,8 +173,8 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - Behavioural closed-loop test in Icarus (tests/test_logic.py): cold start at 21 frequencies from 2.0
        to 2.5 GHz on lines with tt, ss, ff and widely spread steps, STEP within 2 LSB of the calibrated
        boundary's step. The cocotb logic bench repeats the cold start at 20 frequencies against the edge model
-       with the model bench's tables of the three corners, and passes it there; its ff drift cases still miss
-       (README, Logic bench).
+       with the model bench's tables of the three corners, and passes it there, as do its drift cases at every
+       corner (README, Logic bench).
    * - 14
      - After a carry, tracking restarted in the 4 LSB gear and threw a well-landed line 3.3 ps off for two
        or three cycles with lock high.

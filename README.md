@@ -114,17 +114,17 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic --out /work/val/logic/logic2`, edge model with schematic tables) the bench runs 238 checks in 56 CPU s and fails 3 of them, so the row stays open in `signoff/pending`:
+With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic --out /work/val/tables/logic`, edge model with schematic tables) the bench runs 238 checks in 53 CPU s and fails 1 of them, so the row stays open in `signoff/pending`:
 
 | Case | Result |
 |---|---|
-| Drift at tt, both orders | worst line error with lock high 1.88 and 2.69 ps, pass |
-| Drift at ss, both orders | 1.64 and 1.64 ps, pass |
-| Drift at ff, both orders | 3.89 and 4.02 ps, fail |
+| Drift at tt, both orders | worst line error with lock high 2.17 and 1.46 ps, pass |
+| Drift at ss, both orders | 1.68 and 1.64 ps, pass |
+| Drift at ff, both orders | 1.92 and 1.89 ps, pass |
 | Calibration with 10 LSB steps | calibration read 12 LSB and accepted it (STATUS 129), fail, since the scaled steps are 10 LSB at fine 64 but about 12 LSB at the low fine codes where calibration measures |
 | Every other case | pass |
 
-The ff misses are first crossings of a boundary whose step in fine codes differs from its class's by 3.5 to 4 LSB, because the ff fine tables scatter from code to code (`doc/notes/logic-carry-fine-range.md`). Before the steps were kept for each direction, the same tables gave 8 failed checks, with drift errors of 3.70 and 3.73 ps at tt, 4.69 and 4.70 ps at ss and 3.96 and 5.56 ps at ff (run `/work/val/logic/logic1`).
+The earlier tables took cell 2 of the table deck, whose ff fine tables scattered from code to code through the solver's time step (`doc/notes/tables-time-step.md`). With them the ff drift cases missed at 3.89 and 4.02 ps, on first crossings of a boundary whose step in fine codes differed from its class's by 3.5 to 4 LSB (run `/work/val/logic/logic2`, `doc/notes/logic-carry-fine-range.md`).
 
 The drift ramps move a 500 ps line by 0.0125 ps a logic cycle (3 ps/us), far faster than temperature moves it. Faster drift biases the step that the logic learns at a first crossing (`doc/notes/logic-learning-drift-rate.md`). `model/run.py` gives the same closed loop to the model and loop benches (`cold_start` from reset, `from_preset` from the loop bench's preset wrapper).
 
@@ -134,11 +134,11 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 
 | Run | Contents | What it gives |
 |---|---|---|
-| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 4 | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
+| coarse | The cell bench's drive and tap loads with two cells, cell 1 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0 | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
 | fine | The same circuit, fine codes 0 to 124 in steps of 4 and 127 at two or more coarse codes, then vddc lowered by 2 % at one code | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity |
 | slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
 
-Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The detector's offset and slew sensitivity are taken from the detector block check (`benches/blocks/pd.py`, schematic) rather than measured in these runs, and its metastable window is set to the 0.1 ps skew step of that check, which showed one clean flip. The slew offset is the slew sensitivity times the amount by which tap 4 is slower than tap 0.
+Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. Cell 1 is tabled because its edges start from the source's breakpoint at the same moment of every period, so the solver's 2.5 ps step meets them alike at every code, while cell 2's edges move across the step from code to code. Cell 2 must stay within 3 ps of cell 1 at every code, and a fine table fails when a step between its tabled codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The detector's offset and slew sensitivity are taken from the detector block check (`benches/blocks/pd.py`, schematic) rather than measured in these runs, and its metastable window is set to the 0.1 ps skew step of that check, which showed one clean flip. The slew offset is the slew sensitivity times the amount by which tap 4 is slower than tap 0.
 
 The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`. The `loop` bench takes the tables at 2.5 GHz with fine tables at the coarse code whose crossing lies nearest fine 64 and its neighbour, places the preset 6 LSB below the first late code that the tables predict, with STEP set to the tabled coarse step, closes the loop on transistors, and then runs the model from the same preset for the same number of logic cycles. It compares the two on a common scale:
 
@@ -150,9 +150,9 @@ The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse cod
 
 Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 17 % of a 6 LSB step.
 
-The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt`, and ss and ff), with fine tables at coarse 4 to 9 (tt), 0 to 5 (ss) and 7 to 12 (ff).
+The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=/work/val/tables/tables signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/tables/model_tt`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 0 to 5 (ss) and 7 to 12 (ff). Their rise increments over 8 fine codes run from 1.37 to 1.99 ps (tt), 1.47 to 2.17 ps (ss) and 1.29 to 2.17 ps (ff).
 
-The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 346 (tt), 298 (ss) and 418 (ff) against the specification's 1,500, from the edge model with schematic tables, with 1,024, 944 and 1,064 CPU s of table runs and 16 to 18 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop bench has not yet finished a run at every corner, so the configuration's `loop` bench keeps the preset from its open-loop probe and prints `locked` and `static_phase_error_ps` only. `benches/model_bench.py` holds the table-preset flow (`loop_main`) for that change. The rows model_trajectory and model_settled_phase stay in `signoff/pending`.
+The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs (`/work/val/tables/model_tt`, `model_ss` and `model_ff`) gave lock_time_ns of 362 (tt), 310 (ss) and 394 (ff) against the specification's 1,500. The lock times are from the edge model with schematic tables. The table runs took 1,114, 1,018 and 1,192 CPU s and the bench 18 to 20 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop bench has not yet finished a run at every corner, so the configuration's `loop` bench keeps the preset from its open-loop probe and prints `locked` and `static_phase_error_ps` only. `benches/model_bench.py` holds the table-preset flow (`loop_main`) for that change. The rows model_trajectory and model_settled_phase stay in `signoff/pending`.
 
 ## Getting started
 

@@ -22,3 +22,5 @@ Attempt 3 with 6 codes and 12 apart gave 2.92 and 2.91 ps at ff and the same pin
 At tt and ss the drift cases now pass. The two ff misses are a carry from 11 to 12, the calibrated boundary crossed upward for the first time (class step 25 LSB from calibration against 21.5 LSB in the table, -3.89 ps), and a carry from 12 to 13 with the class step of 19 LSB learned at 10 to 11, against 22.9 LSB in the table (+4.02 ps). The ff table's steps up spread from 18.3 to 24.2 LSB inside class 0 alone, because its fine tables scatter from code to code (`doc/notes/model-bench.md`). A step a class cannot follow that spread on a boundary crossed for the first time, and a step a boundary would not help either, since both misses are first crossings of their boundary. The row stays listed in `signoff/pending`.
 
 The figures of the rows above are from the edge model with schematic tables.
+
+The ff scatter was later traced to the table deck's time step on cell 2, and the tables now take cell 1 (`doc/notes/tables-time-step.md`). With the new tables of the three corners the RTL at attempt 2 passes both ff drift cases, with worst line errors of 1.92 and 1.89 ps while lock is high (`signoff sim signoff/outquad.toml logic --out /work/val/tables/logic`, edge model with schematic tables). The calibration case with 10 LSB steps still fails.

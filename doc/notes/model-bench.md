@@ -24,26 +24,30 @@ The model bench's first tt run (2.0 GHz) took fine tables at every code from 1 t
 
 ## Span runs at 2.0 GHz
 
-The model bench now stands in `signoff/outquad.toml` with a 40-minute limit, over twice the wall time of these runs, since runs on a loaded machine have been about 1.5 times slower. Its span runs made the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, one corner a run, three runs side by side with one ngspice thread each:
+The model bench now stands in `signoff/outquad.toml` with a 40-minute limit, about twice the wall time of these runs. Its span runs made the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, one corner a run, with one ngspice thread each:
 
 ```
-OUTQUAD_TABLES_OUT=/work/val/logic/tables signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/logic/model_tt
+OUTQUAD_TABLES_OUT=/work/val/tables/tables signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/tables/model_tt
 ```
 
-and the same with `--corner ss` and `--corner ff`. The lock times come from the edge model running the RTL from reset, and the tables from the schematic.
+and the same with `--corner ss` (`/work/val/tables/model_ss`) and `--corner ff` (`/work/val/tables/model_ff`). The tables take cell 1 of the deck (`doc/notes/tables-time-step.md`). The lock times come from the edge model running the RTL from reset, and the tables from the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_ns (model) | 346 | 298 | 418 |
-| STEP after calibration | 30 | 34 | 25 |
+| lock_time_ns (model) | 362 | 310 | 394 |
+| STEP after calibration | 31 | 33 | 24 |
 | Fine tables at coarse | 4 to 9 | 0 to 5 | 7 to 12 |
-| Table CPU (coarse, fine, slew) | 356, 656, 12 s | 333, 599, 12 s | 368, 683, 13 s |
-| Table CPU in all | 1,024 s | 944 s | 1,064 s |
+| Table CPU (coarse, fine, slew) | 371, 731, 11 s | 344, 662, 12 s | 407, 774, 12 s |
+| Table CPU in all | 1,114 s | 1,018 s | 1,192 s |
 | Model run | 1 s | 1 s | 1 s |
-| Wall time of the bench | 17.1 min | 15.8 min | 17.8 min |
-| Slew offset | +0.032 ps | -0.317 ps | -0.044 ps |
-| Supply sensitivity | 0.517 %/% | 0.660 %/% | 0.475 %/% |
+| Wall time of the bench | 19.3 min | 17.7 min | 20.1 min |
+| Rise increments over 8 fine codes | 1.37 to 1.99 ps | 1.47 to 2.17 ps | 1.29 to 2.17 ps |
+| Fall increments over 8 fine codes | 1.15 to 2.21 ps | 1.28 to 2.28 ps | 0.97 to 2.37 ps |
+| Fine steps against each table's mean LSB | 0.63 to 1.21 | 0.65 to 1.19 | 0.51 to 1.24 |
+| Cell 2 against cell 1, largest difference | 1.05 ps | 0.65 ps | 1.91 ps |
+| Slew offset | -0.110 ps | -0.317 ps | +0.016 ps |
+| Supply sensitivity | 0.563 %/% | 0.550 %/% | 0.174 %/% |
 
-Every lock time is well inside the specification's 1.5 us. The fine run holds 102 code windows and the supply step in 56.7 ns, and at fine 64 the coarse and fine runs agree within 0.07 ps at every tabled code.
+Every lock time is well inside the specification's 1.5 us. The fine run holds 102 code windows and the supply step in 56.7 ns, and at fine 64 the coarse and fine runs agree within 0.04 ps at every tabled code. The tt and ss runs shared the machine with the ff run before the fix and with other work, so their wall times are about 10 % over those of the earlier runs.
 
-Note that the ff fine tables are much rougher than the others. Their rise increments over 8 codes run from 0.27 to 2.83 ps, against 1.17 to 2.25 ps at tt and 1.41 to 2.27 ps at ss, and the low ones come in alternate windows, which looks like a measurement artefact of the run rather than the fine stage. The cause has not been traced. The edge model takes the tables as they are, so the coarse step in fine codes at ff differs by up to about 4 LSB between boundaries of one class (`doc/notes/logic-carry-fine-range.md`).
+The earlier span runs tabled cell 2 and gave lock times of 346 (tt), 298 (ss) and 418 ns (ff), with rise increments from 1.17 to 2.25 ps at tt, 1.41 to 2.27 ps at ss and 0.27 to 2.83 ps at ff. The ff scatter came from the solver's step on cell 2's edges, and the cause and its fix are described in `doc/notes/tables-time-step.md`.

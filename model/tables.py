@@ -27,6 +27,9 @@ DETECTOR_WINDOW = 0.1e-12
 # about 1 ps either way (doc/notes/tables-time-step.md).
 TABLED_CELL = 1
 CELL_AGREEMENT = 3e-12
+
+# Fine steps are judged over 8 codes, because the fine stage's own bit weights make a single step
+# of 4 codes at fine 12 to 16 as short as 0.2 of the mean LSB at every corner.
 FINE_STEP_RANGE = (0.4, 1.6)
 
 KEYS = ["generator", "corner", "vdd", "temp", "fclk_hz", "coarse", "fine", "detector", "slew_offset_ps",
@@ -251,31 +254,33 @@ def tabled_delays(results, limit=CELL_AGREEMENT):
     return delays, worst
 
 
-def fine_steps(table, bounds=FINE_STEP_RANGE):
+def fine_steps(table, bounds=FINE_STEP_RANGE, span=8):
     """The smallest and largest fine step of the table's fine tables, each a multiple of its table's mean LSB.
 
-    A step is the change between neighbouring tabled codes over the codes between them. Raises
-    when a step leaves bounds, since the fine stage has no such step and a scattered table
-    misleads the logic's carries.
+    A step is the change over span codes, between tabled codes that are multiples of span (and the
+    table's first and last code), over the codes between them. Raises when a step leaves bounds,
+    since the fine stage has no such step and a scattered table misleads the logic's carries.
     """
     low, high = bounds
     ratios = []
     for entry in table["fine"]:
-        codes = _increasing(entry["codes"], f"fine codes at coarse {entry['coarse']}", size=2)
+        where = f"at coarse {entry['coarse']}"
+        codes = _increasing(entry["codes"], f"fine codes {where}", size=2)
+        kept = [index for index, code in enumerate(codes)
+                if code % span == 0 or index in (0, codes.size - 1)]
         for edge in ("rise_ps", "fall_ps"):
-            values = _vector(entry[edge], f"fine {edge} at coarse {entry['coarse']}", size=codes.size)
+            values = _vector(entry[edge], f"fine {edge} {where}", size=codes.size)
             if values.size != codes.size:
-                raise MeasureError(f"fine {edge} at coarse {entry['coarse']} has {values.size} delays "
-                                   f"for {codes.size} codes")
+                raise MeasureError(f"fine {edge} {where} has {values.size} delays for {codes.size} codes")
             mean = (values[-1] - values[0]) / (codes[-1] - codes[0])
             if not mean > 0:
-                raise MeasureError(f"fine {edge} at coarse {entry['coarse']} does not grow with the code")
-            steps = np.diff(values) / np.diff(codes) / mean
+                raise MeasureError(f"fine {edge} {where} does not grow with the code")
+            steps = np.diff(values[kept]) / np.diff(codes[kept]) / mean
             worst = int(np.argmin(steps)) if steps.min() < low else int(np.argmax(steps))
             if not low <= steps[worst] <= high:
-                raise MeasureError(f"fine {edge} at coarse {entry['coarse']}: the step from code "
-                                   f"{codes[worst]:.0f} to {codes[worst + 1]:.0f} is {steps[worst]:.2f} "
-                                   f"of the mean LSB, outside {low} to {high}")
+                raise MeasureError(f"fine {edge} {where}: the step from code {codes[kept][worst]:.0f} to "
+                                   f"{codes[kept][worst + 1]:.0f} is {steps[worst]:.2f} of the mean LSB, "
+                                   f"outside {low} to {high}")
             ratios += list(steps)
     return min(ratios), max(ratios)
 

@@ -302,9 +302,22 @@ def test_fine_steps_reject_the_scattered_ff_table():
         tables.fine_steps(table)
 
 
+def test_fine_steps_judge_eight_codes_and_pass_a_short_step_of_four():
+    table = linear_table(coarse_codes=(5,))
+    codes = table["fine"][0]["codes"]
+    # the step from 12 to 16 is a fifth of the others, as the fine stage's bit weights make it
+    values = [100 + 0.25 * f - (0.2 if f == 12 else 0.0) for f in codes]
+    table["fine"][0]["rise_ps"] = values
+    table["fine"][0]["fall_ps"] = list(values)
+    low, high = tables.fine_steps(table)
+    assert low == pytest.approx(1.0, abs=1e-6)
+    assert high == pytest.approx(1.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("garble", [
-    lambda entry: entry["rise_ps"].__setitem__(5, entry["rise_ps"][4]),
-    lambda entry: entry["fall_ps"].__setitem__(5, entry["fall_ps"][6] + 1.0),
+    lambda entry: entry["rise_ps"].__setitem__(4, entry["rise_ps"][2] + 0.1),
+    lambda entry: entry["fall_ps"].__setitem__(4, entry["fall_ps"][6] + 1.0),
+    lambda entry: entry["rise_ps"].__setitem__(-1, entry["rise_ps"][0]),
     lambda entry: entry["rise_ps"].pop(),
     lambda entry: entry["fall_ps"].__setitem__(3, float("nan")),
     lambda entry: entry["codes"].reverse(),

@@ -28,8 +28,8 @@ DETECTOR_WINDOW = 0.1e-12
 TABLED_CELL = 1
 CELL_AGREEMENT = 3e-12
 
-# Fine steps are judged over 8 codes, because the fine stage's own bit weights make a single step
-# of 4 codes at fine 12 to 16 as short as 0.2 of the mean LSB at every corner.
+# Fine steps are judged over 8 codes, because the fine stage's own bit weights make the fall step
+# of 4 codes from fine 12 to 16 as short as 0.2 of the mean LSB.
 FINE_STEP_RANGE = (0.4, 1.6)
 
 KEYS = ["generator", "corner", "vdd", "temp", "fclk_hz", "coarse", "fine", "detector", "slew_offset_ps",

@@ -138,7 +138,7 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 | fine | The same circuit, fine codes 0 to 124 in steps of 4 and 127 at two or more coarse codes, then vddc lowered by 2 % at one code | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity |
 | slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
 
-Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. Cell 1 is tabled because its edges start from the source's breakpoint at the same moment of every period, so the solver's 2.5 ps step meets them alike at every code, while cell 2's edges move across the step from code to code. Cell 2 must stay within 3 ps of cell 1 at every code, and a fine table fails when a step between its tabled codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The detector's offset and slew sensitivity are taken from the detector block check (`benches/blocks/pd.py`, schematic) rather than measured in these runs, and its metastable window is set to the 0.1 ps skew step of that check, which showed one clean flip. The slew offset is the slew sensitivity times the amount by which tap 4 is slower than tap 0.
+Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. Cell 1 is tabled because its edges start from the source's breakpoint at the same moment of every period, so the solver's 2.5 ps step meets them alike at every code, while cell 2's edges move across the step from code to code. Cell 2 must stay within 3 ps of cell 1 at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The detector's offset and slew sensitivity are taken from the detector block check (`benches/blocks/pd.py`, schematic) rather than measured in these runs, and its metastable window is set to the 0.1 ps skew step of that check, which showed one clean flip. The slew offset is the slew sensitivity times the amount by which tap 4 is slower than tap 0.
 
 The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`. The `loop` bench takes the tables at 2.5 GHz with fine tables at the coarse code whose crossing lies nearest fine 64 and its neighbour, places the preset 6 LSB below the first late code that the tables predict, with STEP set to the tabled coarse step, closes the loop on transistors, and then runs the model from the same preset for the same number of logic cycles. It compares the two on a common scale:
 

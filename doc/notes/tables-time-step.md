@@ -34,7 +34,7 @@ Note that the 0.5 ps step also gives a faster cell. At ff the 2.5 ps step makes 
 `model/tables.py` now tables cell 1 (`TABLED_CELL`). Cell 2 stays in the deck as cell 1's real load and for the clock to select and tap 2's slew. The change keeps every earlier check and adds two:
 
 - `tabled_delays` fails a code where either cell's delay is missing or cell 2 differs from cell 1 by more than 3 ps, which catches a wrong edge pick.
-- `fine_steps` fails a fine table whose step between neighbouring tabled codes leaves 0.4 to 1.6 of that table's mean LSB. The scattered ff table, whose steps run from 0.14 to 1.52, fails it. Cell 1's tables from the same waveforms lie between 0.51 and 1.24 at the three corners.
+- `fine_steps` fails a fine table whose step over 8 codes leaves 0.4 to 1.6 of that table's mean LSB. It takes 8 codes, not the 4 of the search and preset tables, because the fine stage's bit weights make the fall step from fine 12 to 16 short. In the 2.5 GHz tables of the loop bench runs `/work/val/loop2_tt` and `loop2_ss` (schematic, cell 2, fine codes in steps of 4) it is 0.35 and 0.22 of the mean LSB. The scattered ff table, whose steps run from 0.14 to 1.52, fails it. Cell 1's tables from the same waveforms lie between 0.51 and 1.24 at the three corners.
 
 ## Figures before and after
 

@@ -51,3 +51,5 @@ and the same with `--corner ss` (`/work/val/tables/model_ss`) and `--corner ff` 
 Every lock time is well inside the specification's 1.5 us. The fine run holds 102 code windows and the supply step in 56.7 ns, and at fine 64 the coarse and fine runs agree within 0.04 ps at every tabled code. The tt and ss runs shared the machine with the ff run before the fix and with other work, so their wall times are about 10 % over those of the earlier runs.
 
 The earlier span runs tabled cell 2 and gave lock times of 346 (tt), 298 (ss) and 418 ns (ff), with rise increments from 1.17 to 2.25 ps at tt, 1.41 to 2.27 ps at ss and 0.27 to 2.83 ps at ff. The ff scatter came from the solver's step on cell 2's edges, and the cause and its fix are described in `doc/notes/tables-time-step.md`.
+
+The model bench as the configuration runs it, without `OUTQUAD_TABLES_OUT`, takes fine tables in steps of 4 codes at the search's two codes. With cell 1 tabled it was run at tt and ff (`signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/tables/search_tt`, and `search_ff`). It gave lock_time_ns of 362 (tt) and 402 (ff) from the edge model with schematic tables, fine steps over 8 codes of 0.64 to 1.19 (tt) and 0.60 to 1.22 (ff) of each table's mean LSB, 845 and 896 CPU s of table runs, and 14.1 and 15.0 minutes of wall time. The ss corner was not run this way.

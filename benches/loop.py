@@ -392,8 +392,9 @@ def settling_run(corner, period, found, preset, step, log):
     return rows, cpu
 
 
-def settled_comparison(corner, period, coarse, preset, step, static, log):
-    """The model's settled error on measured tables from the same preset, against the transistors', in % of the phase step."""
+def settled_comparison(corner, period, coarse, preset, step, static, phase_step, log):
+    """The model's settled error on measured tables from the same preset, against the transistors', in % of
+    the transistors' phase step (in ps)."""
     folder = corner["dir"] / "model"
     folder.mkdir(exist_ok=True)
     generator = f"benches/loop.py, bench loop, corner {corner['name']}, {1e-9 / period:g} GHz, schematic"
@@ -401,7 +402,6 @@ def settled_comparison(corner, period, coarse, preset, step, static, log):
     period_ps = period * 1e12
     crossing = tables.crossing(table, coarse, period_ps)
     lsb = tables.CELLS * (tables.cell_delay(table, coarse, 127) - tables.cell_delay(table, coarse, 0)) / 127
-    phase_step = (crossing - preset) * lsb
     rows, cpu_model = model_from_preset(folder / "tables.json", period, coarse, preset, step, folder / "run")
     log.append("model from the preset on the measured tables:")
     log.append("cycle  time_ns  coarse  fine  late  lock  error_ps")
@@ -413,8 +413,8 @@ def settled_comparison(corner, period, coarse, preset, step, static, log):
         raise BenchError(f"the model on the measured tables does not settle: {reason}")
     settled = settled_error(static * 1e12, rows, first, len(rows), phase_step)
     log.append(f"settled: transistors {static * 1e12:+.3f} ps, model {settled['model_ps']:+.3f} ps over its last "
-               f"{len(rows) - first} cycles ({reason}); phase step {phase_step:.2f} ps (crossing at fine "
-               f"{crossing:.2f}, line LSB {lsb:.3f} ps), {settled['pct']:.1f} %")
+               f"{len(rows) - first} cycles ({reason}), {settled['pct']:.1f} % of the transistors' {phase_step:.2f} ps "
+               f"phase step; tabled crossing at fine {crossing:.2f}, tabled line LSB {lsb:.3f} ps")
     log.append(f"CPU: tables {cpu_tables:.0f} s (ngspice), model {cpu_model:.0f} s")
     progress(log[-2])
     return settled["pct"]
@@ -480,8 +480,11 @@ def main():
 
     # Set the model on measured tables against the transistors. A failure here leaves the
     # agreement row without a figure, and so failed, but keeps the lock figures above.
+    # The phase step is the preset's distance below the transistors' first late code
+    phase_step = (upper - preset) * found["lsb"] * 1e12
+    log.append(f"phase step: fine {preset} to the first late code {upper} on transistors, {phase_step:.2f} ps")
     try:
-        pct = settled_comparison(corner, period, found["coarse"], preset, step, static, log)
+        pct = settled_comparison(corner, period, found["coarse"], preset, step, static, phase_step, log)
     except (BenchError, ValueError) as error:
         log.append(f"model comparison failed, so settled_phase_error_pct is not printed: {error}")
         progress(log[-1])

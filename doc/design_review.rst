@@ -224,7 +224,7 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - The model left out the detector's offset and the tap slew offset, which decide both model rows.
      - high
      - The model carries both offsets and a fine table every 4 codes around lock.
-     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench sets the model on the 2.5 GHz tables against the transistors from the same preset: settled_phase_error_pct 7.3, 4.8 and 11.8 % at tt, ss and ff (doc/notes/loop-bench.md). trajectory_error_pct needs the whole closed loop on transistors and is still *to come*.
+     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench sets the model on the 2.5 GHz tables against the transistors from the same preset: settled_phase_error_pct 5.5, 6.7 and 0.3 % at tt, ss and ff (doc/notes/loop-bench.md). trajectory_error_pct needs the whole closed loop on transistors and is still *to come*.
    * - 22
      - The cell bench dropped every pulse under 0.2 T without a word, which hid two runts of 39 and 33 ps at
        ss.

@@ -73,7 +73,7 @@ Every figure is from the schematic, in the `signoff run` of one clean-clone run 
 | Whole loop locks (settling run and transistor runs) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
 | Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, transistor runs at the dither codes, 2.5 GHz |
 | Lock time from reset at 2.0 GHz | at most 1.5 us | 362 ns | 310 ns | 394 ns | model bench (edge model, schematic tables) |
-| Settled phase, model against transistors, in % of the phase step | at most 20 % | 7.3 % | 4.8 % | 11.8 % | loop bench (edge model on schematic tables, transistor runs), 2.5 GHz |
+| Settled phase, model against transistors, in % of the phase step | at most 20 % | 5.5 % | 6.7 % | 0.3 % | loop bench (edge model on schematic tables, transistor runs), 2.5 GHz |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
 | Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / no figure (see signoff/pending) | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / no figure (see signoff/pending) | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
@@ -146,7 +146,7 @@ The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse cod
 
 | Figure | Definition |
 |---|---|
-| Phase step | The distance of the preset from the tabled crossing, in ps (crossing minus preset fine code, times the line's LSB at the preset coarse code) |
+| Phase step | In the table-preset loop run, the distance of the preset from the tabled crossing (crossing minus preset fine code, times the tabled line LSB). In the configured loop bench, whose preset comes from the transistor probe, the distance of the preset below the transistors' first late code, times the probe's line LSB |
 | trajectory_error_pct | The largest difference over the run of the line code (coarse x STEP + fine, in LSB) between the model and the transistors, times the line LSB, in % of the phase step |
 | settled_phase_error_pct | The difference of the mean line errors of the model and the transistors over the last two dither periods (the cycles that `locked` is judged on), in % of the phase step |
 
@@ -154,7 +154,7 @@ Both are normalised by the phase step rather than by the settled error, which ca
 
 The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=/work/val/tables/tables signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/tables/model_tt`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 0 to 5 (ss) and 7 to 12 (ff). Their rise increments over 8 fine codes run from 1.37 to 1.99 ps (tt), 1.47 to 2.17 ps (ss) and 1.29 to 2.17 ps (ff).
 
-The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 362 (tt), 310 (ss) and 394 (ff) against the specification's 1,500. The lock times are from the edge model with schematic tables. The table runs took 1,114, 1,018 and 1,192 CPU s and the bench 18 to 20 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop run needs the whole closed loop on transistors, 37 to 79 CPU minutes a corner, so it has not finished at every corner and is not in the configuration, and the row model_trajectory stays in `signoff/pending`. SETTLED_PLACEHOLDER
+The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 362 (tt), 310 (ss) and 394 (ff) against the specification's 1,500. The lock times are from the edge model with schematic tables. The table runs took 1,114, 1,018 and 1,192 CPU s and the bench 18 to 20 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop run needs the whole closed loop on transistors, 37 to 79 CPU minutes a corner, so it has not finished at every corner and is not in the configuration, and the row model_trajectory stays in `signoff/pending`. The configured `loop` bench's settled comparison gave 5.5, 6.7 and 0.3 % at tt, ss and ff (`signoff sim signoff/outquad.toml loop`, edge model on schematic tables against the transistor runs). The tables put the lock 3 to 8 fine codes below the transistors', and both loops settle at the detector's threshold, so the settled errors agree within 0.41 ps while the codes do not (`doc/notes/loop-bench.md`).
 
 ## Planted faults
 

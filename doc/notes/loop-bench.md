@@ -54,21 +54,22 @@ At every corner the transistor detector flipped between the two codes where the 
 
 ## Model comparison
 
-When the loop has locked, the bench takes the model's delay tables at the corner and 2.5 GHz (`model.tables.make`, preset mode: the coarse table, fine tables every 4 codes at the two coarse codes around the tabled lock, and the receiver's slew run), runs the RTL from the same preset through the edge model on those tables for 64 logic cycles, and prints `settled_phase_error_pct`: the difference between the model's mean line error over its last two dither periods and the transistors' static phase error, in % of the phase step. The phase step is the preset's distance below the tabled crossing, times the tabled line LSB. A failure of this part is logged and leaves the row without a figure, and so failed, while the lock figures above it stand.
+When the loop has locked, the bench takes the model's delay tables at the corner and 2.5 GHz (`model.tables.make`, preset mode: the coarse table, fine tables every 4 codes at the two coarse codes around the tabled lock, and the receiver's slew run), runs the RTL from the same preset through the edge model on those tables for 64 logic cycles, and prints `settled_phase_error_pct`: the difference between the model's mean line error over its last two dither periods and the transistors' static phase error, in % of the phase step. The phase step is the one the transistors see, the preset's distance below their first late code (the upper dither code) times the probe's line LSB. A failure of this part is logged and leaves the row without a figure, and so failed, while the lock figures above it stand.
 
-From the runs `signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff` (2.5 GHz, schematic tables and transistors, edge model):
+The step was first taken from the tables, as the preset's distance below the tabled crossing. With the tables from cell 2 that gave 7.3, 4.8 and 11.8 % at tt, ss and ff. Once the tables took cell 1 (`doc/notes/tables-time-step.md`), the tabled crossing moved to 0.25 LSB above the probe's preset at tt and 2.2 LSB below it at ff, so the tabled step was 0.23 ps at tt (113 % for settled errors 0.26 ps apart) and negative at ff, where the bench stopped the comparison. The preset comes from the transistors' probe, not from the tables, so the step is now the transistors' own.
+
+From the runs `signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff` with the cell 1 tables (2.5 GHz, schematic tables and transistors, edge model). The percentages were computed from those runs' tables and logs with the present definition:
 
 | Item | tt | ss | ff |
 |---|---|---|---|
-| Tabled crossing at the preset coarse code | fine 66.85 | fine 62.94 | fine 53.67 |
-| Tabled line LSB | 0.908 ps | 0.981 ps | 0.958 ps |
-| Phase step (preset to tabled crossing) | 1.68 ps | 3.87 ps | 1.60 ps |
-| Model's dither codes | 66 and 67 | 62 and 63 | 53 and 54 |
+| Transistors' phase step, preset to first late code | 65 to 70, 4.69 ps | 59 to 65, 6.05 ps | 52 to 58, 5.99 ps |
+| Tabled crossing at the preset coarse code | fine 65.25 | fine 61.82 | fine 49.77 |
+| Model's dither codes | 65 and 66 | 61 and 62 | 49 and 50 |
 | Transistors' dither codes | 69 and 70 | 64 and 65 | 57 and 58 |
-| Settled line error, model and transistors | -0.061, +0.062 ps | -0.117, -0.303 ps | -0.012, -0.200 ps |
-| settled_phase_error_pct | 7.3 % | 4.8 % | 11.8 % |
+| Settled line error, model and transistors | +0.319, +0.062 ps | +0.101, -0.303 ps | -0.215, -0.200 ps |
+| settled_phase_error_pct | 5.5 % | 6.7 % | 0.3 % |
 
-Both loops settle at the detector's threshold, so their settled errors agree within 0.19 ps. The tables put that threshold 2 to 4 fine codes below the transistors' (the table deck drives cell 1 from the cell bench's tap driver, the probe and the loop from the receiver), which shortens the model's phase step from the same preset. That normalises the difference by a smaller step than the transistors see, so the percentages are on the strict side. The same offset of 2 to 4 codes in the trajectory is why the code trajectory cannot agree within 20 % of a 6 LSB step until the tables and the loop are driven alike (`signoff/pending`).
+Both loops settle at the detector's threshold, so their settled errors agree within 0.41 ps. The tables put that threshold 3 to 8 fine codes below the transistors' at the same coarse code, which means the tabled line is 3 to 8 ps longer than the loop's at the lock. That offset is why the code trajectory cannot agree within 20 % of the phase step until the tables and the loop agree on the line (`signoff/pending`).
 
 ## CPU time
 

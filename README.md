@@ -116,7 +116,7 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic --out /work/val/tables/logic`, edge model with schematic tables) the bench runs 238 checks in 53 CPU s and fails 1 of them, so the row stays open in `signoff/pending`:
+With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the bench runs 238 checks in 53 CPU s and fails 1 of them, so the row stays open in `signoff/pending`:
 
 | Case | Result |
 |---|---|
@@ -126,7 +126,7 @@ With the committed tables of the three corners (`signoff sim signoff/outquad.tom
 | Calibration with 10 LSB steps | calibration read 12 LSB and accepted it (STATUS 129), fail, since the scaled steps are 10 LSB at fine 64 but about 12 LSB at the low fine codes where calibration measures |
 | Every other case | pass |
 
-The earlier tables took cell 2 of the table deck, whose ff fine tables scattered from code to code through the solver's time step (`doc/notes/tables-time-step.md`). With them the ff drift cases missed at 3.89 and 4.02 ps, on first crossings of a boundary whose step in fine codes differed from its class's by 3.5 to 4 LSB (run `/work/val/logic/logic2`, `doc/notes/logic-carry-fine-range.md`).
+The earlier tables took cell 2 of the table deck, whose ff fine tables scattered from code to code through the solver's time step (`doc/notes/tables-time-step.md`). With them the ff drift cases missed at 3.89 and 4.02 ps, on first crossings of a boundary whose step in fine codes differed from its class's by 3.5 to 4 LSB (an earlier `signoff sim signoff/outquad.toml logic` run, `doc/notes/logic-carry-fine-range.md`).
 
 The drift ramps move a 500 ps line by 0.0125 ps a logic cycle (3 ps/us), far faster than temperature moves it. Faster drift biases the step that the logic learns at a first crossing (`doc/notes/logic-learning-drift-rate.md`). `model/run.py` gives the same closed loop to the model and loop benches (`cold_start` from reset, `from_preset` from the loop bench's preset wrapper).
 
@@ -152,7 +152,7 @@ The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse cod
 
 Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 17 % of a 6 LSB step.
 
-The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=/work/val/tables/tables signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/tables/model_tt`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 0 to 5 (ss) and 7 to 12 (ff). Their rise increments over 8 fine codes run from 1.37 to 1.99 ps (tt), 1.47 to 2.17 ps (ss) and 1.29 to 2.17 ps (ff).
+The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 0 to 5 (ss) and 7 to 12 (ff). Their rise increments over 8 fine codes run from 1.37 to 1.99 ps (tt), 1.47 to 2.17 ps (ss) and 1.29 to 2.17 ps (ff).
 
 The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 362 (tt), 310 (ss) and 394 (ff) against the specification's 1,500. The lock times are from the edge model with schematic tables. The table runs took 1,114, 1,018 and 1,192 CPU s and the bench 18 to 20 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop run needs the whole closed loop on transistors, 37 to 79 CPU minutes a corner, so it has not finished at every corner and is not in the configuration, and the row model_trajectory stays in `signoff/pending`. The configured `loop` bench's settled comparison gave 5.5, 6.7 and 0.3 % at tt, ss and ff (`signoff sim signoff/outquad.toml loop`, edge model on schematic tables against the transistor runs). The tables put the lock 3 to 8 fine codes below the transistors', and both loops settle at the detector's threshold, so the settled errors agree within 0.41 ps while the codes do not (`doc/notes/loop-bench.md`).
 

@@ -163,9 +163,8 @@ Each fault is a patch of a slip that a designer could make, which signoff's faul
 | Fault | Patch | Row that must fail | How the bench catches it |
 |---|---|---|---|
 | segment_and_gate | `tests/faults/segment_and_gate.patch`, a separate AND gate in front of each segment's units | fine_cover (cell bench) | the larger coarse step leaves the fine range under two steps at ss |
-| coarse_bit_order | `tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0 and the shortest on bit 4 | lock_time (model bench) | coarse 1 grows by 16 units, a cell leaves its quiet window in the coarse table run, and the table's hold check stops the bench |
 
-The logic fault (`tests/faults/calibration_short_count.patch`) is built but not in the configuration, because the logic bench does not yet pass clean (see `signoff/pending`).
+Two more faults are built but not in the configuration (see `signoff/pending`). The logic fault (`tests/faults/calibration_short_count.patch`) waits for the logic bench to pass clean. The coarse bit order fault (`tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0) stops the model bench with an error in its table run at every corner, which signoff's faults check does not count as lock_time going from pass to fail.
 
 ## Getting started
 

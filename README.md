@@ -63,21 +63,21 @@ The figures come from the cell bench at each corner (`signoff sim signoff/outqua
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of one clean-clone run of `.ci/run`, except where a row names another run. The rows that are not built yet, and those still missed, are listed in `signoff/pending` with their reasons, so the verdict this configuration aims at is SIGNOFF OPEN.
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 5264167 (whose benches are those of the present tree), except where a row names another run. The rows that are not built yet, and those still missed, are listed in `signoff/pending` with their reasons, so the verdict this configuration aims at is SIGNOFF OPEN.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Coarse steps below 100 ps at the shortest code | at least 1 | 5.07 | 1.80 | 6.91 | cell bench, 2.0 GHz |
-| Coarse steps above 125 ps at the longest code | at least 1 | 25.1 | 28.7 | 20.2 | cell bench, 2.0 GHz |
-| Fine range over the largest coarse step | at least 2 | 4.44 | 3.79 | 4.88 | cell bench, 2.0 GHz |
+| Coarse steps below 100 ps at the shortest code | at least 1 | 4.91 | 1.80 | 6.91 | cell bench, 2.0 GHz |
+| Coarse steps above 125 ps at the longest code | at least 1 | 24.3 | 28.7 | 20.3 | cell bench, 2.0 GHz |
+| Fine range over the largest coarse step | at least 2 | 4.30 | 3.79 | 4.88 | cell bench, 2.0 GHz |
 | Whole loop locks (settling run and transistor runs) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
-| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, transistor runs at the dither codes, 2.5 GHz |
-| Lock time from reset at 2.0 GHz | at most 1.5 us | 362 ns | 310 ns | 394 ns | model bench (edge model, schematic tables) |
+| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | +0.06 ps | -0.30 ps | -0.20 ps | loop bench, transistor runs at the dither codes, 2.5 GHz |
+| Lock time from reset at 2.0 GHz | at most 1.5 us | 362 ns | 310 ns | 402 ns | model bench (edge model, schematic tables) |
 | Settled phase, model against transistors, in % of the phase step | at most 20 % | 5.5 % | 6.7 % | 0.3 % | loop bench (edge model on schematic tables, transistor runs), 2.5 GHz |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
-| Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / no figure (see signoff/pending) | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
-| Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / no figure (see signoff/pending) | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
-| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 1.82 ps / 2.88 ps | 2.96 ps / 3.84 ps | 1.79 ps / 2.39 ps | jitter bench, 2.5 / 2.0 GHz |
+| Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / -2.84 ps | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
+| Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / 47.76 % | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
+| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 1.88 ps / 2.98 ps | 3.13 ps / 4.00 ps | 1.76 ps / 2.58 ps | jitter bench, 2.5 / 2.0 GHz |
 
 The cell bench also fits the segment residue and logs the quiet window. Its figures from the same run:
 

@@ -28,9 +28,8 @@ names a bench that is not built yet; signoff/pending lists it.
        The planted patch tests/faults/segment_and_gate.patch puts a separate AND gate back in front of
        each segment's units and must fail fine_cover. In signoff's faults check on a clean clone of the
        first loop it gave 1.84 steps at tt, 1.51 at ss and 2.39 at ff (schematic), so the row failed.
-       On the present design, with the cell bench split in two runs, it gave 1.90 at ss (missed, so the
-       fault is caught) and 2.25 at tt (met), each from one run of the bench on a patched copy; ff was
-       not run (doc/notes/cell-split.md).
+       On the present design, in the faults check of the clean-clone run of 5264167, it gave 2.25 at tt,
+       1.90 at ss (missed, so the fault is caught) and 2.50 at ff (schematic).
    * - 2
      - Step calibration was undone by its own drift carry, and carries then ran away to an end-stop.
      - high

@@ -352,6 +352,15 @@ def own_cpu():
     return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
+def model_rows(rows):
+    """A model run's cycles as log lines."""
+    lines = ["cycle  time_ns  coarse  fine  late  lock  error_ps"]
+    for row in rows:
+        lines.append(f"{row['cycle']:5d} {row['time_ns']:8.2f} {row['coarse']:7d} {row['fine']:5d} "
+                     f"{row['late']:5d} {row['lock']:5d} {row['error_ps']:+9.3f}")
+    return lines
+
+
 def model_from_preset(path, period, coarse, preset, step, folder):
     """The RTL in its preset wrapper closed through the edge model on the tables at path, and its CPU seconds."""
 
@@ -385,10 +394,7 @@ def settling_run(corner, period, found, preset, step, log):
 
     rows, cpu = model_from_preset(path, period, found["coarse"], preset, step, folder / "settling")
     log.append("settling run (edge model, behavioural line, RTL in Icarus under cocotb):")
-    log.append("cycle  time_ns  coarse  fine  late  lock  error_ps")
-    for row in rows:
-        log.append(f"{row['cycle']:5d} {row['time_ns']:8.2f} {row['coarse']:7d} {row['fine']:5d} "
-                   f"{row['late']:5d} {row['lock']:5d} {row['error_ps']:+9.3f}")
+    log += model_rows(rows)
     return rows, cpu
 
 
@@ -404,10 +410,7 @@ def settled_comparison(corner, period, coarse, preset, step, static, phase_step,
     lsb = tables.CELLS * (tables.cell_delay(table, coarse, 127) - tables.cell_delay(table, coarse, 0)) / 127
     rows, cpu_model = model_from_preset(folder / "tables.json", period, coarse, preset, step, folder / "run")
     log.append("model from the preset on the measured tables:")
-    log.append("cycle  time_ns  coarse  fine  late  lock  error_ps")
-    for row in rows:
-        log.append(f"{row['cycle']:5d} {row['time_ns']:8.2f} {row['coarse']:7d} {row['fine']:5d} "
-                   f"{row['late']:5d} {row['lock']:5d} {row['error_ps']:+9.3f}")
+    log += model_rows(rows)
     held, first, reason = measure.judge_lock([row["coarse"] for row in rows], [row["fine"] for row in rows])
     if not held:
         raise BenchError(f"the model on the measured tables does not settle: {reason}")

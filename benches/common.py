@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -139,19 +138,27 @@ def ngspice(deck_path, log_path, stop=None, init_dir=None):
     environment's is not the one to use.
     """
     deck_path, log_path = Path(deck_path), Path(log_path)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     try:
         with open(log_path, "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=log, stderr=subprocess.STDOUT,
-                                  cwd=deck_path.parent, env=_spiceinit(init_dir))
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=log, stderr=subprocess.STDOUT,
+                                       cwd=deck_path.parent, env=_spiceinit(init_dir))
     except FileNotFoundError as error:
         raise BenchError(f"ngspice can't run: {error}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Reap the job with wait4 to get its own CPU time, since RUSAGE_CHILDREN would also count any
+    # job that another thread of the bench ran meanwhile
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
 
     # judge the log, not only the exit code
-    text = _judge(deck_path, log_path, done.returncode, stop)
+    text = _judge(deck_path, log_path, process.returncode, stop)
     progress(f"{deck_path.name}: {cpu:.0f} CPU s, {time.monotonic() - start:.0f} s")
     return text, cpu
 

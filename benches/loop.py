@@ -5,29 +5,37 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import (ACCOUNTING, ROOT, BenchError, environment, includes, ngspice, ngspice_together,  # noqa: E402
+from common import (ACCOUNTING, ROOT, BenchError, environment, includes, ngspice,  # noqa: E402
                     progress, run_bench)
 
 from model import loop as measure  # noqa: E402
 from model import tables  # noqa: E402
-from model.agreement import settled_error  # noqa: E402
+from model.agreement import settled_error, trajectory_error  # noqa: E402
 from model.cell import clock_to_select  # noqa: E402
 from model.measure import load_wrdata  # noqa: E402
 
-LOGIC_CYCLES = 19
-PRESET_DISTANCE = 6
+# The preset's distance below the estimated first late code, 4m + 2 LSB. At 10 LSB one code of
+# difference between the model's trajectory and the transistors' is a tenth of the phase step
+PRESET_DISTANCE = 10
+# The closed loop on transistors runs this many logic cycles past the settling run's arrival at one
+# of its dither codes in the 1 LSB gear. A transistor threshold one code further reaches its own
+# pair two cycles later and is read at the third, so it is covered. Never more than CLOSED_MOST.
+CLOSED_MARGIN = 3
+CLOSED_MOST = 14
 SOURCE_VPP = 0.2
 SOURCE_EDGE = 20e-12
 BRANCH_FF = 20.0
 SUPPLY_RAMP = 200e-12
 SETTLE_PERIODS = 14
+# The start source that gates clk_logic crosses half the supply 5 ps after the settling ends
+GATE_OPEN = 5e-12
 PROBE_HOLD = 3
-HELD_PERIODS = 10
 SETTLING_CYCLES = 64
 SEED = 1
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
@@ -99,7 +107,9 @@ Xdl0 tap0 dl0 vddc 0 ckbuf
 
 def transient(stop, data_file, nets):
     """The transient from the supply ramp, and the waveforms it keeps."""
-    return f""".options method=trap
+    # Keep only the written nets, which saves about a tenth of the CPU and changes no value
+    return f""".save {' '.join(f'v({net})' for net in nets)}
+.options method=trap
 .tran 2p {stop:.6e} uic
 .control
 set wr_singlescale
@@ -196,11 +206,13 @@ def near_lock(corner, period, log):
     return found["coarse"], found["guess"], found["cpu"]
 
 
-def loop_stop(period):
-    return (SETTLE_PERIODS + LOGIC_CYCLES * 8 + 6) * period
+def loop_stop(period, cycles):
+    """The gate opens at the end of the settling and clk_logic may first rise up to 8 periods later;
+    the last cycle's code then needs 13 periods to pass tap 4, and one more is kept."""
+    return (SETTLE_PERIODS + cycles * 8 + 14) * period
 
 
-def loop_deck(corner, period, vvp):
+def loop_deck(corner, period, vvp, cycles):
     settle = SETTLE_PERIODS * period
     digital = " ".join([f"c{k}d" for k in range(4, -1, -1)] + [f"f{k}d" for k in range(6, -1, -1)] + ["lockd"])
     analog = " ".join([f"c{k}" for k in range(4, -1, -1)] + [f"f{k}" for k in range(6, -1, -1)] + ["lock"])
@@ -218,7 +230,8 @@ Alogic [clkg lated] [{digital}] logic
 Adac [{digital}] [{analog}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
-{transient(loop_stop(period), "loop.txt", ["tap0", "tap4", "clk_logic", "late", "lock", *CODE_NAMES])}"""
+{transient(loop_stop(period, cycles), "loop.txt", [*(f"tap{k}" for k in range(5)), "clk_logic", "late", "lock",
+                                                   *CODE_NAMES])}"""
 
 
 def check_wrapper():
@@ -244,11 +257,12 @@ def compile_logic(folder, coarse, fine, step):
     return target
 
 
-def read_loop(path, period, vdd):
+def read_loop(path, period, vdd, cycles):
     """The closed loop's waveforms, checked to run to the planned end with no unknown logic level."""
-    names = ["v(tap0)", "v(tap4)", "v(clk_logic)", "v(lock)"] + [f"v({name})" for name in CODE_NAMES]
+    names = [f"v(tap{k})" for k in range(5)] + ["v(clk_logic)", "v(late)", "v(lock)"]
+    names += [f"v({name})" for name in CODE_NAMES]
     time, waves = measure.unique_rows(*load_wrdata(path, names))
-    measure.check_end(time, loop_stop(period))
+    measure.check_end(time, loop_stop(period, cycles))
     settle = SETTLE_PERIODS * period
     for name in ["v(lock)"] + [f"v({name})" for name in CODE_NAMES]:
         unknown = measure.unknown_levels(time, waves[name], vdd, settle)
@@ -257,93 +271,45 @@ def read_loop(path, period, vdd):
     return time, waves
 
 
-def closed_loop(corner, period, coarse, preset, step, log):
-    """Run the transistor loop from the preset and judge it; return the trajectory and the figures."""
+def closed_loop(corner, period, coarse, preset, step, cycles, log):
+    """The transistor loop from the preset for the given logic cycles: its codes, decisions and line."""
     folder = corner["dir"]
     vdd = corner["vdd"]
     vvp = compile_logic(folder, coarse, preset, step)
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(corner, period, vvp))
-    text, cpu = ngspice(deck, folder / "loop.log", stop=loop_stop(period))
+    stop = loop_stop(period, cycles)
+    deck.write_text(loop_deck(corner, period, vvp, cycles))
+    text, cpu = ngspice(deck, folder / "loop.log", stop=stop)
     points = run_usage(text, "closed loop", log)
-    time, waves = read_loop(folder / "loop.txt", period, vdd)
+    time, waves = read_loop(folder / "loop.txt", period, vdd, cycles)
 
-    # Follow the codes and the line
+    # Follow the codes, the detector and the line cycle by cycle
     settle = SETTLE_PERIODS * period
-    stop = loop_stop(period)
+    edges, coarse_codes, fine_codes = measure.trajectory(time, waves, period, vdd, settle + GATE_OPEN, stop)
+    if edges.size < cycles:
+        raise BenchError(f"the closed loop holds {edges.size} whole logic cycles, not the {cycles} planned")
+    edges, coarse_codes, fine_codes = edges[:cycles], coarse_codes[:cycles], fine_codes[:cycles]
+    decisions = measure.cycle_decisions(time, waves["v(late)"], waves["v(clk_logic)"], edges, vdd)
+    _, rises, lengths = measure.line_lengths(time, waves, period, vdd, settle)
     times, errors = measure.line_errors(time, waves["v(tap0)"], waves["v(tap4)"], period, vdd, settle)
-    edges, coarse_codes, fine_codes = measure.trajectory(time, waves, period, vdd, settle, stop)
-    log.append("cycle  time_ns  coarse  fine  mean_error_ps")
     starts, ends = measure.cycle_windows(edges, period)
-    means = []
+    log.append("transistors, closed loop from the preset:")
+    log.append("cycle  time_ns  coarse  fine  late  error_ps  line_periods")
     for index, edge in enumerate(edges):
         span = (times >= starts[index]) & (times < ends[index])
-        means.append(float(np.mean(errors[span])) if span.any() else None)
-        mean = f"{means[-1] * 1e12:+.3f}" if span.any() else "-"
-        log.append(f"{index:5d} {edge * 1e9:8.3f} {coarse_codes[index]:7d} {fine_codes[index]:5d} {mean:>13}")
-
-    # Judge the last two dither periods of the run
-    locked, first, reason = measure.judge_lock(coarse_codes, fine_codes)
-    log.append(f"locked {int(locked)}: {reason}")
-    window = (times >= starts[first]) & (times < ends[-1])
-    if not window.any():
-        raise BenchError("no tap-4 edge in the last two dither periods")
-    settled = float(np.mean(errors[window]))
-    if locked:
-        dither = measure.code_errors(times, errors, edges[first:], fine_codes[first:], period)
-        log.append("dither codes: " + ", ".join(f"fine {code} line error {value * 1e12:+.3f} ps"
-                                                for code, value in dither.items()))
-        log.append(f"static phase error {settled * 1e12:+.3f} ps, mean over logic cycles {first} to "
-                   f"{len(edges) - 1}, the last two dither periods")
-        slew_window = (starts[first], ends[-1])
-    else:
-        slew_window = (starts[0], ends[-1])
-    for tap in ("tap0", "tap4"):
-        at, slews = measure.rise_slews(time, waves[f"v({tap})"], vdd)
-        picked = slews[(at >= slew_window[0]) & (at < slew_window[1])]
-        log.append(f"{tap} 20-80 % rise {np.mean(picked) * 1e12:.2f} ps over the judged cycles")
+        reach = (rises >= starts[index]) & (rises < ends[index])
+        mean = f"{np.mean(errors[span]) * 1e12:+9.3f}" if span.any() else "        -"
+        length = f"{np.mean(lengths[reach]) / period:12.4f}" if reach.any() else "           -"
+        log.append(f"{index:5d} {edge * 1e9:8.3f} {coarse_codes[index]:7d} {fine_codes[index]:5d} "
+                   f"{decisions[index]:5d} {mean} {length}")
     log.append(f"closed loop: {cpu:.0f} CPU s, {stop * 1e9:.2f} ns in {points} time points, "
                f"mean step {stop / points * 1e12:.2f} ps")
-    return {"locked": locked, "first": first, "settled": settled, "edges": edges, "coarse": coarse_codes,
-            "fine": fine_codes, "means": means, "cpu": cpu}
-
-
-def held_stop(period):
-    return (SETTLE_PERIODS + HELD_PERIODS + 1) * period
-
-
-def held_deck(corner, period, code, data_file):
-    sources = "\n".join(f"V{name} {name} 0 {bit * corner['vdd']:.4g}" for name, bit in zip(CODE_NAMES, bits(*code)))
-    return f"""* Outquad loop on transistors with its codes held at coarse {code[0]} fine {code[1]}, corner {corner['name']}
-{loop_circuit(corner, period)}
-
-* codes held from the start
-{sources}
-
-{transient(held_stop(period), data_file, [*(f"tap{k}" for k in range(5)), "clk_logic", "late"])}"""
-
-
-def held_runs(corner, period, coarse, fines, log):
-    """Ten reference periods on transistors after the receiver's settling at each fine code, run side by side."""
-    folder = corner["dir"]
-    jobs = []
-    for fine in fines:
-        deck = folder / f"held_{fine}.sp"
-        deck.write_text(held_deck(corner, period, (coarse, fine), f"held_{fine}.txt"))
-        jobs.append((deck, folder / f"held_{fine}.log", held_stop(period)))
-    found = {}
-    names = [f"v(tap{k})" for k in range(5)] + ["v(clk_logic)", "v(late)"]
-    for fine, (text, cpu) in zip(fines, ngspice_together(jobs)):
-        run_usage(text, f"held code {fine}", log)
-        time, waves = measure.unique_rows(*load_wrdata(folder / f"held_{fine}.txt", names))
-        measure.check_end(time, held_stop(period))
-        found[fine] = measure.held_code(time, waves, period, corner["vdd"], SETTLE_PERIODS * period)
-        found[fine]["cpu"] = cpu
-        run = found[fine]
-        log.append(f"held coarse {coarse} fine {fine}: line error {run['error'] * 1e12:+.3f} ps over {run['edges']} "
-                   f"tap-4 edges, line {run['periods']:.3f} periods, decisions {run['decisions']}")
-        progress(log[-1])
-    return found
+    progress(log[-1])
+    return {"edges": edges, "coarse": coarse_codes, "fine": fine_codes, "decisions": decisions,
+            "errors": measure.code_errors(times, errors, edges, fine_codes, period),
+            "periods": {code: value / period
+                        for code, value in measure.code_errors(rises, lengths, edges, fine_codes, period).items()},
+            "cpu": cpu}
 
 
 def own_cpu():
@@ -398,29 +364,41 @@ def settling_run(corner, period, found, preset, step, log):
     return rows, cpu
 
 
-def settled_comparison(corner, period, coarse, preset, step, static, phase_step, log):
-    """The model's settled error on measured tables from the same preset, against the transistors', in % of
-    the transistors' phase step (in ps)."""
+def model_tables(corner, period, log):
+    """The model's delay tables at the corner and 2.5 GHz, for the comparison, and their CPU seconds."""
     folder = corner["dir"] / "model"
     folder.mkdir(exist_ok=True)
     generator = f"benches/loop.py, bench loop, corner {corner['name']}, {1e-9 / period:g} GHz, schematic"
-    table, cpu_tables = tables.make(corner, period, folder, "preset", generator, log)
-    period_ps = period * 1e12
-    crossing = tables.crossing(table, coarse, period_ps)
-    lsb = tables.CELLS * (tables.cell_delay(table, coarse, 127) - tables.cell_delay(table, coarse, 0)) / 127
-    rows, cpu_model = model_from_preset(folder / "tables.json", period, coarse, preset, step, folder / "run")
+    table, cpu = tables.make(corner, period, folder, "preset", generator, log)
+    return folder / "tables.json", table, cpu
+
+
+def comparison(corner, period, coarse, preset, step, run, lower, upper, static, lsb, path, table, log):
+    """The model from the same preset on the measured tables against the transistors' closed loop.
+
+    Returns the trajectory and settled figures in % of the transistors' phase step, the preset's
+    distance below their first late code times the probe's line LSB.
+    """
+    phase_step = (upper - preset) * lsb * 1e12
+    crossing = tables.crossing(table, coarse, period * 1e12)
+    log.append(f"phase step: fine {preset} to the transistors' first late code {upper}, {phase_step:.2f} ps; "
+               f"tabled crossing at fine {crossing:.2f}")
+    rows, cpu_model = model_from_preset(path, period, coarse, preset, step, corner["dir"] / "model" / "run")
     log.append("model from the preset on the measured tables:")
     log += model_rows(rows)
-    held, first, reason = measure.judge_lock([row["coarse"] for row in rows], [row["fine"] for row in rows])
+    trajectory, worst = trajectory_error({"coarse": run["coarse"], "fine": run["fine"]}, rows, step, lsb * 1e12,
+                                         phase_step)
+    log.append(f"trajectory: largest line-code difference {worst['difference']:.0f} LSB at cycle {worst['cycle']} "
+               f"over the {len(run['fine'])} transistor cycles, {trajectory:.1f} % of the phase step")
+    held, first, reason = measure.judge_lock([row["coarse"] for row in rows], [row["fine"] for row in rows],
+                                             late=[row["late"] for row in rows])
     if not held:
-        raise BenchError(f"the model on the measured tables does not settle: {reason}")
+        log.append(f"the model on the measured tables does not settle: {reason}")
+        return trajectory, None, cpu_model
     settled = settled_error(static * 1e12, rows, first, len(rows), phase_step)
     log.append(f"settled: transistors {static * 1e12:+.3f} ps, model {settled['model_ps']:+.3f} ps over its last "
-               f"{len(rows) - first} cycles ({reason}), {settled['pct']:.1f} % of the transistors' {phase_step:.2f} ps "
-               f"phase step; tabled crossing at fine {crossing:.2f}, tabled line LSB {lsb:.3f} ps")
-    log.append(f"CPU: tables {cpu_tables:.0f} s (ngspice), model {cpu_model:.0f} s")
-    progress(log[-2])
-    return settled["pct"]
+               f"{len(rows) - first} cycles ({reason}), {settled['pct']:.1f} % of the phase step")
+    return trajectory, settled["pct"], cpu_model
 
 
 def main():
@@ -429,7 +407,7 @@ def main():
     fclk = corner["fclk"] or 2.5e9
     period = 1.0 / fclk
     log = [f"Loop at {corner['name']}, {fclk / 1e9:g} GHz, {SOURCE_VPP * 1e3:.0f} mVpp: a settling run of the RTL "
-           f"against a behavioural line, then the transistor loop held at the dither codes (schematic)"]
+           f"against a behavioural line, then the transistor loop closed from the same preset (schematic)"]
 
     # Estimate the lock and the coarse step from the receiver and two cells at three codes
     found = coarse_estimate(corner, period, log)
@@ -440,38 +418,79 @@ def main():
                f"code {first_late}), STEP {step}, tracking with calibration done, 4 LSB gear")
     progress(log[-1])
 
-    # Settle the loop in the model
+    # Settle the loop in the model on a behavioural line
     rows, cpu_model = settling_run(corner, period, found, preset, step, log)
     coarse_codes = [row["coarse"] for row in rows]
     fine_codes = [row["fine"] for row in rows]
-    settled, first, reason = measure.judge_lock(coarse_codes, fine_codes)
+    settled, first, reason = measure.judge_lock(coarse_codes, fine_codes, late=[row["late"] for row in rows])
     flag = rows[-1]["lock"]
     log.append(f"settling run: {reason}; lock flag {flag} at cycle {rows[-1]['cycle']}")
     progress(log[-1])
     cpu = found["cpu"]
-    locked, static = False, None
+    locked, static, figures = False, None, (None, None)
     if settled:
-        lower, upper, share = measure.dither_share(fine_codes, first)
+        codes = measure.dither_codes(fine_codes, first)
+        arrived = measure.arrival(fine_codes, codes)
+        cycles = min(arrived + CLOSED_MARGIN, CLOSED_MOST)
+        log.append(f"settling run: dither at fine {', '.join(map(str, codes))}, first at one of them in the 1 LSB "
+                   f"gear at cycle {arrived}; the transistor loop runs {cycles} logic cycles")
+        progress(log[-1])
 
-        # Hold the dither codes on transistors, and the next code once where the detector disagrees
-        held = held_runs(corner, period, found["coarse"], [lower, upper], log)
-        if not any(held[lower]["decisions"] + held[upper]["decisions"]):
-            lower, upper = upper, upper + 1
-            held.update(held_runs(corner, period, found["coarse"], [upper], log))
-        elif all(held[lower]["decisions"] + held[upper]["decisions"]):
-            lower, upper = lower - 1, lower
-            held.update(held_runs(corner, period, found["coarse"], [lower], log))
-        cpu += sum(run["cpu"] for run in held.values())
-        agreed, why = measure.judge_held(held[lower], held[upper])
-        log.append(f"transistors at fine {lower} and {upper}: {why}")
-        locked = bool(flag) and agreed
+        # Close the loop on transistors from the preset while the model's tables are measured
+        loop_log, table_log = [], []
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            loop_job = pool.submit(closed_loop, corner, period, found["coarse"], preset, step, cycles, loop_log)
+            table_job = pool.submit(model_tables, corner, period, table_log)
+            run = loop_job.result()
+            try:
+                path, table, cpu_tables = table_job.result()
+                table_error = None
+            except (BenchError, ValueError) as error:
+                path = table = None
+                table_error = error
+        log += loop_log
+        cpu += run["cpu"]
+
+        # Judge the transistors where their detector turns
+        found_pair, t_lower, t_upper, why = measure.judge_bracket(run["coarse"], run["fine"], run["decisions"])
+        log.append(f"transistors: {why}")
+        if found_pair:
+            lengths = {code: run["periods"][code] for code in (t_lower, t_upper)}
+            short = [code for code, value in lengths.items() if round(value) != 1]
+            if short:
+                found_pair = False
+                log.append(f"transistors: the line is {lengths[short[0]]:.3f} periods long at fine {short[0]}")
+        locked = bool(flag) and found_pair
         if locked:
-            static = (1 - share) * held[lower]["error"] + share * held[upper]["error"]
-            log.append(f"static phase error {static * 1e12:+.3f} ps: the transistor line errors at fine {lower} and "
-                       f"{upper}, weighted {1 - share:.3f} and {share:.3f} as the settling run's last "
-                       f"{len(fine_codes) - first} cycles hold them")
+            # Weight the two codes as the settling run's judged cycles hold them, or equally
+            # when those cycles do not visit both
+            share = measure.pair_share(fine_codes, first, t_lower, t_upper)
+            if share is None:
+                share, how = 0.5, "equally, since the settling run's judged cycles do not hold both"
+            else:
+                how = "as the settling run's judged cycles hold them"
+            static = (1 - share) * run["errors"][t_lower] + share * run["errors"][t_upper]
+            log.append(f"static phase error {static * 1e12:+.3f} ps: the closed loop's line errors at fine {t_lower} "
+                       f"({run['errors'][t_lower] * 1e12:+.3f} ps) and {t_upper} ({run['errors'][t_upper] * 1e12:+.3f} ps), "
+                       f"weighted {1 - share:.3f} and {share:.3f} {how}")
+
+            # The model on measured tables from the same preset. A failure leaves the agreement
+            # rows without a figure, and so failed, but keeps the lock figures.
+            log += table_log
+            if table_error is not None:
+                log.append(f"model tables failed, so no agreement figure is printed: {table_error}")
+            else:
+                try:
+                    trajectory, pct, cpu_compare = comparison(corner, period, found["coarse"], preset, step, run,
+                                                              t_lower, t_upper, static, found["lsb"], path, table, log)
+                    figures = (trajectory, pct)
+                    cpu_model += cpu_compare
+                    log.append(f"CPU: model tables {cpu_tables:.0f} s (ngspice, beside the closed loop)")
+                except (BenchError, ValueError) as error:
+                    log.append(f"model comparison failed, so no agreement figure is printed: {error}")
     log.append(f"locked {int(locked)}")
-    log.append(f"CPU: ngspice {cpu:.0f} s (probe {found['cpu']:.0f} s), settling run {cpu_model:.0f} s")
+    log.append(f"CPU: ngspice {cpu:.0f} s (probe {found['cpu']:.0f} s) without the model tables, model runs "
+               f"{cpu_model:.0f} s")
     (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
     for line in log[-4:]:
         progress(line)
@@ -480,21 +499,10 @@ def main():
     if not locked:
         return
     print(f"static_phase_error_ps = {static * 1e12:.4f}", flush=True)
-
-    # Set the model on measured tables against the transistors. A failure here leaves the
-    # agreement row without a figure, and so failed, but keeps the lock figures above.
-    # The phase step is the preset's distance below the transistors' first late code
-    phase_step = (upper - preset) * found["lsb"] * 1e12
-    log.append(f"phase step: fine {preset} to the first late code {upper} on transistors, {phase_step:.2f} ps")
-    try:
-        pct = settled_comparison(corner, period, found["coarse"], preset, step, static, phase_step, log)
-    except (BenchError, ValueError) as error:
-        log.append(f"model comparison failed, so settled_phase_error_pct is not printed: {error}")
-        progress(log[-1])
-        pct = None
-    (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
-    if pct is not None:
-        print(f"settled_phase_error_pct = {pct:.3f}")
+    if figures[0] is not None:
+        print(f"trajectory_error_pct = {figures[0]:.3f}")
+    if figures[1] is not None:
+        print(f"settled_phase_error_pct = {figures[1]:.3f}")
 
 
 if __name__ == "__main__":

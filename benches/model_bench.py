@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Edge-model and whole-loop benches"""
+"""Edge-model bench: the delay tables at the corner and a cold start of the RTL through the edge model"""
 
 import os
 import resource
@@ -11,12 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ROOT, BenchError, environment, progress, run_bench  # noqa: E402
 
-# Import the model package before the loop bench, which puts benches/ first on the path again
-from model import loop as measure  # noqa: E402
 from model import tables  # noqa: E402
-from model.agreement import settled_error, trajectory_error  # noqa: E402
-
-import loop as transistors  # noqa: E402
 
 # Put the root ahead of benches/ again, since the model runs' Python inherits this path
 while str(ROOT) in sys.path:
@@ -24,7 +19,6 @@ while str(ROOT) in sys.path:
 sys.path.insert(0, str(ROOT))
 
 MODEL_FCLK = 2.0e9
-LOOP_FCLK = 2.5e9
 SPAN_FCLK = (2.0e9, 2.5e9)
 SEED = 1
 
@@ -105,65 +99,8 @@ def model_main():
     print(f"lock_time_ns = {result['lock_time_ns']:.3f}")
 
 
-def loop_main():
-    corner = environment()
-    folder = corner["dir"]
-    fclk = corner["fclk"] or LOOP_FCLK
-    period = 1.0 / fclk
-    period_ps = period * 1e12
-    log = [f"Whole loop at {corner['name']}, {fclk / 1e9:g} GHz, {transistors.SOURCE_VPP * 1e3:.0f} mVpp "
-           f"(schematic, logic RTL in Icarus by d_cosim), then the edge model from the same preset"]
-
-    # Place the preset from the tables
-    generator = f"benches/model_bench.py, bench loop, corner {corner['name']}, {fclk / 1e9:g} GHz, schematic"
-    table, cpu_tables = tables.make(corner, period, folder, "preset", generator, log)
-    found = tables.preset(table, period_ps)
-    first_late = measure.first_late_code(found["crossing"])
-    preset = measure.preset_fine(first_late, transistors.PRESET_DISTANCE)
-    step = int(round(found["step"]))
-    lsb = tables.CELLS * (tables.cell_delay(table, found["coarse"], 127)
-                          - tables.cell_delay(table, found["coarse"], 0)) / 127
-    phase_step = (found["crossing"] - preset) * lsb
-    log.append(f"tables: crossing at coarse {found['coarse']} fine {found['crossing']:.2f}, at coarse "
-               f"{found['other']} fine {found['other_crossing']:.2f}; coarse step {found['step']:.2f} LSB, "
-               f"line LSB {lsb:.3f} ps")
-    log.append(f"preset: coarse {found['coarse']}, fine {preset} ({transistors.PRESET_DISTANCE} LSB below the first "
-               f"late code {first_late}), STEP {step}; phase step {phase_step:.2f} ps")
-    progress(log[-1])
-
-    # Close the loop on transistors
-    run = transistors.closed_loop(corner, period, found["coarse"], preset, step, log)
-    (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
-    print(f"locked = {int(run['locked'])}", flush=True)
-    if run["locked"]:
-        print(f"static_phase_error_ps = {run['settled'] * 1e12:.4f}", flush=True)
-
-    # Run the model from the same preset and compare
-    _, from_preset = model_runs()
-    before = own_cpu()
-    result = from_preset(folder / "tables.json", fclk, found["coarse"], preset, step, len(run["fine"]),
-                         folder / "from_preset", seed=SEED)
-    cpu_model = own_cpu() - before
-    rows = result["cycles"]
-    log += ["model from the preset:"] + trajectory_lines(rows)
-    transistor = {"coarse": run["coarse"], "fine": run["fine"]}
-    trajectory, worst = trajectory_error(transistor, rows, step, lsb, phase_step)
-    settled = settled_error(run["settled"] * 1e12, rows, run["first"], len(run["fine"]), phase_step)
-    log.append(f"trajectory: largest line-code difference {worst['difference']:.0f} LSB at cycle {worst['cycle']}, "
-               f"{trajectory:.1f} % of the {phase_step:.2f} ps phase step")
-    log.append(f"settled: transistors {run['settled'] * 1e12:+.3f} ps, model {settled['model_ps']:+.3f} ps over "
-               f"cycles {run['first']} to {len(run['fine']) - 1}, {settled['pct']:.1f} % of the phase step")
-    log.append(f"CPU: tables {cpu_tables:.0f} s, closed loop {run['cpu']:.0f} s (ngspice), model {cpu_model:.0f} s")
-    (folder / "loop_log.txt").write_text("\n".join(log) + "\n")
-    for line in log[-3:]:
-        progress(line)
-
-    print(f"trajectory_error_pct = {trajectory:.3f}")
-    print(f"settled_phase_error_pct = {settled['pct']:.3f}")
-
-
 if __name__ == "__main__":
     bench = sys.argv[1] if len(sys.argv) > 1 else "model"
-    if bench not in ("model", "loop"):
-        sys.exit(f"unknown bench {bench!r}; use model or loop")
-    run_bench(model_main if bench == "model" else loop_main, bench)
+    if bench != "model":
+        sys.exit(f"unknown bench {bench!r}; the loop bench is benches/loop.py")
+    run_bench(model_main, bench)

@@ -71,7 +71,7 @@ names a bench that is not built yet; signoff/pending lists it.
      - high
      - The transistor run drops the lane flops, starts in acquisition 8 LSB from lock and judges lock by the
        settled dither, while the model and the logic bench show the lock flag.
-     - The loop bench at every corner: a settling run of the RTL against a behavioural line that must show the dither and the lock flag, and the transistor loop held at both dither codes (doc/notes/loop-bench.md). The closed transistor loop took 37 to 79 CPU minutes a corner and now runs only by hand.
+     - The loop bench at every corner: a settling run of the RTL against a behavioural line that must show the dither and the lock flag, and the transistor loop closed from a preset 10 LSB below the estimated first late code until three logic cycles past the settling run's arrival at its dither, where its detector must turn from early to late on adjacent codes (doc/notes/loop-bench.md).
    * - 7
      - A torn coarse code read from the register port and restored with resume could lock the loop at two
        periods with the lock flag set.
@@ -212,18 +212,18 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - high
      - The bench's wrapper presets calibration done with the step measured on the same transistors. The
        bench judges the whole run's tail, fails on any coarse move and prints no phase error unless locked.
-     - Loop bench at every corner: the wrapper's PRESET_STEP, the settling run's judgement of its last two dither periods with any coarse move failing, the transistor runs' detector decisions and line length at both dither codes, and a failed exit on short data (tests/test_loop.py tests the judgements).
+     - Loop bench at every corner: the wrapper's PRESET_STEP, the settling run's judgement of its last two dither periods with any coarse move failing, the closed transistor loop's detector decisions and line length at the two codes where it turns, any coarse move failing, and a failed exit on short data (tests/test_loop.py tests the judgements).
    * - 20
      - A fixed run of 14 logic cycles showed lock for only some starting distances D.
      - high
      - The preset is D = 4m + 2 LSB below the estimated first late code, and the run is sized for the
        worst D the estimate allows.
-     - Loop bench at every corner, preset 6 LSB below the estimated first late code. The settling run lasts 64 logic cycles, which covers the worst D and the lock flag's qualification (doc/notes/loop-run-length.md, doc/notes/loop-bench.md).
+     - Loop bench at every corner, preset 10 LSB below the estimated first late code. The settling run lasts 64 logic cycles, which covers the worst D and the lock flag's qualification, and the closed transistor loop is sized from the settling run's own arrival at its dither (doc/notes/loop-run-length.md, doc/notes/loop-bench.md).
    * - 21
      - The model left out the detector's offset and the tap slew offset, which decide both model rows.
      - high
      - The model carries both offsets and a fine table every 4 codes around lock.
-     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench sets the model on the 2.5 GHz tables against the transistors from the same preset: settled_phase_error_pct 5.5, 6.7 and 0.3 % at tt, ss and ff (doc/notes/loop-bench.md). trajectory_error_pct needs the whole closed loop on transistors and is still *to come*.
+     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench sets the model on the 2.5 GHz tables, taken at the loop's 2 ps step from the cell-driven cell, against the closed transistor loop from the same preset: trajectory_error_pct 22.2, 0.0 and 18.2 % and settled_phase_error_pct 9.2, 0.4 and 4.6 % at tt, ss and ff (doc/notes/model-trajectory.md). The trajectory misses at tt and stays open in signoff/pending.
    * - 22
      - The cell bench dropped every pulse under 0.2 T without a word, which hid two runts of 39 and 33 ps at
        ss.

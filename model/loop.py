@@ -158,10 +158,11 @@ def preset_fine(first_late, distance, low=16, high=111):
 
 
 def trajectory(time, waves, period, vdd, after, stop):
-    """Codes after each rising edge of clk_logic past after, and that edge's time.
+    """Codes after each rising edge of the logic's clock, clk_logic gated on at after, and that edge's time.
 
-    An edge counts only if its code has reached tap 4 for a whole logic cycle inside the run,
-    which is 13 reference periods after it.
+    The gate opens at after, so a clk_logic that is high then clocks the logic at once: that
+    moment is the first edge. An edge counts only if its code has reached tap 4 for a whole logic
+    cycle inside the run, which is 13 reference periods after it.
     """
     period = _number(period, "period", positive=True)
     vdd = _number(vdd, "vdd", positive=True)
@@ -170,7 +171,10 @@ def trajectory(time, waves, period, vdd, after, stop):
     if missing:
         raise MeasureError(f"loop waveforms: no vector {', '.join(missing)}")
     edges = crossings(time, waves["v(clk_logic)"], vdd / 2, "rise")
-    edges = edges[(edges > after) & (edges + 13 * period <= stop + period / 100)]
+    edges = edges[edges > after]
+    if np.interp(after, time, waves["v(clk_logic)"]) > vdd / 2:
+        edges = np.concatenate(([after], edges))
+    edges = edges[edges + 13 * period <= stop + period / 100]
     if edges.size < 2:
         raise MeasureError(f"only {edges.size} whole clk_logic cycles in the run")
     moments = edges + period / 2
@@ -212,12 +216,15 @@ def unknown_levels(time, value, vdd, after, dwell=30e-12, band=(0.3, 0.7)):
     return found
 
 
-def judge_lock(coarse, fine, periods=JUDGED_PERIODS, cycles=DITHER_CYCLES):
+def judge_lock(coarse, fine, periods=JUDGED_PERIODS, cycles=DITHER_CYCLES, late=None):
     """Lock judged on the last periods dither periods of the run: (locked, first judged cycle, reason).
 
-    Every coarse code must equal the first. Over the last periods x cycles logic cycles, counting
-    the move into the first of them, the fine code must stay on two adjacent codes and move at
-    least twice a period, which a dither in the 1 LSB gear does.
+    Every coarse code must equal the first. Over the last periods x cycles logic cycles the fine
+    code must stay on two adjacent codes and, counting the move into the first of them, move at
+    least twice a period, which a dither in the 1 LSB gear does. With late, the detector's
+    decision on each cycle's code, three adjacent codes also hold lock when the detector called
+    the middle one both ways (its line error lies inside the metastable window), the lower one
+    only early and the upper one only late, so the loop corrects towards the middle from both sides.
     """
     coarse = _vector(coarse, "coarse codes")
     fine = _vector(fine, "fine codes")
@@ -231,34 +238,55 @@ def judge_lock(coarse, fine, periods=JUDGED_PERIODS, cycles=DITHER_CYCLES):
     first = fine.size - span
     if first < 1:
         raise MeasureError(f"{fine.size} logic cycles cannot hold {periods} dither periods and the code before them")
+    if late is not None:
+        late = _vector(late, "decisions")
+        if late.shape != fine.shape or np.any(~np.isin(late, (0, 1))):
+            raise MeasureError("decisions: one 0 or 1 for every cycle")
 
     # judge the whole run's coarse code, then the tail's fine code
     moved = np.nonzero(coarse != coarse[0])[0]
     if moved.size:
         return False, first, f"coarse moved from {int(coarse[0])} to {int(coarse[moved[0]])} at cycle {moved[0]}"
-    tail = fine[first - 1:]
-    if tail.max() - tail.min() != 1:
-        return False, first, f"fine spans {int(tail.min())} to {int(tail.max())} over the last {span} cycles"
-    moves = np.count_nonzero(np.diff(tail))
+    moves = np.count_nonzero(np.diff(fine[first - 1:]))
     if moves < 2 * periods:
         return False, first, f"only {moves} fine moves in the last {span} cycles, a dither makes {2 * periods}"
-    return True, first, f"two-code dither between {int(tail.min())} and {int(tail.max())} over the last {span} cycles"
+    tail = fine[first:]
+    low, high = int(tail.min()), int(tail.max())
+    if high - low == 1:
+        return True, first, f"two-code dither between {low} and {high} over the last {span} cycles"
+    if high - low == 2 and late is not None:
+        codes, calls = fine[first:], late[first:]
+        middle = set(calls[codes == low + 1].astype(int))
+        if middle == {0, 1} and not calls[codes == low].any() and calls[codes == high].all():
+            return True, first, (f"three-code dither about {low + 1} over the last {span} cycles, the detector "
+                                 f"calling {low + 1} both ways, {low} early and {high} late")
+    return False, first, f"fine spans {low} to {high} over the last {span} cycles"
 
 
-def held_code(time, waves, period, vdd, start):
-    """Line error, line length in periods and detector decisions of a run whose codes are held.
+def dither_codes(fine, first):
+    """The codes that fine[first:] visits, which must be two or three adjacent codes."""
+    tail = _vector(fine, "fine codes")[first:]
+    if tail.size == 0 or not 1 <= tail.max() - tail.min() <= 2:
+        raise MeasureError("the judged cycles do not hold a dither of two or three codes")
+    return [int(code) for code in np.unique(tail)]
 
-    The tap-4 rises after start count. Each one's line length is the sum of the four cells' delays,
-    each cell's taken from the last rise of the tap before it, so a line one period too long shows
-    as two periods rather than as a small error. The decisions are the detector's output at every
-    rising edge of clk_logic after start, where the logic reads it.
+
+def pair_share(fine, first, lower, upper):
+    """The share of the cycles at lower or upper, from first on, that sit at upper, or None when
+    fine[first:] does not visit both."""
+    tail = _vector(fine, "fine codes")[first:]
+    at_lower, at_upper = np.count_nonzero(tail == lower), np.count_nonzero(tail == upper)
+    if not at_lower or not at_upper:
+        return None
+    return float(at_upper / (at_lower + at_upper))
+
+
+def line_lengths(time, waves, period, vdd, start):
+    """Each tap's rises, the tap-4 rises after start, and the line's length at each of them.
+
+    The length is the sum of the four cells' delays, each cell's taken from the last rise of the tap
+    before it, so a line one period too long shows as two periods rather than as a small error.
     """
-    period = _number(period, "period", positive=True)
-    vdd = _number(vdd, "vdd", positive=True)
-    names = [f"v(tap{k})" for k in range(5)] + ["v(clk_logic)", "v(late)"]
-    missing = [name for name in names if name not in waves]
-    if missing:
-        raise MeasureError(f"held-code waveforms: no vector {', '.join(missing)}")
     rises = [crossings(time, waves[f"v(tap{k})"], vdd / 2, "rise") for k in range(5)]
     last = rises[4][rises[4] > start]
     if last.size < 2:
@@ -276,6 +304,24 @@ def held_code(time, waves, period, vdd, start):
             raise MeasureError(f"a cell delay of {delay.max() * 1e12:.1f} ps into tap {k} reaches half a period")
         lengths += delay
         edge = rises[k - 1][index]
+    return rises, last, lengths
+
+
+def held_code(time, waves, period, vdd, start):
+    """Line error, line length in periods and detector decisions of a run whose codes are held.
+
+    The tap-4 rises after start count. Each one's line length is the sum of the four cells' delays,
+    each cell's taken from the last rise of the tap before it, so a line one period too long shows
+    as two periods rather than as a small error. The decisions are the detector's output at every
+    rising edge of clk_logic after start, where the logic reads it.
+    """
+    period = _number(period, "period", positive=True)
+    vdd = _number(vdd, "vdd", positive=True)
+    names = [f"v(tap{k})" for k in range(5)] + ["v(clk_logic)", "v(late)"]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise MeasureError(f"held-code waveforms: no vector {', '.join(missing)}")
+    rises, last, lengths = line_lengths(time, waves, period, vdd, start)
     _, errors = phase_errors(rises[0], last, period)
 
     # read the detector where the logic does
@@ -290,27 +336,65 @@ def held_code(time, waves, period, vdd, start):
             "periods": float(np.mean(lengths) / period), "decisions": [int(level > vdd / 2) for level in levels]}
 
 
-def judge_held(lower, upper):
-    """(locked, reason) from held runs at two adjacent codes: a one-period line that the detector
-    calls early at the lower code and late at the upper one, so the loop corrects towards both."""
-    for name, run in (("lower", lower), ("upper", upper)):
-        if not run["decisions"]:
-            raise MeasureError(f"no detector decision at the {name} code")
-        if round(run["periods"]) != 1:
-            return False, f"the line is {run['periods']:.2f} periods long at the {name} code"
-    if any(lower["decisions"]) or not all(upper["decisions"]):
-        return False, (f"decisions {lower['decisions']} at the lower code and {upper['decisions']} at the upper "
-                       f"code, not early then late")
-    return True, "early at the lower code and late at the upper one, with a one-period line"
+def cycle_decisions(time, late, clock, edges, vdd):
+    """The detector's decision on each logic cycle's code: its output at the first rising edge of
+    clk_logic after the cycle's own edge, where the logic reads it. A level between the bands fails."""
+    vdd = _number(vdd, "vdd", positive=True)
+    edges = _increasing(edges, "edges")
+    rises = crossings(time, clock, vdd / 2, "rise")
+    decisions = []
+    for edge in edges:
+        later = rises[rises > edge + 1e-12]
+        if later.size == 0:
+            raise MeasureError(f"no clk_logic rise after the cycle at {edge * 1e9:.3f} ns")
+        moment = later[0]
+        level = float(np.interp(moment, time, late))
+        if 0.3 * vdd < level < 0.7 * vdd:
+            raise MeasureError(f"the detector output is between levels at {moment * 1e9:.3f} ns")
+        decisions.append(int(level > vdd / 2))
+    return decisions
 
 
-def dither_share(fine, first):
-    """The two codes of a dither over fine[first:] and the share of those cycles at the upper one."""
-    tail = _vector(fine, "fine codes")[first:]
-    if tail.size == 0 or tail.max() - tail.min() != 1:
-        raise MeasureError("the judged cycles do not hold a two-code dither")
-    upper = int(tail.max())
-    return upper - 1, upper, float(np.count_nonzero(tail == upper) / tail.size)
+def judge_bracket(coarse, fine, decisions):
+    """Where a closed run's detector turns: (found, lower, upper, reason).
+
+    Every coarse code must equal the first. Each fine code that the run held is early when the
+    detector called every one of its cycles early, late when it called every one late, and mixed
+    otherwise. The bracket is the pair of adjacent codes, both held, that is early below and late
+    above, so the loop corrects towards it from either side.
+    """
+    coarse = _vector(coarse, "coarse codes")
+    fine = _vector(fine, "fine codes")
+    decisions = _vector(decisions, "decisions")
+    if not coarse.shape == fine.shape == decisions.shape:
+        raise MeasureError(f"{coarse.size} coarse codes, {fine.size} fine codes and {decisions.size} decisions")
+    if np.any(~np.isin(decisions, (0, 1))):
+        raise MeasureError("decisions: not 0 or 1")
+    moved = np.nonzero(coarse != coarse[0])[0]
+    if moved.size:
+        return False, None, None, f"coarse moved from {int(coarse[0])} to {int(coarse[moved[0]])} at cycle {moved[0]}"
+    called = {}
+    for code in np.unique(fine):
+        values = set(decisions[fine == code].astype(int))
+        called[int(code)] = "late" if values == {1} else "early" if values == {0} else "mixed"
+    summary = ", ".join(f"{code} {verdict}" for code, verdict in sorted(called.items()))
+    pairs = [code for code in called if called[code] == "early" and called.get(code + 1) == "late"]
+    if not pairs:
+        return False, None, None, f"no held code called early next to one called late ({summary})"
+    if len(pairs) > 1:
+        return False, None, None, f"more than one place where the detector turns ({summary})"
+    return True, pairs[0], pairs[0] + 1, f"early at fine {pairs[0]} and late at fine {pairs[0] + 1} ({summary})"
+
+
+def arrival(fine, codes):
+    """The first cycle whose fine code is one of the dither's codes and at most one code from the
+    cycle before it, where the loop reaches its dither in the 1 LSB gear rather than passing it by a
+    4 LSB step."""
+    fine = _vector(fine, "fine codes")
+    at = [k for k in range(1, fine.size) if int(fine[k]) in codes and abs(fine[k] - fine[k - 1]) <= 1]
+    if not at:
+        raise MeasureError(f"the run never reaches fine {', '.join(map(str, codes))} in the 1 LSB gear")
+    return int(at[0])
 
 
 def cycle_windows(edges, period):

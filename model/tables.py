@@ -21,12 +21,18 @@ CELLS = 4
 DETECTOR = {"tt": (-0.020e-12, 0.40), "ss": (-0.021e-12, 0.48), "ff": (-0.024e-12, 0.37)}
 DETECTOR_WINDOW = 0.1e-12
 
-# Cell 1 is tabled. Its edges start from the source's breakpoint at the same moment of every
-# period, so the solver's 2.5 ps step meets them alike at every code. Cell 2 starts wherever cell 1
-# ends, its edges fall on another part of the step at each code, and at ff its delays scattered by
-# about 1 ps either way (doc/notes/tables-time-step.md).
-TABLED_CELL = 1
+# Cell 2 is tabled: it is driven by a cell, as three of the loop's four cells are, and its edges
+# fall wherever the cell before it ends, as theirs do. At the cell bench's 2.5 ps step that made its
+# ff delays scatter by about 1 ps from code to code, and cell 1, whose edges start from the source's
+# breakpoint, was tabled instead. At the 2 ps step cell 2's fine steps stay within 0.56 to 1.27 of
+# each table's mean LSB at every corner, and it puts the lock within 0.5 LSB of the transistor
+# loop's, against 1.3 LSB at ff for cell 1 (doc/notes/tables-time-step.md).
+TABLED_CELL = 2
 CELL_AGREEMENT = 3e-12
+# Largest time step of the table runs: the loop bench's 2 ps, so that the tables and the transistor
+# loop carry the same step error. At the cell bench's 2.5 ps the tabled cells were 0.5 to 2.0 ps
+# slower each than at 2 ps (doc/notes/tables-time-step.md).
+TABLE_MAX_STEP = 2e-12
 
 # Fine steps are judged over 8 codes, because the fine stage's own bit weights make the fall step
 # of 4 codes from fine 12 to 16 as short as 0.2 of the mean LSB.
@@ -444,8 +450,9 @@ Xpd0 tap0 tap2 vddc late0 vddc vss pd
 * other tap loads
 {chr(10).join(loads)}
 
+.save {' '.join(f'v({net})' for net in saved)}
 .options method=trap {cell_bench.SOLVER_OPTIONS}
-.tran 1p {stop:.4e} 0 {cell_bench.MAX_STEP:.3e} uic
+.tran 1p {stop:.4e} 0 {TABLE_MAX_STEP:.3e} uic
 .control
 set wr_singlescale
 set wr_vecnames

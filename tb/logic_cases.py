@@ -262,6 +262,13 @@ async def calibration_cases(bench):
     bench.check(status is not None and status & 0b1000 and not status & 0b10000 and step == DEFAULT_STEP,
                 f"{name}: calibration failed in STATUS, default step kept (STATUS {status}, STEP {step})")
 
+    # Steps of 8 LSB at fine 64 stay under 12 LSB at the low fine codes where calibration measures,
+    # which the 10 LSB case above does not (it reads 12 LSB there and accepts)
+    name = "calibration with 8 LSB steps, 2.0 GHz"
+    cycles, status, step = await bench.lock_from_reset(name, 2.0e9, scaled_steps(bench.tables, 8.0), True)
+    bench.check(status is not None and status & 0b1000 and not status & 0b10000 and step == DEFAULT_STEP,
+                f"{name}: calibration failed in STATUS, default step kept (STATUS {status}, STEP {step})")
+
     # A line that reaches one period at coarse 0 cannot step below it
     name = "calibration at coarse 0, 2.0 GHz"
     tables = copy.deepcopy(bench.tables)
@@ -525,8 +532,8 @@ async def logic_bench(dut):
             crashed.append(getattr(case, "__name__", "case"))
             bench.check(False, f"{crashed[-1]}: crashed\n{traceback.format_exc()}")
             await bench.loop.halt()
-    bench.check(not bench.loop.unknown, f"{config['group']} cases: no unknown logic output at any clk_logic edge "
-                f"({len(bench.loop.unknown)} edges)")
+    bench.check(not bench.loop.unknown and bench.loop.rows, f"{config['group']} cases: no unknown logic output at "
+                f"any clk_logic edge ({len(bench.loop.unknown)} of {len(bench.loop.rows)} edges read had one)")
     result = {"checks": bench.checks, "window_misses": bench.window_misses + bench.model.window_misses,
               "crashed": crashed, "complete": True}
     Path(config["result"]).write_text(json.dumps(result, indent=1) + "\n")

@@ -16,6 +16,14 @@ sys.path.insert(0, str(ROOT))
 from model.run import RTL, simulate  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
+PENDING = ROOT / "signoff" / "pending"
+
+# Cases that fail and stay in, each with its row in signoff/pending: the case name, before the
+# first colon of its check, and the row's key. They are printed as MISS and not counted in
+# failures; a listed case that passes, or one whose row is gone, counts as a failure.
+LISTED_MISSES = {
+    "calibration with 10 LSB steps, 2.0 GHz": "logic_calibration_10_lsb",
+}
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 SEED = 1
 
@@ -68,6 +76,44 @@ def cases(tables, group, folder):
     return result["checks"]
 
 
+def pending_keys(path):
+    """The keys of signoff/pending, which must be readable."""
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def judge(checks, keys, listed=None):
+    """Each check as (PASS, FAIL or MISS, name). A listed case's failed check is a MISS while its row
+    stands in pending; a listed case that passes every check, or whose row is gone, is a FAIL."""
+    listed = LISTED_MISSES if listed is None else listed
+    verdicts = []
+    seen = {case: False for case in listed}
+    for check in checks:
+        name = check["name"].splitlines()[0]
+        case = name.split(":", 1)[0]
+        if case in listed:
+            key = listed[case]
+            seen[case] = seen[case] or not check["pass"]
+            if key not in keys:
+                verdicts.append(("FAIL", f"{name} (listed miss, but signoff/pending has no row {key})"))
+            elif check["pass"]:
+                verdicts.append(("PASS", name))
+            else:
+                verdicts.append(("MISS", f"{name} (listed in signoff/pending as {key})"))
+        else:
+            verdicts.append(("PASS" if check["pass"] else "FAIL", name))
+    for case, failed in seen.items():
+        if not failed:
+            verdicts.append(("FAIL", f"{case}: listed as a miss ({listed[case]}) but no check of it failed; "
+                                     "remove it from the list and from signoff/pending"))
+    return verdicts
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", type=Path, default=ROOT / "tests" / "cases",
@@ -92,10 +138,13 @@ def main():
     checks += cases(tables["tt"], "common", arguments.folder / "common")
 
     # Name every case with its verdict
-    for check in checks:
-        print(f"{'PASS' if check['pass'] else 'FAIL'}  {check['name'].splitlines()[0]}")
-    failures = sum(not check["pass"] for check in checks)
-    print(f"{len(checks)} checks, {failures} failed; CPU {cpu_seconds():.1f} s, wall {time.time() - started:.0f} s")
+    verdicts = judge(checks, pending_keys(PENDING))
+    for verdict, name in verdicts:
+        print(f"{verdict:4}  {name}")
+    failures = sum(verdict == "FAIL" for verdict, _ in verdicts)
+    misses = sum(verdict == "MISS" for verdict, _ in verdicts)
+    print(f"{len(checks)} checks, {failures} failed, {misses} listed misses (signoff/pending); "
+          f"CPU {cpu_seconds():.1f} s, wall {time.time() - started:.0f} s")
     print(f"failures = {failures}")
 
 

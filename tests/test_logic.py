@@ -129,3 +129,41 @@ def test_logic_bench_fails_on_a_crashed_simulator(tmp_path):
     done = run_bench(tmp_path, tmp_path / "bench", fake_vvp(tmp_path / "bin"))
     assert done.returncode != 0
     assert "failures =" not in done.stdout
+
+
+def logic_bench_module():
+    sys.path.insert(0, str(ROOT / "tb"))
+    try:
+        import run_logic
+    finally:
+        sys.path.remove(str(ROOT / "tb"))
+    return run_logic
+
+
+def test_listed_miss_is_not_a_failure_while_its_row_stands():
+    judge = logic_bench_module().judge
+    listed = {"case a": "row_a"}
+    checks = [{"name": "case a: first", "pass": False}, {"name": "case b: other", "pass": False},
+              {"name": "case a: second", "pass": True}]
+    verdicts = judge(checks, {"row_a"}, listed)
+    assert [verdict for verdict, _ in verdicts] == ["MISS", "FAIL", "PASS"]
+    # The same checks in the other order give the same verdicts, check by check
+    verdicts = judge(list(reversed(checks)), {"row_a"}, listed)
+    assert [verdict for verdict, _ in verdicts] == ["PASS", "FAIL", "MISS"]
+
+
+def test_listed_miss_fails_without_its_row_or_when_it_passes():
+    judge = logic_bench_module().judge
+    listed = {"case a": "row_a"}
+    verdicts = judge([{"name": "case a: first", "pass": False}], {"other"}, listed)
+    assert [verdict for verdict, _ in verdicts] == ["FAIL"]
+    verdicts = judge([{"name": "case a: first", "pass": True}], {"row_a"}, listed)
+    assert [verdict for verdict, _ in verdicts] == ["PASS", "FAIL"]
+
+
+def test_pending_keys_need_the_file(tmp_path):
+    module = logic_bench_module()
+    (tmp_path / "pending").write_text("# comment\n\nrow_a   reason one\nname:spec:item   reason two\n")
+    assert module.pending_keys(tmp_path / "pending") == {"row_a", "name:spec:item"}
+    with pytest.raises(module.BenchError):
+        module.pending_keys(tmp_path / "missing")

@@ -8,11 +8,14 @@ from model.loop import (
     code_at,
     code_errors,
     detector_threshold,
-    dither_share,
+    dither_codes,
     first_late_code,
+    arrival,
+    cycle_decisions,
     held_code,
-    judge_held,
+    judge_bracket,
     judge_lock,
+    pair_share,
     line_errors,
     measures,
     ngspice_usage,
@@ -259,6 +262,27 @@ def test_trajectory_reads_codes_after_each_edge():
     assert found[0] == pytest.approx(edges[0], abs=1 * PS)
 
 
+def test_trajectory_counts_the_gate_opening_while_the_clock_is_high():
+    time = grid(60 * PERIOD, 2 * PS)
+    logic = clock(time, 4 * PERIOD, 20 * PS, 8 * PERIOD)
+    rises = 4 * PERIOD + np.arange(7) * 8 * PERIOD + 10 * PS
+    waves = {"v(clk_logic)": logic}
+    # the gate opens 2 periods after a rise, while clk_logic is high: that is the first edge
+    after = rises[0] + 2 * PERIOD
+    codes = [40, 44, 48, 48, 47]
+    issued = np.concatenate(([after], rises[1:]))
+    for bit, wave in enumerate(bus_waves(time, codes, issued + 50 * PS, 7)):
+        waves[f"v(f{bit})"] = wave
+    waves.update({f"v(c{bit})": np.zeros(time.size) for bit in range(5)})
+    found, _, fine_codes = trajectory(time, waves, PERIOD, VDD, after, 60 * PERIOD)
+    assert found[0] == pytest.approx(after)
+    assert list(fine_codes[:5]) == codes
+    # opened while the clock is low, the first edge is the next rise
+    after = rises[0] + 6 * PERIOD
+    found, _, _ = trajectory(time, waves, PERIOD, VDD, after, 60 * PERIOD)
+    assert found[0] == pytest.approx(rises[1], abs=1 * PS)
+
+
 def test_trajectory_rejects_missing_bit():
     time = grid(60 * PERIOD, 2 * PS)
     waves = {"v(clk_logic)": clock(time, 4 * PERIOD, 20 * PS, 8 * PERIOD)}
@@ -306,6 +330,15 @@ def test_judge_lock_settled_dither():
     assert first == len(fine) - 8
 
 
+def test_judge_lock_judges_the_codes_of_the_window_alone():
+    # the loop comes down from 71 into the last two periods, which hold 69 and 70
+    fine = [65, 69, 73, 73, 72, 72, 71, 71, 70, 70, 69, 69, 70, 70, 69, 69]
+    locked, first, reason = judge_lock([3] * len(fine), fine)
+    assert locked and first == 8, reason
+    # one cycle later the window would take 71 in, and fail
+    assert not judge_lock([3] * (len(fine) - 1), fine[:-1])[0]
+
+
 @pytest.mark.parametrize("moved_at", [1, 10, 18])
 def test_judge_lock_any_coarse_move_fails(moved_at):
     fine = [42, 46, 50, 50, 49, 49, 48, 48, 47, 47, 48, 48, 47, 47, 48, 48, 47, 47, 48]
@@ -332,6 +365,22 @@ def test_judge_lock_three_codes_fail_either_way():
     down = [47, 48, 48, 47, 47, 48, 48, 47, 47, 46, 47, 47, 48]
     assert not judge_lock([5] * len(up), up)[0]
     assert not judge_lock([5] * len(down), down)[0]
+
+
+def test_judge_lock_three_codes_about_an_undecided_middle():
+    # the middle code 48 is called both ways, 47 early and 49 late: lock about 48
+    fine = [44, 48, 48, 49, 49, 48, 48, 47, 47, 48, 48, 49, 49]
+    late = [0, 0, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 1]
+    locked, _, reason = judge_lock([5] * len(fine), fine, late=late)
+    assert locked and "48" in reason
+    # the same codes with 48 called one way only, or an outer code called towards the outside, fail
+    assert not judge_lock([5] * len(fine), fine, late=[0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1])[0]
+    assert not judge_lock([5] * len(fine), fine, late=[0, 0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 1])[0]
+    # and a garbled decision list raises
+    with pytest.raises(MeasureError):
+        judge_lock([5] * len(fine), fine, late=late[:-1])
+    with pytest.raises(MeasureError):
+        judge_lock([5] * len(fine), fine, late=[2] * len(fine))
 
 
 @pytest.mark.parametrize("coarse, fine, periods", [([5] * 8, [47] * 8, 2), ([5] * 9, [47] * 10, 2),
@@ -412,7 +461,7 @@ def test_measures_needs_names():
         measures(POWER_LOG, [])
 
 
-# held_code, judge_held and dither_share
+# held_code, cycle_decisions, judge_bracket, arrival, dither_codes and pair_share
 
 def held_waves(cell, late_level, stop=24 * PERIOD, first=20 * PS):
     time = grid(stop)
@@ -474,39 +523,72 @@ def test_held_code_rejects_missing_or_dead_nets():
         held_code(time, waves, PERIOD, VDD, 10 * PERIOD)
 
 
-def held(decisions, periods=1.0, error=0.0):
-    return {"error": error, "edges": 10, "periods": periods, "decisions": decisions}
+def test_cycle_decisions_read_the_next_clock_edge():
+    time, waves = held_waves(100 * PS, 0.0, stop=40 * PERIOD)
+    rises = np.array([3, 11, 19, 27]) * PERIOD + 25 * PS
+    # late goes high between the clk_logic rises at 11 and 19 periods
+    late = np.where(time < 15 * PERIOD, 0.0, VDD)
+    assert cycle_decisions(time, late, waves["v(clk_logic)"], rises[:3], VDD) == [0, 1, 1]
+    late = np.where(time < 15 * PERIOD, VDD, 0.0)
+    assert cycle_decisions(time, late, waves["v(clk_logic)"], rises[:3], VDD) == [1, 0, 0]
 
 
-def test_judge_held_early_then_late():
-    assert judge_held(held([0, 0]), held([1]))[0]
+def test_cycle_decisions_reject_an_undecided_output_or_a_missing_edge():
+    time, waves = held_waves(100 * PS, 0.0, stop=40 * PERIOD)
+    rises = np.array([3, 11, 19]) * PERIOD + 25 * PS
+    with pytest.raises(MeasureError, match="between levels"):
+        cycle_decisions(time, np.full(time.size, VDD / 2), waves["v(clk_logic)"], rises, VDD)
+    with pytest.raises(MeasureError, match="no clk_logic rise"):
+        cycle_decisions(time, np.zeros(time.size), waves["v(clk_logic)"], np.array([35 * PERIOD + 25 * PS]), VDD)
 
 
-@pytest.mark.parametrize("lower, upper", [(held([0]), held([0])), (held([1]), held([1])),
-                                          (held([1]), held([0])), (held([0, 1]), held([1])),
-                                          (held([0]), held([1, 0]))])
-def test_judge_held_needs_early_below_and_late_above(lower, upper):
-    assert not judge_held(lower, upper)[0]
+def test_judge_bracket_finds_the_turn_from_either_side():
+    # from below: early at 65 and 69, late at 73, 72 and 71 and 70, then early at 69
+    coarse = [3] * 12
+    fine = [65, 69, 73, 73, 72, 72, 71, 71, 70, 70, 69, 69]
+    late = [0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0]
+    assert judge_bracket(coarse, fine, late)[:3] == (True, 69, 70)
+    # from above, with the codes mirrored
+    fine = [75, 71, 67, 67, 68, 68, 69, 69, 70, 70]
+    late = [1, 1, 0, 0, 0, 0, 0, 0, 1, 1]
+    assert judge_bracket([3] * 10, fine, late)[:3] == (True, 69, 70)
 
 
-@pytest.mark.parametrize("lower, upper", [(held([0], periods=1.9), held([1])), (held([0]), held([1], periods=0.4))])
-def test_judge_held_needs_one_period_at_both_codes(lower, upper):
-    locked, reason = judge_held(lower, upper)
-    assert not locked and "periods" in reason
+@pytest.mark.parametrize("fine, late", [([65, 69, 73, 73], [0, 0, 0, 0]), ([65, 69, 73, 73], [1, 1, 1, 1]),
+                                        ([69, 70, 69, 70], [0, 1, 1, 1]), ([69, 71, 71], [0, 1, 1]),
+                                        ([68, 69, 70, 71], [0, 1, 0, 1])])
+def test_judge_bracket_needs_early_next_to_late(fine, late):
+    assert not judge_bracket([3] * len(fine), fine, late)[0]
 
 
-def test_judge_held_rejects_no_decision():
+def test_judge_bracket_fails_on_a_coarse_move_or_garbled_input():
+    assert not judge_bracket([3, 3, 4, 4], [69, 70, 69, 70], [0, 1, 0, 1])[0]
     with pytest.raises(MeasureError):
-        judge_held(held([]), held([1]))
-
-
-def test_dither_share_counts_the_upper_code():
-    assert dither_share([40, 44, 47, 47, 48, 48, 47, 47, 48, 48], 2) == (47, 48, 0.5)
-    assert dither_share([40, 47, 48, 48, 48, 47], 1) == (47, 48, 0.6)
-    assert dither_share([40, 48, 47, 47, 47, 48], 1) == (47, 48, 0.4)
-
-
-@pytest.mark.parametrize("fine, first", [([40, 46, 47, 48], 1), ([47, 47, 47], 0), ([47, 48], 2)])
-def test_dither_share_rejects_no_dither(fine, first):
+        judge_bracket([3, 3], [69, 70], [0, 1, 1])
     with pytest.raises(MeasureError):
-        dither_share(fine, first)
+        judge_bracket([3, 3], [69, 70], [0, 2])
+
+
+def test_arrival_is_the_first_cycle_at_a_dither_code_in_the_fine_gear():
+    # 69 at cycle 1 is passed by a 4 LSB step; the loop comes down to 70 at cycle 8
+    fine = [65, 69, 73, 73, 72, 72, 71, 71, 70, 70, 71]
+    assert arrival(fine, [69, 70]) == 8
+    # from above, arriving at the upper code first
+    assert arrival([75, 71, 67, 67, 68, 68, 69, 69, 70], [69, 70]) == 6
+    with pytest.raises(MeasureError):
+        arrival([65, 69, 73, 73], [69, 70])
+
+
+def test_dither_codes_and_pair_share():
+    assert dither_codes([40, 44, 47, 47, 48, 48, 47, 47, 48, 48], 2) == [47, 48]
+    assert dither_codes([40, 47, 48, 49, 48, 47], 1) == [47, 48, 49]
+    assert pair_share([40, 47, 48, 48, 48, 47], 1, 47, 48) == 0.6
+    assert pair_share([40, 48, 47, 47, 47, 48], 1, 47, 48) == 0.4
+    assert pair_share([40, 48, 49, 49, 48], 1, 47, 48) is None
+
+
+@pytest.mark.parametrize("fine, first", [([40, 45, 47, 48], 1), ([47, 47, 47], 0), ([47, 48], 2),
+                                         ([47, 50, 47], 0)])
+def test_dither_codes_rejects_no_dither(fine, first):
+    with pytest.raises(MeasureError):
+        dither_codes(fine, first)

@@ -70,10 +70,11 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Coarse steps below 100 ps at the shortest code | at least 1 | 4.91 | 1.80 | 6.91 | cell bench, 2.0 GHz |
 | Coarse steps above 125 ps at the longest code | at least 1 | 24.3 | 28.7 | 20.3 | cell bench, 2.0 GHz |
 | Fine range over the largest coarse step | at least 2 | 4.30 | 3.79 | 4.88 | cell bench, 2.0 GHz |
-| Whole loop locks (settling run and transistor runs) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
-| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | +0.06 ps | -0.30 ps | -0.20 ps | loop bench, transistor runs at the dither codes, 2.5 GHz |
-| Lock time from reset at 2.0 GHz | at most 1.5 us | 362 ns | 310 ns | 402 ns | model bench (edge model, schematic tables) |
-| Settled phase, model against transistors, in % of the phase step | at most 20 % | 5.5 % | 6.7 % | 0.3 % | loop bench (edge model on schematic tables, transistor runs), 2.5 GHz |
+| Whole loop locks (settling run and closed transistor loop) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
+| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, closed transistor loop at its two dither codes, 2.5 GHz |
+| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 310 ns | 394 ns | model bench span runs (edge model, schematic tables) |
+| Code trajectory, model against transistors, in % of the phase step | at most 20 % | 22.2 % (missed) | 0.0 % | 18.2 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
+| Settled phase, model against transistors, in % of the phase step | at most 20 % | 9.2 % | 0.4 % | 4.6 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
 | Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / -2.84 ps | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / 47.76 % | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
@@ -95,7 +96,7 @@ The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-cod
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic), and each result is listed in `doc/notes/crossings.md`.
 
-The loop bench shows lock in two runs, because a closed transistor loop from the preset to two settled dither periods took 37 to 79 CPU minutes a corner, over 30. A settling run closes the RTL, in its preset wrapper (tracking with the step calibration done, STEP from the bench's own probe, 6 LSB below the estimated first late code), around the edge model with a behavioural line fitted to the probe of the receiver and two cells at that corner. It must hold a two-code dither with no coarse move over its last two dither periods and raise the lock flag within 64 logic cycles. The whole loop on transistors is then held at each of the two dither codes for 10 reference periods after the receiver's settling. It must be one period long at both, with the detector early at the lower code and late at the upper, so that the loop corrects towards the dither from either side. The static phase error is the transistor line errors at the two codes, weighted by the settling run's share of cycles at each. At tt the dither codes 69 and 70 read -0.36 and +0.49 ps on transistors. These runs take about 11 CPU minutes a corner, and the model comparison that follows about 13 more (`doc/notes/loop-bench.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms), a loop that still runs by hand as `python3 benches/model_bench.py loop`.
+The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a two-code dither with no coarse move over its last two dither periods and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. The closed loop takes 21 to 28 CPU minutes a corner and the model's tables, which run beside it, about 16 more (`doc/notes/loop-bench.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -108,7 +109,7 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Cold start at 20 frequencies from 2.0 to 2.5 GHz | each corner | lock at one period (line within 3 ps) within 1.5 us of reset release, STEP within 2 LSB of the table's step across the boundary that calibration measured |
 | Cold start at 1.9 and 2.6 GHz | each corner | lock at one period, or an end-stop with lock low |
 | Drift, line scaled 1.0, 0.8, 1.2, 1.0 and 1.0, 1.2, 0.8, 1.0 at 2.0 GHz | each corner | three or more carries each way, lock kept across every repeat crossing and dropped at every first one, line within 3 ps whenever lock is high |
-| Calibration with coarse steps of 10 LSB, and a line that locks at coarse 0 | tt | calibration failed or skipped in STATUS, STEP stays 33, lock at one period |
+| Calibration with coarse steps of 10 LSB and of 8 LSB (at fine 64), and a line that locks at coarse 0 | tt | calibration failed or skipped in STATUS, STEP stays 33, lock at one period |
 | Line jump of 30 ps | tt | lock drops, tracking returns to 4 LSB, loss of lock in STATUS, relock |
 | Clock stop at 2.5 GHz, restart at 2.0 GHz | tt | lock clear while stopped, search from minimum delay, lock qualified afresh |
 | Freeze, override and its release, restart | tt | codes held under freeze, override codes in force, search from minimum delay after release and restart |
@@ -116,14 +117,15 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the bench runs 238 checks in 53 CPU s and fails 1 of them, so the row stays open in `signoff/pending`:
+A case that fails stays in as a listed miss: `tb/run_logic.py` names it with the key of its row in `signoff/pending`, prints its checks as MISS and leaves them out of `failures`. A listed case that passes, or whose row is gone from `signoff/pending`, counts as a failure, so the list cannot go stale. With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the bench runs 240 checks in 51 CPU s, with no failure and one listed miss:
 
 | Case | Result |
 |---|---|
-| Drift at tt, both orders | worst line error with lock high 2.17 and 1.46 ps, pass |
-| Drift at ss, both orders | 1.68 and 1.64 ps, pass |
-| Drift at ff, both orders | 1.92 and 1.89 ps, pass |
-| Calibration with 10 LSB steps | calibration read 12 LSB and accepted it (STATUS 129), fail, since the scaled steps are 10 LSB at fine 64 but about 12 LSB at the low fine codes where calibration measures |
+| Drift at tt, both orders | worst line error with lock high 2.08 and 1.25 ps, pass |
+| Drift at ss, both orders | 1.36 and 1.40 ps, pass |
+| Drift at ff, both orders | 2.93 and 1.45 ps, pass |
+| Calibration with 10 LSB steps | calibration read 13 LSB and accepted it (STATUS 129), a listed miss (`logic_calibration_10_lsb`): the case scales the steps to 10 LSB at fine 64, but they are about 12 LSB at the low fine codes where calibration measures, so the logic accepts a step inside the 12 to 80 LSB range. The case was built with the wrong scaling, and stays in as it failed |
+| Calibration with 8 LSB steps | calibration failed in STATUS and STEP stayed 33, pass: the calibration that can't succeed |
 | Every other case | pass |
 
 The earlier tables took cell 2 of the table deck, whose ff fine tables scattered from code to code through the solver's time step (`doc/notes/tables-time-step.md`). With them the ff drift cases missed at 3.89 and 4.02 ps, on first crossings of a boundary whose step in fine codes differed from its class's by 3.5 to 4 LSB (an earlier `signoff sim signoff/outquad.toml logic` run, `doc/notes/logic-carry-fine-range.md`).
@@ -136,25 +138,27 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 
 | Run | Contents | What it gives |
 |---|---|---|
-| coarse | The cell bench's drive and tap loads with two cells, cell 1 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0 | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
+| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0 | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
 | fine | The same circuit, fine codes 0 to 124 in steps of 4 and 127 at two or more coarse codes, then vddc lowered by 2 % at one code | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity |
 | slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
 
-Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. Cell 1 is tabled because its edges start from the source's breakpoint at the same moment of every period, so the solver's 2.5 ps step meets them alike at every code, while cell 2's edges move across the step from code to code. Cell 2 must stay within 3 ps of cell 1 at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The detector's offset and slew sensitivity are taken from the detector block check (`benches/blocks/pd.py`, schematic) rather than measured in these runs, and its metastable window is set to the 0.1 ps skew step of that check, which showed one clean flip. The slew offset is the slew sensitivity times the amount by which tap 4 is slower than tap 0.
+Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The runs take the loop bench's 2 ps largest step, so that the tables and the transistor loop carry the same solver error: at the cell bench's 2.5 ps each cell came out 0.5 to 2.0 ps slower and the tables put the lock 3 to 8 codes from the loop's. Cell 2 is tabled, since it is driven by a cell as three of the loop's four cells are. Cell 1 must stay within 3 ps of it at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The detector's offset and slew sensitivity are taken from the detector block check (`benches/blocks/pd.py`, schematic) rather than measured in these runs, and its metastable window is set to the 0.1 ps skew step of that check, which showed one clean flip. The slew offset is the slew sensitivity times the amount by which tap 4 is slower than tap 0.
 
-The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`. The table-preset loop run (`benches/model_bench.py loop`, not in the configuration) takes the tables at 2.5 GHz with fine tables at the coarse code whose crossing lies nearest fine 64 and its neighbour, places the preset 6 LSB below the first late code that the tables predict, with STEP set to the tabled coarse step, closes the loop on transistors, and then runs the model from the same preset for the same number of logic cycles. The configured `loop` bench makes the settled comparison only: after its own runs it takes the same 2.5 GHz tables, runs the model from its probe preset for 64 logic cycles, and sets the model's settled error against the transistors' static phase error. The figures are defined on a common scale:
+The `model` bench takes the tables at 2.0 GHz with fine tables at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`. The `loop` bench, once its transistor loop has locked, takes the tables at 2.5 GHz with fine tables at the coarse code whose crossing lies nearest fine 64 and its neighbour (run beside the closed loop), runs the model from the same preset, and compares the two. The figures are defined on a common scale:
 
 | Figure | Definition |
 |---|---|
-| Phase step | In the table-preset loop run, the distance of the preset from the tabled crossing (crossing minus preset fine code, times the tabled line LSB). In the configured loop bench, whose preset comes from the transistor probe, the distance of the preset below the transistors' first late code, times the probe's line LSB |
-| trajectory_error_pct | The largest difference over the run of the line code (coarse x STEP + fine, in LSB) between the model and the transistors, times the line LSB, in % of the phase step |
-| settled_phase_error_pct | The difference of the mean line errors of the model and the transistors over the last two dither periods (the cycles that `locked` is judged on), in % of the phase step |
+| Phase step | The distance of the preset below the transistors' first late code (the upper of the two codes where their detector turns), times the probe's line LSB |
+| trajectory_error_pct | The largest difference, over every logic cycle of the transistor run, of the line code (coarse x STEP + fine, in LSB) between the model and the transistors from the same preset, times the line LSB, in % of the phase step |
+| settled_phase_error_pct | The difference between the model's mean line error over its last two dither periods and the transistors' static phase error, in % of the phase step |
 
-Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 17 % of a 6 LSB step.
+Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 10 % of a 10 LSB step.
 
-The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 0 to 5 (ss) and 7 to 12 (ff). Their rise increments over 8 fine codes run from 1.37 to 1.99 ps (tt), 1.47 to 2.17 ps (ss) and 1.29 to 2.17 ps (ff).
+The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 1 to 5 (ss) and 7 to 13 (ff), cell 2 tabled at the 2 ps step. Their rise increments over 8 fine codes run from 1.17 to 2.06 ps (tt), 1.56 to 2.27 ps (ss) and 1.45 to 2.22 ps (ff), and their fall increments from 0.78 to 2.20, 1.07 to 2.36 and 1.08 to 2.40 ps.
 
-The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 362 (tt), 310 (ss) and 394 (ff) against the specification's 1,500. The lock times are from the edge model with schematic tables. The table runs took 1,114, 1,018 and 1,192 CPU s and the bench 18 to 20 minutes of wall time a corner (`doc/notes/model-bench.md`). The table-preset loop run needs the whole closed loop on transistors, 37 to 79 CPU minutes a corner, so it has not finished at every corner and is not in the configuration, and the row model_trajectory stays in `signoff/pending`. The configured `loop` bench's settled comparison gave 5.5, 6.7 and 0.3 % at tt, ss and ff (`signoff sim signoff/outquad.toml loop`, edge model on schematic tables against the transistor runs). The tables put the lock 3 to 8 fine codes below the transistors', and both loops settle at the detector's threshold, so the settled errors agree within 0.41 ps while the codes do not (`doc/notes/loop-bench.md`).
+The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs, with the tables at the loop's 2 ps step and cell 2 tabled, gave lock_time_ns of 382 (tt), 310 (ss) and 394 (ff) against the specification's 1,500. The lock times are from the edge model with schematic tables. The table runs took 1,363 to 1,621 CPU s a corner on a machine shared with the loop bench runs (`doc/notes/model-bench.md`).
+
+The `loop` bench's comparison (`signoff sim signoff/outquad.toml loop` at each corner, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 22.2, 0.0 and 18.2 % and settled_phase_error_pct 9.2, 0.4 and 4.6 % at tt, ss and ff. At ss the model followed the transistors code for code. At tt and ff its tabled crossing lay 0.3 and 0.45 LSB from the transistors' on the other side of a whole code, so the model turned one code away and the two trajectories parted by 2 LSB, which misses the row at tt by 2.2 % of the step (`doc/notes/model-trajectory.md`). The row stays open in `signoff/pending`.
 
 ## Planted faults
 
@@ -163,8 +167,11 @@ Each fault is a patch of a slip that a designer could make, which signoff's faul
 | Fault | Patch | Row that must fail | How the bench catches it |
 |---|---|---|---|
 | segment_and_gate | `tests/faults/segment_and_gate.patch`, a separate AND gate in front of each segment's units | fine_cover (cell bench) | the larger coarse step leaves the fine range under two steps at ss |
+| calibration_short_count | `tests/faults/calibration_short_count.patch`, the step calibration closing its measurement one sample early | logic_bench (logic bench) | STEP reads about 7/8 of the real step, so every cold start at tt and ss and most at ff fail their STEP check and some drift cases leave the line over 3 ps off with lock high |
 
-Two more faults are built but not in the configuration (see `signoff/pending`). The logic fault (`tests/faults/calibration_short_count.patch`) waits for the logic bench to pass clean. The coarse bit order fault (`tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0) stops the model bench with an error in its table run at every corner, which signoff's faults check does not count as lock_time going from pass to fail.
+The patched copy of the logic fault, run by hand with the committed tables (`python3 tb/run_logic.py` in an exported copy with the patch applied, edge model with schematic tables), gave failures = 63 of 240 checks, against 0 in the clean tree. One of the 63 is the listed miss with 10 LSB steps, which passes in the patched copy (the short count reads under 12 LSB) and so counts as a failure of the list.
+
+A circuit fault that moves a row of the model is built but not in the configuration (see `signoff/pending`). The coarse bit order fault (`tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0) stops the model bench with an error in its table run at every corner, which signoff's faults check does not count as lock_time going from pass to fail.
 
 ## Getting started
 

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench shows the whole loop reaching and holding lock at each corner in two runs: a settling run of the RTL against a behavioural line fitted to the corner's transistors, and short transistor runs of the whole loop held at the two codes the settling run dithers between. The transistor circuit is the receiver, four delay cells, the five-detector ring, the divider, the dummy tap loads and four spine roots with their first branch as tap loads, about 2,300 transistors. The forwarded clock is a 200 mVpp square wave with 20 ps edges through 50 ohm, the specification's minimum swing. The supplies ramp up from zero in 200 ps, because the cells and the detector latches have no unique operating point, and the receiver's bias settles for 14 reference periods before anything is measured.
+The loop bench shows the whole loop reaching and holding lock at each corner in two runs: a settling run of the RTL against a behavioural line fitted to the corner's transistors, and the whole loop closed on transistors from the same preset until it reaches its dither. The transistor circuit is the receiver, four delay cells, the five-detector ring, the divider, the dummy tap loads and four spine roots with their first branch as tap loads, about 2,300 transistors. The forwarded clock is a 200 mVpp square wave with 20 ps edges through 50 ohm, the specification's minimum swing. The supplies ramp up from zero in 200 ps, because the cells and the detector latches have no unique operating point, and the receiver's bias settles for 14 reference periods before anything is measured.
 
 ## Preset
 
@@ -22,22 +22,43 @@ The detector turns late at a line error equal to minus its offset, less its slew
 | ss | -0.021 ps | 0.48 ps/ps |
 | ff | -0.024 ps | 0.37 ps/ps |
 
-Tap 4's slew is taken as tap 2's in the probe, and the threshold is computed from the slews at coarse 4, fine 64. The preset is 6 LSB below the first late code, at the coarse code of the probe, with STEP set to the measured coarse step rounded to a whole LSB. The wrapper starts the logic in tracking with calibration done, carries enabled, the 4 LSB gear and lock low. The bench fails if the wrapper has no PRESET_STEP parameter, so that the step can never be left at its default unnoticed.
+Tap 4's slew is taken as tap 2's in the probe, and the threshold is computed from the slews at coarse 4, fine 64. The preset is 10 LSB below the first late code (6 until the runs of `doc/notes/model-trajectory.md`), at the coarse code of the probe, with STEP set to the measured coarse step rounded to a whole LSB. The wrapper starts the logic in tracking with calibration done, carries enabled, the 4 LSB gear and lock low. The bench fails if the wrapper has no PRESET_STEP parameter, so that the step can never be left at its default unnoticed.
 
-## Settling run and transistor runs
+## Settling run and closed loop
 
-A closed loop on transistors from the preset to two settled dither periods took 2,200 to 4,700 CPU s a corner (19 logic cycles, 68.8 ns, LTE-bound at a mean step near 1.7 ps), against 30 minutes. The bench therefore uses the two runs that replace it when it takes longer than that:
+A closed loop on transistors from the preset to two settled dither periods took 2,200 to 4,700 CPU s a corner (19 logic cycles, 68.8 ns, LTE-bound at a mean step near 1.7 ps), against 30 minutes. The bench therefore closes the transistor loop only for as long as it takes to reach its dither, and leaves the two dither periods and the lock flag to the settling run:
 
 | Run | Contents | What it gives |
 |---|---|---|
-| Settling run | The RTL in Icarus under cocotb, in the preset wrapper, against the edge model with a behavioural line (`model.tables.linear`): every cell a quarter of a line that grows linearly with the coarse step and fine LSB of the probe, the probe's clock to select, the detector's offset and slew offset as above. 64 logic cycles from the preset. | the codes cycle by cycle, the judgement of lock on the last two dither periods, the lock flag, the two dither codes and the share of cycles at each |
-| Transistor runs | The whole loop circuit (receiver, line, detector ring, divider, dummy loads and spine roots) with the codes held from the start at one of the two dither codes, 14 reference periods of the receiver's settling and then 10 more. The two codes run side by side. | at each code, the mean line error over the 11 tap-4 rises after the settling, the line length in periods (the sum of the four cells' delays), and the detector's output at every rising edge of clk_logic after the settling |
+| Settling run | The RTL in Icarus under cocotb, in the preset wrapper, against the edge model with a behavioural line (`model.tables.linear`): every cell a quarter of a line that grows linearly with the coarse step and fine LSB of the probe, the probe's clock to select, the detector's offset and slew offset as above. 64 logic cycles from the preset. | the codes cycle by cycle, the judgement of lock on the last two dither periods, the lock flag, the dither codes, and the cycle at which the loop first reaches one of them in the 1 LSB gear |
+| Closed loop | The whole loop circuit (receiver, line, detector ring, divider, dummy loads and spine roots) with the RTL in its preset wrapper in Icarus through d_cosim, from the same preset, 14 reference periods of the receiver's settling with the logic's clock gated off, then the settling run's arrival cycle plus three logic cycles, at most 14 | the codes cycle by cycle, the detector's decision on every code (its output at the next rising edge of clk_logic), the mean line error and line length at each code over the tap-4 rises that its cycles reach |
 
-`locked` is 1 when the settling run holds a two-code dither with no coarse move over its last two dither periods, its lock flag is high at its end, and on transistors the line is one period long at both codes and the detector calls the lower code early and the upper code late, so the loop corrects towards the dither from either side. When the detector calls both codes early (or both late), the next code up (or down) is run once more on transistors and the pair is judged again. The static phase error is the mean of the two codes' transistor line errors, weighted by the settling run's share of cycles at each, and it is printed only when `locked` is 1. The log lists the settling run cycle by cycle, each transistor run's line error, length and decisions, and the CPU time of every run. The full closed loop is still available by hand (`benches/model_bench.py loop`, not in the configuration), which the code trajectory row needs.
+Three more logic cycles cover a transistor threshold one code from the settling run's: the loop reaches that code two cycles later and the logic reads its decision at the third. The logic's clock is gated on when the settling ends, so when clk_logic is high at that moment the gate's opening is the logic's first edge, and the run allows for clk_logic first rising up to 8 periods later. The model's tables for the comparison run beside the closed loop, in a second ngspice job, and every job's CPU time is its own (reaped with wait4).
+
+`locked` is 1 when the settling run holds its dither with no coarse move over its last two dither periods and its lock flag is high at its end, and when on transistors the closed loop has no coarse move and visits two adjacent codes, the lower called early and the upper called late at every visit, with the line one period long at both, so the loop corrects towards them from either side. The settling run's dither is two adjacent codes, or three when the detector called the middle one both ways (a line error inside its metastable window), the lower one only early and the upper one only late. The static phase error is the mean of the closed loop's line errors at the two codes, weighted by the share of the settling run's judged cycles at each, or equally when those cycles do not hold both, and it is printed only when `locked` is 1. The log lists the settling run and the closed loop cycle by cycle, and the CPU time of every run.
+
+Until the runs of `doc/notes/model-trajectory.md` the bench held the transistor loop at the two dither codes for 10 reference periods each instead of closing it, which gave no trajectory. Those runs' figures follow.
 
 ## Results
 
-From `signoff sim signoff/outquad.toml loop --corner tt`, `--corner ss` and `--corner ff`, 2.5 GHz, 200 mVpp, schematic. The settling run is the edge model with a behavioural line and the RTL. The line errors and the static phase error are from the transistor runs.
+From `signoff sim signoff/outquad.toml loop --corner tt`, `--corner ss` and `--corner ff`, 2.5 GHz, 200 mVpp, schematic, with the closed loop and a 10 LSB preset. The settling run is the edge model with a behavioural line and the RTL. The line errors and the static phase error are from the closed transistor loop.
+
+| Item | tt | ss | ff |
+|---|---|---|---|
+| Preset | coarse 3, fine 61, STEP 26 | coarse 0, fine 55, STEP 31 | coarse 6, fine 48, STEP 20 |
+| Settling run: dither codes, lock flag at cycle 63 | 69 and 70, high | 64 and 65, high | 57 and 58, high |
+| Closed loop: logic cycles, codes | 12: 61, 65, 69, 73, 73, 72, 72, 71, 71, 70, 70, 69 | 10: 55, 59, 63, 67, 67, 66, 66, 65, 65, 64 | 10: 48, 52, 56, 60, 60, 59, 59, 58, 58, 59 |
+| Closed loop: early and late codes | 69 early, 70 late | 64 early, 65 late | 58 early, 59 late |
+| Closed loop: line errors at those codes | -1.166, +0.167 ps | -0.838, +0.280 ps | -0.350, +0.830 ps |
+| Line length at both codes | 0.997, 1.000 periods | 0.998, 1.001 periods | 0.999, 1.002 periods |
+| locked | 1 | 1 | 1 |
+| Static phase error | -0.500 ps | -0.279 ps | +0.240 ps |
+
+At tt the settling run's judged cycles hold 69 and 70 after a three-code stretch, since its behavioural line puts code 70 inside the detector's metastable window (line error +0.002 ps). At ff the transistors turn one code above the settling run (58/59 against 57/58), inside the three cycles the closed loop runs past the settling run's arrival.
+
+## Results with the held runs
+
+From `signoff sim signoff/outquad.toml loop --corner tt`, `--corner ss` and `--corner ff`, 2.5 GHz, 200 mVpp, schematic, with the held runs and a 6 LSB preset. The settling run is the edge model with a behavioural line and the RTL. The line errors and the static phase error are from the transistor runs.
 
 | Item | tt | ss | ff |
 |---|---|---|---|
@@ -54,11 +75,11 @@ At every corner the transistor detector flipped between the two codes where the 
 
 ## Model comparison
 
-When the loop has locked, the bench takes the model's delay tables at the corner and 2.5 GHz (`model.tables.make`, preset mode: the coarse table, fine tables every 4 codes at the two coarse codes around the tabled lock, and the receiver's slew run), runs the RTL from the same preset through the edge model on those tables for 64 logic cycles, and prints `settled_phase_error_pct`: the difference between the model's mean line error over its last two dither periods and the transistors' static phase error, in % of the phase step. The phase step is the one the transistors see, the preset's distance below their first late code (the upper dither code) times the probe's line LSB. A failure of this part is logged and leaves the row without a figure, and so failed, while the lock figures above it stand.
+When the loop has locked, the bench takes the model's delay tables at the corner and 2.5 GHz (`model.tables.make`, preset mode: the coarse table, fine tables every 4 codes at the two coarse codes around the tabled lock, and the receiver's slew run, beside the closed loop), runs the RTL from the same preset through the edge model on those tables for 64 logic cycles, and prints `trajectory_error_pct`, the largest difference of the code over the closed loop's cycles, and `settled_phase_error_pct`: the difference between the model's mean line error over its last two dither periods and the transistors' static phase error, in % of the phase step. The phase step is the one the transistors see, the preset's distance below their first late code (the upper dither code) times the probe's line LSB. A failure of this part is logged and leaves the row without a figure, and so failed, while the lock figures above it stand.
 
 The step was first taken from the tables, as the preset's distance below the tabled crossing. With the tables from cell 2 that gave 7.3, 4.8 and 11.8 % at tt, ss and ff. Once the tables took cell 1 (`doc/notes/tables-time-step.md`), the tabled crossing moved to 0.25 LSB above the probe's preset at tt and 2.2 LSB below it at ff, so the tabled step was 0.23 ps at tt (113 % for settled errors 0.26 ps apart) and negative at ff, where the bench stopped the comparison. The preset comes from the transistors' probe, not from the tables, so the step is now the transistors' own.
 
-From the runs `signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff` with the cell 1 tables (2.5 GHz, schematic tables and transistors, edge model). The percentages were computed from those runs' tables and logs with the present definition:
+The closed loop's runs above gave trajectory_error_pct 22.2, 0.0 and 18.2 % and settled_phase_error_pct 9.2, 0.4 and 4.6 % at tt, ss and ff, with the tables at the loop's 2 ps step and cell 2 tabled (`doc/notes/model-trajectory.md`). Before, with the held runs and the tables at 2.5 ps from cell 1 (`signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff`, 2.5 GHz, schematic tables and transistors, edge model), the settled comparison alone gave:
 
 | Item | tt | ss | ff |
 |---|---|---|---|
@@ -69,9 +90,11 @@ From the runs `signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff`
 | Settled line error, model and transistors | +0.319, +0.062 ps | +0.101, -0.303 ps | -0.215, -0.200 ps |
 | settled_phase_error_pct | 5.5 % | 6.7 % | 0.3 % |
 
-Both loops settle at the detector's threshold, so their settled errors agree within 0.41 ps. The tables put that threshold 3 to 8 fine codes below the transistors' at the same coarse code, which means the tabled line is 3 to 8 ps longer than the loop's at the lock. That offset is why the code trajectory cannot agree within 20 % of the phase step until the tables and the loop agree on the line (`signoff/pending`).
+Both loops settle at the detector's threshold, so their settled errors agree within 0.41 ps. The tables put that threshold 3 to 8 fine codes below the transistors' at the same coarse code, which means the tabled line is 3 to 8 ps longer than the loop's at the lock. That offset came from the tables' 2.5 ps time step (`doc/notes/tables-time-step.md`).
 
 ## CPU time
+
+The closed loop's CPU times are in `doc/notes/model-trajectory.md`. With the held runs the bench took:
 
 | Corner | Probe | Transistor runs, lower and upper code | Tables (coarse, fine, slew) | Model runs | Total | Wall |
 |---|---|---|---|---|---|---|

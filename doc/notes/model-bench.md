@@ -53,3 +53,19 @@ Every lock time is well inside the specification's 1.5 us. The fine run holds 10
 The earlier span runs tabled cell 2 and gave lock times of 346 (tt), 298 (ss) and 418 ns (ff), with rise increments from 1.17 to 2.25 ps at tt, 1.41 to 2.27 ps at ss and 0.27 to 2.83 ps at ff. The ff scatter came from the solver's step on cell 2's edges, and the cause and its fix are described in `doc/notes/tables-time-step.md`.
 
 The model bench as the configuration runs it, without `OUTQUAD_TABLES_OUT`, takes fine tables in steps of 4 codes at the search's two codes. With cell 1 tabled it was run at tt and ff (`signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/tables/search_tt`, and `search_ff`). It gave lock_time_ns of 362 (tt) and 402 (ff) from the edge model with schematic tables, fine steps over 8 codes of 0.64 to 1.19 (tt) and 0.60 to 1.22 (ff) of each table's mean LSB, 845 and 896 CPU s of table runs, and 14.1 and 15.0 minutes of wall time. The ss corner was not run this way.
+
+## Span runs at the 2 ps step, cell 2 tabled
+
+The committed tables were made again once the table runs took the loop's 2 ps step and cell 2 (`doc/notes/tables-time-step.md`, `doc/notes/model-trajectory.md`), by the same span command at each corner (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1`, and ss and ff), on a machine that ran the three loop bench runs at the same time:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_ns (model) | 382 | 310 | 394 |
+| STEP after calibration | 28 | 34 | 23 |
+| Fine tables at coarse | 4 to 9 | 1 to 5 | 7 to 13 |
+| Table CPU in all | 1,575 s | 1,363 s | 1,621 s |
+| Cell 1 against cell 2, largest difference | 0.81 ps | 0.51 ps | 1.04 ps |
+| Rise increments over 8 fine codes | 1.17 to 2.06 ps | 1.56 to 2.27 ps | 1.45 to 2.22 ps |
+| Fall increments over 8 fine codes | 0.78 to 2.20 ps | 1.07 to 2.36 ps | 1.08 to 2.40 ps |
+
+With these tables the logic bench (`signoff sim signoff/outquad.toml logic`) passes every check but its listed miss, with the ff drift cases' worst line errors at 2.93 and 1.45 ps while lock is high, the first 0.07 ps inside the 3 ps bound.

@@ -55,3 +55,18 @@ The runs after the fix are `/work/val/tables/model_tt`, `model_ss` and `model_ff
 The ff supply sensitivity fell from 0.475 to 0.174 %/% with the change of cell. A 2 % drop moves an ff cell by under 1 ps, the size of the scatter that cell 2 showed, so the earlier ff figure was not reliable either.
 
 With the new tables the logic bench (`signoff sim signoff/outquad.toml logic --out /work/val/tables/logic`, edge model with schematic tables) passes both ff drift cases, with worst line errors of 1.92 and 1.89 ps while lock is high, against 3.89 and 4.02 ps before.
+
+## Tables at the loop's time step
+
+The model's tables put the lock 3 to 8 fine codes below the transistor loop's at the same coarse code (`doc/notes/loop-bench.md`). The table runs used the cell bench's 2.5 ps largest step, the loop's runs 2 ps (ngspice's default, the `.tran` step), so the coarse run of the clean-clone CI loop bench at tt and ff (2.5 GHz, schematic) was run again by hand from its own deck with only the largest step or the tolerances changed:
+
+| Run of the coarse deck | tt CPU | Cell 1 rise at coarse 4, fine 64, tt | ff CPU | Cell 1 rise at coarse 4, fine 64, ff |
+|---|---|---|---|---|
+| 2.5 ps step, abstol 1e-10, vntol 1e-5 (the table runs until now) | 362 s | 105.966 ps | 372 s | 93.120 ps |
+| 2 ps step, abstol 1e-10, vntol 1e-5 | 454 s | 104.788 ps | 468 s | 91.610 ps |
+| 2 ps step, default abstol and vntol (the loop's) | 625 s | 104.788 ps | 646 s | 91.610 ps |
+| The loop bench's probe (2 ps, default tolerances), a quarter of the line at coarse 4 | | 104.62 ps | | 91.38 ps |
+
+At coarse 0 to 9 the 2 ps step makes each cell 0.5 to 2.0 ps faster than the 2.5 ps step, more at the longer codes, and the tolerances change the delays by under 0.1 ps. At 2 ps the tabled cell lies within 0.17 ps (tt) and 0.23 ps (ff) of the probe's mean cell, against 1.3 and 1.7 ps at 2.5 ps. The table runs (`model.tables.table_deck`) now take the loop's 2 ps step with the cell bench's tolerances (`TABLE_MAX_STEP`), which costs about a quarter more CPU. The cell, lanes and jitter benches keep their steps, and the row `time_step` in `signoff/pending` still holds, since 2 ps is not converged either.
+
+At the 2 ps step cell 2 is smooth again: in the 2.5 GHz tables of the loop bench runs of `doc/notes/model-trajectory.md` its fine steps over 8 codes lie within 0.63 to 1.26 (tt), 0.74 to 1.15 (ss) and 0.56 to 1.27 (ff) of each table's mean LSB, against 0.14 to 1.52 at ff with the 2.5 ps step, and it agrees with the transistor loop's lock better than cell 1 does. The tables therefore take cell 2 again (`TABLED_CELL`), which is driven by a cell as three of the loop's four cells are.

@@ -1,0 +1,36 @@
+# Model trajectory against the transistor loop
+
+The row `model_trajectory` compares the code trajectory of the edge model with that of the closed transistor loop after the same phase step, in % of the step (README, "Model against transistors"). Until this note the loop bench had no transistor trajectory: it held the transistor loop at the two dither codes and left the row without a figure.
+
+## The closed loop returns
+
+The loop bench now closes the transistor loop from the preset (the RTL in Icarus through d_cosim, as before) for only as many logic cycles as the settling run needs to reach its dither in the 1 LSB gear, plus three, which covers a transistor threshold one code from the settling run's. Those cycles hold the whole trajectory of the phase step, and the detector's decision on every code it visits. The two held runs are gone: the static phase error is taken from the closed loop's line errors at the two codes where its detector turns from early to late. With a 6 LSB preset the closed loop ran 9 to 11 logic cycles (40.0 to 46.4 ns) in 1,279 (ss) to 1,652 (tt) CPU s, beside the model's table runs.
+
+Two things had to be mended on the way. The logic's clock is gated on when the receiver has settled, and when clk_logic is already high then, the gate's opening is the logic's first edge: the first run counted from the next clk_logic rise and so lost cycle 0. And the run's length now allows for clk_logic first rising up to 8 periods after the gate opens.
+
+## Attempts
+
+| Attempt | Change | trajectory_error_pct tt, ss, ff | settled_phase_error_pct tt, ss, ff |
+|---|---|---|---|
+| 1 | Tables at the loop's 2 ps step, cell 1 tabled, preset 6 LSB below the first late code | 0.0, 0.0, 28.6 % | 7.9, 10.6, 8.9 % |
+| 2 | Cell 2 tabled, preset 10 LSB below the first late code | 22.2, 0.0, 18.2 % | 9.2, 0.4, 4.6 % |
+
+Attempt 1 is `signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff` (2.5 GHz, schematic transistors, edge model on schematic tables). At tt and ss the model followed the transistors code for code over all 11 and 9 cycles. At ff the model turned two codes lower: its tabled crossing lay at fine 56.97 against about 58.3 on transistors (where the closed loop's line errors at 58 and 59, -0.35 and +0.83 ps, cross the detector's threshold), so it came down to 57 at cycle 8 while the transistors turned back up at 58.
+
+The same runs' table waveforms, read again with cell 2 tabled instead of cell 1 (the deck's cell driven by a cell, as three of the loop's four cells are), put the crossing at 70.21, 64.84 and 57.85 against 69.78, 64.32 and 56.97 for cell 1 and about 69.9, 64.75 and 58.3 on transistors, and cell 2's fine steps stayed within 0.56 to 1.27 of each table's mean LSB. At the 2 ps step the scatter that made cell 2 unusable at 2.5 ps is gone (`doc/notes/tables-time-step.md`).
+
+A bang-bang trajectory turns on whole codes, so a crossing half a code off can move the model's dither by one code, which is 17 to 20 % of a 5 or 6 LSB step. The preset now sits 10 LSB below the estimated first late code (the other distance that the loop bench's run sizing allows, 4m + 2), so one code is about a tenth of the step.
+
+Attempt 2 is the same command at each corner with both changes. The transistors turned at the same codes as before (69/70, 64/65 and 58/59). At ss the model followed them code for code again and settled within 0.04 ps of them. At tt and ff it turned one code away from them: its tabled crossing lay at 70.21 and 57.85, against about 69.9 and 58.3 on transistors, on the other side of a whole code both times. Once the two loops read one code differently, one steps up and the other down, so the trajectories part by two codes: at tt the model went back up to 71 at cycle 11 while the transistors came down to 69, 2 LSB or 22.2 % of the transistors' 9 LSB (8.43 ps) step, and at ff 2 LSB of an 11 LSB step, 18.2 %.
+
+So the row is met at ss and ff and missed at tt by 2.2 % of the step. The model's line at tt lies 0.3 LSB (0.3 ps over the whole 400 ps line, under 0.1 %) from the transistors', which is within the solver's own step error (`doc/notes/tables-time-step.md`), and a bang-bang trajectory can part by two codes whenever the two crossings straddle a code, however close they are. The row stays in `signoff/pending` with these figures. Attempt 3 is still to be made: a table of the line itself (the four cells in the loop's order with their own drives) rather than one cell four times, or the trajectory judged on a larger step, whose bound on two codes of parting is 20 % only for steps of 10 LSB or more.
+
+## CPU time of the closed loop
+
+| Corner | Logic cycles | Run | Closed loop | Model tables beside it | Bench in all |
+|---|---|---|---|---|---|
+| tt | 12 | 49.6 ns | 1,750 s | 997 s | 2,878 s |
+| ss | 10 | 43.2 ns | 1,519 s | 1,053 s | 2,683 s |
+| ff | 10 | 43.2 ns | 1,987 s | 1,189 s | 3,302 s |
+
+These are attempt 2's runs, made side by side with two model span runs on the 8-core machine, so about nine ngspice jobs shared it. The closed loop misses its 30 CPU minutes at ff, and the bench its 40 at every corner (`bench_cpu` in `signoff/pending`). The wall time was 30 to 42 minutes a corner, so the bench's time-out in `signoff/outquad.toml` is 60 minutes.

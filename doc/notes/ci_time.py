@@ -26,7 +26,7 @@ for log in sorted(build.glob("spec/*/*/command.log")):
 
     # Take the logic bench's own CPU line, or the reason it stopped before any run
     if not runs:
-        own = re.findall(r"(?m)checks, \d+ failed; CPU ([\d.]+) s", text)
+        own = re.findall(r"(?m)checks, \d+ failed[^;\n]*; CPU ([\d.]+) s", text)
         stopped = re.search(r"(?m)^logic bench cannot run: (.+)$", text)
         if own:
             runs = [float(own[-1])]

@@ -63,7 +63,7 @@ The figures come from the cell bench at each corner (`signoff sim signoff/outqua
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 5264167 (whose benches are those of the present tree), except where a row names another run. The rows that are not built yet, and those still missed, are listed in `signoff/pending` with their reasons, so the verdict this configuration aims at is SIGNOFF OPEN.
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 82b5b4c (whose benches are those of the present tree), except where a row names another run. The rows that are not built yet, and those still missed, are listed in `signoff/pending` with their reasons, so the verdict this configuration aims at is SIGNOFF OPEN.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -72,9 +72,10 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Fine range over the largest coarse step | at least 2 | 4.30 | 3.79 | 4.88 | cell bench, 2.0 GHz |
 | Whole loop locks (settling run and closed transistor loop) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
 | Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, closed transistor loop at its two dither codes, 2.5 GHz |
-| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 310 ns | 394 ns | model bench span runs (edge model, schematic tables) |
+| Lock time from reset at 2.0 GHz | at most 1.5 us | 354 ns | 310 ns | 402 ns | model bench (edge model, schematic tables) |
 | Code trajectory, model against transistors, in % of the phase step | at most 20 % | 22.2 % (missed) | 0.0 % | 18.2 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
 | Settled phase, model against transistors, in % of the phase step | at most 20 % | 9.2 % | 0.4 % | 4.6 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
+| Logic bench, failed checks against the model | 0 | 0, one listed miss | | | logic bench, the tables of all three corners |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
 | Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / -2.84 ps | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / 47.76 % | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
@@ -96,7 +97,7 @@ The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-cod
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic), and each result is listed in `doc/notes/crossings.md`.
 
-The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a two-code dither with no coarse move over its last two dither periods and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. The closed loop takes 21 to 28 CPU minutes a corner and the model's tables, which run beside it, about 16 more (`doc/notes/loop-bench.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
+The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone CI run the closed loop took 21 to 27 CPU minutes a corner and the model's tables, which run beside it, 14 to 16 more (`doc/notes/model-trajectory.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -169,7 +170,7 @@ Each fault is a patch of a slip that a designer could make, which signoff's faul
 | segment_and_gate | `tests/faults/segment_and_gate.patch`, a separate AND gate in front of each segment's units | fine_cover (cell bench) | the larger coarse step leaves the fine range under two steps at ss |
 | calibration_short_count | `tests/faults/calibration_short_count.patch`, the step calibration closing its measurement one sample early | logic_bench (logic bench) | STEP reads about 7/8 of the real step, so every cold start at tt and ss and most at ff fail their STEP check and some drift cases leave the line over 3 ps off with lock high |
 
-The patched copy of the logic fault, run by hand with the committed tables (`python3 tb/run_logic.py` in an exported copy with the patch applied, edge model with schematic tables), gave failures = 63 of 240 checks, against 0 in the clean tree. One of the 63 is the listed miss with 10 LSB steps, which passes in the patched copy (the short count reads under 12 LSB) and so counts as a failure of the list.
+In signoff's faults check of the clean-clone run of 82b5b4c the segment fault left fine_cover at 1.90 steps at ss (2.25 to 2.50 elsewhere), and the logic fault gave failures = 63 of 240 checks, against 0 in the clean tree. One of the 63 is the listed miss with 10 LSB steps, which passes in the patched copy (the short count reads under 12 LSB) and so counts as a failure of the list.
 
 A circuit fault that moves a row of the model is built but not in the configuration (see `signoff/pending`). The coarse bit order fault (`tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0) stops the model bench with an error in its table run at every corner, which signoff's faults check does not count as lock_time going from pass to fail.
 

@@ -33,4 +33,12 @@ So the row is met at ss and ff and missed at tt by 2.2 % of the step. The model'
 | ss | 10 | 43.2 ns | 1,519 s | 1,053 s | 2,683 s |
 | ff | 10 | 43.2 ns | 1,987 s | 1,189 s | 3,302 s |
 
-These are attempt 2's runs, made side by side with two model span runs on the 8-core machine, so about nine ngspice jobs shared it. The closed loop misses its 30 CPU minutes at ff, and the bench its 40 at every corner (`bench_cpu` in `signoff/pending`). The wall time was 30 to 42 minutes a corner, so the bench's time-out in `signoff/outquad.toml` is 60 minutes.
+These are attempt 2's runs, made side by side with two model span runs on the 8-core machine, so about nine ngspice jobs shared it. The wall time was 30 to 42 minutes a corner, so the bench's time-out in `signoff/outquad.toml` is 60 minutes. In the clean-clone run of `.ci/run` on 82b5b4c the same benches gave the same figures with less CPU:
+
+| Corner | Closed loop | Model tables beside it | Bench in all |
+|---|---|---|---|
+| tt | 1,594 s | 897 s | 2,587 s |
+| ss | 1,249 s | 851 s | 2,192 s |
+| ff | 1,579 s | 952 s | 2,631 s |
+
+The closed loop meets its 30 CPU minutes at every corner there, and the bench misses its 40 at tt and ff (`bench_cpu` in `signoff/pending`).

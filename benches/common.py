@@ -130,6 +130,14 @@ def _spiceinit(init_dir):
     return dict(os.environ, SPICE_USERINIT_DIR=str(init_dir)) if init_dir else None
 
 
+def _reap(process):
+    """Wait for one job and return its own CPU seconds, setting its return code. wait4 reports the
+    job alone, where RUSAGE_CHILDREN would also count any job that another thread ran meanwhile."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
 def ngspice(deck_path, log_path, stop=None, init_dir=None):
     """Run one ngspice batch job in the deck's folder and return its log text and CPU seconds.
 
@@ -146,16 +154,12 @@ def ngspice(deck_path, log_path, stop=None, init_dir=None):
     except FileNotFoundError as error:
         raise BenchError(f"ngspice can't run: {error}") from None
 
-    # Reap the job with wait4 to get its own CPU time, since RUSAGE_CHILDREN would also count any
-    # job that another thread of the bench ran meanwhile
     try:
-        _, status, usage = os.wait4(process.pid, 0)
+        cpu = _reap(process)
     except BaseException:
         process.kill()
         process.wait()
         raise
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
 
     # judge the log, not only the exit code
     text = _judge(deck_path, log_path, process.returncode, stop)
@@ -181,12 +185,10 @@ def ngspice_together(jobs, init_dir=None):
                                                 stderr=subprocess.STDOUT, cwd=deck_path.parent,
                                                 env=_spiceinit(init_dir)))
 
-        # Reap each job with wait4 to get its own CPU time, which RUSAGE_CHILDREN would sum.
         ended = []
         for process in started:
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            ended.append((process.returncode, usage.ru_utime + usage.ru_stime, time.monotonic() - start))
+            cpu = _reap(process)
+            ended.append((process.returncode, cpu, time.monotonic() - start))
     except FileNotFoundError as error:
         raise BenchError(f"ngspice can't run: {error}") from None
     finally:

@@ -373,7 +373,7 @@ def model_tables(corner, period, log):
     return folder / "tables.json", table, cpu
 
 
-def comparison(corner, period, coarse, preset, step, run, lower, upper, static, lsb, path, table, log):
+def comparison(corner, period, coarse, preset, step, run, upper, static, lsb, path, table, log):
     """The model from the same preset on the measured tables against the transistors' closed loop.
 
     Returns the trajectory and settled figures in % of the transistors' phase step, the preset's
@@ -482,7 +482,7 @@ def main():
             else:
                 try:
                     trajectory, pct, cpu_compare = comparison(corner, period, found["coarse"], preset, step, run,
-                                                              t_lower, t_upper, static, found["lsb"], path, table, log)
+                                                              t_upper, static, found["lsb"], path, table, log)
                     figures = (trajectory, pct)
                     cpu_model += cpu_compare
                     log.append(f"CPU: model tables {cpu_tables:.0f} s (ngspice, beside the closed loop)")

@@ -255,9 +255,9 @@ def judge_lock(coarse, fine, periods=JUDGED_PERIODS, cycles=DITHER_CYCLES, late=
     if high - low == 1:
         return True, first, f"two-code dither between {low} and {high} over the last {span} cycles"
     if high - low == 2 and late is not None:
-        codes, calls = fine[first:], late[first:]
-        middle = set(calls[codes == low + 1].astype(int))
-        if middle == {0, 1} and not calls[codes == low].any() and calls[codes == high].all():
+        calls = late[first:]
+        middle = set(calls[tail == low + 1].astype(int))
+        if middle == {0, 1} and not calls[tail == low].any() and calls[tail == high].all():
             return True, first, (f"three-code dither about {low + 1} over the last {span} cycles, the detector "
                                  f"calling {low + 1} both ways, {low} early and {high} late")
     return False, first, f"fine spans {low} to {high} over the last {span} cycles"

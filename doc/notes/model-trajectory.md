@@ -42,3 +42,9 @@ These are attempt 2's runs, made side by side with two model span runs on the 8-
 | ff | 1,579 s | 952 s | 2,631 s |
 
 The closed loop meets its 30 CPU minutes at every corner there, and the bench misses its 40 at tt and ff (`bench_cpu` in `signoff/pending`).
+
+## Failures on the way
+
+- The first closed-loop runs stopped one logic cycle short (`the closed loop holds 9 whole logic cycles, not the 10 planned`). Cause: the gate on clk_logic opens at the end of the settling, and when clk_logic is already high then, the gate's opening is the logic's first edge, which the trajectory did not count, and clk_logic may first rise up to 8 periods later. Fix: `model.loop.trajectory` counts the gate's opening as an edge when clk_logic is high, and `loop_stop` allows the 8 periods.
+- The closed loop's CPU read 2,512 to 3,006 s at first. Cause: `benches/common.ngspice` took the CPU from RUSAGE_CHILDREN, which also counted the table runs that finished in the other thread. Fix: every job is reaped with wait4 and reports its own CPU.
+- With the 10 LSB preset the tt settling run failed its lock judgement twice (`fine spans 69 to 71`). Cause: the behavioural line puts code 70 at +0.002 ps, inside the detector's 0.1 ps metastable window, so the settled loop visits three codes, and the judgement also took the cycle before the judged window into its span. Fix: the span is taken over the judged cycles alone, and three codes hold lock when the middle one was called both ways, the lower only early and the upper only late. The judgement still rests on the calls the run happened to draw: a 14 LSB preset run by hand at tt failed it again, with code 70 called late at every judged visit. Judging the middle code by its line error against the window is still to do.

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import (ACCOUNTING, ROOT, BenchError, environment, includes, ngspice,  # noqa: E402
                     progress, run_bench)
 
+from model import detector as detector_sweep  # noqa: E402
 from model import loop as measure  # noqa: E402
 from model import tables  # noqa: E402
 from model.agreement import settled_error, trajectory_error  # noqa: E402
@@ -41,10 +42,6 @@ SEED = 1
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "line", "rx", "div8", "core"]
 PROBE_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "rx"]
-
-# Detector offset and slew sensitivity at each corner (schematic), kept with the delay tables
-DETECTOR = tables.DETECTOR
-
 
 def bits(coarse, fine):
     return [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(7)]
@@ -177,27 +174,36 @@ def probe(corner, period, codes, name, log):
 
 
 def coarse_estimate(corner, period, log):
-    """Coarse code and a first fine guess of the lock, from the receiver and two cells at three codes."""
-    if corner["name"] not in DETECTOR:
-        raise BenchError(f"no detector offset is recorded for corner {corner['name']}")
-    offset, sensitivity = DETECTOR[corner["name"]]
+    """Coarse code and a first fine guess of the lock, from the receiver and two cells at three codes,
+    with the detector swept beside them."""
+    folder = corner["dir"] / "detector"
+    folder.mkdir(exist_ok=True)
+    sweep_log = []
 
     # Place the lock near mid fine from two coarse codes and a fine span
     codes = [(0, 64), (4, 64), (4, 96)]
-    (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweep = pool.submit(detector_sweep.run, corner, period, folder, sweep_log)
+        (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
+        detector, cpu_detector = sweep.result()
+    log += sweep_log
     unit, lsb = (four - zero) / 4, (upper - four) / 32
     if unit <= 0 or lsb <= 0:
         raise BenchError(f"the line does not lengthen with its code (coarse step {unit * 1e12:.3f} ps, "
                          f"fine {lsb * 1e12:.4f} ps on the whole line)")
-    threshold = measure.detector_threshold(offset, sensitivity, tap0[1], tap2[1])
+    threshold = detector_sweep.threshold(detector, tap0[1], tap2[1])
+    if threshold is None or detector["polarity"] != 1:
+        raise BenchError(f"no preset: {detector_sweep.describe(detector)}")
     coarse = int(np.clip(round((threshold - zero) / unit), 0, 31))
     guess = 64 + (threshold - zero - coarse * unit) / lsb
     step_guess = unit / lsb
     log.append(f"coarse step {unit * 1e12:.3f} ps and fine LSB {lsb * 1e12:.4f} ps on the whole line; "
-               f"first guess coarse {coarse} fine {guess:.1f}, step {step_guess:.1f} LSB")
+               f"detector threshold {threshold * 1e12:+.3f} ps; first guess coarse {coarse} fine {guess:.1f}, "
+               f"step {step_guess:.1f} LSB")
     progress(log[-1])
-    return {"coarse": coarse, "guess": guess, "step": step_guess, "threshold": threshold, "cpu": cpu_coarse,
-            "zero": zero, "unit": unit, "lsb": lsb, "slews": (tap0[1], tap2[1]), "select": select}
+    return {"coarse": coarse, "guess": guess, "step": step_guess, "threshold": threshold,
+            "cpu": cpu_coarse + cpu_detector, "zero": zero, "unit": unit, "lsb": lsb, "slews": (tap0[1], tap2[1]),
+            "select": select, "detector": detector}
 
 
 def near_lock(corner, period, log):
@@ -347,14 +353,13 @@ def model_from_preset(path, period, coarse, preset, step, folder):
 def settling_run(corner, period, found, preset, step, log):
     """The RTL from the preset against a behavioural line fitted to the probe, in the edge model."""
     folder = corner["dir"]
-    offset, sensitivity = DETECTOR[corner["name"]]
-    slew = tables.slew_offset(sensitivity, *found["slews"])
+    slew = tables.slew_offset(found["detector"]["slew_ps_per_ps"], *found["slews"])
     generator = (f"benches/loop.py, bench loop, corner {corner['name']}, {1e-9 / period:g} GHz: a linear line "
                  f"fitted to the coarse probe (schematic)")
     info = {"generator": generator, "corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
             "fclk_hz": 1 / period}
     table = tables.linear(info, period, found["zero"], found["unit"], found["lsb"], found["coarse"],
-                          (-offset, tables.DETECTOR_WINDOW), slew, found["select"])
+                          found["detector"], slew, found["select"])
     path = folder / "settling_tables.json"
     tables.write(path, table)
 
@@ -364,12 +369,13 @@ def settling_run(corner, period, found, preset, step, log):
     return rows, cpu
 
 
-def model_tables(corner, period, log):
-    """The model's delay tables at the corner and 2.5 GHz, for the comparison, and their CPU seconds."""
+def model_tables(corner, period, detector, log):
+    """The model's delay tables at the corner and 2.5 GHz, with the bench's own detector sweep, for the
+    comparison, and their CPU seconds."""
     folder = corner["dir"] / "model"
     folder.mkdir(exist_ok=True)
     generator = f"benches/loop.py, bench loop, corner {corner['name']}, {1e-9 / period:g} GHz, schematic"
-    table, cpu = tables.make(corner, period, folder, "preset", generator, log)
+    table, cpu = tables.make(corner, period, folder, "preset", generator, log, detector=detector)
     return folder / "tables.json", table, cpu
 
 
@@ -440,7 +446,7 @@ def main():
         loop_log, table_log = [], []
         with ThreadPoolExecutor(max_workers=2) as pool:
             loop_job = pool.submit(closed_loop, corner, period, found["coarse"], preset, step, cycles, loop_log)
-            table_job = pool.submit(model_tables, corner, period, table_log)
+            table_job = pool.submit(model_tables, corner, period, found["detector"], table_log)
             run = loop_job.result()
             try:
                 path, table, cpu_tables = table_job.result()

@@ -58,15 +58,15 @@ def model_main():
     folder = corner["dir"]
     fclk = corner["fclk"] or MODEL_FCLK
     period = 1.0 / fclk
-    log = [f"Edge model at {corner['name']}, {fclk / 1e9:g} GHz: delay tables from block runs (schematic), "
-           f"logic RTL in Icarus under cocotb"]
+    log = [f"Edge model at {corner['name']}, {fclk / 1e9:g} GHz: delay tables and the detector's decision table "
+           f"from block runs (schematic), logic RTL in Icarus under cocotb"]
 
     # Take the tables at the corner
     span_folder = os.environ.get(SPAN_VARIABLE)
     if span_folder:
         generator = (f"benches/model_bench.py with OUTQUAD_TABLES_OUT set, under signoff sim, bench model, corner {corner['name']}, "
                      f"{fclk / 1e9:g} GHz, fine tables at every code that holds lock from 2.0 to 2.5 GHz, schematic, "
-                     f"cell {tables.TABLED_CELL} tabled, run folder {folder}")
+                     f"cell {tables.TABLED_CELL} tabled, detector swept in the same run, run folder {folder}")
         table, cpu_tables = tables.make(corner, period, folder, "span", generator, log,
                                         periods=[1 / frequency for frequency in SPAN_FCLK])
     else:
@@ -86,17 +86,22 @@ def model_main():
     result = cold_start(path, fclk, folder / "cold_start", seed=SEED)
     cpu_model = own_cpu() - before
     log += trajectory_lines(result["cycles"])
-    log.append(f"locked {int(result['locked'])}, lock time "
-               f"{'none' if result['lock_time_ns'] is None else format(result['lock_time_ns'], '.1f') + ' ns'}, "
-               f"STEP {result['step']}")
-    log.append(f"CPU: tables {cpu_tables:.0f} s (ngspice), model {cpu_model:.0f} s "
+    for false in result["false_locks"]:
+        log.append(f"false lock: the lock flag rose at {false['time_ns']:.1f} ns with the line "
+                   f"{false['error_ps']:+.2f} ps from one period")
+    if result["locked"]:
+        figure = result["lock_time_ns"]
+        log.append(f"locked at one period, lock time {figure:.1f} ns, STEP {result['step']}")
+    else:
+        figure = result["end_ns"]
+        log.append(f"no lock at one period was seen in the {figure:.1f} ns of the run, so its end stands as the "
+                   f"lock time")
+    log.append(f"CPU: tables {cpu_tables:.0f} s (ngspice, runs side by side), model {cpu_model:.0f} s "
                f"({time.monotonic() - started:.0f} s wall); model log {result['log']}")
     (folder / "model_log.txt").write_text("\n".join(log) + "\n")
-    for line in log[-2:]:
+    for line in log[-2 - len(result["false_locks"]):]:
         progress(line)
-    if not result["locked"] or result["lock_time_ns"] is None:
-        raise BenchError(f"the model did not lock at {corner['name']}; see {folder / 'model_log.txt'}")
-    print(f"lock_time_ns = {result['lock_time_ns']:.3f}")
+    print(f"lock_time_ns = {figure:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model.detector import Decision
+from model.detector import check as check_detector
+
 CELLS = 4
 COARSE_CODES = 32
 FINE_MAX = 127
@@ -84,8 +87,7 @@ class Tables:
     coarse_rise: np.ndarray
     coarse_fall: np.ndarray
     fine: list
-    detector_offset_ps: float
-    detector_window_ps: float
+    detector: dict
     slew_offset_ps: float
     supply_pct_per_pct: float
     retime_ps: float
@@ -150,17 +152,13 @@ def parse_tables(data, path=""):
     if len({table.coarse for table in fine}) != len(fine):
         raise ValueError("fine: two tables at one coarse code")
 
-    detector = data["detector"]
-    window = _number(_section(detector, "window_ps", "detector"), "detector.window_ps")
-    if window < 0:
-        raise ValueError(f"detector.window_ps: must not be negative, got {window}")
+    detector = check_detector(data["detector"])
     return Tables(
         generator=data["generator"], corner=data["corner"],
         vdd=_number(data["vdd"], "vdd", positive=True), temp=_number(data["temp"], "temp"),
         fclk_hz=_number(data["fclk_hz"], "fclk_hz", positive=True),
         coarse_fine=coarse_fine, coarse_rise=rise, coarse_fall=fall, fine=fine,
-        detector_offset_ps=_number(_section(detector, "offset_ps", "detector"), "detector.offset_ps"),
-        detector_window_ps=window,
+        detector=detector,
         slew_offset_ps=_number(data["slew_offset_ps"], "slew_offset_ps"),
         supply_pct_per_pct=_number(data["supply_pct_per_pct"], "supply_pct_per_pct"),
         retime_ps=_number(data["retime_ps"], "retime_ps", positive=True),
@@ -182,28 +180,23 @@ def load_tables(path):
 
 
 class Detector:
-    """Sense-amplifier flop that samples tap 0 on the rising edge of tap 4."""
+    """Sense-amplifier flop that samples tap 0 on the rising edge of tap 4, read from its measured table."""
 
     def __init__(self, tables, seed):
-        self.offset_ps = tables.detector_offset_ps
-        self.window_ps = tables.detector_window_ps
         self.slew_offset_ps = tables.slew_offset_ps
-        self.random = np.random.default_rng(seed)
-        self.draws = 0
+        self.decision = Decision(tables.detector, np.random.default_rng(seed))
+
+    @property
+    def draws(self):
+        return self.decision.draws
 
     def late(self, error_ps, period_ps):
-        """1 when tap 4 rises while tap 0 is high, drawn at random inside the metastable window.
+        """The table's decision at the line error plus the slew offset, over the whole period.
 
-        Near one period this is e + slew offset > offset. Tap 0 is high for the first half of each
-        period, so a line shorter than half a period also reads late, and the window applies at
-        either edge of tap 0.
+        A sound detector reads late between its offset and half a period, so a line shorter than
+        half a period also reads late, and it decides at random within its window of either turn.
         """
-        past = (error_ps + self.slew_offset_ps - self.offset_ps) % period_ps
-        margin = min(past, period_ps - past, abs(past - period_ps / 2))
-        if margin < self.window_ps / 2:
-            self.draws += 1
-            return int(self.random.random() < 0.5)
-        return int(past < period_ps / 2)
+        return self.decision.late(error_ps + self.slew_offset_ps, period_ps)
 
 
 @dataclass

@@ -74,7 +74,10 @@ def simulate(folder, toplevel, sources, parameters, config, module=TEST_MODULE, 
 
 
 def cold_start(tables_path, fclk_hz, folder, seed=1, max_ns=3000.0):
-    """Run outquad_logic from reset until the lock flag or max_ns after reset release.
+    """Run outquad_logic from reset until the lock flag at one period or max_ns after reset release.
+
+    A lock flag raised with the line more than 3 ps from one period is listed in false_locks and
+    the run goes on. end_ns is the last cycle's time.
 
     Cycle 0 is the first rising edge of clk_logic after reset release, and time_ns counts from that
     release, as lock_time_ns does. A row holds the code issued at its edge, the lock flag after it,
@@ -89,7 +92,8 @@ def cold_start(tables_path, fclk_hz, folder, seed=1, max_ns=3000.0):
         raise RuntimeError(f"a register read did not complete; see {result['log']}")
     if not result["cycles"]:
         raise RuntimeError(f"no logic cycle after reset; see {result['log']}")
-    return {key: result[key] for key in ("locked", "lock_time_ns", "step", "cycles", "log")}
+    return {key: result[key] for key in ("locked", "lock_time_ns", "step", "cycles", "log", "end_ns",
+                                         "false_locks")}
 
 
 def from_preset(tables_path, fclk_hz, coarse, fine, step, cycles, folder, seed=1):

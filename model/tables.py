@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import detector as detector_table
 from model.measure import MeasureError, _increasing, _number, _vector
 
 COARSE_CODES = 32
@@ -13,13 +14,6 @@ COARSE_FINE = 64
 FINE_CODES = list(range(0, 128, 4)) + [127]
 SPAN_CODES = list(range(0, 128, 8)) + [127]
 CELLS = 4
-
-# Detector offset and its shift for each ps that the clk tap (tap 4) is slower than the ref tap
-# (tap 0), from the detector block check at each corner (benches/blocks/pd.py, schematic). The
-# same check stepped the skew by 0.1 ps and saw one clean flip with no repeated decision, so the
-# metastable window is taken as that step.
-DETECTOR = {"tt": (-0.020e-12, 0.40), "ss": (-0.021e-12, 0.48), "ff": (-0.024e-12, 0.37)}
-DETECTOR_WINDOW = 0.1e-12
 
 # Cell 2 is tabled: it is driven by a cell, as three of the loop's four cells are, and its edges
 # fall wherever the cell before it ends, as theirs do. At the cell bench's 2.5 ps step that made its
@@ -132,10 +126,12 @@ def supply_sensitivity(nominal, lowered, drop):
 
 
 def slew_offset(sensitivity, tap0_slew, tap4_slew):
-    """Line error that a slower tap 4 adds to the detector's input, in seconds."""
+    """Line error that a slower tap 4 adds to the detector's input, in seconds.
+
+    The sensitivity is the detector sweep's, of either sign, since a detector wired wrongly can
+    turn the other way.
+    """
     sensitivity = _number(sensitivity, "slew sensitivity")
-    if sensitivity < 0:
-        raise MeasureError(f"slew sensitivity must not be negative, got {sensitivity:.4g}")
     return sensitivity * (_number(tap4_slew, "tap 4 slew", positive=True)
                           - _number(tap0_slew, "tap 0 slew", positive=True))
 
@@ -143,7 +139,7 @@ def slew_offset(sensitivity, tap0_slew, tap4_slew):
 def build(info, coarse, fine, detector, slew, supply, retime):
     """The table as the edge model reads it, in ps, checked.
 
-    coarse maps a coarse code to its (rise, fall) at fine 64, and fine maps a coarse code to a dict
+    detector is the detector sweep's table (model/detector.py). coarse maps a coarse code to its (rise, fall) at fine 64, and fine maps a coarse code to a dict
     of fine code to (rise, fall), all in seconds.
     """
     ps = 1e12
@@ -157,7 +153,7 @@ def build(info, coarse, fine, detector, slew, supply, retime):
                    "rise_ps": [round(coarse[c][0] * ps, 4) for c in range(COARSE_CODES)],
                    "fall_ps": [round(coarse[c][1] * ps, 4) for c in range(COARSE_CODES)]},
         "fine": [],
-        "detector": {"offset_ps": round(detector[0] * ps, 4), "window_ps": round(detector[1] * ps, 4)},
+        "detector": detector_table.check(dict(detector)),
         "slew_offset_ps": round(slew * ps, 4),
         "supply_pct_per_pct": round(float(supply), 4),
         "retime_ps": round(retime * ps, 3),
@@ -224,10 +220,7 @@ def check(table):
                 raise MeasureError(f"table: fine table at coarse {entry['coarse']} has {len(entry[edge])} "
                                    f"{edge} for {codes.size} codes")
             _positive(entry[edge], f"fine {edge} at coarse {entry['coarse']}")
-    for key in ("offset_ps", "window_ps"):
-        if key not in table["detector"]:
-            raise MeasureError(f"table: detector has no {key}")
-        _number(table["detector"][key], f"detector {key}")
+    detector_table.check(table["detector"])
     for key in ("slew_offset_ps", "supply_pct_per_pct", "vdd", "fclk_hz"):
         _number(table[key], key)
     _number(table["retime_ps"], "retime_ps", positive=True)
@@ -330,7 +323,11 @@ def line_error(table, coarse, fine, period_ps):
 
 def crossing(table, coarse, period_ps):
     """Fine code, continuous, where the detector turns late at a coarse code, by the table."""
+    if table["detector"]["offset_ps"] is None:
+        raise MeasureError("the detector has no turn near zero skew")
     threshold = table["detector"]["offset_ps"] - table["slew_offset_ps"]
+    if table["detector"]["polarity"] != 1:
+        raise MeasureError("the detector reads early above its turn, so no code locks the line")
     codes = np.arange(128)
     errors = np.array([line_error(table, coarse, f, period_ps) for f in codes])
     if np.any(np.diff(errors) <= 0):
@@ -526,15 +523,30 @@ wrdata {data_file} v(tap0)
 """, stop
 
 
-def _run(corner, folder, name, text, stop, log):
+def _run_together(folder, decks, log):
+    """Run decks, each (name, text, stop), side by side; returns their CPU seconds."""
     common, _ = _benches()
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    output, cpu = common.ngspice(deck, folder / f"{name}.log", stop=stop)
-    points = common.time_points(output)
-    log.append(f"{name}: {cpu:.0f} CPU s, {points} time points, {stop * 1e9:.2f} ns")
-    common.progress(log[-1])
+    jobs = []
+    for name, text, stop in decks:
+        (folder / f"{name}.sp").write_text(text)
+        jobs.append((folder / f"{name}.sp", folder / f"{name}.log", stop))
+    cpu = 0.0
+    for (name, _, stop), (output, seconds) in zip(decks, common.ngspice_together(jobs)):
+        log.append(f"{name}: {seconds:.0f} CPU s, {common.time_points(output)} time points, {stop * 1e9:.2f} ns")
+        common.progress(log[-1])
+        cpu += seconds
     return cpu
+
+
+def halves(codes, period, long=long_code):
+    """The codes in two runs of about equal length, the second starting with the code that
+    passes half of the whole run's edges."""
+    windows, total = schedule(codes, period, long=long)
+    middle = (windows[0]["first"] + total) / 2
+    cut = next((index for index, window in enumerate(windows) if window["first"] >= middle), len(codes))
+    if not 0 < cut < len(codes):
+        raise MeasureError(f"cannot split {len(codes)} codes into two runs")
+    return [codes[:cut], codes[cut:]]
 
 
 def _delays(folder, name, saved, windows, period, vdd):
@@ -550,103 +562,132 @@ def _delays(folder, name, saved, windows, period, vdd):
     return time, waves, delays, worst
 
 
-def make(corner, period, folder, purpose, generator, log, periods=None):
+def make(corner, period, folder, purpose, generator, log, periods=None, detector=None):
     """Measure the tables at the corner and write tables.json in folder; return the table and CPU seconds.
 
     purpose is "search" (fine tables where a cold start locks), "preset" (the code nearest fine 64
-    and its neighbour) or "span" (every code that holds lock at one of periods).
+    and its neighbour) or "span" (every code that holds lock at one of periods). detector is the
+    detector's table when the bench has already swept it at this corner and frequency; otherwise
+    the sweeps run here, beside the coarse runs. Every group of runs goes side by side.
     """
+    from concurrent.futures import ThreadPoolExecutor
+
     from model.cell import clock_to_select
     from model.loop import rise_slews
+    from model.measure import load_wrdata
 
     folder = Path(folder)
     vdd = corner["vdd"]
-    cpu = 0.0
-    if corner["name"] not in DETECTOR:
-        raise MeasureError(f"no detector offset is recorded for corner {corner['name']}")
-    offset, sensitivity = DETECTOR[corner["name"]]
-
-    # Coarse table at fine 64, and the fine span at one short code
-    codes = [(SPAN_COARSE, 0), (SPAN_COARSE, 127), (SPAN_COARSE, COARSE_FINE)]
-    codes += [(c, COARSE_FINE) for c in range(COARSE_CODES) if c != SPAN_COARSE]
-    windows, _ = schedule(codes, period)
-    text, run = table_deck(corner, period, windows, "coarse.txt")
-    cpu += _run(corner, folder, "coarse", text, run["stop"], log)
-    time, waves, coarse, agreement = _delays(folder, "coarse", run["saved"], windows, period, vdd)
-    select = [clock_to_select(time, waves, run["changes"][1:], period, vdd)]
-    span = {f: sum(coarse[(SPAN_COARSE, f)]) / 2 for f in (0, 127, COARSE_FINE)}
-    below, above = span[COARSE_FINE] - span[0], span[127] - span[COARSE_FINE]
-    rise = [coarse[(c, COARSE_FINE)][0] for c in range(COARSE_CODES)]
-    fall = [coarse[(c, COARSE_FINE)][1] for c in range(COARSE_CODES)]
-    if purpose == "search":
-        chosen = search_lock(rise, fall, below, period)
-    elif purpose == "preset":
-        chosen = around_lock(rise, fall, period)
-    elif purpose == "span":
-        chosen = lock_span(rise, fall, below, periods)
-    else:
-        raise MeasureError(f"unknown table purpose {purpose!r}")
-    log.append(f"fine span at coarse {SPAN_COARSE}: {below * 1e12:.2f} ps below fine 64, {above * 1e12:.2f} ps "
-               f"above; fine tables at coarse {', '.join(map(str, chosen))}")
     common, _ = _benches()
-    common.progress(log[-1])
+    cpu = 0.0
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweep_log = []
+        sweep = None if detector is not None else pool.submit(detector_table.run, corner, period, folder, sweep_log)
 
-    # Fine tables, then the supply step at the first table's fine 64
-    def estimate(code):
-        middle = sum(coarse[(code[0], COARSE_FINE)]) / 2
-        return middle + (code[1] - COARSE_FINE) * (below if code[1] < COARSE_FINE else above) / 64
+        # Coarse table at fine 64 and the fine span at one short code, in two runs, with tap 0's slew
+        codes = [(SPAN_COARSE, 0), (SPAN_COARSE, 127), (SPAN_COARSE, COARSE_FINE)]
+        codes += [(c, COARSE_FINE) for c in range(COARSE_CODES) if c != SPAN_COARSE]
+        decks, runs = [], []
+        for index, part in enumerate(halves(codes, period), start=1):
+            windows, _ = schedule(part, period)
+            text, run = table_deck(corner, period, windows, f"coarse{index}.txt")
+            decks.append((f"coarse{index}", text, run["stop"]))
+            runs.append((f"coarse{index}", windows, run))
+        text, slew_stop = slew_deck(corner, period, "slew.txt")
+        decks.append(("slew", text, slew_stop))
+        cpu += _run_together(folder, decks, log)
+        coarse, agreement, select = {}, 0.0, []
+        for name, windows, run in runs:
+            time, waves, delays, worst = _delays(folder, name, run["saved"], windows, period, vdd)
+            coarse.update(delays)
+            agreement = max(agreement, worst)
+            select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
+        span = {f: sum(coarse[(SPAN_COARSE, f)]) / 2 for f in (0, 127, COARSE_FINE)}
+        below, above = span[COARSE_FINE] - span[0], span[127] - span[COARSE_FINE]
+        rise = [coarse[(c, COARSE_FINE)][0] for c in range(COARSE_CODES)]
+        fall = [coarse[(c, COARSE_FINE)][1] for c in range(COARSE_CODES)]
+        if purpose == "search":
+            chosen = search_lock(rise, fall, below, period)
+        elif purpose == "preset":
+            chosen = around_lock(rise, fall, period)
+        elif purpose == "span":
+            chosen = lock_span(rise, fall, below, periods)
+        else:
+            raise MeasureError(f"unknown table purpose {purpose!r}")
+        log.append(f"fine span at coarse {SPAN_COARSE}: {below * 1e12:.2f} ps below fine 64, {above * 1e12:.2f} ps "
+                   f"above; fine tables at coarse {', '.join(map(str, chosen))}")
+        common.progress(log[-1])
 
-    # The span tables step by 8 codes, which keeps their run near the length of two tables by 4
-    fine_codes = SPAN_CODES if purpose == "span" else FINE_CODES
-    codes = [(c, f) for c in chosen for f in fine_codes]
-    windows, _ = schedule(codes, period, long=measured_long(estimate, select[0]))
-    hold = windows[-1]["measured"] + 1
-    supply = {"code": (chosen[0], COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
-    nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
-    text, run = table_deck(corner, period, windows + [supply], "fine.txt", supply=supply)
-    cpu += _run(corner, folder, "fine", text, run["stop"], log)
-    time, waves, fine, fine_agreement = _delays(folder, "fine", run["saved"], windows, period, vdd)
-    agreement = max(agreement, fine_agreement)
-    _, _, held, _ = _delays(folder, "fine", run["saved"], [nominal], period, vdd)
-    _, _, lowered, _ = _delays(folder, "fine", run["saved"], [supply], period, vdd)
-    select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
-    code = supply["code"]
-    supply_ratio = supply_sensitivity(sum(held[code]), sum(lowered[code]), SUPPLY_DROP)
+        # Fine tables, one run a coarse code, the first with the supply step at its fine 64
+        def estimate(code):
+            middle = sum(coarse[(code[0], COARSE_FINE)]) / 2
+            return middle + (code[1] - COARSE_FINE) * (below if code[1] < COARSE_FINE else above) / 64
+
+        # The span tables step by 8 codes, which keeps each run near the length of a table by 4
+        fine_codes = SPAN_CODES if purpose == "span" else FINE_CODES
+        decks, runs = [], []
+        for c in chosen:
+            windows, _ = schedule([(c, f) for f in fine_codes], period, long=measured_long(estimate, max(select)))
+            supply = None
+            if c == chosen[0]:
+                hold = windows[-1]["measured"] + 1
+                supply = {"code": (c, COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
+                nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
+            text, run = table_deck(corner, period, windows + ([supply] if supply else []), f"fine{c}.txt",
+                                   supply=supply)
+            decks.append((f"fine{c}", text, run["stop"]))
+            runs.append((f"fine{c}", c, windows, run))
+        cpu += _run_together(folder, decks, log)
+        fine, taps = {}, {}
+        for name, c, windows, run in runs:
+            time, waves, delays, worst = _delays(folder, name, run["saved"], windows, period, vdd)
+            fine.update(delays)
+            agreement = max(agreement, worst)
+            select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
+            taps[c] = (time, waves["tap2"], windows)
+            if c == chosen[0]:
+                _, _, held, _ = _delays(folder, name, run["saved"], [nominal], period, vdd)
+                _, _, lowered, _ = _delays(folder, name, run["saved"], [supply], period, vdd)
+        code = (chosen[0], COARSE_FINE)
+        supply_ratio = supply_sensitivity(sum(held[code]), sum(lowered[code]), SUPPLY_DROP)
+        if sweep is not None:
+            detector, sweep_cpu = sweep.result()
+            cpu += sweep_cpu
+            log += sweep_log
 
     # Tap 0 with the receiver
-    text, stop = slew_deck(corner, period, "slew.txt")
-    cpu += _run(corner, folder, "slew", text, stop, log)
-    from model.measure import load_wrdata
-
     slew_time, slew_waves = load_wrdata(folder / "slew.txt", ["v(tap0)"])
     keep = np.concatenate(([True], np.diff(slew_time) > 0))
     at, slews = rise_slews(slew_time[keep], slew_waves["v(tap0)"][keep], vdd)
-    tail = slews[at > stop - 6 * period]
+    tail = slews[at > slew_stop - 6 * period]
     if tail.size < 4:
         raise MeasureError(f"only {tail.size} tap 0 rises in the last 6 periods of the slew run")
     tap0_slew = float(np.mean(tail))
 
-    # Tap 2, as tap 4, at the fine code nearest the crossing
+    # Tap 2, as tap 4, at the fine code nearest the detector's turn, or nearest one period without one
     table = build(_info(corner, period, generator),
                   {c: coarse[(c, COARSE_FINE)] for c in range(COARSE_CODES)},
                   {c: {f: fine[(c, f)] for f in fine_codes} for c in chosen},
-                  (-offset, DETECTOR_WINDOW), 0.0, supply_ratio, max(select))
+                  detector, 0.0, supply_ratio, max(select))
     period_ps = period * 1e12
+    turn = detector["offset_ps"] if detector["offset_ps"] is not None else 0.0
     errors = {(c, f): line_error(table, c, f, period_ps) for c in chosen for f in fine_codes}
-    nearest = min(errors, key=lambda key: abs(errors[key] - table["detector"]["offset_ps"]))
+    nearest = min(errors, key=lambda key: abs(errors[key] - turn))
+    time, tap2, windows = taps[nearest[0]]
     window = next(entry for entry in windows if entry["code"] == nearest)
     moment = FIRST_EDGE + window["measured"] * period
-    at, slews = rise_slews(time, waves["tap2"], vdd)
+    at, slews = rise_slews(time, tap2, vdd)
     picked = slews[(at > moment) & (at < moment + period)]
     if picked.size != 1:
         raise MeasureError(f"{picked.size} tap 2 rises in the window of code {nearest}")
     tap4_slew = float(picked[0])
+    sensitivity = detector["slew_ps_per_ps"]
     table["slew_offset_ps"] = round(slew_offset(sensitivity, tap0_slew, tap4_slew) * 1e12, 4)
     check(table)
     smallest, largest = fine_steps(table)
     log.append(f"slews: tap 0 {tap0_slew * 1e12:.2f} ps (receiver), tap 4 as tap 2 {tap4_slew * 1e12:.2f} ps at "
                f"coarse {nearest[0]} fine {nearest[1]}; slew offset {table['slew_offset_ps']:+.3f} ps "
-               f"({sensitivity:.2f} ps/ps)")
+               f"({sensitivity:+.3f} ps/ps, detector sweep)")
     log.append(f"supply: {supply_ratio:.3f} %/% at coarse {code[0]} fine {code[1]} for a {SUPPLY_DROP:.0%} drop; "
                f"clock to select {table['retime_ps']:.2f} ps")
     log.append(f"cells: cell {TABLED_CELL} tabled, the other within {agreement * 1e12:.2f} ps of it at every code; "

@@ -16,6 +16,8 @@ ADDRESS_STATUS = 0
 ADDRESS_STEP = 3
 STATE_TRACK = 4
 PCLK_NS = 10
+# A lock flag counts only with the line within the static phase error's bound of one period
+PHASE_PS = 3.0
 
 # The loop bench gates clk_logic off for 14 reference periods while the receiver settles
 SETTLE_PERIODS = 14
@@ -58,15 +60,22 @@ async def cold_start(dut, config, tables):
     release = float(get_sim_time("ps"))
     dut._log.info("reset released at %.3f ns, %.4f GHz, tables %s", release / 1000, fclk / 1e9, tables.path)
 
-    # Run to the lock flag or the limit
-    lock_ps = None
+    # Run to the lock flag at one period, or the limit. A flag raised with the line elsewhere is a
+    # false lock, which is logged, and the run goes on.
+    lock_ps, false_locks, before = None, [], 0
     while lock_ps is None and float(get_sim_time("ps")) - release < config["max_ns"] * 1000.0:
         await loop.cycles(1)
         row = loop.rows[-1]
         if loop.unknown:
             break
-        if row.lock == 1:
+        error = row.edges[-1].error_ps
+        if row.lock == 1 and abs(error) < PHASE_PS:
             lock_ps = row.time_ps
+        elif row.lock == 1 and before == 0:
+            false_locks.append({"time_ns": (row.time_ps - release) / 1000.0, "error_ps": error})
+            dut._log.info("lock flag at %.1f ns with the line %+.2f ps from one period", false_locks[-1]["time_ns"],
+                          error)
+        before = row.lock
     await loop.cycles(2)
 
     # Read STATUS and STEP through the register port while the loop runs on
@@ -80,6 +89,7 @@ async def cold_start(dut, config, tables):
             "lock_time_ns": None if lock_ps is None else (lock_ps - release) / 1000.0,
             "status": status, "step": step if calibrated else None,
             "cycles": rows_out(rows, release, first),
+            "end_ns": (loop.rows[-1].time_ps - release) / 1000.0, "false_locks": false_locks,
             "unknown": loop.unknown, "incomplete": port.incomplete, "window_misses": model.window_misses,
             "metastable_draws": model.detector.draws}
 

@@ -6,6 +6,7 @@ import json
 import numpy as np
 import pytest
 
+from model.detector import ideal
 from model.edge import (DECISION_EDGE, LOAD_EDGE, Detector, EdgeModel, boundary_step, load_tables, parse_tables,
                         window_errors)
 
@@ -24,7 +25,7 @@ def table_data():
                   "rise_ps": [80.0 + slope * code for code in FINE_CODES],
                   "fall_ps": [81.0 + slope * code for code in FINE_CODES]}
                  for coarse, slope in ((4, 0.25), (8, 0.5))],
-        "detector": {"offset_ps": 0.0, "window_ps": 0.0},
+        "detector": ideal(0.0, 0.0, 400.0),
         "slew_offset_ps": 0.0,
         "supply_pct_per_pct": 1.3,
         "retime_ps": 36.5,
@@ -86,7 +87,7 @@ def test_supply_and_scale(tables):
 def test_detector_offsets_and_half_period(tables):
     print("late when e + slew offset > offset, and below half a period")
     data = table_data()
-    data["detector"]["offset_ps"] = 0.5
+    data["detector"] = ideal(0.5, 0.0, 400.0)
     data["slew_offset_ps"] = 0.3
     detector = Detector(parse_tables(data), seed=1)
     assert detector.late(0.3, 400.0) == 1
@@ -102,7 +103,7 @@ def test_detector_offsets_and_half_period(tables):
 def test_metastable_draws_repeat_under_one_seed():
     print("decisions inside the window repeat under one seed and differ under another")
     data = table_data()
-    data["detector"]["window_ps"] = 1.0
+    data["detector"] = ideal(0.0, 1.0, 400.0)
     tables = parse_tables(data)
     first = Detector(tables, 1)
     again = Detector(tables, 1)

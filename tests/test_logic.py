@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from model.detector import ideal
 from model.run import cold_start, from_preset
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,7 +64,7 @@ def linear_tables(path, corner="tt"):
                        "fall_ps": [cell(c, 64) for c in range(32)]},
             "fine": [{"coarse": coarse, "codes": fine_codes, "rise_ps": [cell(coarse, f) for f in fine_codes],
                       "fall_ps": [cell(coarse, f) for f in fine_codes]} for coarse in (4, 8)],
-            "detector": {"offset_ps": 0.0, "window_ps": 0.2}, "slew_offset_ps": 0.0,
+            "detector": ideal(0.0, 0.2, 500.0), "slew_offset_ps": 0.0,
             "supply_pct_per_pct": 1.3, "retime_ps": 36.5}
     path.write_text(json.dumps(data))
     return path

@@ -7,6 +7,7 @@ import pytest
 
 from model import tables
 from model.agreement import settled_error, trajectory_error
+from model.detector import ideal
 from model.measure import MeasureError
 
 PS = 1e-12
@@ -23,7 +24,7 @@ def linear_table(unit=6.0, lsb=0.25, zero=70.0, coarse_codes=(4, 5)):
         fine.append({"coarse": c, "codes": codes, "rise_ps": list(values), "fall_ps": list(values)})
     return {"generator": "test", "corner": "tt", "vdd": 0.7, "temp": 25.0, "fclk_hz": 2.5e9,
             "coarse": {"fine": 64, "codes": list(range(32)), "rise_ps": delays, "fall_ps": list(delays)},
-            "fine": fine, "detector": {"offset_ps": 0.0, "window_ps": 0.1}, "slew_offset_ps": 0.0,
+            "fine": fine, "detector": ideal(0.0, 0.1, 400.0), "slew_offset_ps": 0.0,
             "supply_pct_per_pct": 1.3, "retime_ps": 36.5}
 
 
@@ -97,8 +98,9 @@ def test_supply_sensitivity_is_positive_for_a_slower_line_at_lower_supply():
 def test_slew_offset_is_positive_when_tap4_is_slower():
     assert tables.slew_offset(0.4, 8 * PS, 10 * PS) == pytest.approx(0.8 * PS)
     assert tables.slew_offset(0.4, 10 * PS, 8 * PS) == pytest.approx(-0.8 * PS)
+    assert tables.slew_offset(-0.4, 8 * PS, 10 * PS) == pytest.approx(-0.8 * PS)
     with pytest.raises(MeasureError):
-        tables.slew_offset(-0.4, 8 * PS, 10 * PS)
+        tables.slew_offset("steep", 8 * PS, 10 * PS)
 
 
 # building and checking
@@ -107,7 +109,7 @@ def test_build_writes_ps_and_checks():
     coarse = {c: (70 * PS + c * PS, 71 * PS + c * PS) for c in range(32)}
     fine = {5: {f: (75 * PS + f * 0.2 * PS, 76 * PS + f * 0.2 * PS) for f in tables.FINE_CODES}}
     info = {"generator": "test", "corner": "tt", "vdd": 0.7, "temp": 25, "fclk_hz": 2.5e9}
-    table = tables.build(info, coarse, fine, (0.02 * PS, 0.1 * PS), 0.3 * PS, 1.3, 36.5 * PS)
+    table = tables.build(info, coarse, fine, ideal(0.02, 0.1, 400.0), 0.3 * PS, 1.3, 36.5 * PS)
     assert table["coarse"]["rise_ps"][3] == pytest.approx(73.0)
     assert table["coarse"]["fall_ps"][3] == pytest.approx(74.0)
     assert table["fine"][0]["codes"][-1] == 127
@@ -156,7 +158,7 @@ def test_crossing_and_preset_from_a_linear_table():
     table = linear_table()
     # line at coarse 5 fine f is 4 (100 + 0.25 (f - 64)) = 400 + (f - 64) ps
     assert tables.crossing(table, 5, 400.0) == pytest.approx(64.0)
-    table["detector"]["offset_ps"] = 2.0
+    table["detector"] = ideal(2.0, 0.1, 400.0)
     assert tables.crossing(table, 5, 400.0) == pytest.approx(66.0)
     table["slew_offset_ps"] = 0.5
     assert tables.crossing(table, 5, 400.0) == pytest.approx(65.5)
@@ -222,7 +224,7 @@ INFO = {"generator": "test", "corner": "tt", "vdd": 0.7, "temp": 25.0, "fclk_hz"
 
 
 def test_linear_line_gives_a_quarter_of_the_probed_line_at_every_code():
-    table = tables.linear(INFO, PERIOD, -40 * PS, 28 * PS, 0.8 * PS, 3, (0.02 * PS, 0.1 * PS), 1.5 * PS, 36 * PS)
+    table = tables.linear(INFO, PERIOD, -40 * PS, 28 * PS, 0.8 * PS, 3, ideal(0.02, 0.1, 400.0), 1.5 * PS, 36 * PS)
     assert tables.cell_delay(table, 0, 64) == pytest.approx((400 - 40) / 4, abs=1e-3)
     assert tables.cell_delay(table, 5, 64) == pytest.approx((400 - 40 + 5 * 28) / 4, abs=1e-3)
     assert tables.cell_delay(table, 5, 74) == pytest.approx((400 - 40 + 5 * 28 + 8) / 4, abs=1e-3)
@@ -233,7 +235,7 @@ def test_linear_line_gives_a_quarter_of_the_probed_line_at_every_code():
 
 
 def test_linear_line_crossing_follows_the_detector_threshold():
-    table = tables.linear(INFO, PERIOD, -40 * PS, 28 * PS, 0.8 * PS, 1, (0.4 * PS, 0.1 * PS), 0.0, 36 * PS)
+    table = tables.linear(INFO, PERIOD, -40 * PS, 28 * PS, 0.8 * PS, 1, ideal(0.4, 0.1, 400.0), 0.0, 36 * PS)
     # line error -12 ps at fine 64 of coarse 1, so the +0.4 ps threshold is 15.5 LSB above it
     assert tables.crossing(table, 1, 400) == pytest.approx(64 + 12.4 / 0.8, abs=1e-3)
 
@@ -242,7 +244,7 @@ def test_linear_line_crossing_follows_the_detector_threshold():
                                              (-400 * PS, 28 * PS, 0.8 * PS), (float("nan"), 28 * PS, 0.8 * PS)])
 def test_linear_line_rejects_bad_figures(zero, unit, lsb):
     with pytest.raises(MeasureError):
-        tables.linear(INFO, PERIOD, zero, unit, lsb, 1, (0.0, 0.1 * PS), 0.0, 36 * PS)
+        tables.linear(INFO, PERIOD, zero, unit, lsb, 1, ideal(0.0, 0.1, 400.0), 0.0, 36 * PS)
 
 
 # tabled cell and fine steps

@@ -1,0 +1,229 @@
+"""Detector sweep and decision table tests"""
+
+import copy
+
+import numpy as np
+import pytest
+
+from model import detector
+from model.measure import MeasureError
+
+PS = 1e-12
+PERIOD = 500 * PS
+VDD = 0.7
+
+
+# sweep plan
+
+def test_first_plan_spans_the_period_in_order_and_alternates_near_zero():
+    plan = detector.plan(PERIOD)
+    skews = np.array(plan["skews"]) / PS
+    assert plan["warmup"] == 3 and skews[:3] == pytest.approx([-225.0] * 3)
+    assert skews[3:7] == pytest.approx([-225.0, -187.5, -125.0, -62.5])
+    assert skews[-4:] == pytest.approx([62.5, 125.0, 187.5, 225.0])
+    fine = skews[13:-4]
+    assert fine[0] == pytest.approx(1.0) and fine[1] == pytest.approx(-1.0) and fine[-1] == 0.0
+    assert len(fine) == 21
+    assert plan["step"] == pytest.approx(0.1 * PS)
+
+
+def test_fine_plan_centres_on_the_first_turn():
+    plan = detector.plan(PERIOD, centre=0.4 * PS)
+    fine = np.array(plan["skews"][plan["warmup"]:]) / PS
+    assert fine[0] == pytest.approx(0.7) and fine[1] == pytest.approx(0.1) and fine[-1] == pytest.approx(0.4)
+    assert len(fine) == 31 and plan["step"] == pytest.approx(0.02 * PS)
+    slow = detector.plan(PERIOD, slow=True, centre=-1.0 * PS)
+    assert np.array(slow["skews"][3:]).min() == pytest.approx(-1.5 * PS)
+
+
+# decisions from waveforms
+
+def square(time, rises, width=0.5):
+    """A clock with 10 ps ramps rising at each of rises and falling width periods later."""
+    value = np.zeros_like(time)
+    for at in rises:
+        value += np.clip((time - at) / (10 * PS) + 0.5, 0, 1) - np.clip((time - at - width * PERIOD) / (10 * PS) + 0.5, 0, 1)
+    return value * VDD
+
+
+def detector_waves(skews, turn=0.1 * PS, delay=40 * PS, inverted=False):
+    time = np.arange(0, (len(skews) + 2) * PERIOD, 0.5 * PS)
+    refs = [PERIOD + k * PERIOD for k in range(len(skews))]
+    clks = [ref + skew for ref, skew in zip(refs, skews)]
+    late = np.zeros_like(time)
+    for clk, skew in zip(clks, skews):
+        decision = (skew > turn) != inverted
+        late[time >= clk + delay] = VDD if decision else 0.0
+    # clk is high for less than half a period, so a skew read at the falling edges is 50 ps off
+    return time, square(time, refs), square(time, clks, 0.4), late
+
+
+def test_decisions_known_answer():
+    skews = [-200 * PS, -0.5 * PS, 0.5 * PS, 0.05 * PS, 0.15 * PS, 200 * PS]
+    time, ref, clk, late = detector_waves(skews)
+    rows = detector.decisions(time, ref, clk, late, PERIOD, VDD, skews, 1)
+    assert [row[1] for row in rows] == [0, 1, 0, 1, 1]
+    assert [row[0] / PS for row in rows] == pytest.approx([-0.5, 0.5, 0.05, 0.15, 200.0], abs=1e-3)
+    # late moves only where the decision changes, 40 ps after the clk rise
+    assert [row[2] / PS for row in rows] == pytest.approx([0.0, 40.0, 40.0, 40.0, 0.0], abs=0.6)
+    assert [row[3] for row in rows] == skews[1:]
+
+
+def test_decisions_see_an_inverted_detector():
+    skews = [-200 * PS, -0.5 * PS, 0.5 * PS]
+    time, ref, clk, late = detector_waves(skews, inverted=True)
+    assert [row[1] for row in detector.decisions(time, ref, clk, late, PERIOD, VDD, skews, 0)] == [1, 1, 0]
+
+
+def test_decisions_mark_a_level_near_mid_rail_undecided():
+    skews = [-0.5 * PS, 0.5 * PS]
+    time, ref, clk, late = detector_waves(skews)
+    late[time > PERIOD * 2] = VDD / 2
+    assert detector.decisions(time, ref, clk, late, PERIOD, VDD, skews, 0)[1][1] == -1
+
+
+def test_decisions_fail_on_a_missing_edge_or_a_wrong_skew():
+    skews = [-0.5 * PS, 0.5 * PS, 0.5 * PS]
+    time, ref, clk, late = detector_waves(skews)
+    with pytest.raises(MeasureError):
+        detector.decisions(time, ref, clk, late, PERIOD, VDD, skews + [0.0], 0)
+    with pytest.raises(MeasureError):
+        detector.decisions(time, ref, clk, late, PERIOD, VDD, [-0.5 * PS, 0.5 * PS, 100 * PS], 0)
+
+
+# figures of one sweep
+
+def rows_of(points, settle=30 * PS):
+    return [(skew * PS, late, settle, skew * PS) for skew, late in points]
+
+
+def test_figures_take_the_turn_nearest_zero_with_its_sense():
+    rows = rows_of([(-200, 1), (-0.3, 0), (-0.1, 0), (0.1, 1), (0.3, 1), (200, 1), (-220, 1)])
+    found = detector.figures(rows, PERIOD, 0.02 * PS)
+    assert found["offset"] == pytest.approx(0.0)
+    assert found["polarity"] == 1
+    assert found["window"] == pytest.approx(0.02 * PS) and not found["resolved"]
+    inverted = detector.figures(rows_of([(-0.3, 1), (-0.1, 1), (0.2, 0), (0.3, 0)]), PERIOD, 0.02 * PS)
+    assert inverted["offset"] == pytest.approx(0.05 * PS) and inverted["polarity"] == 0
+
+
+def test_figures_of_a_stuck_detector_have_no_turn():
+    found = detector.figures(rows_of([(-200, 1), (-0.1, 1), (0.1, 1), (200, 1)]), PERIOD, 0.02 * PS)
+    assert found["offset"] is None and found["polarity"] is None
+
+
+def test_window_spans_the_points_that_settle_too_late():
+    rows = rows_of([(-0.3, 0), (-0.1, 0), (0.1, 1), (0.3, 1)])
+    rows.append((0.04 * PS, 1, 260 * PS, 0.04 * PS))
+    rows.append((-0.06 * PS, -1, 20 * PS, -0.06 * PS))
+    found = detector.figures(rows, PERIOD, 0.02 * PS)
+    assert found["resolved"] and found["undecided"] == 2
+    assert found["window"] == pytest.approx(0.12 * PS)
+
+
+def test_figures_fail_with_fewer_than_two_decided_points():
+    with pytest.raises(MeasureError):
+        detector.figures(rows_of([(0.1, 1)]), PERIOD, 0.02 * PS)
+
+
+# slew sensitivity
+
+def test_sensitivity_known_answer_and_sign():
+    sound = {"offset": -0.1 * PS, "polarity": 1}
+    slow = {"offset": -1.2 * PS, "polarity": 1}
+    gain, why = detector.sensitivity(sound, slow, (8 * PS, 8.2 * PS), (8 * PS, 10.7 * PS))
+    assert why is None and gain == pytest.approx(1.1 / 2.5)
+    gain, _ = detector.sensitivity(slow, sound, (8 * PS, 10.7 * PS), (8 * PS, 8.2 * PS))
+    assert gain == pytest.approx(1.1 / 2.5)
+    gain, _ = detector.sensitivity(sound, {"offset": 1.0 * PS, "polarity": 1}, (8 * PS, 8.2 * PS),
+                                   (8 * PS, 10.7 * PS))
+    assert gain == pytest.approx(-1.1 / 2.5)
+
+
+@pytest.mark.parametrize("slow, slews", [
+    ({"offset": None, "polarity": None}, (8 * PS, 10.7 * PS)),
+    ({"offset": -1.2 * PS, "polarity": 0}, (8 * PS, 10.7 * PS)),
+    ({"offset": -1.2 * PS, "polarity": 1}, (8 * PS, 8.4 * PS)),
+])
+def test_sensitivity_not_measured_gives_zero_and_a_reason(slow, slews):
+    gain, why = detector.sensitivity({"offset": -0.1 * PS, "polarity": 1}, slow, (8 * PS, 8.2 * PS), slews)
+    assert gain == 0.0 and why.startswith("not measured")
+
+
+# reading the table
+
+def test_ideal_detector_reads_late_from_its_offset_to_half_a_period():
+    decision = detector.Decision(detector.ideal(0.5, 0.0, 500.0), np.random.default_rng(1))
+    assert decision.late(0.6, 500.0) == 1
+    assert decision.late(0.4, 500.0) == 0
+    assert decision.late(249.0, 500.0) == 1
+    assert decision.late(251.0, 500.0) == 0
+    assert decision.late(-249.0, 500.0) == 0
+    assert decision.late(500.6, 500.0) == 1
+    assert decision.draws == 0
+
+
+def test_far_points_scale_with_the_period_and_near_points_stay():
+    decision = detector.Decision(detector.ideal(0.5, 0.0, 500.0), np.random.default_rng(1))
+    assert decision.late(199.0, 400.0) == 1
+    assert decision.late(201.0, 400.0) == 0
+    assert decision.late(0.45, 400.0) == 0 and decision.late(0.55, 400.0) == 1
+
+
+def test_inverted_and_stuck_tables_read_as_measured():
+    inverted = detector.Decision(detector.ideal(0.5, 0.0, 500.0, inverted=True), np.random.default_rng(1))
+    assert [inverted.late(e, 500.0) for e in (0.4, 0.6, 249.0, 251.0)] == [1, 0, 0, 1]
+    table = detector.ideal(0.5, 0.0, 500.0)
+    table["late"] = [1] * len(table["late"])
+    table["offset_ps"] = table["polarity"] = None
+    stuck = detector.Decision(table, np.random.default_rng(1))
+    assert {stuck.late(e, 500.0) for e in np.linspace(-300, 300, 61)} == {1}
+
+
+def test_window_draws_at_random_around_each_turn():
+    table = detector.ideal(0.0, 1.0, 500.0)
+    first = detector.Decision(table, np.random.default_rng(1))
+    again = detector.Decision(table, np.random.default_rng(1))
+    calls = [first.late(0.3, 500.0) for _ in range(64)]
+    assert calls == [again.late(0.3, 500.0) for _ in range(64)]
+    assert 10 < sum(calls) < 54 and first.draws == 64
+    assert first.late(0.6, 500.0) == 1 and first.draws == 64
+    first.late(250.2, 500.0)
+    assert first.draws == 65
+
+
+def test_threshold_sign_and_scale():
+    table = detector.ideal(-0.06, 0.02, 500.0, slew_ps_per_ps=0.45)
+    assert detector.threshold(table, 8 * PS, 10 * PS) == pytest.approx(-0.96 * PS)
+    assert detector.threshold(table, 10 * PS, 8 * PS) == pytest.approx(0.84 * PS)
+    table["offset_ps"] = None
+    assert detector.threshold(table, 8 * PS, 10 * PS) is None
+
+
+def test_describe_tells_sound_inverted_and_stuck():
+    assert "as it should" in detector.describe(detector.ideal(0.1, 0.02, 500.0))
+    assert "inverted" in detector.describe(detector.ideal(0.1, 0.02, 500.0, inverted=True))
+    table = detector.ideal(0.1, 0.02, 500.0)
+    table["late"] = [0] * len(table["late"])
+    table["offset_ps"] = None
+    assert "stuck at late = 0" in detector.describe(table)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: t.pop("window_ps"),
+    lambda t: t.pop("skew_ps"),
+    lambda t: t["late"].pop(),
+    lambda t: t["late"].__setitem__(0, 2),
+    lambda t: t["skew_ps"].reverse(),
+    lambda t: t["skew_ps"].__setitem__(0, -260.0),
+    lambda t: t.__setitem__("window_ps", -0.1),
+    lambda t: t.__setitem__("polarity", 2),
+    lambda t: t.__setitem__("offset_ps", "early"),
+    lambda t: t.__setitem__("period_ps", 0.0),
+])
+def test_check_rejects_a_garbled_table(garble):
+    table = copy.deepcopy(detector.ideal(0.1, 0.02, 500.0))
+    detector.check(table)
+    garble(table)
+    with pytest.raises(MeasureError):
+        detector.check(table)

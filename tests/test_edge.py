@@ -165,3 +165,116 @@ def test_boundary_step_known_answer(tables):
     assert boundary_step(tables, 6, 64) == pytest.approx(4.0)
     with pytest.raises(ValueError):
         boundary_step(tables, 31, 64)
+
+
+# unequal rise and fall tables
+
+def skewed_data():
+    """Rising edges as in table_data, falling ones 95 + 3c ps at fine 64, and fine slopes that differ by edge.
+
+    A fine code moves the falling edge 0.5 ps at coarse 4 and 0.125 ps at coarse 8, against 0.25 and 0.5 ps
+    for the rising edge.
+    """
+    data = table_data()
+    data["coarse"]["fall_ps"] = [95.0 + 3 * code for code in range(32)]
+    for entry, (rise, fall) in zip(data["fine"], ((0.25, 0.5), (0.5, 0.125))):
+        entry["rise_ps"] = [80.0 + rise * code for code in FINE_CODES]
+        entry["fall_ps"] = [83.0 + fall * code for code in FINE_CODES]
+    return data
+
+
+@pytest.fixture
+def skewed():
+    return parse_tables(skewed_data())
+
+
+def test_rise_and_fall_delays_from_their_own_tables(skewed):
+    print("coarse 5: rise 100 ps and 0.25 ps a code, fall 110 ps and 0.5 ps a code")
+    assert skewed.cell_delay(5, 64, "rise") == pytest.approx(100.0)
+    assert skewed.cell_delay(5, 64, "fall") == pytest.approx(110.0)
+    assert skewed.cell_delay(5, 72, "rise") == pytest.approx(102.0)
+    assert skewed.cell_delay(5, 72, "fall") == pytest.approx(114.0)
+    assert skewed.cell_delay(7, 56, "rise") == pytest.approx(104.0 - 4.0)
+    assert skewed.cell_delay(7, 56, "fall") == pytest.approx(116.0 - 1.0)
+
+
+def test_each_cell_takes_its_code_after_its_own_falling_edge(skewed):
+    print("tap 0 falls at 1800 ps in the fifth period, and each cell's output 110 ps after its input")
+    model = EdgeModel(skewed, 2.5e9, coarse=5, fine=64)
+    edges, _ = model.logic_cycle(0.0, 5, 72)
+    taken = [cell.history[-1] for cell in model.cells]
+    assert [time for time, *_ in taken] == pytest.approx([1800.0 + 110.0 * cell + 36.5 for cell in range(1, 5)])
+    assert [tuple(code) for _, *code in taken] == [(5, 72)] * 4
+    assert [edge.error_ps for edge in edges] == pytest.approx([0.0] * 5 + [8.0] * 3)
+    assert model.window_misses == 0
+
+
+def test_a_code_after_the_quiet_window_is_counted(skewed):
+    print("a 95 ps retime puts each cell's new code 5 to 35 ps past the next rise into it")
+    data = skewed_data()
+    data["retime_ps"] = 95.0
+    model = EdgeModel(parse_tables(data), 2.5e9, coarse=5, fine=64)
+    edges, _ = model.logic_cycle(0.0, 5, 72)
+    assert model.window_misses == 4
+    assert [edge.error_ps for edge in edges] == pytest.approx([0.0] * 6 + [8.0] * 2)
+
+
+# the logic cycle's edges
+
+def test_new_code_first_reaches_the_sixth_edge(skewed):
+    print("fine 60 (line 4 ps short) to fine 72 (8 ps long): edges 0 to 4 early, 5 to 7 late")
+    model = EdgeModel(skewed, 2.5e9, coarse=5, fine=60)
+    edges, late = model.logic_cycle(0.0, 5, 72)
+    assert [edge.error_ps for edge in edges] == pytest.approx([-4.0] * 5 + [8.0] * 3)
+    assert [edge.late for edge in edges] == [0] * 5 + [1] * 3
+    assert [edge.codes for edge in edges][4:6] == [[(5, 60)] * 4, [(5, 72)] * 4]
+    assert late == 1
+
+
+class SixthCall:
+    """Detector stand-in that reads late only at its sixth call."""
+
+    def __init__(self):
+        self.calls = 0
+
+    def late(self, error_ps, period_ps):
+        self.calls += 1
+        return int(self.calls == 6)
+
+
+def test_decision_is_read_on_the_sixth_edge(skewed):
+    print("the logic reads the decision on the sixth rising edge of its cycle, not the fifth or seventh")
+    model = EdgeModel(skewed, 2.5e9, coarse=5, fine=64)
+    model.detector = SixthCall()
+    edges, late = model.logic_cycle(0.0, 5, 64)
+    assert [edge.late for edge in edges] == [0, 0, 0, 0, 0, 1, 0, 0]
+    assert late == 1
+
+
+def model_windows(tables, codes):
+    """Each logic cycle's windowed line error, from the model run through codes as the loop gives them."""
+    model = EdgeModel(tables, 2.5e9, coarse=codes[0][0], fine=codes[0][1])
+    starts, tap4, errors = [], [], []
+    for index, code in enumerate(codes):
+        start = index * 8 * model.period_ps
+        edges, _ = model.logic_cycle(start, *code)
+        starts.append(start)
+        tap4 += [edge.tap4_ps for edge in edges]
+        errors += [edge.error_ps for edge in edges]
+    return window_errors(starts, tap4, errors, [model.period_ps] * len(codes))
+
+
+def test_window_holds_the_cycles_own_code_on_a_short_line(skewed):
+    print("fine 62 and 56 in turn (line 2 and 8 ps short): each window reads its own code alone")
+    means = model_windows(skewed, [(5, 60)] + [(5, 62), (5, 56)] * 3)
+    assert means[:-1] == pytest.approx([-4.0] + [-2.0, -8.0] * 2 + [-2.0])
+    assert means[-1] is None
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: window_errors opens exactly 5 periods after the logic "
+                   "edge, where tap 4 of the cycle's fifth edge, still at the previous code, rises when the line "
+                   "error is zero, so a cycle after a line of one period or longer averages that edge in")
+def test_window_holds_the_cycles_own_code_on_a_long_line(skewed):
+    print("fine 68 and 60 in turn (line 4 ps long and 4 ps short): each window reads its own code alone")
+    means = model_windows(skewed, [(5, 64)] + [(5, 68), (5, 60)] * 3)
+    assert means[:-1] == pytest.approx([0.0] + [4.0, -4.0] * 2 + [4.0])

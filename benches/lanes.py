@@ -225,19 +225,20 @@ def cycle_figures(time, waves, period, vdd, anchor, code, full=True):
     error = lanes.line_error([rises[tap] for tap in TAPS], start, period)
     if not full:
         return error, None, None, None
-    spacing, duty = [], []
+    lane_rises, duty = [], []
     for lane in range(4):
         nets = [f"l{lane}_{phase}" for phase in lanes.PHASES]
         edges = lanes.cycle_rises([rises[net] for net in nets], start, period)
-        spacing.extend(np.diff(edges) - period / 4)
+        lane_rises.append(edges)
         for net, rise in zip(nets, edges):
             duty.append(lanes.cycle_duty(rise, measure.crossings(time, waves[net], vdd / 2, "fall"), period))
+    spacing = lanes.lane_spacings(lane_rises, period)
     slews = []
     for index, tap in enumerate(TAPS):
         begin = start + index * period / 4 - period / 8
         slews.append(lanes.slew(time, waves[tap], vdd, "rise", begin, begin + period / 2))
         slews.append(lanes.slew(time, waves[tap], vdd, "fall", begin + period / 2, begin + period))
-    return error, np.array(spacing), np.array(duty), np.array(slews)
+    return error, spacing, np.array(duty), np.array(slews)
 
 
 def two_codes(corner, header, bias, period, first, second, seed, name, full=True):

@@ -462,14 +462,10 @@ def main():
                 log.append(f"transistors: the line is {lengths[short[0]]:.3f} periods long at fine {short[0]}")
         locked = bool(flag) and found_pair
         if locked:
-            # Weight the two codes as the settling run's judged cycles hold them, or equally
-            # when those cycles do not visit both
-            share = measure.pair_share(fine_codes, first, t_lower, t_upper)
-            if share is None:
-                share, how = 0.5, "equally, since the settling run's judged cycles do not hold both"
-            else:
-                how = "as the settling run's judged cycles hold them"
-            static = (1 - share) * run["errors"][t_lower] + share * run["errors"][t_upper]
+            # Weight the two codes by the settling run
+            static, share, weighted = measure.static_error(fine_codes, first, t_lower, t_upper, run["errors"])
+            how = ("as the settling run's judged cycles hold them" if weighted
+                   else "equally, since the settling run's judged cycles do not hold both")
             log.append(f"static phase error {static * 1e12:+.3f} ps: the closed loop's line errors at fine {t_lower} "
                        f"({run['errors'][t_lower] * 1e12:+.3f} ps) and {t_upper} ({run['errors'][t_upper] * 1e12:+.3f} ps), "
                        f"weighted {1 - share:.3f} and {share:.3f} {how}")

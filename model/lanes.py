@@ -64,6 +64,25 @@ def cycle_spacing(phase_rises, anchor, period):
     return np.diff(cycle_rises(phase_rises, anchor, period)) - period / 4
 
 
+def lane_spacings(lane_rises, period):
+    """Spacing errors of the four lanes, each less a quarter period, lane by lane.
+
+    Each lane gives its cycle's rises of phases 0, 90, 180, 270 and the next 0, as cycle_rises
+    returns them, so each lane's fourth spacing is the wrap from 270 to the next 0.
+    """
+    if not isinstance(lane_rises, (list, tuple)) or len(lane_rises) != 4:
+        raise MeasureError("lane rises: need the cycle rises of four lanes")
+    period = _number(period, "period", positive=True)
+    spacing = []
+    for lane, rises in enumerate(lane_rises):
+        rises = _increasing(rises, f"lane {lane} cycle rises", size=5)
+        if rises.size != 5:
+            raise MeasureError(f"lane {lane} cycle rises: need phases 0, 90, 180, 270 and the next 0, "
+                               f"got {rises.size} edges")
+        spacing.extend(np.diff(rises) - period / 4)
+    return np.array(spacing)
+
+
 def cycle_duty(rise, falls, period):
     """High time of the pulse that rises at rise, over the period, in percent."""
     period = _number(period, "period", positive=True)

@@ -281,6 +281,41 @@ def pair_share(fine, first, lower, upper):
     return float(at_upper / (at_lower + at_upper))
 
 
+def static_error(fine, first, lower, upper, errors):
+    """Static phase error of a closed loop that turns between fine codes lower and upper = lower + 1.
+
+    errors holds the closed loop's line error at each code. The two are weighted by the share of the
+    settling run's judged cycles, fine[first:], at each code, or equally when those cycles do not
+    visit both. Returns the error, the weight of upper, and whether the settling run gave it.
+    """
+
+    # Check the codes and the errors
+    fine = _vector(fine, "settling fine codes")
+    if np.any(fine != np.round(fine)):
+        raise MeasureError("settling fine codes: not whole numbers")
+    if isinstance(first, bool) or not isinstance(first, (int, np.integer)) or not 0 <= first < fine.size:
+        raise MeasureError(f"first judged cycle {first!r} lies outside the {fine.size} settling cycles")
+    for name, code in (("lower", lower), ("upper", upper)):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+            raise MeasureError(f"{name} code: not a whole number: {code!r}")
+    if upper != lower + 1:
+        raise MeasureError(f"codes {lower} and {upper} are not a lower code and the one above it")
+    if not isinstance(errors, dict):
+        raise MeasureError("line errors: expected one value a code")
+    missing = [code for code in (lower, upper) if code not in errors]
+    if missing:
+        raise MeasureError(f"line errors: none at fine {missing[0]}")
+    at_lower = _number(errors[lower], f"line error at fine {lower}")
+    at_upper = _number(errors[upper], f"line error at fine {upper}")
+
+    # Weight by the settling run, or equally without both codes
+    share = pair_share(fine, first, lower, upper)
+    settled = share is not None
+    if not settled:
+        share = 0.5
+    return (1 - share) * at_lower + share * at_upper, share, settled
+
+
 def line_lengths(time, waves, period, vdd, start):
     """Each tap's rises, the tap-4 rises after start, and the line's length at each of them.
 

@@ -10,6 +10,7 @@ from model.lanes import (
     cycle_spacing,
     interpolate,
     jitter_pp,
+    lane_spacings,
     line_error,
     lock_fine,
     slew,
@@ -102,6 +103,69 @@ def test_spacing_refuses_nan_edges():
     taps[1][0] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         cycle_spacing(taps[:4], 0.0, PERIOD)
+
+
+# spacing of the four lanes
+
+SPINE = np.array([30.0, 35.5, 41.0, 47.25]) * PS
+
+
+def lane_trains(excess):
+    """Each lane's phase rises over four cycles, a line one period plus excess behind its own spine delay."""
+    return [[delay + train for train in line_taps(excess)[:4]] for delay in SPINE]
+
+
+def test_lane_spacings_of_a_long_line_land_on_270_to_0():
+    print("a line 2.6 ps long: +0.65 ps on 0-90, 90-180 and 180-270, -1.95 ps on 270 to 0, in every lane")
+    rises = [cycle_rises(lane, 50 * PS + PERIOD, PERIOD) for lane in lane_trains(2.6 * PS)]
+    spacing = lane_spacings(rises, PERIOD)
+    assert spacing.shape == (16,)
+    assert spacing / PS == pytest.approx([0.65, 0.65, 0.65, -1.95] * 4, abs=1e-6)
+
+
+def test_lane_spacings_of_a_short_line_have_the_opposite_sign():
+    rises = [cycle_rises(lane, 50 * PS, PERIOD) for lane in lane_trains(-2.6 * PS)]
+    assert lane_spacings(rises, PERIOD) / PS == pytest.approx([-0.65, -0.65, -0.65, 1.95] * 4, abs=1e-6)
+
+
+def test_lane_spacings_keep_each_lane_in_its_place():
+    print("phase 180 of lane 2 is 3 ps late, and lane 1's whole clock 5 ps late")
+    lanes = lane_trains(0.0)
+    lanes[2][2] = lanes[2][2] + 3 * PS
+    lanes[1] = [train + 5 * PS for train in lanes[1]]
+    rises = [cycle_rises(lane, 50 * PS + PERIOD, PERIOD) for lane in lanes]
+    expected = [0.0] * 16
+    expected[9], expected[10] = 3.0, -3.0
+    assert lane_spacings(rises, PERIOD) / PS == pytest.approx(expected, abs=1e-6)
+
+
+def test_lane_spacings_take_the_wrap_to_the_next_phase_0():
+    print("cycle rises at 0, 101, 199 and 302 ps, and the next phase 0 at 401.5 ps after a long cycle")
+    rises = [np.array([0.0, 101.0, 199.0, 302.0, 401.5]) * PS + lane * 7 * PS for lane in range(4)]
+    assert lane_spacings(rises, PERIOD) / PS == pytest.approx([1.0, -2.0, 3.0, -0.5] * 4, abs=1e-6)
+
+
+def garbled_lanes(garble):
+    rises = [np.array([0.0, 100.0, 200.0, 300.0, 400.0]) * PS for _ in range(4)]
+    return garble(rises)
+
+
+@pytest.mark.parametrize("rises, period, message", [
+    (garbled_lanes(lambda rises: rises[:3]), PERIOD, "four lanes"),
+    (garbled_lanes(lambda rises: rises + rises[:1]), PERIOD, "four lanes"),
+    (garbled_lanes(lambda rises: [rises[0][:4]] + rises[1:]), PERIOD, "lane 0"),
+    (garbled_lanes(lambda rises: rises[:2] + [np.append(rises[2], 500 * PS)] + rises[3:]), PERIOD, "lane 2"),
+    (garbled_lanes(lambda rises: rises[:1] + [rises[1][[0, 2, 1, 3, 4]]] + rises[2:]), PERIOD, "not increasing"),
+    (garbled_lanes(lambda rises: rises[:3] + [np.where(np.arange(5) == 3, np.nan, rises[3])]), PERIOD, "NaN"),
+    (garbled_lanes(lambda rises: rises[:3] + [None]), PERIOD, "missing"),
+    (garbled_lanes(lambda rises: tuple(rises[:3])), PERIOD, "four lanes"),
+    (None, PERIOD, "four lanes"),
+    (garbled_lanes(lambda rises: rises), 0.0, "period"),
+    (garbled_lanes(lambda rises: rises), None, "period"),
+])
+def test_lane_spacings_reject_missing_or_garbled_rises(rises, period, message):
+    with pytest.raises(MeasureError, match=message):
+        lane_spacings(rises, period)
 
 
 # duty and slew

@@ -22,6 +22,7 @@ from model.loop import (
     preset_fine,
     probe_windows,
     rise_slews,
+    static_error,
     trajectory,
     unique_rows,
     unknown_levels,
@@ -592,3 +593,63 @@ def test_dither_codes_and_pair_share():
 def test_dither_codes_rejects_no_dither(fine, first):
     with pytest.raises(MeasureError):
         dither_codes(fine, first)
+
+
+# static phase error
+
+SETTLING = [44, 41, 41, 41, 41, 40, 41, 41, 41, 40, 41, 41]
+
+
+def test_static_error_weights_each_code_by_the_settling_run():
+    print("cycles 4 on: 6 at fine 41 and 2 at fine 40, so 0.25 x -2 ps + 0.75 x +1 ps")
+    found, share, weighted = static_error(SETTLING, 4, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS})
+    assert found == pytest.approx(0.25 * PS, abs=1e-18)
+    assert share == 0.75 and weighted
+
+    # the codes the other way round
+    fine = [44, 40, 40, 40, 40, 41, 40, 40, 40, 41, 40, 40]
+    found, share, _ = static_error(fine, 4, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS})
+    assert found == pytest.approx(-1.25 * PS, abs=1e-18)
+    assert share == 0.25
+
+    # errors of the other signs, with the upper code early
+    found, _, _ = static_error(SETTLING, 4, 40, 41, {40: 3.0 * PS, 41: -1.0 * PS})
+    assert found == pytest.approx(0.0, abs=1e-18)
+
+
+def test_static_error_counts_the_judged_cycles_alone():
+    print("cycles before the first judged one and codes outside the pair do not count")
+    fine = [41, 41, 41, 41, 40, 41, 42, 41, 40, 41, 42, 41]
+    found, share, _ = static_error(fine, 4, 41, 42, {40: 9.0 * PS, 41: -0.6 * PS, 42: 0.3 * PS})
+    assert share == pytest.approx(1 / 3)
+    assert found == pytest.approx(-0.3 * PS, abs=1e-18)
+
+
+def test_static_error_weights_equally_without_both_codes():
+    print("a settling run that never holds fine 40 weights 40 and 41 equally")
+    fine = [44, 41, 42, 41, 42, 41, 42, 41, 42]
+    found, share, weighted = static_error(fine, 1, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS})
+    assert found == pytest.approx(-0.5 * PS, abs=1e-18)
+    assert share == 0.5 and not weighted
+
+
+@pytest.mark.parametrize("fine, first, lower, upper, errors", [
+    (SETTLING, 4, 40, 41, {40: -2.0 * PS}),
+    (SETTLING, 4, 40, 41, {41: 1.0 * PS}),
+    (SETTLING, 4, 40, 41, {40: np.nan, 41: 1.0 * PS}),
+    (SETTLING, 4, 40, 41, {40: None, 41: 1.0 * PS}),
+    (SETTLING, 4, 40, 41, [-2.0 * PS, 1.0 * PS]),
+    (SETTLING, 4, 41, 40, {40: -2.0 * PS, 41: 1.0 * PS}),
+    (SETTLING, 4, 40, 42, {40: -2.0 * PS, 42: 1.0 * PS}),
+    (SETTLING, 4, 40.0, 41.0, {40: -2.0 * PS, 41: 1.0 * PS}),
+    (SETTLING, len(SETTLING), 40, 41, {40: -2.0 * PS, 41: 1.0 * PS}),
+    (SETTLING, -1, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS}),
+    (SETTLING, 4.0, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS}),
+    (SETTLING[:6] + [40.5] + SETTLING[7:], 4, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS}),
+    (SETTLING[:6] + [np.nan] + SETTLING[7:], 4, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS}),
+    ([], 0, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS}),
+    (None, 0, 40, 41, {40: -2.0 * PS, 41: 1.0 * PS}),
+])
+def test_static_error_rejects_missing_or_garbled_input(fine, first, lower, upper, errors):
+    with pytest.raises(MeasureError):
+        static_error(fine, first, lower, upper, errors)

@@ -242,3 +242,42 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - medium
      - CI stays under 80 minutes on 8 cores, from CPU time measured on the revised netlists.
      - doc/notes/ci-time.md, from the report.json of the clean-clone run.
+
+Third round
+-----------
+
+The corners were read once more as built. The logic bench was run, the edge model was given a delay table
+with a planted backward step, and the lanes bench was run on mismatch seeds it had not used. That round's
+findings are numbered 25 to 33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The model's tests missed a swapped edge. Falling edges propagated with the rise delays, and a logic
+       cycle read one reference period early or late, both passed. The loop bench's static-error weighting
+       and the lanes bench's wrap spacing were computed in bench code that no test reached.
+     - medium
+     - The edge model's tests use rise and fall tables that differ and a known cycle offset. The weighting
+       is model/loop.py static_error and the spacing is model/lanes.py lane_spacings, each called by its
+       bench.
+     - tests/test_edge.py: test_rise_and_fall_delays_from_their_own_tables,
+       test_each_cell_takes_its_code_after_its_own_falling_edge, test_a_code_after_the_quiet_window_is_counted,
+       test_new_code_first_reaches_the_sixth_edge, test_decision_is_read_on_the_sixth_edge and
+       test_window_holds_the_cycles_own_code_on_a_short_line. Each fails when its slip is applied to a copy of
+       model/edge.py (falling edges on the rise tables, the load, the decision edge or the window one period
+       early or late). tests/test_loop.py: the static_error tests, with -2 and +1 ps weighted 0.25 and 0.75
+       to give +0.25 ps, the weights in both orders, and missing or garbled inputs failing. tests/test_lanes.py:
+       the lane_spacings tests, where a line 2.6 ps long gives +0.65 ps on 0 to 90, 90 to 180 and 180 to 270
+       and -1.95 ps on 270 to 0 in every lane, and missing or garbled rises fail.
+       test_window_holds_the_cycles_own_code_on_a_long_line fails on the present model and stays in as a
+       listed miss (a strict xfail). window_errors opens exactly 5 periods after the logic edge, where tap 4
+       of the fifth edge rises at zero line error, so a cycle after one whose line is one period or longer
+       takes in that edge of the previous code (fine 60, 4 ps short, reads -3.11 ps after fine 68, in pytest
+       on hand-made tables).

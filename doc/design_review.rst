@@ -259,6 +259,19 @@ findings are numbered 25 to 33.
      - Severity
      - Fix
      - Covered by
+   * - 28
+     - The model's detector figures were constants, so no circuit slip could move a model row. The offset,
+       slew sensitivity and window in model/tables.py came from a block check in no configuration, and fed
+       lock_time_ns, the loop bench's preset and the model's crossing.
+     - high
+     - The model and loop benches sweep the detector at their own corner and frequency, with its real tap
+       loads, beside their other decks, and the edge model reads the signed decision table. A cold start that
+       sees no lock at one period prints its end (at least 3,000 ns). The swapped detector pins are planted
+       against lock_time_ns.
+     - Model bench at every corner logs the detector's turn, its sense, its slew sensitivity and its window
+       (model/detector.py, tests/test_detector.py). The planted patch tests/faults/detector_pins_swapped.patch
+       swaps ref and clk in the detector's subcircuit and must fail lock_time at every corner in signoff's
+       faults check (README, Planted faults).
    * - 33
      - The model's tests missed a swapped edge. Falling edges propagated with the rise delays, and a logic
        cycle read one reference period early or late, both passed. The loop bench's static-error weighting
@@ -276,8 +289,9 @@ findings are numbered 25 to 33.
        to give +0.25 ps, the weights in both orders, and missing or garbled inputs failing. tests/test_lanes.py:
        the lane_spacings tests, where a line 2.6 ps long gives +0.65 ps on 0 to 90, 90 to 180 and 180 to 270
        and -1.95 ps on 270 to 0 in every lane, and missing or garbled rises fail.
-       test_window_holds_the_cycles_own_code_on_a_long_line fails on the present model and stays in as a
-       listed miss (a strict xfail). window_errors opens exactly 5 periods after the logic edge, where tap 4
-       of the fifth edge rises at zero line error, so a cycle after one whose line is one period or longer
-       takes in that edge of the previous code (fine 60, 4 ps short, reads -3.11 ps after fine 68, in pytest
-       on hand-made tables).
+       test_window_holds_the_cycles_own_code_on_a_long_line found that window_errors opened exactly 5 periods
+       after the logic edge, where tap 4 of the fifth edge rises at zero line error, so a cycle after one whose
+       line was one period or longer took in that edge of the previous code (fine 60, 4 ps short, read
+       -3.11 ps after fine 68, in pytest on hand-made tables). The window now runs from 5.5 to 13.5 periods,
+       the sixth to the thirteenth edge as the transistor loop's window holds them, and the test passes
+       (doc/notes/model-window-edge.md).

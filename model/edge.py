@@ -292,16 +292,18 @@ class EdgeModel:
 
 
 def window_errors(edge_times_ps, tap4_ps, errors_ps, period_ps):
-    """Mean line error over the tap 4 rises from 5 to 13 reference periods after each logic edge.
+    """Mean line error over the tap 4 rises from 5.5 to 13.5 reference periods after each logic edge.
 
-    This is the window that the transistor loop bench averages for the code issued at that edge.
-    An edge whose window reaches past the last tap 4 rise gets None.
+    These are the rises of the sixth to the thirteenth reference edges, the eight that the transistor
+    loop bench averages for the code issued at that edge. The model's logic edge falls on a tap 0
+    rise, so a window from 5 periods would take in the fifth edge, still at the previous code, on a
+    line of one period or longer. An edge whose window reaches past the last tap 4 rise gets None.
     """
     tap4 = np.asarray(tap4_ps, dtype=float)
     errors = np.asarray(errors_ps, dtype=float)
     means = []
     for edge, period in zip(edge_times_ps, period_ps):
-        start, stop = edge + 5 * period, edge + 13 * period
+        start, stop = edge + 5.5 * period, edge + 13.5 * period
         if tap4.size == 0 or tap4[-1] < stop:
             means.append(None)
             continue

@@ -102,21 +102,6 @@ def probe_windows(time, waves, period, vdd, ends, measured=(2.7, 0.5)):
     return errors, tap0, tap2
 
 
-def detector_threshold(offset, sensitivity, tap0_slew, tap4_slew):
-    """Line error at which the detector turns from early to late.
-
-    The detector's offset is the skew of ref (tap 0) after clk (tap 4) at which it flips, and a
-    slower clk tap adds sensitivity times the slew difference to it. The line error is the
-    negative of that skew.
-    """
-    offset = _number(offset, "detector offset")
-    sensitivity = _number(sensitivity, "slew sensitivity")
-    if sensitivity < 0:
-        raise MeasureError(f"slew sensitivity must not be negative, got {sensitivity:.4g}")
-    difference = _number(tap4_slew, "tap 4 slew", positive=True) - _number(tap0_slew, "tap 0 slew", positive=True)
-    return -(offset + sensitivity * difference)
-
-
 def code_at(codes, errors, threshold, reach=8.0):
     """Fine code, by linear interpolation, where the line error reaches threshold.
 

@@ -82,7 +82,7 @@ def cold_start(tables_path, fclk_hz, folder, seed=1, max_ns=3000.0):
     Cycle 0 is the first rising edge of clk_logic after reset release, and time_ns counts from that
     release, as lock_time_ns does. A row holds the code issued at its edge, the lock flag after it,
     the detector's decision on that code (which the logic reads at the next edge), and error_ps, the
-    mean line error of the tap 4 rises from 5 to 13 reference periods after the edge, which is the
+    mean line error of the tap 4 rises from 5.5 to 13.5 reference periods after the edge, which is the
     window that the loop bench averages.
     """
     config = {"mode": "cold_start", "tables": str(Path(tables_path).resolve()), "fclk_hz": float(fclk_hz),

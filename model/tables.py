@@ -623,18 +623,20 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
             middle = sum(coarse[(code[0], COARSE_FINE)]) / 2
             return middle + (code[1] - COARSE_FINE) * (below if code[1] < COARSE_FINE else above) / 64
 
-        # The span tables step by 8 codes, which keeps each run near the length of a table by 4
-        fine_codes = SPAN_CODES if purpose == "span" else FINE_CODES
+        # Only the preset's crossing needs a table every 4 codes. The cold start's tables step by
+        # 8 codes, as the logic bench's do, which halves their runs.
+        fine_codes = FINE_CODES if purpose == "preset" else SPAN_CODES
         decks, runs = [], []
         for c in chosen:
             windows, _ = schedule([(c, f) for f in fine_codes], period, long=measured_long(estimate, max(select)))
-            supply = None
+            held_windows = []
             if c == chosen[0]:
                 hold = windows[-1]["measured"] + 1
                 supply = {"code": (c, COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
                 nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
-            text, run = table_deck(corner, period, windows + ([supply] if supply else []), f"fine{c}.txt",
-                                   supply=supply)
+                held_windows = [supply]
+            text, run = table_deck(corner, period, windows + held_windows, f"fine{c}.txt",
+                                   supply=held_windows[0] if held_windows else None)
             decks.append((f"fine{c}", text, run["stop"]))
             runs.append((f"fine{c}", c, windows, run))
         cpu += _run_together(folder, decks, log)

@@ -196,6 +196,9 @@ def test_threshold_sign_and_scale():
     table = detector.ideal(-0.06, 0.02, 500.0, slew_ps_per_ps=0.45)
     assert detector.threshold(table, 8 * PS, 10 * PS) == pytest.approx(-0.96 * PS)
     assert detector.threshold(table, 10 * PS, 8 * PS) == pytest.approx(0.84 * PS)
+    for slews in ((0.0, 10 * PS), (8 * PS, "steep")):
+        with pytest.raises(MeasureError):
+            detector.threshold(table, *slews)
     table["offset_ps"] = None
     assert detector.threshold(table, 8 * PS, 10 * PS) is None
 

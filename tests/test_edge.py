@@ -117,13 +117,14 @@ def test_metastable_draws_repeat_under_one_seed():
 
 
 def test_window_errors_known_answer():
-    print("mean over tap 4 rises from 5 to 13 periods after each logic edge")
-    tap4 = np.arange(1, 30) * 100.0
+    print("mean over the tap 4 rises of the sixth to the thirteenth reference edge, long or short line")
     errors = np.arange(1, 30, dtype=float)
-    means = window_errors([0.0, 800.0, 1700.0], tap4, errors, [100.0] * 3)
-    assert means[0] == pytest.approx(np.mean(np.arange(5, 13)))
-    assert means[1] == pytest.approx(np.mean(np.arange(13, 21)))
-    assert means[2] is None
+    for line in (3.0, -3.0):
+        tap4 = np.arange(1, 30) * 100.0 + line
+        means = window_errors([0.0, 800.0, 1700.0], tap4, errors, [100.0] * 3)
+        assert means[0] == pytest.approx(np.mean(np.arange(6, 14)))
+        assert means[1] == pytest.approx(np.mean(np.arange(14, 22)))
+        assert means[2] is None
 
 
 @pytest.mark.parametrize("garble", [
@@ -272,9 +273,6 @@ def test_window_holds_the_cycles_own_code_on_a_short_line(skewed):
     assert means[-1] is None
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: window_errors opens exactly 5 periods after the logic "
-                   "edge, where tap 4 of the cycle's fifth edge, still at the previous code, rises when the line "
-                   "error is zero, so a cycle after a line of one period or longer averages that edge in")
 def test_window_holds_the_cycles_own_code_on_a_long_line(skewed):
     print("fine 68 and 60 in turn (line 4 ps long and 4 ps short): each window reads its own code alone")
     means = model_windows(skewed, [(5, 64)] + [(5, 68), (5, 60)] * 3)

@@ -7,7 +7,6 @@ from model.loop import (
     check_end,
     code_at,
     code_errors,
-    detector_threshold,
     dither_codes,
     first_late_code,
     arrival,
@@ -176,21 +175,6 @@ def test_probe_windows_rejects_window_without_edges():
     time, waves, ends = probe_waves([(90 * PS, 100 * PS)] * 3)
     with pytest.raises(MeasureError, match="no tap-0 rise"):
         probe_windows(time, waves, PERIOD, VDD, [ends[0], 100 * PERIOD])
-
-
-# detector_threshold
-
-def test_detector_threshold_sign_and_scale():
-    assert detector_threshold(-0.02 * PS, 0.4, 10 * PS, 12 * PS) == pytest.approx(-0.78 * PS)
-    assert detector_threshold(-0.02 * PS, 0.4, 12 * PS, 10 * PS) == pytest.approx(0.82 * PS)
-    assert detector_threshold(0.3 * PS, 0.0, 10 * PS, 12 * PS) == pytest.approx(-0.3 * PS)
-
-
-@pytest.mark.parametrize("args", [(0, -0.4, 10 * PS, 12 * PS), (None, 0.4, 10 * PS, 12 * PS),
-                                  (0, 0.4, 0.0, 12 * PS), (0, 0.4, 10 * PS, "x")])
-def test_detector_threshold_rejects_bad_input(args):
-    with pytest.raises(MeasureError):
-        detector_threshold(*args)
 
 
 # code_at and the preset

@@ -17,9 +17,11 @@ FIRST_HALF_PS, FIRST_STEP_PS = 1.0, 0.1
 FINE_HALF_PS, FINE_STEP_PS = 0.3, 0.02
 
 # The second detector's clk net carries this much more, so its turn shows the slew sensitivity.
-# Its sweeps are wider and coarser, since the turn moves by about a picosecond.
+# Its first sweep is wider and coarser, since the heavier net's own delay moves the pin skew from the
+# source's by up to 3 ps (ss) and the turn by about a picosecond.
 SLOW_LOAD = "2f*cscale"
-SLOW_FIRST_HALF_PS, SLOW_FIRST_STEP_PS = 2.5, 0.25
+SLOW_NEAR_PS = [8.0]
+SLOW_FIRST_HALF_PS, SLOW_FIRST_STEP_PS = 6.0, 0.4
 SLOW_FINE_HALF_PS, SLOW_FINE_STEP_PS = 0.5, 0.05
 
 # Points within this share of the period of zero are skews in ps at any frequency; the others
@@ -55,7 +57,7 @@ def plan(period, slow=False, centre=None):
     if centre is None:
         half, step = (SLOW_FIRST_HALF_PS, SLOW_FIRST_STEP_PS) if slow else (FIRST_HALF_PS, FIRST_STEP_PS)
         skews += [share * period for share in FAR_BELOW]
-        for value in NEAR_PS:
+        for value in SLOW_NEAR_PS if slow else NEAR_PS:
             skews += [-value * 1e-12, value * 1e-12]
         skews += [value * 1e-12 for value in _alternating(half, step)]
         skews += [share * period for share in FAR_ABOVE]

@@ -34,6 +34,8 @@ def test_fine_plan_centres_on_the_first_turn():
     assert len(fine) == 31 and plan["step"] == pytest.approx(0.02 * PS)
     slow = detector.plan(PERIOD, slow=True, centre=-1.0 * PS)
     assert np.array(slow["skews"][3:]).min() == pytest.approx(-1.5 * PS)
+    first = np.array(detector.plan(PERIOD, slow=True)["skews"][7:-4]) / PS
+    assert list(first[:2]) == [-8.0, 8.0] and first[2:].max() == pytest.approx(6.0) and len(first) == 33
 
 
 # decisions from waveforms

@@ -242,3 +242,48 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - medium
      - CI stays under 80 minutes on 8 cores, from CPU time measured on the revised netlists.
      - doc/notes/ci-time.md, from the report.json of the clean-clone run.
+
+Third round
+-----------
+
+The landed corners were read as built, with the logic bench and Icarus runs of the RTL where a case needed
+a number. Rows 29 and 30 are that round's findings on the logic and its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The register port's reset was rst_n and presetn together, so an access made while the logic was held
+       in reset never completed, an override written then was cleared, and after release the loop searched
+       instead of applying it. With rst_n low from time zero and released before pclk's first edge, the
+       port's reset chain went from unknown to 1 and the loop never left reset in simulation.
+     - high
+     - presetn alone resets the port. rst_n resets the loop and the registers in force, and while it is low
+       the port behaves as in a clock stop: every access completes, writes are held, read back, and
+       restored before the loop leaves reset. The port sees rst_n through a synchroniser with no reset,
+       which reaches a known state from an unknown one.
+     - Logic bench (``signoff sim signoff/outquad.toml logic``, edge model with schematic tables): rst_n
+       held low 2.2 us across writes and reads, once with clk_logic running and once with it stopped. Every
+       access completes, the override reads back as written and is in force after release with no search.
+       On the earlier RTL these checks failed 6 times. The Icarus reset test starts with rst_n low from
+       time zero, released after clk_logic's first edge and before pclk's, and fails on any unknown output
+       (doc/notes/logic-reset-port-hold.md).
+   * - 30
+     - The logic bench keyed its listed misses by case, so any failing check of the case with 10 LSB steps
+       would have printed MISS. That case scales the steps at fine 64, which leaves about 12 LSB where
+       calibration measures, and the logic rightly accepts the 13 LSB it reads there, where the pending
+       row said 12.
+     - medium
+     - Listed misses are keyed by check. The case stays as it stands, with a true reason in signoff/pending,
+       and a second case scales the steps to at most 10 LSB at the fine codes where calibration measures.
+     - Logic bench: only the check "calibration failed in STATUS, default step kept" of the 10 LSB case is
+       a miss, and the case scaled at the fine codes calibration measures is refused (STATUS 137, STEP 33).
+       tests/test_logic.py tests the keying: a listed check that fails is a miss, another failing check of
+       its case is a failure, and a listed check that passes, has no pending row or does not run is a
+       failure (doc/notes/logic-listed-misses.md).

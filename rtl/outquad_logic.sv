@@ -21,12 +21,13 @@ module outquad_logic #(
     output logic       pready
 );
 
-    logic       port_request_n;
     logic       loop_request_n;
     logic       command_request_n;
+    logic       control_request_n;
     logic [1:0] port_reset_chain;
     logic [1:0] watchdog_reset_chain;
     logic [1:0] command_reset_chain;
+    logic [1:0] control_reset_chain;
     logic [1:0] loop_reset_chain;
 
     logic       restart;
@@ -36,6 +37,7 @@ module outquad_logic #(
     logic [6:0] override_fine;
     logic       clear_loss;
     logic       clock_dead;
+    logic       port_stopped;
     logic       loop_hold;
 
     logic [6:0] step;
@@ -46,29 +48,35 @@ module outquad_logic #(
     logic       cal_skipped;
     logic [2:0] state;
 
-    // Reset requests. rst_n clears both domains. A stopped clk_logic holds its
-    // side of the handshake in reset until the clock returns, and the loop until
-    // the register values in force have been restored
-    assign port_request_n    = rst_n & presetn;
+    // Reset requests. presetn alone resets the register port. rst_n resets the
+    // loop at once and the registers in force, and the port then holds its
+    // accesses as in a clock stop, which also holds the command handshake in
+    // reset. The loop stays in reset until held writes have been restored
     assign loop_request_n    = rst_n & ~loop_hold;
-    assign command_request_n = port_request_n & ~clock_dead;
+    assign command_request_n = presetn & ~port_stopped;
+    assign control_request_n = command_request_n & rst_n;
 
     // Release the register port on pclk
-    always_ff @(posedge pclk or negedge port_request_n) begin
-        if (!port_request_n) port_reset_chain <= 2'b00;
-        else                 port_reset_chain <= {port_reset_chain[0], 1'b1};
+    always_ff @(posedge pclk or negedge presetn) begin
+        if (!presetn) port_reset_chain <= 2'b00;
+        else          port_reset_chain <= {port_reset_chain[0], 1'b1};
     end
 
-    // Release the clk_logic side in three groups. The watchdog echo must not
-    // wait for clock_dead to clear, since clock_dead clears only on its echo
-    always_ff @(posedge clk_logic or negedge port_request_n) begin
-        if (!port_request_n) watchdog_reset_chain <= 2'b00;
-        else                 watchdog_reset_chain <= {watchdog_reset_chain[0], 1'b1};
+    // Release the clk_logic side in four groups. The watchdog echo must not
+    // wait for the port to leave its hold, since a clock stop ends only on its echo
+    always_ff @(posedge clk_logic or negedge presetn) begin
+        if (!presetn) watchdog_reset_chain <= 2'b00;
+        else          watchdog_reset_chain <= {watchdog_reset_chain[0], 1'b1};
     end
 
     always_ff @(posedge clk_logic or negedge command_request_n) begin
         if (!command_request_n) command_reset_chain <= 2'b00;
         else                    command_reset_chain <= {command_reset_chain[0], 1'b1};
+    end
+
+    always_ff @(posedge clk_logic or negedge control_request_n) begin
+        if (!control_request_n) control_reset_chain <= 2'b00;
+        else                    control_reset_chain <= {control_reset_chain[0], 1'b1};
     end
 
     always_ff @(posedge clk_logic or negedge loop_request_n) begin
@@ -102,6 +110,7 @@ module outquad_logic #(
     ) u_regs (
         .clk_logic        (clk_logic),
         .command_reset_n  (command_reset_chain[1]),
+        .control_reset_n  (control_reset_chain[1]),
         .watchdog_reset_n (watchdog_reset_chain[1]),
         .status           ({state, cal_skipped, cal_failed, end_stop, loss, loop_lock}),
         .coarse           (coarse),
@@ -114,9 +123,11 @@ module outquad_logic #(
         .override_fine    (override_fine),
         .clear_loss       (clear_loss),
         .clock_dead       (clock_dead),
+        .port_stopped     (port_stopped),
         .loop_hold        (loop_hold),
         .pclk             (pclk),
         .port_reset_n     (port_reset_chain[1]),
+        .logic_reset_n    (rst_n),
         .psel             (psel),
         .penable          (penable),
         .pwrite           (pwrite),

@@ -6,6 +6,7 @@ module outquad_regs #(
     // clk_logic side
     input  logic       clk_logic,
     input  logic       command_reset_n,
+    input  logic       control_reset_n,
     input  logic       watchdog_reset_n,
     input  logic [7:0] status,
     input  logic [4:0] coarse,
@@ -20,9 +21,11 @@ module outquad_regs #(
 
     // APB side
     output logic       clock_dead,
+    output logic       port_stopped,
     output logic       loop_hold,
     input  logic       pclk,
     input  logic       port_reset_n,
+    input  logic       logic_reset_n,
     input  logic       psel,
     input  logic       penable,
     input  logic       pwrite,
@@ -42,6 +45,9 @@ module outquad_regs #(
     localparam logic [2:0] ADDR_CONTROL         = 3'd4;
     localparam logic [2:0] ADDR_OVERRIDE_COARSE = 3'd5;
     localparam logic [2:0] ADDR_OVERRIDE_FINE   = 3'd6;
+
+    // The loop's STEP in reset, answered while the port is stopped
+    localparam logic [6:0] RESET_STEP = 7'd33;
 
     localparam int COUNT_BITS = $clog2(DEAD_CYCLES + 1);
     localparam logic [COUNT_BITS-1:0] DEAD_COUNT = COUNT_BITS'(DEAD_CYCLES);
@@ -74,12 +80,20 @@ module outquad_regs #(
     logic       restore;
     logic       restoring;
 
+    logic       reset_stretch;
+    logic       logic_reset;
+    logic       logic_reset_seen;
+    logic       reset_start;
+    logic       stopped;
+
     logic       busy;
     logic [2:0] read_addr;
     logic       access;
     logic       link_idle;
     logic       issue;
     logic       dead_access;
+    logic       shadow_write;
+    logic       held_write;
     logic [7:0] live_data;
     logic [7:0] dead_data;
 
@@ -97,14 +111,10 @@ module outquad_regs #(
     // they are sampled here without synchronisers (asynchronous paths in timing)
     always_ff @(posedge clk_logic or negedge command_reset_n) begin
         if (!command_reset_n) begin
-            acknowledge     <= 1'b0;
-            snapshot        <= 8'd0;
-            restart         <= 1'b0;
-            clear_loss      <= 1'b0;
-            freeze          <= 1'b0;
-            override_en     <= 1'b0;
-            override_coarse <= 5'd0;
-            override_fine   <= 7'd0;
+            acknowledge <= 1'b0;
+            snapshot    <= 8'd0;
+            restart     <= 1'b0;
+            clear_loss  <= 1'b0;
         end else begin
             restart    <= 1'b0;
             clear_loss <= 1'b0;
@@ -121,17 +131,25 @@ module outquad_regs #(
                     default:     snapshot <= 8'd0;
                 endcase
 
-                // Commit CONTROL and both OVERRIDE codes in one cycle
-                if (request_write && request_addr == ADDR_CONTROL) begin
-                    restart         <= request_data[0];
-                    freeze          <= request_data[1];
-                    override_en     <= request_data[2];
-                    override_coarse <= shadow_coarse;
-                    override_fine   <= shadow_fine;
-                end
-
+                if (request_write && request_addr == ADDR_CONTROL) restart <= request_data[0];
                 clear_loss <= request_clear;
             end
+        end
+    end
+
+    // Commit CONTROL and both OVERRIDE codes in one cycle. rst_n clears them
+    // at once, while the handshake above runs on until the port stops
+    always_ff @(posedge clk_logic or negedge control_reset_n) begin
+        if (!control_reset_n) begin
+            freeze          <= 1'b0;
+            override_en     <= 1'b0;
+            override_coarse <= 5'd0;
+            override_fine   <= 7'd0;
+        end else if (command && request_write && request_addr == ADDR_CONTROL) begin
+            freeze          <= request_data[1];
+            override_en     <= request_data[2];
+            override_coarse <= shadow_coarse;
+            override_fine   <= shadow_fine;
         end
     end
 
@@ -179,30 +197,72 @@ module outquad_regs #(
         .q     (acknowledge_sync)
     );
 
-    assign access      = psel && penable && !pready;
-    assign link_idle   = (request == acknowledge_sync);
-    assign issue       = access && !clock_dead && !busy && !restore && link_idle;
-    assign dead_access = access && clock_dead && !busy;
+    // See every logic reset on pclk, however short, by a flop that rst_n sets
+    // and pclk clears. Its synchroniser has no reset, so that presetn cannot
+    // hide a logic reset, and it reaches a known state from an unknown one
+    // within two pclk edges of rst_n's release
+    always_ff @(posedge pclk or negedge logic_reset_n) begin
+        if (!logic_reset_n) reset_stretch <= 1'b1;
+        else                reset_stretch <= 1'b0;
+    end
 
-    // Keep written values on pclk
+    outquad_sync u_reset_sync (
+        .clk   (pclk),
+        .rst_n (1'b1),
+        .d     (reset_stretch),
+        .q     (logic_reset)
+    );
+
+    always_ff @(posedge pclk or negedge port_reset_n) begin
+        if (!port_reset_n) logic_reset_seen <= 1'b0;
+        else               logic_reset_seen <= logic_reset;
+    end
+
+    // Stop the port for a clock stop or a logic reset
+    assign stopped      = clock_dead || logic_reset;
+    assign port_stopped = stopped;
+    assign reset_start  = logic_reset && !logic_reset_seen;
+
+    assign access       = psel && penable && !pready;
+    assign link_idle    = (request == acknowledge_sync);
+    assign issue        = access && !stopped && !busy && !restore && link_idle;
+    assign dead_access  = access && stopped && !busy;
+
+    // A write that lands while stopped, including one cut short as the port
+    // stops, is held in the shadows and restored before the loop runs again
+    assign shadow_write = pwrite && (issue || dead_access || (reset_start && busy));
+    assign held_write   = stopped && shadow_write
+                          && (paddr == ADDR_CONTROL || paddr == ADDR_OVERRIDE_COARSE
+                              || paddr == ADDR_OVERRIDE_FINE);
+
+    // Keep written values on pclk, cleared when the port sees a logic reset
     always_ff @(posedge pclk or negedge port_reset_n) begin
         if (!port_reset_n) begin
             shadow_coarse   <= 5'd0;
             shadow_fine     <= 7'd0;
             shadow_freeze   <= 1'b0;
             shadow_override <= 1'b0;
-        end else if ((issue || dead_access) && pwrite) begin
-            case (paddr)
-                ADDR_CONTROL:         {shadow_override, shadow_freeze} <= pwdata[2:1];
-                ADDR_OVERRIDE_COARSE: shadow_coarse <= pwdata[4:0];
-                ADDR_OVERRIDE_FINE:   shadow_fine   <= pwdata[6:0];
-                default:              ;
-            endcase
+        end else begin
+            if (reset_start) begin
+                shadow_coarse   <= 5'd0;
+                shadow_fine     <= 7'd0;
+                shadow_freeze   <= 1'b0;
+                shadow_override <= 1'b0;
+            end
+            if (shadow_write) begin
+                case (paddr)
+                    ADDR_CONTROL:         {shadow_override, shadow_freeze} <= pwdata[2:1];
+                    ADDR_OVERRIDE_COARSE: shadow_coarse <= pwdata[4:0];
+                    ADDR_OVERRIDE_FINE:   shadow_fine   <= pwdata[6:0];
+                    default:              ;
+                endcase
+            end
         end
     end
 
-    // Read data from the snapshot, or straight from the loop while clk_logic is
-    // stopped, since the loop is then still and held in reset
+    // Read data from the snapshot, or while stopped from the loop's reset state
+    // and the shadows. The loop may already run in the last cycles of a logic
+    // reset's hold, so it is never sampled from pclk
     always_comb begin
         case (read_addr)
             ADDR_STATUS:          live_data = snapshot | {6'd0, clock_lost, 1'b0};
@@ -218,10 +278,10 @@ module outquad_regs #(
 
     always_comb begin
         case (paddr)
-            ADDR_STATUS:          dead_data = (status & 8'b1111_1110) | 8'b0000_0010;
-            ADDR_COARSE:          dead_data = {3'd0, coarse};
-            ADDR_FINE:            dead_data = {1'b0, fine};
-            ADDR_STEP:            dead_data = {1'b0, step};
+            ADDR_STATUS:          dead_data = {6'd0, clock_dead, 1'b0};
+            ADDR_COARSE:          dead_data = 8'd0;
+            ADDR_FINE:            dead_data = 8'd0;
+            ADDR_STEP:            dead_data = {1'b0, RESET_STEP};
             ADDR_CONTROL:         dead_data = {5'd0, shadow_override, shadow_freeze, 1'b0};
             ADDR_OVERRIDE_COARSE: dead_data = {3'd0, shadow_coarse};
             ADDR_OVERRIDE_FINE:   dead_data = {1'b0, shadow_fine};
@@ -229,10 +289,11 @@ module outquad_regs #(
         endcase
     end
 
-    // Run each access as one handshake. While clk_logic is stopped an access
-    // completes at once, and a write goes to the shadows alone. When the clock
-    // returns, one CONTROL command restores the shadows before any other access,
-    // and the loop stays in reset until it is acknowledged
+    // Run each access as one handshake. While the port is stopped an access
+    // completes at once, and a write goes to the shadows alone. When the port
+    // starts again, one CONTROL command restores the shadows before any other
+    // access, and the loop stays in reset until it is acknowledged. A logic
+    // reset with no held write needs no restore, since rst_n has cleared both sides
     always_ff @(posedge pclk or negedge port_reset_n) begin
         if (!port_reset_n) begin
             request         <= 1'b0;
@@ -256,13 +317,16 @@ module outquad_regs #(
                 loop_hold <= 1'b0;
             end
 
-            if (clock_dead) begin
-                clock_lost <= 1'b1;
-                restore    <= 1'b1;
-                restoring  <= 1'b0;
-                loop_hold  <= 1'b1;
+            if (stopped) begin
+                if (reset_start) clock_lost <= 1'b0;
+                if (clock_dead || held_write || restoring) begin
+                    restore   <= 1'b1;
+                    loop_hold <= 1'b1;
+                end
+                if (clock_dead) clock_lost <= 1'b1;
+                restoring <= 1'b0;
 
-                // Match the acknowledge, which clock_dead holds in reset
+                // Match the acknowledge, which a stopped port holds in reset
                 request <= 1'b0;
 
                 // The master holds paddr until pready, so a cut-short access

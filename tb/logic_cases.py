@@ -12,11 +12,13 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.edge import EdgeModel, boundary_step, load_tables
+from tb.lock_gaps import gap_range, lock_gaps
 from tb.loop_driver import ClosedLoop, RegisterPort
 
 STATUS, COARSE, FINE, STEP, CONTROL, OVERRIDE_COARSE, OVERRIDE_FINE = range(7)
 RESTART, FREEZE, OVERRIDE = 0b001, 0b010, 0b100
 STATE_SEARCH_SHORT, STATE_TRACK, STATE_OVERRIDE = 0, 4, 5
+LOSS = 0b10
 DEFAULT_STEP = 33
 PHASE_PS = 3.0
 LOCK_TIME_NS = 1500.0
@@ -59,6 +61,7 @@ class Bench:
         self.pclk = None
         self.release = 0.0
         self.window_misses = 0
+        self.lock_gaps = []
         model = EdgeModel(tables, 2.0e9, seed=seed)
         self.loop = ClosedLoop(model, dut.clk_logic, dut.pd_late, dut.coarse, dut.fine, dut.lock)
 
@@ -190,8 +193,10 @@ async def drift(bench, corner, first, second, per_unit=40000):
     tally = {"up": 0, "down": 0, "first": 0, "wrong": 0, "worst": 0.0, "locked": 0, "at": None, "over": 0}
     last = {"coarse": bench.loop.last_code[0], "lock": bench.loop.rows[-1].lock,
             "fine": bench.loop.last_code[1], "error": bench.line_error()}
+    locks, drops = [last["lock"]], []
 
     def watch(row):
+        locks.append(row.lock)
         if row.lock == 1:
             tally["locked"] += 1
             worst = max(abs(edge.error_ps) for edge in row.edges)
@@ -210,6 +215,8 @@ async def drift(bench, corner, first, second, per_unit=40000):
                 tally["first"] += first_crossing
                 tally["wrong"] += (row.lock == 1) == first_crossing
                 known.add(boundary_class(boundary))
+                if first_crossing and row.lock == 0:
+                    drops.append(len(locks) - 1)
             bench.note(f"cycle {row.cycle}: scale {bench.model.scale:.3f}, carry {last['coarse']} to {row.coarse}, "
                        f"class {boundary_class(boundary)} {'first' if first_crossing else 'repeat'}, fine {last['fine']} "
                        f"to {row.fine} (line {last['error']:+.2f} to {row.edges[-1].error_ps:+.2f} ps), "
@@ -239,6 +246,17 @@ async def drift(bench, corner, first, second, per_unit=40000):
     bench.check(tally["wrong"] == 0, f"{name}: lock kept across every repeat crossing, dropped at every first")
     bench.check(tally["locked"] > 0 and tally["worst"] <= PHASE_PS,
                 f"{name}: line within 3 ps whenever lock is high (worst {tally['worst']:.2f} ps)")
+
+    # Count the cycles the lock pin stays low at each first carry
+    try:
+        gaps = lock_gaps(locks, drops)
+        shortest, longest = gap_range(gaps)
+        measured = f"{shortest} to {longest} logic cycles at {len(gaps)} first {'carry' if len(gaps) == 1 else 'carries'}"
+    except ValueError as error:
+        gaps, measured = [], str(error)
+    bench.note(f"{name}: lock pin low for {gaps} logic cycles at its first carries")
+    bench.lock_gaps.append({"case": name, "corner": corner, "gaps": gaps})
+    bench.check(bool(gaps), f"{name}: lock pin high again after every first carry ({measured})")
     bench.model.scale = 1.0
 
 
@@ -255,6 +273,33 @@ def scaled_steps(tables, step, fclk=2.0e9):
     return scaled
 
 
+def scaled_at_calibration(tables, step, fclk=2.0e9):
+    """The tables with their coarse steps scaled, about the same code as scaled_steps, so that no step
+    that calibration can measure exceeds step fine codes, with that largest step and the pivot's step
+    at fine 64. Calibration hands over below the crossing, locks at a fine code under one step and
+    steps coarse down, so it measures the boundaries up to two below the pivot at fine codes from 0
+    to about two steps."""
+    quarter = 1e12 / fclk / 4
+    pivot = min(range(len(tables.coarse_rise)), key=lambda code: abs(tables.coarse_rise[code] - quarter))
+    boundaries = [lower for lower in (pivot - 2, pivot - 1, pivot) if 0 <= lower < len(tables.coarse_rise) - 1]
+
+    def scale(factor):
+        scaled = copy.deepcopy(tables)
+        for delays in (scaled.coarse_rise, scaled.coarse_fall):
+            delays[:] = delays[pivot] + (delays - delays[pivot]) * factor
+        scaled.cache = {}
+        largest = max(boundary_step(scaled, lower, fine) for lower in boundaries
+                      for fine in range(0, int(2 * step) + 2, 2))
+        return scaled, largest
+
+    # Refine the factor, since the fine LSB changes over the codes the steps span
+    factor = 1.0
+    for _ in range(4):
+        factor *= step / scale(factor)[1]
+    scaled, largest = scale(factor)
+    return scaled, largest, boundary_step(scaled, min(pivot, len(tables.coarse_rise) - 2), 64)
+
+
 async def calibration_cases(bench):
     # Steps of 10 LSB are below the accepted 12 LSB
     name = "calibration with 10 LSB steps, 2.0 GHz"
@@ -266,6 +311,14 @@ async def calibration_cases(bench):
     # which the 10 LSB case above does not (it reads 12 LSB there and accepts)
     name = "calibration with 8 LSB steps, 2.0 GHz"
     cycles, status, step = await bench.lock_from_reset(name, 2.0e9, scaled_steps(bench.tables, 8.0), True)
+    bench.check(status is not None and status & 0b1000 and not status & 0b10000 and step == DEFAULT_STEP,
+                f"{name}: calibration failed in STATUS, default step kept (STATUS {status}, STEP {step})")
+
+    # Steps of at most 10 LSB where calibration measures, whatever they are at fine 64
+    name = "calibration with 10 LSB steps at the fine codes it measures, 2.0 GHz"
+    tables, largest, at_64 = scaled_at_calibration(bench.tables, 10.0)
+    bench.note(f"{name}: largest step {largest:.1f} LSB at the codes calibration measures, {at_64:.1f} LSB at fine 64")
+    cycles, status, step = await bench.lock_from_reset(name, 2.0e9, tables, True)
     bench.check(status is not None and status & 0b1000 and not status & 0b10000 and step == DEFAULT_STEP,
                 f"{name}: calibration failed in STATUS, default step kept (STATUS {status}, STEP {step})")
 
@@ -414,6 +467,66 @@ async def reset_with_command(bench):
     bench.check(relock is not None and abs(bench.line_error()) < PHASE_PS, f"{name}: locked at one period again")
 
 
+async def reset_hold_access(bench):
+    """Writes and reads while rst_n is held low for 2.2 us, with clk_logic running and with it stopped."""
+    dut = bench.dut
+    for running, override in ((True, (12, 40)), (False, (9, 70))):
+        name = f"logic reset held 2.2 us, clk_logic {'running' if running else 'stopped'}"
+        await bench.lock_from_reset(f"{name} start", 2.0e9)
+        await bench.port.write(STATUS, LOSS)
+        if not running:
+            await bench.loop.halt()
+        held = bench.now()
+        dut.rst_n.value = 0
+
+        # Write early in the reset, read back early and late
+        await Timer(200, "ns")
+        await bench.port.write(OVERRIDE_COARSE, override[0])
+        await bench.port.write(OVERRIDE_FINE, override[1])
+        await bench.port.write(CONTROL, OVERRIDE)
+        reads = []
+        for wait_ns in (0, 1500):
+            if wait_ns:
+                await Timer(wait_ns, "ns")
+            reads.append({address: await bench.port.read(address)
+                          for address in (CONTROL, OVERRIDE_COARSE, OVERRIDE_FINE, STATUS, COARSE, FINE, STEP)})
+        applied = (int(dut.u_regs.override_en.value), int(dut.coarse.value), int(dut.fine.value))
+        remaining = held + 2.2e6 - bench.now()
+        if remaining > 0:
+            await Timer(int(remaining), "ps")
+        dut.rst_n.value = 1
+        released = bench.now()
+        if not running:
+            await Timer(200, "ns")
+            bench.loop.start()
+        for index, values in enumerate(reads):
+            bench.note(f"{name}: reads {'early' if index == 0 else 'late'} " + ", ".join(
+                f"{address} {value}" for address, value in values.items()))
+
+        # Every read under reset answers from the loop's reset state and the held writes
+        status_late = LOSS if not running else 0
+        bench.check(bench.port.incomplete == 0 and all(
+            (values[CONTROL], values[OVERRIDE_COARSE], values[OVERRIDE_FINE]) == (OVERRIDE, *override)
+            for values in reads), f"{name}: every access completes, writes read back as written")
+        bench.check(all((values[COARSE], values[FINE], values[STEP]) == (0, 0, DEFAULT_STEP) for values in reads)
+                    and reads[0][STATUS] in (0, LOSS) and reads[1][STATUS] == status_late,
+                    f"{name}: reads answer from the loop's reset state (STATUS {reads[0][STATUS]} "
+                    f"then {reads[1][STATUS]})")
+        bench.check(applied == (0, 0, 0), f"{name}: nothing applied under reset (override, coarse, fine {applied})")
+
+        # The held override is in force after release, with no search between
+        await bench.loop.cycles(40)
+        codes = {(row.coarse, row.fine) for row in bench.loop.rows if row.time_ps > released}
+        bench.note(f"{name}: codes after release {sorted(codes)}")
+        bench.check(bench.loop.last_code == override and codes <= {(0, 0), override}
+                    and int(dut.u_loop.state.value) == STATE_OVERRIDE and bench.loop.rows[-1].lock == 0,
+                    f"{name}: override in force after release, no search")
+        await bench.port.write(CONTROL, 0)
+        relock = await bench.run_to_lock(470)
+        bench.check(relock is not None and abs(bench.line_error()) < PHASE_PS,
+                    f"{name}: override released, locked at one period")
+
+
 async def clock_stop_access(bench):
     """Writes held through a clock stop, and reads across the watchdog's clear."""
     name = "writes while clk_logic is stopped"
@@ -505,7 +618,8 @@ async def pclk_ratios(bench):
     bench.start_pclk(10000)
 
 
-COMMON = [calibration_cases, line_jump, clock_stop, controls, reset_with_command, clock_stop_access, pclk_ratios]
+COMMON = [calibration_cases, line_jump, clock_stop, controls, reset_with_command, reset_hold_access, clock_stop_access,
+          pclk_ratios]
 
 
 @cocotb.test()
@@ -535,5 +649,5 @@ async def logic_bench(dut):
     bench.check(not bench.loop.unknown and bench.loop.rows, f"{config['group']} cases: no unknown logic output at "
                 f"any clk_logic edge ({len(bench.loop.unknown)} of {len(bench.loop.rows)} edges read had one)")
     result = {"checks": bench.checks, "window_misses": bench.window_misses + bench.model.window_misses,
-              "crashed": crashed, "complete": True}
+              "lock_gaps": bench.lock_gaps, "crashed": crashed, "complete": True}
     Path(config["result"]).write_text(json.dumps(result, indent=1) + "\n")

@@ -10,7 +10,8 @@
 // Forced registers:
 //   u_logic.loop_reset_chain       held at 00 (internal resets asserted) so that
 //   u_logic.command_reset_chain    every other clk_logic register takes its reset
-//   u_logic.watchdog_reset_chain   value at the first edge, then set to 11 and released
+//   u_logic.control_reset_chain    value at the first edge, then set to 11 and released
+//   u_logic.watchdog_reset_chain
 //   u_logic.u_loop.state           TRACK (tracking after calibration)
 //   u_logic.u_loop.coarse          PRESET_COARSE
 //   u_logic.u_loop.fine            PRESET_FINE
@@ -23,8 +24,9 @@
 //   u_logic.u_regs.request         0 (no register command, since pclk never runs)
 //   u_logic.u_regs.clock_dead      0 (the clk_logic watchdog runs on pclk, which is tied low)
 //   u_logic.u_regs.loop_hold       0 (the loop's hold after a clock stop, also on pclk)
+//   u_logic.u_regs.u_reset_sync.q  0 (the port's view of rst_n, also on pclk)
 // A released register keeps its forced value until its next assignment, and the
-// three pclk registers are never assigned again.
+// four pclk registers are never assigned again.
 
 `timescale 1ps / 1ps
 
@@ -72,6 +74,7 @@ module loop_wrapper #(
     initial begin
         force u_logic.loop_reset_chain       = 2'b00;
         force u_logic.command_reset_chain    = 2'b00;
+        force u_logic.control_reset_chain    = 2'b00;
         force u_logic.watchdog_reset_chain   = 2'b00;
         force u_logic.u_loop.state           = TRACK;
         force u_logic.u_loop.coarse          = 5'(PRESET_COARSE);
@@ -84,15 +87,18 @@ module loop_wrapper #(
         force u_logic.u_regs.request         = 1'b0;
         force u_logic.u_regs.clock_dead      = 1'b0;
         force u_logic.u_regs.loop_hold       = 1'b0;
+        force u_logic.u_regs.u_reset_sync.q  = 1'b0;
 
         @(posedge clk_level);
         @(negedge clk_level);
 
         force u_logic.loop_reset_chain     = 2'b11;
         force u_logic.command_reset_chain  = 2'b11;
+        force u_logic.control_reset_chain  = 2'b11;
         force u_logic.watchdog_reset_chain = 2'b11;
         release u_logic.loop_reset_chain;
         release u_logic.command_reset_chain;
+        release u_logic.control_reset_chain;
         release u_logic.watchdog_reset_chain;
         release u_logic.u_loop.state;
         release u_logic.u_loop.coarse;
@@ -105,6 +111,7 @@ module loop_wrapper #(
         release u_logic.u_regs.request;
         release u_logic.u_regs.clock_dead;
         release u_logic.u_regs.loop_hold;
+        release u_logic.u_regs.u_reset_sync.q;
     end
 
 endmodule

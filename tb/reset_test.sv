@@ -9,10 +9,10 @@ module reset_test;
 
     logic       clk_logic = 1'b0;
     logic       clock_on  = 1'b1;
-    logic       rst_n     = 1'b1;
+    logic       rst_n     = 1'b0;
     logic       pd_late   = 1'b0;
     logic       pclk      = 1'b0;
-    logic       presetn   = 1'b1;
+    logic       presetn   = 1'b0;
     logic       psel      = 1'b0;
     logic       penable   = 1'b0;
     logic       pwrite    = 1'b0;
@@ -128,11 +128,21 @@ module reset_test;
     initial begin
         $display("reset test: %0d logic cycles, %0d register accesses", CYCLES, ACCESSES);
 
-        // Power-up reset
-        reset_pulse();
+        // Release the power-up resets. Both are low from time zero, so no flop sees
+        // a falling edge. rst_n is released after clk_logic's first rising edge
+        // (2 ns) and before pclk's (3.5 ns), so the port never sees it. presetn
+        // spans pclk's first edges
+        #3000;
+        rst_n = 1'b1;
+        #17000;
+        presetn = 1'b1;
         watching = 1'b1;
         repeat (2) @(posedge clk_logic);
         check(known({coarse, fine, lock, prdata, pready}), "outputs known right after reset");
+        repeat (4) @(posedge clk_logic);
+        check(dut.loop_reset_chain === 2'b11 && dut.control_reset_chain === 2'b11
+              && dut.u_regs.logic_reset === 1'b0,
+              "reset from time zero: loop and registers released, port running");
 
         // Random decisions alone
         for (cycles = 0; cycles < CYCLES; cycles++) begin
@@ -166,9 +176,19 @@ module reset_test;
         repeat (4) @(posedge clk_logic);
         #1;
         check(coarse == 5'd12 && fine == 7'd100 && lock == 1'b0, "override drives the codes");
-        apb(1'b1, 3'd4, 8'b000, value, done);
-        repeat (4) @(posedge clk_logic);
-        check(dut.u_loop.state == 3'd0 || dut.u_loop.state == 3'd1, "override release starts the search");
+        begin : release_block
+            logic searched;
+            searched = 1'b0;
+            fork
+                apb(1'b1, 3'd4, 8'b000, value, done);
+                repeat (40) begin
+                    @(posedge clk_logic);
+                    #1;
+                    if (dut.u_loop.state == 3'd0 && coarse == 5'd0 && fine == 7'd0) searched = 1'b1;
+                end
+            join
+            check(searched, "override release starts the search");
+        end
 
         // Stop clk_logic: accesses must still complete, lock must drop
         clock_on = 1'b0;

@@ -14,16 +14,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.run import RTL, simulate  # noqa: E402
+from tb.lock_gaps import gap_range  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 PENDING = ROOT / "signoff" / "pending"
 
-# Cases that fail and stay in, each with its row in signoff/pending: the case name, before the
-# first colon of its check, and the row's key. They are printed as MISS and not counted in
-# failures; a listed case that passes, or one whose row is gone, counts as a failure.
+# Checks that fail and stay in, each with its row in signoff/pending. A check is named without the
+# figures in parentheses at the end of its name, so that only that check is listed, and the other
+# checks of its case still pass or fail. A listed check that fails is printed as MISS and not
+# counted in failures; one that passes, one whose row is gone and one that no longer runs count
+# as failures.
 LISTED_MISSES = {
-    "calibration with 10 LSB steps, 2.0 GHz": "logic_calibration_10_lsb",
+    "calibration with 10 LSB steps, 2.0 GHz: calibration failed in STATUS, default step kept":
+        "logic_calibration_10_lsb",
 }
+FIGURES = re.compile(r"\s*\([^()]*\)$")
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 SEED = 1
 
@@ -61,7 +66,7 @@ def reset_test():
 
 
 def cases(tables, group, folder):
-    """Checks of one cocotb run of the bench's cases."""
+    """Checks of one cocotb run of the bench's cases, and the lock pin's gaps at first carries."""
     if not tables.is_file():
         raise BenchError(f"missing delay tables {tables}")
     config = {"tables": str(tables.resolve()), "group": group, "seed": SEED}
@@ -71,9 +76,11 @@ def cases(tables, group, folder):
         raise BenchError(str(error)) from None
     if not result["checks"]:
         raise BenchError(f"no check ran; see {result['log']}")
+    if not isinstance(result.get("lock_gaps"), list):
+        raise BenchError(f"the run gave no lock pin gaps; see {result['log']}")
     progress(f"  {len(result['checks'])} checks, {result['window_misses']} code changes outside the quiet window, "
              f"log {result['log']}")
-    return result["checks"]
+    return result["checks"], result["lock_gaps"]
 
 
 def pending_keys(path):
@@ -87,31 +94,51 @@ def pending_keys(path):
     return keys
 
 
+def check_key(name):
+    """A check's name without the figures in parentheses at its end, on its first line."""
+    return FIGURES.sub("", name.splitlines()[0])
+
+
 def judge(checks, keys, listed=None):
-    """Each check as (PASS, FAIL or MISS, name). A listed case's failed check is a MISS while its row
-    stands in pending; a listed case that passes every check, or whose row is gone, is a FAIL."""
+    """Each check as (PASS, FAIL or MISS, name). A listed check that fails is a MISS while its row stands
+    in pending; a listed check that passes, or whose row is gone, is a FAIL, and so is a listed check
+    that did not run."""
     listed = LISTED_MISSES if listed is None else listed
     verdicts = []
-    seen = {case: False for case in listed}
+    seen = set()
     for check in checks:
         name = check["name"].splitlines()[0]
-        case = name.split(":", 1)[0]
-        if case in listed:
-            key = listed[case]
-            seen[case] = seen[case] or not check["pass"]
-            if key not in keys:
-                verdicts.append(("FAIL", f"{name} (listed miss, but signoff/pending has no row {key})"))
-            elif check["pass"]:
-                verdicts.append(("PASS", name))
-            else:
-                verdicts.append(("MISS", f"{name} (listed in signoff/pending as {key})"))
-        else:
+        key = check_key(name)
+        if key not in listed:
             verdicts.append(("PASS" if check["pass"] else "FAIL", name))
-    for case, failed in seen.items():
-        if not failed:
-            verdicts.append(("FAIL", f"{case}: listed as a miss ({listed[case]}) but no check of it failed; "
-                                     "remove it from the list and from signoff/pending"))
+            continue
+        seen.add(key)
+        row = listed[key]
+        if row not in keys:
+            verdicts.append(("FAIL", f"{name} (listed miss, but signoff/pending has no row {row})"))
+        elif check["pass"]:
+            verdicts.append(("FAIL", f"{name} (listed as a miss in {row}, but it passes; remove it from the list "
+                                     "and from signoff/pending)"))
+        else:
+            verdicts.append(("MISS", f"{name} (listed in signoff/pending as {row})"))
+    for key, row in listed.items():
+        if key not in seen:
+            verdicts.append(("FAIL", f"{key}: listed as a miss ({row}) but no such check ran"))
     return verdicts
+
+
+def gap_lines(gaps):
+    """One line a corner with the range of cycles the lock pin stays low at the drift cases' first carries."""
+    lines = []
+    for corner in CORNERS:
+        found = [gap for case in gaps if case["corner"] == corner for gap in case["gaps"]]
+        try:
+            shortest, longest = gap_range(found)
+            text = f"{shortest} to {longest} logic cycles at {len(found)} first {'carry' if len(found) == 1 else 'carries'}"
+        except ValueError as error:
+            text = f"not measured ({error})"
+        lines.append(f"lock pin low at first carries, drift at {corner}: {text}")
+    return lines
 
 
 def main():
@@ -128,19 +155,23 @@ def main():
     if missing:
         raise BenchError(f"missing delay tables: {', '.join(missing)}")
 
-    checks = []
+    checks, gaps = [], []
     progress("reset test in Icarus")
     checks += reset_test()
     for corner in CORNERS:
         progress(f"corner {corner}: cold starts, out-of-band starts and drift, tables {tables[corner]}")
-        checks += cases(tables[corner], "corner", arguments.folder / corner)
+        corner_checks, corner_gaps = cases(tables[corner], "corner", arguments.folder / corner)
+        checks += corner_checks
+        gaps += corner_gaps
     progress("calibration, line jump, clock stop, controls, resets and register port, tt tables")
-    checks += cases(tables["tt"], "common", arguments.folder / "common")
+    checks += cases(tables["tt"], "common", arguments.folder / "common")[0]
 
     # Name every case with its verdict
     verdicts = judge(checks, pending_keys(PENDING))
     for verdict, name in verdicts:
         print(f"{verdict:4}  {name}")
+    for line in gap_lines(gaps):
+        print(line)
     failures = sum(verdict == "FAIL" for verdict, _ in verdicts)
     misses = sum(verdict == "MISS" for verdict, _ in verdicts)
     print(f"{len(checks)} checks, {failures} failed, {misses} listed misses (signoff/pending); "

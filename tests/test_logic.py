@@ -91,6 +91,19 @@ def test_preset_run_starts_at_the_preset(tmp_path):
     assert rows[1]["fine"] == 34
 
 
+def test_steps_scaled_where_calibration_measures(tmp_path):
+    from model.edge import boundary_step, load_tables
+    sys.path.insert(0, str(ROOT))
+    from tb.logic_cases import scaled_at_calibration
+    print("made-up line with 33 LSB steps scaled to 10 LSB")
+    tables = load_tables(linear_tables(tmp_path / "tables.json"))
+    scaled, largest, at_64 = scaled_at_calibration(tables, 10.0)
+    assert largest == pytest.approx(10.0, abs=0.01)
+    assert at_64 == pytest.approx(10.0, abs=0.01)
+    assert boundary_step(scaled, 5, 8) == pytest.approx(10.0, abs=0.01)
+    assert boundary_step(tables, 5, 8) == pytest.approx(7.67 / 0.2325, abs=0.01)
+
+
 def fake_vvp(folder):
     """A vvp that dies at once, as a crashed simulator does."""
     folder.mkdir()
@@ -140,25 +153,78 @@ def logic_bench_module():
     return run_logic
 
 
-def test_listed_miss_is_not_a_failure_while_its_row_stands():
-    judge = logic_bench_module().judge
-    listed = {"case a": "row_a"}
-    checks = [{"name": "case a: first", "pass": False}, {"name": "case b: other", "pass": False},
-              {"name": "case a: second", "pass": True}]
-    verdicts = judge(checks, {"row_a"}, listed)
-    assert [verdict for verdict, _ in verdicts] == ["MISS", "FAIL", "PASS"]
-    # The same checks in the other order give the same verdicts, check by check
-    verdicts = judge(list(reversed(checks)), {"row_a"}, listed)
-    assert [verdict for verdict, _ in verdicts] == ["PASS", "FAIL", "MISS"]
+LISTED = {"case a: first": "row_a"}
 
 
-def test_listed_miss_fails_without_its_row_or_when_it_passes():
-    judge = logic_bench_module().judge
-    listed = {"case a": "row_a"}
-    verdicts = judge([{"name": "case a: first", "pass": False}], {"other"}, listed)
-    assert [verdict for verdict, _ in verdicts] == ["FAIL"]
-    verdicts = judge([{"name": "case a: first", "pass": True}], {"row_a"}, listed)
-    assert [verdict for verdict, _ in verdicts] == ["PASS", "FAIL"]
+def verdicts_of(checks, keys, listed=LISTED):
+    return [verdict for verdict, _ in logic_bench_module().judge(checks, keys, listed)]
+
+
+def test_check_key_drops_the_figures_at_the_end():
+    key = logic_bench_module().check_key
+    assert key("case a: first (STATUS 129, STEP 13)") == "case a: first"
+    assert key("case a: first") == "case a: first"
+    assert key("case a: line (worst 2.08 ps) within 3 ps") == "case a: line (worst 2.08 ps) within 3 ps"
+    assert key("case a: crashed\nTraceback (most recent call last)") == "case a: crashed"
+
+
+def test_listed_check_that_fails_is_a_miss_and_no_other_check_of_its_case():
+    checks = [{"name": "case a: first (STATUS 129)", "pass": False}, {"name": "case a: second", "pass": False},
+              {"name": "case a: third (1.2 ps)", "pass": True}, {"name": "case b: first", "pass": False}]
+    print("listed check failing beside a failing check of the same case")
+    assert verdicts_of(checks, {"row_a"}) == ["MISS", "FAIL", "PASS", "FAIL"]
+    assert verdicts_of(list(reversed(checks)), {"row_a"}) == ["FAIL", "PASS", "FAIL", "MISS"]
+
+
+def test_listed_check_that_passes_is_a_failure():
+    checks = [{"name": "case a: first (STATUS 137)", "pass": True}, {"name": "case a: second", "pass": True}]
+    assert verdicts_of(checks, {"row_a"}) == ["FAIL", "PASS"]
+
+
+def test_listed_check_without_its_row_is_a_failure():
+    assert verdicts_of([{"name": "case a: first", "pass": False}], {"other"}) == ["FAIL"]
+    assert verdicts_of([{"name": "case a: first", "pass": True}], {"other"}) == ["FAIL"]
+
+
+def test_listed_check_that_did_not_run_is_a_failure():
+    verdicts = logic_bench_module().judge([{"name": "case a: renamed", "pass": False}], {"row_a"}, LISTED)
+    assert [verdict for verdict, _ in verdicts] == ["FAIL", "FAIL"]
+    assert "no such check ran" in verdicts[1][1]
+
+
+def test_lock_gaps_count_the_cycles_low_from_each_first_carry():
+    from tb.lock_gaps import gap_range, lock_gaps
+    print("lock pin falling at cycles 2 and 8, high again 3 and 6 cycles later")
+    locks = [1, 1, 0, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1]
+    assert lock_gaps(locks, [2, 8]) == [3, 6]
+    assert lock_gaps(locks, [8, 2]) == [6, 3]
+    assert gap_range([3, 6]) == (3, 6)
+    assert gap_range([6, 3]) == (3, 6)
+
+
+def test_lock_gaps_refuse_a_gap_that_cannot_be_measured():
+    from tb.lock_gaps import gap_range, lock_gaps
+    with pytest.raises(ValueError, match="still low"):
+        lock_gaps([1, 0, 0, 0], [1])
+    with pytest.raises(ValueError, match="did not fall"):
+        lock_gaps([1, 1, 0, 1], [1])
+    with pytest.raises(ValueError, match="not 0 or 1"):
+        lock_gaps([1, 0, -1, 1], [1])
+    with pytest.raises(ValueError, match="outside"):
+        lock_gaps([1, 0, 1], [5])
+    with pytest.raises(ValueError, match="outside"):
+        lock_gaps([], [0])
+    with pytest.raises(ValueError, match="no first carry"):
+        gap_range([])
+
+
+def test_gap_lines_name_each_corner_and_a_corner_left_unmeasured():
+    lines = logic_bench_module().gap_lines([{"case": "drift tt", "corner": "tt", "gaps": [33, 40]},
+                                            {"case": "drift ss", "corner": "ss", "gaps": [99]},
+                                            {"case": "drift ff", "corner": "ff", "gaps": []}])
+    assert lines == ["lock pin low at first carries, drift at tt: 33 to 40 logic cycles at 2 first carries",
+                     "lock pin low at first carries, drift at ss: 99 to 99 logic cycles at 1 first carry",
+                     "lock pin low at first carries, drift at ff: not measured (no first carry dropped the lock pin)"]
 
 
 def test_pending_keys_need_the_file(tmp_path):

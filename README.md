@@ -23,8 +23,8 @@ The master line is four identical delay cells locked to one clock period. Each c
 |---|---|---|
 | ck_in (pad) | input | Forwarded clock from a 50 ohm source, 200 mVpp or more, AC-coupled inside the receiver |
 | lane0_ph0 to lane3_ph270 | output | 16 lane-end clocks (`l0_0` to `l3_270` in `spice/top.sp`), each loading one DFFHQNx1_ASAP7_75t_R clock pin |
-| lock | output | Lock flag, also bit 0 of STATUS |
-| rst_n | input | Asynchronous reset of the logic, released in step with clk_logic |
+| lock | output | Lock flag, also bit 0 of STATUS. It also falls, with no loss-of-lock flag, for 33 logic cycles in the logic bench's drift cases at the first carry across each boundary class (see Registers) |
+| rst_n | input | Asynchronous reset of the loop and of the registers in force, released in step with clk_logic. While it is low the register port completes every access at once and holds writes until release (see Registers) |
 | pclk, presetn, psel, penable, pwrite, paddr[2:0], pwdata[7:0], prdata[7:0], pready | APB | Register port on its own clock |
 | vddc | supply | Line and spine, 0.7 V |
 | vdda | supply | Receiver, detector and divider, 0.7 V |
@@ -44,11 +44,13 @@ The master line is four identical delay cells locked to one clock period. Each c
 
 The state field reads 0 and 1 during the search, 2 while acquiring, 3 while calibrating, 4 while tracking, 5 under override and 6 when the search has reached its end-stop. State 7 is never entered, and restarts the search if it is. Releasing an override always restarts the search from minimum delay, so the loop can never lock at two periods from a stale code. OVERRIDE_COARSE and OVERRIDE_FINE take effect at the next CONTROL write.
 
-The logic keeps a coarse step for each of the five boundary classes of the power-of-two line (the step from code c to c+1 depends on the trailing ones of c), one for carries up and one for carries down, because the fine stage's LSB is not the same over its range. Calibration writes its step to all ten, and each carry after it is learned for its own class and direction. The first measurement of a direction also sets the other direction of that class, moved by the difference of the two directions where a class has shown it. A carry across a class already measured keeps lock and the 1 LSB gear. The first carry across any other class drops lock without setting loss of lock, and lock is qualified again about 40 logic cycles later.
+The logic keeps a coarse step for each of the five boundary classes of the power-of-two line (the step from code c to c+1 depends on the trailing ones of c), one for carries up and one for carries down, because the fine stage's LSB is not the same over its range. Calibration writes its step to all ten, and each carry after it is learned for its own class and direction. The first measurement of a direction also sets the other direction of that class, moved by the difference of the two directions where a class has shown it. A carry across a class already measured keeps lock and the 1 LSB gear. The first carry across any other class drops the lock pin without setting loss of lock, and the pin stays low until lock is qualified afresh, which takes at least 33 logic cycles (32 in the 8 LSB band and one to set the flag) and starts again whenever the fine code leaves the band. In the drift cases of the logic bench (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the pin stayed low for exactly 33 logic cycles (132 ns at 2.0 GHz) at each of the 18 first carries, six at each of tt, ss and ff. A user of the lock pin should expect it to fall this way once for each class that drift crosses for the first time after a search, while the loop tracks.
 
 A settled loop carries at near thresholds, 8 codes outside the two lock codes of calibration and at least 16 codes of hysteresis apart, so that its carries span the fine codes where the steps were measured, and it carries from the middle of its dither. The thresholds at fine 111 and 16 (or the near one, if lower) catch every other case, except across a class still being learned (`doc/notes/logic-carry-fine-range.md`).
 
-When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lock, sets loss of lock and completes every register access at once. The loop is held in reset while the clock is stopped, so it searches again from minimum delay when the clock returns and qualifies lock afresh. Writes to CONTROL, OVERRIDE_COARSE and OVERRIDE_FINE made during the stop are held, read back as written, and applied together when the clock returns. Reads during the stop answer from the loop's reset state. `rst_n` resets both clock domains, each released by its own synchroniser, and `presetn` resets the register port but not the loop.
+When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lock, sets loss of lock and completes every register access at once. The loop is held in reset while the clock is stopped, so it searches again from minimum delay when the clock returns and qualifies lock afresh. Writes to CONTROL, OVERRIDE_COARSE and OVERRIDE_FINE made during the stop are held, read back as written, and applied together when the clock returns. Reads during the stop answer from the loop's reset state (STATUS 0x02, COARSE 0, FINE 0, STEP 33).
+
+`rst_n` resets the loop at once and clears CONTROL, OVERRIDE_COARSE and OVERRIDE_FINE. While it is low the register port behaves as in a clock stop: every access completes at once, writes to those three registers are held and read back as written, and reads answer from the loop's reset state (STATUS 0x00, or 0x02 once the watchdog has seen clk_logic stop too). The held writes take effect at release, before the loop leaves reset, so an override written under reset is in force from the loop's first cycle and no search runs. With no held write the loop leaves reset two clk_logic cycles after rst_n rises, and the port follows within three pclk cycles. The port sees rst_n through a synchroniser, so an access that completes within three pclk cycles of rst_n falling counts as made before the reset, and a write it made is cleared. `presetn` resets the register port but not the loop, and it must be asserted once after power-up. A reset that no pclk edge sees (released before pclk starts) resets the loop alone and leaves the port as presetn left it.
 
 ## Safe override codes
 
@@ -103,30 +105,34 @@ The loop bench closes the whole loop on transistors from a preset, for as long a
 
 ## Logic bench
 
-The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs the RTL in Icarus under cocotb and closes the loop through the edge model (`model/edge.py`), which passes every reference edge through the four cells at the codes they hold. A new code reaches cell 1 at the falling edge of tap 1 in the fifth reference period of a logic cycle and each later cell a quarter period after, and the logic reads the decision on the sixth rising edge at its next clock. The model takes its delays from the tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, which the model bench writes from the cell and block runs at each corner. The bench prints every check with PASS or FAIL and ends with `failures`, the number of failed checks, the Icarus reset test included.
+The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs the RTL in Icarus under cocotb and closes the loop through the edge model (`model/edge.py`), which passes every reference edge through the four cells at the codes they hold. A new code reaches cell 1 at the falling edge of tap 1 in the fifth reference period of a logic cycle and each later cell a quarter period after, and the logic reads the decision on the sixth rising edge at its next clock. The model takes its delays from the tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, which the model bench writes from the cell and block runs at each corner. The bench prints every check with PASS, FAIL or MISS, then for each corner the range of logic cycles that the lock pin stayed low at the drift cases' first carries, and ends with `failures`, the number of failed checks, the Icarus reset test included. The reset test (`tb/reset_test.sv`) starts with rst_n and presetn low from time zero, so that no flop sees a falling edge, and releases rst_n after the first rising edge of clk_logic and before that of pclk. It fails on any unknown output.
 
 | Case | Tables | Passes when |
 |---|---|---|
 | Cold start at 20 frequencies from 2.0 to 2.5 GHz | each corner | lock at one period (line within 3 ps) within 1.5 us of reset release, STEP within 2 LSB of the table's step across the boundary that calibration measured |
 | Cold start at 1.9 and 2.6 GHz | each corner | lock at one period, or an end-stop with lock low |
-| Drift, line scaled 1.0, 0.8, 1.2, 1.0 and 1.0, 1.2, 0.8, 1.0 at 2.0 GHz | each corner | three or more carries each way, lock kept across every repeat crossing and dropped at every first one, line within 3 ps whenever lock is high |
-| Calibration with coarse steps of 10 LSB and of 8 LSB (at fine 64), and a line that locks at coarse 0 | tt | calibration failed or skipped in STATUS, STEP stays 33, lock at one period |
+| Drift, line scaled 1.0, 0.8, 1.2, 1.0 and 1.0, 1.2, 0.8, 1.0 at 2.0 GHz | each corner | three or more carries each way, lock kept across every repeat crossing and dropped at every first one, line within 3 ps whenever lock is high, lock high again after every first carry (the cycles it stayed low are printed for each corner) |
+| Calibration with coarse steps of 10 LSB and of 8 LSB (at fine 64), with steps of at most 10 LSB at the fine codes calibration measures, and a line that locks at coarse 0 | tt | calibration failed or skipped in STATUS, STEP stays 33, lock at one period |
 | Line jump of 30 ps | tt | lock drops, tracking returns to 4 LSB, loss of lock in STATUS, relock |
 | Clock stop at 2.5 GHz, restart at 2.0 GHz | tt | lock clear while stopped, search from minimum delay, lock qualified afresh |
 | Freeze, override and its release, restart | tt | codes held under freeze, override codes in force, search from minimum delay after release and restart |
 | rst_n during a CONTROL write | tt | the write completes and CONTROL reads what is in force |
+| rst_n held low 2.2 us across writes and reads, with clk_logic running and with it stopped | tt | every access completes, writes read back as written, reads answer from the loop's reset state, nothing applied under reset, the held override in force after release with no search |
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-A case that fails stays in as a listed miss: `tb/run_logic.py` names it with the key of its row in `signoff/pending`, prints its checks as MISS and leaves them out of `failures`. A listed case that passes, or whose row is gone from `signoff/pending`, counts as a failure, so the list cannot go stale. With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the bench runs 240 checks in 51 CPU s, with no failure and one listed miss:
+A check that fails stays in as a listed miss. `tb/run_logic.py` names the check, without the figures in parentheses at the end of its name, with the key of its row in `signoff/pending`, prints it as MISS and leaves it out of `failures`, while every other check of its case still passes or fails. A listed check that passes, one whose row is gone from `signoff/pending` and one that no longer runs count as failures, so the list cannot go stale. With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the bench runs 261 checks in 72 CPU s (84 s in a second run beside another bench), with no failure and one listed miss:
 
 | Case | Result |
 |---|---|
 | Drift at tt, both orders | worst line error with lock high 2.08 and 1.25 ps, pass |
 | Drift at ss, both orders | 1.36 and 1.40 ps, pass |
 | Drift at ff, both orders | 2.93 and 1.45 ps, pass |
-| Calibration with 10 LSB steps | calibration read 13 LSB and accepted it (STATUS 129), a listed miss (`logic_calibration_10_lsb`): the case scales the steps to 10 LSB at fine 64, but they are about 12 LSB at the low fine codes where calibration measures, so the logic accepts a step inside the 12 to 80 LSB range. The case was built with the wrong scaling, and stays in as it failed |
-| Calibration with 8 LSB steps | calibration failed in STATUS and STEP stayed 33, pass: the calibration that can't succeed |
+| Lock pin at the drift cases' first carries | low for 33 logic cycles at each of the 6 first carries at tt, at ss and at ff |
+| Calibration with 10 LSB steps | calibration read 13 LSB and accepted it (STATUS 129), a listed miss (`logic_calibration_10_lsb`) of its check "calibration failed in STATUS, default step kept": the case scales the steps to 10 LSB at fine 64, but they are about 12 LSB at the low fine codes where calibration measures, and the 12 to 80 LSB range accepts the 13 LSB read there. The case was built with the wrong scaling and stays in as it failed. Its lock check passes |
+| Calibration with 8 LSB steps | calibration failed in STATUS and STEP stayed 33 (STATUS 137), pass |
+| Calibration with 10 LSB steps at the fine codes it measures | steps of at most 10.0 LSB at fine 0 to 20 on the boundaries that calibration can measure (7.3 LSB at fine 64), calibration failed in STATUS and STEP stayed 33 (STATUS 137), pass |
+| rst_n held low 2.2 us | STATUS read 0x00 with clk_logic running, and 0x02 once the watchdog had seen it stopped; the override written under reset (12 and 40, then 9 and 70) in force after release, with no code but the reset code before it, pass |
 | Every other case | pass |
 
 The earlier tables took cell 2 of the table deck, whose ff fine tables scattered from code to code through the solver's time step (`doc/notes/tables-time-step.md`). With them the ff drift cases missed at 3.89 and 4.02 ps, on first crossings of a boundary whose step in fine codes differed from its class's by 3.5 to 4 LSB (an earlier `signoff sim signoff/outquad.toml logic` run, `doc/notes/logic-carry-fine-range.md`).
@@ -168,9 +174,9 @@ Each fault is a patch of a slip that a designer could make, which signoff's faul
 | Fault | Patch | Row that must fail | How the bench catches it |
 |---|---|---|---|
 | segment_and_gate | `tests/faults/segment_and_gate.patch`, a separate AND gate in front of each segment's units | fine_cover (cell bench) | the larger coarse step leaves the fine range under two steps at ss |
-| calibration_short_count | `tests/faults/calibration_short_count.patch`, the step calibration closing its measurement one sample early | logic_bench (logic bench) | STEP reads about 7/8 of the real step, so every cold start at tt and ss and most at ff fail their STEP check and some drift cases leave the line over 3 ps off with lock high |
+| calibration_short_count | `tests/faults/calibration_short_count.patch`, the step calibration closing its measurement one sample early | logic_bench (logic bench) | STEP reads about 7/8 of the real step, so nearly every cold start fails its STEP check and some drift cases leave the line over 3 ps off with lock high |
 
-In signoff's faults check of the clean-clone run of 82b5b4c the segment fault left fine_cover at 1.90 steps at ss (2.25 to 2.50 elsewhere), and the logic fault gave failures = 63 of 240 checks, against 0 in the clean tree. One of the 63 is the listed miss with 10 LSB steps, which passes in the patched copy (the short count reads under 12 LSB) and so counts as a failure of the list.
+In signoff's faults check of the clean-clone run of 82b5b4c the segment fault left fine_cover at 1.90 steps at ss (2.25 to 2.50 elsewhere). The logic fault, applied with `patch -p1` to a copy of the present tree and run there (`python3 tb/run_logic.py`, edge model with schematic tables), gave failures = 63 of 261 checks, against 0 in the clean tree. Every cold start at ss and ff and 19 of the 20 at tt failed their STEP check (for example STEP 23 against a 26.1 LSB step at tt, 2.0 GHz), and four drift cases saw the line 3.12 to 4.00 ps off with lock high. The listed check with 10 LSB steps reads 12 LSB in the patched copy, which is still accepted, so it stays a miss.
 
 A circuit fault that moves a row of the model is built but not in the configuration (see `signoff/pending`). The coarse bit order fault (`tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0) stops the model bench with an error in its table run at every corner, which signoff's faults check does not count as lock_time going from pass to fail.
 

@@ -32,7 +32,6 @@ EDGE = 15e-12
 START_PERIODS = 1
 SAMPLE_SHARE = 0.8
 SETTLE_BAND = 0.1
-MAX_STEP = 2e-12
 
 
 def _alternating(half, step, centre=0.0):
@@ -84,7 +83,7 @@ def deck(corner, period, data_file, centres=None):
     a spine root with its branch, a divider pin and a local buffer. The hold latch is held
     transparent, so late follows every decision.
     """
-    from model.tables import _benches
+    from model.tables import _benches, transient
 
     common, cell_bench = _benches()
     vdd = corner["vdd"]
@@ -124,18 +123,7 @@ Vss vss 0 0
 * the other tap loads, and the slower clk net of the second detector
 {chr(10).join(loads)}
 
-.save {' '.join(f'v({net})' for net in saved)}
-.options method=trap {cell_bench.SOLVER_OPTIONS}
-.tran 1p {stop:.4e} 0 {MAX_STEP:.3e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-{common.ACCOUNTING}
-wrdata {data_file} {' '.join(f'v({net})' for net in saved)}
-.endc
-.end
-"""
+{transient(saved, stop, data_file)}"""
     return text, {"stop": stop, "runs": runs, "saved": saved}
 
 
@@ -199,6 +187,17 @@ def figures(rows, period, step):
     allowed = period / 2
     decided = sorted((skew, late) for skew, late, settle, _ in rows if late >= 0 and settle <= allowed)
     slow = [skew for skew, late, settle, _ in rows if late < 0 or settle > allowed]
+
+    # Merge points that the table's rounding would make equal, and call one that both sweeps
+    # decided both ways undecided
+    merged = []
+    for skew, late in decided:
+        if merged and skew - merged[-1][0] < 1e-17:
+            if merged[-1][1] != late:
+                slow.append(merged.pop()[0])
+            continue
+        merged.append((skew, late))
+    decided = merged
     if len(decided) < 2:
         raise MeasureError(f"{len(decided)} decided points in the sweep")
     skews = [skew for skew, _ in decided]

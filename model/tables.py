@@ -447,7 +447,19 @@ Xpd0 tap0 tap2 vddc late0 vddc vss pd
 * other tap loads
 {chr(10).join(loads)}
 
-.save {' '.join(f'v({net})' for net in saved)}
+{transient(saved, stop, data_file)}"""
+    changes = [(0.0, windows[0]["code"], windows[0]["code"])]
+    changes += [(moment, before["code"], window["code"])
+                for moment, before, window in zip(change_times[1:], windows, windows[1:])
+                if before["code"] != window["code"]]
+    return text, {"stop": stop, "saved": saved, "changes": changes}
+
+
+def transient(saved, stop, data_file):
+    """The table runs' transient at the loop's largest step, from a ramped supply, and the nets it writes."""
+    common, cell_bench = _benches()
+    nets = ' '.join(f'v({net})' for net in saved)
+    return f""".save {nets}
 .options method=trap {cell_bench.SOLVER_OPTIONS}
 .tran 1p {stop:.4e} 0 {TABLE_MAX_STEP:.3e} uic
 .control
@@ -455,15 +467,10 @@ set wr_singlescale
 set wr_vecnames
 run
 {common.ACCOUNTING}
-wrdata {data_file} {' '.join(f'v({net})' for net in saved)}
+wrdata {data_file} {nets}
 .endc
 .end
 """
-    changes = [(0.0, windows[0]["code"], windows[0]["code"])]
-    changes += [(moment, before["code"], window["code"])
-                for moment, before, window in zip(change_times[1:], windows, windows[1:])
-                if before["code"] != window["code"]]
-    return text, {"stop": stop, "saved": saved, "changes": changes}
 
 
 def _check_leaves(netlist):

@@ -13,29 +13,34 @@ PERIOD = 500 * PS
 VDD = 0.7
 
 
+def approx(value, **kwargs):
+    """pytest.approx without its 1e-12 absolute floor, which is a picosecond here."""
+    return pytest.approx(value, **{"rel": 1e-6, "abs": 1e-18, **kwargs})
+
+
 # sweep plan
 
 def test_first_plan_spans_the_period_in_order_and_alternates_near_zero():
     plan = detector.plan(PERIOD)
     skews = np.array(plan["skews"]) / PS
-    assert plan["warmup"] == 3 and skews[:3] == pytest.approx([-225.0] * 3)
-    assert skews[3:7] == pytest.approx([-225.0, -187.5, -125.0, -62.5])
-    assert skews[-4:] == pytest.approx([62.5, 125.0, 187.5, 225.0])
+    assert plan["warmup"] == 3 and skews[:3] == approx([-225.0] * 3)
+    assert skews[3:7] == approx([-225.0, -187.5, -125.0, -62.5])
+    assert skews[-4:] == approx([62.5, 125.0, 187.5, 225.0])
     fine = skews[13:-4]
-    assert fine[0] == pytest.approx(1.0) and fine[1] == pytest.approx(-1.0) and fine[-1] == 0.0
+    assert fine[0] == approx(1.0) and fine[1] == approx(-1.0) and fine[-1] == 0.0
     assert len(fine) == 21
-    assert plan["step"] == pytest.approx(0.1 * PS)
+    assert plan["step"] == approx(0.1 * PS)
 
 
 def test_fine_plan_centres_on_the_first_turn():
     plan = detector.plan(PERIOD, centre=0.4 * PS)
     fine = np.array(plan["skews"][plan["warmup"]:]) / PS
-    assert fine[0] == pytest.approx(0.7) and fine[1] == pytest.approx(0.1) and fine[-1] == pytest.approx(0.4)
-    assert len(fine) == 31 and plan["step"] == pytest.approx(0.02 * PS)
+    assert fine[0] == approx(0.7) and fine[1] == approx(0.1) and fine[-1] == approx(0.4)
+    assert len(fine) == 31 and plan["step"] == approx(0.02 * PS)
     slow = detector.plan(PERIOD, slow=True, centre=-1.0 * PS)
-    assert np.array(slow["skews"][3:]).min() == pytest.approx(-1.5 * PS)
+    assert np.array(slow["skews"][3:]).min() == approx(-1.5 * PS)
     first = np.array(detector.plan(PERIOD, slow=True)["skews"][7:-4]) / PS
-    assert list(first[:2]) == [-8.0, 8.0] and first[2:].max() == pytest.approx(6.0) and len(first) == 33
+    assert list(first[:2]) == [-8.0, 8.0] and first[2:].max() == approx(6.0) and len(first) == 33
 
 
 # decisions from waveforms
@@ -65,9 +70,9 @@ def test_decisions_known_answer():
     time, ref, clk, late = detector_waves(skews)
     rows = detector.decisions(time, ref, clk, late, PERIOD, VDD, skews, 1)
     assert [row[1] for row in rows] == [0, 1, 0, 1, 1]
-    assert [row[0] / PS for row in rows] == pytest.approx([-0.5, 0.5, 0.05, 0.15, 200.0], abs=1e-3)
+    assert [row[0] / PS for row in rows] == approx([-0.5, 0.5, 0.05, 0.15, 200.0], abs=1e-3)
     # late moves only where the decision changes, 40 ps after the clk rise
-    assert [row[2] / PS for row in rows] == pytest.approx([0.0, 40.0, 40.0, 40.0, 0.0], abs=0.6)
+    assert [row[2] / PS for row in rows] == approx([0.0, 40.0, 40.0, 40.0, 0.0], abs=0.6)
     assert [row[3] for row in rows] == skews[1:]
 
 
@@ -102,11 +107,11 @@ def rows_of(points, settle=30 * PS):
 def test_figures_take_the_turn_nearest_zero_with_its_sense():
     rows = rows_of([(-200, 1), (-0.3, 0), (-0.1, 0), (0.1, 1), (0.3, 1), (200, 1), (-220, 1)])
     found = detector.figures(rows, PERIOD, 0.02 * PS)
-    assert found["offset"] == pytest.approx(0.0)
+    assert found["offset"] == approx(0.0)
     assert found["polarity"] == 1
-    assert found["window"] == pytest.approx(0.02 * PS) and not found["resolved"]
+    assert found["window"] == approx(0.02 * PS) and not found["resolved"]
     inverted = detector.figures(rows_of([(-0.3, 1), (-0.1, 1), (0.2, 0), (0.3, 0)]), PERIOD, 0.02 * PS)
-    assert inverted["offset"] == pytest.approx(0.05 * PS) and inverted["polarity"] == 0
+    assert inverted["offset"] == approx(0.05 * PS) and inverted["polarity"] == 0
 
 
 def test_figures_of_a_stuck_detector_have_no_turn():
@@ -120,7 +125,16 @@ def test_window_spans_the_points_that_settle_too_late():
     rows.append((-0.06 * PS, -1, 20 * PS, -0.06 * PS))
     found = detector.figures(rows, PERIOD, 0.02 * PS)
     assert found["resolved"] and found["undecided"] == 2
-    assert found["window"] == pytest.approx(0.12 * PS)
+    assert found["window"] == approx(0.12 * PS)
+
+
+def test_points_at_one_skew_merge_and_a_split_one_is_undecided():
+    rows = rows_of([(-0.3, 0), (-0.1, 0), (-0.1, 0), (0.1, 1), (0.3, 1)])
+    found = detector.figures(rows, PERIOD, 0.02 * PS)
+    assert found["skews"] == approx([-0.3 * PS, -0.1 * PS, 0.1 * PS, 0.3 * PS])
+    split = detector.figures(rows + rows_of([(0.1, 0)]), PERIOD, 0.02 * PS)
+    assert 0.1 * PS not in split["skews"] and split["undecided"] == 1
+    assert split["offset"] == approx(0.1 * PS) and split["window"] == approx(0.02 * PS)
 
 
 def test_figures_fail_with_fewer_than_two_decided_points():
@@ -134,12 +148,12 @@ def test_sensitivity_known_answer_and_sign():
     sound = {"offset": -0.1 * PS, "polarity": 1}
     slow = {"offset": -1.2 * PS, "polarity": 1}
     gain, why = detector.sensitivity(sound, slow, (8 * PS, 8.2 * PS), (8 * PS, 10.7 * PS))
-    assert why is None and gain == pytest.approx(1.1 / 2.5)
+    assert why is None and gain == approx(1.1 / 2.5)
     gain, _ = detector.sensitivity(slow, sound, (8 * PS, 10.7 * PS), (8 * PS, 8.2 * PS))
-    assert gain == pytest.approx(1.1 / 2.5)
+    assert gain == approx(1.1 / 2.5)
     gain, _ = detector.sensitivity(sound, {"offset": 1.0 * PS, "polarity": 1}, (8 * PS, 8.2 * PS),
                                    (8 * PS, 10.7 * PS))
-    assert gain == pytest.approx(-1.1 / 2.5)
+    assert gain == approx(-1.1 / 2.5)
 
 
 @pytest.mark.parametrize("slow, slews", [
@@ -196,8 +210,8 @@ def test_window_draws_at_random_around_each_turn():
 
 def test_threshold_sign_and_scale():
     table = detector.ideal(-0.06, 0.02, 500.0, slew_ps_per_ps=0.45)
-    assert detector.threshold(table, 8 * PS, 10 * PS) == pytest.approx(-0.96 * PS)
-    assert detector.threshold(table, 10 * PS, 8 * PS) == pytest.approx(0.84 * PS)
+    assert detector.threshold(table, 8 * PS, 10 * PS) == approx(-0.96 * PS)
+    assert detector.threshold(table, 10 * PS, 8 * PS) == approx(0.84 * PS)
     for slews in ((0.0, 10 * PS), (8 * PS, "steep")):
         with pytest.raises(MeasureError):
             detector.threshold(table, *slews)

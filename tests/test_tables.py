@@ -96,9 +96,9 @@ def test_supply_sensitivity_is_positive_for_a_slower_line_at_lower_supply():
 
 
 def test_slew_offset_is_positive_when_tap4_is_slower():
-    assert tables.slew_offset(0.4, 8 * PS, 10 * PS) == pytest.approx(0.8 * PS)
-    assert tables.slew_offset(0.4, 10 * PS, 8 * PS) == pytest.approx(-0.8 * PS)
-    assert tables.slew_offset(-0.4, 8 * PS, 10 * PS) == pytest.approx(-0.8 * PS)
+    assert tables.slew_offset(0.4, 8 * PS, 10 * PS) / PS == pytest.approx(0.8)
+    assert tables.slew_offset(0.4, 10 * PS, 8 * PS) / PS == pytest.approx(-0.8)
+    assert tables.slew_offset(-0.4, 8 * PS, 10 * PS) / PS == pytest.approx(-0.8)
     with pytest.raises(MeasureError):
         tables.slew_offset("steep", 8 * PS, 10 * PS)
 

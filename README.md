@@ -99,7 +99,7 @@ The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-cod
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic), and each result is listed in `doc/notes/crossings.md`.
 
-The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone CI run the closed loop took 21 to 27 CPU minutes a corner and the model's tables, which run beside it, 14 to 16 more (`doc/notes/model-trajectory.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
+The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone CI run the closed loop took 21 to 27 CPU minutes a corner and the model's tables, which run beside it, 14 to 16 more (`doc/notes/model-trajectory.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -178,10 +178,13 @@ Each fault is a patch of a slip that a designer could make, which signoff's faul
 |---|---|---|---|
 | segment_and_gate | `tests/faults/segment_and_gate.patch`, a separate AND gate in front of each segment's units | fine_cover (cell bench) | the larger coarse step leaves the fine range under two steps at ss |
 | calibration_short_count | `tests/faults/calibration_short_count.patch`, the step calibration closing its measurement one sample early | logic_bench (logic bench) | STEP reads about 7/8 of the real step, so nearly every cold start fails its STEP check and some drift cases leave the line over 3 ps off with lock high |
+| detector_pins_swapped | `tests/faults/detector_pins_swapped.patch`, the detector's subcircuit listing its clk pin before its ref pin | lock_time (model bench) | the bench's own detector sweep reads early above the turn, and its table carries the inverted decision into the cold start, which locks at 1.5 periods with the flag raised, a false lock, so no lock at one period is seen and the run's end stands as the lock time |
 
 In signoff's faults check of the clean-clone run of 82b5b4c the segment fault left fine_cover at 1.90 steps at ss (2.25 to 2.50 elsewhere). The logic fault, applied with `patch -p1` to a copy of the present tree and run there (`python3 tb/run_logic.py`, edge model with schematic tables), gave failures = 63 of 261 checks, against 0 in the clean tree. Every cold start at ss and ff and 19 of the 20 at tt failed their STEP check (for example STEP 23 against a 26.1 LSB step at tt, 2.0 GHz), and four drift cases saw the line 3.12 to 4.00 ps off with lock high. The listed check with 10 LSB steps reads 12 LSB in the patched copy, which is still accepted, so it stays a miss.
 
-A circuit fault that moves a row of the model is built but not in the configuration (see `signoff/pending`). The coarse bit order fault (`tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0) stops the model bench with an error in its table run at every corner, which signoff's faults check does not count as lock_time going from pass to fail.
+DETECTOR_FAULT_FIGURES
+
+The coarse bit order fault (`tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0) stops the model bench with an error in its table run at every corner, which signoff's faults check does not count as lock_time going from pass to fail, so it stays out of the configuration.
 
 ## Getting started
 

@@ -120,13 +120,11 @@ module outquad_loop (
     logic learn_done;
     logic near_ready, centre_up, centre_down;
     logic signed [8:0] cal_low, cal_high, cal_step;
-    logic signed [11:0] offset_wide;
     logic [6:0] outer_low, up_near, down_near, up_step, down_step;
     logic [2:0] up_class, down_class;
     logic       up_held, down_held;
     logic [6:0] learn_other;
     logic       learn_other_measured;
-    logic signed [11:0] seeded;
 
     assign tracking   = (state == ACQUIRE) || (state == CALIBRATE) || (state == TRACK);
     assign calibrated = (state == TRACK);
@@ -176,8 +174,24 @@ module outquad_loop (
 
     assign up_class    = boundary_class(coarse);
     assign down_class  = boundary_class(coarse - 5'd1);
-    assign up_step     = class_steps[7 * up_class +: 7];
-    assign down_step   = down_steps[7 * down_class +: 7];
+    // A direction of a class not yet measured takes the class's measured
+    // direction, moved by the latest difference of the two directions that
+    // any class has shown, since that difference comes from the fine stage
+    // and not from the class
+    function automatic logic [6:0] moved(input logic [6:0] other, input logic signed [7:0] offset);
+        logic signed [11:0] value;
+        value = $signed({5'd0, other}) + $signed({{4{offset[7]}}, offset});
+        if (value < STEP_MIN) value = STEP_MIN;
+        if (value > STEP_MAX) value = STEP_MAX;
+        return value[6:0];
+    endfunction
+
+    assign up_step   = (down_measured[up_class] && !up_measured[up_class])
+                       ? moved(down_steps[7 * up_class +: 7], -direction_offset)
+                       : class_steps[7 * up_class +: 7];
+    assign down_step = (up_measured[down_class] && !down_measured[down_class])
+                       ? moved(class_steps[7 * down_class +: 7], direction_offset)
+                       : down_steps[7 * down_class +: 7];
     assign carry_class = drift_up ? up_class : down_class;
     assign carry_step  = drift_up ? up_step : down_step;
 
@@ -296,16 +310,9 @@ module outquad_loop (
     assign learn_done     = window_end && learning && settled && window_settled
                             && (learn_rounded >= STEP_MIN) && (learn_rounded <= STEP_MAX);
 
-    // Seed the other direction of a class from its first measurement, moved by
-    // the difference of the two directions where a class has shown it
+    // The other direction of the class being learned, for the difference of the two
     assign learn_other          = learn_up ? down_steps[7 * learn_class +: 7] : class_steps[7 * learn_class +: 7];
     assign learn_other_measured = learn_up ? down_measured[learn_class] : up_measured[learn_class];
-    assign offset_wide = {{4{direction_offset[7]}}, direction_offset};
-    always_comb begin
-        seeded = learn_up ? learn_rounded + offset_wide : learn_rounded - offset_wide;
-        if (seeded < STEP_MIN) seeded = STEP_MIN;
-        if (seeded > STEP_MAX) seeded = STEP_MAX;
-    end
 
     // State, codes and flags
     always_ff @(posedge clk or negedge rst_n) begin
@@ -415,11 +422,9 @@ module outquad_loop (
                 if (learn_up) begin
                     class_steps[7 * learn_class +: 7] <= learn_rounded[6:0];
                     up_measured[learn_class]           <= 1'b1;
-                    if (!learn_other_measured) down_steps[7 * learn_class +: 7] <= seeded[6:0];
                 end else begin
                     down_steps[7 * learn_class +: 7]  <= learn_rounded[6:0];
                     down_measured[learn_class]         <= 1'b1;
-                    if (!learn_other_measured) class_steps[7 * learn_class +: 7] <= seeded[6:0];
                 end
                 if (learn_other_measured)
                     direction_offset <= learn_up ? $signed({1'b0, learn_other}) - $signed(learn_rounded[7:0])

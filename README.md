@@ -44,7 +44,7 @@ The master line is four identical delay cells locked to one clock period. Each c
 
 The state field reads 0 and 1 during the search, 2 while acquiring, 3 while calibrating, 4 while tracking, 5 under override and 6 when the search has reached its end-stop. State 7 is never entered, and restarts the search if it is. Releasing an override always restarts the search from minimum delay, so the loop can never lock at two periods from a stale code. OVERRIDE_COARSE and OVERRIDE_FINE take effect at the next CONTROL write.
 
-The logic keeps a coarse step for each of the five boundary classes of the power-of-two line (the step from code c to c+1 depends on the trailing ones of c), one for carries up and one for carries down, because the fine stage's LSB is not the same over its range. Calibration writes its step to all ten, and each carry after it is learned for its own class and direction. The first measurement of a direction also sets the other direction of that class, moved by the difference of the two directions where a class has shown it. A carry across a class already measured keeps lock and the 1 LSB gear. The first carry across any other class drops the lock pin without setting loss of lock, and the pin stays low until lock is qualified afresh, which takes at least 33 logic cycles (32 in the 8 LSB band and one to set the flag) and starts again whenever the fine code leaves the band. In the drift cases of the logic bench (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the pin stayed low for exactly 33 logic cycles (132 ns at 2.0 GHz) at each of the 18 first carries, six at each of tt, ss and ff. A user of the lock pin should expect it to fall this way once for each class that drift crosses for the first time after a search, while the loop tracks.
+The logic keeps a coarse step for each of the five boundary classes of the power-of-two line (the step from code c to c+1 depends on the trailing ones of c), one for carries up and one for carries down, because the fine stage's LSB is not the same over its range. Calibration writes its step to all ten, and each carry after it is learned for its own class and direction. Until a direction of a class has been measured, a carry that way takes the class's measured direction moved by the latest difference of the two directions that any class has shown, because that difference comes from the fine stage and not from the class (`doc/notes/logic-carry-direction.md`). A carry across a class already measured keeps lock and the 1 LSB gear. The first carry across any other class drops the lock pin without setting loss of lock, and the pin stays low until lock is qualified afresh, which takes at least 33 logic cycles (32 in the 8 LSB band and one to set the flag) and starts again whenever the fine code leaves the band. In the drift cases of the logic bench (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the pin stayed low for exactly 33 logic cycles (132 ns at 2.0 GHz) at each of the 18 first carries, six at each of tt, ss and ff. A user of the lock pin should expect it to fall this way once for each class that drift crosses for the first time after a search, while the loop tracks.
 
 A settled loop carries at near thresholds, 8 codes outside the two lock codes of calibration and at least 16 codes of hysteresis apart, so that its carries span the fine codes where the steps were measured, and it carries from the middle of its dither. The thresholds at fine 111 and 16 (or the near one, if lower) catch every other case, except across a class still being learned (`doc/notes/logic-carry-fine-range.md`).
 

@@ -28,7 +28,7 @@ SLOW_FINE_HALF_PS, SLOW_FINE_STEP_PS = 0.5, 0.05
 # are phases, which the model scales to its own period
 NEAR_SHARE = 0.1
 NEAR_RANGE_PS = 5.0
-EDGE = 15e-12
+EDGE = 20e-12
 START_PERIODS = 1
 SAMPLE_SHARE = 0.8
 SETTLE_BAND = 0.1
@@ -123,7 +123,7 @@ Vss vss 0 0
 * the other tap loads, and the slower clk net of the second detector
 {chr(10).join(loads)}
 
-{transient(saved, stop, data_file)}"""
+{transient(saved, stop, data_file, tolerances=False)}"""
     return text, {"stop": stop, "runs": runs, "saved": saved}
 
 

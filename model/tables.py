@@ -455,12 +455,15 @@ Xpd0 tap0 tap2 vddc late0 vddc vss pd
     return text, {"stop": stop, "saved": saved, "changes": changes}
 
 
-def transient(saved, stop, data_file):
-    """The table runs' transient at the loop's largest step, from a ramped supply, and the nets it writes."""
+def transient(saved, stop, data_file, tolerances=True):
+    """The table runs' transient at the loop's largest step, from a ramped supply, and the nets it writes.
+
+    tolerances takes the cell bench's looser tolerances, which the detector sweep cannot take.
+    """
     common, cell_bench = _benches()
     nets = ' '.join(f'v({net})' for net in saved)
     return f""".save {nets}
-.options method=trap {cell_bench.SOLVER_OPTIONS}
+.options method=trap {cell_bench.SOLVER_OPTIONS if tolerances else ''}
 .tran 1p {stop:.4e} 0 {TABLE_MAX_STEP:.3e} uic
 .control
 set wr_singlescale

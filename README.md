@@ -121,13 +121,13 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-A check that fails stays in as a listed miss. `tb/run_logic.py` names the check, without the figures in parentheses at the end of its name, with the key of its row in `signoff/pending`, prints it as MISS and leaves it out of `failures`, while every other check of its case still passes or fails. A listed check that passes, one whose row is gone from `signoff/pending` and one that no longer runs count as failures, so the list cannot go stale. With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the bench runs 261 checks in 72 CPU s (84 s in a second run beside another bench), with no failure and one listed miss:
+A check that fails stays in as a listed miss. `tb/run_logic.py` names the check, without the figures in parentheses at the end of its name, with the key of its row in `signoff/pending`, prints it as MISS and leaves it out of `failures`, while every other check of its case still passes or fails. A listed check that passes, one whose row is gone from `signoff/pending` and one that no longer runs count as failures, so the list cannot go stale. With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the bench runs 261 checks in 88 CPU s, with no failure and one listed miss:
 
 | Case | Result |
 |---|---|
-| Drift at tt, both orders | worst line error with lock high 2.08 and 1.25 ps, pass |
-| Drift at ss, both orders | 1.36 and 1.40 ps, pass |
-| Drift at ff, both orders | 2.93 and 1.45 ps, pass |
+| Drift at tt, both orders | worst line error with lock high 1.96 and 1.18 ps, pass |
+| Drift at ss, both orders | 1.27 and 1.28 ps, pass |
+| Drift at ff, both orders | 2.52 and 2.23 ps, pass (3.13 ps, a failure, before a carry's unmeasured direction followed the latest difference of the two directions, `doc/notes/logic-carry-direction.md`) |
 | Lock pin at the drift cases' first carries | low for 33 logic cycles at each of the 6 first carries at tt, at ss and at ff |
 | Calibration with 10 LSB steps | calibration read 13 LSB and accepted it (STATUS 129), a listed miss (`logic_calibration_10_lsb`) of its check "calibration failed in STATUS, default step kept": the case scales the steps to 10 LSB at fine 64, but they are about 12 LSB at the low fine codes where calibration measures, and the 12 to 80 LSB range accepts the 13 LSB read there. The case was built with the wrong scaling and stays in as it failed. Its lock check passes |
 | Calibration with 8 LSB steps | calibration failed in STATUS and STEP stayed 33 (STATUS 137), pass |
@@ -164,9 +164,9 @@ The `model` bench takes the tables at 2.0 GHz with fine tables, in steps of 8 co
 
 Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 10 % of a 10 LSB step.
 
-The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 1 to 5 (ss) and 7 to 13 (ff), cell 2 tabled at the 2 ps step. Their rise increments over 8 fine codes run from 1.17 to 2.06 ps (tt), 1.56 to 2.27 ps (ss) and 1.45 to 2.22 ps (ff), and their fall increments from 0.78 to 2.20, 1.07 to 2.36 and 1.08 to 2.40 ps.
+The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 1 to 5 (ss) and 7 to 13 (ff), cell 2 tabled at the 2 ps step, and the detector swept in the same runs. Their rise increments over 8 fine codes run from 1.17 to 2.07 ps (tt), 1.55 to 2.27 ps (ss) and 1.45 to 2.23 ps (ff), and their fall increments from 0.79 to 2.21, 1.06 to 2.38 and 1.04 to 2.40 ps. Their detectors turn at -0.070, -0.055 and -0.068 ps of line error, late above the turn, with slew sensitivities of 0.38, 0.50 and 0.33 ps/ps and the 0.02 ps sweep step as the window (`doc/notes/detector-sweep.md`).
 
-The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs, with the tables at the loop's 2 ps step and cell 2 tabled, gave lock_time_ns of 382 (tt), 310 (ss) and 394 (ff) against the specification's 1,500. The lock times are from the edge model with schematic tables. The table runs took 1,363 to 1,621 CPU s a corner on a machine shared with the loop bench runs (`doc/notes/model-bench.md`).
+The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 382 (tt), 310 (ss) and 394 (ff) against the specification's 1,500, from the edge model with schematic tables. Their decks took 1,771 to 2,386 CPU s a corner, with the three corners and other benches sharing the machine (`doc/notes/model-bench.md`).
 
 The `loop` bench's comparison (`signoff sim signoff/outquad.toml loop` at each corner, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 22.2, 0.0 and 18.2 % and settled_phase_error_pct 9.2, 0.4 and 4.6 % at tt, ss and ff. At ss the model followed the transistors code for code. At tt and ff its tabled crossing lay 0.3 and 0.45 LSB from the transistors' on the other side of a whole code, so the model turned one code away and the two trajectories parted by 2 LSB, which misses the row at tt by 2.2 % of the step (`doc/notes/model-trajectory.md`). The row stays open in `signoff/pending`.
 

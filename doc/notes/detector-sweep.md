@@ -12,22 +12,27 @@ The fix is a first sweep over the whole period (8 far points, near points and a 
 
 The second detector's first sweep used the same near range at first, with a 0.25 ps grid to 2.5 ps. At ss the 2 fF net's own delay put its pin skew 3.1 ps above the source's, so its turn (near -2.1 ps) lay below every point, and the sensitivity was logged as not measured and set to 0 (the first ss span run, since discarded). Its first sweep now runs from -6 to +6 ps in 0.4 ps steps with points at plus and minus 8 ps, and it measures +0.50 ps/ps at ss.
 
+## Ramps and tolerances
+
+The first runs drove the tap drivers with 15 ps ramps at the cell bench's looser tolerances (`abstol=1e-10 vntol=1e-5`). The loop bench's sweep at ss, 2.5 GHz stopped on a time step too small at 16.8 ns, at a corner of the sources' ramps (`signoff sim signoff/outquad.toml loop --corner ss`, the detector run's log). ngspice's default tolerances alone did not clear it. With 20 ps ramps and the default tolerances the sweep ran at tt, ss and ff at 2.0 and 2.5 GHz, and with the planted fault at each corner at 2.0 GHz (nine runs of a scratch configuration calling `detector.run`).
+
 ## Figures
 
-From the span runs of the model bench at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner CORNER -j 1`, schematic):
+From the span runs of the model bench at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner CORNER -j 1`, schematic), which made the committed tables:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Turn (offset), line error | TT_OFFSET | SS_OFFSET | FF_OFFSET |
+| Turn (offset), line error | -0.070 ps | -0.055 ps | -0.068 ps |
 | Sense | late above | late above | late above |
-| Slew sensitivity | TT_GAIN | SS_GAIN | FF_GAIN |
-| Longest settling at `late` | TT_SETTLE | SS_SETTLE | FF_SETTLE |
+| Slew sensitivity | +0.383 ps/ps | +0.496 ps/ps | +0.335 ps/ps |
+| Slew difference of the second detector | +2.23 ps | +3.77 ps | +1.35 ps |
+| Longest settling at `late` | 80.3 ps | 117.6 ps | 64.4 ps |
 | Window | 0.02 ps, the sweep step | 0.02 ps, the sweep step | 0.02 ps, the sweep step |
-| Sweep CPU, both runs | TT_CPU | SS_CPU | FF_CPU |
+| Sweep CPU, both runs | 129 s | 135 s | 124 s |
 
-The block check gave offsets of -0.020 to -0.024 ps in its own convention (ref after clk), which is +0.020 to +0.024 ps of line error, and sensitivities of 0.37 to 0.48 ps/ps with 1 fF. The sweep's turns lie 0.08 to 0.10 ps lower. The block check drove its nets with two equal root and buffer loads and 2 fF of stand-in cell input, where the sweep has every tap load, so the two disagree by less than a third of a fine LSB.
+At 2.5 GHz the same sweeps gave turns of -0.069, -0.049 and -0.068 ps and sensitivities of 0.380, 0.496 and 0.334 ps/ps. The block check gave offsets of -0.020 to -0.024 ps in its own convention (ref after clk), which is +0.020 to +0.024 ps of line error, and sensitivities of 0.37 to 0.48 ps/ps with 1 fF. The sweep's turns lie about 0.08 ps lower. The block check drove its nets with one root and one buffer each and 2 fF standing in for the cell input, where the sweep has every tap load, and the two disagree by less than a tenth of a line LSB.
 
-No point of either sweep came near the half period that the amplifier has before it is precharged, so the sweep cannot resolve the window, and its 0.02 ps step stands for it. The earlier constant was the block check's 0.1 ps step. A narrower window leaves fewer random decisions in the model near a turn.
+No point of either sweep came near the half period that the amplifier has before it is precharged, so the sweep cannot resolve the window, and its 0.02 ps step stands for it. The earlier constant was the block check's 0.1 ps step.
 
 ## Planted fault
 

@@ -223,7 +223,7 @@ only the specification, its limits and the first loop's figures. Rows 9 to 24 ar
      - The model left out the detector's offset and the tap slew offset, which decide both model rows.
      - high
      - The model carries both offsets and a fine table every 4 codes around lock.
-     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench sets the model on the 2.5 GHz tables, taken at the loop's 2 ps step from the cell-driven cell, against the closed transistor loop from the same preset: trajectory_error_pct 22.2, 0.0 and 18.2 % and settled_phase_error_pct 9.2, 0.4 and 4.6 % at tt, ss and ff (doc/notes/model-trajectory.md). The trajectory misses at tt and stays open in signoff/pending.
+     - The edge model (model/edge.py) applies both offsets, and model/tables.py measures the fine table every 4 codes at the two coarse codes around lock (tests/test_edge.py, tests/test_tables.py). The loop bench sets the model on the 2.5 GHz tables, taken at the loop's 2 ps step from the cell-driven cell, against the closed transistor loop from the same preset: With the detector swept in the loop bench's own run, the clean-clone run of bc6cbc3 gave trajectory_error_pct 20.0, 0.0 and 18.2 % and settled_phase_error_pct 8.1, 0.1 and 4.9 % at tt, ss and ff (doc/notes/model-trajectory.md). The trajectory meets its row at tt with no margin.
    * - 22
      - The cell bench dropped every pulse under 0.2 T without a word, which hid two runts of 39 and 33 ps at
        ss.
@@ -259,6 +259,30 @@ findings are numbered 25 to 33.
      - Severity
      - Fix
      - Covered by
+   * - 25
+     - The duty cycle had no margin on seeds the lanes bench never ran: 46.62 % at tt, 2.5 GHz and 46.29 %
+       at ss, 2.0 GHz, against 48.03 and 47.76 % on its own seeds. Each gate of the coarse line was balanced
+       by its own fin ratio, which holds at one corner only, and each multiplexer added about +0.3 ps of rise
+       minus fall.
+     - high
+     - The unit's two stages identical with equal loads, the multiplexers' term cancelled, the systematic
+       term at most 0.3 ps a cell at every code.
+     - Cell bench rise minus fall at a step that resolves 0.1 ps, and lanes bench duty_pct at every corner,
+       *to come*.
+   * - 26
+     - The lanes bench read its cycles while the receiver was still settling, with tap 0's period 0.52 and
+       0.22 ps short of the source's.
+     - high
+     - The receiver starts from a bias taken under the clock, and a measured cycle whose tap-0 period
+       departs from the source's by more than 0.05 ps fails the run.
+     - Lanes bench at every corner and frequency, *to come*.
+   * - 27
+     - The lanes bench placed each seed's lock at zero line error, not where its own detector turns.
+     - medium
+     - Each seed's detector offsets are read back and imposed on a one-detector skew sweep, which places
+       that seed's lock point.
+     - Lanes bench, with each seed's detector offset logged beside its lock point, *to come*. The sweep
+       itself is model/detector.py (row 28).
    * - 28
      - The model's detector figures were constants, so no circuit slip could move a model row. The offset,
        slew sensitivity and window in model/tables.py came from a block check in no configuration, and fed
@@ -301,6 +325,19 @@ findings are numbered 25 to 33.
        tests/test_logic.py tests the keying: a listed check that fails is a miss, another failing check of
        its case is a failure, and a listed check that passes, has no pending row or does not run is a
        failure (doc/notes/logic-listed-misses.md).
+   * - 31
+     - A swallowed pulse passed the cell bench, which saw only pulses with two mid-rail crossings.
+     - medium
+     - Each tap's rising edges are counted in every reference period, and a missing one at a change inside
+       the quiet window fails the bench.
+     - Cell bench, *to come*.
+   * - 32
+     - The cell bench could not resolve its own targets at ff: at its 2.5 ps largest step cell 2 less cell 1
+       scattered from -1.07 to +1.04 ps.
+     - medium
+     - The rise-minus-fall figures and the segment residue come from a short deck at a 0.5 ps largest step,
+       with the resolution logged beside each.
+     - Cell bench log, *to come*.
    * - 33
      - The model's tests missed a swapped edge. Falling edges propagated with the rise delays, and a logic
        cycle read one reference period early or late, both passed. The loop bench's static-error weighting

@@ -65,7 +65,7 @@ The figures come from the cell bench at each corner (`signoff sim signoff/outqua
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 82b5b4c (whose benches are those of the present tree), except where a row names another run. The rows that are not built yet, and those still missed, are listed in `signoff/pending` with their reasons, so the verdict this configuration aims at is SIGNOFF OPEN.
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on bc6cbc3, except where a row names another run. The present tree differs from bc6cbc3 only in documents and in `signoff/pending`, where the row of the code trajectory is gone because that run met it. The rows that are not built yet, and those still missed, are listed in `signoff/pending` with their reasons, so the verdict this configuration aims at is SIGNOFF OPEN.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -74,9 +74,9 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Fine range over the largest coarse step | at least 2 | 4.30 | 3.79 | 4.88 | cell bench, 2.0 GHz |
 | Whole loop locks (settling run and closed transistor loop) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
 | Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, closed transistor loop at its two dither codes, 2.5 GHz |
-| Lock time from reset at 2.0 GHz | at most 1.5 us | 354 ns | 310 ns | 402 ns | model bench (edge model, schematic tables) |
-| Code trajectory, model against transistors, in % of the phase step | at most 20 % | 22.2 % (missed) | 0.0 % | 18.2 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
-| Settled phase, model against transistors, in % of the phase step | at most 20 % | 9.2 % | 0.4 % | 4.6 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
+| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 310 ns | 394 ns | model bench (edge model, schematic tables and detector sweep) |
+| Code trajectory, model against transistors, in % of the phase step | at most 20 % | 20.0 % (at the limit) | 0.0 % | 18.2 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
+| Settled phase, model against transistors, in % of the phase step | at most 20 % | 8.1 % | 0.1 % | 4.9 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
 | Logic bench, failed checks against the model | 0 | 0, one listed miss | | | logic bench, the tables of all three corners |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
 | Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / -2.84 ps | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
@@ -99,7 +99,7 @@ The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-cod
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic), and each result is listed in `doc/notes/crossings.md`.
 
-The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone CI run the closed loop took 21 to 27 CPU minutes a corner and the model's tables, which run beside it, 14 to 16 more (`doc/notes/model-trajectory.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
+The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of bc6cbc3 the closed loop took 23 to 30 CPU minutes a corner and the model's tables, which run beside it, 17 to 19 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -168,7 +168,7 @@ The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables
 
 The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 382 (tt), 310 (ss) and 394 (ff) against the specification's 1,500, from the edge model with schematic tables. Their decks took 1,771 to 2,386 CPU s a corner, with the three corners and other benches sharing the machine (`doc/notes/model-bench.md`).
 
-The `loop` bench's comparison (`signoff sim signoff/outquad.toml loop` at each corner, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 22.2, 0.0 and 18.2 % and settled_phase_error_pct 9.2, 0.4 and 4.6 % at tt, ss and ff. At ss the model followed the transistors code for code. At tt and ff its tabled crossing lay 0.3 and 0.45 LSB from the transistors' on the other side of a whole code, so the model turned one code away and the two trajectories parted by 2 LSB, which misses the row at tt by 2.2 % of the step (`doc/notes/model-trajectory.md`). The row stays open in `signoff/pending`.
+The `loop` bench's comparison (the clean-clone run of bc6cbc3, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 20.0, 0.0 and 18.2 % and settled_phase_error_pct 8.1, 0.1 and 4.9 % at tt, ss and ff. At ss the model followed the transistors code for code. At tt and ff its tabled crossing (fine 70.05 at tt) lay on the other side of a whole code from the transistors' (first late code 70), so the model dithered one code higher and the two trajectories parted by 2 LSB of the 10 LSB step. At tt that is exactly the row's 20 %, which the row meets with no margin, and the row has left `signoff/pending` (`doc/notes/model-trajectory.md`).
 
 ## Planted faults
 
@@ -180,9 +180,9 @@ Each fault is a patch of a slip that a designer could make, which signoff's faul
 | calibration_short_count | `tests/faults/calibration_short_count.patch`, the step calibration closing its measurement one sample early | logic_bench (logic bench) | STEP reads about 7/8 of the real step, so nearly every cold start fails its STEP check and some drift cases leave the line over 3 ps off with lock high |
 | detector_pins_swapped | `tests/faults/detector_pins_swapped.patch`, the detector's subcircuit listing its clk pin before its ref pin | lock_time (model bench) | the bench's own detector sweep reads early above the turn, and its table carries the inverted decision into the cold start, which locks at 1.5 periods with the flag raised, a false lock, so no lock at one period is seen and the run's end stands as the lock time |
 
-In signoff's faults check of the clean-clone run of 82b5b4c the segment fault left fine_cover at 1.90 steps at ss (2.25 to 2.50 elsewhere). The logic fault, applied with `patch -p1` to a copy of the present tree and run there (`python3 tb/run_logic.py`, edge model with schematic tables), gave failures = 63 of 261 checks, against 0 in the clean tree. Every cold start at ss and ff and 19 of the 20 at tt failed their STEP check (for example STEP 23 against a 26.1 LSB step at tt, 2.0 GHz), and four drift cases saw the line 3.12 to 4.00 ps off with lock high. The listed check with 10 LSB steps reads 12 LSB in the patched copy, which is still accepted, so it stays a miss.
+In signoff's faults check of the clean-clone run of bc6cbc3 the segment fault left fine_cover at 1.90 steps at ss (2.25 at tt and 2.50 at ff), and the logic fault gave failures = 63 of 261 checks, against 0 in the clean tree. Every cold start at ss and ff and 19 of the 20 at tt failed their STEP check (for example STEP 23 against a 26.1 LSB step at tt, 2.0 GHz), and four drift cases saw the line 3.17 to 4.10 ps off with lock high (the faults check's own log). The listed check with 10 LSB steps reads 12 LSB in the patched copy, which is still accepted, so it stays a miss.
 
-DETECTOR_FAULT_FIGURES
+The detector fault failed lock_time at every corner in the same faults check (model bench, edge model on the tables and detector sweep of the patched copy). Each sweep read early above its turn (at -0.064, -0.046 and -0.068 ps of line error at tt, ss and ff) and logged an inverted detector. The cold start raised the lock flag with the line half a period off, +250.4 ps at tt (at 470 ns), +250.6 ps at ss (410 ns) and -249.5 ps at ff (262 ns), each logged as a false lock, saw no lock at one period, and printed the run's end, lock_time_ns = 3,162, against 382, 310 and 394 ns in the clean tree.
 
 The coarse bit order fault (`tests/faults/coarse_bit_order.patch`, the longest segment on coarse bit 0) stops the model bench with an error in its table run at every corner, which signoff's faults check does not count as lock_time going from pass to fail, so it stays out of the configuration.
 

@@ -48,3 +48,15 @@ The closed loop meets its 30 CPU minutes at every corner there, and the bench mi
 - The first closed-loop runs stopped one logic cycle short (`the closed loop holds 9 whole logic cycles, not the 10 planned`). Cause: the gate on clk_logic opens at the end of the settling, and when clk_logic is already high then, the gate's opening is the logic's first edge, which the trajectory did not count, and clk_logic may first rise up to 8 periods later. Fix: `model.loop.trajectory` counts the gate's opening as an edge when clk_logic is high, and `loop_stop` allows the 8 periods.
 - The closed loop's CPU read 2,512 to 3,006 s at first. Cause: `benches/common.ngspice` took the CPU from RUSAGE_CHILDREN, which also counted the table runs that finished in the other thread. Fix: every job is reaped with wait4 and reports its own CPU.
 - With the 10 LSB preset the tt settling run failed its lock judgement twice (`fine spans 69 to 71`). Cause: the behavioural line puts code 70 at +0.002 ps, inside the detector's 0.1 ps metastable window, so the settled loop visits three codes, and the judgement also took the cycle before the judged window into its span. Fix: the span is taken over the judged cycles alone, and three codes hold lock when the middle one was called both ways, the lower only early and the upper only late. The judgement still rests on the calls the run happened to draw: a 14 LSB preset run by hand at tt failed it again, with code 70 called late at every judged visit. Judging the middle code by its line error against the window is still to do.
+
+## The detector swept in the loop bench's own run
+
+The loop bench now places its preset and sets its model by a detector sweep made in its own run (`doc/notes/detector-sweep.md`), where it took the block check's constants before, and the model's error window runs from 5.5 to 13.5 periods (`doc/notes/model-window-edge.md`). This is not one of the row's attempts: it changes how the detector's figures reach the model, not the tables' agreement with the transistors. In the clean-clone run of `.ci/run` on bc6cbc3 (schematic):
+
+| Corner | Preset | Transistors' dither | Tabled crossing | trajectory_error_pct | settled_phase_error_pct |
+|---|---|---|---|---|---|
+| tt | coarse 3, fine 60 | 69, 70 | fine 70.05 | 20.0 | 8.1 |
+| ss | coarse 0, fine 55 | 64, 65 | fine 64.79 | 0.0 | 0.1 |
+| ff | coarse 6, fine 48 | 58, 59 | fine 57.77 | 18.2 | 4.9 |
+
+At tt the tabled crossing moved from 70.21 to 70.05, still above the transistors' turn under code 70, so the model dithers at 70 and 71 and the transistors at 69 and 70, and the trajectories part by 2 LSB of the 10 LSB step, which is 20.0 % exactly. That meets the row with no margin, so its pending row is gone. The settling run dithered at 69 and 70 on two codes, with code 70 no longer inside the narrower 0.02 ps window.

@@ -390,19 +390,14 @@ def threshold(table, tap0_slew, tap4_slew):
 
 def run(corner, period, folder, log):
     """Both sweeps, the second finer around the first one's turn; returns the table and CPU seconds."""
-    from model.tables import _benches
+    from model.tables import _benches, _run_together
 
     common, _ = _benches()
     folder = Path(folder)
     rows, rises, cpu, centres = {}, {}, 0.0, None
     for name in ("detector_first", "detector_fine"):
         text, plan_run = deck(corner, period, f"{name}.txt", centres)
-        path = folder / f"{name}.sp"
-        path.write_text(text)
-        output, seconds = common.ngspice(path, folder / f"{name}.log", stop=plan_run["stop"])
-        cpu += seconds
-        log.append(f"{name}: {seconds:.0f} CPU s, {common.time_points(output)} time points, "
-                   f"{plan_run['stop'] * 1e9:.2f} ns")
+        cpu += _run_together(folder, [(name, text, plan_run["stop"])], log)
         found, slopes = sweep_rows(folder / f"{name}.txt", plan_run, period, corner["vdd"])
         if centres is None:
             centres = {key: centre(found[key], period, plan_run["runs"][key]["step"]) for key in found}

@@ -139,8 +139,9 @@ def slew_offset(sensitivity, tap0_slew, tap4_slew):
 def build(info, coarse, fine, detector, slew, supply, retime):
     """The table as the edge model reads it, in ps, checked.
 
-    detector is the detector sweep's table (model/detector.py). coarse maps a coarse code to its (rise, fall) at fine 64, and fine maps a coarse code to a dict
-    of fine code to (rise, fall), all in seconds.
+    detector is the detector sweep's table (model/detector.py). coarse maps a coarse code to its
+    (rise, fall) at fine 64, and fine maps a coarse code to a dict of fine code to (rise, fall), all
+    in seconds.
     """
     ps = 1e12
     missing = [c for c in range(COARSE_CODES) if c not in coarse]

@@ -37,6 +37,16 @@ def test_schedule_gives_long_codes_and_their_successors_two_periods():
     assert end == 3 + 1 + 1 + 2 + 2
 
 
+def test_halves_split_the_codes_in_order_near_half_the_edges():
+    codes = [(0, 0), (0, 127), (0, 64)] + [(c, 64) for c in range(1, 32)]
+    first, second = tables.halves(codes, PERIOD)
+    assert first + second == codes and first and second
+    edges = [tables.schedule(part, PERIOD)[1] for part in (first, second)]
+    assert abs(edges[0] - edges[1]) <= 3
+    with pytest.raises(MeasureError):
+        tables.halves([(0, 64)], PERIOD)
+
+
 def test_long_code_counts_the_fine_code():
     # 90 + 40 + 0.25 f + 60 ps against 200 ps at 2.5 GHz
     assert not tables.long_code((4, 0), PERIOD)

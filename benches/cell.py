@@ -189,6 +189,8 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
     saved = list(TAPS) + [f"qa{k}" for k in range(12)] + [f"qb{k}" for k in range(12)]
     lines += [
         "",
+        "* keep only the written nets, which saves CPU and changes no value",
+        ".save " + " ".join(f"v({net})" for net in saved),
         f".options method=trap {SOLVER_OPTIONS}",
         f".tran 1p {stop:.4e} 0 {MAX_STEP:.3e} uic",
         ".control",

@@ -1,10 +1,12 @@
 """Shared bench plumbing"""
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,6 +97,10 @@ def check_log(text, stop=None):
     points = time_points(text)
     if points < 2:
         raise BenchError(f"only {points} transient time points")
+    # A batch deck with .meas lines whose control block does not quit runs its transient again
+    analyses = len(re.findall(r"(?m)^Doing analysis at TEMP", text))
+    if analyses > 1:
+        raise BenchError(f"the deck ran its analysis {analyses} times; end its control block with quit")
     if stop is None:
         return points
 
@@ -126,6 +132,55 @@ def _judge(deck_path, log_path, returncode, stop):
     return text
 
 
+# Every ngspice run of every bench holds one of a fixed number of slots, one a core by default,
+# so that the benches that signoff runs side by side never start more runs than there are cores:
+# past that, each run's CPU time grew by about 8 % (doc/notes/ngspice-slots.md).
+SLOTS_VARIABLE = "OUTQUAD_NGSPICE_SLOTS"
+SLOT_DIR_VARIABLE = "OUTQUAD_NGSPICE_SLOT_DIR"
+SLOT_POLL = 0.2
+
+
+def slot_count():
+    text = os.environ.get(SLOTS_VARIABLE, "").strip()
+    if not text:
+        return os.cpu_count() or 1
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"{SLOTS_VARIABLE}={text!r} is not a positive count")
+    return int(text)
+
+
+class Slot:
+    """One ngspice slot, held from entry to exit; the lock is the kernel's, so a run that dies frees it."""
+
+    def __init__(self):
+        self.folder = Path(os.environ.get(SLOT_DIR_VARIABLE) or ROOT / "build" / "ngspice-slots")
+        self.count = slot_count()
+        self.handle = None
+
+    def __enter__(self):
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise BenchError(f"no folder for the ngspice slots: {error}") from None
+        while True:
+            for index in range(self.count):
+                handle = open(self.folder / f"slot{index}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            time.sleep(SLOT_POLL)
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+        self.handle = None
+        return False
+
+
 def _spiceinit(init_dir):
     return dict(os.environ, SPICE_USERINIT_DIR=str(init_dir)) if init_dir else None
 
@@ -138,69 +193,66 @@ def _reap(process):
     return usage.ru_utime + usage.ru_stime
 
 
+def _run_one(deck_path, log_path, init_dir):
+    """Run one ngspice batch job in a slot; returns its exit code, CPU seconds and wall seconds."""
+    with Slot():
+        start = time.monotonic()
+        try:
+            with open(log_path, "w") as log:
+                process = subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=log,
+                                           stderr=subprocess.STDOUT, cwd=deck_path.parent, env=_spiceinit(init_dir))
+        except FileNotFoundError as error:
+            raise BenchError(f"ngspice can't run: {error}") from None
+        try:
+            cpu = _reap(process)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        return process.returncode, cpu, time.monotonic() - start
+
+
 def ngspice(deck_path, log_path, stop=None, init_dir=None):
     """Run one ngspice batch job in the deck's folder and return its log text and CPU seconds.
 
     The deck's control block must print the time-point count, and with stop given the last time
     point too (ACCOUNTING after its run line). init_dir names the folder of .spiceinit when the
-    environment's is not the one to use.
+    environment's is not the one to use. The job waits for a free slot (Slot).
     """
     deck_path, log_path = Path(deck_path), Path(log_path)
-    start = time.monotonic()
-    try:
-        with open(log_path, "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=log, stderr=subprocess.STDOUT,
-                                       cwd=deck_path.parent, env=_spiceinit(init_dir))
-    except FileNotFoundError as error:
-        raise BenchError(f"ngspice can't run: {error}") from None
-
-    try:
-        cpu = _reap(process)
-    except BaseException:
-        process.kill()
-        process.wait()
-        raise
+    code, cpu, wall = _run_one(deck_path, log_path, init_dir)
 
     # judge the log, not only the exit code
-    text = _judge(deck_path, log_path, process.returncode, stop)
-    progress(f"{deck_path.name}: {cpu:.0f} CPU s, {time.monotonic() - start:.0f} s")
+    text = _judge(deck_path, log_path, code, stop)
+    progress(f"{deck_path.name}: {cpu:.0f} CPU s, {wall:.0f} s")
     return text, cpu
 
 
 def ngspice_together(jobs, init_dir=None):
     """Run ngspice batch jobs side by side and return each one's log text and CPU seconds, in job order.
 
-    jobs lists (deck path, log path, stop). Each job is judged as ngspice() judges its one, and
-    the first failure raises once every job has ended.
+    jobs lists (deck path, log path, stop). Each job starts as soon as it has a slot (Slot), and
+    is judged as ngspice() judges its one; the first failure raises once every job has ended.
     """
     jobs = [(Path(deck), Path(log), stop) for deck, log, stop in jobs]
     if not jobs:
         raise BenchError("no ngspice jobs")
-    start = time.monotonic()
-    started = []
-    try:
-        for deck_path, log_path, _ in jobs:
-            with open(log_path, "w") as log:
-                started.append(subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=log,
-                                                stderr=subprocess.STDOUT, cwd=deck_path.parent,
-                                                env=_spiceinit(init_dir)))
-
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(_run_one, deck_path, log_path, init_dir) for deck_path, log_path, _ in jobs]
         ended = []
-        for process in started:
-            cpu = _reap(process)
-            ended.append((process.returncode, cpu, time.monotonic() - start))
-    except FileNotFoundError as error:
-        raise BenchError(f"ngspice can't run: {error}") from None
-    finally:
-        for process in started:
-            if process.returncode is None:
-                process.kill()
-                process.wait()
+        for future in futures:
+            try:
+                ended.append(future.result())
+            except BenchError as error:
+                ended.append(error)
 
     # judge every log, not only the exit codes
     outcomes, failures = [], []
-    for (deck_path, log_path, stop), (code, cpu, wall) in zip(jobs, ended):
+    for (deck_path, log_path, stop), result in zip(jobs, ended):
         try:
+            if isinstance(result, BenchError):
+                raise result
+            code, cpu, wall = result
             outcomes.append((_judge(deck_path, log_path, code, stop), cpu))
             progress(f"{deck_path.name}: {cpu:.0f} CPU s, {wall:.0f} s")
         except BenchError as error:

@@ -161,6 +161,8 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vddc 0 spine
 * receiver at its own bias, so the coupling capacitor starts charged
 .ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}
 
+* keep only the written nets, which saves CPU and changes no value
+.save {' '.join(f'v({net})' for net in nets)}
 .options method=trap klu
 .tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
 .control

@@ -102,11 +102,15 @@ Xdl0 tap0 dl0 vddc 0 ckbuf
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(3)) + "\n"
 
 
-def transient(stop, data_file, nets):
-    """The transient from the supply ramp, and the waveforms it keeps."""
+def transient(stop, data_file, nets, solver=""):
+    """The transient from the supply ramp, and the waveforms it keeps.
+
+    solver "klu" takes the KLU solver, the faster one for the whole loop's deck; the probe's two
+    cells run faster on ngspice's default SPARSE solver (doc/notes/loop-cpu.md).
+    """
     # Keep only the written nets, which saves about a tenth of the CPU and changes no value
     return f""".save {' '.join(f'v({net})' for net in nets)}
-.options method=trap
+.options method=trap {solver}
 .tran 2p {stop:.6e} uic
 .control
 set wr_singlescale
@@ -237,7 +241,7 @@ Adac [{digital}] [{analog}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
 {transient(loop_stop(period, cycles), "loop.txt", [*(f"tap{k}" for k in range(5)), "clk_logic", "late", "lock",
-                                                   *CODE_NAMES])}"""
+                                                   *CODE_NAMES], solver="klu")}"""
 
 
 def check_wrapper():
@@ -369,13 +373,20 @@ def settling_run(corner, period, found, preset, step, log):
     return rows, cpu
 
 
-def model_tables(corner, period, detector, log):
-    """The model's delay tables at the corner and 2.5 GHz, with the bench's own detector sweep, for the
-    comparison, and their CPU seconds."""
+def model_tables(corner, period, found, log):
+    """The model's delay tables at the corner and 2.5 GHz, at the probe's coarse code, with the bench's
+    own detector sweep, for the comparison, and their CPU seconds."""
     folder = corner["dir"] / "model"
     folder.mkdir(exist_ok=True)
-    generator = f"benches/loop.py, bench loop, corner {corner['name']}, {1e-9 / period:g} GHz, schematic"
-    table, cpu = tables.make(corner, period, folder, "preset", generator, log, detector=detector)
+    generator = (f"benches/loop.py, bench loop, corner {corner['name']}, {1e-9 / period:g} GHz, schematic, "
+                 f"measured at coarse {found['coarse']} only")
+    coarse, zero, unit, lsb = found["coarse"], found["zero"], found["unit"], found["lsb"]
+
+    def line(fine):
+        return (period + zero + coarse * unit + (fine - 64) * lsb) / 4
+
+    table, cpu = tables.make_held(corner, period, folder, generator, log, coarse, unit, line, found["select"],
+                                  found["detector"])
     return folder / "tables.json", table, cpu
 
 
@@ -392,6 +403,10 @@ def comparison(corner, period, coarse, preset, step, run, upper, static, lsb, pa
     rows, cpu_model = model_from_preset(path, period, coarse, preset, step, corner["dir"] / "model" / "run")
     log.append("model from the preset on the measured tables:")
     log += model_rows(rows)
+    left = [row for row in rows if row["coarse"] != coarse]
+    if left:
+        raise BenchError(f"the model left coarse {coarse}, the one code its tables measure, at cycle "
+                         f"{left[0]['cycle']}")
     trajectory, worst = trajectory_error({"coarse": run["coarse"], "fine": run["fine"]}, rows, step, lsb * 1e12,
                                          phase_step)
     log.append(f"trajectory: largest line-code difference {worst['difference']:.0f} LSB at cycle {worst['cycle']} "
@@ -446,7 +461,7 @@ def main():
         loop_log, table_log = [], []
         with ThreadPoolExecutor(max_workers=2) as pool:
             loop_job = pool.submit(closed_loop, corner, period, found["coarse"], preset, step, cycles, loop_log)
-            table_job = pool.submit(model_tables, corner, period, found["detector"], table_log)
+            table_job = pool.submit(model_tables, corner, period, found, table_log)
             run = loop_job.result()
             try:
                 path, table, cpu_tables = table_job.result()

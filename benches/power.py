@@ -13,7 +13,9 @@ from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, SOURCE_VPP, SUPPLY_RAMP, bits,
 from model.loop import measures, ngspice_usage  # noqa: E402
 
 
-SETTLE_PERIODS = 20
+# Eight-period means of the total supply current from 12 and from 20 periods differed by 0.004 %
+# at tt 2.5 GHz, and the one from 8 periods read 1.4 % low (doc/notes/power-bench-time.md)
+SETTLE_PERIODS = 12
 MEASURE_PERIODS = 8
 LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
 SUPPLIES = {"receiver": "vrx", "line": "vline", "detectors": "vpd", "divider": "vdiv", "spine": "vspine"}
@@ -49,11 +51,15 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vspine 0 spine
 {flops}
 
 {measures}
-.options method=trap
+.save {' '.join(f'i(V{node})' for node in SUPPLIES.values())}
+* KLU: 495 s of transient analysis against SPARSE's 579 s at tt 2.5 GHz (doc/notes/power-bench-time.md)
+.options method=trap klu
 .tran 2p {stop:.6e} uic
 .control
 run
 {ACCOUNTING}
+* in batch mode a deck with .meas lines runs its transient again after the control block
+quit
 .endc
 .end
 """

@@ -465,8 +465,8 @@ def ngspice_usage(text):
 def measures(text, names):
     """Values of the named .meas results in an ngspice log.
 
-    ngspice prints each measure twice in batch mode, so every copy must agree, and a name that is
-    missing, unparsed or reported as failed is an error.
+    Every copy of a measure must agree, since a batch deck with .meas lines that does not quit
+    runs its transient twice, and a name that is missing, unparsed or reported as failed is an error.
     """
     if not names:
         raise MeasureError("no measure names given")

@@ -1,7 +1,6 @@
 """Delay tables for the edge model"""
 
 import json
-import math
 from pathlib import Path
 
 import numpy as np
@@ -67,17 +66,6 @@ def schedule(codes, period, warmup=3, long=long_code):
         edge += count
         before = code
     return windows, edge
-
-
-def around_lock(coarse_rise, coarse_fall, period):
-    """The coarse code whose line at fine 64 is nearest one period, and the one calibration moves to."""
-    delays = _cell_delays(coarse_rise, coarse_fall)
-    period = _number(period, "period", positive=True)
-    line = CELLS * delays
-    nearest = int(np.argmin(np.abs(line - period)))
-    if line[nearest] > period and nearest > 0 or nearest == COARSE_CODES - 1:
-        return [nearest - 1, nearest]
-    return [nearest, nearest + 1]
 
 
 def search_lock(coarse_rise, coarse_fall, below, period):
@@ -338,28 +326,6 @@ def crossing(table, coarse, period_ps):
     return float(np.interp(threshold, errors, codes))
 
 
-def preset(table, period_ps):
-    """Coarse code, crossing and coarse step in LSB for the loop bench's preset, from the table.
-
-    The coarse code is the fine table whose crossing lies nearest fine 64, and the step is the
-    change of crossing to the other fine table's code.
-    """
-    found = []
-    for entry in table["fine"]:
-        try:
-            found.append((entry["coarse"], crossing(table, entry["coarse"], period_ps)))
-        except MeasureError:
-            continue
-    if len(found) < 2:
-        raise MeasureError("the detector threshold is inside fewer than two fine tables")
-    found.sort(key=lambda item: abs(item[1] - 64))
-    (coarse, cross), (other, other_cross) = found[0], found[1]
-    step = (other_cross - cross) / (coarse - other)
-    if not 1 <= step <= 127 or math.isnan(step):
-        raise MeasureError(f"coarse step of {step:.1f} LSB between coarse {coarse} and {other}")
-    return {"coarse": int(coarse), "crossing": cross, "step": step, "other": int(other), "other_crossing": other_cross}
-
-
 # Block runs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -576,20 +542,17 @@ def _delays(folder, name, saved, windows, period, vdd):
 def make(corner, period, folder, purpose, generator, log, periods=None, detector=None):
     """Measure the tables at the corner and write tables.json in folder; return the table and CPU seconds.
 
-    purpose is "search" (fine tables where a cold start locks), "preset" (the code nearest fine 64
-    and its neighbour) or "span" (every code that holds lock at one of periods). detector is the
-    detector's table when the bench has already swept it at this corner and frequency; otherwise
-    the sweeps run here, beside the coarse runs. Every group of runs goes side by side.
+    purpose is "search" (fine tables where a cold start locks) or "span" (every code that holds
+    lock at one of periods). detector is the detector's table when the bench has already swept it
+    at this corner and frequency; otherwise the sweeps run here, beside the coarse runs. Every
+    group of runs goes side by side.
     """
     from concurrent.futures import ThreadPoolExecutor
 
     from model.cell import clock_to_select
-    from model.loop import rise_slews
-    from model.measure import load_wrdata
 
     folder = Path(folder)
     vdd = corner["vdd"]
-    common, _ = _benches()
     cpu = 0.0
     with ThreadPoolExecutor(max_workers=1) as pool:
         sweep_log = []
@@ -619,54 +582,120 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
         fall = [coarse[(c, COARSE_FINE)][1] for c in range(COARSE_CODES)]
         if purpose == "search":
             chosen = search_lock(rise, fall, below, period)
-        elif purpose == "preset":
-            chosen = around_lock(rise, fall, period)
         elif purpose == "span":
             chosen = lock_span(rise, fall, below, periods)
         else:
             raise MeasureError(f"unknown table purpose {purpose!r}")
         log.append(f"fine span at coarse {SPAN_COARSE}: {below * 1e12:.2f} ps below fine 64, {above * 1e12:.2f} ps "
                    f"above; fine tables at coarse {', '.join(map(str, chosen))}")
-        common.progress(log[-1])
+        _progress(log[-1])
 
-        # Fine tables, one run a coarse code, the first with the supply step at its fine 64
         def estimate(code):
             middle = sum(coarse[(code[0], COARSE_FINE)]) / 2
             return middle + (code[1] - COARSE_FINE) * (below if code[1] < COARSE_FINE else above) / 64
 
-        # Only the preset's crossing needs a table every 4 codes. The cold start's tables step by
-        # 8 codes, as the logic bench's do, which halves their runs.
-        fine_codes = FINE_CODES if purpose == "preset" else SPAN_CODES
-        decks, runs = [], []
-        for c in chosen:
-            windows, _ = schedule([(c, f) for f in fine_codes], period, long=measured_long(estimate, max(select)))
-            held_windows = []
-            if c == chosen[0]:
-                hold = windows[-1]["measured"] + 1
-                supply = {"code": (c, COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
-                nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
-                held_windows = [supply]
-            text, run = table_deck(corner, period, windows + held_windows, f"fine{c}.txt",
-                                   supply=held_windows[0] if held_windows else None)
-            decks.append((f"fine{c}", text, run["stop"]))
-            runs.append((f"fine{c}", c, windows, run))
+        # The cold start's fine tables step by 8 codes, as the logic bench's do
+        decks, runs = _fine_decks(corner, period, chosen, SPAN_CODES, measured_long(estimate, max(select)))
         cpu += _run_together(folder, decks, log)
-        fine, taps = {}, {}
-        for name, c, windows, run in runs:
-            time, waves, delays, worst = _delays(folder, name, run["saved"], windows, period, vdd)
-            fine.update(delays)
-            agreement = max(agreement, worst)
-            select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
-            taps[c] = (time, waves["tap2"], windows)
-            if c == chosen[0]:
-                _, _, held, _ = _delays(folder, name, run["saved"], [nominal], period, vdd)
-                _, _, lowered, _ = _delays(folder, name, run["saved"], [supply], period, vdd)
-        code = (chosen[0], COARSE_FINE)
-        supply_ratio = supply_sensitivity(sum(held[code]), sum(lowered[code]), SUPPLY_DROP)
+        fine, taps, fine_select, agreement, supply_ratio = _read_fine(folder, runs, period, vdd, agreement)
+        select += fine_select
         if sweep is not None:
             detector, sweep_cpu = sweep.result()
             cpu += sweep_cpu
             log += sweep_log
+
+    coarse = {c: coarse[(c, COARSE_FINE)] for c in range(COARSE_CODES)}
+    table = _finish(corner, period, folder, generator, coarse, fine, chosen, SPAN_CODES, taps, detector,
+                    supply_ratio, max(select), slew_stop, agreement, log)
+    for c in chosen:
+        log.append(f"coarse {c}: fine 64 in the coarse run {sum(coarse[c]) * 5e11:.3f} ps, "
+                   f"in the fine run {sum(fine[(c, COARSE_FINE)]) * 5e11:.3f} ps (mean of rise and fall)")
+        _progress(log[-1])
+    return table, cpu
+
+
+def make_held(corner, period, folder, generator, log, code, unit, line, select, detector):
+    """Tables for a run that holds one coarse code, beside the tap 0 slew run; returns the table and CPU seconds.
+
+    The fine table at code is measured every 4 fine codes, since a phase step's crossing needs
+    them, with the supply step after it. The coarse table is measured at code alone: every other
+    code is given code's delay moved by unit, the line's coarse step, over the four cells, so a run
+    that leaves code reads no measured delay and its bench must fail it. line(fine) is a cell's
+    estimated delay at code, which sets the windows, and select the clock to select that the
+    caller measured, which stands in the table with the fine run's own when longer.
+    """
+    folder = Path(folder)
+    if not 0 <= code < COARSE_CODES:
+        raise MeasureError(f"coarse code {code} is out of range")
+    decks, runs = _fine_decks(corner, period, [code], FINE_CODES,
+                              measured_long(lambda entry: line(entry[1]), select))
+    text, slew_stop = slew_deck(corner, period, "slew.txt")
+    decks.append(("slew", text, slew_stop))
+    cpu = _run_together(folder, decks, log)
+    fine, taps, fine_select, agreement, supply_ratio = _read_fine(folder, runs, period, corner["vdd"], 0.0)
+    held = fine[(code, COARSE_FINE)]
+    coarse = {c: tuple(value + (c - code) * unit / CELLS for value in held) for c in range(COARSE_CODES)}
+    log.append(f"coarse {code} measured at fine 64, {sum(held) * 5e11:.3f} ps (mean of rise and fall); the other "
+               f"coarse codes set {unit / CELLS * 1e12:.3f} ps a code from it, as no run here reaches them")
+    _progress(log[-1])
+    table = _finish(corner, period, folder, generator, coarse, fine, [code], FINE_CODES, taps, detector,
+                    supply_ratio, max([select, *fine_select]), slew_stop, agreement, log)
+    return table, cpu
+
+
+def _progress(line):
+    common, _ = _benches()
+    common.progress(line)
+
+
+def _fine_decks(corner, period, chosen, fine_codes, long):
+    """One run a coarse code over fine_codes, the first with the supply step at its fine 64."""
+    decks, runs = [], []
+    for c in chosen:
+        windows, _ = schedule([(c, f) for f in fine_codes], period, long=long)
+        held_windows, nominal = [], None
+        if c == chosen[0]:
+            hold = windows[-1]["measured"] + 1
+            supply = {"code": (c, COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
+            nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
+            held_windows = [supply]
+        text, run = table_deck(corner, period, windows + held_windows, f"fine{c}.txt",
+                               supply=held_windows[0] if held_windows else None)
+        decks.append((f"fine{c}", text, run["stop"]))
+        runs.append({"name": f"fine{c}", "coarse": c, "windows": windows, "run": run,
+                     "supply": held_windows[0] if held_windows else None, "nominal": nominal})
+    return decks, runs
+
+
+def _read_fine(folder, runs, period, vdd, agreement):
+    """Delays, tap 2 waves, clock to select and the supply sensitivity from the fine runs."""
+    from model.cell import clock_to_select
+
+    fine, taps, select, supply_ratio = {}, {}, [], None
+    for entry in runs:
+        name, c, windows, run = entry["name"], entry["coarse"], entry["windows"], entry["run"]
+        time, waves, delays, worst = _delays(folder, name, run["saved"], windows, period, vdd)
+        fine.update(delays)
+        agreement = max(agreement, worst)
+        select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
+        taps[c] = (time, waves["tap2"], windows)
+        if entry["supply"] is not None:
+            code = entry["supply"]["code"]
+            _, _, held, _ = _delays(folder, name, run["saved"], [entry["nominal"]], period, vdd)
+            _, _, lowered, _ = _delays(folder, name, run["saved"], [entry["supply"]], period, vdd)
+            supply_ratio = (code, supply_sensitivity(sum(held[code]), sum(lowered[code]), SUPPLY_DROP))
+    if supply_ratio is None:
+        raise MeasureError("no fine run held the supply step")
+    return fine, taps, select, agreement, supply_ratio
+
+
+def _finish(corner, period, folder, generator, coarse, fine, chosen, fine_codes, taps, detector, supply,
+            select, slew_stop, agreement, log):
+    """The table from the measured parts, with the slew offset from tap 0's run and tap 2's; written and logged."""
+    from model.loop import rise_slews
+    from model.measure import load_wrdata
+
+    vdd = corner["vdd"]
 
     # Tap 0 with the receiver
     slew_time, slew_waves = load_wrdata(folder / "slew.txt", ["v(tap0)"])
@@ -678,10 +707,10 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
     tap0_slew = float(np.mean(tail))
 
     # Tap 2, as tap 4, at the fine code nearest the detector's turn, or nearest one period without one
-    table = build(_info(corner, period, generator),
-                  {c: coarse[(c, COARSE_FINE)] for c in range(COARSE_CODES)},
+    (code, supply_ratio) = supply
+    table = build(_info(corner, period, generator), coarse,
                   {c: {f: fine[(c, f)] for f in fine_codes} for c in chosen},
-                  detector, 0.0, supply_ratio, max(select))
+                  detector, 0.0, supply_ratio, select)
     period_ps = period * 1e12
     turn = detector["offset_ps"] if detector["offset_ps"] is not None else 0.0
     errors = {(c, f): line_error(table, c, f, period_ps) for c in chosen for f in fine_codes}
@@ -705,13 +734,10 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
                f"clock to select {table['retime_ps']:.2f} ps")
     log.append(f"cells: cell {TABLED_CELL} tabled, the other within {agreement * 1e12:.2f} ps of it at every code; "
                f"fine steps {smallest:.2f} to {largest:.2f} of each table's mean LSB")
-    for c in chosen:
-        log.append(f"coarse {c}: fine 64 in the coarse run {sum(coarse[(c, COARSE_FINE)]) * 5e11:.3f} ps, "
-                   f"in the fine run {sum(fine[(c, COARSE_FINE)]) * 5e11:.3f} ps (mean of rise and fall)")
-    for line in log[-4 - len(chosen):]:
-        common.progress(line)
+    for line in log[-3:]:
+        _progress(line)
     write(folder / "tables.json", table)
-    return table, cpu
+    return table
 
 
 def _info(corner, period, generator):

@@ -61,6 +61,12 @@ def test_two_time_point_lines_fail(good_log):
         check_log(good_log + "Transient timepoints = 12\n")
 
 
+def test_a_second_analysis_fails(good_log):
+    start = good_log.index("Doing analysis at TEMP")
+    with pytest.raises(BenchError, match="ran its analysis 2 times"):
+        check_log(good_log + good_log[start:start + 60] + "\n")
+
+
 def test_garbled_time_points_fail(good_log):
     text = good_log.replace("Transient timepoints = 1065", "Transient timepoints = 10x65")
     with pytest.raises(BenchError, match="0 transient time-point lines"):
@@ -132,6 +138,37 @@ def test_jobs_run_side_by_side(fake_ngspice):
     outcomes = ngspice_together([first + (1e-9,), second + (1e-9,)])
     assert [time_points(text) for text, _ in outcomes] == [1065, 1065]
     assert all(cpu >= 0 for _, cpu in outcomes)
+
+
+def test_one_slot_runs_the_jobs_one_after_the_other(fake_ngspice, tmp_path, monkeypatch):
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOTS", "1")
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOT_DIR", str(tmp_path / "slots"))
+    good = CASES / "ngspice_ok.log"
+    # Each deck fails if the other is running when it starts or while it runs
+    body = ('[ -f {other}.running ] && exit 5\ntouch {me}.running\nsleep 0.3\n[ -f {other}.running ] && exit 6\n'
+            'rm {me}.running\ncat "{log}"\n')
+    first = job(fake_ngspice, "first", body.format(me="first", other="second", log=good))
+    second = job(fake_ngspice, "second", body.format(me="second", other="first", log=good))
+    outcomes = ngspice_together([first + (1e-9,), second + (1e-9,)])
+    assert [time_points(text) for text, _ in outcomes] == [1065, 1065]
+
+
+def test_two_slots_run_two_jobs_at_once(fake_ngspice, tmp_path, monkeypatch):
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOTS", "2")
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOT_DIR", str(tmp_path / "slots"))
+    good = CASES / "ngspice_ok.log"
+    wait = 'i=0; while [ ! -f {other} ] && [ $i -lt 400 ]; do sleep 0.05; i=$((i+1)); done; [ -f {other} ] && cat "{log}"'
+    first = job(fake_ngspice, "first", "touch first.mark\n" + wait.format(other="second.mark", log=good))
+    second = job(fake_ngspice, "second", "touch second.mark\n" + wait.format(other="first.mark", log=good))
+    assert len(ngspice_together([first + (1e-9,), second + (1e-9,)])) == 2
+
+
+@pytest.mark.parametrize("count", ["0", "two", "-1"])
+def test_a_garbled_slot_count_fails(fake_ngspice, monkeypatch, count):
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOTS", count)
+    deck = job(fake_ngspice, "deck", f'cat "{CASES / "ngspice_ok.log"}"\n')
+    with pytest.raises(BenchError, match="not a positive count"):
+        ngspice_together([deck + (1e-9,)])
 
 
 @pytest.mark.parametrize("broken", [0, 1])

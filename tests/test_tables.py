@@ -67,15 +67,6 @@ def test_schedule_rejects_no_codes():
 
 # choice of the fine tables
 
-def test_around_lock_picks_the_code_nearest_one_period_and_the_side_of_the_lock():
-    delays = [70 * PS + 6 * PS * c for c in range(32)]
-    # line at coarse 5 is 400 ps exactly, so the lock sits at fine 64 and the table below is used
-    assert tables.around_lock(delays, delays, PERIOD) == [5, 6]
-    # a period a little shorter puts the lock below fine 64 at coarse 5
-    assert tables.around_lock(delays, delays, 398 * PS) == [4, 5]
-    assert tables.around_lock(delays, delays, 403 * PS) == [5, 6]
-
-
 def test_search_lock_is_the_last_short_code_at_fine_zero_and_the_one_below():
     delays = [70 * PS + 6 * PS * c for c in range(32)]
     # fine 0 is 16 ps shorter: line 4 (54 + 6 c) ps is under 400 ps up to c = 7
@@ -95,7 +86,7 @@ def test_lock_span_runs_from_the_short_period_search_code_less_one_to_the_long_o
 
 def test_coarse_delays_of_the_wrong_length_fail():
     with pytest.raises(MeasureError):
-        tables.around_lock([1 * PS] * 31, [1 * PS] * 31, PERIOD)
+        tables.search_lock([1 * PS] * 31, [1 * PS] * 31, 16 * PS, PERIOD)
 
 
 # supply and slew
@@ -164,7 +155,7 @@ def test_cell_delay_takes_the_nearest_fine_table_and_the_lower_on_a_tie():
     assert tables.cell_delay(table, 4, 62) == pytest.approx(94 - 0.25 * 2)
 
 
-def test_crossing_and_preset_from_a_linear_table():
+def test_crossing_from_a_linear_table():
     table = linear_table()
     # line at coarse 5 fine f is 4 (100 + 0.25 (f - 64)) = 400 + (f - 64) ps
     assert tables.crossing(table, 5, 400.0) == pytest.approx(64.0)
@@ -172,11 +163,8 @@ def test_crossing_and_preset_from_a_linear_table():
     assert tables.crossing(table, 5, 400.0) == pytest.approx(66.0)
     table["slew_offset_ps"] = 0.5
     assert tables.crossing(table, 5, 400.0) == pytest.approx(65.5)
-    found = tables.preset(table, 400.0)
-    assert found["coarse"] == 5
-    # a coarse step is 6 ps, 24 LSB of 0.25 ps, and coarse 4 crosses 24 codes higher
-    assert found["step"] == pytest.approx(24.0)
-    assert found["other_crossing"] == pytest.approx(89.5)
+    # coarse 4, a coarse step of 6 ps (24 LSB of 0.25 ps) shorter, crosses 24 codes higher
+    assert tables.crossing(table, 4, 400.0) == pytest.approx(89.5)
 
 
 def test_crossing_outside_the_fine_range_fails():

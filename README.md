@@ -145,8 +145,8 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 
 | Run | Contents | What it gives |
 |---|---|---|
-| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0 | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
-| fine | The same circuit, one deck a coarse code, fine codes in steps of 4 (the loop bench's preset) or 8 (the cold start's) and 127 at two or more coarse codes, then vddc lowered by 2 % at one code in the first deck | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity |
+| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0 (model bench only) | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
+| fine | The same circuit, one deck a coarse code, fine codes in steps of 4 and 127 at the loop bench's one coarse code, or in steps of 8 and 127 at the model bench's two or more, then vddc lowered by 2 % at one code in the first deck | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity, clock to select of the fine moves |
 | slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
 | detector | Two detectors, each with a ref net and a clk net driven by tap drivers and carrying a tap's six loads, the hold latch transparent, one skew a period over the whole period and then finer around the turn found, the second detector's clk net 2 fF heavier | the decision read at `late` against skew, the turn (offset) and its sense, the slew sensitivity, the window |
 
@@ -154,7 +154,7 @@ Each code is held for one reference period, or two where the code or the one bef
 
 The detector sweep measures the decision that the logic reads. Skew is the clk pin's mid-rail rise after the ref pin's, which is the line error that the detector sees. A first sweep takes 8 points across the period, 6 near zero and 21 from -1 to +1 ps in 0.1 ps steps, and a second takes 31 points in 0.02 ps steps around the turn that the first one found, since the skew at the pins departs from the source's by about 0.3 ps. The near points alternate in sign, so `late` changes at almost every edge and shows its settling time. The table keeps every decided point with its sign. Its turn nearest zero is the offset, logged with its sense (late above it, as a sound detector reads, or early above it). The second detector's turn gives the sensitivity to the slew difference of the two pins, and the table is referred to equal slews. The window is the skew range around the turn whose decision did not settle at `late` within half a period, after which the amplifier is precharged. No point of the noiseless sweeps comes near that, so the window is logged as the sweep step (0.02 ps), with a line saying that the sweep cannot resolve it. The model reads the table at the line error plus the slew offset, over the whole period: points within a tenth of the period of zero keep their skew in ps and the others their share of the period, the decision turns midway between two points that differ, and it is drawn at random within half the window of a turn. A stuck or inverted detector is read as measured and logged, and never stops a bench. The slew offset is the sensitivity times the amount by which tap 4 is slower than tap 0. The loop bench sweeps the detector at its own corner and frequency beside its probe, places its preset by that table and hands it to its model tables.
 
-The `model` bench takes the tables at 2.0 GHz with fine tables, in steps of 8 codes, at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`, the time from reset release to the first lock flag raised with the line within 3 ps of one period. A flag raised with the line elsewhere is logged as a false lock, and the run goes on. A cold start that sees no lock at one period runs to at least 3,000 ns and prints the run's end, with a log line saying so. The `loop` bench, once its transistor loop has locked, takes the tables at 2.5 GHz with fine tables at the coarse code whose crossing lies nearest fine 64 and its neighbour (run beside the closed loop), runs the model from the same preset, and compares the two. The figures are defined on a common scale:
+The `model` bench takes the tables at 2.0 GHz with fine tables, in steps of 8 codes, at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`, the time from reset release to the first lock flag raised with the line within 3 ps of one period. A flag raised with the line elsewhere is logged as a false lock, and the run goes on. A cold start that sees no lock at one period runs to at least 3,000 ns and prints the run's end, with a log line saying so. The `loop` bench, once its transistor loop has locked, takes the tables at 2.5 GHz at the probe's coarse code alone (run beside the closed loop), runs the model from the same preset, and compares the two. Its tables measure that coarse code at fine 64 in the fine deck and set every other coarse code one probe coarse step a code from it; the comparison fails when the model leaves that code, so no figure rests on a code that was not measured. Their clock to select is the longer of the probe's and the fine deck's, and tap 4's slew is taken at the fine code nearest the detector's turn at that coarse code (`doc/notes/loop-cpu.md`). The figures are defined on a common scale:
 
 | Figure | Definition |
 |---|---|

@@ -60,3 +60,7 @@ The loop bench now places its preset and sets its model by a detector sweep made
 | ff | coarse 6, fine 48 | 58, 59 | fine 57.77 | 18.2 | 4.9 |
 
 At tt the tabled crossing moved from 70.21 to 70.05, still above the transistors' turn under code 70, so the model dithers at 70 and 71 and the transistors at 69 and 70, and the trajectories part by 2 LSB of the 10 LSB step, which is 20.0 % exactly. That meets the row with no margin, so its pending row is gone. The settling run dithered at 69 and 70 on two codes, with code 70 no longer inside the narrower 0.02 ps window.
+
+## Tables at the probe's coarse code
+
+To cut the loop bench's CPU, its model tables now measure the probe's coarse code alone (`doc/notes/loop-cpu.md`). That also moved tap 4's slew, and with it the slew offset, to the coarse code where the loop locks: at tt the slew offset went from -0.078 to -0.059 ps and the tabled crossing from fine 70.05 to 69.76, now on the same side of code 70 as the transistors' turn. The tt loop bench of that tree (`signoff sim signoff/outquad.toml loop --corner tt`, schematic) gave trajectory_error_pct 0.0 and settled_phase_error_pct 3.6, against 20.0 and 8.1. This is not one of the row's attempts either, since it was made for the CPU time and changes no cell; ss and ff come from the next clean-clone run.

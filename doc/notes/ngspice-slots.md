@@ -1,0 +1,13 @@
+# ngspice runs over the cores
+
+signoff runs eight benches side by side on this machine's eight cores, and the model, loop, power and cell benches each run two to four ngspice jobs at once. In the clean-clone run of bc6cbc3 that put up to about 18 runs on the cores at the start of the spec check and in the faults check, and the CPU time of benches that had not changed grew by 10 to 30 % against the run of 82b5b4c (`doc/notes/ci-time.md`).
+
+A copy of the tt loop bench's first coarse table deck cut to 3 ns (two cells, the cell bench's tap loads, SPARSE solver) was run outside the benches, with two other ngspice runs of the loop bench on the machine all along:
+
+| Copies at once | CPU s of each |
+|---|---|
+| 1 | 39.8 |
+| 6 | 46.0 to 48.0 |
+| 14 | 50.2 to 52.0 |
+
+Past the eight cores each run took about 8 % more CPU time than with the cores just full, and about 28 % more than alone. The benches now take a slot for every ngspice run (`benches/common.py`, `Slot`): one of as many lock files as there are cores, in `build/ngspice-slots/`, held by a kernel lock from the run's start to its end, so that no more runs than cores go at once and a run that dies frees its slot. `OUTQUAD_NGSPICE_SLOTS` sets another count. The Icarus and Python parts of the model runs take no slot. The tests in `tests/test_runner.py` show one slot running two jobs one after the other and two slots running them at once.

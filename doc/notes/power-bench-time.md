@@ -1,0 +1,23 @@
+# Power bench: its transient ran twice
+
+The power bench took 27 CPU minutes in the clean-clone run of bc6cbc3, against 13 in the architecture's budget, and it starts late in the spec check, so its single run set the end of that check.
+
+## Cause
+
+The power deck measures each supply's mean current with `.meas` lines and runs its transient from a `.control` block. In batch mode ngspice runs the control block's `run` and then, because the deck holds `.meas` lines, runs the transient once more after the block ends. The log of a run at tt, 2.5 GHz (`signoff sim signoff/outquad.toml power --corner tt`, schematic) shows two "Doing analysis" lines and every measure printed twice: 579 s of transient analysis in a total of 1,228 s. The two copies agreed to every printed digit, so the figure was right and the CPU doubled. No other deck of the project holds `.meas` lines, and every other log of the same day's runs shows one analysis.
+
+A three-line deck confirmed it: the receiver's bias run gave one analysis, the same with a `.meas` line two, and with `quit` at the end of its control block one again.
+
+## Fix
+
+- The power deck ends its control block with `quit`.
+- The runner (`benches/common.py`, `check_log`) now fails any log with more than one analysis, so a deck that runs twice stops its bench instead of costing twice (`tests/test_runner.py`).
+- The deck keeps only the five supply currents that it measures (`.save`).
+
+## Settling length
+
+The same deck with eight-period means from 4, 8, 12, 16 and 20 periods (a copy of the tt 2.5 GHz power deck of that run, run outside the bench, schematic) gave a total current of 1,806.5 uA from both 12 and 20 periods (they differ by 0.004 %), and 1,780.6 uA (1.4 % low) from 8, where the line's retime flops are still settling. The bench now settles for 12 periods before its eight measured ones, 20 periods in all against 28.
+
+## Solver
+
+The deck holds the whole core, the spine and the lane flops, for which the KLU solver is the faster: the same deck with `.options klu` took 495 s of transient analysis against 579 s with ngspice's default SPARSE solver. The lanes and jitter decks, which hold the same blocks, already use KLU. The two-cell table decks do not: one with KLU took 323 s against 223 s.

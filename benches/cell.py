@@ -24,7 +24,9 @@ CODE_EDGE = 10e-12
 SHORT_PULSE = 0.4
 MAX_STEP = 2.5e-12
 SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
-PARTS = ("cell_part1", "cell_part2")
+# Four runs side by side: the faults check reruns this bench at every corner, two corners at a
+# time, so its wall time counts twice there (doc/notes/ngspice-slots.md)
+PARTS = ("cell_part1", "cell_part2", "cell_part3", "cell_part4")
 
 
 def progress(message):
@@ -67,30 +69,39 @@ def periods_of(code, period):
     return 1 if coarse < short else 2
 
 
-def split_codes(codes, period):
-    """Two parts of nearly equal run time that share one code, the last of the first part.
+def split_codes(codes, period, count=len(PARTS)):
+    """count parts whose longest run is the shortest possible, each sharing one code with the next:
+    the last code of one part is the first of the next, so every change between consecutive codes
+    happens inside a run. A part's length counts each of its codes' periods, the shared ones in both."""
+    from itertools import combinations
 
-    Every change between consecutive codes then happens inside one of the two runs.
-    """
-    if len(codes) < 3:
-        raise BenchError(f"{len(codes)} codes are too few to split")
+    if count < 2 or len(codes) < 2 * count - 1:
+        raise BenchError(f"{len(codes)} codes are too few to split in {count}")
     lengths = [periods_of(code, period) for code in codes]
-    longer = [max(sum(lengths[:index + 1]), sum(lengths[index:])) for index in range(1, len(codes) - 1)]
-    index = 1 + longer.index(min(longer))
-    return codes[:index + 1], codes[index:]
+    best = None
+    for cuts in combinations(range(1, len(codes) - 1), count - 1):
+        bounds = [0, *cuts, len(codes) - 1]
+        longest = max(sum(lengths[bounds[k]:bounds[k + 1] + 1]) for k in range(count))
+        if best is None or longest < best[0]:
+            best = (longest, bounds)
+    bounds = best[1]
+    return [codes[bounds[k]:bounds[k + 1] + 1] for k in range(count)]
 
 
-def merge_results(first, second):
-    """Delays of both parts by code, the shared code taken from the second part.
+def merge_results(*parts):
+    """Delays of every part by code, each shared code taken from the later part.
 
-    The second part measures the shared code with the next code's inputs changing while cell 2's
-    measured edges are in flight, as for every other code but the last. The end of the first part
-    has no such change, and at tt its cell 2 delay came out 0.4 ps longer than in the single run.
+    The later part measures the shared code with the next code's inputs changing while cell 2's
+    measured edges are in flight, as for every other code but the last. The end of a part has no
+    such change, and at tt its cell 2 delay came out 0.4 ps longer than in a single run.
     """
-    shared = set(first) & set(second)
-    if len(shared) != 1:
-        raise MeasureError(f"the two parts share {len(shared)} codes, expected 1")
-    return {**first, **second}
+    merged = dict(parts[0])
+    for part in parts[1:]:
+        shared = set(merged) & set(part)
+        if len(shared) != 1:
+            raise MeasureError(f"two consecutive parts share {len(shared)} codes, expected 1")
+        merged.update(part)
+    return merged
 
 
 def schedule(codes, period):
@@ -241,12 +252,11 @@ def code_text(code):
 
 def write_log(path, corner, fclk, results, result, report, parts):
     ps = 1e12
-    first, second = parts
+    held = "; ".join(f"{part['name']} codes {code_text(part['run']['windows'][0]['code'])} to "
+                     f"{code_text(part['run']['windows'][-1]['code'])}" for part in parts)
     lines = [f"Delay cell bench at {corner}, {fclk / 1e9:.3f} GHz (schematic)",
-             f"Two runs side by side: {first['name']} holds codes {code_text(first['run']['windows'][0]['code'])} "
-             f"to {code_text(first['run']['windows'][-1]['code'])}, {second['name']} codes "
-             f"{code_text(second['run']['windows'][0]['code'])} to {code_text(second['run']['windows'][-1]['code'])}.",
-             f"The shared code is measured in {second['name']}, where the next code follows it.",
+             f"{len(parts)} runs side by side: {held}.",
+             "Each code shared by two runs is measured in the later one, where the next code follows it.",
              "Per-cell delay is the second cell's (tap 1 to tap 2); cell 1 is listed beside it.",
              "Figures take the worse edge: the larger zero-code delay, the larger step, the smaller fine span.",
              "Tap loads: cell input, spine root with its first branch into the far-end root, a detector ref pin",
@@ -354,7 +364,7 @@ def analyse(folder, corner, fclk, vdd, parts):
             part["results"], part["dropped"] = cell_delays(stamps, waves, run["windows"], run["first_edge"],
                                                            period, vdd)
             part["short"], part["select"] = part_pulses(stamps, waves, run, period, vdd)
-        results = merge_results(parts[0]["results"], parts[1]["results"])
+        results = merge_results(*(part["results"] for part in parts))
         result = coarse_figures(results)
         report = pulse_report(parts, results, period)
     except MeasureError as error:

@@ -331,6 +331,10 @@ def crossing(table, coarse, period_ps):
 ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
 SPAN_COARSE = 0
+# The coarse table runs in four parts and each fine table in two, side by side, so that the model
+# bench, which signoff's faults check reruns two corners at a time, ends sooner (doc/notes/ngspice-slots.md)
+COARSE_RUNS = 4
+FINE_RUNS = 2
 SUPPLY_DROP = 0.02
 SUPPLY_PERIODS = 3
 SLEW_PERIODS = 16
@@ -515,15 +519,20 @@ def _run_together(folder, decks, log):
     return cpu
 
 
-def halves(codes, period, long=long_code):
-    """The codes in two runs of about equal length, the second starting with the code that
-    passes half of the whole run's edges."""
+def split_runs(codes, period, count, long=long_code):
+    """The codes in order, in count runs of about equal length, each starting with the code that
+    passes its share of the whole run's edges."""
     windows, total = schedule(codes, period, long=long)
-    middle = (windows[0]["first"] + total) / 2
-    cut = next((index for index, window in enumerate(windows) if window["first"] >= middle), len(codes))
-    if not 0 < cut < len(codes):
-        raise MeasureError(f"cannot split {len(codes)} codes into two runs")
-    return [codes[:cut], codes[cut:]]
+    start = windows[0]["first"]
+    cuts = []
+    for k in range(1, count):
+        goal = start + (total - start) * k / count
+        cut = next((index for index, window in enumerate(windows) if window["first"] >= goal), len(codes))
+        cuts.append(cut)
+    bounds = [0, *cuts, len(codes)]
+    if count < 1 or any(low >= high for low, high in zip(bounds, bounds[1:])):
+        raise MeasureError(f"cannot split {len(codes)} codes into {count} runs")
+    return [codes[low:high] for low, high in zip(bounds, bounds[1:])]
 
 
 def _delays(folder, name, saved, windows, period, vdd):
@@ -558,11 +567,11 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
         sweep_log = []
         sweep = None if detector is not None else pool.submit(detector_table.run, corner, period, folder, sweep_log)
 
-        # Coarse table at fine 64 and the fine span at one short code, in two runs, with tap 0's slew
+        # Coarse table at fine 64 and the fine span at one short code, in COARSE_RUNS runs, with tap 0's slew
         codes = [(SPAN_COARSE, 0), (SPAN_COARSE, 127), (SPAN_COARSE, COARSE_FINE)]
         codes += [(c, COARSE_FINE) for c in range(COARSE_CODES) if c != SPAN_COARSE]
         decks, runs = [], []
-        for index, part in enumerate(halves(codes, period), start=1):
+        for index, part in enumerate(split_runs(codes, period, COARSE_RUNS), start=1):
             windows, _ = schedule(part, period)
             text, run = table_deck(corner, period, windows, f"coarse{index}.txt")
             decks.append((f"coarse{index}", text, run["stop"]))
@@ -595,7 +604,8 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
             return middle + (code[1] - COARSE_FINE) * (below if code[1] < COARSE_FINE else above) / 64
 
         # The cold start's fine tables step by 8 codes, as the logic bench's do
-        decks, runs = _fine_decks(corner, period, chosen, SPAN_CODES, measured_long(estimate, max(select)))
+        decks, runs = _fine_decks(corner, period, chosen, SPAN_CODES, measured_long(estimate, max(select)),
+                                  FINE_RUNS)
         cpu += _run_together(folder, decks, log)
         fine, taps, fine_select, agreement, supply_ratio = _read_fine(folder, runs, period, vdd, agreement)
         select += fine_select
@@ -627,8 +637,9 @@ def make_held(corner, period, folder, generator, log, code, unit, line, select, 
     folder = Path(folder)
     if not 0 <= code < COARSE_CODES:
         raise MeasureError(f"coarse code {code} is out of range")
+    # One fine run: it goes beside the loop bench's closed loop, which takes far longer
     decks, runs = _fine_decks(corner, period, [code], FINE_CODES,
-                              measured_long(lambda entry: line(entry[1]), select))
+                              measured_long(lambda entry: line(entry[1]), select), 1)
     text, slew_stop = slew_deck(corner, period, "slew.txt")
     decks.append(("slew", text, slew_stop))
     cpu = _run_together(folder, decks, log)
@@ -648,22 +659,26 @@ def _progress(line):
     common.progress(line)
 
 
-def _fine_decks(corner, period, chosen, fine_codes, long):
-    """One run a coarse code over fine_codes, the first with the supply step at its fine 64."""
+def _fine_decks(corner, period, chosen, fine_codes, long, count):
+    """count runs a coarse code over fine_codes, the last of the first code's with the supply step
+    at its fine 64 after its last fine code."""
     decks, runs = [], []
     for c in chosen:
-        windows, _ = schedule([(c, f) for f in fine_codes], period, long=long)
-        held_windows, nominal = [], None
-        if c == chosen[0]:
-            hold = windows[-1]["measured"] + 1
-            supply = {"code": (c, COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
-            nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
-            held_windows = [supply]
-        text, run = table_deck(corner, period, windows + held_windows, f"fine{c}.txt",
-                               supply=held_windows[0] if held_windows else None)
-        decks.append((f"fine{c}", text, run["stop"]))
-        runs.append({"name": f"fine{c}", "coarse": c, "windows": windows, "run": run,
-                     "supply": held_windows[0] if held_windows else None, "nominal": nominal})
+        parts = split_runs([(c, f) for f in fine_codes], period, count, long=long)
+        for index, part in enumerate(parts):
+            name = f"fine{c}" if count == 1 else f"fine{c}_{index + 1}"
+            windows, _ = schedule(part, period, long=long)
+            held_windows, nominal = [], None
+            if c == chosen[0] and index == len(parts) - 1:
+                hold = windows[-1]["measured"] + 1
+                supply = {"code": (c, COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
+                nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
+                held_windows = [supply]
+            text, run = table_deck(corner, period, windows + held_windows, f"{name}.txt",
+                                   supply=held_windows[0] if held_windows else None)
+            decks.append((name, text, run["stop"]))
+            runs.append({"name": name, "coarse": c, "windows": windows, "run": run,
+                         "supply": held_windows[0] if held_windows else None, "nominal": nominal})
     return decks, runs
 
 
@@ -671,14 +686,14 @@ def _read_fine(folder, runs, period, vdd, agreement):
     """Delays, tap 2 waves, clock to select and the supply sensitivity from the fine runs."""
     from model.cell import clock_to_select
 
-    fine, taps, select, supply_ratio = {}, {}, [], None
+    fine, taps, select, supply_ratio = {}, [], [], None
     for entry in runs:
-        name, c, windows, run = entry["name"], entry["coarse"], entry["windows"], entry["run"]
+        name, windows, run = entry["name"], entry["windows"], entry["run"]
         time, waves, delays, worst = _delays(folder, name, run["saved"], windows, period, vdd)
         fine.update(delays)
         agreement = max(agreement, worst)
         select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
-        taps[c] = (time, waves["tap2"], windows)
+        taps.append((time, waves["tap2"], windows))
         if entry["supply"] is not None:
             code = entry["supply"]["code"]
             _, _, held, _ = _delays(folder, name, run["saved"], [entry["nominal"]], period, vdd)
@@ -715,7 +730,7 @@ def _finish(corner, period, folder, generator, coarse, fine, chosen, fine_codes,
     turn = detector["offset_ps"] if detector["offset_ps"] is not None else 0.0
     errors = {(c, f): line_error(table, c, f, period_ps) for c in chosen for f in fine_codes}
     nearest = min(errors, key=lambda key: abs(errors[key] - turn))
-    time, tap2, windows = taps[nearest[0]]
+    time, tap2, windows = next(run for run in taps if any(entry["code"] == nearest for entry in run[2]))
     window = next(entry for entry in windows if entry["code"] == nearest)
     moment = FIRST_EDGE + window["measured"] * period
     at, slews = rise_slews(time, tap2, vdd)

@@ -21,43 +21,56 @@ _SPEC.loader.exec_module(bench)
 @pytest.mark.parametrize("fclk", [2.0e9, 2.5e9])
 def test_parts_cover_every_code_and_change(fclk):
     codes = bench.code_sequence()
-    first, second = bench.split_codes(codes, 1 / fclk)
-    assert first[-1] == second[0]
-    assert first + second[1:] == codes
-    pairs = set(zip(first, first[1:])) | set(zip(second, second[1:]))
+    parts = bench.split_codes(codes, 1 / fclk)
+    assert len(parts) == len(bench.PARTS)
+    for before, after in zip(parts, parts[1:]):
+        assert before[-1] == after[0]
+    assert parts[0] + [code for part in parts[1:] for code in part[1:]] == codes
+    pairs = set().union(*(set(zip(part, part[1:])) for part in parts))
     assert set(zip(codes, codes[1:])) <= pairs
     assert ((15, 0), (16, 0)) in pairs
 
 
 @pytest.mark.parametrize("fclk", [2.0e9, 2.5e9])
-def test_parts_split_near_the_middle_of_the_run(fclk):
+def test_parts_share_the_run_nearly_equally(fclk):
     period = 1 / fclk
     parts = bench.split_codes(bench.code_sequence(), period)
     lengths = [sum(bench.periods_of(code, period) for code in part) for part in parts]
     total = sum(bench.periods_of(code, period) for code in bench.code_sequence())
-    assert abs(lengths[0] - lengths[1]) <= 2
-    assert max(lengths) <= total / 2 + 2
+    # each shared code counts in two parts, and a two-period code may not be cut
+    assert max(lengths) <= total / len(parts) + 3
+    assert max(lengths) - min(lengths) <= 4
 
 
 def test_split_counts_long_codes_twice():
     # Ten one-period codes and four two-period codes at 2.0 GHz: the middle by count would share
     # (6, 0) or (7, 0) and leave 11 periods in one part, the middle by time shares (8, 0).
     codes = [(coarse, 0) for coarse in range(10)] + [(coarse, 0) for coarse in range(28, 32)]
-    first, second = bench.split_codes(codes, 0.5e-9)
+    first, second = bench.split_codes(codes, 0.5e-9, count=2)
     assert first[-1] == (8, 0)
     assert [sum(bench.periods_of(code, 0.5e-9) for code in part) for part in (first, second)] == [9, 10]
 
 
-def test_split_needs_three_codes():
+def test_split_in_three_balances_the_longest_part():
+    # twelve one-period codes: 5 + 5 + 4 periods with two shared codes is the best
+    codes = [(coarse, 0) for coarse in range(10)] + [(coarse, 0) for coarse in range(10, 12)]
+    parts = bench.split_codes(codes, 0.5e-9, count=3)
+    assert [len(part) for part in parts] in ([5, 5, 4], [5, 4, 5], [4, 5, 5])
+
+
+@pytest.mark.parametrize("count, codes", [(2, 2), (4, 6)])
+def test_split_needs_enough_codes(count, codes):
     with pytest.raises(BenchError, match="too few"):
-        bench.split_codes([(0, 0), (1, 0)], 0.5e-9)
+        bench.split_codes([(c, 0) for c in range(codes)], 0.5e-9, count=count)
 
 
-def test_merge_takes_the_shared_code_from_the_second_part():
+def test_merge_takes_each_shared_code_from_the_later_part():
     first = {(0, 0): {1: (1, 2), 2: (3, 4)}, (1, 0): {1: (5, 6), 2: (7, 8)}}
     second = {(1, 0): {1: (50, 60), 2: (70, 80)}, (2, 0): {1: (9, 10), 2: (11, 12)}}
-    merged = bench.merge_results(first, second)
-    assert merged == {(0, 0): first[(0, 0)], (1, 0): second[(1, 0)], (2, 0): second[(2, 0)]}
+    third = {(2, 0): {1: (90, 100), 2: (110, 120)}, (3, 0): {1: (13, 14), 2: (15, 16)}}
+    merged = bench.merge_results(first, second, third)
+    assert merged == {(0, 0): first[(0, 0)], (1, 0): second[(1, 0)], (2, 0): third[(2, 0)],
+                      (3, 0): third[(3, 0)]}
     assert bench.merge_results(second, first)[(1, 0)] == first[(1, 0)]
 
 

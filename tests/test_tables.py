@@ -37,14 +37,21 @@ def test_schedule_gives_long_codes_and_their_successors_two_periods():
     assert end == 3 + 1 + 1 + 2 + 2
 
 
-def test_halves_split_the_codes_in_order_near_half_the_edges():
+@pytest.mark.parametrize("count", [2, 4])
+def test_split_runs_keep_the_codes_in_order_near_equal_edges(count):
     codes = [(0, 0), (0, 127), (0, 64)] + [(c, 64) for c in range(1, 32)]
-    first, second = tables.halves(codes, PERIOD)
-    assert first + second == codes and first and second
-    edges = [tables.schedule(part, PERIOD)[1] for part in (first, second)]
-    assert abs(edges[0] - edges[1]) <= 3
+    parts = tables.split_runs(codes, PERIOD, count)
+    assert len(parts) == count and all(parts)
+    assert [code for part in parts for code in part] == codes
+    edges = [tables.schedule(part, PERIOD)[1] for part in parts]
+    assert max(edges) - min(edges) <= 4
+
+
+def test_split_runs_need_a_code_a_run():
     with pytest.raises(MeasureError):
-        tables.halves([(0, 64)], PERIOD)
+        tables.split_runs([(0, 64)], PERIOD, 2)
+    with pytest.raises(MeasureError):
+        tables.split_runs([(0, 64), (1, 64), (2, 64)], PERIOD, 4)
 
 
 def test_long_code_counts_the_fine_code():

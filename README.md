@@ -199,6 +199,8 @@ Two commands do all the set-up on a fresh machine:
 
 While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`.
 
+Every ngspice run of the benches takes one of a fixed number of slots, one a core unless `OUTQUAD_NGSPICE_SLOTS` gives another count, so that the benches that signoff runs side by side never start more runs than there are cores (`doc/notes/ngspice-slots.md`). The slots are lock files in `build/ngspice-slots/` of the tree that runs them.
+
 ## Repository
 
 | Folder | Contents |

@@ -65,7 +65,7 @@ The figures come from the cell bench at each corner (`signoff sim signoff/outqua
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on bc6cbc3, except where a row names another run. The present tree differs from bc6cbc3 only in documents and in `signoff/pending`, where the row of the code trajectory is gone because that run met it. The rows that are not built yet, and those still missed, are listed in `signoff/pending` with their reasons, so the verdict this configuration aims at is SIGNOFF OPEN.
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 1797a2d, except where a row names another run. Against the run of bc6cbc3, the loop bench's model tables now measure the probe's coarse code alone, which moved the code trajectory and settled phase at tt, and the model bench's tables now run in more parts, which moved the ff lock time from 394 to 422 ns; every other figure is the same to the digits shown.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -74,9 +74,9 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Fine range over the largest coarse step | at least 2 | 4.30 | 3.79 | 4.88 | cell bench, 2.0 GHz |
 | Whole loop locks (settling run and closed transistor loop) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
 | Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, closed transistor loop at its two dither codes, 2.5 GHz |
-| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 310 ns | 394 ns | model bench (edge model, schematic tables and detector sweep) |
-| Code trajectory, model against transistors, in % of the phase step | at most 20 % | 20.0 % (at the limit) | 0.0 % | 18.2 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
-| Settled phase, model against transistors, in % of the phase step | at most 20 % | 8.1 % | 0.1 % | 4.9 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
+| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 310 ns | 422 ns | model bench (edge model, schematic tables and detector sweep) |
+| Code trajectory, model against transistors, in % of the phase step | at most 20 % | 0.0 % | 0.0 % | 18.2 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
+| Settled phase, model against transistors, in % of the phase step | at most 20 % | 3.6 % | 0.4 % | 4.9 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
 | Logic bench, failed checks against the model | 0 | 0, one listed miss | | | logic bench, the tables of all three corners |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
 | Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / -2.84 ps | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
@@ -99,7 +99,7 @@ The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-cod
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic), and each result is listed in `doc/notes/crossings.md`.
 
-The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of bc6cbc3 the closed loop took 23 to 30 CPU minutes a corner and the model's tables, which run beside it, 17 to 19 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
+The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of 1797a2d the closed loop took 22 to 27 CPU minutes a corner on the KLU solver and the model's tables, which run beside it, 5 to 6 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -150,7 +150,7 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 | slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
 | detector | Two detectors, each with a ref net and a clk net driven by tap drivers and carrying a tap's six loads, the hold latch transparent, one skew a period over the whole period and then finer around the turn found, the second detector's clk net 2 fF heavier | the decision read at `late` against skew, the turn (offset) and its sense, the slew sensitivity, the window |
 
-Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The runs take the loop bench's 2 ps largest step, so that the tables and the transistor loop carry the same solver error: at the cell bench's 2.5 ps each cell came out 0.5 to 2.0 ps slower and the tables put the lock 3 to 8 codes from the loop's. Cell 2 is tabled, since it is driven by a cell as three of the loop's four cells are. Cell 1 must stay within 3 ps of it at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The coarse table runs in two halves beside the slew run and the detector sweeps, and the fine tables run one deck a coarse code.
+Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The runs take the loop bench's 2 ps largest step, so that the tables and the transistor loop carry the same solver error: at the cell bench's 2.5 ps each cell came out 0.5 to 2.0 ps slower and the tables put the lock 3 to 8 codes from the loop's. Cell 2 is tabled, since it is driven by a cell as three of the loop's four cells are. Cell 1 must stay within 3 ps of it at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The model bench's coarse table runs in four parts beside the slew run and the detector sweeps, and each of its fine tables in two; the loop bench's one fine table runs in one deck beside its closed loop. The committed span tables in tests/cases/ were made before that split, with the coarse table in two runs and one fine deck a coarse code, and their `generator` fields say which runs made them.
 
 The detector sweep measures the decision that the logic reads. Skew is the clk pin's mid-rail rise after the ref pin's, which is the line error that the detector sees. A first sweep takes 8 points across the period, 6 near zero and 21 from -1 to +1 ps in 0.1 ps steps, and a second takes 31 points in 0.02 ps steps around the turn that the first one found, since the skew at the pins departs from the source's by about 0.3 ps. The near points alternate in sign, so `late` changes at almost every edge and shows its settling time. The table keeps every decided point with its sign. Its turn nearest zero is the offset, logged with its sense (late above it, as a sound detector reads, or early above it). The second detector's turn gives the sensitivity to the slew difference of the two pins, and the table is referred to equal slews. The window is the skew range around the turn whose decision did not settle at `late` within half a period, after which the amplifier is precharged. No point of the noiseless sweeps comes near that, so the window is logged as the sweep step (0.02 ps), with a line saying that the sweep cannot resolve it. The model reads the table at the line error plus the slew offset, over the whole period: points within a tenth of the period of zero keep their skew in ps and the others their share of the period, the decision turns midway between two points that differ, and it is drawn at random within half the window of a turn. A stuck or inverted detector is read as measured and logged, and never stops a bench. The slew offset is the sensitivity times the amount by which tap 4 is slower than tap 0. The loop bench sweeps the detector at its own corner and frequency beside its probe, places its preset by that table and hands it to its model tables.
 
@@ -168,7 +168,7 @@ The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables
 
 The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 382 (tt), 310 (ss) and 394 (ff) against the specification's 1,500, from the edge model with schematic tables. Their decks took 1,771 to 2,386 CPU s a corner, with the three corners and other benches sharing the machine (`doc/notes/model-bench.md`).
 
-The `loop` bench's comparison (the clean-clone run of bc6cbc3, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 20.0, 0.0 and 18.2 % and settled_phase_error_pct 8.1, 0.1 and 4.9 % at tt, ss and ff. At ss the model followed the transistors code for code. At tt and ff its tabled crossing (fine 70.05 at tt) lay on the other side of a whole code from the transistors' (first late code 70), so the model dithered one code higher and the two trajectories parted by 2 LSB of the 10 LSB step. At tt that is exactly the row's 20 %, which the row meets with no margin, and the row has left `signoff/pending` (`doc/notes/model-trajectory.md`).
+The `loop` bench's comparison (the clean-clone run of 1797a2d, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 0.0, 0.0 and 18.2 % and settled_phase_error_pct 3.6, 0.4 and 4.9 % at tt, ss and ff. At tt and ss the model followed the transistors code for code. At ff its tabled crossing (fine 57.79) lay on the other side of a whole code from the transistors' (first late code 59), so the trajectories parted by 2 LSB of the 11 LSB step. In the run of bc6cbc3 tt gave 20.0 % (the limit) with its crossing at fine 70.05; taking tap 4's slew at the coarse code where the loop locks moved it to 69.76, on the transistors' side of code 70 (`doc/notes/model-trajectory.md`, `doc/notes/loop-cpu.md`).
 
 ## Planted faults
 

@@ -52,3 +52,9 @@ The two parts add 10 % time points (a second warm-up, the shared code and a seco
 | ss | 1.8982 | 1.8976 (fault check of the clean-clone run) | 1,641.7 | 1,150 |
 
 At ss the row is missed, so the fault is still caught. At tt the row is met, with a largest step of 12.73 ps against a smallest fine span of 28.68 ps. The design review gives 1.84 at tt and 1.51 at ss for this fault, from an earlier state of the design, and the clean-clone fault check already gave 1.8976 at ss. The single run with the fault at tt was not run here, and the clean-clone fault check left its tt and ff runs unfinished (their logs stop after the first line). The first part repeats the single run exactly in the clean runs, and every coarse step of the fault run at tt is under 12.75 ps in either part, so the single run would very likely give about 2.25 at tt as well. The fault was not run at ff.
+
+## Four runs
+
+The faults check reruns the cell bench at tt, ss and ff, and in the clean-clone run of 8198a65 it ran two of those corners at a time: the ff runs of the cell and model benches started about 10 minutes after the others, so each bench's wall time counted twice in the check's 1,096 s (`doc/notes/ngspice-slots.md`). The bench now splits its codes in four runs (`PARTS`), cut so that the longest holds as few periods as it can, each sharing one code with the next, and merges them with each shared code taken from the later run. At 2.0 GHz the four parts hold 16, 9, 9 and 9 codes in 17, 18, 18 and 18 periods.
+
+The ss run of that tree (`signoff sim signoff/outquad.toml cell --corner ss`, schematic) gave 1.7974, 28.6701 and 3.7937 steps, the same as the two-run bench of the clean-clone run, and the same tree with the planted segment fault gave fine_cover 1.9014 steps (caught) and spare_low 0.9069. Its four runs took 1,013 CPU s against 947 for two, on a machine shared with another cell bench and a model bench, and about 350 s of wall time against about 550.

@@ -73,3 +73,5 @@ With these tables the logic bench (`signoff sim signoff/outquad.toml logic`) pas
 ## Decks side by side, detector swept in the run
 
 The table decks now run in groups side by side: the coarse table in two halves with the tap 0 slew run and the two detector sweeps, then one fine deck a coarse code. The cold start's fine tables step by 8 codes, as the span tables do, and only the loop bench's preset keeps 4. The span runs that made the present committed tables (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner CORNER -j 1`, the three corners at once with the ss loop bench beside them) took 1,771 (ss) to 2,386 (ff) CPU s of decks, about 16 minutes of wall time each, and gave lock_time_ns of 382, 310 and 394 (edge model, schematic tables). At tt the two coarse halves took 292 and 294 CPU s, the six fine decks 214 to 262 CPU s each and the sweeps 129 CPU s. Split decks cost more CPU than one deck, since each has its own warm-up and the machine was loaded with other runs, but the wall time of the bench falls to that of its longest deck in each group.
+
+Since then the coarse table runs in four parts and each fine table in two, because signoff's faults check reruns this bench two corners at a time (`doc/notes/ngspice-slots.md`); the tt bench gave the same lock time, 382 ns. The committed span tables are still those of the two-part runs above.

@@ -64,3 +64,4 @@ At tt the tabled crossing moved from 70.21 to 70.05, still above the transistors
 ## Tables at the probe's coarse code
 
 To cut the loop bench's CPU, its model tables now measure the probe's coarse code alone (`doc/notes/loop-cpu.md`). That also moved tap 4's slew, and with it the slew offset, to the coarse code where the loop locks: at tt the slew offset went from -0.078 to -0.059 ps and the tabled crossing from fine 70.05 to 69.76, now on the same side of code 70 as the transistors' turn. The tt loop bench of that tree (`signoff sim signoff/outquad.toml loop --corner tt`, schematic) gave trajectory_error_pct 0.0 and settled_phase_error_pct 3.6, against 20.0 and 8.1. This is not one of the row's attempts either, since it was made for the CPU time and changes no cell; ss and ff come from the next clean-clone run.
+The clean-clone runs of 8198a65 and 1797a2d gave, at tt, ss and ff, trajectory_error_pct 0.0, 0.0 and 18.2 and settled_phase_error_pct 3.6, 0.4 and 4.9 (ss tabled crossing fine 64.83, ff 57.79), with the transistors' figures unchanged.

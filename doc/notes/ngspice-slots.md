@@ -11,3 +11,7 @@ A copy of the tt loop bench's first coarse table deck cut to 3 ns (two cells, th
 | 14 | 50.2 to 52.0 |
 
 Past the eight cores each run took about 8 % more CPU time than with the cores just full, and about 28 % more than alone. The benches now take a slot for every ngspice run (`benches/common.py`, `Slot`): one of as many lock files as there are cores, in `build/ngspice-slots/`, held by a kernel lock from the run's start to its end, so that no more runs than cores go at once and a run that dies frees its slot. `OUTQUAD_NGSPICE_SLOTS` sets another count. The Icarus and Python parts of the model runs take no slot. The tests in `tests/test_runner.py` show one slot running two jobs one after the other and two slots running them at once.
+
+## The faults check, two corners at a time
+
+In the clean-clone run of 8198a65 (`.ci/run`, 76 minutes: spec check 3,462 s, faults check 1,096 s) the faults check started the logic bench and the cell and model benches at tt and ss together, and their ff runs about 10 minutes later, when those had ended. So the cell bench's and the model bench's wall times each count twice there. The cell bench now runs in four parts (`doc/notes/cell-split.md`), and the model bench's coarse table in four runs and each fine table in two (`model/tables.py`, `COARSE_RUNS` and `FINE_RUNS`). The tt model bench of that tree (`signoff sim signoff/outquad.toml model --corner tt`, schematic, beside two cell benches) gave the same lock time, 382 ns; its table runs took 1,218 CPU s against about 1,000 with two coarse runs and one fine deck a code, and about 390 s of wall time against about 550.

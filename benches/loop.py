@@ -383,7 +383,7 @@ def model_tables(corner, period, found, log):
     coarse, zero, unit, lsb = found["coarse"], found["zero"], found["unit"], found["lsb"]
 
     def line(fine):
-        return (period + zero + coarse * unit + (fine - 64) * lsb) / 4
+        return tables.linear_delay(period, zero, unit, lsb, coarse, fine)
 
     table, cpu = tables.make_held(corner, period, folder, generator, log, coarse, unit, line, found["select"],
                                   found["detector"])

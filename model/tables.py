@@ -156,6 +156,12 @@ def build(info, coarse, fine, detector, slew, supply, retime):
     return table
 
 
+def linear_delay(period, zero, unit, lsb, coarse, fine):
+    """One cell's delay on the behavioural line: a quarter of a line one period long plus zero at
+    coarse 0, fine 64, lengthened by unit a coarse code and lsb a fine code."""
+    return (period + zero + coarse * unit + (fine - COARSE_FINE) * lsb) / CELLS
+
+
 def linear(info, period, zero, unit, lsb, coarse, detector, slew, retime):
     """A behavioural line: every cell a quarter of a line that grows linearly with both codes.
 
@@ -169,7 +175,7 @@ def linear(info, period, zero, unit, lsb, coarse, detector, slew, retime):
     zero = _number(zero, "line error at coarse 0")
 
     def cell(c, f):
-        value = (period + zero + c * unit + (f - COARSE_FINE) * lsb) / CELLS
+        value = linear_delay(period, zero, unit, lsb, c, f)
         return value, value
 
     if cell(0, 0)[0] <= 0:

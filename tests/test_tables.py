@@ -345,3 +345,9 @@ def test_committed_span_tables_pass_the_checks_and_name_their_run(corner):
     assert "run folder" in table["generator"]
     low, high = tables.fine_steps(table)
     assert tables.FINE_STEP_RANGE[0] <= low <= high <= tables.FINE_STEP_RANGE[1]
+
+
+def test_linear_delay_is_a_quarter_of_the_line():
+    # line 400 ps + 2 ps at coarse 0 fine 64, 6 ps a coarse code and 0.25 ps a fine code
+    assert tables.linear_delay(400 * PS, 2 * PS, 6 * PS, 0.25 * PS, 3, 72) / PS == pytest.approx((402 + 18 + 2) / 4)
+    assert tables.linear_delay(400 * PS, 2 * PS, 6 * PS, 0.25 * PS, 0, 56) / PS == pytest.approx(400 / 4)

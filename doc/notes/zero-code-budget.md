@@ -13,3 +13,16 @@ Three repairs add delay to this path: the split fine stage (a second inverter wi
 | Zero-code delay | 75.7 ps | 86 ps |
 
 The first-cell figures come from `signoff sim signoff/outquad.toml cell --corner ss` and the one-cell check of the delay cell (schematic), with the split between the fine stage and the tap driver estimated from the 22.7 ps that the two took together. The multiplexer share is the one that must shrink, because the fine stage doubles its inverters and the tap driver takes a root whose first stage grows from 8/8 to 20/20 fins.
+
+## Rise and fall repair of the coarse line
+
+In the clean-clone run of 1797a2d (`signoff sim signoff/outquad.toml cell --corner ss`, schematic, 2.5 ps largest step) the zero-code delay at ss was 85.3 ps and the largest ss coarse step 8.19 ps, so the target was 100 - 1.5 x 8.19 = 87.7 ps and 2.4 ps remained. The cell at ss 0 C was faster (2.97 steps below 100 ps against 1.80 at 100 C, crossing run in the note on the crossing runs), so 100 C still governs. The repair of the cell's rise and fall difference was given its share of those 2.4 ps before its design:
+
+| Change | Effect on the zero-code path at ss | Allotted |
+|---|---|---|
+| Unit of two identical stages | None on the path, whose segments stay idle. The unit delay grows by about 2 %, which moves the largest step to about 8.35 ps and the target down by about 0.25 ps | 0.25 ps |
+| Multiplexers' rise and fall term, five multiplexers | Up to 0.3 ps a multiplexer | 1.5 ps |
+| Margin | | 0.65 ps |
+| Total | | 2.4 ps |
+
+The fine range must still cover at least 2 of the largest coarse steps at ss (3.79 in the same run), which leaves room for the larger step.

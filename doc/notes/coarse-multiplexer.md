@@ -22,9 +22,16 @@ Those sizes also loaded each tap with 34 fins of gate where the cell input has 1
 
 ## Why the first-loop sizes were kept
 
-With the wider line the cell bench aborted at ff on a time step too small (see the note on the cell bench time step at ff), and no change to the integrator or the step cleared it. The idle input node of a multiplexer, held high by its one-fin select pull-up alone, rose 0.155 V above `vddc` there, because the 14-fin output pmos couples every edge of `y` onto it. The coarse line therefore keeps its first-loop sizes with one wire load a net. Its multiplexer stays at about 10.4 ps at ss, over the 9 ps target, and the zero-code delay at ss is met as a whole instead (doc/notes/zero-code-budget.md gives the allocation, the README the figure). The wider line is the first attempt at the 9 ps target, and a stronger hold of the idle input is the next thing to try.
+With the wider line the cell bench aborted at ff on a time step too small (see the note on the cell bench time step at ff), and no change to the integrator or the step cleared it. The idle input node of a multiplexer, held high by its one-fin select pull-up alone, rose 0.155 V above `vddc` there, because the 14-fin output pmos couples every edge of `y` onto it. The coarse line therefore keeps its first-loop sizes with one wire load a net. Its multiplexer stays at about 10.4 ps at ss, over the 9 ps target, and the zero-code delay at ss is met as a whole instead (the note on the zero-code budget gives the allocation, the README's Results the figure). The wider line is the first attempt at the 9 ps target, and a stronger hold of the idle input is the next thing to try.
 
 
 ## Cell input replica
 
 The replica's copy of the bypass input had its select pull-up on (gate at `vss`), while in a cell at code 0 that pull-up is off. The pull-up fought the input's pull-down on every rising edge of tap 4. It was found by reading the netlist, and the fix ties its gate to `vddc`.
+
+## Rise and fall
+
+The multiplexer passes a rising edge through its input gate's nmos stack and its output gate's pmos, and a falling edge through the input gate's pmos and the output gate's half stacks. The two gates differ in size and load, so the rising edge is slower by 0.22 ps at tt, 0.14 ps at ss and 0.29 ps at ff for each multiplexer, and the first multiplexer, fed from the tap's slower rising edge, adds 0.8 to 1.2 ps (rise and fall check deck of the delay cell, 0.5 ps largest step, schematic, described in the note on the delay cell's rise and fall). The multiplexer keeps its first-loop sizes, and the tap driver's 12/9 fins offset most of its term.
+
+Two changes to the multiplexer itself were tried in the same deck. Five-fin half stacks in the output gate raised the term to 1.2 to 1.4 ps a multiplexer. An output gate built like the input gates, each data input on its own pmos and on its own nmos over a foot held by the select, gave 0.31 to 0.45 ps a multiplexer and cost 0.4 to 1 ps of delay at ss, because the idle side's devices still load `y`.
+

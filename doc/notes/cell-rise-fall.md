@@ -21,7 +21,7 @@ The tap's rising edge is slower than its falling edge (the tap driver had equal 
 
 ## Structures tried
 
-Each row is one structure in the check deck above. The rise minus fall is for the cell at fine 0. The unit delay is the mean over eight units inside the selected 16-unit segment at coarse 31, the multiplexer delay the mean of both edges over the four multiplexers from `y16` to `y1` at coarse 0, and the zero-code delay the slower edge at coarse 0 and fine 0. Coarse 15 and 16 were run for the first structure only. They fall within 0.03 ps of coarse 0 and of coarse 31, because only the first gate after the tap changes between them.
+Each row is one structure in the check deck above. The rise minus fall is for the cell at fine 0. The unit delay is the mean over eight units inside the selected 16-unit segment at coarse 31, the multiplexer delay the mean of both edges over the four multiplexers from `y16` to `y1` at coarse 0, and the zero-code delay the slower edge at coarse 0 and fine 0. Coarse 15 and 16 were run for the first structure and for the kept one at ss and ff only. Coarse 15 falls within 0.03 ps of coarse 0 and coarse 16 within 0.04 ps of coarse 31, because only the first gate after the tap changes between them.
 
 | Structure | Corner | Coarse 0 | Coarse 15 | Coarse 16 | Coarse 31 | Unit | Multiplexer | Zero-code |
 |---|---|---|---|---|---|---|---|---|
@@ -29,8 +29,8 @@ Each row is one structure in the check deck above. The rise minus fall is for th
 | | ss | 1.66 | 1.68 | 1.39 | 1.40 | 7.78 | 10.20 | 84.0 |
 | | ff | 1.75 | 1.73 | 1.58 | 1.54 | 4.98 | 6.67 | 55.3 |
 | 1a. As 1, tap driver 12/9 fins (kept) | tt | 0.02 | | | -0.09 | 5.97 | 7.91 | 64.3 |
-| | ss | -0.42 | | | -0.56 | 7.78 | 10.20 | 82.9 |
-| | ff | 0.41 | | | 0.26 | 4.98 | 6.67 | 54.3 |
+| | ss | -0.42 | -0.40 | -0.56 | -0.56 | 7.78 | 10.20 | 82.9 |
+| | ff | 0.41 | 0.38 | 0.30 | 0.27 | 4.98 | 6.67 | 54.3 |
 | 1b. As 1a, five-fin half stacks in the multiplexer's output gate | tt | 5.37 | | | 5.04 | 5.97 | 8.05 | 67.7 |
 | | ss | 6.24 | | | 5.84 | 7.78 | 10.35 | 86.6 |
 | | ff | 5.17 | | | 4.82 | 4.98 | 6.81 | 57.4 |
@@ -46,7 +46,18 @@ Each row is one structure in the check deck above. The rise minus fall is for th
 
 All figures are in ps. The second structure gives the multiplexer's output gate the same form as its input gates: each data input drives its own pmos and its own nmos on top of a foot held by the select (`selb` for the a side, `sel` for the b side), so that from either input the output gate is the input gate scaled up, and a two-fin load trim on `na` and `nb` evens the fanout of the two stages. The idle side's pmos and stack still hang on `y`, so the two stages do not see the same load, and the multiplexer's own term grew to 0.31 to 0.45 ps.
 
-The third structure came closest (0.40 ps at ss, coarse 0), but its multiplexers are about 1 ps slower each at ss, and its zero-code delay of 87.8 ps in the check deck is over the ss target (the cell bench reads about 1 ps more than this deck). The first structure with the 12/9 tap driver was kept: it stays inside the zero-code budget and its worst figure is -0.56 ps (ss, coarse 31), against 0.3 ps allowed. The fin ratio of the tap driver moves its offset with the corner, by about 0.7 ps a fin at ss against 0.44 ps at ff, while the inner multiplexers' term is smallest at ss, so no single ratio centres all three corners. The best ratio for this structure would leave about 0.48 ps at ss and ff.
+At ss 0 C (the ss header with `.temp 0`, same deck and step) every structure is faster than at 100 C, so 100 C still governs the zero-code delay:
+
+| Structure | Zero-code at ss 0 C (ps) | Rise minus fall at coarse 0 and 31 (ps) |
+|---|---|---|
+| 1 | 76.1 | 1.47, 1.34 |
+| 1a (kept) | 75.1 | -0.30, -0.32 |
+| 2 | 80.9 | 2.50, 2.37 |
+| 3 | 79.4 | 0.36, 0.31 |
+
+In the kept structure the fine increments' rise minus fall at fine 16 and 112 is -0.14 to 0.10 ps at ss and -0.06 to 0.08 ps at ff, at coarse 0 and 31 alike. The tt run of the fine codes was stopped to free a run for ss 0 C, and the other structures were not run at the fine codes.
+
+The third structure came closest (0.40 ps at ss, coarse 0), but its multiplexers are about 1 ps slower each at ss, and its zero-code delay of 87.8 ps in the check deck is over the ss target (the ss cell bench reads about 1.5 ps more than this deck, 84.4 against 82.9 ps for the kept structure). The first structure with the 12/9 tap driver was kept: it stays inside the zero-code budget and its worst figure is -0.56 ps (ss, coarse 31), against 0.3 ps allowed. The fin ratio of the tap driver moves its offset with the corner, by about 0.7 ps a fin at ss against 0.44 ps at ff, while the inner multiplexers' term is smallest at ss, so no single ratio centres all three corners. Interpolating between the 9/9 and 12/9 runs, the best ratio for this structure would still leave about 0.5 ps at ss and ff.
 
 ## Cell bench
 

@@ -129,7 +129,6 @@ def tap_loads(tap):
         f"Cbar{tap}_near bar{tap} vss {{10f*cscale*wload}}",
         f"Rbar{tap} bar{tap} end{tap} {{100*rscale}}",
         f"Cbar{tap}_far end{tap} vss {{10f*cscale*wload}}",
-        f"Cw_end{tap} end{tap} vss {{0.15f*cscale*wload}}",
         f"Xfar{tap} end{tap} rep{tap} vddc vss root",
         f"Xdiv{tap} tap{tap} div{tap} vddc vss ckbuf",
     ]

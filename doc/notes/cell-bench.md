@@ -19,7 +19,7 @@ Every tap carries the six loads that the line gives it, and every load is the re
 | Detector ref pin | pd (ref tap 0, clk tap 3) | pd (ref tap 1, clk tap 0) | pd (ref tap 2, clk tap 1) |
 | Detector clk pin | pd (ref tap 1, clk tap 0) | pd (ref tap 2, clk tap 1) | pd (ref tap 3, clk tap 2) |
 
-The branch capacitors scale with `cscale` and `wload` and the resistor with `rscale`, as in the spine. The bench adds wire loads only to the nets it drives itself (the source node into the tap driver, the code inputs and the far end of each branch). Every other net takes its wire load from the block that drives it.
+The branch capacitors scale with `cscale` and `wload` and the resistor with `rscale`, as in the spine. The bench adds wire loads only to the nets it drives itself (the source node into the tap driver and the code inputs). The far capacitor of each branch is that net's wire, so the far end carries no second wire load. Every other net takes its wire load from the block that drives it.
 
 Tap 3 also carries a spine root with its branch, a divider pin and the next cell's input replica (cellin). Without the root and the divider pin the ff run stopped on a time step too small (doc/notes/cell-bench-ff-tap3.md).
 

@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from common import ACCOUNTING, BenchError, ngspice_together, time_points  # noqa: E402
-from model.cell import (TAPS, cell_delays, change_of, clock_to_select, coarse_figures, quiet_window,  # noqa: E402
-                        short_pulses, split_pulses)
+from model.cell import (RESOLVED_COARSE, SPANNED_COARSE, FINE_STEPS, TAPS, cell_delays, change_of,  # noqa: E402
+                        clock_to_select, coarse_figures, quiet_window, resolved_figures, short_pulses,
+                        split_pulses, swallowed_edges)
 from model.measure import MeasureError, load_wrdata  # noqa: E402
 
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
@@ -23,10 +24,12 @@ SOURCE_EDGE = 20e-12
 CODE_EDGE = 10e-12
 SHORT_PULSE = 0.4
 MAX_STEP = 2.5e-12
+RESOLVING_STEP = 0.5e-12
 SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
 # Four runs side by side: the faults check reruns this bench at every corner, two corners at a
 # time, so its wall time counts twice there (doc/notes/ngspice-slots.md)
 PARTS = ("cell_part1", "cell_part2", "cell_part3", "cell_part4")
+RESOLVING = "cell_resolve"
 
 
 def progress(message):
@@ -39,6 +42,14 @@ def code_sequence():
     codes += [(coarse, 0) for coarse in range(1, 32)]
     codes += [(31, fine) for fine in FINE_CODES[1:]]
     return codes
+
+
+def resolving_sequence():
+    """Codes of the resolving deck in run order; the first comes again at the end to show the resolution."""
+    codes = [(0, fine) for fine in (0, *FINE_STEPS)]
+    codes += [(coarse, 0) for coarse in RESOLVED_COARSE[1:]]
+    codes += [(31, fine) for fine in FINE_STEPS]
+    return codes + [codes[0]]
 
 
 def bits_of(coarse, fine):
@@ -105,10 +116,14 @@ def merge_results(*parts):
 
 
 def schedule(codes, period):
-    """Input edges of every code window: the first one and the one measured."""
+    """Input edges of every code window: the first one and the one measured.
+
+    A code is held two periods when either it or the code before it is long, since the new code
+    loads at the falling output edge of the old one.
+    """
     windows, edge = [], WARMUP_PERIODS
-    for code in codes:
-        count = periods_of(code, period)
+    for index, code in enumerate(codes):
+        count = max(periods_of(code, period), periods_of(codes[index - 1], period) if index else 1)
         windows.append({"code": code, "first": edge, "measured": edge + count - 1})
         edge += count
     return windows, edge
@@ -137,7 +152,7 @@ def tap_loads(tap):
     return lines
 
 
-def build_deck(codes, header, netlist, period, vdd, data_file):
+def build_deck(codes, header, netlist, period, vdd, data_file, cells=3, max_step=MAX_STEP):
     first_edge = 100e-12
     windows, edges = schedule(codes, period)
     stop = float(f"{first_edge + (edges + 2.2) * period:.4e}")
@@ -172,37 +187,28 @@ def build_deck(codes, header, netlist, period, vdd, data_file):
         levels = [bits_of(*window["code"])[index] for window in windows]
         lines.append(pwl_source(name, name, levels, change_times, vdd))
         lines.append(f"Cw_{name} {name} vss {{0.15f*cscale*wload}}")
-    q1 = " ".join(f"qa{k}" for k in range(12))
-    q2 = " ".join(f"qb{k}" for k in range(12))
-    q3 = " ".join(f"qc{k}" for k in range(12))
-    lines += [
-        "",
-        "* three cells, the third one a load",
-        f"X1 tap0 tap1 vddc {' '.join(names)} {q1} vddc vss dcell",
-        f"X2 tap1 tap2 vddc {q1} {q2} vddc vss dcell",
-        f"X3 tap2 tap3 vddc {q2} {q3} vddc vss dcell",
-        "Xin3 tap3 vddc vss cellin",
-        "",
-        "* detector ring, each tap on one ref pin and one clk pin, latches transparent",
-        "Xpd1 tap1 tap0 vddc late1 vddc vss pd",
-        "Xpd2 tap2 tap1 vddc late2 vddc vss pd",
-        "Xpd3 tap3 tap2 vddc late3 vddc vss pd",
-        "Xpd0 tap0 tap3 vddc late0 vddc vss pd",
-        "",
-        "* other tap loads",
-        "* Tap 3 carries them too. With only a cell input and two detector pins, cell 3's output edge",
-        "* was so sharp at ff that the run stopped on a time step too small at one of its edges.",
-    ]
-    for tap in range(4):
+    buses = [" ".join(names)] + [" ".join(f"{prefix}{k}" for k in range(12)) for prefix in ("qa", "qb", "qc")]
+    lines += ["", "* three cells, the third one a load" if cells == 3 else "* one cell, loaded as cell 1 of the range sweep"]
+    lines += [f"X{cell} tap{cell - 1} tap{cell} vddc {buses[cell - 1]} {buses[cell]} vddc vss dcell"
+              for cell in range(1, cells + 1)]
+    lines += [f"Xin{cells} tap{cells} vddc vss cellin", "",
+              "* detector ring, each tap on one ref pin and one clk pin, latches transparent"]
+    lines += [f"Xpd{tap} tap{tap} tap{(tap - 1) % (cells + 1)} vddc late{tap} vddc vss pd" for tap in range(1, cells + 1)]
+    lines += [f"Xpd0 tap0 tap{cells} vddc late0 vddc vss pd", "", "* other tap loads"]
+    if cells == 3:
+        lines += ["* Tap 3 carries them too. With only a cell input and two detector pins, cell 3's output edge",
+                  "* was so sharp at ff that the run stopped on a time step too small at one of its edges."]
+    for tap in range(cells + 1):
         lines += tap_loads(tap)
 
-    saved = list(TAPS) + [f"qa{k}" for k in range(12)] + [f"qb{k}" for k in range(12)]
+    saved = [f"tap{tap}" for tap in range(min(cells, 2) + 1)]
+    saved += [f"{prefix}{k}" for prefix in ("qa", "qb")[:min(cells, 2)] for k in range(12)]
     lines += [
         "",
         "* keep only the written nets, which saves CPU and changes no value",
         ".save " + " ".join(f"v({net})" for net in saved),
         f".options method=trap {SOLVER_OPTIONS}",
-        f".tran 1p {stop:.4e} 0 {MAX_STEP:.3e} uic",
+        f".tran 1p {stop:.4e} 0 {max_step:.3e} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -242,14 +248,81 @@ def pulse_report(parts, results, period):
         run = part["run"]
         judged = [row for row in part["short"] if row[1] >= run["warm_end"]]
         split += [(part["name"],) + tuple(row) for row in split_pulses(judged, run["changes"], own["inside"])]
-    return {"select": select, "windows": windows, "own": own, "split": split}
+
+    # missing rising edges, judged only at a change inside the window
+    missing = []
+    for part in parts:
+        for tap, due, index in part["missing"]:
+            old, new = change_of(due, part["run"]["changes"])
+            missing.append((part["name"], tap, due, index, old, new, old in own["inside"] and new in own["inside"]))
+    return {"select": select, "windows": windows, "own": own, "split": split, "missing": missing}
 
 
 def code_text(code):
     return f"({code[0]},{code[1]})"
 
 
-def write_log(path, corner, fclk, results, result, report, parts):
+def resolution_lines(resolve, resolved):
+    """The resolving deck's section of the log."""
+    ps = 1e12
+    run, step = resolve["run"], resolve["step"]
+    measured = resolved["measured"]
+    fitted = [c for c in range(32) if c not in measured]
+    code = resolved["repeat_code"]
+    rise_again, fall_again = (value * ps for value in resolved["repeat"])
+    resolution = max(abs(rise_again), abs(fall_again))
+    note = f"(resolution {resolution:.3f} ps, {step * ps:.1f} ps step)"
+    lines = ["", f"Resolving deck: cell 1 alone at a {step * ps:.1f} ps largest step, driven and loaded as cell 1 of "
+             f"the range sweep, {len(run['windows'])} windows",
+             f"Coarse codes measured at fine 0: {' '.join(map(str, measured))}",
+             f"Coarse codes fitted from the segment terms: {' '.join(map(str, fitted)) or 'none'}",
+             f"Resolution: code {code_text(code)} measured first and again last, last less first "
+             f"{rise_again:.3f} ps rise, {fall_again:.3f} ps fall",
+             "Rise minus fall is a design target of 0.3 ps a cell at every code, logged and not judged.",
+             "",
+             "Segment terms, each edge apart: d(c) = d0 + the delay of each selected segment",
+             "edge  d0_ps  seg1_ps  seg2_ps  seg4_ps  seg8_ps  seg16_ps"]
+    for edge, terms in zip(("rise", "fall"), resolved["terms"]):
+        lines.append(f"{edge} {terms['d0'] * ps:.3f} " + " ".join(f"{value * ps:.3f}" for value in terms["segments"]))
+    lines += [f"Fit against every measured code, fitted less measured, worst {resolved['fit_miss'] * ps:.3f} ps {note}",
+              "coarse  rise_ps  fall_ps"]
+    for c in measured:
+        lines.append(f"{c:6d} {resolved['terms'][0]['miss'][c] * ps:8.3f} {resolved['terms'][1]['miss'][c] * ps:8.3f}")
+    lines += ["", f"Segment residue fit of the measured coarse codes, d(c) = d0 + u c + o s(c) {note}",
+              "edge  d0_ps  u_ps  o_ps  rms_ps"]
+    for edge, fit in zip(("rise", "fall"), resolved["fits"]):
+        lines.append(f"{edge} {fit['d0'] * ps:.3f} {fit['u'] * ps:.3f} {fit['o'] * ps:.3f} {fit['rms'] * ps:.3f}")
+    lines += ["", f"Cell rise minus fall at fine 0 {note}", "coarse  source  rise_ps  fall_ps  rise_minus_fall_ps"]
+    for row in resolved["coarse"]:
+        lines.append(f"{row['coarse']:6d} {'measured' if row['measured'] else 'fitted':>8} {row['rise'] * ps:8.3f} "
+                     f"{row['fall'] * ps:8.3f} {row['rise_minus_fall'] * ps:10.3f}")
+    lines += ["", f"Fine increments against fine 0, rise minus fall {note}", "coarse  fine  inc_rise  inc_fall  rise_minus_fall"]
+    for row in resolved["fine"]:
+        lines.append(f"{row['coarse']:6d} {row['fine']:5d} {row['rise'] * ps:9.3f} {row['fall'] * ps:9.3f} "
+                     f"{row['rise_minus_fall'] * ps:10.3f}")
+    lines += ["", *resolution_summary(resolved, step)]
+    return lines
+
+
+def resolution_summary(resolved, step):
+    """One line for each resolved figure, with the resolution beside it."""
+    ps = 1e12
+    resolution = max(abs(value) for value in resolved["repeat"]) * ps
+    note = f"(resolution {resolution:.3f} ps, {step * ps:.1f} ps step)"
+    measured = [row["rise_minus_fall"] * ps for row in resolved["coarse"] if row["measured"]]
+    every = [row["rise_minus_fall"] * ps for row in resolved["coarse"]]
+    fine = [row["rise_minus_fall"] * ps for row in resolved["fine"]]
+    rise, fall = resolved["fits"]
+    return [f"rise minus fall, measured coarse codes at fine 0: {min(measured):.3f} to {max(measured):.3f} ps {note}",
+            f"rise minus fall, every coarse code at fine 0 (fitted codes from the segment terms): "
+            f"{min(every):.3f} to {max(every):.3f} ps {note}",
+            f"rise minus fall of the fine increments at coarse 0 and 31: {min(fine):.3f} to {max(fine):.3f} ps {note}",
+            f"segment residue o: rise {rise['o'] * ps:.3f} ps, fall {fall['o'] * ps:.3f} ps; unit u: rise "
+            f"{rise['u'] * ps:.3f} ps, fall {fall['u'] * ps:.3f} ps {note}",
+            f"segment terms against the measured codes: worst {resolved['fit_miss'] * ps:.3f} ps {note}"]
+
+
+def write_log(path, corner, fclk, results, result, report, parts, resolve, resolved):
     ps = 1e12
     held = "; ".join(f"{part['name']} codes {code_text(part['run']['windows'][0]['code'])} to "
                      f"{code_text(part['run']['windows'][-1]['code'])}" for part in parts)
@@ -266,7 +339,8 @@ def write_log(path, corner, fclk, results, result, report, parts):
               f"longest code (31, 127): {result['longest'] * ps:.3f} ps",
               f"smallest fine span: {result['fine_span'] * ps:.3f} ps",
               "",
-              "Segment residue fit of the 32 coarse delays at fine 0, d(c) = d0 + u c + o s(c)",
+              f"Segment residue fit of the 32 coarse delays at fine 0, d(c) = d0 + u c + o s(c), at the "
+              f"{MAX_STEP * 1e12:.1f} ps step (the resolving deck's fit follows)",
               "edge  d0_ps  u_ps  o_ps  rms_ps"]
     for edge, fit in zip(("rise", "fall"), result["fits"]):
         lines.append(f"{edge} {fit['d0'] * ps:.3f} {fit['u'] * ps:.3f} {fit['o'] * ps:.3f} {fit['rms'] * ps:.3f}")
@@ -305,14 +379,22 @@ def write_log(path, corner, fclk, results, result, report, parts):
             mark = "yes" if (tap, round(start * 1e15)) in dropped_starts else "no"
             lines.append(f"{tap} {start * ps:.1f} {width * ps:.1f} {'high' if high else 'low'} {where} {mark}")
     count = sum(len(part["dropped"][name]) for part in parts for name in TAPS)
+    lines += ["", "Missing rising edges on taps 0 to 2, one due every reference period from the end of warm-up;",
+              "a missing edge at a change whose two codes are inside the quiet window fails the bench",
+              f"missing edges: {len(report['missing'])}, inside the quiet window: "
+              f"{sum(1 for row in report['missing'] if row[6])}"]
+    for name, tap, due, index, old, new, inside in report["missing"]:
+        lines.append(f"MISSING EDGE {name} tap {tap} due at {due * ps:.1f} ps, reference period {index}, "
+                     f"{code_text(old)}->{code_text(new)}, {'inside' if inside else 'outside'} the quiet window")
     lines += ["", f"dropped pulses (under 0.2 periods): {count}",
               f"split pulses inside the quiet window: {len(report['split'])}"]
     for name, tap, start, width, high, old, new in report["split"]:
         lines.append(f"SPLIT PULSE {name} tap {tap} at {start * ps:.1f} ps, {width * ps:.1f} ps "
                      f"{'high' if high else 'low'}, {code_text(old)}->{code_text(new)}")
 
-    lines += ["", "run  cpu_s  time_points"]
-    lines += [f"{part['name']} {part['cpu']:.1f} {part['points']}" for part in parts]
+    lines += resolution_lines(resolve, resolved)
+    lines += ["", "run  cpu_s  time_points  largest_step_ps"]
+    lines += [f"{part['name']} {part['cpu']:.1f} {part['points']} {part['step'] * ps:.1f}" for part in parts + [resolve]]
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         lines.append(f"{name} = {result[name]:.4f}")
     path.write_text("\n".join(lines) + "\n")
@@ -328,48 +410,76 @@ def main():
     period = 1 / fclk
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Run the codes as two transients side by side
+    # Run the range sweep's parts and the resolving deck side by side
     parts = []
     for name, codes in zip(PARTS, split_codes(code_sequence(), period)):
-        deck, run = build_deck(codes, header, netlist, period, vdd, folder / f"{name}_waves.txt")
-        deck_path = folder / f"{name}.sp"
-        deck_path.write_text(deck)
-        parts.append({"name": name, "run": run, "deck": deck_path, "log": folder / f"{name}.log"})
+        parts.append(job(name, codes, header, netlist, period, vdd, folder, 3, MAX_STEP))
         progress(f"{corner}: {name} runs {len(codes)} codes, {code_text(codes[0])} to {code_text(codes[-1])}, "
-                 f"in {run['windows'][-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
+                 f"in {parts[-1]['run']['windows'][-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
+    codes = resolving_sequence()
+    resolve = job(RESOLVING, codes, header, netlist, period, vdd, folder, 1, RESOLVING_STEP)
+    progress(f"{corner}: {RESOLVING} runs one cell at a {RESOLVING_STEP * 1e12:.1f} ps step, {len(codes)} codes in "
+             f"{resolve['run']['windows'][-1]['measured'] + 1} periods")
     started = time.time()
+    jobs = parts + [resolve]
     try:
-        outcomes = ngspice_together([(part["deck"], part["log"], part["run"]["stop"]) for part in parts])
-        for part, (text, cpu) in zip(parts, outcomes):
+        outcomes = ngspice_together([(part["deck"], part["log"], part["run"]["stop"]) for part in jobs])
+        for part, (text, cpu) in zip(jobs, outcomes):
             part["cpu"], part["points"] = cpu, time_points(text)
     except BenchError as error:
         progress(f"simulation failed: {error}")
         return 1
-    progress(f"{corner}: ngspice took {sum(part['cpu'] for part in parts):.1f} s of CPU in all "
-             f"({time.time() - started:.0f} s wall), " + ", ".join(f"{part['name']} {part['points']} time points"
-                                                                   for part in parts))
+    progress(f"{corner}: the range sweep took {sum(part['cpu'] for part in parts):.1f} CPU s and the resolving deck "
+             f"{resolve['cpu']:.1f} CPU s ({time.time() - started:.0f} s wall), "
+             + ", ".join(f"{part['name']} {part['points']} time points" for part in jobs))
 
-    return analyse(folder, corner, fclk, vdd, parts)
+    return analyse(folder, corner, fclk, vdd, parts, resolve)
 
 
-def analyse(folder, corner, fclk, vdd, parts):
-    """Measure both cells at every code of each part, then the pulses; write the log and print the figures."""
+def job(name, codes, header, netlist, period, vdd, folder, cells, step):
+    """Write one deck of the bench and return its job."""
+    deck, run = build_deck(codes, header, netlist, period, vdd, folder / f"{name}_waves.txt", cells, step)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    return {"name": name, "run": run, "deck": deck_path, "log": folder / f"{name}.log", "step": step}
+
+
+def waves_of(run):
+    stamps, vectors = load_wrdata(run["data_file"], [f"v({net})" for net in run["saved"]])
+    return stamps, {net: vectors[f"v({net})"] for net in run["saved"]}
+
+
+def resolve_cell(resolve, period, vdd):
+    """The resolving deck's delays, the first code again at the end apart, and its figures."""
+    run = resolve["run"]
+    stamps, waves = waves_of(run)
+    windows = run["windows"]
+    results, resolve["dropped"] = cell_delays(stamps, waves, windows[:-1], run["first_edge"], period, vdd, cells=1)
+    repeat, _ = cell_delays(stamps, waves, windows[-1:], run["first_edge"], period, vdd, cells=1)
+    return resolved_figures(results, repeat)
+
+
+def analyse(folder, corner, fclk, vdd, parts, resolve):
+    """Measure both cells at every code of each part, the pulses and missing edges, then the resolving deck;
+    write the log and print the figures."""
     period = 1 / fclk
     try:
         for part in parts:
             run = part["run"]
-            stamps, vectors = load_wrdata(run["data_file"], [f"v({net})" for net in run["saved"]])
-            waves = {net: vectors[f"v({net})"] for net in run["saved"]}
+            stamps, waves = waves_of(run)
             part["results"], part["dropped"] = cell_delays(stamps, waves, run["windows"], run["first_edge"],
                                                            period, vdd)
             part["short"], part["select"] = part_pulses(stamps, waves, run, period, vdd)
+            part["missing"] = swallowed_edges(stamps, {name: waves[name] for name in TAPS}, vdd / 2,
+                                              run["warm_end"], run["stop"], period, run["first_edge"])
         results = merge_results(*(part["results"] for part in parts))
         result = coarse_figures(results)
         report = pulse_report(parts, results, period)
+        resolved = resolve_cell(resolve, period, vdd)
     except MeasureError as error:
         progress(f"measurement failed: {error}")
         return 1
-    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts)
+    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, resolve, resolved)
 
     # Report what the figures leave out
     negative = [(edge, c) for edge in (0, 1) for c in range(31) if result["steps"][edge][c] < 0]
@@ -384,7 +494,10 @@ def analyse(folder, corner, fclk, vdd, parts):
     progress(f"{corner}: {count} pulses under 0.2 periods dropped, {short} under {SHORT_PULSE} "
              f"periods, listed in cell_log.txt")
     for fit, edge in zip(result["fits"], ("rise", "fall")):
-        progress(f"{corner}: residue fit {edge}: u {fit['u'] * 1e12:.3f} ps, o {fit['o'] * 1e12:.3f} ps")
+        progress(f"{corner}: range sweep residue fit {edge} at the {MAX_STEP * 1e12:.1f} ps step: "
+                 f"u {fit['u'] * 1e12:.3f} ps, o {fit['o'] * 1e12:.3f} ps")
+    for line in resolution_summary(resolved, RESOLVING_STEP):
+        progress(f"{corner}: {line}")
     own = report["own"]
     progress(f"{corner}: quiet window under {own['limit'] * 1e12:.1f} ps (clock to select "
              f"{report['select'] * 1e12:.1f} ps), up to coarse {own['longest_coarse']} at fine 0")
@@ -392,10 +505,15 @@ def analyse(folder, corner, fclk, vdd, parts):
 
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         print(f"{name} = {result[name]:.4f}")
-    if report["split"]:
-        for name, tap, start, width, high, old, new in report["split"]:
-            progress(f"SPLIT PULSE inside the quiet window: {name} tap {tap} at {start * 1e12:.1f} ps, "
-                     f"{width * 1e12:.1f} ps, {code_text(old)} to {code_text(new)}")
+    for name, tap, start, width, high, old, new in report["split"]:
+        progress(f"SPLIT PULSE inside the quiet window: {name} tap {tap} at {start * 1e12:.1f} ps, "
+                 f"{width * 1e12:.1f} ps, {code_text(old)} to {code_text(new)}")
+    for name, tap, due, index, old, new, inside in report["missing"]:
+        progress(f"MISSING EDGE {'inside' if inside else 'outside'} the quiet window: {name} tap {tap} due at "
+                 f"{due * 1e12:.1f} ps, reference period {index}, {code_text(old)} to {code_text(new)}")
+    progress(f"{corner}: {len(report['missing'])} missing rising edges, "
+             f"{sum(1 for row in report['missing'] if row[6])} of them inside the quiet window")
+    if report["split"] or any(row[6] for row in report["missing"]):
         return 1
     return 0
 

@@ -69,11 +69,12 @@ def code_at(time, bits, moment, level):
     return sum(word[k] << k for k in range(5)), sum(word[5 + k] << k for k in range(7))
 
 
-def _waves(time, waves, period, vdd):
+def _waves(time, waves, period, vdd, cells=2):
     time = _increasing(time, "time", size=2)
     period = _number(period, "period", positive=True)
     vdd = _number(vdd, "vdd", positive=True)
-    needed = list(TAPS) + [f"{prefix}{k}" for prefix in CELL_BITS.values() for k in range(12)]
+    needed = [f"tap{k}" for k in range(cells + 1)]
+    needed += [f"{CELL_BITS[cell]}{k}" for cell in range(1, cells + 1) for k in range(12)]
     missing = [name for name in needed if name not in waves]
     if missing:
         raise MeasureError(f"no waveform {', '.join(missing)}")
@@ -85,22 +86,26 @@ def _waves(time, waves, period, vdd):
     return time, checked, period, vdd
 
 
-def cell_delays(time, waves, windows, first_edge, period, vdd):
-    """Rise and fall delay of cells 1 and 2 at each window's measured input edge.
+def cell_delays(time, waves, windows, first_edge, period, vdd, cells=2):
+    """Rise and fall delay of cells 1 and 2 (or cell 1 alone) at each window's measured input edge.
 
-    waves holds tap0 to tap2 and the retimed bits qa0 to qa11 and qb0 to qb11. Each window is a
-    dict with its code (coarse, fine) and the index of its measured input edge. Returns the delays
-    by code and the pulses under 0.2 periods that were dropped before pairing, by tap.
+    waves holds tap0 to tap2 and the retimed bits qa0 to qa11 and qb0 to qb11 (tap0, tap1 and qa
+    for one cell). Each window is a dict with its code (coarse, fine) and the index of its
+    measured input edge. Returns the delays by code and the pulses under 0.2 periods that were
+    dropped before pairing, by tap.
     """
-    time, waves, period, vdd = _waves(time, waves, period, vdd)
+    if cells not in CELL_BITS:
+        raise MeasureError(f"{cells} cells; the bench measures 1 or 2")
+    time, waves, period, vdd = _waves(time, waves, period, vdd, cells)
     if not windows:
         raise MeasureError("no code windows")
     level = vdd / 2
+    taps = [f"tap{k}" for k in range(cells + 1)]
     edges, dropped = {}, {}
-    for tap in TAPS:
+    for tap in taps:
         rises, falls, dropped[tap] = clean_edges(time, waves[tap], level, 0.2 * period)
         edges[tap] = (rises, falls)
-    cell_bits = {cell: [waves[f"{prefix}{k}"] for k in range(12)] for cell, prefix in CELL_BITS.items()}
+    cell_bits = {cell: [waves[f"{CELL_BITS[cell]}{k}"] for k in range(12)] for cell in range(1, cells + 1)}
 
     results = {}
     for window in windows:
@@ -113,7 +118,7 @@ def cell_delays(time, waves, windows, first_edge, period, vdd):
         entry = {}
 
         # Pair each edge with the first like edge after it one tap on, since every delay is under a period.
-        for cell, target in ((1, "tap1"), (2, "tap2")):
+        for cell, target in zip(range(1, cells + 1), taps[1:]):
             rise_out = after(edges[target][0], rise_source)
             fall_out = after(edges[target][1], fall_source)
             rise, fall = rise_out - rise_source, fall_out - fall_source
@@ -234,3 +239,147 @@ def coarse_figures(results):
         "spare_high_steps": (longest - HIGH_TARGET) / largest,
         "fine_cover_steps": min(spans) / largest,
     }
+
+
+RESOLVED_COARSE = (0, 1, 2, 4, 8, 15, 16, 30, 31)
+FINE_STEPS = (16, 64, 112)
+SPANNED_COARSE = (0, 31)
+
+
+def selected_segments(code):
+    return bin(int(code)).count("1")
+
+
+def _coarse_rows(codes, delays, columns, name):
+    codes = [int(c) for c in codes]
+    if len(set(codes)) != len(codes) or any(not 0 <= c < 32 for c in codes):
+        raise MeasureError(f"{name}: coarse codes {codes} must be distinct and 0 to 31")
+    delays = _vector(delays, "coarse delays", size=1)
+    if delays.size != len(codes):
+        raise MeasureError(f"{name}: {delays.size} delays for {len(codes)} codes")
+    design = np.array([columns(c) for c in codes], dtype=float)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasureError(f"{name}: coarse codes {codes} do not fix every term")
+    return codes, delays, design
+
+
+def segment_fit(codes, delays):
+    """Least-squares fit of coarse delays at any codes to d0 + u c + o s(c), s(c) the selected segments.
+
+    s(c) is the popcount of c, the same as residue_fit's sum of 1 - t(k) over the codes below c.
+    """
+    codes, delays, design = _coarse_rows(codes, delays, lambda c: (1, c, selected_segments(c)), "segment fit")
+    (d0, u, o), *_ = np.linalg.lstsq(design, delays, rcond=None)
+    residue = delays - design @ np.array([d0, u, o])
+    return {"d0": float(d0), "u": float(u), "o": float(o), "rms": float(np.sqrt(np.mean(residue ** 2)))}
+
+
+def segment_terms(codes, delays):
+    """d0 and the delay that each segment adds when selected, fitted to coarse delays at any codes.
+
+    Returns the terms, the delay they give at every coarse code and, at each measured code, the
+    fitted less the measured delay.
+    """
+    def columns(c):
+        return [1] + [(c >> k) & 1 for k in range(5)]
+
+    codes, delays, design = _coarse_rows(codes, delays, columns, "segment terms")
+    terms, *_ = np.linalg.lstsq(design, delays, rcond=None)
+    fitted = [float(np.dot(columns(c), terms)) for c in range(32)]
+    miss = {c: fitted[c] - float(value) for c, value in zip(codes, delays)}
+    return {"d0": float(terms[0]), "segments": [float(value) for value in terms[1:]], "fitted": fitted, "miss": miss}
+
+
+def _pair(entry, code):
+    if not isinstance(entry, dict) or 1 not in entry:
+        raise MeasureError(f"code {code}: no delay of cell 1")
+    pair = _vector(entry[1], f"delays of {code}", size=2)
+    if pair.size != 2 or not np.all(pair > 0):
+        raise MeasureError(f"code {code}: cell 1 delays {list(pair)} are not a positive rise and fall")
+    return float(pair[0]), float(pair[1])
+
+
+def resolved_figures(results, repeat):
+    """Rise minus fall and segment residue of the resolving deck's one cell.
+
+    results maps each code to {1: (rise, fall)}. repeat maps the deck's first code, measured again
+    at its end, to the same. Coarse codes not measured at fine 0 are given by segment_terms.
+    """
+    delay = {tuple(code): _pair(entry, code) for code, entry in results.items()}
+    measured = sorted(c for c in range(32) if (c, 0) in delay)
+    missing = [f"({c}, 0)" for c in RESOLVED_COARSE if c not in measured]
+    missing += [f"({c}, {f})" for c in SPANNED_COARSE for f in FINE_STEPS if (c, f) not in delay]
+    if missing:
+        raise MeasureError(f"the resolving deck has no delay at {', '.join(missing)}")
+    if len(repeat) != 1:
+        raise MeasureError(f"{len(repeat)} repeated codes, expected 1")
+    (code, entry), = repeat.items()
+    code = tuple(code)
+    if code not in delay:
+        raise MeasureError(f"the repeated code {code} was not measured first")
+    again = _pair(entry, code)
+
+    terms = [segment_terms(measured, [delay[(c, 0)][edge] for c in measured]) for edge in (0, 1)]
+    fits = [segment_fit(measured, [delay[(c, 0)][edge] for c in measured]) for edge in (0, 1)]
+    coarse = []
+    for c in range(32):
+        rise, fall = delay[(c, 0)] if c in measured else (terms[0]["fitted"][c], terms[1]["fitted"][c])
+        coarse.append({"coarse": c, "measured": c in measured, "rise": rise, "fall": fall,
+                       "rise_minus_fall": rise - fall})
+    fine = []
+    for c in SPANNED_COARSE:
+        for f in FINE_STEPS:
+            rise, fall = (delay[(c, f)][edge] - delay[(c, 0)][edge] for edge in (0, 1))
+            fine.append({"coarse": c, "fine": f, "rise": rise, "fall": fall, "rise_minus_fall": rise - fall})
+    return {
+        "measured": measured,
+        "coarse": coarse,
+        "fine": fine,
+        "fits": fits,
+        "terms": terms,
+        "fit_miss": max(abs(value) for term in terms for value in term["miss"].values()),
+        "repeat_code": code,
+        "repeat": (again[0] - delay[code][0], again[1] - delay[code][1]),
+    }
+
+
+def missing_edges(time, wave, level, start, stop, period):
+    """Moments where a rising edge of one tap was due between start and stop and none came.
+
+    One edge is due every period. Pulses under 0.2 periods are dropped first (clean_edges), so a
+    runt left by a swallowed pulse counts as missing. A gap of n periods between two edges misses
+    n - 1, and from start to the first edge or from the last edge to stop, more than 1.5 periods
+    miss one and each further period another.
+    """
+    period = _number(period, "period", positive=True)
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    if not stop - start > 2 * period:
+        raise MeasureError(f"{start:.4e} to {stop:.4e} s is too short to count edges in")
+    rises, _, _ = clean_edges(time, wave, level, 0.2 * period)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size == 0:
+        raise MeasureError(f"no rising edge from {start:.4e} to {stop:.4e} s")
+    due = [rises[0] - k * period for k in range(int(np.floor((rises[0] - start) / period - 0.5)), 0, -1)]
+    for first, second in zip(rises, rises[1:]):
+        count = int(round((second - first) / period)) - 1
+        due += [first + (second - first) * k / (count + 1) for k in range(1, count + 1)]
+    due += [rises[-1] + k * period for k in range(1, int(np.floor((stop - rises[-1]) / period - 0.5)) + 1)]
+    return due
+
+
+def swallowed_edges(time, taps, level, start, stop, period, first_edge):
+    """Missing rising edges on every tap, as rows of (tap, due moment, reference period).
+
+    Reference period k runs from first_edge + k periods to the next input edge.
+    """
+    if not taps:
+        raise MeasureError("no tap waves")
+    time = _increasing(time, "time", size=2)
+    rows = []
+    for tap, wave in enumerate(taps.values()):
+        wave = _vector(wave, f"tap {tap}", size=2)
+        if wave.shape != time.shape:
+            raise MeasureError(f"tap {tap} has {wave.size} points, time has {time.size}")
+        for moment in missing_edges(time, wave, level, start, stop, period):
+            rows.append((tap, float(moment), int(np.floor((moment - first_edge) / period))))
+    return sorted(rows, key=lambda row: row[1])

@@ -1,0 +1,288 @@
+"""Cell bench resolving deck and missing edge tests"""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.cell import (RESOLVED_COARSE, cell_delays, missing_edges, resolved_figures, segment_fit, segment_terms,
+                        swallowed_edges)
+from model.measure import MeasureError, residue_fit
+from test_cell import FIRST, PERIOD, PS, STEP, VDD, level_bits, square
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+# Load the bench under its own name, apart from model.cell
+_SPEC = importlib.util.spec_from_file_location("cell_bench_resolution", ROOT / "benches" / "cell.py")
+bench = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(bench)
+
+pytestmark = pytest.mark.filterwarnings("error")
+
+SEGMENTS = (7.0, 14.5, 28.0, 57.0, 113.0)
+# 7 ps a unit and 0.3 ps of residue a selected segment
+EVEN_SEGMENTS = tuple(7.0 * 2 ** k + 0.3 for k in range(5))
+
+
+def additive(d0, segments, code):
+    return d0 + sum(value for k, value in enumerate(segments) if (code >> k) & 1)
+
+
+def one_cell_waves(rise, fall, cycles=5, code=(3, 5)):
+    """tap0, tap1 and steady qa bits for one cell with known rise and fall delays."""
+    time = np.arange(0, FIRST + (cycles + 1) * PERIOD, STEP)
+    rises = FIRST + np.arange(cycles) * PERIOD
+    falls = rises + PERIOD / 2
+    waves = {"tap0": square(time, rises, falls), "tap1": square(time, rises + rise, falls + fall)}
+    for k, bit in enumerate(level_bits(time[:1], lambda moment: code)):
+        waves[f"qa{k}"] = np.full_like(time, bit[0])
+    return time, waves
+
+
+def resolving_results(rise_of, fall_of, codes=None):
+    """Delays of one cell at the resolving deck's codes from functions of the code."""
+    codes = codes or [(c, 0) for c in RESOLVED_COARSE] + [(c, f) for c in (0, 31) for f in (16, 64, 112)]
+    return {code: {1: (rise_of(code), fall_of(code))} for code in codes}
+
+
+# one cell
+
+@pytest.mark.parametrize("rise, fall", [(60 * PS, 63 * PS), (63 * PS, 60 * PS)])
+def test_one_cell_delays_keep_the_edges_apart(rise, fall):
+    print("measuring one cell with unequal rise and fall delays")
+    time, waves = one_cell_waves(rise, fall)
+    results, dropped = cell_delays(time, waves, [{"code": (3, 5), "measured": 2}], FIRST, PERIOD, VDD, cells=1)
+    assert results[(3, 5)][1][0] / PS == pytest.approx(rise / PS, abs=0.01)
+    assert results[(3, 5)][1][1] / PS == pytest.approx(fall / PS, abs=0.01)
+    assert 2 not in results[(3, 5)]
+
+
+def test_one_cell_needs_its_bits():
+    time, waves = one_cell_waves(60 * PS, 63 * PS)
+    del waves["qa4"]
+    with pytest.raises(MeasureError, match="no waveform qa4"):
+        cell_delays(time, waves, [{"code": (3, 5), "measured": 2}], FIRST, PERIOD, VDD, cells=1)
+    with pytest.raises(MeasureError, match="1 or 2"):
+        cell_delays(time, waves, [{"code": (3, 5), "measured": 2}], FIRST, PERIOD, VDD, cells=3)
+
+
+# segment fits
+
+def test_segment_fit_of_every_code_matches_the_residue_fit():
+    print("fitting 32 coarse codes both ways")
+    delays = [(60 + 7.0 * c + 0.4 * bin(c).count("1") + 0.05 * np.sin(c)) * PS for c in range(32)]
+    ours, theirs = segment_fit(range(32), delays), residue_fit(delays)
+    for name in ("d0", "u", "o", "rms"):
+        assert ours[name] / PS == pytest.approx(theirs[name] / PS, abs=1e-6)
+
+
+@pytest.mark.parametrize("o", [0.6, -0.6])
+def test_segment_fit_finds_a_known_residue_at_the_measured_codes(o):
+    delays = [(60 + 7.0 * c + o * bin(c).count("1")) * PS for c in RESOLVED_COARSE]
+    fit = segment_fit(RESOLVED_COARSE, delays)
+    assert fit["u"] / PS == pytest.approx(7.0, abs=1e-6)
+    assert fit["o"] / PS == pytest.approx(o, abs=1e-6)
+    assert fit["rms"] / PS == pytest.approx(0, abs=1e-6)
+
+
+def test_segment_terms_give_the_unmeasured_codes():
+    print("fitting segment terms at nine codes and reading the other 23")
+    delays = [additive(60, SEGMENTS, c) * PS for c in RESOLVED_COARSE]
+    terms = segment_terms(RESOLVED_COARSE, delays)
+    assert [value / PS for value in terms["segments"]] == pytest.approx(list(SEGMENTS), abs=1e-6)
+    assert [value / PS for value in terms["fitted"]] == pytest.approx([additive(60, SEGMENTS, c) for c in range(32)],
+                                                                      abs=1e-6)
+    assert max(abs(value) for value in terms["miss"].values()) / PS == pytest.approx(0, abs=1e-6)
+
+
+def test_segment_terms_show_a_code_that_is_not_additive():
+    delays = [(additive(60, SEGMENTS, c) + (1.2 if c == 15 else 0)) * PS for c in RESOLVED_COARSE]
+    miss = segment_terms(RESOLVED_COARSE, delays)["miss"]
+    assert abs(miss[15]) / PS > 0.5
+    assert max(miss, key=lambda c: abs(miss[c])) == 15
+
+
+@pytest.mark.parametrize("codes, message", [((0, 1, 2, 3, 4, 16, 17), "do not fix"), ((0, 1, 1, 2), "distinct"),
+                                            ((0, 1, 2, 40), "0 to 31")])
+def test_segment_terms_refuse_codes_that_fix_nothing(codes, message):
+    with pytest.raises(MeasureError, match=message):
+        segment_terms(codes, [60 * PS] * len(codes))
+
+
+def test_segment_terms_refuse_garbled_delays():
+    with pytest.raises(MeasureError, match="not finite|NaN"):
+        segment_terms(RESOLVED_COARSE, [60 * PS] * 8 + [float("nan")])
+    with pytest.raises(MeasureError, match="delays for"):
+        segment_terms(RESOLVED_COARSE, [60 * PS] * 8)
+
+
+# resolved figures
+
+def rise_of(code):
+    return (additive(60, EVEN_SEGMENTS, code[0]) + 0.25 * code[1]) * PS
+
+
+def fall_of(code):
+    # 0.4 ps a selected segment less than the rise, and fine increments 10 % smaller
+    return (additive(60, EVEN_SEGMENTS, code[0]) - 0.4 * bin(code[0]).count("1") + 0.225 * code[1]) * PS
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_resolved_figures_rise_minus_fall_and_its_sign(swap):
+    print("resolving a cell whose rise is known to lead its fall")
+    rise, fall = (fall_of, rise_of) if swap else (rise_of, fall_of)
+    sign = -1 if swap else 1
+    results = resolving_results(rise, fall)
+    repeat = {(0, 0): {1: (rise((0, 0)) + 0.02 * PS, fall((0, 0)) - 0.03 * PS)}}
+    resolved = resolved_figures(results, repeat)
+    assert resolved["measured"] == list(RESOLVED_COARSE)
+    for row in resolved["coarse"]:
+        assert row["measured"] == (row["coarse"] in RESOLVED_COARSE)
+        assert row["rise_minus_fall"] / PS == pytest.approx(sign * 0.4 * bin(row["coarse"]).count("1"), abs=1e-6)
+    for row in resolved["fine"]:
+        assert row["rise_minus_fall"] / PS == pytest.approx(sign * 0.025 * row["fine"], abs=1e-6)
+    assert resolved["fits"][1 if swap else 0]["o"] / PS == pytest.approx(0.3, abs=1e-6)
+    assert resolved["fits"][0 if swap else 1]["o"] / PS == pytest.approx(-0.1, abs=1e-6)
+    assert resolved["fits"][0]["u"] / PS == pytest.approx(7.0, abs=1e-6)
+    assert resolved["repeat_code"] == (0, 0)
+    assert [value / PS for value in resolved["repeat"]] == pytest.approx([0.02, -0.03], abs=1e-6)
+    assert resolved["fit_miss"] / PS == pytest.approx(0, abs=1e-6)
+
+
+def test_resolved_figures_take_a_measured_code_over_the_fit():
+    codes = [(c, 0) for c in range(32)] + [(c, f) for c in (0, 31) for f in (16, 64, 112)]
+    results = resolving_results(rise_of, fall_of, codes)
+    results[(7, 0)] = {1: (rise_of((7, 0)) + 2 * PS, fall_of((7, 0)))}
+    resolved = resolved_figures(results, {(0, 0): results[(0, 0)]})
+    row = resolved["coarse"][7]
+    assert row["measured"] and row["rise_minus_fall"] / PS == pytest.approx(2 + 1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("code", [(15, 0), (31, 64), (0, 112)])
+def test_resolved_figures_fail_on_a_missing_code(code):
+    results = resolving_results(rise_of, fall_of)
+    del results[code]
+    with pytest.raises(MeasureError, match="no delay at"):
+        resolved_figures(results, {(0, 0): results[(0, 0)]})
+
+
+@pytest.mark.parametrize("entry, message", [({2: (60 * PS, 61 * PS)}, "no delay of cell 1"),
+                                            ({1: (60 * PS,)}, "2 points"),
+                                            ({1: (60 * PS, -1 * PS)}, "positive rise and fall"),
+                                            ({1: ("x", 60 * PS)}, "not numbers")])
+def test_resolved_figures_fail_on_a_garbled_delay(entry, message):
+    results = resolving_results(rise_of, fall_of)
+    results[(8, 0)] = entry
+    with pytest.raises(MeasureError, match=message):
+        resolved_figures(results, {(0, 0): results[(0, 0)]})
+
+
+def test_resolved_figures_need_one_repeated_code():
+    results = resolving_results(rise_of, fall_of)
+    with pytest.raises(MeasureError, match="0 repeated"):
+        resolved_figures(results, {})
+    with pytest.raises(MeasureError, match="not measured first"):
+        resolved_figures(results, {(5, 0): {1: (60 * PS, 60 * PS)}})
+
+
+# missing edges
+
+END = FIRST + 12 * PERIOD
+
+
+def train(removed=(), runt=None, cycles=12):
+    """A tap that rises every period from FIRST + 40 ps, less the removed periods, with an optional runt."""
+    time = np.arange(0, FIRST + (cycles + 1) * PERIOD, STEP)
+    rises = [FIRST + 40 * PS + k * PERIOD for k in range(cycles) if k not in removed]
+    falls = [moment + PERIOD / 2 for moment in rises]
+    if runt is not None:
+        rises.append(FIRST + 40 * PS + runt * PERIOD)
+        falls.append(FIRST + 40 * PS + runt * PERIOD + 30 * PS)
+    return time, square(time, rises, falls)
+
+
+def test_a_full_train_misses_nothing():
+    time, wave = train()
+    assert missing_edges(time, wave, VDD / 2, FIRST + 1.5 * PERIOD, END, PERIOD) == []
+
+
+@pytest.mark.parametrize("removed", [(5,), (5, 6), (2,), (11,)])
+def test_missing_edges_where_they_were_due(removed):
+    print(f"counting a train with periods {removed} removed")
+    time, wave = train(removed)
+    due = missing_edges(time, wave, VDD / 2, FIRST + 1.5 * PERIOD, END, PERIOD)
+    assert [moment / PS for moment in due] == pytest.approx([(FIRST + 40 * PS + k * PERIOD) / PS for k in removed],
+                                                            abs=0.5)
+
+
+def test_a_runt_left_in_place_of_an_edge_counts_as_missing():
+    time, wave = train((5,), runt=5)
+    due = missing_edges(time, wave, VDD / 2, FIRST + 1.5 * PERIOD, END, PERIOD)
+    assert [moment / PS for moment in due] == pytest.approx([(FIRST + 40 * PS + 5 * PERIOD) / PS], abs=0.5)
+
+
+def test_missing_edges_fail_without_edges_or_on_garbled_input():
+    time, wave = train()
+    with pytest.raises(MeasureError, match="no rising edge"):
+        missing_edges(time, np.zeros_like(time), VDD / 2, FIRST, time[-1], PERIOD)
+    with pytest.raises(MeasureError, match="too short"):
+        missing_edges(time, wave, VDD / 2, FIRST, FIRST + PERIOD, PERIOD)
+    garbled = wave.copy()
+    garbled[40] = np.nan
+    with pytest.raises(MeasureError, match="NaN|not finite"):
+        missing_edges(time, garbled, VDD / 2, FIRST, time[-1], PERIOD)
+
+
+def test_swallowed_edges_name_the_tap_and_period():
+    time, full = train()
+    _, gap = train((7,))
+    rows = swallowed_edges(time, {"tap0": full, "tap1": full, "tap2": gap}, VDD / 2, FIRST + 1.5 * PERIOD, END,
+                           PERIOD, FIRST)
+    assert [(tap, index) for tap, _, index in rows] == [(2, 7)]
+    with pytest.raises(MeasureError, match="no tap waves"):
+        swallowed_edges(time, {}, VDD / 2, FIRST, time[-1], PERIOD, FIRST)
+    with pytest.raises(MeasureError, match="tap 1 has"):
+        swallowed_edges(time, {"tap0": full, "tap1": full[:-2]}, VDD / 2, FIRST, time[-1], PERIOD, FIRST)
+
+
+# the bench's use of them
+
+def test_missing_edges_fail_the_bench_only_inside_the_window():
+    changes = [(0.0, (0, 0), (0, 0)), (1e-9, (14, 0), (15, 0)), (2e-9, (15, 0), (16, 0))]
+    parts = [{"name": "cell_part1", "run": {"changes": changes, "warm_end": 0.0}, "short": [], "select": 65 * PS,
+              "missing": [(1, 1.5e-9, 2), (2, 2.5e-9, 4)]}]
+    results = {(c, 0): {1: ((60 + 8 * c) * PS,) * 2, 2: ((60 + 8 * c) * PS,) * 2} for c in range(32)}
+    report = bench.pulse_report(parts, results, PERIOD)
+    assert report["own"]["longest_coarse"] == 15
+    assert [(row[1], row[4], row[5], row[6]) for row in report["missing"]] == [
+        (1, (14, 0), (15, 0), True), (2, (15, 0), (16, 0), False)]
+
+
+def test_resolving_sequence_measures_the_named_codes_and_repeats_the_first():
+    codes = bench.resolving_sequence()
+    assert codes[0] == codes[-1] == (0, 0)
+    assert {c for c, f in codes if f == 0} == set(RESOLVED_COARSE)
+    assert {(c, f) for c, f in codes if f} == {(c, f) for c in (0, 31) for f in (16, 64, 112)}
+
+
+def test_a_long_code_holds_the_next_one_two_periods():
+    windows, _ = bench.schedule([(0, 0), (31, 0), (0, 0), (1, 0)], 0.5e-9)
+    assert [window["measured"] - window["first"] + 1 for window in windows] == [1, 2, 2, 1]
+
+
+def test_resolving_deck_is_one_loaded_cell_at_the_fine_step(tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt root a b vdd vss\n.ends\n.subckt pd ref clk hold late vdd vss\n.ends\n")
+    deck, run = bench.build_deck(bench.resolving_sequence(), "header.spice", netlist, 0.5e-9, 0.7, "waves.txt",
+                                 cells=1, max_step=bench.RESOLVING_STEP)
+    lines = deck.splitlines()
+    assert [line.split()[0] for line in lines if line.startswith("X") and line.endswith("dcell")] == ["X1"]
+    assert "Xin1 tap1 vddc vss cellin" in lines
+    assert {"Xpd1 tap1 tap0 vddc late1 vddc vss pd", "Xpd0 tap0 tap1 vddc late0 vddc vss pd"} <= set(lines)
+    assert {"Xroot0", "Xroot1", "Xdiv0", "Xdiv1", "Xlocal0"} <= {line.split()[0] for line in lines if line}
+    assert not any(line.startswith("Cw_end") for line in lines)
+    assert any(line.startswith(".tran") and "5.000e-13" in line for line in lines)
+    assert run["saved"] == ["tap0", "tap1"] + [f"qa{k}" for k in range(12)]

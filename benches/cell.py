@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from common import ACCOUNTING, BenchError, ngspice_together, time_points  # noqa: E402
-from model.cell import (RESOLVED_COARSE, SPANNED_COARSE, FINE_STEPS, TAPS, cell_delays, change_of,  # noqa: E402
+from model.cell import (FINE_STEPS, RESOLVED_COARSE, TAPS, cell_delays, change_of,  # noqa: E402
                         clock_to_select, coarse_figures, quiet_window, resolved_figures, short_pulses,
                         split_pulses, swallowed_edges)
 from model.measure import MeasureError, load_wrdata  # noqa: E402
@@ -119,13 +119,18 @@ def schedule(codes, period):
     """Input edges of every code window: the first one and the one measured.
 
     A code is held two periods when either it or the code before it is long, since the new code
-    loads at the falling output edge of the old one.
+    loads at the falling output edge of the old one. A long code followed by a short one is held
+    one period more after the measured one: the short code's first low pulse can be a runt, and
+    dropping it would take the measured fall with it.
     """
     windows, edge = [], WARMUP_PERIODS
     for index, code in enumerate(codes):
-        count = max(periods_of(code, period), periods_of(codes[index - 1], period) if index else 1)
+        own = periods_of(code, period)
+        count = max(own, periods_of(codes[index - 1], period) if index else 1)
         windows.append({"code": code, "first": edge, "measured": edge + count - 1})
         edge += count
+        if index + 1 < len(codes) and own > periods_of(codes[index + 1], period):
+            edge += 1
     return windows, edge
 
 
@@ -279,6 +284,9 @@ def resolution_lines(resolve, resolved):
              f"Resolution: code {code_text(code)} measured first and again last, last less first "
              f"{rise_again:.3f} ps rise, {fall_again:.3f} ps fall",
              "Rise minus fall is a design target of 0.3 ps a cell at every code, logged and not judged.",
+             f"Pulses under 0.2 periods dropped before pairing: "
+             + (", ".join(f"tap {tap} at {row[0] * ps:.1f} ps, {row[1] * ps:.1f} ps"
+                          for tap, name in enumerate(("tap0", "tap1")) for row in resolve["dropped"][name]) or "none"),
              "",
              "Segment terms, each edge apart: d(c) = d0 + the delay of each selected segment",
              "edge  d0_ps  seg1_ps  seg2_ps  seg4_ps  seg8_ps  seg16_ps"]

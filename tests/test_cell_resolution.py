@@ -269,8 +269,12 @@ def test_resolving_sequence_measures_the_named_codes_and_repeats_the_first():
 
 
 def test_a_long_code_holds_the_next_one_two_periods():
-    windows, _ = bench.schedule([(0, 0), (31, 0), (0, 0), (1, 0)], 0.5e-9)
+    print("scheduling a jump up to coarse 31 and back down")
+    windows, edges = bench.schedule([(0, 0), (31, 0), (0, 0), (1, 0)], 0.5e-9)
     assert [window["measured"] - window["first"] + 1 for window in windows] == [1, 2, 2, 1]
+    # the jump down leaves one unmeasured period after the long code's measured one
+    assert [window["first"] for window in windows] == [3, 4, 7, 9]
+    assert edges == 10
 
 
 def test_resolving_deck_is_one_loaded_cell_at_the_fine_step(tmp_path):

@@ -78,3 +78,13 @@ def test_merge_takes_each_shared_code_from_the_later_part():
 def test_merge_fails_unless_one_code_is_shared(second):
     with pytest.raises(MeasureError, match="share"):
         bench.merge_results({(0, 0): {}, (1, 0): {}}, second)
+
+
+@pytest.mark.parametrize("fclk", [2.0e9, 2.5e9])
+def test_range_sweep_holds_each_code_its_own_periods(fclk):
+    # the range sweep's codes grow in delay, so the code before never lengthens a window
+    period = 1 / fclk
+    for part in bench.split_codes(bench.code_sequence(), period):
+        windows, _ = bench.schedule(part, period)
+        assert [window["measured"] - window["first"] + 1 for window in windows] == [
+            bench.periods_of(code, period) for code in part]

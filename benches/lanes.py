@@ -2,15 +2,18 @@
 """Lane-end spacing and duty bench under mismatch"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from math import ceil
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ACCOUNTING, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
+from common import (ROOT, ACCOUNTING, BenchError, environment, includes, ngspice, ngspice_together,  # noqa: E402
+                    progress, run_bench)
 from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, bits  # noqa: E402
 
-from model import lanes, measure  # noqa: E402
+from model import detector, lanes, measure  # noqa: E402
 
 SEEDS = range(1, 9)
 SOURCE_VPP = 0.2
@@ -34,6 +37,12 @@ DIVIDER_START = {"o0": 1, "o1": 1, "o2": 1, "o3": 1}
 STROBE_CHECK = [(0.75, 0), (1.5, 1), (1.9, 1), (2.6, 0), (3.5, 1), (3.9, 1), (4.6, 0), (5.0, 0), (5.5, 0)]
 CODE_SWITCH_PERIODS = 2.5
 CYCLE_STARTS = (1.75, 3.75)
+
+# Side runs: the offset read-back stops after one step, and the receiver runs about six of its
+# bias loop's time constants (about 2 ns) under the clock before its state is taken.
+READBACK_STOP = 2e-12
+RECEIVER_SETTLE = 12e-9
+RECEIVER_PERIOD_LIMIT = 0.01e-12
 
 
 def source(period):
@@ -117,9 +126,24 @@ def header_without_seed(corner):
     return path
 
 
+def receiver_start(bias):
+    """Initial conditions of the receiver: its input and amplifier, or every node of a settled state.
+
+    A settled state (from receiver_state) holds the pad and every receiver net at the phase of
+    time zero, so the coupling capacitor and the fine stage start where the clock keeps them.
+    """
+    if "nodes" not in bias:
+        return f".ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}"
+    nodes = [f"v({'pad' if net == 'pad' else 'xcore.xrx.' + net})={value:.6f}" for net, value in bias["nodes"].items()]
+    return "\n".join(".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
+
+
 def lanes_deck(corner, header, bias, period, first, second, seed, data_file,
-               stop=None, step=None, ripple=None, nets=None):
-    """Receiver, line, detectors, divider, spine and lane flops, first code held, second loaded once."""
+               stop=None, step=None, ripple=None, nets=None, readback=None):
+    """Receiver, line, detectors, divider, spine and lane flops, first code held, second loaded once.
+
+    readback names devices whose delvtrand the log prints after the run.
+    """
     stop = stop or STOP_PERIODS * period
     step = step or min(MAX_STEP, period / 200)
     line_supply = f"sin({{vdd}} {ripple[0]:.4g} {ripple[1]:.6g} 0 0 {ripple[2]:.4f})" if ripple else "{vdd}"
@@ -130,6 +154,7 @@ def lanes_deck(corner, header, bias, period, first, second, seed, data_file,
     body = "\n".join(line for line in levels if corner["header"] not in line)
     mismatch = "alterparam mismatch=1\nreset\n" if seed else ""
     nets = nets or ["src", *TAPS, *LANES, "xcore.load", *CODE_NETS]
+    printed = "".join(f"print @n.{name}[delvtrand]\n" for name in readback or [])
     return f"""* Outquad lanes, corner {corner['name']}, seed {seed or 'none'}
 .include {header}
 .option seed={seed or 1}
@@ -159,7 +184,7 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vddc 0 spine
 {zero_code(corner["vdd"])}
 
 * receiver at its own bias, so the coupling capacitor starts charged
-.ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}
+{receiver_start(bias)}
 
 * keep only the written nets, which saves CPU and changes no value
 .save {' '.join(f'v({net})' for net in nets)}
@@ -170,27 +195,35 @@ set wr_singlescale
 set wr_vecnames
 {mismatch}run
 {ACCOUNTING}
-wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
+{printed}wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
 .endc
 .end
 """
 
 
-def run_codes(corner, header, bias, period, first, second, seed, name):
-    """One transient: its waveforms, CPU time and the two cycles' anchors."""
+def write_codes(corner, header, bias, period, first, second, seed, name, readback=None):
+    """One transient's deck; returns its path, its log's path and its stop time."""
     folder = corner["dir"]
     deck = folder / f"{name}.sp"
-    deck.write_text(lanes_deck(corner, header, bias, period, first, second, seed, f"{name}.txt"))
-    text, cpu = ngspice(deck, folder / f"{name}.log")
+    stop = STOP_PERIODS * period
+    deck.write_text(lanes_deck(corner, header, bias, period, first, second, seed, f"{name}.txt", stop=stop,
+                               readback=readback))
+    return deck, folder / f"{name}.log", stop
+
+
+def read_codes(corner, period, first, second, name, text, settled, full=True):
+    """Figures of both codes from one finished transient."""
     if "ic on non-existent node" in text.lower():
         raise BenchError(f"{name}: an initial condition names a node that does not exist; see {name}.log")
+    folder = corner["dir"]
     names = ["v(src)", *(f"v({net})" for net in TAPS + LANES), "v(xcore.load)", *(f"v({net})" for net in CODE_NETS)]
     time, waves = measure.load_wrdata(folder / f"{name}.txt", names)
     keep = np.concatenate(([True], np.diff(time) > 0))
     time = time[keep]
     waves = {net[2:-1]: wave[keep] for net, wave in waves.items()}
     check_strobe(time, waves["xcore.load"], period, corner["vdd"], name)
-    return time, waves, cpu
+    return tuple(cycle_figures(time, waves, period, corner["vdd"], start * period, code, full, settled)
+                 for start, code in zip(CYCLE_STARTS, (first, second)))
 
 
 def check_strobe(time, load, period, vdd, name):
@@ -218,15 +251,19 @@ def check_codes(time, waves, rises, falls, start, code, period, vdd):
                              f"{start * 1e12:.0f} ps enters it, expected {wanted} (coarse {code[0]}, fine {code[1]})")
 
 
-def cycle_figures(time, waves, period, vdd, anchor, code, full=True):
-    """Line error, 16 spacing errors, 16 duties and the tap slews of the cycle from anchor."""
+def cycle_figures(time, waves, period, vdd, anchor, code, full=True, settled=False):
+    """Line error, 16 spacing errors, 16 duties, the tap slews and tap 0's period error of the cycle from anchor.
+
+    settled says the receiver started from its state under the clock, so tap 0's period is checked.
+    """
     rises = {net: measure.crossings(time, waves[net], vdd / 2, "rise") for net in TAPS + LANES}
     start = lanes.first_after(rises["tap0"], anchor, "tap 0 rises", anchor + period / 2)
     tap_falls = {net: measure.crossings(time, waves[net], vdd / 2, "fall") for net in TAPS}
     check_codes(time, waves, rises, tap_falls, start, code, period, vdd)
     error = lanes.line_error([rises[tap] for tap in TAPS], start, period)
+    cycle = lanes.cycle_period(rises["tap0"], start, period) if settled else None
     if not full:
-        return error, None, None, None
+        return error, None, None, None, cycle
     lane_rises, duty = [], []
     for lane in range(4):
         nets = [f"l{lane}_{phase}" for phase in lanes.PHASES]
@@ -240,15 +277,14 @@ def cycle_figures(time, waves, period, vdd, anchor, code, full=True):
         begin = start + index * period / 4 - period / 8
         slews.append(lanes.slew(time, waves[tap], vdd, "rise", begin, begin + period / 2))
         slews.append(lanes.slew(time, waves[tap], vdd, "fall", begin + period / 2, begin + period))
-    return error, spacing, np.array(duty), np.array(slews)
+    return error, spacing, np.array(duty), np.array(slews), cycle
 
 
 def two_codes(corner, header, bias, period, first, second, seed, name, full=True):
     """Figures of both codes from one transient."""
-    time, waves, cpu = run_codes(corner, header, bias, period, first, second, seed, name)
-    vdd = corner["vdd"]
-    return tuple(cycle_figures(time, waves, period, vdd, start * period, code, full)
-                 for start, code in zip(CYCLE_STARTS, (first, second))) + (cpu,)
+    deck, log, stop = write_codes(corner, header, bias, period, first, second, seed, name)
+    text, cpu = ngspice(deck, log, stop=stop)
+    return read_codes(corner, period, first, second, name, text, "nodes" in bias, full) + (cpu,)
 
 
 def coarse_point(corner, header, bias, period, log):
@@ -279,36 +315,209 @@ def lock_point(corner, header, bias, period, log):
     return coarse, fine, cpu_coarse + cpu_fine
 
 
-def at_lock(corner, header, bias, period, low, high, seed, log, rows):
-    """Spacing errors, duties and tap slews of one seed at its own lock point."""
-    name = f"seed{seed}" if seed else "nominal"
-    label = f"seed {seed}" if seed else "no mismatch"
-    first, second, cpu = two_codes(corner, header, bias, period, low, high, seed, name)
+# side runs
 
-    # Bracket a lock point outside the two codes once more, around the point its own two codes give
-    if first[0] * second[0] > 0:
-        fine, _ = lanes.lock_fine(low[1], first[0], high[1], second[0])
-        if not BRACKET_LSB <= fine <= 127 - BRACKET_LSB:
-            raise BenchError(f"{label}: lock at fine {fine:.1f} leaves no room for a bracket")
-        log.append(f"{label}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, {second[0] * 1e12:+.2f} ps "
-                   f"at fine {high[1]}, outside the bracket; run again around fine {fine:.2f}")
-        progress(log[-1])
-        low, high = (low[0], int(np.floor(fine)) - BRACKET_LSB), (high[0], int(np.ceil(fine)) + BRACKET_LSB)
-        first, second, again = two_codes(corner, header, bias, period, low, high, seed, f"{name}_again")
-        cpu += again
-    weight = lanes.bracket_weight(first[0], second[0])
+def readback_devices(corner):
+    """Full names of the real detector's and the receiver's transistors, and the receiver's own nets."""
+    text = Path(corner["netlist"]).read_text(errors="replace")
+    text += "\n".join((ROOT / "spice" / f"{level}.sp").read_text() for level in LEVELS + ["spine"])
+    blocks = lanes.subcircuits(text)
+    found = {}
+    for block, instance in (("pd", "xcore.xpd0"), ("rx", "xcore.xrx")):
+        flat, _ = lanes.flatten(blocks, block)
+        if not flat["devices"]:
+            raise BenchError(f"subcircuit {block} holds no transistor")
+        found[block] = {"instance": instance, "devices": flat["devices"], "nets": flat["nets"]}
+    return found
+
+
+def read_back(corner, header, bias, period, devices, log):
+    """Each seed's offsets of the real detector and the receiver, read from a one-step run of its deck."""
+    names = [f"{block['instance']}.{device}" for block in devices.values() for device in block["devices"]]
+    jobs = []
+    for seed in SEEDS:
+        deck = corner["dir"] / f"readback{seed}.sp"
+        deck.write_text(lanes_deck(corner, header, bias, period, COARSE_PROBE[0], COARSE_PROBE[0], seed,
+                                   f"readback{seed}.txt", stop=READBACK_STOP, step=READBACK_STOP / 2,
+                                   readback=names))
+        jobs.append((deck, corner["dir"] / f"readback{seed}.log", READBACK_STOP))
+    offsets, cpu = {}, 0.0
+    for seed, (text, seconds) in zip(SEEDS, ngspice_together(jobs)):
+        offsets[seed] = lanes.read_offsets(text, names)
+        cpu += seconds
+        values = np.array(list(offsets[seed].values())) * 1e3
+        log.append(f"seed {seed}: {values.size} offsets read back, rms {np.sqrt(np.mean(values ** 2)):.2f} mV, "
+                   f"largest {values[np.argmax(np.abs(values))]:+.2f} mV")
+    return names, offsets, cpu
+
+
+def of_block(offsets, block):
+    """A seed's offsets of one block, by device name inside it."""
+    prefix = block["instance"] + "."
+    return {name[len(prefix):]: value for name, value in offsets.items() if name.startswith(prefix)}
+
+
+def receiver_deck(corner, bias, period, name, offsets, nets):
+    """The receiver alone under the clock, its output loaded as tap 0 is, from the bias without a clock.
+
+    The detector pins on tap 0 are stood in for by two detectors with their other pin held low.
+    """
+    import cell as cell_bench
+
+    cycles = ceil(RECEIVER_SETTLE / period)
+    stop = cycles * period
+    step = min(MAX_STEP, period / 200)
+    loads = cell_bench.tap_loads(0) + ["Xin0 tap0 vddc vss cellin",
+                                       "Xpd_ref tap0 vss vdda late_ref vdda vss pd",
+                                       "Xpd_clk vss tap0 vdda late_clk vdda vss pd"]
+    alters = "".join(f"alter @n.xrx.{device}[delvtrand]={value:.10e}\n" for device, value in offsets.items())
+    saved = " ".join(f"v({net})" for net in ["pad", "tap0", *(f"xrx.{net}" for net in nets)])
+    (corner["dir"] / f"{name}.sp").write_text(f"""* Outquad receiver under the clock, corner {corner['name']}
+{includes(corner, ["rx"])}
+Vvdda vdda 0 {{vdd}}
+Vvddc vddc 0 {{vdd}}
+Vss vss 0 0
+
+* forwarded clock through a 50 ohm source
+{source(period)}
+Rsrc src pad 50
+Xrx pad tap0 vdda vss rx
+
+* the loads of tap 0
+{chr(10).join(loads)}
+
+* start from the bias without a clock
+.ic v(xrx.in)={bias['in']:.4f} v(xrx.amp)={bias['amp']:.4f}
+.save {saved}
+.options method=trap
+.tran {step:.4e} {stop:.6e} {stop - 2.5 * period:.6e} {step:.4e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+{alters}run
+{ACCOUNTING}
+wrdata {name}.txt {saved}
+.endc
+.end
+""")
+    return corner["dir"] / f"{name}.sp", corner["dir"] / f"{name}.log", stop
+
+
+def receiver_settled(corner, period, name, nets):
+    """The receiver's state at the run's end, which is the phase of the lanes deck's time zero.
+
+    The last whole cycle of tap 0 must match the source period within RECEIVER_PERIOD_LIMIT.
+    """
+    vectors = ["pad", "tap0", *(f"xrx.{net}" for net in nets)]
+    time, waves = measure.load_wrdata(corner["dir"] / f"{name}.txt", [f"v({net})" for net in vectors])
+    rises = measure.crossings(time, waves["v(tap0)"], corner["vdd"] / 2, "rise")
+    if rises.size < 2:
+        raise BenchError(f"{name}: {rises.size} tap 0 rises in the saved window, expected 2")
+    cycle = lanes.cycle_period(rises, rises[0], period, RECEIVER_PERIOD_LIMIT)
+    state = {net: float(waves[f"v({vector})"][-1]) for net, vector in zip(["pad", *nets], vectors[:1] + vectors[2:])}
+    drift = waves["v(xrx.in)"][-1] - np.interp(time[-1] - 2 * period, time, waves["v(xrx.in)"])
+    return {"nodes": state, "in": state["in"], "amp": state["amp"], "cycle": cycle, "drift": float(drift)}
+
+
+def side_runs(corner, bias, period, devices, offsets, log):
+    """The nominal detector sweep, then each seed's receiver run and detector sweep side by side."""
+    cpu = 0.0
+    table, seconds = detector.run(corner, period, corner["dir"], log)
+    cpu += seconds
+    if table["offset_ps"] is None or table["polarity"] != 1:
+        raise BenchError("the detector without mismatch has no sound turn near zero skew")
+    centre, gain = table["offset_ps"] * 1e-12, table["slew_ps_per_ps"]
+
+    jobs, plans = [], {}
+    for seed in SEEDS:
+        jobs.append(receiver_deck(corner, bias, period, f"receiver{seed}", of_block(offsets[seed], devices["rx"]),
+                                  devices["rx"]["nets"]))
+        text, plans[seed] = detector.seed_deck(corner, period, f"detector_seed{seed}.txt", centre,
+                                               of_block(offsets[seed], devices["pd"]))
+        (corner["dir"] / f"detector_seed{seed}.sp").write_text(text)
+        jobs.append((corner["dir"] / f"detector_seed{seed}.sp", corner["dir"] / f"detector_seed{seed}.log",
+                     plans[seed]["stop"]))
+    results = ngspice_together(jobs)
+    cpu += sum(seconds for _, seconds in results)
+
+    states, turns = {}, {}
+    for seed in SEEDS:
+        states[seed] = receiver_settled(corner, period, f"receiver{seed}", devices["rx"]["nets"])
+        turns[seed], swept, rises = detector.seed_turn(corner["dir"] / f"detector_seed{seed}.txt", plans[seed],
+                                                       period, corner["vdd"], gain)
+        log.append(f"seed {seed}: detector turns at {turns[seed] * 1e12:+.3f} ps ({swept * 1e12:+.3f} ps as swept, "
+                   f"pin slews {rises[0] * 1e12:.2f}/{rises[1] * 1e12:.2f} ps), "
+                   f"offset {(turns[seed] - centre) * 1e12:+.3f} ps; receiver's last cycle "
+                   f"{states[seed]['cycle'] * 1e15:+.1f} fs off the source, input drift {states[seed]['drift'] * 1e6:+.1f} uV "
+                   f"over two periods")
+    return {"turn": centre, "gain": gain}, states, turns, cpu
+
+
+# lock placement
+
+def detector_target(turn, gain, slews):
+    """Line error where a detector turning at turn (seconds) turns with these tap slews."""
+    return detector.threshold({"offset_ps": turn * 1e12, "slew_ps_per_ps": gain}, slews[0], slews[8])
+
+
+def placement(first, second, turn, gain):
+    """The line error where the seed's detector turns, and the second code's weight there (None outside)."""
+    target = detector_target(turn, gain, lanes.interpolate(first[3], second[3], 0.5))
+    for _ in range(2):
+        try:
+            weight = lanes.bracket_weight(first[0], second[0], target)
+        except measure.MeasureError:
+            return target, None
+        target = detector_target(turn, gain, lanes.interpolate(first[3], second[3], weight))
+    try:
+        return target, lanes.bracket_weight(first[0], second[0], target)
+    except measure.MeasureError:
+        return target, None
+
+
+def seed_name(seed):
+    return (f"seed{seed}", f"seed {seed}") if seed else ("nominal", "no mismatch")
+
+
+def lanes_runs(corner, header, states, period, codes, names, offsets, suffix=""):
+    """The lanes transients of the given seeds side by side; their figures, CPU and tap 0 period errors."""
+    jobs = {}
+    for seed, (low, high) in codes.items():
+        name = seed_name(seed)[0] + suffix
+        jobs[seed] = write_codes(corner, header, states[seed], period, low, high, seed, name,
+                                 readback=names if seed else None)
+    results = ngspice_together(list(jobs.values()))
+    figures = {}
+    for (seed, (low, high)), (text, cpu) in zip(codes.items(), results):
+        name = seed_name(seed)[0] + suffix
+        if seed and lanes.read_offsets(text, names) != offsets[seed]:
+            raise BenchError(f"{name}: the offsets in its log differ from the ones read back before the side runs")
+        first, second = read_codes(corner, period, low, high, name, text, True)
+        figures[seed] = (first, second, cpu)
+    return figures
+
+
+def at_lock(seed, low, high, first, second, turn, gain, log, rows):
+    """Spacing errors, duties and tap slews of one seed at its own detector's turn."""
+    label = seed_name(seed)[1]
+    target, weight = placement(first, second, turn, gain)
+    if weight is None:
+        raise BenchError(f"{label}: line errors {first[0] * 1e12:+.2f} and {second[0] * 1e12:+.2f} ps at fine "
+                         f"{low[1]} and {high[1]} do not bracket its lock at {target * 1e12:+.3f} ps")
     spacing, duty, slews = (lanes.interpolate(first[index], second[index], weight) for index in (1, 2, 3))
     log.append(f"{label}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, {second[0] * 1e12:+.2f} ps "
-               f"at fine {high[1]}, lock at fine {low[1] + weight * (high[1] - low[1]):.2f}")
+               f"at fine {high[1]}; detector turns at {turn * 1e12:+.3f} ps, lock at line error "
+               f"{target * 1e12:+.3f} ps, fine {low[1] + weight * (high[1] - low[1]):.2f}")
+    log.append(f"  tap 0 period less the source's: {first[4] * 1e15:+.1f} fs and {second[4] * 1e15:+.1f} fs")
     log.append("  tap slews 20-80 % (rise/fall, ps): " + "  ".join(
         f"tap{tap} {slews[2 * tap] * 1e12:.2f}/{slews[2 * tap + 1] * 1e12:.2f}" for tap in range(5)))
     log.append(f"  tap 0 less tap 4 slew: rise {(slews[0] - slews[8]) * 1e12:+.2f} ps, "
                f"fall {(slews[1] - slews[9]) * 1e12:+.2f} ps")
     for index, net in enumerate(LANES):
         rows.append(f"{seed:4d}  {net:7s} {spacing[index] * 1e12:+8.3f} {duty[index]:8.3f}")
-    progress(f"{label}: worst spacing {lanes.worst_signed(spacing) * 1e12:+.3f} ps, "
-             f"worst duty {lanes.worst_signed(duty, 50.0):.3f} %, CPU {cpu:.0f} s")
-    return spacing, duty, cpu
+    progress(f"{label}: lock at {target * 1e12:+.3f} ps, worst spacing {lanes.worst_signed(spacing) * 1e12:+.3f} ps, "
+             f"worst duty {lanes.worst_signed(duty, 50.0):.3f} %")
+    return spacing, duty, target
 
 
 def spacing_summary(spacings):
@@ -327,40 +536,107 @@ def main():
     header = header_without_seed(corner)
     bias = receiver_bias(corner)
     log = [f"Lanes at {corner['name']}, {corner['fclk'] / 1e9:g} GHz (schematic, receiver, line, spine and lane flops)"]
+    side_cpu = 0.0
 
-    # Find the lock point without mismatch
-    coarse, fine, cpu = lock_point(corner, header, bias, period, log)
+    # Read back every seed's offsets, beside the receiver's settled state without mismatch
+    devices = readback_devices(corner)
+    nominal_job = receiver_deck(corner, bias, period, "receiver0", {}, devices["rx"]["nets"])
+    (_, cpu), = ngspice_together([nominal_job])
+    side_cpu += cpu
+    states = {0: receiver_settled(corner, period, "receiver0", devices["rx"]["nets"])}
+    names, offsets, cpu = read_back(corner, header, bias, period, devices, log)
+    side_cpu += cpu
+
+    # Find the lock point without mismatch while the side runs go
+    probe_log, side_log = [], []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        probes = pool.submit(lock_point, corner, header, states[0], period, probe_log)
+        sides = pool.submit(side_runs, corner, bias, period, devices, offsets, side_log)
+        coarse, fine, transient_cpu = probes.result()
+        nominal, seed_states, turns, cpu = sides.result()
+    side_cpu += cpu
+    states.update(seed_states)
+    turns[0] = nominal["turn"]
+    log += side_log + probe_log
+    log.append(f"no mismatch: receiver's last cycle {states[0]['cycle'] * 1e15:+.1f} fs off the source; detector "
+               f"turns at {nominal['turn'] * 1e12:+.3f} ps, slew sensitivity {nominal['gain']:+.3f} ps/ps")
     low = (coarse, int(np.floor(fine)) - BRACKET_LSB)
     high = (coarse, int(np.ceil(fine)) + BRACKET_LSB)
     log.append(f"every run takes coarse {coarse} at fine {low[1]}, then fine {high[1]}")
-    rows = []
 
-    # Measure the line without mismatch, apart from the seeds
-    spacing, duty, seconds = at_lock(corner, header, bias, period, low, high, 0, log, rows)
-    cpu += seconds
-    log.append(f"no mismatch: {spacing_summary(spacing)}; duty {lanes.worst_signed(duty, 50.0):.3f} %")
+    # Run the nominal line and every seed at both codes
+    codes = {seed: (low, high) for seed in [0, *SEEDS]}
+    runs = lanes_runs(corner, header, states, period, codes, names, offsets)
 
-    # Run each seed at both codes
-    spacings, duties = [], []
+    # Run again around the lock point of a seed whose codes miss it
+    again = {}
+    for seed, (first, second, _) in runs.items():
+        target, weight = placement(first, second, turns[seed], nominal["gain"])
+        if weight is not None:
+            continue
+        point, _ = lanes.lock_fine(low[1], first[0] - target, high[1], second[0] - target)
+        if not BRACKET_LSB <= point <= 127 - BRACKET_LSB:
+            raise BenchError(f"{seed_name(seed)[1]}: lock at fine {point:.1f} leaves no room for a bracket")
+        log.append(f"{seed_name(seed)[1]}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, "
+                   f"{second[0] * 1e12:+.2f} ps at fine {high[1]}, both off its lock at {target * 1e12:+.3f} ps; "
+                   f"run again around fine {point:.2f}")
+        progress(log[-1])
+        again[seed] = ((coarse, int(np.floor(point)) - BRACKET_LSB), (coarse, int(np.ceil(point)) + BRACKET_LSB))
+    spent = {seed: cpu for seed, (_, _, cpu) in runs.items()}
+    if again:
+        for seed, figures in lanes_runs(corner, header, states, period, again, names, offsets, "_again").items():
+            runs[seed] = figures
+            spent[seed] += figures[2]
+    transient_cpu += sum(spent.values())
+
+    # Place every run at its own detector's turn
+    rows, spacings, duties, cycles = [], {}, {}, []
+    for seed in [0, *SEEDS]:
+        first, second, _ = runs[seed]
+        bracket = again.get(seed, (low, high))
+        spacings[seed], duties[seed], _ = at_lock(seed, *bracket, first, second, turns[seed], nominal["gain"],
+                                                  log, rows)
+        cycles += [first[4], second[4]]
+        if seed and (np.max(np.abs(spacings[seed] - spacings[0])) < 1e-15
+                     and np.max(np.abs(duties[seed] - duties[0])) < 1e-6):
+            raise BenchError(f"seed {seed}: every lane end reads as without mismatch")
+        if seed == 0:
+            log.append(f"no mismatch: {spacing_summary(spacings[0])}; duty {lanes.worst_signed(duties[0], 50.0):.3f} %")
+
+    # Split each seed's worst duty into its systematic and random parts
+    log.append("seed  worst lane end  duty error (%)  systematic  random")
+    splits = {}
     for seed in SEEDS:
-        spacing, duty, seconds = at_lock(corner, header, bias, period, low, high, seed, log, rows)
-        cpu += seconds
-        spacings.append(spacing)
-        duties.append(duty)
+        index, total, systematic, random = lanes.duty_split(duties[seed], duties[0])
+        splits[seed] = (index, total, systematic, random)
+        log.append(f"{seed:4d}  {LANES[index]:14s}  {total:+14.3f}  {systematic:+10.3f}  {random:+6.3f}")
+    worst_seed = max(SEEDS, key=lambda seed: abs(splits[seed][1]))
+    index, total, systematic, random = splits[worst_seed]
+    largest = max((duties[seed] - duties[0] for seed in SEEDS), key=lambda values: np.max(np.abs(values)))
+    log.append(f"worst lane end {LANES[index]} of seed {worst_seed}: duty {50 + total:.3f} %, systematic "
+               f"{systematic:+.3f} %, random {random:+.3f} % against the random budget of "
+               f"{lanes.DUTY_RANDOM_BUDGET:g} %; largest random part of any lane end "
+               f"{lanes.worst_signed(largest):+.3f} %")
+    if abs(random) > lanes.DUTY_RANDOM_BUDGET:
+        log.append("the worst lane end's random duty part exceeds its budget")
 
     # Pick the worst of every lane and seed
-    worst = lanes.worst_signed(spacings)
+    spacing_all = [spacings[seed] for seed in SEEDS]
+    duty_all = [duties[seed] for seed in SEEDS]
+    worst = lanes.worst_signed(spacing_all)
     log.append("seed  lane    spacing to the next phase (ps)  duty (%)   (seed 0 has no mismatch)")
     log.extend(rows)
-    log.append(f"seeds {SEEDS[0]} to {SEEDS[-1]}: worst spacing error {worst * 1e12:+.3f} ps; {spacing_summary(spacings)}")
-    log.append(f"seeds {SEEDS[0]} to {SEEDS[-1]}: worst duty {lanes.worst_signed(duties, 50.0):.3f} %")
-    log.append(f"CPU {cpu:.0f} s")
+    log.append(f"tap 0 period less the source's over every measured cycle: {min(cycles) * 1e15:+.1f} to "
+               f"{max(cycles) * 1e15:+.1f} fs (limit {lanes.PERIOD_LIMIT * 1e15:.0f} fs)")
+    log.append(f"seeds {SEEDS[0]} to {SEEDS[-1]}: worst spacing error {worst * 1e12:+.3f} ps; {spacing_summary(spacing_all)}")
+    log.append(f"seeds {SEEDS[0]} to {SEEDS[-1]}: worst duty {lanes.worst_signed(duty_all, 50.0):.3f} %")
+    log.append(f"CPU {side_cpu + transient_cpu:.0f} s: side runs {side_cpu:.0f} s, lanes transients {transient_cpu:.0f} s")
     (corner["dir"] / "lanes_log.txt").write_text("\n".join(log) + "\n")
-    for line in log[-3:]:
+    for line in log[-4:]:
         progress(line)
 
     print(f"spacing_error_ps = {worst * 1e12:.4f}")
-    print(f"duty_pct = {lanes.worst_signed(duties, 50.0):.4f}")
+    print(f"duty_pct = {lanes.worst_signed(duty_all, 50.0):.4f}")
 
 
 if __name__ == "__main__":

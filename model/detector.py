@@ -409,3 +409,94 @@ def run(corner, period, folder, log):
     for line in lines:
         common.progress(line)
     return table, cpu
+
+
+# One detector with a seed's offsets, swept finely around the turn without mismatch. The span
+# holds about three sigma of the detector's offset.
+SEED_HALF_PS, SEED_STEP_PS = 2.8, 0.2
+
+
+def seed_plan(period, centre):
+    """Skews of a seed's sweep in run order, in seconds, warm-up first, around centre (seconds)."""
+    period = _number(period, "period", positive=True)
+    skews = [share * period for share in WARMUP]
+    skews += [value * 1e-12 for value in _alternating(SEED_HALF_PS, SEED_STEP_PS, _number(centre, "centre") * 1e12)]
+    return {"skews": skews, "warmup": len(WARMUP), "step": SEED_STEP_PS * 1e-12}
+
+
+def seed_deck(corner, period, data_file, centre, offsets):
+    """The first detector of deck() alone, with its real tap loads, its devices at the given offsets.
+
+    offsets maps a device of the pd subcircuit ('nina') to its delvtrand in volts. The deck runs
+    without mismatch, so every other device keeps a zero offset.
+    """
+    from model.tables import TABLE_MAX_STEP, _benches
+
+    common, cell_bench = _benches()
+    vdd = corner["vdd"]
+    run = seed_plan(period, centre)
+    start = START_PERIODS * period
+    stop = start + (len(run["skews"]) + 1) * period
+    refs = [start + k * period for k in range(len(run["skews"]))]
+    clks = [moment + skew for moment, skew in zip(refs, run["skews"])]
+    loads = []
+    for tap in (0, 1):
+        loads += cell_bench.tap_loads(tap)
+        loads.append(f"Xin{tap} tap{tap} vdda vss cellin")
+    loads.append("Xlocal1 tap1 local1 vdda vss ckbuf")
+    alters = "\n".join(f"alter @n.xpd_a.{name}[delvtrand]={value:.10e}" for name, value in offsets.items())
+    saved = ["tap0", "tap1", "late_a"]
+    nets = " ".join(f"v({net})" for net in saved)
+    text = f"""* Detector sweep with a seed's offsets, corner {corner['name']}
+{common.includes(corner, [])}
+
+* supply, ramped because the latches have no unique operating point
+Vdd vdda vss pwl(0 0 {cell_bench.RAMP:.3e} {{vdd}})
+Vss vss 0 0
+
+* sources, tap drivers and the detector, with a ring neighbour on its pins
+Vref_a ref_a vss pwl({_pwl(refs, period, vdd)})
+Vclk_a clk_a vss pwl({_pwl(clks, period, vdd)})
+Xdrv0 ref_a tap0 vdda vss tapdrv
+Xdrv1 clk_a tap1 vdda vss tapdrv
+Xpd_a tap0 tap1 vdda late_a vdda vss pd
+Xring_a tap1 tap0 vdda ring_a vdda vss pd
+
+* the other tap loads
+{chr(10).join(loads)}
+
+.save {nets}
+.options method=trap
+.tran 1p {stop:.4e} 0 {TABLE_MAX_STEP:.3e} uic
+.control
+set wr_singlescale
+set wr_vecnames
+{alters}
+run
+{common.ACCOUNTING}
+wrdata {data_file} {nets}
+.endc
+.end
+"""
+    return text, {"stop": stop, "run": run}
+
+
+def seed_turn(path, plan_run, period, vdd, gain):
+    """A seed's detector turn from its sweep, referred to equal pin slews; fails without a sound turn.
+
+    Returns the turn (seconds), the turn as swept, and the pin slews (ref, clk).
+    """
+    run = plan_run["run"]
+    time, waves = load_wrdata(path, ["v(tap0)", "v(tap1)", "v(late_a)"])
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time = time[keep]
+    ref, clk, late = (waves[name][keep] for name in ("v(tap0)", "v(tap1)", "v(late_a)"))
+    rows = decisions(time, ref, clk, late, period, vdd, run["skews"], run["warmup"])
+    found = figures(rows, period, run["step"])
+    low, high = min(found["skews"]), max(found["skews"])
+    if found["offset"] is None or not low < found["offset"] < high:
+        raise MeasureError(f"the seed's detector does not turn between {low * 1e12:+.2f} and {high * 1e12:+.2f} ps")
+    if found["polarity"] != 1:
+        raise MeasureError(f"the seed's detector reads early above its turn at {found['offset'] * 1e12:+.3f} ps")
+    rises = (slews(time, ref, vdd, 4), slews(time, clk, vdd, 4))
+    return found["offset"] + _number(gain, "slew sensitivity") * (rises[1] - rises[0]), found["offset"], rises

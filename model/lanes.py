@@ -1,10 +1,14 @@
 """Lane-end measurements"""
 
+import re
+
 import numpy as np
 
 from model.measure import MeasureError, _increasing, _number, _vector, crossings
 
 PHASES = (0, 90, 180, 270)
+PERIOD_LIMIT = 0.05e-12
+DUTY_RANDOM_BUDGET = 1.5
 
 
 def first_after(edges, time, what, before=None):
@@ -91,19 +95,20 @@ def cycle_duty(rise, falls, period):
     return 100.0 * (fall - rise) / period
 
 
-def bracket_weight(error_low, error_high):
-    """Weight of the second code where the line error crosses zero between two codes.
+def bracket_weight(error_low, error_high, target=0.0):
+    """Weight of the second code where the line error crosses target between two codes.
 
-    The errors must have opposite signs (zero counts as either), else the codes do not bracket
-    the lock point and the result would be an extrapolation.
+    The errors less target must have opposite signs (zero counts as either), else the codes do
+    not bracket the lock point and the result would be an extrapolation.
     """
-    low = _number(error_low, "line error at the first code")
-    high = _number(error_high, "line error at the second code")
+    target = _number(target, "target line error")
+    low = _number(error_low, "line error at the first code") - target
+    high = _number(error_high, "line error at the second code") - target
     if low == high:
         raise MeasureError(f"equal line errors ({low:.6g}) give no lock point")
     if low * high > 0:
-        raise MeasureError(f"line errors {low:.6g} and {high:.6g} have the same sign; "
-                           f"the codes do not bracket the lock point")
+        raise MeasureError(f"line errors {low + target:.6g} and {high + target:.6g} lie on the same side of "
+                           f"{target:.6g} (the same sign); the codes do not bracket the lock point")
     return low / (low - high)
 
 
@@ -165,3 +170,121 @@ def jitter_pp(input_edges, output_edges, period):
     if np.any(np.abs(lags - lag) >= period / 2):
         raise MeasureError("an output edge has no input edge near its first lag")
     return float(np.ptp(lags)), lags
+
+
+def cycle_period(tap0_rises, start, period, limit=PERIOD_LIMIT):
+    """Tap 0's cycle from its rise at start, less the source period; fails beyond limit.
+
+    A receiver that still settles from its starting bias stretches or shrinks every cycle, so a
+    cycle off the source period means the figures of that cycle are not the steady state's.
+    """
+    period = _number(period, "period", positive=True)
+    start = first_after(tap0_rises, _number(start, "start"), "tap 0 rises", np.nextafter(start, np.inf))
+    end = first_after(tap0_rises, start + period / 2, "tap 0 rises again", start + 1.5 * period)
+    error = end - start - period
+    if abs(error) > limit:
+        raise MeasureError(f"tap 0's cycle from {start * 1e12:.2f} ps lasts {(end - start) * 1e12:.3f} ps, "
+                           f"{error * 1e12:+.3f} ps off the source period, beyond {limit * 1e12:.3f} ps")
+    return float(error)
+
+
+def duty_split(duty, nominal):
+    """The lane end farthest from 50 %, its duty error, and that error's systematic and random parts.
+
+    The systematic part is the same lane end's error without mismatch, and the random part is the rest.
+    """
+    duty = _vector(duty, "duties", flat=True)
+    nominal = _vector(nominal, "duties without mismatch", flat=True)
+    if duty.shape != nominal.shape:
+        raise MeasureError(f"{duty.size} duties but {nominal.size} without mismatch")
+    index = int(np.argmax(np.abs(duty - 50.0)))
+    total, systematic = duty[index] - 50.0, nominal[index] - 50.0
+    return index, float(total), float(systematic), float(total - systematic)
+
+
+# subcircuit expansion
+
+def _statements(text):
+    """SPICE lines with continuations joined and comments dropped, lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return [line.lower() for line in lines]
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist text: its ports and body statements, by lower-case name."""
+    found, current = {}, None
+    for line in _statements(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = {"ports": [word for word in words[2:] if "=" not in word], "body": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            found[current]["body"].append(words)
+    return found
+
+
+def flatten(text, name, prefix=""):
+    """Transistors and internal nets of subcircuit name, nested instances expanded ('xf.np1').
+
+    Transistors are the N elements (the kit's devices); C and R elements carry no offset.
+    """
+    blocks = text if isinstance(text, dict) else subcircuits(text)
+    if name not in blocks:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    ports = set(blocks[name]["ports"]) | {"0"}
+    devices, nets = [], []
+    for words in blocks[name]["body"]:
+        element = words[0]
+        if element.startswith("n"):
+            devices.append(prefix + element)
+            terminals = words[1:5]
+        elif element.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if not plain:
+                raise MeasureError(f"instance {prefix}{element} names no subcircuit")
+            inner, terminals = flatten(blocks, plain[-1], f"{prefix}{element}.")
+            devices += inner["devices"]
+            nets += inner["nets"]
+            terminals = plain[:-1]
+        elif element[0] in "crlv":
+            terminals = words[1:3]
+        else:
+            continue
+        nets += [prefix + net for net in terminals if net not in ports and prefix + net not in nets]
+    return {"devices": devices, "nets": list(dict.fromkeys(nets))}, ports
+
+
+def read_offsets(text, names):
+    """Each named device's delvtrand (volts) from printed lines '@n.NAME[delvtrand] = VALUE'.
+
+    A missing or unreadable value fails, and so do offsets that are all zero, which means the
+    mismatch draw did not take effect.
+    """
+    if not names:
+        raise MeasureError("no devices to read back")
+    printed = {}
+    for match in re.finditer(r"(?im)^\s*@n\.(\S+?)\[delvtrand\]\s*=\s*(\S*)\s*$", text or ""):
+        printed[match.group(1).lower()] = match.group(2)
+    offsets = {}
+    for name in names:
+        if name.lower() not in printed:
+            raise MeasureError(f"no delvtrand printed for {name}")
+        try:
+            offsets[name] = float(printed[name.lower()])
+        except ValueError:
+            raise MeasureError(f"delvtrand of {name} reads {printed[name.lower()]!r}") from None
+        if not np.isfinite(offsets[name]):
+            raise MeasureError(f"delvtrand of {name} is {offsets[name]}")
+    if not any(offsets.values()):
+        raise MeasureError(f"all {len(offsets)} read-back offsets are zero; the mismatch draw did not take effect")
+    return offsets

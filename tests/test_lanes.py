@@ -6,13 +6,17 @@ import pytest
 from model.lanes import (
     bracket_weight,
     cycle_duty,
+    cycle_period,
     cycle_rises,
     cycle_spacing,
+    duty_split,
+    flatten,
     interpolate,
     jitter_pp,
     lane_spacings,
     line_error,
     lock_fine,
+    read_offsets,
     slew,
     worst_signed,
 )
@@ -293,3 +297,153 @@ def test_jitter_refuses_a_wrong_period_or_missing_edges():
         jitter_pp(inputs, None, PERIOD)
     with pytest.raises(MeasureError, match="output edges"):
         jitter_pp(inputs, inputs[:1] + 100 * PS, PERIOD)
+
+
+# lock point at the detector's turn
+
+def test_bracket_weight_finds_a_nonzero_target_in_both_orders():
+    print("line errors -3 and +5 ps, detector turns at +1 ps: weight 0.5, and 0.5 the other way round")
+    assert bracket_weight(-3 * PS, 5 * PS, 1 * PS) == pytest.approx(0.5)
+    assert bracket_weight(5 * PS, -3 * PS, 1 * PS) == pytest.approx(0.5)
+    print("line errors -2 and +6 ps, turn at -1 ps: weight 0.125 one way, 0.875 the other")
+    assert bracket_weight(-2 * PS, 6 * PS, -1 * PS) == pytest.approx(0.125)
+    assert bracket_weight(6 * PS, -2 * PS, -1 * PS) == pytest.approx(0.875)
+
+
+def test_bracket_weight_moves_the_figures_to_the_target():
+    weight = bracket_weight(-2 * PS, 6 * PS, -1 * PS)
+    spacing = interpolate(np.array([0.5, -1.5]) * PS, np.array([-1.5, 4.5]) * PS, weight)
+    assert spacing / PS == pytest.approx([0.25, -0.75], abs=1e-9)
+
+
+def test_bracket_weight_refuses_a_target_outside_the_codes():
+    with pytest.raises(MeasureError, match="same side"):
+        bracket_weight(-2 * PS, 1 * PS, 1.5 * PS)
+    with pytest.raises(MeasureError, match="same side"):
+        bracket_weight(1 * PS, -2 * PS, -2.5 * PS)
+    with pytest.raises(MeasureError, match="not a number"):
+        bracket_weight(-2 * PS, 1 * PS, "turn")
+
+
+# tap 0 period
+
+def test_cycle_period_reads_a_short_cycle():
+    print("tap 0 rises at 50 and 449.97 ps: 30 fs short, inside 50 fs")
+    rises = np.array([50.0, 449.97, 850.0]) * PS
+    assert cycle_period(rises, 50 * PS, PERIOD) / PS == pytest.approx(-0.03, abs=1e-9)
+    assert cycle_period(rises, 449.97 * PS, PERIOD) / PS == pytest.approx(0.03, abs=1e-9)
+
+
+def test_cycle_period_fails_beyond_its_limit_either_way():
+    with pytest.raises(MeasureError, match="-0.060 ps off"):
+        cycle_period(np.array([50.0, 449.94]) * PS, 50 * PS, PERIOD)
+    with pytest.raises(MeasureError, match=r"\+0.060 ps off"):
+        cycle_period(np.array([50.0, 450.06]) * PS, 50 * PS, PERIOD)
+    assert cycle_period(np.array([50.0, 450.06]) * PS, 50 * PS, PERIOD, limit=0.1 * PS) / PS == pytest.approx(0.06)
+
+
+def test_cycle_period_fails_without_the_edges():
+    with pytest.raises(MeasureError, match="rises again"):
+        cycle_period(np.array([50.0]) * PS, 50 * PS, PERIOD)
+    with pytest.raises(MeasureError, match="tap 0 rises"):
+        cycle_period(np.array([60.0, 460.0]) * PS, 50 * PS, PERIOD)
+    with pytest.raises(MeasureError, match="missing"):
+        cycle_period(None, 50 * PS, PERIOD)
+
+
+# duty split
+
+def test_duty_split_separates_the_systematic_part():
+    print("worst lane end at 46.8 %, 48.9 % without mismatch: -3.2 = -1.1 systematic - 2.1 random")
+    duty = [49.0, 46.8, 51.0, 50.5]
+    nominal = [49.5, 48.9, 49.2, 49.6]
+    index, total, systematic, random = duty_split(duty, nominal)
+    assert index == 1
+    assert (total, systematic, random) == pytest.approx((-3.2, -1.1, -2.1))
+
+
+def test_duty_split_in_both_orders():
+    index, total, systematic, random = duty_split([46.8, 53.5], [48.9, 50.4])
+    assert (index, total, systematic, random) == (1, pytest.approx(3.5), pytest.approx(0.4), pytest.approx(3.1))
+    index, total, systematic, random = duty_split([53.5, 46.8], [50.4, 48.9])
+    assert (index, total, systematic, random) == (0, pytest.approx(3.5), pytest.approx(0.4), pytest.approx(3.1))
+
+
+def test_duty_split_refuses_unequal_or_garbled_inputs():
+    with pytest.raises(MeasureError, match="without mismatch"):
+        duty_split([49.0, 50.0], [49.0])
+    with pytest.raises(MeasureError, match="NaN"):
+        duty_split([49.0, np.nan], [49.0, 49.5])
+    with pytest.raises(MeasureError, match="missing"):
+        duty_split([49.0], None)
+
+
+# offset read-back
+
+READBACK = """Note: Simulation executed from .control section
+@n.xcore.xpd0.nina[delvtrand] = -3.0350000000e-02
+@n.xcore.xpd0.ninb[delvtrand] = 2.4080000000e-02
+@n.xcore.xrx.xf.np1[delvtrand] = -0.0000000000e+00
+"""
+NAMES = ["xcore.xpd0.nina", "xcore.xpd0.ninb", "xcore.xrx.xf.np1"]
+
+
+def test_read_offsets_parses_every_device():
+    offsets = read_offsets(READBACK, NAMES)
+    assert offsets == {"xcore.xpd0.nina": pytest.approx(-0.03035), "xcore.xpd0.ninb": pytest.approx(0.02408),
+                       "xcore.xrx.xf.np1": 0.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    (READBACK.replace("@n.xcore.xpd0.ninb[delvtrand] = 2.4080000000e-02\n", ""), "no delvtrand printed"),
+    (READBACK.replace("2.4080000000e-02", "2.4O8e-02"), "reads"),
+    (READBACK.replace("2.4080000000e-02", ""), "reads"),
+    (READBACK.replace("2.4080000000e-02", "nan"), "nan"),
+    ("", "no delvtrand printed"),
+    (None, "no delvtrand printed"),
+])
+def test_read_offsets_fails_on_a_missing_or_garbled_value(text, message):
+    with pytest.raises(MeasureError, match=message):
+        read_offsets(text, NAMES)
+
+
+def test_read_offsets_fails_when_all_are_zero():
+    text = READBACK.replace("-3.0350000000e-02", "0.0000000000e+00").replace("2.4080000000e-02", "0.0e+00")
+    with pytest.raises(MeasureError, match="zero"):
+        read_offsets(text, NAMES)
+    with pytest.raises(MeasureError, match="no devices"):
+        read_offsets(READBACK, [])
+
+
+# subcircuit expansion
+
+NETLIST = """* cells
+.subckt inv a y vdd vss
+Np1 y a vdd vdd pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; pull-up
+Nn1 y a vss vss nmos_rvt nfin=1 l=20n
++ delvtrand={offset(1, 20)}
+.ends inv
+.subckt buf a y vdd vss
+Xi1 a mid vdd vss inv
+Xi2 mid y vdd vss inv
+Cw_mid mid vss {0.15f}
+.ends buf
+.subckt top a y vdd vss
+Xb a y vdd vss buf
+Rz a z 10
+.ends top
+"""
+
+
+def test_flatten_expands_nested_instances():
+    flat, ports = flatten(NETLIST, "top")
+    assert flat["devices"] == ["xb.xi1.np1", "xb.xi1.nn1", "xb.xi2.np1", "xb.xi2.nn1"]
+    assert flat["nets"] == ["xb.mid", "z"]
+    assert ports == {"a", "y", "vdd", "vss", "0"}
+
+
+def test_flatten_fails_on_an_unknown_subcircuit():
+    with pytest.raises(MeasureError, match="no subcircuit nokit"):
+        flatten(NETLIST, "nokit")
+    with pytest.raises(MeasureError, match="no subcircuit gone"):
+        flatten(NETLIST.replace("Xb a y vdd vss buf", "Xb a y vdd vss gone"), "top")

@@ -7,35 +7,61 @@ The lanes bench (`benches/lanes.py`) measures the adjacent phase spacing and the
 | spacing_error_ps | Adjacent rising-edge spacing less a quarter period, the one of largest magnitude over 4 lanes, 4 spacings and 8 seeds, sign kept |
 | duty_pct | High time over the period, the lane end and seed farthest from 50 % |
 
-The log (`lanes_log.txt` in the run folder) lists every lane end of every seed at its lock point, the 270-to-0 spacing apart from the other three, the rise and fall slews (20 to 80 %) of taps 0 to 4 and the tap 0 less tap 4 slew difference, and the CPU time.
+The log (`lanes_log.txt` in the run folder) lists every lane end of every seed at its lock point, the 270-to-0 spacing apart from the other three, the rise and fall slews (20 to 80 %) of taps 0 to 4 and the tap 0 less tap 4 slew difference, each seed's read-back offsets, detector turn and lock point, the tap-0 period of every measured cycle, the duty split, and the CPU time of the side runs and of the lanes transients.
 
 ## How a run works
 
-Every transient starts from initial conditions (`uic`) with the supplies already up. A first attempt to start from the full operating point was still in source stepping after 10 CPU minutes, because the receiver sits at its trip point and the dynamic retime flops, detector latches and divider have no unique operating point. The bench sets two groups of nodes at time zero:
+Every transient starts from initial conditions (`uic`) with the supplies already up. A first attempt to start from the full operating point was still in source stepping after 10 CPU minutes, because the receiver sits at its trip point and the dynamic retime flops, detector latches and divider have no unique operating point. The bench sets three groups of nodes at time zero:
 
 | Nodes | Value |
 |---|---|
-| Receiver input and amplifier (`xcore.xrx.in`, `amp`) | The receiver's own self-bias, from an operating point of the receiver alone without mismatch (`bias.sp`) |
+| The pad and every receiver net (`xcore.xrx.in`, `amp`, `drv`, the fine stage's nets and the rest) | The receiver's own state under the clock, with the run's own offsets, from a side run of the receiver alone (`receiverN.sp`) |
 | Divider count (`o0` to `o3`) | 1, 1, 1, 1 |
 | Retime flops of all four cells (`q`, `dm`, `qb`, `a`) | Code zero |
 
-The pad source starts at its mean level, so the coupling capacitor is already charged to the bias. The receiver inverts, so the pad falls at the start of each period and tap 0 rises about 28 ps later (tt, 2.5 GHz).
+The receiver inverts, so the pad falls at the start of each period and tap 0 rises about 28 ps later (tt, 2.5 GHz).
 
 The count 1111 lies off the divider's cycle. On its way back the load strobe is high through the second and the fourth reference periods, and not again before the run ends. Cell 1's code inputs hold the first code until 2.5 periods and the second code after that. Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform and fails the run if it is not high through the second and fourth periods alone. It also saves the 48 flop outputs and fails the run unless every cell holds the expected code while the measured cycle's rising and falling edges enter it.
 
 The cycle from the tap-0 rise near two periods runs wholly at the first code, and the cycle from the rise near four periods wholly at the second. The run stops at 5.7 periods, after the last fall of tap 4 in the second cycle. It uses trap with a largest step of 2 ps and the KLU solver. On one deck of 3.7 periods without mismatch (tt, 2.5 GHz, schematic) KLU took 57 CPU s and the sparse solver 78, and their line errors and spacings agreed within 1 fs.
 
+Every ngspice run of the bench, side runs included, is judged on its log, and its last time point must reach the planned stop. The bench fails when a measured cycle of tap 0 (from its rise to the next) departs from the source period by more than 0.05 ps, because such a cycle is not the steady state.
+
+### Order of the runs
+
+| Step | Runs | Side by side |
+|---|---|---|
+| 1 | The receiver alone without mismatch (`receiver0`), then one step of every seed's lanes deck, which prints the offsets of the real detector (`xcore.xpd0`) and of the receiver (`xcore.xrx`), 100 devices (`readbackN`) | the eight read-backs |
+| 2 | The probes without mismatch (`probe_coarse`, `probe_fine`), beside the detector sweep without mismatch (`detector_first`, `detector_fine`) and then each seed's receiver run and detector sweep | the probes with the side runs, and the 16 seed side runs |
+| 3 | The run without mismatch and the eight seeds at the two bracketing codes | all nine |
+| 4 | A seed whose codes miss its lock point, again around it (`seedN_again`) | all such seeds |
+
+A seed's offsets are drawn in parse order, so a side deck cannot draw them itself. Each side deck runs without mismatch and sets the read-back value on each device with `alter @n.NAME[delvtrand]=VALUE` before its run. The seed's lanes deck prints the same 100 offsets after its run, and the bench fails if they differ from the read-back ones, if they are all zero, or if every lane end of the seed reads as without mismatch.
+
+### Receiver side run
+
+The receiver runs alone under the clock (the same source through 50 ohm) from its self-bias without a clock (`bias.sp`) for 12 ns, six times the coupling capacitor's time constant with the feedback resistor, and a whole number of periods, so its last point falls at the phase of the lanes deck's time zero. Tap 0 carries the cell bench's tap loads (a spine root with its branch, a divider pin and a local buffer), a cell input, and the ref and clk pins of two detectors whose other pins are held low. The state at the last point becomes the lanes deck's initial condition, and the last whole cycle of tap 0 must match the source period within 0.01 ps.
+
+Under the clock the receiver's input settles about 25 mV below its self-bias without a clock (0.322 against 0.348 V at tt, 2.5 GHz, no mismatch), so the earlier start from the bias without a clock began 25 mV off the steady state, and tap 0's period was still 0.52 ps short in the first measured cycle.
+
 ## Lock point
 
-The lock point is found from the tap waveforms, without the logic.
+The loop settles where its own detector turns, and that point is placed from the tap waveforms, without the logic.
 
 1. Without mismatch, one run at coarse 0 and then coarse 4 (fine 64) gives the line's coarse step, and the coarse code is the one nearest to a line of one period.
 2. Without mismatch, one run at that coarse code and fine 40, then fine 88, gives the fine slope and the fine lock point by interpolation.
-3. Every seed runs at the fine codes 4 below the floor and 4 above the ceiling of that lock point (9 or 10 codes apart). When the line error (tap 4 less tap 0 less one period) has the same sign at both codes, the seed's lock point lies outside them: the bench places it by the seed's own two codes, logs it, and runs the seed once more at 4 codes below the floor and 4 above the ceiling of that point (`seedN_again`). The line error must then change sign between the two codes, or the run fails. Every spacing, duty and slew is interpolated linearly in the line error to the point where it is zero.
+3. The detector sweep of the model bench, without mismatch, gives the detector's turn (referred to equal pin slews) and its slew sensitivity.
+4. Each seed's detector is swept alone with its read-back offsets and its real tap loads, at 29 skews from 2.8 ps below the turn without mismatch to 2.8 ps above it in 0.2 ps steps, after three warm-up cycles. The bench fails if that detector does not turn inside the sweep or reads early above its turn. The turn is referred to equal pin slews by the slew sensitivity.
+5. A run's lock point is the line error (tap 4 less tap 0 less one period) where its detector turns, less the slew sensitivity times the run's tap 4 less tap 0 rise slew. The run without mismatch takes the detector's turn without mismatch.
+6. Every run takes the fine codes 4 below the floor and 4 above the ceiling of the lock point without mismatch (9 or 10 codes apart). When the line error less the lock point has the same sign at both codes, the bench places the lock by the run's own two codes, logs it and runs the seed again at 4 codes below the floor and 4 above the ceiling of that point. Every spacing, duty and slew is interpolated linearly in the line error to the lock point.
 
-At ss 2.0 GHz seed 1's lock lies at fine 75.1 against 69.94 without mismatch, outside the first bracket (fine 65 and 74, line errors -10.80 and -1.21 ps), which stopped that corner in the clean-clone run of a4bb8f1. Its second bracket (fine 71 and 80) holds it.
+At ss 2.0 GHz seed 1's lock lay at fine 75.1 against 69.94 without mismatch, outside the first bracket (fine 65 and 74, line errors -10.80 and -1.21 ps), in the clean-clone run of a4bb8f1. Its second bracket (fine 71 and 80) held it.
 
-Four codes each side cover a line offset of about 3.4 ps at tt, 2.5 GHz (0.857 ps a fine code on the whole line between fine 40 and 88 at coarse 5), which is nearly three times the budgeted line sigma of 1.2 ps. A run without mismatch at the same two codes is logged as seed 0 and is not counted in the figures.
+Four codes each side cover a line offset of about 3.4 ps at tt, 2.5 GHz, nearly three times the budgeted line sigma of 1.2 ps. The run without mismatch is logged as seed 0 and is not counted in the figures.
+
+## Duty split
+
+For each seed the bench takes the lane end farthest from 50 % and splits its error into a systematic part, the same lane end's error without mismatch, and a random part, the rest. It logs both for every seed and for the worst lane end, and the largest random part of any lane end and seed. The random part of the worst lane end has a budget of 1.5 % (3 sigma over about 40 stages). When it is exceeded, a sensitivity run that sets one block's offsets at a time shows which stages carry it.
 
 ## Mismatch draw
 
@@ -53,31 +79,42 @@ Two instances of one subcircuit draw different offsets, and a rerun repeats them
 
 ## Results
 
-Two runs so far, `signoff sim signoff/outquad.toml lanes --corner tt --at fclk=2.5e9` and the same at `fclk=2.0e9`, schematic. The bench was not run at ss or ff.
+The figures below are from `signoff sim signoff/outquad.toml lanes --corner tt --at fclk=2.5e9 --out build/lanes_tt25` (schematic). Earlier figures, from the start at the bias without a clock and the lock at zero line error, are superseded.
 
 | Corner | fclk | spacing_error_ps | 270 to 0, worst and mean | Others, worst and mean | duty_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt | 2.5 GHz | -3.24 | -3.24, -0.48 ps | +2.75, -0.01 ps | 48.12 | 996 s |
-| tt | 2.0 GHz | -3.75 | -3.22, -0.82 ps | -3.75, +0.14 ps | 51.52 | 1,304 s |
+| tt | 2.5 GHz | -1.93 | -1.41, -0.24 ps | -1.93, +0.07 ps | 48.63 | 1,405 s |
 
-At 2.0 GHz the lock point without mismatch was coarse 8, fine 75.0, every seed locked between fine 71 and 80 (at 72.5 to 77.6), and without mismatch the 270-to-0 spacing was -1.17 ps, the others up to +0.57 ps and the duty 49.41 %. Tap 0 was sharper than tap 4 by 3.03 ps on the rise and 5.99 ps on the fall. Each transient took 105 to 130 CPU s.
+The CPU splits into 329 s of side runs (the detector sweep without mismatch 88 s, eight seed sweeps 14 to 20 s each, nine receiver runs 11 to 13 s each, eight read-backs 1 s each) and 1,077 s of lanes transients (two probes 93 s each, nine runs at the bracketing codes).
 
-At 2.5 GHz the lock point without mismatch was coarse 5, fine 48.5 (27.0 ps a coarse code and 0.857 ps a fine code on the whole line). Every seed bracketed its lock point between fine 45 and 54, at fine 46.2 to 50.3. Each transient took 88 to 101 CPU s.
+Without mismatch the lock lies at coarse 3, fine 70.01, where the line error is -0.13 ps (the detector's turn, -0.07 ps, less 0.38 ps/ps times the tap 4 less tap 0 rise slew of +0.16 ps). There the 270-to-0 spacing is -0.13 ps, the others -0.30 to +0.21 ps, and the duty 49.21 to 50.42 %. Tap 0 and tap 4 rise in 7.57 and 7.73 ps and fall in 5.86 and 6.00 ps.
 
-Without mismatch the 270-to-0 spacing is -0.93 ps, the other spacings -0.01 to +0.37 ps, and the duty 49.15 to 49.34 %. Tap 0 is sharper than tap 4 by 2.07 ps on the rise (7.77 against 9.83 ps) and by 4.08 ps on the fall (6.32 against 10.40 ps). The architecture asks for slews within 1 ps and a mean spacing error within 0.5 ps, so both are missed on the schematic at tt. Taps 1 to 4 agree within 0.2 ps.
+| Seed | Detector turn (ps) | Offset from no mismatch (ps) | Tap 4 less tap 0 rise slew (ps) | Lock, line error (ps) | Lock, fine code | Tap 0 period less the source's, both cycles (fs) |
+|---|---|---|---|---|---|---|
+| none | -0.069 | | +0.16 | -0.130 | 70.01 | -16.0, -13.1 |
+| 1 | +0.421 | +0.490 | +0.01 | +0.416 | 74.65 | -24.4, -23.9 |
+| 2 | -0.542 | -0.473 | -0.32 | -0.421 | 66.94 | -26.6, -7.9 |
+| 3 | -0.161 | -0.093 | +0.36 | -0.298 | 68.83 | -30.9, -9.3 |
+| 4 | +0.419 | +0.488 | +0.31 | +0.301 | 71.83 | -17.1, -10.8 |
+| 5 | +0.015 | +0.084 | +0.18 | -0.055 | 69.03 | -23.8, -11.3 |
+| 6 | +0.786 | +0.855 | +0.18 | +0.716 | 71.41 | -14.9, -2.4 |
+| 7 | -0.152 | -0.083 | -0.07 | -0.127 | 72.40 | -23.3, -24.4 |
+| 8 | +0.216 | +0.285 | +0.02 | +0.209 | 71.96 | -42.3, -17.0 |
 
-The lane-end table below is from the 2.5 GHz run.
+The seeds' detector offsets have an rms of 0.44 ps. Every seed locked inside the first bracket (fine 66 and 75). The tap-0 period stays 2 to 42 fs short in the measured cycles against 520 and 220 fs with the earlier start, and the receiver runs alone ended within 0.1 fs of the source period. The residue is not an interpolation error (on the runs without mismatch and of seeds 2 and 8, a cubic fit through four points of each edge moved the periods by 6 fs at most), so the lanes deck itself has not fully settled from its start. That leaves 8 fs of margin to the limit at this corner.
 
-| Lane end | Spacing to the next phase, no mismatch (ps) | Worst over seeds 1 to 8 (ps) | Duty, no mismatch (%) | Worst over seeds 1 to 8 (%) |
+| Seed | Worst lane end | Duty error (%) | Systematic (%) | Random (%) |
 |---|---|---|---|---|
-| l0_0, l1_0 | +0.37 | +2.36 | 49.15 | 48.14 |
-| l0_90, l1_90 | -0.01 | -2.66 | 49.27 | 48.23 |
-| l0_180, l1_180 | +0.10 | +2.75 | 49.32 | 48.83 |
-| l0_270, l1_270 | -0.93 | -3.24 | 49.34 | 48.58 |
-| l2_0, l3_0 | +0.37 | +1.50 | 49.15 | 48.12 |
-| l2_90, l3_90 | -0.01 | -1.19 | 49.27 | 48.70 |
-| l2_180, l3_180 | +0.10 | +1.95 | 49.32 | 48.88 |
-| l2_270, l3_270 | -0.93 | -2.41 | 49.34 | 48.99 |
+| 1 | l2_90 | -0.40 | -0.02 | -0.38 |
+| 2 | l0_270 | -1.37 | -0.80 | -0.57 |
+| 3 | l0_270 | -1.36 | -0.80 | -0.57 |
+| 4 | l2_0 | +0.52 | +0.42 | +0.10 |
+| 5 | l3_180 | -0.96 | -0.39 | -0.57 |
+| 6 | l0_180 | -0.52 | -0.39 | -0.13 |
+| 7 | l0_180 | -0.90 | -0.39 | -0.51 |
+| 8 | l2_90 | +1.09 | -0.02 | +1.11 |
+
+The worst lane end (l0_270, seed 2) carries a random part of -0.57 %, and the largest random part of any lane end and seed is +1.20 %, both inside the budget of 1.5 %, so no sensitivity run was made at tt. Without mismatch the duty falls along the line from 50.42 % at phase 0 to 49.21 % at phase 270.
 
 Lanes 0 and 1 read alike to the femtosecond, and so do lanes 2 and 3, because each pair shares its last repeater and differs only in its resistor and capacitor legs, which carry no mismatch.
 
@@ -89,6 +126,8 @@ The second version left the flops to start from zero volts on every node. Seed 2
 
 ## Limits of the bench
 
-The receiver starts at its self-bias without mismatch. Under mismatch its trip point moves, by about 10 mV for a one-sigma draw on its four-fin input pair (an estimate from the stated sigma, not simulated), and the bias loop (20 kohm and 100 fF, 2 ns) has not followed it by the first measured cycle. At the pad's slope of 10 mV/ps such an offset moves each crossing by about 1 ps, so the duty at phase 0 can read about 0.5 % off for that seed. The receiver's duty share in the budget is 1 %.
+The receiver run alone stands in for tap 0's detector pins with two detectors whose other pin is held low, and for the spine with the cell bench's root and branch, so its state at time zero differs slightly from the one the lanes deck settles to. The measured tap-0 periods above show the size of that difference.
+
+Each seed's detector turn is resolved to the sweep's 0.2 ps step, so its lock point is known to about 0.1 ps of line error, of which three quarters lands on the 270-to-0 spacing.
 
 Each code is measured on one cycle, so the figures carry no cycle-to-cycle averaging. Spacing and duty are read at vdd/2, spacing on rising edges, and the duty is the high time over the nominal period.

@@ -246,3 +246,44 @@ def test_check_rejects_a_garbled_table(garble):
     garble(table)
     with pytest.raises(MeasureError):
         detector.check(table)
+
+
+# a seed's sweep
+
+def seed_file(path, centre, turn, inverted=False):
+    plan_run = {"run": detector.seed_plan(PERIOD, centre)}
+    time, ref, clk, late = detector_waves(plan_run["run"]["skews"], turn=turn, inverted=inverted)
+    np.savetxt(path, np.column_stack([time, ref, clk, late]), header="time v(tap0) v(tap1) v(late_a)", comments="")
+    return plan_run
+
+
+def test_seed_plan_spans_the_offsets_around_the_turn():
+    plan = detector.seed_plan(PERIOD, -0.07 * PS)
+    fine = np.array(plan["skews"][plan["warmup"]:]) / PS
+    assert len(fine) == 29 and plan["step"] == approx(0.2 * PS)
+    assert fine.min() == approx(-2.87) and fine.max() == approx(2.73) and fine[-1] == approx(-0.07)
+
+
+@pytest.mark.parametrize("centre, turn, found", [(0.0, 0.65 * PS, 0.7), (-0.07 * PS, -0.9 * PS, -0.97),
+                                                 (0.3 * PS, 2.95 * PS, 3.0)])
+def test_seed_turn_known_answer(tmp_path, centre, turn, found):
+    print(f"a detector turning at {turn / PS:+.2f} ps, swept around {centre / PS:+.2f} ps in 0.2 ps steps")
+    plan_run = seed_file(tmp_path / "sweep.txt", centre, turn)
+    referred, swept, slews = detector.seed_turn(tmp_path / "sweep.txt", plan_run, PERIOD, VDD, 0.4)
+    assert swept / PS == approx(found)
+    assert slews[0] / PS == approx(6.0, rel=1e-3) and slews[1] / PS == approx(6.0, rel=1e-3)
+    assert referred / PS == approx(found, abs=1e-3)
+
+
+def test_seed_turn_fails_without_a_turn_inside_the_sweep(tmp_path):
+    plan_run = seed_file(tmp_path / "sweep.txt", 0.0, 3.5 * PS)
+    with pytest.raises(MeasureError, match="does not turn"):
+        detector.seed_turn(tmp_path / "sweep.txt", plan_run, PERIOD, VDD, 0.4)
+
+
+def test_seed_turn_fails_on_an_inverted_detector_or_a_missing_file(tmp_path):
+    plan_run = seed_file(tmp_path / "sweep.txt", 0.0, 0.5 * PS, inverted=True)
+    with pytest.raises(MeasureError, match="early"):
+        detector.seed_turn(tmp_path / "sweep.txt", plan_run, PERIOD, VDD, 0.4)
+    with pytest.raises(MeasureError, match="no such"):
+        detector.seed_turn(tmp_path / "gone.txt", plan_run, PERIOD, VDD, 0.4)

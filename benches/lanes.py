@@ -129,7 +129,7 @@ def header_without_seed(corner):
 def receiver_start(bias):
     """Initial conditions of the receiver: its input and amplifier, or every node of a settled state.
 
-    A settled state (from receiver_state) holds the pad and every receiver net at the phase of
+    A settled state (from receiver_settled) holds the pad and every receiver net at the phase of
     time zero, so the coupling capacitor and the fine stage start where the clock keeps them.
     """
     if "nodes" not in bias:

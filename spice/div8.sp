@@ -97,7 +97,7 @@ Nkp clk_logic ob0 vdda vdda pmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; lo
 Nkn clk_logic ob0 vss vss nmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; equal fins with the pmos
 
 * wire loads
-Cw_ckb ckb vss {0.15f*cscale*wload}
+* ckb has none here, because its driver, the ckbuf, already carries that net's wire load.
 Cw_x0 x0 vss {0.15f*cscale*wload}
 Cw_s0 s0 vss {0.15f*cscale*wload}
 Cw_y0 y0 vss {0.15f*cscale*wload}

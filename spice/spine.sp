@@ -3,6 +3,8 @@
 
 * Per phase, a root drives the bar of an H (two 20 fF branches). A root repeater at each end of the
 * bar drives two 20 fF legs to the lane ends. Each branch is a pi of two halves.
+* A bar end or lane end carries no wire load of its own, because its branch's far half is that
+* net's wire. Each root's output wire load sits in the root.
 
 * phase 0
 Xroot_0 p0 t0 vddc vss root
@@ -96,29 +98,4 @@ Cleg_3_270_near rb270 vss {10f*cscale*wload}
 Rleg_3_270 rb270 l3_270 {100*rscale}
 Cleg_3_270_far l3_270 vss {10f*cscale*wload}
 
-* wire loads
-Cw_ea0 ea0 vss {0.15f*cscale*wload}
-Cw_ea180 ea180 vss {0.15f*cscale*wload}
-Cw_ea270 ea270 vss {0.15f*cscale*wload}
-Cw_ea90 ea90 vss {0.15f*cscale*wload}
-Cw_eb0 eb0 vss {0.15f*cscale*wload}
-Cw_eb180 eb180 vss {0.15f*cscale*wload}
-Cw_eb270 eb270 vss {0.15f*cscale*wload}
-Cw_eb90 eb90 vss {0.15f*cscale*wload}
-Cw_l0_0 l0_0 vss {0.15f*cscale*wload}
-Cw_l0_180 l0_180 vss {0.15f*cscale*wload}
-Cw_l0_270 l0_270 vss {0.15f*cscale*wload}
-Cw_l0_90 l0_90 vss {0.15f*cscale*wload}
-Cw_l1_0 l1_0 vss {0.15f*cscale*wload}
-Cw_l1_180 l1_180 vss {0.15f*cscale*wload}
-Cw_l1_270 l1_270 vss {0.15f*cscale*wload}
-Cw_l1_90 l1_90 vss {0.15f*cscale*wload}
-Cw_l2_0 l2_0 vss {0.15f*cscale*wload}
-Cw_l2_180 l2_180 vss {0.15f*cscale*wload}
-Cw_l2_270 l2_270 vss {0.15f*cscale*wload}
-Cw_l2_90 l2_90 vss {0.15f*cscale*wload}
-Cw_l3_0 l3_0 vss {0.15f*cscale*wload}
-Cw_l3_180 l3_180 vss {0.15f*cscale*wload}
-Cw_l3_270 l3_270 vss {0.15f*cscale*wload}
-Cw_l3_90 l3_90 vss {0.15f*cscale*wload}
 .ends spine

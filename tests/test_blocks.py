@@ -1,12 +1,14 @@
 """Block check plumbing tests"""
 
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import blockrun  # noqa: E402
 import rflop  # noqa: E402
@@ -176,3 +178,74 @@ def test_rise_times_fail_without_a_full_rise():
     time = np.arange(0, 500e-12, 0.5e-12)
     with pytest.raises(MeasureError):
         rflop.rise_times(time, np.interp(time, [0, 100e-12, 500e-12], [0, 0.5 * VDD, 0.5 * VDD]), VDD)
+
+
+# one wire load a net
+
+def subcircuit(text):
+    """Name, ports and body lines of the one subcircuit in a netlist text."""
+    lines = [line.split(";")[0].split() for line in text.splitlines()]
+    lines = [words for words in lines if words and not words[0].startswith("*")]
+    heads = [index for index, words in enumerate(lines) if words[0].lower() == ".subckt"]
+    if len(heads) != 1:
+        raise ValueError(f"{len(heads)} subcircuits, expected 1")
+    head = lines[heads[0]]
+    return head[1], head[2:], lines[heads[0] + 1:]
+
+
+def wire_loads(text, children):
+    """Wire loads on each net of a subcircuit: its own Cw lines and branch far halves, and the Cw
+    lines its instances hold on the ports that the net meets.
+
+    children maps a subcircuit name to its netlist text.
+    """
+    _, _, body = subcircuit(text)
+    loads = Counter()
+    for words in body:
+        if words[0].startswith("Cw_") or (words[0].startswith("C") and words[0].endswith("_far")):
+            loads[words[1]] += 1
+        elif words[0].startswith("X") and words[-1] in children:
+            _, ports, inner = subcircuit(children[words[-1]])
+            held = {line[1] for line in inner if line[0].startswith("Cw_")}
+            loads.update(net for net, port in zip(words[1:-1], ports) if port in held)
+    return loads
+
+
+def spice_text(name):
+    return (ROOT / "spice" / f"{name}.sp").read_text()
+
+
+CHILD = ".subckt buf in out vddc vss\nNp out in vddc vddc pmos_rvt nfin=1 l=20n\nCw_out out vss {0.15f}\n.ends buf\n"
+
+
+def test_wire_loads_count_a_driver_load_and_a_local_one():
+    parent = ".subckt top a z vddc vss\nXb a y vddc vss buf\nCw_y y vss {0.15f}\nCw_a a vss {0.15f}\n.ends top\n"
+    assert wire_loads(parent, {"buf": CHILD}) == {"y": 2, "a": 1}
+
+
+def test_wire_loads_count_a_branch_far_half_and_a_local_one():
+    parent = (".subckt top a e vddc vss\nXb a y vddc vss buf\nC_near y vss {10f}\nR y e 100\n"
+              "C_far e vss {10f}\nCw_e e vss {0.15f}\n.ends top\n")
+    assert wire_loads(parent, {"buf": CHILD}) == {"y": 1, "e": 2}
+
+
+def test_wire_loads_refuse_a_text_without_one_subcircuit():
+    with pytest.raises(ValueError):
+        wire_loads("* nothing\n", {})
+    with pytest.raises(ValueError):
+        wire_loads(CHILD + CHILD, {})
+
+
+@pytest.mark.parametrize("name", ["div8", "spine", "root", "ckbuf"])
+def test_every_net_carries_at_most_one_wire_load(name):
+    children = {child: spice_text(child) for child in ("ckbuf", "root")}
+    loads = wire_loads(spice_text(name), children)
+    assert loads, f"{name}: no wire loads found"
+    assert {net: count for net, count in loads.items() if count > 1} == {}
+
+
+def test_divider_clock_net_takes_its_load_from_the_clock_buffer():
+    loads = wire_loads(spice_text("div8"), {"ckbuf": spice_text("ckbuf")})
+    assert loads["ckb"] == 1
+    assert "Cw_ckb" not in spice_text("div8")
+

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
+import rflop  # noqa: E402
 from rflop import MeasureError, droop, edge_charge, read_code, settle_time  # noqa: E402
 
 pytestmark = pytest.mark.filterwarnings("error")
@@ -139,3 +140,30 @@ def test_garbled_waveforms_fail(measure):
         measure(time, value)
     with pytest.raises(MeasureError):
         measure(time, None)
+
+
+# tap loads of the flop check
+
+def test_flop_check_taps_carry_the_real_loads():
+    source, data, enable, _, _ = rflop.timing_schedule()
+    text = rflop.circuit(dict(vdd=VDD), source, data, enable)
+    instances = [line.split() for line in text.splitlines() if line.startswith("X")]
+    on_tap = sorted((words[-1], words[1:-1].index("tap")) for words in instances
+                    if "tap" in words[1:-1] and words[-1] != "tapdrv")
+
+    # root, detector data and clock pins, divider pin, cell input, local buffer
+    assert on_tap == [("cellin", 0), ("ckbuf", 0), ("ckbuf", 0), ("pd", 0), ("pd", 1), ("root", 0)]
+    drivers = [words for words in instances if words[-1] == "tapdrv" and words[2] == "tap"]
+    assert len(drivers) == 1
+    assert not [line for line in text.splitlines() if line.startswith("C") and line.split()[1] == "tap"]
+
+
+def test_flop_check_root_drives_its_branch_into_a_far_root():
+    lines = [line.split() for line in rflop.tap_loads()]
+    root = next(words for words in lines if words[-1] == "root" and words[1] == "tap")
+    branch = next(words for words in lines if words[0].startswith("R") and words[1] == root[2])
+    assert next(words for words in lines if words[-1] == "root" and words[1] == branch[2])
+    halves = [words for words in lines if words[0].startswith("C")]
+    assert sorted(words[1] for words in halves) == sorted([root[2], branch[2]])
+    assert all(words[3] == "{10f*cscale*wload}" for words in halves)
+    assert not [words for words in lines if words[0].startswith("Cw_")]

@@ -81,6 +81,25 @@ def step_grid(busy, spacing=GRID_STEP):
     return f"Vgrid grid 0 pwl({points})\nRgrid grid 0 1meg\n"
 
 
+def tap_loads():
+    """The tap's loads other than the local clock buffer, as the core places them.
+
+    The tap is the data pin of the detector clocked by the tap before it and the clock pin of the
+    detector that samples the next tap (tap2), with both hold latches transparent.
+    """
+    return [
+        "Xroot tap bar vdda 0 root",
+        "Cbar_near bar 0 {10f*cscale*wload}",
+        "Rbar bar end {100*rscale}",
+        "Cbar_far end 0 {10f*cscale*wload}",
+        "Xfar end rep vdda 0 root",
+        "Xpd_data tap tap_before vdda late_data vdda 0 pd",
+        "Xpd_clock tap2 tap vdda late_clock vdda 0 pd",
+        "Xdiv tap div vdda 0 ckbuf",
+        "Xnext tap vdda 0 cellin",
+    ]
+
+
 def circuit(corner, source, data, enable):
     """Flops under test on one local buffer behind a real tap, with their real loads.
 
@@ -90,6 +109,7 @@ def circuit(corner, source, data, enable):
     vdd = corner["vdd"]
     rises, falls = source
     later = ([time + PERIOD / 4 for time in rises], [time + PERIOD / 4 for time in falls])
+    earlier = ([time - PERIOD / 4 for time in rises], [time - PERIOD / 4 for time in falls])
     lines = [
         ".subckt driver in out vddc vss",
         "Np out in vddc vddc pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)}",
@@ -108,14 +128,14 @@ def circuit(corner, source, data, enable):
         f"Xf y xf {' '.join(f'q{bit}' for bit in range(COARSE, BITS))} vdda 0 fine",
         "Xd xf tap vdda 0 tapdrv",
         "",
-        "* the other five tap loads, as in the cell bench",
-        "Rw_root tap root_in {20*rscale}",
-        "Cw_root_in root_in 0 {1f*cscale*wload}",
-        "Xroot root_in root vdda 0 ckbuf",
-        "Xref tap ref vdda 0 ckbuf",
-        "Xclk tap clk vdda 0 ckbuf",
-        "Xdiv tap div vdda 0 ckbuf",
-        "Xnext tap vdda 0 cellin",
+        "* the other five tap loads",
+        *tap_loads(),
+        "",
+        "* the tap before, a quarter period earlier, for the clock pin of the detector that samples this tap",
+        f"Vsrc0 src0 0 pwl({pwl(clock_points(*earlier, vdd))})",
+        "Rsrc0 src0 drv0 {1k*rscale}",
+        "Cw_drv0 drv0 0 {0.15f*cscale*wload}",
+        "Xd0 drv0 tap_before vdda 0 tapdrv",
         "",
         "* local clock buffer and the twelve flops under test",
         "Xck tap ck vdda 0 ckbuf",

@@ -58,4 +58,6 @@ The slews agree within 0.15 ps at every corner, against the 1 ps allowed. The li
 
 ## Not run
 
-The cell bench has not been run at ss 0 C or at the crossings, nor with the 20/20-fin root as a tap load (its stand-in is a ckbuf). The receiver block check, the lanes bench and the loop bench have not been run with the new receiver. The receiver block check includes the tap driver's schematic but not the fine stage's, and cannot run until it includes both.
+When the runs above were made, the cell bench had not been run at ss 0 C or at the crossings, and it loaded each tap with a ckbuf in place of the spine root. The receiver block check, the lanes bench and the loop bench had not been run with the new receiver, and the receiver block check did not yet include the fine stage's schematic.
+
+Since then the cell bench loads every tap with the real root and its branch (Cell bench, section Tap loads), and its crossing runs are in Crossing runs. The receiver block check includes the fine stage, and the lanes and loop bench figures with this receiver are in the README (Results). The slew table above is from the core deck with the 20/20-fin rvt root, before the root moved to 17/17 slvt fins, and it was not rerun with the present root.

@@ -19,20 +19,23 @@ To keep the clock to select within 60 ps at ss with the real loads, the output i
 
 ## Results
 
-All figures are from the schematic, with the flop check (`benches/blocks/rflop.py`). It clocks twelve flops from one local clock buffer behind a real tap (source, 1 kohm, tap driver, fine stage, tap driver, all six tap loads). The coarse bits drive a unit enable and a multiplexer select, the fine bits drive the fine stage's bit inputs, and every q drives the next cell's flop. Clock to select runs from the falling tap (the local buffer input) at half the rail to q within 10 % of its final rail, and is judged before the next tap edge, because the fine stage output kicks the small plates that the flops drive directly.
+All figures are from the schematic, with the flop check (`benches/blocks/rflop.py`). It clocks twelve flops from one local clock buffer behind a real tap (source, 1 kohm, tap driver, fine stage, tap driver). The tap carries its other loads as the core places them: a spine root with its bar branch into a far root, the data pin of one detector and the clock pin of another, a divider pin and the next cell's input. The coarse bits drive a unit enable and a multiplexer select, the fine bits drive the fine stage's bit inputs, and every q drives the next cell's flop. Clock to select runs from the falling tap (the local buffer input) at half the rail to q within 10 % of its final rail, and is judged before the next tap edge, because the fine stage output kicks the small plates that the flops drive directly.
+
+The figures below were printed by `signoff sim signoff/crossings/crossings.toml rflop --corner tt,ss,ff -j 3 --out build/blocks_rflop` and `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1 --out build/blocks_hold`.
 
 | Figure | tt, 25 C | ss, 100 C | ff, 100 C |
 |---|---|---|---|
-| Clock to select, worst of both edges (ps) | 44.3 | 56.9 | 42.9 |
-| Clock to select, q rising and q falling (ps) | 43.3, 44.3 | 55.0, 56.9 | 42.5, 42.9 |
-| Clock to q at half the rail (ps) | 37.9 | 48.5 | 36.1 |
+| Clock to select, worst of both edges (ps) | 42.5 | 54.3 | 41.4 |
+| Clock to select, q rising and q falling (ps) | 42.1, 42.5 | 53.4, 54.3 | 41.4, 40.9 |
+| Clock to q at half the rail (ps) | 35.8 | 45.7 | 33.8 |
+| Flop clock 20 to 80 % rise (ps) | 13.4 | 17.6 | 13.0 |
 | Clock pin charge over the swing, rising edge (fF) | 0.236 | 0.209 | 0.281 |
-| Worst droop on q through the 2 us stop, clk high (mV) | not run | not run | 0.47 (0.06 % of the rail) |
-| Worst droop on q through the 2 us stop, clk low (mV) | not run | not run | 0.81 (0.11 % of the rail) |
+| Worst droop on q through the 2 us stop, clk high (mV) | not run | not run | 0.46 (0.06 % of the rail) |
+| Worst droop on q through the 2 us stop, clk low (mV) | not run | not run | 0.61 (0.08 % of the rail) |
 | Code correct before each stop and after each restart | not run | not run | yes |
 | Code held with the load enable low, loaded when it rises | not run | not run | yes |
 
-The worst clock to select is the weight-64 bit driver (q rising) or the coarse select and enable (q falling). The clock pin load before the keepers was 0.234 fF at tt and 0.279 fF at ff and 100 C in the same check, so it rose by about 1 %.
+The worst clock to select is the weight-64 bit driver (q rising) or the coarse select and enable (q falling). Before the real tap loads, the check loaded the tap with stand-ins (a ckbuf behind 20 ohm and 1 fF for the root, a ckbuf for each detector pin). On the same netlists, with the stand-ins, it gave 42.6, 54.5 and 41.3 ps, flop clock rises of 13.1, 17.4 and 12.7 ps, and droops of 0.46 and 0.61 mV (the same commands on commit cce38a1, with `--out build/before_rflop` and `--out build/before_hold`), so the real loads move the clock to select by 0.2 ps at most. The first form of this table, from the stand-ins on the netlists of the time, gave 44.3, 56.9 and 42.9 ps and droops of 0.47 and 0.81 mV. The clock pin load before the keepers was 0.234 fF at tt and 0.279 fF at ff and 100 C, so it rose by about 1 %.
 
 The hold run stops the clock for 2 us with the flop clock high and then for 2 us with it low. The code is inverted 200 ns into each stop, so every flop holding a 1 and every flop holding a 0 also sees its d move the other way. The ff run is at 100 C, which the check sets with a second `.temp` line after the corner header. The hold run is made only at ff and 100 C, where leakage is highest. It was not run at tt or ss, and ff at 0 C and the doubled wire load were not run.
 

@@ -32,7 +32,17 @@ A separate short deck of 300 roots under one seed (the earlier eight-fin root, t
 
 ## Results
 
-All figures are from the schematic, each from `python3 benches/blocks/spine.py --mismatch` at the corner named (2.5 GHz, 8 seeds, 16 paths).
+All figures are from the schematic, printed by `signoff sim signoff/crossings/crossings.toml spine_mismatch --corner tt,ss,ff -j 3 --out build/blocks_mismatch` (2.5 GHz, 8 seeds, 16 paths), on the spine with one wire load a net.
+
+| Corner | Rise rms | Fall rms | Nominal rise, fall delay | Spine power |
+|---|---|---|---|---|
+| tt | 0.233 ps | 0.207 ps | 31.05, 31.76 ps | 0.797 mW |
+| ss | 0.350 ps | 0.297 ps | 43.39, 43.33 ps | 0.768 mW |
+| ff | 0.165 ps | 0.147 ps | 23.84, 24.73 ps | 0.857 mW |
+
+Every corner is within the 0.45 ps share of each spine path in the spacing budget, and the power is within the spine's 1.0 mW share at tt. The nominal rise and fall delays differ by at most 0.9 ps at any corner. The mismatch check was not run at 2.0 GHz or with the doubled wire load. The lanes bench figures with this root are in the README (Results), and the nominal spine check at every corner and both frequencies is in Periphery blocks (Present figures).
+
+Until the fix in Double wire loads in the divider and the spine, each bar end and lane end carried a local wire load on top of its branch's far half. With those loads, the same check on commit cce38a1 (`--out build/before_mismatch`) gave 0.233 and 0.208 ps at tt and 0.351 and 0.298 ps at ss, and the first form of this table (`python3 benches/blocks/spine.py --mismatch` at each corner, on the netlists of that time) gave:
 
 | Corner | Rise rms | Fall rms | Nominal rise, fall delay | Spine power |
 |---|---|---|---|---|
@@ -40,9 +50,7 @@ All figures are from the schematic, each from `python3 benches/blocks/spine.py -
 | ss | 0.352 ps | 0.299 ps | 43.64, 43.56 ps | 0.775 mW |
 | ff | 0.165 ps | 0.148 ps | 23.95, 24.84 ps | 0.863 mW |
 
-Every corner is within the 0.45 ps share of each spine path in the spacing budget, and the power is within the spine's 1.0 mW share at tt. The nominal rise and fall delays differ by at most 0.9 ps at any corner. The mismatch check was not run at 2.0 GHz or with the doubled wire load, and the lanes bench has not been run with this root.
-
-The nominal spine check (`python3 benches/blocks/spine.py tt`, schematic, eight cycles, last four measured) gave the same tap-to-lane delays as the six-cycle nominal run above (31.21 and 31.92 ps), a lane-end duty error of +0.18 % at 2.5 GHz and +0.14 % at 2.0 GHz, a 20 to 80 % lane rise of 10.1 ps, and a spine power of 0.805 mW at 2.5 GHz and 0.649 mW at 2.0 GHz. It was not rerun at ss or ff with this root.
+The nominal spine check of that time (`python3 benches/blocks/spine.py tt`, eight cycles, last four measured) gave the same tap-to-lane delays as the six-cycle nominal run (31.21 and 31.92 ps), a lane-end duty error of +0.18 % at 2.5 GHz and +0.14 % at 2.0 GHz, a 20 to 80 % lane rise of 10.1 ps, and a spine power of 0.805 mW at 2.5 GHz and 0.649 mW at 2.0 GHz.
 
 ## Earlier sizings
 

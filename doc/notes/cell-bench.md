@@ -4,7 +4,7 @@ The cell bench measures the delay cell on transistors. Three dcells are placed i
 
     signoff sim signoff/outquad.toml cell --corner ss
 
-The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` and writes `cell_log.txt` to its run folder. The log holds every coarse delay and step, the rise and fall increment of every fine code, the rise minus fall of every code, the segment residue fit, the quiet window, every short pulse, and the CPU time and time points of each ngspice run. The codes run as two transients side by side, which share one code (doc/notes/cell-split.md). Each edge is judged on its own: the zero-code delay is the slower edge, the largest coarse step is the largest over both edges, and the fine span is the smaller one. A negative coarse step is reported on stderr and in the log.
+The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` and writes `cell_log.txt` to its run folder. The log holds every coarse delay and step, the rise and fall increment of every fine code, the rise minus fall of every code, the quiet window, every short pulse and missing edge, the resolving deck's figures, and the CPU time, time points and largest step of each ngspice run. The range sweep runs as four transients side by side, each sharing one code with the next (see Cell bench as two runs side by side), and the resolving deck runs as a fifth beside them. Each edge is judged on its own: the zero-code delay is the slower edge, the largest coarse step is the largest over both edges, and the fine span is the smaller one. A negative coarse step is reported on stderr and in the log.
 
 ## Tap loads
 
@@ -32,11 +32,11 @@ Against the earlier stand-ins (a ckbuf behind 20 ohm and 1 fF for the root, a ck
 
 ## Run structure
 
-One transient at 2.0 GHz (or `$SIGNOFF_FCLK`) steps through 40 codes: fine 0, 16, 64, 112 and 127 at coarse 0, coarse 1 to 31 at fine 0, then fine 16, 64, 112 and 127 at coarse 31. Three warm-up periods come first. A code is set up just after the falling edge of the input, so cell 1 loads it at the falling edge of tap 1 and both cells hold it for the next rising edge. A long code can still hold an edge when the next code loads, so codes from coarse 11 up (at 2.0 GHz) are held two periods and only the second one is measured. At every measured edge the bench reads the retimed code of both cells back from their q outputs, and a wrong code stops it.
+The range sweep runs at 2.0 GHz (or `$SIGNOFF_FCLK`) and steps through 40 codes: fine 0, 16, 64, 112 and 127 at coarse 0, coarse 1 to 31 at fine 0, then fine 16, 64, 112 and 127 at coarse 31. Three warm-up periods come first. A code is set up just after the falling edge of the input, so cell 1 loads it at the falling edge of tap 1 and both cells hold it for the next rising edge. A long code can still hold an edge when the next code loads, so a code is held two periods when it or the code before it is long (from coarse 11 up at 2.0 GHz), and only the second period is measured. At every measured edge the bench reads the retimed code of both cells back from their q outputs, and a wrong code stops it.
 
 The dcell has no unique operating point, so the run starts with `uic` and a 40 ps supply ramp. It uses trap integration with a 2.5 ps maximum step and `abstol=1e-10 vntol=1e-5`, which halves the Newton iterations a step against the defaults with a change in delay of 0.03 ps in a one-cell check. With a 3 ps maximum step the ff run aborted at 1.2 ns with a time step too small.
 
-Every ngspice run of the benches and block checks goes through one runner in `benches/common.py`: `ngspice` for one run and `ngspice_together` for the cell bench's two side by side, with the same checks. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
+Every ngspice run of the benches and block checks goes through one runner in `benches/common.py`: `ngspice` for one run and `ngspice_together` for the cell bench's five side by side, with the same checks. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
 
 ## Pulses and the quiet window
 
@@ -46,13 +46,43 @@ A code change is clean only while the cell delay is under half a period less the
 
 Pulses before half a period ahead of the first measured window are listed as warm-up and not judged, because cell 2 holds an arbitrary code until its first falling output edge.
 
+## Missing edges
+
+A swallowed pulse leaves no short pulse behind, so the pulse check cannot see it. The bench therefore counts the rising edges of taps 0 to 2 in every reference period of each range sweep run, from the end of warm-up to the run's stop. Pulses under 0.2 periods are dropped first, so a runt left in place of an edge counts as missing. A gap of n periods between two edges misses n - 1 edges, and a gap of more than 1.5 periods at either end of the run misses one. Each missing edge is logged with its run, tap, the moment it was due, its reference period (counted from the first input edge) and the code change in force. The bench fails on a missing edge at a change whose two codes are both inside the quiet window, and logs the others without failing.
+
 ## Segment residue
 
-The 32 coarse delays at fine 0 are fitted by least squares, each edge apart, to d(c) = d0 + u c + o s(c), where s(c) sums 1 - t(k) over the codes k below c and t(k) is the number of trailing ones of k. The step from c to c + 1 is then u + o (1 - t(c)), so the step from 15 to 16 is u - 3o. The log gives d0, u, o and the rms residue for each edge.
+The range sweep's 32 coarse delays at fine 0 are fitted by least squares, each edge apart, to d(c) = d0 + u c + o s(c), where s(c) sums 1 - t(k) over the codes k below c and t(k) is the number of trailing ones of k. The step from c to c + 1 is then u + o (1 - t(c)), so the step from 15 to 16 is u - 3o. The log gives d0, u, o and the rms residue for each edge.
+
+At the range sweep's 2.5 ps largest step the cell delays scatter by about 1 ps from code to code at ff, which is more than the 0.15 ps target on o, so this fit is logged only as a cross-check. The figures to read are the resolving deck's.
+
+## Resolving deck
+
+The resolving deck measures the figures whose targets sit under the range sweep's scatter: the cell's rise minus fall at every coarse code at fine 0 (0.3 ps a cell), the rise minus fall of the fine increments (fine 16, 64 and 112 against fine 0) at coarse 0 and 31, and the segment residue u and o. It is one cell, driven and loaded as cell 1 of the range sweep, at a 0.5 ps largest step. Coarse 0, 1, 2, 4, 8, 15, 16, 30 and 31 are measured, and the other coarse codes are given by segment terms fitted to them. The first code is measured again at the end of the deck. The log gives every figure with the resolution beside it, and says which codes were measured and which fitted. These figures are design targets and are not judged, but the bench fails when one of them is missing or cannot be measured. The deck's design and first figures are in Cell bench resolving deck.
 
 ## Results
 
-All figures are from the schematic, each from `signoff sim signoff/outquad.toml cell` at the corner named, at 2.0 GHz. The ff corner was not run with these tap loads.
+The figures below are from the schematic, each from `signoff sim signoff/outquad.toml cell --corner CORNER --out build/cell_CORNER` at 2.0 GHz on the circuits of this branch, with one wire load on each branch end. The ss corner was not run.
+
+| Figure | tt | ff |
+|---|---|---|
+RESULT_ROWS
+
+## CPU
+
+The range sweep's four parts and the resolving deck run side by side, one ngspice slot each, so the bench's wall time is that of the slowest run when five slots are free. The runs above shared the 8 cores with other benches at a load of 9 to 12.
+
+| Run | tt CPU s | tt time points | ff CPU s | ff time points |
+|---|---|---|---|---|
+CPU_ROWS
+
+## Open points
+
+The resolving deck puts the cell's rise minus fall at fine 0 over its 0.3 ps target at the short codes at both corners, which is the multiplexers' term (see the Outquad architecture, Delay cell). The fine increments and the segment residue o meet their targets. The range sweep still takes its 2.5 ps step, so its own rise minus fall and residue fit scatter by about 1 ps and are not the figures to read.
+
+## Earlier results
+
+These figures are from an earlier state of the circuits and of the bench, with one transient a corner, each from `signoff sim signoff/outquad.toml cell` at the corner named, at 2.0 GHz (schematic). The ff corner was not run with those tap loads.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -73,7 +103,3 @@ All figures are from the schematic, each from `signoff sim signoff/outquad.toml 
 | spare_high_steps | 22.4 | 25.8 |
 | fine_cover_steps | 3.44 | 2.76 |
 | CPU (s) and time points | 788, 15,189 | 692, 15,187 |
-
-## Open points
-
-The segment residue o is 0.56 to 0.86 ps, against the 0.15 ps that lets one calibrated step serve every boundary. The steps from 15 to 16 (4.9 ps at tt, 6.1 ps at ss) are the smallest, as u - 3o predicts. The rise minus fall reaches -3.9 ps a cell at the top of the fine code at both corners, against the 0.3 ps a cell in the duty budget. The runs take 11.5 to 13 CPU minutes, over the 9 that the Outquad architecture (Verification) gives the cell bench.

@@ -320,8 +320,10 @@ findings are numbered 25 to 33.
      - medium
      - Listed misses are keyed by check. The case stays as it stands, with a true reason in signoff/pending,
        and a second case scales the steps to at most 10 LSB at the fine codes where calibration measures.
-     - Logic bench: only the check "calibration failed in STATUS, default step kept" of the 10 LSB case is
+     - Logic bench: only the check "calibration failed in STATUS, default step kept" of the 10 LSB case was
        a miss, and the case scaled at the fine codes calibration measures is refused (STATUS 137, STEP 33).
+       On the tables regenerated with the two-stage unit the listed check passed, the bench failed it as a
+       stale listing, and it was taken off the list.
        tests/test_logic.py tests the keying: a listed check that fails is a miss, another failing check of
        its case is a failure, and a listed check that passes, has no pending row or does not run is a
        failure (doc/notes/logic-listed-misses.md).

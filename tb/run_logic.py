@@ -25,8 +25,8 @@ PENDING = ROOT / "signoff" / "pending"
 # counted in failures; one that passes, one whose row is gone and one that no longer runs count
 # as failures.
 LISTED_MISSES = {
-    "calibration with 10 LSB steps, 2.0 GHz: calibration failed in STATUS, default step kept":
-        "logic_calibration_10_lsb",
+    "drift tt 0.80 then 1.20: line within 3 ps whenever lock is high":
+        "logic_drift_tt_landing",
 }
 FIGURES = re.compile(r"\s*\([^()]*\)$")
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)

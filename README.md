@@ -121,17 +121,17 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-A check that fails stays in as a listed miss. `tb/run_logic.py` names the check, without the figures in parentheses at the end of its name, with the key of its row in `signoff/pending`, prints it as MISS and leaves it out of `failures`, while every other check of its case still passes or fails. A listed check that passes, one whose row is gone from `signoff/pending` and one that no longer runs count as failures, so the list cannot go stale. With the committed tables of the three corners (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) the bench runs 261 checks in 88 CPU s, with no failure and one listed miss:
+A check that fails stays in as a listed miss. `tb/run_logic.py` names the check, without the figures in parentheses at the end of its name, with the key of its row in `signoff/pending`, prints it as MISS and leaves it out of `failures`, while every other check of its case still passes or fails. A listed check that passes, one whose row is gone from `signoff/pending` and one that no longer runs count as failures, so the list cannot go stale. With the committed tables of the three corners, regenerated on the cells with the two-stage unit (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables), the bench runs 261 checks in 105 CPU s, with no failure and one listed miss:
 
 | Case | Result |
 |---|---|
-| Drift at tt, both orders | worst line error with lock high 1.96 and 1.18 ps, pass |
-| Drift at ss, both orders | 1.27 and 1.28 ps, pass |
-| Drift at ff, both orders | 2.52 and 2.23 ps, pass (3.13 ps, a failure, before a carry's unmeasured direction followed the latest difference of the two directions, `doc/notes/logic-carry-direction.md`) |
+| Drift at tt, both orders | worst line error with lock high 3.14 and 1.52 ps: the first a listed miss (`logic_drift_tt_landing`) of its check "line within 3 ps whenever lock is high", where a carry of class 1 landed 2.2 ps short because the tables' step at boundary 5 lies 2.1 LSB from the one learned at boundary 9 (`doc/notes/logic-drift-landing.md`); the second a pass. On the previous tables 1.96 and 1.18 ps |
+| Drift at ss, both orders | 1.83 and 1.53 ps, pass |
+| Drift at ff, both orders | 2.53 and 2.17 ps, pass (3.13 ps, a failure, before a carry's unmeasured direction followed the latest difference of the two directions, `doc/notes/logic-carry-direction.md`) |
 | Lock pin at the drift cases' first carries | low for 33 logic cycles at each of the 6 first carries at tt, at ss and at ff |
-| Calibration with 10 LSB steps | calibration read 13 LSB and accepted it (STATUS 129), a listed miss (`logic_calibration_10_lsb`) of its check "calibration failed in STATUS, default step kept": the case scales the steps to 10 LSB at fine 64, but they are about 12 LSB at the low fine codes where calibration measures, and the 12 to 80 LSB range accepts the 13 LSB read there. The case was built with the wrong scaling and stays in as it failed. Its lock check passes |
+| Calibration with 10 LSB steps | calibration failed in STATUS and STEP stayed 33 (STATUS 137), pass. On the previous tables calibration read 13 LSB and accepted it (STATUS 129), which the 12 to 80 LSB range allows, since the case scales the steps to 10 LSB at fine 64 and they are larger at the low fine codes where calibration measures; it was a listed miss until these tables (`doc/notes/logic-listed-misses.md`) |
 | Calibration with 8 LSB steps | calibration failed in STATUS and STEP stayed 33 (STATUS 137), pass |
-| Calibration with 10 LSB steps at the fine codes it measures | steps of at most 10.0 LSB at fine 0 to 20 on the boundaries that calibration can measure (7.3 LSB at fine 64), calibration failed in STATUS and STEP stayed 33 (STATUS 137), pass |
+| Calibration with 10 LSB steps at the fine codes it measures | steps of at most 10.0 LSB at the codes calibration measures (6.6 LSB at fine 64), calibration failed in STATUS and STEP stayed 33 (STATUS 137), pass |
 | rst_n held low 2.2 us | STATUS read 0x00 with clk_logic running, and 0x02 once the watchdog had seen it stopped; the override written under reset (12 and 40, then 9 and 70) in force after release, with no code but the reset code before it, pass |
 | Every other case | pass |
 

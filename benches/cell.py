@@ -23,7 +23,9 @@ RAMP = 40e-12
 SOURCE_EDGE = 20e-12
 CODE_EDGE = 10e-12
 SHORT_PULSE = 0.4
-MAX_STEP = 2.5e-12
+# 2 ps, as the tables, lanes and loop decks: with the two-stage unit and the 12/9-fin tap driver every
+# range sweep run stopped at ff on a time step too small at 2.5 ps (doc/notes/cell-bench-ff-step.md)
+MAX_STEP = 2e-12
 RESOLVING_STEP = 0.5e-12
 SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
 # Four runs side by side: the faults check reruns this bench at every corner, two corners at a

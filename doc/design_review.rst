@@ -267,22 +267,37 @@ findings are numbered 25 to 33.
      - high
      - The unit's two stages identical with equal loads, the multiplexers' term cancelled, the systematic
        term at most 0.3 ps a cell at every code.
-     - Cell bench rise minus fall at a step that resolves 0.1 ps, and lanes bench duty_pct at every corner,
-       *to come*.
+     - The unit is two identical nand2 stages (spice/unit.sp), and the tap driver has three more pmos than
+       nmos fins (spice/tapdrv.sp), which offsets the multiplexers' term. The three structures tried are
+       in doc/notes/cell-rise-fall.md. The cell bench's resolving deck logs the cell's rise minus fall at
+       every coarse code at fine 0 and that of the fine increments at coarse 0 and 31, with the resolution
+       beside each (row 32). The lanes bench prints duty_pct at every corner and both frequencies, with
+       each seed's worst lane end split into its systematic and random parts (model/lanes.py duty_split,
+       tests/test_lanes.py). The 0.3 ps target is met at tt and missed at ss (RESOLVE_SS) and ff
+       (RESOLVE_FF), which stands in signoff/pending as fine_rise_fall.
    * - 26
      - The lanes bench read its cycles while the receiver was still settling, with tap 0's period 0.52 and
        0.22 ps short of the source's.
      - high
      - The receiver starts from a bias taken under the clock, and a measured cycle whose tap-0 period
        departs from the source's by more than 0.05 ps fails the run.
-     - Lanes bench at every corner and frequency, *to come*.
+     - Lanes bench at every corner and frequency: a side run of the receiver alone under the clock, with
+       the seed's read-back offsets, gives the lanes deck's initial condition, and model/lanes.py
+       cycle_period fails the run when a measured tap-0 period departs from the source's by more than
+       0.05 ps (tests/test_lanes.py: a short cycle read, a departure either way failing, missing edges
+       failing). Every transient's last time point is checked against its planned stop.
    * - 27
      - The lanes bench placed each seed's lock at zero line error, not where its own detector turns.
      - medium
      - Each seed's detector offsets are read back and imposed on a one-detector skew sweep, which places
        that seed's lock point.
-     - Lanes bench, with each seed's detector offset logged beside its lock point, *to come*. The sweep
-       itself is model/detector.py (row 28).
+     - Lanes bench: each seed's lanes deck prints the delvtrand of the 100 detector and receiver devices,
+       a one-detector sweep with those values gives the seed's turn, and the lock point is that turn less
+       the tap slew offset, logged beside the seed's lock code. A seed whose read-back offsets are all zero,
+       or differ from the deck's, or whose lane ends equal the nominal run's, fails the run
+       (tests/test_lanes.py read_offsets tests; tests/test_detector.py seed_turn tests: known turns, no turn
+       inside the sweep, an inverted detector and a missing file). The sweep itself is model/detector.py
+       (row 28).
    * - 28
      - The model's detector figures were constants, so no circuit slip could move a model row. The offset,
        slew sensitivity and window in model/tables.py came from a block check in no configuration, and fed
@@ -332,14 +347,22 @@ findings are numbered 25 to 33.
      - medium
      - Each tap's rising edges are counted in every reference period, and a missing one at a change inside
        the quiet window fails the bench.
-     - Cell bench, *to come*.
+     - Cell bench: the range sweep's four runs count the rising edges of taps 0 to 2 in every reference
+       period, after dropping pulses under 0.2 periods, and a missing edge at a change whose two codes lie
+       inside the quiet window fails the bench (tests/test_cell_resolution.py: a full train, a removed
+       edge found where it was due, a runt counted as missing, the tap and period named, failing only
+       inside the window, garbled input failing).
    * - 32
      - The cell bench could not resolve its own targets at ff: at its 2.5 ps largest step cell 2 less cell 1
        scattered from -1.07 to +1.04 ps.
      - medium
      - The rise-minus-fall figures and the segment residue come from a short deck at a 0.5 ps largest step,
        with the resolution logged beside each.
-     - Cell bench log, *to come*.
+     - Cell bench: the resolving deck, one cell at a 0.5 ps largest step run beside the range sweep,
+       measures coarse 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and fine 16, 64 and 112 at coarse 0 and
+       31, fits the other coarse codes by segment terms, and logs the rise minus fall, u and o with the
+       resolution (the first code measured again at the end) beside each (doc/notes/cell-resolution.md,
+       tests/test_cell_resolution.py). At tt the first code repeated within 0.004 ps.
    * - 33
      - The model's tests missed a swapped edge. Falling edges propagated with the rise delays, and a logic
        cycle read one reference period early or late, both passed. The loop bench's static-error weighting

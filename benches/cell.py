@@ -39,8 +39,14 @@ def progress(message):
 
 
 def code_sequence():
-    """Codes in run order, as (coarse, fine); consecutive codes stay close."""
-    codes = [(0, fine) for fine in FINE_CODES]
+    """Codes in run order, as (coarse, fine); consecutive codes stay close.
+
+    The fine codes at coarse 0 run downwards, so the sweep reaches coarse 1 from fine 0. From fine 127
+    the cell would shorten by the fine span less a coarse step at once, about 26 ps at ff_lowv_hot,
+    which narrowed tap 2's pulse under 0.4 periods at a change inside the quiet window
+    (doc/notes/cell-bench-ff-step.md).
+    """
+    codes = [(0, fine) for fine in reversed(FINE_CODES)]
     codes += [(coarse, 0) for coarse in range(1, 32)]
     codes += [(31, fine) for fine in FINE_CODES[1:]]
     return codes

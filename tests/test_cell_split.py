@@ -88,3 +88,15 @@ def test_range_sweep_holds_each_code_its_own_periods(fclk):
         windows, _ = bench.schedule(part, period)
         assert [window["measured"] - window["first"] + 1 for window in windows] == [
             bench.periods_of(code, period) for code in part]
+
+
+def test_consecutive_codes_stay_close():
+    # A change moves one coarse code at fine 0, or at most 48 fine codes at one coarse code
+    codes = bench.code_sequence()
+    assert codes[0] == (0, 127) and codes[4] == (0, 0) and codes[5] == (1, 0) and codes[-1] == (31, 127)
+    for (c0, f0), (c1, f1) in zip(codes, codes[1:]):
+        if c0 != c1:
+            assert abs(c1 - c0) == 1 and f0 == f1 == 0, ((c0, f0), (c1, f1))
+        else:
+            assert 0 < abs(f1 - f0) <= 48, ((c0, f0), (c1, f1))
+    assert len(set(codes)) == len(codes) == 40

@@ -118,6 +118,35 @@ The worst lane end (l0_270, seed 2) carries a random part of -0.57 %, and the la
 
 Lanes 0 and 1 read alike to the femtosecond, and so do lanes 2 and 3, because each pair shares its last repeater and differs only in its resistor and capacitor legs, which carry no mismatch.
 
+## Runs on the two-stage unit
+
+After the cells took the two-stage unit and the 12/9-fin tap driver, the bench was run at ss, 2.0 GHz and at ff, 2.5 GHz (`signoff sim signoff/outquad.toml lanes --corner ss --at fclk=2.0e9 --out build/lanes_ss20`, and the same at ff and 2.5 GHz, schematic, at commit 6856e6d). The clean-clone run of `.ci/run` gives every corner and frequency (README, Results).
+
+| Corner | fclk | spacing_error_ps | 270 to 0, worst and mean | Others, worst and mean | duty_pct | Tap 0 period less the source's | CPU |
+|---|---|---|---|---|---|---|---|
+| ss | 2.0 GHz | +3.26 | +3.26, +0.28 ps | -1.83, -0.10 ps | 51.54 | -22.9 to +4.2 fs | 2,368 s |
+| ff | 2.5 GHz | +1.71 | +1.71, +0.27 ps | -1.15, -0.10 ps | 50.85 | -23.9 to -0.7 fs | 2,054 s |
+
+Each seed's detector turn, less the turn without mismatch, and its lock point:
+
+| Seed | ss 2.0 GHz offset | ss lock, line error | ff 2.5 GHz offset | ff lock, line error |
+|---|---|---|---|---|
+| none | | -0.105 ps | | -0.036 ps |
+| 1 | +0.082 ps | -0.074 ps | +0.023 ps | +0.009 ps |
+| 2 | +0.259 ps | +0.188 ps | +0.004 ps | -0.047 ps |
+| 3 | -0.128 ps | -0.229 ps | -0.178 ps | -0.200 ps |
+| 4 | -1.112 ps | -1.304 ps | -0.581 ps | -0.687 ps |
+| 5 | +0.262 ps | +0.112 ps | +0.214 ps | +0.164 ps |
+| 6 | +1.249 ps | +1.072 ps | +0.605 ps | +0.552 ps |
+| 7 | -2.297 ps | -2.311 ps | -1.192 ps | -1.119 ps |
+| 8 | -0.491 ps | -0.617 ps | -0.173 ps | -0.159 ps |
+
+The detector's offsets are about twice as wide at ss as at ff (rms 1.03 against 0.53 ps over the eight seeds), and the 270-to-0 spacing takes most of a seed's lock offset, so seed 7 at ss sets the worst spacing, +3.26 ps against the 4 ps limit. Its first bracket (fine 71 and 80) missed its lock at fine 69.70, and its second (fine 65 and 74) held it. A seed whose detector turned 3 ps off would leave under 0.5 ps of margin there, so the detector's matching is the first place to look for spacing margin at ss.
+
+The duty moved above 50 % at both corners: without mismatch the lane ends read 50.74 to 50.98 % at ss and 50.45 to 50.69 % at ff, since the cells' falling edges are now the slower ones there (Rise and fall of the delay cell). The worst lane end at ss, l2_270 of seed 8 at 51.54 %, splits into +0.98 % systematic and +0.56 % random, and at ff l0_0 of seed 2 at 50.85 % into +0.69 % and +0.17 %. The largest random part of any lane end is -0.90 % at ss and -0.81 % at ff, inside the 1.5 % budget, so no sensitivity run was made.
+
+The bench's CPU grew from 1,405 s at tt with the first unit to 2,054 and 2,368 s here: the side runs take 399 and 468 s, and each lanes transient about 150 s against about 100 s. Part of that is the unit, which now has eight devices against six (an A/B run of one table deck with each unit, side by side, took 94 against 71 CPU s for the same 2,142 time points).
+
 ## Failures met while building the bench
 
 The first version held both codes in the retime flops by initial conditions on their `q`, `dm`, `qb` and `a` nodes and loaded only the second code by the strobe. A run at tt, 2.5 GHz without mismatch, with the flops' outputs saved, showed that the flops lost bits at start-up: cell 1 read fine 4 instead of 60, and cells 2 to 4 read 52, 48 and 56. The other nodes of the flops and of the line start from zero, the local clocks settle with an edge, and the load strobe starts high for a few picoseconds. The first code therefore now reaches the line by the load strobe as well.

@@ -273,8 +273,8 @@ findings are numbered 25 to 33.
        every coarse code at fine 0 and that of the fine increments at coarse 0 and 31, with the resolution
        beside each (row 32). The lanes bench prints duty_pct at every corner and both frequencies, with
        each seed's worst lane end split into its systematic and random parts (model/lanes.py duty_split,
-       tests/test_lanes.py). The 0.3 ps target is met at tt and missed at ss (RESOLVE_SS) and ff
-       (RESOLVE_FF), which stands in signoff/pending as fine_rise_fall.
+       tests/test_lanes.py). The 0.3 ps target is met at tt and missed at ss (-0.60 to -0.36 ps over the coarse codes) and ff
+       (+0.29 to +0.47 ps), which stands in signoff/pending as fine_rise_fall.
    * - 26
      - The lanes bench read its cycles while the receiver was still settling, with tap 0's period 0.52 and
        0.22 ps short of the source's.

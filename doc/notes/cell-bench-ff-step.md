@@ -10,7 +10,7 @@ As in Cell bench stop at ff and Cell bench time step at ff, the node named is no
 
 ## Fix
 
-The four range sweep decks of that ff run were run again by hand, each with its largest step set to 2 ps and nothing else changed (ngspice, the bench's own decks, schematic). All four ran to their planned stops, in 742 to 898 CPU s on a machine loaded with twelve runs. The range sweep now takes a 2 ps largest step (`MAX_STEP` in `benches/cell.py`), the same as the tables, lanes and loop decks. It costs about a quarter more time points than 2.5 ps. The figures of the cell bench that this note's run gives are in the README (Results).
+The four range sweep decks of that ff run were run again by hand, each with its largest step set to 2 ps and nothing else changed (ngspice, the bench's own decks, schematic). All four ran to their planned stops, in 742 to 898 CPU s on a machine loaded with twelve runs. The range sweep now takes a 2 ps largest step (`MAX_STEP` in `benches/cell.py`), the same as the tables, lanes and loop decks. `signoff sim signoff/outquad.toml cell --corner ff --out build/cell_ff3` (schematic, at commit b39690b) then ran to its end and met its three rows (7.86 steps below 100 ps, 21.8 above 125 ps, a fine range of 5.35 steps). Its range sweep runs took 6,221 time points against 5,041 at 2.5 ps in the tt run, 23 % more, and 448 to 505 CPU s each (Cell bench, CPU).
 
 ## A narrowed pulse at ff_lowv_hot
 

@@ -32,9 +32,9 @@ Against the earlier stand-ins (a ckbuf behind 20 ohm and 1 fF for the root, a ck
 
 ## Run structure
 
-The range sweep runs at 2.0 GHz (or `$SIGNOFF_FCLK`) and steps through 40 codes: fine 0, 16, 64, 112 and 127 at coarse 0, coarse 1 to 31 at fine 0, then fine 16, 64, 112 and 127 at coarse 31. Three warm-up periods come first. A code is set up just after the falling edge of the input, so cell 1 loads it at the falling edge of tap 1 and both cells hold it for the next rising edge. A long code can still hold an edge when the next code loads, so a code is held two periods when it or the code before it is long (from coarse 11 up at 2.0 GHz), and only the second period is measured. At every measured edge the bench reads the retimed code of both cells back from their q outputs, and a wrong code stops it.
+The range sweep runs at 2.0 GHz (or `$SIGNOFF_FCLK`) and steps through 40 codes: fine 127, 112, 64, 16 and 0 at coarse 0, coarse 1 to 31 at fine 0, then fine 16, 64, 112 and 127 at coarse 31. Three warm-up periods come first. A code is set up just after the falling edge of the input, so cell 1 loads it at the falling edge of tap 1 and both cells hold it for the next rising edge. A long code can still hold an edge when the next code loads, so a code is held two periods when it or the code before it is long (from coarse 11 up at 2.0 GHz), and only the second period is measured. At every measured edge the bench reads the retimed code of both cells back from their q outputs, and a wrong code stops it.
 
-The dcell has no unique operating point, so the run starts with `uic` and a 40 ps supply ramp. It uses trap integration with a 2.5 ps maximum step and `abstol=1e-10 vntol=1e-5`, which halves the Newton iterations a step against the defaults with a change in delay of 0.03 ps in a one-cell check. With a 3 ps maximum step the ff run aborted at 1.2 ns with a time step too small.
+The dcell has no unique operating point, so the run starts with `uic` and a 40 ps supply ramp. It uses trap integration with a 2 ps maximum step and `abstol=1e-10 vntol=1e-5`, which halves the Newton iterations a step against the defaults with a change in delay of 0.03 ps in a one-cell check. With a 3 ps maximum step the ff run aborted at 1.2 ns with a time step too small, and with the two-stage unit every range sweep run at ff stopped the same way at 2.5 ps (Cell bench at ff with the two-stage unit).
 
 Every ngspice run of the benches and block checks goes through one runner in `benches/common.py`: `ngspice` for one run and `ngspice_together` for the cell bench's five side by side, with the same checks. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
 
@@ -54,7 +54,7 @@ A swallowed pulse leaves no short pulse behind, so the pulse check cannot see it
 
 The range sweep's 32 coarse delays at fine 0 are fitted by least squares, each edge apart, to d(c) = d0 + u c + o s(c), where s(c) sums 1 - t(k) over the codes k below c and t(k) is the number of trailing ones of k. The step from c to c + 1 is then u + o (1 - t(c)), so the step from 15 to 16 is u - 3o. The log gives d0, u, o and the rms residue for each edge.
 
-At the range sweep's 2.5 ps largest step the cell delays scatter by about 1 ps from code to code at ff, which is more than the 0.15 ps target on o, so this fit is logged only as a cross-check. The figures to read are the resolving deck's.
+At the range sweep's 2.5 ps largest step the cell delays scattered by about 1 ps from code to code at ff (the first-loop unit; the sweep now takes 2 ps), which is more than the 0.15 ps target on o, so this fit is logged only as a cross-check. The figures to read are the resolving deck's.
 
 ## Resolving deck
 
@@ -62,23 +62,26 @@ The resolving deck measures the figures whose targets sit under the range sweep'
 
 ## Results
 
-The figures below are from the schematic, each from `signoff sim signoff/outquad.toml cell --corner CORNER --out build/cell_CORNER` at 2.0 GHz on the circuits of this branch, with one wire load on each branch end. The ss corner was not run.
-
-| Figure | tt | ff |
-|---|---|---|
-RESULT_ROWS
+The bench's printed rows at tt, ss and ff, from the clean-clone run of `.ci/run`, are in the README (Results), and the resolving deck's figures in Cell bench resolving deck.
 
 ## CPU
 
-The range sweep's four parts and the resolving deck run side by side, one ngspice slot each, so the bench's wall time is that of the slowest run when five slots are free. The runs above shared the 8 cores with other benches at a load of 9 to 12.
+The range sweep's four parts and the resolving deck run side by side, one ngspice slot each, so the bench's wall time is that of the slowest run when five slots are free. The runs below shared the 8 cores with other benches at a load of 8 to 12, all on the two-stage unit: tt and ss at commit 6856e6d, with the range sweep at 2.5 ps (`--out build/cell`), and ff at commit b39690b, at 2 ps (`--out build/cell_ff3`).
 
-| Run | tt CPU s | tt time points | ff CPU s | ff time points |
-|---|---|---|---|---|
-CPU_ROWS
+| Run | tt CPU s | tt time points | ss CPU s | ss time points | ff CPU s | ff time points |
+|---|---|---|---|---|---|---|
+| cell_part1 | 411 | 4,868 | 348 | 4,868 | 448 | 5,995 |
+| cell_part2 | 411 | 5,042 | 372 | 5,046 | 480 | 6,221 |
+| cell_part3 | 439 | 5,041 | 405 | 5,041 | 499 | 6,225 |
+| cell_part4 | 506 | 5,059 | 446 | 5,038 | 505 | 6,221 |
+| cell_resolve | 434 | 30,869 | 432 | 30,869 | 372 | 30,869 |
+| Bench | 2,201 | | 2,003 | | 2,304 | |
+
+At 2 ps each range sweep run takes about 23 % more time points than at 2.5 ps.
 
 ## Open points
 
-The resolving deck puts the cell's rise minus fall at fine 0 over its 0.3 ps target at the short codes at both corners, which is the multiplexers' term (see the Outquad architecture, Delay cell). The fine increments and the segment residue o meet their targets. The range sweep still takes its 2.5 ps step, so its own rise minus fall and residue fit scatter by about 1 ps and are not the figures to read.
+The resolving deck puts the cell's rise minus fall at fine 0 over its 0.3 ps target at ss and ff, where the tap driver's fin ratio that offsets the multiplexers' term moves with the corner (Rise and fall of the delay cell). The fine increments and the segment residue o meet their targets. The range sweep's own rise minus fall and residue fit scatter by a few tenths of a picosecond at its step and are not the figures to read.
 
 ## Earlier results
 

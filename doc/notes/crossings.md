@@ -141,6 +141,26 @@ The divider and the spine at ff_lowv_hot, and the flop hold at ff_lowv_hot and f
 
 The flop hold runs at 100 C at both corners. The select droop through the 2 us stop stays below 0.09 % of the supply against 10 %, and bit 5 droops most in both runs. The divider's worst values come at 3.0 GHz. The spine times every lane end at 2.0 and 2.5 GHz, and the same run logs, without a row, a rise delay of 27.9 ps and a fall delay of 28.7 ps from the tap with a lane duty cycle of 49.95 %. Note that CPU time on the shared machine varies with its load, so the divider took 428 CPU s here against 658 to 826 s at the other crossings.
 
+## Cell bench on the two-stage unit
+
+After the unit became two identical nand2 stages and the tap driver 12/9 fins, the cell bench was run at the four crossings again (schematic, 2.0 GHz, with the resolving deck). ss_cold, ss_passive_low and ff_passive_high are from `signoff sim signoff/crossings/crossings.toml cell --corner ss_cold,ff_lowv_hot,ss_passive_low,ff_passive_high -j 4 --out build/crossings_cell` at commit 6856e6d, whose range sweep still took a 2.5 ps largest step and ran the fine codes at coarse 0 upwards. In that run ff_lowv_hot failed on a pulse of 196.8 ps on tap 2 at the change from (0,127) to (1,0), the narrowing that such a jump must give (Cell bench at ff with the two-stage unit). The range sweep now runs those fine codes downwards, at a 2 ps step, and ff_lowv_hot is from `signoff sim signoff/crossings/crossings.toml cell --corner ff_lowv_hot -j 1 --out build/crossings_cell3` at commit b39690b. The other three crossings were not run again at the 2 ps step. Every row is met at all four crossings.
+
+| Figure | ss_cold | ff_lowv_hot | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|
+| spare_low_steps | 3.06 | 5.63 | 2.16 | 6.67 |
+| spare_high_steps | 26.7 | 25.0 | 27.4 | 21.1 |
+| fine_cover_steps | 3.42 | 5.06 | 3.78 | 4.72 |
+| Zero-code delay | 76.5 ps | 64.1 ps | 82.1 ps | 57.4 ps |
+| Largest coarse step | 7.67 ps | 6.36 ps | 8.28 ps | 6.39 ps |
+| Smallest fine span | 26.3 ps | 32.2 ps | 31.3 ps | 30.1 ps |
+| Rise minus fall at fine 0, every coarse code (resolving deck) | -0.32 to -0.11 ps | +0.04 to +0.21 ps | -0.60 to -0.34 ps | +0.31 to +0.47 ps |
+| Fine increments' rise minus fall, coarse 0 and 31 (resolving deck) | +0.05 to +0.07 ps | -0.06 to +0.19 ps | -0.12 to +0.11 ps | -0.06 to +0.09 ps |
+| Segment residue o, rise and fall (resolving deck) | +0.026, -0.017 ps | -0.013, -0.033 ps | -0.003, -0.030 ps | -0.004, -0.020 ps |
+| Missing rising edges | 0 | 0 | 0 | 0 |
+| CPU of the bench | 2,139 s | 2,169 s | 1,935 s | 2,238 s |
+
+The zero-code delay stays inside its budget at the 0 C crossing: at ss_cold 76.5 ps against 100 less 1.5 x 7.67 = 88.5 ps (Zero-code delay budget at ss). The cell's rise minus fall follows the process corner, as at ss and ff: about -0.3 to -0.6 ps at the slow crossings and +0.04 to +0.47 ps at the fast ones, which fine_rise_fall in `signoff/pending` carries.
+
 ## Failures found and mended
 
 Three checks failed in their first crossing run at ss_cold, before any figure was printed. None of these was a fault of a block.

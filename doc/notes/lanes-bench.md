@@ -1,6 +1,6 @@
 # Lanes bench
 
-The lanes bench (`benches/lanes.py`) measures the adjacent phase spacing and the duty cycle at all 16 lane ends under threshold mismatch. Its circuit is the top level without the logic: the receiver driven through 50 ohm with 200 mVpp and 20 ps edges, the core (line, detector ring, divider and dummy tap loads), the spine, and one DFFHQNx1_ASAP7_75t_R clock pin on every lane end. It is about 2,550 transistors. signoff runs it at tt, ss and ff, at 2.0 and 2.5 GHz (`SIGNOFF_FCLK`), and it prints two figures.
+The lanes bench (`benches/lanes.py`) measures the adjacent phase spacing and the duty cycle at all 16 lane ends under threshold mismatch. Its circuit is the top level without the logic: the receiver driven through 50 ohm with 200 mVpp and 20 ps edges, the core (line, detector ring, divider and dummy tap loads), the spine, and one DFFHQNx1_ASAP7_75t_R clock pin on every lane end. It was about 2,550 transistors with the first unit, and the two-stage unit adds 248 (two devices in each of the 124 units). signoff runs it at tt, ss and ff, at 2.0 and 2.5 GHz (`SIGNOFF_FCLK`), and it prints two figures.
 
 | Figure | Meaning |
 |---|---|

@@ -181,6 +181,89 @@ class Slot:
         return False
 
 
+# ngspice now and then stops a transient on "Timestep too small" at a point that a slightly
+# smaller largest step passes: at ff 2.5 GHz the slew deck stopped 1.5 largest steps after the
+# end of a pad edge at 2 and 2.1 ps and ran through at 1.9 and 1.5 ps, whatever the solver,
+# integration method or tolerances (doc/notes/time-step-stops.md). Such a run is made again with
+# its .tran card's step and largest step scaled by each factor in turn, and its figures come
+# from the first run that ends. The stopped run's log is kept beside it.
+STEP_RETRIES = (0.75, 0.5625)
+_STEP_STOP = re.compile(r"(?i)timestep too small; time = (\S+?),")
+_TRAN = re.compile(r"(?im)^\.tran[ \t]+(.*)$")
+
+
+def step_stop(text):
+    """The time at which a log says its transient stopped on a time step too small, or None."""
+    found = _STEP_STOP.findall(text)
+    if not found:
+        return None
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise BenchError(f"the time of a time step too small is not a number: {found[-1]!r}") from None
+
+
+def smaller_steps(text, factor):
+    """The deck with its one .tran card's step and largest step (when given) times factor.
+
+    The card is .tran step stop [start [largest]] [uic].
+    """
+    if not 0 < factor < 1:
+        raise BenchError(f"step factor {factor!r} is not between 0 and 1")
+    cards = _TRAN.findall(text)
+    if len(cards) != 1:
+        raise BenchError(f"{len(cards)} .tran cards in the deck, expected 1")
+    words = cards[0].split()
+    numbers = [index for index, word in enumerate(words) if word.lower() != "uic"]
+    if not 2 <= len(numbers) <= 4 or numbers != list(range(len(numbers))):
+        raise BenchError(f"can't read the .tran card {cards[0]!r}")
+    for index in (numbers[0], numbers[3]) if len(numbers) == 4 else (numbers[0],):
+        words[index] = f"{spice_number(words[index]) * factor:.6e}"
+    return _TRAN.sub(lambda _: ".tran " + " ".join(words), text, count=1)
+
+
+def _run_judged(deck_path, log_path, stop, init_dir):
+    """Run and judge one job, again at smaller steps after a time step too small; text, CPU, wall.
+
+    The CPU and wall time count every run. A run made again logs to log_path, and the stopped
+    run's log is kept as NAME_stopN.log, its deck as NAME_stepN.sp.
+    """
+    deck_path, log_path = Path(deck_path), Path(log_path)
+    code, cpu, wall = _run_one(deck_path, log_path, init_dir)
+    try:
+        return _judge(deck_path, log_path, code, stop), cpu, wall
+    except BenchError as error:
+        failure = error
+    original = deck_path.read_text()
+    for attempt, factor in enumerate(STEP_RETRIES, start=1):
+        try:
+            moment = step_stop(log_path.read_text(errors="replace"))
+        except OSError:
+            raise failure from None
+        if moment is None:
+            raise failure
+        try:
+            text = smaller_steps(original, factor)
+        except BenchError as error:
+            raise BenchError(f"{failure}; it can't be run again at a smaller step: {error}") from None
+        retry = deck_path.with_name(f"{deck_path.stem}_step{attempt}{deck_path.suffix}")
+        retry.write_text(text)
+        log_path.replace(log_path.with_name(f"{log_path.stem}_stop{attempt}{log_path.suffix}"))
+        progress(f"{deck_path.name}: time step too small at {moment:.6e} s; run again as {retry.name}, "
+                 f"its steps times {factor:g}")
+        code, more, longer = _run_one(retry, log_path, init_dir)
+        cpu, wall = cpu + more, wall + longer
+        try:
+            return _judge(retry, log_path, code, stop), cpu, wall
+        except BenchError as error:
+            failure = error
+    moment = step_stop(log_path.read_text(errors="replace")) if log_path.is_file() else None
+    if moment is not None:
+        raise BenchError(f"{failure}; it stopped on a time step too small at every step tried, last at "
+                         f"{moment:.6e} s")
+    raise failure
+
+
 def _spiceinit(init_dir):
     return dict(os.environ, SPICE_USERINIT_DIR=str(init_dir)) if init_dir else None
 
@@ -220,10 +303,9 @@ def ngspice(deck_path, log_path, stop=None, init_dir=None):
     environment's is not the one to use. The job waits for a free slot (Slot).
     """
     deck_path, log_path = Path(deck_path), Path(log_path)
-    code, cpu, wall = _run_one(deck_path, log_path, init_dir)
 
     # judge the log, not only the exit code
-    text = _judge(deck_path, log_path, code, stop)
+    text, cpu, wall = _run_judged(deck_path, log_path, stop, init_dir)
     progress(f"{deck_path.name}: {cpu:.0f} CPU s, {wall:.0f} s")
     return text, cpu
 
@@ -238,7 +320,7 @@ def ngspice_together(jobs, init_dir=None):
     if not jobs:
         raise BenchError("no ngspice jobs")
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(_run_one, deck_path, log_path, init_dir) for deck_path, log_path, _ in jobs]
+        futures = [pool.submit(_run_judged, deck_path, log_path, stop, init_dir) for deck_path, log_path, stop in jobs]
         ended = []
         for future in futures:
             try:
@@ -252,8 +334,8 @@ def ngspice_together(jobs, init_dir=None):
         try:
             if isinstance(result, BenchError):
                 raise result
-            code, cpu, wall = result
-            outcomes.append((_judge(deck_path, log_path, code, stop), cpu))
+            text, cpu, wall = result
+            outcomes.append((text, cpu))
             progress(f"{deck_path.name}: {cpu:.0f} CPU s, {wall:.0f} s")
         except BenchError as error:
             progress(str(error))

@@ -20,7 +20,9 @@ SOURCE_VPP = 0.2
 BRACKET_LSB = 4
 COARSE_PROBE = [(0, 64), (4, 64)]
 FINE_PROBE = (40, 88)
-STOP_PERIODS = 5.7
+# The second measured cycle's tap 4 falls 1.5 periods after its tap 0 rise, at 5.68 periods at
+# ss 2.5 GHz, where a stop at 5.7 periods cut its 20 % crossing off; the run now ends 0.3 periods later
+STOP_PERIODS = 6.0
 CODE_EDGE = 20e-12
 MAX_STEP = 2e-12
 LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in lanes.PHASES]

@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from common import BenchError, check_log, ngspice_together, spice_number, time_points  # noqa: E402
+from common import (BenchError, check_log, ngspice, ngspice_together, smaller_steps, spice_number,  # noqa: E402
+                    step_stop, time_points)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -204,3 +205,75 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         ngspice_together([deck + (1e-9,)])
     with pytest.raises(BenchError, match="no ngspice jobs"):
         ngspice_together([])
+
+
+# A run stopped on a time step too small is made again at smaller steps
+
+STOPPED = 'doAnalyses: TRAN:  Timestep too small; time = 1.413e-09, timestep = 2.5e-24: trouble with node "pad"\n'
+
+
+def stepped_deck(folder, name, passing_step):
+    """A deck that ends as the good log when its .tran step reads passing_step, else stops on the step."""
+    script = (f"if grep -q '^\\.tran {passing_step} ' \"$0\"; then cat \"{CASES / 'ngspice_ok.log'}\"; exit 0; fi\n"
+              f"printf '%s' '{STOPPED}'\nexit 1\n.tran 2p 1e-09 uic\n")
+    return job(folder, name, script)
+
+
+def test_smaller_steps_scale_the_step_alone():
+    deck = "* deck\n.tran 2p 6.4e-09 uic\n.end\n"
+    assert smaller_steps(deck, 0.75) == "* deck\n.tran 1.500000e-12 6.4e-09 uic\n.end\n"
+
+
+def test_smaller_steps_scale_the_step_and_the_largest_step():
+    deck = ".tran 1p 1.2e-08 0 5p uic\n"
+    assert smaller_steps(deck, 0.5) == ".tran 5.000000e-13 1.2e-08 0 2.500000e-12 uic\n"
+
+
+@pytest.mark.parametrize("deck", ["* no card\n", ".tran 1p 1n\n.tran 2p 1n\n", ".tran fast 1n\n", ".tran 1p\n",
+                                  ".tran 1p 1n uic 0\n"])
+def test_smaller_steps_refuse_a_missing_or_garbled_card(deck):
+    with pytest.raises(BenchError):
+        smaller_steps(deck, 0.75)
+
+
+@pytest.mark.parametrize("factor", [0, 1, 1.5, -0.5])
+def test_smaller_steps_refuse_a_factor_outside_zero_to_one(factor):
+    with pytest.raises(BenchError, match="not between 0 and 1"):
+        smaller_steps(".tran 1p 1n\n", factor)
+
+
+def test_step_stop_reads_the_time():
+    assert step_stop("line\n" + STOPPED) == pytest.approx(1.413e-9)
+    assert step_stop((CASES / "ngspice_ok.log").read_text()) is None
+    with pytest.raises(BenchError, match="not a number"):
+        step_stop("Timestep too small; time = soon, timestep = 0\n")
+
+
+def test_a_step_stop_runs_again_at_three_quarters_of_the_step(fake_ngspice):
+    deck, log = stepped_deck(fake_ngspice, "edge", "1.500000e-12")
+    (text, _), = ngspice_together([(deck, log, 1e-9)])
+    assert time_points(text) == 1065
+    assert time_points(log.read_text()) == 1065
+    assert "Timestep too small" in (fake_ngspice / "edge_stop1.log").read_text()
+    assert (fake_ngspice / "edge_step1.sp").is_file()
+    assert not (fake_ngspice / "edge_step2.sp").exists()
+
+
+def test_a_second_step_stop_runs_again_at_nine_sixteenths(fake_ngspice):
+    deck, log = stepped_deck(fake_ngspice, "edge", "1.125000e-12")
+    text, _ = ngspice(deck, log, stop=1e-9)
+    assert time_points(text) == 1065
+    assert (fake_ngspice / "edge_stop2.log").is_file()
+
+
+def test_a_run_that_stops_at_every_step_fails(fake_ngspice):
+    deck, log = stepped_deck(fake_ngspice, "edge", "9p")
+    with pytest.raises(BenchError, match="edge_step2.sp: exit code 1; .*time step too small at every step tried"):
+        ngspice_together([(deck, log, 1e-9)])
+
+
+def test_another_failure_is_not_run_again(fake_ngspice):
+    deck = job(fake_ngspice, "exits", f'cat "{CASES / "ngspice_ok.log"}"\nexit 3\n.tran 2p 1e-09 uic\n')
+    with pytest.raises(BenchError, match="exits.sp: exit code 3"):
+        ngspice_together([deck + (1e-9,)])
+    assert not (fake_ngspice / "exits_step1.sp").exists()

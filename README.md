@@ -58,48 +58,64 @@ Each cell takes a code change at the falling edge of its own output, through its
 
 | Corner | Clock to select | 2.5 GHz, any fine code | 2.5 GHz, fine 0 | 2.0 GHz, any fine code | 2.0 GHz, fine 0 |
 |---|---|---|---|---|---|
-| tt | 36.5 ps | coarse 0 to 10 | coarse 0 to 15 | coarse 0 to 19 | coarse 0 to 23 |
-| ss | 46.6 ps | coarse 0 to 4 | coarse 0 to 8 | coarse 0 to 11 | coarse 0 to 14 |
+| tt | 36.3 ps | coarse 0 to 11 | coarse 0 to 15 | coarse 0 to 19 | coarse 0 to 23 |
+| ss | 46.3 ps | coarse 0 to 4 | coarse 0 to 8 | coarse 0 to 11 | coarse 0 to 15 |
+| ff | 31.2 ps | coarse 0 to 15 | coarse 0 to 21 | coarse 0 to 25 | coarse 0 to 31 |
 
-The figures come from the cell bench at each corner (`signoff sim signoff/outquad.toml cell --corner tt` and `--corner ss`, schematic), which logs the clock-to-select time and the longest coarse code inside the window at fine 0. The columns for any fine code add the corner's fine span (28.7 ps at tt, 31.1 ps at ss) to the delay at fine 0. Keep an override inside the ss columns at every corner.
+The figures come from the cell bench at each corner in the clean-clone run of CIRUN (schematic), which logs the clock-to-select time and the longest coarse code inside the window at fine 0, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (29.3 ps at tt, 31.5 ps at ss, 30.9 ps at ff, the larger edge at coarse 0 or 31) to the delay at fine 0. Keep an override inside the ss columns at every corner.
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 1797a2d, except where a row names another run. Against the run of bc6cbc3, the loop bench's model tables now measure the probe's coarse code alone, which moved the code trajectory and settled phase at tt, and the model bench's tables now run in more parts, which moved the ff lock time from 394 to 422 ns; every other figure is the same to the digits shown.
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on CIRUN, except where a row names another run. Against the run of 1797a2d, the unit is two identical nand2 stages and the tap driver 12/9 fins, the cell bench's range sweep takes a 2 ps largest step, the lanes bench starts the receiver from its settled state and locks each seed where its own detector turns, and the span tables of the logic bench were regenerated.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Coarse steps below 100 ps at the shortest code | at least 1 | 4.91 | 1.80 | 6.91 | cell bench, 2.0 GHz |
-| Coarse steps above 125 ps at the longest code | at least 1 | 24.3 | 28.7 | 20.3 | cell bench, 2.0 GHz |
-| Fine range over the largest coarse step | at least 2 | 4.30 | 3.79 | 4.88 | cell bench, 2.0 GHz |
+| Coarse steps below 100 ps at the shortest code | at least 1 | 5.13 | 1.95 | 7.86 | cell bench, 2.0 GHz |
+| Coarse steps above 125 ps at the longest code | at least 1 | 23.8 | 28.1 | 21.8 | cell bench, 2.0 GHz |
+| Fine range over the largest coarse step | at least 2 | 4.26 | 3.66 | 5.35 | cell bench, 2.0 GHz |
 | Whole loop locks (settling run and closed transistor loop) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
-| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.50 ps | -0.28 ps | +0.24 ps | loop bench, closed transistor loop at its two dither codes, 2.5 GHz |
-| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 310 ns | 422 ns | model bench (edge model, schematic tables and detector sweep) |
-| Code trajectory, model against transistors, in % of the phase step | at most 20 % | 0.0 % | 0.0 % | 18.2 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
-| Settled phase, model against transistors, in % of the phase step | at most 20 % | 3.6 % | 0.4 % | 4.9 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
-| Logic bench, failed checks against the model | 0 | 0, one listed miss | | | logic bench, the tables of all three corners |
-| Power of loop and spine, logic excluded | at most 2.0 mW | 1.26 mW | | | power bench, 2.5 GHz |
-| Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | -2.07 ps / -2.21 ps | 2.21 ps / -2.84 ps | 1.42 ps / -1.68 ps | lanes bench, 2.5 / 2.0 GHz |
-| Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 48.03 % / 48.75 % | 47.35 % / 47.76 % | 48.74 % / 49.12 % | lanes bench, 2.5 / 2.0 GHz |
-| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 1.88 ps / 2.98 ps | 3.13 ps / 4.00 ps | 1.76 ps / 2.58 ps | jitter bench, 2.5 / 2.0 GHz |
+| Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.24 ps | +0.52 ps | -0.34 ps | loop bench, closed transistor loop at its two dither codes, 2.5 GHz |
+| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 290 ns | 390 ns | model bench (edge model, schematic tables and detector sweep) |
+| Code trajectory, model against transistors, in % of the phase step | at most 20 % | 0.0 % | 0.0 % | 0.0 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
+| Settled phase, model against transistors, in % of the phase step | at most 20 % | 6.6 % | 3.7 % | 7.9 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
+| Logic bench, failed checks against the model | 0 | 0 of 261, one listed miss | | | logic bench, the span tables of all three corners |
+| Power of loop and spine, logic excluded | at most 2.0 mW | 1.27 mW | | | power bench, 2.5 GHz |
+| Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | +2.19 ps / +2.36 ps | +2.18 ps / +3.26 ps | +1.71 ps / -1.41 ps | lanes bench, 2.5 / 2.0 GHz |
+| Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 51.23 % / 50.96 % | 51.86 % / 51.54 % | 50.85 % / 51.02 % | lanes bench, 2.5 / 2.0 GHz |
+| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.38 ps / 2.90 ps | 3.14 ps / 3.77 ps | 1.79 ps / 2.37 ps | jitter bench, 2.5 / 2.0 GHz (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`) |
 
-The cell bench also fits the segment residue and logs the quiet window. Its figures from the same run:
+The cell bench also logs the quiet window, counts every tap's rising edges, and runs a resolving deck: cell 1 alone at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, with code (0,0) measured first and again last as its resolution (at most 0.004 ps here). Its figures from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Zero-code cell delay | 67.2 ps | 85.3 ps | 57.5 ps |
-| Largest coarse step | 6.47 ps | 8.19 ps | 6.16 ps |
-| Unit delay u, rise and fall | 6.15, 6.25 ps | 7.95, 7.91 ps | 5.16, 5.33 ps |
-| Segment residue o, rise and fall | 0.05, -0.04 ps | -0.01, -0.06 ps | 0.13, -0.11 ps |
-| Fine span, smaller edge | 28.7 ps | 31.1 ps | 30.1 ps |
-| Fine increments, rise minus fall, fine 16 to 112 | -0.10 to -0.06 ps | -0.15 to -0.02 ps | -0.37 to 0.00 ps |
-| Clock to select | 36.5 ps | 46.6 ps | 31.4 ps |
+| Zero-code cell delay | 65.5 ps | 83.7 ps | 55.7 ps |
+| Largest coarse step | 6.74 ps | 8.35 ps | 5.65 ps |
+| Fine span, smaller edge | 28.7 ps | 30.6 ps | 30.2 ps |
+| Clock to select | 36.3 ps | 46.3 ps | 31.2 ps |
+| Missing rising edges, all taps and changes | 0 | 0 | 0 |
+| Unit delay u, rise and fall (resolving deck) | 5.96, 5.97 ps | 7.77, 7.78 ps | 4.96, 4.97 ps |
+| Segment residue o, rise and fall (resolving deck) | +0.003, -0.022 ps | +0.004, -0.029 ps | -0.006, -0.019 ps |
+| Cell rise minus fall at fine 0, every coarse code (resolving deck; target within 0.3 ps) | -0.05 to +0.11 ps | -0.60 to -0.36 ps | +0.29 to +0.47 ps |
+| Fine increments' rise minus fall, fine 16 to 112 at coarse 0 and 31 (resolving deck; target within 0.3 ps) | -0.04 to +0.11 ps | -0.13 to +0.10 ps | -0.05 to +0.11 ps |
 
-The zero-code delay at ss stays inside its 86 ps allocation (`doc/notes/zero-code-budget.md`). The whole cell still shows about +1.8 ps of rise minus fall at ss, which comes from the multiplexers and not from the fine stage (`doc/notes/fine-split.md`).
+The range sweep takes a 2 ps largest step; the resolving deck fits every coarse code from its measured ones by the segment terms, within 0.012 ps of each measured code at tt. The zero-code delay at ss meets its budget of 100 ps less 1.5 of the largest ss step, 87.5 ps, with 3.8 ps to spare (`doc/notes/zero-code-budget.md`). The cell's rise minus fall at fine 0 meets its 0.3 ps target at tt and misses it at ss and ff after three structures (`doc/notes/cell-rise-fall.md`, `fine_rise_fall` in `signoff/pending`): the unit's two identical stages took out the term that moved with the corner, and what is left is the multiplexers' term against the tap driver's fin ratio, which moves with the corner.
 
-The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, with the least low-end range at ss with low passives (1.98 coarse steps below 100 ps, schematic), and each result is listed in `doc/notes/crossings.md`.
+The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, and each result is listed in `doc/notes/crossings.md`. With the two-stage unit the cell bench was run again at all four; the least low-end range is at ss with low passives (2.16 coarse steps below 100 ps, schematic, at a 2.5 ps largest step) and the zero-code delay at ss 0 C is 76.5 ps against its budget of 88.5 ps.
 
-The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of 1797a2d the closed loop took 22 to 27 CPU minutes a corner on the KLU solver and the model's tables, which run beside it, 5 to 6 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
+The lanes bench runs the receiver, line, spine and lane flops without mismatch and with each of 8 mismatch seeds, each seed at two fine codes that bracket its lock. Before that, it reads back each seed's threshold offsets of the 100 detector and receiver devices, runs the receiver alone under the clock with those offsets until its last cycle is within 0.01 ps of the source's (its state is the lanes deck's start), and sweeps one detector with those offsets and its real loads, which gives that seed's detector offset. Each seed's figures are taken where its own detector turns, less the tap slew offset, and each seed's worst duty error is split into its systematic part (the run without mismatch) and its random part. A measured cycle whose tap-0 period departs from the source's by more than 0.05 ps fails the run (`doc/notes/lanes-bench.md`). In the same run:
+
+| Corner, frequency | Spacing error, worst seed | Duty, worst lane end | Duty without mismatch, worst lane end | Random part of the worst lane end, and largest of any | Seeds' detector offsets | Tap 0 period less the source's |
+|---|---|---|---|---|---|---|
+| tt, 2.5 GHz | +2.19 ps | 51.23 % | 50.87 % | +0.38 %, -0.87 % | -1.57 to +0.79 ps | -24.2 to +3.1 fs |
+| tt, 2.0 GHz | +2.36 ps | 50.96 % | 50.69 % | +0.27 %, -0.88 % | -1.57 to +0.80 ps | -22.0 to +5.7 fs |
+| ss, 2.5 GHz | +2.18 ps | 51.86 % | 51.30 % | +0.57 %, -1.46 % | -2.28 to +1.25 ps | -24.5 to +4.4 fs |
+| ss, 2.0 GHz | +3.26 ps | 51.54 % | 50.98 % | +0.56 %, -0.90 % | -2.30 to +1.25 ps | -22.9 to +4.2 fs |
+| ff, 2.5 GHz | +1.71 ps | 50.85 % | 50.69 % | +0.17 %, -0.81 % | -1.19 to +0.60 ps | -23.9 to -0.7 fs |
+| ff, 2.0 GHz | -1.41 ps | 51.02 % | 50.54 % | +0.64 %, -0.81 % | -1.19 to +0.60 ps | -20.6 to +2.2 fs |
+
+The duty now sits above 50 % at every corner: the systematic part is +0.4 to +1.3 %, and the random part of the worst lane end stays within the architecture's 1.5 % (at most 0.64 %). The largest random part of any lane end, -1.46 % at ss 2.5 GHz, lies on a lane end whose systematic part pulls the other way. The widest spacing error, +3.26 ps at ss 2.0 GHz, is seed 7's 270-to-0 spacing: its detector's offset is -2.30 ps, so its line locks 2.3 ps short of one period and that spacing takes most of it; the spacing row's 4 ps holds it with 0.74 ps to spare. These are the bench's own 8 seeds; no other seeds were run on this tree.
+
+The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of CIRUN the closed loop took 20 to 27 CPU minutes a corner on the KLU solver, the probe 3 to 4 more, and the model's tables, which run beside it, 4 to 5 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -168,7 +184,7 @@ The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables
 
 The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 382 (tt), 310 (ss) and 394 (ff) against the specification's 1,500, from the edge model with schematic tables. Their decks took 1,771 to 2,386 CPU s a corner, with the three corners and other benches sharing the machine (`doc/notes/model-bench.md`).
 
-The `loop` bench's comparison (the clean-clone run of 1797a2d, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 0.0, 0.0 and 18.2 % and settled_phase_error_pct 3.6, 0.4 and 4.9 % at tt, ss and ff. At tt and ss the model followed the transistors code for code. At ff its tabled crossing (fine 57.79) lay on the other side of a whole code from the transistors' (first late code 59), so the trajectories parted by 2 LSB of the 11 LSB step. In the run of bc6cbc3 tt gave 20.0 % (the limit) with its crossing at fine 70.05; taking tap 4's slew at the coarse code where the loop locks moved it to 69.76, on the transistors' side of code 70 (`doc/notes/model-trajectory.md`, `doc/notes/loop-cpu.md`).
+The `loop` bench's comparison (the clean-clone run of CIRUN, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 0.0, 0.0 and 0.0 % and settled_phase_error_pct 6.6, 3.7 and 7.9 % at tt, ss and ff. At every corner the model followed the transistors code for code: each tabled crossing (fine 73.11, 70.37 and 58.02) lay between the transistors' last early and first late codes (73 and 74, 70 and 71, 58 and 59), at ff only 0.02 of a code above the early one. This is the row's third attempt, on the cells with the two-stage unit; in the runs before it ff gave 18.2 % and tt once 20.0 %, each time with a crossing on the other side of a whole code (`doc/notes/model-trajectory.md`).
 
 ## Planted faults
 

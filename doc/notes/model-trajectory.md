@@ -14,6 +14,7 @@ Two things had to be mended on the way. The logic's clock is gated on when the r
 |---|---|---|---|
 | 1 | Tables at the loop's 2 ps step, cell 1 tabled, preset 6 LSB below the first late code | 0.0, 0.0, 28.6 % | 7.9, 10.6, 8.9 % |
 | 2 | Cell 2 tabled, preset 10 LSB below the first late code | 22.2, 0.0, 18.2 % | 9.2, 0.4, 4.6 % |
+| 3 | Cells with the two-stage unit and the 12/9 tap driver, tables at the 2 ps step, preset 10 LSB below the first late code | 0.0, 0.0, 0.0 % | 6.6, 3.7, 7.9 % |
 
 Attempt 1 is `signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff` (2.5 GHz, schematic transistors, edge model on schematic tables). At tt and ss the model followed the transistors code for code over all 11 and 9 cycles. At ff the model turned two codes lower: its tabled crossing lay at fine 56.97 against about 58.3 on transistors (where the closed loop's line errors at 58 and 59, -0.35 and +0.83 ps, cross the detector's threshold), so it came down to 57 at cycle 8 while the transistors turned back up at 58.
 
@@ -23,7 +24,7 @@ A bang-bang trajectory turns on whole codes, so a crossing half a code off can m
 
 Attempt 2 is the same command at each corner with both changes. The transistors turned at the same codes as before (69/70, 64/65 and 58/59). At ss the model followed them code for code again and settled within 0.04 ps of them. At tt and ff it turned one code away from them: its tabled crossing lay at 70.21 and 57.85, against about 69.9 and 58.3 on transistors, on the other side of a whole code both times. Once the two loops read one code differently, one steps up and the other down, so the trajectories part by two codes: at tt the model went back up to 71 at cycle 11 while the transistors came down to 69, 2 LSB or 22.2 % of the transistors' 9 LSB (8.43 ps) step, and at ff 2 LSB of an 11 LSB step, 18.2 %.
 
-So the row is met at ss and ff and missed at tt by 2.2 % of the step. The model's line at tt lies 0.3 LSB (0.3 ps over the whole 400 ps line, under 0.1 %) from the transistors', which is within the solver's own step error (`doc/notes/tables-time-step.md`), and a bang-bang trajectory can part by two codes whenever the two crossings straddle a code, however close they are. The row stays in `signoff/pending` with these figures. Attempt 3 is still to be made: a table of the line itself (the four cells in the loop's order with their own drives) rather than one cell four times, or the trajectory judged on a larger step, whose bound on two codes of parting is 20 % only for steps of 10 LSB or more.
+So the row is met at ss and ff and missed at tt by 2.2 % of the step. The model's line at tt lies 0.3 LSB (0.3 ps over the whole 400 ps line, under 0.1 %) from the transistors', which is within the solver's own step error (`doc/notes/tables-time-step.md`), and a bang-bang trajectory can part by two codes whenever the two crossings straddle a code, however close they are. The row stayed in `signoff/pending` with these figures. Attempt 3 is the loop bench on the cells with the two-stage unit (below).
 
 ## CPU time of the closed loop
 
@@ -65,3 +66,20 @@ At tt the tabled crossing moved from 70.21 to 70.05, still above the transistors
 
 To cut the loop bench's CPU, its model tables now measure the probe's coarse code alone (`doc/notes/loop-cpu.md`). That also moved tap 4's slew, and with it the slew offset, to the coarse code where the loop locks: at tt the slew offset went from -0.078 to -0.059 ps and the tabled crossing from fine 70.05 to 69.76, now on the same side of code 70 as the transistors' turn. The tt loop bench of that tree (`signoff sim signoff/outquad.toml loop --corner tt`, schematic) gave trajectory_error_pct 0.0 and settled_phase_error_pct 3.6, against 20.0 and 8.1. This is not one of the row's attempts either, since it was made for the CPU time and changes no cell; ss and ff come from the next clean-clone run.
 The clean-clone runs of 8198a65 and 1797a2d gave, at tt, ss and ff, trajectory_error_pct 0.0, 0.0 and 18.2 and settled_phase_error_pct 3.6, 0.4 and 4.9 (ss tabled crossing fine 64.83, ff 57.79), with the transistors' figures unchanged.
+
+## Attempt 3: the two-stage unit
+
+After the unit became two identical nand2 stages and the tap driver 12/9 fins, the loop bench ran at the three corners in the clean-clone run of `.ci/run` on CIRUN (2.5 GHz, schematic transistors, edge model on schematic tables measured in the same run, phase step 10 LSB as the architecture sets it). The loop bench itself was not changed for it. The model followed the transistors code for code at every corner:
+
+| Corner | Preset | Transistors' first late code | Phase step | Tabled crossing | Dither, transistors and model | trajectory_error_pct | Static phase error, transistors | Model's settled line error | settled_phase_error_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | coarse 3, fine 64 | 74 | 9.37 ps | fine 73.11 | 73, 74 | 0.0 % | -0.236 ps | +0.382 ps | 6.6 % |
+| ss | coarse 0, fine 61 | 71 | 10.26 ps | fine 70.37 | 70, 71 | 0.0 % | +0.520 ps | +0.143 ps | 3.7 % |
+| ff | coarse 6, fine 49 | 59 | 10.02 ps | fine 58.02 | 58, 59 | 0.0 % | -0.338 ps | +0.449 ps | 7.9 % |
+
+Every tabled crossing lies between the transistors' last early and first late codes, so both loops turned at the same codes, and the row is met at every corner on this run. The margin is in the crossing, not in the figure: at ff the tabled crossing lies 0.02 of a code above the transistors' last early code, so a table that moved it down by that much would part the trajectories by two codes again, 20 % of this 10 LSB step, as in attempts 1 and 2 (the tap 0 slew moved by 0.07 ps between runs of the stopped deck at 1.9 and 1.5 ps, which is worth about 0.04 LSB of crossing). The settled phase differs by 3.7 to 7.9 % of the step (0.38 to 0.79 ps), which is the model's dither against the transistors' at the same two codes, and meets its 20 %.
+
+The ff tables in this run took tap 0's slew from a rerun at 1.5 ps: the slew deck stopped on a time step too small at 2 ps (`doc/notes/time-step-stops.md`). In the clean-clone run of 459f1f3 that deck stopped and the ff row had no figure; tt and ss gave the figures above there too.
+
+The closed loop took 1,209 to 1,594 CPU s and the bench 1,686 to 2,121 CPU s a corner, tables included (`doc/notes/ci-time.md`).
+

@@ -42,3 +42,7 @@ A figure from a rerun comes from a smaller step than the bench's own, so it diff
 ## Lanes bench: a cut fall at ss 2.5 GHz
 
 In the same CI run the lanes bench at ss 2.5 GHz stopped on `fall through 20 %: no edge after 2.27938e-09 and before 2.42229e-09`. The second measured cycle's tap 4 falls 1.5 periods after its tap 0 rise, at 5.68 periods there, and the run ended at 5.7 periods, between that fall's 80 % and 20 % points. The run now ends at 6.0 periods, which lengthens each lanes transient by about 5 %.
+
+## In the clean-clone runs
+
+In the run of 459f1f3 the faults check missed the swapped detector pins for the same cause: the faulted copy's model bench at ff 2.0 GHz stopped on its slew deck at 1.263 ns, 1.5 steps after a pad edge, so lock_time had no figure there and signoff counts a crash as no catch, although tt and ss read 3,162 ns. In the run of CIRUN the rerun at 1.5 ps ended, the faulted cold start read 3,162 ns at tt, ss and ff, and the faults check caught all three faults. The same run made three kinds of deck again, each once at 0.75 of its steps, and no other deck stopped: the bias deck at tt (both frequencies, lanes and jitter benches), the loop bench's slew deck at ff, and the jitter bench's deck at ff 2.0 GHz, which stopped at 6.4 ps, during its start, and ran at 1.875 ps instead of a two-hundredth of a period (2.5 ps), so the ff 2.0 GHz jitter figure, 2.37 ps, comes from the finer step.

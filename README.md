@@ -62,11 +62,11 @@ Each cell takes a code change at the falling edge of its own output, through its
 | ss | 46.3 ps | coarse 0 to 4 | coarse 0 to 8 | coarse 0 to 11 | coarse 0 to 15 |
 | ff | 31.2 ps | coarse 0 to 15 | coarse 0 to 21 | coarse 0 to 25 | coarse 0 to 31 |
 
-The figures come from the cell bench at each corner in the clean-clone run of CIRUN (schematic), which logs the clock-to-select time and the longest coarse code inside the window at fine 0, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (29.3 ps at tt, 31.5 ps at ss, 30.9 ps at ff, the larger edge at coarse 0 or 31) to the delay at fine 0. Keep an override inside the ss columns at every corner.
+The figures come from the cell bench at each corner in the clean-clone run of 51e0b6a (schematic), which logs the clock-to-select time and the longest coarse code inside the window at fine 0, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (29.3 ps at tt, 31.5 ps at ss, 30.9 ps at ff, the larger edge at coarse 0 or 31) to the delay at fine 0. Keep an override inside the ss columns at every corner.
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on CIRUN, except where a row names another run. Against the run of 1797a2d, the unit is two identical nand2 stages and the tap driver 12/9 fins, the cell bench's range sweep takes a 2 ps largest step, the lanes bench starts the receiver from its settled state and locks each seed where its own detector turns, and the span tables of the logic bench were regenerated.
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 51e0b6a, except where a row names another run. Against the run of 1797a2d, the unit is two identical nand2 stages and the tap driver 12/9 fins, the cell bench's range sweep takes a 2 ps largest step, the lanes bench starts the receiver from its settled state and locks each seed where its own detector turns, and the span tables of the logic bench were regenerated.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The lanes bench runs the receiver, line, spine and lane flops without mismatch a
 
 The duty now sits above 50 % at every corner: the systematic part is +0.4 to +1.3 %, and the random part of the worst lane end stays within the architecture's 1.5 % (at most 0.64 %). The largest random part of any lane end, -1.46 % at ss 2.5 GHz, lies on a lane end whose systematic part pulls the other way. The widest spacing error, +3.26 ps at ss 2.0 GHz, is seed 7's 270-to-0 spacing: its detector's offset is -2.30 ps, so its line locks 2.3 ps short of one period and that spacing takes most of it; the spacing row's 4 ps holds it with 0.74 ps to spare. These are the bench's own 8 seeds; no other seeds were run on this tree.
 
-The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of CIRUN the closed loop took 20 to 27 CPU minutes a corner on the KLU solver, the probe 3 to 4 more, and the model's tables, which run beside it, 4 to 5 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
+The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of 51e0b6a the closed loop took 20 to 27 CPU minutes a corner on the KLU solver, the probe 3 to 4 more, and the model's tables, which run beside it, 4 to 5 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -184,7 +184,7 @@ The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables
 
 The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 382 (tt), 310 (ss) and 394 (ff) against the specification's 1,500, from the edge model with schematic tables. Their decks took 1,771 to 2,386 CPU s a corner, with the three corners and other benches sharing the machine (`doc/notes/model-bench.md`).
 
-The `loop` bench's comparison (the clean-clone run of CIRUN, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 0.0, 0.0 and 0.0 % and settled_phase_error_pct 6.6, 3.7 and 7.9 % at tt, ss and ff. At every corner the model followed the transistors code for code: each tabled crossing (fine 73.11, 70.37 and 58.02) lay between the transistors' last early and first late codes (73 and 74, 70 and 71, 58 and 59), at ff only 0.02 of a code above the early one. This is the row's third attempt, on the cells with the two-stage unit; in the runs before it ff gave 18.2 % and tt once 20.0 %, each time with a crossing on the other side of a whole code (`doc/notes/model-trajectory.md`).
+The `loop` bench's comparison (the clean-clone run of 51e0b6a, edge model on schematic tables against the closed transistor loop) gave trajectory_error_pct 0.0, 0.0 and 0.0 % and settled_phase_error_pct 6.6, 3.7 and 7.9 % at tt, ss and ff. At every corner the model followed the transistors code for code: each tabled crossing (fine 73.11, 70.37 and 58.02) lay between the transistors' last early and first late codes (73 and 74, 70 and 71, 58 and 59), at ff only 0.02 of a code above the early one. This is the row's third attempt, on the cells with the two-stage unit; in the runs before it ff gave 18.2 % and tt once 20.0 %, each time with a crossing on the other side of a whole code (`doc/notes/model-trajectory.md`).
 
 ## Planted faults
 

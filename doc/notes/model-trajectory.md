@@ -69,7 +69,7 @@ The clean-clone runs of 8198a65 and 1797a2d gave, at tt, ss and ff, trajectory_e
 
 ## Attempt 3: the two-stage unit
 
-After the unit became two identical nand2 stages and the tap driver 12/9 fins, the loop bench ran at the three corners in the clean-clone run of `.ci/run` on CIRUN (2.5 GHz, schematic transistors, edge model on schematic tables measured in the same run, phase step 10 LSB as the architecture sets it). The loop bench itself was not changed for it. The model followed the transistors code for code at every corner:
+After the unit became two identical nand2 stages and the tap driver 12/9 fins, the loop bench ran at the three corners in the clean-clone run of `.ci/run` on 51e0b6a (2.5 GHz, schematic transistors, edge model on schematic tables measured in the same run, phase step 10 LSB as the architecture sets it). The loop bench itself was not changed for it. The model followed the transistors code for code at every corner:
 
 | Corner | Preset | Transistors' first late code | Phase step | Tabled crossing | Dither, transistors and model | trajectory_error_pct | Static phase error, transistors | Model's settled line error | settled_phase_error_pct |
 |---|---|---|---|---|---|---|---|---|---|

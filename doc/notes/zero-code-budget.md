@@ -29,4 +29,4 @@ The fine range must still cover at least 2 of the largest coarse steps at ss (3.
 
 With the two-stage unit and the tap driver at 12/9 fins, `signoff sim signoff/outquad.toml cell --corner ss` (schematic, 2.5 ps largest step) gave a zero-code delay of 84.4 ps and a largest step of 8.32 ps, so the target is 87.5 ps and 3.1 ps remain. The stronger tap pull-up gave back more than the larger step took. The same run gave spare_low_steps 1.88, spare_high_steps 28.6 and fine_cover_steps 3.73.
 
-At the range sweep's 2 ps largest step and with the fine codes at coarse 0 run downwards, the cell bench at ss in the clean-clone runs of `.ci/run` on 459f1f3 and CIRUN (schematic) gave a zero-code delay of 83.7 ps and a largest step of 8.35 ps, so the target is 87.5 ps and 3.8 ps remain; spare_low_steps 1.95, spare_high_steps 28.1 and fine_cover_steps 3.66. At the 0 C crossing (ss_cold, 2.5 ps step) the zero-code delay was 76.5 ps against 88.5 ps (note on the crossing runs).
+At the range sweep's 2 ps largest step and with the fine codes at coarse 0 run downwards, the cell bench at ss in the clean-clone runs of `.ci/run` on 459f1f3 and 51e0b6a (schematic) gave a zero-code delay of 83.7 ps and a largest step of 8.35 ps, so the target is 87.5 ps and 3.8 ps remain; spare_low_steps 1.95, spare_high_steps 28.1 and fine_cover_steps 3.66. At the 0 C crossing (ss_cold, 2.5 ps step) the zero-code delay was 76.5 ps against 88.5 ps (note on the crossing runs).

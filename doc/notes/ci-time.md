@@ -54,6 +54,7 @@ That run took 88.7 minutes in all, from the clone to the last line (spec check 3
 | 1797a2d | 76.5 min | 3,476 s | 1,087 s | 451 min |
 | 459f1f3 (lanes and jitter at tt, the loop's ff tables and the lanes bench at ss 2.5 GHz stopped early) | 91 min | 4,028 s | 1,446 s | not summed |
 | 51e0b6a | 88.7 min | 3,876 s | 1,435 s | 503 min |
+| 00196e2 (docs and pending text only since 51e0b6a; every figure in report.json the same) | 99.6 min | 4,226 s | 1,741 s | not summed |
 
 From bc6cbc3 to 8198a65 the spec check fell by 17 minutes: the power deck ran its transient twice and now runs it once after 12 settling periods instead of 20 (`doc/notes/power-bench-time.md`), the loop bench measures its model tables at the probe's coarse code alone (`doc/notes/loop-cpu.md`), the closed loop and the power deck run on the KLU solver, the cell and lanes decks keep only the nets they write, and no more ngspice runs than cores go at once. The power bench took 556 CPU s against 1,607, and the loop bench 1,915 to 2,278 against 2,625 to 3,147.
 

@@ -6,6 +6,8 @@ CROSSINGS = signoff/crossings/crossings.toml
 BLOCKS = rx pd div8 spine rflop
 CROSSING_CORNERS = ss_cold,ff_lowv_hot,ss_passive_low,ff_passive_high
 JOBS ?= 2
+# One pool of ngspice slots for this tree and every copy that signoff's faults check plants
+export OUTQUAD_NGSPICE_SLOT_DIR ?= $(CURDIR)/build/ngspice-slots
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 

@@ -138,6 +138,7 @@ def _judge(deck_path, log_path, returncode, stop):
 SLOTS_VARIABLE = "OUTQUAD_NGSPICE_SLOTS"
 SLOT_DIR_VARIABLE = "OUTQUAD_NGSPICE_SLOT_DIR"
 SLOT_POLL = 0.2
+_SLOTS_LOGGED = False
 
 
 def slot_count():
@@ -158,10 +159,16 @@ class Slot:
         self.handle = None
 
     def __enter__(self):
+        global _SLOTS_LOGGED
         try:
             self.folder.mkdir(parents=True, exist_ok=True)
         except OSError as error:
             raise BenchError(f"no folder for the ngspice slots: {error}") from None
+
+        # Name the pool once a process, so that a log shows which trees shared it
+        if not _SLOTS_LOGGED:
+            progress(f"ngspice slots: {self.count} in {self.folder}")
+            _SLOTS_LOGGED = True
         while True:
             for index in range(self.count):
                 handle = open(self.folder / f"slot{index}", "a")

@@ -1,6 +1,7 @@
 """ngspice runner tests"""
 
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from common import (BenchError, check_log, ngspice, ngspice_together, smaller_st
                     step_stop, time_points)
 
 CASES = Path(__file__).parent / "cases"
+BENCHES = ROOT / "benches"
 
 
 @pytest.fixture
@@ -277,3 +279,22 @@ def test_another_failure_is_not_run_again(fake_ngspice):
     with pytest.raises(BenchError, match="exits.sp: exit code 3"):
         ngspice_together([deck + (1e-9,)])
     assert not (fake_ngspice / "exits_step1.sp").exists()
+
+
+def test_one_pool_holds_two_processes_to_its_slots(fake_ngspice, tmp_path, monkeypatch, capfd):
+    """Two bench processes, as two trees of the faults check run them, share one slot folder."""
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOTS", "1")
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOT_DIR", str(tmp_path / "slots"))
+    good = CASES / "ngspice_ok.log"
+    body = ('[ -f ../{other}.running ] && exit 5\ntouch ../{me}.running\nsleep 0.3\n[ -f ../{other}.running ] && exit 6\n'
+            'rm ../{me}.running\ncat "{log}"\n')
+    runs = []
+    for me, other in (("first", "second"), ("second", "first")):
+        tree = fake_ngspice / me
+        tree.mkdir()
+        deck, log = job(tree, me, body.format(me=me, other=other, log=good))
+        script = (f"import sys; sys.path.insert(0, {str(BENCHES)!r}); from common import ngspice; "
+                  f"ngspice({str(deck)!r}, {str(log)!r}, 1e-9)")
+        runs.append(subprocess.Popen([sys.executable, "-c", script]))
+    assert [run.wait() for run in runs] == [0, 0]
+    assert capfd.readouterr().err.count(f"ngspice slots: 1 in {tmp_path / 'slots'}") == 2

@@ -15,3 +15,7 @@ Past the eight cores each run took about 8 % more CPU time than with the cores j
 ## The faults check, two corners at a time
 
 In the clean-clone run of 8198a65 (`.ci/run`, 76 minutes: spec check 3,462 s, faults check 1,096 s) the faults check started the logic bench and the cell and model benches at tt and ss together, and their ff runs about 10 minutes later, when those had ended. So the cell bench's and the model bench's wall times each count twice there. The cell bench now runs in four parts (`doc/notes/cell-split.md`), and the model bench's coarse table in four runs and each fine table in two (`model/tables.py`, `COARSE_RUNS` and `FINE_RUNS`). The tt model bench of that tree (`signoff sim signoff/outquad.toml model --corner tt`, schematic, beside two cell benches) gave the same lock time, 382 ns; its table runs took 1,218 CPU s against about 1,000 with two coarse runs and one fine deck a code, and about 390 s of wall time against about 550.
+
+## One pool for every tree
+
+signoff's faults check plants each fault in a copy of the tree of its own (under /var/tmp), and each copy took its slots from its own `build/ngspice-slots/`, so the copies together were not held to the cores: one sample of a faults check showed 10 ngspice runs at once on 8 cores. signoff starts every bench with the environment it was given (its own variables are added to it), so `.ci/run` and the Makefile set `OUTQUAD_NGSPICE_SLOT_DIR` to the clone's `build/ngspice-slots/` as an absolute path, and every copy takes its slots there too. Each bench process names the pool in its log once (`ngspice slots: 8 in ...`), so the faults check's logs show which folder each copy used. `tests/test_runner.py` runs two processes, each with a deck in a folder of its own, on one shared slot and shows them run one after the other.

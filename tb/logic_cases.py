@@ -23,6 +23,7 @@ DEFAULT_STEP = 33
 PHASE_PS = 3.0
 LOCK_TIME_NS = 1500.0
 STEP_TOLERANCE = 2.0
+READ_OVERRIDE = (11, 70)
 COLD_FREQUENCIES = [2.0e9 + 0.5e9 * index / 19 for index in range(20)]
 
 
@@ -69,9 +70,12 @@ class Bench:
     def model(self):
         return self.loop.model
 
-    def check(self, ok, name):
+    def check(self, ok, name, figure=None):
         ok = bool(ok)
-        self.checks.append({"name": name, "pass": ok})
+        record = {"name": name, "pass": ok}
+        if figure is not None:
+            record["figure"] = figure
+        self.checks.append(record)
         self.dut._log.info("%s  %s", "PASS" if ok else "FAIL", name)
         return ok
 
@@ -244,8 +248,10 @@ async def drift(bench, corner, first, second, per_unit=40000):
                 and status is not None and not status & 0b10,
                 f"{name}: three or more carries each way, locked at the end, no loss in STATUS")
     bench.check(tally["wrong"] == 0, f"{name}: lock kept across every repeat crossing, dropped at every first")
+    # Give the worst error as printed, and no figure when lock never rose
+    worst = round(tally["worst"], 2) if tally["locked"] else None
     bench.check(tally["locked"] > 0 and tally["worst"] <= PHASE_PS,
-                f"{name}: line within 3 ps whenever lock is high (worst {tally['worst']:.2f} ps)")
+                f"{name}: line within 3 ps whenever lock is high (worst {tally['worst']:.2f} ps)", worst)
 
     # Count the cycles the lock pin stays low at each first carry
     try:
@@ -551,10 +557,19 @@ async def clock_stop_access(bench):
     bench.check(relock is not None and abs(bench.line_error()) < PHASE_PS,
                 f"{name}: override released, locked at one period")
 
-    # Reads back to back while the clock stops and returns, with the loop frozen
+    # Reads back to back while the clock stops and returns, under an override whose COARSE, FINE and
+    # STEP differ, so that a read answered for another register shows
     name = "reads around a clock stop"
-    await bench.port.write(CONTROL, FREEZE)
-    wrong, dead, live = 0, 0, 0
+    code = READ_OVERRIDE
+    await bench.port.write(OVERRIDE_COARSE, code[0])
+    await bench.port.write(OVERRIDE_FINE, code[1])
+    await bench.port.write(CONTROL, OVERRIDE)
+    await bench.loop.cycles(8)
+
+    # Expect the default step once the clock has returned, since the loop leaves reset under the override
+    in_force = {COARSE: code[0], FINE: code[1], STEP: DEFAULT_STEP}
+    reset_state = {COARSE: 0, FINE: 0, STEP: DEFAULT_STEP}
+    tally = {"wrong": 0, "dead": 0, "live": 0, "coarse": 0, "fine": 0}
     for delay in range(2, 10):
         await bench.port.read(STATUS)
         await bench.loop.halt()
@@ -569,20 +584,35 @@ async def clock_stop_access(bench):
         cocotb.start_soon(restart_later())
         for index in range(12):
             address = (STEP, COARSE, FINE)[index % 3]
-            was_dead = int(dut.clock_dead.value)
+            dead_before = int(dut.clock_dead.value)
+            forced = not dead_before and (int(dut.coarse.value), int(dut.fine.value)) == code
             value = await bench.port.read(address)
-            dead += was_dead
-            live += not was_dead
-            expected = DEFAULT_STEP if address == STEP else 0
-            if value != expected:
-                wrong += 1
-                bench.note(f"restart after {delay}: read {index} of register {address} returned {value}")
+            dead_after = int(dut.clock_dead.value)
+            tally["dead"] += dead_before
+            tally["live"] += not dead_before
+
+            # Take the reset state while stopped throughout, the override once it drives the line, either between
+            if dead_before and dead_after:
+                allowed = {reset_state[address]}
+            elif forced:
+                allowed = {in_force[address]}
+            else:
+                allowed = {reset_state[address], in_force[address]}
+            if value not in allowed:
+                tally["wrong"] += 1
+                bench.note(f"restart after {delay}: read {index} of register {address} returned {value}, "
+                           f"expected {' or '.join(str(item) for item in sorted(allowed))}")
+            elif address in (COARSE, FINE) and value == in_force[address] != reset_state[address]:
+                tally["coarse" if address == COARSE else "fine"] += 1
         await bench.loop.cycles(20)
     control = await bench.port.read(CONTROL)
-    bench.check(wrong == 0 and dead > 0 and live > 0,
-                f"{name}: each read returns the register it addressed ({dead} started while stopped, {live} after)")
-    bench.check(control == FREEZE and int(dut.u_regs.freeze.value) == 1,
-                f"{name}: freeze restored and in force after the clock returns")
+    bench.check(tally["wrong"] == 0 and tally["dead"] > 0 and tally["live"] > 0 and tally["coarse"] > 0
+                and tally["fine"] > 0,
+                f"{name}: each read returns the register it addressed (COARSE {code[0]}, FINE {code[1]}, "
+                f"STEP {in_force[STEP]} in force; {tally['dead']} started while stopped, {tally['live']} after, "
+                f"{tally['coarse']} COARSE and {tally['fine']} FINE read the override)")
+    bench.check(control == OVERRIDE and int(dut.u_regs.override_en.value) == 1 and bench.loop.last_code == code,
+                f"{name}: override restored and in force after the clock returns")
     await bench.port.write(CONTROL, 0)
 
 

@@ -2,6 +2,7 @@
 """Logic bench: the RTL against the edge model, and the Icarus reset test"""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -19,14 +20,15 @@ from tb.lock_gaps import gap_range  # noqa: E402
 CORNERS = ["tt", "ss", "ff"]
 PENDING = ROOT / "signoff" / "pending"
 
-# Checks that fail and stay in, each with its row in signoff/pending. A check is named without the
-# figures in parentheses at the end of its name, so that only that check is listed, and the other
-# checks of its case still pass or fail. A listed check that fails is printed as MISS and not
-# counted in failures; one that passes, one whose row is gone and one that no longer runs count
-# as failures.
+# Checks that fail and stay in, each with its row in signoff/pending and the bound of the figure it
+# failed with. A check is named without the figures in parentheses at the end of its name, so that
+# only that check is listed, and the other checks of its case still pass or fail. A listed check
+# that fails within its bound is printed as MISS and not counted in failures. One beyond its bound,
+# one with no readable figure, one that passes, one whose row is gone and one that no longer runs
+# count as failures.
 LISTED_MISSES = {
     "drift tt 0.80 then 1.20: line within 3 ps whenever lock is high":
-        "logic_drift_tt_landing",
+        {"row": "logic_drift_tt_landing", "bound": 3.14, "unit": "ps"},
 }
 FIGURES = re.compile(r"\s*\([^()]*\)$")
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
@@ -99,10 +101,18 @@ def check_key(name):
     return FIGURES.sub("", name.splitlines()[0])
 
 
+def figure_of(check):
+    """A check's figure as a finite number, or None when it is missing or garbled."""
+    figure = check.get("figure")
+    if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+        return None
+    return float(figure)
+
+
 def judge(checks, keys, listed=None):
     """Each check as (PASS, FAIL or MISS, name). A listed check that fails is a MISS while its row stands
-    in pending; a listed check that passes, or whose row is gone, is a FAIL, and so is a listed check
-    that did not run."""
+    in pending and its figure is within the bound it was listed with; beyond that bound, with no readable
+    figure, when it passes or when its row is gone it is a FAIL, and so is a listed check that did not run."""
     listed = LISTED_MISSES if listed is None else listed
     verdicts = []
     seen = set()
@@ -113,17 +123,25 @@ def judge(checks, keys, listed=None):
             verdicts.append(("PASS" if check["pass"] else "FAIL", name))
             continue
         seen.add(key)
-        row = listed[key]
+        row, bound, unit = listed[key]["row"], listed[key]["bound"], listed[key]["unit"]
+        figure = figure_of(check)
         if row not in keys:
             verdicts.append(("FAIL", f"{name} (listed miss, but signoff/pending has no row {row})"))
         elif check["pass"]:
             verdicts.append(("FAIL", f"{name} (listed as a miss in {row}, but it passes; remove it from the list "
                                      "and from signoff/pending)"))
+        elif figure is None:
+            verdicts.append(("FAIL", f"{name} (listed as a miss in {row} up to {bound:g} {unit}, but its figure "
+                                     f"{check.get('figure')!r} cannot be read)"))
+        elif figure > bound:
+            verdicts.append(("FAIL", f"{name} (past its bound: {figure:g} {unit}, where {row} lists it as a miss "
+                                     f"up to {bound:g} {unit})"))
         else:
-            verdicts.append(("MISS", f"{name} (listed in signoff/pending as {row})"))
-    for key, row in listed.items():
+            verdicts.append(("MISS", f"{name} (listed in signoff/pending as {row}, within its bound of "
+                                     f"{bound:g} {unit})"))
+    for key, entry in listed.items():
         if key not in seen:
-            verdicts.append(("FAIL", f"{key}: listed as a miss ({row}) but no such check ran"))
+            verdicts.append(("FAIL", f"{key}: listed as a miss ({entry['row']}) but no such check ran"))
     return verdicts
 
 

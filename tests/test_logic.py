@@ -154,7 +154,7 @@ def logic_bench_module():
     return run_logic
 
 
-LISTED = {"case a: first": "row_a"}
+LISTED = {"case a: first": {"row": "row_a", "bound": 3.14, "unit": "ps"}}
 
 
 def verdicts_of(checks, keys, listed=LISTED):
@@ -170,7 +170,8 @@ def test_check_key_drops_the_figures_at_the_end():
 
 
 def test_listed_check_that_fails_is_a_miss_and_no_other_check_of_its_case():
-    checks = [{"name": "case a: first (STATUS 129)", "pass": False}, {"name": "case a: second", "pass": False},
+    checks = [{"name": "case a: first (3.10 ps)", "pass": False, "figure": 3.1},
+              {"name": "case a: second", "pass": False},
               {"name": "case a: third (1.2 ps)", "pass": True}, {"name": "case b: first", "pass": False}]
     print("listed check failing beside a failing check of the same case")
     assert verdicts_of(checks, {"row_a"}) == ["MISS", "FAIL", "PASS", "FAIL"]
@@ -178,19 +179,56 @@ def test_listed_check_that_fails_is_a_miss_and_no_other_check_of_its_case():
 
 
 def test_listed_check_that_passes_is_a_failure():
-    checks = [{"name": "case a: first (STATUS 137)", "pass": True}, {"name": "case a: second", "pass": True}]
+    checks = [{"name": "case a: first (2.90 ps)", "pass": True, "figure": 2.9},
+              {"name": "case a: second", "pass": True}]
     assert verdicts_of(checks, {"row_a"}) == ["FAIL", "PASS"]
 
 
 def test_listed_check_without_its_row_is_a_failure():
-    assert verdicts_of([{"name": "case a: first", "pass": False}], {"other"}) == ["FAIL"]
-    assert verdicts_of([{"name": "case a: first", "pass": True}], {"other"}) == ["FAIL"]
+    assert verdicts_of([{"name": "case a: first", "pass": False, "figure": 3.1}], {"other"}) == ["FAIL"]
+    assert verdicts_of([{"name": "case a: first", "pass": True, "figure": 2.9}], {"other"}) == ["FAIL"]
 
 
 def test_listed_check_that_did_not_run_is_a_failure():
     verdicts = logic_bench_module().judge([{"name": "case a: renamed", "pass": False}], {"row_a"}, LISTED)
     assert [verdict for verdict, _ in verdicts] == ["FAIL", "FAIL"]
     assert "no such check ran" in verdicts[1][1]
+
+
+def drift_check(worst, passed=False):
+    """The listed drift check at tt as the bench records it."""
+    name = f"drift tt 0.80 then 1.20: line within 3 ps whenever lock is high (worst {worst:.2f} ps)"
+    return {"name": name, "pass": passed, "figure": round(worst, 2)}
+
+
+def test_listed_drift_check_is_a_miss_only_up_to_its_bound():
+    module = logic_bench_module()
+    keys = {"logic_drift_tt_landing"}
+    print("listed drift check at 12.5, 3.15, 3.14 and 3.05 ps, and passing at 2.9 ps")
+    verdicts = module.judge([drift_check(12.5)], keys)
+    assert verdicts[0][0] == "FAIL" and "past its bound: 12.5 ps" in verdicts[0][1] and "3.14 ps" in verdicts[0][1]
+    assert [verdict for verdict, _ in module.judge([drift_check(3.15)], keys)] == ["FAIL"]
+    assert [verdict for verdict, _ in module.judge([drift_check(3.14)], keys)] == ["MISS"]
+    assert [verdict for verdict, _ in module.judge([drift_check(3.05)], keys)] == ["MISS"]
+    assert [verdict for verdict, _ in module.judge([drift_check(2.9, passed=True)], keys)] == ["FAIL"]
+
+
+def test_listed_check_beyond_its_bound_is_a_failure_in_either_order():
+    checks = [{"name": "case a: first (12.50 ps)", "pass": False, "figure": 12.5},
+              {"name": "case b: first (3.00 ps)", "pass": True}]
+    assert verdicts_of(checks, {"row_a"}) == ["FAIL", "PASS"]
+    assert verdicts_of(list(reversed(checks)), {"row_a"}) == ["PASS", "FAIL"]
+
+
+@pytest.mark.parametrize("figure", [{}, {"figure": None}, {"figure": "3.14"}, {"figure": "garbled"},
+                                    {"figure": float("nan")}, {"figure": float("inf")}, {"figure": True},
+                                    {"figure": [3.14]}])
+def test_listed_check_with_a_missing_or_garbled_figure_is_a_failure(figure):
+    verdicts = logic_bench_module().judge([{"name": "case a: first (3.14 ps)", "pass": False, **figure}], {"row_a"},
+                                          LISTED)
+    print(f"listed check with figure {figure}: {verdicts[0][1]}")
+    assert [verdict for verdict, _ in verdicts] == ["FAIL"]
+    assert "cannot be read" in verdicts[0][1]
 
 
 def test_lock_gaps_count_the_cycles_low_from_each_first_carry():

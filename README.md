@@ -134,14 +134,14 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Freeze, override and its release, restart | tt | codes held under freeze, override codes in force, search from minimum delay after release and restart |
 | rst_n during a CONTROL write | tt | the write completes and CONTROL reads what is in force |
 | rst_n held low 2.2 us across writes and reads, with clk_logic running and with it stopped | tt | every access completes, writes read back as written, reads answer from the loop's reset state, nothing applied under reset, the held override in force after release with no search |
-| Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read answers for its own register |
+| Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read of COARSE, FINE and STEP answers for its own register, with an override of coarse 11 and fine 70 in force so that the three differ (11, 70 and 33) |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
-A check that fails stays in as a listed miss. `tb/run_logic.py` names the check, without the figures in parentheses at the end of its name, with the key of its row in `signoff/pending`, prints it as MISS and leaves it out of `failures`, while every other check of its case still passes or fails. A listed check that passes, one whose row is gone from `signoff/pending` and one that no longer runs count as failures, so the list cannot go stale. With the committed tables of the three corners, regenerated on the cells with the two-stage unit (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables), the bench runs 261 checks in 105 CPU s, with no failure and one listed miss:
+A check that fails stays in as a listed miss. `tb/run_logic.py` names the check, without the figures in parentheses at the end of its name, with the key of its row in `signoff/pending` and the bound of the figure it failed with. Within that bound it prints the check as MISS and leaves it out of `failures`, while every other check of its case still passes or fails. A listed check whose figure is past its bound, or missing or unreadable, prints as FAIL and says so, and so do a listed check that passes, one whose row is gone from `signoff/pending` and one that no longer runs, so the list cannot go stale or hide a larger miss. With the committed tables of the three corners, regenerated on the cells with the two-stage unit (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables), the bench runs 261 checks in 105 CPU s, with no failure and one listed miss:
 
 | Case | Result |
 |---|---|
-| Drift at tt, both orders | worst line error with lock high 3.14 and 1.52 ps: the first a listed miss (`logic_drift_tt_landing`) of its check "line within 3 ps whenever lock is high", where a carry of class 1 landed 2.2 ps short because the tables' step at boundary 5 lies 2.1 LSB from the one learned at boundary 9 (`doc/notes/logic-drift-landing.md`); the second a pass. On the previous tables 1.96 and 1.18 ps |
+| Drift at tt, both orders | worst line error with lock high 3.14 and 1.52 ps: the first a listed miss (`logic_drift_tt_landing`, bound 3.14 ps) of its check "line within 3 ps whenever lock is high", where a carry of class 1 landed 2.2 ps short because the tables' step at boundary 5 lies 2.1 LSB from the one learned at boundary 9 (`doc/notes/logic-drift-landing.md`); the second a pass. On the previous tables 1.96 and 1.18 ps |
 | Drift at ss, both orders | 1.83 and 1.53 ps, pass |
 | Drift at ff, both orders | 2.53 and 2.17 ps, pass (3.13 ps, a failure, before a carry's unmeasured direction followed the latest difference of the two directions, `doc/notes/logic-carry-direction.md`) |
 | Lock pin at the drift cases' first carries | low for 33 logic cycles at each of the 6 first carries at tt, at ss and at ff |

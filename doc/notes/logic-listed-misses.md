@@ -7,3 +7,9 @@ Listed misses are now keyed by check: the check's name without the figures in pa
 ## The 10 LSB case passes on the regenerated tables
 
 On the span tables regenerated on the cells with the two-stage unit, the logic bench (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables) printed the listed check as a failure, since it passed: calibration failed in STATUS and STEP stayed 33 (STATUS 137). The bench asked for the check and its row to be removed, and both were. The case stays in the bench as it was. The only listed miss is now the tt drift check of A drift carry that landed 2.2 ps short at tt (`logic_drift_tt_landing`).
+
+## A listed miss is bounded by its figure
+
+A listed check printed MISS whatever its figure, so the tt drift check "line within 3 ps whenever lock is high" would have stayed a MISS with the line 12.5 ps off as it did at 3.14 ps, and a worse landing could not have failed the bench. Each listed check now carries the bound of the figure it failed with, and the check records that figure beside its verdict (the worst line error with lock high, at the 0.01 ps it prints, for the drift check). It is a MISS only while the figure is within the bound. Past the bound it prints as FAIL, naming the figure and the bound, and so does a listed check whose figure is missing or unreadable. The drift check gives no figure when lock never rose, so that case fails too rather than passing as a MISS at 0 ps. The drift check's bound is 3.14 ps, its figure on the committed tables.
+
+The unit tests of the judgement take the drift check at 12.5 and 3.15 ps (failures), at 3.14 and 3.05 ps (misses), passing at 2.9 ps (a failure), and with a missing, non-numeric, infinite or NaN figure (failures). In `signoff sim signoff/outquad.toml logic` (tree w-logic at commit 16ef48b, edge model with schematic tables) the drift check printed MISS at 3.14 ps within its bound, and with the bound lowered to 3.10 ps in a copy of the bench it printed FAIL with the bench's `failures = 1`.

@@ -6,6 +6,7 @@ CROSSINGS = signoff/crossings/crossings.toml
 BLOCKS = rx pd div8 spine rflop
 CROSSING_CORNERS = ss_cold,ff_lowv_hot,ss_passive_low,ff_passive_high
 JOBS ?= 2
+LOCK_OUT = build/lock
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
@@ -26,9 +27,13 @@ signoff:
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# Close the loop on transistors at the typical corner
+# Close the loop on transistors at the typical corner, showing the bench's log as it grows
 lock: setup
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	rm -rf $(LOCK_OUT)
+	$(PYTHON) benches/follow_logs.py $(LOCK_OUT) $$$$ & follower=$$!; \
+	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOCK_OUT) || status=$$?; \
+	kill $$follower 2>/dev/null || true; wait $$follower || true; \
+	exit $$status
 
 cell: setup
 	$(SIGNOFF) sim $(CONFIG) cell --corner tt

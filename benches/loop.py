@@ -288,6 +288,8 @@ def closed_loop(corner, period, coarse, preset, step, cycles, log):
     deck = folder / "loop.sp"
     stop = loop_stop(period, cycles)
     deck.write_text(loop_deck(corner, period, vvp, cycles))
+    progress(f"closed loop: {cycles} logic cycles, {stop * 1e9:.2f} ns in one ngspice run, which logs nothing "
+             f"until it ends")
     text, cpu = ngspice(deck, folder / "loop.log", stop=stop)
     points = run_usage(text, "closed loop", log)
     time, waves = read_loop(folder / "loop.txt", period, vdd, cycles)

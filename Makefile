@@ -30,7 +30,8 @@ signoff:
 # Close the loop on transistors at the typical corner, showing the bench's log as it grows
 lock: setup
 	rm -rf $(LOCK_OUT)
-	$(PYTHON) benches/follow_logs.py $(LOCK_OUT) $$$$ & follower=$$!; \
+	@echo "$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOCK_OUT)"
+	@$(PYTHON) benches/follow_logs.py $(LOCK_OUT) $$$$ & follower=$$!; \
 	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOCK_OUT) || status=$$?; \
 	kill $$follower 2>/dev/null || true; wait $$follower || true; \
 	exit $$status

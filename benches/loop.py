@@ -39,9 +39,6 @@ GATE_OPEN = 5e-12
 PROBE_HOLD = 3
 SETTLING_CYCLES = 64
 SEED = 1
-# The whole loop runs faster on KLU, the probe's two cells on the default SPARSE solver, and the
-# looser tolerances moved no edge of a whole-core deck by 0.001 ps (doc/notes/loop-cpu.md)
-CLOSED_OPTIONS = "klu abstol=1e-10 vntol=1e-5"
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "line", "rx", "div8", "core"]
 PROBE_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "rx"]
@@ -105,11 +102,17 @@ Xdl0 tap0 dl0 vddc 0 ckbuf
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(3)) + "\n"
 
 
-def transient(stop, data_file, nets, options=""):
-    """The transient from the supply ramp, and the waveforms it keeps, with any further .options."""
+def transient(stop, data_file, nets, solver=""):
+    """The transient from the supply ramp, and the waveforms it keeps.
+
+    solver "klu" takes the KLU solver, the faster one for the whole loop's deck; the probe's two
+    cells run faster on ngspice's default SPARSE solver (doc/notes/loop-cpu.md). The closed loop
+    keeps ngspice's default abstol and vntol, since the looser ones moved its edges at the code
+    changes by up to 0.35 ps (doc/notes/loop-cpu.md).
+    """
     # Keep only the written nets, which saves about a tenth of the CPU and changes no value
     return f""".save {' '.join(f'v({net})' for net in nets)}
-.options method=trap {options}
+.options method=trap {solver}
 .tran 2p {stop:.6e} uic
 .control
 set wr_singlescale
@@ -240,7 +243,7 @@ Adac [{digital}] [{analog}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
 {transient(loop_stop(period, cycles), "loop.txt", [*(f"tap{k}" for k in range(5)), "clk_logic", "late", "lock",
-                                                   *CODE_NAMES], options=CLOSED_OPTIONS)}"""
+                                                   *CODE_NAMES], solver="klu")}"""
 
 
 def check_wrapper():

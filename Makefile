@@ -29,12 +29,13 @@ signoff:
 
 # Close the loop on transistors at the typical corner, showing the bench's log as it grows
 lock: setup
-	rm -rf $(LOCK_OUT)
+	rm -rf $(LOCK_OUT) $(LOCK_OUT).log
+	mkdir -p $(dir $(LOCK_OUT))
 	@echo "$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOCK_OUT)"
 	@$(PYTHON) benches/follow_logs.py $(LOCK_OUT) $$$$ & follower=$$!; \
-	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOCK_OUT) || status=$$?; \
+	status=0; $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOCK_OUT) > $(LOCK_OUT).log 2>&1 || status=$$?; \
 	kill $$follower 2>/dev/null || true; wait $$follower || true; \
-	exit $$status
+	cat $(LOCK_OUT).log; exit $$status
 
 cell: setup
 	$(SIGNOFF) sim $(CONFIG) cell --corner tt

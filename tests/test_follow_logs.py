@@ -141,5 +141,4 @@ def test_lock_target(tmp_path, status):
     lines = done.stdout.splitlines()
     assert "loop tt_fclk_2500000000.0: probe_coarse.sp: 132 CPU s, 142 s" in lines
     assert "loop tt_fclk_2500000000.0: closed loop: 1618 CPU s" in lines
-    assert lines[-1] == "loop tt_fclk_2500000000.0: locked 1"
-    assert "row lock, met at tt" in lines
+    assert lines[-2:] == ["loop tt_fclk_2500000000.0: locked 1", "row lock, met at tt"]

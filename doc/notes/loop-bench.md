@@ -118,3 +118,20 @@ The power bench takes its lock code from the same probe run and holds it with so
 | Total | 1.2646 mW |
 
 The probe took 92 CPU s and the power run 1,097 CPU s (5,970 time points).
+
+## Running it with make lock
+
+`signoff sim` prints a bench's figures when the bench ends, and the bench's progress lines go to `command.log` in its run folder. The loop bench's closed loop is one ngspice run that writes nothing until it ends, so `make lock` showed nothing at all for over half an hour, which looks like a hung run.
+
+The target now gives signoff `--out build/lock` and runs `benches/follow_logs.py` beside it. The follower prints every new line of each `command.log` under that folder, with the bench and corner in front, and a line of its own after 5 minutes without one. The bench logs the closed loop's length as it starts it. When signoff ends, the target sends the follower SIGTERM, the follower reads the logs once more and stops, and the target prints signoff's output (kept in `build/lock.log`) and exits with signoff's status. The follower also stops when the shell that started it is gone, so an interrupted target leaves no follower behind. `tests/test_follow_logs.py` runs the target with a stand-in for signoff that ends with a pass and with a failure.
+
+From a fresh clone of 8b17736 with an empty HOME (`make lock`, schematic), on a machine shared with other runs at a load of 5 to 8 on 8 cores, the target took 2,295 CPU s (38.2 minutes) and 36.2 minutes in all:
+
+| Part | CPU |
+|---|---|
+| Detector sweep and probe (side by side) | 51 + 39 + 130 s |
+| Closed loop | 1,687 s |
+| Model tables, beside the closed loop | 377 s |
+| Model runs, package install and signoff | about 10 s |
+
+It printed the detector sweep, the probe, the preset, the settling run and the closed loop's start within 2.3 minutes, then the tables at 9 minutes and one line every 5 minutes until the closed loop ended at 36 minutes, and gave locked 1, a static phase error of -0.2357 ps, trajectory_error_pct 0.000 and settled_phase_error_pct 6.599, which round to the figures of the clean-clone run of 51e0b6a (-0.24 ps, 0.0 % and 6.6 %). The target was changed after that run only to print signoff's lines after the bench's last ones.

@@ -32,3 +32,24 @@ A tt loop bench from the same tree (`signoff sim signoff/outquad.toml loop --cor
 The transistor loop's figures did not change (static phase error -0.495 ps). The table's own fine table at coarse 3 is the same deck as before; the crossing moved because tap 4's slew is now taken at the coarse code where the loop locks, where before the fine code nearest the turn over both tables lay at coarse 4. The clock to select is the longer of the probe's (34.09 ps) and the fine deck's (35.54 ps), against 35.97 ps over the coarse runs.
 
 The closed loop's deck (the whole core, the spine roots and the co-simulated logic) ran faster on the KLU solver than on ngspice's default SPARSE solver. The tt closed loop of that run, run again outside the bench with `.options klu`, took 1,403 CPU s of transient analysis against 1,568 s, and its logic read the same code and decision at every one of its 13 logic cycles. The closed loop now runs on KLU. The probe (receiver and two cells) and the two-cell table decks stay on SPARSE: a two-cell coarse deck took 323 s with KLU against 223 s.
+
+## Looser tolerances in the closed loop
+
+The cell bench runs at `abstol=1e-10 vntol=1e-5`, which cut a whole-core lanes deck by 4 % with every edge within 0.001 ps. The closed loop was run with them beside the same bench at ngspice's defaults, both started at once on the same machine (`signoff sim signoff/outquad.toml loop --corner tt`, 2.5 GHz, schematic, tree w-loop at commit 1dcca6c against f4ec7d3, runs in /work/runs/loop-tol-wt and /work/runs/loop-tol-base):
+
+| Figure | Default tolerances | abstol 1e-10, vntol 1e-5 |
+|---|---|---|
+| Closed loop: codes and detector decisions, 10 logic cycles | 64, 68, 72, 76, 76, 75, 75, 74, 74, 73 | the same |
+| Line error at fine 73 and 74 (dither codes) | -0.901, +0.430 ps | -0.901, +0.430 ps |
+| static_phase_error_ps | -0.2357 | -0.2354 |
+| trajectory_error_pct | 0.000 | 0.000 |
+| settled_phase_error_pct | 6.599 | 6.595 |
+| Tabled crossing (tables at the default tolerances on both sides) | fine 73.11 | fine 73.11 |
+| Line error at each tap-4 rise, largest move away from a code change | | 0.0030 ps (at fine 76) |
+| Line error at each tap-4 rise, largest move | | 0.030 ps (16.67 ns, code 72 to 76) |
+| Tap edges, largest move | | 0.35 ps (tap 2 fall at 16.67 ns, code 72 to 76) |
+| Closed loop CPU | 1,640 s | 1,588 s |
+| Time points, Newton iterations | 24,305, 99,618 | 24,306, 97,359 |
+| Bench's ngspice CPU without the model tables | 1,872 s | 1,813 s |
+
+At the dither codes every tap-4 rise moved by at most 0.0004 ps, so the static phase error held to 0.0003 ps. The earlier codes moved by up to 0.003 ps, and the edges while a code change passed through the cells by up to 0.35 ps. Those are the edges near which each cell's retime flops switch a segment or a fine bit, just after the falling edge that clocks them. The closed loop saved 3.2 % of its CPU (2.3 % of its iterations) for that, so it stays at ngspice's default tolerances.

@@ -21,3 +21,18 @@ The same deck with eight-period means from 4, 8, 12, 16 and 20 periods (a copy o
 ## Solver
 
 The deck holds the whole core, the spine and the lane flops, for which the KLU solver is the faster: the same deck with `.options klu` took 495 s of transient analysis against 579 s with ngspice's default SPARSE solver. The lanes and jitter decks, which hold the same blocks, already use KLU. The two-cell table decks do not: one with KLU took 323 s against 223 s.
+
+## Tolerances
+
+The power deck runs at the cell bench's `abstol=1e-10 vntol=1e-5`. Beside the deck at ngspice's defaults, both started at once (`signoff sim signoff/outquad.toml power --corner tt`, 2.5 GHz, schematic, tree w-loop at commit 1dcca6c against f4ec7d3, runs in /work/runs/power-tol-wt and /work/runs/power-tol-base):
+
+| Figure | Default tolerances | abstol 1e-10, vntol 1e-5 |
+|---|---|---|
+| power_mw | 1.2672 | 1.2672 |
+| Receiver, line, detectors, divider, spine | 0.0551, 0.3753, 0.0088, 0.0060, 0.8219 mW | the same |
+| Largest change of a supply's mean current | | 8.6e-6 of itself (divider) |
+| Power run CPU | 359 s | 352 s |
+| Time points, Newton iterations | 4,249, 17,296 | 4,249, 16,752 |
+| Whole bench's ngspice CPU (probe, detector sweep, power run) | 586 s | 585 s |
+
+The total moved by 1.2e-7 mW. The deck is held to the 2 ps largest step (the same 4,249 points), so the looser tolerances save only Newton iterations, 3.1 % of them, about 2 % of the power run's CPU. That is under the spread that machine load gives one bench, and the whole bench's two totals came out equal.

@@ -53,7 +53,7 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vspine 0 spine
 {measures}
 .save {' '.join(f'i(V{node})' for node in SUPPLIES.values())}
 * KLU: 495 s of transient analysis against SPARSE's 579 s at tt 2.5 GHz. abstol and vntol as the cell bench's:
-* 3 % fewer iterations, every supply's mean current the same within 3e-6 (doc/notes/power-bench-time.md)
+* 3 % fewer iterations, every supply's mean current the same within 1e-5 of itself (doc/notes/power-bench-time.md)
 .options method=trap klu abstol=1e-10 vntol=1e-5
 .tran 2p {stop:.6e} uic
 .control

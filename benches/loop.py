@@ -106,7 +106,9 @@ def transient(stop, data_file, nets, solver=""):
     """The transient from the supply ramp, and the waveforms it keeps.
 
     solver "klu" takes the KLU solver, the faster one for the whole loop's deck; the probe's two
-    cells run faster on ngspice's default SPARSE solver (doc/notes/loop-cpu.md).
+    cells run faster on ngspice's default SPARSE solver (doc/notes/loop-cpu.md). The closed loop
+    keeps ngspice's default abstol and vntol, since the looser ones moved its edges at the code
+    changes by up to 0.35 ps (doc/notes/loop-cpu.md).
     """
     # Keep only the written nets, which saves about a tenth of the CPU and changes no value
     return f""".save {' '.join(f'v({net})' for net in nets)}
@@ -289,6 +291,8 @@ def closed_loop(corner, period, coarse, preset, step, cycles, log):
     deck = folder / "loop.sp"
     stop = loop_stop(period, cycles)
     deck.write_text(loop_deck(corner, period, vvp, cycles))
+    progress(f"closed loop: {cycles} logic cycles, {stop * 1e9:.2f} ns in one ngspice run, which logs nothing "
+             f"until it ends")
     text, cpu = ngspice(deck, folder / "loop.log", stop=stop)
     points = run_usage(text, "closed loop", log)
     time, waves = read_loop(folder / "loop.txt", period, vdd, cycles)

@@ -8,16 +8,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError, environment, ngspice, progress, run_bench  # noqa: E402
-from lanes import CODE_NETS, LANES, coarse_point, header_without_seed, lanes_deck, receiver_bias  # noqa: E402
+from lanes import (CODE_NETS, LANES, coarse_point, header_without_seed, lanes_deck, readback_devices,  # noqa: E402
+                   receiver_alone, receiver_bias)
 from loop import bits  # noqa: E402
 
 from model import lanes, measure  # noqa: E402
 
 RIPPLE_VPP = 10e-3
 RIPPLE_HZ = 50e6
-# The lags settle from the initial conditions with a time constant of about 1 ns (phase 0 lags
-# 1.0 ps long at 1.6 ns and 0.02 ps at 4.6 ns, tt 2.0 GHz), so the window starts after 5 ns
-SETTLE = 5e-9
+# The receiver starts from its settled state under the clock, so the window starts once cell 4
+# holds the code loaded in the second period; tap 0's period is checked over the whole window
+SETTLE_PERIODS = 3
 POINTS_A_PERIOD = 200
 
 # The window runs from a trough of the ripple to the next crest and on past it by the line's
@@ -40,31 +41,57 @@ def main():
     log = [f"Jitter at {corner['name']}, {corner['fclk'] / 1e9:g} GHz, {RIPPLE_VPP * 1e3:g} mVpp "
            f"{RIPPLE_HZ / 1e6:g} MHz on vddc (schematic, receiver, line, spine and lane flops)"]
 
+    # Settle the receiver alone under the clock
+    state, cpu = receiver_alone(corner, bias, period, readback_devices(corner)["rx"]["nets"])
+    log.append(f"receiver0: {cpu:.0f} CPU s, last cycle {state['cycle'] * 1e15:+.1f} fs off the source, "
+               f"input drift {state['drift'] * 1e6:+.1f} uV over two periods")
+
     # Place the code near the lock from the coarse probe
-    coarse, residue, step, cpu = coarse_point(corner, header, bias, period, log)
+    coarse, residue, step, seconds = coarse_point(corner, header, state, period, log)
+    cpu += seconds
     code = (coarse, int(np.clip(round(64 - residue / (step / FINE_PER_COARSE)), 0, 127)))
     log.append(f"codes held at coarse {code[0]} fine {code[1]}, placed from a line error of "
                f"{residue * 1e12:+.2f} ps at fine 64 with {FINE_PER_COARSE} fine codes a coarse code")
     progress(log[-1])
 
     # Run from a trough of the ripple to past the next crest
-    start = np.ceil(SETTLE / period - 1e-9) * period
+    start = SETTLE_PERIODS * period
     window = 0.5 / RIPPLE_HZ + RESPONSE
     stop = start + window + period
     phase = -90.0 - 360.0 * RIPPLE_HZ * start
     deck = folder / "jitter.sp"
-    deck.write_text(lanes_deck(corner, header, bias, period, code, code, 0, "jitter.txt", stop=stop,
+    deck.write_text(lanes_deck(corner, header, state, period, code, code, 0, "jitter.txt", stop=stop,
                                step=period / POINTS_A_PERIOD, ripple=(RIPPLE_VPP / 2, RIPPLE_HZ, phase),
-                               nets=["src", *LANES, *CODE_NETS]))
+                               nets=["src", "tap0", *LANES, *CODE_NETS]))
     text, seconds = ngspice(deck, folder / "jitter.log", stop=stop)
     cpu += seconds
     if "ic on non-existent node" in text.lower():
         raise BenchError("jitter: an initial condition names a node that does not exist; see jitter.log")
 
     # Measure each lane end against the source edge that starts its period
-    time, waves = measure.load_wrdata(folder / "jitter.txt", ["v(src)", *(f"v({net})" for net in LANES + CODE_NETS)])
+    time, waves = measure.load_wrdata(folder / "jitter.txt",
+                                      ["v(src)", "v(tap0)", *(f"v({net})" for net in LANES + CODE_NETS)])
     keep = np.concatenate(([True], np.diff(time) > 0))
     time = time[keep]
+    inputs = measure.crossings(time, waves["v(src)"][keep], 0.0, "fall")
+
+    # Log tap 0's period of every cycle, then fail on any cycle of the window beyond the limit
+    tap0 = measure.crossings(time, waves["v(tap0)"][keep], corner["vdd"] / 2, "rise")
+    cycles = lanes.cycle_periods(tap0, 0.0, stop - 1.5 * period, period)
+    log.append("tap 0 period less the source's, cycle by cycle from the start (fs): "
+               + " ".join(f"{error * 1e15:+.1f}" for error in cycles))
+    inside = lanes.cycle_periods(tap0, start, start + window, period)
+    margin = lanes.period_margin(inside)
+    tap0_spread, _ = lanes.jitter_pp(inputs[(inputs >= start - period) & (inputs < start + window)],
+                                     tap0[(tap0 >= start) & (tap0 < start + window)], period)
+    log.append(f"tap 0 over the window: {inside.size} cycles, {np.min(inside) * 1e15:+.1f} to "
+               f"{np.max(inside) * 1e15:+.1f} fs off the source period, margin {margin * 1e15:.1f} fs to the "
+               f"{lanes.PERIOD_LIMIT * 1e15:.0f} fs limit; lag {tap0_spread * 1e12:.3f} ps peak to peak")
+    progress(log[-1])
+    if margin < 0:
+        (folder / "jitter_log.txt").write_text("\n".join(log) + "\n")
+        raise BenchError(f"tap 0's period leaves the source's by more than {lanes.PERIOD_LIMIT * 1e15:.0f} fs "
+                         f"inside the window, so the receiver has not settled (see jitter_log.txt)")
 
     # Check that every cell holds the code through the window
     moments = np.arange(start, start + window, period / 4)
@@ -74,7 +101,6 @@ def main():
                                   moments, corner["vdd"] / 2)
         if np.any(held != wanted):
             raise BenchError(f"cell {cell + 1} leaves code word {wanted} at {moments[np.argmax(held != wanted)] * 1e9:.3f} ns")
-    inputs = measure.crossings(time, waves["v(src)"][keep], 0.0, "fall")
     inputs = inputs[(inputs >= start - period) & (inputs < start + window)]
     worst, worst_net = -1.0, None
     log.append("lane end  edges  mean lag (ps)  peak-to-peak (ps)")

@@ -289,13 +289,21 @@ def two_codes(corner, header, bias, period, first, second, seed, name, full=True
     return read_codes(corner, period, first, second, name, text, "nodes" in bias, full) + (cpu,)
 
 
+def period_line(name, errors):
+    """One log line of a run's tap-0 periods, each less the source's, and the check's margin."""
+    return (f"{name}: tap 0 period less the source's " + ", ".join(f"{error * 1e15:+.1f}" for error in errors)
+            + f" fs, margin {lanes.period_margin(errors) * 1e15:.1f} fs")
+
+
 def coarse_point(corner, header, bias, period, log):
     """Coarse code nearest the lock without mismatch, the line error left there and the coarse step."""
-    (zero, *_), (four, *_), cpu = two_codes(corner, header, bias, period, *COARSE_PROBE, 0, "probe_coarse",
-                                            full=False)
+    (zero, *_, zero_cycle), (four, *_, four_cycle), cpu = two_codes(corner, header, bias, period, *COARSE_PROBE, 0,
+                                                                    "probe_coarse", full=False)
     step = (four - zero) / (COARSE_PROBE[1][0] - COARSE_PROBE[0][0])
     log.append(f"no mismatch, coarse 0 fine 64: line error {zero * 1e12:+.2f} ps; coarse 4 fine 64: "
                f"{four * 1e12:+.2f} ps, so {step * 1e12:.2f} ps a coarse code on the whole line")
+    if zero_cycle is not None:
+        log.append(period_line("probe_coarse", [zero_cycle, four_cycle]))
     if step <= 0:
         raise BenchError(f"the line does not lengthen with the coarse code ({step * 1e12:.3f} ps a code)")
     coarse = int(np.clip(round(-zero / step), 0, 31))
@@ -306,9 +314,12 @@ def lock_point(corner, header, bias, period, log):
     """Coarse code and fine lock point of the line without mismatch."""
     coarse, _, _, cpu_coarse = coarse_point(corner, header, bias, period, log)
 
-    (low, *_), (high, *_), cpu_fine = two_codes(corner, header, bias, period, (coarse, FINE_PROBE[0]),
-                                                (coarse, FINE_PROBE[1]), 0, "probe_fine", full=False)
+    (low, *_, low_cycle), (high, *_, high_cycle), cpu_fine = two_codes(corner, header, bias, period,
+                                                                      (coarse, FINE_PROBE[0]), (coarse, FINE_PROBE[1]),
+                                                                      0, "probe_fine", full=False)
     fine, slope = lanes.lock_fine(FINE_PROBE[0], low, FINE_PROBE[1], high)
+    if low_cycle is not None:
+        log.append(period_line("probe_fine", [low_cycle, high_cycle]))
     log.append(f"no mismatch, coarse {coarse} fine {FINE_PROBE[0]}: {low * 1e12:+.2f} ps; fine {FINE_PROBE[1]}: "
                f"{high * 1e12:+.2f} ps, so {slope * 1e12:.3f} ps a fine code and lock at fine {fine:.2f}")
     progress(log[-1])
@@ -421,6 +432,12 @@ def receiver_settled(corner, period, name, nets):
     return {"nodes": state, "in": state["in"], "amp": state["amp"], "cycle": cycle, "drift": float(drift)}
 
 
+def receiver_alone(corner, bias, period, nets):
+    """The receiver's settled state under the clock without mismatch, and the run's CPU."""
+    (_, cpu), = ngspice_together([receiver_deck(corner, bias, period, "receiver0", {}, nets)])
+    return receiver_settled(corner, period, "receiver0", nets), cpu
+
+
 def side_runs(corner, bias, period, devices, offsets, log):
     """The nominal detector sweep, then each seed's receiver run and detector sweep side by side."""
     cpu = 0.0
@@ -510,7 +527,6 @@ def at_lock(seed, low, high, first, second, turn, gain, log, rows):
     log.append(f"{label}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, {second[0] * 1e12:+.2f} ps "
                f"at fine {high[1]}; detector turns at {turn * 1e12:+.3f} ps, lock at line error "
                f"{target * 1e12:+.3f} ps, fine {low[1] + weight * (high[1] - low[1]):.2f}")
-    log.append(f"  tap 0 period less the source's: {first[4] * 1e15:+.1f} fs and {second[4] * 1e15:+.1f} fs")
     log.append("  tap slews 20-80 % (rise/fall, ps): " + "  ".join(
         f"tap{tap} {slews[2 * tap] * 1e12:.2f}/{slews[2 * tap + 1] * 1e12:.2f}" for tap in range(5)))
     log.append(f"  tap 0 less tap 4 slew: rise {(slews[0] - slews[8]) * 1e12:+.2f} ps, "
@@ -542,10 +558,9 @@ def main():
 
     # Read back every seed's offsets, beside the receiver's settled state without mismatch
     devices = readback_devices(corner)
-    nominal_job = receiver_deck(corner, bias, period, "receiver0", {}, devices["rx"]["nets"])
-    (_, cpu), = ngspice_together([nominal_job])
+    states = {}
+    states[0], cpu = receiver_alone(corner, bias, period, devices["rx"]["nets"])
     side_cpu += cpu
-    states = {0: receiver_settled(corner, period, "receiver0", devices["rx"]["nets"])}
     names, offsets, cpu = read_back(corner, header, bias, period, devices, log)
     side_cpu += cpu
 
@@ -585,20 +600,21 @@ def main():
         progress(log[-1])
         again[seed] = ((coarse, int(np.floor(point)) - BRACKET_LSB), (coarse, int(np.ceil(point)) + BRACKET_LSB))
     spent = {seed: cpu for seed, (_, _, cpu) in runs.items()}
+    periods = {seed: [first[4], second[4]] for seed, (first, second, _) in runs.items()}
     if again:
         for seed, figures in lanes_runs(corner, header, states, period, again, names, offsets, "_again").items():
             runs[seed] = figures
             spent[seed] += figures[2]
+            periods[seed] += [figures[0][4], figures[1][4]]
     transient_cpu += sum(spent.values())
 
     # Place every run at its own detector's turn
-    rows, spacings, duties, cycles = [], {}, {}, []
+    rows, spacings, duties = [], {}, {}
     for seed in [0, *SEEDS]:
         first, second, _ = runs[seed]
         bracket = again.get(seed, (low, high))
         spacings[seed], duties[seed], _ = at_lock(seed, *bracket, first, second, turns[seed], nominal["gain"],
                                                   log, rows)
-        cycles += [first[4], second[4]]
         if seed and (np.max(np.abs(spacings[seed] - spacings[0])) < 1e-15
                      and np.max(np.abs(duties[seed] - duties[0])) < 1e-6):
             raise BenchError(f"seed {seed}: every lane end reads as without mismatch")
@@ -628,8 +644,18 @@ def main():
     worst = lanes.worst_signed(spacing_all)
     log.append("seed  lane    spacing to the next phase (ps)  duty (%)   (seed 0 has no mismatch)")
     log.extend(rows)
-    log.append(f"tap 0 period less the source's over every measured cycle: {min(cycles) * 1e15:+.1f} to "
-               f"{max(cycles) * 1e15:+.1f} fs (limit {lanes.PERIOD_LIMIT * 1e15:.0f} fs)")
+
+    # Give the tap-0 period check's margin for every seed, both brackets of a seed run again included
+    margins = {}
+    for seed in [0, *SEEDS]:
+        margins[seed] = lanes.period_margin(periods[seed])
+        log.append(period_line(seed_name(seed)[1], periods[seed]))
+        progress(log[-1])
+    cycles = np.concatenate([periods[seed] for seed in [0, *SEEDS]])
+    tightest = min(margins, key=margins.get)
+    log.append(f"tap 0 period less the source's over every measured cycle: {np.min(cycles) * 1e15:+.1f} to "
+               f"{np.max(cycles) * 1e15:+.1f} fs (limit {lanes.PERIOD_LIMIT * 1e15:.0f} fs), least margin "
+               f"{margins[tightest] * 1e15:.1f} fs ({seed_name(tightest)[1]})")
     log.append(f"seeds {SEEDS[0]} to {SEEDS[-1]}: worst spacing error {worst * 1e12:+.3f} ps; {spacing_summary(spacing_all)}")
     log.append(f"seeds {SEEDS[0]} to {SEEDS[-1]}: worst duty {lanes.worst_signed(duty_all, 50.0):.3f} %")
     log.append(f"CPU {side_cpu + transient_cpu:.0f} s: side runs {side_cpu:.0f} s, lanes transients {transient_cpu:.0f} s")

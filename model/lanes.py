@@ -188,6 +188,26 @@ def cycle_period(tap0_rises, start, period, limit=PERIOD_LIMIT):
     return float(error)
 
 
+def cycle_periods(tap0_rises, start, stop, period):
+    """Tap 0's period less the source's for every cycle that starts in [start, stop), unjudged."""
+    rises = _increasing(tap0_rises, "tap 0 rises")
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    inside = rises[(rises >= start) & (rises < stop)]
+    if inside.size == 0:
+        raise MeasureError(f"tap 0 rises: none from {start:.6g} to {stop:.6g}")
+    return np.array([cycle_period(rises, rise, period, limit=np.inf) for rise in inside])
+
+
+def period_margin(errors, limit=PERIOD_LIMIT):
+    """The tap-0 period check's margin: limit less the largest period error in magnitude.
+
+    A negative margin is a failed check.
+    """
+    errors = _vector(errors, "tap 0 period errors", flat=True)
+    limit = _number(limit, "period limit", positive=True)
+    return float(limit - np.max(np.abs(errors)))
+
+
 def duty_split(duty, nominal):
     """The lane end farthest from 50 %, its duty error, and that error's systematic and random parts.
 

@@ -7,6 +7,7 @@ from model.lanes import (
     bracket_weight,
     cycle_duty,
     cycle_period,
+    cycle_periods,
     cycle_rises,
     cycle_spacing,
     duty_split,
@@ -16,6 +17,7 @@ from model.lanes import (
     lane_spacings,
     line_error,
     lock_fine,
+    period_margin,
     read_offsets,
     slew,
     worst_signed,
@@ -349,6 +351,40 @@ def test_cycle_period_fails_without_the_edges():
         cycle_period(np.array([60.0, 460.0]) * PS, 50 * PS, PERIOD)
     with pytest.raises(MeasureError, match="missing"):
         cycle_period(None, 50 * PS, PERIOD)
+
+
+def test_cycle_periods_reads_every_cycle_in_the_window():
+    print("tap 0 rises 30 fs short, then 20 fs long, then on time; the window holds the first two")
+    rises = np.array([50.0, 449.97, 849.99, 1249.99]) * PS
+    errors = cycle_periods(rises, 40 * PS, 800 * PS, PERIOD)
+    assert errors / PS == pytest.approx([-0.03, 0.02], abs=1e-9)
+    assert cycle_periods(rises, 449.97 * PS, 1249.99 * PS, PERIOD) / PS == pytest.approx([0.02, 0.0], abs=1e-9)
+
+
+def test_cycle_periods_fails_on_an_empty_window_or_a_missing_edge():
+    rises = np.array([50.0, 450.0, 850.0]) * PS
+    with pytest.raises(MeasureError, match="none from"):
+        cycle_periods(rises, 900 * PS, 1200 * PS, PERIOD)
+    with pytest.raises(MeasureError, match="rises again"):
+        cycle_periods(rises, 800 * PS, 900 * PS, PERIOD)
+    with pytest.raises(MeasureError, match="not increasing"):
+        cycle_periods(rises[::-1], 0.0, 900 * PS, PERIOD)
+
+
+def test_period_margin_takes_the_largest_error_in_both_orders():
+    print("errors of -42 and +8 fs against 50 fs leave 8 fs")
+    assert period_margin([-42e-15, 8e-15]) == pytest.approx(8e-15, abs=1e-21)
+    assert period_margin([8e-15, -42e-15]) == pytest.approx(8e-15, abs=1e-21)
+    assert period_margin([30e-15], limit=20e-15) == pytest.approx(-10e-15, abs=1e-21)
+
+
+def test_period_margin_refuses_missing_or_garbled_errors():
+    with pytest.raises(MeasureError, match="missing"):
+        period_margin(None)
+    with pytest.raises(MeasureError, match="empty"):
+        period_margin([])
+    with pytest.raises(MeasureError, match="NaN"):
+        period_margin([1e-15, float("nan")])
 
 
 # duty split

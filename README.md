@@ -102,7 +102,7 @@ The range sweep takes a 2 ps largest step; the resolving deck fits every coarse 
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, and each result is listed in `doc/notes/crossings.md`. With the two-stage unit the cell bench was run again at all four; the least low-end range is at ss with low passives (2.16 coarse steps below 100 ps, schematic, at a 2.5 ps largest step) and the zero-code delay at ss 0 C is 76.5 ps against its budget of 88.5 ps.
 
-The lanes bench runs the receiver, line, spine and lane flops without mismatch and with each of 8 mismatch seeds, each seed at two fine codes that bracket its lock. Before that, it reads back each seed's threshold offsets of the 100 detector and receiver devices, runs the receiver alone under the clock with those offsets until its last cycle is within 0.01 ps of the source's (its state is the lanes deck's start), and sweeps one detector with those offsets and its real loads, which gives that seed's detector offset. Each seed's figures are taken where its own detector turns, less the tap slew offset, and each seed's worst duty error is split into its systematic part (the run without mismatch) and its random part. A measured cycle whose tap-0 period departs from the source's by more than 0.05 ps fails the run (`doc/notes/lanes-bench.md`). In the same run:
+The lanes bench runs the receiver, line, spine and lane flops without mismatch and with each of 8 mismatch seeds, each seed at two fine codes that bracket its lock. Before that, it reads back each seed's threshold offsets of the 100 detector and receiver devices, runs the receiver alone under the clock with those offsets until its last cycle is within 0.01 ps of the source's (its state is the lanes deck's start), and sweeps one detector with those offsets and its real loads, which gives that seed's detector offset. Each seed's figures are taken where its own detector turns, less the tap slew offset, and each seed's worst duty error is split into its systematic part (the run without mismatch) and its random part. A measured cycle whose tap-0 period departs from the source's by more than 0.05 ps fails the run, and the log gives every seed's margin to that check (`doc/notes/lanes-bench.md`). In the same run:
 
 | Corner, frequency | Spacing error, worst seed | Duty, worst lane end | Duty without mismatch, worst lane end | Random part of the worst lane end, and largest of any | Seeds' detector offsets | Tap 0 period less the source's |
 |---|---|---|---|---|---|---|
@@ -114,6 +114,8 @@ The lanes bench runs the receiver, line, spine and lane flops without mismatch a
 | ff, 2.0 GHz | -1.41 ps | 51.02 % | 50.54 % | +0.64 %, -0.81 % | -1.19 to +0.60 ps | -20.6 to +2.2 fs |
 
 The duty now sits above 50 % at every corner: the systematic part is +0.4 to +1.3 %, and the random part of the worst lane end stays within the architecture's 1.5 % (at most 0.64 %). The largest random part of any lane end, -1.46 % at ss 2.5 GHz, lies on a lane end whose systematic part pulls the other way. The widest spacing error, +3.26 ps at ss 2.0 GHz, is seed 7's 270-to-0 spacing: its detector's offset is -2.30 ps, so its line locks 2.3 ps short of one period and that spacing takes most of it; the spacing row's 4 ps holds it with 0.74 ps to spare. These are the bench's own 8 seeds; no other seeds were run on this tree.
+
+The jitter bench runs the same circuit without mismatch under a 10 mVpp, 50 MHz ripple on vddc. It starts from the receiver's settled state as the lanes bench does, opens its window three periods in, and fails when a cycle of tap 0 inside the window departs from the source's by more than 0.05 ps (`doc/notes/jitter-bench.md`).
 
 The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of 51e0b6a the closed loop took 20 to 27 CPU minutes a corner on the KLU solver, the probe 3 to 4 more, and the model's tables, which run beside it, 4 to 5 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 

@@ -10,24 +10,37 @@ The lag of each lane end is taken against the falling crossing of the source vol
 
 ## How a run works
 
-The codes are placed from one run without mismatch (coarse 0 and 4 at fine 64): the coarse code nearest the lock, and the fine code that would cancel the line error left at fine 64 if a coarse code were 26 fine codes (the loop bench's probes measured 26.2 at tt, 32.8 at ss and 20.1 at ff, 2.5 GHz, so the held code lies a few fine codes from the lock at most, which moves the lags by a few ps and their spread by far less). The transient starts from the same initial conditions as the lanes bench, and the divider's two load strobes load the code into the line. The ripple is `sin(vdd 5m 50MHz 0 0 phase)`, with the phase set so that the supply is at its trough at the first whole period after 5 ns. The lags settle from the initial conditions with a time constant of about 1 ns: at tt, 2.0 GHz, phase 0 (which passes only the spine) lagged 1.0 ps long at 1.6 ns, 0.3 ps at 2.6 ns and 0.02 ps at 4.6 ns, and phase 270 settled alike under the ripple. The lags are measured from there over 11 ns, half a ripple period to the next crest and 1 ns more for the line and spine to follow it, and the run ends one period after that. The ripple is 50 MHz and the longest phase path answers in under 1 ns, so the delay follows the supply without memory, and the window passes every supply level of the period once, in order; the peak to peak is that of the whole period. The bench saves the 48 retime flop outputs and fails unless every cell holds the code at every quarter period of that window, and it fails when the run stops short of its planned end. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
+The bench first runs the receiver alone under the clock, as the lanes bench does (`receiver0`, 12 ns from its bias without a clock, tap 0 loaded with the lanes bench's stand-ins), and takes its state at the last point as the initial condition of every receiver net. The codes are then placed from one run without mismatch from that state (coarse 0 and 4 at fine 64): the coarse code nearest the lock, and the fine code that would cancel the line error left at fine 64 if a coarse code were 26 fine codes (the loop bench's probes measured 26.2 at tt, 32.8 at ss and 20.1 at ff, 2.5 GHz, so the held code lies a few fine codes from the lock at most). The transient starts from the same initial conditions as the lanes bench, and the divider's load strobe loads the code into the line in the second period. The ripple is `sin(vdd 5m 50MHz 0 0 phase)`, with the phase set so that the supply is at its trough at the window's start, three periods in, when cell 4 has held the code for about half a period. The lags are measured from there over 11 ns, half a ripple period to the next crest and 1 ns more for the line and spine to follow it, and the run ends one period after that. The ripple is 50 MHz and the longest phase path answers in under 1 ns, so the delay follows the supply without memory, and the window passes every supply level of the period once, in order; the peak to peak is that of the whole period. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
 
-Until this version, the bench ran one whole ripple period (20 ns) from three periods after the start, at the interpolated lock code from a second probe run (fine 40 and 88). That version gave 1.82/2.88 ps (tt), 2.96/3.84 ps (ss) and 1.79/2.39 ps (ff) at 2.5/2.0 GHz in the clean-clone run of a4bb8f1, and those figures hold the settling from the initial conditions: in its tt 2.0 GHz run phase 0 had 1.06 ps peak to peak, of which about 1.0 ps is the settling seen in its first 2 ns. A first half-period version that still started three periods in (`signoff sim signoff/outquad.toml jitter --corner tt,ss,ff`, schematic) put the settling at the ripple's trough, where it adds to the ripple's own delay, and gave 2.84/4.00 (tt), 5.11/5.28 (ss) and 2.64/2.69 ps (ff) at 2.5/2.0 GHz, which is how the settling was found. The window now starts after it.
+The bench fails when the run stops short of its planned end, when a cell leaves the code at any quarter period of the window, and when any cycle of tap 0 that starts in the window departs from the source period by more than 0.05 ps, the lanes bench's limit. The receiver runs on vdda, which carries no ripple. The log (`jitter_log.txt`) gives tap 0's period of every cycle from the start, the check's margin (0.05 ps less the largest error in the window) and tap 0's own lag, peak to peak over the window, which is the start's residue in every lane end's lag.
+
+From the settled state, tap 0's period came within 0.05 ps of the source's from its first whole cycle in both runs at tt, and its error decays by about 0.7 a cycle (2.5 GHz: -25.6, -18.3, -12.1, -8.5 and -5.6 fs in cycles 1 to 5, under 1 fs from cycle 10; 2.0 GHz: -39.5 fs in cycle 1 and -13.2 fs in cycle 3, where the window starts). The window's start is therefore set by the code load, not by the receiver. Tap 0's lag moves by 0.037 ps (2.5 GHz) and 0.032 ps (2.0 GHz) over the window, nearly all of it in the first five cycles.
+
+Until this version the transient started from the receiver's bias without a clock, 25 mV off its state under the clock, and the window started after 5 ns, when the lags had settled from it with a time constant of about 1 ns (phase 0 lagged 1.0 ps long at 1.6 ns, 0.3 ps at 2.6 ns and 0.02 ps at 4.6 ns at tt, 2.0 GHz). Before that, the bench ran one whole ripple period (20 ns) from three periods after the start, which gave 1.82/2.88 ps (tt), 2.96/3.84 ps (ss) and 1.79/2.39 ps (ff) at 2.5/2.0 GHz in the clean-clone run of a4bb8f1 with that settling in them. A first half-period version that still started three periods in put the settling at the ripple's trough, where it adds to the ripple's own delay, and gave 2.84/4.00 (tt), 5.11/5.28 (ss) and 2.64/2.69 ps (ff), which is how the settling was found.
 
 The transistors are noiseless in an ngspice transient, so this figure is the deterministic jitter from the ripple alone. It is no estimate of random jitter.
 
 ## Results
 
-From `signoff sim signoff/outquad.toml jitter --corner tt,ss,ff`, both frequencies, schematic, on a machine loaded with other runs. The clean-clone CI run's figures are in the README.
+The settled start (tree w-lanes at commit dfb0452) was run side by side with the bench before it (f4ec7d3) at tt and both frequencies, the four runs started together on a machine shared with other runs (`signoff sim signoff/outquad.toml jitter --corner tt --at fclk=2.5e9`, and the same at 2.0e9, schematic):
 
-| Corner | 2.5 GHz | 2.0 GHz |
-|---|---|---|
-| tt | 1.88 ps | 2.98 ps |
-| ss | 3.13 ps | 4.00 ps |
-| ff | 1.76 ps | 2.58 ps |
+| fclk | Start | Held code | jitter_pp_ps | Time points | CPU, bench (jitter deck) |
+|---|---|---|---|---|---|
+| 2.5 GHz | bias without a clock, window from 5.2 ns | coarse 3, fine 73 | 2.3765 | 8,818 | 1,000 s (872 s) |
+| 2.5 GHz | settled receiver, window from 1.2 ns | coarse 3, fine 74 | 2.4537 | 6,698 | 790 s (649 s) |
+| 2.0 GHz | bias without a clock, window from 5.0 ns | coarse 7, fine 74 | 2.9016 | 7,016 | 881 s (726 s) |
+| 2.0 GHz | settled receiver, window from 1.5 ns | coarse 7, fine 75 | 2.8431 | 5,532 | 748 s (581 s) |
 
-The worst lane ends are phase 270 at every run, since each cell adds to the spine's own spread. The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced.
+The bench takes 21 % less CPU at 2.5 GHz and 15 % less at 2.0 GHz, of which the receiver's own run costs 15 to 18 s. The probe from the settled state reads the line 0.17 ps (2.5 GHz) and 0.91 ps (2.0 GHz) shorter than from the bias without a clock, which puts the held code one fine code higher. The figure changes with the held code: the settled start's jitter deck with cell 1's code set to the earlier code (fine 73 at 2.5 GHz, run as a deck beside the others) gave 2.3870 ps, 0.011 ps from the earlier start, and its lags of phase 270, each less the window's first, followed the earlier start's within 13 fs at every edge. At 2.0 GHz and fine 74 it gave 2.9982 ps, because one edge of phase 270 lay 0.10 ps off the course of its neighbours; without that edge it reads 2.893 ps, 0.009 ps from the earlier start.
+
+That edge shows the figure's resolution. ngspice shortens a step at a breakpoint (about 550 steps of the 5,500 at 2.0 GHz are under the largest step), so the grid's phase against an edge moves from cycle to cycle, and so does the error of the crossing interpolated between two points. About a smooth fit of the lags (a degree-8 polynomial over the window), each lane end's lags scatter by 2 to 23 fs peak to peak in these runs, and by 91 fs in the one above, so jitter_pp_ps is resolved to about 0.1 ps at the bench's step. Both changes of the figure, +0.077 and -0.059 ps, lie within that, and so do the code's own moves.
+
+The worst lane ends are phase 270 at every run, since each cell adds to the spine's own spread. The four lanes of each phase read alike, because the run has no mismatch and the spine is balanced. The README gives the figures of every corner from the clean-clone run of 51e0b6a, with the earlier start.
+
+## Solver tolerances
+
+`abstol=1e-10 vntol=1e-5` were tried on the jitter deck at tt, 2.5 GHz: the deck of the earlier bench's run at f4ec7d3, run again as it was and with them, side by side (schematic). The rerun repeated every edge exactly. With the tolerances the time points stayed at 8,818, the Newton iterations fell from 37,140 to 36,375 (2.1 %), the CPU read 864 against 843 s, edges moved by up to 16.3 fs and jitter_pp_ps read 2.3749 against 2.3765 ps. The tolerances are not used, because edges move by more than 0.001 ps and the saving is under the machine's own spread (Lanes bench, Solver tolerances, gives the same result on its decks).
 
 ## CPU time
 
-These six runs took 1,214 to 1,528 CPU s each, probe included, against a target of 10 CPU minutes for each corner and frequency, on a machine whose ngspice runs were then about 1.5 times slower than in the runs before and after. The window is fixed by half a ripple period plus the line's response, the settling by the lags' 1 ns time constant, and the largest step by 200 points a period, so the run costs about 85 ms a time point for the 2,550 transistors. The target is not met, and the row `bench_cpu` in `signoff/pending` says so.
+The window is fixed by half a ripple period plus the line's response and the largest step by 200 points a period, so the jitter deck costs about 100 ms a time point at tt, and the start now adds only three periods to the window. The earlier bench took 11 to 16 CPU minutes a corner and frequency in the clean-clone run of 51e0b6a against a share of 10, and `bench_cpu` in `signoff/pending` carries that. The settled start has been run at tt only.

@@ -25,7 +25,7 @@ The count 1111 lies off the divider's cycle. On its way back the load strobe is 
 
 The cycle from the tap-0 rise near two periods runs wholly at the first code, and the cycle from the rise near four periods wholly at the second. The run stops at 6.0 periods, 0.3 periods after the last fall of tap 4 in the second cycle. It stopped at 5.7 periods until the clean-clone run of 459f1f3, where at ss 2.5 GHz that fall reached its 80 % point at 2.2794 ns (5.698 periods) and its 20 % point lay past the run's end, so the bench stopped on a missing edge. It uses trap with a largest step of 2 ps and the KLU solver. On one deck of 3.7 periods without mismatch (tt, 2.5 GHz, schematic) KLU took 57 CPU s and the sparse solver 78, and their line errors and spacings agreed within 1 fs.
 
-Every ngspice run of the bench, side runs included, is judged on its log, and its last time point must reach the planned stop. The bench fails when a measured cycle of tap 0 (from its rise to the next) departs from the source period by more than 0.05 ps, because such a cycle is not the steady state.
+Every ngspice run of the bench, side runs included, is judged on its log, and its last time point must reach the planned stop. The bench fails when a measured cycle of tap 0 (from its rise to the next) departs from the source period by more than 0.05 ps, because such a cycle is not the steady state. The log gives both measured cycles' tap-0 periods of every run, the probes and the first bracket of a seed run again included, and each seed's margin to that check, 0.05 ps less the largest error of any of its cycles. The margins and the least of them also go to the bench's command log, so that CI's logs record them at every corner and frequency.
 
 ### Order of the runs
 
@@ -147,6 +147,48 @@ The duty moved above 50 % at both corners: without mismatch the lane ends read 5
 
 The bench's CPU grew from 1,405 s at tt with the first unit to 2,054 and 2,368 s here: the side runs take 399 and 468 s, and each lanes transient about 150 s against about 100 s. Part of that is the unit, which now has eight devices against six (an A/B run of one table deck with each unit, side by side, took 94 against 71 CPU s for the same 2,142 time points).
 
+## Tap-0 period margins
+
+Each seed's margin to the tap-0 period check, 0.05 ps less the largest period error of its measured cycles (schematic). The tt figures are from `signoff sim signoff/outquad.toml lanes --corner tt --at fclk=2.5e9` on the tree w-lanes at commit dfb0452, which logs them. The ss figures are from the same command at ss on f4ec7d3, read from its saved waveforms, with both brackets of seed 7.
+
+| Seed | tt, 2.5 GHz | ss, 2.5 GHz |
+|---|---|---|
+| none | 32.0 fs | 33.4 fs |
+| 1 | 30.3 fs | 27.5 fs |
+| 2 | 29.1 fs | 25.5 fs |
+| 3 | 25.8 fs | 25.6 fs |
+| 4 | 30.5 fs | 32.9 fs |
+| 5 | 31.7 fs | 31.7 fs |
+| 6 | 33.0 fs | 34.8 fs |
+| 7 | 30.9 fs | 28.9 fs |
+| 8 | 33.6 fs | 35.8 fs |
+
+The first measured cycle sets every margin, at 14 to 25 fs short of the source period, while the second reads within 7 fs. The tt run gave the same spacing_error_ps and duty_pct as the clean-clone run of 51e0b6a (+2.19 ps, 51.23 %) and the same tap-0 periods (-24.2 to +3.1 fs). The margins at the other corners and frequencies are to be read from CI's logs.
+
+## Solver tolerances
+
+The lanes decks keep ngspice's default `abstol` and `vntol`. With `abstol=1e-10 vntol=1e-5` on every whole-core deck (the read-backs, probes and lanes transients), the bench was run at ss, 2.5 GHz side by side with the tree at f4ec7d3 (`signoff sim signoff/outquad.toml lanes --corner ss --at fclk=2.5e9`, schematic, the looser run started four minutes after the other). Every edge had to stay within 0.001 ps for the change to be taken. The worst spacing moved by 0.4 fs, but the worst duty by 11 fs of high time and single edges by up to 21 fs:
+
+| Figure | Default tolerances | abstol=1e-10 vntol=1e-5 |
+|---|---|---|
+| spacing_error_ps | +2.1779 | +2.1783 |
+| duty_pct | 51.8633 | 51.8605 (0.011 ps of high time) |
+| Largest difference of any edge of any net, probes and lanes transients | | 20.6 fs |
+| Largest difference of a tap-0 period | | 5.1 fs (seed 7, second cycle, -6.7 against -1.6 fs) |
+| Lock points | | within 0.001 ps of line error, 0.01 fine codes |
+| CPU, side runs and lanes transients | 389 s, 1,407 s | 373 s, 1,347 s |
+
+The deck without mismatch was then run four times side by side, as it was and with each change alone:
+
+| Options | Edges against the bench's own run | Newton iterations | CPU |
+|---|---|---|---|
+| default | identical | 4,999 | 122.4 s |
+| abstol=1e-10 | within 3.3 fs | 4,998 | 117.2 s |
+| vntol=1e-5 | within 14.4 fs | 4,892 | 113.7 s |
+| both | within 16.6 fs | 4,887 | 116.5 s |
+
+Every run took the same 1,291 time points, since the largest step sets every step here. The tolerances save about 2 % of the iterations, which the machine's own spread of 10 to 25 % hides, and they move edges by up to 21 fs, so they are not used. The jitter bench's note gives the same result on its deck.
+
 ## Failures met while building the bench
 
 The first version held both codes in the retime flops by initial conditions on their `q`, `dm`, `qb` and `a` nodes and loaded only the second code by the strobe. A run at tt, 2.5 GHz without mismatch, with the flops' outputs saved, showed that the flops lost bits at start-up: cell 1 read fine 4 instead of 60, and cells 2 to 4 read 52, 48 and 56. The other nodes of the flops and of the line start from zero, the local clocks settle with an edge, and the load strobe starts high for a few picoseconds. The first code therefore now reaches the line by the load strobe as well.
@@ -155,7 +197,9 @@ The second version left the flops to start from zero volts on every node. Seed 2
 
 ## Limits of the bench
 
-The receiver run alone stands in for tap 0's detector pins with two detectors whose other pin is held low, and for the spine with the cell bench's root and branch, so its state at time zero differs slightly from the one the lanes deck settles to. The measured tap-0 periods above show the size of that difference.
+The receiver's side run loads tap 0 with stand-ins (two detectors whose other pin is held low, and the cell bench's spine root and branch, divider pin, local buffer and cell input) and not with the deck's own cell 1, detectors, divider and spine. A side run with those real loads was costed at ss, 2.5 GHz, as a deck of its own outside the bench: the receiver with cell 1 and its retime flops at a held code, the real detector (its clk pin on tap 0, which tap 4 matches at lock) and the next one, whose clk pin is tap 0, the divider, the dummy local buffer, and the spine with the four phase-0 lane flops, 959 transistors against the stand-in run's 153. Run beside the stand-in run from the same bias, it took 137.5 CPU s against 12.9 s for the same 6,373 time points. The bench makes nine such runs at every corner and frequency, so the real loads would add about 1,120 CPU s to a bench of about 1,800 s (62 %, against at most 5 % that such a change may cost), and the bench keeps the stand-ins.
+
+The real loads also leave the receiver where the stand-ins do. The two runs ended with the receiver's input 0.1 uV apart and tap 0's last cycle within 0.2 fs of the source period, tap 0 rising 0.30 ps later under the real loads. The residue in the measured cycles therefore comes from the lanes deck's own start, in which every node outside the receiver starts from zero or from the code's initial conditions. It decays by about 0.7 a cycle, as the jitter bench's log of every tap-0 cycle shows on the same circuit (Jitter bench, How a run works), so the first measured cycle carries most of it.
 
 Each seed's detector turn is resolved to the sweep's 0.2 ps step, so its lock point is known to about 0.1 ps of line error, of which three quarters lands on the 270-to-0 spacing.
 

@@ -46,3 +46,5 @@ In the same CI run the lanes bench at ss 2.5 GHz stopped on `fall through 20 %: 
 ## In the clean-clone runs
 
 In the run of 459f1f3 the faults check missed the swapped detector pins for the same cause: the faulted copy's model bench at ff 2.0 GHz stopped on its slew deck at 1.263 ns, 1.5 steps after a pad edge, so lock_time had no figure there and signoff counts a crash as no catch, although tt and ss read 3,162 ns. In the run of 51e0b6a the rerun at 1.5 ps ended, the faulted cold start read 3,162 ns at tt, ss and ff, and the faults check caught all three faults. The same run made three kinds of deck again, each once at 0.75 of its steps, and no other deck stopped: the bias deck at tt (both frequencies, lanes and jitter benches), the loop bench's slew deck at ff, and the jitter bench's deck at ff 2.0 GHz, which stopped at 6.4 ps, during its start, and ran at 1.875 ps instead of a two-hundredth of a period (2.5 ps), so the ff 2.0 GHz jitter figure, 2.37 ps, comes from the finer step.
+
+The jitter bench now starts its deck from the receiver's settled state under the clock instead of its bias without a clock. It has been run that way at tt only, where no deck stopped, so whether its ff 2.0 GHz deck still stops during its start is not yet known.

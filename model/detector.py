@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.decks import TABLE_MAX_STEP, benches, run_together, transient
 from model.measure import MeasureError, _number, _vector, crossings, load_wrdata
 
 # Skew is the line error as the detector sees it: the clk pin's (tap 4's) mid-rail rise after the
@@ -83,9 +84,7 @@ def deck(corner, period, data_file, centres=None):
     a spine root with its branch, a divider pin and a local buffer. The hold latch is held
     transparent, so late follows every decision.
     """
-    from model.tables import _benches, transient
-
-    common, cell_bench = _benches()
+    common, cell_bench = benches()
     vdd = corner["vdd"]
     centres = centres or {"a": None, "b": None}
     runs = {"a": plan(period, centre=centres["a"]), "b": plan(period, slow=True, centre=centres["b"])}
@@ -390,14 +389,12 @@ def threshold(table, tap0_slew, tap4_slew):
 
 def run(corner, period, folder, log):
     """Both sweeps, the second finer around the first one's turn; returns the table and CPU seconds."""
-    from model.tables import _benches, _run_together
-
-    common, _ = _benches()
+    common, _ = benches()
     folder = Path(folder)
     rows, rises, cpu, centres = {}, {}, 0.0, None
     for name in ("detector_first", "detector_fine"):
         text, plan_run = deck(corner, period, f"{name}.txt", centres)
-        cpu += _run_together(folder, [(name, text, plan_run["stop"])], log)
+        cpu += run_together(folder, [(name, text, plan_run["stop"])], log)
         found, slopes = sweep_rows(folder / f"{name}.txt", plan_run, period, corner["vdd"])
         if centres is None:
             centres = {key: centre(found[key], period, plan_run["runs"][key]["step"]) for key in found}
@@ -430,9 +427,7 @@ def seed_deck(corner, period, data_file, centre, offsets):
     offsets maps a device of the pd subcircuit ('nina') to its delvtrand in volts. The deck runs
     without mismatch, so every other device keeps a zero offset.
     """
-    from model.tables import TABLE_MAX_STEP, _benches
-
-    common, cell_bench = _benches()
+    common, cell_bench = benches()
     vdd = corner["vdd"]
     run = seed_plan(period, centre)
     start = START_PERIODS * period

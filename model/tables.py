@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from model import detector as detector_table
+from model.decks import ROOT, TABLE_MAX_STEP, benches, progress, run_together, transient
 from model.measure import MeasureError, _increasing, _number, _vector
 
 COARSE_CODES = 32
@@ -22,10 +23,6 @@ CELLS = 4
 # loop's, against 1.3 LSB at ff for cell 1 (doc/notes/tables-time-step.md).
 TABLED_CELL = 2
 CELL_AGREEMENT = 3e-12
-# Largest time step of the table runs: the loop bench's 2 ps, so that the tables and the transistor
-# loop carry the same step error. At the cell bench's 2.5 ps the tabled cells were 0.5 to 2.0 ps
-# slower each than at 2 ps (doc/notes/tables-time-step.md).
-TABLE_MAX_STEP = 2e-12
 
 # Fine steps are judged over 8 codes, because the fine stage's own bit weights make the fall step
 # of 4 codes from fine 12 to 16 as short as 0.2 of the mean LSB.
@@ -334,32 +331,14 @@ def crossing(table, coarse, period_ps):
 
 # Block runs
 
-ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
 SPAN_COARSE = 0
-# The coarse table runs in four parts and each fine table in two, side by side, so that the model
-# bench, which signoff's faults check reruns two corners at a time, ends sooner (doc/notes/ngspice-slots.md)
-COARSE_RUNS = 4
-FINE_RUNS = 2
 SUPPLY_DROP = 0.02
 SUPPLY_PERIODS = 3
 SLEW_PERIODS = 16
 SOURCE_VPP = 0.2
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 FIRST_EDGE = 100e-12
-
-
-def _benches():
-    """The bench plumbing, imported as the bench scripts import it."""
-    import sys
-
-    folder = str(ROOT / "benches")
-    if folder not in sys.path:
-        sys.path.insert(0, folder)
-    import cell as cell_bench
-    import common
-
-    return common, cell_bench
 
 
 def table_deck(corner, period, windows, data_file, supply=None):
@@ -369,7 +348,7 @@ def table_deck(corner, period, windows, data_file, supply=None):
     and a divider pin, and cell 2's own local buffer, the six loads of every tap. supply is the
     window whose code is held while vddc drops by SUPPLY_DROP.
     """
-    common, cell_bench = _benches()
+    common, cell_bench = benches()
     vdd = corner["vdd"]
     last = windows[-1]["measured"] + 1
     stop = float(f"{FIRST_EDGE + (last + 2.2) * period:.4e}")
@@ -432,27 +411,6 @@ Xpd0 tap0 tap2 vddc late0 vddc vss pd
     return text, {"stop": stop, "saved": saved, "changes": changes}
 
 
-def transient(saved, stop, data_file, tolerances=True):
-    """The table runs' transient at the loop's largest step, from a ramped supply, and the nets it writes.
-
-    tolerances takes the cell bench's looser tolerances, which the detector sweep cannot take.
-    """
-    common, cell_bench = _benches()
-    nets = ' '.join(f'v({net})' for net in saved)
-    return f""".save {nets}
-.options method=trap {cell_bench.SOLVER_OPTIONS if tolerances else ''}
-.tran 1p {stop:.4e} 0 {TABLE_MAX_STEP:.3e} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-{common.ACCOUNTING}
-wrdata {data_file} {nets}
-.endc
-.end
-"""
-
-
 def _check_leaves(netlist):
     """Fail when the bench's netlist lacks a leaf block of the tap loads."""
     import re
@@ -469,7 +427,7 @@ def slew_deck(corner, period, data_file):
     The pad starts at its mean level, so the receiver's bias starts near where it settles. A tap
     driver a quarter period early stands in for the neighbouring tap on the detector pins.
     """
-    common, cell_bench = _benches()
+    common, cell_bench = benches()
     half, edge = SOURCE_VPP / 2, 10e-12
     points = [(0, 0), (edge, -half), (period / 2 - edge, -half), (period / 2 + edge, half),
               (period - edge, half), (period + edge, -half)]
@@ -510,35 +468,23 @@ wrdata {data_file} v(tap0)
 """, stop
 
 
-def _run_together(folder, decks, log):
-    """Run decks, each (name, text, stop), side by side; returns their CPU seconds."""
-    common, _ = _benches()
-    jobs = []
-    for name, text, stop in decks:
-        (folder / f"{name}.sp").write_text(text)
-        jobs.append((folder / f"{name}.sp", folder / f"{name}.log", stop))
-    cpu = 0.0
-    for (name, _, stop), (output, seconds) in zip(decks, common.ngspice_together(jobs)):
-        log.append(f"{name}: {seconds:.0f} CPU s, {common.time_points(output)} time points, {stop * 1e9:.2f} ns")
-        common.progress(log[-1])
-        cpu += seconds
-    return cpu
+def fine_groups(chosen, fine_codes, period, limit, long=long_code):
+    """The chosen coarse codes in the fewest runs of neighbouring codes, as even as possible, none
+    passing more than limit reference edges with its fine codes and, in the first, the supply step.
 
-
-def split_runs(codes, period, count, long=long_code):
-    """The codes in order, in count runs of about equal length, each starting with the code that
-    passes its share of the whole run's edges."""
-    windows, total = schedule(codes, period, long=long)
-    start = windows[0]["first"]
-    cuts = []
-    for k in range(1, count):
-        goal = start + (total - start) * k / count
-        cut = next((index for index, window in enumerate(windows) if window["first"] >= goal), len(codes))
-        cuts.append(cut)
-    bounds = [0, *cuts, len(codes)]
-    if count < 1 or any(low >= high for low, high in zip(bounds, bounds[1:])):
-        raise MeasureError(f"cannot split {len(codes)} codes into {count} runs")
-    return [codes[low:high] for low, high in zip(bounds, bounds[1:])]
+    A code whose fine codes alone pass limit gets a run of its own.
+    """
+    chosen = list(chosen)
+    if not chosen:
+        raise MeasureError("no coarse codes for the fine tables")
+    limit = _number(limit, "edge limit", positive=True)
+    for count in range(1, len(chosen) + 1):
+        groups = [list(map(int, part)) for part in np.array_split(chosen, count)]
+        ends = [schedule([(c, f) for c in group for f in fine_codes], period, long=long)[1] for group in groups]
+        ends[0] += SUPPLY_PERIODS + 3
+        if max(ends) <= limit:
+            return groups
+    return [[c] for c in chosen]
 
 
 def _delays(folder, name, saved, windows, period, vdd):
@@ -573,24 +519,17 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
         sweep_log = []
         sweep = None if detector is not None else pool.submit(detector_table.run, corner, period, folder, sweep_log)
 
-        # Coarse table at fine 64 and the fine span at one short code, in COARSE_RUNS runs, with tap 0's slew
+        # Coarse table at fine 64 and the fine span at one short code in one run, beside tap 0's slew.
+        # Every run pays its own warm-up, and signoff's faults check, bound by the CPU of one pool
+        # of slots, gains nothing from shorter runs.
         codes = [(SPAN_COARSE, 0), (SPAN_COARSE, 127), (SPAN_COARSE, COARSE_FINE)]
         codes += [(c, COARSE_FINE) for c in range(COARSE_CODES) if c != SPAN_COARSE]
-        decks, runs = [], []
-        for index, part in enumerate(split_runs(codes, period, COARSE_RUNS), start=1):
-            windows, _ = schedule(part, period)
-            text, run = table_deck(corner, period, windows, f"coarse{index}.txt")
-            decks.append((f"coarse{index}", text, run["stop"]))
-            runs.append((f"coarse{index}", windows, run))
-        text, slew_stop = slew_deck(corner, period, "slew.txt")
-        decks.append(("slew", text, slew_stop))
-        cpu += _run_together(folder, decks, log)
-        coarse, agreement, select = {}, 0.0, []
-        for name, windows, run in runs:
-            time, waves, delays, worst = _delays(folder, name, run["saved"], windows, period, vdd)
-            coarse.update(delays)
-            agreement = max(agreement, worst)
-            select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
+        windows, coarse_edges = schedule(codes, period)
+        text, run = table_deck(corner, period, windows, "coarse.txt")
+        slew_text, slew_stop = slew_deck(corner, period, "slew.txt")
+        cpu += run_together(folder, [("coarse", text, run["stop"]), ("slew", slew_text, slew_stop)], log)
+        time, waves, coarse, agreement = _delays(folder, "coarse", run["saved"], windows, period, vdd)
+        select = [clock_to_select(time, waves, run["changes"][1:], period, vdd)]
         span = {f: sum(coarse[(SPAN_COARSE, f)]) / 2 for f in (0, 127, COARSE_FINE)}
         below, above = span[COARSE_FINE] - span[0], span[127] - span[COARSE_FINE]
         rise = [coarse[(c, COARSE_FINE)][0] for c in range(COARSE_CODES)]
@@ -603,16 +542,17 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
             raise MeasureError(f"unknown table purpose {purpose!r}")
         log.append(f"fine span at coarse {SPAN_COARSE}: {below * 1e12:.2f} ps below fine 64, {above * 1e12:.2f} ps "
                    f"above; fine tables at coarse {', '.join(map(str, chosen))}")
-        _progress(log[-1])
+        progress(log[-1])
 
         def estimate(code):
             middle = sum(coarse[(code[0], COARSE_FINE)]) / 2
             return middle + (code[1] - COARSE_FINE) * (below if code[1] < COARSE_FINE else above) / 64
 
-        # The cold start's fine tables step by 8 codes, as the logic bench's do
-        decks, runs = _fine_decks(corner, period, chosen, SPAN_CODES, measured_long(estimate, max(select)),
-                                  FINE_RUNS)
-        cpu += _run_together(folder, decks, log)
+        # Fine tables by 8 codes, as the logic bench's, in runs no longer than the coarse run
+        long = measured_long(estimate, max(select))
+        decks, runs = _fine_decks(corner, period, fine_groups(chosen, SPAN_CODES, period, coarse_edges, long),
+                                  SPAN_CODES, long)
+        cpu += run_together(folder, decks, log)
         fine, taps, fine_select, agreement, supply_ratio = _read_fine(folder, runs, period, vdd, agreement)
         select += fine_select
         if sweep is not None:
@@ -626,7 +566,7 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
     for c in chosen:
         log.append(f"coarse {c}: fine 64 in the coarse run {sum(coarse[c]) * 5e11:.3f} ps, "
                    f"in the fine run {sum(fine[(c, COARSE_FINE)]) * 5e11:.3f} ps (mean of rise and fall)")
-        _progress(log[-1])
+        progress(log[-1])
     return table, cpu
 
 
@@ -643,48 +583,39 @@ def make_held(corner, period, folder, generator, log, code, unit, line, select, 
     folder = Path(folder)
     if not 0 <= code < COARSE_CODES:
         raise MeasureError(f"coarse code {code} is out of range")
-    # One fine run: it goes beside the loop bench's closed loop, which takes far longer
-    decks, runs = _fine_decks(corner, period, [code], FINE_CODES,
-                              measured_long(lambda entry: line(entry[1]), select), 1)
+    decks, runs = _fine_decks(corner, period, [[code]], FINE_CODES, measured_long(lambda entry: line(entry[1]), select))
     text, slew_stop = slew_deck(corner, period, "slew.txt")
     decks.append(("slew", text, slew_stop))
-    cpu = _run_together(folder, decks, log)
+    cpu = run_together(folder, decks, log)
     fine, taps, fine_select, agreement, supply_ratio = _read_fine(folder, runs, period, corner["vdd"], 0.0)
     held = fine[(code, COARSE_FINE)]
     coarse = {c: tuple(value + (c - code) * unit / CELLS for value in held) for c in range(COARSE_CODES)}
     log.append(f"coarse {code} measured at fine 64, {sum(held) * 5e11:.3f} ps (mean of rise and fall); the other "
                f"coarse codes set {unit / CELLS * 1e12:.3f} ps a code from it, as no run here reaches them")
-    _progress(log[-1])
+    progress(log[-1])
     table = _finish(corner, period, folder, generator, coarse, fine, [code], FINE_CODES, taps, detector,
                     supply_ratio, max([select, *fine_select]), slew_stop, agreement, log)
     return table, cpu
 
 
-def _progress(line):
-    common, _ = _benches()
-    common.progress(line)
-
-
-def _fine_decks(corner, period, chosen, fine_codes, long, count):
-    """count runs a coarse code over fine_codes, the last of the first code's with the supply step
-    at its fine 64 after its last fine code."""
+def _fine_decks(corner, period, groups, fine_codes, long):
+    """One run a group of coarse codes over fine_codes, the first with the supply step at the fine 64
+    of its first code after its last fine code."""
     decks, runs = [], []
-    for c in chosen:
-        parts = split_runs([(c, f) for f in fine_codes], period, count, long=long)
-        for index, part in enumerate(parts):
-            name = f"fine{c}" if count == 1 else f"fine{c}_{index + 1}"
-            windows, _ = schedule(part, period, long=long)
-            held_windows, nominal = [], None
-            if c == chosen[0] and index == len(parts) - 1:
-                hold = windows[-1]["measured"] + 1
-                supply = {"code": (c, COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
-                nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
-                held_windows = [supply]
-            text, run = table_deck(corner, period, windows + held_windows, f"{name}.txt",
-                                   supply=held_windows[0] if held_windows else None)
-            decks.append((name, text, run["stop"]))
-            runs.append({"name": name, "coarse": c, "windows": windows, "run": run,
-                         "supply": held_windows[0] if held_windows else None, "nominal": nominal})
+    for index, group in enumerate(groups):
+        name = f"fine{group[0]}" if len(group) == 1 else f"fine{group[0]}to{group[-1]}"
+        windows, _ = schedule([(c, f) for c in group for f in fine_codes], period, long=long)
+        held_windows, nominal = [], None
+        if index == 0:
+            hold = windows[-1]["measured"] + 1
+            supply = {"code": (group[0], COARSE_FINE), "first": hold, "measured": hold + SUPPLY_PERIODS + 2}
+            nominal = {"code": supply["code"], "first": hold, "measured": hold + 1}
+            held_windows = [supply]
+        text, run = table_deck(corner, period, windows + held_windows, f"{name}.txt",
+                               supply=held_windows[0] if held_windows else None)
+        decks.append((name, text, run["stop"]))
+        runs.append({"name": name, "windows": windows, "run": run,
+                     "supply": held_windows[0] if held_windows else None, "nominal": nominal})
     return decks, runs
 
 
@@ -756,7 +687,7 @@ def _finish(corner, period, folder, generator, coarse, fine, chosen, fine_codes,
     log.append(f"cells: cell {TABLED_CELL} tabled, the other within {agreement * 1e12:.2f} ps of it at every code; "
                f"fine steps {smallest:.2f} to {largest:.2f} of each table's mean LSB")
     for line in log[-3:]:
-        _progress(line)
+        progress(line)
     write(folder / "tables.json", table)
     return table
 

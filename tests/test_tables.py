@@ -37,21 +37,38 @@ def test_schedule_gives_long_codes_and_their_successors_two_periods():
     assert end == 3 + 1 + 1 + 2 + 2
 
 
-@pytest.mark.parametrize("count", [2, 4])
-def test_split_runs_keep_the_codes_in_order_near_equal_edges(count):
-    codes = [(0, 0), (0, 127), (0, 64)] + [(c, 64) for c in range(1, 32)]
-    parts = tables.split_runs(codes, PERIOD, count)
-    assert len(parts) == count and all(parts)
-    assert [code for part in parts for code in part] == codes
-    edges = [tables.schedule(part, PERIOD)[1] for part in parts]
-    assert max(edges) - min(edges) <= 4
+def test_fine_groups_take_every_code_in_the_fewest_runs_within_the_limit():
+    codes = list(range(4, 11))
+    fine = tables.SPAN_CODES
+
+    def short(code, period):
+        return False
+
+    # 17 windows a code after 3 warm-up edges, and the supply step's 6 in the first run
+    assert tables.fine_groups(codes, fine, PERIOD, 200, long=short) == [codes]
+    assert tables.fine_groups([4, 5], fine, PERIOD, 43, long=short) == [[4, 5]]
+    assert tables.fine_groups([4, 5], fine, PERIOD, 42, long=short) == [[4], [5]]
+    assert tables.fine_groups(codes, fine, PERIOD, 60, long=short) == [[4, 5, 6], [7, 8], [9, 10]]
+    assert tables.fine_groups(codes, fine, PERIOD, 59, long=short) == [[4, 5], [6, 7], [8, 9], [10]]
+
+    # a code longer than the limit alone still gets its run
+    assert tables.fine_groups([4, 5], fine, PERIOD, 10, long=short) == [[4], [5]]
 
 
-def test_split_runs_need_a_code_a_run():
+def test_fine_groups_count_long_codes_twice():
+    fine = tables.SPAN_CODES
+
+    def long(code, period):
+        return code[0] == 5
+
+    # coarse 5 holds every code two periods, and the change into it too
+    assert tables.fine_groups([4, 5], fine, PERIOD, 60, long=long) == [[4, 5]]
+    assert tables.fine_groups([4, 5], fine, PERIOD, 59, long=long) == [[4], [5]]
+
+
+def test_fine_groups_need_codes():
     with pytest.raises(MeasureError):
-        tables.split_runs([(0, 64)], PERIOD, 2)
-    with pytest.raises(MeasureError):
-        tables.split_runs([(0, 64), (1, 64), (2, 64)], PERIOD, 4)
+        tables.fine_groups([], tables.SPAN_CODES, PERIOD, 60)
 
 
 def test_long_code_counts_the_fine_code():

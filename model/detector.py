@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import regeneration
 from model.decks import TABLE_MAX_STEP, benches, run_together, transient
 from model.measure import MeasureError, _number, _vector, crossings, load_wrdata
 
@@ -33,6 +34,12 @@ EDGE = 20e-12
 START_PERIODS = 1
 SAMPLE_SHARE = 0.8
 SETTLE_BAND = 0.1
+
+# A decision must settle at late within half a period of the clk rise. When clk falls the amplifier
+# is precharged, and one still regenerating is reset, leaving the set-reset latch at the decision
+# before. The hold latch closes later, about a period after the last clk rise of the divider's hold
+# strobe, and the logic reads pd_late a period after that, so neither sets the time.
+ALLOWED_SHARE = 0.5
 
 
 def _alternating(half, step, centre=0.0):
@@ -158,12 +165,23 @@ def decisions(time, ref, clk, late, period, vdd, skews, warmup):
         if sample > time[-1]:
             raise MeasureError(f"the run ends before the decision of edge {index}")
         level = float(np.interp(sample, time, late))
-        inside = (time > edge) & (time < sample)
-        away = np.abs(late[inside] - level) > SETTLE_BAND * vdd
-        settle = float(time[inside][np.nonzero(away)[0][-1]] - edge) if np.any(away) else 0.0
+        settle = _settling(time, late, edge, sample, level, SETTLE_BAND * vdd)
         decided = abs(level - vdd / 2) > (0.5 - SETTLE_BAND) * vdd
         rows.append((float(measured[index]), int(level > vdd / 2) if decided else -1, settle, skews[index]))
     return rows
+
+
+def _settling(time, late, edge, sample, level, band):
+    """Time from edge to late's last entry into the band around level before sample, interpolated
+    between time points, since the solver's step is as long as a tenth of the settling time."""
+    inside = np.nonzero((time > edge) & (time < sample))[0]
+    away = inside[np.abs(late[inside] - level) > band]
+    if away.size == 0:
+        return 0.0
+    last = away[-1]
+    outer, inner = abs(late[last] - level), abs(late[last + 1] - level)
+    share = (outer - band) / (outer - inner) if outer > inner else 0.0
+    return float(time[last] + share * (time[last + 1] - time[last]) - edge)
 
 
 def turns(skews, late):
@@ -175,15 +193,12 @@ def turns(skews, late):
     return found
 
 
-def figures(rows, period, step):
-    """The decision table of one sweep: points sorted by skew, its turn nearest zero, its window.
-
-    The window is twice the largest distance from the turn of a point that did not settle within
-    half a period (the amplifier is precharged when clk falls), or the sweep step when every point
-    settled, which the sweep then cannot resolve.
-    """
+def figures(rows, period):
+    """The decision table of one sweep: points sorted by skew, its turn nearest zero, and the window
+    of its points that did not settle within the time allowed (twice the largest distance of one
+    from the turn, zero when every point settled)."""
     period = _number(period, "period", positive=True)
-    allowed = period / 2
+    allowed = ALLOWED_SHARE * period
     decided = sorted((skew, late) for skew, late, settle, _ in rows if late >= 0 and settle <= allowed)
     slow = [skew for skew, late, settle, _ in rows if late < 0 or settle > allowed]
 
@@ -204,12 +219,9 @@ def figures(rows, period, step):
     near = [(at, above) for at, above in turns(skews, late) if abs(at) <= NEAR_RANGE_PS * 1e-12]
     offset, polarity = min(near, key=lambda item: abs(item[0])) if near else (None, None)
     slow = [skew for skew in slow if offset is not None and abs(skew - offset) <= NEAR_RANGE_PS * 1e-12]
-    if slow:
-        window, resolved = 2 * max(abs(skew - offset) for skew in slow), True
-    else:
-        window, resolved = step, False
+    window = 2 * max(abs(skew - offset) for skew in slow) if slow else 0.0
     return {"skews": skews, "late": late, "offset": offset, "polarity": polarity, "near_turns": len(near),
-            "window": max(window, step), "resolved": resolved, "undecided": len(slow),
+            "window": window, "undecided": len(slow),
             "settle": max(settle for _, late, settle, _ in rows if late >= 0)}
 
 
@@ -244,32 +256,49 @@ def sweep_rows(path, plan_run, period, vdd):
     return rows, rises
 
 
-def centre(rows, period, step):
+def centre(rows, period):
     """The source skew at which a first sweep turned, for the finer sweep; zero when it did not turn."""
-    found = figures(rows, period, step)
+    found = figures(rows, period)
     if found["offset"] is None:
         return 0.0
     near = [measured - source for measured, _, _, source in rows if abs(source) <= NEAR_RANGE_PS * 1e-12]
     return found["offset"] - float(np.median(near))
 
 
-def table_of(rows, rises, period):
-    """The detector's table for the model and the lines for the log, from both sweeps' rows."""
-    found = {name: figures(rows[name], period, plan(period, name == "b", 0.0)["step"]) for name in rows}
+def table_of(sweeps, rises, period):
+    """The detector's table for the model and the lines for the log.
+
+    sweeps maps each detector to its sweeps' rows, each sweep's in run order. The window is the
+    skew range whose decision the regeneration fit of the sound detector's settling times puts past
+    the time allowed, or the range of the points that did not settle in that time when wider.
+    """
+    rows = {name: [row for sweep in value for row in sweep] for name, value in sweeps.items()}
+    found = {name: figures(rows[name], period) for name in rows}
     gain, why = sensitivity(found["a"], found["b"], rises["a"], rises["b"])
+    sound = found["a"]
+    allowed = ALLOWED_SHARE * period
+    ps = 1e12
+    if sound["offset"] is None:
+        fitted, window = None, sound["window"]
+    else:
+        fitted = regeneration.fit(regeneration.transitions(sweeps["a"]), sound["polarity"])
+        window = max(regeneration.window(fitted, allowed), sound["window"])
 
     # Refer the table to equal slews on both pins
     shift = gain * (rises["a"][1] - rises["a"][0])
-    sound = found["a"]
-    ps = 1e12
     table = {"period_ps": round(period * ps, 4),
              "skew_ps": [round((skew + shift) * ps, 5) for skew in sound["skews"]],
              "late": sound["late"],
              "offset_ps": None if sound["offset"] is None else round((sound["offset"] + shift) * ps, 5),
              "polarity": sound["polarity"],
-             "window_ps": round(sound["window"] * ps, 5),
-             "window_resolved": sound["resolved"],
-             "slew_ps_per_ps": round(gain, 4)}
+             "window_ps": float(f"{window * ps:.4g}"),
+             "window_resolved": fitted is not None or sound["undecided"] > 0,
+             "slew_ps_per_ps": round(gain, 4),
+             "regeneration": None if fitted is None else {
+                 "tau_ps": round(fitted["tau"] * ps, 4), "tau_error_ps": round(fitted["tau_error"] * ps, 4),
+                 "t0_rise_ps": round(fitted["t0_rise"] * ps, 3), "t0_fall_ps": round(fitted["t0_fall"] * ps, 3),
+                 "rms_ps": round(fitted["rms"] * ps, 4), "points": fitted["points"],
+                 "allowed_ps": round(allowed * ps, 3)}}
     lines = [describe(table)]
     lines.append(f"detector slew sensitivity {gain:+.3f} ps/ps"
                  + (f" ({why})" if why else f": turn {found['b']['offset'] * ps:+.3f} ps with the clk pin "
@@ -278,13 +307,16 @@ def table_of(rows, rises, period):
     if sound["near_turns"] > 1:
         lines.append(f"detector: {sound['near_turns']} turns within {NEAR_RANGE_PS:g} ps of zero skew; the model "
                      f"reads every one")
-    if sound["resolved"]:
-        lines.append(f"detector window {table['window_ps']:.3f} ps: {sound['undecided']} points of the sweep did "
-                     f"not settle within half a period")
-    else:
-        lines.append(f"detector window {table['window_ps']:.3f} ps, the sweep step: every point settled within "
-                     f"half a period (longest {sound['settle'] * ps:.1f} ps against {period / 2 * ps:.0f} ps), so the "
-                     f"sweep cannot resolve the window and its step stands for it")
+    if fitted is None:
+        lines.append(f"detector window {table['window_ps']:.4g} ps: no turn, so no regeneration to fit")
+        return table, lines
+    lines.append(f"detector regeneration: tau {fitted['tau'] * ps:.3f} ps (standard error "
+                 f"{fitted['tau_error'] * ps:.3f} ps), t0 {fitted['t0_rise'] * ps:.2f} ps rising and "
+                 f"{fitted['t0_fall'] * ps:.2f} ps falling, rms residual {fitted['rms'] * ps:.3f} ps over "
+                 f"{fitted['points']} settling times within {regeneration.FIT_RANGE * ps:g} ps of the turn")
+    lines.append(f"detector window {table['window_ps']:.4g} ps: the skews whose decision settles at late later "
+                 f"than {allowed * ps:.0f} ps, half a period, when clk falls and precharges the amplifier "
+                 f"(longest settling seen {sound['settle'] * ps:.1f} ps, {sound['undecided']} points unsettled)")
     return table, lines
 
 
@@ -319,6 +351,11 @@ def check(table):
         raise MeasureError(f"detector: polarity {table['polarity']!r}")
     if _number(table["window_ps"], "detector window_ps") < 0:
         raise MeasureError("detector: negative window")
+    fitted = table.get("regeneration")
+    if fitted is not None:
+        if not isinstance(fitted, dict) or "tau_ps" not in fitted:
+            raise MeasureError("detector: regeneration holds no tau_ps")
+        _number(fitted["tau_ps"], "detector tau_ps", positive=True)
     _number(table["slew_ps_per_ps"], "detector slew_ps_per_ps")
     return table
 
@@ -391,17 +428,17 @@ def run(corner, period, folder, log):
     """Both sweeps, the second finer around the first one's turn; returns the table and CPU seconds."""
     common, _ = benches()
     folder = Path(folder)
-    rows, rises, cpu, centres = {}, {}, 0.0, None
+    sweeps, rises, cpu, centres = {}, {}, 0.0, None
     for name in ("detector_first", "detector_fine"):
         text, plan_run = deck(corner, period, f"{name}.txt", centres)
         cpu += run_together(folder, [(name, text, plan_run["stop"])], log)
         found, slopes = sweep_rows(folder / f"{name}.txt", plan_run, period, corner["vdd"])
         if centres is None:
-            centres = {key: centre(found[key], period, plan_run["runs"][key]["step"]) for key in found}
+            centres = {key: centre(found[key], period) for key in found}
             rises = slopes
         for key in found:
-            rows[key] = rows.get(key, []) + found[key]
-    table, lines = table_of(rows, rises, period)
+            sweeps.setdefault(key, []).append(found[key])
+    table, lines = table_of(sweeps, rises, period)
     log += lines
     for line in lines:
         common.progress(line)
@@ -487,7 +524,7 @@ def seed_turn(path, plan_run, period, vdd, gain):
     time = time[keep]
     ref, clk, late = (waves[name][keep] for name in ("v(tap0)", "v(tap1)", "v(late_a)"))
     rows = decisions(time, ref, clk, late, period, vdd, run["skews"], run["warmup"])
-    found = figures(rows, period, run["step"])
+    found = figures(rows, period)
     low, high = min(found["skews"]), max(found["skews"])
     if found["offset"] is None or not low < found["offset"] < high:
         raise MeasureError(f"the seed's detector does not turn between {low * 1e12:+.2f} and {high * 1e12:+.2f} ps")

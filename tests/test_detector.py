@@ -5,7 +5,7 @@ import copy
 import numpy as np
 import pytest
 
-from model import detector
+from model import detector, regeneration
 from model.measure import MeasureError
 
 PS = 1e-12
@@ -106,16 +106,16 @@ def rows_of(points, settle=30 * PS):
 
 def test_figures_take_the_turn_nearest_zero_with_its_sense():
     rows = rows_of([(-200, 1), (-0.3, 0), (-0.1, 0), (0.1, 1), (0.3, 1), (200, 1), (-220, 1)])
-    found = detector.figures(rows, PERIOD, 0.02 * PS)
+    found = detector.figures(rows, PERIOD)
     assert found["offset"] == approx(0.0)
     assert found["polarity"] == 1
-    assert found["window"] == approx(0.02 * PS) and not found["resolved"]
-    inverted = detector.figures(rows_of([(-0.3, 1), (-0.1, 1), (0.2, 0), (0.3, 0)]), PERIOD, 0.02 * PS)
+    assert found["window"] == 0.0 and found["undecided"] == 0
+    inverted = detector.figures(rows_of([(-0.3, 1), (-0.1, 1), (0.2, 0), (0.3, 0)]), PERIOD)
     assert inverted["offset"] == approx(0.05 * PS) and inverted["polarity"] == 0
 
 
 def test_figures_of_a_stuck_detector_have_no_turn():
-    found = detector.figures(rows_of([(-200, 1), (-0.1, 1), (0.1, 1), (200, 1)]), PERIOD, 0.02 * PS)
+    found = detector.figures(rows_of([(-200, 1), (-0.1, 1), (0.1, 1), (200, 1)]), PERIOD)
     assert found["offset"] is None and found["polarity"] is None
 
 
@@ -123,23 +123,23 @@ def test_window_spans_the_points_that_settle_too_late():
     rows = rows_of([(-0.3, 0), (-0.1, 0), (0.1, 1), (0.3, 1)])
     rows.append((0.04 * PS, 1, 260 * PS, 0.04 * PS))
     rows.append((-0.06 * PS, -1, 20 * PS, -0.06 * PS))
-    found = detector.figures(rows, PERIOD, 0.02 * PS)
-    assert found["resolved"] and found["undecided"] == 2
+    found = detector.figures(rows, PERIOD)
+    assert found["undecided"] == 2
     assert found["window"] == approx(0.12 * PS)
 
 
 def test_points_at_one_skew_merge_and_a_split_one_is_undecided():
     rows = rows_of([(-0.3, 0), (-0.1, 0), (-0.1, 0), (0.1, 1), (0.3, 1)])
-    found = detector.figures(rows, PERIOD, 0.02 * PS)
+    found = detector.figures(rows, PERIOD)
     assert found["skews"] == approx([-0.3 * PS, -0.1 * PS, 0.1 * PS, 0.3 * PS])
-    split = detector.figures(rows + rows_of([(0.1, 0)]), PERIOD, 0.02 * PS)
+    split = detector.figures(rows + rows_of([(0.1, 0)]), PERIOD)
     assert 0.1 * PS not in split["skews"] and split["undecided"] == 1
-    assert split["offset"] == approx(0.1 * PS) and split["window"] == approx(0.02 * PS)
+    assert split["offset"] == approx(0.1 * PS) and split["window"] == approx(0.0)
 
 
 def test_figures_fail_with_fewer_than_two_decided_points():
     with pytest.raises(MeasureError):
-        detector.figures(rows_of([(0.1, 1)]), PERIOD, 0.02 * PS)
+        detector.figures(rows_of([(0.1, 1)]), PERIOD)
 
 
 # slew sensitivity
@@ -287,3 +287,125 @@ def test_seed_turn_fails_on_an_inverted_detector_or_a_missing_file(tmp_path):
         detector.seed_turn(tmp_path / "sweep.txt", plan_run, PERIOD, VDD, 0.4)
     with pytest.raises(MeasureError, match="no such"):
         detector.seed_turn(tmp_path / "gone.txt", plan_run, PERIOD, VDD, 0.4)
+
+
+# regeneration time constant
+
+def settling_rows(tau, turn=-0.11 * PS, t0_rise=48 * PS, t0_fall=67 * PS, inverted=False, noise=0.0, seed=1):
+    """One fine sweep's rows in run order around turn, late settling as a regenerating latch would."""
+    rng = np.random.default_rng(seed)
+    rows = []
+    for skew in detector.plan(PERIOD, centre=turn + 0.013 * PS)["skews"][3:]:
+        late = int((skew > turn) != inverted)
+        start = t0_rise if late else t0_fall
+        settle = start + tau * np.log(PS / abs(skew - turn)) + noise * rng.standard_normal()
+        rows.append((skew, late, settle, skew))
+    return rows
+
+
+@pytest.mark.parametrize("tau", [4 * PS, 8 * PS])
+def test_fit_recovers_tau_and_the_turn(tau):
+    print(f"settling times of a latch with tau {tau / PS:g} ps")
+    found = regeneration.fit(regeneration.transitions([settling_rows(tau)]), 1)
+    assert found["tau"] == approx(tau, rel=0.01)
+    assert found["t0_rise"] == approx(48 * PS, abs=0.1 * PS) and found["t0_fall"] == approx(67 * PS, abs=0.1 * PS)
+    assert found["turn"] == approx(-0.11 * PS, abs=0.002 * PS)
+    assert found["rms"] < 0.01 * PS and found["points"] >= 20
+
+
+def test_fit_tells_tau_from_twice_tau_through_noise():
+    low = regeneration.fit(regeneration.transitions([settling_rows(4 * PS, noise=0.3 * PS)]), 1)
+    high = regeneration.fit(regeneration.transitions([settling_rows(8 * PS, noise=0.3 * PS, seed=2)]), 1)
+    assert low["tau"] == approx(4 * PS, rel=0.1) and high["tau"] == approx(8 * PS, rel=0.1)
+    assert 0.2 * PS < low["rms"] < 0.4 * PS and low["tau_error"] < 0.5 * PS
+
+
+def test_fit_of_an_inverted_detector():
+    rows = settling_rows(5 * PS, inverted=True)
+    found = regeneration.fit(regeneration.transitions([rows]), 0)
+    assert found["tau"] == approx(5 * PS, rel=0.01)
+    # late rises below the turn here, and each sense keeps its own t0
+    assert found["t0_rise"] == approx(48 * PS, abs=0.1 * PS) and found["t0_fall"] == approx(67 * PS, abs=0.1 * PS)
+    with pytest.raises(MeasureError):
+        regeneration.fit(regeneration.transitions([rows]), 1)
+
+
+def test_window_is_the_range_settling_past_the_time_allowed():
+    found = {"tau": 5 * PS, "t0_rise": 50 * PS, "t0_fall": 70 * PS}
+    assert regeneration.window(found, 250 * PS) == approx(PS * (np.exp(-40) + np.exp(-36)))
+    assert regeneration.window(found, 80 * PS) == approx(PS * (np.exp(-6) + np.exp(-2)))
+    with pytest.raises(MeasureError):
+        regeneration.window(found, 0.0)
+
+
+def test_transitions_take_changed_decisions_only():
+    rows = [(-0.3 * PS, 0, 0.0, 0.0), (0.2 * PS, 1, 60 * PS, 0.0), (0.3 * PS, 1, 0.0, 0.0),
+            (-0.1 * PS, -1, 90 * PS, 0.0), (-0.2 * PS, 0, 70 * PS, 0.0), (0.1 * PS, 1, 62 * PS, 0.0)]
+    points = regeneration.transitions([rows, rows[:2]])
+    assert points == [(0.2 * PS, True, 60 * PS), (0.1 * PS, True, 62 * PS), (0.2 * PS, True, 60 * PS)]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda points: points.__setitem__(3, (points[3][0], points[3][1], float("nan"))),
+    lambda points: points.__setitem__(3, ("early", points[3][1], points[3][2])),
+    lambda points: points.__setitem__(3, (points[3][0], points[3][1], -5 * PS)),
+    lambda points: points.__setitem__(3, (points[3][0], 2, points[3][2])),
+    lambda points: points.__setitem__(3, points[3][:2]),
+])
+def test_fit_fails_on_a_garbled_point(garble):
+    points = regeneration.transitions([settling_rows(4 * PS)])
+    regeneration.fit(points, 1)
+    garble(points)
+    with pytest.raises(MeasureError):
+        regeneration.fit(points, 1)
+
+
+def test_fit_fails_on_missing_points_or_no_regeneration():
+    points = regeneration.transitions([settling_rows(4 * PS)])
+    with pytest.raises(MeasureError, match="changed"):
+        regeneration.fit([], 1)
+    with pytest.raises(MeasureError, match="one side"):
+        regeneration.fit([point for point in points if point[1]], 1)
+    below = [point for point in points if not point[1]]
+    with pytest.raises(MeasureError, match="need"):
+        regeneration.fit(below + [point for point in points if point[1]][-2:], 1)
+    with pytest.raises(MeasureError, match="does not grow"):
+        regeneration.fit(regeneration.transitions([settling_rows(-4 * PS, t0_rise=80 * PS, t0_fall=99 * PS)]), 1)
+    with pytest.raises(MeasureError):
+        regeneration.fit(points, None)
+    with pytest.raises(MeasureError):
+        regeneration.transitions([[(0.1 * PS, 1)]] * 2 + [[(0.1 * PS, 1), (0.2 * PS, 0)]])
+
+
+def test_settling_is_interpolated_between_time_points():
+    time = np.array([0.0, 10.0, 20.0, 30.0, 40.0, 50.0]) * PS
+    late = np.array([0.0, 0.0, 0.2, 0.6, 0.7, 0.7])
+    # late last leaves the 0.07 V band between 30 and 40 ps, three tenths of the way
+    assert detector._settling(time, late, 5 * PS, 45 * PS, 0.7, 0.07) == approx(28 * PS)
+    assert detector._settling(time, np.full(6, 0.7), 5 * PS, 45 * PS, 0.7, 0.07) == 0.0
+
+
+def sweep_pair(tau, stuck=False):
+    rows = settling_rows(tau)
+    if stuck:
+        rows = [(skew, 1, 0.0, source) for skew, _, _, source in rows]
+    return {"a": [rows], "b": [rows]}
+
+
+def test_table_gives_the_fitted_window_and_logs_tau():
+    slews = {"a": (8 * PS, 8 * PS), "b": (8 * PS, 10 * PS)}
+    table, lines = detector.table_of(sweep_pair(20 * PS), slews, PERIOD)
+    detector.check(table)
+    assert table["regeneration"]["tau_ps"] == approx(20.0, rel=0.01)
+    assert table["regeneration"]["allowed_ps"] == approx(250.0)
+    expected = np.exp((48 - 250) / 20) + np.exp((67 - 250) / 20)
+    assert table["window_ps"] == approx(expected, rel=0.02) and table["window_resolved"]
+    assert any(f"tau {table['regeneration']['tau_ps']:.3f} ps" in line for line in lines)
+    assert any(line.startswith("detector window") for line in lines)
+
+
+def test_table_of_a_stuck_detector_has_no_fit_and_no_window():
+    table, lines = detector.table_of(sweep_pair(4 * PS, stuck=True), {"a": (8 * PS, 8 * PS), "b": (8 * PS, 10 * PS)},
+                                     PERIOD)
+    assert table["regeneration"] is None and table["window_ps"] == 0.0 and not table["window_resolved"]
+    assert any("no turn" in line for line in lines)

@@ -30,10 +30,10 @@ SPAN_VARIABLE = "OUTQUAD_TABLES_OUT"
 def model_runs():
     """The edge model's entry points, which fail the bench when they are missing."""
     try:
-        from model.run import cold_start, from_preset
+        from model import run
     except ImportError as error:
         raise BenchError(f"the edge model (model/run.py) can't be imported: {error}") from None
-    return cold_start, from_preset
+    return run
 
 
 def own_cpu():
@@ -79,23 +79,23 @@ def model_main():
         log.append(f"table copied to {target}")
         progress(log[-1])
 
-    # Run the model from reset
-    cold_start, _ = model_runs()
+    # Run the model from reset, at most twice the specification's lock time
+    run = model_runs()
+    limit = run.lock_limit_ns()
     before = own_cpu()
     started = time.monotonic()
-    result = cold_start(path, fclk, folder / "cold_start", seed=SEED)
+    result = run.cold_start(path, fclk, folder / "cold_start", seed=SEED, max_ns=run.run_length_ns(limit))
     cpu_model = own_cpu() - before
     log += trajectory_lines(result["cycles"])
     for false in result["false_locks"]:
         log.append(f"false lock: the lock flag rose at {false['time_ns']:.1f} ns with the line "
                    f"{false['error_ps']:+.2f} ps from one period")
+    figure = run.lock_figure(result, limit)
     if result["locked"]:
-        figure = result["lock_time_ns"]
         log.append(f"locked at one period, lock time {figure:.1f} ns, STEP {result['step']}")
     else:
-        figure = result["end_ns"]
-        log.append(f"no lock at one period was seen in the {figure:.1f} ns of the run, so its end stands as the "
-                   f"lock time")
+        log.append(f"no lock at one period was seen in the {figure:.1f} ns of the run, {run.RUN_PER_LIMIT:g} times the "
+                   f"specification's {limit:g} ns, so its end stands as the lock time")
     log.append(f"CPU: tables {cpu_tables:.0f} s (ngspice, runs side by side), model {cpu_model:.0f} s "
                f"({time.monotonic() - started:.0f} s wall); model log {result['log']}")
     (folder / "model_log.txt").write_text("\n".join(log) + "\n")

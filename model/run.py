@@ -3,11 +3,19 @@
 import json
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 from model.edge import load_tables
+from model.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "outquad.limits.toml"
+LOCK_ROW = "lock_time"
+
+# A cold start that never locks at one period runs to twice the lock-time limit, so that its end,
+# which then stands as the lock time, fails the row. The planted detector fault is caught that way.
+RUN_PER_LIMIT = 2.0
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 WRAPPER = ROOT / "tb" / "loop_wrapper.sv"
 TEST_MODULE = "tb.edge_loop"
@@ -73,8 +81,48 @@ def simulate(folder, toplevel, sources, parameters, config, module=TEST_MODULE, 
     return result
 
 
-def cold_start(tables_path, fclk_hz, folder, seed=1, max_ns=3000.0):
+def lock_limit_ns(path=LIMITS):
+    """The specification's largest lock time in ns, from the lock_time row of the limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such limits file")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: not TOML: {error}") from None
+    rows = [row for row in limits.get("spec", []) if isinstance(row, dict) and row.get("name") == LOCK_ROW]
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: {len(rows)} {LOCK_ROW} rows, expected 1")
+    row = rows[0]
+    if row.get("unit") != "ns" or isinstance(row.get("max"), bool) or not isinstance(row.get("max"), (int, float)):
+        raise MeasureError(f"{path}: the {LOCK_ROW} row has no largest value in ns")
+    if not row["max"] > 0:
+        raise MeasureError(f"{path}: the {LOCK_ROW} limit {row['max']} ns is not positive")
+    return float(row["max"])
+
+
+def run_length_ns(limit_ns):
+    """The longest cold start: RUN_PER_LIMIT times the lock-time limit."""
+    return RUN_PER_LIMIT * limit_ns
+
+
+def lock_figure(result, limit_ns):
+    """The lock time a cold start gives: its lock at one period, or its end when it saw none.
+
+    An end inside the limit would pass a loop that never locked, so it fails.
+    """
+    if result["locked"]:
+        return result["lock_time_ns"]
+    if not result["end_ns"] > limit_ns:
+        raise MeasureError(f"the cold start ended at {result['end_ns']:.1f} ns with no lock at one period, inside "
+                           f"the {limit_ns:g} ns limit, so its end cannot stand as the lock time")
+    return result["end_ns"]
+
+
+def cold_start(tables_path, fclk_hz, folder, seed=1, max_ns=None):
     """Run outquad_logic from reset until the lock flag at one period or max_ns after reset release.
+
+    max_ns is by default run_length_ns of the lock-time limit in the limits file.
 
     A lock flag raised with the line more than 3 ps from one period is listed in false_locks and
     the run goes on. end_ns is the last cycle's time.
@@ -85,6 +133,8 @@ def cold_start(tables_path, fclk_hz, folder, seed=1, max_ns=3000.0):
     mean line error of the tap 4 rises from 5.5 to 13.5 reference periods after the edge, which is the
     window that the loop bench averages.
     """
+    if max_ns is None:
+        max_ns = run_length_ns(lock_limit_ns())
     config = {"mode": "cold_start", "tables": str(Path(tables_path).resolve()), "fclk_hz": float(fclk_hz),
               "seed": int(seed), "max_ns": float(max_ns)}
     result = simulate(folder, "outquad_logic", RTL, {}, config, seed=seed)

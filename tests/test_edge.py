@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from model.detector import ideal
+from model.measure import MeasureError
 from model.edge import (DECISION_EDGE, LOAD_EDGE, Detector, EdgeModel, boundary_step, load_tables, parse_tables,
                         window_errors)
 
@@ -277,3 +278,80 @@ def test_window_holds_the_cycles_own_code_on_a_long_line(skewed):
     print("fine 68 and 60 in turn (line 4 ps long and 4 ps short): each window reads its own code alone")
     means = model_windows(skewed, [(5, 64)] + [(5, 68), (5, 60)] * 3)
     assert means[:-1] == pytest.approx([0.0] + [4.0, -4.0] * 2 + [4.0])
+
+
+# cold start length against the lock-time limit
+
+LIMITS = """kind = "models"
+
+[[spec]]
+name = "static_phase_error"
+figure = "loop.static_phase_error_ps"
+max = 3
+unit = "ps"
+
+[[spec]]
+name = "lock_time"
+figure = "model.lock_time_ns"
+max = 1234
+unit = "ns"
+"""
+
+
+def test_lock_limit_is_read_from_the_limits_file(tmp_path):
+    from model import run
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    assert run.lock_limit_ns(path) == 1234.0
+    assert run.run_length_ns(1234.0) == pytest.approx(2468.0)
+    limit = run.lock_limit_ns()
+    print(f"the project's limits file gives {limit:g} ns")
+    assert limit > 0 and run.run_length_ns(limit) > limit
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("max = 1234", "max = \"fast\""),
+    lambda text: text.replace("max = 1234\n", ""),
+    lambda text: text.replace("max = 1234", "max = 0"),
+    lambda text: text.replace("unit = \"ns\"", "unit = \"us\""),
+    lambda text: text.replace("name = \"lock_time\"", "name = \"lock\""),
+    lambda text: text + text[text.index("[[spec]]\nname = \"lock_time\""):],
+    lambda text: text.replace("[[spec]]", "[[spec]", 1),
+])
+def test_lock_limit_fails_on_a_garbled_file(tmp_path, garble):
+    from model import run
+    path = tmp_path / "limits.toml"
+    path.write_text(garble(LIMITS))
+    with pytest.raises(MeasureError):
+        run.lock_limit_ns(path)
+
+
+def test_lock_limit_fails_without_a_file(tmp_path):
+    from model import run
+    with pytest.raises(MeasureError, match="no such"):
+        run.lock_limit_ns(tmp_path / "gone.toml")
+
+
+def test_lock_figure_is_the_lock_or_an_end_past_the_limit():
+    from model import run
+    assert run.lock_figure({"locked": True, "lock_time_ns": 382.0, "end_ns": 400.0}, 1500.0) == 382.0
+    assert run.lock_figure({"locked": False, "lock_time_ns": None, "end_ns": 3162.0}, 1500.0) == 3162.0
+    with pytest.raises(MeasureError, match="inside"):
+        run.lock_figure({"locked": False, "lock_time_ns": None, "end_ns": 1500.0}, 1500.0)
+    with pytest.raises(MeasureError, match="inside"):
+        run.lock_figure({"locked": False, "lock_time_ns": None, "end_ns": 900.0}, 1500.0)
+
+
+def test_inverted_detector_fails_the_lock_time_limit(tmp_path):
+    from model import run
+    print("cold start at 2.0 GHz with the detector inverted, at the length the limits file sets")
+    data = table_data()
+    data["fclk_hz"] = 2.0e9
+    data["detector"] = ideal(0.0, 0.0, 500.0, inverted=True)
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps(data))
+    limit = run.lock_limit_ns()
+    result = run.cold_start(path, 2.0e9, tmp_path / "run")
+    print(f"locked {result['locked']}, {len(result['false_locks'])} false locks, end {result['end_ns']:.1f} ns")
+    assert not result["locked"]
+    assert run.lock_figure(result, limit) > limit

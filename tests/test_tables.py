@@ -1,6 +1,7 @@
 """Delay table and model agreement tests"""
 
 import json
+import re
 
 import numpy as np
 import pytest
@@ -368,3 +369,76 @@ def test_linear_delay_is_a_quarter_of_the_line():
     # line 400 ps + 2 ps at coarse 0 fine 64, 6 ps a coarse code and 0.25 ps a fine code
     assert tables.linear_delay(400 * PS, 2 * PS, 6 * PS, 0.25 * PS, 3, 72) / PS == pytest.approx((402 + 18 + 2) / 4)
     assert tables.linear_delay(400 * PS, 2 * PS, 6 * PS, 0.25 * PS, 0, 56) / PS == pytest.approx(400 / 4)
+
+
+# figures that the documents quote from the committed tables
+
+CORNERS = ("tt", "ss", "ff")
+NUMBER = r"([-+]?\d+\.\d+)"
+
+
+def committed_figures(corner):
+    """Turn, slew sensitivity and the rise and fall increments over 8 fine codes (0 to 120) of one table."""
+    table = tables.load(tables.ROOT / "tests" / "cases" / f"tables_{corner}.json")
+    figures = {"turn": table["detector"]["offset_ps"], "sensitivity": table["detector"]["slew_ps_per_ps"],
+               "late above": table["detector"]["polarity"] == 1}
+    for edge in ("rise_ps", "fall_ps"):
+        steps = []
+        for entry in table["fine"]:
+            kept = [value for code, value in zip(entry["codes"], entry[edge]) if code % 8 == 0]
+            steps += list(np.diff(kept))
+        figures[edge] = (min(steps), max(steps))
+    return figures
+
+
+def agrees(text, value):
+    """True when a figure as written rounds value to its own last digit."""
+    digits = len(text.split(".")[1])
+    return abs(float(text) - value) <= 0.5 * 10 ** -digits + 1e-9
+
+
+def test_readme_quotes_the_committed_tables():
+    text = (tables.ROOT / "README.md").read_text()
+    figures = {corner: committed_figures(corner) for corner in CORNERS}
+    increments = re.search(
+        rf"rise increments over 8 fine codes, from fine 0 to 120, run from {NUMBER} to {NUMBER} ps \(tt\), {NUMBER} to "
+        rf"{NUMBER} ps \(ss\) and {NUMBER} to {NUMBER} ps \(ff\), and their fall increments from {NUMBER} to {NUMBER}, "
+        rf"{NUMBER} to {NUMBER} and {NUMBER} to {NUMBER} ps", text)
+    assert increments, "the README gives no increments of the committed tables"
+    quoted = iter(increments.groups())
+    for edge in ("rise_ps", "fall_ps"):
+        for corner in CORNERS:
+            for value in figures[corner][edge]:
+                written = next(quoted)
+                print(f"README {corner} {edge}: {written} against {value:.4f}")
+                assert agrees(written, value)
+    detectors = re.search(rf"Their detectors turn at {NUMBER}, {NUMBER} and {NUMBER} ps of line error, late above the "
+                          rf"turn, with slew sensitivities of {NUMBER}, {NUMBER} and {NUMBER} ps/ps", text)
+    assert detectors, "the README gives no detector figures of the committed tables"
+    for index, corner in enumerate(CORNERS):
+        assert figures[corner]["late above"]
+        assert agrees(detectors.group(1 + index), figures[corner]["turn"])
+        assert agrees(detectors.group(4 + index), figures[corner]["sensitivity"])
+
+
+def table_row(text, label):
+    rows = [line for line in text.splitlines() if line.startswith(f"| {label} |")]
+    assert len(rows) == 1, f"{len(rows)} rows labelled {label!r}"
+    cells = [cell.strip() for cell in rows[0].strip("|").split("|")[1:]]
+    return [re.fullmatch(rf"{NUMBER} ps(/ps)?", cell).group(1) for cell in cells]
+
+
+def test_detector_note_quotes_the_committed_tables():
+    text = (tables.ROOT / "doc" / "notes" / "detector-sweep.md").read_text()
+    turns = table_row(text, "Turn (offset), line error, committed tables")
+    gains = table_row(text, "Slew sensitivity, committed tables")
+    assert len(turns) == len(gains) == len(CORNERS)
+    for corner, turn, gain in zip(CORNERS, turns, gains):
+        figures = committed_figures(corner)
+        print(f"detector note {corner}: turn {turn}, sensitivity {gain}")
+        assert agrees(turn, figures["turn"]) and agrees(gain, figures["sensitivity"])
+
+
+def test_figure_agreement_catches_a_digit_off():
+    assert agrees("-0.042", -0.04236) and agrees("0.447", 0.4474)
+    assert not agrees("-0.070", -0.04236) and not agrees("0.448", 0.4474) and not agrees("0.042", -0.04236)

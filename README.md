@@ -162,15 +162,15 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 | Run | Contents | What it gives |
 |---|---|---|
 | coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0 (model bench only) | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
-| fine | The same circuit, one deck a coarse code, fine codes in steps of 4 and 127 at the loop bench's one coarse code, or in steps of 8 and 127 at the model bench's two or more, then vddc lowered by 2 % at one code in the first deck | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity, clock to select of the fine moves |
+| fine | The same circuit, fine codes in steps of 4 and 127 at the loop bench's one coarse code, or in steps of 8 and 127 at the model bench's two or more, then vddc lowered by 2 % at one code in the first deck | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity, clock to select of the fine moves |
 | slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
-| detector | Two detectors, each with a ref net and a clk net driven by tap drivers and carrying a tap's six loads, the hold latch transparent, one skew a period over the whole period and then finer around the turn found, the second detector's clk net 2 fF heavier | the decision read at `late` against skew, the turn (offset) and its sense, the slew sensitivity, the window |
+| detector | Two detectors, each with a ref net and a clk net driven by tap drivers and carrying a tap's six loads, the hold latch transparent, one skew a period over the whole period and then finer around the turn found, the second detector's clk net 2 fF heavier | the decision read at `late` against skew, the turn (offset) and its sense, the slew sensitivity, the regeneration time constant and the window |
 
-Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The runs take the loop bench's 2 ps largest step, so that the tables and the transistor loop carry the same solver error: at the cell bench's 2.5 ps each cell came out 0.5 to 2.0 ps slower and the tables put the lock 3 to 8 codes from the loop's. Cell 2 is tabled, since it is driven by a cell as three of the loop's four cells are. Cell 1 must stay within 3 ps of it at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The model bench's coarse table runs in four parts beside the slew run and the detector sweeps, and each of its fine tables in two; the loop bench's one fine table runs in one deck beside its closed loop. The committed span tables in tests/cases/ were made before that split, with the coarse table in two runs and one fine deck a coarse code, and their `generator` fields say which runs made them.
+Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The runs take the loop bench's 2 ps largest step, so that the tables and the transistor loop carry the same solver error: at the cell bench's 2.5 ps each cell came out 0.5 to 2.0 ps slower and the tables put the lock 3 to 8 codes from the loop's. Cell 2 is tabled, since it is driven by a cell as three of the loop's four cells are. Cell 1 must stay within 3 ps of it at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The model bench's coarse table runs in one deck beside the slew run and the detector sweeps. Its fine tables follow in as few decks as keep each no longer than the coarse deck: one deck for the two codes of a cold start, and two or three for the six or seven codes of a span run. The loop bench's one fine table runs in one deck beside its closed loop. Every deck pays its own warm-up, and signoff's faults check takes its ngspice runs from one pool of slots, so it is bound by their CPU and not by the length of any one run (`doc/notes/model-bench.md`). The committed span tables in tests/cases/ were made with the coarse table in two runs and one fine deck a coarse code, and their `generator` fields say which runs made them.
 
-The detector sweep measures the decision that the logic reads. Skew is the clk pin's mid-rail rise after the ref pin's, which is the line error that the detector sees. A first sweep takes 8 points across the period, 6 near zero and 21 from -1 to +1 ps in 0.1 ps steps, and a second takes 31 points in 0.02 ps steps around the turn that the first one found, since the skew at the pins departs from the source's by about 0.3 ps. The near points alternate in sign, so `late` changes at almost every edge and shows its settling time. The table keeps every decided point with its sign. Its turn nearest zero is the offset, logged with its sense (late above it, as a sound detector reads, or early above it). The second detector's turn gives the sensitivity to the slew difference of the two pins, and the table is referred to equal slews. The window is the skew range around the turn whose decision did not settle at `late` within half a period, after which the amplifier is precharged. No point of the noiseless sweeps comes near that, so the window is logged as the sweep step (0.02 ps), with a line saying that the sweep cannot resolve it. The model reads the table at the line error plus the slew offset, over the whole period: points within a tenth of the period of zero keep their skew in ps and the others their share of the period, the decision turns midway between two points that differ, and it is drawn at random within half the window of a turn. A stuck or inverted detector is read as measured and logged, and never stops a bench. The slew offset is the sensitivity times the amount by which tap 4 is slower than tap 0. The loop bench sweeps the detector at its own corner and frequency beside its probe, places its preset by that table and hands it to its model tables.
+The detector sweep measures the decision that the logic reads. Skew is the clk pin's mid-rail rise after the ref pin's, which is the line error that the detector sees. A first sweep takes 8 points across the period, 6 near zero and 21 from -1 to +1 ps in 0.1 ps steps, and a second takes 31 points in 0.02 ps steps around the turn that the first one found, since the skew at the pins departs from the source's by about 0.3 ps. The near points alternate in sign, so `late` changes at almost every edge and shows its settling time. The table keeps every decided point with its sign. Its turn nearest zero is the offset, logged with its sense (late above it, as a sound detector reads, or early above it). The second detector's turn gives the sensitivity to the slew difference of the two pins, and the table is referred to equal slews. A sense amplifier that regenerates settles in t0 + tau ln(1 ps / d) at a distance d from its turn, so the settling times of `late` within 0.5 ps of the turn are fitted for tau, with the turn and one t0 for each sense of `late` free (`model/regeneration.py`). The logic allows a decision half a period: when tap 4 falls the amplifier is precharged, and one still regenerating then leaves the set-reset latch at the decision before. The hold latch closes a period later, and the logic reads `pd_late` a period after that, so neither is the tighter limit. The window is the skew range whose decision the fit puts past half a period, or the range of any swept point that did not settle in that time, when wider. The bench logs tau, its standard error, the fit's rms residual and the window. The model reads the table at the line error plus the slew offset, over the whole period: points within a tenth of the period of zero keep their skew in ps and the others their share of the period, the decision turns midway between two points that differ, and it is drawn at random within half the window of a turn. A stuck or inverted detector is read as measured and logged, and never stops a bench. The slew offset is the sensitivity times the amount by which tap 4 is slower than tap 0. The loop bench sweeps the detector at its own corner and frequency beside its probe, places its preset by that table and hands it to its model tables.
 
-The `model` bench takes the tables at 2.0 GHz with fine tables, in steps of 8 codes, at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`, the time from reset release to the first lock flag raised with the line within 3 ps of one period. A flag raised with the line elsewhere is logged as a false lock, and the run goes on. A cold start that sees no lock at one period runs to at least 3,000 ns and prints the run's end, with a log line saying so. The `loop` bench, once its transistor loop has locked, takes the tables at 2.5 GHz at the probe's coarse code alone (run beside the closed loop), runs the model from the same preset, and compares the two. Its tables measure that coarse code at fine 64 in the fine deck and set every other coarse code one probe coarse step a code from it; the comparison fails when the model leaves that code, so no figure rests on a code that was not measured. Their clock to select is the longer of the probe's and the fine deck's, and tap 4's slew is taken at the fine code nearest the detector's turn at that coarse code (`doc/notes/loop-cpu.md`). The figures are defined on a common scale:
+The `model` bench takes the tables at 2.0 GHz with fine tables, in steps of 8 codes, at the coarse code where the search hands over and the one below it, runs the model from reset and prints `lock_time_ns`, the time from reset release to the first lock flag raised with the line within 3 ps of one period. A flag raised with the line elsewhere is logged as a false lock, and the run goes on. A cold start that sees no lock at one period runs to twice the specification's lock time, read from the lock_time row of `signoff/outquad.limits.toml`, and prints the run's end, with a log line saying so. An end inside the limit fails the bench, so a shorter run cannot pass a loop that never locked. The `loop` bench, once its transistor loop has locked, takes the tables at 2.5 GHz at the probe's coarse code alone (run beside the closed loop), runs the model from the same preset, and compares the two. Its tables measure that coarse code at fine 64 in the fine deck and set every other coarse code one probe coarse step a code from it; the comparison fails when the model leaves that code, so no figure rests on a code that was not measured. Their clock to select is the longer of the probe's and the fine deck's, and tap 4's slew is taken at the fine code nearest the detector's turn at that coarse code (`doc/notes/loop-cpu.md`). The figures are defined on a common scale:
 
 | Figure | Definition |
 |---|---|
@@ -180,7 +180,7 @@ The `model` bench takes the tables at 2.0 GHz with fine tables, in steps of 8 co
 
 Both are normalised by the phase step rather than by the settled error, which can be near zero. One fine code of difference at any cycle is about 10 % of a 10 LSB step.
 
-The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 1 to 5 (ss) and 7 to 13 (ff), cell 2 tabled at the 2 ps step, and the detector swept in the same runs. Their rise increments over 8 fine codes run from 1.17 to 2.07 ps (tt), 1.55 to 2.27 ps (ss) and 1.45 to 2.23 ps (ff), and their fall increments from 0.79 to 2.21, 1.06 to 2.38 and 1.04 to 2.40 ps. Their detectors turn at -0.070, -0.055 and -0.068 ps of line error, late above the turn, with slew sensitivities of 0.38, 0.50 and 0.33 ps/ps and the 0.02 ps sweep step as the window (`doc/notes/detector-sweep.md`).
+The logic bench reads the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`. The model bench makes them when `OUTQUAD_TABLES_OUT` names a folder, taking fine tables, in steps of 8 codes and 127, at every coarse code that a cold start locks at from 2.0 to 2.5 GHz (the search's hand-over code at each frequency and the code below it). Each file names the run that made it in its `generator` field. The committed files come from the model bench's span runs at 2.0 GHz (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1`, and the same for ss and ff), with fine tables at coarse 4 to 9 (tt), 1 to 5 (ss) and 7 to 13 (ff), cell 2 tabled at the 2 ps step, and the detector swept in the same runs. Their rise increments over 8 fine codes, from fine 0 to 120, run from 1.21 to 2.04 ps (tt), 1.57 to 2.22 ps (ss) and 1.37 to 2.21 ps (ff), and their fall increments from 0.91 to 2.21, 1.00 to 2.27 and 1.10 to 2.36 ps. Their detectors turn at -0.042, -0.079 and -0.027 ps of line error, late above the turn, with slew sensitivities of 0.447, 0.468 and 0.514 ps/ps. They were made before the window was fitted and carry the 0.02 ps sweep step as their window (`doc/notes/detector-sweep.md`).
 
 The `model` bench stands in `signoff/outquad.toml` with a 40-minute limit. Its span runs gave lock_time_ns of 382 (tt), 310 (ss) and 394 (ff) against the specification's 1,500, from the edge model with schematic tables. Their decks took 1,771 to 2,386 CPU s a corner, with the three corners and other benches sharing the machine (`doc/notes/model-bench.md`).
 

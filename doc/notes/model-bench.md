@@ -75,3 +75,24 @@ With these tables the logic bench (`signoff sim signoff/outquad.toml logic`) pas
 The table decks now run in groups side by side: the coarse table in two halves with the tap 0 slew run and the two detector sweeps, then one fine deck a coarse code. The cold start's fine tables step by 8 codes, as the span tables do, and only the loop bench's preset keeps 4. The span runs that made the present committed tables (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner CORNER -j 1`, the three corners at once with the ss loop bench beside them) took 1,771 (ss) to 2,386 (ff) CPU s of decks, about 16 minutes of wall time each, and gave lock_time_ns of 382, 310 and 394 (edge model, schematic tables). At tt the two coarse halves took 292 and 294 CPU s, the six fine decks 214 to 262 CPU s each and the sweeps 129 CPU s. Split decks cost more CPU than one deck, since each has its own warm-up and the machine was loaded with other runs, but the wall time of the bench falls to that of its longest deck in each group.
 
 Since then the coarse table runs in four parts and each fine table in two, because signoff's faults check reruns this bench two corners at a time (`doc/notes/ngspice-slots.md`); the tt bench gave the same lock time, 382 ns. The committed span tables are still those of the two-part runs above.
+
+## One coarse deck and merged fine decks
+
+Signoff's faults check now takes every ngspice run of every tree from one pool of eight slots, so it is bound by the CPU of its runs and gains nothing from shorter ones, while each extra deck pays its own supply ramp, three warm-up periods and tail. The coarse table therefore runs in one deck again, and the fine tables in as few decks as keep each no longer than the coarse deck (`fine_groups` in `model/tables.py`): the two codes of a cold start share one deck, and the six or seven codes of a span run take two or three. Every deck keeps the 2 ps largest step, the whole table circuit and every table point. The loop bench's one fine deck is unchanged, character for character.
+
+The tt model bench was run in the tree before the change (f4ec7d3) and after it (4509113) at the same time on the shared machine (`signoff sim signoff/outquad.toml model --corner tt`, run folders `/work/runs/model-merge-base` and `/work/runs/model-merge-wt`, schematic tables, edge model):
+
+| Figure | Before: four coarse runs, two a fine table | After: one coarse run, one fine run |
+|---|---|---|
+| lock_time_ns (model) | 382.0 | 382.0 |
+| STEP after calibration | 27 | 27 |
+| Fine tables at coarse | 8, 9 | 8, 9 |
+| Coarse runs | 171, 173, 173, 173 CPU s (39.3 ns, 20,851 time points) | 604 CPU s (31.2 ns, 16,567 time points) |
+| Fine runs | 132, 180, 131, 120 CPU s (30.8 ns, 16,398 time points) | 473 CPU s (22.7 ns, 12,120 time points) |
+| Slew run and detector sweeps | 12, 54 and 42 CPU s | 14, 51 and 43 CPU s |
+| Table CPU in all | 1,360 s | 1,186 s |
+| Wall time of the bench | 6.0 min | 19.7 min |
+
+Of the 132 tabled edges (rise and fall of 32 coarse codes and of 17 fine codes at each of coarse 8 and 9), 118 agree within 0.008 ps. The other 14 differ by 0.013 to 0.151 ps. Each lies at or near a code whose neighbours differ between the two trees: the codes that open or close a split run (coarse 10, 16, 17 and 24, and fine 64 at coarse 8, measured straight after a warm-up or just before a deck's end) and coarse 9's fine table, which now follows coarse 8's in the same deck. At the 2 ps step a code's delay moves that much with the codes before it. The same code measured twice in one tree differs by up to 0.134 ps before the change (coarse 9 at fine 64, fall, in the coarse run against the fine run) and 0.109 ps after it (coarse 8 at fine 64, fall, in the fine table against the supply step's nominal window, which follows coarse 9 at fine 127). The largest difference, 0.151 ps at coarse 17 rise, is 0.017 ps over the larger of those, at a code that the split tree measured straight after its warm-up, and it is two thirds of one cell's mean fine step (0.23 ps). The slew offset (-0.089 ps), the supply sensitivity (0.589 and 0.588 %/%) and the detector table agree, and the clock to select is 36.02 ps before and 36.46 ps after (longest of its runs).
+
+The wall time grows from 6 to 20 minutes, inside the bench's 40-minute limit. A span run takes the coarse deck and two or three fine decks of about its length, so it ends in about the same time.

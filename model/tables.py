@@ -505,7 +505,7 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
 
     purpose is "search" (fine tables where a cold start locks) or "span" (every code that holds
     lock at one of periods). detector is the detector's table when the bench has already swept it
-    at this corner and frequency; otherwise the sweeps run here, beside the coarse runs. Every
+    at this corner and frequency; otherwise the sweeps run here, beside the coarse run. Every
     group of runs goes side by side.
     """
     from concurrent.futures import ThreadPoolExecutor

@@ -51,6 +51,8 @@ The window is the skew range whose decision the fit puts past half a period, 1 p
 
 The committed tables were made before the fit and still carry the 0.02 ps step as their window.
 
+The model bench runs above gave lock_time_ns of 382 (tt), 290 (ss) and 398 (ff) with the fitted windows (edge model, schematic tables). The cold start was run again on each run's own tables with the window set back to the 0.02 ps step (`model.run.cold_start` at 2.0 GHz, seed 1, by hand and not a bench), and gave the same lock times. At ss the step's random draws moved calibration's STEP from 32 to 33, which the fitted window does not do.
+
 ## Planted fault
 
 `tests/faults/detector_pins_swapped.patch` lists the detector's clk pin before its ref pin in its subcircuit. The sweep then reads early above the same turn, logged as an inverted detector. In a cold start the search stops at 1.5 periods and tracking holds the line there, where the inverted detector turns the other way, and the logic raises the lock flag with the line half a period long. In a run of the edge model on the committed tt tables with an inverted ideal detector (`model.run.cold_start` at 2.0 GHz, not a bench) the flag rose at 478 ns with the line +249.5 ps from one period. The model bench therefore counts a lock only with the line within 3 ps of one period, logs any other flag as a false lock, and prints the run's end (3,162 ns there) when no lock at one period is seen.

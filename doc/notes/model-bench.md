@@ -95,4 +95,16 @@ The tt model bench was run in the tree before the change (f4ec7d3) and after it 
 
 Of the 132 tabled edges (rise and fall of 32 coarse codes and of 17 fine codes at each of coarse 8 and 9), 118 agree within 0.008 ps. The other 14 differ by 0.013 to 0.151 ps. Each lies at or near a code whose neighbours differ between the two trees: the codes that open or close a split run (coarse 10, 16, 17 and 24, and fine 64 at coarse 8, measured straight after a warm-up or just before a deck's end) and coarse 9's fine table, which now follows coarse 8's in the same deck. At the 2 ps step a code's delay moves that much with the codes before it. The same code measured twice in one tree differs by up to 0.134 ps before the change (coarse 9 at fine 64, fall, in the coarse run against the fine run) and 0.109 ps after it (coarse 8 at fine 64, fall, in the fine table against the supply step's nominal window, which follows coarse 9 at fine 127). The largest difference, 0.151 ps at coarse 17 rise, is 0.017 ps over the larger of those, at a code that the split tree measured straight after its warm-up, and it is two thirds of one cell's mean fine step (0.23 ps). The slew offset (-0.089 ps), the supply sensitivity (0.589 and 0.588 %/%) and the detector table agree, and the clock to select is 36.02 ps before and 36.46 ps after (longest of its runs).
 
+The same tree then ran the bench at ss and ff, at the same time as its tt run (`/work/runs/model-window-ss`, `model-window-ff` and `model-window-tt`, schematic tables, edge model):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_ns (model) | 382 | 290 | 398 |
+| STEP after calibration | 27 | 32 | 25 |
+| Fine tables at coarse | 8, 9 | 4, 5 | 12, 13 |
+| Table CPU (coarse, fine, slew, sweeps) | 645, 506, 14, 102 s | 553, 422, 12, 116 s | 614, 483, 13, 91 s |
+| Fine 64 in the coarse run against the fine run, largest difference | 0.003 ps | 0.021 ps | under 0.001 ps |
+
+At ff the lock time moved from 390 ns, which the tree before the change gave again in a run of its own (`/work/runs/model-base-ff`, not run beside another, so its CPU is not compared). There the fine table at coarse 13 measured fine 64 as the last code of its first deck, 0.25 ps slower on the fall than the merged run and 0.16 ps (mean of both edges) off its own coarse run. The model reads a fine table as a change from its own fine 64, so that one point moved every code of coarse 13, and the turn at coarse 13 fell between fine 7 and 8 instead of fine 6 and 7. In the merged run the coarse and fine runs agree at coarse 12 and 13 within 0.001 ps.
+
 The wall time grows from 6 to 20 minutes, inside the bench's 40-minute limit. A span run takes the coarse deck and two or three fine decks of about its length, so it ends in about the same time.

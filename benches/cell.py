@@ -7,12 +7,15 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from common import ACCOUNTING, BenchError, ngspice_together, time_points  # noqa: E402
+from common import ACCOUNTING, BenchError, ngspice, ngspice_together, time_points  # noqa: E402
 from model.cell import (FINE_STEPS, RESOLVED_COARSE, TAPS, cell_delays, change_of,  # noqa: E402
-                        clock_to_select, coarse_figures, quiet_window, resolved_figures, short_pulses,
+                        clock_to_select, coarse_figures, held_code_faults, largest_fine_span, low_pulses,
+                        low_time, pulses, quiet_window, resolved_figures, safe_codes, short_pulses, split_edges,
                         split_pulses, swallowed_edges)
 from model.measure import MeasureError, load_wrdata  # noqa: E402
 
@@ -28,10 +31,29 @@ SHORT_PULSE = 0.4
 MAX_STEP = 2e-12
 RESOLVING_STEP = 0.5e-12
 SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
-# Four runs side by side: the faults check reruns this bench at every corner, two corners at a
-# time, so its wall time counts twice there (doc/notes/ngspice-slots.md)
-PARTS = ("cell_part1", "cell_part2", "cell_part3", "cell_part4")
+# Two runs: each part adds warm-up and a tail, and CI runs every ngspice job from one pool of
+# slots, so the sweep's CPU counts and its wall time does not (doc/notes/cell-split.md)
+PARTS = ("cell_part1", "cell_part2")
 RESOLVING = "cell_resolve"
+RESOLVING_CELLS = 2
+
+# Safe override codes. The tap's low time is taken at the largest lane-end duty of the lanes
+# bench over every corner and frequency (ss 2.5 GHz, eight seeds, clean-clone run of 51e0b6a,
+# schematic), less three sigma of the duty's random part. That sigma is the larger of the random
+# budget's 0.5 % (1.5 % at three sigma, Outquad architecture, Budgets) and the sample standard
+# deviation of the eight seeds' random parts at the worst lane end, l2_270, 0.517 % (lanes bench
+# at ss 2.5 GHz on f4ec7d3, schematic).
+WORST_DUTY = 0.5186
+DUTY_SIGMA = 0.00517
+GUARD_CODES = 1
+OVERRIDE_FREQUENCIES = (2.5e9, 2.0e9)
+
+# Override case: the line's four cells at 2.5 GHz, tap 0 at the worst low time
+DUTY_CASE = "cell_duty"
+DUTY_FCLK = 2.5e9
+DUTY_CELLS = 4
+DUTY_HOLD = 2
+LOW_TIME_TOLERANCE = 0.2e-12
 
 
 def progress(message):
@@ -123,22 +145,24 @@ def merge_results(*parts):
     return merged
 
 
-def schedule(codes, period):
+def schedule(codes, period, settle=1, hold=1):
     """Input edges of every code window: the first one and the one measured.
 
     A code is held two periods when either it or the code before it is long, since the new code
-    loads at the falling output edge of the old one. A long code followed by a short one is held
-    one period more after the measured one: the short code's first low pulse can be a runt, and
-    dropping it would take the measured fall with it.
+    loads at the falling output edge of the old one, and at least hold periods. A long code
+    followed by a short one is held settle periods more after the measured one: the short code's
+    first low pulse can be a runt, and dropping it would take the measured fall with it. Each
+    cell of a chain loads the short code a period after the cell before it, so a chain whose
+    second cell is measured needs two.
     """
     windows, edge = [], WARMUP_PERIODS
     for index, code in enumerate(codes):
         own = periods_of(code, period)
-        count = max(own, periods_of(codes[index - 1], period) if index else 1)
+        count = max(own, periods_of(codes[index - 1], period) if index else 1, hold)
         windows.append({"code": code, "first": edge, "measured": edge + count - 1})
         edge += count
         if index + 1 < len(codes) and own > periods_of(codes[index + 1], period):
-            edge += 1
+            edge += settle
     return windows, edge
 
 
@@ -165,9 +189,28 @@ def tap_loads(tap):
     return lines
 
 
-def build_deck(codes, header, netlist, period, vdd, data_file, cells=3, max_step=MAX_STEP):
+CELL_COMMENTS = {1: "* one cell, loaded as cell 1 of the range sweep",
+                 2: "* two cells, the second one measured",
+                 3: "* three cells, the third one a load",
+                 4: "* the line's four cells"}
+BUSES = ("qa", "qb", "qc", "qd")
+
+
+def build_deck(codes, header, netlist, period, vdd, data_file, cells=3, max_step=MAX_STEP, watched=None,
+               source_low=None, settle=1, hold=1):
+    """The bench's deck and its run: cells in a chain, the first driven from a tap driver.
+
+    watched cells have their output tap and retimed bits saved (the first two by default), and
+    source_low is the time the source is low in each period, which is tap 0's high time.
+    """
     first_edge = 100e-12
-    windows, edges = schedule(codes, period)
+    watched = min(cells, 2) if watched is None else watched
+    source_low = period / 2 if source_low is None else source_low
+    if not 1 <= cells <= len(BUSES) or not 1 <= watched <= cells:
+        raise BenchError(f"{cells} cells with {watched} watched is not a deck of this bench")
+    if not SOURCE_EDGE < source_low < period - SOURCE_EDGE:
+        raise BenchError(f"a source low for {source_low:.4e} s does not fit a {period:.4e} s period")
+    windows, edges = schedule(codes, period, settle, hold)
     stop = float(f"{first_edge + (edges + 2.2) * period:.4e}")
     check_leaves(netlist)
 
@@ -188,7 +231,7 @@ def build_deck(codes, header, netlist, period, vdd, data_file, cells=3, max_step
         "",
         "* clock source, inverted by the tap driver",
         f"Vsrc src vss pulse({{vdd}} 0 {first_edge - SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} "
-        f"{period / 2 - SOURCE_EDGE:.4e} {period:.4e})",
+        f"{source_low - SOURCE_EDGE:.4e} {period:.4e})",
         "Rsrc src drv {1k*rscale}",
         "Cw_drv drv vss {0.15f*cscale*wload}",
         "Xdrv drv tap0 vddc vss tapdrv",
@@ -200,8 +243,8 @@ def build_deck(codes, header, netlist, period, vdd, data_file, cells=3, max_step
         levels = [bits_of(*window["code"])[index] for window in windows]
         lines.append(pwl_source(name, name, levels, change_times, vdd))
         lines.append(f"Cw_{name} {name} vss {{0.15f*cscale*wload}}")
-    buses = [" ".join(names)] + [" ".join(f"{prefix}{k}" for k in range(12)) for prefix in ("qa", "qb", "qc")]
-    lines += ["", "* three cells, the third one a load" if cells == 3 else "* one cell, loaded as cell 1 of the range sweep"]
+    buses = [" ".join(names)] + [" ".join(f"{prefix}{k}" for k in range(12)) for prefix in BUSES]
+    lines += ["", CELL_COMMENTS[cells]]
     lines += [f"X{cell} tap{cell - 1} tap{cell} vddc {buses[cell - 1]} {buses[cell]} vddc vss dcell"
               for cell in range(1, cells + 1)]
     lines += [f"Xin{cells} tap{cells} vddc vss cellin", "",
@@ -214,8 +257,8 @@ def build_deck(codes, header, netlist, period, vdd, data_file, cells=3, max_step
     for tap in range(cells + 1):
         lines += tap_loads(tap)
 
-    saved = [f"tap{tap}" for tap in range(min(cells, 2) + 1)]
-    saved += [f"{prefix}{k}" for prefix in ("qa", "qb")[:min(cells, 2)] for k in range(12)]
+    saved = [f"tap{tap}" for tap in range(watched + 1)]
+    saved += [f"{prefix}{k}" for prefix in BUSES[:watched] for k in range(12)]
     lines += [
         "",
         "* keep only the written nets, which saves CPU and changes no value",
@@ -236,7 +279,8 @@ def build_deck(codes, header, netlist, period, vdd, data_file, cells=3, max_step
                 for moment, before, window in zip(change_times[1:], windows, windows[1:])]
     warm_end = first_edge + (windows[0]["first"] - 0.5) * period
     run = {"saved": saved, "first_edge": first_edge, "warm_end": warm_end, "windows": windows, "stop": stop,
-           "changes": changes, "data_file": data_file}
+           "changes": changes, "data_file": data_file, "cells": cells, "watched": watched, "period": period,
+           "source_low": source_low}
     return "\n".join(lines) + "\n", run
 
 
@@ -247,8 +291,34 @@ def part_pulses(time, waves, run, period, vdd):
     return short, select
 
 
+def override_table(results, select):
+    """The safe override codes at each frequency of OVERRIDE_FREQUENCIES, from the worst tap low time."""
+    worst = {code: max(max(entry[1]), max(entry[2])) for code, entry in results.items()}
+    span = largest_fine_span(results)
+    rows = {frequency: safe_codes(worst, span, select, 1 / frequency, WORST_DUTY, DUTY_SIGMA, GUARD_CODES)
+            for frequency in OVERRIDE_FREQUENCIES}
+    return {"span": span, "select": select, "rows": rows}
+
+
+def coarse_range(last):
+    return "none" if last is None else f"coarse 0 to {last}"
+
+
+def table_row(corner, table):
+    """The corner's row of the README's table of safe override codes."""
+    cells = [corner, f"{table['select'] * 1e12:.1f} ps"]
+    for frequency in OVERRIDE_FREQUENCIES:
+        row = table["rows"][frequency]
+        cells += [coarse_range(row["safe_any_fine"]), coarse_range(row["safe_fine0"])]
+    return "| " + " | ".join(cells) + " |"
+
+
 def pulse_report(parts, results, period):
-    """Short pulses, the quiet window and the pulses that split inside it, over both parts."""
+    """Short pulses, the quiet window and the pulses that split inside it, over both parts.
+
+    The range sweep's source has a 50 % duty, so its changes are judged against the window of
+    half a period, which is wider than that of the worst tap low time and judges more changes.
+    """
     select = max(part["select"] for part in parts)
     worst = {code: max(max(entry[1]), max(entry[2])) for code, entry in results.items()}
     windows = {frequency: quiet_window(worst, select, 1 / frequency) for frequency in (2.0e9, 2.5e9)}
@@ -268,7 +338,8 @@ def pulse_report(parts, results, period):
         for tap, due, index in part["missing"]:
             old, new = change_of(due, part["run"]["changes"])
             missing.append((part["name"], tap, due, index, old, new, old in own["inside"] and new in own["inside"]))
-    return {"select": select, "windows": windows, "own": own, "split": split, "missing": missing}
+    return {"select": select, "windows": windows, "own": own, "split": split, "missing": missing,
+            "override": override_table(results, select)}
 
 
 def code_text(code):
@@ -276,25 +347,53 @@ def code_text(code):
 
 
 def resolution_lines(resolve, resolved):
-    """The resolving deck's section of the log."""
+    """The resolving deck's section of the log: cell 2's figures, then cell 1's, then both side by side.
+
+    resolved maps each cell to its figures (resolved_figures).
+    """
     ps = 1e12
     run, step = resolve["run"], resolve["step"]
+    taps = [f"tap{tap}" for tap in range(run["watched"] + 1)]
+    lines = ["", f"Resolving deck: two cells in a chain at a {step * ps:.1f} ps largest step, cell 1 driven from a "
+             f"tap driver and cell 2 from cell 1's fine stage and tap driver, as every cell of the line is, "
+             f"{len(run['windows'])} windows",
+             "Cell 2's figures are the figures of record; cell 1's are logged beside them.",
+             "Rise minus fall is a design target of 0.3 ps a cell at every code, logged and not judged.",
+             "Pulses under 0.2 periods dropped before pairing: "
+             + (", ".join(f"tap {tap} at {row[0] * ps:.1f} ps, {row[1] * ps:.1f} ps"
+                          for tap, name in enumerate(taps) for row in resolve["dropped"][name]) or "none")]
+    for cell in sorted(resolved, reverse=True):
+        lines += cell_resolution_lines(resolved[cell], step)
+
+    # both cells side by side
+    lines += ["", "Rise minus fall of both cells at the measured codes (ps)", "coarse  fine  cell1  cell2  cell2_less_cell1"]
+    first, second = resolved[1], resolved[2]
+    rows = [(row["coarse"], 0, row["rise_minus_fall"], other["rise_minus_fall"])
+            for row, other in zip(first["coarse"], second["coarse"]) if row["measured"]]
+    rows += [(row["coarse"], row["fine"], row["rise_minus_fall"], other["rise_minus_fall"])
+             for row, other in zip(first["fine"], second["fine"])]
+    for coarse, fine, one, two in rows:
+        lines.append(f"{coarse:6d} {fine:5d} {one * ps:6.3f} {two * ps:6.3f} {(two - one) * ps:8.3f}")
+    for cell in sorted(resolved, reverse=True):
+        lines += ["", f"Cell {cell}:", *resolution_summary(resolved[cell], step)]
+    return lines
+
+
+def cell_resolution_lines(resolved, step):
+    """One cell's tables of the resolving deck."""
+    ps = 1e12
+    cell = resolved["cell"]
     measured = resolved["measured"]
     fitted = [c for c in range(32) if c not in measured]
     code = resolved["repeat_code"]
     rise_again, fall_again = (value * ps for value in resolved["repeat"])
     resolution = max(abs(rise_again), abs(fall_again))
     note = f"(resolution {resolution:.3f} ps, {step * ps:.1f} ps step)"
-    lines = ["", f"Resolving deck: cell 1 alone at a {step * ps:.1f} ps largest step, driven and loaded as cell 1 of "
-             f"the range sweep, {len(run['windows'])} windows",
+    lines = ["", f"Cell {cell} of the resolving deck",
              f"Coarse codes measured at fine 0: {' '.join(map(str, measured))}",
              f"Coarse codes fitted from the segment terms: {' '.join(map(str, fitted)) or 'none'}",
              f"Resolution: code {code_text(code)} measured first and again last, last less first "
              f"{rise_again:.3f} ps rise, {fall_again:.3f} ps fall",
-             "Rise minus fall is a design target of 0.3 ps a cell at every code, logged and not judged.",
-             f"Pulses under 0.2 periods dropped before pairing: "
-             + (", ".join(f"tap {tap} at {row[0] * ps:.1f} ps, {row[1] * ps:.1f} ps"
-                          for tap, name in enumerate(("tap0", "tap1")) for row in resolve["dropped"][name]) or "none"),
              "",
              "Segment terms, each edge apart: d(c) = d0 + the delay of each selected segment",
              "edge  d0_ps  seg1_ps  seg2_ps  seg4_ps  seg8_ps  seg16_ps"]
@@ -308,15 +407,15 @@ def resolution_lines(resolve, resolved):
               "edge  d0_ps  u_ps  o_ps  rms_ps"]
     for edge, fit in zip(("rise", "fall"), resolved["fits"]):
         lines.append(f"{edge} {fit['d0'] * ps:.3f} {fit['u'] * ps:.3f} {fit['o'] * ps:.3f} {fit['rms'] * ps:.3f}")
-    lines += ["", f"Cell rise minus fall at fine 0 {note}", "coarse  source  rise_ps  fall_ps  rise_minus_fall_ps"]
+    lines += ["", f"Cell {cell} rise minus fall at fine 0 {note}", "coarse  source  rise_ps  fall_ps  rise_minus_fall_ps"]
     for row in resolved["coarse"]:
         lines.append(f"{row['coarse']:6d} {'measured' if row['measured'] else 'fitted':>8} {row['rise'] * ps:8.3f} "
                      f"{row['fall'] * ps:8.3f} {row['rise_minus_fall'] * ps:10.3f}")
-    lines += ["", f"Fine increments against fine 0, rise minus fall {note}", "coarse  fine  inc_rise  inc_fall  rise_minus_fall"]
+    lines += ["", f"Cell {cell} fine increments against fine 0, rise minus fall {note}",
+              "coarse  fine  inc_rise  inc_fall  rise_minus_fall"]
     for row in resolved["fine"]:
         lines.append(f"{row['coarse']:6d} {row['fine']:5d} {row['rise'] * ps:9.3f} {row['fall'] * ps:9.3f} "
                      f"{row['rise_minus_fall'] * ps:10.3f}")
-    lines += ["", *resolution_summary(resolved, step)]
     return lines
 
 
@@ -338,7 +437,72 @@ def resolution_summary(resolved, step):
             f"segment terms against the measured codes: worst {resolved['fit_miss'] * ps:.3f} ps {note}"]
 
 
-def write_log(path, corner, fclk, results, result, report, parts, resolve, resolved):
+def override_lines(corner, table):
+    """The safe override table of the log, in the form of the README's."""
+    ps = 1e12
+    low = 1 - WORST_DUTY - 3 * DUTY_SIGMA
+    lines = ["", f"Safe override codes: the tap's low time is {low * 100:.2f} % of the period (a lane-end duty of "
+             f"{WORST_DUTY * 100:.2f} % and three sigma of a {DUTY_SIGMA * 100:.2f} % random part), less the clock "
+             f"to select of {table['select'] * ps:.3f} ps;",
+             f"a code is inside when its worst delay is under that limit, and the safe codes stop {GUARD_CODES} "
+             f"coarse code{'s' if GUARD_CODES > 1 else ''} below the last code inside.",
+             f"Any fine code adds the largest fine span, {table['span'] * ps:.3f} ps (both cells and edges, "
+             "coarse 0 and 31), to the delay at fine 0.",
+             "fclk_ghz  low_time_ps  limit_ps  last_inside_fine0  last_inside_any_fine  safe_fine0  safe_any_fine"]
+    for frequency in OVERRIDE_FREQUENCIES:
+        row = table["rows"][frequency]
+        lines.append(f"{frequency / 1e9:.1f} {row['low'] * ps:.3f} {row['limit'] * ps:.3f} {row['inside_fine0']} "
+                     f"{row['inside_any_fine']} {row['safe_fine0']} {row['safe_any_fine']}")
+    lines += ["| Corner | Clock to select | " + " | ".join(f"{frequency / 1e9:.1f} GHz, {name}"
+                                                       for frequency in OVERRIDE_FREQUENCIES
+                                                       for name in ("any fine code", "fine 0")) + " |",
+              table_row(corner, table)]
+    return lines
+
+
+def duty_lines(duty):
+    """The override case's section of the log."""
+    ps = 1e12
+    lines = ["", f"Override case: the line's {DUTY_CELLS} cells at {DUTY_FCLK / 1e9:.1f} GHz, tap 0 low for the "
+             "worst low time, stepping between code zero and the last safe codes"]
+    if duty.get("codes"):
+        lines.append("codes: " + " ".join(code_text(code) for code in duty["codes"]))
+    if "target_low" in duty:
+        lines.append(f"tap 0 low time: target {duty['target_low'] * ps:.3f} ps; the range sweep's tap 0 was low for "
+                     f"{duty['sweep_low'] * ps:.3f} ps of a {duty['sweep_period'] * ps:.0f} ps period, so the "
+                     f"source is low for {duty['source_low'] * ps:.3f} ps")
+    if duty.get("error"):
+        return lines + [f"OVERRIDE CASE FAILED: {duty['error']}"]
+    run = duty["run"]
+    lines += [f"Judged from {duty['start'] * ps:.0f} ps, a period before the first change, to the run's end",
+              "tap  shortest_low_ps  longest_low_ps  shortest_high_ps"]
+    for tap, (shortest, longest, high) in enumerate(duty["lows"]):
+        lines.append(f"{tap} {shortest * ps:.3f} {longest * ps:.3f} {high * ps:.3f}")
+    lines += [f"Pulses under {SHORT_PULSE} periods on taps 0 to {run['watched']}, logged and not judged: a change from a "
+              "longer code to a shorter one shortens the pulses around it, at each tap by up to the delay that the "
+              "cells before the tap lose", "tap  start_ps  width_ps  level  change"]
+    for tap, start, width, high in duty["short"]:
+        old, new = change_of(start, run["changes"])
+        lines.append(f"{tap} {start * ps:.1f} {width * ps:.1f} {'high' if high else 'low'} {code_text(old)}->{code_text(new)}")
+    for tap, moment, width, kind in duty["split"]:
+        old, new = change_of(moment, run["changes"])
+        what = "a pulse under 0.2 periods" if kind == "runt" else "a rising edge under half a period after the last"
+        lines.append(f"SPLIT PULSE {DUTY_CASE} tap {tap} at {moment * ps:.1f} ps, {what} ({width * ps:.1f} ps), "
+                     f"{code_text(old)}->{code_text(new)}")
+    for tap, due, index in duty["missing"]:
+        old, new = change_of(due, run["changes"])
+        lines.append(f"MISSING EDGE {DUTY_CASE} tap {tap} due at {due * ps:.1f} ps, reference period {index}, "
+                     f"{code_text(old)}->{code_text(new)}")
+    for cell, moment, expected, seen in duty["faults"]:
+        lines.append(f"WRONG CODE {DUTY_CASE} cell {cell} held {code_text(seen)} at {moment * ps:.1f} ps, "
+                     f"expected {code_text(expected)}")
+    lines += [f"short pulses: {len(duty['short'])}, split pulses: {len(duty['split'])}, missing edges: "
+              f"{len(duty['missing'])}, wrong codes: "
+              f"{len(duty['faults'])}, tap 0 low time over the target: {'yes' if duty['mild'] else 'no'}"]
+    return lines
+
+
+def write_log(path, corner, fclk, results, result, report, parts, resolve, resolved, duty):
     ps = 1e12
     held = "; ".join(f"{part['name']} codes {code_text(part['run']['windows'][0]['code'])} to "
                      f"{code_text(part['run']['windows'][-1]['code'])}" for part in parts)
@@ -377,6 +541,7 @@ def write_log(path, corner, fclk, results, result, report, parts, resolve, resol
     # quiet window
     lines += ["", f"Quiet window: clock to select {report['select'] * ps:.3f} ps (worst over both cells and every change)",
               "A code is inside when its worst delay over both edges and both cells is under the limit.",
+              "The range sweep's source has a 50 % duty, so its changes are judged against half a period.",
               "fclk_ghz  limit_ps  longest_coarse_inside"]
     for frequency, window in report["windows"].items():
         mark = " (this run)" if abs(frequency - fclk) < 1e6 else " (from this run's delays)"
@@ -408,9 +573,15 @@ def write_log(path, corner, fclk, results, result, report, parts, resolve, resol
         lines.append(f"SPLIT PULSE {name} tap {tap} at {start * ps:.1f} ps, {width * ps:.1f} ps "
                      f"{'high' if high else 'low'}, {code_text(old)}->{code_text(new)}")
 
+    lines += override_lines(corner, report["override"])
+    lines += duty_lines(duty)
     lines += resolution_lines(resolve, resolved)
     lines += ["", "run  cpu_s  time_points  largest_step_ps"]
-    lines += [f"{part['name']} {part['cpu']:.1f} {part['points']} {part['step'] * ps:.1f}" for part in parts + [resolve]]
+    lines += [f"{part['name']} {part['cpu']:.1f} {part['points']} {part['step'] * ps:.1f}"
+              for part in parts + [resolve, duty] if "cpu" in part]
+    sweep = sum(part["cpu"] for part in parts)
+    lines.append(f"CPU: range sweep {sweep:.1f} s, resolving deck {resolve['cpu']:.1f} s, override case "
+                 + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         lines.append(f"{name} = {result[name]:.4f}")
     path.write_text("\n".join(lines) + "\n")
@@ -433,8 +604,9 @@ def main():
         progress(f"{corner}: {name} runs {len(codes)} codes, {code_text(codes[0])} to {code_text(codes[-1])}, "
                  f"in {parts[-1]['run']['windows'][-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
     codes = resolving_sequence()
-    resolve = job(RESOLVING, codes, header, netlist, period, vdd, folder, 1, RESOLVING_STEP)
-    progress(f"{corner}: {RESOLVING} runs one cell at a {RESOLVING_STEP * 1e12:.1f} ps step, {len(codes)} codes in "
+    resolve = job(RESOLVING, codes, header, netlist, period, vdd, folder, RESOLVING_CELLS, RESOLVING_STEP,
+                  settle=RESOLVING_CELLS)
+    progress(f"{corner}: {RESOLVING} runs two cells at a {RESOLVING_STEP * 1e12:.1f} ps step, {len(codes)} codes in "
              f"{resolve['run']['windows'][-1]['measured'] + 1} periods")
     started = time.time()
     jobs = parts + [resolve]
@@ -449,12 +621,22 @@ def main():
              f"{resolve['cpu']:.1f} CPU s ({time.time() - started:.0f} s wall), "
              + ", ".join(f"{part['name']} {part['points']} time points" for part in jobs))
 
-    return analyse(folder, corner, fclk, vdd, parts, resolve)
+    try:
+        results, result, report = analyse_sweep(parts, period, vdd)
+        resolved = {cell: resolve_cell(resolve, period, vdd, cell) for cell in range(1, RESOLVING_CELLS + 1)}
+    except MeasureError as error:
+        progress(f"measurement failed: {error}")
+        return 1
+
+    # Run the override case at the safe codes just found
+    duty = override_case(corner, header, netlist, vdd, folder, report, parts[0], period)
+    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, resolve, resolved, duty)
+    return verdict(corner, result, report, resolved, duty, parts, resolve)
 
 
-def job(name, codes, header, netlist, period, vdd, folder, cells, step):
+def job(name, codes, header, netlist, period, vdd, folder, cells, step, **options):
     """Write one deck of the bench and return its job."""
-    deck, run = build_deck(codes, header, netlist, period, vdd, folder / f"{name}_waves.txt", cells, step)
+    deck, run = build_deck(codes, header, netlist, period, vdd, folder / f"{name}_waves.txt", cells, step, **options)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     return {"name": name, "run": run, "deck": deck_path, "log": folder / f"{name}.log", "step": step}
@@ -465,73 +647,152 @@ def waves_of(run):
     return stamps, {net: vectors[f"v({net})"] for net in run["saved"]}
 
 
-def resolve_cell(resolve, period, vdd):
-    """The resolving deck's delays, the first code again at the end apart, and its figures."""
+def resolve_cell(resolve, period, vdd, cell):
+    """One cell's figures of the resolving deck, the first code again at the end apart."""
     run = resolve["run"]
-    stamps, waves = waves_of(run)
+    if "waves" not in resolve:
+        resolve["waves"] = waves_of(run)
+    stamps, waves = resolve["waves"]
     windows = run["windows"]
-    results, resolve["dropped"] = cell_delays(stamps, waves, windows[:-1], run["first_edge"], period, vdd, cells=1)
-    repeat, _ = cell_delays(stamps, waves, windows[-1:], run["first_edge"], period, vdd, cells=1)
-    return resolved_figures(results, repeat)
+    cells = run["watched"]
+    results, resolve["dropped"] = cell_delays(stamps, waves, windows[:-1], run["first_edge"], period, vdd, cells)
+    repeat, _ = cell_delays(stamps, waves, windows[-1:], run["first_edge"], period, vdd, cells)
+    return resolved_figures(results, repeat, cell)
 
 
-def analyse(folder, corner, fclk, vdd, parts, resolve):
-    """Measure both cells at every code of each part, the pulses and missing edges, then the resolving deck;
-    write the log and print the figures."""
-    period = 1 / fclk
+def analyse_sweep(parts, period, vdd):
+    """Measure both cells at every code of each part, the pulses, missing edges and tap 0's low time."""
+    for part in parts:
+        run = part["run"]
+        stamps, waves = waves_of(run)
+        part["results"], part["dropped"] = cell_delays(stamps, waves, run["windows"], run["first_edge"], period, vdd)
+        part["short"], part["select"] = part_pulses(stamps, waves, run, period, vdd)
+        part["missing"] = swallowed_edges(stamps, {name: waves[name] for name in TAPS}, vdd / 2,
+                                          run["warm_end"], run["stop"], period, run["first_edge"])
+        part["tap0_low"] = float(np.median(low_pulses(stamps, waves["tap0"], vdd / 2, run["warm_end"])[:, 1]))
+    results = merge_results(*(part["results"] for part in parts))
+    return results, coarse_figures(results), pulse_report(parts, results, period)
+
+
+def duty_codes(table):
+    """The override case's codes: from code zero to each last safe code at DUTY_FCLK and back."""
+    row = table["rows"][DUTY_FCLK]
+    if row["safe_any_fine"] is None or row["safe_fine0"] is None:
+        raise MeasureError(f"no safe override code at {DUTY_FCLK / 1e9:.1f} GHz, so the override case has no code "
+                           "to step from")
+    return [(0, 0), (row["safe_any_fine"], 127), (0, 0), (row["safe_fine0"], 0), (0, 0)]
+
+
+def source_low_for(target, period, sweep_low, sweep_period):
+    """The source's low time that leaves tap 0 low for target.
+
+    The tap driver makes tap 0's high time differ from the source's low time by a fixed amount,
+    which the range sweep's 50 % source shows as tap 0's low time less half its period.
+    """
+    return period - target - (sweep_period / 2 - sweep_low)
+
+
+def override_case(corner, header, netlist, vdd, folder, report, sweep, sweep_period):
+    """Run and judge the override case; a failure to build, run or measure it is kept in the result."""
+    period = 1 / DUTY_FCLK
+    duty = {"name": DUTY_CASE}
     try:
-        for part in parts:
-            run = part["run"]
-            stamps, waves = waves_of(run)
-            part["results"], part["dropped"] = cell_delays(stamps, waves, run["windows"], run["first_edge"],
-                                                           period, vdd)
-            part["short"], part["select"] = part_pulses(stamps, waves, run, period, vdd)
-            part["missing"] = swallowed_edges(stamps, {name: waves[name] for name in TAPS}, vdd / 2,
-                                              run["warm_end"], run["stop"], period, run["first_edge"])
-        results = merge_results(*(part["results"] for part in parts))
-        result = coarse_figures(results)
-        report = pulse_report(parts, results, period)
-        resolved = resolve_cell(resolve, period, vdd)
-    except MeasureError as error:
-        progress(f"measurement failed: {error}")
-        return 1
-    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, resolve, resolved)
+        duty["codes"] = duty_codes(report["override"])
+        duty["target_low"] = low_time(period, WORST_DUTY, DUTY_SIGMA)
+        duty["sweep_low"], duty["sweep_period"] = sweep["tap0_low"], sweep_period
+        duty["source_low"] = source_low_for(duty["target_low"], period, sweep["tap0_low"], sweep_period)
+        duty.update(job(DUTY_CASE, duty["codes"], header, netlist, period, vdd, folder, DUTY_CELLS, MAX_STEP,
+                        watched=DUTY_CELLS, source_low=duty["source_low"], hold=DUTY_HOLD))
+        progress(f"{corner}: {DUTY_CASE} runs the line's {DUTY_CELLS} cells at {DUTY_FCLK / 1e9:.1f} GHz through "
+                 + " ".join(code_text(code) for code in duty["codes"]))
+        text, duty["cpu"] = ngspice(duty["deck"], duty["log"], duty["run"]["stop"])
+        duty["points"] = time_points(text)
+        judge_duty(duty, vdd)
+    except (BenchError, MeasureError) as error:
+        duty["error"] = str(error)
+    return duty
 
-    # Report what the figures leave out
+
+def judge_duty(duty, vdd):
+    """Pulses, edges, held codes and low times of the override case, from a period before its first change."""
+    run = duty["run"]
+    period, level = run["period"], vdd / 2
+    stamps, waves = waves_of(run)
+    taps = {f"tap{tap}": waves[f"tap{tap}"] for tap in range(run["watched"] + 1)}
+    start = duty["start"] = run["changes"][1][0] - period
+    duty["short"] = [row for row in short_pulses(stamps, taps, level, SHORT_PULSE * period) if row[1] >= start]
+    duty["split"] = split_edges(stamps, taps, level, start, period)
+    duty["missing"] = swallowed_edges(stamps, taps, level, start, run["stop"], period, run["first_edge"])
+
+    # every cell holds each window's code just before the next change
+    ends = [change[0] for change in run["changes"][1:]] + [run["stop"]]
+    checks = [(moment - 1e-12, window["code"]) for moment, window in zip(ends, run["windows"])]
+    bits = {cell: [waves[f"{BUSES[cell - 1]}{k}"] for k in range(12)] for cell in range(1, run["watched"] + 1)}
+    duty["faults"] = held_code_faults(stamps, bits, checks, level)
+
+    duty["lows"] = []
+    for wave in taps.values():
+        rows = pulses(stamps, wave, level)
+        lows, highs = low_pulses(stamps, wave, level, start)[:, 1], rows[(rows[:, 2] == 1) & (rows[:, 0] >= start)]
+        if highs.shape[0] == 0:
+            raise MeasureError(f"no whole high pulse after {start:.4e} s")
+        duty["lows"].append((float(lows.min()), float(lows.max()), float(highs[:, 1].min())))
+    duty["mild"] = duty["lows"][0][1] > duty["target_low"] + LOW_TIME_TOLERANCE
+
+
+def verdict(corner, result, report, resolved, duty, parts, resolve):
+    """Report the figures and what the bench failed on; 1 on a failure."""
+    ps = 1e12
     negative = [(edge, c) for edge in (0, 1) for c in range(31) if result["steps"][edge][c] < 0]
     for edge, c in negative:
         progress(f"NEGATIVE COARSE STEP: {'fall' if edge else 'rise'} {c} to {c + 1} is "
-                 f"{result['steps'][edge][c] * 1e12:.3f} ps")
-    if negative:
-        with (folder / "cell_log.txt").open("a") as stream:
-            stream.write(f"NEGATIVE COARSE STEPS: {len(negative)}\n")
+                 f"{result['steps'][edge][c] * ps:.3f} ps")
     count = sum(len(part["dropped"][name]) for part in parts for name in TAPS)
     short = sum(len(part["short"]) for part in parts)
     progress(f"{corner}: {count} pulses under 0.2 periods dropped, {short} under {SHORT_PULSE} "
              f"periods, listed in cell_log.txt")
     for fit, edge in zip(result["fits"], ("rise", "fall")):
-        progress(f"{corner}: range sweep residue fit {edge} at the {MAX_STEP * 1e12:.1f} ps step: "
-                 f"u {fit['u'] * 1e12:.3f} ps, o {fit['o'] * 1e12:.3f} ps")
-    for line in resolution_summary(resolved, RESOLVING_STEP):
-        progress(f"{corner}: {line}")
+        progress(f"{corner}: range sweep residue fit {edge} at the {MAX_STEP * ps:.1f} ps step: "
+                 f"u {fit['u'] * ps:.3f} ps, o {fit['o'] * ps:.3f} ps")
+    for cell in sorted(resolved, reverse=True):
+        for line in resolution_summary(resolved[cell], RESOLVING_STEP):
+            progress(f"{corner}: cell {cell} {line}")
     own = report["own"]
-    progress(f"{corner}: quiet window under {own['limit'] * 1e12:.1f} ps (clock to select "
-             f"{report['select'] * 1e12:.1f} ps), up to coarse {own['longest_coarse']} at fine 0")
-    progress(f"{corner}: zero-code delay {result['zero'] * 1e12:.2f} ps, largest step {result['largest'] * 1e12:.2f} ps")
+    progress(f"{corner}: quiet window of the range sweep under {own['limit'] * ps:.1f} ps (clock to select "
+             f"{report['select'] * ps:.1f} ps), up to coarse {own['longest_coarse']} at fine 0")
+    progress(f"{corner}: safe override codes {table_row(corner, report['override'])}")
+    progress(f"{corner}: zero-code delay {result['zero'] * ps:.2f} ps, largest step {result['largest'] * ps:.2f} ps")
 
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         print(f"{name} = {result[name]:.4f}")
     for name, tap, start, width, high, old, new in report["split"]:
-        progress(f"SPLIT PULSE inside the quiet window: {name} tap {tap} at {start * 1e12:.1f} ps, "
-                 f"{width * 1e12:.1f} ps, {code_text(old)} to {code_text(new)}")
+        progress(f"SPLIT PULSE inside the quiet window: {name} tap {tap} at {start * ps:.1f} ps, "
+                 f"{width * ps:.1f} ps, {code_text(old)} to {code_text(new)}")
     for name, tap, due, index, old, new, inside in report["missing"]:
         progress(f"MISSING EDGE {'inside' if inside else 'outside'} the quiet window: {name} tap {tap} due at "
-                 f"{due * 1e12:.1f} ps, reference period {index}, {code_text(old)} to {code_text(new)}")
+                 f"{due * ps:.1f} ps, reference period {index}, {code_text(old)} to {code_text(new)}")
     progress(f"{corner}: {len(report['missing'])} missing rising edges, "
              f"{sum(1 for row in report['missing'] if row[6])} of them inside the quiet window")
-    if report["split"] or any(row[6] for row in report["missing"]):
-        return 1
-    return 0
+    failed = bool(report["split"] or any(row[6] for row in report["missing"]))
+
+    # the override case
+    if duty.get("error"):
+        progress(f"{corner}: OVERRIDE CASE FAILED: {duty['error']}")
+        failed = True
+    else:
+        bad = len(duty["split"]) + len(duty["missing"]) + len(duty["faults"])
+        shortest = min(min(low, high) for low, _, high in duty["lows"])
+        progress(f"{corner}: override case, {len(duty['split'])} split pulses, {len(duty['missing'])} missing edges, "
+                 f"{len(duty['faults'])} wrong codes, {len(duty['short'])} pulses under {SHORT_PULSE} periods "
+                 f"(shortest {shortest * ps:.1f} ps, logged), tap 0 low "
+                 f"{duty['lows'][0][0] * ps:.2f} to {duty['lows'][0][1] * ps:.2f} ps against "
+                 f"{duty['target_low'] * ps:.2f} ps, {duty['cpu']:.1f} CPU s")
+        if bad or duty["mild"]:
+            progress(f"{corner}: OVERRIDE CASE FAILED, listed in cell_log.txt")
+            failed = True
+    progress(f"{corner}: CPU of the range sweep {sum(part['cpu'] for part in parts):.1f} s, the resolving deck "
+             f"{resolve['cpu']:.1f} s, the override case " + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -53,6 +53,36 @@ def clean_edges(time, value, level, minimum):
             np.array(dropped, dtype=float).reshape(-1, 3))
 
 
+def low_pulses(time, value, level, start):
+    """Start and width of every whole low pulse that falls after start, as rows of (start, width)."""
+    start = _number(start, "start")
+    rows = pulses(_increasing(time, "time", size=2), _vector(value, "wave", size=2), level)
+    rows = rows[(rows[:, 2] == 0) & (rows[:, 0] >= start)]
+    if rows.shape[0] == 0:
+        raise MeasureError(f"no whole low pulse after {start:.4e} s")
+    return rows[:, :2]
+
+
+def held_code_faults(time, cells, checks, level):
+    """Cells that do not hold the expected code at a moment, as rows of (cell, moment, expected, seen).
+
+    cells maps a cell number to its twelve retimed bits; checks lists (moment, code), each checked
+    on every cell.
+    """
+    if not cells or not checks:
+        raise MeasureError("no cells or no moments to check codes at")
+    time = _increasing(time, "time", size=2)
+    faults = []
+    for moment, code in checks:
+        if not time[0] <= moment <= time[-1]:
+            raise MeasureError(f"{moment:.4e} s is outside the record")
+        for cell, bits in sorted(cells.items()):
+            seen = code_at(time, bits, moment, level)
+            if seen != tuple(code):
+                faults.append((cell, moment, tuple(code), seen))
+    return faults
+
+
 def after(times, moment):
     later = times[times > moment]
     if later.size == 0:
@@ -168,17 +198,31 @@ def _word(coarse, fine):
     return np.array([(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(7)])
 
 
-def quiet_window(delays, select, period):
+def low_time(period, duty, sigma):
+    """Shortest low time of a clock whose high time is duty of the period, less three sigma of its random part."""
+    period = _number(period, "period", positive=True)
+    duty = _number(duty, "duty")
+    sigma = _number(sigma, "duty sigma")
+    if not 0 < duty < 1:
+        raise MeasureError(f"duty {duty:.6g} is not a fraction of the period")
+    if sigma < 0:
+        raise MeasureError(f"duty sigma {sigma:.6g} is negative")
+    low = period * (1 - duty - 3 * sigma)
+    if low <= 0:
+        raise MeasureError(f"a duty of {duty:.6g} with a sigma of {sigma:.6g} leaves no low time")
+    return low
+
+
+def quiet_window(delays, select, period, duty=0.5, sigma=0.0):
     """The limit on the cell delay for a clean code change, and the codes under it.
 
     delays maps a code to its worse delay over both edges and both cells. A code is inside the
-    window when that delay is under half a period less the clock-to-select time.
+    window when that delay is under the tap's low time (low_time) less the clock-to-select time.
     """
-    period = _number(period, "period", positive=True)
     select = _number(select, "clock to select", positive=True)
+    limit = low_time(period, duty, sigma) - select
     if not delays:
         raise MeasureError("no delays")
-    limit = period / 2 - select
     inside = {code for code, delay in delays.items() if _number(delay, f"delay of {code}", positive=True) < limit}
     coarse = sorted(code[0] for code in inside if code[1] == 0)
     longest = None
@@ -187,6 +231,47 @@ def quiet_window(delays, select, period):
             break
         longest = c
     return {"limit": limit, "inside": inside, "longest_coarse": longest}
+
+
+def largest_fine_span(results):
+    """Largest delay that fine 127 adds over fine 0, over both edges and both cells, at coarse 0 and 31."""
+    spans = []
+    for coarse in (0, 31):
+        for fine in (0, 127):
+            if (coarse, fine) not in results:
+                raise MeasureError(f"no delay at code {(coarse, fine)}")
+        for cell in (1, 2):
+            low, high = (results[(coarse, fine)].get(cell) for fine in (0, 127))
+            if low is None or high is None:
+                raise MeasureError(f"no delay of cell {cell} at coarse {coarse}")
+            spans += [_number(high[edge], "delay") - _number(low[edge], "delay") for edge in (0, 1)]
+    return max(spans)
+
+
+def safe_codes(delays, span, select, period, duty, sigma, guard=1):
+    """Longest override coarse code that is safe at fine 0 and at any fine code.
+
+    delays maps each coarse code at fine 0, as (coarse, 0), to its worse delay over both edges and
+    both cells; any fine code adds at most span to it. A code is inside the window from
+    quiet_window at the given duty, and the safe codes stop guard coarse codes below the last
+    code inside. A coarse code with no safe code is given as None.
+    """
+    missing = [c for c in range(32) if (c, 0) not in delays]
+    if missing:
+        raise MeasureError(f"no delay at coarse {', '.join(map(str, missing))} fine 0")
+    span = _number(span, "fine span", positive=True)
+    if int(guard) != guard or guard < 0:
+        raise MeasureError(f"guard {guard!r} is not a count of coarse codes")
+    at_zero = {(c, 0): delays[(c, 0)] for c in range(32)}
+    at_any = {(c, 0): _number(delays[(c, 0)], f"delay of {(c, 0)}") + span for c in range(32)}
+    result = {"low": low_time(period, duty, sigma)}
+    for name, table in (("fine0", at_zero), ("any_fine", at_any)):
+        window = quiet_window(table, select, period, duty, sigma)
+        result["limit"] = window["limit"]
+        last = window["longest_coarse"]
+        result[f"inside_{name}"] = last
+        result[f"safe_{name}"] = None if last is None or last < guard else last - int(guard)
+    return result
 
 
 def change_of(moment, changes):
@@ -290,22 +375,22 @@ def segment_terms(codes, delays):
     return {"d0": float(terms[0]), "segments": [float(value) for value in terms[1:]], "fitted": fitted, "miss": miss}
 
 
-def _pair(entry, code):
-    if not isinstance(entry, dict) or 1 not in entry:
-        raise MeasureError(f"code {code}: no delay of cell 1")
-    pair = _vector(entry[1], f"delays of {code}", size=2)
+def _pair(entry, code, cell=1):
+    if not isinstance(entry, dict) or cell not in entry:
+        raise MeasureError(f"code {code}: no delay of cell {cell}")
+    pair = _vector(entry[cell], f"delays of {code}", size=2)
     if pair.size != 2 or not np.all(pair > 0):
-        raise MeasureError(f"code {code}: cell 1 delays {list(pair)} are not a positive rise and fall")
+        raise MeasureError(f"code {code}: cell {cell} delays {list(pair)} are not a positive rise and fall")
     return float(pair[0]), float(pair[1])
 
 
-def resolved_figures(results, repeat):
-    """Rise minus fall and segment residue of the resolving deck's one cell.
+def resolved_figures(results, repeat, cell=1):
+    """Rise minus fall and segment residue of one cell of the resolving deck.
 
-    results maps each code to {1: (rise, fall)}. repeat maps the deck's first code, measured again
-    at its end, to the same. Coarse codes not measured at fine 0 are given by segment_terms.
+    results maps each code to {cell: (rise, fall)}. repeat maps the deck's first code, measured
+    again at its end, to the same. Coarse codes not measured at fine 0 are given by segment_terms.
     """
-    delay = {tuple(code): _pair(entry, code) for code, entry in results.items()}
+    delay = {tuple(code): _pair(entry, code, cell) for code, entry in results.items()}
     measured = sorted(c for c in range(32) if (c, 0) in delay)
     missing = [f"({c}, 0)" for c in RESOLVED_COARSE if c not in measured]
     missing += [f"({c}, {f})" for c in SPANNED_COARSE for f in FINE_STEPS if (c, f) not in delay]
@@ -317,7 +402,7 @@ def resolved_figures(results, repeat):
     code = tuple(code)
     if code not in delay:
         raise MeasureError(f"the repeated code {code} was not measured first")
-    again = _pair(entry, code)
+    again = _pair(entry, code, cell)
 
     terms = [segment_terms(measured, [delay[(c, 0)][edge] for c in measured]) for edge in (0, 1)]
     fits = [segment_fit(measured, [delay[(c, 0)][edge] for c in measured]) for edge in (0, 1)]
@@ -332,6 +417,7 @@ def resolved_figures(results, repeat):
             rise, fall = (delay[(c, f)][edge] - delay[(c, 0)][edge] for edge in (0, 1))
             fine.append({"coarse": c, "fine": f, "rise": rise, "fall": fall, "rise_minus_fall": rise - fall})
     return {
+        "cell": cell,
         "measured": measured,
         "coarse": coarse,
         "fine": fine,
@@ -365,6 +451,31 @@ def missing_edges(time, wave, level, start, stop, period):
         due += [first + (second - first) * k / (count + 1) for k in range(1, count + 1)]
     due += [rises[-1] + k * period for k in range(1, int(np.floor((stop - rises[-1]) / period - 0.5)) + 1)]
     return due
+
+
+def split_edges(time, taps, level, start, period):
+    """Signs of a split pulse on every tap from start, as rows of (tap, moment, width, kind).
+
+    A split leaves a runt, a pulse under 0.2 periods ("runt", its width), or two rising edges
+    under half a period apart once the runts are dropped ("close", the gap between them). A pulse
+    that a code change only shortens keeps one rising edge a period and is not listed.
+    """
+    if not taps:
+        raise MeasureError("no tap waves")
+    time = _increasing(time, "time", size=2)
+    period = _number(period, "period", positive=True)
+    start = _number(start, "start")
+    rows = []
+    for tap, wave in enumerate(taps.values()):
+        wave = _vector(wave, f"tap {tap}", size=2)
+        if wave.shape != time.shape:
+            raise MeasureError(f"tap {tap} has {wave.size} points, time has {time.size}")
+        rises, _, dropped = clean_edges(time, wave, level, 0.2 * period)
+        rows += [(tap, float(moment), float(width), "runt") for moment, width, _ in dropped if moment >= start]
+        rises = rises[rises >= start]
+        rows += [(tap, float(second), float(second - first), "close")
+                 for first, second in zip(rises, rises[1:]) if second - first < period / 2]
+    return sorted(rows, key=lambda row: row[1])
 
 
 def swallowed_edges(time, taps, level, start, stop, period, first_edge):

@@ -10,8 +10,13 @@ from model.cell import (
     clock_to_select,
     coarse_figures,
     code_at,
+    held_code_faults,
+    largest_fine_span,
+    low_pulses,
+    low_time,
     pulses,
     quiet_window,
+    safe_codes,
     short_pulses,
     split_pulses,
 )
@@ -248,6 +253,145 @@ def test_quiet_window_closed_below_the_shortest_code():
 def test_quiet_window_rejects_bad_input(delays, select, message):
     with pytest.raises(MeasureError, match=message):
         quiet_window(delays, select, PERIOD)
+
+
+# the window from the worst low time
+
+def test_low_time_known_answers():
+    assert low_time(400 * PS, 0.5186, 0.005) == pytest.approx(186.56 * PS)
+    assert low_time(500 * PS, 0.5, 0.0) == pytest.approx(250 * PS)
+    assert low_time(500 * PS, 0.48, 0.005) == pytest.approx(252.5 * PS)
+
+
+@pytest.mark.parametrize("period, duty, sigma, message", [(400 * PS, None, 0.005, "not a number"),
+                                                          (400 * PS, 1.2, 0.005, "not a fraction"),
+                                                          (400 * PS, 0.52, -0.001, "negative"),
+                                                          (400 * PS, 0.52, 0.2, "no low time"),
+                                                          (0.0, 0.52, 0.005, "positive"),
+                                                          (400 * PS, float("nan"), 0.005, "not finite")])
+def test_low_time_rejects_bad_input(period, duty, sigma, message):
+    with pytest.raises(MeasureError, match=message):
+        low_time(period, duty, sigma)
+
+
+def test_quiet_window_narrows_with_a_long_high_time_and_widens_with_a_short_one():
+    delays = {(c, 0): (65 + 10 * c) * PS for c in range(32)}
+    print("window at 2.5 GHz for duties of 50, 52 and 48 % with a 0.5 % sigma")
+    even = quiet_window(delays, 60 * PS, 400 * PS)
+    high = quiet_window(delays, 60 * PS, 400 * PS, 0.52, 0.005)
+    low = quiet_window(delays, 60 * PS, 400 * PS, 0.48, 0.005)
+    assert high["limit"] == pytest.approx(126 * PS) and high["longest_coarse"] == 6
+    assert low["limit"] == pytest.approx(142 * PS) and low["longest_coarse"] == 7
+    assert high["limit"] < even["limit"] < low["limit"]
+
+
+def fine_zero_delays(zero=65, step=10):
+    return {(c, 0): (zero + step * c) * PS for c in range(32)}
+
+
+def test_safe_codes_known_answers():
+    print("safe codes at 2.5 GHz, 52 % duty, 0.5 % sigma: limit 186 - 60 = 126 ps")
+    codes = safe_codes(fine_zero_delays(), 30 * PS, 60 * PS, 400 * PS, 0.52, 0.005)
+    assert codes["low"] == pytest.approx(186 * PS) and codes["limit"] == pytest.approx(126 * PS)
+    assert (codes["inside_fine0"], codes["safe_fine0"]) == (6, 5)
+    assert (codes["inside_any_fine"], codes["safe_any_fine"]) == (3, 2)
+
+
+def test_safe_codes_follow_the_duty_both_ways():
+    long_high = safe_codes(fine_zero_delays(), 30 * PS, 60 * PS, 400 * PS, 0.52, 0.005)
+    short_high = safe_codes(fine_zero_delays(), 30 * PS, 60 * PS, 400 * PS, 0.48, 0.005)
+    assert short_high["limit"] == pytest.approx(142 * PS)
+    assert (short_high["safe_fine0"], short_high["safe_any_fine"]) == (6, 3)
+    assert (long_high["safe_fine0"], long_high["safe_any_fine"]) == (5, 2)
+
+
+@pytest.mark.parametrize("guard, expected", [(0, (6, 3)), (1, (5, 2)), (2, (4, 1))])
+def test_safe_codes_keep_the_guard(guard, expected):
+    codes = safe_codes(fine_zero_delays(), 30 * PS, 60 * PS, 400 * PS, 0.52, 0.005, guard)
+    assert (codes["safe_fine0"], codes["safe_any_fine"]) == expected
+
+
+def test_safe_codes_none_when_the_guard_takes_the_last():
+    # coarse 0 alone is inside at any fine code, so the guard leaves nothing
+    codes = safe_codes(fine_zero_delays(zero=80), 40 * PS, 60 * PS, 400 * PS, 0.52, 0.005)
+    assert codes["inside_any_fine"] == 0 and codes["safe_any_fine"] is None
+    codes = safe_codes(fine_zero_delays(zero=130), 30 * PS, 60 * PS, 400 * PS, 0.52, 0.005)
+    assert codes["inside_fine0"] is None and codes["safe_fine0"] is None
+
+
+@pytest.mark.parametrize("change, message", [("drop", "no delay at coarse 7"),
+                                             ("span", "fine span"),
+                                             ("duty", "not a number"),
+                                             ("guard", "guard"),
+                                             ("nan", "not finite")])
+def test_safe_codes_fail_on_a_missing_or_garbled_input(change, message):
+    delays, span, duty, guard = fine_zero_delays(), 30 * PS, 0.52, 1
+    if change == "drop":
+        del delays[(7, 0)]
+    elif change == "span":
+        span = 0.0
+    elif change == "duty":
+        duty = None
+    elif change == "guard":
+        guard = -1
+    else:
+        delays[(3, 0)] = float("nan")
+    with pytest.raises(MeasureError, match=message):
+        safe_codes(delays, span, 60 * PS, 400 * PS, duty, 0.005, guard)
+
+
+def span_results(spans):
+    """Both cells at coarse 0 and 31, fine 0 and 127; spans maps (coarse, cell) to the (rise, fall) span."""
+    results = {}
+    for coarse in (0, 31):
+        results[(coarse, 0)] = {cell: ((60 + coarse) * PS, (61 + coarse) * PS) for cell in (1, 2)}
+        results[(coarse, 127)] = {cell: tuple(base + span * PS for base, span in
+                                              zip(results[(coarse, 0)][cell], spans[(coarse, cell)]))
+                                  for cell in (1, 2)}
+    return results
+
+
+@pytest.mark.parametrize("where", [(0, 1), (31, 2)])
+def test_largest_fine_span_over_cells_edges_and_coarse_codes(where):
+    spans = {(coarse, cell): (28.0, 29.0) for coarse in (0, 31) for cell in (1, 2)}
+    spans[where] = (27.0, 31.5)
+    assert largest_fine_span(span_results(spans)) == pytest.approx(31.5 * PS)
+
+
+@pytest.mark.parametrize("missing", ["code", "cell"])
+def test_largest_fine_span_fails_on_a_missing_delay(missing):
+    results = span_results({(coarse, cell): (28.0, 29.0) for coarse in (0, 31) for cell in (1, 2)})
+    if missing == "code":
+        del results[(31, 127)]
+    else:
+        del results[(0, 0)][2]
+    with pytest.raises(MeasureError, match="no delay"):
+        largest_fine_span(results)
+
+
+def test_low_pulses_of_an_unequal_duty():
+    time = np.arange(0, 2000 * PS, STEP)
+    rises = [100 * PS + k * 400 * PS for k in range(4)]
+    wave = square(time, rises, [moment + 213.4 * PS for moment in rises])
+    rows = low_pulses(time, wave, VDD / 2, 200 * PS)
+    np.testing.assert_allclose(rows[:, 1], [186.6 * PS] * 3, atol=1e-15)
+    np.testing.assert_allclose(rows[:, 0], [313.4 * PS, 713.4 * PS, 1113.4 * PS], atol=1e-15)
+    with pytest.raises(MeasureError, match="no whole low pulse"):
+        low_pulses(time, wave, VDD / 2, 1500 * PS)
+
+
+def test_held_code_faults_name_the_cell_and_code():
+    time = np.arange(0, 1000 * PS, STEP)
+    first = level_bits(time, lambda moment: (0, 0) if moment < 500 * PS else (2, 127))
+    second = level_bits(time, lambda moment: (0, 0) if moment < 700 * PS else (2, 127))
+    checks = [(400 * PS, (0, 0)), (600 * PS, (2, 127))]
+    print("two cells, the second one loading late")
+    assert held_code_faults(time, {1: first, 2: first}, checks, VDD / 2) == []
+    assert held_code_faults(time, {1: first, 2: second}, checks, VDD / 2) == [(2, 600 * PS, (2, 127), (0, 0))]
+    with pytest.raises(MeasureError, match="outside the record"):
+        held_code_faults(time, {1: first}, [(2000 * PS, (0, 0))], VDD / 2)
+    with pytest.raises(MeasureError, match="no cells"):
+        held_code_faults(time, {}, checks, VDD / 2)
 
 
 # split_pulses

@@ -8,12 +8,14 @@ import numpy as np
 import pytest
 
 from model.cell import (RESOLVED_COARSE, cell_delays, missing_edges, resolved_figures, segment_fit, segment_terms,
-                        swallowed_edges)
+                        split_edges, swallowed_edges)
 from model.measure import MeasureError, residue_fit
 from test_cell import FIRST, PERIOD, PS, STEP, VDD, level_bits, square
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+
+from common import BenchError  # noqa: E402
 
 # Load the bench under its own name, apart from model.cell
 _SPEC = importlib.util.spec_from_file_location("cell_bench_resolution", ROOT / "benches" / "cell.py")
@@ -248,6 +250,26 @@ def test_swallowed_edges_name_the_tap_and_period():
         swallowed_edges(time, {"tap0": full, "tap1": full[:-2]}, VDD / 2, FIRST, time[-1], PERIOD, FIRST)
 
 
+def test_split_edges_list_runts_and_close_edges_only():
+    time, full = train()
+    rises = [FIRST + 40 * PS + k * PERIOD for k in range(12)]
+    falls = [moment + PERIOD / 2 for moment in rises]
+    print("a shortened low pulse, a high runt and a low pulse cutting a high one")
+    shortened = square(time, rises, falls[:5] + [rises[5] + 370 * PS] + falls[6:])
+    runt = square(time, rises + [rises[6] + 370 * PS], falls + [rises[6] + 400 * PS])
+    cut = square(time, rises + [rises[7] + 220 * PS], falls[:7] + [rises[7] + 110 * PS, rises[7] + 340 * PS] + falls[8:])
+    rows = split_edges(time, {"tap0": full, "tap1": shortened, "tap2": runt, "tap3": cut}, VDD / 2, FIRST, PERIOD)
+    assert [(tap, kind) for tap, _, _, kind in rows] == [(2, "runt"), (3, "close")]
+    assert rows[0][1] == pytest.approx(rises[6] + 370 * PS, abs=STEP) and rows[0][2] == pytest.approx(30 * PS, abs=STEP)
+    assert rows[1][1] == pytest.approx(rises[7] + 220 * PS, abs=STEP) and rows[1][2] == pytest.approx(220 * PS, abs=STEP)
+    assert split_edges(time, {"tap1": shortened}, VDD / 2, FIRST, PERIOD) == []
+    assert split_edges(time, {"tap2": runt}, VDD / 2, rises[7], PERIOD) == []
+    with pytest.raises(MeasureError, match="no tap waves"):
+        split_edges(time, {}, VDD / 2, FIRST, PERIOD)
+    with pytest.raises(MeasureError, match="tap 0 has"):
+        split_edges(time, {"tap0": full[:-1]}, VDD / 2, FIRST, PERIOD)
+
+
 # the bench's use of them
 
 def test_missing_edges_fail_the_bench_only_inside_the_window():
@@ -255,6 +277,7 @@ def test_missing_edges_fail_the_bench_only_inside_the_window():
     parts = [{"name": "cell_part1", "run": {"changes": changes, "warm_end": 0.0}, "short": [], "select": 65 * PS,
               "missing": [(1, 1.5e-9, 2), (2, 2.5e-9, 4)]}]
     results = {(c, 0): {1: ((60 + 8 * c) * PS,) * 2, 2: ((60 + 8 * c) * PS,) * 2} for c in range(32)}
+    results.update({(c, 127): {1: ((90 + 8 * c) * PS,) * 2, 2: ((90 + 8 * c) * PS,) * 2} for c in (0, 31)})
     report = bench.pulse_report(parts, results, PERIOD)
     assert report["own"]["longest_coarse"] == 15
     assert [(row[1], row[4], row[5], row[6]) for row in report["missing"]] == [
@@ -277,16 +300,139 @@ def test_a_long_code_holds_the_next_one_two_periods():
     assert edges == 10
 
 
-def test_resolving_deck_is_one_loaded_cell_at_the_fine_step(tmp_path):
+def test_a_chain_holds_the_short_code_one_period_more():
+    print("scheduling the jump down for a chain of two cells")
+    windows, edges = bench.schedule([(0, 0), (31, 0), (0, 0), (1, 0)], 0.5e-9, settle=2)
+    assert [window["first"] for window in windows] == [3, 4, 8, 10]
+    assert edges == 11
+
+
+def test_hold_sets_the_shortest_window():
+    windows, edges = bench.schedule([(0, 0), (3, 127), (0, 0)], 0.4e-9, hold=2)
+    assert [(window["first"], window["measured"]) for window in windows] == [(3, 4), (5, 6), (7, 8)]
+    assert edges == 9
+
+
+def tap_netlist(tmp_path):
     netlist = tmp_path / "netlist.sp"
     netlist.write_text(".subckt root a b vdd vss\n.ends\n.subckt pd ref clk hold late vdd vss\n.ends\n")
-    deck, run = bench.build_deck(bench.resolving_sequence(), "header.spice", netlist, 0.5e-9, 0.7, "waves.txt",
-                                 cells=1, max_step=bench.RESOLVING_STEP)
+    return netlist
+
+
+def test_resolving_deck_is_a_loaded_chain_at_the_fine_step(tmp_path):
+    deck, run = bench.build_deck(bench.resolving_sequence(), "header.spice", tap_netlist(tmp_path), 0.5e-9, 0.7,
+                                 "waves.txt", cells=bench.RESOLVING_CELLS, max_step=bench.RESOLVING_STEP,
+                                 settle=bench.RESOLVING_CELLS)
     lines = deck.splitlines()
-    assert [line.split()[0] for line in lines if line.startswith("X") and line.endswith("dcell")] == ["X1"]
-    assert "Xin1 tap1 vddc vss cellin" in lines
-    assert {"Xpd1 tap1 tap0 vddc late1 vddc vss pd", "Xpd0 tap0 tap1 vddc late0 vddc vss pd"} <= set(lines)
-    assert {"Xroot0", "Xroot1", "Xdiv0", "Xdiv1", "Xlocal0"} <= {line.split()[0] for line in lines if line}
+    cells = [line for line in lines if line.startswith("X") and line.endswith("dcell")]
+    assert [line.split()[0] for line in cells] == ["X1", "X2"]
+    # cell 2 takes tap 1 and cell 1's retimed bits, as in the line
+    assert cells[1].split()[1:3] == ["tap1", "tap2"] and cells[1].split()[4:16] == [f"qa{k}" for k in range(12)]
+    assert "Xin2 tap2 vddc vss cellin" in lines
+    assert {"Xpd1 tap1 tap0 vddc late1 vddc vss pd", "Xpd2 tap2 tap1 vddc late2 vddc vss pd",
+            "Xpd0 tap0 tap2 vddc late0 vddc vss pd"} <= set(lines)
+    assert {"Xroot0", "Xroot1", "Xroot2", "Xdiv0", "Xdiv1", "Xdiv2", "Xlocal0"} <= {line.split()[0] for line in lines if line}
     assert not any(line.startswith("Cw_end") for line in lines)
     assert any(line.startswith(".tran") and "5.000e-13" in line for line in lines)
-    assert run["saved"] == ["tap0", "tap1"] + [f"qa{k}" for k in range(12)]
+    assert run["saved"] == ["tap0", "tap1", "tap2"] + [f"{bus}{k}" for bus in ("qa", "qb") for k in range(12)]
+    assert run["windows"][-1]["first"] - run["windows"][-2]["measured"] == 3
+
+
+def two_cell_waves(first, second, cycles=5, code=(3, 5)):
+    """tap0 to tap2 and steady bits of a chain of two cells with known (rise, fall) delays."""
+    time = np.arange(0, FIRST + (cycles + 1) * PERIOD, STEP)
+    rises = FIRST + np.arange(cycles) * PERIOD
+    falls = rises + PERIOD / 2
+    waves = {"tap0": square(time, rises, falls)}
+    for tap, (rise, fall) in enumerate((first, second), start=1):
+        rises, falls = rises + rise, falls + fall
+        waves[f"tap{tap}"] = square(time, rises, falls)
+    for prefix in ("qa", "qb"):
+        for k, bit in enumerate(level_bits(time[:1], lambda moment: code)):
+            waves[f"{prefix}{k}"] = np.full_like(time, bit[0])
+    return time, waves
+
+
+@pytest.mark.parametrize("first, second", [((60 * PS, 61 * PS), (63 * PS, 60 * PS)),
+                                           ((63 * PS, 60 * PS), (60 * PS, 61 * PS))])
+def test_resolving_figures_of_record_are_cell_two(first, second):
+    print("a chain whose cells lean opposite ways")
+    time, waves = two_cell_waves(first, second)
+    results, _ = cell_delays(time, waves, [{"code": (3, 5), "measured": 2}], FIRST, PERIOD, VDD, cells=2)
+    assert results[(3, 5)][2][0] - results[(3, 5)][2][1] == pytest.approx(second[0] - second[1], abs=0.01 * PS)
+    table = {code: {1: (rise_of(code) + first[0], fall_of(code) + first[1]),
+                    2: (rise_of(code) + second[0], fall_of(code) + second[1])}
+             for code in [(c, 0) for c in RESOLVED_COARSE] + [(c, f) for c in (0, 31) for f in (16, 64, 112)]}
+    one = resolved_figures(table, {(0, 0): table[(0, 0)]}, 1)
+    two = resolved_figures(table, {(0, 0): table[(0, 0)]}, 2)
+    assert one["cell"] == 1 and two["cell"] == 2
+    assert two["coarse"][0]["rise_minus_fall"] == pytest.approx(second[0] - second[1])
+    assert one["coarse"][0]["rise_minus_fall"] == pytest.approx(first[0] - first[1])
+    with pytest.raises(MeasureError, match="no delay of cell 2"):
+        resolved_figures({code: {1: entry[1]} for code, entry in table.items()}, {(0, 0): table[(0, 0)]}, 2)
+
+
+# safe override codes and the override case
+
+def sweep_results(zero=83.0, step=8.5, span=33.0):
+    """Both cells at every coarse code at fine 0, and fine 127 at coarse 0 and 31."""
+    results = {(c, 0): {cell: ((zero + step * c) * PS, (zero + 0.5 + step * c) * PS) for cell in (1, 2)}
+               for c in range(32)}
+    for c in (0, 31):
+        results[(c, 127)] = {cell: tuple(value + span * PS for value in results[(c, 0)][cell]) for cell in (1, 2)}
+    return results
+
+
+def test_override_table_and_its_readme_row():
+    print("an ss-like line: 83.5 ps at zero, 8.5 ps a step, 33 ps of fine span, 46 ps clock to select")
+    table = bench.override_table(sweep_results(), 46 * PS)
+    # 2.5 GHz: low 186.356 ps at 51.86 % and 0.517 % sigma, limit 140.356 ps
+    fast = table["rows"][2.5e9]
+    assert fast["low"] == pytest.approx(400 * PS * (1 - 0.5186 - 3 * 0.00517))
+    assert fast["limit"] == pytest.approx(140.356 * PS)
+    assert (fast["inside_fine0"], fast["safe_fine0"], fast["inside_any_fine"], fast["safe_any_fine"]) == (6, 5, 2, 1)
+    # 2.0 GHz: low 232.945 ps, limit 186.945 ps
+    slow = table["rows"][2.0e9]
+    assert (slow["inside_fine0"], slow["safe_fine0"], slow["inside_any_fine"], slow["safe_any_fine"]) == (12, 11, 8, 7)
+    assert bench.table_row("ss", table) == "| ss | 46.0 ps | coarse 0 to 1 | coarse 0 to 5 | coarse 0 to 7 | coarse 0 to 11 |"
+    lines = bench.override_lines("ss", table)
+    assert lines[-1] == bench.table_row("ss", table)
+    assert lines[-2].startswith("| Corner | Clock to select | 2.5 GHz, any fine code | 2.5 GHz, fine 0 |")
+
+
+def test_override_case_steps_between_zero_and_each_last_safe_code():
+    table = bench.override_table(sweep_results(), 46 * PS)
+    assert bench.duty_codes(table) == [(0, 0), (1, 127), (0, 0), (5, 0), (0, 0)]
+    closed = bench.override_table(sweep_results(zero=120.0), 46 * PS)
+    assert closed["rows"][2.5e9]["safe_any_fine"] is None
+    with pytest.raises(MeasureError, match="no safe override code"):
+        bench.duty_codes(closed)
+    assert bench.table_row("ss", closed).startswith("| ss | 46.0 ps | none | coarse 0 to 1 |")
+
+
+@pytest.mark.parametrize("sweep_low", [249.0e-12, 251.0e-12])
+def test_source_low_corrects_the_tap_drivers_duty(sweep_low):
+    # tap 0 high = source low + e, and the sweep shows e as half its period less tap 0's low time
+    period, target = 400 * PS, 186.56 * PS
+    source = bench.source_low_for(target, period, sweep_low, 500 * PS)
+    error = 250 * PS - sweep_low
+    assert period - (source + error) == pytest.approx(target)
+    assert source == pytest.approx((213.44 * PS) - error)
+
+
+def test_override_deck_is_the_whole_line_with_an_unequal_duty(tmp_path):
+    period = 1 / bench.DUTY_FCLK
+    codes = [(0, 0), (2, 127), (0, 0), (5, 0), (0, 0)]
+    deck, run = bench.build_deck(codes, "header.spice", tap_netlist(tmp_path), period, 0.7, "waves.txt",
+                                 cells=bench.DUTY_CELLS, watched=bench.DUTY_CELLS, source_low=213.44 * PS,
+                                 hold=bench.DUTY_HOLD)
+    lines = deck.splitlines()
+    assert [line.split()[0] for line in lines if line.endswith("dcell")] == ["X1", "X2", "X3", "X4"]
+    assert "Xpd0 tap0 tap4 vddc late0 vddc vss pd" in lines
+    source = next(line for line in lines if line.startswith("Vsrc"))
+    assert "1.9344e-10 4.0000e-10" in source
+    assert run["saved"][:5] == [f"tap{tap}" for tap in range(5)] and "qd11" in run["saved"]
+    assert [window["measured"] - window["first"] + 1 for window in run["windows"]] == [2, 2, 2, 2, 2]
+    with pytest.raises(BenchError, match="does not fit"):
+        bench.build_deck(codes, "header.spice", tap_netlist(tmp_path), period, 0.7, "waves.txt", cells=4,
+                         watched=4, source_low=395 * PS)

@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from common import ACCOUNTING, BenchError, ngspice, ngspice_together, time_points  # noqa: E402
 from model.cell import (FINE_STEPS, RESOLVED_COARSE, TAPS, cell_delays, change_of,  # noqa: E402
-                        clock_to_select, coarse_figures, held_code_faults, largest_fine_span, low_pulses,
-                        low_time, pulses, quiet_window, resolved_figures, safe_codes, short_pulses, split_edges,
-                        split_pulses, swallowed_edges)
+                        clock_to_select, coarse_figures, edge_counts, held_code_faults, largest_fine_span, low_pulses,
+                        low_time, pulses, quiet_window, resolved_figures, safe_codes, short_pulses, split_pulses,
+                        swallowed_edges)
 from model.measure import MeasureError, load_wrdata  # noqa: E402
 
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
@@ -478,27 +478,30 @@ def duty_lines(duty):
               "tap  shortest_low_ps  longest_low_ps  shortest_high_ps"]
     for tap, (shortest, longest, high) in enumerate(duty["lows"]):
         lines.append(f"{tap} {shortest * ps:.3f} {longest * ps:.3f} {high * ps:.3f}")
-    lines += [f"Pulses under {SHORT_PULSE} periods on taps 0 to {run['watched']}, logged and not judged: a change from a "
-              "longer code to a shorter one shortens the pulses around it, at each tap by up to the delay that the "
-              "cells before the tap lose", "tap  start_ps  width_ps  level  change"]
+    lines += ["Rising edges of each tap against tap 0's, every crossing counted, from tap 0's first edge after the "
+              "start to its last edge that reaches every tap (the case ends at the code it starts from)",
+              "tap  tap0_edges  tap_edges  delay_at_start_ps  delay_at_end_ps"]
+    for tap, reference, count, lead, trail in duty["counts"]:
+        lines.append(f"{tap} {reference} {count} {lead * ps:.3f} {trail * ps:.3f}")
+    for tap, reference, count, _, _ in duty["split"] + duty["missing"]:
+        kind = "SPLIT PULSE" if count > reference else "MISSING EDGE"
+        lines.append(f"{kind} {DUTY_CASE} tap {tap}: {count} rising edges against {reference} on tap 0")
+    lines += [f"Pulses under {SHORT_PULSE} periods on taps 0 to {run['watched']}: a change to a shorter code shortens "
+              "the pulses around it at each tap by up to the delay that the cells before the tap lose. They are "
+              "logged, and those under 0.2 periods are marked, but they do not fail the case.",
+              "tap  start_ps  width_ps  level  change  under_0.2_periods"]
     for tap, start, width, high in duty["short"]:
         old, new = change_of(start, run["changes"])
-        lines.append(f"{tap} {start * ps:.1f} {width * ps:.1f} {'high' if high else 'low'} {code_text(old)}->{code_text(new)}")
-    for tap, moment, width, kind in duty["split"]:
-        old, new = change_of(moment, run["changes"])
-        what = "a pulse under 0.2 periods" if kind == "runt" else "a rising edge under half a period after the last"
-        lines.append(f"SPLIT PULSE {DUTY_CASE} tap {tap} at {moment * ps:.1f} ps, {what} ({width * ps:.1f} ps), "
-                     f"{code_text(old)}->{code_text(new)}")
-    for tap, due, index in duty["missing"]:
-        old, new = change_of(due, run["changes"])
-        lines.append(f"MISSING EDGE {DUTY_CASE} tap {tap} due at {due * ps:.1f} ps, reference period {index}, "
-                     f"{code_text(old)}->{code_text(new)}")
+        mark = "yes" if width < 0.2 * run["period"] else "no"
+        lines.append(f"{tap} {start * ps:.1f} {width * ps:.1f} {'high' if high else 'low'} "
+                     f"{code_text(old)}->{code_text(new)} {mark}")
     for cell, moment, expected, seen in duty["faults"]:
         lines.append(f"WRONG CODE {DUTY_CASE} cell {cell} held {code_text(seen)} at {moment * ps:.1f} ps, "
                      f"expected {code_text(expected)}")
-    lines += [f"short pulses: {len(duty['short'])}, split pulses: {len(duty['split'])}, missing edges: "
-              f"{len(duty['missing'])}, wrong codes: "
-              f"{len(duty['faults'])}, tap 0 low time over the target: {'yes' if duty['mild'] else 'no'}"]
+    runts = sum(1 for row in duty["short"] if row[2] < 0.2 * run["period"])
+    lines += [f"split pulses: {len(duty['split'])}, missing edges: {len(duty['missing'])}, wrong codes: "
+              f"{len(duty['faults'])}, tap 0 low time over the target: {'yes' if duty['mild'] else 'no'}; "
+              f"pulses under {SHORT_PULSE} periods: {len(duty['short'])}, of them under 0.2 periods: {runts}"]
     return lines
 
 
@@ -721,8 +724,9 @@ def judge_duty(duty, vdd):
     taps = {f"tap{tap}": waves[f"tap{tap}"] for tap in range(run["watched"] + 1)}
     start = duty["start"] = run["changes"][1][0] - period
     duty["short"] = [row for row in short_pulses(stamps, taps, level, SHORT_PULSE * period) if row[1] >= start]
-    duty["split"] = split_edges(stamps, taps, level, start, period)
-    duty["missing"] = swallowed_edges(stamps, taps, level, start, run["stop"], period, run["first_edge"])
+    duty["counts"] = edge_counts(stamps, taps, level, start, period)
+    duty["split"] = [row for row in duty["counts"] if row[2] > row[1]]
+    duty["missing"] = [row for row in duty["counts"] if row[2] < row[1]]
 
     # every cell holds each window's code just before the next change
     ends = [change[0] for change in run["changes"][1:]] + [run["stop"]]
@@ -782,9 +786,10 @@ def verdict(corner, result, report, resolved, duty, parts, resolve):
     else:
         bad = len(duty["split"]) + len(duty["missing"]) + len(duty["faults"])
         shortest = min(min(low, high) for low, _, high in duty["lows"])
+        runts = sum(1 for row in duty["short"] if row[2] < 0.2 / DUTY_FCLK)
         progress(f"{corner}: override case, {len(duty['split'])} split pulses, {len(duty['missing'])} missing edges, "
                  f"{len(duty['faults'])} wrong codes, {len(duty['short'])} pulses under {SHORT_PULSE} periods "
-                 f"(shortest {shortest * ps:.1f} ps, logged), tap 0 low "
+                 f"and {runts} under 0.2 periods (shortest {shortest * ps:.1f} ps, logged), tap 0 low "
                  f"{duty['lows'][0][0] * ps:.2f} to {duty['lows'][0][1] * ps:.2f} ps against "
                  f"{duty['target_low'] * ps:.2f} ps, {duty['cpu']:.1f} CPU s")
         if bad or duty["mild"]:

@@ -453,29 +453,49 @@ def missing_edges(time, wave, level, start, stop, period):
     return due
 
 
-def split_edges(time, taps, level, start, period):
-    """Signs of a split pulse on every tap from start, as rows of (tap, moment, width, kind).
+def edge_counts(time, taps, level, start, period):
+    """Rising edges of every tap against tap 0's, over a run that ends at the code it starts from.
 
-    A split leaves a runt, a pulse under 0.2 periods ("runt", its width), or two rising edges
-    under half a period apart once the runts are dropped ("close", the gap between them). A pulse
-    that a code change only shortens keeps one rising edge a period and is not listed.
+    taps holds the waves in tap order, tap 0 first. Every mid-rail crossing counts, however short
+    its pulse. The count of each tap runs from its edge after tap 0's first rising edge after start
+    to its edge after tap 0's last rising edge that the record holds on that tap too, so a change
+    that stretches or shortens the line's delay for a while moves no edge in or out of the count.
+    Returns rows of (tap, tap 0's count, the tap's count, delay at the start, delay at the end).
     """
     if not taps:
         raise MeasureError("no tap waves")
     time = _increasing(time, "time", size=2)
     period = _number(period, "period", positive=True)
-    start = _number(start, "start")
-    rows = []
+    waves = []
     for tap, wave in enumerate(taps.values()):
         wave = _vector(wave, f"tap {tap}", size=2)
         if wave.shape != time.shape:
             raise MeasureError(f"tap {tap} has {wave.size} points, time has {time.size}")
-        rises, _, dropped = clean_edges(time, wave, level, 0.2 * period)
-        rows += [(tap, float(moment), float(width), "runt") for moment, width, _ in dropped if moment >= start]
-        rises = rises[rises >= start]
-        rows += [(tap, float(second), float(second - first), "close")
-                 for first, second in zip(rises, rises[1:]) if second - first < period / 2]
-    return sorted(rows, key=lambda row: row[1])
+        waves.append(crossings(time, wave, level, "rise"))
+    reference = waves[0][waves[0] >= _number(start, "start")]
+    if reference.size < 3:
+        raise MeasureError(f"tap 0 has {reference.size} rising edges after {start:.4e} s, too few to count")
+    rows = []
+    for tap, rises in enumerate(waves[1:], start=1):
+        first = rises[rises >= reference[0]]
+        if first.size == 0:
+            raise MeasureError(f"tap {tap} has no rising edge after {reference[0]:.4e} s")
+        lead = first[0] - reference[0]
+        if not lead < period:
+            raise MeasureError(f"tap {tap} follows tap 0 by {lead:.4e} s, a period or more")
+
+        # the last tap 0 edge whose own edge on this tap is inside the record
+        last = reference[reference + lead < time[-1]]
+        ends = rises[rises >= last[-1]] if last.size else rises[:0]
+        if ends.size == 0:
+            raise MeasureError(f"tap {tap} has no rising edge after tap 0's last")
+        trail = ends[0] - last[-1]
+        if abs(trail - lead) > period / 4:
+            raise MeasureError(f"tap {tap} follows tap 0 by {lead:.4e} s at the start and {trail:.4e} s at the "
+                               "end, so the run does not end at the code it starts from")
+        count = int(np.count_nonzero((rises >= first[0]) & (rises <= ends[0])))
+        rows.append((tap, int(np.count_nonzero(reference <= last[-1])), count, float(lead), float(trail)))
+    return rows
 
 
 def swallowed_edges(time, taps, level, start, stop, period, first_edge):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model.cell import (RESOLVED_COARSE, cell_delays, missing_edges, resolved_figures, segment_fit, segment_terms,
-                        split_edges, swallowed_edges)
+                        edge_counts, swallowed_edges)
 from model.measure import MeasureError, residue_fit
 from test_cell import FIRST, PERIOD, PS, STEP, VDD, level_bits, square
 
@@ -250,24 +250,43 @@ def test_swallowed_edges_name_the_tap_and_period():
         swallowed_edges(time, {"tap0": full, "tap1": full[:-2]}, VDD / 2, FIRST, time[-1], PERIOD, FIRST)
 
 
-def test_split_edges_list_runts_and_close_edges_only():
-    time, full = train()
-    rises = [FIRST + 40 * PS + k * PERIOD for k in range(12)]
-    falls = [moment + PERIOD / 2 for moment in rises]
-    print("a shortened low pulse, a high runt and a low pulse cutting a high one")
-    shortened = square(time, rises, falls[:5] + [rises[5] + 370 * PS] + falls[6:])
-    runt = square(time, rises + [rises[6] + 370 * PS], falls + [rises[6] + 400 * PS])
-    cut = square(time, rises + [rises[7] + 220 * PS], falls[:7] + [rises[7] + 110 * PS, rises[7] + 340 * PS] + falls[8:])
-    rows = split_edges(time, {"tap0": full, "tap1": shortened, "tap2": runt, "tap3": cut}, VDD / 2, FIRST, PERIOD)
-    assert [(tap, kind) for tap, _, _, kind in rows] == [(2, "runt"), (3, "close")]
-    assert rows[0][1] == pytest.approx(rises[6] + 370 * PS, abs=STEP) and rows[0][2] == pytest.approx(30 * PS, abs=STEP)
-    assert rows[1][1] == pytest.approx(rises[7] + 220 * PS, abs=STEP) and rows[1][2] == pytest.approx(220 * PS, abs=STEP)
-    assert split_edges(time, {"tap1": shortened}, VDD / 2, FIRST, PERIOD) == []
-    assert split_edges(time, {"tap2": runt}, VDD / 2, rises[7], PERIOD) == []
+def delayed(time, delays, removed=(), extra=None, cycles=14):
+    """A tap that follows tap 0 by delays[k] in cycle k, less the removed cycles, with an extra (start, width) high pulse."""
+    rises = [FIRST + 40 * PS + k * PERIOD + delays[k] for k in range(cycles) if k not in removed]
+    falls = [FIRST + 40 * PS + k * PERIOD + PERIOD / 2 + delays[k] for k in range(cycles) if k not in removed]
+    if extra is not None:
+        rises, falls = rises + [extra[0]], falls + [extra[0] + extra[1]]
+    return square(time, rises, falls)
+
+
+def test_edge_counts_see_a_split_and_a_swallow_but_not_a_stretch():
+    time = np.arange(0, FIRST + 15 * PERIOD, STEP)
+    flat = [0.0] * 14
+    stretch = [60 * PS] * 5 + [260 * PS] * 4 + [60 * PS] * 5
+    print("a line that stretches by 200 ps for four periods, a split pulse, a swallowed one and a shortened one")
+    taps = {"tap0": delayed(time, flat), "tap1": delayed(time, stretch),
+            "tap2": delayed(time, stretch, extra=(FIRST + 6 * PERIOD + 650 * PS, 30 * PS)),
+            "tap3": delayed(time, [90 * PS] * 14, removed=(7,)),
+            "tap4": square(time, [FIRST + 40 * PS + k * PERIOD + 120 * PS for k in range(14)],
+                           [FIRST + 40 * PS + k * PERIOD + 120 * PS + (PERIOD / 2 if k != 6 else PERIOD - 30 * PS)
+                            for k in range(14)])}
+    rows = edge_counts(time, taps, VDD / 2, FIRST, PERIOD)
+    assert [(tap, reference, count) for tap, reference, count, _, _ in rows] == [
+        (1, 14, 14), (2, 14, 15), (3, 14, 13), (4, 14, 14)]
+    assert rows[0][3] == pytest.approx(60 * PS, abs=STEP) and rows[0][4] == pytest.approx(60 * PS, abs=STEP)
+
+
+def test_edge_counts_fail_on_a_run_that_ends_elsewhere_or_on_garbled_input():
+    time = np.arange(0, FIRST + 15 * PERIOD, STEP)
+    tap0 = delayed(time, [0.0] * 14)
+    with pytest.raises(MeasureError, match="does not end at the code"):
+        edge_counts(time, {"tap0": tap0, "tap1": delayed(time, [60 * PS] * 7 + [260 * PS] * 7)}, VDD / 2, FIRST, PERIOD)
+    with pytest.raises(MeasureError, match="too few"):
+        edge_counts(time, {"tap0": tap0, "tap1": tap0}, VDD / 2, FIRST + 12 * PERIOD, PERIOD)
     with pytest.raises(MeasureError, match="no tap waves"):
-        split_edges(time, {}, VDD / 2, FIRST, PERIOD)
-    with pytest.raises(MeasureError, match="tap 0 has"):
-        split_edges(time, {"tap0": full[:-1]}, VDD / 2, FIRST, PERIOD)
+        edge_counts(time, {}, VDD / 2, FIRST, PERIOD)
+    with pytest.raises(MeasureError, match="tap 1 has"):
+        edge_counts(time, {"tap0": tap0, "tap1": tap0[:-1]}, VDD / 2, FIRST, PERIOD)
 
 
 # the bench's use of them

@@ -4,7 +4,7 @@ The cell bench measures the delay cell on transistors. Three dcells are placed i
 
     signoff sim signoff/outquad.toml cell --corner ss
 
-The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` and writes `cell_log.txt` to its run folder. The log holds every coarse delay and step, the rise and fall increment of every fine code, the rise minus fall of every code, the quiet window, every short pulse and missing edge, the resolving deck's figures, and the CPU time, time points and largest step of each ngspice run. The range sweep runs as four transients side by side, each sharing one code with the next (see Cell bench as two runs side by side), and the resolving deck runs as a fifth beside them. Each edge is judged on its own: the zero-code delay is the slower edge, the largest coarse step is the largest over both edges, and the fine span is the smaller one. A negative coarse step is reported on stderr and in the log.
+The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` and writes `cell_log.txt` to its run folder. The log holds every coarse delay and step, the rise and fall increment of every fine code, the rise minus fall of every code, the quiet window, the safe override codes, every short pulse and missing edge, the override case, the resolving deck's figures, and the CPU time, time points and largest step of each ngspice run. The range sweep runs as two transients side by side, sharing one code (see Cell bench as two runs side by side), and the resolving deck runs as a third beside them. The override case runs after them, because it takes its codes from the range sweep. Each edge is judged on its own: the zero-code delay is the slower edge, the largest coarse step is the largest over both edges, and the fine span is the smaller one. A negative coarse step is reported on stderr and in the log.
 
 ## Tap loads
 
@@ -36,13 +36,15 @@ The range sweep runs at 2.0 GHz (or `$SIGNOFF_FCLK`) and steps through 40 codes:
 
 The dcell has no unique operating point, so the run starts with `uic` and a 40 ps supply ramp. It uses trap integration with a 2 ps maximum step and `abstol=1e-10 vntol=1e-5`, which halves the Newton iterations a step against the defaults with a change in delay of 0.03 ps in a one-cell check. With a 3 ps maximum step the ff run aborted at 1.2 ns with a time step too small, and with the two-stage unit every range sweep run at ff stopped the same way at 2.5 ps (Cell bench at ff with the two-stage unit).
 
-Every ngspice run of the benches and block checks goes through one runner in `benches/common.py`: `ngspice` for one run and `ngspice_together` for the cell bench's five side by side, with the same checks. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
+Every ngspice run of the benches and block checks goes through one runner in `benches/common.py`: `ngspice` for one run and `ngspice_together` for the cell bench's three side by side, with the same checks. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
 
 ## Pulses and the quiet window
 
 Pulses shorter than 0.2 periods are dropped before the edges are paired, and each one is logged. Every pulse under 0.4 periods on taps 0 to 2 is listed in the log with its tap, start, width, level, the code change it follows and whether it was dropped.
 
-A code change is clean only while the cell delay is under half a period less the clock-to-select time. The bench measures the clock-to-select time at every code change, from the falling edge of a cell's output to the last retimed bit that the change moves, and takes the worst over both cells. A code is inside the window when its worst delay over both edges and both cells is under that limit. The bench fails on any pulse under 0.4 periods at a change whose two codes are both inside the window. The log gives the limit and the longest coarse code inside it at the run's frequency and, from the same delays, at the other end of the band.
+A code change is clean only while the cell delay is under the low time of the cell's input less the clock-to-select time. The bench measures the clock-to-select time at every code change, from the falling edge of a cell's output to the last retimed bit that the change moves, and takes the worst over both cells. A code is inside the window when its worst delay over both edges and both cells is under that limit. The range sweep's source has a 50 % duty, so its changes are judged against half a period less the clock to select, and the bench fails on any pulse under 0.4 periods at a change whose two codes are both inside that window. The log gives that limit and the longest coarse code inside it at the run's frequency and, from the same delays, at the other end of the band.
+
+The safe override codes take the worst tap low time instead, and stop one coarse code below the last code inside the window, and an override case of the whole line checks them at 2.5 GHz (Quiet window from the worst tap low time).
 
 Pulses before half a period ahead of the first measured window are listed as warm-up and not judged, because cell 2 holds an arbitrary code until its first falling output edge.
 
@@ -58,7 +60,7 @@ At the range sweep's 2.5 ps largest step the cell delays scattered by about 1 ps
 
 ## Resolving deck
 
-The resolving deck measures the figures whose targets sit under the range sweep's scatter: the cell's rise minus fall at every coarse code at fine 0 (0.3 ps a cell), the rise minus fall of the fine increments (fine 16, 64 and 112 against fine 0) at coarse 0 and 31, and the segment residue u and o. It is one cell, driven and loaded as cell 1 of the range sweep, at a 0.5 ps largest step. Coarse 0, 1, 2, 4, 8, 15, 16, 30 and 31 are measured, and the other coarse codes are given by segment terms fitted to them. The first code is measured again at the end of the deck. The log gives every figure with the resolution beside it, and says which codes were measured and which fitted. These figures are design targets and are not judged, but the bench fails when one of them is missing or cannot be measured. The deck's design and first figures are in Cell bench resolving deck.
+The resolving deck measures the figures whose targets sit under the range sweep's scatter: the cell's rise minus fall at every coarse code at fine 0 (0.3 ps a cell), the rise minus fall of the fine increments (fine 16, 64 and 112 against fine 0) at coarse 0 and 31, and the segment residue u and o. It is a chain of two cells at a 0.5 ps largest step, and its figures are cell 2's, whose input edge comes from a fine stage and tap driver as in the line. Cell 1 is logged beside it. Coarse 0, 1, 2, 4, 8, 15, 16, 30 and 31 are measured, and the other coarse codes are given by segment terms fitted to them. The first code is measured again at the end of the deck. The log gives every figure with the resolution beside it, and says which codes were measured and which fitted. These figures are design targets and are not judged, but the bench fails when one of them is missing or cannot be measured. The deck's design and first figures are in Cell bench resolving deck.
 
 ## Results
 

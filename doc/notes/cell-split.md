@@ -55,6 +55,29 @@ At ss the row is missed, so the fault is still caught. At tt the row is met, wit
 
 ## Four runs
 
-The faults check reruns the cell bench at tt, ss and ff, and in the clean-clone run of 8198a65 it ran two of those corners at a time: the ff runs of the cell and model benches started about 10 minutes after the others, so each bench's wall time counted twice in the check's 1,096 s (`doc/notes/ngspice-slots.md`). The bench now splits its codes in four runs (`PARTS`), cut so that the longest holds as few periods as it can, each sharing one code with the next, and merges them with each shared code taken from the later run. At 2.0 GHz the four parts hold 16, 9, 9 and 9 codes in 17, 18, 18 and 18 periods.
+The faults check reruns the cell bench at tt, ss and ff, and in the clean-clone run of 8198a65 it ran two of those corners at a time: the ff runs of the cell and model benches started about 10 minutes after the others, so each bench's wall time counted twice in the check's 1,096 s (`doc/notes/ngspice-slots.md`). The bench then split its codes in four runs (`PARTS`), cut so that the longest holds as few periods as it can, each sharing one code with the next, and merged them with each shared code taken from the later run. At 2.0 GHz the four parts held 16, 9, 9 and 9 codes in 17, 18, 18 and 18 periods.
 
 The ss run of that tree (`signoff sim signoff/outquad.toml cell --corner ss`, schematic) gave 1.7974, 28.6701 and 3.7937 steps, the same as the two-run bench of the clean-clone run, and the same tree with the planted segment fault gave fine_cover 1.9014 steps (caught) and spare_low 0.9069. Its four runs took 1,013 CPU s against 947 for two, on a machine shared with another cell bench and a model bench, and about 350 s of wall time against about 550.
+
+## Two runs again
+
+Every ngspice run of CI now takes one of eight slots from one pool for every tree, so the faults check is bound by CPU and the parts of the range sweep no longer save wall time that counts. Each part adds three periods of warm-up, its shared code and a stop margin: the four parts simulate 46.3 ns at 2.0 GHz against 35.2 ns as one run. `PARTS` is back to two runs, split as in the first section ((0,127) to (19,0) in 36 periods and (19,0) to (31,127) in 37).
+
+Both sides below ran at the same time on the shared slot pool, `signoff sim signoff/outquad.toml cell --corner ss`: the tree before the change at f4ec7d3 (`--out /work/runs/cell-base-ss`) and tree w-cell at commit 82022b1 (`--out /work/runs/cell-wt-ss`), schematic, 2.0 GHz.
+
+| Figure | Four runs (f4ec7d3) | Two runs (82022b1) |
+|---|---|---|
+| spare_low_steps | 1.9522 | 1.9588 |
+| spare_high_steps | 28.1453 | 28.2399 |
+| fine_cover_steps | 3.6623 | 3.6746 |
+| Zero-code delay | 83.70 ps | 83.70 ps |
+| Largest coarse step | 8.349 ps (rise, 30 to 31) | 8.321 ps (fall, 23 to 24) |
+| Clock to select | 46.3 ps | 46.3 ps |
+| Quiet window of the sweep at 2.0 GHz, last coarse code inside | 203.7 ps, 15 | 203.7 ps, 15 |
+| Missing rising edges (inside the window) | 0 (0) | 0 (0) |
+| Range sweep CPU s | 1,658.8 (413 + 434 + 407 + 406) | 1,325.0 (612 + 713) |
+| Range sweep time points | 24,671 | 20,723 |
+
+The delays of cell 2 agree within 0.002 ps at coarse 0 to 10 and 17 to 26 at fine 0, at every fine code of coarse 0 and at (31,0) and (31,127), since there both benches run the same stretch of the same deck from the same start. They differ where only one of them starts a run: by up to 0.04 ps at coarse 11 to 16, where the four-run bench starts its second part, and by up to 0.33 ps at coarse 27 to 30 and 0.1 ps at fine 16 to 112 of coarse 31, in its fourth part. That is the time-step grid's scatter at the 2 ps step, as in the first section. The four-run bench's largest step (30 to 31) took 0.33 ps of it, so the two-run bench's largest step is the next one, 0.03 ps smaller, and the three figures moved by 0.3 to 0.4 %. Every other figure is the same.
+
+The two runs take 20 % less CPU (334 s at ss) and 16 % fewer time points. The override case and the resolving deck's second cell, added with this change, are counted apart in the bench's log (Quiet window from the worst tap low time, Cell bench resolving deck).

@@ -455,3 +455,14 @@ def test_override_deck_is_the_whole_line_with_an_unequal_duty(tmp_path):
     with pytest.raises(BenchError, match="does not fit"):
         bench.build_deck(codes, "header.spice", tap_netlist(tmp_path), period, 0.7, "waves.txt", cells=4,
                          watched=4, source_low=395 * PS)
+
+
+def test_override_case_runs_at_ss_and_says_so_elsewhere(tmp_path):
+    print("the override case at tt builds and runs nothing")
+    table = bench.override_table(sweep_results(), 46 * PS)
+    duty = bench.override_case("tt", "header.spice", tap_netlist(tmp_path), 0.7, tmp_path, {"override": table},
+                               {"tap0_low": 250 * PS}, 0.5e-9)
+    assert "not run at tt" in duty["skipped"] and "cpu" not in duty
+    assert not list(tmp_path.glob("cell_duty*"))
+    assert bench.duty_lines(duty)[-1] == duty["skipped"]
+    assert bench.DUTY_CORNERS == ("ss",)

@@ -54,15 +54,17 @@ When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lo
 
 ## Safe override codes
 
-Each cell takes a code change at the falling edge of its own output, through its local clock buffer and retime flops, so a segment switches only while the whole cell is low. That quiet window exists only while the cell delay is below half a period less the clock-to-select time. The search and tracking never leave it, because they stop at one period (a cell delay of a quarter period plus at most one coarse step). An override beyond it can split a pulse, which the divider and the lane flops would count.
+Each cell takes a code change at the falling edge of its own output, through its local clock buffer and retime flops, so a segment switches only while the whole cell is low. That quiet window exists only while the cell delay is below the low time of the cell's input less the clock-to-select time. The low time is taken at its worst: the largest lane-end duty of the lanes bench, 51.86 % (ss 2.5 GHz), plus three sigma of the duty's random part (0.517 % sigma), which leaves 46.59 % of the period. The safe codes stop one coarse code below the last code inside the window. The search and tracking never leave it, because they stop at one period (a cell delay of a quarter period plus at most one coarse step). An override beyond it can split a pulse, which the divider and the lane flops would count.
 
 | Corner | Clock to select | 2.5 GHz, any fine code | 2.5 GHz, fine 0 | 2.0 GHz, any fine code | 2.0 GHz, fine 0 |
 |---|---|---|---|---|---|
-| tt | 36.3 ps | coarse 0 to 11 | coarse 0 to 15 | coarse 0 to 19 | coarse 0 to 23 |
-| ss | 46.3 ps | coarse 0 to 4 | coarse 0 to 8 | coarse 0 to 11 | coarse 0 to 15 |
-| ff | 31.2 ps | coarse 0 to 15 | coarse 0 to 21 | coarse 0 to 25 | coarse 0 to 31 |
+| tt | 36.3 ps | coarse 0 to 7 | coarse 0 to 12 | coarse 0 to 15 | coarse 0 to 20 |
+| ss | 46.3 ps | coarse 0 to 2 | coarse 0 to 6 | coarse 0 to 7 | coarse 0 to 11 |
+| ff | 31.2 ps | coarse 0 to 12 | coarse 0 to 17 | coarse 0 to 20 | coarse 0 to 26 |
 
-The figures come from the cell bench at each corner in the clean-clone run of 51e0b6a (schematic), which logs the clock-to-select time and the longest coarse code inside the window at fine 0, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (29.3 ps at tt, 31.5 ps at ss, 30.9 ps at ff, the larger edge at coarse 0 or 31) to the delay at fine 0. Keep an override inside the ss columns at every corner.
+The cell bench logs this table's row for its corner, with the low time, the limit and the last code inside the window, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (over both cells, both edges and coarse 0 and 31) to the delay at fine 0. The rows above are from `signoff sim signoff/outquad.toml cell` at each corner, tree w-cell at commits 82022b1 (tt, ss) and ea0920e (ff), schematic.
+
+Keep an override inside the ss columns at every corner. A step to a shorter code shortens the pulses around it at every tap after the first, by up to the delay that the cells before the tap lose, because each later cell takes the code a cell delay after the one before it. At ss the bench steps the whole line at 2.5 GHz, with tap 0 low for the worst low time, from each ss column's last code to code zero, and every tap keeps every edge, with pulses of at least 87.8 ps on tap 4. The same steps from the tt and ff columns' last codes at fine 0, (12,0) and (17,0), each lost a rising edge at tap 4, so those columns are not safe for a large step down (Quiet window from the worst tap low time, `doc/notes/cell-override-window.md`). In one run each at tt and ff with the ss columns' codes, the same steps kept every edge but left low pulses of 64 to 80 ps (under 0.2 periods) on taps 3 and 4, so lower an override in smaller steps where you can. Releasing an override restarts the search from minimum delay, which is such a step down.
 
 ## Results
 
@@ -84,7 +86,7 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 51.23 % / 50.96 % | 51.86 % / 51.54 % | 50.85 % / 51.02 % | lanes bench, 2.5 / 2.0 GHz |
 | Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.38 ps / 2.90 ps | 3.14 ps / 3.77 ps | 1.79 ps / 2.37 ps | jitter bench, 2.5 / 2.0 GHz (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`) |
 
-The cell bench also logs the quiet window, counts every tap's rising edges, and runs a resolving deck: cell 1 alone at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, with code (0,0) measured first and again last as its resolution (at most 0.004 ps here). Its figures from the same run:
+The cell bench also logs the quiet window and the safe override codes, counts every tap's rising edges, and runs a resolving deck: a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, with code (0,0) measured first and again last as its resolution (at most 0.008 ps). The deck's figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line. The first five rows are from the clean-clone run of 51e0b6a, as the table above, and the resolving deck's rows from `signoff sim signoff/outquad.toml cell` at each corner, tree w-cell at commits 82022b1 (tt, ss) and ea0920e (ff):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -93,12 +95,12 @@ The cell bench also logs the quiet window, counts every tap's rising edges, and 
 | Fine span, smaller edge | 28.7 ps | 30.6 ps | 30.2 ps |
 | Clock to select | 36.3 ps | 46.3 ps | 31.2 ps |
 | Missing rising edges, all taps and changes | 0 | 0 | 0 |
-| Unit delay u, rise and fall (resolving deck) | 5.96, 5.97 ps | 7.77, 7.78 ps | 4.96, 4.97 ps |
-| Segment residue o, rise and fall (resolving deck) | +0.003, -0.022 ps | +0.004, -0.029 ps | -0.006, -0.019 ps |
-| Cell rise minus fall at fine 0, every coarse code (resolving deck; target within 0.3 ps) | -0.05 to +0.11 ps | -0.60 to -0.36 ps | +0.29 to +0.47 ps |
-| Fine increments' rise minus fall, fine 16 to 112 at coarse 0 and 31 (resolving deck; target within 0.3 ps) | -0.04 to +0.11 ps | -0.13 to +0.10 ps | -0.05 to +0.11 ps |
+| Unit delay u, rise and fall (resolving deck, cell 2) | 5.96, 5.97 ps | 7.77, 7.78 ps | 4.96, 4.97 ps |
+| Segment residue o, rise and fall (resolving deck, cell 2) | -0.002, -0.025 ps | +0.001, -0.029 ps | -0.010, -0.025 ps |
+| Cell rise minus fall at fine 0, every coarse code (resolving deck, cell 2; target within 0.3 ps) | -0.09 to +0.07 ps | -0.68 to -0.42 ps | +0.28 to +0.45 ps |
+| Fine increments' rise minus fall, fine 16 to 112 at coarse 0 and 31 (resolving deck, cell 2; target within 0.3 ps) | -0.04 to +0.10 ps | -0.09 to +0.10 ps | -0.04 to +0.10 ps |
 
-The range sweep takes a 2 ps largest step; the resolving deck fits every coarse code from its measured ones by the segment terms, within 0.012 ps of each measured code at tt. The zero-code delay at ss meets its budget of 100 ps less 1.5 of the largest ss step, 87.5 ps, with 3.8 ps to spare (`doc/notes/zero-code-budget.md`). The cell's rise minus fall at fine 0 meets its 0.3 ps target at tt and misses it at ss and ff after three structures (`doc/notes/cell-rise-fall.md`, `fine_rise_fall` in `signoff/pending`): the unit's two identical stages took out the term that moved with the corner, and what is left is the multiplexers' term against the tap driver's fin ratio, which moves with the corner.
+The range sweep takes a 2 ps largest step; the resolving deck fits every coarse code from its measured ones by the segment terms, within 0.019 ps of each measured code of cell 2. The zero-code delay at ss meets its budget of 100 ps less 1.5 of the largest ss step, 87.5 ps, with 3.8 ps to spare (`doc/notes/zero-code-budget.md`). The cell's rise minus fall at fine 0 meets its 0.3 ps target at tt and misses it at ss and ff after three structures (`doc/notes/cell-rise-fall.md`, `fine_rise_fall` in `signoff/pending`): the unit's two identical stages took out the term that moved with the corner, and what is left is the multiplexers' term against the tap driver's fin ratio, which moves with the corner.
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, and each result is listed in `doc/notes/crossings.md`. With the two-stage unit the cell bench was run again at all four; the least low-end range is at ss with low passives (2.16 coarse steps below 100 ps, schematic, at a 2.5 ps largest step) and the zero-code delay at ss 0 C is 76.5 ps against its budget of 88.5 ps.
 

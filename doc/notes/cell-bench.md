@@ -68,22 +68,20 @@ The bench's printed rows at tt, ss and ff, from the clean-clone run of `.ci/run`
 
 ## CPU
 
-The range sweep's four parts and the resolving deck run side by side, one ngspice slot each, so the bench's wall time is that of the slowest run when five slots are free. The runs below shared the 8 cores with other benches at a load of 8 to 12, all on the two-stage unit: tt and ss at commit 6856e6d, with the range sweep at 2.5 ps (`--out build/cell`), and ff at commit b39690b, at 2 ps (`--out build/cell_ff3`).
+The range sweep's two parts and the resolving deck run side by side, one ngspice slot each, and the override case runs after them at ss. The runs below are `signoff sim signoff/outquad.toml cell --corner CORNER --out /work/runs/cell-wt-CORNER`, tree w-cell at commit 82022b1 (tt, ss) and ea0920e (ff), schematic, on a machine whose eight slots were shared with other benches. The ss run of the tree before, at f4ec7d3, ran beside the ss run (`--out /work/runs/cell-base-ss`).
 
-| Run | tt CPU s | tt time points | ss CPU s | ss time points | ff CPU s | ff time points |
-|---|---|---|---|---|---|---|
-| cell_part1 | 411 | 4,868 | 348 | 4,868 | 448 | 5,995 |
-| cell_part2 | 411 | 5,042 | 372 | 5,046 | 480 | 6,221 |
-| cell_part3 | 439 | 5,041 | 405 | 5,041 | 499 | 6,225 |
-| cell_part4 | 506 | 5,059 | 446 | 5,038 | 505 | 6,221 |
-| cell_resolve | 434 | 30,869 | 432 | 30,869 | 372 | 30,869 |
-| Bench | 2,201 | | 2,003 | | 2,304 | |
+| Run | tt CPU s | tt time points | ss CPU s | ss time points | ff CPU s | ff time points | ss before, CPU s | ss before, time points |
+|---|---|---|---|---|---|---|---|---|
+| Range sweep | 1,637 (784 + 853) | 20,747 | 1,325 (612 + 713) | 20,723 | 1,660 (781 + 879) | 20,727 | 1,659 (four runs) | 24,671 |
+| Resolving deck | 1,077 | 31,902 | 941 | 31,890 | 1,120 | 31,893 | 397 (one cell) | 30,869 |
+| Override case | 379 | 3,752 | 312 | 3,567 | 421 | 3,749 | | |
+| Bench | 3,093 | | 2,577 | | 3,201 | | 2,055 | |
 
-At 2 ps each range sweep run takes about 23 % more time points than at 2.5 ps.
+At ss the two-run sweep saves 334 CPU s, the resolving deck's second cell and its extra period add 544 CPU s, and the override case adds 312 CPU s. In CI the case runs at ss only, so at tt and ff the bench is the sweep and the resolving deck (about 2,710 and 2,780 CPU s in these runs).
 
 ## Open points
 
-The resolving deck puts the cell's rise minus fall at fine 0 over its 0.3 ps target at ss and ff, where the tap driver's fin ratio that offsets the multiplexers' term moves with the corner (Rise and fall of the delay cell). The fine increments and the segment residue o meet their targets. The range sweep's own rise minus fall and residue fit scatter by a few tenths of a picosecond at its step and are not the figures to read.
+The resolving deck puts cell 2's rise minus fall at fine 0 over its 0.3 ps target at ss and ff, where the tap driver's fin ratio that offsets the multiplexers' term moves with the corner (Rise and fall of the delay cell). The fine increments and the segment residue o meet their targets. A large step down of the code shortens pulses at the later taps, and at tt and ff a step from the last code inside the window to code zero lost an edge at tap 4 (Quiet window from the worst tap low time). The range sweep's own rise minus fall and residue fit scatter by a few tenths of a picosecond at its step and are not the figures to read.
 
 ## Earlier results
 

@@ -1,12 +1,12 @@
 # Cell bench resolving deck
 
-The resolving deck is one delay cell at a 0.5 ps largest step, run by the cell bench beside the four parts of its range sweep. It measures the figures whose targets are smaller than the range sweep's own scatter: the cell's rise minus fall (0.3 ps a cell at every code), the rise minus fall of the fine increments, and the segment residue o (under 0.15 ps). The printed rows stay with the range sweep at its 2.5 ps step.
+The resolving deck is a chain of two delay cells at a 0.5 ps largest step, run by the cell bench beside the two parts of its range sweep. It measures the figures whose targets are smaller than the range sweep's own scatter: the cell's rise minus fall (0.3 ps a cell at every code), the rise minus fall of the fine increments, and the segment residue o (under 0.15 ps). Its figures are those of cell 2, which is driven by a fine stage and tap driver as every cell of the line is. The printed rows stay with the range sweep at its 2 ps step.
 
 ## Circuit
 
-The cell is driven and loaded as cell 1 of the range sweep. A pulse source with 20 ps edges drives tap 0 through 1 kohm and a tapdrv, and tap 1 carries a cellin in place of the next cell. Each tap has a spine root with its branch into the far-end root, a divider ckbuf, one detector ref pin and one detector clk pin (two pd instances, ref on tap 1 against clk on tap 0 and the reverse), and tap 0 also has the local ckbuf. The cell keeps its retime flops, and its code comes from ideal sources through them, so a code changes only at the falling edge of tap 1, while the cell is low. The solver options are those of the range sweep (trap, `abstol=1e-10 vntol=1e-5`, `uic` with a 40 ps supply ramp).
+A pulse source with 20 ps edges drives tap 0 through 1 kohm and a tapdrv, cell 1 drives tap 1 and cell 2 drives tap 2, which carries a cellin in place of the next cell. Each tap has a spine root with its branch into the far-end root, a divider ckbuf, one detector ref pin and one detector clk pin (three pd instances in a ring), and tap 0 also has the local ckbuf. Cell 1 takes its code from ideal sources through its retime flops and cell 2 from cell 1's flops, as in the line, so a code changes in each cell only at the falling edge of its own output. The solver options are those of the range sweep (trap, `abstol=1e-10 vntol=1e-5`, `uic` with a 40 ps supply ramp).
 
-Cell 1 is measured, not a cell driven by a cell. Its edges start from the source's breakpoints at the same moment of every period, so the time-step error of one code differs little from the next (see Table cell and the solver's time step, Cause).
+The deck first held cell 1 alone. Its input edge came from the tap driver fed by the source through 1 kohm, an edge that no cell of the line sees, while the first gate after the tap carries the largest rise-minus-fall term of the cell (0.82 to 1.16 ps with a 9/9 tap driver, Rise and fall of the delay cell). The figures of record, and the 12/9 tap driver chosen on them, were therefore set against the bench's own edge. Cell 2's input is cell 1's fine stage and tap driver. Cell 1 is still logged beside it, and the log lists both cells' rise minus fall at every measured code with their difference.
 
 ## Codes
 
@@ -15,14 +15,14 @@ Cell 1 is measured, not a cell driven by a cell. Its edges start from the source
 | 1 | (0,0), (0,16), (0,64), (0,112) | 1 |
 | 2 | (1,0), (2,0), (4,0), (8,0) | 1 |
 | 3 | (15,0), (16,0), (30,0), (31,0) | 2 |
-| 4 | (31,16), (31,64), (31,112) | 2, and (31,112) one more |
+| 4 | (31,16), (31,64), (31,112) | 2, and (31,112) two more |
 | 5 | (0,0) again | 2 |
 
-Three warm-up periods come first, and the deck holds 28 periods in all. A code is held two periods when it or the code before it is long, since the new code loads at the falling output edge of the old one, and only the second period is measured. A long code followed by a short one is held one more period after its measured one. Without it, the bench failed at ff at (31,112) (`signoff sim signoff/outquad.toml cell --corner ff` at commit b6e34d0, schematic): the first low pulse of (0,0) on tap 1 was 93 ps wide, under the 0.2 periods below which a pulse is dropped before the edges are paired, so the measured fall of (31,112) was dropped with it.
+Three warm-up periods come first, and the deck holds 29 periods in all. A code is held two periods when it or the code before it is long, since the new code loads at the falling output edge of the old one, and only the second period is measured. A long code followed by a short one is held one more period after its measured one. Without it, the bench failed at ff at (31,112) (`signoff sim signoff/outquad.toml cell --corner ff` at commit b6e34d0, schematic): the first low pulse of (0,0) on tap 1 was 93 ps wide, under the 0.2 periods below which a pulse is dropped before the edges are paired, so the measured fall of (31,112) was dropped with it. Cell 2 takes the short code a period after cell 1, so in the chain the long code is held two periods more (the `settle` count of `schedule`), and the first (0,0) is measured a period later than in the one-cell deck.
 
 The other 23 coarse codes are given by segment terms, d(c) = d0 plus the delay of each selected segment, fitted to the nine measured codes for each edge by least squares. Nine codes fix the six terms with three to spare, and the log gives the fitted less the measured delay at every measured code. The residue fit d(c) = d0 + u c + o s(c) is made on the nine measured codes, where s(c) is the number of selected segments (the same as the range sweep's sum of 1 - t(k)).
 
-All 32 coarse codes would hold 68 periods, about 2.4 times the deck's 28, which at the tt run's 434 CPU s (two-stage unit, below) would be about 1,050 CPU s against a budget of about 300 CPU s a corner.
+All 32 coarse codes would hold 68 periods, about 2.3 times the deck's 29, which at the tt run's 1,077 CPU s (below) would be about 2,500 CPU s.
 
 ## Resolution
 
@@ -30,7 +30,25 @@ The log gives the resolution beside each figure, as the largest step and the dif
 
 ## Figures
 
-All figures are from the schematic, each from the resolving deck of a `signoff sim` run of the cell bench at 2.0 GHz. The deck's circuit, sequence and step are the same in every run below; the range sweep beside it changed between them (Cell bench at ff with the two-stage unit).
+All figures are from the schematic, each from the resolving deck of `signoff sim signoff/outquad.toml cell --corner CORNER --out /work/runs/cell-wt-CORNER` at 2.0 GHz, tree w-cell at commit 82022b1 (tt, ss) and ea0920e (ff), whose resolving decks are the same. Cell 2 is the figure of record and cell 1 of the same chain is given beside it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| (0,0) last less first, cell 2, worse edge | 0.008 ps | 0.003 ps | 0.002 ps |
+| Segment terms against the measured codes, cell 2, worst | 0.010 ps | 0.019 ps | 0.009 ps |
+| Rise minus fall at fine 0, every coarse code, cell 2 | -0.086 to +0.073 ps | -0.684 to -0.418 ps | +0.278 to +0.453 ps |
+| Rise minus fall at fine 0, every coarse code, cell 1 | -0.068 to +0.113 ps | -0.612 to -0.338 ps | +0.295 to +0.459 ps |
+| Cell 2 less cell 1 at the measured coarse codes | -0.067 to -0.004 ps | -0.091 to -0.045 ps | -0.023 to -0.004 ps |
+| Rise minus fall of the fine increments, cell 2 | -0.038 to +0.097 ps | -0.085 to +0.104 ps | -0.035 to +0.104 ps |
+| u, rise and fall, cell 2 | 5.959, 5.967 ps | 7.765, 7.778 ps | 4.964, 4.972 ps |
+| o, rise and fall, cell 2 | -0.002, -0.025 ps | +0.001, -0.029 ps | -0.010, -0.025 ps |
+| CPU s and time points | 1,077, 31,902 | 941, 31,890 | 1,120, 31,893 |
+
+Cell 2's rise minus fall is lower than cell 1's at every measured coarse code and corner, by up to 0.09 ps at ss. It meets the 0.3 ps target at tt and misses it at ss and ff, as cell 1 did. The one-cell deck of the tree before, run beside the ss run above (f4ec7d3, `--out /work/runs/cell-base-ss`), gave -0.599 to -0.357 ps for cell 1 alone in 397 CPU s, so cell 1 of the chain reads within 0.021 ps of it, and the second cell costs about 544 CPU s at ss.
+
+## Figures of cell 1 alone
+
+These are from the deck as it was, one cell driven as cell 1 of the range sweep. The deck's circuit, sequence and step are the same in every run below; the range sweep beside it changed between them (Cell bench at ff with the two-stage unit).
 
 On the two-stage unit and the 12/9-fin tap driver, `signoff sim signoff/outquad.toml cell --corner tt,ss,ff -j 3 --out build/cell` at commit 6856e6d for tt and ss, and `signoff sim signoff/outquad.toml cell --corner ff --out build/cell_ff3` at commit b39690b for ff:
 

@@ -62,3 +62,7 @@ The third structure came closest (0.40 ps at ss, coarse 0), but its multiplexers
 ## Cell bench
 
 `signoff sim signoff/outquad.toml cell --corner ss` (schematic, 2.5 ps largest step) on the kept structure gave the cell's rise minus fall from -1.11 to -0.43 ps over coarse 0 to 31 at fine 0 (-0.67 ps at coarse 0, -0.79 at 15, -0.67 at 16, -0.78 at 31), and the fine increments' rise minus fall from -0.08 to 0.21 ps at fine 16 to 112 at coarse 0 and 31. At that step the bench scatters by a few tenths of a picosecond from code to code, so these figures are coarser than the check deck's. The run met its three rows (1.88 steps below 100 ps, 28.6 above 125 ps, a fine range of 3.73 steps) with a zero-code delay of 84.4 ps.
+
+## Cell 2 of the resolving deck
+
+The resolving deck now measures cell 2 of a two-cell chain, whose input edge comes from cell 1's fine stage and tap driver as in the line, instead of cell 1 driven from a tap driver behind 1 kohm (Cell bench resolving deck). At ss (`signoff sim signoff/outquad.toml cell --corner ss`, tree w-cell at commit 82022b1, schematic, 0.5 ps step) cell 2's rise minus fall at fine 0 is -0.68 to -0.42 ps over the coarse codes, against -0.61 to -0.34 ps for cell 1 of the same chain and -0.60 to -0.36 ps for the one-cell deck of the tree before (f4ec7d3, run beside it). Cell 2 reads 0.05 to 0.09 ps more negative than cell 1 at every measured coarse code, so the edge that the line's own tap driver hands on is a little faster rising than the bench's. The fine increments' rise minus fall is -0.09 to +0.10 ps for cell 2 and -0.14 to +0.10 ps for cell 1. The 12/9 tap driver was chosen on the check deck above, whose input is also a tap driver from 1 kohm, and cell 2's figure moves the ss miss by less than 0.1 ps. At tt (commit 82022b1) and ff (commit ea0920e) cell 2 gives -0.09 to +0.07 ps and +0.28 to +0.45 ps, against -0.07 to +0.11 ps and +0.30 to +0.46 ps for cell 1, so the cell still meets the target at tt and misses it at ss and ff.

@@ -77,7 +77,7 @@ The range sweep's two parts and the resolving deck run side by side, one ngspice
 | Override case | 379 | 3,752 | 312 | 3,567 | 421 | 3,749 | | |
 | Bench | 3,093 | | 2,577 | | 3,201 | | 2,055 | |
 
-At ss the two-run sweep saves 334 CPU s, the resolving deck's second cell and its extra period add 544 CPU s, and the override case adds 312 CPU s. In CI the case runs at ss only, so at tt and ff the bench is the sweep and the resolving deck (about 2,710 and 2,780 CPU s in these runs).
+At ss the two-run sweep saves 334 CPU s, the resolving deck's second cell and its extra period add 544 CPU s, and the override case adds 312 CPU s. In CI the case runs at ss only, so at tt and ff the bench is the sweep and the resolving deck (about 2,710 and 2,780 CPU s in these runs). A second ss run of the final bench (commit 1e8145b, `--out /work/runs/cell-wt-ss-final`) took 1,579, 1,143 and 383 CPU s for the three, 3,106 in all, with the same figures: the CPU of one deck moves by 10 to 25 % with the machine's load.
 
 ## Open points
 

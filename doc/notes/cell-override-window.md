@@ -44,6 +44,8 @@ The case runs at ss only. The README keeps an override inside the ss columns at 
 
 At tt the step from (12,0) to (0,0) left tap 3 with a high pulse of 82 ps (0.21 periods) that cell 4 swallowed, and at ff the step from (17,0) left tap 3 with one of 38 ps that cell 4 swallowed. The steps from the any-fine codes, (7,127) at tt and (12,127) at ff, kept every edge but left tap 4 with high pulses of 38 and 28 ps. No cell read back a wrong code at any corner.
 
+The bench as it stands, with the case at ss only (commit 1e8145b), was run once more at ss (`--out /work/runs/cell-wt-ss-final`, schematic). It gave the same three figures, table, codes, edge counts and pulse widths, with 1,579, 1,143 and 383 CPU s for the range sweep, the resolving deck and the case on a machine with little else running.
+
 ## Pulses that a change shortens
 
 A change to a shorter code shortens the pulses around it, even inside the window. Cell 1 switches while it is low, so the next rising edge leaves it earlier by the delay it lost, and tap 1's low pulse is that much shorter (138.7 ps after (2,127) to (0,0) at ss, against 186.4 ps). Each later cell takes the code a cell delay after the one before it, and its input low pulse is already short, so from cell 2 or 3 on the rising edge is inside the cell when its selects move, and the high pulse after it is shortened too. At tap 4 the low and high pulses together lose about the delay that the whole line loses (four times 47 ps at ss). While a pulse in flight is long enough, the edge leaves early through the bypass, because a segment given up is bypassed by the input that is further on. When the pulse in flight is short, the multiplexer moves to a bypass whose input has already gone low again and the pulse is lost, as at tt and ff. The quiet window holds each cell's input at the tap's low time, which is true for cell 1 and for a change of one step, but not for cells 2 to 4 after a large step down.

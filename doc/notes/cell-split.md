@@ -81,3 +81,5 @@ Both sides below ran at the same time on the shared slot pool, `signoff sim sign
 The delays of cell 2 agree within 0.002 ps at coarse 0 to 10 and 17 to 26 at fine 0, at every fine code of coarse 0 and at (31,0) and (31,127), since there both benches run the same stretch of the same deck from the same start. They differ where only one of them starts a run: by up to 0.04 ps at coarse 11 to 16, where the four-run bench starts its second part, and by up to 0.33 ps at coarse 27 to 30 and 0.1 ps at fine 16 to 112 of coarse 31, in its fourth part. That is the time-step grid's scatter at the 2 ps step, as in the first section. The four-run bench's largest step (30 to 31) took 0.33 ps of it, so the two-run bench's largest step is the next one, 0.03 ps smaller, and the three figures moved by 0.3 to 0.4 %. Every other figure is the same.
 
 The two runs take 20 % less CPU (334 s at ss) and 16 % fewer time points. The override case and the resolving deck's second cell, added with this change, are counted apart in the bench's log (Quiet window from the worst tap low time, Cell bench resolving deck).
+
+With `tests/faults/segment_and_gate.patch` applied to a copy of commit d40f408, the two-run bench at ss (`--out /work/runs/cell-fault-ss`, schematic) gave fine_cover 1.9430 steps, so the faults check still catches the fault there, with spare_low 1.0105 and spare_high 17.0476 steps. Its override case ran at that copy's own safe codes, (1,127) and (4,0), and kept every edge, so the bench ended normally and printed its figures.

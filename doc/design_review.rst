@@ -305,7 +305,8 @@ findings are numbered 25 to 33.
      - high
      - The model and loop benches sweep the detector at their own corner and frequency, with its real tap
        loads, beside their other decks, and the edge model reads the signed decision table. A cold start that
-       sees no lock at one period prints its end (at least 3,000 ns). The swapped detector pins are planted
+       sees no lock at one period runs to twice the specification's lock time, read from the limits file, and
+       prints its end; an end inside the limit fails the bench. The swapped detector pins are planted
        against lock_time_ns.
      - Model bench at every corner logs the detector's turn, its sense, its slew sensitivity and its window
        (model/detector.py, tests/test_detector.py). The planted patch tests/faults/detector_pins_swapped.patch
@@ -347,7 +348,7 @@ findings are numbered 25 to 33.
      - medium
      - Each tap's rising edges are counted in every reference period, and a missing one at a change inside
        the quiet window fails the bench.
-     - Cell bench: the range sweep's four runs count the rising edges of taps 0 to 2 in every reference
+     - Cell bench: the range sweep's runs count the rising edges of taps 0 to 2 in every reference
        period, after dropping pulses under 0.2 periods, and a missing edge at a change whose two codes lie
        inside the quiet window fails the bench (tests/test_cell_resolution.py: a full train, a removed
        edge found where it was due, a runt counted as missing, the tap and period named, failing only
@@ -358,7 +359,8 @@ findings are numbered 25 to 33.
      - medium
      - The rise-minus-fall figures and the segment residue come from a short deck at a 0.5 ps largest step,
        with the resolution logged beside each.
-     - Cell bench: the resolving deck, one cell at a 0.5 ps largest step run beside the range sweep,
+     - Cell bench: the resolving deck, at a 0.5 ps largest step run beside the range sweep (two cells
+       since row 40),
        measures coarse 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and fine 16, 64 and 112 at coarse 0 and
        31, fits the other coarse codes by segment terms, and logs the rise minus fall, u and o with the
        resolution (the first code measured again at the end) beside each (doc/notes/cell-resolution.md,
@@ -386,3 +388,106 @@ findings are numbered 25 to 33.
        -3.11 ps after fine 68, in pytest on hand-made tables). The window now runs from 5.5 to 13.5 periods,
        the sixth to the thirteenth edge as the transistor loop's window holds them, and the test passes
        (doc/notes/model-window-edge.md).
+
+Fourth round
+------------
+
+The landed tree was read as built after the detector moved into the model's run and the cell's rise and
+fall were repaired, with short decks run beside it and the lanes bench run on seeds it had not used.
+Findings 34 to 44 come from that round. Rows 37 to 42 are below. Findings 34, 35, 36 and 44 (the detector's
+matching, junction areas, the converged step and the duty) are not built yet, and finding 43 stands in
+signoff/pending as fine_rise_fall.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - CI had no room for the parts still to come: clean-clone runs took 88.7 and 99.6 minutes against 80
+       planned, and each planted copy of the faults check took its ngspice slots from its own tree, so the
+       copies together ran more jobs than cores.
+     - high
+     - The benches' structure is cut, not their checks: one pool of ngspice slots for every tree
+       (``OUTQUAD_NGSPICE_SLOT_DIR`` in ``.ci/run`` and the Makefile; signoff passes the environment to each
+       bench and to each planted copy), the cell bench's range sweep in two runs and with two cells, the
+       model bench's table runs merged, the jitter bench started from the receiver's settled state, and
+       the looser solver tolerances on the power deck, the one whole-core deck whose figure they left the
+       same. On the closed loop, the lanes and the jitter decks they moved edges by more than 0.001 ps and
+       are not used.
+     - doc/notes/ci-time.md gives each change run beside the tree before it, at one corner, with both
+       figures and both CPU times, the sum of the savings, the CPU that the repairs of rows 40 and 41
+       add, and the clean-clone run's table from report.json. tests/test_runner.py
+       test_one_pool_holds_two_processes_to_its_slots holds two processes to one pool's slots.
+   * - 38
+     - A listed miss of the logic bench hid a miss of any size: the drift check would print MISS at 12.5 ps
+       as at 3.14 ps.
+     - medium
+     - Each listed miss carries the bound of its figure (the drift check's is the worst line error it
+       showed, 3.14 ps), and the same check past its bound, or with no figure, is a failure.
+     - tests/test_logic.py: test_listed_drift_check_is_a_miss_only_up_to_its_bound (12.5, 3.15, 3.14 and
+       3.05 ps, and a pass at 2.9 ps), test_listed_check_beyond_its_bound_is_a_failure_in_either_order and
+       test_listed_check_with_a_missing_or_garbled_figure_is_a_failure. The logic bench prints one listed
+       miss with its bound (doc/notes/logic-listed-misses.md).
+   * - 39
+     - The detector's window moved no figure of the model: every committed table gave it as the 0.02 ps
+       sweep step.
+     - medium
+     - model/regeneration.py fits the regeneration time constant to the settling times of ``late`` near the
+       turn, and the window is the skew range whose decision settles later than half a period, when clk
+       falls and precharges the amplifier. The model bench's table carries it into the edge model.
+     - tests/test_detector.py: test_fit_recovers_tau_and_the_turn and test_fit_tells_tau_from_twice_tau_through_noise
+       on synthetic settling times with a known constant, test_fit_of_an_inverted_detector,
+       test_fit_fails_on_a_garbled_point, test_fit_fails_on_missing_points_or_no_regeneration,
+       test_window_is_the_range_settling_past_the_time_allowed and test_settling_is_interpolated_between_time_points.
+       The model bench logs tau at each corner (4.56, 6.33 and 3.36 ps at tt, ss and ff, schematic), and the
+       window comes out far below a femtosecond at every corner (doc/notes/detector-sweep.md).
+   * - 40
+     - The resolving deck measured a cell that the line never has: cell 1 driven from a pulse through
+       1 kohm and a tap driver.
+     - medium
+     - The deck is a chain of two cells at the 0.5 ps step, cell 2's input coming from cell 1's fine stage
+       and tap driver as in the line, and cell 2 is the figure of record; both cells are logged.
+     - Cell bench log at every corner: both cells' rise minus fall at every measured code and their
+       difference (tests/test_cell_resolution.py test_resolving_deck_is_a_loaded_chain_at_the_fine_step,
+       test_resolving_figures_of_record_are_cell_two, test_a_chain_holds_the_short_code_one_period_more).
+       Cell 2 reads 0.004 to 0.091 ps more negative than cell 1; fine_rise_fall in signoff/pending takes
+       cell 2's figures (doc/notes/cell-resolution.md).
+   * - 41
+     - The quiet window assumed a 50 % duty at the tap, so the README's last safe code at ss 2.5 GHz left
+       no margin.
+     - medium
+     - The window is the worst tap low time (the lanes bench's worst duty, 51.86 %, plus three sigma of
+       its random part, 0.517 %) less the clock to select, and the safe codes keep one guard code. The
+       README's table was recomputed from the cell bench at each corner.
+     - Cell bench: it logs the low time, the limit and the safe codes at its corner, and at ss it runs the
+       line's four cells at 2.5 GHz from a source whose duty leaves tap 0 low for the worst low time,
+       stepping from each last safe code to code zero and counting every tap's rising edges against tap
+       0's; a split or lost edge fails the bench (tests/test_cell.py safe-code tests both ways, with the
+       guard and with missing or garbled input; tests/test_cell_resolution.py edge_counts tests with a split
+       and a swallowed pulse). The same steps from the tt and ff columns' own last codes lost an edge at
+       tap 4, so the README keeps the ss columns for every corner (doc/notes/cell-override-window.md).
+   * - 42
+     - The lanes bench's tap-0 period check stood within 8 fs of failing on its own seeds.
+     - medium
+     - Every cycle's tap-0 period and each seed's margin to the check are logged. A side run with the deck's
+       real tap-0 loads was costed at tt and not taken: it cost 137.5 CPU s against 12.9 (62 % of the
+       bench's CPU, against the 5 % allowed) and moved the receiver's input by 0.1 uV.
+     - Lanes bench log at every corner and frequency (model/lanes.py cycle_periods and period_margin,
+       tests/test_lanes.py test_cycle_periods_reads_every_cycle_in_the_window,
+       test_period_margin_takes_the_largest_error_in_both_orders and their failing inputs). The least
+       margin read at tt and ss 2.5 GHz was 25.5 fs (doc/notes/lanes-bench.md, Tap-0 period margins); the
+       jitter bench now starts from the receiver's settled state too.
+
+Smaller points of the same round, each built: the logic bench's read case around a clock stop runs under
+an override of coarse 2 and fine 70, so COARSE, FINE and STEP read 2, 70 and 33 and a read answered for
+another register fails (doc/notes/logic-clock-stop.md); the README's and the detector note's turns and
+slew sensitivities come from the committed tables, and tests/test_tables.py test_readme_quotes_the_committed_tables
+and test_detector_note_quotes_the_committed_tables check them; the deck plumbing that model/detector.py and
+model/tables.py shared is model/decks.py, so the two no longer import each other; the cold start runs to
+twice the lock-time limit read from the limits file (row 28); ``make lock`` prints the loop bench's log
+lines and signoff's as they come (benches/follow_logs.py, tests/test_follow_logs.py).

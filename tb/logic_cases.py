@@ -23,7 +23,8 @@ DEFAULT_STEP = 33
 PHASE_PS = 3.0
 LOCK_TIME_NS = 1500.0
 STEP_TOLERANCE = 2.0
-READ_OVERRIDE = (11, 70)
+# inside the README's safe override columns at every corner and both frequencies
+READ_OVERRIDE = (2, 70)
 COLD_FREQUENCIES = [2.0e9 + 0.5e9 * index / 19 for index in range(20)]
 
 

@@ -138,7 +138,7 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 | Freeze, override and its release, restart | tt | codes held under freeze, override codes in force, search from minimum delay after release and restart |
 | rst_n during a CONTROL write | tt | the write completes and CONTROL reads what is in force |
 | rst_n held low 2.2 us across writes and reads, with clk_logic running and with it stopped | tt | every access completes, writes read back as written, reads answer from the loop's reset state, nothing applied under reset, the held override in force after release with no search |
-| Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read of COARSE, FINE and STEP answers for its own register, with an override of coarse 11 and fine 70 in force so that the three differ (11, 70 and 33) |
+| Writes and reads around a clock stop | tt | held writes read back and applied when the clock returns, every read of COARSE, FINE and STEP answers for its own register, with an override of coarse 2 and fine 70 in force so that the three differ (2, 70 and 33) |
 | pclk at 10 to 400 MHz against a 250 MHz clk_logic | tt | no false clock stop, accesses complete, a clock stop clears lock within 80 pclk cycles |
 
 A check that fails stays in as a listed miss. `tb/run_logic.py` names the check, without the figures in parentheses at the end of its name, with the key of its row in `signoff/pending` and the bound of the figure it failed with. Within that bound it prints the check as MISS and leaves it out of `failures`, while every other check of its case still passes or fails. A listed check whose figure is past its bound, or missing or unreadable, prints as FAIL and says so, and so do a listed check that passes, one whose row is gone from `signoff/pending` and one that no longer runs, so the list cannot go stale or hide a larger miss. With the committed tables of the three corners, regenerated on the cells with the two-stage unit (`signoff sim signoff/outquad.toml logic`, edge model with schematic tables), the bench runs 261 checks in 105 CPU s, with no failure and one listed miss:

@@ -10,6 +10,6 @@ In the behavioural loop bench (`tb/run_behav_loop.sh`, RTL against a behavioural
 
 ## Reads that can tell COARSE from FINE
 
-The logic bench's case of reads around a clock stop froze the loop, whose codes then came back from the stop at the reset code, so COARSE and FINE read 0 whether stopped or running and a read answered for the other register passed. The case now runs with an override of coarse 11 and fine 70 in force (inside the safe columns at every corner at 2.0 GHz), so that COARSE, FINE and STEP read 11, 70 and 33 once the clock has returned. Each read is judged for its own register: a read that starts and ends while the clock is stopped must give the reset state (0, 0 and 33), one that starts once the override drives the line must give the override's value, and one between may give either. At least one COARSE and one FINE read must return the override's value, and the override must be in force again at the end.
+The logic bench's case of reads around a clock stop froze the loop, whose codes then came back from the stop at the reset code, so COARSE and FINE read 0 whether stopped or running and a read answered for the other register passed. The case now runs with an override of coarse 2 and fine 70 in force, so that COARSE, FINE and STEP read 2, 70 and 33 once the clock has returned. It first took coarse 11, inside the safe columns at 2.0 GHz as they stood; coarse 2 is inside them at every corner and both frequencies now that they come from the worst tap low time (README, Safe override codes). Each read is judged for its own register: a read that starts and ends while the clock is stopped must give the reset state (0, 0 and 33), one that starts once the override drives the line must give the override's value, and one between may give either. At least one COARSE and one FINE read must return the override's value, and the override must be in force again at the end.
 
-In `signoff sim signoff/outquad.toml logic` (tree w-logic at commit 16ef48b, edge model with schematic tables) the case passed, with 22 reads started while stopped and 74 after, of which 24 COARSE and 26 FINE reads returned the override. With COARSE and FINE swapped in the register snapshot, as a patch to a copy of the tree, the case failed on 50 reads (COARSE read 70 and FINE read 11), where the frozen case of the earlier bench passed with the same patch.
+In `signoff sim signoff/outquad.toml logic` (tree w-logic at commit 16ef48b, edge model with schematic tables) the case passed, with 22 reads started while stopped and 74 after, of which 24 COARSE and 26 FINE reads returned the override. With the override at coarse 2 and fine 70 (`signoff sim signoff/outquad.toml logic` on main after the merge of the cell bench's safe codes, edge model with schematic tables) the case passed with the same counts: 22 reads started while stopped and 74 after, 24 COARSE and 26 FINE reads returned the override, and the bench ended with 261 checks, 0 failed and its one listed miss. With COARSE and FINE swapped in the register snapshot, as a patch to a copy of the tree, the case failed on 50 reads (COARSE read 70 and FINE read 11), where the frozen case of the earlier bench passed with the same patch.

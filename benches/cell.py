@@ -36,6 +36,10 @@ SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
 PARTS = ("cell_part1", "cell_part2")
 RESOLVING = "cell_resolve"
 RESOLVING_CELLS = 2
+# Two cells, both measured, and tap 2 ends in the cell input replica that ends the line at tap 4,
+# as in the resolving deck; a third cell as tap 2's load took a third of the sweep's devices
+# (doc/notes/cell-split.md, Two cells in the range sweep)
+SWEEP_CELLS = 2
 
 # Safe override codes. The tap's low time is taken at the largest lane-end duty of the lanes
 # bench over every corner and frequency (ss 2.5 GHz, eight seeds, clean-clone run of 51e0b6a,
@@ -194,13 +198,13 @@ def tap_loads(tap):
 
 
 CELL_COMMENTS = {1: "* one cell, loaded as cell 1 of the range sweep",
-                 2: "* two cells, the second one measured",
+                 2: "* two cells, both measured, and the cell input replica that ends the line",
                  3: "* three cells, the third one a load",
                  4: "* the line's four cells"}
 BUSES = ("qa", "qb", "qc", "qd")
 
 
-def build_deck(codes, header, netlist, period, vdd, data_file, cells=3, max_step=MAX_STEP, watched=None,
+def build_deck(codes, header, netlist, period, vdd, data_file, cells=SWEEP_CELLS, max_step=MAX_STEP, watched=None,
                source_low=None, settle=1, hold=1):
     """The bench's deck and its run: cells in a chain, the first driven from a tap driver.
 
@@ -609,7 +613,7 @@ def main():
     # Run the range sweep's parts and the resolving deck side by side
     parts = []
     for name, codes in zip(PARTS, split_codes(code_sequence(), period)):
-        parts.append(job(name, codes, header, netlist, period, vdd, folder, 3, MAX_STEP))
+        parts.append(job(name, codes, header, netlist, period, vdd, folder, SWEEP_CELLS, MAX_STEP))
         progress(f"{corner}: {name} runs {len(codes)} codes, {code_text(codes[0])} to {code_text(codes[-1])}, "
                  f"in {parts[-1]['run']['windows'][-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
     codes = resolving_sequence()

@@ -34,7 +34,10 @@ SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
 # Two runs: each part adds warm-up and a tail, and CI runs every ngspice job from one pool of
 # slots, so the sweep's CPU counts and its wall time does not (doc/notes/cell-split.md)
 PARTS = ("cell_part1", "cell_part2")
-RESOLVING = "cell_resolve"
+# Two runs side by side, the short codes and the long ones, each with its first code measured again
+# last: as one run the deck was the longest run of the bench, which the faults check waits for at
+# each corner (doc/notes/cell-resolution.md, Two runs)
+RESOLVING = ("cell_resolve1", "cell_resolve2")
 RESOLVING_CELLS = 2
 # Two cells, both measured, and tap 2 ends in the cell input replica that ends the line at tap 4,
 # as in the resolving deck; a third cell as tap 2's load took a third of the sweep's devices
@@ -82,12 +85,12 @@ def code_sequence():
     return codes
 
 
-def resolving_sequence():
-    """Codes of the resolving deck in run order; the first comes again at the end to show the resolution."""
-    codes = [(0, fine) for fine in (0, *FINE_STEPS)]
-    codes += [(coarse, 0) for coarse in RESOLVED_COARSE[1:]]
-    codes += [(31, fine) for fine in FINE_STEPS]
-    return codes + [codes[0]]
+def resolving_sequences():
+    """Codes of the resolving deck's two runs in run order, the codes below coarse 16 in the first and the
+    rest in the second; each run's first code comes again at its end to show the resolution."""
+    short = [(0, fine) for fine in (0, *FINE_STEPS)] + [(coarse, 0) for coarse in RESOLVED_COARSE[1:] if coarse < 16]
+    long = [(coarse, 0) for coarse in RESOLVED_COARSE if coarse >= 16] + [(31, fine) for fine in FINE_STEPS]
+    return [codes + [codes[0]] for codes in (short, long)]
 
 
 def bits_of(coarse, fine):
@@ -354,22 +357,24 @@ def code_text(code):
     return f"({code[0]},{code[1]})"
 
 
-def resolution_lines(resolve, resolved):
+def resolution_lines(resolves, resolved):
     """The resolving deck's section of the log: cell 2's figures, then cell 1's, then both side by side.
 
-    resolved maps each cell to its figures (resolved_figures).
+    resolves holds the deck's runs and resolved maps each cell to its figures (resolved_figures).
     """
     ps = 1e12
-    run, step = resolve["run"], resolve["step"]
-    taps = [f"tap{tap}" for tap in range(run["watched"] + 1)]
+    step = resolves[0]["step"]
+    taps = [f"tap{tap}" for tap in range(resolves[0]["run"]["watched"] + 1)]
     lines = ["", f"Resolving deck: two cells in a chain at a {step * ps:.1f} ps largest step, cell 1 driven from a "
              f"tap driver and cell 2 from cell 1's fine stage and tap driver, as every cell of the line is, "
-             f"{len(run['windows'])} windows",
+             f"in {len(resolves)} runs side by side of "
+             + " and ".join(f"{len(resolve['run']['windows'])}" for resolve in resolves) + " windows",
              "Cell 2's figures are the figures of record; cell 1's are logged beside them.",
              "Rise minus fall is a design target of 0.3 ps a cell at every code, logged and not judged.",
              "Pulses under 0.2 periods dropped before pairing: "
-             + (", ".join(f"tap {tap} at {row[0] * ps:.1f} ps, {row[1] * ps:.1f} ps"
-                          for tap, name in enumerate(taps) for row in resolve["dropped"][name]) or "none")]
+             + (", ".join(f"{resolve['name']} tap {tap} at {row[0] * ps:.1f} ps, {row[1] * ps:.1f} ps"
+                          for resolve in resolves for tap, name in enumerate(taps) for row in resolve["dropped"][name])
+                or "none")]
     for cell in sorted(resolved, reverse=True):
         lines += cell_resolution_lines(resolved[cell], step)
 
@@ -393,16 +398,14 @@ def cell_resolution_lines(resolved, step):
     cell = resolved["cell"]
     measured = resolved["measured"]
     fitted = [c for c in range(32) if c not in measured]
-    code = resolved["repeat_code"]
-    rise_again, fall_again = (value * ps for value in resolved["repeat"])
-    resolution = max(abs(rise_again), abs(fall_again))
+    resolution = max(abs(value) for value in resolved["repeat"]) * ps
     note = f"(resolution {resolution:.3f} ps, {step * ps:.1f} ps step)"
     lines = ["", f"Cell {cell} of the resolving deck",
              f"Coarse codes measured at fine 0: {' '.join(map(str, measured))}",
-             f"Coarse codes fitted from the segment terms: {' '.join(map(str, fitted)) or 'none'}",
-             f"Resolution: code {code_text(code)} measured first and again last, last less first "
-             f"{rise_again:.3f} ps rise, {fall_again:.3f} ps fall",
-             "",
+             f"Coarse codes fitted from the segment terms: {' '.join(map(str, fitted)) or 'none'}"]
+    lines += [f"Resolution: code {code_text(code)} measured first and again last in its run, last less first "
+              f"{rise * ps:.3f} ps rise, {fall * ps:.3f} ps fall" for code, (rise, fall) in resolved["repeats"]]
+    lines += ["",
              "Segment terms, each edge apart: d(c) = d0 + the delay of each selected segment",
              "edge  d0_ps  seg1_ps  seg2_ps  seg4_ps  seg8_ps  seg16_ps"]
     for edge, terms in zip(("rise", "fall"), resolved["terms"]):
@@ -515,7 +518,7 @@ def duty_lines(duty):
     return lines
 
 
-def write_log(path, corner, fclk, results, result, report, parts, resolve, resolved, duty):
+def write_log(path, corner, fclk, results, result, report, parts, resolves, resolved, duty):
     ps = 1e12
     held = "; ".join(f"{part['name']} codes {code_text(part['run']['windows'][0]['code'])} to "
                      f"{code_text(part['run']['windows'][-1]['code'])}" for part in parts)
@@ -588,12 +591,13 @@ def write_log(path, corner, fclk, results, result, report, parts, resolve, resol
 
     lines += override_lines(corner, report["override"])
     lines += duty_lines(duty)
-    lines += resolution_lines(resolve, resolved)
+    lines += resolution_lines(resolves, resolved)
     lines += ["", "run  cpu_s  time_points  largest_step_ps"]
     lines += [f"{part['name']} {part['cpu']:.1f} {part['points']} {part['step'] * ps:.1f}"
-              for part in parts + [resolve, duty] if "cpu" in part]
+              for part in parts + resolves + [duty] if "cpu" in part]
     sweep = sum(part["cpu"] for part in parts)
-    lines.append(f"CPU: range sweep {sweep:.1f} s, resolving deck {resolve['cpu']:.1f} s, override case "
+    lines.append(f"CPU: range sweep {sweep:.1f} s, resolving deck {sum(part['cpu'] for part in resolves):.1f} s, "
+                 "override case "
                  + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         lines.append(f"{name} = {result[name]:.4f}")
@@ -616,13 +620,15 @@ def main():
         parts.append(job(name, codes, header, netlist, period, vdd, folder, SWEEP_CELLS, MAX_STEP))
         progress(f"{corner}: {name} runs {len(codes)} codes, {code_text(codes[0])} to {code_text(codes[-1])}, "
                  f"in {parts[-1]['run']['windows'][-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
-    codes = resolving_sequence()
-    resolve = job(RESOLVING, codes, header, netlist, period, vdd, folder, RESOLVING_CELLS, RESOLVING_STEP,
-                  settle=RESOLVING_CELLS)
-    progress(f"{corner}: {RESOLVING} runs two cells at a {RESOLVING_STEP * 1e12:.1f} ps step, {len(codes)} codes in "
-             f"{resolve['run']['windows'][-1]['measured'] + 1} periods")
+    resolves = []
+    for name, codes in zip(RESOLVING, resolving_sequences()):
+        resolves.append(job(name, codes, header, netlist, period, vdd, folder, RESOLVING_CELLS, RESOLVING_STEP,
+                            settle=RESOLVING_CELLS))
+        progress(f"{corner}: {name} runs two cells at a {RESOLVING_STEP * 1e12:.1f} ps step, {len(codes)} codes, "
+                 f"{code_text(codes[0])} to {code_text(codes[-2])} and {code_text(codes[-1])} again, in "
+                 f"{resolves[-1]['run']['windows'][-1]['measured'] + 1} periods")
     started = time.time()
-    jobs = parts + [resolve]
+    jobs = parts + resolves
     try:
         outcomes = ngspice_together([(part["deck"], part["log"], part["run"]["stop"]) for part in jobs])
         for part, (text, cpu) in zip(jobs, outcomes):
@@ -631,20 +637,20 @@ def main():
         progress(f"simulation failed: {error}")
         return 1
     progress(f"{corner}: the range sweep took {sum(part['cpu'] for part in parts):.1f} CPU s and the resolving deck "
-             f"{resolve['cpu']:.1f} CPU s ({time.time() - started:.0f} s wall), "
+             f"{sum(part['cpu'] for part in resolves):.1f} CPU s ({time.time() - started:.0f} s wall), "
              + ", ".join(f"{part['name']} {part['points']} time points" for part in jobs))
 
     try:
         results, result, report = analyse_sweep(parts, period, vdd)
-        resolved = {cell: resolve_cell(resolve, period, vdd, cell) for cell in range(1, RESOLVING_CELLS + 1)}
+        resolved = {cell: resolve_cell(resolves, period, vdd, cell) for cell in range(1, RESOLVING_CELLS + 1)}
     except MeasureError as error:
         progress(f"measurement failed: {error}")
         return 1
 
     # Run the override case at the safe codes just found
     duty = override_case(corner, header, netlist, vdd, folder, report, parts[0], period)
-    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, resolve, resolved, duty)
-    return verdict(corner, result, report, resolved, duty, parts, resolve)
+    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, resolves, resolved, duty)
+    return verdict(corner, result, report, resolved, duty, parts, resolves)
 
 
 def job(name, codes, header, netlist, period, vdd, folder, cells, step, **options):
@@ -660,16 +666,22 @@ def waves_of(run):
     return stamps, {net: vectors[f"v({net})"] for net in run["saved"]}
 
 
-def resolve_cell(resolve, period, vdd, cell):
-    """One cell's figures of the resolving deck, the first code again at the end apart."""
-    run = resolve["run"]
-    if "waves" not in resolve:
-        resolve["waves"] = waves_of(run)
-    stamps, waves = resolve["waves"]
-    windows = run["windows"]
-    cells = run["watched"]
-    results, resolve["dropped"] = cell_delays(stamps, waves, windows[:-1], run["first_edge"], period, vdd, cells)
-    repeat, _ = cell_delays(stamps, waves, windows[-1:], run["first_edge"], period, vdd, cells)
+def resolve_cell(resolves, period, vdd, cell):
+    """One cell's figures of the resolving deck's runs, each run's first code again at its end apart."""
+    results, repeat = {}, {}
+    for resolve in resolves:
+        run = resolve["run"]
+        if "waves" not in resolve:
+            resolve["waves"] = waves_of(run)
+        stamps, waves = resolve["waves"]
+        windows = run["windows"]
+        cells = run["watched"]
+        own, resolve["dropped"] = cell_delays(stamps, waves, windows[:-1], run["first_edge"], period, vdd, cells)
+        again, _ = cell_delays(stamps, waves, windows[-1:], run["first_edge"], period, vdd, cells)
+        if set(own) & set(results) or set(again) & set(repeat):
+            raise MeasureError(f"{resolve['name']} measures a code that another run of the resolving deck measures")
+        results.update(own)
+        repeat.update(again)
     return resolved_figures(results, repeat, cell)
 
 
@@ -758,7 +770,7 @@ def judge_duty(duty, vdd):
     duty["mild"] = duty["lows"][0][1] > duty["target_low"] + LOW_TIME_TOLERANCE
 
 
-def verdict(corner, result, report, resolved, duty, parts, resolve):
+def verdict(corner, result, report, resolved, duty, parts, resolves):
     """Report the figures and what the bench failed on; 1 on a failure."""
     ps = 1e12
     negative = [(edge, c) for edge in (0, 1) for c in range(31) if result["steps"][edge][c] < 0]
@@ -812,7 +824,8 @@ def verdict(corner, result, report, resolved, duty, parts, resolve):
             progress(f"{corner}: OVERRIDE CASE FAILED, listed in cell_log.txt")
             failed = True
     progress(f"{corner}: CPU of the range sweep {sum(part['cpu'] for part in parts):.1f} s, the resolving deck "
-             f"{resolve['cpu']:.1f} s, the override case " + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
+             f"{sum(part['cpu'] for part in resolves):.1f} s, the override case "
+             + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
     return 1 if failed else 0
 
 

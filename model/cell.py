@@ -387,8 +387,9 @@ def _pair(entry, code, cell=1):
 def resolved_figures(results, repeat, cell=1):
     """Rise minus fall and segment residue of one cell of the resolving deck.
 
-    results maps each code to {cell: (rise, fall)}. repeat maps the deck's first code, measured
-    again at its end, to the same. Coarse codes not measured at fine 0 are given by segment_terms.
+    results maps each code to {cell: (rise, fall)}. repeat maps the first code of each run of the
+    deck, measured again at its end, to the same; the resolution is the largest change of any. Coarse
+    codes not measured at fine 0 are given by segment_terms.
     """
     delay = {tuple(code): _pair(entry, code, cell) for code, entry in results.items()}
     measured = sorted(c for c in range(32) if (c, 0) in delay)
@@ -396,13 +397,16 @@ def resolved_figures(results, repeat, cell=1):
     missing += [f"({c}, {f})" for c in SPANNED_COARSE for f in FINE_STEPS if (c, f) not in delay]
     if missing:
         raise MeasureError(f"the resolving deck has no delay at {', '.join(missing)}")
-    if len(repeat) != 1:
-        raise MeasureError(f"{len(repeat)} repeated codes, expected 1")
-    (code, entry), = repeat.items()
-    code = tuple(code)
-    if code not in delay:
-        raise MeasureError(f"the repeated code {code} was not measured first")
-    again = _pair(entry, code, cell)
+    if not repeat:
+        raise MeasureError("0 repeated codes, expected one a run")
+    repeats = []
+    for code, entry in repeat.items():
+        code = tuple(code)
+        if code not in delay:
+            raise MeasureError(f"the repeated code {code} was not measured first")
+        again = _pair(entry, code, cell)
+        repeats.append((code, (again[0] - delay[code][0], again[1] - delay[code][1])))
+    worst = max(repeats, key=lambda row: max(abs(row[1][0]), abs(row[1][1])))
 
     terms = [segment_terms(measured, [delay[(c, 0)][edge] for c in measured]) for edge in (0, 1)]
     fits = [segment_fit(measured, [delay[(c, 0)][edge] for c in measured]) for edge in (0, 1)]
@@ -424,8 +428,9 @@ def resolved_figures(results, repeat, cell=1):
         "fits": fits,
         "terms": terms,
         "fit_miss": max(abs(value) for term in terms for value in term["miss"].values()),
-        "repeat_code": code,
-        "repeat": (again[0] - delay[code][0], again[1] - delay[code][1]),
+        "repeats": repeats,
+        "repeat_code": worst[0],
+        "repeat": worst[1],
     }
 
 

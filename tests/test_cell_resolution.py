@@ -182,6 +182,22 @@ def test_resolved_figures_fail_on_a_garbled_delay(entry, message):
         resolved_figures(results, {(0, 0): results[(0, 0)]})
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_resolution_is_the_largest_change_of_any_run(order):
+    print("two runs, each repeating its first code, the second run's change the larger, in both orders")
+    results = resolving_results(rise_of, fall_of)
+    changes = {(0, 0): (0.004 * PS, -0.002 * PS), (31, 0): (-0.001 * PS, 0.009 * PS)}
+    repeat = {code: {1: (results[code][1][0] + change[0], results[code][1][1] + change[1])}
+              for code, change in list(changes.items())[::order]}
+    resolved = resolved_figures(results, repeat)
+    assert resolved["repeat_code"] == (31, 0)
+    assert [value / PS for value in resolved["repeat"]] == pytest.approx([-0.001, 0.009], abs=1e-9)
+    found = {code: [value / PS for value in pair] for code, pair in resolved["repeats"]}
+    assert set(found) == {(0, 0), (31, 0)}
+    assert found[(0, 0)] == pytest.approx([0.004, -0.002], abs=1e-9)
+    assert found[(31, 0)] == pytest.approx([-0.001, 0.009], abs=1e-9)
+
+
 def test_resolved_figures_need_one_repeated_code():
     results = resolving_results(rise_of, fall_of)
     with pytest.raises(MeasureError, match="0 repeated"):
@@ -303,11 +319,23 @@ def test_missing_edges_fail_the_bench_only_inside_the_window():
         (1, (14, 0), (15, 0), True), (2, (15, 0), (16, 0), False)]
 
 
-def test_resolving_sequence_measures_the_named_codes_and_repeats_the_first():
-    codes = bench.resolving_sequence()
-    assert codes[0] == codes[-1] == (0, 0)
-    assert {c for c, f in codes if f == 0} == set(RESOLVED_COARSE)
-    assert {(c, f) for c, f in codes if f} == {(c, f) for c in (0, 31) for f in (16, 64, 112)}
+def test_resolving_sequences_measure_the_named_codes_once_and_repeat_each_first():
+    short, long = bench.resolving_sequences()
+    assert short[0] == short[-1] == (0, 0) and long[0] == long[-1] == (16, 0)
+    measured = short[:-1] + long[:-1]
+    assert len(set(measured)) == len(measured)
+    assert {c for c, f in measured if f == 0} == set(RESOLVED_COARSE)
+    assert {(c, f) for c, f in measured if f} == {(c, f) for c in (0, 31) for f in (16, 64, 112)}
+    assert max(c for c, f in short) < 16 <= min(c for c, f in long)
+
+
+def test_resolving_runs_are_shorter_than_one_run():
+    print("periods of the two runs against one run of every code at 2.0 GHz")
+    short, long = bench.resolving_sequences()
+    one = short[:-1] + long[:-1] + [short[0]]
+    lengths = [bench.schedule(codes, 0.5e-9, settle=2)[1] for codes in (short, long, one)]
+    print(lengths)
+    assert lengths == [17, 17, 29]
 
 
 def test_a_long_code_holds_the_next_one_two_periods():
@@ -339,7 +367,7 @@ def tap_netlist(tmp_path):
 
 
 def test_resolving_deck_is_a_loaded_chain_at_the_fine_step(tmp_path):
-    deck, run = bench.build_deck(bench.resolving_sequence(), "header.spice", tap_netlist(tmp_path), 0.5e-9, 0.7,
+    deck, run = bench.build_deck(bench.resolving_sequences()[0], "header.spice", tap_netlist(tmp_path), 0.5e-9, 0.7,
                                  "waves.txt", cells=bench.RESOLVING_CELLS, max_step=bench.RESOLVING_STEP,
                                  settle=bench.RESOLVING_CELLS)
     lines = deck.splitlines()

@@ -1,6 +1,6 @@
 # Cell bench
 
-The cell bench measures the delay cell on transistors. Three dcells are placed in series and driven from a pulse source with 20 ps edges through 1 kohm and a tapdrv, so the first cell sees a tap edge. The third cell is the load of the second, and its own output (tap 3) carries the same loads as the other taps. Cell 1 takes its code from ideal sources through its own retime flops, with `load` tied high, and the other cells take the q outputs of the cell before them, as in the line. The per-cell delay is that of the second cell (tap 1 to tap 2), and cell 1 is logged beside it. Run it one corner at a time:
+The cell bench measures the delay cell on transistors. Two dcells are placed in series and driven from a pulse source with 20 ps edges through 1 kohm and a tapdrv, so the first cell sees a tap edge. The second cell's output (tap 2) carries the cell input replica that ends the line at tap 4 and the same other loads as the other taps. Cell 1 takes its code from ideal sources through its own retime flops, with `load` tied high, and the other cells take the q outputs of the cell before them, as in the line. The per-cell delay is that of the second cell (tap 1 to tap 2), and cell 1 is logged beside it. Run it one corner at a time:
 
     signoff sim signoff/outquad.toml cell --corner ss
 
@@ -8,20 +8,20 @@ The bench prints `spare_low_steps`, `spare_high_steps` and `fine_cover_steps` an
 
 ## Tap loads
 
-Every tap carries the six loads that the line gives it, and every load is the real block except the divider pin and tap 0's local buffer. The detector pins form a ring of four pd instances (pd's ref on tap k and clk on tap k-1, and tap 0's ref against tap 3), so taps 0 to 3 each drive one ref pin and one clk pin, as in the core. Each pd has `hold` tied high.
+Every tap carries the six loads that the line gives it, and every load is the real block except the divider pin and tap 0's local buffer. The range sweep and the resolving deck are chains of two cells, and tap 2 ends in the cell input replica (cellin) that ends the line at tap 4, so cell 2 is loaded as the line's cell 4 is. The detector pins form a ring of three pd instances (pd's ref on tap k and clk on tap k-1, and tap 0's ref against tap 2), so taps 0 to 2 each drive one ref pin and one clk pin, as in the core. Each pd has `hold` tied high.
 
 | Load | Tap 0 | Tap 1 | Tap 2 |
 |---|---|---|---|
-| Cell input | cell 1 | cell 2 | cell 3 |
+| Cell input | cell 1 | cell 2 | cellin |
 | Local clock buffer | ckbuf | ckbuf inside cell 1 | ckbuf inside cell 2 |
 | Divider clock pin | ckbuf | ckbuf | ckbuf |
 | Spine root | root, with a bar branch of 10 fF, 100 ohm and 10 fF into the far-end root | as tap 0 | as tap 0 |
-| Detector ref pin | pd (ref tap 0, clk tap 3) | pd (ref tap 1, clk tap 0) | pd (ref tap 2, clk tap 1) |
-| Detector clk pin | pd (ref tap 1, clk tap 0) | pd (ref tap 2, clk tap 1) | pd (ref tap 3, clk tap 2) |
+| Detector ref pin | pd (ref tap 0, clk tap 2) | pd (ref tap 1, clk tap 0) | pd (ref tap 2, clk tap 1) |
+| Detector clk pin | pd (ref tap 1, clk tap 0) | pd (ref tap 2, clk tap 1) | pd (ref tap 0, clk tap 2) |
 
 The branch capacitors scale with `cscale` and `wload` and the resistor with `rscale`, as in the spine. The bench adds wire loads only to the nets it drives itself (the source node into the tap driver and the code inputs). The far capacitor of each branch is that net's wire, so the far end carries no second wire load. Every other net takes its wire load from the block that drives it.
 
-Tap 3 also carries a spine root with its branch, a divider pin and the next cell's input replica (cellin). Without the root and the divider pin the ff run stopped on a time step too small (doc/notes/cell-bench-ff-tap3.md).
+The range sweep held a third cell as tap 2's load until it was cut to two cells (Cell bench as two runs side by side, Two cells in the range sweep); its tap 3 then carried a spine root with its branch, a divider pin and a cellin, without which the ff run had stopped on a time step too small (doc/notes/cell-bench-ff-tap3.md). Tap 2 of the two-cell chain carries all six loads, and the ff run of the two-cell sweep ran to its end.
 
 Against the earlier stand-ins (a ckbuf behind 20 ohm and 1 fF for the root, a ckbuf for each detector pin), the real loads make each cell faster, not slower. Two short runs of the bench's deck at each corner, with coarse 0, 8, 16 and 31 at fine 0 and the stand-in run without detector pins on tap 3 (schematic), give these changes in cell 2's delay.
 
@@ -36,7 +36,7 @@ The range sweep runs at 2.0 GHz (or `$SIGNOFF_FCLK`) and steps through 40 codes:
 
 The dcell has no unique operating point, so the run starts with `uic` and a 40 ps supply ramp. It uses trap integration with a 2 ps maximum step and `abstol=1e-10 vntol=1e-5`, which halves the Newton iterations a step against the defaults with a change in delay of 0.03 ps in a one-cell check. With a 3 ps maximum step the ff run aborted at 1.2 ns with a time step too small, and with the two-stage unit every range sweep run at ff stopped the same way at 2.5 ps (Cell bench at ff with the two-stage unit).
 
-Every ngspice run of the benches and block checks goes through one runner in `benches/common.py`: `ngspice` for one run and `ngspice_together` for the cell bench's three side by side, with the same checks. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
+Every ngspice run of the benches and block checks goes through one runner in `benches/common.py`: `ngspice` for one run and `ngspice_together` for the cell bench's four side by side, with the same checks. It fails the run on a non-zero exit, on any error, failure, abort or singular-matrix line other than the kit's known model warnings and failed gmin steps, and on a log without exactly one transient time-point count. Given the planned stop time, it also fails a run whose last time point (`tran_end`, printed by the control lines in `ACCOUNTING`) falls short of it. The block checks add these lines after their own `run` line and take the stop from their `.tran` line.
 
 ## Pulses and the quiet window
 
@@ -60,7 +60,7 @@ At the range sweep's 2.5 ps largest step the cell delays scattered by about 1 ps
 
 ## Resolving deck
 
-The resolving deck measures the figures whose targets sit under the range sweep's scatter: the cell's rise minus fall at every coarse code at fine 0 (0.3 ps a cell), the rise minus fall of the fine increments (fine 16, 64 and 112 against fine 0) at coarse 0 and 31, and the segment residue u and o. It is a chain of two cells at a 0.5 ps largest step, and its figures are cell 2's, whose input edge comes from a fine stage and tap driver as in the line. Cell 1 is logged beside it. Coarse 0, 1, 2, 4, 8, 15, 16, 30 and 31 are measured, and the other coarse codes are given by segment terms fitted to them. The first code is measured again at the end of the deck. The log gives every figure with the resolution beside it, and says which codes were measured and which fitted. These figures are design targets and are not judged, but the bench fails when one of them is missing or cannot be measured. The deck's design and first figures are in Cell bench resolving deck.
+The resolving deck measures the figures whose targets sit under the range sweep's scatter: the cell's rise minus fall at every coarse code at fine 0 (0.3 ps a cell), the rise minus fall of the fine increments (fine 16, 64 and 112 against fine 0) at coarse 0 and 31, and the segment residue u and o. It is a chain of two cells at a 0.5 ps largest step, and its figures are cell 2's, whose input edge comes from a fine stage and tap driver as in the line. Cell 1 is logged beside it. Coarse 0, 1, 2, 4, 8, 15, 16, 30 and 31 are measured, and the other coarse codes are given by segment terms fitted to them. The deck runs as two runs side by side, the codes below coarse 16 and the rest, and each run measures its first code again at its end. The log gives every figure with the resolution beside it, and says which codes were measured and which fitted. These figures are design targets and are not judged, but the bench fails when one of them is missing or cannot be measured. The deck's design and first figures are in Cell bench resolving deck.
 
 ## Results
 
@@ -68,7 +68,7 @@ The bench's printed rows at tt, ss and ff, from the clean-clone run of `.ci/run`
 
 ## CPU
 
-The range sweep's two parts and the resolving deck run side by side, one ngspice slot each, and the override case runs after them at ss. The runs below are `signoff sim signoff/outquad.toml cell --corner CORNER --out /work/runs/cell-wt-CORNER`, tree w-cell at commit 82022b1 (tt, ss) and ea0920e (ff), schematic, on a machine whose eight slots were shared with other benches. The ss run of the tree before, at f4ec7d3, ran beside the ss run (`--out /work/runs/cell-base-ss`).
+The range sweep's two parts and the resolving deck's two runs go side by side, one ngspice slot each, and the override case runs after them at ss. The figures below are from before the sweep was cut to two cells and the resolving deck split in two; Cell bench as two runs side by side (Two cells in the range sweep) and Cell bench resolving deck (Two runs) give the runs after each. The runs below are `signoff sim signoff/outquad.toml cell --corner CORNER --out /work/runs/cell-wt-CORNER`, tree w-cell at commit 82022b1 (tt, ss) and ea0920e (ff), schematic, on a machine whose eight slots were shared with other benches. The ss run of the tree before, at f4ec7d3, ran beside the ss run (`--out /work/runs/cell-base-ss`).
 
 | Run | tt CPU s | tt time points | ss CPU s | ss time points | ff CPU s | ff time points | ss before, CPU s | ss before, time points |
 |---|---|---|---|---|---|---|---|---|

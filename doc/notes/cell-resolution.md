@@ -46,6 +46,28 @@ All figures are from the schematic, each from the resolving deck of `signoff sim
 
 Cell 2's rise minus fall is lower than cell 1's at every measured coarse code and corner, by up to 0.09 ps at ss. It meets the 0.3 ps target at tt and misses it at ss and ff, as cell 1 did. The one-cell deck of the tree before, run beside the ss run above (f4ec7d3, `--out /work/runs/cell-base-ss`), gave -0.599 to -0.357 ps for cell 1 alone in 397 CPU s, so cell 1 of the chain reads within 0.021 ps of it, and the second cell costs about 544 CPU s at ss.
 
+## Two runs
+
+As one run the deck was the longest run of the cell bench, 920 to 1,120 CPU s against 350 to 440 s for each part of the range sweep, and signoff's faults check waits for it at each corner that it reruns. The deck now runs as two runs side by side: the codes below coarse 16, (0,0), (0,16), (0,64), (0,112), (1,0), (2,0), (4,0), (8,0) and (15,0), then (0,0) again; and the rest, (16,0), (30,0), (31,0), (31,16), (31,64) and (31,112), then (16,0) again. Each holds 17 periods with its three warm-up periods, against 29 for one run. Each run's first code measured again at its end gives its resolution, and the log gives both; the figures take the larger. The segment terms are fitted to codes from both runs.
+
+The two runs were run at ss in the same session as the one-run deck of the tree before (`signoff sim signoff/outquad.toml cell --corner ss`, `--out /work/runs/cell-split-ss` against `--out /work/runs/cell-range-ss`, schematic, 2.0 GHz; the split run started 3 minutes after the other and ran with two to three other cell benches on the shared slot pool).
+
+| Figure, cell 2 | One run | Two runs |
+|---|---|---|
+| Rise minus fall at fine 0, every coarse code | -0.684 to -0.418 ps | -0.684 to -0.418 ps |
+| Rise minus fall of the fine increments | -0.085 to +0.104 ps | -0.085 to +0.104 ps |
+| u, rise and fall | 7.765, 7.778 ps | 7.765, 7.778 ps |
+| o, rise and fall | +0.001, -0.029 ps | +0.002, -0.029 ps |
+| Segment terms against the measured codes, worst | 0.019 ps | 0.020 ps |
+| Resolution (first code again last, worse edge) | 0.003 ps | 0.001 ps ((0,0)) and 0.002 ps ((16,0)) |
+| CPU s | 920.2 | 1,095.5 (529.9 + 565.6) |
+| Time points | 31,890 | 39,403 (19,707 + 19,696) |
+| Wall time of the longest run | 920 s | 566 s |
+
+Every rise minus fall at a measured code agrees within 0.003 ps for both cells, except the fine increment at (31,112) of cell 2, +0.083 ps. In one run (31,112) was followed by code zero, and a long code before a short one is held two periods more, so no code input moved while its measured edges were in flight; in the second run it is followed by (16,0), another long code, and the next code's inputs change while its fall is in flight, as for every other code of the deck but the last before a hold. The range of the fine increments' rise minus fall is the same. Cell 1's resolution at (16,0) reads 0.019 ps.
+
+The split costs 175 CPU s at ss (19 %) for 354 s less wall time in the bench's longest run.
+
 ## Figures of cell 1 alone
 
 These are from the deck as it was, one cell driven as cell 1 of the range sweep. The deck's circuit, sequence and step are the same in every run below; the range sweep beside it changed between them (Cell bench at ff with the two-stage unit).

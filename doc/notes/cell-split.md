@@ -83,3 +83,25 @@ The delays of cell 2 agree within 0.002 ps at coarse 0 to 10 and 17 to 26 at fin
 The two runs take 20 % less CPU (334 s at ss) and 16 % fewer time points. The override case and the resolving deck's second cell, added with this change, are counted apart in the bench's log (Quiet window from the worst tap low time, Cell bench resolving deck).
 
 With `tests/faults/segment_and_gate.patch` applied to a copy of commit d40f408, the two-run bench at ss (`--out /work/runs/cell-fault-ss`, schematic) gave fine_cover 1.9430 steps, so the faults check still catches the fault there, with spare_low 1.0105 and spare_high 17.0476 steps. Its override case ran at that copy's own safe codes, (1,127) and (4,0), and kept every edge, so the bench ended normally and printed its figures.
+
+## Two cells in the range sweep
+
+The range sweep held three cells, the third only as tap 2's load, and that cell with its tap 3 loads was about a third of the deck's devices. The sweep now holds two cells, both measured as before, and tap 2 ends in the cell input replica (cellin) that ends the line at tap 4, with tap 2's other loads as before; the detector ring closes from tap 2 to tap 0. Cell 2 is then loaded as the line's cell 4 is, and as cell 2 of the resolving deck already was. The replica is the input gate of a multiplexer and the first unit of a segment with the segment bypassed, so from coarse 16 up, where the next cell's first unit is enabled, it differs from a whole cell by that one unit's enable.
+
+Both sides below ran at the same time on the shared slot pool, with a third cell bench (the same change at ff) beside them, `signoff sim signoff/outquad.toml cell --corner ss`: the tree before the change, main after the merge of the two-run sweep (`--out /work/runs/cell-main-ss`), and the change (`--out /work/runs/cell-range-ss`), schematic, 2.0 GHz.
+
+| Figure | Three cells | Two cells |
+|---|---|---|
+| spare_low_steps | 1.9588 | 1.9705 |
+| spare_high_steps | 28.2399 | 28.3947 |
+| fine_cover_steps | 3.6746 | 3.6957 |
+| Zero-code delay | 83.702 ps | 83.693 ps |
+| Largest coarse step | 8.321 ps (fall, 23 to 24) | 8.276 ps |
+| Longest code (31,127) | 359.975 ps | 359.984 ps |
+| Smallest fine span | 30.575 ps | 30.584 ps |
+| Range sweep CPU s | 1,309.5 (638.6 + 670.9) | 775.8 (373.9 + 401.9) |
+| Range sweep time points | 20,723 | 20,668 |
+
+The sweep takes 41 % less CPU. Cell 2's delays at coarse 0 to 15 moved by at most 0.03 ps, except the falls at coarse 4 and 5 (-0.11 and -0.20 ps); from coarse 16 up they moved by -0.20 to +0.56 ps, most on the fall. Cell 1, whose loads are the same in both decks, moved by -0.31 to +0.33 ps at the same codes, so these are the scatter of the 2 ps time-step grid, which any change to the deck moves (Two runs again, above). The largest step of the three-cell run was the fall from 23 to 24, next to the lowest step of the run (7.33 ps, 22 to 23), and in the two-cell run both steps moved back towards their neighbours: the largest step fell by 0.045 ps and the three rows rose by 0.55 to 0.60 %, within that scatter. The zero-code delay, the longest code and the fine span moved by 0.01 ps.
+
+In the same session the two-cell sweep ran at ff (`--out /work/runs/cell-range-ff`, schematic) to its end, in 807 CPU s (363.6 + 443.6), with 7.8493, 21.8170 and 5.3501 steps, against 7.86, 21.8 and 5.35 in the README's clean-clone run. The override case is unchanged: it holds the line's four cells.

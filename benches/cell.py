@@ -156,7 +156,7 @@ def merge_results(*parts):
     return merged
 
 
-def schedule(codes, period, settle=1, hold=1):
+def schedule(codes, period, settle=1, hold=1, repeat=False):
     """Input edges of every code window: the first one and the one measured.
 
     A code is held two periods when either it or the code before it is long, since the new code
@@ -164,7 +164,10 @@ def schedule(codes, period, settle=1, hold=1):
     followed by a short one is held settle periods more after the measured one: the short code's
     first low pulse can be a runt, and dropping it would take the measured fall with it. Each
     cell of a chain loads the short code a period after the cell before it, so a chain whose
-    second cell is measured needs two.
+    second cell is measured needs two. With repeat, the last code is the first again, and the
+    code before it is held settle periods more whatever their lengths: a run of long codes steps
+    down from its longest code there, and at tt the step from (31,112) to (16,0) left a runt that
+    took the measured fall of (31,112) with it.
     """
     windows, edge = [], WARMUP_PERIODS
     for index, code in enumerate(codes):
@@ -172,7 +175,8 @@ def schedule(codes, period, settle=1, hold=1):
         count = max(own, periods_of(codes[index - 1], period) if index else 1, hold)
         windows.append({"code": code, "first": edge, "measured": edge + count - 1})
         edge += count
-        if index + 1 < len(codes) and own > periods_of(codes[index + 1], period):
+        if index + 1 < len(codes) and (own > periods_of(codes[index + 1], period)
+                                       or repeat and index + 2 == len(codes)):
             edge += settle
     return windows, edge
 
@@ -208,7 +212,7 @@ BUSES = ("qa", "qb", "qc", "qd")
 
 
 def build_deck(codes, header, netlist, period, vdd, data_file, cells=SWEEP_CELLS, max_step=MAX_STEP, watched=None,
-               source_low=None, settle=1, hold=1):
+               source_low=None, settle=1, hold=1, repeat=False):
     """The bench's deck and its run: cells in a chain, the first driven from a tap driver.
 
     watched cells have their output tap and retimed bits saved (the first two by default), and
@@ -221,7 +225,7 @@ def build_deck(codes, header, netlist, period, vdd, data_file, cells=SWEEP_CELLS
         raise BenchError(f"{cells} cells with {watched} watched is not a deck of this bench")
     if not SOURCE_EDGE < source_low < period - SOURCE_EDGE:
         raise BenchError(f"a source low for {source_low:.4e} s does not fit a {period:.4e} s period")
-    windows, edges = schedule(codes, period, settle, hold)
+    windows, edges = schedule(codes, period, settle, hold, repeat)
     stop = float(f"{first_edge + (edges + 2.2) * period:.4e}")
     check_leaves(netlist)
 
@@ -623,7 +627,7 @@ def main():
     resolves = []
     for name, codes in zip(RESOLVING, resolving_sequences()):
         resolves.append(job(name, codes, header, netlist, period, vdd, folder, RESOLVING_CELLS, RESOLVING_STEP,
-                            settle=RESOLVING_CELLS))
+                            settle=RESOLVING_CELLS, repeat=True))
         progress(f"{corner}: {name} runs two cells at a {RESOLVING_STEP * 1e12:.1f} ps step, {len(codes)} codes, "
                  f"{code_text(codes[0])} to {code_text(codes[-2])} and {code_text(codes[-1])} again, in "
                  f"{resolves[-1]['run']['windows'][-1]['measured'] + 1} periods")

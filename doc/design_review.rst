@@ -414,7 +414,8 @@ signoff/pending as fine_rise_fall.
      - high
      - The benches' structure is cut, not their checks: one pool of ngspice slots for every tree
        (``OUTQUAD_NGSPICE_SLOT_DIR`` in ``.ci/run`` and the Makefile; signoff passes the environment to each
-       bench and to each planted copy), the cell bench's range sweep in two runs and with two cells, the
+       bench and to each planted copy), the cell bench's range sweep in two runs and with two cells and its
+       resolving deck in two runs side by side, the
        model bench's table runs merged, the jitter bench started from the receiver's settled state, and
        the looser solver tolerances on the power deck, the one whole-core deck whose figure they left the
        same. On the closed loop, the lanes and the jitter decks they moved edges by more than 0.001 ps and

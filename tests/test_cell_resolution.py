@@ -333,9 +333,21 @@ def test_resolving_runs_are_shorter_than_one_run():
     print("periods of the two runs against one run of every code at 2.0 GHz")
     short, long = bench.resolving_sequences()
     one = short[:-1] + long[:-1] + [short[0]]
-    lengths = [bench.schedule(codes, 0.5e-9, settle=2)[1] for codes in (short, long, one)]
+    lengths = [bench.schedule(codes, 0.5e-9, settle=2, repeat=True)[1] for codes in (short, long, one)]
     print(lengths)
-    assert lengths == [17, 17, 29]
+    assert lengths == [17, 19, 29]
+
+
+def test_the_step_into_the_repeat_settles_after_a_long_code_too():
+    print("a run of long codes whose last step, into its repeated first code, is a step down")
+    codes = [(16, 0), (31, 112), (16, 0)]
+    windows, edges = bench.schedule(codes, 0.5e-9, settle=2, repeat=True)
+    assert windows[2]["first"] - windows[1]["measured"] == 3
+    windows, _ = bench.schedule(codes, 0.5e-9, settle=2)
+    assert windows[2]["first"] - windows[1]["measured"] == 1
+    # a long code before a short one settles once, not twice
+    windows, _ = bench.schedule([(0, 0), (31, 0), (0, 0)], 0.5e-9, settle=2, repeat=True)
+    assert windows[2]["first"] - windows[1]["measured"] == 3
 
 
 def test_a_long_code_holds_the_next_one_two_periods():

@@ -221,7 +221,7 @@ Two commands do all the set-up on a fresh machine:
 
 While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`.
 
-Every ngspice run of the benches takes one of a fixed number of slots, one a core unless `OUTQUAD_NGSPICE_SLOTS` gives another count, so that the benches that signoff runs side by side never start more runs than there are cores (`doc/notes/ngspice-slots.md`). The slots are lock files in `build/ngspice-slots/` of the tree that runs them.
+Every ngspice run of the benches takes one of a fixed number of slots, one a core unless `OUTQUAD_NGSPICE_SLOTS` gives another count, so that the benches that signoff runs side by side never start more runs than there are cores (`doc/notes/ngspice-slots.md`). The slots are lock files in the folder that `OUTQUAD_NGSPICE_SLOT_DIR` names, or in `build/ngspice-slots/` of the tree that runs them. `.ci/run` and the Makefile set it to the `build/ngspice-slots/` of the tree they start in, and signoff passes it on, so that the planted copies of the faults check, each in a tree of its own, share one pool with each other.
 
 ## Repository
 

@@ -68,6 +68,8 @@ Every rise minus fall at a measured code agrees within 0.003 ps for both cells, 
 
 The split costs 175 CPU s at ss (19 %) for 354 s less wall time in the bench's longest run.
 
+In the first clean-clone run of `.ci/run` with the split (commit 3cb2446, stopped once it had failed), the cell bench failed at tt and ff with "code (31, 112): cell 2 delays 2.743e-10 s and 5.446e-10 s out of range" (2.348e-10 and 5.318e-10 s at ff). In the second run (31,112) stepped straight down to (16,0), both long codes, so no settle periods followed its measured period. Cell 1 took the shorter code at tap 1's falling edge while the next rising edge was inside it and let that edge out about 115 ps early, and at tt tap 2 went low at 7,897 ps and high again at 7,991 ps, a 94 ps low pulse, under the 0.2 periods below which a pulse is dropped before the edges are paired. The measured fall of (31,112) went with it, and the next fall, a period later, was paired instead. At ss the shorter step left a wider pulse, which is why the ss run above passed, with the +0.083 ps at (31,112). The step into each run's repeated code is now held the settle periods whatever the codes' lengths (`schedule`, `repeat`), as the one-run deck held the step from (31,112) to (0,0), which puts the second run at 19 periods.
+
 ## Figures of cell 1 alone
 
 These are from the deck as it was, one cell driven as cell 1 of the range sweep. The deck's circuit, sequence and step are the same in every run below; the range sweep beside it changed between them (Cell bench at ff with the two-stage unit).

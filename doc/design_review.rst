@@ -424,6 +424,10 @@ signoff/pending as fine_rise_fall.
        figures and both CPU times, the sum of the savings, the CPU that the repairs of rows 40 and 41
        add, and the clean-clone run's table from report.json. tests/test_runner.py
        test_one_pool_holds_two_processes_to_its_slots holds two processes to one pool's slots.
+       The finding is not closed: the clean-clone run of f890efe took 133.2 minutes, over the 80 planned and
+       the 120 allowed, because the same decks took 20 to 37 % more CPU than on 51e0b6a and the model bench,
+       last in row order and with its merged coarse table as one deck, ran alone at the end of both checks;
+       bench_cpu in signoff/pending carries it, with the next cut.
    * - 38
      - A listed miss of the logic bench hid a miss of any size: the drift check would print MISS at 12.5 ps
        as at 3.14 ps.

@@ -62,45 +62,45 @@ Each cell takes a code change at the falling edge of its own output, through its
 | ss | 46.3 ps | coarse 0 to 2 | coarse 0 to 6 | coarse 0 to 7 | coarse 0 to 11 |
 | ff | 31.2 ps | coarse 0 to 12 | coarse 0 to 17 | coarse 0 to 20 | coarse 0 to 26 |
 
-The cell bench logs this table's row for its corner, with the low time, the limit and the last code inside the window, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (over both cells, both edges and coarse 0 and 31) to the delay at fine 0. The rows above are from `signoff sim signoff/outquad.toml cell` at each corner, tree w-cell at commits 82022b1 (tt, ss) and ea0920e (ff), schematic.
+The cell bench logs this table's row for its corner, with the low time, the limit and the last code inside the window, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (over both cells, both edges and coarse 0 and 31) to the delay at fine 0. The rows above are the cell bench's at each corner in the clean-clone run of f890efe (schematic), the same as its runs at tt, ss and ff before the range sweep was cut to two cells.
 
 Keep an override inside the ss columns at every corner. A step to a shorter code shortens the pulses around it at every tap after the first, by up to the delay that the cells before the tap lose, because each later cell takes the code a cell delay after the one before it. At ss the bench steps the whole line at 2.5 GHz, with tap 0 low for the worst low time, from each ss column's last code to code zero, and every tap keeps every edge, with pulses of at least 87.8 ps on tap 4. The same steps from the tt and ff columns' last codes at fine 0, (12,0) and (17,0), each lost a rising edge at tap 4, so those columns are not safe for a large step down (Quiet window from the worst tap low time, `doc/notes/cell-override-window.md`). In one run each at tt and ff with the ss columns' codes, the same steps kept every edge but left low pulses of 64 to 80 ps (under 0.2 periods) on taps 3 and 4, so lower an override in smaller steps where you can. Releasing an override restarts the search from minimum delay, which is such a step down.
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 51e0b6a, except where a row names another run. Against the run of 1797a2d, the unit is two identical nand2 stages and the tap driver 12/9 fins, the cell bench's range sweep takes a 2 ps largest step, the lanes bench starts the receiver from its settled state and locks each seed where its own detector turns, and the span tables of the logic bench were regenerated.
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on f890efe, except where a row names another run. Against the run of 51e0b6a, the cell bench's range sweep runs as two runs of a two-cell chain and its resolving deck measures cell 2 of a two-cell chain in two runs, the model bench runs its tables in one coarse deck and fewer fine decks, and the jitter bench starts from the receiver's settled state; each change's pair run is in `doc/notes/ci-time.md`. That run took 133.2 minutes, over the 80 planned and the 120 that CI allows (`bench_cpu` in `signoff/pending`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Coarse steps below 100 ps at the shortest code | at least 1 | 5.13 | 1.95 | 7.86 | cell bench, 2.0 GHz |
-| Coarse steps above 125 ps at the longest code | at least 1 | 23.8 | 28.1 | 21.8 | cell bench, 2.0 GHz |
-| Fine range over the largest coarse step | at least 2 | 4.26 | 3.66 | 5.35 | cell bench, 2.0 GHz |
+| Coarse steps below 100 ps at the shortest code | at least 1 | 5.14 | 1.97 | 7.85 | cell bench, 2.0 GHz |
+| Coarse steps above 125 ps at the longest code | at least 1 | 23.9 | 28.4 | 21.8 | cell bench, 2.0 GHz |
+| Fine range over the largest coarse step | at least 2 | 4.28 | 3.70 | 5.35 | cell bench, 2.0 GHz |
 | Whole loop locks (settling run and closed transistor loop) | 1 | 1 | 1 | 1 | loop bench, 2.5 GHz |
 | Static phase error, tap 4 against tap 0 plus one period | within 3 ps | -0.24 ps | +0.52 ps | -0.34 ps | loop bench, closed transistor loop at its two dither codes, 2.5 GHz |
-| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 290 ns | 390 ns | model bench (edge model, schematic tables and detector sweep) |
+| Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 290 ns | 398 ns | model bench (edge model, schematic tables and detector sweep) |
 | Code trajectory, model against transistors, in % of the phase step | at most 20 % | 0.0 % | 0.0 % | 0.0 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
 | Settled phase, model against transistors, in % of the phase step | at most 20 % | 6.6 % | 3.7 % | 7.9 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
 | Logic bench, failed checks against the model | 0 | 0 of 261, one listed miss | | | logic bench, the span tables of all three corners |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.27 mW | | | power bench, 2.5 GHz |
 | Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | +2.19 ps / +2.36 ps | +2.18 ps / +3.26 ps | +1.71 ps / -1.41 ps | lanes bench, 2.5 / 2.0 GHz |
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 51.23 % / 50.96 % | 51.86 % / 51.54 % | 50.85 % / 51.02 % | lanes bench, 2.5 / 2.0 GHz |
-| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.38 ps / 2.90 ps | 3.14 ps / 3.77 ps | 1.79 ps / 2.37 ps | jitter bench, 2.5 / 2.0 GHz (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`) |
+| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.45 ps / 2.84 ps | 3.10 ps / 3.71 ps | 1.81 ps / 2.13 ps | jitter bench, 2.5 / 2.0 GHz (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`) |
 
-The cell bench also logs the quiet window and the safe override codes, counts every tap's rising edges, and runs a resolving deck: a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, with code (0,0) measured first and again last as its resolution (at most 0.008 ps). The deck's figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line. The first five rows are from the clean-clone run of 51e0b6a, as the table above, and the resolving deck's rows from `signoff sim signoff/outquad.toml cell` at each corner, tree w-cell at commits 82022b1 (tt, ss) and ea0920e (ff):
+The cell bench also logs the quiet window and the safe override codes, counts every tap's rising edges, and runs a resolving deck: a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in two runs side by side, each measuring its first code again at its end as its resolution (at most 0.002 ps). The deck's figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line. Every row is from the clean-clone run of f890efe:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Zero-code cell delay | 65.5 ps | 83.7 ps | 55.7 ps |
-| Largest coarse step | 6.74 ps | 8.35 ps | 5.65 ps |
+| Largest coarse step | 6.72 ps | 8.28 ps | 5.65 ps |
 | Fine span, smaller edge | 28.7 ps | 30.6 ps | 30.2 ps |
 | Clock to select | 36.3 ps | 46.3 ps | 31.2 ps |
 | Missing rising edges, all taps and changes | 0 | 0 | 0 |
 | Unit delay u, rise and fall (resolving deck, cell 2) | 5.96, 5.97 ps | 7.77, 7.78 ps | 4.96, 4.97 ps |
-| Segment residue o, rise and fall (resolving deck, cell 2) | -0.002, -0.025 ps | +0.001, -0.029 ps | -0.010, -0.025 ps |
+| Segment residue o, rise and fall (resolving deck, cell 2) | -0.001, -0.025 ps | +0.002, -0.029 ps | -0.010, -0.025 ps |
 | Cell rise minus fall at fine 0, every coarse code (resolving deck, cell 2; target within 0.3 ps) | -0.09 to +0.07 ps | -0.68 to -0.42 ps | +0.28 to +0.45 ps |
 | Fine increments' rise minus fall, fine 16 to 112 at coarse 0 and 31 (resolving deck, cell 2; target within 0.3 ps) | -0.04 to +0.10 ps | -0.09 to +0.10 ps | -0.04 to +0.10 ps |
 
-The range sweep takes a 2 ps largest step; the resolving deck fits every coarse code from its measured ones by the segment terms, within 0.019 ps of each measured code of cell 2. The zero-code delay at ss meets its budget of 100 ps less 1.5 of the largest ss step, 87.5 ps, with 3.8 ps to spare (`doc/notes/zero-code-budget.md`). The cell's rise minus fall at fine 0 meets its 0.3 ps target at tt and misses it at ss and ff after three structures (`doc/notes/cell-rise-fall.md`, `fine_rise_fall` in `signoff/pending`): the unit's two identical stages took out the term that moved with the corner, and what is left is the multiplexers' term against the tap driver's fin ratio, which moves with the corner.
+The range sweep takes a 2 ps largest step; the resolving deck fits every coarse code from its measured ones by the segment terms, within 0.020 ps of each measured code of cell 2. The zero-code delay at ss meets its budget of 100 ps less 1.5 of the largest ss step, 87.5 ps, with 3.8 ps to spare (`doc/notes/zero-code-budget.md`). The cell's rise minus fall at fine 0 meets its 0.3 ps target at tt and misses it at ss and ff after three structures (`doc/notes/cell-rise-fall.md`, `fine_rise_fall` in `signoff/pending`): the unit's two identical stages took out the term that moved with the corner, and what is left is the multiplexers' term against the tap driver's fin ratio, which moves with the corner.
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, and each result is listed in `doc/notes/crossings.md`. With the two-stage unit the cell bench was run again at all four; the least low-end range is at ss with low passives (2.16 coarse steps below 100 ps, schematic, at a 2.5 ps largest step) and the zero-code delay at ss 0 C is 76.5 ps against its budget of 88.5 ps.
 

@@ -48,9 +48,9 @@ Cell 2's rise minus fall is lower than cell 1's at every measured coarse code an
 
 ## Two runs
 
-As one run the deck was the longest run of the cell bench, 920 to 1,120 CPU s against 350 to 440 s for each part of the range sweep, and signoff's faults check waits for it at each corner that it reruns. The deck now runs as two runs side by side: the codes below coarse 16, (0,0), (0,16), (0,64), (0,112), (1,0), (2,0), (4,0), (8,0) and (15,0), then (0,0) again; and the rest, (16,0), (30,0), (31,0), (31,16), (31,64) and (31,112), then (16,0) again. Each holds 17 periods with its three warm-up periods, against 29 for one run. Each run's first code measured again at its end gives its resolution, and the log gives both; the figures take the larger. The segment terms are fitted to codes from both runs.
+As one run the deck was the longest run of the cell bench, 920 to 1,120 CPU s against 350 to 440 s for each part of the range sweep, and signoff's faults check waits for it at each corner that it reruns. The deck now runs as two runs side by side: the codes below coarse 16, (0,0), (0,16), (0,64), (0,112), (1,0), (2,0), (4,0), (8,0) and (15,0), then (0,0) again; and the rest, (16,0), (30,0), (31,0), (31,16), (31,64) and (31,112), then (16,0) again. Each holds 17 periods with its three warm-up periods (19 for the second since the fix below), against 29 for one run. Each run's first code measured again at its end gives its resolution, and the log gives both; the figures take the larger. The segment terms are fitted to codes from both runs.
 
-The two runs were run at ss in the same session as the one-run deck of the tree before (`signoff sim signoff/outquad.toml cell --corner ss`, `--out /work/runs/cell-split-ss` against `--out /work/runs/cell-range-ss`, schematic, 2.0 GHz; the split run started 3 minutes after the other and ran with two to three other cell benches on the shared slot pool).
+The two runs, as first built with 17 periods each, were run at ss in the same session as the one-run deck of the tree before (`signoff sim signoff/outquad.toml cell --corner ss`, `--out /work/runs/cell-split-ss` against `--out /work/runs/cell-range-ss`, schematic, 2.0 GHz; the split run started 3 minutes after the other and ran with two to three other cell benches on the shared slot pool).
 
 | Figure, cell 2 | One run | Two runs |
 |---|---|---|
@@ -69,6 +69,19 @@ Every rise minus fall at a measured code agrees within 0.003 ps for both cells, 
 The split costs 175 CPU s at ss (19 %) for 354 s less wall time in the bench's longest run.
 
 In the first clean-clone run of `.ci/run` with the split (commit 3cb2446, stopped once it had failed), the cell bench failed at tt and ff with "code (31, 112): cell 2 delays 2.743e-10 s and 5.446e-10 s out of range" (2.348e-10 and 5.318e-10 s at ff). In the second run (31,112) stepped straight down to (16,0), both long codes, so no settle periods followed its measured period. Cell 1 took the shorter code at tap 1's falling edge while the next rising edge was inside it and let that edge out about 115 ps early, and at tt tap 2 went low at 7,897 ps and high again at 7,991 ps, a 94 ps low pulse, under the 0.2 periods below which a pulse is dropped before the edges are paired. The measured fall of (31,112) went with it, and the next fall, a period later, was paired instead. At ss the shorter step left a wider pulse, which is why the ss run above passed, with the +0.083 ps at (31,112). The step into each run's repeated code is now held the settle periods whatever the codes' lengths (`schedule`, `repeat`), as the one-run deck held the step from (31,112) to (0,0), which puts the second run at 19 periods.
+
+With the fix, `signoff sim signoff/outquad.toml cell` ran at tt, ss and ff side by side (commit 34d9012, `--out /work/runs/cell-fix-CORNER`, schematic, the three benches sharing the eight slots). At ss every rise minus fall of both cells at a measured code is within 0.003 ps of the one-run deck's, (31,112) included, and at every corner the figures of cell 2 are those of the one-run deck of tree w-cell (Figures, above) within 0.003 ps:
+
+| Figure, cell 2 | tt | ss | ff |
+|---|---|---|---|
+| Rise minus fall at fine 0, every coarse code | -0.088 to +0.073 ps | -0.684 to -0.418 ps | +0.281 to +0.453 ps |
+| Rise minus fall of the fine increments | -0.037 to +0.097 ps | -0.085 to +0.104 ps | -0.035 to +0.102 ps |
+| u, rise and fall | 5.958, 5.967 ps | 7.765, 7.778 ps | 4.964, 4.972 ps |
+| o, rise and fall | -0.001, -0.025 ps | +0.002, -0.029 ps | -0.010, -0.025 ps |
+| Resolution, worse edge of either run | 0.001 ps | 0.002 ps | 0.006 ps |
+| CPU s of the two runs, time points | 1,431 (649 + 782), 41,438 | 1,431 (667 + 764), 41,430 | 1,430 (647 + 783), 41,414 |
+
+With all eight cores busy with cell decks, these runs took about 25 % more CPU a time point than the first split's runs. By time points the second run's two extra periods add 10 %, so the two runs hold 41,430 points against 31,890 for one run at ss, 30 % more, for a longest run of 21,723 points against 31,890.
 
 ## Figures of cell 1 alone
 

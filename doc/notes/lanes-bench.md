@@ -163,7 +163,7 @@ Each seed's margin to the tap-0 period check, 0.05 ps less the largest period er
 | 7 | 30.9 fs | 28.9 fs |
 | 8 | 33.6 fs | 35.8 fs |
 
-The first measured cycle sets every margin, at 14 to 25 fs short of the source period, while the second reads within 7 fs. The tt run gave the same spacing_error_ps and duty_pct as the clean-clone run of 51e0b6a (+2.19 ps, 51.23 %) and the same tap-0 periods (-24.2 to +3.1 fs). The margins at the other corners and frequencies are to be read from CI's logs.
+The first measured cycle sets every margin, at 14 to 25 fs short of the source period, while the second reads within 7 fs. The tt run gave the same spacing_error_ps and duty_pct as the clean-clone run of 51e0b6a (+2.19 ps, 51.23 %) and the same tap-0 periods (-24.2 to +3.1 fs). In the clean-clone run of f890efe (schematic) the least margin of each corner and frequency was 25.8 fs (tt 2.5 GHz, seed 3), 28.0 fs (tt 2.0 GHz, seed 3), 25.5 fs (ss 2.5 GHz, seed 2), 27.1 fs (ss 2.0 GHz, seed 7), 26.1 fs (ff 2.5 GHz, seed 2) and 29.4 fs (ff 2.0 GHz, seed 6), with every tap-0 period within -24.5 to +7.9 fs of the source's; the spacing and duty figures were those of the run of 51e0b6a to the digit.
 
 ## Solver tolerances
 

@@ -11,6 +11,8 @@ from model.measure import MeasureError, _increasing, _number, _vector
 
 COARSE_CODES = 32
 COARSE_FINE = 64
+# The coarse table runs in four parts side by side (doc/notes/ci-time.md, The clean-clone run of f890efe)
+COARSE_RUNS = 4
 FINE_CODES = list(range(0, 128, 4)) + [127]
 SPAN_CODES = list(range(0, 128, 8)) + [127]
 CELLS = 4
@@ -468,6 +470,22 @@ wrdata {data_file} v(tap0)
 """, stop
 
 
+def split_runs(codes, period, count, long=long_code):
+    """The codes in order, in count runs of about equal length, each starting with the code that
+    passes its share of the whole run's edges."""
+    windows, total = schedule(codes, period, long=long)
+    start = windows[0]["first"]
+    cuts = []
+    for k in range(1, count):
+        goal = start + (total - start) * k / count
+        cut = next((index for index, window in enumerate(windows) if window["first"] >= goal), len(codes))
+        cuts.append(cut)
+    bounds = [0, *cuts, len(codes)]
+    if count < 1 or any(low >= high for low, high in zip(bounds, bounds[1:])):
+        raise MeasureError(f"cannot split {len(codes)} codes into {count} runs")
+    return [codes[low:high] for low, high in zip(bounds, bounds[1:])]
+
+
 def fine_groups(chosen, fine_codes, period, limit, long=long_code):
     """The chosen coarse codes in the fewest runs of neighbouring codes, as even as possible, none
     passing more than limit reference edges with its fine codes and, in the first, the supply step.
@@ -519,17 +537,26 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
         sweep_log = []
         sweep = None if detector is not None else pool.submit(detector_table.run, corner, period, folder, sweep_log)
 
-        # Coarse table at fine 64 and the fine span at one short code in one run, beside tap 0's slew.
-        # Every run pays its own warm-up, and signoff's faults check, bound by the CPU of one pool
-        # of slots, gains nothing from shorter runs.
+        # Coarse table at fine 64 and the fine span at one short code in COARSE_RUNS runs side by
+        # side, beside tap 0's slew. The bench's row is the last of the limits, so signoff starts it
+        # after every other bench, and in both checks its wall time, not its CPU, ends the run.
         codes = [(SPAN_COARSE, 0), (SPAN_COARSE, 127), (SPAN_COARSE, COARSE_FINE)]
         codes += [(c, COARSE_FINE) for c in range(COARSE_CODES) if c != SPAN_COARSE]
-        windows, coarse_edges = schedule(codes, period)
-        text, run = table_deck(corner, period, windows, "coarse.txt")
+        decks, runs, coarse_edges = [], [], 0
+        for index, part in enumerate(split_runs(codes, period, COARSE_RUNS), start=1):
+            windows, edges = schedule(part, period)
+            coarse_edges = max(coarse_edges, edges)
+            text, run = table_deck(corner, period, windows, f"coarse{index}.txt")
+            decks.append((f"coarse{index}", text, run["stop"]))
+            runs.append((f"coarse{index}", windows, run))
         slew_text, slew_stop = slew_deck(corner, period, "slew.txt")
-        cpu += run_together(folder, [("coarse", text, run["stop"]), ("slew", slew_text, slew_stop)], log)
-        time, waves, coarse, agreement = _delays(folder, "coarse", run["saved"], windows, period, vdd)
-        select = [clock_to_select(time, waves, run["changes"][1:], period, vdd)]
+        cpu += run_together(folder, decks + [("slew", slew_text, slew_stop)], log)
+        coarse, agreement, select = {}, 0.0, []
+        for name, windows, run in runs:
+            time, waves, delays, worst = _delays(folder, name, run["saved"], windows, period, vdd)
+            coarse.update(delays)
+            agreement = max(agreement, worst)
+            select.append(clock_to_select(time, waves, run["changes"][1:], period, vdd))
         span = {f: sum(coarse[(SPAN_COARSE, f)]) / 2 for f in (0, 127, COARSE_FINE)}
         below, above = span[COARSE_FINE] - span[0], span[127] - span[COARSE_FINE]
         rise = [coarse[(c, COARSE_FINE)][0] for c in range(COARSE_CODES)]

@@ -72,6 +72,24 @@ def test_fine_groups_need_codes():
         tables.fine_groups([], tables.SPAN_CODES, PERIOD, 60)
 
 
+@pytest.mark.parametrize("count", [2, 4])
+def test_split_runs_keep_the_codes_in_order_near_equal_edges(count):
+    codes = [(0, 0), (0, 127), (0, 64)] + [(c, 64) for c in range(1, 32)]
+    parts = tables.split_runs(codes, PERIOD, count)
+    assert len(parts) == count and all(parts)
+    assert [code for part in parts for code in part] == codes
+    edges = [tables.schedule(part, PERIOD)[1] for part in parts]
+    assert max(edges) - min(edges) <= 4
+
+
+def test_split_runs_need_a_code_a_run():
+    with pytest.raises(MeasureError):
+        tables.split_runs([(0, 64)], PERIOD, 2)
+    with pytest.raises(MeasureError):
+        tables.split_runs([(0, 64), (1, 64), (2, 64)], PERIOD, 4)
+
+
+
 def test_long_code_counts_the_fine_code():
     # 90 + 40 + 0.25 f + 60 ps against 200 ps at 2.5 GHz
     assert not tables.long_code((4, 0), PERIOD)

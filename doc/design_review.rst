@@ -427,7 +427,9 @@ signoff/pending as fine_rise_fall.
        The finding is not closed: the clean-clone run of f890efe took 133.2 minutes, over the 80 planned and
        the 120 allowed, because the same decks took 20 to 37 % more CPU than on 51e0b6a and the model bench,
        last in row order and with its merged coarse table as one deck, ran alone at the end of both checks;
-       bench_cpu in signoff/pending carries it, with the next cut.
+       bench_cpu in signoff/pending carries it. The coarse table runs in four parts again, which halved
+       the model bench's wall time at tt with the same lock time (doc/notes/model-bench.md); that tree has
+       not been through a clean-clone run yet.
    * - 38
      - A listed miss of the logic bench hid a miss of any size: the drift check would print MISS at 12.5 ps
        as at 3.14 ps.

@@ -68,7 +68,7 @@ Keep an override inside the ss columns at every corner. A step to a shorter code
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on f890efe, except where a row names another run. Against the run of 51e0b6a, the cell bench's range sweep runs as two runs of a two-cell chain and its resolving deck measures cell 2 of a two-cell chain in two runs, the model bench runs its tables in one coarse deck and fewer fine decks, and the jitter bench starts from the receiver's settled state; each change's pair run is in `doc/notes/ci-time.md`. That run took 133.2 minutes, over the 80 planned and the 120 that CI allows (`bench_cpu` in `signoff/pending`).
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on f890efe, except where a row names another run. Against the run of 51e0b6a, the cell bench's range sweep runs as two runs of a two-cell chain and its resolving deck measures cell 2 of a two-cell chain in two runs, the model bench runs its tables in one coarse deck and fewer fine decks, and the jitter bench starts from the receiver's settled state; each change's pair run is in `doc/notes/ci-time.md`. That run took 133.2 minutes, over the 80 planned and the 120 that CI allows (`bench_cpu` in `signoff/pending`). Since that run the model bench's coarse table runs in four parts side by side again, which at tt gave the same lock time in half the wall time (`doc/notes/model-bench.md`, Four coarse runs again); that tree has not been through a clean-clone run yet.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -165,7 +165,7 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 
 | Run | Contents | What it gives |
 |---|---|---|
-| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0 (model bench only) | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
+| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0, in four runs side by side (model bench only) | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
 | fine | The same circuit, fine codes in steps of 4 and 127 at the loop bench's one coarse code, or in steps of 8 and 127 at the model bench's two or more, then vddc lowered by 2 % at one code in the first deck | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity, clock to select of the fine moves |
 | slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
 | detector | Two detectors, each with a ref net and a clk net driven by tap drivers and carrying a tap's six loads, the hold latch transparent, one skew a period over the whole period and then finer around the turn found, the second detector's clk net 2 fF heavier | the decision read at `late` against skew, the turn (offset) and its sense, the slew sensitivity, the regeneration time constant and the window |

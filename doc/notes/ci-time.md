@@ -74,6 +74,8 @@ The model bench sets the tail of both checks. signoff starts the spec check's ru
 
 The next cut is therefore the model bench's wall time: its coarse table in parts side by side again, as in the tree before the merge (four parts gave the same lock time, 382 ns at tt), with the fine tables in runs no longer than one part. That costs about 170 CPU s a corner and should take about 15 minutes off the spec check's tail and about 10 off the faults check's, which alone would leave the run of f890efe at about 108 minutes, inside the hard limit and still 28 minutes over the 80. `bench_cpu` in `signoff/pending` carries the miss.
 
+The coarse table now runs in four parts again. Run beside the merged bench at tt (`doc/notes/model-bench.md`, Four coarse runs again), it gave the same lock time, 382 ns, in 526 s of wall time against 1,153, for 1,501 CPU s against 1,280. It has not yet been through a clean-clone run of `.ci/run`.
+
 ## The same figures in less CPU
 
 Each change below was run beside the tree before it, in the same session, at one corner, both sides started together on the shared slot pool (`signoff sim signoff/outquad.toml BENCH --corner CORNER`, schematic). Machine load moves one bench's CPU by 10 to 25 % from run to run, so each change is judged by its own pair. The saving in CI counts every run of the bench that CI makes: the cell and model benches run at three corners in the spec check and again in the faults check, the jitter bench at three corners and two frequencies, and the power bench once. Each change's note gives its figures in full.
@@ -83,7 +85,7 @@ Each change below was run beside the tree before it, in the same session, at one
 | One pool of ngspice slots for every tree (`OUTQUAD_NGSPICE_SLOT_DIR` in `.ci/run`; signoff passes the environment to every bench and planted copy) | none: it moves no deck | the same decks | the faults check's copies held to eight ngspice jobs together, where a review run saw ten | faults check | its contention; no pair run measures it |
 | Range sweep in two runs instead of four (`doc/notes/cell-split.md`, Two runs again) | cell, ss, f4ec7d3 against w-cell at 82022b1 | spare_low 1.9522 and 1.9588, spare_high 28.1453 and 28.2399, fine_cover 3.6623 and 3.6746 steps (largest step 8.349 and 8.321 ps, within the 2 ps step's scatter of up to 0.33 ps) | 1,658.8 and 1,325.0 | 6 | -2,003 |
 | Range sweep on two cells, tap 2 ending in the line's own cell input replica (`doc/notes/cell-split.md`, Two cells in the range sweep) | cell, ss, main before the change against w-range | spare_low 1.9588 and 1.9705, spare_high 28.2399 and 28.3947, fine_cover 3.6746 and 3.6957 steps (largest step 8.321 and 8.276 ps; cell 1, whose loads did not change, moved by up to 0.33 ps at the same codes) | 1,309.5 and 775.8 | 6 | -3,202 |
-| Model bench's tables in one coarse deck and as few fine decks as fit its length (`doc/notes/model-bench.md`) | model, tt, f4ec7d3 against w-model | lock_time_ns 382 and 382; 118 of 132 tabled edges the same, 14 within 0.013 to 0.151 ps, the resolution of each (one 0.017 ps over it) | 1,360 and 1,186 | 6 | -1,044 |
+| Model bench's tables in one coarse deck and as few fine decks as fit its length (`doc/notes/model-bench.md`; undone after the run of f890efe, whose tail it set, so no longer counted below) | model, tt, f4ec7d3 against w-model | lock_time_ns 382 and 382; 118 of 132 tabled edges the same, 14 within 0.013 to 0.151 ps, the resolution of each (one 0.017 ps over it) | 1,360 and 1,186 | 6 | -1,044 |
 | Jitter bench from the receiver's settled state, three periods before its window (`doc/notes/jitter-bench.md`) | jitter, tt, 2.5 and 2.0 GHz, f4ec7d3 against w-lanes at dfb0452 | jitter_pp_ps 2.3765 and 2.4537 at 2.5 GHz (the held code moved from fine 73 to 74; at fine 73, 2.3870), 2.9016 and 2.8431 at 2.0 GHz | 1,000 and 790; 881 and 748 | 3 at each frequency | -1,029 |
 | `abstol=1e-10 vntol=1e-5` on the power deck (`doc/notes/power-bench-time.md`) | power, tt, 2.5 GHz | power_mw 1.2672 and 1.2672 | 359 and 352 | 1 | -7 |
 | The same tolerances on the closed loop (`doc/notes/loop-cpu.md`) | loop, tt | tap edges moved by up to 0.35 ps at the loop's code changes: not taken | 1,640 and 1,588 | | 0 |
@@ -91,7 +93,7 @@ Each change below was run beside the tree before it, in the same session, at one
 | The same tolerances on the jitter deck (`doc/notes/jitter-bench.md`) | jitter, tt, 2.5 GHz | edges moved by up to 16.3 fs: not taken | 864 and 843 | | 0 |
 | KLU on the range sweep's first part | the part's deck of the two-cell sweep at ss, run by hand twice side by side (`/work/runs/klu`) | 10,223 and 10,219 time points, so the edges moved: not taken | 379.1 and 375.3 | | 0 |
 
-The cuts taken save 7,285 CPU s in CI, 121 CPU minutes, of which 69 in the spec check and 52 in the faults check.
+In the run of f890efe the cuts taken saved 7,285 CPU s of CI, 121 CPU minutes, of which 69 in the spec check and 52 in the faults check. With the model bench's merge undone they save 6,241 CPU s, 104 CPU minutes, and the four-part model bench costs about 221 CPU s a corner more than the merged one, about 22 CPU minutes over its six runs.
 
 The repairs add CPU of their own, counted apart:
 

@@ -108,3 +108,22 @@ The same tree then ran the bench at ss and ff, at the same time as its tt run (`
 At ff the lock time moved from 390 ns, which the tree before the change gave again in a run of its own (`/work/runs/model-base-ff`, not run beside another, so its CPU is not compared). There the fine table at coarse 13 measured fine 64 as the last code of its first deck, 0.25 ps slower on the fall than the merged run and 0.16 ps (mean of both edges) off its own coarse run. The model reads a fine table as a change from its own fine 64, so that one point moved every code of coarse 13, and the turn at coarse 13 fell between fine 7 and 8 instead of fine 6 and 7. In the merged run the coarse and fine runs agree at coarse 12 and 13 within 0.001 ps.
 
 The wall time grows from 6 to 20 minutes, inside the bench's 40-minute limit. A span run takes the coarse deck and two or three fine decks of about its length, so it ends in about the same time.
+
+## Four coarse runs again
+
+In the clean-clone run of f890efe the model bench, whose row is the last of the locked limits, started 61 to 67 minutes into the spec check and ran alone on the machine from about 77 to 90 minutes, and in the faults check its ff run ran alone from 115 to 133 minutes: its one coarse deck and the fine decks that wait for it held one or two cores while the rest stood idle (`doc/notes/ci-time.md`, The clean-clone run of f890efe). The coarse table therefore runs in four parts side by side again (`COARSE_RUNS`, `split_runs`), as before the merge, and the fine tables in runs no longer than one part, which puts each chosen coarse code's fine table in a run of its own.
+
+Both sides ran at the same time on the shared slot pool, `signoff sim signoff/outquad.toml model --corner tt` (schematic, 2.0 GHz): the merged bench at b8d04c9 (`--out /work/runs/model-merged-tt`) and the four-part bench (`--out /work/runs/model-split-tt`).
+
+| Figure | One coarse deck | Four coarse runs |
+|---|---|---|
+| lock_time_ns | 382.0 | 382.0 |
+| Coarse table edges that differ | | 42 of 64, by up to 0.151 ps (rise) and 0.049 ps (fall) |
+| Fine table edges that differ | | 35 of 68, by up to 0.146 ps |
+| Clock to select | 36.464 ps | 36.018 ps |
+| Coarse runs, CPU s | 712 | 841 (204 + 201 + 223 + 213) |
+| Fine runs, CPU s | 438 (coarse 8 and 9 in one run) | 527 (287 + 240) |
+| Tables in all, CPU s | 1,280 | 1,501 |
+| Wall time of the bench | 1,153 s | 526 s |
+
+The edges move by the 2 ps time step's scatter, as in the merge's own pair run (14 of 132 edges by 0.013 to 0.151 ps), and the lock time is the same. The four runs cost 221 CPU s (17 %) at tt and halve the bench's wall time. This has not yet been through a clean-clone run of `.ci/run`.

@@ -126,4 +126,4 @@ Both sides ran at the same time on the shared slot pool, `signoff sim signoff/ou
 | Tables in all, CPU s | 1,280 | 1,501 |
 | Wall time of the bench | 1,153 s | 526 s |
 
-The edges move by the 2 ps time step's scatter, as in the merge's own pair run (14 of 132 edges by 0.013 to 0.151 ps), and the lock time is the same. The four runs cost 221 CPU s (17 %) at tt and halve the bench's wall time. This has not yet been through a clean-clone run of `.ci/run`.
+The edges move by the 2 ps time step's scatter, as in the merge's own pair run (14 of 132 edges by 0.013 to 0.151 ps), and the lock time is the same. The four runs cost 221 CPU s (17 %) at tt and halve the bench's wall time. This has not yet been through a clean-clone run of `.ci/run`. With `tests/faults/detector_pins_swapped.patch` applied to a clone of that tree, the four-part bench at tt (`--out /work/runs/model-fault-tt`, schematic) still missed lock_time with 3,162 ns, the cold start's end, so the planted fault is still caught there.

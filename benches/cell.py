@@ -646,7 +646,8 @@ def main():
 
     try:
         results, result, report = analyse_sweep(parts, period, vdd)
-        resolved = {cell: resolve_cell(resolves, period, vdd, cell) for cell in range(1, RESOLVING_CELLS + 1)}
+        delays, repeat = resolving_delays(resolves, period, vdd)
+        resolved = {cell: resolved_figures(delays, repeat, cell) for cell in range(1, RESOLVING_CELLS + 1)}
     except MeasureError as error:
         progress(f"measurement failed: {error}")
         return 1
@@ -670,14 +671,13 @@ def waves_of(run):
     return stamps, {net: vectors[f"v({net})"] for net in run["saved"]}
 
 
-def resolve_cell(resolves, period, vdd, cell):
-    """One cell's figures of the resolving deck's runs, each run's first code again at its end apart."""
+def resolving_delays(resolves, period, vdd):
+    """Both cells' delays at every code of the resolving deck's runs, and each run's first code again
+    at its end apart, each read once from its run's waves."""
     results, repeat = {}, {}
     for resolve in resolves:
         run = resolve["run"]
-        if "waves" not in resolve:
-            resolve["waves"] = waves_of(run)
-        stamps, waves = resolve["waves"]
+        stamps, waves = waves_of(run)
         windows = run["windows"]
         cells = run["watched"]
         own, resolve["dropped"] = cell_delays(stamps, waves, windows[:-1], run["first_edge"], period, vdd, cells)
@@ -686,7 +686,7 @@ def resolve_cell(resolves, period, vdd, cell):
             raise MeasureError(f"{resolve['name']} measures a code that another run of the resolving deck measures")
         results.update(own)
         repeat.update(again)
-    return resolved_figures(results, repeat, cell)
+    return results, repeat
 
 
 def analyse_sweep(parts, period, vdd):

@@ -13,10 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from common import ACCOUNTING, BenchError, ngspice, ngspice_together, time_points  # noqa: E402
-from model.cell import (FINE_STEPS, RESOLVED_COARSE, TAPS, cell_delays, change_of,  # noqa: E402
-                        clock_to_select, coarse_figures, edge_counts, held_code_faults, largest_fine_span, low_pulses,
-                        low_time, pulses, quiet_window, resolved_figures, safe_codes, short_pulses, split_pulses,
-                        swallowed_edges)
+from model.cell import (TAPS, cell_delays, change_of, clock_to_select, coarse_figures, edge_counts,  # noqa: E402
+                        held_code_faults, largest_fine_span, low_pulses, low_time, pulses, quiet_window, safe_codes,
+                        short_pulses, split_pulses, swallowed_edges)
 from model.measure import MeasureError, load_wrdata  # noqa: E402
 
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
@@ -29,18 +28,12 @@ SHORT_PULSE = 0.4
 # 2 ps, as the tables, lanes and loop decks: with the two-stage unit and the 12/9-fin tap driver every
 # range sweep run stopped at ff on a time step too small at 2.5 ps (doc/notes/cell-bench-ff-step.md)
 MAX_STEP = 2e-12
-RESOLVING_STEP = 0.5e-12
 SOLVER_OPTIONS = "abstol=1e-10 vntol=1e-5"
 # Two runs: each part adds warm-up and a tail, and CI runs every ngspice job from one pool of
 # slots, so the sweep's CPU counts and its wall time does not (doc/notes/cell-split.md)
 PARTS = ("cell_part1", "cell_part2")
-# Two runs side by side, the short codes and the long ones, each with its first code measured again
-# last: as one run the deck was the longest run of the bench, which the faults check waits for at
-# each corner (doc/notes/cell-resolution.md, Two runs)
-RESOLVING = ("cell_resolve1", "cell_resolve2")
-RESOLVING_CELLS = 2
 # Two cells, both measured, and tap 2 ends in the cell input replica that ends the line at tap 4,
-# as in the resolving deck; a third cell as tap 2's load took a third of the sweep's devices
+# as in the resolving bench's deck; a third cell as tap 2's load took a third of the sweep's devices
 # (doc/notes/cell-split.md, Two cells in the range sweep)
 SWEEP_CELLS = 2
 
@@ -83,14 +76,6 @@ def code_sequence():
     codes += [(coarse, 0) for coarse in range(1, 32)]
     codes += [(31, fine) for fine in FINE_CODES[1:]]
     return codes
-
-
-def resolving_sequences():
-    """Codes of the resolving deck's two runs in run order, the codes below coarse 16 in the first and the
-    rest in the second; each run's first code comes again at its end to show the resolution."""
-    short = [(0, fine) for fine in (0, *FINE_STEPS)] + [(coarse, 0) for coarse in RESOLVED_COARSE[1:] if coarse < 16]
-    long = [(coarse, 0) for coarse in RESOLVED_COARSE if coarse >= 16] + [(31, fine) for fine in FINE_STEPS]
-    return [codes + [codes[0]] for codes in (short, long)]
 
 
 def bits_of(coarse, fine):
@@ -361,97 +346,6 @@ def code_text(code):
     return f"({code[0]},{code[1]})"
 
 
-def resolution_lines(resolves, resolved):
-    """The resolving deck's section of the log: cell 2's figures, then cell 1's, then both side by side.
-
-    resolves holds the deck's runs and resolved maps each cell to its figures (resolved_figures).
-    """
-    ps = 1e12
-    step = resolves[0]["step"]
-    taps = [f"tap{tap}" for tap in range(resolves[0]["run"]["watched"] + 1)]
-    lines = ["", f"Resolving deck: two cells in a chain at a {step * ps:.1f} ps largest step, cell 1 driven from a "
-             f"tap driver and cell 2 from cell 1's fine stage and tap driver, as every cell of the line is, "
-             f"in {len(resolves)} runs side by side of "
-             + " and ".join(f"{len(resolve['run']['windows'])}" for resolve in resolves) + " windows",
-             "Cell 2's figures are the figures of record; cell 1's are logged beside them.",
-             "Rise minus fall is a design target of 0.3 ps a cell at every code, logged and not judged.",
-             "Pulses under 0.2 periods dropped before pairing: "
-             + (", ".join(f"{resolve['name']} tap {tap} at {row[0] * ps:.1f} ps, {row[1] * ps:.1f} ps"
-                          for resolve in resolves for tap, name in enumerate(taps) for row in resolve["dropped"][name])
-                or "none")]
-    for cell in sorted(resolved, reverse=True):
-        lines += cell_resolution_lines(resolved[cell], step)
-
-    # both cells side by side
-    lines += ["", "Rise minus fall of both cells at the measured codes (ps)", "coarse  fine  cell1  cell2  cell2_less_cell1"]
-    first, second = resolved[1], resolved[2]
-    rows = [(row["coarse"], 0, row["rise_minus_fall"], other["rise_minus_fall"])
-            for row, other in zip(first["coarse"], second["coarse"]) if row["measured"]]
-    rows += [(row["coarse"], row["fine"], row["rise_minus_fall"], other["rise_minus_fall"])
-             for row, other in zip(first["fine"], second["fine"])]
-    for coarse, fine, one, two in rows:
-        lines.append(f"{coarse:6d} {fine:5d} {one * ps:6.3f} {two * ps:6.3f} {(two - one) * ps:8.3f}")
-    for cell in sorted(resolved, reverse=True):
-        lines += ["", f"Cell {cell}:", *resolution_summary(resolved[cell], step)]
-    return lines
-
-
-def cell_resolution_lines(resolved, step):
-    """One cell's tables of the resolving deck."""
-    ps = 1e12
-    cell = resolved["cell"]
-    measured = resolved["measured"]
-    fitted = [c for c in range(32) if c not in measured]
-    resolution = max(abs(value) for value in resolved["repeat"]) * ps
-    note = f"(resolution {resolution:.3f} ps, {step * ps:.1f} ps step)"
-    lines = ["", f"Cell {cell} of the resolving deck",
-             f"Coarse codes measured at fine 0: {' '.join(map(str, measured))}",
-             f"Coarse codes fitted from the segment terms: {' '.join(map(str, fitted)) or 'none'}"]
-    lines += [f"Resolution: code {code_text(code)} measured first and again last in its run, last less first "
-              f"{rise * ps:.3f} ps rise, {fall * ps:.3f} ps fall" for code, (rise, fall) in resolved["repeats"]]
-    lines += ["",
-             "Segment terms, each edge apart: d(c) = d0 + the delay of each selected segment",
-             "edge  d0_ps  seg1_ps  seg2_ps  seg4_ps  seg8_ps  seg16_ps"]
-    for edge, terms in zip(("rise", "fall"), resolved["terms"]):
-        lines.append(f"{edge} {terms['d0'] * ps:.3f} " + " ".join(f"{value * ps:.3f}" for value in terms["segments"]))
-    lines += [f"Fit against every measured code, fitted less measured, worst {resolved['fit_miss'] * ps:.3f} ps {note}",
-              "coarse  rise_ps  fall_ps"]
-    for c in measured:
-        lines.append(f"{c:6d} {resolved['terms'][0]['miss'][c] * ps:8.3f} {resolved['terms'][1]['miss'][c] * ps:8.3f}")
-    lines += ["", f"Segment residue fit of the measured coarse codes, d(c) = d0 + u c + o s(c) {note}",
-              "edge  d0_ps  u_ps  o_ps  rms_ps"]
-    for edge, fit in zip(("rise", "fall"), resolved["fits"]):
-        lines.append(f"{edge} {fit['d0'] * ps:.3f} {fit['u'] * ps:.3f} {fit['o'] * ps:.3f} {fit['rms'] * ps:.3f}")
-    lines += ["", f"Cell {cell} rise minus fall at fine 0 {note}", "coarse  source  rise_ps  fall_ps  rise_minus_fall_ps"]
-    for row in resolved["coarse"]:
-        lines.append(f"{row['coarse']:6d} {'measured' if row['measured'] else 'fitted':>8} {row['rise'] * ps:8.3f} "
-                     f"{row['fall'] * ps:8.3f} {row['rise_minus_fall'] * ps:10.3f}")
-    lines += ["", f"Cell {cell} fine increments against fine 0, rise minus fall {note}",
-              "coarse  fine  inc_rise  inc_fall  rise_minus_fall"]
-    for row in resolved["fine"]:
-        lines.append(f"{row['coarse']:6d} {row['fine']:5d} {row['rise'] * ps:9.3f} {row['fall'] * ps:9.3f} "
-                     f"{row['rise_minus_fall'] * ps:10.3f}")
-    return lines
-
-
-def resolution_summary(resolved, step):
-    """One line for each resolved figure, with the resolution beside it."""
-    ps = 1e12
-    resolution = max(abs(value) for value in resolved["repeat"]) * ps
-    note = f"(resolution {resolution:.3f} ps, {step * ps:.1f} ps step)"
-    measured = [row["rise_minus_fall"] * ps for row in resolved["coarse"] if row["measured"]]
-    every = [row["rise_minus_fall"] * ps for row in resolved["coarse"]]
-    fine = [row["rise_minus_fall"] * ps for row in resolved["fine"]]
-    rise, fall = resolved["fits"]
-    return [f"rise minus fall, measured coarse codes at fine 0: {min(measured):.3f} to {max(measured):.3f} ps {note}",
-            f"rise minus fall, every coarse code at fine 0 (fitted codes from the segment terms): "
-            f"{min(every):.3f} to {max(every):.3f} ps {note}",
-            f"rise minus fall of the fine increments at coarse 0 and 31: {min(fine):.3f} to {max(fine):.3f} ps {note}",
-            f"segment residue o: rise {rise['o'] * ps:.3f} ps, fall {fall['o'] * ps:.3f} ps; unit u: rise "
-            f"{rise['u'] * ps:.3f} ps, fall {fall['u'] * ps:.3f} ps {note}",
-            f"segment terms against the measured codes: worst {resolved['fit_miss'] * ps:.3f} ps {note}"]
-
-
 def override_lines(corner, table):
     """The safe override table of the log, in the form of the README's."""
     ps = 1e12
@@ -522,7 +416,7 @@ def duty_lines(duty):
     return lines
 
 
-def write_log(path, corner, fclk, results, result, report, parts, resolves, resolved, duty):
+def write_log(path, corner, fclk, results, result, report, parts, duty):
     ps = 1e12
     held = "; ".join(f"{part['name']} codes {code_text(part['run']['windows'][0]['code'])} to "
                      f"{code_text(part['run']['windows'][-1]['code'])}" for part in parts)
@@ -540,7 +434,7 @@ def write_log(path, corner, fclk, results, result, report, parts, resolves, reso
               f"smallest fine span: {result['fine_span'] * ps:.3f} ps",
               "",
               f"Segment residue fit of the 32 coarse delays at fine 0, d(c) = d0 + u c + o s(c), at the "
-              f"{MAX_STEP * 1e12:.1f} ps step (the resolving deck's fit follows)",
+              f"{MAX_STEP * 1e12:.1f} ps step (the resolving bench gives it at 0.5 ps)",
               "edge  d0_ps  u_ps  o_ps  rms_ps"]
     for edge, fit in zip(("rise", "fall"), result["fits"]):
         lines.append(f"{edge} {fit['d0'] * ps:.3f} {fit['u'] * ps:.3f} {fit['o'] * ps:.3f} {fit['rms'] * ps:.3f}")
@@ -595,13 +489,11 @@ def write_log(path, corner, fclk, results, result, report, parts, resolves, reso
 
     lines += override_lines(corner, report["override"])
     lines += duty_lines(duty)
-    lines += resolution_lines(resolves, resolved)
     lines += ["", "run  cpu_s  time_points  largest_step_ps"]
     lines += [f"{part['name']} {part['cpu']:.1f} {part['points']} {part['step'] * ps:.1f}"
-              for part in parts + resolves + [duty] if "cpu" in part]
+              for part in parts + [duty] if "cpu" in part]
     sweep = sum(part["cpu"] for part in parts)
-    lines.append(f"CPU: range sweep {sweep:.1f} s, resolving deck {sum(part['cpu'] for part in resolves):.1f} s, "
-                 "override case "
+    lines.append(f"CPU: range sweep {sweep:.1f} s, override case "
                  + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         lines.append(f"{name} = {result[name]:.4f}")
@@ -618,21 +510,14 @@ def main():
     period = 1 / fclk
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Run the range sweep's parts and the resolving deck side by side
+    # Run the range sweep's parts side by side; the resolving deck is a bench of its own (benches/resolving.py)
     parts = []
     for name, codes in zip(PARTS, split_codes(code_sequence(), period)):
         parts.append(job(name, codes, header, netlist, period, vdd, folder, SWEEP_CELLS, MAX_STEP))
         progress(f"{corner}: {name} runs {len(codes)} codes, {code_text(codes[0])} to {code_text(codes[-1])}, "
                  f"in {parts[-1]['run']['windows'][-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
-    resolves = []
-    for name, codes in zip(RESOLVING, resolving_sequences()):
-        resolves.append(job(name, codes, header, netlist, period, vdd, folder, RESOLVING_CELLS, RESOLVING_STEP,
-                            settle=RESOLVING_CELLS, repeat=True))
-        progress(f"{corner}: {name} runs two cells at a {RESOLVING_STEP * 1e12:.1f} ps step, {len(codes)} codes, "
-                 f"{code_text(codes[0])} to {code_text(codes[-2])} and {code_text(codes[-1])} again, in "
-                 f"{resolves[-1]['run']['windows'][-1]['measured'] + 1} periods")
     started = time.time()
-    jobs = parts + resolves
+    jobs = parts
     try:
         outcomes = ngspice_together([(part["deck"], part["log"], part["run"]["stop"]) for part in jobs])
         for part, (text, cpu) in zip(jobs, outcomes):
@@ -640,22 +525,20 @@ def main():
     except BenchError as error:
         progress(f"simulation failed: {error}")
         return 1
-    progress(f"{corner}: the range sweep took {sum(part['cpu'] for part in parts):.1f} CPU s and the resolving deck "
-             f"{sum(part['cpu'] for part in resolves):.1f} CPU s ({time.time() - started:.0f} s wall), "
+    progress(f"{corner}: the range sweep took {sum(part['cpu'] for part in parts):.1f} CPU s "
+             f"({time.time() - started:.0f} s wall), "
              + ", ".join(f"{part['name']} {part['points']} time points" for part in jobs))
 
     try:
         results, result, report = analyse_sweep(parts, period, vdd)
-        delays, repeat = resolving_delays(resolves, period, vdd)
-        resolved = {cell: resolved_figures(delays, repeat, cell) for cell in range(1, RESOLVING_CELLS + 1)}
     except MeasureError as error:
         progress(f"measurement failed: {error}")
         return 1
 
     # Run the override case at the safe codes just found
     duty = override_case(corner, header, netlist, vdd, folder, report, parts[0], period)
-    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, resolves, resolved, duty)
-    return verdict(corner, result, report, resolved, duty, parts, resolves)
+    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, duty)
+    return verdict(corner, result, report, duty, parts)
 
 
 def job(name, codes, header, netlist, period, vdd, folder, cells, step, **options):
@@ -669,24 +552,6 @@ def job(name, codes, header, netlist, period, vdd, folder, cells, step, **option
 def waves_of(run):
     stamps, vectors = load_wrdata(run["data_file"], [f"v({net})" for net in run["saved"]])
     return stamps, {net: vectors[f"v({net})"] for net in run["saved"]}
-
-
-def resolving_delays(resolves, period, vdd):
-    """Both cells' delays at every code of the resolving deck's runs, and each run's first code again
-    at its end apart, each read once from its run's waves."""
-    results, repeat = {}, {}
-    for resolve in resolves:
-        run = resolve["run"]
-        stamps, waves = waves_of(run)
-        windows = run["windows"]
-        cells = run["watched"]
-        own, resolve["dropped"] = cell_delays(stamps, waves, windows[:-1], run["first_edge"], period, vdd, cells)
-        again, _ = cell_delays(stamps, waves, windows[-1:], run["first_edge"], period, vdd, cells)
-        if set(own) & set(results) or set(again) & set(repeat):
-            raise MeasureError(f"{resolve['name']} measures a code that another run of the resolving deck measures")
-        results.update(own)
-        repeat.update(again)
-    return results, repeat
 
 
 def analyse_sweep(parts, period, vdd):
@@ -774,7 +639,7 @@ def judge_duty(duty, vdd):
     duty["mild"] = duty["lows"][0][1] > duty["target_low"] + LOW_TIME_TOLERANCE
 
 
-def verdict(corner, result, report, resolved, duty, parts, resolves):
+def verdict(corner, result, report, duty, parts):
     """Report the figures and what the bench failed on; 1 on a failure."""
     ps = 1e12
     negative = [(edge, c) for edge in (0, 1) for c in range(31) if result["steps"][edge][c] < 0]
@@ -788,9 +653,6 @@ def verdict(corner, result, report, resolved, duty, parts, resolves):
     for fit, edge in zip(result["fits"], ("rise", "fall")):
         progress(f"{corner}: range sweep residue fit {edge} at the {MAX_STEP * ps:.1f} ps step: "
                  f"u {fit['u'] * ps:.3f} ps, o {fit['o'] * ps:.3f} ps")
-    for cell in sorted(resolved, reverse=True):
-        for line in resolution_summary(resolved[cell], RESOLVING_STEP):
-            progress(f"{corner}: cell {cell} {line}")
     own = report["own"]
     progress(f"{corner}: quiet window of the range sweep under {own['limit'] * ps:.1f} ps (clock to select "
              f"{report['select'] * ps:.1f} ps), up to coarse {own['longest_coarse']} at fine 0")
@@ -827,8 +689,7 @@ def verdict(corner, result, report, resolved, duty, parts, resolves):
         if bad or duty["mild"]:
             progress(f"{corner}: OVERRIDE CASE FAILED, listed in cell_log.txt")
             failed = True
-    progress(f"{corner}: CPU of the range sweep {sum(part['cpu'] for part in parts):.1f} s, the resolving deck "
-             f"{sum(part['cpu'] for part in resolves):.1f} s, the override case "
+    progress(f"{corner}: CPU of the range sweep {sum(part['cpu'] for part in parts):.1f} s, the override case "
              + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
     return 1 if failed else 0
 

@@ -21,6 +21,9 @@ from common import BenchError  # noqa: E402
 _SPEC = importlib.util.spec_from_file_location("cell_bench_resolution", ROOT / "benches" / "cell.py")
 bench = importlib.util.module_from_spec(_SPEC)
 _SPEC.loader.exec_module(bench)
+_RESOLVING = importlib.util.spec_from_file_location("resolving_bench", ROOT / "benches" / "resolving.py")
+resolving = importlib.util.module_from_spec(_RESOLVING)
+_RESOLVING.loader.exec_module(resolving)
 
 pytestmark = pytest.mark.filterwarnings("error")
 
@@ -320,7 +323,7 @@ def test_missing_edges_fail_the_bench_only_inside_the_window():
 
 
 def test_resolving_sequences_measure_the_named_codes_once_and_repeat_each_first():
-    short, long = bench.resolving_sequences()
+    short, long = resolving.resolving_sequences()
     assert short[0] == short[-1] == (0, 0) and long[0] == long[-1] == (16, 0)
     measured = short[:-1] + long[:-1]
     assert len(set(measured)) == len(measured)
@@ -331,7 +334,7 @@ def test_resolving_sequences_measure_the_named_codes_once_and_repeat_each_first(
 
 def test_resolving_runs_are_shorter_than_one_run():
     print("periods of the two runs against one run of every code at 2.0 GHz")
-    short, long = bench.resolving_sequences()
+    short, long = resolving.resolving_sequences()
     one = short[:-1] + long[:-1] + [short[0]]
     lengths = [bench.schedule(codes, 0.5e-9, settle=2, repeat=True)[1] for codes in (short, long, one)]
     print(lengths)
@@ -379,9 +382,9 @@ def tap_netlist(tmp_path):
 
 
 def test_resolving_deck_is_a_loaded_chain_at_the_fine_step(tmp_path):
-    deck, run = bench.build_deck(bench.resolving_sequences()[0], "header.spice", tap_netlist(tmp_path), 0.5e-9, 0.7,
-                                 "waves.txt", cells=bench.RESOLVING_CELLS, max_step=bench.RESOLVING_STEP,
-                                 settle=bench.RESOLVING_CELLS)
+    deck, run = bench.build_deck(resolving.resolving_sequences()[0], "header.spice", tap_netlist(tmp_path), 0.5e-9, 0.7,
+                                 "waves.txt", cells=resolving.CELLS, max_step=resolving.STEP,
+                                 settle=resolving.CELLS)
     lines = deck.splitlines()
     cells = [line for line in lines if line.startswith("X") and line.endswith("dcell")]
     assert [line.split()[0] for line in cells] == ["X1", "X2"]
@@ -506,3 +509,43 @@ def test_override_case_runs_at_ss_and_says_so_elsewhere(tmp_path):
     assert not list(tmp_path.glob("cell_duty*"))
     assert bench.duty_lines(duty)[-1] == duty["skipped"]
     assert bench.DUTY_CORNERS == ("ss",)
+
+
+def _resolved(coarse, fine, o_rise, o_fall):
+    """A resolved_figures result with only the entries that the resolving bench prints."""
+    return {"coarse": [{"rise_minus_fall": value} for value in coarse],
+            "fine": [{"rise_minus_fall": value} for value in fine],
+            "fits": [{"o": o_rise}, {"o": o_fall}]}
+
+
+def test_resolving_figures_known_answer_in_ps():
+    printed = resolving.figures(_resolved([0.10e-12, -0.25e-12, 0.05e-12], [0.02e-12, -0.04e-12], 0.012e-12,
+                                          -0.029e-12))
+    assert printed["rise_fall_ps"] == pytest.approx((-0.25, 0.10))
+    assert printed["fine_rise_fall_ps"] == pytest.approx((-0.04, 0.02))
+    assert printed["residue_ps"] == pytest.approx((0.012, -0.029))
+
+
+def test_resolving_figures_take_both_extremes_in_either_order():
+    values = [0.30e-12, -0.68e-12, -0.42e-12]
+    forward = resolving.figures(_resolved(values, [0.1e-12, -0.09e-12], 0.0, 0.0))
+    backward = resolving.figures(_resolved(values[::-1], [-0.09e-12, 0.1e-12], 0.0, 0.0))
+    assert forward == backward
+    assert forward["rise_fall_ps"] == pytest.approx((-0.68, 0.30))
+
+
+def test_resolving_figures_fail_on_an_empty_table():
+    with pytest.raises(MeasureError):
+        resolving.figures(_resolved([], [0.1e-12], 0.0, 0.0))
+    with pytest.raises(MeasureError):
+        resolving.figures(_resolved([0.1e-12], [], 0.0, 0.0))
+
+
+def test_resolving_rows_name_the_printed_figures():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "outquad.toml").read_text())
+    figures = {row["figure"] for row in config["spec"] if row["figure"].startswith("resolving.")}
+    printed = resolving.figures(_resolved([0.1e-12], [0.1e-12], 0.0, 0.0))
+    assert figures == {f"resolving.{name}" for name in printed}
+    assert "resolving" in {entry["name"] for entry in config["bench"]}

@@ -12,7 +12,7 @@ export OUTQUAD_NGSPICE_SLOT_DIR ?= $(CURDIR)/build/ngspice-slots
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup test pytest signoff lock cell power lanes jitter logic blocks crossings clean
+.PHONY: setup test pytest signoff lock cell resolving power lanes jitter logic blocks crossings clean
 
 # Install the Python packages
 setup:
@@ -24,9 +24,15 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff's -j counts the bench processes it runs at once, which mostly wait for an ngspice slot;
+# the slot pool above holds the ngspice runs to one a core. The faults check gives each of its
+# three planted copies -j // 3 of them: at 9, three each, so each copy runs its three corners at
+# once, where at 8 it ran two and then the third.
+SIGNOFF_JOBS ?= 9
+
 signoff:
 	mkdir -p build
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # Close the loop on transistors at the typical corner, showing the bench's log as it grows
@@ -41,6 +47,9 @@ lock: setup
 
 cell: setup
 	$(SIGNOFF) sim $(CONFIG) cell --corner tt
+
+resolving: setup
+	$(SIGNOFF) sim $(CONFIG) resolving --corner tt
 
 power: setup
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
@@ -61,10 +70,10 @@ blocks: setup
 	$(SIGNOFF) sim $(CROSSINGS) $(BLOCKS) --corner tt,ss,ff -j $(JOBS) --out build/blocks | tee build/blocks.log
 	$(SIGNOFF) sim $(CROSSINGS) rflop_hold --corner ff -j 1 --out build/blocks_hold | tee build/blocks_hold.log
 
-# Run every block check and the cell bench at the crossing corners, outside CI
+# Run every block check and the cell and resolving benches at the crossing corners, outside CI
 crossings: setup
 	mkdir -p build
-	$(SIGNOFF) sim $(CROSSINGS) $(BLOCKS) cell --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings | tee build/crossings.log
+	$(SIGNOFF) sim $(CROSSINGS) $(BLOCKS) cell resolving --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings | tee build/crossings.log
 	$(SIGNOFF) sim $(CROSSINGS) rflop_hold --corner ff_lowv_hot,ff_passive_high -j $(JOBS) --out build/crossings_hold | tee build/crossings_hold.log
 
 clean:

@@ -269,12 +269,13 @@ findings are numbered 25 to 33.
        term at most 0.3 ps a cell at every code.
      - The unit is two identical nand2 stages (spice/unit.sp), and the tap driver has three more pmos than
        nmos fins (spice/tapdrv.sp), which offsets the multiplexers' term. The three structures tried are
-       in doc/notes/cell-rise-fall.md. The cell bench's resolving deck logs the cell's rise minus fall at
+       in doc/notes/cell-rise-fall.md. The resolving bench (the cell bench's resolving deck until row 37's
+       last cut) prints the cell's rise minus fall at
        every coarse code at fine 0 and that of the fine increments at coarse 0 and 31, with the resolution
        beside each (row 32). The lanes bench prints duty_pct at every corner and both frequencies, with
        each seed's worst lane end split into its systematic and random parts (model/lanes.py duty_split,
        tests/test_lanes.py). The 0.3 ps target is met at tt and missed at ss (-0.60 to -0.36 ps over the coarse codes) and ff
-       (+0.29 to +0.47 ps), which stands in signoff/pending as fine_rise_fall.
+       (+0.29 to +0.47 ps), which stands in signoff/pending as the row cell_rise_fall.
    * - 26
      - The lanes bench read its cycles while the receiver was still settling, with tap 0's period 0.52 and
        0.22 ps short of the source's.
@@ -359,8 +360,8 @@ findings are numbered 25 to 33.
      - medium
      - The rise-minus-fall figures and the segment residue come from a short deck at a 0.5 ps largest step,
        with the resolution logged beside each.
-     - Cell bench: the resolving deck, at a 0.5 ps largest step run beside the range sweep (two cells
-       since row 40),
+     - Resolving bench (the cell bench's resolving deck, a bench of its own since row 37's last cut):
+       the deck at a 0.5 ps largest step (two cells since row 40)
        measures coarse 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and fine 16, 64 and 112 at coarse 0 and
        31, fits the other coarse codes by segment terms, and logs the rise minus fall, u and o with the
        resolution (the first code measured again at the end) beside each (doc/notes/cell-resolution.md,
@@ -396,7 +397,7 @@ The landed tree was read as built after the detector moved into the model's run 
 fall were repaired, with short decks run beside it and the lanes bench run on seeds it had not used.
 Findings 34 to 44 come from that round. Rows 37 to 42 are below. Findings 34, 35, 36 and 44 (the detector's
 matching, junction areas, the converged step and the duty) are not built yet, and finding 43 stands in
-signoff/pending as fine_rise_fall.
+signoff/pending as the row cell_rise_fall.
 
 .. list-table::
    :header-rows: 1
@@ -459,10 +460,10 @@ signoff/pending as fine_rise_fall.
      - medium
      - The deck is a chain of two cells at the 0.5 ps step, cell 2's input coming from cell 1's fine stage
        and tap driver as in the line, and cell 2 is the figure of record; both cells are logged.
-     - Cell bench log at every corner: both cells' rise minus fall at every measured code and their
+     - Resolving bench log at every corner: both cells' rise minus fall at every measured code and their
        difference (tests/test_cell_resolution.py test_resolving_deck_is_a_loaded_chain_at_the_fine_step,
        test_resolving_figures_of_record_are_cell_two, test_a_chain_holds_the_short_code_one_period_more).
-       Cell 2 reads 0.004 to 0.091 ps more negative than cell 1; fine_rise_fall in signoff/pending takes
+       Cell 2 reads 0.004 to 0.091 ps more negative than cell 1; the row cell_rise_fall, pending, takes
        cell 2's figures (doc/notes/cell-resolution.md).
    * - 41
      - The quiet window assumed a 50 % duty at the tap, so the README's last safe code at ss 2.5 GHz left

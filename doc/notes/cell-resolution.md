@@ -1,6 +1,6 @@
 # Cell bench resolving deck
 
-The resolving deck is a chain of two delay cells at a 0.5 ps largest step, run by the cell bench beside the two parts of its range sweep. It measures the figures whose targets are smaller than the range sweep's own scatter: the cell's rise minus fall (0.3 ps a cell at every code), the rise minus fall of the fine increments, and the segment residue o (under 0.15 ps). Its figures are those of cell 2, which is driven by a fine stage and tap driver as every cell of the line is. The printed rows stay with the range sweep at its 2 ps step.
+The resolving deck is a chain of two delay cells at a 0.5 ps largest step. It was run by the cell bench beside the two parts of its range sweep, and is now the resolving bench (A bench of its own, below). It measures the figures whose targets are smaller than the range sweep's own scatter: the cell's rise minus fall (0.3 ps a cell at every code), the rise minus fall of the fine increments, and the segment residue o (under 0.15 ps). Its figures are those of cell 2, which is driven by a fine stage and tap driver as every cell of the line is. The range, step and fine rows stay with the range sweep at its 2 ps step.
 
 ## Circuit
 
@@ -82,6 +82,24 @@ With the fix, `signoff sim signoff/outquad.toml cell` ran at tt, ss and ff side 
 | CPU s of the two runs, time points | 1,431 (649 + 782), 41,438 | 1,431 (667 + 764), 41,430 | 1,430 (647 + 783), 41,414 |
 
 With all eight cores busy with cell decks, these runs took about 25 % more CPU a time point than the first split's runs. By time points the second run's two extra periods add 10 %, so the two runs hold 41,430 points against 31,890 for one run at ss, 30 % more, for a longest run of 21,723 points against 31,890.
+
+## A bench of its own
+
+No row of the cell bench reads the resolving deck: spare_low_steps, spare_high_steps and fine_cover_steps come from the range sweep, and the override case from the range sweep's safe codes. Yet signoff's faults check reruns the whole cell bench at every corner to see the planted segment fault caught by fine_cover, so it ran the resolving deck three more times, about 1,320 CPU s a corner, for nothing it judged. The deck is now the resolving bench (`benches/resolving.py`, `signoff sim signoff/outquad.toml resolving`), which prints cell 2's figures under three rows of its own in `signoff/outquad.toml`, taken from the architecture's delay cell: `cell_rise_fall` (rise minus fall at fine 0 over every coarse code, within 0.3 ps), `fine_increment_rise_fall` (the fine increments' rise minus fall, within 0.3 ps) and `segment_residue` (o, rise and fall, within 0.15 ps). Each prints both of its extremes, and signoff judges each value. The cell bench keeps the range sweep and the override case. A planted fault reruns only the bench of the row it names, so the faults check now runs the range sweep and the override case alone.
+
+The decks are the same. Both benches were run at ss beside the cell bench of the tree before, in the same session on the shared slot pool (`signoff sim signoff/outquad.toml cell --corner ss --out /work/runs/pair-base-ss` on de3cc9a, and `signoff sim signoff/outquad.toml cell resolving --corner ss -j 2 --out /work/runs/pair-new-ss` on the new tree, schematic, 2.0 GHz). The four deck files of the range sweep and the resolving deck are the same text but for their paths, and every figure is the same to the last digit logged:
+
+| Figure | Cell bench of de3cc9a | Cell and resolving benches |
+|---|---|---|
+| spare_low, spare_high, fine_cover (steps) | 1.9705, 28.3947, 3.6957 | 1.9705, 28.3947, 3.6957 |
+| Override case, tap 0 low | 186.29 to 186.36 ps | 186.29 to 186.36 ps |
+| Cell 2 rise minus fall at fine 0, every coarse code | -0.684 to -0.418 ps | -0.684 to -0.418 ps (printed -0.6841 and -0.4183) |
+| Cell 2 fine increments' rise minus fall | -0.085 to +0.104 ps | -0.085 to +0.104 ps (printed -0.0849 and 0.1042) |
+| Cell 2 o, rise and fall | +0.002, -0.029 ps | +0.002, -0.029 ps (printed 0.0018 and -0.0290) |
+| Resolution, worse edge | 0.002 ps | 0.002 ps |
+| CPU s: range sweep, resolving deck, override case | 761.9, 1,318.9, 347.5 | 727.5, 1,315.9, 332.4 |
+
+`cell_rise_fall` misses at ss, as the cell's rise minus fall did before, and stands in `signoff/pending` with the reason that `fine_rise_fall` gave (`doc/notes/cell-rise-fall.md`). The crossing runs (`make crossings`) run the resolving bench beside the cell bench at every crossing corner, with the same three rows in `signoff/crossings/crossings.toml`.
 
 ## Figures of cell 1 alone
 

@@ -1,6 +1,7 @@
 """Shared bench plumbing"""
 
 import fcntl
+import itertools
 import os
 import re
 import subprocess
@@ -151,7 +152,15 @@ def slot_count():
 
 
 class Slot:
-    """One ngspice slot, held from entry to exit; the lock is the kernel's, so a run that dies frees it."""
+    """One ngspice slot, held from entry to exit; the lock is the kernel's, so a run that dies frees it.
+
+    Runs wait in the order of their bench's start, and of their asking within a bench: each waiter
+    holds a locked ticket in the pool's queue, named by those two times, and only the first live
+    ticket may take a free slot. A bench that started first so ends first, and no run waits behind
+    runs that asked after it from benches that started after its own (doc/notes/ngspice-slots.md,
+    Waiting in order). A ticket whose lock is free belongs to a process that died, and the next
+    waiter removes it.
+    """
 
     def __init__(self):
         self.folder = Path(os.environ.get(SLOT_DIR_VARIABLE) or ROOT / "build" / "ngspice-slots")
@@ -160,8 +169,9 @@ class Slot:
 
     def __enter__(self):
         global _SLOTS_LOGGED
+        queue = self.folder / "queue"
         try:
-            self.folder.mkdir(parents=True, exist_ok=True)
+            queue.mkdir(parents=True, exist_ok=True)
         except OSError as error:
             raise BenchError(f"no folder for the ngspice slots: {error}") from None
 
@@ -169,23 +179,81 @@ class Slot:
         if not _SLOTS_LOGGED:
             progress(f"ngspice slots: {self.count} in {self.folder}")
             _SLOTS_LOGGED = True
-        while True:
-            for index in range(self.count):
-                handle = open(self.folder / f"slot{index}", "a")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                self.handle = handle
-                return self
-            time.sleep(SLOT_POLL)
+        name, ticket = take_ticket(queue)
+        try:
+            while True:
+                if first_in_queue(queue, name):
+                    for index in range(self.count):
+                        handle = open(self.folder / f"slot{index}", "a")
+                        try:
+                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            handle.close()
+                            continue
+                        self.handle = handle
+                        return self
+                time.sleep(SLOT_POLL)
+        finally:
+            drop_ticket(queue / name, ticket)
 
     def __exit__(self, *exc):
         fcntl.flock(self.handle, fcntl.LOCK_UN)
         self.handle.close()
         self.handle = None
         return False
+
+
+_TICKETS = itertools.count()
+# The bench's start, as its process imports this module
+BENCH_START = time.time_ns()
+
+
+def take_ticket(queue, start=None):
+    """A locked ticket in the queue, named by the bench's start and the time it was taken; returns
+    its name and open file.
+
+    The ticket is locked under a hidden name and then renamed, so that no waiter ever sees it unlocked.
+    """
+    start = BENCH_START if start is None else start
+    name = f"{start:020d}-{time.time_ns():020d}-{os.getpid():08d}-{next(_TICKETS):06d}"
+    hidden = queue / f".{name}"
+    handle = open(hidden, "w")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    os.rename(hidden, queue / name)
+    return name, handle
+
+
+def drop_ticket(path, handle):
+    """Remove a ticket, then free its lock."""
+    try:
+        path.unlink()
+    except FileNotFoundError:
+        pass
+    handle.close()
+
+
+def first_in_queue(queue, name):
+    """Whether no live ticket older than name waits in the queue; removes the dead ones on the way."""
+    for path in sorted(queue.iterdir()):
+        if path.name.startswith("."):
+            continue
+        if path.name >= name:
+            return True
+        try:
+            other = open(path)
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(other, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            other.close()
+            return False
+        try:
+            path.unlink()
+        except FileNotFoundError:
+            pass
+        other.close()
+    return True
 
 
 # ngspice now and then stops a transient on "Timestep too small" at a point that a slightly

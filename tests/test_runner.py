@@ -298,3 +298,79 @@ def test_one_pool_holds_two_processes_to_its_slots(fake_ngspice, tmp_path, monke
         runs.append(subprocess.Popen([sys.executable, "-c", script]))
     assert [run.wait() for run in runs] == [0, 0]
     assert capfd.readouterr().err.count(f"ngspice slots: 1 in {tmp_path / 'slots'}") == 2
+
+
+# The slot queue
+
+def _slot_pool(tmp_path, monkeypatch, count):
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOTS", str(count))
+    monkeypatch.setenv("OUTQUAD_NGSPICE_SLOT_DIR", str(tmp_path / "slots"))
+    import common
+    monkeypatch.setattr(common, "SLOT_POLL", 0.01)
+    return common
+
+
+def _waiter(common, order, label, asked):
+    """Ask for a slot, note the order in which it came, and give it back."""
+    import threading
+
+    def run():
+        with common.Slot():
+            order.append(label)
+    thread = threading.Thread(target=run)
+    thread.start()
+    # wait by count of tickets until this waiter's ticket is in the queue
+    queue = common.Slot().folder / "queue"
+    for _ in range(10000):
+        if len([path for path in queue.iterdir() if not path.name.startswith(".")]) >= asked:
+            break
+        thread.join(0.001)
+    return thread
+
+
+def test_slots_go_to_the_waiters_in_the_order_they_asked(tmp_path, monkeypatch):
+    common = _slot_pool(tmp_path, monkeypatch, 1)
+    order = []
+    holder = common.Slot().__enter__()
+    threads = [_waiter(common, order, label, asked) for asked, label in enumerate("cab", start=1)]
+    holder.__exit__(None, None, None)
+    for thread in threads:
+        thread.join(30)
+    assert order == ["c", "a", "b"]
+    assert not [path for path in (tmp_path / "slots" / "queue").iterdir()]
+
+
+def test_a_live_older_ticket_holds_the_waiter_back(tmp_path, monkeypatch):
+    common = _slot_pool(tmp_path, monkeypatch, 1)
+    queue = tmp_path / "slots" / "queue"
+    queue.mkdir(parents=True)
+    name, ticket = common.take_ticket(queue)
+    assert common.first_in_queue(queue, name)
+    later, other = common.take_ticket(queue)
+    assert not common.first_in_queue(queue, later)
+    common.drop_ticket(queue / name, ticket)
+    assert common.first_in_queue(queue, later)
+    common.drop_ticket(queue / later, other)
+
+
+def test_a_dead_waiters_ticket_is_removed_and_passed(tmp_path, monkeypatch):
+    common = _slot_pool(tmp_path, monkeypatch, 1)
+    queue = tmp_path / "slots" / "queue"
+    queue.mkdir(parents=True)
+    # a ticket that no process holds, older than any new one
+    (queue / f"{0:020d}-{0:020d}-{1:08d}-{0:06d}").write_text("")
+    with common.Slot():
+        pass
+    assert not list(queue.iterdir())
+
+
+def test_a_bench_that_started_first_goes_first_though_it_asks_later(tmp_path, monkeypatch):
+    common = _slot_pool(tmp_path, monkeypatch, 1)
+    queue = tmp_path / "slots" / "queue"
+    queue.mkdir(parents=True)
+    late, late_ticket = common.take_ticket(queue, start=200)
+    early, early_ticket = common.take_ticket(queue, start=100)
+    assert common.first_in_queue(queue, early) and not common.first_in_queue(queue, late)
+    common.drop_ticket(queue / early, early_ticket)
+    assert common.first_in_queue(queue, late)
+    common.drop_ticket(queue / late, late_ticket)

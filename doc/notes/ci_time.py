@@ -17,10 +17,8 @@ for name, check in report["checks"].items():
     print(f"| {name} | {check.get('seconds', 'not given')} |")
 
 # Sum the ngspice CPU seconds that each bench logged at each corner
-print("\n| Bench | Corner | ngspice runs | CPU (s) |")
-print("|---|---|---|---|")
-total = 0.0
-for log in sorted(build.glob("spec/*/*/command.log")):
+def bench_cpu(log):
+    """The ngspice CPU seconds that one bench logged, a row each run; None for a bench stopped before any run."""
     text = log.read_text(errors="replace")
     runs = [float(value) for value in re.findall(r"(?m)^\S+\.sp: (\d+) CPU s", text)]
 
@@ -31,10 +29,28 @@ for log in sorted(build.glob("spec/*/*/command.log")):
         if own:
             runs = [float(own[-1])]
         elif stopped:
-            print(f"| {log.parent.parent.name} | {log.parent.name} | 0 | stopped before any run: {stopped.group(1)} |")
-            continue
+            return None, stopped.group(1)
         else:
             sys.exit(f"{log}: no CPU line")
-    total += sum(runs)
-    print(f"| {log.parent.parent.name} | {log.parent.name} | {len(runs)} | {sum(runs):.0f} |")
-print(f"\nCPU of the spec check's benches: {total / 60:.0f} minutes")
+    return runs, ""
+
+
+for title, pattern in (("spec check", "spec/*/*/command.log"), ("faults check", "faults/*/run/spec/*/*/command.log")):
+    logs = sorted(build.glob(pattern))
+    if not logs:
+        sys.exit(f"{build}: no bench log of the {title}")
+    print(f"\n| Bench | Corner | ngspice runs | CPU (s) |" if title == "spec check" else
+          f"\n| Planted fault | Bench | Corner | ngspice runs | CPU (s) |")
+    print("|---|---|---|---|" if title == "spec check" else "|---|---|---|---|---|")
+    total = 0.0
+    for log in logs:
+        runs, stopped = bench_cpu(log)
+        where = f"{log.parent.parent.name} | {log.parent.name}"
+        if title == "faults check":
+            where = f"{log.parents[4].name} | {where}"
+        if runs is None:
+            print(f"| {where} | 0 | stopped before any run: {stopped} |")
+            continue
+        total += sum(runs)
+        print(f"| {where} | {len(runs)} | {sum(runs):.0f} |")
+    print(f"\nCPU of the {title}'s benches: {total / 60:.0f} minutes")

@@ -215,20 +215,20 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lock` | Installs the Python packages and shows lock at the typical corner and sets the model against it (`signoff sim signoff/outquad.toml loop --corner tt --out build/lock`), about 40 CPU minutes |
-| `make test` | Installs the Python packages, runs the unit tests (pytest, including the Icarus logic tests), then `signoff run signoff/outquad.toml` over every bench and corner |
+| `make test` | Installs the Python packages, runs the unit tests (pytest, including the Icarus logic tests), then `signoff run signoff/outquad.toml -j 9` over every bench and corner |
 
 `make lock` prints the loop bench's log lines as the bench writes them, each with the bench and corner in front, and signoff's own lines (kept in `build/lock.log`) once it ends, and it fails when signoff fails. The closed loop on transistors is one ngspice run of about 28 CPU minutes that logs nothing until it ends, so in the meantime a line every 5 minutes says that the run goes on. From a fresh clone of 8b17736 with an empty HOME, on a machine shared with other runs, `make lock` took 38.2 CPU minutes and 36.2 minutes in all (the closed loop 1,687 CPU s), and reproduced the loop bench's figures below (schematic).
 
-While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`.
+While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`, or `make cell` and `make resolving` at tt.
 
-Every ngspice run of the benches takes one of a fixed number of slots, one a core unless `OUTQUAD_NGSPICE_SLOTS` gives another count, so that the benches that signoff runs side by side never start more runs than there are cores (`doc/notes/ngspice-slots.md`). The slots are lock files in the folder that `OUTQUAD_NGSPICE_SLOT_DIR` names, or in `build/ngspice-slots/` of the tree that runs them. `.ci/run` and the Makefile set it to the `build/ngspice-slots/` of the tree they start in, and signoff passes it on, so that the planted copies of the faults check, each in a tree of its own, share one pool with each other.
+Every ngspice run of the benches takes one of a fixed number of slots, one a core unless `OUTQUAD_NGSPICE_SLOTS` gives another count, so that the benches that signoff runs side by side never start more runs than there are cores (`doc/notes/ngspice-slots.md`). The slots are lock files in the folder that `OUTQUAD_NGSPICE_SLOT_DIR` names, or in `build/ngspice-slots/` of the tree that runs them. `.ci/run` and the Makefile set it to the `build/ngspice-slots/` of the tree they start in, and signoff passes it on, so that the planted copies of the faults check, each in a tree of its own, share one pool with each other. signoff's `-j` counts the benches it runs at once, most of which wait for a slot; `make test` gives it 9, so that each of the three planted copies of the faults check takes three and runs its three corners at once (`doc/notes/ci-time.md`).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, plus the line, core and top that include them |
-| benches/ | The command benches that signoff runs (cell, lanes, jitter, power, loop and model) and the block checks in benches/blocks/ |
+| benches/ | The command benches that signoff runs (cell, resolving, lanes, jitter, power, loop and model) and the block checks in benches/blocks/ |
 | rtl/, tb/ | The loop logic, its Icarus reset test, the behavioural closed-loop test, the loop bench's preset wrapper and the cocotb logic bench |
 | model/ | Measurement code and the edge model, tested by pytest in tests/ |
 | signoff/ | outquad.toml, the locked limits copy outquad.limits.toml and the open items in pending |

@@ -425,12 +425,17 @@ signoff/pending as the row cell_rise_fall.
        figures and both CPU times, the sum of the savings, the CPU that the repairs of rows 40 and 41
        add, and the clean-clone run's table from report.json. tests/test_runner.py
        test_one_pool_holds_two_processes_to_its_slots holds two processes to one pool's slots.
-       The finding is not closed: the clean-clone run of f890efe took 133.2 minutes, over the 80 planned and
-       the 120 allowed, because the same decks took 20 to 37 % more CPU than on 51e0b6a and the model bench,
-       last in row order and with its merged coarse table as one deck, ran alone at the end of both checks;
-       bench_cpu in signoff/pending carries it. The coarse table runs in four parts again, which halved
-       the model bench's wall time at tt with the same lock time (doc/notes/model-bench.md); that tree has
-       not been through a clean-clone run yet.
+       The finding is not closed: four recorded attempts took the clean-clone run from 133.2 minutes
+       (f890efe) to 110.7 (de3cc9a, the model bench's coarse table in four parts again), 93.4 (2a79868,
+       the resolving deck a bench of its own with the delay cell's rows, so that the faults check no
+       longer reruns it, and signoff -j 9, so that the faults check runs its planted corners together) and
+       82.2 (176c48c, the ngspice slots served in the order of each bench's start), every figure the same;
+       the benches took 598 CPU minutes there, 74.8 minutes of eight cores, and the machine's speed moved
+       the same decks by more than the 2.2 minutes' miss, so bench_cpu in signoff/pending carries it with
+       the cuts that are left, each of which moves figures (doc/notes/ci-time.md, Four attempts at the 80
+       minutes). tests/test_runner.py holds the queue's order (test_slots_go_to_the_waiters_in_the_order_they_asked,
+       test_a_bench_that_started_first_goes_first_though_it_asks_later) and tests/test_cell_resolution.py the
+       resolving bench's printed figures.
    * - 38
      - A listed miss of the logic bench hid a miss of any size: the drift check would print MISS at 12.5 ps
        as at 3.14 ps.

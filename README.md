@@ -68,7 +68,7 @@ Keep an override inside the ss columns at every corner. A step to a shorter code
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on f890efe, except where a row names another run. Against the run of 51e0b6a, the cell bench's range sweep runs as two runs of a two-cell chain and its resolving deck measures cell 2 of a two-cell chain in two runs, the model bench runs its tables in one coarse deck and fewer fine decks, and the jitter bench starts from the receiver's settled state; each change's pair run is in `doc/notes/ci-time.md`. That run took 133.2 minutes, over the 80 planned and the 120 that CI allows (`bench_cpu` in `signoff/pending`). Since that run the model bench's coarse table runs in four parts side by side again, which at tt gave the same lock time in half the wall time (`doc/notes/model-bench.md`, Four coarse runs again); that tree has not been through a clean-clone run yet.
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 176c48c, except where a row names another run. Every figure is the one that the run of f890efe gave, since no deck changed between them: the resolving deck, which the cell bench ran, is now a bench of its own with rows of its own, and the model bench's coarse table runs in four parts side by side again (`doc/notes/cell-resolution.md`, `doc/notes/model-bench.md`). That run took 82.2 minutes, 2.2 over the 80 planned and inside the 120 that CI allows (`bench_cpu` in `signoff/pending`, `doc/notes/ci-time.md`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 51.23 % / 50.96 % | 51.86 % / 51.54 % | 50.85 % / 51.02 % | lanes bench, 2.5 / 2.0 GHz |
 | Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.45 ps / 2.84 ps | 3.10 ps / 3.71 ps | 1.81 ps / 2.13 ps | jitter bench, 2.5 / 2.0 GHz (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`) |
 
-The cell bench also logs the quiet window and the safe override codes, counts every tap's rising edges, and runs a resolving deck: a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in two runs side by side, each measuring its first code again at its end as its resolution (at most 0.002 ps). The deck's figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line. Every row is from the clean-clone run of f890efe:
+The cell bench also logs the quiet window and the safe override codes and counts every tap's rising edges. The resolving bench runs a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in two runs side by side, each measuring its first code again at its end as its resolution (at most 0.002 ps). Its figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line, and it prints three of them under rows of `signoff/outquad.toml` taken from the architecture's delay cell: the cell's rise minus fall at fine 0 and that of the fine increments, each within 0.3 ps, and the segment residue o, within 0.15 ps. Every row is from the clean-clone run of 176c48c:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -95,12 +95,12 @@ The cell bench also logs the quiet window and the safe override codes, counts ev
 | Fine span, smaller edge | 28.7 ps | 30.6 ps | 30.2 ps |
 | Clock to select | 36.3 ps | 46.3 ps | 31.2 ps |
 | Missing rising edges, all taps and changes | 0 | 0 | 0 |
-| Unit delay u, rise and fall (resolving deck, cell 2) | 5.96, 5.97 ps | 7.77, 7.78 ps | 4.96, 4.97 ps |
-| Segment residue o, rise and fall (resolving deck, cell 2) | -0.001, -0.025 ps | +0.002, -0.029 ps | -0.010, -0.025 ps |
-| Cell rise minus fall at fine 0, every coarse code (resolving deck, cell 2; target within 0.3 ps) | -0.09 to +0.07 ps | -0.68 to -0.42 ps | +0.28 to +0.45 ps |
-| Fine increments' rise minus fall, fine 16 to 112 at coarse 0 and 31 (resolving deck, cell 2; target within 0.3 ps) | -0.04 to +0.10 ps | -0.09 to +0.10 ps | -0.04 to +0.10 ps |
+| Unit delay u, rise and fall (resolving bench, cell 2) | 5.96, 5.97 ps | 7.77, 7.78 ps | 4.96, 4.97 ps |
+| Segment residue o, rise and fall (resolving bench, cell 2; within 0.15 ps) | -0.001, -0.025 ps | +0.002, -0.029 ps | -0.010, -0.025 ps |
+| Cell rise minus fall at fine 0, every coarse code (resolving bench, cell 2; within 0.3 ps) | -0.09 to +0.07 ps | -0.68 to -0.42 ps | +0.28 to +0.45 ps |
+| Fine increments' rise minus fall, fine 16 to 112 at coarse 0 and 31 (resolving bench, cell 2; within 0.3 ps) | -0.04 to +0.10 ps | -0.09 to +0.10 ps | -0.04 to +0.10 ps |
 
-The range sweep takes a 2 ps largest step; the resolving deck fits every coarse code from its measured ones by the segment terms, within 0.020 ps of each measured code of cell 2. The zero-code delay at ss meets its budget of 100 ps less 1.5 of the largest ss step, 87.5 ps, with 3.8 ps to spare (`doc/notes/zero-code-budget.md`). The cell's rise minus fall at fine 0 meets its 0.3 ps target at tt and misses it at ss and ff after three structures (`doc/notes/cell-rise-fall.md`, `fine_rise_fall` in `signoff/pending`): the unit's two identical stages took out the term that moved with the corner, and what is left is the multiplexers' term against the tap driver's fin ratio, which moves with the corner.
+The range sweep takes a 2 ps largest step; the resolving bench fits every coarse code from its measured ones by the segment terms, within 0.020 ps of each measured code of cell 2. The zero-code delay at ss meets its budget of 100 ps less 1.5 of the largest ss step, 87.5 ps, with 3.8 ps to spare (`doc/notes/zero-code-budget.md`). The cell's rise minus fall at fine 0 meets its 0.3 ps target at tt and misses it at ss and ff after three structures (`doc/notes/cell-rise-fall.md`; the row `cell_rise_fall` stands in `signoff/pending`): the unit's two identical stages took out the term that moved with the corner, and what is left is the multiplexers' term against the tap driver's fin ratio, which moves with the corner.
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, and each result is listed in `doc/notes/crossings.md`. With the two-stage unit the cell bench was run again at all four; the least low-end range is at ss with low passives (2.16 coarse steps below 100 ps, schematic, at a 2.5 ps largest step) and the zero-code delay at ss 0 C is 76.5 ps against its budget of 88.5 ps.
 

@@ -159,7 +159,7 @@ After the unit became two identical nand2 stages and the tap driver 12/9 fins, t
 | Missing rising edges | 0 | 0 | 0 | 0 |
 | CPU of the bench | 2,139 s | 2,169 s | 1,935 s | 2,238 s |
 
-The zero-code delay stays inside its budget at the 0 C crossing: at ss_cold 76.5 ps against 100 less 1.5 x 7.67 = 88.5 ps (Zero-code delay budget at ss). The cell's rise minus fall follows the process corner, as at ss and ff: about -0.3 to -0.6 ps at the slow crossings and +0.04 to +0.47 ps at the fast ones, which fine_rise_fall in `signoff/pending` carries.
+The zero-code delay stays inside its budget at the 0 C crossing: at ss_cold 76.5 ps against 100 less 1.5 x 7.67 = 88.5 ps (Zero-code delay budget at ss). The cell's rise minus fall follows the process corner, as at ss and ff: about -0.3 to -0.6 ps at the slow crossings and +0.04 to +0.47 ps at the fast ones, which the row cell_rise_fall in `signoff/pending` carries (the project key fine_rise_fall before the resolving deck became a bench of its own).
 
 ## Failures found and mended
 

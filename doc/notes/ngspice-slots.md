@@ -19,3 +19,19 @@ In the clean-clone run of 8198a65 (`.ci/run`, 76 minutes: spec check 3,462 s, fa
 ## One pool for every tree
 
 signoff's faults check plants each fault in a copy of the tree of its own (under /var/tmp), and each copy took its slots from its own `build/ngspice-slots/`, so the copies together were not held to the cores: one sample of a faults check showed 10 ngspice runs at once on 8 cores. signoff starts every bench with the environment it was given (its own variables are added to it), so `.ci/run` and the Makefile set `OUTQUAD_NGSPICE_SLOT_DIR` to the clone's `build/ngspice-slots/` as an absolute path, and every copy takes its slots there too. Each bench process names the pool in its log once (`ngspice slots: 8 in ...`), so the faults check's logs show which folder each copy used. `tests/test_runner.py` runs two processes, each with a deck in a folder of its own, on one shared slot and shows them run one after the other.
+
+## Three corners at once in the faults check
+
+signoff gives each planted copy of the faults check its `-j` divided by the number of faults, so at `-j 8` each of the three copies ran two corners and then the third: in the clean-clone run of f890efe the model bench's planted fault ran tt and ss from 90 to 115 minutes and ff alone from 115 to 133. `make test` now runs `signoff run signoff/outquad.toml -j 9`, which gives each copy three, and every ngspice run still takes a slot of the one pool, so no more runs than cores go at once. In the clean-clone run of 2a79868 all six corners of the two planted benches started together, at 76.0 minutes, and the faults check took 1,042 s against 2,562 s in the run of f890efe (the resolving deck's move out of the cell bench, `doc/notes/cell-resolution.md`, took its part too). In the spec check `-j 9` keeps nine benches in flight against eight.
+
+## Waiting in order
+
+A waiting run polled the slots every 0.2 s and took the first one free, so whichever waiter polled first after a run ended took its slot, and a bench could wait on and on while the runs of benches that started after it went by. In the clean-clone run of 2a79868 (`.ci/run`, 93.4 minutes):
+
+| Bench | Started | Ended | Wall | CPU of its runs |
+|---|---|---|---|---|
+| lanes, ff 2.0 GHz | 7.9 min | 68.7 min | 60.8 min | 2,008 s (33 min) |
+| power, tt 2.5 GHz | 45.1 min | 70.4 min | 25.3 min | 535 s (9 min) |
+| resolving, ss | 52.8 min | 76.0 min | 23.2 min | 1,044 s; its two runs took 494 and 551 s, and the bench waited 14 minutes for their slots |
+
+The resolving bench at ss ended the spec check 5.6 minutes after every other bench, and the lanes bench at ff 2.0 GHz, which has a wall limit of 90 minutes, came within 30 of it. Each waiter now takes a ticket in the pool's `queue/` folder, named by the start of its bench's process and the time it asked, and holds a lock on it; only the first live ticket may take a free slot, and a ticket whose lock is free, left by a process that died, is removed by the next waiter that finds it. The slots themselves are still the kernel's locks, which bound the runs to the cores whatever the queue holds. A bench that started first is served first, so its wall time is its own chain of runs, and a bench started later waits only for the runs that the benches before it have queued. `tests/test_runner.py` holds it: three waiters take one slot in the order they asked, a bench that started first goes first though it asks later, a live older ticket holds a waiter back, and a dead waiter's ticket is removed and passed.

@@ -500,15 +500,28 @@ def write_log(path, corner, fclk, results, result, report, parts, duty):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+def bench_setting():
+    """The run's netlist, folder, corner, supply and frequency, from signoff's variables (2.0 GHz by default)."""
     folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    fclk = float(os.environ.get("SIGNOFF_FCLK") or 2.0e9)
-    period = 1 / fclk
     folder.mkdir(parents=True, exist_ok=True)
+    fclk = float(os.environ.get("SIGNOFF_FCLK") or 2.0e9)
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, os.environ.get("SIGNOFF_CORNER", "?"),
+            float(os.environ["SIGNOFF_VDD"]), fclk, 1 / fclk)
+
+
+def run_jobs(jobs, corner, what, say):
+    """Run the jobs side by side, note each one's CPU and time points, and say what they took; a failure
+    is a BenchError."""
+    started = time.time()
+    outcomes = ngspice_together([(entry["deck"], entry["log"], entry["run"]["stop"]) for entry in jobs])
+    for entry, (text, cpu) in zip(jobs, outcomes):
+        entry["cpu"], entry["points"] = cpu, time_points(text)
+    say(f"{corner}: {what} took {sum(entry['cpu'] for entry in jobs):.1f} CPU s ({time.time() - started:.0f} s wall), "
+        + ", ".join(f"{entry['name']} {entry['points']} time points" for entry in jobs))
+
+
+def main():
+    header, netlist, folder, corner, vdd, fclk, period = bench_setting()
 
     # Run the range sweep's parts side by side; the resolving deck is a bench of its own (benches/resolving.py)
     parts = []
@@ -516,18 +529,11 @@ def main():
         parts.append(job(name, codes, header, netlist, period, vdd, folder, SWEEP_CELLS, MAX_STEP))
         progress(f"{corner}: {name} runs {len(codes)} codes, {code_text(codes[0])} to {code_text(codes[-1])}, "
                  f"in {parts[-1]['run']['windows'][-1]['measured'] + 1} periods at {fclk / 1e9:.3f} GHz")
-    started = time.time()
-    jobs = parts
     try:
-        outcomes = ngspice_together([(part["deck"], part["log"], part["run"]["stop"]) for part in jobs])
-        for part, (text, cpu) in zip(jobs, outcomes):
-            part["cpu"], part["points"] = cpu, time_points(text)
+        run_jobs(parts, corner, "the range sweep", progress)
     except BenchError as error:
         progress(f"simulation failed: {error}")
         return 1
-    progress(f"{corner}: the range sweep took {sum(part['cpu'] for part in parts):.1f} CPU s "
-             f"({time.time() - started:.0f} s wall), "
-             + ", ".join(f"{part['name']} {part['points']} time points" for part in jobs))
 
     try:
         results, result, report = analyse_sweep(parts, period, vdd)

@@ -8,17 +8,15 @@ the cell bench's range sweep, because no row of the range sweep reads it: signof
 reruns only the bench whose row a planted fault names (doc/notes/cell-resolution.md).
 """
 
-import os
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from cell import code_text, job, waves_of  # noqa: E402
-from common import BenchError, ngspice_together, time_points  # noqa: E402
+from cell import bench_setting, code_text, job, run_jobs, waves_of  # noqa: E402
+from common import BenchError  # noqa: E402
 from model.cell import FINE_STEPS, RESOLVED_COARSE, cell_delays, resolved_figures  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -179,14 +177,7 @@ def write_log(path, corner, fclk, resolves, resolved, printed):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    fclk = float(os.environ.get("SIGNOFF_FCLK") or 2.0e9)
-    period = 1 / fclk
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder, corner, vdd, fclk, period = bench_setting()
 
     resolves = []
     for name, codes in zip(RUNS, resolving_sequences()):
@@ -195,17 +186,11 @@ def main():
         progress(f"{corner}: {name} runs two cells at a {STEP * 1e12:.1f} ps step, {len(codes)} codes, "
                  f"{code_text(codes[0])} to {code_text(codes[-2])} and {code_text(codes[-1])} again, in "
                  f"{resolves[-1]['run']['windows'][-1]['measured'] + 1} periods")
-    started = time.time()
     try:
-        outcomes = ngspice_together([(run["deck"], run["log"], run["run"]["stop"]) for run in resolves])
-        for run, (text, cpu) in zip(resolves, outcomes):
-            run["cpu"], run["points"] = cpu, time_points(text)
+        run_jobs(resolves, corner, "the resolving deck", progress)
     except BenchError as error:
         progress(f"simulation failed: {error}")
         return 1
-    progress(f"{corner}: the resolving deck took {sum(run['cpu'] for run in resolves):.1f} CPU s "
-             f"({time.time() - started:.0f} s wall), "
-             + ", ".join(f"{run['name']} {run['points']} time points" for run in resolves))
 
     try:
         delays, repeat = resolving_delays(resolves, period, vdd)

@@ -145,7 +145,7 @@ The spec check's 486 CPU minutes fill 60.8 minutes of eight cores, against its 6
 3. The resolving deck as a bench of its own, out of the faults check, and `-j 9` so that the faults check runs its planted corners together: 2a79868, 93.4 minutes (spec check 4,538 s, faults check 1,042 s; 556 and 113 CPU minutes).
 4. The slot queue, in the order of each bench's start (`doc/notes/ngspice-slots.md`, Waiting in order): 176c48c, 82.2 minutes (spec check 3,880 s, faults check 1,027 s; 486 and 112 CPU minutes).
 
-What is left is mostly CPU. In the run of 176c48c the benches took 598 CPU minutes, which fill 74.8 minutes of eight cores with no core ever idle; with the package install and pytest that is about 76 minutes, and the run took 82.2: 3.9 minutes of the spec check's end and 3.1 of the faults check's held fewer runs than cores, while the last chains of runs ran (the resolving bench's two runs at each corner, and the model bench's coarse and then fine tables in its planted copies). The same decks took 556 CPU minutes in the spec check of 2a79868 and 486 in that of 176c48c, on one day, and 630 on the day of f890efe, so the machine's speed alone moves the run by more than its 2.2 minutes' miss; the run of 2a79868 at 176c48c's packing would have taken about 92 minutes. Meeting 80 minutes on every day, with the rows still to come (the flow, the noise bench and the doubled-wire bench), needs fewer CPU minutes, and every cut left in the benches' structure changes what a deck simulates, and so moves its figures: the resolving bench and the converged-step deck that the design review's finding 36 asks for are both at a 0.5 ps step and could be one deck (58 to 62 CPU minutes now); each bench sweeps its own detector (about 26 CPU minutes over the spec check) and the lanes, loop, jitter and power benches each probe the line for the lock code (about 46), which one shared table would remove, but no bench reads another's results; the lanes bench's side runs for each seed take about 30. None was taken here.
+What is left is mostly CPU. In the run of 176c48c the benches took 598 CPU minutes, which fill 74.8 minutes of eight cores with no core ever idle; with the package install and pytest that is about 76 minutes, and the run took 82.2: 3.9 minutes of the spec check's end and 3.1 of the faults check's held fewer runs than cores, while the last chains of runs ran (the resolving bench's two runs at each corner, and the model bench's coarse and then fine tables in its planted copies). The same decks took 556 CPU minutes in the spec check of 2a79868 and 486 in that of 176c48c, on one day, and 630 on the day of f890efe, so the machine's speed alone moves the run by more than its 2.2 minutes' miss; the run of 2a79868 at 176c48c's packing would have taken about 92 minutes. Meeting 80 minutes on every day, with the rows still to come (the flow, the noise bench and the doubled-wire bench), needs fewer CPU minutes, and every cut left in the benches' structure changes what a deck simulates, and so moves its figures: the resolving bench and the converged-step deck that the design review's finding 36 asks for are both at a 0.5 ps step and could be one deck (58 and 59 CPU minutes in the runs of 2a79868 and 176c48c); each bench sweeps its own detector (about 26 CPU minutes over the spec check) and the lanes, loop, jitter and power benches each probe the line for the lock code (about 46), which one shared table would remove, but no bench reads another's results; the lanes bench's side runs for each seed take about 30. None was taken here.
 
 ## The same figures in less CPU
 

@@ -35,19 +35,21 @@ def bench_cpu(log):
     return runs, ""
 
 
-for title, pattern in (("spec check", "spec/*/*/command.log"), ("faults check", "faults/*/run/spec/*/*/command.log")):
+# Each check's benches: its folder pattern and the table's columns that name a bench's folder
+CHECKS = (("spec check", "spec/*/*/command.log", ("Bench", "Corner")),
+          ("faults check", "faults/*/run/spec/*/*/command.log", ("Planted fault", "Bench", "Corner")))
+
+for title, pattern, columns in CHECKS:
     logs = sorted(build.glob(pattern))
     if not logs:
         sys.exit(f"{build}: no bench log of the {title}")
-    print(f"\n| Bench | Corner | ngspice runs | CPU (s) |" if title == "spec check" else
-          f"\n| Planted fault | Bench | Corner | ngspice runs | CPU (s) |")
-    print("|---|---|---|---|" if title == "spec check" else "|---|---|---|---|---|")
+    print("\n| " + " | ".join((*columns, "ngspice runs", "CPU (s)")) + " |")
+    print("|" + "---|" * (len(columns) + 2))
     total = 0.0
     for log in logs:
         runs, stopped = bench_cpu(log)
-        where = f"{log.parent.parent.name} | {log.parent.name}"
-        if title == "faults check":
-            where = f"{log.parents[4].name} | {where}"
+        # the fault's name, the bench and the corner, without the run/spec folders between them
+        where = " | ".join(part for part in log.relative_to(build).parts[1:-1] if part not in ("run", "spec"))
         if runs is None:
             print(f"| {where} | 0 | stopped before any run: {stopped} |")
             continue

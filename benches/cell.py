@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Delay cell bench"""
 
-import os
 import re
 import sys
 import time
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from common import ACCOUNTING, BenchError, ngspice, ngspice_together, time_points  # noqa: E402
+from common import ACCOUNTING, BenchError, environment, ngspice, ngspice_together, time_points  # noqa: E402
 from model.cell import (TAPS, cell_delays, change_of, clock_to_select, coarse_figures, edge_counts,  # noqa: E402
                         held_code_faults, largest_fine_span, low_pulses, low_time, pulses, quiet_window, safe_codes,
                         short_pulses, split_pulses, swallowed_edges)
@@ -501,12 +500,12 @@ def write_log(path, corner, fclk, results, result, report, parts, duty):
 
 
 def bench_setting():
-    """The run's netlist, folder, corner, supply and frequency, from signoff's variables (2.0 GHz by default)."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    fclk = float(os.environ.get("SIGNOFF_FCLK") or 2.0e9)
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, os.environ.get("SIGNOFF_CORNER", "?"),
-            float(os.environ["SIGNOFF_VDD"]), fclk, 1 / fclk)
+    """The run's netlist, folder, corner, supply and frequency, from the corner that signoff hands the
+    bench (common.environment), at 2.0 GHz where no frequency is given."""
+    corner = environment()
+    corner["dir"].mkdir(parents=True, exist_ok=True)
+    fclk = corner["fclk"] or 2.0e9
+    return corner["header"], corner["netlist"], corner["dir"], corner["name"], corner["vdd"], fclk, 1 / fclk
 
 
 def run_jobs(jobs, corner, what, say):

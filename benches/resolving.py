@@ -152,6 +152,7 @@ def resolving_delays(resolves, period, vdd):
         repeat.update(again)
     return results, repeat
 
+
 def figures(resolved):
     """The printed figures of one cell: rise minus fall at fine 0 over every coarse code, that of the fine
     increments, and the segment residue o, each as its two extremes (rise and fall for o), in ps."""

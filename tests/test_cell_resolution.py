@@ -549,3 +549,30 @@ def test_resolving_rows_name_the_printed_figures():
     printed = resolving.figures(_resolved([0.1e-12], [0.1e-12], 0.0, 0.0))
     assert figures == {f"resolving.{name}" for name in printed}
     assert "resolving" in {entry["name"] for entry in config["bench"]}
+
+
+def _signoff_corner(monkeypatch, tmp_path, fclk=None):
+    for name, value in {"DIR": str(tmp_path / "run"), "HEADER": "header.spice", "NETLIST": "cells.spice",
+                        "CORNER": "ss", "VDD": "0.665", "TEMP": "100", "CSCALE": "1.1", "RSCALE": "1.15",
+                        "WLOAD": "1.0"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    if fclk is None:
+        monkeypatch.delenv("SIGNOFF_FCLK", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_FCLK", fclk)
+
+
+def test_bench_setting_takes_the_corner_at_two_gigahertz_by_default(monkeypatch, tmp_path):
+    _signoff_corner(monkeypatch, tmp_path)
+    header, netlist, folder, corner, vdd, fclk, period = bench.bench_setting()
+    assert (header, netlist, corner, vdd, fclk) == ("header.spice", "cells.spice", "ss", 0.665, 2.0e9)
+    assert period == pytest.approx(0.5e-9) and folder.is_dir()
+    _signoff_corner(monkeypatch, tmp_path, "2.5e9")
+    assert bench.bench_setting()[5:] == (2.5e9, pytest.approx(0.4e-9))
+
+
+def test_bench_setting_fails_without_signoffs_corner(monkeypatch, tmp_path):
+    _signoff_corner(monkeypatch, tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(BenchError, match="SIGNOFF_VDD"):
+        bench.bench_setting()

@@ -158,8 +158,9 @@ class Slot:
     holds a locked ticket in the pool's queue, named by those two times, and only the first live
     ticket may take a free slot. A bench that started first so ends first, and no run waits behind
     runs that asked after it from benches that started after its own (doc/notes/ngspice-slots.md,
-    Waiting in order). A ticket whose lock is free belongs to a process that died, and the next
-    waiter removes it.
+    Waiting in order). The runs of a bench that called serve_first go before all others, in the
+    same order among themselves (The longest runs first). A ticket whose lock is free
+    belongs to a process that died, and the next waiter removes it.
     """
 
     def __init__(self):
@@ -206,16 +207,30 @@ class Slot:
 _TICKETS = itertools.count()
 # The bench's start, as its process imports this module
 BENCH_START = time.time_ns()
+# Whether this process's runs go before those of every bench that did not call serve_first
+_SERVED_FIRST = False
 
 
-def take_ticket(queue, start=None):
-    """A locked ticket in the queue, named by the bench's start and the time it was taken; returns
-    its name and open file.
+def serve_first():
+    """Serve this bench's ngspice runs before those of the benches that did not call it.
+
+    For a bench whose runs are the longest of a check and start last (the resolving bench), so that
+    the check ends on shorter runs rather than on a long run that asked last (doc/notes/ngspice-slots.md,
+    The longest runs first).
+    """
+    global _SERVED_FIRST
+    _SERVED_FIRST = True
+
+
+def take_ticket(queue, start=None, first=None):
+    """A locked ticket in the queue, named by its class (0 served first, 1 the rest), the bench's
+    start and the time it was taken; returns its name and open file.
 
     The ticket is locked under a hidden name and then renamed, so that no waiter ever sees it unlocked.
     """
     start = BENCH_START if start is None else start
-    name = f"{start:020d}-{time.time_ns():020d}-{os.getpid():08d}-{next(_TICKETS):06d}"
+    first = _SERVED_FIRST if first is None else first
+    name = f"{0 if first else 1}-{start:020d}-{time.time_ns():020d}-{os.getpid():08d}-{next(_TICKETS):06d}"
     hidden = queue / f".{name}"
     handle = open(hidden, "w")
     fcntl.flock(handle, fcntl.LOCK_EX)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from cell import bench_setting, code_text, job, run_jobs, waves_of  # noqa: E402
-from common import BenchError  # noqa: E402
+from common import BenchError, serve_first  # noqa: E402
 from model.cell import FINE_STEPS, RESOLVED_COARSE, cell_delays, resolved_figures  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
@@ -212,4 +212,7 @@ def main():
 
 
 if __name__ == "__main__":
+    # The bench's runs are the longest of the spec check and its rows come last in signoff's order,
+    # so they go before the runs of every bench that did not ask the same
+    serve_first()
     sys.exit(main())

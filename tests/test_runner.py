@@ -358,7 +358,7 @@ def test_a_dead_waiters_ticket_is_removed_and_passed(tmp_path, monkeypatch):
     queue = tmp_path / "slots" / "queue"
     queue.mkdir(parents=True)
     # a ticket that no process holds, older than any new one
-    (queue / f"{0:020d}-{0:020d}-{1:08d}-{0:06d}").write_text("")
+    (queue / f"0-{0:020d}-{0:020d}-{1:08d}-{0:06d}").write_text("")
     with common.Slot():
         pass
     assert not list(queue.iterdir())
@@ -374,3 +374,60 @@ def test_a_bench_that_started_first_goes_first_though_it_asks_later(tmp_path, mo
     common.drop_ticket(queue / early, early_ticket)
     assert common.first_in_queue(queue, late)
     common.drop_ticket(queue / late, late_ticket)
+
+
+def test_a_served_first_bench_goes_before_an_older_bench(tmp_path, monkeypatch):
+    common = _slot_pool(tmp_path, monkeypatch, 1)
+    queue = tmp_path / "slots" / "queue"
+    queue.mkdir(parents=True)
+    # the served-first bench started later and asked later, and still goes first
+    older, older_ticket = common.take_ticket(queue, start=100, first=False)
+    chain, chain_ticket = common.take_ticket(queue, start=200, first=True)
+    assert common.first_in_queue(queue, chain) and not common.first_in_queue(queue, older)
+    common.drop_ticket(queue / chain, chain_ticket)
+    assert common.first_in_queue(queue, older)
+    common.drop_ticket(queue / older, older_ticket)
+    # the other order: the served-first bench started and asked first, and goes first
+    chain, chain_ticket = common.take_ticket(queue, start=100, first=True)
+    later, later_ticket = common.take_ticket(queue, start=200, first=False)
+    assert common.first_in_queue(queue, chain) and not common.first_in_queue(queue, later)
+    common.drop_ticket(queue / chain, chain_ticket)
+    common.drop_ticket(queue / later, later_ticket)
+
+
+def test_served_first_benches_keep_their_start_order(tmp_path, monkeypatch):
+    common = _slot_pool(tmp_path, monkeypatch, 1)
+    queue = tmp_path / "slots" / "queue"
+    queue.mkdir(parents=True)
+    late, late_ticket = common.take_ticket(queue, start=200, first=True)
+    early, early_ticket = common.take_ticket(queue, start=100, first=True)
+    assert common.first_in_queue(queue, early) and not common.first_in_queue(queue, late)
+    common.drop_ticket(queue / early, early_ticket)
+    common.drop_ticket(queue / late, late_ticket)
+
+
+def test_serve_first_sets_the_class_of_later_tickets(tmp_path, monkeypatch):
+    common = _slot_pool(tmp_path, monkeypatch, 1)
+    queue = tmp_path / "slots" / "queue"
+    queue.mkdir(parents=True)
+    monkeypatch.setattr(common, "_SERVED_FIRST", False)
+    plain, plain_ticket = common.take_ticket(queue)
+    common.serve_first()
+    chain, chain_ticket = common.take_ticket(queue)
+    assert plain.startswith("1-") and chain.startswith("0-")
+    assert common.first_in_queue(queue, chain) and not common.first_in_queue(queue, plain)
+    common.drop_ticket(queue / plain, plain_ticket)
+    common.drop_ticket(queue / chain, chain_ticket)
+
+
+def test_the_slot_pool_serves_a_served_first_waiter_before_older_waiters(tmp_path, monkeypatch):
+    common = _slot_pool(tmp_path, monkeypatch, 1)
+    order = []
+    holder = common.Slot().__enter__()
+    threads = [_waiter(common, order, label, asked) for asked, label in enumerate("ab", start=1)]
+    monkeypatch.setattr(common, "_SERVED_FIRST", True)
+    threads.append(_waiter(common, order, "c", 3))
+    holder.__exit__(None, None, None)
+    for thread in threads:
+        thread.join(30)
+    assert order == ["c", "a", "b"]

@@ -35,3 +35,7 @@ A waiting run polled the slots every 0.2 s and took the first one free, so which
 | resolving, ss | 52.8 min | 76.0 min | 23.2 min | 1,044 s; its two runs took 494 and 551 s, and the bench waited 14 minutes for their slots |
 
 The resolving bench at ss ended the spec check 5.6 minutes after every other bench, and the lanes bench at ff 2.0 GHz, which has a wall limit of 90 minutes, came within 30 of it. Each waiter now takes a ticket in the pool's `queue/` folder, named by the start of its bench's process and the time it asked, and holds a lock on it; only the first live ticket may take a free slot, and a ticket whose lock is free, left by a process that died, is removed by the next waiter that finds it. The slots themselves are still the kernel's locks, which bound the runs to the cores whatever the queue holds. A bench that started first is served first, so its wall time is its own chain of runs, and a bench started later waits only for the runs that the benches before it have queued. `tests/test_runner.py` holds it: three waiters take one slot in the order they asked, a bench that started first goes first though it asks later, a live older ticket holds a waiter back, and a dead waiter's ticket is removed and passed.
+
+## The longest runs first
+
+In the clean-clone run of 176c48c (`doc/notes/ci-time.md`) the resolving bench's rows, the project's own, come after every row of the locked limits, so signoff started its three corners last, at 44.7 to 48.7 minutes. Each corner's two runs are the longest of the spec check's last quarter (about 590 CPU s each), and in the order of bench starts they waited behind the jitter, power and model benches' runs: they ended at 62.4, 63.3 and 65.1 minutes, and from about 59.5 minutes they were the only runs on the machine, with two to six of the eight cores idle. The resolving bench now calls `serve_first()` (`benches/common.py`): its tickets take class 0, every other bench's class 1, and the queue serves class 0 first, each class in the order of bench starts and of asking. Its runs then start as soon as they ask, and the check ends on the other benches' shorter runs, the model bench's fine tables among them. The model bench is not served first: in the faults check its chain of runs (detector sweeps, coarse table, then fine tables) would then hold the slots while the cell bench's planted copy, whose runs are about twice as long, waited for the end of the chain. `tests/test_runner.py` holds the order: a served-first bench goes before an older bench in both orders of start, served-first benches keep their start order among themselves, and the pool hands its slot to a served-first waiter before two older ones.

@@ -5,18 +5,18 @@
 * every edge passes one rising and one falling half and the two increments cancel. A driver fed
 * straight from a loaded bank node follows its ramp, and its increments no longer pair with the
 * first driver's, so a two-inverter buffer gives the second driver a sharp input.
-Np1 bank1 in vddc vddc pmos_slvt nfin=10 l=20n delvtrand={offset(10, 20)} asej={ajend(10)} adej={ajend(10)} psej={pjend} pdej={pjend} ; sets the fine range with its half bank, zero-code path
-Nn1 bank1 in vss vss nmos_slvt nfin=10 l=20n delvtrand={offset(10, 20)} asej={ajend(10)} adej={ajend(10)} psej={pjend} pdej={pjend} ; equal fins, the bank's own pair cancels the pmos to nmos ratio
-Np4 mid1 bank1 vddc vddc pmos_slvt nfin=10 l=20n delvtrand={offset(10, 20)} asej={ajend(10)} adej={ajend(10)} psej={pjend} pdej={pjend} ; same gate as the output inverter, so both bank nodes carry one load
-Nn4 mid1 bank1 vss vss nmos_slvt nfin=10 l=20n delvtrand={offset(10, 20)} asej={ajend(10)} adej={ajend(10)} psej={pjend} pdej={pjend} ; same gate as the output inverter, so both bank nodes carry one load
-Np5 mid2 mid1 vddc vddc pmos_slvt nfin=5 l=20n delvtrand={offset(5, 20)} asej={ajend(5)} adej={ajend(5)} psej={pjend} pdej={pjend} ; restores a sharp edge for the second driver
-Nn5 mid2 mid1 vss vss nmos_slvt nfin=5 l=20n delvtrand={offset(5, 20)} asej={ajend(5)} adej={ajend(5)} psej={pjend} pdej={pjend} ; restores a sharp edge for the second driver
-Np2 bank2 mid2 vddc vddc pmos_slvt nfin=8 l=20n delvtrand={offset(8, 20)} asej={ajend(8)} adej={ajend(8)} psej={pjend} pdej={pjend} ; two fins under the first driver, whose slower input from the multiplexer stretches its half
-Nn2 bank2 mid2 vss vss nmos_slvt nfin=8 l=20n delvtrand={offset(8, 20)} asej={ajend(8)} adej={ajend(8)} psej={pjend} pdej={pjend} ; as the pmos, sets rise minus fall of the increments under 0.15 ps at ss
+Np1 bank1 in vddc vddc pmos_slvt nfin=12 l=20n delvtrand={offset(12, 20)} asej={ajend(12)} adej={ajend(12)} psej={pjend} pdej={pjend} ; sets the fine range with its half bank; 12 fins for the zero-code path with junction areas
+Nn1 bank1 in vss vss nmos_slvt nfin=12 l=20n delvtrand={offset(12, 20)} asej={ajend(12)} adej={ajend(12)} psej={pjend} pdej={pjend} ; equal fins, the bank's own pair cancels the pmos to nmos ratio
+Np4 mid1 bank1 vddc vddc pmos_slvt nfin=13 l=20n delvtrand={offset(13, 20)} asej={ajend(13)} adej={ajend(13)} psej={pjend} pdej={pjend} ; same gate as the output inverter, so both bank nodes carry one load
+Nn4 mid1 bank1 vss vss nmos_slvt nfin=13 l=20n delvtrand={offset(13, 20)} asej={ajend(13)} adej={ajend(13)} psej={pjend} pdej={pjend} ; same gate as the output inverter, so both bank nodes carry one load
+Np5 mid2 mid1 vddc vddc pmos_slvt nfin=7 l=20n delvtrand={offset(7, 20)} asej={ajend(7)} adej={ajend(7)} psej={pjend} pdej={pjend} ; restores a sharp edge for the second driver, 7 fins to drive its 10
+Nn5 mid2 mid1 vss vss nmos_slvt nfin=7 l=20n delvtrand={offset(7, 20)} asej={ajend(7)} adej={ajend(7)} psej={pjend} pdej={pjend} ; restores a sharp edge for the second driver, 7 fins to drive its 10
+Np2 bank2 mid2 vddc vddc pmos_slvt nfin=10 l=20n delvtrand={offset(10, 20)} asej={ajend(10)} adej={ajend(10)} psej={pjend} pdej={pjend} ; two fins under the first driver, whose slower input from the multiplexer stretches its half
+Nn2 bank2 mid2 vss vss nmos_slvt nfin=10 l=20n delvtrand={offset(10, 20)} asej={ajend(10)} adej={ajend(10)} psej={pjend} pdej={pjend} ; as the pmos, keeps rise minus fall of the increments in step with the first driver
 
 * output inverter
-Np3 out bank2 vddc vddc pmos_slvt nfin=10 l=20n delvtrand={offset(10, 20)} asej={ajend(10)} adej={ajend(10)} psej={pjend} pdej={pjend} ; restores the cell's polarity and keeps the tap slew apart from the code
-Nn3 out bank2 vss vss nmos_slvt nfin=10 l=20n delvtrand={offset(10, 20)} asej={ajend(10)} adej={ajend(10)} psej={pjend} pdej={pjend} ; drives the tap driver
+Np3 out bank2 vddc vddc pmos_slvt nfin=13 l=20n delvtrand={offset(13, 20)} asej={ajend(13)} adej={ajend(13)} psej={pjend} pdej={pjend} ; restores the cell's polarity and keeps the tap slew apart from the code; 13 fins for the larger tap driver
+Nn3 out bank2 vss vss nmos_slvt nfin=13 l=20n delvtrand={offset(13, 20)} asej={ajend(13)} adej={ajend(13)} psej={pjend} pdej={pjend} ; drives the tap driver
 
 * bit drivers
 * Both plates of the three large bits are driven from here, so their channel charge never

@@ -519,3 +519,103 @@ def swallowed_edges(time, taps, level, start, stop, period, first_edge):
         for moment in missing_edges(time, wave, level, start, stop, period):
             rows.append((tap, float(moment), int(np.floor((moment - first_edge) / period))))
     return sorted(rows, key=lambda row: row[1])
+
+
+# The range sweep's verdicts at a converged step. ngspice's charge floor keeps every step of the
+# sweep at its 2 ps largest step, which lengthens absolute delays; the codes that decide each
+# verdict run again at 0.5 ps, and a verdict that the shift would turn fails the bench.
+BUDGET_STEPS = 1.5
+
+
+def deciding_codes(result, override):
+    """The codes that decide the range sweep's absolute verdicts.
+
+    result is coarse_figures' and override override_table's. Returns the zero code, the longest code,
+    the four codes of the fine spans, the two codes of the largest step (either edge) and, at each
+    frequency of the override table, the last coarse code inside the quiet window at fine 0 and at
+    any fine code, with every code once in a list sorted by its sweep delay.
+    """
+    steps = result["steps"]
+    edge, c = max(((e, k) for e in (0, 1) for k in range(len(steps[e]))), key=lambda pair: steps[pair[0]][pair[1]])
+    window = {}
+    for frequency, row in override["rows"].items():
+        window[frequency] = {kind: None if row[f"inside_{kind}"] is None else (row[f"inside_{kind}"], 0)
+                             for kind in ("fine0", "any_fine")}
+    chosen = {(0, 0), (31, 127), (0, 127), (31, 0), (c, 0), (c + 1, 0)}
+    chosen |= {code for row in window.values() for code in row.values() if code is not None}
+    missing = [code for code in chosen if code not in result["delay"]]
+    if missing:
+        raise MeasureError(f"the range sweep has no delay at {sorted(missing)}")
+    order = sorted(chosen, key=lambda code: (max(result["delay"][code]), code))
+    return {"codes": order, "step": ((c, 0), (c + 1, 0)), "step_edge": edge, "window": window}
+
+
+def _cell2(delays, code):
+    entry = delays.get(code)
+    if entry is None or 2 not in entry:
+        raise MeasureError(f"no delay of cell 2 at code {code}")
+    return tuple(_number(value, f"delay of {code}") for value in entry[2])
+
+
+def _figures_at(delays, step):
+    """Zero-code delay, longest code, the step between the given codes, the smaller fine span and the
+    three range figures, from cell 2's delays by code."""
+    zero = max(_cell2(delays, (0, 0)))
+    longest = min(_cell2(delays, (31, 127)))
+    low, high = (_cell2(delays, code) for code in step)
+    largest = max(high[edge] - low[edge] for edge in (0, 1))
+    if not largest > 0:
+        raise MeasureError(f"the step from {step[0]} to {step[1]} is {largest:.3e} s")
+    span = min(_cell2(delays, (c, 127))[edge] - _cell2(delays, (c, 0))[edge] for c in (0, 31) for edge in (0, 1))
+    return {"zero": zero, "longest": longest, "largest": largest, "fine_span": span,
+            "spare_low_steps": (LOW_TARGET - zero) / largest,
+            "spare_high_steps": (longest - HIGH_TARGET) / largest,
+            "fine_cover_steps": span / largest,
+            "budget_margin": LOW_TARGET - BUDGET_STEPS * largest - zero}
+
+
+def _worst(delays, code):
+    entry = delays.get(code)
+    if not entry:
+        raise MeasureError(f"no delay at code {code}")
+    return max(_number(value, f"delay of {code}") for cell in entry.values() for value in cell)
+
+
+def converged_check(sweep, converged, decided, override, limits):
+    """Each verdict of the range sweep against the same figure from the converged run.
+
+    sweep and converged map codes to both cells' (rise, fall) delays, decided is deciding_codes', override
+    override_table's (its window limits), limits maps each range figure to its least value. Returns the
+    rows of figures, the rows of the window and the verdicts that the converged step turns.
+    """
+    at = {name: _figures_at(delays, decided["step"]) for name, delays in (("sweep", sweep), ("converged", converged))}
+    figures, turned = [], []
+    for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
+        if name not in limits:
+            raise MeasureError(f"no limit for {name}")
+        least = _number(limits[name], f"limit of {name}")
+        one, two = at["sweep"][name], at["converged"][name]
+        figures.append({"name": name, "sweep": one, "converged": two, "shift": two - one, "limit": least})
+        if (one >= least) != (two >= least):
+            turned.append(f"{name} {one:.4f} at the sweep's step and {two:.4f} converged, against at least {least:g}")
+    for name in ("zero", "longest", "largest", "fine_span", "budget_margin"):
+        figures.append({"name": name, "sweep": at["sweep"][name], "converged": at["converged"][name],
+                        "shift": at["converged"][name] - at["sweep"][name], "limit": None})
+
+    window = []
+    span = {"sweep": largest_fine_span(sweep), "converged": largest_fine_span(converged)}
+    for frequency, row in override["rows"].items():
+        limit = _number(row["limit"], "window limit")
+        for kind, code in decided["window"][frequency].items():
+            if code is None:
+                continue
+            add = {"fine0": 0.0, "any_fine": 1.0}[kind]
+            one = _worst(sweep, code) + add * span["sweep"]
+            two = _worst(converged, code) + add * span["converged"]
+            window.append({"frequency": frequency, "kind": kind, "code": code, "sweep": one, "converged": two,
+                           "shift": two - one, "limit": limit})
+            if (one < limit) != (two < limit):
+                turned.append(f"code {code} at {frequency / 1e9:g} GHz, {kind.replace('_', ' ')}: {one * 1e12:.2f} ps at "
+                              f"the sweep's step and {two * 1e12:.2f} ps converged, against the window's "
+                              f"{limit * 1e12:.2f} ps")
+    return figures, window, turned

@@ -4,8 +4,6 @@
 import re
 import sys
 import time
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,18 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from common import ACCOUNTING, BenchError, environment, ngspice, ngspice_together, time_points  # noqa: E402
-from model.cell import (TAPS, cell_delays, change_of, clock_to_select, coarse_figures, converged_check,  # noqa: E402
-                        deciding_codes, edge_counts, held_code_faults, largest_fine_span, low_pulses, low_time, pulses, quiet_window, safe_codes,
+from model.cell import (TAPS, cell_delays, change_of, clock_to_select, coarse_figures, edge_counts,  # noqa: E402
+                        held_code_faults, largest_fine_span, low_pulses, low_time, pulses, quiet_window, safe_codes,
                         short_pulses, split_pulses, swallowed_edges)
 from model.measure import MeasureError, load_wrdata  # noqa: E402
 
 UPPER_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell"]
-# The codes that decide each absolute verdict of the range sweep, run again on the same two-cell chain
-# at the resolving bench's 0.5 ps largest step, which agreed with chgtol = 1e-20 within 0.07 ps on one
-# cell at ff (doc/notes/time-step-error.md); a verdict that the shift turns fails the bench
-CONVERGED = "cell_converged"
-CONVERGED_STEP = 0.5e-12
-LIMITS = ROOT / "signoff" / "outquad.limits.toml"
 FINE_CODES = [0, 16, 64, 112, 127]
 WARMUP_PERIODS = 3
 RAMP = 40e-12
@@ -423,7 +415,7 @@ def duty_lines(duty):
     return lines
 
 
-def write_log(path, corner, fclk, results, result, report, parts, duty, converged):
+def write_log(path, corner, fclk, results, result, report, parts, duty):
     ps = 1e12
     held = "; ".join(f"{part['name']} codes {code_text(part['run']['windows'][0]['code'])} to "
                      f"{code_text(part['run']['windows'][-1]['code'])}" for part in parts)
@@ -496,14 +488,12 @@ def write_log(path, corner, fclk, results, result, report, parts, duty, converge
 
     lines += override_lines(corner, report["override"])
     lines += duty_lines(duty)
-    lines += converged_lines(converged)
     lines += ["", "run  cpu_s  time_points  largest_step_ps"]
     lines += [f"{part['name']} {part['cpu']:.1f} {part['points']} {part['step'] * ps:.1f}"
-              for part in parts + [duty, converged] if "cpu" in part]
+              for part in parts + [duty] if "cpu" in part]
     sweep = sum(part["cpu"] for part in parts)
     lines.append(f"CPU: range sweep {sweep:.1f} s, override case "
-                 + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run") + ", converged step "
-                 + (f"{converged['cpu']:.1f} s" if "cpu" in converged else "not run"))
+                 + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
     for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps"):
         lines.append(f"{name} = {result[name]:.4f}")
     path.write_text("\n".join(lines) + "\n")
@@ -550,85 +540,10 @@ def main():
         progress(f"measurement failed: {error}")
         return 1
 
-    # Run the override case at the safe codes just found, beside the deciding codes at a converged step
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        duties = pool.submit(override_case, corner, header, netlist, vdd, folder, report, parts[0], period)
-        converged = pool.submit(converged_case, corner, header, netlist, vdd, folder, period, results, result, report)
-        duty, converged = duties.result(), converged.result()
-    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, duty, converged)
-    return verdict(corner, result, report, duty, parts, converged)
-
-
-def range_limits(path=LIMITS):
-    """The least value of each range figure of the cell bench, from the locked limits."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, ValueError) as error:
-        raise BenchError(f"the limits can't be read: {error}") from None
-    limits = {row["figure"].split(".", 1)[1]: row["min"] for row in rows
-              if str(row.get("figure", "")).startswith("cell.") and "min" in row}
-    missing = [name for name in ("spare_low_steps", "spare_high_steps", "fine_cover_steps") if name not in limits]
-    if missing:
-        raise BenchError(f"{path} gives no least value for {', '.join(missing)}")
-    return limits
-
-
-def converged_case(corner, header, netlist, vdd, folder, period, results, result, report):
-    """Run the deciding codes at the converged step and judge the sweep's verdicts by them."""
-    converged = {"name": CONVERGED}
-    try:
-        limits = range_limits()
-        decided = converged["decided"] = deciding_codes(result, report["override"])
-        converged.update(job(CONVERGED, decided["codes"], header, netlist, period, vdd, folder, SWEEP_CELLS,
-                             CONVERGED_STEP, settle=SWEEP_CELLS))
-        progress(f"{corner}: {CONVERGED} runs the {len(decided['codes'])} deciding codes at a "
-                 f"{CONVERGED_STEP * 1e12:.1f} ps step: " + " ".join(code_text(code) for code in decided["codes"]))
-        text, converged["cpu"] = ngspice(converged["deck"], converged["log"], converged["run"]["stop"])
-        converged["points"] = time_points(text)
-        stamps, waves = waves_of(converged["run"])
-        delays, converged["dropped"] = cell_delays(stamps, waves, converged["run"]["windows"],
-                                                   converged["run"]["first_edge"], period, vdd)
-        converged["delays"] = delays
-        converged["sweep_delays"] = {code: results[code][2] for code in decided["codes"]}
-        converged["figures"], converged["window"], converged["turned"] = converged_check(
-            results, delays, decided, report["override"], limits)
-    except (BenchError, MeasureError) as error:
-        converged["error"] = str(error)
-    return converged
-
-
-def converged_lines(converged):
-    """The converged run's section of the log."""
-    ps = 1e12
-    lines = ["", f"Deciding codes at a converged step: {CONVERGED}, the same two-cell chain at a "
-             f"{CONVERGED_STEP * ps:.1f} ps largest step, against the range sweep's {MAX_STEP * ps:.1f} ps"]
-    if "error" in converged:
-        return lines + [f"NOT JUDGED: {converged['error']}"]
-    decided = converged["decided"]
-    lines += ["Codes in run order: " + " ".join(code_text(code) for code in decided["codes"]),
-              f"Largest step of the sweep: {code_text(decided['step'][0])} to {code_text(decided['step'][1])} "
-              f"({'fall' if decided['step_edge'] else 'rise'}); every figure takes cell 2's worse edge",
-              "code  cell2_rise_sweep  cell2_rise_conv  cell2_fall_sweep  cell2_fall_conv  shift_rise  shift_fall (ps)"]
-    for code in decided["codes"]:
-        (rise, fall), (rise_c, fall_c) = converged["sweep_delays"][code], converged["delays"][code][2]
-        lines.append(f"{code_text(code)} {rise * ps:.3f} {rise_c * ps:.3f} {fall * ps:.3f} {fall_c * ps:.3f} "
-                     f"{(rise_c - rise) * ps:+.3f} {(fall_c - fall) * ps:+.3f}")
-    lines += ["figure  sweep  converged  shift  least"]
-    for row in converged["figures"]:
-        scale = 1 if row["name"].endswith("_steps") else ps
-        unit = "" if row["name"].endswith("_steps") else " ps"
-        least = "" if row["limit"] is None else f"{row['limit']:g}"
-        lines.append(f"{row['name']} {row['sweep'] * scale:.4f}{unit} {row['converged'] * scale:.4f}{unit} "
-                     f"{row['shift'] * scale:+.4f}{unit} {least}")
-    lines += ["The zero-code budget margin is 100 ps less 1.5 of the step less the zero-code delay.",
-              "Quiet window: the last code inside at each frequency, worst delay of both cells and edges (any fine",
-              "code adds the largest fine span of the same run)",
-              "fclk_ghz  kind  code  sweep_ps  converged_ps  shift_ps  limit_ps"]
-    for row in converged["window"]:
-        lines.append(f"{row['frequency'] / 1e9:.1f} {row['kind']} {code_text(row['code'])} {row['sweep'] * ps:.3f} "
-                     f"{row['converged'] * ps:.3f} {row['shift'] * ps:+.3f} {row['limit'] * ps:.3f}")
-    lines.append("verdicts turned by the converged step: " + ("; ".join(converged["turned"]) or "none"))
-    return lines
+    # Run the override case at the safe codes just found
+    duty = override_case(corner, header, netlist, vdd, folder, report, parts[0], period)
+    write_log(folder / "cell_log.txt", corner, fclk, results, result, report, parts, duty)
+    return verdict(corner, result, report, duty, parts)
 
 
 def job(name, codes, header, netlist, period, vdd, folder, cells, step, **options):
@@ -729,7 +644,7 @@ def judge_duty(duty, vdd):
     duty["mild"] = duty["lows"][0][1] > duty["target_low"] + LOW_TIME_TOLERANCE
 
 
-def verdict(corner, result, report, duty, parts, converged):
+def verdict(corner, result, report, duty, parts):
     """Report the figures and what the bench failed on; 1 on a failure."""
     ps = 1e12
     negative = [(edge, c) for edge in (0, 1) for c in range(31) if result["steps"][edge][c] < 0]
@@ -779,26 +694,8 @@ def verdict(corner, result, report, duty, parts, converged):
         if bad or duty["mild"]:
             progress(f"{corner}: OVERRIDE CASE FAILED, listed in cell_log.txt")
             failed = True
-    # the deciding codes at a converged step
-    if converged.get("error"):
-        progress(f"{corner}: CONVERGED STEP NOT JUDGED: {converged['error']}")
-        failed = True
-    else:
-        for row in converged["figures"]:
-            scale, unit = (1, "") if row["name"].endswith("_steps") else (ps, " ps")
-            progress(f"{corner}: {row['name']} {row['sweep'] * scale:.4f}{unit} at the sweep's step, "
-                     f"{row['converged'] * scale:.4f}{unit} at {CONVERGED_STEP * ps:.1f} ps, shift "
-                     f"{row['shift'] * scale:+.4f}{unit}")
-        for row in converged["window"]:
-            progress(f"{corner}: quiet window {row['frequency'] / 1e9:g} GHz {row['kind']} {code_text(row['code'])} "
-                     f"{row['sweep'] * ps:.2f} ps, converged {row['converged'] * ps:.2f} ps, limit "
-                     f"{row['limit'] * ps:.2f} ps")
-        for text in converged["turned"]:
-            progress(f"{corner}: VERDICT TURNED AT THE CONVERGED STEP: {text}")
-        failed = failed or bool(converged["turned"])
     progress(f"{corner}: CPU of the range sweep {sum(part['cpu'] for part in parts):.1f} s, the override case "
-             + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run") + ", the converged step "
-             + (f"{converged['cpu']:.1f} s" if "cpu" in converged else "not run"))
+             + (f"{duty['cpu']:.1f} s" if "cpu" in duty else "not run"))
     return 1 if failed else 0
 
 

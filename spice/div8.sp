@@ -8,93 +8,93 @@ Xck ck ckb vdda vss ckbuf
 * edge of ck. Its output holds while ck is low and bumps up when it stays low across an edge.
 
 * counter flop 0, takes c (o3 inverted)
-Nx0p x0 c vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nx0n x0 ckb s0 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, first stage drives one gate
-Nx0d s0 c vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum, first stage drives one gate
-Ny0n y0 ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum keeps the ckbuf load light
-Ny0c u0 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-Ny0p y0 x0 u0 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, drives one gate
-No0c w0 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-No0p o0 y0 w0 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, counter output drives first stages
-No0n o0 y0 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, counter output drives first stages
+Nx0p x0 c vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx0n x0 ckb s0 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx0d s0 c vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Ny0n y0 ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Ny0c u0 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Ny0p y0 x0 u0 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one gate
+No0c w0 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+No0p o0 y0 w0 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, counter output drives first stages
+No0n o0 y0 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, counter output drives first stages
 
 * counter flop 1 takes o0 NAND (o2 OR o3) in place of o0 inverted. The legal count always has
 * o2 or o3 high with o0, and every illegal state reaches the legal count within five edges.
-Nx1p1 x1 o0 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nx1p2 t1 o2 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum, first stage drives one gate
-Nx1p3 x1 o3 t1 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, first stage drives one gate
-Nx1n x1 ckb s1 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, first stage drives one gate
-Nx1d s1 o0 r1 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum, first stage drives one gate
-Nx1e2 r1 o2 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nx1e3 r1 o3 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Ny1n y1 ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum keeps the ckbuf load light
-Ny1c u1 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-Ny1p y1 x1 u1 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, drives one gate
-No1c w1 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-No1p o1 y1 w1 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, counter output drives first stages
-No1n o1 y1 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, counter output drives first stages
+Nx1p1 x1 o0 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx1p2 t1 o2 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx1p3 x1 o3 t1 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx1n x1 ckb s1 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx1d s1 o0 r1 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx1e2 r1 o2 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx1e3 r1 o3 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Ny1n y1 ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Ny1c u1 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Ny1p y1 x1 u1 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one gate
+No1c w1 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+No1p o1 y1 w1 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, counter output drives first stages
+No1n o1 y1 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, counter output drives first stages
 
 * counter flop 2
-Nx2p x2 o1 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nx2n x2 ckb s2 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, first stage drives one gate
-Nx2d s2 o1 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum, first stage drives one gate
-Ny2n y2 ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum keeps the ckbuf load light
-Ny2c u2 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-Ny2p y2 x2 u2 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, drives one gate
-No2c w2 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-No2p o2 y2 w2 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, counter output drives first stages
-No2n o2 y2 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, counter output drives first stages
+Nx2p x2 o1 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx2n x2 ckb s2 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx2d s2 o1 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Ny2n y2 ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Ny2c u2 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Ny2p y2 x2 u2 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one gate
+No2c w2 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+No2p o2 y2 w2 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, counter output drives first stages
+No2n o2 y2 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, counter output drives first stages
 
 * counter flop 3
-Nx3p x3 o2 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nx3n x3 ckb s3 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, first stage drives one gate
-Nx3d s3 o2 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum, first stage drives one gate
-Ny3n y3 ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum keeps the ckbuf load light
-Ny3c u3 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-Ny3p y3 x3 u3 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, drives one gate
-No3c w3 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-No3p o3 y3 w3 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, counter output drives first stages
-No3n o3 y3 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, counter output drives first stages
+Nx3p x3 o2 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx3n x3 ckb s3 vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nx3d s3 o2 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Ny3n y3 ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Ny3c u3 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Ny3p y3 x3 u3 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one gate
+No3c w3 ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+No3p o3 y3 w3 vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, counter output drives first stages
+No3n o3 y3 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, counter output drives first stages
 
 * twist
-Ncp c o3 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, drives two first stages
-Ncn c o3 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, drives two first stages
+Ncp c o3 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives two first stages
+Ncn c o3 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives two first stages
 
 * load strobe flop, low in the period after o0 and c are both high
-Nxlp1 xl o0 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nxlp2 xl c vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nxln xl ckb sl vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, first stage drives one gate
-Nxld1 sl o0 rl vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajshare(1)} psej={pjshare} pdej={pjshare} ; minimum, first stage drives one gate
-Nxld2 rl c vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum, first stage drives one gate
-Nyln yl ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum keeps the ckbuf load light
-Nylc ul ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-Nylp yl xl ul vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, drives one gate
-Nolc wl ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-Nolp lb yl wl vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, drives the strobe inverter
-Noln lb yl vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, drives the strobe inverter
+Nxlp1 xl o0 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxlp2 xl c vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxln xl ckb sl vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxld1 sl o0 rl vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxld2 rl c vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nyln yl ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Nylc ul ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Nylp yl xl ul vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one gate
+Nolc wl ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Nolp lb yl wl vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
+Noln lb yl vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
 
 * hold strobe flop, low in the period after o1 and o2 are both high
-Nxhp1 xh o1 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nxhp2 xh o2 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, first stage drives one gate
-Nxhn xh ckb sh vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, first stage drives one gate
-Nxhd1 sh o1 rh vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajshare(1)} psej={pjshare} pdej={pjshare} ; minimum, first stage drives one gate
-Nxhd2 rh o2 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum, first stage drives one gate
-Nyhn yh ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum keeps the ckbuf load light
-Nyhc uh ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-Nyhp yh xh uh vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, drives one gate
-Nohc wh ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajshare(1)} psej={pjend} pdej={pjshare} ; minimum keeps the ckbuf load light
-Nohp hb yh wh vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajshare(1)} adej={ajend(1)} psej={pjshare} pdej={pjend} ; minimum, drives the strobe inverter
-Nohn hb yh vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, drives the strobe inverter
+Nxhp1 xh o1 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxhp2 xh o2 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxhn xh ckb sh vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxhd1 sh o1 rh vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxhd2 rh o2 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nyhn yh ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Nyhc uh ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Nyhp yh xh uh vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one gate
+Nohc wh ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
+Nohp hb yh wh vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
+Nohn hb yh vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
 
 * output drivers
-Nlp load lb vdda vdda pmos_rvt nfin=3 l=20n delvtrand={offset(3, 20)} asej={ajend(3)} adej={ajend(3)} psej={pjend} pdej={pjend} ; enable pins of twelve retime flops
-Nln load lb vss vss nmos_rvt nfin=3 l=20n delvtrand={offset(3, 20)} asej={ajend(3)} adej={ajend(3)} psej={pjend} pdej={pjend} ; equal fins with the pmos
-Nhp hold hb vdda vdda pmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} asej={ajend(2)} adej={ajend(2)} psej={pjend} pdej={pjend} ; hold pins of five detectors
-Nhn hold hb vss vss nmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} asej={ajend(2)} adej={ajend(2)} psej={pjend} pdej={pjend} ; equal fins with the pmos
-Nbp ob0 o0 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, drives the clk_logic inverter
-Nbn ob0 o0 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} asej={ajend(1)} adej={ajend(1)} psej={pjend} pdej={pjend} ; minimum, drives the clk_logic inverter
-Nkp clk_logic ob0 vdda vdda pmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} asej={ajend(2)} adej={ajend(2)} psej={pjend} pdej={pjend} ; logic clock input and its wire
-Nkn clk_logic ob0 vss vss nmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} asej={ajend(2)} adej={ajend(2)} psej={pjend} pdej={pjend} ; equal fins with the pmos
+Nlp load lb vdda vdda pmos_rvt nfin=3 l=20n delvtrand={offset(3, 20)} ; enable pins of twelve retime flops
+Nln load lb vss vss nmos_rvt nfin=3 l=20n delvtrand={offset(3, 20)} ; equal fins with the pmos
+Nhp hold hb vdda vdda pmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; hold pins of five detectors
+Nhn hold hb vss vss nmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; equal fins with the pmos
+Nbp ob0 o0 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the clk_logic inverter
+Nbn ob0 o0 vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the clk_logic inverter
+Nkp clk_logic ob0 vdda vdda pmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; logic clock input and its wire
+Nkn clk_logic ob0 vss vss nmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; equal fins with the pmos
 
 * wire loads
 * ckb has none here, because its driver, the ckbuf, already carries that net's wire load.

@@ -397,7 +397,12 @@ The landed tree was read as built after the detector moved into the model's run 
 fall were repaired, with short decks run beside it and the lanes bench run on seeds it had not used.
 Findings 34 to 44 come from that round. Rows 37 to 42 are below. Findings 34, 35, 36 and 44 (the detector's
 matching, junction areas, the converged step and the duty) are not built yet, and finding 43 stands in
-signoff/pending as the row cell_rise_fall.
+signoff/pending as the row cell_rise_fall. Junction areas on every device (finding 35), with the fine
+stage and tap driver widened for the zero-code budget, and the cell bench's deciding codes at a converged
+step (finding 36) were built and taken out again (commits 1d8c7b9, d5e59ff and 05c46ae, reverted in
+fa35487): with the junctions the lanes bench at ss 2.0 GHz found seed 7's detector turning below its
+sweep, so finding 34 comes with them (doc/notes/junction-areas.md, doc/notes/time-step-error.md;
+junction_areas and time_step in signoff/pending).
 
 .. list-table::
    :header-rows: 1

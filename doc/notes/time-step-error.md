@@ -21,4 +21,4 @@ The cell bench's converged deck at ss, 2.0 GHz (`cell_converged.sp` of `signoff 
 
 ## What the benches do with it
 
-The cell bench runs the codes that decide its absolute verdicts (the zero code, the longest code, the fine spans at coarse 0 and 31, the two codes of the largest step, and the last code inside the quiet window at fine 0 and at any fine code, at 2.5 and 2.0 GHz) again at 0.5 ps in the same two-cell chain, logs each figure at both steps and its shift, and fails when a shift turns a verdict: a range row across its limit, or a last code inside the quiet window out of it (`benches/cell.py`, `cell_converged`; `model/cell.py`, `converged_check`). It does not judge a code outside the window that the shift would bring in, which would only make the safe codes conservative. The loop bench and its model tables stay on one 2 ps step, since its figures compare the two.
+Commit 05c46ae made the cell bench run the codes that decide its absolute verdicts (the zero code, the longest code, the fine spans at coarse 0 and 31, the two codes of the largest step, and the last code inside the quiet window at fine 0 and at any fine code, at 2.5 and 2.0 GHz) again at 0.5 ps in the same two-cell chain, logs each figure at both steps and its shift, and fails when a shift turns a verdict: a range row across its limit, or a last code inside the quiet window out of it (`benches/cell.py`, `cell_converged`, and `model/cell.py`, `converged_check`, in that commit). It did not judge a code outside the window that the shift would bring in, which would only make the safe codes conservative. In the clean-clone run of 05c46ae (with junction areas) the converged deck took 704, 518 and 683 CPU s at tt, ss and ff, beside 735, 705 and 780 s of range sweep, and turned no verdict. It was reverted with the junction areas in fa35487: the faults check reruns the cell bench at every corner, so the deck adds about 64 CPU minutes to a run of `.ci/run` that already misses its 80 minutes (`bench_cpu` in `signoff/pending`), and it comes back when that time is found. The loop bench and its model tables stay on one 2 ps step, since its figures compare the two.

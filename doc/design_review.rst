@@ -436,10 +436,12 @@ junction_areas and time_step in signoff/pending).
        longer reruns it, and signoff -j 9, so that the faults check runs its planted corners together) and
        82.2 (176c48c, the ngspice slots served in the order of each bench's start), every figure the same;
        the benches took 598 CPU minutes there, 74.8 minutes of eight cores, and the machine's speed moved
-       the same decks by more than the 2.2 minutes' miss, so bench_cpu in signoff/pending carries it with
-       the cuts that are left, each of which moves figures (doc/notes/ci-time.md, Four attempts at the 80
-       minutes). tests/test_runner.py holds the queue's order (test_slots_go_to_the_waiters_in_the_order_they_asked,
-       test_a_bench_that_started_first_goes_first_though_it_asks_later) and tests/test_cell_resolution.py the
+       the same decks by more than the 2.2 minutes' miss. A fifth attempt, the resolving bench's runs
+       served before the other benches', took 91.9 minutes on 4c51a3b on a slower day with no gain seen
+       in the checks' tails. bench_cpu in signoff/pending carries it with the cuts that are left, each of
+       which moves figures (doc/notes/ci-time.md, Five attempts at the 80 minutes). tests/test_runner.py holds the queue's order (test_slots_go_to_the_waiters_in_the_order_they_asked,
+       test_a_bench_that_started_first_goes_first_though_it_asks_later,
+       test_a_served_first_bench_goes_before_an_older_bench) and tests/test_cell_resolution.py the
        resolving bench's printed figures.
    * - 38
      - A listed miss of the logic bench hid a miss of any size: the drift check would print MISS at 12.5 ps

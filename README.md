@@ -68,7 +68,7 @@ Keep an override inside the ss columns at every corner. A step to a shorter code
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 176c48c, except where a row names another run. Every figure is the one that the run of f890efe gave, since no deck changed between them: the resolving deck, which the cell bench ran, is now a bench of its own with rows of its own, and the model bench's coarse table runs in four parts side by side again (`doc/notes/cell-resolution.md`, `doc/notes/model-bench.md`). That run took 82.2 minutes, 2.2 over the 80 planned and inside the 120 that CI allows (`bench_cpu` in `signoff/pending`, `doc/notes/ci-time.md`).
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 4c51a3b, except where a row names another run. Every figure is the one that the runs of 176c48c and f890efe gave, since no deck changed between them: the resolving deck, which the cell bench ran, is now a bench of its own with rows of its own, and the model bench's coarse table runs in four parts side by side again (`doc/notes/cell-resolution.md`, `doc/notes/model-bench.md`). That run took 91.9 minutes, 11.9 over the 80 planned and inside the 120 that CI allows (`bench_cpu` in `signoff/pending`, `doc/notes/ci-time.md`). No device gives junction areas yet, which the specification asks for (`junction_areas` in `signoff/pending`, `doc/notes/junction-areas.md`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 51.23 % / 50.96 % | 51.86 % / 51.54 % | 50.85 % / 51.02 % | lanes bench, 2.5 / 2.0 GHz |
 | Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.45 ps / 2.84 ps | 3.10 ps / 3.71 ps | 1.81 ps / 2.13 ps | jitter bench, 2.5 / 2.0 GHz (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`) |
 
-The cell bench also logs the quiet window and the safe override codes and counts every tap's rising edges. The resolving bench runs a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in two runs side by side, each measuring its first code again at its end as its resolution (at most 0.002 ps). Its figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line, and it prints three of them under rows of `signoff/outquad.toml` taken from the architecture's delay cell: the cell's rise minus fall at fine 0 and that of the fine increments, each within 0.3 ps, and the segment residue o, within 0.15 ps. Every row is from the clean-clone run of 176c48c:
+The cell bench also logs the quiet window and the safe override codes and counts every tap's rising edges. The resolving bench runs a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in two runs side by side, each measuring its first code again at its end as its resolution (at most 0.002 ps). Its figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line, and it prints three of them under rows of `signoff/outquad.toml` taken from the architecture's delay cell: the cell's rise minus fall at fine 0 and that of the fine increments, each within 0.3 ps, and the segment residue o, within 0.15 ps. Every row is from the clean-clone run of 4c51a3b, the same as in that of 176c48c:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

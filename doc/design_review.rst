@@ -441,7 +441,7 @@ junction_areas and time_step in signoff/pending).
        in the checks' tails. bench_cpu in signoff/pending carries it with the cuts that are left, each of
        which moves figures (doc/notes/ci-time.md, Five attempts at the 80 minutes). tests/test_runner.py holds the queue's order (test_slots_go_to_the_waiters_in_the_order_they_asked,
        test_a_bench_that_started_first_goes_first_though_it_asks_later,
-       test_a_served_first_bench_goes_before_an_older_bench) and tests/test_cell_resolution.py the
+       test_served_first_tickets_go_first_and_keep_their_start_order) and tests/test_cell_resolution.py the
        resolving bench's printed figures.
    * - 38
      - A listed miss of the logic bench hid a miss of any size: the drift check would print MISS at 12.5 ps

@@ -376,34 +376,29 @@ def test_a_bench_that_started_first_goes_first_though_it_asks_later(tmp_path, mo
     common.drop_ticket(queue / late, late_ticket)
 
 
-def test_a_served_first_bench_goes_before_an_older_bench(tmp_path, monkeypatch):
+def _served_before(common, queue, asked_first, asked_second):
+    """Take two tickets, each (bench start, served first), in the order given, and return the one served
+    first: 0 for the ticket asked first, 1 for the other."""
+    tickets = [common.take_ticket(queue, start=start, first=first) for start, first in (asked_first, asked_second)]
+    firsts = [common.first_in_queue(queue, name) for name, _ in tickets]
+    for name, handle in tickets:
+        common.drop_ticket(queue / name, handle)
+    assert firsts.count(True) == 1
+    return firsts.index(True)
+
+
+@pytest.mark.parametrize("asked_first, asked_second, served", [
+    ((100, False), (200, True), 1),  # a served-first bench that started and asked later goes first
+    ((100, True), (200, False), 0),  # and one that started and asked first goes first too
+    ((200, True), (100, True), 1),  # served-first benches keep their start order, in both orders of asking
+    ((100, True), (200, True), 0),
+])
+def test_served_first_tickets_go_first_and_keep_their_start_order(tmp_path, monkeypatch, asked_first, asked_second,
+                                                                   served):
     common = _slot_pool(tmp_path, monkeypatch, 1)
     queue = tmp_path / "slots" / "queue"
     queue.mkdir(parents=True)
-    # the served-first bench started later and asked later, and still goes first
-    older, older_ticket = common.take_ticket(queue, start=100, first=False)
-    chain, chain_ticket = common.take_ticket(queue, start=200, first=True)
-    assert common.first_in_queue(queue, chain) and not common.first_in_queue(queue, older)
-    common.drop_ticket(queue / chain, chain_ticket)
-    assert common.first_in_queue(queue, older)
-    common.drop_ticket(queue / older, older_ticket)
-    # the other order: the served-first bench started and asked first, and goes first
-    chain, chain_ticket = common.take_ticket(queue, start=100, first=True)
-    later, later_ticket = common.take_ticket(queue, start=200, first=False)
-    assert common.first_in_queue(queue, chain) and not common.first_in_queue(queue, later)
-    common.drop_ticket(queue / chain, chain_ticket)
-    common.drop_ticket(queue / later, later_ticket)
-
-
-def test_served_first_benches_keep_their_start_order(tmp_path, monkeypatch):
-    common = _slot_pool(tmp_path, monkeypatch, 1)
-    queue = tmp_path / "slots" / "queue"
-    queue.mkdir(parents=True)
-    late, late_ticket = common.take_ticket(queue, start=200, first=True)
-    early, early_ticket = common.take_ticket(queue, start=100, first=True)
-    assert common.first_in_queue(queue, early) and not common.first_in_queue(queue, late)
-    common.drop_ticket(queue / early, early_ticket)
-    common.drop_ticket(queue / late, late_ticket)
+    assert _served_before(common, queue, asked_first, asked_second) == served
 
 
 def test_serve_first_sets_the_class_of_later_tickets(tmp_path, monkeypatch):
@@ -413,11 +408,11 @@ def test_serve_first_sets_the_class_of_later_tickets(tmp_path, monkeypatch):
     monkeypatch.setattr(common, "_SERVED_FIRST", False)
     plain, plain_ticket = common.take_ticket(queue)
     common.serve_first()
-    chain, chain_ticket = common.take_ticket(queue)
-    assert plain.startswith("1-") and chain.startswith("0-")
-    assert common.first_in_queue(queue, chain) and not common.first_in_queue(queue, plain)
+    served, served_ticket = common.take_ticket(queue)
+    assert plain.startswith("1-") and served.startswith("0-")
+    assert common.first_in_queue(queue, served) and not common.first_in_queue(queue, plain)
     common.drop_ticket(queue / plain, plain_ticket)
-    common.drop_ticket(queue / chain, chain_ticket)
+    common.drop_ticket(queue / served, served_ticket)
 
 
 def test_the_slot_pool_serves_a_served_first_waiter_before_older_waiters(tmp_path, monkeypatch):

@@ -204,3 +204,20 @@ The real loads also leave the receiver where the stand-ins do. The two runs ende
 Each seed's detector turn is resolved to the sweep's 0.2 ps step, so its lock point is known to about 0.1 ps of line error, of which three quarters lands on the 270-to-0 spacing.
 
 Each code is measured on one cycle, so the figures carry no cycle-to-cycle averaging. Spacing and duty are read at vdd/2, spacing on rising edges, and the duty is the high time over the nominal period.
+
+## At a converged step, ss 2.5 GHz
+
+The bench was run once outside CI with its largest step at 0.5 ps instead of 2 ps, every other line the same (`MAX_STEP` edited in a copy of the tree at 1f5027d, `signoff sim signoff/outquad.toml lanes --corner ss --at fclk=2.5e9 --out /work/runs/lanes_ss25_conv`, schematic, netlists without junction areas), against the same corner in the clean-clone run of 4c51a3b at 2 ps (`doc/notes/time-step-error.md` gives the step's error on the cell's absolute delays):
+
+| Figure | 2 ps | 0.5 ps | Move |
+|---|---|---|---|
+| Lock without mismatch, fine code (coarse 0) | 70.19 | 72.71 | +2.52 codes, the line shorter at the finer step |
+| Worst spacing error, 270 to 0 (seed 7) | +2.178 ps | +2.247 ps | +0.069 ps |
+| Worst of the other spacings | +1.734 ps | +1.727 ps | -0.007 ps |
+| Worst duty (l2_270, seed 8) | 51.863 % | 51.796 % | -0.067 points |
+| Its systematic and random parts | +1.295, +0.569 % | +1.228, +0.568 % | -0.067, -0.001 points |
+| Largest random duty part of any lane end | -1.461 % | -1.470 % | -0.009 points |
+| Tap-0 period check, least margin | 25.5 fs | 25.3 fs | |
+| CPU of the bench | 1,611 s | 4,541 s | 2.8 times |
+
+Seed 7 ran again around its lock at both steps. Spacing and duty, each a difference of two edges of one run, move by under 0.07 ps and 0.07 points at the finer step, while the lock code moves by 2.5 fine codes: the 2 ps step lengthens every cell about alike, and the loop's own detector takes that up.

@@ -38,6 +38,6 @@ The resolving bench at ss ended the spec check 5.6 minutes after every other ben
 
 ## The longest runs first
 
-In the clean-clone run of 176c48c (`doc/notes/ci-time.md`) the resolving bench's rows, the project's own, come after every row of the locked limits, so signoff started its three corners last, at 44.7 to 48.7 minutes. Each corner's two runs are the longest of the spec check's last quarter (about 590 CPU s each), and in the order of bench starts they waited behind the jitter, power and model benches' runs: they ended at 62.4, 63.3 and 65.1 minutes, and from about 59.5 minutes they were the only runs on the machine, with two to six of the eight cores idle. The resolving bench now calls `serve_first()` (`benches/common.py`): its tickets take class 0, every other bench's class 1, and the queue serves class 0 first, each class in the order of bench starts and of asking. Its runs then start as soon as they ask, and the check ends on the other benches' shorter runs, the model bench's fine tables among them. The model bench is not served first: in the faults check its chain of runs (detector sweeps, coarse table, then fine tables) would then hold the slots while the cell bench's planted copy, whose runs are about twice as long, waited for the end of the chain. `tests/test_runner.py` holds the order: a served-first bench goes before an older bench in both orders of start, served-first benches keep their start order among themselves, and the pool hands its slot to a served-first waiter before two older ones.
+In the clean-clone run of 176c48c (`doc/notes/ci-time.md`) the resolving bench's rows, the project's own, come after every row of the locked limits, so signoff started its three corners last, at 44.7 to 48.7 minutes. Each corner's two runs are the longest of the spec check's last quarter (about 590 CPU s each), and in the order of bench starts they waited behind the jitter, power and model benches' runs: they ended at 62.4, 63.3 and 65.1 minutes, and from about 59.5 minutes they were the only runs on the machine, with two to six of the eight cores idle. The resolving bench now calls `serve_first()` (`benches/common.py`): its tickets take class 0, every other bench's class 1, and the queue serves class 0 first, each class in the order of bench starts and of asking. Its runs then start as soon as they ask, and the check was expected to end on the other benches' shorter runs, the model bench's fine tables among them; the run below shows that it did not. The model bench is not served first: in the faults check its chain of runs (detector sweeps, coarse table, then fine tables) would then hold the slots while the cell bench's planted copy, whose runs are about twice as long, waited for the end of the chain. `tests/test_runner.py` holds the order: a served-first bench goes before an older bench in both orders of start, served-first benches keep their start order among themselves, and the pool hands its slot to a served-first waiter before two older ones.
 
 In the clean-clone run of 4c51a3b (`doc/notes/ci-time.md`, The clean-clone run of 4c51a3b) the resolving bench ran in 11.6 to 13.4 minutes from its start, against 17.7 to 18.4 before, and ended at 66.0 minutes; the model bench's chains then ended the spec check alone at 73.1 minutes, and the spec check's tail held fewer runs than cores for 4.6 minutes against 3.9 in the run of 176c48c. The class moved the tail from one bench to another and gained nothing that this run shows; it is kept, since the run that measured it is the run of the tree as it lands.

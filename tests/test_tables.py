@@ -378,7 +378,9 @@ def test_committed_span_tables_pass_the_checks_and_name_their_run(corner):
     path = tables.ROOT / "tests" / "cases" / f"tables_{corner}.json"
     table = tables.load(path)
     assert table["corner"] == corner
-    assert "run folder" in table["generator"]
+    assert f"signoff sim signoff/outquad.toml model --corner {corner}," in table["generator"]
+    assert re.search(r"\bcommit [0-9a-f]{7}", table["generator"])
+    assert not re.search(r"(^|\s)/", table["generator"])
     low, high = tables.fine_steps(table)
     assert tables.FINE_STEP_RANGE[0] <= low <= high <= tables.FINE_STEP_RANGE[1]
 

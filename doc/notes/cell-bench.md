@@ -68,7 +68,7 @@ The bench's printed rows at tt, ss and ff, from the clean-clone run of `.ci/run`
 
 ## CPU
 
-The range sweep's two parts and the resolving deck's two runs go side by side, one ngspice slot each, and the override case runs after them at ss. The figures below are from before the sweep was cut to two cells and the resolving deck split in two; Cell bench as two runs side by side (Two cells in the range sweep) and Cell bench resolving deck (Two runs) give the runs after each. The runs below are `signoff sim signoff/outquad.toml cell --corner CORNER --out /work/runs/cell-wt-CORNER`, tree w-cell at commit 82022b1 (tt, ss) and ea0920e (ff), schematic, on a machine whose eight slots were shared with other benches. The ss run of the tree before, at f4ec7d3, ran beside the ss run (`--out /work/runs/cell-base-ss`).
+The range sweep's two parts and the resolving deck's two runs go side by side, one ngspice slot each, and the override case runs after them at ss. The figures below are from before the sweep was cut to two cells and the resolving deck split in two; Cell bench as two runs side by side (Two cells in the range sweep) and Cell bench resolving deck (Two runs) give the runs after each. The runs below are `signoff sim signoff/outquad.toml cell --corner CORNER`, tree w-cell at commit 82022b1 (tt, ss) and ea0920e (ff), schematic, on a machine whose eight slots were shared with other benches. The ss run of the tree before, at f4ec7d3, ran beside the ss run with the same command.
 
 | Run | tt CPU s | tt time points | ss CPU s | ss time points | ff CPU s | ff time points | ss before, CPU s | ss before, time points |
 |---|---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The range sweep's two parts and the resolving deck's two runs go side by side, o
 | Override case | 379 | 3,752 | 312 | 3,567 | 421 | 3,749 | | |
 | Bench | 3,093 | | 2,577 | | 3,201 | | 2,055 | |
 
-At ss the two-run sweep saves 334 CPU s, the resolving deck's second cell and its extra period add 544 CPU s, and the override case adds 312 CPU s. In CI the case runs at ss only, so at tt and ff the bench is the sweep and the resolving deck (about 2,710 and 2,780 CPU s in these runs). A second ss run of the final bench (commit 1e8145b, `--out /work/runs/cell-wt-ss-final`) took 1,579, 1,143 and 383 CPU s for the three, 3,106 in all, with the same figures: the CPU of one deck moves by 10 to 25 % with the machine's load.
+At ss the two-run sweep saves 334 CPU s, the resolving deck's second cell and its extra period add 544 CPU s, and the override case adds 312 CPU s. In CI the case runs at ss only, so at tt and ff the bench is the sweep and the resolving deck (about 2,710 and 2,780 CPU s in these runs). A second ss run of the final bench (`signoff sim signoff/outquad.toml cell --corner ss` at commit 1e8145b) took 1,579, 1,143 and 383 CPU s for the three, 3,106 in all, with the same figures: the CPU of one deck moves by 10 to 25 % with the machine's load.
 
 ## Open points
 

@@ -26,7 +26,7 @@ The case runs at ss only. The README keeps an override inside the ss columns at 
 
 ## Results
 
-`signoff sim signoff/outquad.toml cell --corner CORNER --out /work/runs/cell-wt-CORNER`, tree w-cell, schematic. The ss run is at commit 82022b1 and the tt run at the same code; both ran the case at their corner, and their case logs were judged again with the edge count of commit ea0920e from the runs' own waveforms (the ss figures below and the tt count). The ff run is at commit ea0920e, before the case was limited to ss.
+`signoff sim signoff/outquad.toml cell --corner CORNER`, tree w-cell, schematic. The ss run is at commit 82022b1 and the tt run at the same code; both ran the case at their corner, and their case logs were judged again with the edge count of commit ea0920e from the runs' own waveforms (the ss figures below and the tt count). The ff run is at commit ea0920e, before the case was limited to ss.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -44,7 +44,7 @@ The case runs at ss only. The README keeps an override inside the ss columns at 
 
 At tt the step from (12,0) to (0,0) left tap 3 with a high pulse of 82 ps (0.21 periods) that cell 4 swallowed, and at ff the step from (17,0) left tap 3 with one of 38 ps that cell 4 swallowed. The steps from the any-fine codes, (7,127) at tt and (12,127) at ff, kept every edge but left tap 4 with high pulses of 38 and 28 ps. No cell read back a wrong code at any corner.
 
-The bench as it stands, with the case at ss only (commit 1e8145b), was run once more at ss (`--out /work/runs/cell-wt-ss-final`, schematic). It gave the same three figures, table, codes, edge counts and pulse widths, with 1,579, 1,143 and 383 CPU s for the range sweep, the resolving deck and the case on a machine with little else running.
+The bench as it stands, with the case at ss only (commit 1e8145b), was run once more at ss (`signoff sim signoff/outquad.toml cell --corner ss`, schematic). It gave the same three figures, table, codes, edge counts and pulse widths, with 1,579, 1,143 and 383 CPU s for the range sweep, the resolving deck and the case on a machine with little else running.
 
 ## Pulses that a change shortens
 
@@ -54,7 +54,7 @@ The architecture asks that a code change never shorten a pulse, and the divider 
 
 ## The ss codes at tt and ff
 
-The case was run once more at tt and ff with the ss codes, (2,127) and (6,0), outside the bench, by a scratch script that builds, runs and judges the case's deck with the bench's own functions (`job`, `judge_duty`) on the headers and cells of the tt and ff runs above, tree w-cell at commit 1e8145b, schematic, in /work/runs/cell-override-sscodes.
+The case was run once more at tt and ff with the ss codes, (2,127) and (6,0), outside the bench, by a scratch script that builds, runs and judges the case's deck with the bench's own functions (`job`, `judge_duty`) on the headers and cells of the tt and ff runs above, tree w-cell at commit 1e8145b, schematic.
 
 | Figure | tt | ff |
 |---|---|---|

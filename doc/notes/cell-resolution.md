@@ -30,7 +30,7 @@ The log gives the resolution beside each figure, as the largest step and the dif
 
 ## Figures
 
-All figures are from the schematic, each from the resolving deck of `signoff sim signoff/outquad.toml cell --corner CORNER --out /work/runs/cell-wt-CORNER` at 2.0 GHz, tree w-cell at commit 82022b1 (tt, ss) and ea0920e (ff), whose resolving decks are the same. Cell 2 is the figure of record and cell 1 of the same chain is given beside it.
+All figures are from the schematic, each from the resolving deck of `signoff sim signoff/outquad.toml cell --corner CORNER` at 2.0 GHz, tree w-cell at commit 82022b1 (tt, ss) and ea0920e (ff), whose resolving decks are the same. Cell 2 is the figure of record and cell 1 of the same chain is given beside it.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -44,13 +44,13 @@ All figures are from the schematic, each from the resolving deck of `signoff sim
 | o, rise and fall, cell 2 | -0.002, -0.025 ps | +0.001, -0.029 ps | -0.010, -0.025 ps |
 | CPU s and time points | 1,077, 31,902 | 941, 31,890 | 1,120, 31,893 |
 
-Cell 2's rise minus fall is lower than cell 1's at every measured coarse code and corner, by up to 0.09 ps at ss. It meets the 0.3 ps target at tt and misses it at ss and ff, as cell 1 did. The one-cell deck of the tree before, run beside the ss run above (f4ec7d3, `--out /work/runs/cell-base-ss`), gave -0.599 to -0.357 ps for cell 1 alone in 397 CPU s, so cell 1 of the chain reads within 0.021 ps of it, and the second cell costs about 544 CPU s at ss.
+Cell 2's rise minus fall is lower than cell 1's at every measured coarse code and corner, by up to 0.09 ps at ss. It meets the 0.3 ps target at tt and misses it at ss and ff, as cell 1 did. The one-cell deck of the tree before, run beside the ss run above (`signoff sim signoff/outquad.toml cell --corner ss` at f4ec7d3), gave -0.599 to -0.357 ps for cell 1 alone in 397 CPU s, so cell 1 of the chain reads within 0.021 ps of it, and the second cell costs about 544 CPU s at ss.
 
 ## Two runs
 
 As one run the deck was the longest run of the cell bench, 920 to 1,120 CPU s against 350 to 440 s for each part of the range sweep, and signoff's faults check waits for it at each corner that it reruns. The deck now runs as two runs side by side: the codes below coarse 16, (0,0), (0,16), (0,64), (0,112), (1,0), (2,0), (4,0), (8,0) and (15,0), then (0,0) again; and the rest, (16,0), (30,0), (31,0), (31,16), (31,64) and (31,112), then (16,0) again. Each holds 17 periods with its three warm-up periods (19 for the second since the fix below), against 29 for one run. Each run's first code measured again at its end gives its resolution, and the log gives both; the figures take the larger. The segment terms are fitted to codes from both runs.
 
-The two runs, as first built with 17 periods each, were run at ss in the same session as the one-run deck of the tree before (`signoff sim signoff/outquad.toml cell --corner ss`, `--out /work/runs/cell-split-ss` against `--out /work/runs/cell-range-ss`, schematic, 2.0 GHz; the split run started 3 minutes after the other and ran with two to three other cell benches on the shared slot pool).
+The two runs, as first built with 17 periods each, were run at ss in the same session as the one-run deck of the tree before (`signoff sim signoff/outquad.toml cell --corner ss`, the two runs of 1ebbf42 against the one-run deck of 38001f6, recorded in 3cb2446, schematic, 2.0 GHz; the split run started 3 minutes after the other and ran with two to three other cell benches on the shared slot pool).
 
 | Figure, cell 2 | One run | Two runs |
 |---|---|---|
@@ -70,7 +70,7 @@ The split costs 175 CPU s at ss (19 %) for 354 s less wall time in the bench's l
 
 In the first clean-clone run of `.ci/run` with the split (commit 3cb2446, stopped once it had failed), the cell bench failed at tt and ff with "code (31, 112): cell 2 delays 2.743e-10 s and 5.446e-10 s out of range" (2.348e-10 and 5.318e-10 s at ff). In the second run (31,112) stepped straight down to (16,0), both long codes, so no settle periods followed its measured period. Cell 1 took the shorter code at tap 1's falling edge while the next rising edge was inside it and let that edge out about 115 ps early, and at tt tap 2 went low at 7,897 ps and high again at 7,991 ps, a 94 ps low pulse, under the 0.2 periods below which a pulse is dropped before the edges are paired. The measured fall of (31,112) went with it, and the next fall, a period later, was paired instead. At ss the shorter step left a wider pulse, which is why the ss run above passed, with the +0.083 ps at (31,112). The step into each run's repeated code is now held the settle periods whatever the codes' lengths (`schedule`, `repeat`), as the one-run deck held the step from (31,112) to (0,0), which puts the second run at 19 periods.
 
-With the fix, `signoff sim signoff/outquad.toml cell` ran at tt, ss and ff side by side (commit 34d9012, `--out /work/runs/cell-fix-CORNER`, schematic, the three benches sharing the eight slots). At ss every rise minus fall of both cells at a measured code is within 0.003 ps of the one-run deck's, (31,112) included, and at every corner the figures of cell 2 are those of the one-run deck of tree w-cell (Figures, above) within 0.003 ps:
+With the fix, `signoff sim signoff/outquad.toml cell` ran at tt, ss and ff side by side (commit 34d9012, schematic, the three benches sharing the eight slots). At ss every rise minus fall of both cells at a measured code is within 0.003 ps of the one-run deck's, (31,112) included, and at every corner the figures of cell 2 are those of the one-run deck of tree w-cell (Figures, above) within 0.003 ps:
 
 | Figure, cell 2 | tt | ss | ff |
 |---|---|---|---|
@@ -87,7 +87,7 @@ With all eight cores busy with cell decks, these runs took about 25 % more CPU a
 
 No row of the cell bench reads the resolving deck: spare_low_steps, spare_high_steps and fine_cover_steps come from the range sweep, and the override case from the range sweep's safe codes. Yet signoff's faults check reruns the whole cell bench at every corner to see the planted segment fault caught by fine_cover, so it ran the resolving deck three more times, about 1,320 CPU s a corner, for nothing it judged. The deck is now the resolving bench (`benches/resolving.py`, `signoff sim signoff/outquad.toml resolving`), which prints cell 2's figures under three rows of its own in `signoff/outquad.toml`, taken from the architecture's delay cell: `cell_rise_fall` (rise minus fall at fine 0 over every coarse code, within 0.3 ps), `fine_increment_rise_fall` (the fine increments' rise minus fall, within 0.3 ps) and `segment_residue` (o, rise and fall, within 0.15 ps). Each prints both of its extremes, and signoff judges each value. The cell bench keeps the range sweep and the override case. A planted fault reruns only the bench of the row it names, so the faults check now runs the range sweep and the override case alone.
 
-The decks are the same. Both benches were run at ss beside the cell bench of the tree before, in the same session on the shared slot pool (`signoff sim signoff/outquad.toml cell --corner ss --out /work/runs/pair-base-ss` on de3cc9a, and `signoff sim signoff/outquad.toml cell resolving --corner ss -j 2 --out /work/runs/pair-new-ss` on the new tree, schematic, 2.0 GHz). The four deck files of the range sweep and the resolving deck are the same text but for their paths, and every figure is the same to the last digit logged:
+The decks are the same. Both benches were run at ss beside the cell bench of the tree before, in the same session on the shared slot pool (`signoff sim signoff/outquad.toml cell --corner ss` on de3cc9a, and `signoff sim signoff/outquad.toml cell resolving --corner ss -j 2` on the new tree of a58b10a, schematic, 2.0 GHz). The four deck files of the range sweep and the resolving deck are the same text but for their paths, and every figure is the same to the last digit logged:
 
 | Figure | Cell bench of de3cc9a | Cell and resolving benches |
 |---|---|---|

@@ -63,7 +63,7 @@ The ss run of that tree (`signoff sim signoff/outquad.toml cell --corner ss`, sc
 
 Every ngspice run of CI now takes one of eight slots from one pool for every tree, so the faults check is bound by CPU and the parts of the range sweep no longer save wall time that counts. Each part adds three periods of warm-up, its shared code and a stop margin: the four parts simulate 46.3 ns at 2.0 GHz against 35.2 ns as one run. `PARTS` is back to two runs, split as in the first section ((0,127) to (19,0) in 36 periods and (19,0) to (31,127) in 37).
 
-Both sides below ran at the same time on the shared slot pool, `signoff sim signoff/outquad.toml cell --corner ss`: the tree before the change at f4ec7d3 (`--out /work/runs/cell-base-ss`) and tree w-cell at commit 82022b1 (`--out /work/runs/cell-wt-ss`), schematic, 2.0 GHz.
+Both sides below ran at the same time on the shared slot pool, `signoff sim signoff/outquad.toml cell --corner ss`: the tree before the change at f4ec7d3 and tree w-cell at commit 82022b1, schematic, 2.0 GHz.
 
 | Figure | Four runs (f4ec7d3) | Two runs (82022b1) |
 |---|---|---|
@@ -82,13 +82,13 @@ The delays of cell 2 agree within 0.002 ps at coarse 0 to 10 and 17 to 26 at fin
 
 The two runs take 20 % less CPU (334 s at ss) and 16 % fewer time points. The override case and the resolving deck's second cell, added with this change, are counted apart in the bench's log (Quiet window from the worst tap low time, Cell bench resolving deck).
 
-With `tests/faults/segment_and_gate.patch` applied to a copy of commit d40f408, the two-run bench at ss (`--out /work/runs/cell-fault-ss`, schematic) gave fine_cover 1.9430 steps, so the faults check still catches the fault there, with spare_low 1.0105 and spare_high 17.0476 steps. Its override case ran at that copy's own safe codes, (1,127) and (4,0), and kept every edge, so the bench ended normally and printed its figures.
+With `tests/faults/segment_and_gate.patch` applied to a copy of commit d40f408, the two-run bench at ss (`signoff sim signoff/outquad.toml cell --corner ss` in that copy, schematic) gave fine_cover 1.9430 steps, so the faults check still catches the fault there, with spare_low 1.0105 and spare_high 17.0476 steps. Its override case ran at that copy's own safe codes, (1,127) and (4,0), and kept every edge, so the bench ended normally and printed its figures.
 
 ## Two cells in the range sweep
 
 The range sweep held three cells, the third only as tap 2's load, and that cell with its tap 3 loads was about a third of the deck's devices. The sweep now holds two cells, both measured as before, and tap 2 ends in the cell input replica (cellin) that ends the line at tap 4, with tap 2's other loads as before; the detector ring closes from tap 2 to tap 0. Cell 2 is then loaded as the line's cell 4 is, and as cell 2 of the resolving deck already was. The replica is the input gate of a multiplexer and the first unit of a segment with the segment bypassed, so from coarse 16 up, where the next cell's first unit is enabled, it differs from a whole cell by that one unit's enable.
 
-Both sides below ran at the same time on the shared slot pool, with a third cell bench (the same change at ff) beside them, `signoff sim signoff/outquad.toml cell --corner ss`: the tree before the change, main after the merge of the two-run sweep (`--out /work/runs/cell-main-ss`), and the change (`--out /work/runs/cell-range-ss`), schematic, 2.0 GHz.
+Both sides below ran at the same time on the shared slot pool, with a third cell bench (the same change at ff) beside them, `signoff sim signoff/outquad.toml cell --corner ss`, recorded in 3cb2446: the tree before the change, main after the merge of the two-run sweep in 53bc00e, and the change of 38001f6, schematic, 2.0 GHz.
 
 | Figure | Three cells | Two cells |
 |---|---|---|
@@ -104,4 +104,4 @@ Both sides below ran at the same time on the shared slot pool, with a third cell
 
 The sweep takes 41 % less CPU. Cell 2's delays at coarse 0 to 15 moved by at most 0.03 ps, except the falls at coarse 4 and 5 (-0.11 and -0.20 ps); from coarse 16 up they moved by -0.20 to +0.56 ps, most on the fall. Cell 1, whose loads are the same in both decks, moved by -0.31 to +0.33 ps at the same codes, so these are the scatter of the 2 ps time-step grid, which any change to the deck moves (Two runs again, above). The largest step of the three-cell run was the fall from 23 to 24, next to the lowest step of the run (7.33 ps, 22 to 23), and in the two-cell run both steps moved back towards their neighbours: the largest step fell by 0.045 ps and the three rows rose by 0.55 to 0.60 %, within that scatter. The zero-code delay, the longest code and the fine span moved by 0.01 ps.
 
-In the same session the two-cell sweep ran at ff (`--out /work/runs/cell-range-ff`, schematic) to its end, in 807 CPU s (363.6 + 443.6), with 7.8493, 21.8170 and 5.3501 steps, against 7.86, 21.8 and 5.35 in the README's clean-clone run. The override case is unchanged: it holds the line's four cells.
+In the same session the two-cell sweep ran at ff (`signoff sim signoff/outquad.toml cell --corner ff` on the change of 38001f6, schematic) to its end, in 807 CPU s (363.6 + 443.6), with 7.8493, 21.8170 and 5.3501 steps, against 7.86, 21.8 and 5.35 in the README's clean-clone run. The override case is unchanged: it holds the line's four cells.

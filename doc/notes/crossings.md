@@ -15,81 +15,81 @@ You run every crossing with `make crossings` (two simulations at a time, about 2
 
 ## Results
 
-Every figure in this section is from the schematic, printed by `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER -j 1 --out build/crossings/BENCH_CORNER` in a work tree of the project. Their folders were not kept. The runs were made one bench and corner at a time, in the order that two simulation slots allowed, and not by one `make crossings`. The run folder is the `--out` folder. The CPU time is the sum that the bench logs for its ngspice runs, over both frequencies where a row names two. Where a row gives two frequencies, the worst value is shown.
+Every figure in this section is from the schematic, printed by `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER -j 1 --out build/crossings/BENCH_CORNER` in a work tree of the project. Their folders were not kept. The runs were made one bench and corner at a time, in the order that two simulation slots allowed, and not by one `make crossings`. The Run column names each run by its command and by the commit that recorded it, because the commit that each run was made on was not noted. The CPU time is the sum that the bench logs for its ngspice runs, over both frequencies where a row names two. Where a row gives two frequencies, the worst value is shown.
 
-The tables below were written by `doc/notes/crossings_table.py` from each run's `spec/table.md`.
+The tables below were written by `doc/notes/crossings_table.py` from each run's `spec/table.md`. Their Run column, and that of every result table further down, first named each run's folder on the machine it ran on. Those folders were not kept, so the column was later rewritten from the folder names into the command and commit that `crossings_table.py --recorded COMMIT` now writes, and every other cell is as first generated.
 
-| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run folder |
+| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run |
 |---|---|---|---|---|---|---|---|
-| ss_cold | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 2.9707 steps | met on the schematic | 1188 | /work/wt/cross-2/build/crossings/cell_ss_cold |
-| ss_cold | cell | Coarse steps above 125 ps at the longest code | at least 1 | 26.688 steps | met on the schematic | 1188 | /work/wt/cross-2/build/crossings/cell_ss_cold |
-| ss_cold | cell | Fine range over the largest coarse step | at least 2 | 3.4789 steps | met on the schematic | 1188 | /work/wt/cross-2/build/crossings/cell_ss_cold |
-| ss_cold | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 103.04 % | met on the schematic | 211 | /work/wt/cross/build/crossings/rx_ss_cold |
-| ss_cold | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.409 % | met on the schematic | 211 | /work/wt/cross/build/crossings/rx_ss_cold |
-| ss_cold | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | none | not measured | 0 | /work/wt/cross/build/crossings/pd_ss_cold |
-| ss_cold | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | none | not measured | 0 | /work/wt/cross/build/crossings/pd_ss_cold |
-| ss_cold | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | none | not measured | 0 | /work/wt/cross/build/crossings/pd_ss_cold |
-| ss_cold | pd | Hold latch keeps and follows its decision | at least 1 | none | not measured | 0 | /work/wt/cross/build/crossings/pd_ss_cold |
-| ss_cold | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.02986 ps | met on the schematic | 153 | /work/wt/cross-3/build/crossings/pd_ss_cold |
-| ss_cold | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.029792 ps | met on the schematic | 153 | /work/wt/cross-3/build/crossings/pd_ss_cold |
-| ss_cold | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 96.583 ps | met on the schematic | 153 | /work/wt/cross-3/build/crossings/pd_ss_cold |
-| ss_cold | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 153 | /work/wt/cross-3/build/crossings/pd_ss_cold |
-| ss_cold | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
-| ss_cold | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0337 T | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
-| ss_cold | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
-| ss_cold | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
-| ss_cold | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.96533 T | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
-| ss_cold | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.95703 T | met on the schematic | 818 | /work/wt/cross/build/crossings/div8_ss_cold |
-| ss_cold | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 545 | /work/wt/cross/build/crossings/spine_ss_cold |
-| ss_cold | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 48.642 ps | met on the schematic | 146 | /work/wt/cross/build/crossings/rflop_ss_cold |
-| ss_cold | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 146 | /work/wt/cross/build/crossings/rflop_ss_cold |
-| ff_lowv_hot | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 5.2624 steps | met on the schematic | 1239 | /work/wt/cross-3/build/crossings/cell_ff_lowv_hot |
-| ff_lowv_hot | cell | Coarse steps above 125 ps at the longest code | at least 1 | 24.729 steps | met on the schematic | 1239 | /work/wt/cross-3/build/crossings/cell_ff_lowv_hot |
-| ff_lowv_hot | cell | Fine range over the largest coarse step | at least 2 | 5.0208 steps | met on the schematic | 1239 | /work/wt/cross-3/build/crossings/cell_ff_lowv_hot |
-| ff_lowv_hot | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 101.83 % | met on the schematic | 175 | /work/wt/cross/build/crossings/rx_ff_lowv_hot |
-| ff_lowv_hot | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.588 % | met on the schematic | 175 | /work/wt/cross/build/crossings/rx_ff_lowv_hot |
-| ff_lowv_hot | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027779 ps | met on the schematic | 174 | /work/wt/cross/build/crossings/pd_ff_lowv_hot |
-| ff_lowv_hot | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027775 ps | met on the schematic | 174 | /work/wt/cross/build/crossings/pd_ff_lowv_hot |
-| ff_lowv_hot | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 62.412 ps | met on the schematic | 174 | /work/wt/cross/build/crossings/pd_ff_lowv_hot |
-| ff_lowv_hot | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 174 | /work/wt/cross/build/crossings/pd_ff_lowv_hot |
-| ff_lowv_hot | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 43.052 ps | met on the schematic | 140 | /work/wt/cross/build/crossings/rflop_ff_lowv_hot |
-| ff_lowv_hot | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 140 | /work/wt/cross/build/crossings/rflop_ff_lowv_hot |
-| ss_passive_low | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 1.98 steps | met on the schematic | 1272 | /work/wt/cross-2/build/crossings/cell_ss_passive_low |
-| ss_passive_low | cell | Coarse steps above 125 ps at the longest code | at least 1 | 26.8 steps | met on the schematic | 1272 | /work/wt/cross-2/build/crossings/cell_ss_passive_low |
-| ss_passive_low | cell | Fine range over the largest coarse step | at least 2 | 3.6969 steps | met on the schematic | 1272 | /work/wt/cross-2/build/crossings/cell_ss_passive_low |
-| ss_passive_low | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.01 % | met on the schematic | 157 | /work/wt/cross/build/crossings/rx_ss_passive_low |
-| ss_passive_low | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.531 % | met on the schematic | 157 | /work/wt/cross/build/crossings/rx_ss_passive_low |
-| ss_passive_low | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027184 ps | met on the schematic | 195 | /work/wt/cross/build/crossings/pd_ss_passive_low |
-| ss_passive_low | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027169 ps | met on the schematic | 195 | /work/wt/cross/build/crossings/pd_ss_passive_low |
-| ss_passive_low | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 92.056 ps | met on the schematic | 195 | /work/wt/cross/build/crossings/pd_ss_passive_low |
-| ss_passive_low | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 195 | /work/wt/cross/build/crossings/pd_ss_passive_low |
-| ss_passive_low | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
-| ss_passive_low | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0335 T | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
-| ss_passive_low | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
-| ss_passive_low | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
-| ss_passive_low | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.96644 T | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
-| ss_passive_low | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.95678 T | met on the schematic | 826 | /work/wt/cross/build/crossings/div8_ss_passive_low |
-| ss_passive_low | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 484 | /work/wt/cross/build/crossings/spine_ss_passive_low |
-| ss_passive_low | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 52.621 ps | met on the schematic | 141 | /work/wt/cross/build/crossings/rflop_ss_passive_low |
-| ss_passive_low | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 141 | /work/wt/cross/build/crossings/rflop_ss_passive_low |
-| ff_passive_high | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 6.528 steps | met on the schematic | 1509 | /work/wt/cross-3/build/crossings/cell_ff_passive_high |
-| ff_passive_high | cell | Coarse steps above 125 ps at the longest code | at least 1 | 20.505 steps | met on the schematic | 1509 | /work/wt/cross-3/build/crossings/cell_ff_passive_high |
-| ff_passive_high | cell | Fine range over the largest coarse step | at least 2 | 4.71 steps | met on the schematic | 1509 | /work/wt/cross-3/build/crossings/cell_ff_passive_high |
-| ff_passive_high | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.51 % | met on the schematic | 208 | /work/wt/cross-3/build/crossings/rx_ff_passive_high |
-| ff_passive_high | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.102 % | met on the schematic | 208 | /work/wt/cross-3/build/crossings/rx_ff_passive_high |
-| ff_passive_high | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027064 ps | met on the schematic | 167 | /work/wt/cross-3/build/crossings/pd_ff_passive_high |
-| ff_passive_high | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027025 ps | met on the schematic | 167 | /work/wt/cross-3/build/crossings/pd_ff_passive_high |
-| ff_passive_high | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 52.795 ps | met on the schematic | 167 | /work/wt/cross-3/build/crossings/pd_ff_passive_high |
-| ff_passive_high | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 167 | /work/wt/cross-3/build/crossings/pd_ff_passive_high |
-| ff_passive_high | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
-| ff_passive_high | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0197 T | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
-| ff_passive_high | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
-| ff_passive_high | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
-| ff_passive_high | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.98128 T | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
-| ff_passive_high | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.97655 T | met on the schematic | 658 | /work/wt/cross-3/build/crossings/div8_ff_passive_high |
-| ff_passive_high | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 505 | /work/wt/cross-3/build/crossings/spine_ff_passive_high |
-| ff_passive_high | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 41.975 ps | met on the schematic | 130 | /work/wt/cross-3/build/crossings/rflop_ff_passive_high |
-| ff_passive_high | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 130 | /work/wt/cross-3/build/crossings/rflop_ff_passive_high |
+| ss_cold | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 2.9707 steps | met on the schematic | 1188 | `signoff sim signoff/crossings/crossings.toml cell --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | cell | Coarse steps above 125 ps at the longest code | at least 1 | 26.688 steps | met on the schematic | 1188 | `signoff sim signoff/crossings/crossings.toml cell --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | cell | Fine range over the largest coarse step | at least 2 | 3.4789 steps | met on the schematic | 1188 | `signoff sim signoff/crossings/crossings.toml cell --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 103.04 % | met on the schematic | 211 | `signoff sim signoff/crossings/crossings.toml rx --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.409 % | met on the schematic | 211 | `signoff sim signoff/crossings/crossings.toml rx --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | none | not measured | 0 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | none | not measured | 0 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | none | not measured | 0 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | pd | Hold latch keeps and follows its decision | at least 1 | none | not measured | 0 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.02986 ps | met on the schematic | 153 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.029792 ps | met on the schematic | 153 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 96.583 ps | met on the schematic | 153 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 153 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 818 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0337 T | met on the schematic | 818 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 818 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 818 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.96533 T | met on the schematic | 818 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.95703 T | met on the schematic | 818 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 545 | `signoff sim signoff/crossings/crossings.toml spine --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 48.642 ps | met on the schematic | 146 | `signoff sim signoff/crossings/crossings.toml rflop --corner ss_cold -j 1`, recorded in 76eab6d |
+| ss_cold | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 146 | `signoff sim signoff/crossings/crossings.toml rflop --corner ss_cold -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 5.2624 steps | met on the schematic | 1239 | `signoff sim signoff/crossings/crossings.toml cell --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | cell | Coarse steps above 125 ps at the longest code | at least 1 | 24.729 steps | met on the schematic | 1239 | `signoff sim signoff/crossings/crossings.toml cell --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | cell | Fine range over the largest coarse step | at least 2 | 5.0208 steps | met on the schematic | 1239 | `signoff sim signoff/crossings/crossings.toml cell --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 101.83 % | met on the schematic | 175 | `signoff sim signoff/crossings/crossings.toml rx --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.588 % | met on the schematic | 175 | `signoff sim signoff/crossings/crossings.toml rx --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027779 ps | met on the schematic | 174 | `signoff sim signoff/crossings/crossings.toml pd --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027775 ps | met on the schematic | 174 | `signoff sim signoff/crossings/crossings.toml pd --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 62.412 ps | met on the schematic | 174 | `signoff sim signoff/crossings/crossings.toml pd --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 174 | `signoff sim signoff/crossings/crossings.toml pd --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 43.052 ps | met on the schematic | 140 | `signoff sim signoff/crossings/crossings.toml rflop --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ff_lowv_hot | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 140 | `signoff sim signoff/crossings/crossings.toml rflop --corner ff_lowv_hot -j 1`, recorded in 76eab6d |
+| ss_passive_low | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 1.98 steps | met on the schematic | 1272 | `signoff sim signoff/crossings/crossings.toml cell --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | cell | Coarse steps above 125 ps at the longest code | at least 1 | 26.8 steps | met on the schematic | 1272 | `signoff sim signoff/crossings/crossings.toml cell --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | cell | Fine range over the largest coarse step | at least 2 | 3.6969 steps | met on the schematic | 1272 | `signoff sim signoff/crossings/crossings.toml cell --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.01 % | met on the schematic | 157 | `signoff sim signoff/crossings/crossings.toml rx --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.531 % | met on the schematic | 157 | `signoff sim signoff/crossings/crossings.toml rx --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027184 ps | met on the schematic | 195 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027169 ps | met on the schematic | 195 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 92.056 ps | met on the schematic | 195 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 195 | `signoff sim signoff/crossings/crossings.toml pd --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 826 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0335 T | met on the schematic | 826 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 826 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 826 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.96644 T | met on the schematic | 826 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.95678 T | met on the schematic | 826 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 484 | `signoff sim signoff/crossings/crossings.toml spine --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 52.621 ps | met on the schematic | 141 | `signoff sim signoff/crossings/crossings.toml rflop --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ss_passive_low | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 141 | `signoff sim signoff/crossings/crossings.toml rflop --corner ss_passive_low -j 1`, recorded in 76eab6d |
+| ff_passive_high | cell | Coarse steps below 100 ps at the shortest code | at least 1 | 6.528 steps | met on the schematic | 1509 | `signoff sim signoff/crossings/crossings.toml cell --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | cell | Coarse steps above 125 ps at the longest code | at least 1 | 20.505 steps | met on the schematic | 1509 | `signoff sim signoff/crossings/crossings.toml cell --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | cell | Fine range over the largest coarse step | at least 2 | 4.71 steps | met on the schematic | 1509 | `signoff sim signoff/crossings/crossings.toml cell --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.51 % | met on the schematic | 208 | `signoff sim signoff/crossings/crossings.toml rx --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.102 % | met on the schematic | 208 | `signoff sim signoff/crossings/crossings.toml rx --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.027064 ps | met on the schematic | 167 | `signoff sim signoff/crossings/crossings.toml pd --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.027025 ps | met on the schematic | 167 | `signoff sim signoff/crossings/crossings.toml pd --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 52.795 ps | met on the schematic | 167 | `signoff sim signoff/crossings/crossings.toml pd --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 167 | `signoff sim signoff/crossings/crossings.toml pd --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 658 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0197 T | met on the schematic | 658 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 658 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 658 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.98128 T | met on the schematic | 658 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.97655 T | met on the schematic | 658 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 505 | `signoff sim signoff/crossings/crossings.toml spine --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 41.975 ps | met on the schematic | 130 | `signoff sim signoff/crossings/crossings.toml rflop --corner ff_passive_high -j 1`, recorded in 76eab6d |
+| ff_passive_high | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 130 | `signoff sim signoff/crossings/crossings.toml rflop --corner ff_passive_high -j 1`, recorded in 76eab6d |
 
 The cell bench also logs figures that carry no row here. They are from the same runs, at 2.0 GHz:
 
@@ -106,38 +106,38 @@ Low passives at ss give the longest zero-code delay of the four corners and the 
 
 The divider and the spine at ff_lowv_hot, and the flop hold at ff_lowv_hot and ff_passive_high, were run after the others. Each was its own `signoff sim` run with `-j 1`, so it ran one ngspice job at a time on one thread, and no more than two runs went side by side. All four met every row. Every figure is from the schematic. The run folders lie outside the work tree and hold each run's decks, logs and `spec/table.md`. The table was written by `doc/notes/crossings_table.py` from those four folders, and its CPU time is the sum that the bench logs for its ngspice runs, over both frequencies where a row names two.
 
-| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run folder |
+| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run |
 |---|---|---|---|---|---|---|---|
-| ff_lowv_hot | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 428 | /work/val/cross/div8_ff_lowv_hot |
-| ff_lowv_hot | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0215 T | met on the schematic | 428 | /work/val/cross/div8_ff_lowv_hot |
-| ff_lowv_hot | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 428 | /work/val/cross/div8_ff_lowv_hot |
-| ff_lowv_hot | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 428 | /work/val/cross/div8_ff_lowv_hot |
-| ff_lowv_hot | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.97981 T | met on the schematic | 428 | /work/val/cross/div8_ff_lowv_hot |
-| ff_lowv_hot | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.97304 T | met on the schematic | 428 | /work/val/cross/div8_ff_lowv_hot |
-| ff_lowv_hot | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 240 | /work/val/cross/spine_ff_lowv_hot |
-| ff_lowv_hot | rflop_hold | Worst select droop through a 2 us stop with the clock high | at most 10 | 0.064281 % | met on the schematic | 572 | /work/val/cross/rflop_hold_ff_lowv_hot |
-| ff_lowv_hot | rflop_hold | Code in place as the clock stops high | at least 1 | 1 | met on the schematic | 572 | /work/val/cross/rflop_hold_ff_lowv_hot |
-| ff_lowv_hot | rflop_hold | New code taken at the first edge after a stop with the clock high | at least 1 | 1 | met on the schematic | 572 | /work/val/cross/rflop_hold_ff_lowv_hot |
-| ff_lowv_hot | rflop_hold | Worst select droop through a 2 us stop with the clock low | at most 10 | 0.08302 % | met on the schematic | 572 | /work/val/cross/rflop_hold_ff_lowv_hot |
-| ff_lowv_hot | rflop_hold | Code in place as the clock stops low | at least 1 | 1 | met on the schematic | 572 | /work/val/cross/rflop_hold_ff_lowv_hot |
-| ff_lowv_hot | rflop_hold | New code taken at the first edge after a stop with the clock low | at least 1 | 1 | met on the schematic | 572 | /work/val/cross/rflop_hold_ff_lowv_hot |
-| ff_lowv_hot | rflop_hold | Code held while the load enable is low | at least 1 | 1 | met on the schematic | 572 | /work/val/cross/rflop_hold_ff_lowv_hot |
-| ff_lowv_hot | rflop_hold | Code loaded when the load enable returns | at least 1 | 1 | met on the schematic | 572 | /work/val/cross/rflop_hold_ff_lowv_hot |
-| ff_passive_high | rflop_hold | Worst select droop through a 2 us stop with the clock high | at most 10 | 0.059811 % | met on the schematic | 573 | /work/val/cross/rflop_hold_ff_passive_high |
-| ff_passive_high | rflop_hold | Code in place as the clock stops high | at least 1 | 1 | met on the schematic | 573 | /work/val/cross/rflop_hold_ff_passive_high |
-| ff_passive_high | rflop_hold | New code taken at the first edge after a stop with the clock high | at least 1 | 1 | met on the schematic | 573 | /work/val/cross/rflop_hold_ff_passive_high |
-| ff_passive_high | rflop_hold | Worst select droop through a 2 us stop with the clock low | at most 10 | 0.07538 % | met on the schematic | 573 | /work/val/cross/rflop_hold_ff_passive_high |
-| ff_passive_high | rflop_hold | Code in place as the clock stops low | at least 1 | 1 | met on the schematic | 573 | /work/val/cross/rflop_hold_ff_passive_high |
-| ff_passive_high | rflop_hold | New code taken at the first edge after a stop with the clock low | at least 1 | 1 | met on the schematic | 573 | /work/val/cross/rflop_hold_ff_passive_high |
-| ff_passive_high | rflop_hold | Code held while the load enable is low | at least 1 | 1 | met on the schematic | 573 | /work/val/cross/rflop_hold_ff_passive_high |
-| ff_passive_high | rflop_hold | Code loaded when the load enable returns | at least 1 | 1 | met on the schematic | 573 | /work/val/cross/rflop_hold_ff_passive_high |
+| ff_lowv_hot | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 428 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0215 T | met on the schematic | 428 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 428 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 428 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.97981 T | met on the schematic | 428 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.97304 T | met on the schematic | 428 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 240 | `signoff sim signoff/crossings/crossings.toml spine --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | rflop_hold | Worst select droop through a 2 us stop with the clock high | at most 10 | 0.064281 % | met on the schematic | 572 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | rflop_hold | Code in place as the clock stops high | at least 1 | 1 | met on the schematic | 572 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | rflop_hold | New code taken at the first edge after a stop with the clock high | at least 1 | 1 | met on the schematic | 572 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | rflop_hold | Worst select droop through a 2 us stop with the clock low | at most 10 | 0.08302 % | met on the schematic | 572 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | rflop_hold | Code in place as the clock stops low | at least 1 | 1 | met on the schematic | 572 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | rflop_hold | New code taken at the first edge after a stop with the clock low | at least 1 | 1 | met on the schematic | 572 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | rflop_hold | Code held while the load enable is low | at least 1 | 1 | met on the schematic | 572 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_lowv_hot | rflop_hold | Code loaded when the load enable returns | at least 1 | 1 | met on the schematic | 572 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 |
+| ff_passive_high | rflop_hold | Worst select droop through a 2 us stop with the clock high | at most 10 | 0.059811 % | met on the schematic | 573 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 |
+| ff_passive_high | rflop_hold | Code in place as the clock stops high | at least 1 | 1 | met on the schematic | 573 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 |
+| ff_passive_high | rflop_hold | New code taken at the first edge after a stop with the clock high | at least 1 | 1 | met on the schematic | 573 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 |
+| ff_passive_high | rflop_hold | Worst select droop through a 2 us stop with the clock low | at most 10 | 0.07538 % | met on the schematic | 573 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 |
+| ff_passive_high | rflop_hold | Code in place as the clock stops low | at least 1 | 1 | met on the schematic | 573 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 |
+| ff_passive_high | rflop_hold | New code taken at the first edge after a stop with the clock low | at least 1 | 1 | met on the schematic | 573 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 |
+| ff_passive_high | rflop_hold | Code held while the load enable is low | at least 1 | 1 | met on the schematic | 573 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 |
+| ff_passive_high | rflop_hold | Code loaded when the load enable returns | at least 1 | 1 | met on the schematic | 573 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 |
 
 | Bench | Corner | Command | CPU (s) | Wall time (s) |
 |---|---|---|---|---|
-| rflop_hold | ff_lowv_hot | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1 --out /work/val/cross/rflop_hold_ff_lowv_hot` | 572 | 573 |
-| rflop_hold | ff_passive_high | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1 --out /work/val/cross/rflop_hold_ff_passive_high` | 573 | 574 |
-| div8 | ff_lowv_hot | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1 --out /work/val/cross/div8_ff_lowv_hot` | 428 | 431 |
-| spine | ff_lowv_hot | `signoff sim signoff/crossings/crossings.toml spine --corner ff_lowv_hot -j 1 --out /work/val/cross/spine_ff_lowv_hot` | 240 | 242 |
+| rflop_hold | ff_lowv_hot | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_lowv_hot -j 1`, recorded in 77257e8 | 572 | 573 |
+| rflop_hold | ff_passive_high | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff_passive_high -j 1`, recorded in 77257e8 | 573 | 574 |
+| div8 | ff_lowv_hot | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1`, recorded in 77257e8 | 428 | 431 |
+| spine | ff_lowv_hot | `signoff sim signoff/crossings/crossings.toml spine --corner ff_lowv_hot -j 1`, recorded in 77257e8 | 240 | 242 |
 
 The flop hold runs at 100 C at both corners. The select droop through the 2 us stop stays below 0.09 % of the supply against 10 %, and bit 5 droops most in both runs. The divider's worst values come at 3.0 GHz. The spine times every lane end at 2.0 and 2.5 GHz, and the same run logs, without a row, a rise delay of 27.9 ps and a fall delay of 28.7 ps from the tap with a lane duty cycle of 49.95 %. Note that CPU time on the shared machine varies with its load, so the divider took 428 CPU s here against 658 to 826 s at the other crossings.
 
@@ -173,99 +173,99 @@ Three checks failed in their first crossing run at ss_cold, before any figure wa
 
 The spine and flop failures came from moving the checks onto signoff's header and netlist, and the detector's from the cold corner. After each fix the failed check was run again at ss_cold. The detector's failed run keeps its own folder and appears in the table with no values. The spine and flop reruns used the failed runs' folders, which signoff empties first, so those two failures are recorded here from the logs of the first runs and not in the table. The detector fix changes only the bench's start, so its check was run again at tt, ss and ff:
 
-| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run folder |
+| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run |
 |---|---|---|---|---|---|---|---|
-| tt | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.026389 ps | met on the schematic | 186 | /work/wt/cross-3/build/crossings/pd_tt |
-| tt | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.026352 ps | met on the schematic | 186 | /work/wt/cross-3/build/crossings/pd_tt |
-| tt | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 67.896 ps | met on the schematic | 186 | /work/wt/cross-3/build/crossings/pd_tt |
-| tt | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 186 | /work/wt/cross-3/build/crossings/pd_tt |
-| ss | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028757 ps | met on the schematic | 183 | /work/wt/cross-3/build/crossings/pd_ss |
-| ss | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028737 ps | met on the schematic | 183 | /work/wt/cross-3/build/crossings/pd_ss |
-| ss | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 100.95 ps | met on the schematic | 183 | /work/wt/cross-3/build/crossings/pd_ss |
-| ss | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 183 | /work/wt/cross-3/build/crossings/pd_ss |
-| ff | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028084 ps | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
-| ff | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028054 ps | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
-| ff | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 48.147 ps | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
-| ff | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 184 | /work/wt/cross-3/build/crossings/pd_ff |
+| tt | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.026389 ps | met on the schematic | 186 | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 76eab6d |
+| tt | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.026352 ps | met on the schematic | 186 | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 76eab6d |
+| tt | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 67.896 ps | met on the schematic | 186 | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 76eab6d |
+| tt | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 186 | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 76eab6d |
+| ss | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028757 ps | met on the schematic | 183 | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 76eab6d |
+| ss | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028737 ps | met on the schematic | 183 | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 76eab6d |
+| ss | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 100.95 ps | met on the schematic | 183 | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 76eab6d |
+| ss | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 183 | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 76eab6d |
+| ff | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028084 ps | met on the schematic | 184 | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 76eab6d |
+| ff | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028054 ps | met on the schematic | 184 | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 76eab6d |
+| ff | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 48.147 ps | met on the schematic | 184 | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 76eab6d |
+| ff | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 184 | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 76eab6d |
 
 ## Block checks at tt, ss and ff
 
 The block checks of `make blocks` were run again at the signed-off corners after they moved onto signoff's header and netlist. As in `make blocks`, the flop hold runs at ff only. Each check and corner was its own `signoff sim` run with `-j 1`, two at a time, rather than one `make blocks`. Every row is met at every corner. Every figure is from the schematic. The table was written by `doc/notes/crossings_table.py` from the sixteen run folders, which lie outside the work tree.
 
-| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run folder |
+| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run |
 |---|---|---|---|---|---|---|---|
-| tt | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.56 % | met on the schematic | 99 | /work/val/cross/rx_tt |
-| tt | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.526 % | met on the schematic | 99 | /work/val/cross/rx_tt |
-| tt | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.026389 ps | met on the schematic | 110 | /work/val/cross/pd_tt |
-| tt | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.026352 ps | met on the schematic | 110 | /work/val/cross/pd_tt |
-| tt | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 67.896 ps | met on the schematic | 110 | /work/val/cross/pd_tt |
-| tt | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 110 | /work/val/cross/pd_tt |
-| tt | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 410 | /work/val/cross/div8_tt |
-| tt | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0245 T | met on the schematic | 410 | /work/val/cross/div8_tt |
-| tt | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 410 | /work/val/cross/div8_tt |
-| tt | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 410 | /work/val/cross/div8_tt |
-| tt | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.97567 T | met on the schematic | 410 | /work/val/cross/div8_tt |
-| tt | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.96913 T | met on the schematic | 410 | /work/val/cross/div8_tt |
-| tt | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 262 | /work/val/cross/spine_tt |
-| tt | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 42.566 ps | met on the schematic | 80 | /work/val/cross/rflop_tt |
-| tt | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 80 | /work/val/cross/rflop_tt |
-| ss | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 101.9 % | met on the schematic | 103 | /work/val/cross/rx_ss |
-| ss | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.721 % | met on the schematic | 103 | /work/val/cross/rx_ss |
-| ss | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028757 ps | met on the schematic | 111 | /work/val/cross/pd_ss |
-| ss | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028737 ps | met on the schematic | 111 | /work/val/cross/pd_ss |
-| ss | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 100.95 ps | met on the schematic | 111 | /work/val/cross/pd_ss |
-| ss | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 111 | /work/val/cross/pd_ss |
-| ss | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 425 | /work/val/cross/div8_ss |
-| ss | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0401 T | met on the schematic | 425 | /work/val/cross/div8_ss |
-| ss | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 425 | /work/val/cross/div8_ss |
-| ss | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 425 | /work/val/cross/div8_ss |
-| ss | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.95884 T | met on the schematic | 425 | /work/val/cross/div8_ss |
-| ss | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.94927 T | met on the schematic | 425 | /work/val/cross/div8_ss |
-| ss | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 276 | /work/val/cross/spine_ss |
-| ss | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 54.507 ps | met on the schematic | 73 | /work/val/cross/rflop_ss |
-| ss | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 73 | /work/val/cross/rflop_ss |
-| ff | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.64 % | met on the schematic | 95 | /work/val/cross/rx_ff |
-| ff | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.288 % | met on the schematic | 95 | /work/val/cross/rx_ff |
-| ff | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028084 ps | met on the schematic | 110 | /work/val/cross/pd_ff |
-| ff | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028054 ps | met on the schematic | 110 | /work/val/cross/pd_ff |
-| ff | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 48.147 ps | met on the schematic | 110 | /work/val/cross/pd_ff |
-| ff | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 110 | /work/val/cross/pd_ff |
-| ff | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 415 | /work/val/cross/div8_ff |
-| ff | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0163 T | met on the schematic | 415 | /work/val/cross/div8_ff |
-| ff | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 415 | /work/val/cross/div8_ff |
-| ff | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 415 | /work/val/cross/div8_ff |
-| ff | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.98495 T | met on the schematic | 415 | /work/val/cross/div8_ff |
-| ff | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.9801 T | met on the schematic | 415 | /work/val/cross/div8_ff |
-| ff | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 263 | /work/val/cross/spine_ff |
-| ff | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 41.325 ps | met on the schematic | 79 | /work/val/cross/rflop_ff |
-| ff | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 79 | /work/val/cross/rflop_ff |
-| ff | rflop_hold | Worst select droop through a 2 us stop with the clock high | at most 10 | 0.062999 % | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
-| ff | rflop_hold | Code in place as the clock stops high | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
-| ff | rflop_hold | New code taken at the first edge after a stop with the clock high | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
-| ff | rflop_hold | Worst select droop through a 2 us stop with the clock low | at most 10 | 0.083478 % | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
-| ff | rflop_hold | Code in place as the clock stops low | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
-| ff | rflop_hold | New code taken at the first edge after a stop with the clock low | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
-| ff | rflop_hold | Code held while the load enable is low | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
-| ff | rflop_hold | Code loaded when the load enable returns | at least 1 | 1 | met on the schematic | 551 | /work/val/cross/rflop_hold_ff |
+| tt | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.56 % | met on the schematic | 99 | `signoff sim signoff/crossings/crossings.toml rx --corner tt -j 1`, recorded in 99fc992 |
+| tt | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.526 % | met on the schematic | 99 | `signoff sim signoff/crossings/crossings.toml rx --corner tt -j 1`, recorded in 99fc992 |
+| tt | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.026389 ps | met on the schematic | 110 | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 99fc992 |
+| tt | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.026352 ps | met on the schematic | 110 | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 99fc992 |
+| tt | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 67.896 ps | met on the schematic | 110 | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 99fc992 |
+| tt | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 110 | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 99fc992 |
+| tt | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 410 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1`, recorded in 99fc992 |
+| tt | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0245 T | met on the schematic | 410 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1`, recorded in 99fc992 |
+| tt | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 410 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1`, recorded in 99fc992 |
+| tt | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 410 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1`, recorded in 99fc992 |
+| tt | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.97567 T | met on the schematic | 410 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1`, recorded in 99fc992 |
+| tt | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.96913 T | met on the schematic | 410 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1`, recorded in 99fc992 |
+| tt | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 262 | `signoff sim signoff/crossings/crossings.toml spine --corner tt -j 1`, recorded in 99fc992 |
+| tt | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 42.566 ps | met on the schematic | 80 | `signoff sim signoff/crossings/crossings.toml rflop --corner tt -j 1`, recorded in 99fc992 |
+| tt | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 80 | `signoff sim signoff/crossings/crossings.toml rflop --corner tt -j 1`, recorded in 99fc992 |
+| ss | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 101.9 % | met on the schematic | 103 | `signoff sim signoff/crossings/crossings.toml rx --corner ss -j 1`, recorded in 99fc992 |
+| ss | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.721 % | met on the schematic | 103 | `signoff sim signoff/crossings/crossings.toml rx --corner ss -j 1`, recorded in 99fc992 |
+| ss | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028757 ps | met on the schematic | 111 | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 99fc992 |
+| ss | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028737 ps | met on the schematic | 111 | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 99fc992 |
+| ss | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 100.95 ps | met on the schematic | 111 | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 99fc992 |
+| ss | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 111 | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 99fc992 |
+| ss | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 425 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1`, recorded in 99fc992 |
+| ss | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0401 T | met on the schematic | 425 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1`, recorded in 99fc992 |
+| ss | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 425 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1`, recorded in 99fc992 |
+| ss | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 425 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1`, recorded in 99fc992 |
+| ss | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.95884 T | met on the schematic | 425 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1`, recorded in 99fc992 |
+| ss | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.94927 T | met on the schematic | 425 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1`, recorded in 99fc992 |
+| ss | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 276 | `signoff sim signoff/crossings/crossings.toml spine --corner ss -j 1`, recorded in 99fc992 |
+| ss | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 54.507 ps | met on the schematic | 73 | `signoff sim signoff/crossings/crossings.toml rflop --corner ss -j 1`, recorded in 99fc992 |
+| ss | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 73 | `signoff sim signoff/crossings/crossings.toml rflop --corner ss -j 1`, recorded in 99fc992 |
+| ff | rx | Tap 0 swing from a 200 mVpp input, share of the supply | at least 95 | 102.64 % | met on the schematic | 95 | `signoff sim signoff/crossings/crossings.toml rx --corner ff -j 1`, recorded in 99fc992 |
+| ff | rx | Tap 0 duty cycle over the last ten cycles | at least 49, at most 51 | 50.288 % | met on the schematic | 95 | `signoff sim signoff/crossings/crossings.toml rx --corner ff -j 1`, recorded in 99fc992 |
+| ff | pd | Timing offset, skew swept upward | at least -0.6, at most 0.6 | -0.028084 ps | met on the schematic | 110 | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 99fc992 |
+| ff | pd | Timing offset, skew swept downward | at least -0.6, at most 0.6 | -0.028054 ps | met on the schematic | 110 | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 99fc992 |
+| ff | pd | Longest resolution time of the sweeps, within one 2.5 GHz period | at most 400 | 48.147 ps | met on the schematic | 110 | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 99fc992 |
+| ff | pd | Hold latch keeps and follows its decision | at least 1 | 1 | met on the schematic | 110 | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 99fc992 |
+| ff | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 415 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1`, recorded in 99fc992 |
+| ff | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0163 T | met on the schematic | 415 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1`, recorded in 99fc992 |
+| ff | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 415 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1`, recorded in 99fc992 |
+| ff | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 415 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1`, recorded in 99fc992 |
+| ff | div8 | Load strobe width in reference periods | at least 0.9, at most 1.1 | 0.98495 T | met on the schematic | 415 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1`, recorded in 99fc992 |
+| ff | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.9801 T | met on the schematic | 415 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1`, recorded in 99fc992 |
+| ff | spine | Lane ends whose rise and fall delay from the tap are measured | at least 16 | 16 | met on the schematic | 263 | `signoff sim signoff/crossings/crossings.toml spine --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop | Falling tap to every select within 10 % of its rail | at most 60 | 41.325 ps | met on the schematic | 79 | `signoff sim signoff/crossings/crossings.toml rflop --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop | Captures that take a wrong code | at most 0 | 0 | met on the schematic | 79 | `signoff sim signoff/crossings/crossings.toml rflop --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop_hold | Worst select droop through a 2 us stop with the clock high | at most 10 | 0.062999 % | met on the schematic | 551 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop_hold | Code in place as the clock stops high | at least 1 | 1 | met on the schematic | 551 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop_hold | New code taken at the first edge after a stop with the clock high | at least 1 | 1 | met on the schematic | 551 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop_hold | Worst select droop through a 2 us stop with the clock low | at most 10 | 0.083478 % | met on the schematic | 551 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop_hold | Code in place as the clock stops low | at least 1 | 1 | met on the schematic | 551 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop_hold | New code taken at the first edge after a stop with the clock low | at least 1 | 1 | met on the schematic | 551 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop_hold | Code held while the load enable is low | at least 1 | 1 | met on the schematic | 551 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 |
+| ff | rflop_hold | Code loaded when the load enable returns | at least 1 | 1 | met on the schematic | 551 | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 |
 
 | Bench | Corner | Command | CPU (s) | Wall time (s) |
 |---|---|---|---|---|
-| rx | tt | `signoff sim signoff/crossings/crossings.toml rx --corner tt -j 1 --out /work/val/cross/rx_tt` | 99 | 100 |
-| pd | tt | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1 --out /work/val/cross/pd_tt` | 110 | 111 |
-| div8 | tt | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1 --out /work/val/cross/div8_tt` | 410 | 411 |
-| spine | tt | `signoff sim signoff/crossings/crossings.toml spine --corner tt -j 1 --out /work/val/cross/spine_tt` | 262 | 263 |
-| rflop | tt | `signoff sim signoff/crossings/crossings.toml rflop --corner tt -j 1 --out /work/val/cross/rflop_tt` | 80 | 81 |
-| rx | ss | `signoff sim signoff/crossings/crossings.toml rx --corner ss -j 1 --out /work/val/cross/rx_ss` | 103 | 104 |
-| pd | ss | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1 --out /work/val/cross/pd_ss` | 111 | 112 |
-| div8 | ss | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1 --out /work/val/cross/div8_ss` | 425 | 427 |
-| spine | ss | `signoff sim signoff/crossings/crossings.toml spine --corner ss -j 1 --out /work/val/cross/spine_ss` | 276 | 277 |
-| rflop | ss | `signoff sim signoff/crossings/crossings.toml rflop --corner ss -j 1 --out /work/val/cross/rflop_ss` | 73 | 74 |
-| rx | ff | `signoff sim signoff/crossings/crossings.toml rx --corner ff -j 1 --out /work/val/cross/rx_ff` | 95 | 96 |
-| pd | ff | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1 --out /work/val/cross/pd_ff` | 110 | 112 |
-| div8 | ff | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1 --out /work/val/cross/div8_ff` | 415 | 417 |
-| spine | ff | `signoff sim signoff/crossings/crossings.toml spine --corner ff -j 1 --out /work/val/cross/spine_ff` | 263 | 265 |
-| rflop | ff | `signoff sim signoff/crossings/crossings.toml rflop --corner ff -j 1 --out /work/val/cross/rflop_ff` | 79 | 79 |
-| rflop_hold | ff | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1 --out /work/val/cross/rflop_hold_ff` | 551 | 552 |
+| rx | tt | `signoff sim signoff/crossings/crossings.toml rx --corner tt -j 1`, recorded in 99fc992 | 99 | 100 |
+| pd | tt | `signoff sim signoff/crossings/crossings.toml pd --corner tt -j 1`, recorded in 99fc992 | 110 | 111 |
+| div8 | tt | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1`, recorded in 99fc992 | 410 | 411 |
+| spine | tt | `signoff sim signoff/crossings/crossings.toml spine --corner tt -j 1`, recorded in 99fc992 | 262 | 263 |
+| rflop | tt | `signoff sim signoff/crossings/crossings.toml rflop --corner tt -j 1`, recorded in 99fc992 | 80 | 81 |
+| rx | ss | `signoff sim signoff/crossings/crossings.toml rx --corner ss -j 1`, recorded in 99fc992 | 103 | 104 |
+| pd | ss | `signoff sim signoff/crossings/crossings.toml pd --corner ss -j 1`, recorded in 99fc992 | 111 | 112 |
+| div8 | ss | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1`, recorded in 99fc992 | 425 | 427 |
+| spine | ss | `signoff sim signoff/crossings/crossings.toml spine --corner ss -j 1`, recorded in 99fc992 | 276 | 277 |
+| rflop | ss | `signoff sim signoff/crossings/crossings.toml rflop --corner ss -j 1`, recorded in 99fc992 | 73 | 74 |
+| rx | ff | `signoff sim signoff/crossings/crossings.toml rx --corner ff -j 1`, recorded in 99fc992 | 95 | 96 |
+| pd | ff | `signoff sim signoff/crossings/crossings.toml pd --corner ff -j 1`, recorded in 99fc992 | 110 | 112 |
+| div8 | ff | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1`, recorded in 99fc992 | 415 | 417 |
+| spine | ff | `signoff sim signoff/crossings/crossings.toml spine --corner ff -j 1`, recorded in 99fc992 | 263 | 265 |
+| rflop | ff | `signoff sim signoff/crossings/crossings.toml rflop --corner ff -j 1`, recorded in 99fc992 | 79 | 79 |
+| rflop_hold | ff | `signoff sim signoff/crossings/crossings.toml rflop_hold --corner ff -j 1`, recorded in 99fc992 | 551 | 552 |
 
 The sixteen runs add up to 3462 CPU s, about 58 CPU minutes. The detector repeats, to the printed digits, the figures of its earlier runs at tt, ss and ff under the failures above, in 110 CPU s against 183 to 186 s. The tightest rows are the flop's clock to select at ss (54.5 ps against 60 ps) and the divider's hold strobe width at ss (0.949 T against 0.9 T). The same spine runs log, without a row, rise and fall delays from the tap of 31.2 and 31.9 ps at tt, 43.6 and 43.5 ps at ss and 23.9 and 24.8 ps at ff, and a lane duty cycle of 49.55 to 50.01 %.
 

@@ -25,7 +25,7 @@ The committed tables (`tests/cases/tables_tt.json`, `tables_ss.json` and `tables
 | Turn (offset), line error, committed tables | -0.042 ps | -0.079 ps | -0.027 ps |
 | Slew sensitivity, committed tables | +0.447 ps/ps | +0.468 ps/ps | +0.514 ps/ps |
 
-Every table reads late above its turn. The model bench runs of this tree at 2.0 GHz (`signoff sim signoff/outquad.toml model --corner CORNER`, run folders `/work/runs/model-window-tt`, `model-window-ss` and `model-window-ff`, schematic) swept the same turns and sensitivities to the digit, and gave these figures:
+Every table reads late above its turn. The model bench runs of this tree at 2.0 GHz (`signoff sim signoff/outquad.toml model --corner CORNER`, recorded in 4154f3d, schematic) swept the same turns and sensitivities to the digit, and gave these figures:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -14,7 +14,7 @@ The test that came with it, `tests/test_junctions.py` (in 1d8c7b9), parsed every
 
 ## What the model does with them
 
-The kit's model cards give no junction parameters, so BSIM-CMG's own defaults apply. An AC run of an off nmos at 0.35 V on its drain (tt, 1 GHz, schematic, by hand in /tmp) read the drain capacitance as:
+The kit's model cards give no junction parameters, so BSIM-CMG's own defaults apply. An AC run of an off nmos at 0.35 V on its drain (tt, 1 GHz, schematic, a deck run by hand outside the tree, recorded in 1d8c7b9) read the drain capacitance as:
 
 | Device | Drain capacitance |
 |---|---|
@@ -35,7 +35,7 @@ See `doc/notes/zero-code-budget.md`, Junction areas: the junctions added 5.8 ps 
 
 A clean-clone run of `.ci/run` on 05c46ae (the junctions, the wider drivers and the cell bench's converged deck) was started and stopped after 32 minutes, once the lanes bench at ss 2.0 GHz had failed: seed 7's detector, swept alone with its read-back offsets from 2.67 ps below to 2.91 ps above the turn without mismatch, read late at every skew, so it turns further than 2.67 ps below it. Before the junctions the same seed turned 2.30 ps below it and set the worst spacing error at that corner, +3.26 ps against the 4 ps row (`doc/notes/lanes-bench.md`, Runs on the two-stage unit); the 270-to-0 spacing takes most of a seed's detector offset, so with the junctions that spacing would stand at about 4 ps or over. That is the design review's finding on the detector's random offset, four times its budget: its sense amplifier is to be sized for matching on the netlists with junction areas, so the junctions come back with it.
 
-What that run had measured before it was stopped (schematic, `/work/runs/ci_junction`):
+What that run had measured before it was stopped (schematic, the clean-clone run of `.ci/run` on 05c46ae):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|

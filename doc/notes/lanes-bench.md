@@ -207,7 +207,7 @@ Each code is measured on one cycle, so the figures carry no cycle-to-cycle avera
 
 ## At a converged step, ss 2.5 GHz
 
-The bench was run once outside CI with its largest step at 0.5 ps instead of 2 ps, every other line the same (`MAX_STEP` edited in a copy of the tree at 1f5027d, `signoff sim signoff/outquad.toml lanes --corner ss --at fclk=2.5e9 --out /work/runs/lanes_ss25_conv`, schematic, netlists without junction areas), against the same corner in the clean-clone run of 4c51a3b at 2 ps (`doc/notes/time-step-error.md` gives the step's error on the cell's absolute delays):
+The bench was run once outside CI with its largest step at 0.5 ps instead of 2 ps, every other line the same (`MAX_STEP` edited in a copy of the tree at 1f5027d, `signoff sim signoff/outquad.toml lanes --corner ss --at fclk=2.5e9`, schematic, netlists without junction areas), against the same corner in the clean-clone run of 4c51a3b at 2 ps (`doc/notes/time-step-error.md` gives the step's error on the cell's absolute delays):
 
 | Figure | 2 ps | 0.5 ps | Move |
 |---|---|---|---|

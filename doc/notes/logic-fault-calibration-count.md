@@ -15,7 +15,7 @@ With the model bench's tt table (written from the loop bench's tt run, schematic
 
 With the model bench's span tables of the three corners and the carry steps kept for each direction, the patch still applies (`patch -p1` to an exported copy, one hunk 47 lines further down) and the logic bench (`python3 tb/run_logic.py` in that copy, edge model with schematic tables) gave 62 failed checks of 238, against 3 in the clean tree. Every cold start at tt and ss and 18 of the 20 at ff failed its STEP check (for example STEP 26 against a 30.3 LSB step at tt), and four drift cases saw the line more than 3 ps off with lock high. The fault stays out of the configuration while the clean bench still fails.
 
-With the span tables that take cell 1 of the table deck (`doc/notes/tables-time-step.md`), the patched copy (`python3 tb/run_logic.py --folder /work/val/tables/faultrun`, edge model with schematic tables) gave 62 failed checks of 238, against 1 in the clean tree (`/work/val/tables/logic`). Every cold start at tt and ss and 19 of the 20 at ff failed its STEP check (for example STEP 27 against a 30.5 LSB step at tt, 2.0 GHz), and three drift cases saw the line 3.47 to 3.58 ps off with lock high. The clean bench still fails its calibration case with 10 LSB steps, so the fault stays out of the configuration.
+With the span tables that take cell 1 of the table deck (`doc/notes/tables-time-step.md`), the patched copy (`python3 tb/run_logic.py --folder DIR`, recorded in ad363d0, edge model with schematic tables) gave 62 failed checks of 238, against 1 in the clean tree (`signoff sim signoff/outquad.toml logic`, recorded in 3ccf4d9). Every cold start at tt and ss and 19 of the 20 at ff failed its STEP check (for example STEP 27 against a 30.5 LSB step at tt, 2.0 GHz), and three drift cases saw the line 3.47 to 3.58 ps off with lock high. The clean bench still fails its calibration case with 10 LSB steps, so the fault stays out of the configuration.
 
 The logic bench now lists its failing case with 10 LSB steps as a miss with its row in `signoff/pending` (`logic_calibration_10_lsb`) and adds a case with 8 LSB steps, which calibration can't accept. The clean tree passes (`signoff sim signoff/outquad.toml logic`, failures = 0 of 240 checks, one listed miss), so the fault stands in the configuration with `fails = "spec:logic_bench"`. In a copy with the patch applied (`python3 tb/run_logic.py` there, the same committed tables) the bench gave failures = 63: the 62 failed checks above, and the listed case, which passes under the fault (calibration reads under 12 LSB and refuses) and so counts as a failure of the list.
 

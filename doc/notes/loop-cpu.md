@@ -35,7 +35,7 @@ The closed loop's deck (the whole core, the spine roots and the co-simulated log
 
 ## Looser tolerances in the closed loop
 
-The cell bench runs at `abstol=1e-10 vntol=1e-5`, which cut a whole-core lanes deck by 4 % with every edge within 0.001 ps. The closed loop was run with them beside the same bench at ngspice's defaults, both started at once on the same machine (`signoff sim signoff/outquad.toml loop --corner tt`, 2.5 GHz, schematic, tree w-loop at commit 1dcca6c against f4ec7d3, runs in /work/runs/loop-tol-wt and /work/runs/loop-tol-base):
+The cell bench runs at `abstol=1e-10 vntol=1e-5`, which cut a whole-core lanes deck by 4 % with every edge within 0.001 ps. The closed loop was run with them beside the same bench at ngspice's defaults, both started at once on the same machine (`signoff sim signoff/outquad.toml loop --corner tt`, 2.5 GHz, schematic, tree w-loop at commit 1dcca6c against f4ec7d3):
 
 | Figure | Default tolerances | abstol 1e-10, vntol 1e-5 |
 |---|---|---|

@@ -27,10 +27,10 @@ The model bench's first tt run (2.0 GHz) took fine tables at every code from 1 t
 The model bench now stands in `signoff/outquad.toml` with a 40-minute limit, about twice the wall time of these runs. Its span runs made the committed tables `tests/cases/tables_tt.json`, `tables_ss.json` and `tables_ff.json`, one corner a run, with one ngspice thread each:
 
 ```
-OUTQUAD_TABLES_OUT=/work/val/tables/tables signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/tables/model_tt
+OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner tt -j 1
 ```
 
-and the same with `--corner ss` (`/work/val/tables/model_ss`) and `--corner ff` (`/work/val/tables/model_ff`). The tables take cell 1 of the deck (`doc/notes/tables-time-step.md`). The lock times come from the edge model running the RTL from reset, and the tables from the schematic.
+and the same with `--corner ss` and `--corner ff`, all three at commit 92a4ea8. The tables take cell 1 of the deck (`doc/notes/tables-time-step.md`). The lock times come from the edge model running the RTL from reset, and the tables from the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -52,7 +52,7 @@ Every lock time is well inside the specification's 1.5 us. The fine run holds 10
 
 The earlier span runs tabled cell 2 and gave lock times of 346 (tt), 298 (ss) and 418 ns (ff), with rise increments from 1.17 to 2.25 ps at tt, 1.41 to 2.27 ps at ss and 0.27 to 2.83 ps at ff. The ff scatter came from the solver's step on cell 2's edges, and the cause and its fix are described in `doc/notes/tables-time-step.md`.
 
-The model bench as the configuration runs it, without `OUTQUAD_TABLES_OUT`, takes fine tables in steps of 4 codes at the search's two codes. With cell 1 tabled it was run at tt and ff (`signoff sim signoff/outquad.toml model --corner tt -j 1 --out /work/val/tables/search_tt`, and `search_ff`). It gave lock_time_ns of 362 (tt) and 402 (ff) from the edge model with schematic tables, fine steps over 8 codes of 0.64 to 1.19 (tt) and 0.60 to 1.22 (ff) of each table's mean LSB, 845 and 896 CPU s of table runs, and 14.1 and 15.0 minutes of wall time. The ss corner was not run this way.
+The model bench as the configuration runs it, without `OUTQUAD_TABLES_OUT`, takes fine tables in steps of 4 codes at the search's two codes. With cell 1 tabled it was run at tt and ff (`signoff sim signoff/outquad.toml model --corner tt -j 1`, and the same at ff, recorded in b066310). It gave lock_time_ns of 362 (tt) and 402 (ff) from the edge model with schematic tables, fine steps over 8 codes of 0.64 to 1.19 (tt) and 0.60 to 1.22 (ff) of each table's mean LSB, 845 and 896 CPU s of table runs, and 14.1 and 15.0 minutes of wall time. The ss corner was not run this way.
 
 ## Span runs at the 2 ps step, cell 2 tabled
 
@@ -80,7 +80,7 @@ Since then the coarse table runs in four parts and each fine table in two, becau
 
 Signoff's faults check now takes every ngspice run of every tree from one pool of eight slots, so it is bound by the CPU of its runs and gains nothing from shorter ones, while each extra deck pays its own supply ramp, three warm-up periods and tail. The coarse table therefore runs in one deck again, and the fine tables in as few decks as keep each no longer than the coarse deck (`fine_groups` in `model/tables.py`): the two codes of a cold start share one deck, and the six or seven codes of a span run take two or three. Every deck keeps the 2 ps largest step, the whole table circuit and every table point. The loop bench's one fine deck is unchanged, character for character.
 
-The tt model bench was run in the tree before the change (f4ec7d3) and after it (4509113) at the same time on the shared machine (`signoff sim signoff/outquad.toml model --corner tt`, run folders `/work/runs/model-merge-base` and `/work/runs/model-merge-wt`, schematic tables, edge model):
+The tt model bench was run in the tree before the change (f4ec7d3) and after it (4509113) at the same time on the shared machine (`signoff sim signoff/outquad.toml model --corner tt`, schematic tables, edge model):
 
 | Figure | Before: four coarse runs, two a fine table | After: one coarse run, one fine run |
 |---|---|---|
@@ -95,7 +95,7 @@ The tt model bench was run in the tree before the change (f4ec7d3) and after it 
 
 Of the 132 tabled edges (rise and fall of 32 coarse codes and of 17 fine codes at each of coarse 8 and 9), 118 agree within 0.008 ps. The other 14 differ by 0.013 to 0.151 ps. Each lies at or near a code whose neighbours differ between the two trees: the codes that open or close a split run (coarse 10, 16, 17 and 24, and fine 64 at coarse 8, measured straight after a warm-up or just before a deck's end) and coarse 9's fine table, which now follows coarse 8's in the same deck. At the 2 ps step a code's delay moves that much with the codes before it. The same code measured twice in one tree differs by up to 0.134 ps before the change (coarse 9 at fine 64, fall, in the coarse run against the fine run) and 0.109 ps after it (coarse 8 at fine 64, fall, in the fine table against the supply step's nominal window, which follows coarse 9 at fine 127). The largest difference, 0.151 ps at coarse 17 rise, is 0.017 ps over the larger of those, at a code that the split tree measured straight after its warm-up, and it is two thirds of one cell's mean fine step (0.23 ps). The slew offset (-0.089 ps), the supply sensitivity (0.589 and 0.588 %/%) and the detector table agree, and the clock to select is 36.02 ps before and 36.46 ps after (longest of its runs).
 
-The same tree then ran the bench at ss and ff, at the same time as its tt run (`/work/runs/model-window-ss`, `model-window-ff` and `model-window-tt`, schematic tables, edge model):
+The same tree then ran the bench at ss and ff, at the same time as its tt run (`signoff sim signoff/outquad.toml model --corner CORNER`, recorded in 4154f3d, schematic tables, edge model):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -105,7 +105,7 @@ The same tree then ran the bench at ss and ff, at the same time as its tt run (`
 | Table CPU (coarse, fine, slew, sweeps) | 645, 506, 14, 102 s | 553, 422, 12, 116 s | 614, 483, 13, 91 s |
 | Fine 64 in the coarse run against the fine run, largest difference | 0.003 ps | 0.021 ps | under 0.001 ps |
 
-At ff the lock time moved from 390 ns, which the tree before the change gave again in a run of its own (`/work/runs/model-base-ff`, not run beside another, so its CPU is not compared). There the fine table at coarse 13 measured fine 64 as the last code of its first deck, 0.25 ps slower on the fall than the merged run and 0.16 ps (mean of both edges) off its own coarse run. The model reads a fine table as a change from its own fine 64, so that one point moved every code of coarse 13, and the turn at coarse 13 fell between fine 7 and 8 instead of fine 6 and 7. In the merged run the coarse and fine runs agree at coarse 12 and 13 within 0.001 ps.
+At ff the lock time moved from 390 ns, which the tree before the change gave again in a run of its own (`signoff sim signoff/outquad.toml model --corner ff` at f4ec7d3, not run beside another, so its CPU is not compared). There the fine table at coarse 13 measured fine 64 as the last code of its first deck, 0.25 ps slower on the fall than the merged run and 0.16 ps (mean of both edges) off its own coarse run. The model reads a fine table as a change from its own fine 64, so that one point moved every code of coarse 13, and the turn at coarse 13 fell between fine 7 and 8 instead of fine 6 and 7. In the merged run the coarse and fine runs agree at coarse 12 and 13 within 0.001 ps.
 
 The wall time grows from 6 to 20 minutes, inside the bench's 40-minute limit. A span run takes the coarse deck and two or three fine decks of about its length, so it ends in about the same time.
 
@@ -113,7 +113,7 @@ The wall time grows from 6 to 20 minutes, inside the bench's 40-minute limit. A 
 
 In the clean-clone run of f890efe the model bench, whose row is the last of the locked limits, started 61 to 67 minutes into the spec check and ran alone on the machine from about 77 to 90 minutes, and in the faults check its ff run ran alone from 115 to 133 minutes: its one coarse deck and the fine decks that wait for it held one or two cores while the rest stood idle (`doc/notes/ci-time.md`, The clean-clone run of f890efe). The coarse table therefore runs in four parts side by side again (`COARSE_RUNS`, `split_runs`), as before the merge, and the fine tables in runs no longer than one part, which puts each chosen coarse code's fine table in a run of its own.
 
-Both sides ran at the same time on the shared slot pool, `signoff sim signoff/outquad.toml model --corner tt` (schematic, 2.0 GHz): the merged bench at b8d04c9 (`--out /work/runs/model-merged-tt`) and the four-part bench (`--out /work/runs/model-split-tt`).
+Both sides ran at the same time on the shared slot pool, `signoff sim signoff/outquad.toml model --corner tt` (schematic, 2.0 GHz): the merged bench at b8d04c9 and the four-part bench of 6d6fa06.
 
 | Figure | One coarse deck | Four coarse runs |
 |---|---|---|
@@ -126,4 +126,4 @@ Both sides ran at the same time on the shared slot pool, `signoff sim signoff/ou
 | Tables in all, CPU s | 1,280 | 1,501 |
 | Wall time of the bench | 1,153 s | 526 s |
 
-The edges move by the 2 ps time step's scatter, as in the merge's own pair run (14 of 132 edges by 0.013 to 0.151 ps), and the lock time is the same. The four runs cost 221 CPU s (17 %) at tt and halve the bench's wall time. This has not yet been through a clean-clone run of `.ci/run`. With `tests/faults/detector_pins_swapped.patch` applied to a clone of that tree, the four-part bench at tt (`--out /work/runs/model-fault-tt`, schematic) still missed lock_time with 3,162 ns, the cold start's end, so the planted fault is still caught there.
+The edges move by the 2 ps time step's scatter, as in the merge's own pair run (14 of 132 edges by 0.013 to 0.151 ps), and the lock time is the same. The four runs cost 221 CPU s (17 %) at tt and halve the bench's wall time. This has not yet been through a clean-clone run of `.ci/run`. With `tests/faults/detector_pins_swapped.patch` applied to a clone of that tree, the four-part bench at tt (`signoff sim signoff/outquad.toml model --corner tt`, schematic) still missed lock_time with 3,162 ns, the cold start's end, so the planted fault is still caught there.

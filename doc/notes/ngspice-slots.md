@@ -18,7 +18,7 @@ In the clean-clone run of 8198a65 (`.ci/run`, 76 minutes: spec check 3,462 s, fa
 
 ## One pool for every tree
 
-signoff's faults check plants each fault in a copy of the tree of its own (under /var/tmp), and each copy took its slots from its own `build/ngspice-slots/`, so the copies together were not held to the cores: one sample of a faults check showed 10 ngspice runs at once on 8 cores. signoff starts every bench with the environment it was given (its own variables are added to it), so `.ci/run` and the Makefile set `OUTQUAD_NGSPICE_SLOT_DIR` to the clone's `build/ngspice-slots/` as an absolute path, and every copy takes its slots there too. Each bench process names the pool in its log once (`ngspice slots: 8 in ...`), so the faults check's logs show which folder each copy used. `tests/test_runner.py` runs two processes, each with a deck in a folder of its own, on one shared slot and shows them run one after the other.
+signoff's faults check plants each fault in a copy of the tree of its own (in a temporary folder outside the clone), and each copy took its slots from its own `build/ngspice-slots/`, so the copies together were not held to the cores: one sample of a faults check showed 10 ngspice runs at once on 8 cores. signoff starts every bench with the environment it was given (its own variables are added to it), so `.ci/run` and the Makefile set `OUTQUAD_NGSPICE_SLOT_DIR` to the clone's `build/ngspice-slots/` as an absolute path, and every copy takes its slots there too. Each bench process names the pool in its log once (`ngspice slots: 8 in ...`), so the faults check's logs show which folder each copy used. `tests/test_runner.py` runs two processes, each with a deck in a folder of its own, on one shared slot and shows them run one after the other.
 
 ## Three corners at once in the faults check
 

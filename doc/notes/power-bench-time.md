@@ -24,7 +24,7 @@ The deck holds the whole core, the spine and the lane flops, for which the KLU s
 
 ## Tolerances
 
-The power deck runs at the cell bench's `abstol=1e-10 vntol=1e-5`. Beside the deck at ngspice's defaults, both started at once (`signoff sim signoff/outquad.toml power --corner tt`, 2.5 GHz, schematic, tree w-loop at commit 1dcca6c against f4ec7d3, runs in /work/runs/power-tol-wt and /work/runs/power-tol-base):
+The power deck runs at the cell bench's `abstol=1e-10 vntol=1e-5`. Beside the deck at ngspice's defaults, both started at once (`signoff sim signoff/outquad.toml power --corner tt`, 2.5 GHz, schematic, tree w-loop at commit 1dcca6c against f4ec7d3):
 
 | Figure | Default tolerances | abstol 1e-10, vntol 1e-5 |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Table cell and the solver's time step
 
-The table deck drives cell 1 from the tap driver and cell 2 from cell 1, and holds each code for one reference period. The span run at ff (`OUTQUAD_TABLES_OUT=/work/val/tables/tables_before signoff sim signoff/outquad.toml model --corner ff -j 1 --out /work/val/tables/model_ff_before`, schematic) gave the same table as the committed one, with rise increments over 8 fine codes from 0.27 to 2.83 ps. The low increments came in alternate windows at coarse 7, 10, 11 and 12.
+The table deck drives cell 1 from the tap driver and cell 2 from cell 1, and holds each code for one reference period. The span run at ff (`OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml model --corner ff -j 1`, recorded in 3ccf4d9, schematic) gave the same table as the committed one, with rise increments over 8 fine codes from 0.27 to 2.83 ps. The low increments came in alternate windows at coarse 7, 10, 11 and 12.
 
 ## Cause
 
@@ -34,7 +34,7 @@ Note that the 0.5 ps step also gives a faster cell. At ff the 2.5 ps step makes 
 `model/tables.py` now tables cell 1 (`TABLED_CELL`). Cell 2 stays in the deck as cell 1's real load and for the clock to select and tap 2's slew. The change keeps every earlier check and adds two:
 
 - `tabled_delays` fails a code where either cell's delay is missing or cell 2 differs from cell 1 by more than 3 ps, which catches a wrong edge pick.
-- `fine_steps` fails a fine table whose step over 8 codes leaves 0.4 to 1.6 of that table's mean LSB. It takes 8 codes, not the 4 of the search and preset tables, because the fine stage's bit weights make the fall step from fine 12 to 16 short. In the 2.5 GHz tables of the loop bench runs `/work/val/loop2_tt` and `loop2_ss` (schematic, cell 2, fine codes in steps of 4) it is 0.35 and 0.22 of the mean LSB. The scattered ff table, whose steps run from 0.14 to 1.52, fails it. Cell 1's tables from the same waveforms lie between 0.51 and 1.24 at the three corners.
+- `fine_steps` fails a fine table whose step over 8 codes leaves 0.4 to 1.6 of that table's mean LSB. It takes 8 codes, not the 4 of the search and preset tables, because the fine stage's bit weights make the fall step from fine 12 to 16 short. In the 2.5 GHz tables of the loop bench's runs at tt and ss (`signoff sim signoff/outquad.toml loop`, recorded in fb2a0ed, schematic, cell 2, fine codes in steps of 4) it is 0.35 and 0.22 of the mean LSB. The scattered ff table, whose steps run from 0.14 to 1.52, fails it. Cell 1's tables from the same waveforms lie between 0.51 and 1.24 at the three corners.
 
 ## Figures before and after
 
@@ -50,11 +50,11 @@ The span runs at 2.0 GHz made the tables (schematic), and the lock times come fr
 | Steps against the mean LSB, cell 1 (new tables) | 0.63 to 1.21 | 0.65 to 1.19 | 0.51 to 1.24 |
 | lock_time_ns before and after (model) | 346, 362 | 298, 310 | 418, 394 |
 
-The runs after the fix are `/work/val/tables/model_tt`, `model_ss` and `model_ff` (`doc/notes/model-bench.md`). Cell 2 stayed within 1.05 ps (tt), 0.65 ps (ss) and 1.91 ps (ff) of cell 1 at every code of their coarse and fine runs. The fall increments that remain low (0.97 ps at ff, fine 8 to 16) come back at every coarse code and in the 0.5 ps run, so they belong to the fine stage's bit weights.
+The runs after the fix are the span runs of 92a4ea8 at tt, ss and ff (`doc/notes/model-bench.md`). Cell 2 stayed within 1.05 ps (tt), 0.65 ps (ss) and 1.91 ps (ff) of cell 1 at every code of their coarse and fine runs. The fall increments that remain low (0.97 ps at ff, fine 8 to 16) come back at every coarse code and in the 0.5 ps run, so they belong to the fine stage's bit weights.
 
 The ff supply sensitivity fell from 0.475 to 0.174 %/% with the change of cell. A 2 % drop moves an ff cell by under 1 ps, the size of the scatter that cell 2 showed, so the earlier ff figure was not reliable either.
 
-With the new tables the logic bench (`signoff sim signoff/outquad.toml logic --out /work/val/tables/logic`, edge model with schematic tables) passes both ff drift cases, with worst line errors of 1.92 and 1.89 ps while lock is high, against 3.89 and 4.02 ps before.
+With the new tables the logic bench (`signoff sim signoff/outquad.toml logic`, recorded in 3ccf4d9, edge model with schematic tables) passes both ff drift cases, with worst line errors of 1.92 and 1.89 ps while lock is high, against 3.89 and 4.02 ps before.
 
 ## Tables at the loop's time step
 

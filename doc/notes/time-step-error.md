@@ -4,7 +4,7 @@ ngspice controls its step by the truncation error of each node's charge, but onl
 
 ## One deck at four settings
 
-The cell bench's converged deck at ss, 2.0 GHz (`cell_converged.sp` of `signoff sim signoff/outquad.toml cell --corner ss --out /work/runs/cell_ss_conv`, schematic, every device with junction areas, `doc/notes/junction-areas.md`): a chain of two delay cells with the range sweep's tap loads, through ten codes in 9.26 ns. The same deck was run again with its largest step set to 2 ps, and with `.options chgtol=1e-20` at 2 ps and at 0.5 ps, all four side by side (`/work/runs/stepvar_ss`). Delays are cell 2's, tap 1 to tap 2.
+The cell bench's converged deck at ss, 2.0 GHz (`cell_converged.sp` of `signoff sim signoff/outquad.toml cell --corner ss`, recorded in 05c46ae, schematic, every device with junction areas, `doc/notes/junction-areas.md`): a chain of two delay cells with the range sweep's tap loads, through ten codes in 9.26 ns. The same deck was run again with its largest step set to 2 ps, and with `.options chgtol=1e-20` at 2 ps and at 0.5 ps, all four side by side (edited copies of that deck, recorded in 05c46ae). Delays are cell 2's, tap 1 to tap 2.
 
 | Setting | Time points | CPU s | (0,0) rise, fall | Step (7,0) to (8,0), rise | (31,127) rise, fall |
 |---|---|---|---|---|---|

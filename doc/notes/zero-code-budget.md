@@ -35,9 +35,9 @@ At the range sweep's 2 ps largest step and with the fine codes at coarse 0 run d
 
 With junction areas and perimeters on every device (`doc/notes/junction-areas.md`; commits 1d8c7b9 and d5e59ff, reverted in fa35487 until the detector's matching, the cause given there), and the cell bench running the codes that decide its absolute verdicts again at a converged 0.5 ps step (`doc/notes/time-step-error.md`; commit 05c46ae, reverted with them), the budget was judged at that step. The target stays 100 ps less 1.5 of the largest ss coarse step, at 100 C and at the 0 C crossing.
 
-With junction areas and the sizes before them, `signoff sim signoff/outquad.toml cell --corner ss --out /work/runs/cell_ss_conv` (schematic) gave a zero-code delay of 89.46 ps and a largest step of 9.05 ps at the range sweep's 2 ps step, and 88.56 ps and 8.90 ps at 0.5 ps: the budget missed by 3.03 ps at 2 ps and by 1.91 ps converged. The junctions added 5.8 ps to the zero-code path (83.7 ps before them, at 2 ps) and 6.6 % to the step. spare_low_steps read 1.16 (row: at least 1), fine_cover_steps 3.48.
+With junction areas and the sizes before them, `signoff sim signoff/outquad.toml cell --corner ss` (schematic, recorded in 05c46ae) gave a zero-code delay of 89.46 ps and a largest step of 9.05 ps at the range sweep's 2 ps step, and 88.56 ps and 8.90 ps at 0.5 ps: the budget missed by 3.03 ps at 2 ps and by 1.91 ps converged. The junctions added 5.8 ps to the zero-code path (83.7 ps before them, at 2 ps) and 6.6 % to the step. spare_low_steps read 1.16 (row: at least 1), fine_cover_steps 3.48.
 
-The zero-code path of cell 2 at ss, code (0,0), read stage by stage from one deck at 0.5 ps (the converged deck's chain with the path's nets saved, `/work/runs/zpath`, schematic), 50 % crossings, input rising and falling:
+The zero-code path of cell 2 at ss, code (0,0), read stage by stage from one deck at 0.5 ps (the converged deck's chain with the path's nets saved, run by hand, recorded in 4c51a3b, schematic), 50 % crossings, input rising and falling:
 
 | Stage | Rise input | Fall input |
 |---|---|---|
@@ -51,7 +51,7 @@ The zero-code path of cell 2 at ss, code (0,0), read stage by stage from one dec
 | Tap driver into the six tap loads | 5.58 ps | 6.28 ps |
 | Cell | 88.09 ps | 88.56 ps |
 
-The multiplexers take 56 ps against the 45 ps they were allotted, and the fine stage and the tap driver 32 ps against 38. The multiplexers' sizes also set the unit's input load and the cell's rise and fall, so the fine stage's drivers and the tap driver were widened instead. Each change was run alone in the same deck at ss (`/work/runs/zpath`, one run each, side by side), cell 2 at (0,0), rise and fall input:
+The multiplexers take 56 ps against the 45 ps they were allotted, and the fine stage and the tap driver 32 ps against 38. The multiplexers' sizes also set the unit's input load and the cell's rise and fall, so the fine stage's drivers and the tap driver were widened instead. Each change was run alone in the same deck at ss (one run each, side by side, recorded in 4c51a3b), cell 2 at (0,0), rise and fall input:
 
 | Change | Cell 2 at (0,0) | Against the deck before |
 |---|---|---|
@@ -68,7 +68,7 @@ The multiplexers take 56 ps against the 45 ps they were allotted, and the fine s
 
 The last one was taken in d5e59ff, with the buffer's first inverter at 13/13 as the output inverter is, since the two must load both bank nodes alike: first driver 12/12, buffer 13/13 then 7/7, second driver 10/10, two fins under the first as before, output inverter 13/13, tap driver 20/15, a third more fins on its pmos as its 12/9 had. The receiver's output path copies the fine stage and the tap driver and takes the same sizes.
 
-`signoff sim signoff/outquad.toml cell --corner ss --out /work/runs/cell_ss_c4` (schematic) then gave:
+`signoff sim signoff/outquad.toml cell --corner ss` (schematic, recorded in 4c51a3b) then gave:
 
 | Figure | 2 ps step | 0.5 ps step | Shift |
 |---|---|---|---|
@@ -79,4 +79,4 @@ The last one was taken in d5e59ff, with the buffer's first inverter at 13/13 as 
 | fine_cover_steps (at least 2) | 2.83 | 2.92 | +0.09 |
 | Fine span | 25.78 ps | 25.95 ps | +0.17 ps |
 
-The budget holds at ss with 1.53 ps at the converged step. The wider drivers take 5.7 ps off the fine span (31.5 to 25.8 ps at 2 ps), which leaves fine_cover_steps at 2.83, over its 2. At the 0 C crossing, `signoff sim signoff/crossings/crossings.toml cell --corner ss_cold --out /work/runs/cell_sscold_c4` gave spare_low_steps 2.52, so the zero-code delay lies 2.52 steps under 100 ps, over the 1.5 of the budget, and fine_cover_steps 2.52 (at least 2). The resolving bench at ss on the same tree (`/work/runs/res_ss_c4`) gave cell 2's rise minus fall at fine 0 from -0.56 to -0.42 ps (still pending, within 0.3 ps asked), the fine increments' rise minus fall from +0.07 to +0.16 ps and the segment residue -0.046 and -0.027 ps, both met.
+The budget holds at ss with 1.53 ps at the converged step. The wider drivers take 5.7 ps off the fine span (31.5 to 25.8 ps at 2 ps), which leaves fine_cover_steps at 2.83, over its 2. At the 0 C crossing, `signoff sim signoff/crossings/crossings.toml cell --corner ss_cold` (recorded in 4c51a3b) gave spare_low_steps 2.52, so the zero-code delay lies 2.52 steps under 100 ps, over the 1.5 of the budget, and fine_cover_steps 2.52 (at least 2). The resolving bench at ss on the same tree (`signoff sim signoff/outquad.toml resolving --corner ss`, recorded in 4c51a3b) gave cell 2's rise minus fall at fine 0 from -0.56 to -0.42 ps (still pending, within 0.3 ps asked), the fine increments' rise minus fall from +0.07 to +0.16 ps and the segment residue -0.046 and -0.027 ps, both met.

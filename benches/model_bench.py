@@ -4,6 +4,7 @@
 import os
 import resource
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -36,6 +37,18 @@ def model_runs():
     return run
 
 
+def tree_commit():
+    """The commit of the tree the tables are made from, marked when the tree holds uncommitted changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"the span tables need the tree's commit for their generator field: {error}") from None
+    return f"commit {commit}" + (" with uncommitted changes" if changes else "")
+
+
 def own_cpu():
     """CPU seconds of this process and its finished children."""
     seconds = 0.0
@@ -66,7 +79,8 @@ def model_main():
     if span_folder:
         generator = (f"benches/model_bench.py with OUTQUAD_TABLES_OUT set, under signoff sim, bench model, corner {corner['name']}, "
                      f"{fclk / 1e9:g} GHz, fine tables at every code that holds lock from 2.0 to 2.5 GHz, schematic, "
-                     f"cell {tables.TABLED_CELL} tabled, detector swept in the same run, run folder {folder}")
+                     f"cell {tables.TABLED_CELL} tabled, detector swept in the same run, run by OUTQUAD_TABLES_OUT=DIR signoff sim signoff/outquad.toml "
+                     f"model --corner {corner['name']} at {tree_commit()}")
         table, cpu_tables = tables.make(corner, period, folder, "span", generator, log,
                                         periods=[1 / frequency for frequency in SPAN_FCLK])
     else:

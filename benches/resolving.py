@@ -2,7 +2,7 @@
 """Resolving bench: the delay cell's rise minus fall, fine increments and segment residue at a 0.5 ps step
 
 A chain of two delay cells, cell 1 driven from a tap driver and cell 2 from cell 1's fine stage and
-tap driver as every cell of the line is, at a largest step of 0.5 ps, in two runs side by side.
+tap driver as every cell of the line is, at a largest step of 0.5 ps, in one run.
 Its figures are cell 2's; cell 1's are logged beside them. It is a bench of its own, apart from
 the cell bench's range sweep, because no row of the range sweep reads it: signoff's faults check
 reruns only the bench whose row a planted fault names (doc/notes/cell-resolution.md).
@@ -21,10 +21,9 @@ from model.cell import FINE_STEPS, RESOLVED_COARSE, cell_delays, resolved_figure
 from model.measure import MeasureError  # noqa: E402
 
 STEP = 0.5e-12
-# Two runs side by side, the short codes and the long ones, each with its first code measured again
-# last: as one run the deck was the longest run of the cell bench, which the faults check then waited
-# for at each corner (doc/notes/cell-resolution.md, Two runs)
-RUNS = ("cell_resolve1", "cell_resolve2")
+# One run, its first code measured again last. The faults check no longer reruns it, so the split
+# into two runs that shortened the cell bench's wall time only added a warm-up (doc/notes/cell-resolution.md)
+RUNS = ("cell_resolve",)
 CELLS = 2
 # The figure of record is cell 2's, driven by a fine stage and tap driver as every cell of the line is
 RECORD_CELL = 2
@@ -35,11 +34,11 @@ def progress(message):
 
 
 def resolving_sequences():
-    """Codes of the resolving deck's two runs in run order, the codes below coarse 16 in the first and the
-    rest in the second; each run's first code comes again at its end to show the resolution."""
-    short = [(0, fine) for fine in (0, *FINE_STEPS)] + [(coarse, 0) for coarse in RESOLVED_COARSE[1:] if coarse < 16]
-    long = [(coarse, 0) for coarse in RESOLVED_COARSE if coarse >= 16] + [(31, fine) for fine in FINE_STEPS]
-    return [codes + [codes[0]] for codes in (short, long)]
+    """Codes of each run of the resolving deck in run order, the fine codes at coarse 0, the coarse codes
+    and the fine codes at coarse 31; each run's first code comes again at its end to show the resolution."""
+    codes = [(0, fine) for fine in (0, *FINE_STEPS)] + [(coarse, 0) for coarse in RESOLVED_COARSE[1:]]
+    codes += [(31, fine) for fine in FINE_STEPS]
+    return [codes + [codes[0]]]
 
 
 def resolution_lines(resolves, resolved):
@@ -52,7 +51,7 @@ def resolution_lines(resolves, resolved):
     taps = [f"tap{tap}" for tap in range(resolves[0]["run"]["watched"] + 1)]
     lines = ["", f"Resolving deck: two cells in a chain at a {step * ps:.1f} ps largest step, cell 1 driven from a "
              f"tap driver and cell 2 from cell 1's fine stage and tap driver, as every cell of the line is, "
-             f"in {len(resolves)} runs side by side of "
+             + (f"in {len(resolves)} runs side by side of " if len(resolves) > 1 else "in one run of ")
              + " and ".join(f"{len(resolve['run']['windows'])}" for resolve in resolves) + " windows",
              "Cell 2's figures are the figures of record; cell 1's are logged beside them.",
              "Cell 2's rise minus fall at fine 0 and that of its fine increments are judged against 0.3 ps a cell,",

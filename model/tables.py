@@ -11,8 +11,9 @@ from model.measure import MeasureError, _increasing, _number, _vector
 
 COARSE_CODES = 32
 COARSE_FINE = 64
-# The coarse table runs in four parts side by side (doc/notes/ci-time.md, The clean-clone run of f890efe)
-COARSE_RUNS = 4
+# The coarse table runs in two parts side by side. Four shortened the bench's wall time when it ended
+# both checks, and two save two warm-ups a run (doc/notes/model-bench.md)
+COARSE_RUNS = 2
 FINE_CODES = list(range(0, 128, 4)) + [127]
 SPAN_CODES = list(range(0, 128, 8)) + [127]
 CELLS = 4

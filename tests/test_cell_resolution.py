@@ -322,23 +322,27 @@ def test_missing_edges_fail_the_bench_only_inside_the_window():
         (1, (14, 0), (15, 0), True), (2, (15, 0), (16, 0), False)]
 
 
-def test_resolving_sequences_measure_the_named_codes_once_and_repeat_each_first():
-    short, long = resolving.resolving_sequences()
-    assert short[0] == short[-1] == (0, 0) and long[0] == long[-1] == (16, 0)
-    measured = short[:-1] + long[:-1]
+def test_resolving_sequence_measures_the_named_codes_once_and_repeats_its_first():
+    sequences = resolving.resolving_sequences()
+    assert len(sequences) == len(resolving.RUNS) == 1
+    codes = sequences[0]
+    assert codes[0] == codes[-1] == (0, 0)
+    measured = codes[:-1]
     assert len(set(measured)) == len(measured)
     assert {c for c, f in measured if f == 0} == set(RESOLVED_COARSE)
     assert {(c, f) for c, f in measured if f} == {(c, f) for c in (0, 31) for f in (16, 64, 112)}
-    assert max(c for c, f in short) < 16 <= min(c for c, f in long)
+    # the fine codes at coarse 31 come last, so the longest code steps down into the repeat
+    assert measured[-3:] == [(31, 16), (31, 64), (31, 112)]
 
 
-def test_resolving_runs_are_shorter_than_one_run():
-    print("periods of the two runs against one run of every code at 2.0 GHz")
-    short, long = resolving.resolving_sequences()
-    one = short[:-1] + long[:-1] + [short[0]]
-    lengths = [bench.schedule(codes, 0.5e-9, settle=2, repeat=True)[1] for codes in (short, long, one)]
-    print(lengths)
-    assert lengths == [17, 19, 29]
+def test_resolving_run_holds_29_periods():
+    print("periods of the resolving run at 2.0 GHz, and the settle periods before its repeated code")
+    codes = resolving.resolving_sequences()[0]
+    windows, edges = bench.schedule(codes, 0.5e-9, settle=2, repeat=True)
+    print(edges)
+    assert edges == 29
+    assert windows[-1]["first"] - windows[-2]["measured"] == 3
+    assert bench.schedule(codes, 0.5e-9, settle=2)[1] == edges
 
 
 def test_the_step_into_the_repeat_settles_after_a_long_code_too():

@@ -540,7 +540,7 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
 
         # Coarse table at fine 64 and the fine span at one short code in COARSE_RUNS runs side by
         # side, beside tap 0's slew. The bench's row is the last of the limits, so signoff starts it
-        # after every other bench, and in both checks its wall time, not its CPU, ends the run.
+        # after every other bench, and its chain of runs (coarse, then fine) sets its wall time.
         codes = [(SPAN_COARSE, 0), (SPAN_COARSE, 127), (SPAN_COARSE, COARSE_FINE)]
         codes += [(c, COARSE_FINE) for c in range(COARSE_CODES) if c != SPAN_COARSE]
         decks, runs, coarse_edges = [], [], 0

@@ -89,6 +89,20 @@ def test_split_runs_need_a_code_a_run():
         tables.split_runs([(0, 64), (1, 64), (2, 64)], PERIOD, 4)
 
 
+def test_model_bench_coarse_parts_leave_each_fine_table_a_run_of_its_own():
+    print("coarse parts of the model bench at 2.0 GHz and the fine runs they allow")
+    period = 500 * PS
+    codes = [(tables.SPAN_COARSE, 0), (tables.SPAN_COARSE, 127), (tables.SPAN_COARSE, 64)]
+    codes += [(c, 64) for c in range(32) if c != tables.SPAN_COARSE]
+    parts = tables.split_runs(codes, period, tables.COARSE_RUNS)
+    limit = max(tables.schedule(part, period)[1] for part in parts)
+    print(len(parts), "parts, longest", limit, "reference edges")
+    assert len(parts) == 2 and limit == 32
+    # a cold start's two codes and a span run's six each take a run
+    assert tables.fine_groups([8, 9], tables.SPAN_CODES, period, limit) == [[8], [9]]
+    assert tables.fine_groups(list(range(4, 10)), tables.SPAN_CODES, period, limit) == [[c] for c in range(4, 10)]
+
+
 
 def test_long_code_counts_the_fine_code():
     # 90 + 40 + 0.25 f + 60 ps against 200 ps at 2.5 GHz

@@ -136,3 +136,25 @@ These are from the deck's first runs, on the first-loop unit (a nand2 and an inv
 | CPU s and time points | 301.1, 30,869 |
 
 The same run's range sweep at the 2.5 ps step gave o of 0.121 and -0.123 ps (rise and fall), and the rise minus fall of cell 2 over the coarse codes at fine 0 scattered from -3.12 to +2.04 ps and that of cell 1 from -1.19 to +2.48 ps. The deck's figures fall smoothly with the code instead. At ff the rise minus fall missed its target by about +1.8 ps at coarse 0, the multiplexers' term, and -1.2 ps at coarse 31, where the first-loop unit's term took the other sign.
+
+## One run again
+
+The resolving deck runs as one run again, 16 codes in 29 periods at 2.0 GHz: (0,0), the fine codes 16, 64 and 112 at coarse 0, the coarse codes 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0, the same fine codes at coarse 31, then (0,0) again. The two runs were made so that the faults check, which then reran the whole cell bench at each corner, would not wait for one long deck. No planted fault reruns the resolving bench now (A bench of its own), so the split only added a second warm-up and the settle periods before a second repeated code, and a second resolution. The codes and their order are those of the one-run deck before the split. The step from (31,112) down to the repeated (0,0) is held the two settle periods, as it was then.
+
+Both sides were started together on the shared slot pool, each with `signoff sim signoff/outquad.toml resolving --corner ss` at ss, 2.0 GHz (schematic): the two runs at af802d8 and the one run at b61ef54. Neither side waited for a slot.
+
+| Figure, cell 2 | Two runs (af802d8) | One run (b61ef54) |
+|---|---|---|
+| rise_fall_ps, printed | -0.6841, -0.4183 | -0.6840, -0.4183 |
+| fine_rise_fall_ps, printed | -0.0849, 0.1042 | -0.0849, 0.1041 |
+| residue_ps (o, rise and fall), printed | 0.0018, -0.0290 | 0.0014, -0.0291 |
+| u, rise and fall | 7.765, 7.778 ps | 7.765, 7.778 ps |
+| Segment terms against the measured codes, worst | 0.020 ps | 0.019 ps |
+| Resolution, worse edge | 0.002 ps ((16,0) of the second run) | 0.003 ps ((0,0)) |
+| CPU s | 953.9 (443.5 + 510.4) | 713.2 |
+| Time points | 41,430 (19,707 + 21,723) | 31,890 |
+| Wall time of the deck | 531 s (the longer run) | 733 s |
+
+Every logged figure of cell 2 is within 0.002 ps of the two runs: the rise, the fall and the rise minus fall at each of the 32 coarse codes at fine 0 (measured and fitted), each fine increment and its rise minus fall, and u and o of each edge. The largest move is at (15,0), whose rise minus fall reads -0.429 ps against -0.427. Cell 1's figures are within 0.003 ps, the largest again at (15,0) (-0.338 against -0.341 ps). The printed figures move by at most 0.0004 ps (o of the rise), under the resolution of either side, so the one run is adopted. The one run holds the 31,890 time points that the one-run deck held at ss before the split (Two runs). The pulses dropped before pairing near its end (tap 1 at 13,833.5 ps and tap 2 at 14,163.4 ps) lie in the settle periods after (31,112), outside every measured window.
+
+One run saves 241 CPU s at ss, 25 % of the two runs. The spec check runs the bench at tt, ss and ff, where the two runs took about the same CPU at each corner (Two runs), so it saves about 720 CPU s, 12 CPU minutes, a CI run. Note that the bench now takes about 200 s more wall time, because its one run is longer than either of the two. The bench starts late in the spec check (50.9 to 54.4 minutes in the clean-clone run of 4c51a3b, CI time), and it ended there 7.1 to 10.6 minutes before the model bench ended the spec check. On a machine as loaded, the resolving bench would end about 3.4 minutes later, still before the model bench, but this has not been through a clean-clone run of `.ci/run`. Only ss was run with one run on this tree.

@@ -127,3 +127,30 @@ Both sides ran at the same time on the shared slot pool, `signoff sim signoff/ou
 | Wall time of the bench | 1,153 s | 526 s |
 
 The edges move by the 2 ps time step's scatter, as in the merge's own pair run (14 of 132 edges by 0.013 to 0.151 ps), and the lock time is the same. The four runs cost 221 CPU s (17 %) at tt and halve the bench's wall time. This has not yet been through a clean-clone run of `.ci/run`. With `tests/faults/detector_pins_swapped.patch` applied to a clone of that tree, the four-part bench at tt (`--out /work/runs/model-fault-tt`, schematic) still missed lock_time with 3,162 ns, the cold start's end, so the planted fault is still caught there.
+
+## Two coarse runs
+
+The coarse table now runs in two parts side by side (`COARSE_RUNS`), codes (0,0) to coarse 17 and coarse 18 to 31, 32 and 31 reference edges long at 2.0 GHz, against four parts of 17 or 18. The four parts were taken when the bench ended both checks alone, and every part pays its own supply ramp, warm-up and tail. The fine tables still go in runs no longer than one part, and at 2.0 GHz a chosen code's table with 8-code steps takes 22 to 28 edges, so no two fit in one part and every fine table still takes a run of its own, for a cold start and for a span run alike. The fine decks are the same text as with four parts.
+
+Both sides were started together on the shared slot pool, each with `signoff sim signoff/outquad.toml model --corner tt` at tt, 2.0 GHz (edge model, schematic tables): four parts at af802d8 and two at b61ef54. The two-part side got its slots at once. The four-part side waited 67 s for its first coarse slot and ran its four parts two at a time, so its wall time is longer than its chain of runs.
+
+| Figure | Four parts (af802d8) | Two parts (b61ef54) |
+|---|---|---|
+| lock_time_ns, printed | 382.000 | 382.000 |
+| STEP after calibration | 27 | 27 |
+| Fine tables at coarse | 8, 9 | 8, 9 |
+| Coarse table edges that differ | | 31 of 64, 5 by more than 0.01 ps, largest 0.124 ps (coarse 24, rise) |
+| Fine table edges that differ | | none of 68 |
+| Slew offset, supply sensitivity, clock to select | -0.0892 ps, 0.5896 %/%, 36.018 ps | the same |
+| Detector table | | the same |
+| Coarse runs, CPU s | 597 (144 + 144 + 151 + 158) | 507 (253 + 254) |
+| Coarse runs, time points | 20,848 | 17,993 |
+| Fine runs, CPU s | 382 (210 + 172) | 393 (224 + 169) |
+| Slew run and detector sweeps, CPU s | 11, 51 and 39 | 12, 53 and 40 |
+| Tables in all, CPU s | 1,081 | 1,005 |
+| Longest coarse run, then longest fine run | 164 s, then 211 s | 266 s, then 230 s |
+| Wall time of the bench | 635 s | 509 s |
+
+The five edges that moved by more than 0.01 ps are the rise and fall of coarse 10 and 24, which end a part of the four-part deck, and the rise of coarse 16 (0.057 ps), next to coarse 17, which ends a part in both. At the 2 ps step a code's delay moves with the codes around it by up to 0.134 ps (One coarse deck and merged fine decks), and these edges stay inside that. The cold start runs the same codes on both sides, and its logged line error differs only in the three cycles at coarse 10 (+8.677 against +8.939 ps). The printed lock time is the same, so two parts are adopted.
+
+The fine decks took 11 CPU s more on the same text, which shows the machine's load. Two parts save 90 CPU s at tt in the coarse runs, 15 %, and 76 CPU s in all. CI runs the bench six times, at tt, ss and ff in the spec check and again in the faults check with the planted detector fault, so it saves about 540 CPU s, 9 CPU minutes, a CI run, taking the tt coarse saving for each corner. Only tt was run. Note that the bench's chain of runs grows by about 2 minutes, from 375 s to 496 s here, with the coarse part now 266 s long. In the clean-clone run of 4c51a3b the model bench's chains ended the spec check alone from 66.0 to 73.1 minutes (CI time), so the spec check can end about 2 minutes later, and in the faults check the planted copies of the model bench may set its end again.

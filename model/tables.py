@@ -11,8 +11,9 @@ from model.measure import MeasureError, _increasing, _number, _vector
 
 COARSE_CODES = 32
 COARSE_FINE = 64
-# The coarse table runs in four parts side by side (doc/notes/ci-time.md, The clean-clone run of f890efe)
-COARSE_RUNS = 4
+# The coarse table runs in two parts side by side. Four shortened the bench's wall time when it ended
+# both checks, and two save two warm-ups a run (doc/notes/model-bench.md)
+COARSE_RUNS = 2
 FINE_CODES = list(range(0, 128, 4)) + [127]
 SPAN_CODES = list(range(0, 128, 8)) + [127]
 CELLS = 4
@@ -539,7 +540,7 @@ def make(corner, period, folder, purpose, generator, log, periods=None, detector
 
         # Coarse table at fine 64 and the fine span at one short code in COARSE_RUNS runs side by
         # side, beside tap 0's slew. The bench's row is the last of the limits, so signoff starts it
-        # after every other bench, and in both checks its wall time, not its CPU, ends the run.
+        # after every other bench, and its chain of runs (coarse, then fine) sets its wall time.
         codes = [(SPAN_COARSE, 0), (SPAN_COARSE, 127), (SPAN_COARSE, COARSE_FINE)]
         codes += [(c, COARSE_FINE) for c in range(COARSE_CODES) if c != SPAN_COARSE]
         decks, runs, coarse_edges = [], [], 0

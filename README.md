@@ -86,7 +86,7 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 51.23 % / 50.96 % | 51.86 % / 51.54 % | 50.85 % / 51.02 % | lanes bench, 2.5 / 2.0 GHz |
 | Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.45 ps / 2.84 ps | 3.10 ps / 3.71 ps | 1.81 ps / 2.13 ps | jitter bench, 2.5 / 2.0 GHz (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`) |
 
-The cell bench also logs the quiet window and the safe override codes and counts every tap's rising edges. The resolving bench runs a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in two runs side by side, each measuring its first code again at its end as its resolution (at most 0.002 ps). Its figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line, and it prints three of them under rows of `signoff/outquad.toml` taken from the architecture's delay cell: the cell's rise minus fall at fine 0 and that of the fine increments, each within 0.3 ps, and the segment residue o, within 0.15 ps. Every row is from the clean-clone run of 4c51a3b, the same as in that of 176c48c:
+The cell bench also logs the quiet window and the safe override codes and counts every tap's rising edges. The resolving bench runs a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in one run that measures its first code again at its end as its resolution (at most 0.003 ps). Its figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line, and it prints three of them under rows of `signoff/outquad.toml` taken from the architecture's delay cell: the cell's rise minus fall at fine 0 and that of the fine increments, each within 0.3 ps, and the segment residue o, within 0.15 ps. Every row is from the clean-clone run of 4c51a3b, the same as in that of 176c48c:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -165,12 +165,12 @@ The edge model (`model/edge.py`) propagates every reference edge through the fou
 
 | Run | Contents | What it gives |
 |---|---|---|
-| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0, in four runs side by side (model bench only) | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
+| coarse | The cell bench's drive and tap loads with two cells, cell 2 tabled, every coarse code at fine 64 and fine 0, 64 and 127 at coarse 0, in two runs side by side (model bench only) | coarse table (rise and fall), fine span for choosing the fine tables, clock to select |
 | fine | The same circuit, fine codes in steps of 4 and 127 at the loop bench's one coarse code, or in steps of 8 and 127 at the model bench's two or more, then vddc lowered by 2 % at one code in the first deck | fine tables, tap 4's slew (tap 2 here, which carries the same six loads), supply sensitivity, clock to select of the fine moves |
 | slew | The receiver from a 200 mVpp 50 ohm source, with tap 0's six loads | tap 0's slew |
 | detector | Two detectors, each with a ref net and a clk net driven by tap drivers and carrying a tap's six loads, the hold latch transparent, one skew a period over the whole period and then finer around the turn found, the second detector's clk net 2 fF heavier | the decision read at `late` against skew, the turn (offset) and its sense, the slew sensitivity, the regeneration time constant and the window |
 
-Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The runs take the loop bench's 2 ps largest step, so that the tables and the transistor loop carry the same solver error: at the cell bench's 2.5 ps each cell came out 0.5 to 2.0 ps slower and the tables put the lock 3 to 8 codes from the loop's. Cell 2 is tabled, since it is driven by a cell as three of the loop's four cells are. Cell 1 must stay within 3 ps of it at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The model bench's coarse table runs in one deck beside the slew run and the detector sweeps. Its fine tables follow in as few decks as keep each no longer than the coarse deck: one deck for the two codes of a cold start, and two or three for the six or seven codes of a span run. The loop bench's one fine table runs in one deck beside its closed loop. Every deck pays its own warm-up, and signoff's faults check takes its ngspice runs from one pool of slots, so it is bound by their CPU and not by the length of any one run (`doc/notes/model-bench.md`). The committed span tables in tests/cases/ were made with the coarse table in two runs and one fine deck a coarse code, and their `generator` fields say which runs made them.
+Each code is held for one reference period, or two where the code or the one before it may pass half a period less the clock to select. The runs take the loop bench's 2 ps largest step, so that the tables and the transistor loop carry the same solver error: at the cell bench's 2.5 ps each cell came out 0.5 to 2.0 ps slower and the tables put the lock 3 to 8 codes from the loop's. Cell 2 is tabled, since it is driven by a cell as three of the loop's four cells are. Cell 1 must stay within 3 ps of it at every code, and a fine table fails when its step over 8 codes leaves 0.4 to 1.6 of its mean LSB (`doc/notes/tables-time-step.md`). The model bench's coarse table runs in two decks side by side, beside the slew run and the detector sweeps. Its fine tables follow in runs no longer than one of those decks, and at 2.0 GHz that gives each chosen code's fine table a run of its own: two for a cold start, six or seven for a span run. The loop bench's one fine table runs in one deck beside its closed loop. Every deck pays its own warm-up, and signoff's faults check takes its ngspice runs from one pool of slots, so it is bound by their CPU and not by the length of any one run (`doc/notes/model-bench.md`). The committed span tables in tests/cases/ were made with the coarse table in two runs and one fine deck a coarse code, and their `generator` fields say which runs made them.
 
 The detector sweep measures the decision that the logic reads. Skew is the clk pin's mid-rail rise after the ref pin's, which is the line error that the detector sees. A first sweep takes 8 points across the period, 6 near zero and 21 from -1 to +1 ps in 0.1 ps steps, and a second takes 31 points in 0.02 ps steps around the turn that the first one found, since the skew at the pins departs from the source's by about 0.3 ps. The near points alternate in sign, so `late` changes at almost every edge and shows its settling time. The table keeps every decided point with its sign. Its turn nearest zero is the offset, logged with its sense (late above it, as a sound detector reads, or early above it). The second detector's turn gives the sensitivity to the slew difference of the two pins, and the table is referred to equal slews. A sense amplifier that regenerates settles in t0 + tau ln(1 ps / d) at a distance d from its turn, so the settling times of `late` within 0.5 ps of the turn are fitted for tau, with the turn and one t0 for each sense of `late` free (`model/regeneration.py`). The logic allows a decision half a period: when tap 4 falls the amplifier is precharged, and one still regenerating then leaves the set-reset latch at the decision before. The hold latch closes a period later, and the logic reads `pd_late` a period after that, so neither is the tighter limit. The window is the skew range whose decision the fit puts past half a period, or the range of any swept point that did not settle in that time, when wider. The bench logs tau, its standard error, the fit's rms residual and the window. The model reads the table at the line error plus the slew offset, over the whole period: points within a tenth of the period of zero keep their skew in ps and the others their share of the period, the decision turns midway between two points that differ, and it is drawn at random within half the window of a turn. A stuck or inverted detector is read as measured and logged, and never stops a bench. The slew offset is the sensitivity times the amount by which tap 4 is slower than tap 0. The loop bench sweeps the detector at its own corner and frequency beside its probe, places its preset by that table and hands it to its model tables.
 

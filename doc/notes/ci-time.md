@@ -184,7 +184,7 @@ Each change below was run beside the tree before it, in the same session, at one
 | The same tolerances on the closed loop (`doc/notes/loop-cpu.md`) | loop, tt | tap edges moved by up to 0.35 ps at the loop's code changes: not taken | 1,640 and 1,588 | | 0 |
 | The same tolerances on the lanes decks (`doc/notes/lanes-bench.md`, Solver tolerances) | lanes, ss, 2.5 GHz | edges moved by up to 20.6 fs, duty by 11 fs of high time: not taken | 1,796 and 1,720 | | 0 |
 | The same tolerances on the jitter deck (`doc/notes/jitter-bench.md`) | jitter, tt, 2.5 GHz | edges moved by up to 16.3 fs: not taken | 864 and 843 | | 0 |
-| KLU on the range sweep's first part | the part's deck of the two-cell sweep at ss, run by hand twice side by side (`/work/runs/klu`) | 10,223 and 10,219 time points, so the edges moved: not taken | 379.1 and 375.3 | | 0 |
+| KLU on the range sweep's first part | the part's deck of the two-cell sweep at ss, run by hand twice side by side with `ngspice -b`, with and without KLU (recorded in b8d04c9) | 10,223 and 10,219 time points, so the edges moved: not taken | 379.1 and 375.3 | | 0 |
 | The resolving deck as a bench of its own, which a planted fault on fine_cover does not rerun (`doc/notes/cell-resolution.md`, A bench of its own) | cell, ss, de3cc9a against the cell and resolving benches of the new tree | every figure the same to the last digit logged (spare_low 1.9705, spare_high 28.3947, fine_cover 3.6957 steps; cell 2 rise minus fall -0.684 to -0.418 ps, fine increments -0.085 to +0.104 ps, o +0.002 and -0.029 ps) | 2,428.3 (range sweep 761.9, resolving deck 1,318.9, override case 347.5) and 2,375.8 (727.5, 1,315.9 and 332.4 in the two benches) | the faults check's 3 corners | -3,480 in the run of 2a79868 (the resolving bench's CPU there), about -58 CPU minutes |
 | `signoff run -j 9` in `make test`: each planted copy of the faults check takes three benches at once and runs its three corners together (`doc/notes/ngspice-slots.md`, Three corners at once) | none: it moves no deck | the same decks | the faults check's six planted corners started together; no pair run measures it | faults check | its wall time, not its CPU |
 | The slot queue: runs take the slots in the order of their bench's start and of their asking (`doc/notes/ngspice-slots.md`, Waiting in order) | none: it moves no deck | the same decks | no bench waits behind benches that started after it | both checks | their wall time, not their CPU |

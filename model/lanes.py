@@ -172,6 +172,52 @@ def jitter_pp(input_edges, output_edges, period):
     return float(np.ptp(lags)), lags
 
 
+def union_pp(lag_sets, period):
+    """Peak-to-peak of one lane end's lags over several runs, each run's lags taken together.
+
+    jitter_pp pairs a run's first edge with the latest source edge before it, so a lag near a
+    whole period can come out one period apart in two runs. Every run's lags are therefore moved
+    by whole periods to the first run's, and must then lie within half a period of them.
+    """
+    period = _number(period, "period", positive=True)
+    if lag_sets is None or len(lag_sets) == 0:
+        raise MeasureError("lags: no runs")
+    runs = [_vector(lags, f"lags of run {index + 1}", flat=True) for index, lags in enumerate(lag_sets)]
+    reference = float(np.median(runs[0]))
+    moved = []
+    for index, lags in enumerate(runs):
+        lags = lags - period * round((float(np.median(lags)) - reference) / period)
+        if np.any(np.abs(lags - reference) >= period / 2):
+            raise MeasureError(f"lags of run {index + 1} lie half a period or more from run 1's")
+        moved.append(lags)
+    return float(np.ptp(np.concatenate(moved)))
+
+
+def ripple_phase(frequency, moment, extreme):
+    """Phase in degrees that puts sin(2 pi f t + phase) at its trough or crest at moment."""
+    frequency = _number(frequency, "ripple frequency", positive=True)
+    moment = _number(moment, "moment")
+    if extreme not in ("trough", "crest"):
+        raise MeasureError(f"extreme: 'trough' or 'crest', got {extreme!r}")
+    phase = (90.0 if extreme == "crest" else -90.0) - 360.0 * frequency * moment
+    return float((phase + 180.0) % 360.0 - 180.0)
+
+
+def ripple_extremes(frequency, phase, start, stop):
+    """Times of the troughs and of the crests of sin(2 pi f t + phase) in [start, stop)."""
+    frequency = _number(frequency, "ripple frequency", positive=True)
+    phase, start, stop = _number(phase, "phase"), _number(start, "start"), _number(stop, "stop")
+    if stop <= start:
+        raise MeasureError(f"window: stop {stop:.6g} is not after start {start:.6g}")
+    found = []
+    for angle in (-90.0, 90.0):
+        # extremes at 2 pi f t + phase = angle + 360 k, in degrees
+        first = np.ceil((360.0 * frequency * start + phase - angle) / 360.0 - 1e-9)
+        turns = np.arange(first, np.ceil((360.0 * frequency * stop + phase - angle) / 360.0 - 1e-9))
+        found.append((angle + 360.0 * turns - phase) / (360.0 * frequency))
+    return found[0], found[1]
+
+
 def cycle_period(tap0_rises, start, period, limit=PERIOD_LIMIT):
     """Tap 0's cycle from its rise at start, less the source period; fails beyond limit.
 

@@ -19,14 +19,18 @@ RIPPLE_HZ = 50e6
 # The receiver starts from its settled state under the clock, so the window starts once cell 4
 # holds the code loaded in the second period; tap 0's period is checked over the whole window
 SETTLE_PERIODS = 3
+CREST_SETTLE_PERIODS = 6
 POINTS_A_PERIOD = 200
 
 # The lags follow the supply within the line's response time and keep no memory beyond it, so
-# two short windows give the peak to peak of the whole period. One starts at a trough, the other
-# ends the line's response time past a crest; the 3 settling periods are each run's lead-in.
+# two short windows give the peak to peak of the whole period. One starts at a trough after the
+# 3 settling periods, as the whole period's run did. The other ends the line's response time past
+# a crest and starts after 6 periods, because tap 0's lag still falls by 26 fs from the third
+# period to the sixth as the receiver settles (tt, 2.5 GHz), which would raise the crest's lags.
 RESPONSE = 1e-9
 WINDOW = 1.5e-9
-WINDOWS = (("jitter_trough", "trough", 0.0), ("jitter_crest", "crest", WINDOW - RESPONSE))
+WINDOWS = (("jitter_trough", "trough", SETTLE_PERIODS, 0.0),
+           ("jitter_crest", "crest", CREST_SETTLE_PERIODS, WINDOW - RESPONSE))
 
 # Fine codes to a coarse code, only to place the held fine code near the lock from the coarse
 # probe (26.2 at tt, 32.8 at ss and 20.1 at ff, 2.5 GHz, in the loop bench's probes)
@@ -58,10 +62,10 @@ def main():
     progress(log[-1])
 
     # Run both windows side by side, each with the ripple's extreme placed in it
-    start = SETTLE_PERIODS * period
-    stop = start + WINDOW + period
-    jobs = []
-    for name, extreme, offset in WINDOWS:
+    spans, jobs = [], []
+    for name, extreme, periods, offset in WINDOWS:
+        start = periods * period
+        stop = start + WINDOW + period
         phase = lanes.ripple_phase(RIPPLE_HZ, start + offset, extreme)
         troughs, crests = lanes.ripple_extremes(RIPPLE_HZ, phase, start, start + WINDOW)
         placed = troughs if extreme == "trough" else crests
@@ -73,15 +77,16 @@ def main():
         deck.write_text(lanes_deck(corner, header, state, period, code, code, 0, f"{name}.txt", stop=stop,
                                    step=period / POINTS_A_PERIOD, ripple=(RIPPLE_VPP / 2, RIPPLE_HZ, phase),
                                    nets=["src", "tap0", *LANES, *CODE_NETS]))
+        spans.append((start, stop))
         jobs.append((deck, folder / f"{name}.log", stop))
     outcomes = ngspice_together(jobs)
     cpu += sum(seconds for _, seconds in outcomes)
 
     # Measure each run, then each lane end over both windows
     runs = [window_lags(corner, folder, name, text, start, stop, period, code, log)
-            for (name, _, _), (text, _) in zip(WINDOWS, outcomes)]
+            for (name, *_), (start, stop), (text, _) in zip(WINDOWS, spans, outcomes)]
     worst, worst_net = -1.0, None
-    log.append("lane end  edges  mean lag (ps)  peak-to-peak (ps): " + ", ".join(name for name, _, _ in WINDOWS)
+    log.append("lane end  edges  mean lag (ps)  peak-to-peak (ps): " + ", ".join(name for name, *_ in WINDOWS)
                + ", both")
     for net in LANES:
         sets = [run[net] for run in runs]

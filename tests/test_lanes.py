@@ -19,7 +19,10 @@ from model.lanes import (
     lock_fine,
     period_margin,
     read_offsets,
+    ripple_extremes,
+    ripple_phase,
     slew,
+    union_pp,
     worst_signed,
 )
 from model.measure import MeasureError
@@ -299,6 +302,78 @@ def test_jitter_refuses_a_wrong_period_or_missing_edges():
         jitter_pp(inputs, None, PERIOD)
     with pytest.raises(MeasureError, match="output edges"):
         jitter_pp(inputs, inputs[:1] + 100 * PS, PERIOD)
+
+
+def test_union_is_peak_to_peak_over_both_runs_in_either_order():
+    print("lags 100..101 ps and 98.5..100.5 ps: 2.5 ps over both, either order")
+    first = np.array([100.0, 101.0, 100.5]) * PS
+    second = np.array([98.5, 100.5, 99.0]) * PS
+    assert union_pp([first, second], PERIOD) == pytest.approx(2.5 * PS, rel=1e-9)
+    assert union_pp([second, first], PERIOD) == pytest.approx(2.5 * PS, rel=1e-9)
+    assert union_pp([first], PERIOD) == pytest.approx(1.0 * PS, rel=1e-9)
+
+
+def test_union_moves_a_run_paired_one_period_off():
+    print("lags near 399 ps in one run and near -1 ps in the other: the same edges, 3 ps apart")
+    first = np.array([398.0, 399.0]) * PS
+    second = np.array([-1.0, 1.0]) * PS
+    assert union_pp([first, second], PERIOD) == pytest.approx(3.0 * PS, rel=1e-9)
+    assert union_pp([second, first], PERIOD) == pytest.approx(3.0 * PS, rel=1e-9)
+
+
+def test_union_refuses_no_runs_or_lags_half_a_period_apart():
+    with pytest.raises(MeasureError, match="no runs"):
+        union_pp([], PERIOD)
+    with pytest.raises(MeasureError, match="no runs"):
+        union_pp(None, PERIOD)
+    with pytest.raises(MeasureError, match="empty"):
+        union_pp([np.array([100 * PS]), np.array([])], PERIOD)
+    with pytest.raises(MeasureError, match="half a period"):
+        union_pp([np.array([100 * PS, 101 * PS]), np.array([100 * PS, 320 * PS])], PERIOD)
+    with pytest.raises(MeasureError, match="period"):
+        union_pp([np.array([100 * PS])], 0.0)
+
+
+def test_ripple_phase_puts_the_extreme_at_the_moment():
+    print("50 MHz: trough at 1.2 ns is -111.6 deg, crest at 1.7 ns is +59.4 deg")
+    assert ripple_phase(50e6, 1.2e-9, "trough") == pytest.approx(-111.6)
+    assert ripple_phase(50e6, 1.7e-9, "crest") == pytest.approx(59.4)
+    for moment, extreme, level in [(1.2e-9, "trough", -1.0), (1.7e-9, "crest", 1.0), (13e-9, "crest", 1.0)]:
+        phase = ripple_phase(50e6, moment, extreme)
+        assert -180.0 <= phase < 180.0
+        assert np.sin(2 * np.pi * 50e6 * moment + np.radians(phase)) == pytest.approx(level, abs=1e-12)
+    with pytest.raises(MeasureError, match="extreme"):
+        ripple_phase(50e6, 1e-9, "peak")
+    with pytest.raises(MeasureError, match="frequency"):
+        ripple_phase(-50e6, 1e-9, "crest")
+
+
+def test_ripple_extremes_in_either_order():
+    print("trough at 1.2 ns: crest at 11.2 ns; crest at 1.7 ns: trough at 11.7 ns")
+    troughs, crests = ripple_extremes(50e6, ripple_phase(50e6, 1.2e-9, "trough"), 1.2e-9, 12.2e-9)
+    assert troughs == pytest.approx([1.2e-9], abs=1e-15)
+    assert crests == pytest.approx([11.2e-9], abs=1e-15)
+    troughs, crests = ripple_extremes(50e6, ripple_phase(50e6, 1.7e-9, "crest"), 1.2e-9, 12.2e-9)
+    assert troughs == pytest.approx([11.7e-9], abs=1e-15)
+    assert crests == pytest.approx([1.7e-9], abs=1e-15)
+
+    print("a short window holds only its own extreme, and the stop is left out")
+    troughs, crests = ripple_extremes(50e6, ripple_phase(50e6, 1.7e-9, "crest"), 1.2e-9, 2.7e-9)
+    assert troughs.size == 0 and crests == pytest.approx([1.7e-9], abs=1e-15)
+    troughs, crests = ripple_extremes(50e6, 0.0, 0.0, 15e-9)
+    assert troughs.size == 0 and crests == pytest.approx([5e-9], abs=1e-15)
+    troughs, crests = ripple_extremes(50e6, 0.0, 0.0, 45e-9)
+    assert troughs == pytest.approx([15e-9, 35e-9], abs=1e-15)
+    assert crests == pytest.approx([5e-9, 25e-9], abs=1e-15)
+
+
+def test_ripple_extremes_refuse_a_garbled_window():
+    with pytest.raises(MeasureError, match="not after"):
+        ripple_extremes(50e6, 0.0, 2e-9, 1e-9)
+    with pytest.raises(MeasureError, match="frequency"):
+        ripple_extremes(0.0, 0.0, 0.0, 1e-9)
+    with pytest.raises(MeasureError, match="not a number"):
+        ripple_extremes(50e6, None, 0.0, 1e-9)
 
 
 # lock point at the detector's turn

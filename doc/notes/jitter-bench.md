@@ -44,3 +44,55 @@ The worst lane ends are phase 270 at every run, since each cell adds to the spin
 ## CPU time
 
 The window is fixed by half a ripple period plus the line's response and the largest step by 200 points a period, so the jitter deck costs about 100 ms a time point at tt, and the start now adds only three periods to the window. The earlier bench took 11 to 16 CPU minutes a corner and frequency in the clean-clone run of 51e0b6a against a share of 10, and `bench_cpu` in `signoff/pending` carries that. The settled start has been run at tt only.
+
+## Two short windows
+
+The bench now runs two short transients side by side in place of the 11 ns window, because the lag of every lane end follows vddc within the line's own transit and keeps no memory longer than that. Both runs start from the receiver's settled state with the same held code and the same ripple, shifted in phase. Each window is 1.5 ns long and ends one period before its run stops.
+
+| Run | Window starts after | Ripple extreme |
+|---|---|---|
+| `jitter_trough` | 3 periods | trough at the window's start, as in the whole-period run |
+| `jitter_crest` | 6 periods | crest 0.5 ns into the window, so the window ends 1 ns past it |
+
+The trough run is the whole-period run stopped early, and in the pair runs below it repeated every edge of that run's first 1.5 ns exactly at every corner and frequency. The crest run starts its window 3 periods later because tap 0's lag still falls after the third period as the receiver settles (by 26 fs from the third period to the sixth at tt, 2.5 GHz), and the whole-period run had shed that residue long before its crest. Every run keeps the tap-0 period check and the code-held check over its own window, and the log gives both runs' tap-0 periods, lags and spreads. jitter_pp_ps is the largest spread of a lane end over the lags of both windows taken together. A lag near a whole period (phase 270 at ss, 2.5 GHz lags 412 ps at a 400 ps period) can be paired with source edges a period apart in the two runs, so the crest run's lags are moved by whole periods to the trough run's before they are joined.
+
+### Check on the whole window
+
+The bench of af802d8 was run at tt, 2.5 GHz (`signoff sim signoff/outquad.toml jitter --corner tt --at fclk=2.5e9`, schematic, jitter_pp_ps 2.4537), and its saved edges were read again. The edges inside a window from the trough to 1.5 ns past it and a window from 0.5 ns before the crest to 1 ns past it give every lane end's peak-to-peak of the 11 ns window exactly (0.0000 ps). Windows of 2.0 ns do the same, and 1.0 ns windows read up to 3 fs low. The lag's extremes are flat, since the lag of phase 270 moves only 10 fs within 0.4 ns of either extreme. The edge grid scatters each lag by a similar amount, so the extreme edges of phase 270 fell 0.39 ns past the trough and 0.01 ns before the crest.
+
+To judge the memory, each lane end's lags were fitted as a straight line in the supply at a delay, over delays from 0 to 1.2 ns (lane 0, where every lane reads alike):
+
+| Phase | Peak to peak (ps) | Best delay (ps) | Slope (ps/mV) | Residue, rms / peak to peak (fs) |
+|---|---|---|---|---|
+| 0 | 0.2865 | 0 | -0.0265 | 7.2 / 34.8 |
+| 90 | 1.0878 | 0 | -0.1076 | 4.8 / 25.5 |
+| 180 | 1.8418 | 90 | -0.1870 | 16.0 / 51.5 |
+| 270 | 2.4537 | 170 | -0.2499 | 31.6 / 109.4 |
+
+The best delay grows with the phase's path through the line and stays under 0.2 ns, and a delay of 1 ns would leave 116 fs rms at phase 270. A linear memory of any length would show as a longer delay at 50 MHz, so the line keeps no memory beyond its transit. The fit leaves up to 109 fs peak to peak at phase 270, of which a quadratic in the supply removes only 17 fs. That residue was not traced further, and the pair runs below show what the short runs make of it.
+
+### Pair runs
+
+Every bench was started together with the bench of af802d8 at the same corner and frequency, twelve benches at once, on the machine shared with other runs (`signoff sim signoff/outquad.toml jitter --corner CORNER --at fclk=F`, schematic). The first set, at commit 7eb8cf3, started the crest window after 3 periods like the trough window. The second set, at commit b3fd854, starts it after 6 periods, as the bench now does. Every held code was the same on both sides.
+
+| Corner | fclk | af802d8 | 7eb8cf3 (crest after 3 periods) | b3fd854 (crest after 6 periods) |
+|---|---|---|---|---|
+| tt | 2.0 GHz | 2.8431 | 2.8222 (-0.0209) | 2.8370 (-0.0061) |
+| tt | 2.5 GHz | 2.4537 | 2.4338 (-0.0199) | 2.4477 (-0.0060) |
+| ss | 2.0 GHz | 3.7138 | 3.6980 (-0.0158) | 3.7079 (-0.0059) |
+| ss | 2.5 GHz | 3.0995 | 3.0633 (-0.0362) | 3.0852 (-0.0143) |
+| ff | 2.0 GHz | 2.1268 | 2.1148 (-0.0120) | 2.1244 (-0.0024) |
+| ff | 2.5 GHz | 1.8115 | 1.7930 (-0.0185) | 1.8073 (-0.0042) |
+
+The figures are jitter_pp_ps in ps. At every corner the trough run's largest lag equals the whole-period run's, and the whole change comes from the crest's smallest lag. In the first set, tap 0 in the crest run still lagged up to 44 fs longer than at the whole-period run's crest, which raised every lane end's smallest lag, so every figure came out 12 to 36 fs low. Starting the crest window 3 periods later leaves the figures 2 to 14 fs low, within the scatter of the edge grid. Both sets stay well within the figure's resolution of about 0.1 ps at every corner and frequency, so no corner keeps the whole window.
+
+| Corner | fclk | CPU, af802d8 (jitter deck) | CPU, b3fd854 (trough, crest) | Time points, af802d8 / b3fd854 | CPU, 7eb8cf3 against its own pair |
+|---|---|---|---|---|---|
+| tt | 2.0 GHz | 608 s (476 s) | 442 s (126 s, 186 s) | 5,532 / 3,644 | 401 s against 597 s |
+| tt | 2.5 GHz | 646 s (534 s) | 428 s (138 s, 178 s) | 6,698 / 3,962 | 370 s against 641 s |
+| ss | 2.0 GHz | 572 s (446 s) | 421 s (118 s, 172 s) | 5,531 / 3,642 | 356 s against 556 s |
+| ss | 2.5 GHz | 585 s (481 s) | 398 s (121 s, 169 s) | 6,697 / 3,960 | 342 s against 595 s |
+| ff | 2.0 GHz | 784 s (642 s) | 577 s (195 s, 242 s) | 7,300 / 4,803 | 503 s against 782 s |
+| ff | 2.5 GHz | 701 s (579 s) | 454 s (147 s, 192 s) | 6,701 / 3,965 | 405 s against 716 s |
+
+CPU is the sum of the bench's ngspice runs. At ff, 2.0 GHz both sides' jitter decks stopped on a time step too small at 6.4 ps and ran again at 0.75 times the step, so their CPU counts both attempts and their figures come from the same step. The six benches took 2,720 CPU s against 3,896 s, 30 % less, a saving of about 1,180 CPU s in each spec check. The crest window after 3 periods would save about 1,510 s (39 %) but reads every figure 12 to 36 fs low, so it is not used.

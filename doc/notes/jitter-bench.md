@@ -4,11 +4,13 @@ The jitter bench (`benches/jitter.py`) measures how far a 10 mVpp, 50 MHz ripple
 
 | Figure | Meaning |
 |---|---|
-| jitter_pp_ps | Peak-to-peak lag of a lane end's rising edges behind the pad's edges from a ripple trough to 1 ns past the next crest, the worst of the 16 lane ends |
+| jitter_pp_ps | Peak-to-peak lag of a lane end's rising edges behind the pad's edges over two 1.5 ns windows, one from a ripple trough and one ending 1 ns past a crest, the worst of the 16 lane ends |
 
 The lag of each lane end is taken against the falling crossing of the source voltage through zero, which the receiver turns into the rising edge of tap 0. These crossings are exactly one period apart. The log (`jitter_log.txt`) lists every lane end's edge count, mean lag and peak-to-peak lag, and the CPU time.
 
 ## How a run works
+
+This section describes the single 11 ns window that the bench ran until the two short windows took its place (Two short windows, below). The receiver's start, the code placement and the checks are the same in both.
 
 The bench first runs the receiver alone under the clock, as the lanes bench does (`receiver0`, 12 ns from its bias without a clock, tap 0 loaded with the lanes bench's stand-ins), and takes its state at the last point as the initial condition of every receiver net. The codes are then placed from one run without mismatch from that state (coarse 0 and 4 at fine 64): the coarse code nearest the lock, and the fine code that would cancel the line error left at fine 64 if a coarse code were 26 fine codes (the loop bench's probes measured 26.2 at tt, 32.8 at ss and 20.1 at ff, 2.5 GHz, so the held code lies a few fine codes from the lock at most). The transient starts from the same initial conditions as the lanes bench, and the divider's load strobe loads the code into the line in the second period. The ripple is `sin(vdd 5m 50MHz 0 0 phase)`, with the phase set so that the supply is at its trough at the window's start, three periods in, when cell 4 has held the code for about half a period. The lags are measured from there over 11 ns, half a ripple period to the next crest and 1 ns more for the line and spine to follow it, and the run ends one period after that. The ripple is 50 MHz and the longest phase path answers in under 1 ns, so the delay follows the supply without memory, and the window passes every supply level of the period once, in order; the peak to peak is that of the whole period. The bench uses trap with a largest time step of a two-hundredth of the period (2.0 ps at 2.5 GHz, 2.5 ps at 2.0 GHz).
 

@@ -117,7 +117,7 @@ The lanes bench runs the receiver, line, spine and lane flops without mismatch a
 
 The duty now sits above 50 % at every corner: the systematic part is +0.4 to +1.3 %, and the random part of the worst lane end stays within the architecture's 1.5 % (at most 0.64 %). The largest random part of any lane end, -1.46 % at ss 2.5 GHz, lies on a lane end whose systematic part pulls the other way. The widest spacing error, +3.26 ps at ss 2.0 GHz, is seed 7's 270-to-0 spacing: its detector's offset is -2.30 ps, so its line locks 2.3 ps short of one period and that spacing takes most of it; the spacing row's 4 ps holds it with 0.74 ps to spare. These are the bench's own 8 seeds; no other seeds were run on this tree.
 
-The jitter bench runs the same circuit without mismatch under a 10 mVpp, 50 MHz ripple on vddc. It starts from the receiver's settled state as the lanes bench does, opens its window three periods in, and fails when a cycle of tap 0 inside the window departs from the source's by more than 0.05 ps (`doc/notes/jitter-bench.md`).
+The jitter bench runs the same circuit without mismatch under a 10 mVpp, 50 MHz ripple on vddc. It starts from the receiver's settled state as the lanes bench does and runs two short transients side by side, one with a 1.5 ns window from a ripple trough three periods in and one with a 1.5 ns window that ends 1 ns past a crest six periods in, since the line follows the supply within its own transit. The figure is each lane end's peak-to-peak lag over both windows, which gave the whole 11 ns window's within 14 fs at every corner and frequency. The bench fails when a cycle of tap 0 inside either window departs from the source's by more than 0.05 ps (`doc/notes/jitter-bench.md`).
 
 The loop bench closes the whole loop on transistors from a preset, for as long as the loop takes to reach its dither. A probe of the receiver and two cells at that corner, with the detector swept beside it (see Model against transistors), estimates the first late code and the coarse step. The RTL, in its preset wrapper (tracking with the step calibration done, STEP from that probe, 10 LSB below the estimated first late code), first settles in a run through the edge model with a behavioural line fitted to the probe. It must hold a dither of two adjacent codes (or of three, when the detector called the middle one both ways inside its metastable window) with no coarse move over its last two dither periods, and raise the lock flag within 64 logic cycles. The transistor loop (receiver, line, detector ring, divider, dummy loads and spine roots, with the RTL in Icarus through d_cosim) then runs from the same preset until three logic cycles after the settling run reached its dither in the 1 LSB gear. It must visit two adjacent codes, the lower called early and the upper late at every visit, with the line one period long at both and no coarse move, so that the loop corrects towards them from either side. The static phase error is the closed loop's line errors at those two codes, weighted by the settling run's share of cycles at each. In the clean-clone run of 51e0b6a the closed loop took 20 to 27 CPU minutes a corner on the KLU solver, the probe 3 to 4 more, and the model's tables, which run beside it, 4 to 5 more (`doc/notes/model-trajectory.md`, `doc/notes/ci-time.md`). The plot below is from the full closed loop of an earlier clean-clone run at tt (made by `doc/plots/plot_loop.py` from that run's waveforms).
 

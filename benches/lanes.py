@@ -41,9 +41,12 @@ CODE_SWITCH_PERIODS = 2.5
 CYCLE_STARTS = (1.75, 3.75)
 
 # Side runs: the offset read-back stops after one step, and the receiver runs about six of its
-# bias loop's time constants (about 2 ns) under the clock before its state is taken.
+# bias loop's time constants (about 2 ns) under the clock before its state is taken. A seed's
+# receiver starts from the settled state without mismatch, so its offsets alone are left to settle
+# and four time constants do.
 READBACK_STOP = 2e-12
 RECEIVER_SETTLE = 12e-9
+RECEIVER_SEED_SETTLE = 8e-9
 RECEIVER_PERIOD_LIMIT = 0.01e-12
 
 
@@ -128,15 +131,15 @@ def header_without_seed(corner):
     return path
 
 
-def receiver_start(bias):
+def receiver_start(bias, instance="xcore.xrx"):
     """Initial conditions of the receiver: its input and amplifier, or every node of a settled state.
 
     A settled state (from receiver_settled) holds the pad and every receiver net at the phase of
     time zero, so the coupling capacitor and the fine stage start where the clock keeps them.
     """
     if "nodes" not in bias:
-        return f".ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}"
-    nodes = [f"v({'pad' if net == 'pad' else 'xcore.xrx.' + net})={value:.6f}" for net, value in bias["nodes"].items()]
+        return f".ic v({instance}.in)={bias['in']:.4f} v({instance}.amp)={bias['amp']:.4f}"
+    nodes = [f"v({'pad' if net == 'pad' else instance + '.' + net})={value:.6f}" for net, value in bias["nodes"].items()]
     return "\n".join(".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
 
 
@@ -311,21 +314,19 @@ def coarse_point(corner, header, bias, period, log):
 
 
 def lock_point(corner, header, bias, period, log):
-    """Coarse code and fine lock point of the line without mismatch."""
+    """Coarse code, the fine probe's figures at both codes and its tap-0 periods, without mismatch.
+
+    The fine probe is read in full, since the figures without mismatch come from it.
+    """
     coarse, _, _, cpu_coarse = coarse_point(corner, header, bias, period, log)
 
-    (low, *_, low_cycle), (high, *_, high_cycle), cpu_fine = two_codes(corner, header, bias, period,
-                                                                      (coarse, FINE_PROBE[0]), (coarse, FINE_PROBE[1]),
-                                                                      0, "probe_fine", full=False)
-    fine, slope = lanes.lock_fine(FINE_PROBE[0], low, FINE_PROBE[1], high)
-    if low_cycle is not None:
-        log.append(period_line("probe_fine", [low_cycle, high_cycle]))
-    log.append(f"no mismatch, coarse {coarse} fine {FINE_PROBE[0]}: {low * 1e12:+.2f} ps; fine {FINE_PROBE[1]}: "
-               f"{high * 1e12:+.2f} ps, so {slope * 1e12:.3f} ps a fine code and lock at fine {fine:.2f}")
+    first, second, cpu_fine = two_codes(corner, header, bias, period, (coarse, FINE_PROBE[0]),
+                                        (coarse, FINE_PROBE[1]), 0, "probe_fine")
+    fine, slope = lanes.lock_fine(FINE_PROBE[0], first[0], FINE_PROBE[1], second[0])
+    log.append(f"no mismatch, coarse {coarse} fine {FINE_PROBE[0]}: {first[0] * 1e12:+.2f} ps; fine {FINE_PROBE[1]}: "
+               f"{second[0] * 1e12:+.2f} ps, so {slope * 1e12:.3f} ps a fine code and zero line error at fine {fine:.2f}")
     progress(log[-1])
-    if not BRACKET_LSB <= fine <= 127 - BRACKET_LSB:
-        raise BenchError(f"lock at fine {fine:.1f} leaves no room for the bracket at coarse {coarse}")
-    return coarse, fine, cpu_coarse + cpu_fine
+    return coarse, first, second, cpu_coarse + cpu_fine
 
 
 # side runs
@@ -370,14 +371,16 @@ def of_block(offsets, block):
     return {name[len(prefix):]: value for name, value in offsets.items() if name.startswith(prefix)}
 
 
-def receiver_deck(corner, bias, period, name, offsets, nets):
-    """The receiver alone under the clock, its output loaded as tap 0 is, from the bias without a clock.
+def receiver_deck(corner, bias, period, name, offsets, nets, settle=RECEIVER_SETTLE):
+    """The receiver alone under the clock, its output loaded as tap 0 is, for settle seconds.
 
-    The detector pins on tap 0 are stood in for by two detectors with their other pin held low.
+    It starts from the bias without a clock, or from every node of a settled state when bias holds
+    one (receiver_settled). The detector pins on tap 0 are stood in for by two detectors with their
+    other pin held low.
     """
     import cell as cell_bench
 
-    cycles = ceil(RECEIVER_SETTLE / period)
+    cycles = ceil(settle / period)
     stop = cycles * period
     step = min(MAX_STEP, period / 200)
     loads = cell_bench.tap_loads(0) + ["Xin0 tap0 vddc vss cellin",
@@ -399,8 +402,8 @@ Xrx pad tap0 vdda vss rx
 * the loads of tap 0
 {chr(10).join(loads)}
 
-* start from the bias without a clock
-.ic v(xrx.in)={bias['in']:.4f} v(xrx.amp)={bias['amp']:.4f}
+* start from the bias or a settled state
+{receiver_start(bias, "xrx")}
 .save {saved}
 .options method=trap
 .tran {step:.4e} {stop:.6e} {stop - 2.5 * period:.6e} {step:.4e} uic
@@ -438,8 +441,11 @@ def receiver_alone(corner, bias, period, nets):
     return receiver_settled(corner, period, "receiver0", nets), cpu
 
 
-def side_runs(corner, bias, period, devices, offsets, log):
-    """The nominal detector sweep, then each seed's receiver run and detector sweep side by side."""
+def side_runs(corner, settled, period, devices, offsets, log):
+    """The nominal detector sweep, then each seed's receiver run and detector sweep side by side.
+
+    Each seed's receiver starts from the settled state without mismatch.
+    """
     cpu = 0.0
     table, seconds = detector.run(corner, period, corner["dir"], log)
     cpu += seconds
@@ -449,8 +455,8 @@ def side_runs(corner, bias, period, devices, offsets, log):
 
     jobs, plans = [], {}
     for seed in SEEDS:
-        jobs.append(receiver_deck(corner, bias, period, f"receiver{seed}", of_block(offsets[seed], devices["rx"]),
-                                  devices["rx"]["nets"]))
+        jobs.append(receiver_deck(corner, settled, period, f"receiver{seed}", of_block(offsets[seed], devices["rx"]),
+                                  devices["rx"]["nets"], RECEIVER_SEED_SETTLE))
         text, plans[seed] = detector.seed_deck(corner, period, f"detector_seed{seed}.txt", centre,
                                                of_block(offsets[seed], devices["pd"]))
         (corner["dir"] / f"detector_seed{seed}.sp").write_text(text)
@@ -468,7 +474,7 @@ def side_runs(corner, bias, period, devices, offsets, log):
                    f"pin slews {rises[0] * 1e12:.2f}/{rises[1] * 1e12:.2f} ps), "
                    f"offset {(turns[seed] - centre) * 1e12:+.3f} ps; receiver's last cycle "
                    f"{states[seed]['cycle'] * 1e15:+.1f} fs off the source, input drift {states[seed]['drift'] * 1e6:+.1f} uV "
-                   f"over two periods")
+                   f"over two periods, input {(states[seed]['in'] - settled['in']) * 1e3:+.2f} mV from its start")
     return {"turn": centre, "gain": gain}, states, turns, cpu
 
 
@@ -492,6 +498,22 @@ def placement(first, second, turn, gain):
         return target, lanes.bracket_weight(first[0], second[0], target)
     except measure.MeasureError:
         return target, None
+
+
+def centred_codes(coarse, first, second, turn, gain):
+    """Codes 4 below the floor and 4 above the ceiling of the fine code where a detector turning at turn locks.
+
+    first and second are the fine probe's figures. The lock is placed along the probe's line with
+    the probe's slews, so it is a prediction, which the run at the two codes then checks.
+    """
+    target = detector_target(turn, gain, lanes.interpolate(first[3], second[3], 0.5))
+    for _ in range(2):
+        point, _ = lanes.lock_fine(FINE_PROBE[0], first[0] - target, FINE_PROBE[1], second[0] - target)
+        weight = np.clip((point - FINE_PROBE[0]) / (FINE_PROBE[1] - FINE_PROBE[0]), 0.0, 1.0)
+        target = detector_target(turn, gain, lanes.interpolate(first[3], second[3], weight))
+    point, _ = lanes.lock_fine(FINE_PROBE[0], first[0] - target, FINE_PROBE[1], second[0] - target)
+    low, high = lanes.bracket_codes(point, BRACKET_LSB)
+    return (coarse, low), (coarse, high), point
 
 
 def seed_name(seed):
@@ -568,8 +590,8 @@ def main():
     probe_log, side_log = [], []
     with ThreadPoolExecutor(max_workers=2) as pool:
         probes = pool.submit(lock_point, corner, header, states[0], period, probe_log)
-        sides = pool.submit(side_runs, corner, bias, period, devices, offsets, side_log)
-        coarse, fine, transient_cpu = probes.result()
+        sides = pool.submit(side_runs, corner, states[0], period, devices, offsets, side_log)
+        coarse, probe_low, probe_high, transient_cpu = probes.result()
         nominal, seed_states, turns, cpu = sides.result()
     side_cpu += cpu
     states.update(seed_states)
@@ -577,12 +599,23 @@ def main():
     log += side_log + probe_log
     log.append(f"no mismatch: receiver's last cycle {states[0]['cycle'] * 1e15:+.1f} fs off the source; detector "
                f"turns at {nominal['turn'] * 1e12:+.3f} ps, slew sensitivity {nominal['gain']:+.3f} ps/ps")
-    low = (coarse, int(np.floor(fine)) - BRACKET_LSB)
-    high = (coarse, int(np.ceil(fine)) + BRACKET_LSB)
-    log.append(f"every run takes coarse {coarse} at fine {low[1]}, then fine {high[1]}")
 
-    # Run the nominal line and every seed at both codes
-    codes = {seed: (low, high) for seed in [0, *SEEDS]}
+    # Place the line without mismatch at its lock on the fine probe
+    rows, spacings, duties = [], {}, {}
+    probe_codes = ((coarse, FINE_PROBE[0]), (coarse, FINE_PROBE[1]))
+    spacings[0], duties[0], _ = at_lock(0, *probe_codes, probe_low, probe_high, turns[0], nominal["gain"], log, rows)
+    log.append(f"no mismatch: {spacing_summary(spacings[0])}; duty {lanes.worst_signed(duties[0], 50.0):.3f} %")
+    periods = {0: [probe_low[4], probe_high[4]]}
+
+    # Centre each seed's codes on the lock of its own detector
+    codes = {}
+    for seed in SEEDS:
+        low, high, point = centred_codes(coarse, probe_low, probe_high, turns[seed], nominal["gain"])
+        codes[seed] = (low, high)
+        log.append(f"seed {seed}: lock expected at fine {point:.2f} from the fine probe, so coarse {coarse} "
+                   f"at fine {low[1]}, then fine {high[1]}")
+
+    # Run every seed at its two codes
     runs = lanes_runs(corner, header, states, period, codes, names, offsets)
 
     # Run again around the lock point of a seed whose codes miss it
@@ -591,16 +624,16 @@ def main():
         target, weight = placement(first, second, turns[seed], nominal["gain"])
         if weight is not None:
             continue
+        low, high = codes[seed]
         point, _ = lanes.lock_fine(low[1], first[0] - target, high[1], second[0] - target)
-        if not BRACKET_LSB <= point <= 127 - BRACKET_LSB:
-            raise BenchError(f"{seed_name(seed)[1]}: lock at fine {point:.1f} leaves no room for a bracket")
-        log.append(f"{seed_name(seed)[1]}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, "
+        log.append(f"seed {seed}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, "
                    f"{second[0] * 1e12:+.2f} ps at fine {high[1]}, both off its lock at {target * 1e12:+.3f} ps; "
                    f"run again around fine {point:.2f}")
         progress(log[-1])
-        again[seed] = ((coarse, int(np.floor(point)) - BRACKET_LSB), (coarse, int(np.ceil(point)) + BRACKET_LSB))
+        again[seed] = tuple((coarse, fine) for fine in lanes.bracket_codes(point, BRACKET_LSB))
+    log.append(f"seeds run again: {', '.join(str(seed) for seed in again) or 'none'}")
     spent = {seed: cpu for seed, (_, _, cpu) in runs.items()}
-    periods = {seed: [first[4], second[4]] for seed, (first, second, _) in runs.items()}
+    periods.update({seed: [first[4], second[4]] for seed, (first, second, _) in runs.items()})
     if again:
         for seed, figures in lanes_runs(corner, header, states, period, again, names, offsets, "_again").items():
             runs[seed] = figures
@@ -608,18 +641,14 @@ def main():
             periods[seed] += [figures[0][4], figures[1][4]]
     transient_cpu += sum(spent.values())
 
-    # Place every run at its own detector's turn
-    rows, spacings, duties = [], {}, {}
-    for seed in [0, *SEEDS]:
+    # Place every seed at its own detector's turn
+    for seed in SEEDS:
         first, second, _ = runs[seed]
-        bracket = again.get(seed, (low, high))
-        spacings[seed], duties[seed], _ = at_lock(seed, *bracket, first, second, turns[seed], nominal["gain"],
-                                                  log, rows)
-        if seed and (np.max(np.abs(spacings[seed] - spacings[0])) < 1e-15
-                     and np.max(np.abs(duties[seed] - duties[0])) < 1e-6):
+        spacings[seed], duties[seed], _ = at_lock(seed, *again.get(seed, codes[seed]), first, second, turns[seed],
+                                                  nominal["gain"], log, rows)
+        if (np.max(np.abs(spacings[seed] - spacings[0])) < 1e-15
+                and np.max(np.abs(duties[seed] - duties[0])) < 1e-6):
             raise BenchError(f"seed {seed}: every lane end reads as without mismatch")
-        if seed == 0:
-            log.append(f"no mismatch: {spacing_summary(spacings[0])}; duty {lanes.worst_signed(duties[0], 50.0):.3f} %")
 
     # Split each seed's worst duty into its systematic and random parts
     log.append("seed  worst lane end  duty error (%)  systematic  random")
@@ -649,7 +678,7 @@ def main():
     margins = {}
     for seed in [0, *SEEDS]:
         margins[seed] = lanes.period_margin(periods[seed])
-        log.append(period_line(seed_name(seed)[1], periods[seed]))
+        log.append(period_line(seed_name(seed)[1] + (" (fine probe)" if seed == 0 else ""), periods[seed]))
         progress(log[-1])
     cycles = np.concatenate([periods[seed] for seed in [0, *SEEDS]])
     tightest = min(margins, key=margins.get)

@@ -136,6 +136,15 @@ def lock_fine(fine_low, error_low, fine_high, error_high):
     return fine_low - low / slope, slope
 
 
+def bracket_codes(point, half, top=127):
+    """Fine codes half below the floor and half above the ceiling of point; fails past 0 or top."""
+    point = _number(point, "fine lock point")
+    low, high = int(np.floor(point)) - half, int(np.ceil(point)) + half
+    if low < 0 or high > top:
+        raise MeasureError(f"lock at fine {point:.2f} leaves no room for codes {half} either side (0 to {top})")
+    return low, high
+
+
 def worst_signed(values, centre=0.0):
     """The value farthest from centre, sign kept; the first one wins a tie."""
     array = _vector(values, "values", flat=True)

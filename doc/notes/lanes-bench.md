@@ -221,3 +221,64 @@ The bench was run once outside CI with its largest step at 0.5 ps instead of 2 p
 | CPU of the bench | 1,611 s | 4,541 s | 2.8 times |
 
 Seed 7 ran again around its lock at both steps. Spacing and duty, each a difference of two edges of one run, move by under 0.07 ps and 0.07 points at the finer step, while the lock code moves by 2.5 fine codes: the 2 ps step lengthens every cell about alike, and the loop's own detector takes that up.
+
+## Fewer runs
+
+The bench now makes no lanes transient without mismatch of its own, starts each seed's receiver from the settled receiver, and centres each seed's two codes on its own detector's lock. The printed figures still come from seeds 1 to 8 alone, each placed where its own detector turns.
+
+| Step | Runs | Side by side |
+|---|---|---|
+| 1 | `receiver0` from the bias without a clock (12 ns), then the eight read-backs | the eight read-backs |
+| 2 | The probes without mismatch (`probe_coarse`, then `probe_fine`, read in full), beside the detector sweep without mismatch and then each seed's receiver run (from the state of `receiver0`, 8 ns) and detector sweep | the probes with the side runs, and the 16 seed side runs |
+| 3 | The eight seeds, each at its own two codes | all eight |
+| 4 | A seed whose codes still miss its lock point, again around it (`seedN_again`) | all such seeds |
+
+### Figures without mismatch from the fine probe
+
+The fine probe runs at the lock's coarse code and fine 40 and 88, and it is now read with its lane ends and slews. Its figures are placed at the lock of the detector without mismatch, by the same placement as a seed's, and they give the log's spacing and duty without mismatch, the systematic part of each seed's duty split, and the reference of the check that fails a seed whose every lane end reads as without mismatch. The log lists that placement as the line without mismatch at fine 40 and 88, and its tap-0 periods as the fine probe's. The run without mismatch at the bracketing codes reached no printed figure, so it is no longer made.
+
+The probe's codes are 48 fine codes apart against 9, so its figures are interpolated over a longer span. In the pair run at ss 2.0 GHz below, both were read from the base tree's own waveforms: at every lane end the probe's spacing lay within 47 fs of the bracketing run's and its duty within 0.015 %. Each seed's systematic part moved by at most 0.015 % and the largest random part of any lane end by 0.001 %. A seed's own figures move by up to 109 fs and 0.090 % between two brackets that both hold its lock (below), so the split needs no transient of its own.
+
+### Receiver from the settled state
+
+Each seed's receiver starts from every node of `receiver0`'s last point (the pad and every receiver net), with its own offsets set, and runs `RECEIVER_SEED_SETTLE` = 8 ns, four times the coupling capacitor's time constant with the feedback resistor, instead of 12 ns from the bias without a clock. Only the seed's offsets are left to settle. `receiver0` itself, which the jitter bench also runs, is unchanged. The receiver's own check stays (its last whole cycle within 0.01 ps of the source), and the log gives each seed's input drift and how far its input moved from the state without mismatch.
+
+A trial at ss 2.0 GHz ran each seed's receiver for 12 ns from the settled state and compared it with the same seed's run from the bias. The seeds' inputs settle 1.0 to 9.6 mV from the state without mismatch. At 8 ns every seed's input lay within 13 uV of the 12 ns run's last point and tap 0's cycle within 2.0 fs of the source; at 6 ns seed 1's input was still 93 uV off and its last cycle 9.6 fs short, too near the 10 fs check. At 12 ns both starts ended within 11 uV on every node.
+
+### Codes centred on each seed's detector
+
+Each seed's lock is predicted before its transient from the fine probe. The target line error is the seed's detector turn less the slew sensitivity times the probe's tap 4 less tap 0 rise slew at that point, and the fine code is where the probe's line reaches that error. The seed runs at 4 codes below the floor and 4 above the ceiling of that code (`centred_codes`), and the bench fails if those codes leave 0 to 127. The prediction takes up the detector's offset but not the line's own mismatch, which still moves the lock by a few codes. A seed whose two codes miss its lock still runs again around the point that its codes give, and the log names the seeds run again (none at ss 2.0 GHz).
+
+### Pair run at ss 2.0 GHz
+
+`signoff sim signoff/outquad.toml lanes --corner ss --at fclk=2.0e9`, started together on the shared slot pool from the tree at af802d8 and from this change at b815578 (schematic).
+
+| Figure | af802d8 | b815578 | Move |
+|---|---|---|---|
+| spacing_error_ps | +3.2641 | +3.2140 | -0.050 ps |
+| duty_pct | 51.5415 (l2_270, seed 8) | 51.5421 (l3_270, seed 8) | +0.0006 points |
+| Without mismatch, lock (line error, fine code) | -0.105 ps, 75.11 | -0.171 ps, 74.90 | |
+| Without mismatch, 270 to 0 and others, worst | +0.047, -0.123 ps | +0.041, -0.076 ps | |
+| Without mismatch, duty, worst lane end | 50.980 % | 50.979 % | |
+| Worst lane end's split, systematic and random | +0.980, +0.562 % | +0.979, +0.563 % | |
+| Largest random part of any lane end | -0.901 % | -0.896 % | |
+| Tap-0 period check, least margin | 27.1 fs (seed 7) | 28.1 fs (seed 7) | |
+| Seeds run again | 7 | none | |
+| CPU, side runs and lanes transients | 340 s, 1,338 s | 316 s, 1,133 s | -230 s |
+
+| Seed | Codes | Lock, fine code | Worst spacing (ps) | Worst duty (%) | Largest move of any lane end, spacing and duty | Tap-0 margin (fs) |
+|---|---|---|---|---|---|---|
+| 1 | 71, 80 and 70, 79 | 73.34 and 73.00 | -1.477 and -1.484 | 50.784 and 50.785 | 47 fs, 0.020 % | 32.3 and 31.9 |
+| 2 | 71, 80 both | 73.70 both | +1.672 both | 50.932 both | 1 fs, 0.001 % | 30.0 and 30.1 |
+| 3 | 71, 80 and 70, 79 | 76.04 and 75.26 | -1.831 and -1.801 | 50.480 and 50.498 | 40 fs, 0.021 % | 28.3 and 28.4 |
+| 4 | 71, 80 and 69, 78 | 71.56 and 71.59 | -1.353 and +1.407 | 50.646 and 50.651 | 109 fs, 0.090 % | 31.8 and 32.1 |
+| 5 | 71, 80 both | 73.69 both | -1.081 and -1.082 | 51.380 both | 1 fs, 0.000 % | 29.1 and 29.0 |
+| 6 | 71, 80 and 72, 81 | 73.91 and 74.25 | -1.135 and -1.103 | 50.817 and 50.826 | 83 fs, 0.026 % | 33.4 and 33.0 |
+| 7 | 71, 80 then 65, 74, and 68, 77 | 69.70 and 69.57 | +3.264 and +3.214 | 50.886 and 50.865 | 64 fs, 0.021 % | 27.1 and 28.1 |
+| 8 | 71, 80 and 70, 79 | 74.71 and 74.09 | -1.086 and -1.122 | 51.541 and 51.542 | 42 fs, 0.010 % | 35.0 and 35.0 |
+
+Seeds 2 and 5 kept their codes, and their lane ends moved by 1 fs and 0.001 % at most, so the receiver's shorter start from the settled state moves nothing that the bench reads. Every other move comes from the codes that a seed interpolates between. Seed 7's lock was predicted at fine 72.60 and lay at 69.57, 3 codes lower, because its line is about 3 ps longer than the line without mismatch at the same code. Seeds 1 to 8 locked 3.0 codes below to 0.5 codes above their predicted points.
+
+The figures carry the resolution of a one-cycle reading at a 2 ps largest step. Seed 7's lane l0_270 was read at six codes in the two trees (fine 65, 68, 71, 74, 77 and 80). Against line error its spacing scatters by 33 fs rms about a straight line and 10 fs about a cubic, and its duty by 0.022 to 0.026 %. The cubic puts the lock's spacing at +3.231 ps, between the figures of the two trees. In the base tree's own run, seed 7's first codes (71 and 80, extrapolated to its lock) and its second (65 and 74) gave worst spacings of +3.237 and +3.264 ps, 0.028 ps apart, with lane ends up to 41 fs and 0.045 % apart. The spacing figure therefore resolves about 0.05 ps, and the duty figure about 0.02 to 0.09 points at a single lane end. The moves of spacing_error_ps (-0.050 ps) and duty_pct (+0.0006 points) lie within that.
+
+The CPU fell by 230 s (14 %): the run without mismatch (111 s) and seed 7's second run (116 s) were not made, and the eight seed receivers took 54 s against 80 s (the CPU log gives whole seconds). The eight seed transients took 910 s against 886 s, which is the machine's own spread.

@@ -282,3 +282,28 @@ Seeds 2 and 5 kept their codes, and their lane ends moved by 1 fs and 0.001 % at
 The figures carry the resolution of a one-cycle reading at a 2 ps largest step. Seed 7's lane l0_270 was read at six codes in the two trees (fine 65, 68, 71, 74, 77 and 80). Against line error its spacing scatters by 33 fs rms about a straight line and 10 fs about a cubic, and its duty by 0.022 to 0.026 %. The cubic puts the lock's spacing at +3.231 ps, between the figures of the two trees. In the base tree's own run, seed 7's first codes (71 and 80, extrapolated to its lock) and its second (65 and 74) gave worst spacings of +3.237 and +3.264 ps, 0.028 ps apart, with lane ends up to 41 fs and 0.045 % apart. The spacing figure therefore resolves about 0.05 ps, and the duty figure about 0.02 to 0.09 points at a single lane end. The moves of spacing_error_ps (-0.050 ps) and duty_pct (+0.0006 points) lie within that.
 
 The CPU fell by 230 s (14 %): the run without mismatch (111 s) and seed 7's second run (116 s) were not made, and the eight seed receivers took 54 s against 80 s (the CPU log gives whole seconds). The eight seed transients took 910 s against 886 s, which is the machine's own spread.
+
+### Pair run at ff 2.5 GHz
+
+The same command at ff and `--at fclk=2.5e9`, both trees started together (schematic). The base tree's runs took the slots first, so the two ran about ten minutes apart.
+
+| Figure | af802d8 | b815578 | Move |
+|---|---|---|---|
+| spacing_error_ps | +1.7089 (seed 7) | +1.7237 (seed 7) | +0.015 ps |
+| duty_pct | 50.8516 (l0_0, seed 2) | 50.8516 (l0_0, seed 2) | 0 |
+| Without mismatch, lock (line error, fine code) | -0.036 ps, 57.66 | -0.061 ps, 58.22 | |
+| Without mismatch, 270 to 0 and others, worst | -0.077, -0.167 ps | -0.028, -0.125 ps | |
+| Without mismatch, duty, worst lane end | 50.686 % | 50.659 % | |
+| Worst lane end's split, systematic and random | +0.686, +0.166 % | +0.659, +0.192 % | |
+| Largest random part of any lane end | -0.809 % | -0.867 % | |
+| Tap-0 period check, least margin | 26.1 fs (seed 2) | 26.1 fs (seed 2) | |
+| Seeds run again | none | none | |
+| CPU, side runs and lanes transients | 289 s, 1,148 s | 260 s, 1,053 s | -124 s |
+
+Six seeds kept their codes (fine 54 and 63) and read the same to the last digit logged, tap-0 periods within 0.2 fs. Seeds 4 and 7 moved to fine 53 and 62. Their locks moved by 0.10 and 0.07 codes, their worst spacings from -1.150 to -1.139 ps and from +1.709 to +1.724 ps, and their lane ends by up to 46 fs and 0.034 %.
+
+The figures without mismatch moved by up to 51 fs of spacing and 0.058 % of duty at a lane end, and the largest random part with them. At the four codes read without mismatch (fine 40, 54, 63 and 88) the duty of one lane end scatters by 0.03 to 0.07 % from code to code (l0_90 reads 50.615, 50.549, 50.620 and 50.587 %), while its spacing follows the line error smoothly. The two references are therefore equally good readings of a duty that one cycle resolves to a few hundredths of a point, and the split keeps the fine probe's.
+
+### Saving in CI
+
+The lanes bench runs at three corners and two frequencies. Each run saves its transient without mismatch (106 and 111 s above) and about 25 s of seed receivers, about 130 CPU s, and each seed that the base tree ran again and this tree does not saves one transient more (116 s at ss 2.0 GHz). In the clean-clone runs seed 7 ran again at ss 2.0 and at ss 2.5 GHz. Six runs therefore save about 780 CPU s, and about 1,040 with those two seeds, some 17 CPU minutes. A seed whose line mismatch moves its lock by more than four codes from the prediction still runs again, so a corner where none ran again before can now run one.

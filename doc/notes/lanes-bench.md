@@ -285,7 +285,7 @@ The CPU fell by 230 s (14 %): the run without mismatch (111 s) and seed 7's seco
 
 ### Pair run at ff 2.5 GHz
 
-The same command at ff and `--at fclk=2.5e9`, both trees started together (schematic). The base tree's runs took the slots first, so the two ran about ten minutes apart.
+The same command at ff and `--at fclk=2.5e9`, both trees started together (schematic). The base tree's runs took the slots first, so the two started eight minutes apart and ended six minutes apart.
 
 | Figure | af802d8 | b815578 | Move |
 |---|---|---|---|
@@ -306,4 +306,4 @@ The figures without mismatch moved by up to 51 fs of spacing and 0.058 % of duty
 
 ### Saving in CI
 
-The lanes bench runs at three corners and two frequencies. Each run saves its transient without mismatch (106 and 111 s above) and about 25 s of seed receivers, about 130 CPU s, and each seed that the base tree ran again and this tree does not saves one transient more (116 s at ss 2.0 GHz). In the clean-clone runs seed 7 ran again at ss 2.0 and at ss 2.5 GHz. Six runs therefore save about 780 CPU s, and about 1,040 with those two seeds, some 17 CPU minutes. A seed whose line mismatch moves its lock by more than four codes from the prediction still runs again, so a corner where none ran again before can now run one.
+The lanes bench runs at three corners and two frequencies. Each run saves its transient without mismatch (106 and 111 s above) and about 25 s of seed receivers, about 130 CPU s, and each seed that the base tree ran again and this tree does not saves one transient more (116 s at ss 2.0 GHz). Seed 7 ran again at ss 2.0 GHz in the base tree's run above and at ss 2.5 GHz in the clean-clone run of 4c51a3b. Six runs therefore save about 780 CPU s, and about 1,040 with those two seeds, some 17 CPU minutes. A seed whose line mismatch moves its lock by more than four codes from the prediction still runs again, so a corner where none ran again before can now run one.

@@ -243,7 +243,7 @@ The probe's codes are 48 fine codes apart against 9, so its figures are interpol
 
 Each seed's receiver starts from every node of `receiver0`'s last point (the pad and every receiver net), with its own offsets set, and runs `RECEIVER_SEED_SETTLE` = 8 ns, four times the coupling capacitor's time constant with the feedback resistor, instead of 12 ns from the bias without a clock. Only the seed's offsets are left to settle. `receiver0` itself, which the jitter bench also runs, is unchanged. The receiver's own check stays (its last whole cycle within 0.01 ps of the source), and the log gives each seed's input drift and how far its input moved from the state without mismatch.
 
-A trial at ss 2.0 GHz ran each seed's receiver for 12 ns from the settled state and compared it with the same seed's run from the bias. The seeds' inputs settle 1.0 to 9.6 mV from the state without mismatch. At 8 ns every seed's input lay within 13 uV of the 12 ns run's last point and tap 0's cycle within 2.0 fs of the source; at 6 ns seed 1's input was still 93 uV off and its last cycle 9.6 fs short, too near the 10 fs check. At 12 ns both starts ended within 11 uV on every node.
+A trial outside the bench, at ss 2.0 GHz on the tree at b815578, ran each seed's receiver deck for 12 ns from the settled state and compared it with the same seed's run from the bias. The seeds' inputs settle 1.0 to 9.6 mV from the state without mismatch. At 8 ns every seed's input lay within 13 uV of the 12 ns run's last point and tap 0's cycle within 2.0 fs of the source; at 6 ns seed 1's input was still 93 uV off and its last cycle 9.6 fs short, too near the 10 fs check. At 12 ns both starts ended within 11 uV on every node.
 
 ### Codes centred on each seed's detector
 

@@ -500,22 +500,6 @@ def placement(first, second, turn, gain):
         return target, None
 
 
-def centred_codes(coarse, first, second, turn, gain):
-    """Codes 4 below the floor and 4 above the ceiling of the fine code where a detector turning at turn locks.
-
-    first and second are the fine probe's figures. The lock is placed along the probe's line with
-    the probe's slews, so it is a prediction, which the run at the two codes then checks.
-    """
-    target = detector_target(turn, gain, lanes.interpolate(first[3], second[3], 0.5))
-    for _ in range(2):
-        point, _ = lanes.lock_fine(FINE_PROBE[0], first[0] - target, FINE_PROBE[1], second[0] - target)
-        weight = np.clip((point - FINE_PROBE[0]) / (FINE_PROBE[1] - FINE_PROBE[0]), 0.0, 1.0)
-        target = detector_target(turn, gain, lanes.interpolate(first[3], second[3], weight))
-    point, _ = lanes.lock_fine(FINE_PROBE[0], first[0] - target, FINE_PROBE[1], second[0] - target)
-    low, high = lanes.bracket_codes(point, BRACKET_LSB)
-    return (coarse, low), (coarse, high), point
-
-
 def seed_name(seed):
     return (f"seed{seed}", f"seed {seed}") if seed else ("nominal", "no mismatch")
 
@@ -607,13 +591,14 @@ def main():
     log.append(f"no mismatch: {spacing_summary(spacings[0])}; duty {lanes.worst_signed(duties[0], 50.0):.3f} %")
     periods = {0: [probe_low[4], probe_high[4]]}
 
-    # Centre each seed's codes on the lock of its own detector
-    codes = {}
-    for seed in SEEDS:
-        low, high, point = centred_codes(coarse, probe_low, probe_high, turns[seed], nominal["gain"])
-        codes[seed] = (low, high)
-        log.append(f"seed {seed}: lock expected at fine {point:.2f} from the fine probe, so coarse {coarse} "
-                   f"at fine {low[1]}, then fine {high[1]}")
+    # Take every seed at the codes around the lock without mismatch
+    fine, _ = lanes.lock_fine(FINE_PROBE[0], probe_low[0], FINE_PROBE[1], probe_high[0])
+    try:
+        low, high = ((coarse, code) for code in lanes.bracket_codes(fine, BRACKET_LSB))
+    except measure.MeasureError as error:
+        raise BenchError(f"no mismatch at coarse {coarse}: {error}") from None
+    codes = {seed: (low, high) for seed in SEEDS}
+    log.append(f"every seed takes coarse {coarse} at fine {low[1]}, then fine {high[1]}")
 
     # Run every seed at its two codes
     runs = lanes_runs(corner, header, states, period, codes, names, offsets)
@@ -630,7 +615,10 @@ def main():
                    f"{second[0] * 1e12:+.2f} ps at fine {high[1]}, both off its lock at {target * 1e12:+.3f} ps; "
                    f"run again around fine {point:.2f}")
         progress(log[-1])
-        again[seed] = tuple((coarse, fine) for fine in lanes.bracket_codes(point, BRACKET_LSB))
+        try:
+            again[seed] = tuple((coarse, code) for code in lanes.bracket_codes(point, BRACKET_LSB))
+        except measure.MeasureError as error:
+            raise BenchError(f"seed {seed}: {error}") from None
     log.append(f"seeds run again: {', '.join(str(seed) for seed in again) or 'none'}")
     spent = {seed: cpu for seed, (_, _, cpu) in runs.items()}
     periods.update({seed: [first[4], second[4]] for seed, (first, second, _) in runs.items()})

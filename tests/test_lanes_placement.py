@@ -20,16 +20,6 @@ _SPEC.loader.exec_module(bench)
 
 pytestmark = pytest.mark.filterwarnings("error")
 
-PS = 1e-12
-
-
-def probe(error, tap4_rise=8 * PS):
-    """Fine probe figures of one code: line error, spacings, duties, tap slews and tap 0's period."""
-    slews = np.full(10, 8 * PS)
-    slews[8] = tap4_rise
-    return error, np.zeros(16), np.full(16, 50.0), slews, None
-
-
 # bracket_codes
 
 @pytest.mark.parametrize("point, codes", [(70.01, (66, 75)), (70.0, (66, 74)), (69.99, (65, 74))])
@@ -52,40 +42,6 @@ def test_bracket_codes_fail_on_a_garbled_point():
     with pytest.raises(MeasureError):
         bracket_codes(None, 4)
 
-
-# centred_codes: the probe reads -20 ps at fine 40 and +20 ps at fine 88, so zero line error lies
-# at fine 64 and a picosecond is 1.2 fine codes
-
-@pytest.mark.parametrize("turn, point, codes", [(2.5 * PS, 67.0, (63, 71)), (-2.5 * PS, 61.0, (57, 65)),
-                                                (1.0 * PS, 65.2, (61, 70))])
-def test_centred_codes_follow_the_turn_with_its_sign(turn, point, codes):
-    low, high, found = bench.centred_codes(3, probe(-20 * PS), probe(20 * PS), turn, 0.4)
-    assert found == pytest.approx(point, abs=1e-9)
-    assert (low, high) == ((3, codes[0]), (3, codes[1]))
-
-
-def test_centred_codes_take_the_slew_difference_off_the_turn():
-    # tap 4 rises 1 ps slower than tap 0, so a 0.4 ps/ps detector turns 0.4 ps earlier in line error
-    _, _, found = bench.centred_codes(3, probe(-20 * PS, 9 * PS), probe(20 * PS, 9 * PS), 2.9 * PS, 0.4)
-    assert found == pytest.approx(67.0, abs=1e-9)
-    _, _, found = bench.centred_codes(3, probe(-20 * PS, 7 * PS), probe(20 * PS, 7 * PS), 2.1 * PS, 0.4)
-    assert found == pytest.approx(67.0, abs=1e-9)
-
-
-def test_centred_codes_fail_on_a_line_that_shortens_or_a_lock_without_room():
-    with pytest.raises(MeasureError, match="lengthen"):
-        bench.centred_codes(3, probe(20 * PS), probe(-20 * PS), 0.0, 0.4)
-    with pytest.raises(MeasureError, match="no room"):
-        bench.centred_codes(3, probe(-20 * PS), probe(20 * PS), 50 * PS, 0.4)
-
-
-def test_centred_codes_fail_on_missing_slews():
-    first, second = probe(-20 * PS), probe(20 * PS)
-    with pytest.raises(MeasureError):
-        bench.centred_codes(3, first, (second[0], None, None, None, None), 0.0, 0.4)
-
-
-# receiver start from a settled state
 
 def test_receiver_start_sets_every_node_of_a_settled_state():
     state = {"nodes": {"pad": -0.05, "in": 0.322, "amp": 0.41}, "in": 0.322, "amp": 0.41}

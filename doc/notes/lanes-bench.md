@@ -224,13 +224,13 @@ Seed 7 ran again around its lock at both steps. Spacing and duty, each a differe
 
 ## Fewer runs
 
-The bench now makes no lanes transient without mismatch of its own, starts each seed's receiver from the settled receiver, and centres each seed's two codes on its own detector's lock. The printed figures still come from seeds 1 to 8 alone, each placed where its own detector turns.
+The bench now makes no lanes transient without mismatch of its own and starts each seed's receiver from the settled receiver. Centring each seed's two codes on its own detector's lock was run too and is not taken, because it moved the worst spacing by more than the figure resolves (Codes centred on each seed's detector, below). The printed figures still come from seeds 1 to 8 alone, each placed where its own detector turns.
 
 | Step | Runs | Side by side |
 |---|---|---|
 | 1 | `receiver0` from the bias without a clock (12 ns), then the eight read-backs | the eight read-backs |
 | 2 | The probes without mismatch (`probe_coarse`, then `probe_fine`, read in full), beside the detector sweep without mismatch and then each seed's receiver run (from the state of `receiver0`, 8 ns) and detector sweep | the probes with the side runs, and the 16 seed side runs |
-| 3 | The eight seeds, each at its own two codes | all eight |
+| 3 | The eight seeds, each at the two codes 4 below the floor and 4 above the ceiling of the fine probe's lock without mismatch | all eight |
 | 4 | A seed whose codes still miss its lock point, again around it (`seedN_again`) | all such seeds |
 
 ### Figures without mismatch from the fine probe
@@ -247,7 +247,7 @@ A trial outside the bench, at ss 2.0 GHz on the tree at b815578, ran each seed's
 
 ### Codes centred on each seed's detector
 
-Each seed's lock is predicted before its transient from the fine probe. The target line error is the seed's detector turn less the slew sensitivity times the probe's tap 4 less tap 0 rise slew at that point, and the fine code is where the probe's line reaches that error. The seed runs at 4 codes below the floor and 4 above the ceiling of that code (`centred_codes`), and the bench fails if those codes leave 0 to 127. The prediction takes up the detector's offset but not the line's own mismatch, which still moves the lock by a few codes. A seed whose two codes miss its lock still runs again around the point that its codes give, and the log names the seeds run again (none at ss 2.0 GHz).
+This step was built and run in both pair runs below, and then taken out again. Each seed's lock was predicted before its transient from the fine probe. The target line error is the seed's detector turn less the slew sensitivity times the probe's tap 4 less tap 0 rise slew at that point, and the fine code is where the probe's line reaches that error. The seed ran at 4 codes below the floor and 4 above the ceiling of that code (`centred_codes` at b815578). The prediction takes up the detector's offset but not the line's own mismatch, which still moves the lock by a few codes. The bench as taken runs every seed at the codes around the lock without mismatch, as before, and a seed whose two codes miss its lock runs again around the point that its codes give. The log names the seeds run again.
 
 ### Pair run at ss 2.0 GHz
 
@@ -304,6 +304,26 @@ Six seeds kept their codes (fine 54 and 63) and read the same to the last digit 
 
 The figures without mismatch moved by up to 51 fs of spacing and 0.058 % of duty at a lane end, and the largest random part with them. At the four codes read without mismatch (fine 40, 54, 63 and 88) the duty of one lane end scatters by 0.03 to 0.07 % from code to code (l0_90 reads 50.615, 50.549, 50.620 and 50.587 %), while its spacing follows the line error smoothly. The two references are therefore equally good readings of a duty that one cycle resolves to a few hundredths of a point, and the split keeps the fine probe's.
 
+### Centring not taken
+
+In the base tree's own run at ss 2.0 GHz, seed 7's two brackets gave worst spacings 0.028 ps apart, and centring moved spacing_error_ps by 0.050 ps there. The figure of the run before is the figure of record, and a move larger than the spread that the bench itself shows between two brackets is more than its resolution, so the centring is not taken. The cost of keeping the nominal codes is the seeds that run again: seed 7 at ss 2.0 GHz in the pair run above (116 s) and at ss 2.5 GHz in the clean-clone run of 4c51a3b.
+
+### The bench as taken
+
+The bench with the fine probe's figures without mismatch and the seed receivers from the settled state, every seed at the nominal codes (f9b338a), was run alone at ss 2.0 GHz (`signoff sim signoff/outquad.toml lanes --corner ss --at fclk=2.0e9`, schematic) after the pair runs:
+
+| Figure | af802d8 (pair run above) | f9b338a |
+|---|---|---|
+| spacing_error_ps | +3.2641 | +3.2641 |
+| duty_pct | 51.5415 (l2_270, seed 8) | 51.5416 (l3_270, seed 8) |
+| Worst lane end's split, systematic and random | +0.980, +0.562 % | +0.979, +0.563 % |
+| Largest random part of any lane end | -0.901 % | -0.900 % |
+| Tap-0 period check, least margin | 27.1 fs (seed 7) | 27.1 fs (seed 7) |
+| Seeds run again | 7 | 7 |
+| CPU, side runs and lanes transients | 340 s, 1,338 s | 309 s, 1,214 s |
+
+The printed spacing is the same to the last digit, and the duty moved by 0.0001 points, from the seed receivers' settled start, whose lanes read the same to 1 fs and 0.001 % in the pair run. The lanes l2_270 and l3_270 of seed 8 are the same phase of two lanes and differ by 0.001 %. The two runs were not made at the same time, so their CPU is compared through the pair run at ss 2.0 GHz: the run without mismatch took 111 s there and the seed receivers 54 s against 80 s.
+
 ### Saving in CI
 
-The lanes bench runs at three corners and two frequencies. Each run saves its transient without mismatch (106 and 111 s above) and about 25 s of seed receivers, about 130 CPU s, and each seed that the base tree ran again and this tree does not saves one transient more (116 s at ss 2.0 GHz). Seed 7 ran again at ss 2.0 GHz in the base tree's run above and at ss 2.5 GHz in the clean-clone run of 4c51a3b. Six runs therefore save about 780 CPU s, and about 1,040 with those two seeds, some 17 CPU minutes. A seed whose line mismatch moves its lock by more than four codes from the prediction still runs again, so a corner where none ran again before can now run one.
+The lanes bench runs at three corners and two frequencies. Each run saves its transient without mismatch (106 and 111 s in the pair runs) and about 25 s of seed receivers, about 130 CPU s, or about 780 CPU s, 13 CPU minutes, over the six runs. A seed that misses the nominal codes still runs again, as before.

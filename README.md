@@ -104,7 +104,7 @@ The range sweep takes a 2 ps largest step; the resolving bench fits every coarse
 
 The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, and each result is listed in `doc/notes/crossings.md`. With the two-stage unit the cell bench was run again at all four; the least low-end range is at ss with low passives (2.16 coarse steps below 100 ps, schematic, at a 2.5 ps largest step) and the zero-code delay at ss 0 C is 76.5 ps against its budget of 88.5 ps.
 
-The lanes bench runs the receiver, line, spine and lane flops without mismatch and with each of 8 mismatch seeds, each seed at two fine codes that bracket its lock. Before that, it reads back each seed's threshold offsets of the 100 detector and receiver devices, runs the receiver alone under the clock with those offsets until its last cycle is within 0.01 ps of the source's (its state is the lanes deck's start), and sweeps one detector with those offsets and its real loads, which gives that seed's detector offset. Each seed's figures are taken where its own detector turns, less the tap slew offset, and each seed's worst duty error is split into its systematic part (the run without mismatch) and its random part. A measured cycle whose tap-0 period departs from the source's by more than 0.05 ps fails the run, and the log gives every seed's margin to that check (`doc/notes/lanes-bench.md`). In the same run:
+The lanes bench runs the receiver, line, spine and lane flops with each of 8 mismatch seeds, each seed at two fine codes that bracket its lock. Its figures without mismatch come from the fine probe that finds the lock, read at every lane end and placed at that lock. Before that, it reads back each seed's threshold offsets of the 100 detector and receiver devices, runs the receiver alone under the clock with those offsets, from its settled state without mismatch, until its last cycle is within 0.01 ps of the source's (its state is the lanes deck's start), and sweeps one detector with those offsets and its real loads, which gives that seed's detector offset. Each seed's figures are taken where its own detector turns, less the tap slew offset, and each seed's worst duty error is split into its systematic part (the line without mismatch) and its random part. A measured cycle whose tap-0 period departs from the source's by more than 0.05 ps fails the run, and the log gives every seed's margin to that check (`doc/notes/lanes-bench.md`). In the same run:
 
 | Corner, frequency | Spacing error, worst seed | Duty, worst lane end | Duty without mismatch, worst lane end | Random part of the worst lane end, and largest of any | Seeds' detector offsets | Tap 0 period less the source's |
 |---|---|---|---|---|---|---|

@@ -59,15 +59,20 @@ def source(period):
     return f"Vsrc src 0 pwl({text} r={edge:.6e})"
 
 
-def zero_code(vdd):
-    """Initial conditions that start every retime flop of the line at zero."""
+def zero_code(vdd, line="xcore.xline.", cells=4):
+    """Initial conditions that start every retime flop of the line (or of its first cells) at zero."""
     lines = []
-    for cell, outputs in zip(range(1, 5), "abcd"):
+    for cell, outputs in zip(range(1, cells + 1), "abcd"):
         for index in range(12):
-            flop = f"xcore.xline.x{cell}.xr{index}"
-            lines.append(f".ic v(xcore.xline.q{outputs}{index})=0 v({flop}.dm)=0 "
+            flop = f"{line}x{cell}.xr{index}"
+            lines.append(f".ic v({line}q{outputs}{index})=0 v({flop}.dm)=0 "
                          f"v({flop}.qb)={vdd:.4g} v({flop}.a)={vdd:.4g}")
     return "\n".join(lines)
+
+
+def divider_start(vdd):
+    """Initial condition of the divider's count."""
+    return ".ic " + " ".join(f"v(xcore.xdiv.{node})={level * vdd:.2f}" for node, level in DIVIDER_START.items())
 
 
 def code_sources(vdd, period, first, second):
@@ -128,15 +133,15 @@ def header_without_seed(corner):
     return path
 
 
-def receiver_start(bias):
+def receiver_start(bias, instance="xcore.xrx."):
     """Initial conditions of the receiver: its input and amplifier, or every node of a settled state.
 
     A settled state (from receiver_settled) holds the pad and every receiver net at the phase of
     time zero, so the coupling capacitor and the fine stage start where the clock keeps them.
     """
     if "nodes" not in bias:
-        return f".ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}"
-    nodes = [f"v({'pad' if net == 'pad' else 'xcore.xrx.' + net})={value:.6f}" for net, value in bias["nodes"].items()]
+        return f".ic v({instance}in)={bias['in']:.4f} v({instance}amp)={bias['amp']:.4f}"
+    nodes = [f"v({'pad' if net == 'pad' else instance + net})={value:.6f}" for net, value in bias["nodes"].items()]
     return "\n".join(".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
 
 
@@ -150,7 +155,6 @@ def lanes_deck(corner, header, bias, period, first, second, seed, data_file,
     step = step or min(MAX_STEP, period / 200)
     line_supply = f"sin({{vdd}} {ripple[0]:.4g} {ripple[1]:.6g} 0 0 {ripple[2]:.4f})" if ripple else "{vdd}"
     codes = code_sources(corner["vdd"], period, first, second)
-    divider = " ".join(f"v(xcore.xdiv.{node})={level * corner['vdd']:.2f}" for node, level in DIVIDER_START.items())
     flops = "\n".join(f"Xflop_{lane} 0 vlanes {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES)
     levels = includes(corner, LEVELS + ["spine"]).splitlines()
     body = "\n".join(line for line in levels if corner["header"] not in line)
@@ -182,7 +186,7 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vddc 0 spine
 {flops}
 
 * divider count and retime flops
-.ic {divider}
+{divider_start(corner["vdd"])}
 {zero_code(corner["vdd"])}
 
 * receiver at its own bias, so the coupling capacitor starts charged

@@ -32,8 +32,12 @@ CLOSED_MOST = 14
 SOURCE_VPP = 0.2
 SOURCE_EDGE = 20e-12
 BRANCH_FF = 20.0
-SUPPLY_RAMP = 200e-12
-SETTLE_PERIODS = 14
+# Every deck starts from the receiver's settled state under the clock, with the divider's count and
+# the retime flops set, as the lanes bench does. The logic's clock is gated on after SETTLE_PERIODS,
+# once the load strobes of the divider's way back to its cycle have loaded the preset. The probe
+# holds its first code for PROBE_SETTLE periods.
+SETTLE_PERIODS = 6
+PROBE_SETTLE = 6
 # The start source that gates clk_logic crosses half the supply 5 ps after the settling ends
 GATE_OPEN = 5e-12
 PROBE_HOLD = 3
@@ -42,23 +46,48 @@ SEED = 1
 CODE_NAMES = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(7)]
 LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "line", "rx", "div8", "core"]
 PROBE_LEVELS = ["seg1", "seg2", "seg4", "seg8", "seg16", "dcell", "rx"]
+LAST_CELL_CODE = [f"xcore.xline.qd{k}" for k in range(12)]
 
 def bits(coarse, fine):
     return [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(7)]
 
 
-def supplies_and_source(period):
-    half = SOURCE_VPP / 2
-    return f"""* supplies, ramped from zero
-Vvddc vddc 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})
-Vvdda vdda 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})
-
-* forwarded clock through a 50 ohm source
-Vsrc src 0 pulse({-half} {half} 0 {SOURCE_EDGE} {SOURCE_EDGE} {period / 2 - SOURCE_EDGE} {period})
+def forwarded_clock(period):
+    # lanes imports this module, so it is imported here and not at the top
+    import lanes
+    return f"""* forwarded clock through a 50 ohm source, at the phase of the receiver's settled state
+{lanes.source(period)}
 Rsrc src pad 50"""
 
 
-def loop_circuit(corner, period):
+def supplies_and_source(period):
+    return f"""* supplies, already up
+Vvddc vddc 0 {{vdd}}
+Vvdda vdda 0 {{vdd}}
+
+{forwarded_clock(period)}"""
+
+
+def settled_receiver(corner, period, log):
+    """The receiver's state under the clock from a side run of the receiver alone, and its CPU seconds."""
+    import lanes
+    bias = lanes.receiver_bias(corner)
+    state, cpu = lanes.receiver_alone(corner, bias, period, lanes.readback_devices(corner)["rx"]["nets"])
+    log.append(f"receiver0: {cpu:.0f} CPU s, last cycle {state['cycle'] * 1e15:+.1f} fs off the source, "
+               f"input drift {state['drift'] * 1e6:+.1f} uV over two periods")
+    return state, cpu
+
+
+def core_start(corner, state):
+    """Initial conditions of the core: the receiver's settled state, the divider's count, the line at code zero."""
+    import lanes
+    return f"""* receiver at its settled state, divider count and retime flops
+{lanes.receiver_start(state)}
+{lanes.divider_start(corner['vdd'])}
+{lanes.zero_code(corner['vdd'])}"""
+
+
+def loop_circuit(corner, period, state):
     """The loop's analog part: receiver, line, detector ring, divider, dummy loads and spine roots."""
     return f"""{includes(corner, LEVELS)}
 
@@ -67,17 +96,24 @@ def loop_circuit(corner, period):
 * receiver, line, detectors and divider
 Xcore pad tap0 tap1 tap2 tap3 tap4 clk_logic late {' '.join(CODE_NAMES)} vddc vddc vdda vdda 0 core
 
+{core_start(corner, state)}
+
 * spine roots as tap loads, each with its first branch
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(4))
 
 
-def probe_circuit(corner, period):
+def probe_circuit(corner, period, state):
     """Receiver and the first two cells, every tap with the loads it has in the loop."""
+    import lanes
     qa = " ".join(f"qa{k}" for k in range(12))
     qb = " ".join(f"qb{k}" for k in range(12))
     return f"""{includes(corner, PROBE_LEVELS)}
 
 {supplies_and_source(period)}
+
+* receiver at its settled state, and both cells' retime flops at code zero
+{lanes.receiver_start(state, "xrx.")}
+{lanes.zero_code(corner['vdd'], line="", cells=2)}
 
 * receiver and two cells, each cell taking its code at its own falling edge
 Xrx pad tap0 vdda 0 rx
@@ -103,7 +139,7 @@ Xdl0 tap0 dl0 vddc 0 ckbuf
 
 
 def transient(stop, data_file, nets, solver=""):
-    """The transient from the supply ramp, and the waveforms it keeps.
+    """The transient from the settled start, and the waveforms it keeps.
 
     solver "klu" takes the KLU solver, the faster one for the whole loop's deck; the probe's two
     cells run faster on ngspice's default SPARSE solver (doc/notes/loop-cpu.md). The closed loop
@@ -126,11 +162,11 @@ wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
 
 
 def window_ends(count, period):
-    """End of each code window: the first code through the receiver's settling, then PROBE_HOLD periods each."""
-    return [(SETTLE_PERIODS + index * PROBE_HOLD) * period for index in range(count)]
+    """End of each code window: the first code for PROBE_SETTLE periods, then PROBE_HOLD periods each."""
+    return [(PROBE_SETTLE + index * PROBE_HOLD) * period for index in range(count)]
 
 
-def probe_deck(corner, period, codes, data_file, extra=()):
+def probe_deck(corner, period, codes, data_file, state, extra=()):
     """Open loop: the codes step by PWL sources at the end of each window."""
     ends = window_ends(len(codes), period)
     sources = []
@@ -142,7 +178,7 @@ def probe_deck(corner, period, codes, data_file, extra=()):
             points.append(f"{ends[step - 1]:.6e} {before:.4g} {ends[step - 1] + 20e-12:.6e} {after:.4g}")
         sources.append(f"V{name} {name} 0 pwl({' '.join(points)})")
     return f"""* Outquad receiver and two cells, open loop, corner {corner['name']}
-{probe_circuit(corner, period)}
+{probe_circuit(corner, period, state)}
 
 * codes
 {chr(10).join(sources)}
@@ -156,14 +192,16 @@ def run_usage(text, name, log):
     return points
 
 
-def probe(corner, period, codes, name, log):
+def probe(corner, period, codes, name, state, log):
     """Line error, scaled from two cells, the tap 0 and tap 2 slews at each code, and the clock to select."""
     folder = corner["dir"]
     deck = folder / f"{name}.sp"
     bits_saved = [f"{prefix}{k}" for prefix in ("qa", "qb") for k in range(12)]
-    deck.write_text(probe_deck(corner, period, codes, f"{name}.txt", bits_saved))
+    deck.write_text(probe_deck(corner, period, codes, f"{name}.txt", state, bits_saved))
     ends = window_ends(len(codes), period)
     text, cpu = ngspice(deck, folder / f"{name}.log", stop=ends[-1])
+    if "ic on non-existent node" in text.lower():
+        raise BenchError(f"{name}: an initial condition names a node that does not exist; see {name}.log")
     run_usage(text, name, log)
     names = ["tap0", "tap1", "tap2", *bits_saved]
     time, waves = load_wrdata(folder / f"{name}.txt", [f"v({net})" for net in names])
@@ -186,11 +224,13 @@ def coarse_estimate(corner, period, log):
     folder.mkdir(exist_ok=True)
     sweep_log = []
 
-    # Place the lock near mid fine from two coarse codes and a fine span
+    # Settle the receiver alone, then place the lock near mid fine from two coarse codes and a fine span
     codes = [(0, 64), (4, 64), (4, 96)]
     with ThreadPoolExecutor(max_workers=1) as pool:
         sweep = pool.submit(detector_sweep.run, corner, period, folder, sweep_log)
-        (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
+        state, cpu_receiver = settled_receiver(corner, period, log)
+        (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", state,
+                                                                     log)
         detector, cpu_detector = sweep.result()
     log += sweep_log
     unit, lsb = (four - zero) / 4, (upper - four) / 32
@@ -208,30 +248,35 @@ def coarse_estimate(corner, period, log):
                f"step {step_guess:.1f} LSB")
     progress(log[-1])
     return {"coarse": coarse, "guess": guess, "step": step_guess, "threshold": threshold,
-            "cpu": cpu_coarse + cpu_detector, "zero": zero, "unit": unit, "lsb": lsb, "slews": (tap0[1], tap2[1]),
-            "select": select, "detector": detector}
+            "cpu": cpu_receiver + cpu_coarse + cpu_detector, "state": state, "zero": zero, "unit": unit, "lsb": lsb,
+            "slews": (tap0[1], tap2[1]), "select": select, "detector": detector}
 
 
 def near_lock(corner, period, log):
-    """Coarse code and the first fine guess of the lock from the coarse probe alone, and its CPU seconds."""
+    """Coarse code and the first fine guess of the lock from the coarse probe alone, its CPU seconds and
+    the receiver's settled state."""
     found = coarse_estimate(corner, period, log)
-    return found["coarse"], found["guess"], found["cpu"]
+    return found["coarse"], found["guess"], found["cpu"], found["state"]
 
 
 def loop_stop(period, cycles):
-    """The gate opens at the end of the settling and clk_logic may first rise up to 8 periods later;
-    the last cycle's code then needs 13 periods to pass tap 4, and one more is kept."""
-    return (SETTLE_PERIODS + cycles * 8 + 14) * period
+    """The divider's count at time zero puts clk_logic high from about 4.2 to 8.2 periods, so the
+    gate's opening is the logic's first edge and every later edge follows within 8 periods; the
+    last cycle's code then needs 13 periods to pass tap 4, and one more is kept.
+
+    A clk_logic low at the gate would leave the run a cycle short, which the bench fails.
+    """
+    return (SETTLE_PERIODS + (cycles - 1) * 8 + 14) * period
 
 
-def loop_deck(corner, period, vvp, cycles):
+def loop_deck(corner, period, vvp, cycles, state):
     settle = SETTLE_PERIODS * period
     digital = " ".join([f"c{k}d" for k in range(4, -1, -1)] + [f"f{k}d" for k in range(6, -1, -1)] + ["lockd"])
     analog = " ".join([f"c{k}" for k in range(4, -1, -1)] + [f"f{k}" for k in range(6, -1, -1)] + ["lock"])
     return f"""* Outquad whole loop, corner {corner['name']}
-{loop_circuit(corner, period)}
+{loop_circuit(corner, period, state)}
 
-* logic in Icarus, its clock held off until the receiver has settled
+* logic in Icarus, its clock held off until the line holds the preset
 Vstart start 0 pwl(0 0 {settle:.6e} 0 {settle + 10e-12:.6e} {{vdd}})
 Aadc [clk_logic late start] [clkd lated startd] tologic
 .model tologic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
@@ -243,7 +288,7 @@ Adac [{digital}] [{analog}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
 {transient(loop_stop(period, cycles), "loop.txt", [*(f"tap{k}" for k in range(5)), "clk_logic", "late", "lock",
-                                                   *CODE_NAMES], solver="klu")}"""
+                                                   *CODE_NAMES, *LAST_CELL_CODE], solver="klu")}"""
 
 
 def check_wrapper():
@@ -272,7 +317,7 @@ def compile_logic(folder, coarse, fine, step):
 def read_loop(path, period, vdd, cycles):
     """The closed loop's waveforms, checked to run to the planned end with no unknown logic level."""
     names = [f"v(tap{k})" for k in range(5)] + ["v(clk_logic)", "v(late)", "v(lock)"]
-    names += [f"v({name})" for name in CODE_NAMES]
+    names += [f"v({name})" for name in CODE_NAMES + LAST_CELL_CODE]
     time, waves = measure.unique_rows(*load_wrdata(path, names))
     measure.check_end(time, loop_stop(period, cycles))
     settle = SETTLE_PERIODS * period
@@ -283,22 +328,27 @@ def read_loop(path, period, vdd, cycles):
     return time, waves
 
 
-def closed_loop(corner, period, coarse, preset, step, cycles, log):
+def closed_loop(corner, period, coarse, preset, step, cycles, state, log):
     """The transistor loop from the preset for the given logic cycles: its codes, decisions and line."""
     folder = corner["dir"]
     vdd = corner["vdd"]
     vvp = compile_logic(folder, coarse, preset, step)
     deck = folder / "loop.sp"
     stop = loop_stop(period, cycles)
-    deck.write_text(loop_deck(corner, period, vvp, cycles))
+    deck.write_text(loop_deck(corner, period, vvp, cycles, state))
     progress(f"closed loop: {cycles} logic cycles, {stop * 1e9:.2f} ns in one ngspice run, which logs nothing "
              f"until it ends")
     text, cpu = ngspice(deck, folder / "loop.log", stop=stop)
+    if "ic on non-existent node" in text.lower():
+        raise BenchError("closed loop: an initial condition names a node that does not exist; see loop.log")
     points = run_usage(text, "closed loop", log)
     time, waves = read_loop(folder / "loop.txt", period, vdd, cycles)
 
-    # Follow the codes, the detector and the line cycle by cycle
+    # Check that the preset has passed the whole line when the logic's clock is gated on
     settle = SETTLE_PERIODS * period
+    measure.line_holds(time, [waves[f"v({net})"] for net in LAST_CELL_CODE], settle, coarse, preset, vdd)
+
+    # Follow the codes, the detector and the line cycle by cycle
     edges, coarse_codes, fine_codes = measure.trajectory(time, waves, period, vdd, settle + GATE_OPEN, stop)
     if edges.size < cycles:
         raise BenchError(f"the closed loop holds {edges.size} whole logic cycles, not the {cycles} planned")
@@ -464,7 +514,8 @@ def main():
         # Close the loop on transistors from the preset while the model's tables are measured
         loop_log, table_log = [], []
         with ThreadPoolExecutor(max_workers=2) as pool:
-            loop_job = pool.submit(closed_loop, corner, period, found["coarse"], preset, step, cycles, loop_log)
+            loop_job = pool.submit(closed_loop, corner, period, found["coarse"], preset, step, cycles,
+                                   found["state"], loop_log)
             table_job = pool.submit(model_tables, corner, period, found, table_log)
             run = loop_job.result()
             try:

@@ -168,6 +168,26 @@ def trajectory(time, waves, period, vdd, after, stop):
     return edges, coarse, fine
 
 
+def line_holds(time, bits, moment, coarse, fine, vdd):
+    """Fail unless retime flop outputs (twelve, LSB first, coarse below fine) hold the code at moment.
+
+    Each bit must sit in a rail's band, since a level between them reads as either code.
+    """
+    vdd = _number(vdd, "vdd", positive=True)
+    if not isinstance(bits, (list, tuple)) or len(bits) != 12:
+        raise MeasureError("flop outputs: expected twelve bit vectors, LSB first")
+    for name, code, top in (("coarse", coarse, 31), ("fine", fine, 127)):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= top:
+            raise MeasureError(f"{name} code: not a whole number from 0 to {top}: {code!r}")
+    held = int(sample_bus(time, list(bits), [moment], vdd / 2)[0])
+    levels = np.array([np.interp(moment, time, bit) for bit in bits])
+    if np.any((levels > 0.3 * vdd) & (levels < 0.7 * vdd)):
+        raise MeasureError(f"a flop output is between levels at {moment * 1e9:.3f} ns")
+    if held != coarse | fine << 5:
+        raise MeasureError(f"the flops hold coarse {held & 31} fine {held >> 5} at {moment * 1e9:.3f} ns, "
+                           f"not coarse {coarse} fine {fine}")
+
+
 def unknown_levels(time, value, vdd, after, dwell=30e-12, band=(0.3, 0.7)):
     """Start times of every stretch after after where a logic level rests inside the band for over dwell.
 

@@ -16,6 +16,7 @@ from model.loop import (
     judge_lock,
     pair_share,
     line_errors,
+    line_holds,
     measures,
     ngspice_usage,
     preset_fine,
@@ -278,6 +279,52 @@ def test_trajectory_rejects_missing_bit():
 
 
 # unknown_levels
+
+# line_holds
+
+def flop_outputs(time, word, settle=300 * PS):
+    """Twelve flop outputs, LSB first, rising from zero to word's bits over 20 ps from settle."""
+    return [np.interp(time, [0, settle, settle + 20 * PS], [0, 0, VDD * ((word >> k) & 1)]) for k in range(12)]
+
+
+def test_line_holds_the_code_once_loaded():
+    time = grid(1e-9)
+    bits = flop_outputs(time, 3 | 61 << 5)
+    line_holds(time, bits, 500 * PS, 3, 61, VDD)
+    with pytest.raises(MeasureError, match="coarse 0 fine 0"):
+        line_holds(time, bits, 200 * PS, 3, 61, VDD)
+
+
+@pytest.mark.parametrize("coarse, fine", [(3, 60), (2, 61), (61, 3)])
+def test_line_holds_rejects_another_code(coarse, fine):
+    time = grid(1e-9)
+    with pytest.raises(MeasureError):
+        line_holds(time, flop_outputs(time, 3 | 61 << 5), 500 * PS, coarse, fine, VDD)
+
+
+def test_line_holds_rejects_swapped_halves_and_a_half_level():
+    time = grid(1e-9)
+    bits = flop_outputs(time, 3 | 61 << 5)
+    with pytest.raises(MeasureError):
+        line_holds(time, bits[5:] + bits[:5], 500 * PS, 3, 61, VDD)
+    bits[7] = np.full(time.size, VDD / 2)
+    with pytest.raises(MeasureError, match="between levels"):
+        line_holds(time, bits, 500 * PS, 3, 61, VDD)
+
+
+def test_line_holds_rejects_missing_or_garbled_input():
+    time = grid(1e-9)
+    bits = flop_outputs(time, 3 | 61 << 5)
+    with pytest.raises(MeasureError):
+        line_holds(time, bits[:11], 500 * PS, 3, 61, VDD)
+    with pytest.raises(MeasureError):
+        line_holds(time, bits, 2e-9, 3, 61, VDD)
+    with pytest.raises(MeasureError):
+        line_holds(time, bits, 500 * PS, 3, 128, VDD)
+    bits[0] = bits[0][:-1]
+    with pytest.raises(MeasureError):
+        line_holds(time, bits, 500 * PS, 3, 61, VDD)
+
 
 def test_unknown_levels_finds_a_held_half_level():
     time = grid(2e-9, 1 * PS)

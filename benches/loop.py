@@ -32,12 +32,14 @@ CLOSED_MOST = 14
 SOURCE_VPP = 0.2
 SOURCE_EDGE = 20e-12
 BRANCH_FF = 20.0
-# Every deck starts from the receiver's settled state under the clock, with the divider's count and
-# the retime flops set, as the lanes bench does. The logic's clock is gated on after SETTLE_PERIODS,
-# once the load strobes of the divider's way back to its cycle have loaded the preset. The probe
-# holds its first code for PROBE_SETTLE periods.
+SUPPLY_RAMP = 200e-12
+# The closed loop starts from the receiver's settled state under the clock, with the divider's count
+# and the retime flops set, as the lanes bench's decks do, and its logic's clock is gated on after
+# SETTLE_PERIODS, once the strobes of the divider's way back to its cycle have loaded the preset.
+# The probe still ramps its supplies and settles for PROBE_SETTLE periods: from the settled start
+# its fine LSB moved by up to 1.2 %, and settled_phase_error_pct with it (doc/notes/loop-cpu.md).
 SETTLE_PERIODS = 6
-PROBE_SETTLE = 6
+PROBE_SETTLE = 14
 # The start source that gates clk_logic crosses half the supply 5 ps after the settling ends
 GATE_OPEN = 5e-12
 PROBE_HOLD = 3
@@ -61,6 +63,17 @@ Rsrc src pad 50"""
 
 
 def supplies_and_source(period):
+    half = SOURCE_VPP / 2
+    return f"""* supplies, ramped from zero
+Vvddc vddc 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})
+Vvdda vdda 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})
+
+* forwarded clock through a 50 ohm source
+Vsrc src 0 pulse({-half} {half} 0 {SOURCE_EDGE} {SOURCE_EDGE} {period / 2 - SOURCE_EDGE} {period})
+Rsrc src pad 50"""
+
+
+def settled_supplies_and_source(period):
     return f"""* supplies, already up
 Vvddc vddc 0 {{vdd}}
 Vvdda vdda 0 {{vdd}}
@@ -91,7 +104,7 @@ def loop_circuit(corner, period, state):
     """The loop's analog part: receiver, line, detector ring, divider, dummy loads and spine roots."""
     return f"""{includes(corner, LEVELS)}
 
-{supplies_and_source(period)}
+{settled_supplies_and_source(period)}
 
 * receiver, line, detectors and divider
 Xcore pad tap0 tap1 tap2 tap3 tap4 clk_logic late {' '.join(CODE_NAMES)} vddc vddc vdda vdda 0 core
@@ -102,18 +115,13 @@ Xcore pad tap0 tap1 tap2 tap3 tap4 clk_logic late {' '.join(CODE_NAMES)} vddc vd
 """ + "\n".join(f"Xroot{k} tap{k} sp{k} vddc 0 root\nCb{k} sp{k} 0 {{{BRANCH_FF}f*cscale*wload}}" for k in range(4))
 
 
-def probe_circuit(corner, period, state):
+def probe_circuit(corner, period):
     """Receiver and the first two cells, every tap with the loads it has in the loop."""
-    import lanes
     qa = " ".join(f"qa{k}" for k in range(12))
     qb = " ".join(f"qb{k}" for k in range(12))
     return f"""{includes(corner, PROBE_LEVELS)}
 
 {supplies_and_source(period)}
-
-* receiver at its settled state, and both cells' retime flops at code zero
-{lanes.receiver_start(state, "xrx.")}
-{lanes.zero_code(corner['vdd'], line="", cells=2)}
 
 * receiver and two cells, each cell taking its code at its own falling edge
 Xrx pad tap0 vdda 0 rx
@@ -139,7 +147,7 @@ Xdl0 tap0 dl0 vddc 0 ckbuf
 
 
 def transient(stop, data_file, nets, solver=""):
-    """The transient from the settled start, and the waveforms it keeps.
+    """The transient from time zero, and the waveforms it keeps.
 
     solver "klu" takes the KLU solver, the faster one for the whole loop's deck; the probe's two
     cells run faster on ngspice's default SPARSE solver (doc/notes/loop-cpu.md). The closed loop
@@ -162,11 +170,11 @@ wrdata {data_file} {' '.join(f'v({net})' for net in nets)}
 
 
 def window_ends(count, period):
-    """End of each code window: the first code for PROBE_SETTLE periods, then PROBE_HOLD periods each."""
+    """End of each code window: the first code through the receiver's settling, then PROBE_HOLD periods each."""
     return [(PROBE_SETTLE + index * PROBE_HOLD) * period for index in range(count)]
 
 
-def probe_deck(corner, period, codes, data_file, state, extra=()):
+def probe_deck(corner, period, codes, data_file, extra=()):
     """Open loop: the codes step by PWL sources at the end of each window."""
     ends = window_ends(len(codes), period)
     sources = []
@@ -178,7 +186,7 @@ def probe_deck(corner, period, codes, data_file, state, extra=()):
             points.append(f"{ends[step - 1]:.6e} {before:.4g} {ends[step - 1] + 20e-12:.6e} {after:.4g}")
         sources.append(f"V{name} {name} 0 pwl({' '.join(points)})")
     return f"""* Outquad receiver and two cells, open loop, corner {corner['name']}
-{probe_circuit(corner, period, state)}
+{probe_circuit(corner, period)}
 
 * codes
 {chr(10).join(sources)}
@@ -192,16 +200,14 @@ def run_usage(text, name, log):
     return points
 
 
-def probe(corner, period, codes, name, state, log):
+def probe(corner, period, codes, name, log):
     """Line error, scaled from two cells, the tap 0 and tap 2 slews at each code, and the clock to select."""
     folder = corner["dir"]
     deck = folder / f"{name}.sp"
     bits_saved = [f"{prefix}{k}" for prefix in ("qa", "qb") for k in range(12)]
-    deck.write_text(probe_deck(corner, period, codes, f"{name}.txt", state, bits_saved))
+    deck.write_text(probe_deck(corner, period, codes, f"{name}.txt", bits_saved))
     ends = window_ends(len(codes), period)
     text, cpu = ngspice(deck, folder / f"{name}.log", stop=ends[-1])
-    if "ic on non-existent node" in text.lower():
-        raise BenchError(f"{name}: an initial condition names a node that does not exist; see {name}.log")
     run_usage(text, name, log)
     names = ["tap0", "tap1", "tap2", *bits_saved]
     time, waves = load_wrdata(folder / f"{name}.txt", [f"v({net})" for net in names])
@@ -224,15 +230,16 @@ def coarse_estimate(corner, period, log):
     folder.mkdir(exist_ok=True)
     sweep_log = []
 
-    # Settle the receiver alone, then place the lock near mid fine from two coarse codes and a fine span
+    # Place the lock near mid fine from two coarse codes and a fine span, and settle the receiver alone
     codes = [(0, 64), (4, 64), (4, 96)]
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    receiver_log = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
         sweep = pool.submit(detector_sweep.run, corner, period, folder, sweep_log)
-        state, cpu_receiver = settled_receiver(corner, period, log)
-        (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", state,
-                                                                     log)
+        receiver = pool.submit(settled_receiver, corner, period, receiver_log)
+        (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
         detector, cpu_detector = sweep.result()
-    log += sweep_log
+        state, cpu_receiver = receiver.result()
+    log += receiver_log + sweep_log
     unit, lsb = (four - zero) / 4, (upper - four) / 32
     if unit <= 0 or lsb <= 0:
         raise BenchError(f"the line does not lengthen with its code (coarse step {unit * 1e12:.3f} ps, "

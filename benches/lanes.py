@@ -59,13 +59,13 @@ def source(period):
     return f"Vsrc src 0 pwl({text} r={edge:.6e})"
 
 
-def zero_code(vdd, line="xcore.xline.", cells=4):
-    """Initial conditions that start every retime flop of the line (or of its first cells) at zero."""
+def zero_code(vdd):
+    """Initial conditions that start every retime flop of the line at zero."""
     lines = []
-    for cell, outputs in zip(range(1, cells + 1), "abcd"):
+    for cell, outputs in zip(range(1, 5), "abcd"):
         for index in range(12):
-            flop = f"{line}x{cell}.xr{index}"
-            lines.append(f".ic v({line}q{outputs}{index})=0 v({flop}.dm)=0 "
+            flop = f"xcore.xline.x{cell}.xr{index}"
+            lines.append(f".ic v(xcore.xline.q{outputs}{index})=0 v({flop}.dm)=0 "
                          f"v({flop}.qb)={vdd:.4g} v({flop}.a)={vdd:.4g}")
     return "\n".join(lines)
 
@@ -133,15 +133,15 @@ def header_without_seed(corner):
     return path
 
 
-def receiver_start(bias, instance="xcore.xrx."):
+def receiver_start(bias):
     """Initial conditions of the receiver: its input and amplifier, or every node of a settled state.
 
     A settled state (from receiver_settled) holds the pad and every receiver net at the phase of
     time zero, so the coupling capacitor and the fine stage start where the clock keeps them.
     """
     if "nodes" not in bias:
-        return f".ic v({instance}in)={bias['in']:.4f} v({instance}amp)={bias['amp']:.4f}"
-    nodes = [f"v({'pad' if net == 'pad' else instance + net})={value:.6f}" for net, value in bias["nodes"].items()]
+        return f".ic v(xcore.xrx.in)={bias['in']:.4f} v(xcore.xrx.amp)={bias['amp']:.4f}"
+    nodes = [f"v({'pad' if net == 'pad' else 'xcore.xrx.' + net})={value:.6f}" for net, value in bias["nodes"].items()]
     return "\n".join(".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
 
 

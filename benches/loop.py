@@ -223,9 +223,9 @@ def probe(corner, period, codes, name, log):
     return errors, tap0, tap2, select, cpu
 
 
-def coarse_estimate(corner, period, log):
+def coarse_estimate(corner, period, log, settle_receiver=False):
     """Coarse code and a first fine guess of the lock, from the receiver and two cells at three codes,
-    with the detector swept beside them."""
+    with the detector swept beside them, and with settle_receiver the receiver's settled state."""
     folder = corner["dir"] / "detector"
     folder.mkdir(exist_ok=True)
     sweep_log = []
@@ -233,12 +233,15 @@ def coarse_estimate(corner, period, log):
     # Place the lock near mid fine from two coarse codes and a fine span, and settle the receiver alone
     codes = [(0, 64), (4, 64), (4, 96)]
     receiver_log = []
+    state, cpu_receiver = None, 0.0
     with ThreadPoolExecutor(max_workers=2) as pool:
         sweep = pool.submit(detector_sweep.run, corner, period, folder, sweep_log)
-        receiver = pool.submit(settled_receiver, corner, period, receiver_log)
+        if settle_receiver:
+            receiver = pool.submit(settled_receiver, corner, period, receiver_log)
         (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
         detector, cpu_detector = sweep.result()
-        state, cpu_receiver = receiver.result()
+        if settle_receiver:
+            state, cpu_receiver = receiver.result()
     log += receiver_log + sweep_log
     unit, lsb = (four - zero) / 4, (upper - four) / 32
     if unit <= 0 or lsb <= 0:
@@ -260,10 +263,9 @@ def coarse_estimate(corner, period, log):
 
 
 def near_lock(corner, period, log):
-    """Coarse code and the first fine guess of the lock from the coarse probe alone, its CPU seconds and
-    the receiver's settled state."""
+    """Coarse code and the first fine guess of the lock from the coarse probe alone, and its CPU seconds."""
     found = coarse_estimate(corner, period, log)
-    return found["coarse"], found["guess"], found["cpu"], found["state"]
+    return found["coarse"], found["guess"], found["cpu"]
 
 
 def loop_stop(period, cycles):
@@ -492,7 +494,7 @@ def main():
            f"against a behavioural line, then the transistor loop closed from the same preset (schematic)"]
 
     # Estimate the lock and the coarse step from the receiver and two cells at three codes
-    found = coarse_estimate(corner, period, log)
+    found = coarse_estimate(corner, period, log, settle_receiver=True)
     first_late = measure.first_late_code(found["guess"])
     preset = measure.preset_fine(first_late, PRESET_DISTANCE)
     step = int(round(found["step"]))

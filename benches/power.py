@@ -8,24 +8,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ACCOUNTING, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
-from loop import CODE_NAMES, LEVELS, bits, core_start, forwarded_clock, near_lock  # noqa: E402
+from loop import CODE_NAMES, LEVELS, SOURCE_EDGE, SOURCE_VPP, SUPPLY_RAMP, bits, near_lock  # noqa: E402
 
 from model.loop import measures, ngspice_usage  # noqa: E402
 
 
-# The deck starts from the receiver's settled state with the divider's count and the retime flops
-# set, so the lock code is loaded by the strobes in the second and fourth periods and the divider
-# is back on its cycle before the means start (doc/notes/power-bench-time.md)
-SETTLE_PERIODS = 6
+# Eight-period means of the total supply current from 12 and from 20 periods differed by 0.004 %
+# at tt 2.5 GHz, and the one from 8 periods read 1.4 % low (doc/notes/power-bench-time.md)
+SETTLE_PERIODS = 12
 MEASURE_PERIODS = 8
 LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in (0, 90, 180, 270)]
 SUPPLIES = {"receiver": "vrx", "line": "vline", "detectors": "vpd", "divider": "vdiv", "spine": "vspine"}
 
 
-def power_deck(corner, period, coarse, fine, state):
+def power_deck(corner, period, coarse, fine):
+    half = SOURCE_VPP / 2
     stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
     codes = "\n".join(f"V{name} {name} 0 {bit * corner['vdd']:.4g}" for name, bit in zip(CODE_NAMES, bits(coarse, fine)))
-    supplies = "\n".join(f"V{node} {node} 0 {{vdd}}" for node in [*SUPPLIES.values(), "vlanes"])
+    supplies = "\n".join(f"V{node} {node} 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})" for node in [*SUPPLIES.values(), "vlanes"])
     flops = "\n".join(f"Xflop_{lane} 0 vlanes {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES)
     measures = "\n".join(
         f".meas tran i_{block} avg i(V{node}) from={SETTLE_PERIODS * period:.6e} to={stop:.6e}"
@@ -33,10 +33,12 @@ def power_deck(corner, period, coarse, fine, state):
     return f"""* Outquad power at the lock code, corner {corner['name']}
 {includes(corner, LEVELS + ['spine'])}
 
-* one supply a block, so each share is measured apart
+* one supply a block, so each share is measured apart, ramped from zero
 {supplies}
 
-{forwarded_clock(period)}
+* forwarded clock through a 50 ohm source
+Vsrc src 0 pulse({-half} {half} 0 {SOURCE_EDGE} {SOURCE_EDGE} {period / 2 - SOURCE_EDGE} {period})
+Rsrc src pad 50
 
 * lock code
 {codes}
@@ -47,8 +49,6 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vspine 0 spine
 
 * lane sampling flops, on a supply of their own
 {flops}
-
-{core_start(corner, state)}
 
 {measures}
 .save {' '.join(f'i(V{node})' for node in SUPPLIES.values())}
@@ -71,13 +71,11 @@ def main():
     fclk = corner["fclk"] or 2.5e9
     period = 1.0 / fclk
     estimate = []
-    coarse, fine, estimate_cpu, state = near_lock(corner, period, estimate)
+    coarse, fine, estimate_cpu = near_lock(corner, period, estimate)
     fine = int(np.clip(round(fine), 0, 127))
     deck = corner["dir"] / "power.sp"
-    deck.write_text(power_deck(corner, period, coarse, fine, state))
+    deck.write_text(power_deck(corner, period, coarse, fine))
     text, cpu = ngspice(deck, corner["dir"] / "power.log", stop=(SETTLE_PERIODS + MEASURE_PERIODS) * period)
-    if "ic on non-existent node" in text.lower():
-        raise BenchError("power: an initial condition names a node that does not exist; see power.log")
 
     # Read each supply's mean current
     _, points = ngspice_usage(text)

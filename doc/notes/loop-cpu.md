@@ -53,3 +53,63 @@ The cell bench runs at `abstol=1e-10 vntol=1e-5`, which cut a whole-core lanes d
 | Bench's ngspice CPU without the model tables | 1,872 s | 1,813 s |
 
 At the dither codes every tap-4 rise moved by at most 0.0004 ps, so the static phase error held to 0.0003 ps. The earlier codes moved by up to 0.003 ps, and the edges while a code change passed through the cells by up to 0.35 ps. Those are the edges near which each cell's retime flops switch a segment or a fine bit, just after the falling edge that clocks them. The closed loop saved 3.2 % of its CPU (2.3 % of its iterations) for that, so it stays at ngspice's default tolerances.
+
+## Closed loop from the receiver's settled state
+
+The closed loop's deck now starts as the lanes bench's decks do (Lanes bench, How a run works), through the lanes bench's own functions. The supplies are up at time zero, the forwarded clock starts at the pad's mean level and falls, and three groups of nodes are set at time zero:
+
+| Nodes | Value |
+|---|---|
+| The pad and every receiver net | The receiver's state under the clock, from a side run of the receiver alone (`receiver0`, 10 to 11 CPU s after the bias run `bias`, 1 to 2 s), which runs beside the probe |
+| Divider count (`o0` to `o3`) | 1, 1, 1, 1 |
+| Retime flops of all four cells (`q`, `dm`, `qb`, `a`) | Code zero |
+
+A trial deck at tt, 2.5 GHz (the loop deck cut to 16 periods, its flops' outputs saved, schematic) showed the start. The load strobe is high for the first 0.2 periods, from 1.23 to 2.22 and from 3.23 to 4.22 periods, and then for one period in eight from 8.24. Cell 4 held the preset (coarse 3, fine 64) from 0.75 periods on. clk_logic is high from 4.22 to 8.25 periods and then rises every 8 periods from 12.22. The logic's clock is now gated on at 6 periods instead of 14, inside that high phase, so the gate's opening is the logic's first edge and the first new code leaves the logic at 12.26 periods, after the last strobe of the divider's way back to its cycle. Since the divider's phase is set, the run ends 14 periods after the last cycle's edge, at (6 + 8(N - 1) + 14) periods for N logic cycles against (14 + 8N + 14), 16 periods shorter. The bench fails if cell 4's flops do not hold the preset when the gate opens (`model.loop.line_holds`), and a clk_logic that is low at the gate would leave the run a cycle short, which fails the bench too.
+
+The probe was first started the same way, holding its first code for 6 periods. It is not, as the runs below show, so it keeps its supply ramp and 14 settling periods.
+
+### Runs side by side
+
+The six benches were started together: `signoff sim signoff/outquad.toml loop --corner tt`, `--corner ss` and `--corner ff` (2.5 GHz, schematic) from commit 379b8c6, where the probe also started from the settled state, and from af802d8. The preset, the closed loop's codes and the detector's decisions came out the same on both sides at every corner:
+
+| Corner | Preset | Closed loop: codes, 10 logic cycles | Early and late codes |
+|---|---|---|---|
+| tt | coarse 3, fine 64, STEP 26 | 64, 68, 72, 76, 76, 75, 75, 74, 74, 73 | 73 early, 74 late |
+| ss | coarse 0, fine 61, STEP 31 | 61, 65, 69, 73, 73, 72, 72, 71, 71, 70 | 70 early, 71 late |
+| ff | coarse 6, fine 49, STEP 21 | 49, 53, 57, 61, 61, 60, 60, 59, 59, 58 | 58 early, 59 late |
+
+The closed loop's line errors, read again from both sides' waveforms at six decimals:
+
+| Corner | Dither codes' line errors, af802d8 | 379b8c6 | Static phase error, af802d8 | 379b8c6 | Other codes, largest move |
+|---|---|---|---|---|---|
+| tt | -0.901283, +0.429807 ps | -0.901302, +0.429810 ps | -0.235738 ps | -0.235746 ps | 0.00005 ps |
+| ss | -0.056628, +1.096871 ps | -0.056587, +1.096870 ps | +0.520122 ps | +0.520142 ps | 0.0015 ps |
+| ff | -1.130522, +0.454466 ps | -1.130543, +0.454466 ps | -0.338028 ps | -0.338039 ps | 0.0036 ps |
+
+The preset code itself (cycle 0) is left out of the last column. Its window, 5 to 13 periods after the gate opens, covers another part of the start on each side, and its mean line error moved by 0.008 ps at tt, 0.37 ps at ss and 0.012 ps at ff.
+
+| Figure | tt, af802d8 | tt, 379b8c6 | ss, af802d8 | ss, 379b8c6 | ff, af802d8 | ff, 379b8c6 |
+|---|---|---|---|---|---|---|
+| Probe: coarse step, fine LSB on the whole line | 24.475, 0.9368 ps | 24.472, 0.9342 ps | 31.765, 1.0262 ps | 31.886, 1.0141 ps | 20.991, 1.0021 ps | 20.978, 1.0018 ps |
+| Probe: first guess of the lock | fine 73.6 | fine 73.5 | fine 70.8 | fine 71.0 | fine 58.1 | fine 58.1 |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| static_phase_error_ps | -0.2357 | -0.2357 | 0.5201 | 0.5201 | -0.338 | -0.338 |
+| trajectory_error_pct | 0 | 0 | 0 | 0 | 0 | 0 |
+| settled_phase_error_pct | 6.599 | 6.617 | 3.674 | 3.718 | 7.859 | 7.861 |
+| Tabled crossing | fine 73.11 | fine 73.11 | fine 70.37 | fine 70.37 | fine 58.02 | fine 58.02 |
+
+The closed loop kept every printed figure. The probe did not: from the settled start its fine LSB came out 0.3 % smaller at tt and 1.2 % smaller at ss, and settled_phase_error_pct, which divides by the phase step of ten such LSBs, moved by +0.018, +0.044 and +0.002 points. The probe's settled start is therefore not taken. Its own figures had settled by then: the same probe from the settled start at tt, holding its first code for 4, 6 and 10 periods, gave line errors within 0.011 ps of each other at every code and a fine LSB of 0.9340, 0.9342 and 0.9343 ps. The move is the ramped probe's, whose receiver is still settling after 14 periods. Note also that the guess at tt falls at 73.5, so the power bench, which rounds it, would hold fine 73 where it holds 74 now.
+
+CPU of the runs side by side (ngspice CPU s of each run as the bench logs it):
+
+| Run | tt, af802d8 | tt, 379b8c6 | ss, af802d8 | ss, 379b8c6 | ff, af802d8 | ff, 379b8c6 |
+|---|---|---|---|---|---|---|
+| Closed loop | 1,303 | 1,128 | 1,190 | 1,021 | 1,568 | 1,301 |
+| Closed loop's time points | 24,305 | 20,741 | 22,956 | 19,567 | 26,256 | 22,442 |
+| Probe | 102 | 67 | 104 | 70 | 114 | 77 |
+| Receiver side run and bias | | 12 | | 11 | | 12 |
+| Detector sweep | 74 | 76 | 87 | 86 | 75 | 78 |
+| Model tables | 284 | 281 | 261 | 267 | 317 | 299 |
+| Whole bench | 1,763 | 1,564 | 1,642 | 1,455 | 2,074 | 1,767 |
+
+The closed loop takes 175, 169 and 267 CPU s less (13 to 17 %), with 14.5 to 14.8 % fewer time points, and the side run costs 11 to 12 s back.

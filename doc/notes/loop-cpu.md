@@ -113,3 +113,15 @@ CPU of the runs side by side (ngspice CPU s of each run as the bench logs it):
 | Whole bench | 1,763 | 1,564 | 1,642 | 1,455 | 2,074 | 1,767 |
 
 The closed loop takes 175, 169 and 267 CPU s less (13 to 17 %), with 14.5 to 14.8 % fewer time points, and the side run costs 11 to 12 s back.
+
+### The bench as it stands
+
+The bench now starts the closed loop from the settled state and keeps the probe of af802d8. It was run at ss and ff from commit ef0a791, which writes the same decks as the present tree, about 40 minutes after the runs above, and at tt from a copy of 379b8c6 with the probe deck of af802d8, which writes the same decks as ef0a791 (`signoff sim signoff/outquad.toml loop --corner tt`, `ss` and `ff`, 2.5 GHz, schematic). The probe, preset, tables and closed loop gave the same figures as af802d8 at every corner, and the closed loop's waveforms were those of 379b8c6 to the last of the six decimals above:
+
+| Corner | static_phase_error_ps | trajectory_error_pct | settled_phase_error_pct | locked | Closed loop CPU, time points | Whole bench CPU |
+|---|---|---|---|---|---|---|
+| tt | -0.2357 | 0 | 6.599 | 1 | 1,126 s, 20,741 | 1,609 s |
+| ss | 0.5201 | 0 | 3.674 | 1 | 1,019 s, 19,567 | 1,476 s |
+| ff | -0.338 | 0 | 7.859 | 1 | 1,289 s, 22,442 | 1,780 s |
+
+The change is taken for the closed loop. From the runs that started together, it saves 175, 169 and 267 CPU s of closed loop at tt, ss and ff and costs 11 to 12 s of side runs, about 576 CPU s over the three corners that the spec check runs. The probe's settled start would have saved another 107 s over the three, and is left out because of settled_phase_error_pct.

@@ -64,9 +64,9 @@ The closed loop's deck now starts as the lanes bench's decks do (Lanes bench, Ho
 | Divider count (`o0` to `o3`) | 1, 1, 1, 1 |
 | Retime flops of all four cells (`q`, `dm`, `qb`, `a`) | Code zero |
 
-A trial deck at tt, 2.5 GHz (the loop deck cut to 16 periods, its flops' outputs saved, schematic) showed the start. The load strobe is high for the first 0.2 periods, from 1.23 to 2.22 and from 3.23 to 4.22 periods, and then for one period in eight from 8.24. Cell 4 held the preset (coarse 3, fine 64) from 0.75 periods on. clk_logic is high from 4.22 to 8.25 periods and then rises every 8 periods from 12.22. The logic's clock is now gated on at 6 periods instead of 14, inside that high phase, so the gate's opening is the logic's first edge and the first new code leaves the logic at 12.26 periods, after the last strobe of the divider's way back to its cycle. Since the divider's phase is set, the run ends 14 periods after the last cycle's edge, at (6 + 8(N - 1) + 14) periods for N logic cycles against (14 + 8N + 14), 16 periods shorter. The bench fails if cell 4's flops do not hold the preset when the gate opens (`model.loop.line_holds`), and a clk_logic that is low at the gate would leave the run a cycle short, which fails the bench too.
+A trial deck at tt, 2.5 GHz (the loop deck cut to 16 periods, its flops' outputs saved, schematic) showed the start. The load strobe is high for the first 0.2 periods, from 1.23 to 2.22 and from 3.23 to 4.22 periods, and then for one period in eight from 8.24. Cell 4 held the preset (coarse 3, fine 64) from 0.75 periods on. clk_logic is high from 4.22 to 8.25 periods and then rises every 8 periods from 12.22. The logic's clock is now gated on at 6 periods instead of 14, inside that high phase, so the gate's opening is the logic's first edge and the first new code leaves the logic at 12.26 periods, after the last strobe of the divider's way back to its cycle. Since the divider's phase is set, each later edge follows within 8 periods of the one before, and the run ends at (6 + 8(N - 1) + 14) periods for N logic cycles against (14 + 8N + 14), 16 periods shorter. The bench fails if cell 4's flops do not hold the preset when the gate opens (`model.loop.line_holds`), and a clk_logic that is low at the gate would leave the run a cycle short, which fails the bench too.
 
-The probe was first started the same way, holding its first code for 6 periods. It is not, as the runs below show, so it keeps its supply ramp and 14 settling periods.
+The probe was first started the same way, holding its first code for 6 periods, but that moved a printed figure (below), so the probe keeps its supply ramp and 14 settling periods.
 
 ### Runs side by side
 
@@ -98,7 +98,7 @@ The preset code itself (cycle 0) is left out of the last column. Its window, 5 t
 | settled_phase_error_pct | 6.599 | 6.617 | 3.674 | 3.718 | 7.859 | 7.861 |
 | Tabled crossing | fine 73.11 | fine 73.11 | fine 70.37 | fine 70.37 | fine 58.02 | fine 58.02 |
 
-The closed loop kept every printed figure. The probe did not: from the settled start its fine LSB came out 0.3 % smaller at tt and 1.2 % smaller at ss, and settled_phase_error_pct, which divides by the phase step of ten such LSBs, moved by +0.018, +0.044 and +0.002 points. The probe's settled start is therefore not taken. Its own figures had settled by then: the same probe from the settled start at tt, holding its first code for 4, 6 and 10 periods, gave line errors within 0.011 ps of each other at every code and a fine LSB of 0.9340, 0.9342 and 0.9343 ps. The move is the ramped probe's, whose receiver is still settling after 14 periods. Note also that the guess at tt falls at 73.5, so the power bench, which rounds it, would hold fine 73 where it holds 74 now.
+The closed loop kept every printed figure. The probe did not: from the settled start its fine LSB came out 0.3 % smaller at tt and 1.2 % smaller at ss, and settled_phase_error_pct, which divides by the phase step of ten such LSBs, moved by +0.018, +0.044 and +0.002 points. The probe's settled start is therefore not taken. Its own figures had settled by then: the same probe from the settled start at tt, holding its first code for 4, 6 and 10 periods, gave line errors within 0.011 ps of each other at every code and a fine LSB of 0.9340, 0.9342 and 0.9343 ps. The difference therefore comes from the ramped start, which was not run down further. Note also that the guess at tt falls at 73.5, so the power bench, which rounds it, would hold fine 73 where it holds 74 now.
 
 CPU of the runs side by side (ngspice CPU s of each run as the bench logs it):
 
@@ -124,4 +124,4 @@ The bench now starts the closed loop from the settled state and keeps the probe 
 | ss | 0.5201 | 0 | 3.674 | 1 | 1,019 s, 19,567 | 1,476 s |
 | ff | -0.338 | 0 | 7.859 | 1 | 1,289 s, 22,442 | 1,780 s |
 
-The change is taken for the closed loop. From the runs that started together, it saves 175, 169 and 267 CPU s of closed loop at tt, ss and ff and costs 11 to 12 s of side runs, about 576 CPU s over the three corners that the spec check runs. The probe's settled start would have saved another 107 s over the three, and is left out because of settled_phase_error_pct.
+The change is taken for the closed loop. From the runs that started together, it saves 175, 169 and 267 CPU s of closed loop at tt, ss and ff and costs 11 to 12 s of side runs, about 576 CPU s over the three corners that the spec check runs. The probe's settled start would have saved another 106 s over the three, and is left out because of settled_phase_error_pct.

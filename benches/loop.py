@@ -269,7 +269,7 @@ def near_lock(corner, period, log):
 
 
 def loop_stop(period, cycles):
-    """The divider's count at time zero puts clk_logic high from about 4.2 to 8.2 periods, so the
+    """The divider's count at time zero puts clk_logic high from about 4.2 to 8.25 periods, so the
     gate's opening is the logic's first edge and every later edge follows within 8 periods; the
     last cycle's code then needs 13 periods to pass tap 4, and one more is kept.
 

@@ -124,4 +124,6 @@ The bench now starts the closed loop from the settled state and keeps the probe 
 | ss | 0.5201 | 0 | 3.674 | 1 | 1,019 s, 19,567 | 1,476 s |
 | ff | -0.338 | 0 | 7.859 | 1 | 1,289 s, 22,442 | 1,780 s |
 
+`make lock` at commit f33a3ac, which writes the same decks, gave the tt figures above again, its closed loop in 1,106 CPU s and the whole bench in 1,562 s of ngspice CPU, about 21 minutes in all.
+
 The change is taken for the closed loop. From the runs that started together, it saves 175, 169 and 267 CPU s of closed loop at tt, ss and ff and costs 11 to 12 s of side runs, about 576 CPU s over the three corners that the spec check runs. The probe's settled start would have saved another 106 s over the three, and is left out because of settled_phase_error_pct.

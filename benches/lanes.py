@@ -73,6 +73,11 @@ def zero_code(vdd):
     return "\n".join(lines)
 
 
+def divider_start(vdd):
+    """Initial condition of the divider's count."""
+    return ".ic " + " ".join(f"v(xcore.xdiv.{node})={level * vdd:.2f}" for node, level in DIVIDER_START.items())
+
+
 def code_sources(vdd, period, first, second):
     """Cell 1's code inputs, from the first code to the second between the two load strobes."""
     switch = CODE_SWITCH_PERIODS * period
@@ -153,7 +158,6 @@ def lanes_deck(corner, header, bias, period, first, second, seed, data_file,
     step = step or min(MAX_STEP, period / 200)
     line_supply = f"sin({{vdd}} {ripple[0]:.4g} {ripple[1]:.6g} 0 0 {ripple[2]:.4f})" if ripple else "{vdd}"
     codes = code_sources(corner["vdd"], period, first, second)
-    divider = " ".join(f"v(xcore.xdiv.{node})={level * corner['vdd']:.2f}" for node, level in DIVIDER_START.items())
     flops = "\n".join(f"Xflop_{lane} 0 vlanes {lane} 0 qn_{lane} DFFHQNx1_ASAP7_75t_R" for lane in LANES)
     levels = includes(corner, LEVELS + ["spine"]).splitlines()
     body = "\n".join(line for line in levels if corner["header"] not in line)
@@ -185,7 +189,7 @@ Xspine tap0 tap1 tap2 tap3 {' '.join(LANES)} vddc 0 spine
 {flops}
 
 * divider count and retime flops
-.ic {divider}
+{divider_start(corner["vdd"])}
 {zero_code(corner["vdd"])}
 
 * receiver at its own bias, so the coupling capacitor starts charged

@@ -35,7 +35,7 @@ def main():
     names = ["v(tap0)", "v(tap4)", "v(clk_logic)"] + [f"v({name})" for name in loop.CODE_NAMES]
     time, waves = measure.unique_rows(*load_wrdata(args.run / "loop.txt", names))
     times, errors = measure.line_errors(time, waves["v(tap0)"], waves["v(tap4)"], period, args.vdd, settle)
-    edges, coarse, fine = measure.trajectory(time, waves, period, args.vdd, settle, loop.loop_stop(period))
+    edges, coarse, fine = measure.trajectory(time, waves, period, args.vdd, settle, time[-1])
     print(f"plot: {len(edges)} logic cycles, {len(errors)} reference cycles", file=sys.stderr)
 
     # Draw codes over line error

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench shows the whole loop reaching and holding lock at each corner in two runs: a settling run of the RTL against a behavioural line fitted to the corner's transistors, and the whole loop closed on transistors from the same preset until it reaches its dither. The transistor circuit is the receiver, four delay cells, the five-detector ring, the divider, the dummy tap loads and four spine roots with their first branch as tap loads, about 2,300 transistors. The forwarded clock is a 200 mVpp square wave with 20 ps edges through 50 ohm, the specification's minimum swing. The supplies ramp up from zero in 200 ps, because the cells and the detector latches have no unique operating point, and the receiver's bias settles for 14 reference periods before anything is measured.
+The loop bench shows the whole loop reaching and holding lock at each corner in two runs: a settling run of the RTL against a behavioural line fitted to the corner's transistors, and the whole loop closed on transistors from the same preset until it reaches its dither. The transistor circuit is the receiver, four delay cells, the five-detector ring, the divider, the dummy tap loads and four spine roots with their first branch as tap loads, about 2,300 transistors. The forwarded clock is a 200 mVpp square wave with 20 ps edges through 50 ohm, the specification's minimum swing. In the probe the supplies ramp up from zero in 200 ps, because the cells and the detector latches have no unique operating point, and the receiver's bias settles for 14 reference periods before anything is measured. The closed loop starts with its supplies up, from the receiver's settled state under the clock and with the divider and retime flops set, as the lanes bench's decks do (`doc/notes/loop-cpu.md`, Closed loop from the receiver's settled state).
 
 ## Preset
 
@@ -31,9 +31,9 @@ A closed loop on transistors from the preset to two settled dither periods took 
 | Run | Contents | What it gives |
 |---|---|---|
 | Settling run | The RTL in Icarus under cocotb, in the preset wrapper, against the edge model with a behavioural line (`model.tables.linear`): every cell a quarter of a line that grows linearly with the coarse step and fine LSB of the probe, the probe's clock to select, the detector's offset and slew offset as above. 64 logic cycles from the preset. | the codes cycle by cycle, the judgement of lock on the last two dither periods, the lock flag, the dither codes, and the cycle at which the loop first reaches one of them in the 1 LSB gear |
-| Closed loop | The whole loop circuit (receiver, line, detector ring, divider, dummy loads and spine roots) with the RTL in its preset wrapper in Icarus through d_cosim, from the same preset, 14 reference periods of the receiver's settling with the logic's clock gated off, then the settling run's arrival cycle plus three logic cycles, at most 14 | the codes cycle by cycle, the detector's decision on every code (its output at the next rising edge of clk_logic), the mean line error and line length at each code over the tap-4 rises that its cycles reach |
+| Closed loop | The whole loop circuit (receiver, line, detector ring, divider, dummy loads and spine roots) with the RTL in its preset wrapper in Icarus through d_cosim, from the same preset, from the receiver's settled state with the logic's clock gated off for 6 reference periods while the preset loads, then the settling run's arrival cycle plus three logic cycles, at most 14 | the codes cycle by cycle, the detector's decision on every code (its output at the next rising edge of clk_logic), the mean line error and line length at each code over the tap-4 rises that its cycles reach |
 
-Three more logic cycles cover a transistor threshold one code from the settling run's: the loop reaches that code two cycles later and the logic reads its decision at the third. The logic's clock is gated on when the settling ends, so when clk_logic is high at that moment the gate's opening is the logic's first edge, and the run allows for clk_logic first rising up to 8 periods later. The model's tables for the comparison run beside the closed loop, in a second ngspice job, and every job's CPU time is its own (reaped with wait4).
+Three more logic cycles cover a transistor threshold one code from the settling run's: the loop reaches that code two cycles later and the logic reads its decision at the third. The logic's clock is gated on at 6 periods, while clk_logic is high (4.2 to 8.25 periods from the divider's set count), so the gate's opening is the logic's first edge, and every later edge follows 8 periods apart. The model's tables for the comparison run beside the closed loop, in a second ngspice job, and every job's CPU time is its own (reaped with wait4).
 
 `locked` is 1 when the settling run holds its dither with no coarse move over its last two dither periods and its lock flag is high at its end, and when on transistors the closed loop has no coarse move and visits two adjacent codes, the lower called early and the upper called late at every visit, with the line one period long at both, so the loop corrects towards them from either side. The settling run's dither is two adjacent codes, or three when the detector called the middle one both ways (a line error inside its metastable window), the lower one only early and the upper one only late. The static phase error is the mean of the closed loop's line errors at the two codes, weighted by the share of the settling run's judged cycles at each, or equally when those cycles do not hold both, and it is printed only when `locked` is 1. The log lists the settling run and the closed loop cycle by cycle, and the CPU time of every run.
 

@@ -214,10 +214,10 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs the Python packages and shows lock at the typical corner and sets the model against it (`signoff sim signoff/outquad.toml loop --corner tt --out build/lock`), about 40 CPU minutes |
+| `make lock` | Installs the Python packages and shows lock at the typical corner and sets the model against it (`signoff sim signoff/outquad.toml loop --corner tt --out build/lock`), about 30 CPU minutes |
 | `make test` | Installs the Python packages, runs the unit tests (pytest, including the Icarus logic tests), then `signoff run signoff/outquad.toml -j 9` over every bench and corner |
 
-`make lock` prints the loop bench's log lines as the bench writes them, each with the bench and corner in front, and signoff's own lines (kept in `build/lock.log`) once it ends, and it fails when signoff fails. The closed loop on transistors is one ngspice run of about 28 CPU minutes that logs nothing until it ends, so in the meantime a line every 5 minutes says that the run goes on. From a fresh clone of 8b17736 with an empty HOME, on a machine shared with other runs, `make lock` took 38.2 CPU minutes and 36.2 minutes in all (the closed loop 1,687 CPU s), and reproduced the loop bench's figures below (schematic).
+`make lock` prints the loop bench's log lines as the bench writes them, each with the bench and corner in front, and signoff's own lines (kept in `build/lock.log`) once it ends, and it fails when signoff fails. The closed loop on transistors is one ngspice run of about 19 CPU minutes (1,106 s in a `make lock` run at f33a3ac, which took about 21 minutes in all) that logs nothing until it ends, so in the meantime a line every 5 minutes says that the run goes on. From a fresh clone of 8b17736 with an empty HOME, on a machine shared with other runs, `make lock` took 38.2 CPU minutes and 36.2 minutes in all (the closed loop 1,687 CPU s), and reproduced the loop bench's figures below (schematic).
 
 While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`, or `make cell` and `make resolving` at tt.
 

@@ -169,6 +169,23 @@ The resolving bench now ran in 11.6 to 13.4 minutes from its start, against 17.7
 
 What is left is mostly CPU. In the run of 176c48c the benches took 598 CPU minutes, which fill 74.8 minutes of eight cores with no core ever idle; with the package install and pytest that is about 76 minutes, and the run took 82.2: 3.9 minutes of the spec check's end and 3.1 of the faults check's held fewer runs than cores, while the last chains of runs ran (the resolving bench's two runs at each corner, and the model bench's coarse and then fine tables in its planted copies). The same decks took 556 CPU minutes in the spec check of 2a79868 and 486 in that of 176c48c, on one day, and 630 on the day of f890efe, so the machine's speed alone moves the run by more than its 2.2 minutes' miss; the run of 2a79868 at 176c48c's packing would have taken about 92 minutes. Meeting 80 minutes on every day, with the rows still to come (the flow, the noise bench and the doubled-wire bench), needs fewer CPU minutes, and every cut left in the benches' structure changes what a deck simulates, and so moves its figures: the resolving bench and the converged-step deck that the design review's finding 36 asks for are both at a 0.5 ps step and could be one deck (58 and 59 CPU minutes in the runs of 2a79868 and 176c48c); each bench sweeps its own detector (about 26 CPU minutes over the spec check) and the lanes, loop, jitter and power benches each probe the line for the lock code (about 46), which one shared table would remove, but no bench reads another's results; the lanes bench's side runs for each seed take about 30. None was taken here.
 
+## What no figure needs
+
+The cuts below were read from the bench logs of the clean-clone run of 4c51a3b: runs that reach no printed figure, decks that settle longer than their start needs, and runs split for a faults check that no longer makes them. None of them is an attempt at the 80 minutes on its own, and none eases a check. Each was run beside the tree before it (af802d8) at the same time on the same machine, both sides on the one slot pool (`signoff sim signoff/outquad.toml BENCH --corner CORNER`, with `--at fclk=F` where the row has two frequencies, schematic), and each bench's note gives every figure. A change that moved a printed figure by more than it resolves was not taken.
+
+| Change | Pair run | Printed figures, before and after | CPU s, before and after | Runs in CI | CPU in CI |
+|---|---|---|---|---|---|
+| Lanes: the figures without mismatch (the log's spacing and duty, the duty split's systematic part, the reference of the check that mismatch took effect) from the fine probe, read at every lane end and placed at its lock, in place of a transient of their own; each seed's receiver side run from the settled receiver for 8 ns in place of 12 ns from its bias (`doc/notes/lanes-bench.md`, Fewer runs) | ss 2.0 GHz and ff 2.5 GHz, af802d8 against b815578 (which also centred each seed's codes, below); the bench as taken, f9b338a, at ss 2.0 GHz | spacing_error_ps +3.2641 and +3.2641, duty_pct 51.5415 and 51.5416 (f9b338a); at b815578 the seeds that kept their codes read the same within 1 fs and 0.001 % | the transient without mismatch 111 s (ss 2.0) and 106 s (ff 2.5), the eight seed receivers 80 and 54 s (ss 2.0) | 6 | about -780 |
+| Lanes: each seed's codes centred on its own detector's turn, so that no seed runs again | the same pairs | spacing_error_ps +3.2641 and +3.2140 (ss 2.0), +1.7089 and +1.7237 (ff 2.5), against 0.028 ps between two brackets of one seed in the base tree: not taken | 1,678 and 1,448 (ss 2.0, the cut above included), 1,437 and 1,313 (ff 2.5) | | 0 |
+| Loop: the closed loop from the receiver's settled state, its logic clock gated on at 6 periods in place of 14 (`doc/notes/loop-cpu.md`, Closed loop from the receiver's settled state) | tt, ss and ff, af802d8 against 379b8c6 (which also started the probe so, below); the bench as taken at tt, ss and ff | the same preset, codes cycle by cycle and decisions at every corner; static_phase_error_ps -0.2357, +0.5201 and -0.338, trajectory_error_pct 0, 0 and 0, settled_phase_error_pct 6.599, 3.674 and 7.859 on both sides as taken | the closed loop 1,303 and 1,128 (tt), 1,190 and 1,021 (ss), 1,568 and 1,301 (ff), the receiver's side run 11 to 12 s more | 3 | about -576 |
+| Loop: the probe from the settled state too | the same pairs | settled_phase_error_pct 6.599 and 6.617, 3.674 and 3.718, 7.859 and 7.861, since the probe's fine LSB moved by up to 1.2 %: not taken | the probe 102 and 67 (tt), 104 and 70 (ss), 114 and 77 (ff) | | 0 |
+| Power: the power deck from the settled state (`doc/notes/power-bench-time.md`) | tt 2.5 GHz, af802d8 against ef0a791 | power_mw 1.2672 and 1.2677: not taken | 497 and 413 | | 0 |
+| Jitter: two 1.5 ns windows side by side, from the ripple's trough and to 1 ns past its crest, in place of the 11 ns window (`doc/notes/jitter-bench.md`, Two short windows) | every corner and frequency, af802d8 against b3fd854 | jitter_pp_ps 2.8431 and 2.8370, 2.4537 and 2.4477 (tt 2.0 and 2.5 GHz), 3.7138 and 3.7079, 3.0995 and 3.0852 (ss), 2.1268 and 2.1244, 1.8115 and 1.8073 (ff), within the 0.1 ps set for it | 608 and 442, 646 and 428, 572 and 421, 585 and 398, 784 and 577, 701 and 454; 3,896 and 2,720 in all | 6 | -1,176 |
+| Resolving: one run in place of two side by side (`doc/notes/cell-resolution.md`, One run again) | ss, af802d8 against b61ef54 | rise_fall_ps -0.6841 and -0.6840 (least), fine_rise_fall_ps and residue_ps within 0.0004 ps, every logged figure of cell 2 within 0.002 ps | 953.9 and 713.2; wall 531 and 733 s | 3 | about -723 |
+| Model: the coarse table in two runs side by side in place of four (`doc/notes/model-bench.md`, Two coarse runs) | tt, af802d8 against b61ef54 | lock_time_ns 382 and 382; every fine table edge the same, coarse edges within 0.124 ps | coarse runs 597 and 507, tables 1,081 and 1,005; wall 635 and 509 s | 6 (3 in the faults check) | about -540 |
+
+The cuts taken save about 3,795 CPU s a run of CI, 63 CPU minutes: about 3,525 s in the spec check and 270 s in the faults check. The runs named by command and commit in the notes, in place of about 240 folders of this machine, move no deck. Two of the cuts lengthen a chain of runs: the resolving bench's one run takes about 200 s more wall time than its two, and the model bench's chain about 2 minutes more, with its coarse part 266 s long against 164 s. In the run of 4c51a3b the model bench's chains ended the spec check alone, and its planted copies can set the faults check's end.
+
 ## The same figures in less CPU
 
 Each change below was run beside the tree before it, in the same session, at one corner, both sides started together on the shared slot pool (`signoff sim signoff/outquad.toml BENCH --corner CORNER`, schematic). Machine load moves one bench's CPU by 10 to 25 % from run to run, so each change is judged by its own pair. The saving in CI counts every run of the bench that CI makes: the cell and model benches run at three corners in the spec check and again in the faults check, the jitter bench at three corners and two frequencies, and the power bench once. Each change's note gives its figures in full.

@@ -420,11 +420,12 @@ junction_areas and time_step in signoff/pending).
      - high
      - The benches' structure is cut, not their checks: one pool of ngspice slots for every tree
        (``OUTQUAD_NGSPICE_SLOT_DIR`` in ``.ci/run`` and the Makefile; signoff passes the environment to each
-       bench and to each planted copy), the cell bench's range sweep in two runs and with two cells and its
-       resolving deck in two runs side by side, the
-       model bench's table runs merged, the jitter bench started from the receiver's settled state, and
-       the looser solver tolerances on the power deck, the one whole-core deck whose figure they left the
-       same. On the closed loop, the lanes and the jitter decks they moved edges by more than 0.001 ps and
+       bench and to each planted copy), the cell bench's range sweep in two runs and with two cells, the
+       resolving deck a bench of its own in one run, the model bench's coarse table in two runs, the jitter
+       bench started from the receiver's settled state and run as two short windows at the ripple's trough
+       and crest, the closed loop started from the receiver's settled state, the lanes bench's figures
+       without mismatch taken from its fine probe, and the looser solver tolerances on the power deck, the
+       one whole-core deck whose figure they left the same. On the closed loop, the lanes and the jitter decks they moved edges by more than 0.001 ps and
        are not used.
      - doc/notes/ci-time.md gives each change run beside the tree before it, at one corner, with both
        figures and both CPU times, the sum of the savings, the CPU that the repairs of rows 40 and 41
@@ -438,7 +439,9 @@ junction_areas and time_step in signoff/pending).
        the benches took 598 CPU minutes there, 74.8 minutes of eight cores, and the machine's speed moved
        the same decks by more than the 2.2 minutes' miss. A fifth attempt, the resolving bench's runs
        served before the other benches', took 91.9 minutes on 4c51a3b on a slower day with no gain seen
-       in the checks' tails. bench_cpu in signoff/pending carries it with the cuts that are left, each of
+       in the checks' tails. The fifth round's cuts of what no figure needs save about 63 CPU minutes a
+       run, each run beside the tree before it with its printed figures (doc/notes/ci-time.md, What no
+       figure needs). bench_cpu in signoff/pending carries it with the cuts that are left, each of
        which moves figures (doc/notes/ci-time.md, Five attempts at the 80 minutes). tests/test_runner.py holds the queue's order (test_slots_go_to_the_waiters_in_the_order_they_asked,
        test_a_bench_that_started_first_goes_first_though_it_asks_later,
        test_served_first_tickets_go_first_and_keep_their_start_order) and tests/test_cell_resolution.py the
@@ -511,3 +514,26 @@ and test_detector_note_quotes_the_committed_tables check them; the deck plumbing
 model/tables.py shared is model/decks.py, so the two no longer import each other; the cold start runs to
 twice the lock-time limit read from the limits file (row 28); ``make lock`` prints the loop bench's log
 lines and signoff's as they come (benches/follow_logs.py, tests/test_follow_logs.py).
+
+Fifth round
+-----------
+
+The landed tree was read after the CPU attempts and the first try at junction areas, with a clean-clone
+run and the bench logs' CPU of every run. Findings 45 to 52 (the detector's matching, the duty's systematic
+part, the receiver with a sine source, the reruns at a smaller step, the per-code delays measured three
+times, the model's supply sensitivity, the open-items rows and the lanes bench at ff 2.5 GHz on other
+seeds) are not built yet.
+
+Smaller points of the same round, each run beside the tree before it (doc/notes/ci-time.md, What no figure
+needs): the lanes bench makes no transient without mismatch, and takes the figures without mismatch and the
+duty split's systematic part from its fine probe, with the check that mismatch took effect kept against it
+(tests/test_lanes_placement.py); each seed's bracket centred on its own detector was run and not taken,
+because it moved the worst spacing at ss 2.0 GHz by 0.050 ps against 0.028 ps between two brackets of one
+seed (doc/notes/lanes-bench.md, Fewer runs); the closed loop starts from the receiver's settled state and
+checks that cell 4 holds the preset when the logic's clock opens (tests/test_loop.py), while the probe and
+the power deck keep their ramped start, since a settled start moved settled_phase_error_pct and power_mw
+(doc/notes/loop-cpu.md, doc/notes/power-bench-time.md); the jitter bench runs two 1.5 ns windows at the
+ripple's trough and crest, which gave the 11 ns window's figure within 14 fs at every corner and frequency
+(doc/notes/jitter-bench.md, Two short windows; tests/test_lanes.py); the notes name each run by its command
+and commit in place of this machine's folders, and the crossings table's generator takes the commit
+(tests/test_crossings_table.py).

@@ -441,7 +441,9 @@ junction_areas and time_step in signoff/pending).
        served before the other benches', took 91.9 minutes on 4c51a3b on a slower day with no gain seen
        in the checks' tails. The fifth round's cuts of what no figure needs save about 63 CPU minutes a
        run, each run beside the tree before it with its printed figures (doc/notes/ci-time.md, What no
-       figure needs). bench_cpu in signoff/pending carries it with the cuts that are left, each of
+       figure needs), and the clean-clone run of e3934f6 took 72.9 minutes (spec check 3,271 s, faults
+       check 1,085 s; 405 and 96 CPU minutes) on a faster day; bench_cpu stays open until the margin
+       holds against the machine's day-to-day speed and the benches still to come. bench_cpu in signoff/pending carries it with the cuts that are left, each of
        which moves figures (doc/notes/ci-time.md, Five attempts at the 80 minutes). tests/test_runner.py holds the queue's order (test_slots_go_to_the_waiters_in_the_order_they_asked,
        test_a_bench_that_started_first_goes_first_though_it_asks_later,
        test_served_first_tickets_go_first_and_keep_their_start_order) and tests/test_cell_resolution.py the

@@ -207,6 +207,8 @@ Part of the fall is the machine's speed. The cell, power and logic benches, whos
 
 What is left is mostly CPU. In the run of 176c48c the benches took 598 CPU minutes, which fill 74.8 minutes of eight cores with no core ever idle; with the package install and pytest that is about 76 minutes, and the run took 82.2: 3.9 minutes of the spec check's end and 3.1 of the faults check's held fewer runs than cores, while the last chains of runs ran (the resolving bench's two runs at each corner, and the model bench's coarse and then fine tables in its planted copies). The same decks took 556 CPU minutes in the spec check of 2a79868 and 486 in that of 176c48c, on one day, and 630 on the day of f890efe, so the machine's speed alone moves the run by more than its 2.2 minutes' miss; the run of 2a79868 at 176c48c's packing would have taken about 92 minutes. Meeting 80 minutes on every day, with the rows still to come (the flow, the noise bench and the doubled-wire bench), needs fewer CPU minutes, and every cut left in the benches' structure changes what a deck simulates, and so moves its figures: the resolving bench and the converged-step deck that the design review's finding 36 asks for are both at a 0.5 ps step and could be one deck (58 and 59 CPU minutes in the runs of 2a79868 and 176c48c); each bench sweeps its own detector (about 26 CPU minutes over the spec check) and the lanes, loop, jitter and power benches each probe the line for the lock code (about 46), which one shared table would remove, but no bench reads another's results; the lanes bench's side runs for each seed take about 30. None was taken here.
 
+The run of e3934f6, after the cuts of What no figure needs, took 72.9 minutes (The clean-clone run of e3934f6, above). It is not counted as a sixth attempt, since its cuts were read from the benches' logs and not aimed at the minutes, and one run on one day does not show the margin that the machine's speed takes.
+
 ## What no figure needs
 
 The cuts below were read from the bench logs of the clean-clone run of 4c51a3b: runs that reach no printed figure, decks that settle longer than their start needs, and runs split for a faults check that no longer makes them. None of them is an attempt at the 80 minutes on its own, and none eases a check. Each was run beside the tree before it (af802d8) at the same time on the same machine, both sides on the one slot pool (`signoff sim signoff/outquad.toml BENCH --corner CORNER`, with `--at fclk=F` where the row has two frequencies, schematic), and each bench's note gives every figure. A change that moved a printed figure by more than it resolves was not taken.

@@ -8,8 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError, environment, ngspice_together, progress, run_bench  # noqa: E402
-from lanes import (CODE_NETS, LANES, coarse_point, header_without_seed, lanes_deck, readback_devices,  # noqa: E402
-                   receiver_alone, receiver_bias)
+from lanes import CODE_NETS, LANES, coarse_point, header_without_seed, lanes_deck, settled_receiver  # noqa: E402
 from loop import bits  # noqa: E402
 
 from model import lanes, measure  # noqa: E402
@@ -44,14 +43,11 @@ def main():
     period = 1.0 / corner["fclk"]
     folder = corner["dir"]
     header = header_without_seed(corner)
-    bias = receiver_bias(corner)
     log = [f"Jitter at {corner['name']}, {corner['fclk'] / 1e9:g} GHz, {RIPPLE_VPP * 1e3:g} mVpp "
            f"{RIPPLE_HZ / 1e6:g} MHz on vddc (schematic, receiver, line, spine and lane flops)"]
 
     # Settle the receiver alone under the clock
-    state, cpu = receiver_alone(corner, bias, period, readback_devices(corner)["rx"]["nets"])
-    log.append(f"receiver0: {cpu:.0f} CPU s, last cycle {state['cycle'] * 1e15:+.1f} fs off the source, "
-               f"input drift {state['drift'] * 1e6:+.1f} uV over two periods")
+    state, cpu = settled_receiver(corner, period, log)
 
     # Place the code near the lock from the coarse probe
     coarse, residue, step, seconds = coarse_point(corner, header, state, period, log)

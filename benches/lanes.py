@@ -318,7 +318,7 @@ def coarse_point(corner, header, bias, period, log):
 
 
 def lock_point(corner, header, bias, period, log):
-    """Coarse code, the fine probe's figures at both codes and its tap-0 periods, without mismatch.
+    """Coarse code, fine code of zero line error, and the fine probe's figures at both codes, without mismatch.
 
     The fine probe is read in full, since the figures without mismatch come from it.
     """
@@ -330,7 +330,7 @@ def lock_point(corner, header, bias, period, log):
     log.append(f"no mismatch, coarse {coarse} fine {FINE_PROBE[0]}: {first[0] * 1e12:+.2f} ps; fine {FINE_PROBE[1]}: "
                f"{second[0] * 1e12:+.2f} ps, so {slope * 1e12:.3f} ps a fine code and zero line error at fine {fine:.2f}")
     progress(log[-1])
-    return coarse, first, second, cpu_coarse + cpu_fine
+    return coarse, fine, first, second, cpu_coarse + cpu_fine
 
 
 # side runs
@@ -443,6 +443,15 @@ def receiver_alone(corner, bias, period, nets):
     """The receiver's settled state under the clock without mismatch, and the run's CPU."""
     (_, cpu), = ngspice_together([receiver_deck(corner, bias, period, "receiver0", {}, nets)])
     return receiver_settled(corner, period, "receiver0", nets), cpu
+
+
+def settled_receiver(corner, period, log):
+    """The receiver's settled state under the clock without mismatch, from its bias, and the CPU seconds."""
+    bias = receiver_bias(corner)
+    state, cpu = receiver_alone(corner, bias, period, readback_devices(corner)["rx"]["nets"])
+    log.append(f"receiver0: {cpu:.0f} CPU s, last cycle {state['cycle'] * 1e15:+.1f} fs off the source, "
+               f"input drift {state['drift'] * 1e6:+.1f} uV over two periods")
+    return state, cpu
 
 
 def side_runs(corner, settled, period, devices, offsets, log):
@@ -579,7 +588,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         probes = pool.submit(lock_point, corner, header, states[0], period, probe_log)
         sides = pool.submit(side_runs, corner, states[0], period, devices, offsets, side_log)
-        coarse, probe_low, probe_high, transient_cpu = probes.result()
+        coarse, fine, probe_low, probe_high, transient_cpu = probes.result()
         nominal, seed_states, turns, cpu = sides.result()
     side_cpu += cpu
     states.update(seed_states)
@@ -596,7 +605,6 @@ def main():
     periods = {0: [probe_low[4], probe_high[4]]}
 
     # Take every seed at the codes around the lock without mismatch
-    fine, _ = lanes.lock_fine(FINE_PROBE[0], probe_low[0], FINE_PROBE[1], probe_high[0])
     try:
         low, high = ((coarse, code) for code in lanes.bracket_codes(fine, BRACKET_LSB))
     except measure.MeasureError as error:
@@ -613,7 +621,6 @@ def main():
         target, weight = placement(first, second, turns[seed], nominal["gain"])
         if weight is not None:
             continue
-        low, high = codes[seed]
         point, _ = lanes.lock_fine(low[1], first[0] - target, high[1], second[0] - target)
         log.append(f"seed {seed}: line error {first[0] * 1e12:+.2f} ps at fine {low[1]}, "
                    f"{second[0] * 1e12:+.2f} ps at fine {high[1]}, both off its lock at {target * 1e12:+.3f} ps; "

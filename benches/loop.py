@@ -81,16 +81,6 @@ Vvdda vdda 0 {{vdd}}
 {forwarded_clock(period)}"""
 
 
-def settled_receiver(corner, period, log):
-    """The receiver's state under the clock from a side run of the receiver alone, and its CPU seconds."""
-    import lanes
-    bias = lanes.receiver_bias(corner)
-    state, cpu = lanes.receiver_alone(corner, bias, period, lanes.readback_devices(corner)["rx"]["nets"])
-    log.append(f"receiver0: {cpu:.0f} CPU s, last cycle {state['cycle'] * 1e15:+.1f} fs off the source, "
-               f"input drift {state['drift'] * 1e6:+.1f} uV over two periods")
-    return state, cpu
-
-
 def core_start(corner, state):
     """Initial conditions of the core: the receiver's settled state, the divider's count, the line at code zero."""
     import lanes
@@ -226,6 +216,8 @@ def probe(corner, period, codes, name, log):
 def coarse_estimate(corner, period, log, settle_receiver=False):
     """Coarse code and a first fine guess of the lock, from the receiver and two cells at three codes,
     with the detector swept beside them, and with settle_receiver the receiver's settled state."""
+    # lanes imports this module, so it is imported here and not at the top
+    import lanes
     folder = corner["dir"] / "detector"
     folder.mkdir(exist_ok=True)
     sweep_log = []
@@ -237,7 +229,7 @@ def coarse_estimate(corner, period, log, settle_receiver=False):
     with ThreadPoolExecutor(max_workers=2) as pool:
         sweep = pool.submit(detector_sweep.run, corner, period, folder, sweep_log)
         if settle_receiver:
-            receiver = pool.submit(settled_receiver, corner, period, receiver_log)
+            receiver = pool.submit(lanes.settled_receiver, corner, period, receiver_log)
         (zero, four, upper), tap0, tap2, select, cpu_coarse = probe(corner, period, codes, "probe_coarse", log)
         detector, cpu_detector = sweep.result()
         if settle_receiver:

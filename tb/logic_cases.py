@@ -26,6 +26,9 @@ STEP_TOLERANCE = 2.0
 # inside the README's safe override columns at every corner and both frequencies
 READ_OVERRIDE = (2, 70)
 COLD_FREQUENCIES = [2.0e9 + 0.5e9 * index / 19 for index in range(20)]
+# Codes that a power-up can leave in the line's retime flops: at tt and ss, codes whose cell-1 delay
+# puts a falling edge of tap 1 at the load strobe's rise at 2.5 GHz; at ff, the longest code
+POWER_UP_CODES = {"tt": (28, 23), "ss": (19, 23), "ff": (31, 127)}
 
 
 def boundary_class(lower):
@@ -95,13 +98,14 @@ class Bench:
         self.pclk = Clock(self.dut.pclk, period_ps, "ps", impl="gpi")
         self.pclk.start()
 
-    async def start_from_reset(self, fclk, tables=None):
+    async def start_from_reset(self, fclk, tables=None, start=(0, 0)):
+        """Reset the logic and start the line afresh, every cell at the start code."""
         dut = self.dut
         await self.loop.halt()
         dut.rst_n.value = 0
         dut.presetn.value = 0
         self.window_misses += self.model.window_misses
-        self.loop.model = EdgeModel(tables or self.tables, fclk, seed=self.seed)
+        self.loop.model = EdgeModel(tables or self.tables, fclk, seed=self.seed, coarse=start[0], fine=start[1])
         self.loop.last_code = None
         self.port.incomplete = 0
         await Timer(20, "ns")
@@ -121,10 +125,10 @@ class Bench:
                 return cycle
         return None
 
-    async def lock_from_reset(self, name, fclk, tables=None, verbose=False):
+    async def lock_from_reset(self, name, fclk, tables=None, verbose=False, start=(0, 0)):
         """Lock from reset and check the period, the lock time, STATUS and STEP."""
         tables = tables or self.tables
-        await self.start_from_reset(fclk, tables)
+        await self.start_from_reset(fclk, tables, start)
         period = self.model.period_ps
         limit = int(LOCK_TIME_NS * 1000 / (8 * period))
         cycles = await self.run_to_lock(limit)
@@ -175,13 +179,17 @@ class Bench:
 
 
 async def corner_cases(bench, corner):
-    """Cold starts across the band, the two frequencies outside it and drift ramps, at one corner."""
+    """Cold starts across the band, the two frequencies outside it, drift ramps and power-up codes, at one corner."""
     for fclk in COLD_FREQUENCIES:
         await bench.cold_start(f"cold start {corner} {fclk / 1e9:.3f} GHz", fclk)
     for fclk in (1.9e9, 2.6e9):
         await bench.out_of_range(f"out of band {corner} {fclk / 1e9:.1f} GHz", fclk)
     await drift(bench, corner, 0.8, 1.2)
     await drift(bench, corner, 1.2, 0.8)
+    code = POWER_UP_CODES[corner]
+    for fclk in (2.5e9, 2.0e9):
+        await bench.lock_from_reset(f"power-up code {corner} {fclk / 1e9:.1f} GHz, line from coarse {code[0]} "
+                                    f"fine {code[1]}", fclk, verbose=True, start=code)
 
 
 async def drift(bench, corner, first, second, per_unit=40000):

@@ -12,7 +12,7 @@ export OUTQUAD_NGSPICE_SLOT_DIR ?= $(CURDIR)/build/ngspice-slots
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup test pytest signoff lock cell resolving power lanes jitter logic blocks crossings clean
+.PHONY: setup test pytest signoff lock cell resolving power lanes jitter logic blocks crossings startup-sweep clean
 
 # Install the Python packages
 setup:
@@ -75,6 +75,11 @@ crossings: setup
 	mkdir -p build
 	$(SIGNOFF) sim $(CROSSINGS) $(BLOCKS) cell resolving --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings | tee build/crossings.log
 	$(SIGNOFF) sim $(CROSSINGS) rflop_hold --corner ff_lowv_hot,ff_passive_high -j $(JOBS) --out build/crossings_hold | tee build/crossings_hold.log
+
+# Run the start-up load bench outside CI at the codes, corners and power-ups of tests/cases/startup_sweep.csv
+startup-sweep: setup
+	mkdir -p build
+	$(PYTHON) benches/startup_sweep.py | tee build/startup_sweep.md
 
 clean:
 	rm -rf build

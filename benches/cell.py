@@ -37,13 +37,14 @@ PARTS = ("cell_part1", "cell_part2")
 SWEEP_CELLS = 2
 
 # Safe override codes. The tap's low time is taken at the largest lane-end duty of the lanes
-# bench over every corner and frequency (ss 2.5 GHz, eight seeds, clean-clone run of 51e0b6a,
-# schematic), less three sigma of the duty's random part. That sigma is the larger of the random
-# budget's 0.5 % (1.5 % at three sigma, Outquad architecture, Budgets) and the sample standard
-# deviation of the eight seeds' random parts at the worst lane end, l2_270, 0.517 % (lanes bench
-# at ss 2.5 GHz on f4ec7d3, schematic).
-WORST_DUTY = 0.5186
-DUTY_SIGMA = 0.00517
+# bench over every corner and frequency (ss 2.5 GHz, eight seeds, schematic), less three sigma of
+# the duty's random part. That sigma is the larger of the random budget's 0.5 % (1.5 % at three
+# sigma, Outquad architecture, Budgets) and the sample standard deviation of the eight seeds'
+# random parts at the worst lane end, l2_270, 0.548 %. Both are from the lanes bench at ss 2.5 GHz
+# with the load strobe of a period and a half, whose divider shifted the draw of the spine's
+# offsets (doc/notes/startup-load.md).
+WORST_DUTY = 0.5193
+DUTY_SIGMA = 0.00548
 GUARD_CODES = 1
 OVERRIDE_FREQUENCIES = (2.5e9, 2.0e9)
 

@@ -30,14 +30,17 @@ TAPS = [f"tap{k}" for k in range(5)]
 CODE_NETS = [f"xcore.xline.q{cell}{index}" for cell in "abcd" for index in range(12)]
 
 # Divider count at time zero. This count is off the divider's cycle, and on its way back the
-# load strobe is high through the second and the fourth reference periods. Cell 1 takes the
-# first code at the falling edge of tap 1 in the second period and the second code in the
-# fourth, and cells 2 to 4 follow a quarter period apart each time. The retime flops' own
-# start-up state is never used, because their clocks still settle at time zero. They start at
-# code zero instead, which keeps every cell short enough to pass the first code on in time.
-DIVIDER_START = {"o0": 1, "o1": 1, "o2": 1, "o3": 1}
-STROBE_CHECK = [(0.75, 0), (1.5, 1), (1.9, 1), (2.6, 0), (3.5, 1), (3.9, 1), (4.6, 0), (5.0, 0), (5.5, 0)]
-CODE_SWITCH_PERIODS = 2.5
+# load strobe rises in the second and the fourth reference periods and stays high for a period and
+# a half each time. Cell 1 takes the first code at the falling edge of tap 1 in the second period
+# and the second code in the fourth, and cells 2 to 4 follow a quarter period apart each time. The
+# code pins switch between the two strobes. The strobe's flops and gate start with the strobe low,
+# because the extension flop's clock still settles at time zero and would take a strobe flop that
+# starts low for a strobe. The retime flops' own start-up state is never used,
+# because their clocks still settle at time zero. They start at code zero instead, which keeps
+# every cell short enough to pass the first code on in time.
+DIVIDER_START = {"o0": 1, "o1": 1, "o2": 1, "o3": 1, "lb": 1, "le": 1, "ld": 0, "led": 0, "nb": 1}
+STROBE_CHECK = [(0.75, 0), (1.6, 1), (2.4, 1), (3.05, 0), (3.6, 1), (4.4, 1), (5.1, 0), (5.5, 0)]
+CODE_SWITCH_PERIODS = 3.05
 CYCLE_STARTS = (1.75, 3.75)
 
 # Side runs: the offset read-back stops after one step, and the receiver runs about six of its
@@ -236,7 +239,7 @@ def read_codes(corner, period, first, second, name, text, settled, full=True):
 
 
 def check_strobe(time, load, period, vdd, name):
-    """The load strobe must be high through the second and fourth periods alone."""
+    """The load strobe must be high from the second and the fourth periods for a period and a half alone."""
     samples = np.array([moment for moment, _ in STROBE_CHECK]) * period
     expected = np.array([level for _, level in STROBE_CHECK], dtype=bool)
     seen = np.interp(samples, time, load) > vdd / 2

@@ -5,11 +5,12 @@ import numpy as np
 from model.measure import MeasureError, _increasing, _number, _vector, crossings, sample_bus
 
 
-def strobes(time, load, vdd):
+def strobes(time, load, vdd, open_end=False):
     """Rise and fall times of every whole load strobe, as (rise, fall) pairs in time order.
 
     The strobe must start low, and each rise must be followed by its fall before the next rise.
-    A strobe still high at the run's end is an error, since its code can't be read after it.
+    A strobe still high at the run's end is an error, since its code can't be read after it,
+    unless open_end says that the run may end inside one, which is then left out.
     """
     vdd = _number(vdd, "vdd", positive=True)
     load = _vector(load, "load", size=2)
@@ -17,6 +18,8 @@ def strobes(time, load, vdd):
         raise MeasureError("load strobe: high at the start of the run")
     rises = crossings(time, load, vdd / 2, "rise")
     falls = crossings(time, load, vdd / 2, "fall")
+    if open_end and load[-1] > vdd / 2 and rises.size:
+        rises = rises[:-1]
     if rises.size == 0:
         raise MeasureError("load strobe: never rises")
     if falls.size != rises.size or np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):

@@ -70,8 +70,8 @@ Nyln yl ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum ke
 Nylc ul ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
 Nylp yl xl ul vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one gate
 Nolc wl ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the ckbuf load light
-Nolp lb yl wl vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
-Noln lb yl vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
+Nolp lb yl wl vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one inverter
+Noln lb yl vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one inverter
 
 * hold strobe flop, low in the period after o1 and o2 are both high
 Nxhp1 xh o1 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
@@ -86,9 +86,37 @@ Nohc wh ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum 
 Nohp hb yh wh vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
 Nohn hb yh vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
 
+* strobe extension flop, on the other clock phase
+* It holds the load strobe half a period past the strobe flop's own period, so the strobe covers
+* one period and a half and every cell delay leaves a falling edge of tap 1 a quarter period or more
+* inside it. A flop on the same phase would race the strobe flop's fast rise and split the strobe.
+Nkdp ckd ckb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, clocks one flop
+Nkdn ckd ckb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, clocks one flop
+Nldp ld lb vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives a first stage and the gate
+Nldn ld lb vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives a first stage and the gate
+Nxep xe ld vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxen xe ckd se vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nxed se ld vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, first stage drives one gate
+Nyen ye ckd vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the clock load light
+Nyec ue ckd vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the clock load light
+Nyep ye xe ue vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one gate
+Noec we ckd vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum keeps the clock load light
+Noep le ye we vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one inverter
+Noen le ye vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives one inverter
+
+* strobe gate
+* The strobe is high while either flop's output is low. Each output drives only a small inverter,
+* since it floats in half of every period and the gate's switching would couple into it.
+Nlep led le vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the gate
+Nlen led le vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the gate
+Nnp1 sp ld vdda vdda pmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; series pair, twice the nmos fins
+Nnp2 nb led sp vdda pmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; series pair, twice the nmos fins
+Nnn1 nb ld vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
+Nnn2 nb led vss vss nmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the strobe inverter
+
 * output drivers
-Nlp load lb vdda vdda pmos_rvt nfin=3 l=20n delvtrand={offset(3, 20)} ; enable pins of twelve retime flops
-Nln load lb vss vss nmos_rvt nfin=3 l=20n delvtrand={offset(3, 20)} ; equal fins with the pmos
+Nlp load nb vdda vdda pmos_rvt nfin=3 l=20n delvtrand={offset(3, 20)} ; enable pins of twelve retime flops
+Nln load nb vss vss nmos_rvt nfin=3 l=20n delvtrand={offset(3, 20)} ; equal fins with the pmos
 Nhp hold hb vdda vdda pmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; hold pins of five detectors
 Nhn hold hb vss vss nmos_rvt nfin=2 l=20n delvtrand={offset(2, 20)} ; equal fins with the pmos
 Nbp ob0 o0 vdda vdda pmos_rvt nfin=1 l=20n delvtrand={offset(1, 20)} ; minimum, drives the clk_logic inverter
@@ -132,6 +160,17 @@ Cw_yl yl vss {0.15f*cscale*wload}
 Cw_ul ul vss {0.15f*cscale*wload}
 Cw_wl wl vss {0.15f*cscale*wload}
 Cw_lb lb vss {0.15f*cscale*wload}
+Cw_ckd ckd vss {0.15f*cscale*wload}
+Cw_ld ld vss {0.15f*cscale*wload}
+Cw_led led vss {0.15f*cscale*wload}
+Cw_sp sp vss {0.15f*cscale*wload}
+Cw_nb nb vss {0.15f*cscale*wload}
+Cw_xe xe vss {0.15f*cscale*wload}
+Cw_se se vss {0.15f*cscale*wload}
+Cw_ye ye vss {0.15f*cscale*wload}
+Cw_ue ue vss {0.15f*cscale*wload}
+Cw_we we vss {0.15f*cscale*wload}
+Cw_le le vss {0.15f*cscale*wload}
 Cw_xh xh vss {0.15f*cscale*wload}
 Cw_sh sh vss {0.15f*cscale*wload}
 Cw_rh rh vss {0.15f*cscale*wload}

@@ -28,7 +28,7 @@ READ_OVERRIDE = (2, 70)
 COLD_FREQUENCIES = [2.0e9 + 0.5e9 * index / 19 for index in range(20)]
 # Codes that a power-up can leave in the line's retime flops: at tt and ss, codes whose cell-1 delay
 # puts a falling edge of tap 1 at the load strobe's rise at 2.5 GHz; at ff, the longest code
-POWER_UP_CODES = {"tt": (28, 23), "ss": (19, 23), "ff": (31, 127)}
+POWER_UP_CODES = {"tt": (28, 23), "ss": (23, 23), "ff": (31, 127)}
 
 
 def boundary_class(lower):

@@ -452,12 +452,12 @@ def sweep_results(zero=83.0, step=8.5, span=33.0):
 def test_override_table_and_its_readme_row():
     print("an ss-like line: 83.5 ps at zero, 8.5 ps a step, 33 ps of fine span, 46 ps clock to select")
     table = bench.override_table(sweep_results(), 46 * PS)
-    # 2.5 GHz: low 186.356 ps at 51.86 % and 0.517 % sigma, limit 140.356 ps
+    # 2.5 GHz: low 185.704 ps at 51.93 % and 0.548 % sigma, limit 139.704 ps
     fast = table["rows"][2.5e9]
-    assert fast["low"] == pytest.approx(400 * PS * (1 - 0.5186 - 3 * 0.00517))
-    assert fast["limit"] == pytest.approx(140.356 * PS)
+    assert fast["low"] == pytest.approx(400 * PS * (1 - 0.5193 - 3 * 0.00548))
+    assert fast["limit"] == pytest.approx(139.704 * PS)
     assert (fast["inside_fine0"], fast["safe_fine0"], fast["inside_any_fine"], fast["safe_any_fine"]) == (6, 5, 2, 1)
-    # 2.0 GHz: low 232.945 ps, limit 186.945 ps
+    # 2.0 GHz: low 232.13 ps, limit 186.13 ps
     slow = table["rows"][2.0e9]
     assert (slow["inside_fine0"], slow["safe_fine0"], slow["inside_any_fine"], slow["safe_any_fine"]) == (12, 11, 8, 7)
     assert bench.table_row("ss", table) == "| ss | 46.0 ps | coarse 0 to 1 | coarse 0 to 5 | coarse 0 to 7 | coarse 0 to 11 |"

@@ -40,6 +40,16 @@ def test_strobes_fails_on_a_strobe_still_high_at_the_end():
         strobes(TIME, pulses([(500 * PS, 1100 * PS), (7000 * PS, 9000 * PS)]), VDD)
 
 
+def test_strobes_leaves_out_a_strobe_open_at_the_end_only_when_asked():
+    wave = pulses([(500 * PS, 1100 * PS), (3700 * PS, 4300 * PS), (7500 * PS, 9000 * PS)])
+    found = strobes(TIME, wave, VDD, open_end=True)
+    assert np.allclose(found, [(500 * PS, 1100 * PS), (3700 * PS, 4300 * PS)], atol=1e-15)
+    with pytest.raises(MeasureError, match="pair up"):
+        strobes(TIME, wave, VDD)
+    closed = pulses([(500 * PS, 1100 * PS)])
+    assert np.allclose(strobes(TIME, closed, VDD, open_end=True), [(500 * PS, 1100 * PS)], atol=1e-15)
+
+
 def test_strobes_fails_on_no_strobe_and_on_garbled_input():
     with pytest.raises(MeasureError, match="never rises"):
         strobes(TIME, np.zeros(TIME.size), VDD)

@@ -25,7 +25,7 @@ WORST = [
     ("high_t", 4, "high_worst_t"),
     ("load_slot", 4, "load_slot_worst"),
     ("hold_slot", 6, "hold_slot_worst"),
-    ("load_width_t", 1, "load_width_worst_t"),
+    ("load_width_t", 1.5, "load_width_worst_t"),
     ("hold_width_t", 1, "hold_width_worst_t"),
 ]
 
@@ -103,6 +103,14 @@ def check(vdd, folder, name, fclk):
         result[f"{key}_width_t"] = widths
         result[f"{key}_delay_ps"] = (up - ck[index(up)]) * 1e12
 
+        # lowest level inside each strobe, away from its edges
+        floors = []
+        for rise in up[:-1]:
+            fall = down[down > rise][0]
+            within = (time > rise + 30e-12) & (time < fall - 30e-12)
+            floors.append(v[f"v({key})"][within].min() / vdd * 100)
+        result[f"{key}_floor_pct"] = np.array(floors)
+
         # largest excursion toward vdd/2 outside the strobe, after settling
         inside = np.zeros(time.size, bool)
         for rise in up:
@@ -137,6 +145,7 @@ def main():
         figure(f"{label}_hold_slot", np.median(r["hold_slot"]))
         figure(f"{label}_hold_width_t", r["hold_width_t"].mean())
         figure(f"{label}_load_bump_mv", r["load_bump_mv"])
+        figure(f"{label}_load_floor_pct", r["load_floor_pct"].min())
         figure(f"{label}_hold_bump_mv", r["hold_bump_mv"])
         figure(f"{label}_start_cycles", r["start_cycles"])
         figure(f"{label}_ck_to_clk_logic_ps", r["clk_delay_ps"].mean())
@@ -148,9 +157,11 @@ def main():
     for key, target, name in WORST:
         worst[key] = farthest(np.concatenate([r[key] for r in results.values()]), target)
         figure(name, worst[key])
-    ok = (abs(worst["period_t"] - 8) < 0.1 and abs(worst["high_t"] - 4) < 0.1
+    floor = min(r["load_floor_pct"].min() for r in results.values())
+    figure("load_floor_worst_pct", floor)
+    ok = (floor > 90 and abs(worst["period_t"] - 8) < 0.1 and abs(worst["high_t"] - 4) < 0.1
           and worst["load_slot"] == 4 and worst["hold_slot"] == 6
-          and abs(worst["load_width_t"] - 1) < 0.1 and abs(worst["hold_width_t"] - 1) < 0.1)
+          and abs(worst["load_width_t"] - 1.5) < 0.1 and abs(worst["hold_width_t"] - 1) < 0.1)
     return 0 if ok else 1
 
 

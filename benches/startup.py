@@ -164,6 +164,44 @@ def power_up_mode():
     return int(seed), kind == "sine"
 
 
+def read_run(folder, period, vdd, driven, power_up, log):
+    """Cell 1's misses and the line at the end from a finished run's waves, with a log line a strobe."""
+    # Read the strobes, cell 1's code after each and the tap 1 falls around each
+    names = [f"v({net})" for net in TAP_NETS + [f"{TOP}.load"]] + [f"v({net})" for net in CELL1 + CELL4]
+    time, waves = measure.load_wrdata(folder / "startup.txt", names)
+    keep = np.concatenate(([True], np.diff(time) > 0)) & (time >= SETTLE_PERIODS * period)
+    time = time[keep]
+    waves = {name: wave[keep] for name, wave in waves.items()}
+    pairs = startup.strobes(time, waves[f"v({TOP}.load)"], vdd, open_end=power_up)
+    if power_up:
+        pairs = [(rise, fall) for rise, fall in pairs if fall + period / 2 < time[-1]]
+    if len(pairs) < STROBES or (len(pairs) != STROBES and not power_up):
+        raise BenchError(f"{len(pairs)} whole load strobes in the run, expected {STROBES}"
+                         + (" or more" if power_up else ""))
+    wanted = startup.code_word(bits(*driven))
+    first = startup.codes_after(time, [waves[f"v({net})"] for net in CELL1], vdd, pairs, period / 2)
+    last = startup.codes_after(time, [waves[f"v({net})"] for net in CELL4], vdd, pairs, period / 2)
+    tap1_falls = measure.crossings(time, waves["v(xtop.tap1)"], vdd / 2, "fall")
+    rises = [measure.crossings(time, waves[f"v({net})"], vdd / 2, "rise") for net in TAP_NETS]
+    for index, ((rise, fall), code, code4) in enumerate(zip(pairs, first, last)):
+        offsets = startup.falls_under(tap1_falls, rise, fall, period)
+        before = rises[0][rises[0] < rise]
+        lag = f"rising {(rise - before[-1]) * 1e12:.1f} ps after tap 0" if before.size else "before any tap 0 rise"
+        log.append(f"strobe {index + 1}: {rise * 1e12:.1f} to {fall * 1e12:.1f} ps, {lag}; tap 1 falls at "
+                   + ", ".join(f"{offset * 1e12:+.1f}" for offset in offsets)
+                   + f" ps from its rise; then cell 1 holds coarse {code & 31} fine {code >> 5}, "
+                   f"cell 4 coarse {code4 & 31} fine {code4 >> 5}")
+    missed = startup.misses(first, wanted)
+
+    # Read the line at the run's end, from a tap 0 rise to the tap 4 rise that it becomes
+    anchor = rises[0][rises[0] < time[-1] - 4 * period][-1]
+    error = startup.line_length(rises, anchor, period)
+    log.append(f"line at the end: {error * 1e12:+.1f} ps against one period, from the tap 0 rise at "
+               f"{anchor * 1e9:.3f} ns to the tap 4 rise that it becomes")
+    log.append(f"cell 1 misses the driven code after {missed} of the strobes from the second on")
+    return missed, error
+
+
 def main():
     corner = environment()
     if not corner["fclk"]:
@@ -200,39 +238,8 @@ def main():
     if "ic on non-existent node" in text.lower():
         raise BenchError("an initial condition names a node that does not exist; see startup.log")
 
-    # Read the strobes, cell 1's code after each and the tap 1 falls around each
-    names = [f"v({net})" for net in TAP_NETS + [f"{TOP}.load"]] + [f"v({net})" for net in CELL1 + CELL4]
-    time, waves = measure.load_wrdata(folder / "startup.txt", names)
-    keep = np.concatenate(([True], np.diff(time) > 0)) & (time >= SETTLE_PERIODS * period)
-    time = time[keep]
-    waves = {name: wave[keep] for name, wave in waves.items()}
-    pairs = startup.strobes(time, waves[f"v({TOP}.load)"], vdd, open_end=bool(power_up))
-    if power_up:
-        pairs = [(rise, fall) for rise, fall in pairs if fall + period / 2 < time[-1]]
-    if len(pairs) < STROBES or (len(pairs) != STROBES and not power_up):
-        raise BenchError(f"{len(pairs)} whole load strobes in the run, expected {STROBES}"
-                         + (" or more" if power_up else ""))
-    wanted = startup.code_word(bits(*driven))
-    first = startup.codes_after(time, [waves[f"v({net})"] for net in CELL1], vdd, pairs, period / 2)
-    last = startup.codes_after(time, [waves[f"v({net})"] for net in CELL4], vdd, pairs, period / 2)
-    tap1_falls = measure.crossings(time, waves["v(xtop.tap1)"], vdd / 2, "fall")
-    rises = [measure.crossings(time, waves[f"v({net})"], vdd / 2, "rise") for net in TAP_NETS]
-    for index, ((rise, fall), code, code4) in enumerate(zip(pairs, first, last)):
-        offsets = startup.falls_under(tap1_falls, rise, fall, period)
-        lag = rise - rises[0][rises[0] < rise][-1]
-        log.append(f"strobe {index + 1}: {rise * 1e12:.1f} to {fall * 1e12:.1f} ps, rising {lag * 1e12:.1f} ps "
-                   f"after tap 0; tap 1 falls at "
-                   + ", ".join(f"{offset * 1e12:+.1f}" for offset in offsets)
-                   + f" ps from its rise; then cell 1 holds coarse {code & 31} fine {code >> 5}, "
-                   f"cell 4 coarse {code4 & 31} fine {code4 >> 5}")
-    missed = startup.misses(first, wanted)
-
-    # Read the line at the run's end, from a tap 0 rise to the tap 4 rise that it becomes
-    anchor = rises[0][rises[0] < time[-1] - 4 * period][-1]
-    error = startup.line_length(rises, anchor, period)
-    log.append(f"line at the end: {error * 1e12:+.1f} ps against one period, from the tap 0 rise at "
-               f"{anchor * 1e9:.3f} ns to the tap 4 rise that it becomes")
-    log.append(f"cell 1 misses the driven code after {missed} of the strobes from the second on")
+    # Read cell 1's codes and the line
+    missed, error = read_run(folder, period, vdd, driven, bool(power_up), log)
     log.append(f"CPU {cpu:.0f} s")
     (folder / "startup_log.txt").write_text("\n".join(log) + "\n")
     for line in log[1:]:

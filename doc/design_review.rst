@@ -486,8 +486,8 @@ junction_areas and time_step in signoff/pending).
      - The quiet window assumed a 50 % duty at the tap, so the README's last safe code at ss 2.5 GHz left
        no margin.
      - medium
-     - The window is the worst tap low time (the lanes bench's worst duty, 51.86 %, plus three sigma of
-       its random part, 0.517 %) less the clock to select, and the safe codes keep one guard code. The
+     - The window is the worst tap low time (the lanes bench's worst duty, 51.93 %, plus three sigma of
+       its random part, 0.548 %) less the clock to select, and the safe codes keep one guard code. The
        README's table was recomputed from the cell bench at each corner.
      - Cell bench: it logs the low time, the limit and the safe codes at its corner, and at ss it runs the
        line's four cells at 2.5 GHz from a source whose duty leaves tap 0 low for the worst low time,
@@ -539,3 +539,21 @@ ripple's trough and crest, which gave the 11 ns window's figure within 14 fs at 
 (doc/notes/jitter-bench.md, Two short windows; tests/test_lanes.py); the notes name each run by its command
 and commit in place of this machine's folders, and the crossings table's generator takes the commit
 (tests/test_crossings_table.py).
+
+Later faults
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A power-up code putting tap 1's falling edges at both load-strobe edges kept cell 1's code (ss, coarse 19).
+     - high
+     - The load strobe lasts a period and a half.
+     - Startup bench (startup_load); logic-bench power-up cases (doc/notes/startup-load.md).

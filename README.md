@@ -15,13 +15,13 @@ Outquad is a digitally controlled delay-locked loop for the forwarded-clock rece
                                      +-- APB register port, lock
 ```
 
-The master line is four identical delay cells locked to one clock period. Each cell is a power-of-two coarse line (segments of 16, 8, 4, 2 and 1 unit delays, each bypassed by a 2:1 multiplexer, with the segment's first unit as its AND gate) followed by a fine stage of seven binary-weighted complementary MOS capacitor bits, split in two equal halves on nodes of opposite polarity so that the rising and falling edges move alike. The receiver's output path copies a cell's own (the fine stage at the mid code, then the tap driver), and every tap drives the same six loads, so tap 0 has the edge of tap 4. The power-of-two line follows *A Sub-10-μW Digitally Controlled Oscillator Based on Hysteresis Delay Cell Topologies for WBAN Applications*, Section II. Each cell retimes its code with flops clocked from its own output, so a segment switches only while the cell is quiet. A sense-amplifier detector compares tap 4 with tap 0, a TSPC divide-by-8 makes the logic clock, and the logic searches, tracks, calibrates its coarse step and carries drift from the fine code into the coarse code.
+The master line is four identical delay cells locked to one clock period. Each cell is a power-of-two coarse line (segments of 16, 8, 4, 2 and 1 unit delays, each bypassed by a 2:1 multiplexer, with the segment's first unit as its AND gate) followed by a fine stage of seven binary-weighted complementary MOS capacitor bits, split in two equal halves on nodes of opposite polarity so that the rising and falling edges move alike. The receiver's output path copies a cell's own (the fine stage at the mid code, then the tap driver), and every tap drives the same six loads, so tap 0 has the edge of tap 4. The power-of-two line follows *A Sub-10-μW Digitally Controlled Oscillator Based on Hysteresis Delay Cell Topologies for WBAN Applications*, Section II. Each cell retimes its code with flops clocked from its own output, so a segment switches only while the cell is quiet. Cell 1's flops take the logic's code under the divider's load strobe, which stays high for a period and a half, so that one falling edge of tap 1 lies a quarter period or more inside it at any cell delay, whatever code the flops hold at power-up. A sense-amplifier detector compares tap 4 with tap 0, a TSPC divide-by-8 makes the logic clock, and the logic searches, tracks, calibrates its coarse step and carries drift from the fine code into the coarse code.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| ck_in (pad) | input | Forwarded clock from a 50 ohm source, 200 mVpp or more, AC-coupled inside the receiver |
+| ck_in (pad) | input | Forwarded clock from a 50 ohm source, 200 mVpp or more with edges of 20 ps or faster, AC-coupled inside the receiver. A slower edge can take the lane-end duty outside 47 to 53 % under mismatch, and a 200 mVpp sine fails that row. |
 | lane0_ph0 to lane3_ph270 | output | 16 lane-end clocks (`l0_0` to `l3_270` in `spice/top.sp`), each loading one DFFHQNx1_ASAP7_75t_R clock pin |
 | lock | output | Lock flag, also bit 0 of STATUS. It also falls, with no loss-of-lock flag, for 33 logic cycles in the logic bench's drift cases at the first carry across each boundary class (see Registers) |
 | rst_n | input | Asynchronous reset of the loop and of the registers in force, released in step with clk_logic. While it is low the register port completes every access at once and holds writes until release (see Registers) |
@@ -54,7 +54,7 @@ When clk_logic stops (the forwarded clock is lost), a watchdog on pclk clears lo
 
 ## Safe override codes
 
-Each cell takes a code change at the falling edge of its own output, through its local clock buffer and retime flops, so a segment switches only while the whole cell is low. That quiet window exists only while the cell delay is below the low time of the cell's input less the clock-to-select time. The low time is taken at its worst: the largest lane-end duty of the lanes bench, 51.86 % (ss 2.5 GHz), plus three sigma of the duty's random part (0.517 % sigma), which leaves 46.59 % of the period. The safe codes stop one coarse code below the last code inside the window. The search and tracking never leave it, because they stop at one period (a cell delay of a quarter period plus at most one coarse step). An override beyond it can split a pulse, which the divider and the lane flops would count.
+Each cell takes a code change at the falling edge of its own output, through its local clock buffer and retime flops, so a segment switches only while the whole cell is low. That quiet window exists only while the cell delay is below the low time of the cell's input less the clock-to-select time. The low time is taken at its worst: the largest lane-end duty of the lanes bench, 51.93 % (ss 2.5 GHz), plus three sigma of the duty's random part (0.548 % sigma), which leaves 46.43 % of the period. The safe codes stop one coarse code below the last code inside the window. The search and tracking never leave it, because they stop at one period (a cell delay of a quarter period plus at most one coarse step). An override beyond it can split a pulse, which the divider and the lane flops would count.
 
 | Corner | Clock to select | 2.5 GHz, any fine code | 2.5 GHz, fine 0 | 2.0 GHz, any fine code | 2.0 GHz, fine 0 |
 |---|---|---|---|---|---|
@@ -102,9 +102,9 @@ The cell bench also logs the quiet window and the safe override codes and counts
 
 The range sweep takes a 2 ps largest step; the resolving bench fits every coarse code from its measured ones by the segment terms, within 0.020 ps of each measured code of cell 2. The zero-code delay at ss meets its budget of 100 ps less 1.5 of the largest ss step, 87.5 ps, with 3.8 ps to spare (`doc/notes/zero-code-budget.md`). The cell's rise minus fall at fine 0 meets its 0.3 ps target at tt and misses it at ss and ff after three structures (`doc/notes/cell-rise-fall.md`; the row `cell_rise_fall` stands in `signoff/pending`): the unit's two identical stages took out the term that moved with the corner, and what is left is the multiplexers' term against the tap driver's fin ratio, which moves with the corner.
 
-The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every bench has now been run at every crossing and meets its rows, and each result is listed in `doc/notes/crossings.md`. With the two-stage unit the cell bench was run again at all four; the least low-end range is at ss with low passives (2.16 coarse steps below 100 ps, schematic, at a 2.5 ps largest step) and the zero-code delay at ss 0 C is 76.5 ps against its budget of 88.5 ps.
+The crossing runs, outside CI (`make crossings`, `signoff/crossings/crossings.toml`), put every block check and the cell bench at ss 0 C, ff 0.665 V 100 C, and passives against transistors at ss and ff. Every block check and the cell bench have now been run at every crossing and meet their rows, and each result is listed in `doc/notes/crossings.md`. The startup bench was run at the first two of these crossings by `make startup-sweep`. With the two-stage unit the cell bench was run again at all four; the least low-end range is at ss with low passives (2.16 coarse steps below 100 ps, schematic, at a 2.5 ps largest step) and the zero-code delay at ss 0 C is 76.5 ps against its budget of 88.5 ps.
 
-The lanes bench runs the receiver, line, spine and lane flops with each of 8 mismatch seeds, each seed at two fine codes that bracket its lock. Its figures without mismatch come from the fine probe that finds the lock, read at every lane end and placed at that lock. Before that, it reads back each seed's threshold offsets of the 100 detector and receiver devices, runs the receiver alone under the clock with those offsets, from its settled state without mismatch, until its last cycle is within 0.01 ps of the source's (its state is the lanes deck's start), and sweeps one detector with those offsets and its real loads, which gives that seed's detector offset. Each seed's figures are taken where its own detector turns, less the tap slew offset, and each seed's worst duty error is split into its systematic part (the line without mismatch) and its random part. A measured cycle whose tap-0 period departs from the source's by more than 0.05 ps fails the run, and the log gives every seed's margin to that check (`doc/notes/lanes-bench.md`). In the same run:
+The lanes bench runs the receiver, line, spine and lane flops with each of 8 mismatch seeds, each seed at two fine codes that bracket its lock. Its figures without mismatch come from the fine probe that finds the lock, read at every lane end and placed at that lock. Before that, it reads back each seed's threshold offsets of the 100 detector and receiver devices, runs the receiver alone under the clock with those offsets, from its settled state without mismatch, until its last cycle is within 0.01 ps of the source's (its state is the lanes deck's start), and sweeps one detector with those offsets and its real loads, which gives that seed's detector offset. Each seed's figures are taken where its own detector turns, less the tap slew offset, and each seed's worst duty error is split into its systematic part (the line without mismatch) and its random part. A measured cycle whose tap-0 period departs from the source's by more than 0.05 ps fails the run, and the log gives every seed's margin to that check (`doc/notes/lanes-bench.md`). In the same run, with 200 mVpp and 20 ps edges at the pad:
 
 | Corner, frequency | Spacing error, worst seed | Duty, worst lane end | Duty without mismatch, worst lane end | Random part of the worst lane end, and largest of any | Seeds' detector offsets | Tap 0 period less the source's |
 |---|---|---|---|---|---|---|
@@ -131,6 +131,7 @@ The logic bench (`make logic`, or `signoff sim signoff/outquad.toml logic`) runs
 |---|---|---|
 | Cold start at 20 frequencies from 2.0 to 2.5 GHz | each corner | lock at one period (line within 3 ps) within 1.5 us of reset release, STEP within 2 LSB of the table's step across the boundary that calibration measured |
 | Cold start at 1.9 and 2.6 GHz | each corner | lock at one period, or an end-stop with lock low |
+| Cold start at 2.5 and 2.0 GHz with every cell starting at a power-up code (coarse 28 fine 23 at tt, coarse 23 fine 23 at ss, coarse 31 fine 127 at ff) | each corner | lock at one period within 1.5 us of reset release, with lock, no end-stop and the tracking state in STATUS |
 | Drift, line scaled 1.0, 0.8, 1.2, 1.0 and 1.0, 1.2, 0.8, 1.0 at 2.0 GHz | each corner | three or more carries each way, lock kept across every repeat crossing and dropped at every first one, line within 3 ps whenever lock is high, lock high again after every first carry (the cycles it stayed low are printed for each corner) |
 | Calibration with coarse steps of 10 LSB and of 8 LSB (at fine 64), with steps of at most 10 LSB at the fine codes calibration measures, and a line that locks at coarse 0 | tt | calibration failed or skipped in STATUS, STEP stays 33, lock at one period |
 | Line jump of 30 ps | tt | lock drops, tracking returns to 4 LSB, loss of lock in STATUS, relock |
@@ -219,7 +220,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make lock` prints the loop bench's log lines as the bench writes them, each with the bench and corner in front, and signoff's own lines (kept in `build/lock.log`) once it ends, and it fails when signoff fails. The closed loop on transistors is one ngspice run of about 19 CPU minutes (1,106 s in a `make lock` run at f33a3ac, which took about 21 minutes in all) that logs nothing until it ends, so in the meantime a line every 5 minutes says that the run goes on. From a fresh clone of 8b17736 with an empty HOME, on a machine shared with other runs, `make lock` took 38.2 CPU minutes and 36.2 minutes in all (the closed loop 1,687 CPU s), and reproduced the loop bench's figures below (schematic).
 
-While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`, or `make cell` and `make resolving` at tt.
+While designing, run one bench at one corner, for example `signoff sim signoff/outquad.toml cell --corner ss`, or `make cell` and `make resolving` at tt. `make startup-sweep` runs the startup bench outside CI from the codes, corners and power-ups listed in `tests/cases/startup_sweep.csv` and prints one table row a run.
 
 Every ngspice run of the benches takes one of a fixed number of slots, one a core unless `OUTQUAD_NGSPICE_SLOTS` gives another count, so that the benches that signoff runs side by side never start more runs than there are cores (`doc/notes/ngspice-slots.md`). The slots are lock files in the folder that `OUTQUAD_NGSPICE_SLOT_DIR` names, or in `build/ngspice-slots/` of the tree that runs them. `.ci/run` and the Makefile set it to the `build/ngspice-slots/` of the tree they start in, and signoff passes it on, so that the planted copies of the faults check, each in a tree of its own, share one pool with each other. signoff's `-j` counts the benches it runs at once, most of which wait for a slot; `make test` gives it 9, so that each of the three planted copies of the faults check takes three and runs its three corners at once (`doc/notes/ci-time.md`).
 
@@ -228,7 +229,7 @@ Every ngspice run of the benches takes one of a fixed number of slots, one a cor
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, plus the line, core and top that include them |
-| benches/ | The command benches that signoff runs (cell, resolving, lanes, jitter, power, loop and model) and the block checks in benches/blocks/ |
+| benches/ | The command benches that signoff runs (cell, resolving, lanes, jitter, power, startup, loop and model), the start-up sweep and the block checks in benches/blocks/ |
 | rtl/, tb/ | The loop logic, its Icarus reset test, the behavioural closed-loop test, the loop bench's preset wrapper and the cocotb logic bench |
 | model/ | Measurement code and the edge model, tested by pytest in tests/ |
 | signoff/ | outquad.toml, the locked limits copy outquad.limits.toml and the open items in pending |

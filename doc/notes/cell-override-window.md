@@ -8,11 +8,11 @@ The window now takes the worst tap low time, the period times 1 less the worst l
 
 | Constant | Value | Source |
 |---|---|---|
-| `WORST_DUTY` | 51.86 % | lanes bench at ss 2.5 GHz, eight seeds, clean-clone run of 51e0b6a, the largest of every corner and frequency |
-| `DUTY_SIGMA` | 0.517 % | the larger of the architecture's random budget (1.5 % at three sigma, 0.5 %) and the sample standard deviation of the eight seeds' random parts at the worst lane end (l2_270), lanes bench at ss 2.5 GHz on f4ec7d3 |
+| `WORST_DUTY` | 51.93 % | lanes bench at ss 2.5 GHz, eight seeds, with the load strobe of a period and a half, the largest of every corner and frequency |
+| `DUTY_SIGMA` | 0.548 % | the larger of the architecture's random budget (1.5 % at three sigma, 0.5 %) and the sample standard deviation of the eight seeds' random parts at the worst lane end (l2_270), lanes bench at ss 2.5 GHz with the load strobe of a period and a half |
 | `GUARD_CODES` | 1 | the safe codes stop one coarse code below the last code inside the window |
 
-The low time is then 46.59 % of the period, 186.36 ps at 2.5 GHz and 232.95 ps at 2.0 GHz. A code is inside the window when its worst delay over both edges and both measured cells is under that low time less the clock to select. For any fine code the bench adds the largest fine span (over both cells, both edges and coarse 0 and 31) to the delay at fine 0. The computation is `low_time`, `quiet_window` and `safe_codes` in `model/cell.py`, tested in `tests/test_cell.py` with known answers, a duty above and below 50 %, guards of 0, 1 and 2 codes, a window that holds no safe code, and missing or garbled inputs.
+The low time is then 46.43 % of the period, 185.70 ps at 2.5 GHz and 232.13 ps at 2.0 GHz. The constants were 51.86 % and 0.517 % (a low time of 186.36 ps at 2.5 GHz) until the load strobe's extension added devices to the divider, which moved the draw of every offset parsed after it, the spine's among them (`doc/notes/startup-load.md`); the results below are from those constants. A code is inside the window when its worst delay over both edges and both measured cells is under that low time less the clock to select. For any fine code the bench adds the largest fine span (over both cells, both edges and coarse 0 and 31) to the delay at fine 0. The computation is `low_time`, `quiet_window` and `safe_codes` in `model/cell.py`, tested in `tests/test_cell.py` with known answers, a duty above and below 50 %, guards of 0, 1 and 2 codes, a window that holds no safe code, and missing or garbled inputs.
 
 The range sweep's own changes are still judged against half a period, because its source has a 50 % duty. That window is wider than the new one, so it judges more of the sweep's changes, not fewer.
 

@@ -269,6 +269,64 @@ The block checks of `make blocks` were run again at the signed-off corners after
 
 The sixteen runs add up to 3462 CPU s, about 58 CPU minutes. The detector repeats, to the printed digits, the figures of its earlier runs at tt, ss and ff under the failures above, in 110 CPU s against 183 to 186 s. The tightest rows are the flop's clock to select at ss (54.5 ps against 60 ps) and the divider's hold strobe width at ss (0.949 T against 0.9 T). The same spine runs log, without a row, rise and fall delays from the tap of 31.2 and 31.9 ps at tt, 43.6 and 43.5 ps at ss and 23.9 and 24.8 ps at ff, and a lane duty cycle of 49.55 to 50.01 %.
 
+## Divider with the load strobe of a period and a half
+
+The load strobe's extension (`doc/notes/startup-load.md`) changed the divider, so its check was run again at the four crossings and at tt, ss and ff on the netlists of 8922cdd, each corner its own `signoff sim` run with `-j 1`, seven side by side and beside other runs. Every row is met at every corner, and these rows stand in place of the divider's rows in the tables above, which are of the strobe of one period. Every figure is from the schematic. The table was written by `doc/notes/crossings_table.py` from the seven run folders, which lie outside the work tree, and its CPU time is the sum that the bench logs for its ngspice runs over both frequencies.
+
+| Corner | Bench | Row | Limit | Value | Status | CPU (s) | Run |
+|---|---|---|---|---|---|---|---|
+| ss_cold | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 530 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1` at commit 8922cdd |
+| ss_cold | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0338 T | met on the schematic | 530 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1` at commit 8922cdd |
+| ss_cold | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 530 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1` at commit 8922cdd |
+| ss_cold | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 530 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1` at commit 8922cdd |
+| ss_cold | div8 | Load strobe width in reference periods | at least 1.4, at most 1.6 | 1.4637 T | met on the schematic | 530 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1` at commit 8922cdd |
+| ss_cold | div8 | Lowest level of the load strobe inside its width, away from its edges, in % of the supply | at least 90 | 96.939 % | met on the schematic | 530 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1` at commit 8922cdd |
+| ss_cold | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.95695 T | met on the schematic | 530 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_cold -j 1` at commit 8922cdd |
+| ff_lowv_hot | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 503 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1` at commit 8922cdd |
+| ff_lowv_hot | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0215 T | met on the schematic | 503 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1` at commit 8922cdd |
+| ff_lowv_hot | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 503 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1` at commit 8922cdd |
+| ff_lowv_hot | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 503 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1` at commit 8922cdd |
+| ff_lowv_hot | div8 | Load strobe width in reference periods | at least 1.4, at most 1.6 | 1.4744 T | met on the schematic | 503 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1` at commit 8922cdd |
+| ff_lowv_hot | div8 | Lowest level of the load strobe inside its width, away from its edges, in % of the supply | at least 90 | 99.08 % | met on the schematic | 503 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1` at commit 8922cdd |
+| ff_lowv_hot | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.973 T | met on the schematic | 503 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_lowv_hot -j 1` at commit 8922cdd |
+| ss_passive_low | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 567 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1` at commit 8922cdd |
+| ss_passive_low | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0335 T | met on the schematic | 567 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1` at commit 8922cdd |
+| ss_passive_low | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 567 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1` at commit 8922cdd |
+| ss_passive_low | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 567 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1` at commit 8922cdd |
+| ss_passive_low | div8 | Load strobe width in reference periods | at least 1.4, at most 1.6 | 1.4611 T | met on the schematic | 567 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1` at commit 8922cdd |
+| ss_passive_low | div8 | Lowest level of the load strobe inside its width, away from its edges, in % of the supply | at least 90 | 96.063 % | met on the schematic | 567 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1` at commit 8922cdd |
+| ss_passive_low | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.95672 T | met on the schematic | 567 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss_passive_low -j 1` at commit 8922cdd |
+| ff_passive_high | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 512 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1` at commit 8922cdd |
+| ff_passive_high | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0197 T | met on the schematic | 512 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1` at commit 8922cdd |
+| ff_passive_high | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 512 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1` at commit 8922cdd |
+| ff_passive_high | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 512 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1` at commit 8922cdd |
+| ff_passive_high | div8 | Load strobe width in reference periods | at least 1.4, at most 1.6 | 1.4782 T | met on the schematic | 512 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1` at commit 8922cdd |
+| ff_passive_high | div8 | Lowest level of the load strobe inside its width, away from its edges, in % of the supply | at least 90 | 99.604 % | met on the schematic | 512 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1` at commit 8922cdd |
+| ff_passive_high | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.9765 T | met on the schematic | 512 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff_passive_high -j 1` at commit 8922cdd |
+| tt | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 513 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1` at commit 8922cdd |
+| tt | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0245 T | met on the schematic | 513 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1` at commit 8922cdd |
+| tt | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 513 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1` at commit 8922cdd |
+| tt | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 513 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1` at commit 8922cdd |
+| tt | div8 | Load strobe width in reference periods | at least 1.4, at most 1.6 | 1.4723 T | met on the schematic | 513 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1` at commit 8922cdd |
+| tt | div8 | Lowest level of the load strobe inside its width, away from its edges, in % of the supply | at least 90 | 98.9 % | met on the schematic | 513 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1` at commit 8922cdd |
+| tt | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.96908 T | met on the schematic | 513 | `signoff sim signoff/crossings/crossings.toml div8 --corner tt -j 1` at commit 8922cdd |
+| ss | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 533 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1` at commit 8922cdd |
+| ss | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0401 T | met on the schematic | 533 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1` at commit 8922cdd |
+| ss | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 533 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1` at commit 8922cdd |
+| ss | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 533 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1` at commit 8922cdd |
+| ss | div8 | Load strobe width in reference periods | at least 1.4, at most 1.6 | 1.455 T | met on the schematic | 533 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1` at commit 8922cdd |
+| ss | div8 | Lowest level of the load strobe inside its width, away from its edges, in % of the supply | at least 90 | 94.748 % | met on the schematic | 533 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1` at commit 8922cdd |
+| ss | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.94923 T | met on the schematic | 533 | `signoff sim signoff/crossings/crossings.toml div8 --corner ss -j 1` at commit 8922cdd |
+| ff | div8 | Logic clock period in reference periods | at least 7.9, at most 8.1 | 8 T | met on the schematic | 518 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1` at commit 8922cdd |
+| ff | div8 | Logic clock high time in reference periods | at least 3.9, at most 4.1 | 4.0163 T | met on the schematic | 518 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1` at commit 8922cdd |
+| ff | div8 | Reference period of the load strobe after the logic clock rises | at least 4, at most 4 | 4 | met on the schematic | 518 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1` at commit 8922cdd |
+| ff | div8 | Reference period of the hold strobe after the logic clock rises | at least 6, at most 6 | 6 | met on the schematic | 518 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1` at commit 8922cdd |
+| ff | div8 | Load strobe width in reference periods | at least 1.4, at most 1.6 | 1.4807 T | met on the schematic | 518 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1` at commit 8922cdd |
+| ff | div8 | Lowest level of the load strobe inside its width, away from its edges, in % of the supply | at least 90 | 99.757 % | met on the schematic | 518 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1` at commit 8922cdd |
+| ff | div8 | Hold strobe width in reference periods | at least 0.9, at most 1.1 | 0.98006 T | met on the schematic | 518 | `signoff sim signoff/crossings/crossings.toml div8 --corner ff -j 1` at commit 8922cdd |
+
+The startup bench, which holds the divider and the whole line, was run at ss_cold and ff_lowv_hot at 2.5 GHz from long codes, and cell 1 took its code at the first strobe at both (`doc/notes/startup-load.md`, Results). It was not run at the two passive crossings.
+
 ## Open
 
-Every bench has been run at every crossing, and every row is met at all four, apart from the detector's first run at ss_cold, which was mended. The block checks of `make blocks` meet every row at tt, ss and ff. The runs were made one bench and corner at a time, so neither `make crossings` nor `make blocks` has been run whole as one command, and the CPU totals above are sums of the separate runs. The spine's mismatch mode (bench spine_mismatch) has not been run in its new form.
+Every block check and the cell bench have been run at every crossing, and every row is met at all four, apart from the detector's first run at ss_cold, which was mended. The block checks of `make blocks` meet every row at tt, ss and ff. The runs were made one bench and corner at a time, so neither `make crossings` nor `make blocks` has been run whole as one command, and the CPU totals above are sums of the separate runs. The spine's mismatch mode (bench spine_mismatch) has not been run in its new form.

@@ -16,12 +16,12 @@ Every transient starts from initial conditions (`uic`) with the supplies already
 | Nodes | Value |
 |---|---|
 | The pad and every receiver net (`xcore.xrx.in`, `amp`, `drv`, the fine stage's nets and the rest) | The receiver's own state under the clock, with the run's own offsets, from a side run of the receiver alone (`receiverN.sp`) |
-| Divider count (`o0` to `o3`) | 1, 1, 1, 1 |
+| Divider count (`o0` to `o3`) and the load strobe's flops (`lb`, `le`) and gate (`ld`, `led`, `nb`) | 1, 1, 1, 1, then 1, 1, then 0, 0, 1 (the strobe low) |
 | Retime flops of all four cells (`q`, `dm`, `qb`, `a`) | Code zero |
 
 The receiver inverts, so the pad falls at the start of each period and tap 0 rises about 28 ps later (tt, 2.5 GHz).
 
-The count 1111 lies off the divider's cycle. On its way back the load strobe is high through the second and the fourth reference periods, and not again before the run ends. Cell 1's code inputs hold the first code until 2.5 periods and the second code after that. Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform and fails the run if it is not high through the second and fourth periods alone. It also saves the 48 flop outputs and fails the run unless every cell holds the expected code while the measured cycle's rising and falling edges enter it.
+The count 1111 lies off the divider's cycle. On its way back the load strobe rises in the second and the fourth reference periods and stays high for a period and a half each time, and it does not rise again before the run ends. Cell 1's code inputs hold the first code until 3.05 periods, between the two strobes, and the second code after that. At ss 2.5 GHz the first strobe falls at 2.85 periods and the second rises at 3.38, and at the other corners and 2.0 GHz the gap lies within the same span or starts earlier. Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform at eight moments and fails the run unless it is high at 1.6, 2.4, 3.6 and 4.4 periods and low at 0.75, 3.05, 5.1 and 5.5 periods. It also saves the 48 flop outputs and fails the run unless every cell holds the expected code while the measured cycle's rising and falling edges enter it.
 
 The cycle from the tap-0 rise near two periods runs wholly at the first code, and the cycle from the rise near four periods wholly at the second. The run stops at 6.0 periods, 0.3 periods after the last fall of tap 4 in the second cycle. It stopped at 5.7 periods until the clean-clone run of 459f1f3, where at ss 2.5 GHz that fall reached its 80 % point at 2.2794 ns (5.698 periods) and its 20 % point lay past the run's end, so the bench stopped on a missing edge. It uses trap with a largest step of 2 ps and the KLU solver. On one deck of 3.7 periods without mismatch (tt, 2.5 GHz, schematic) KLU took 57 CPU s and the sparse solver 78, and their line errors and spacings agreed within 1 fs.
 

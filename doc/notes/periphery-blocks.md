@@ -8,7 +8,7 @@ The tables in the sections on each block were printed by the earlier form of the
 |---|---|---|---|
 | spice/rx.sp | 7, a fine stage and a tapdrv | fine, tapdrv | no |
 | spice/pd.sp | 33 | nothing | yes |
-| spice/div8.sp | 74 (72 and a ckbuf) | ckbuf | no |
+| spice/div8.sp | 93 (91 and a ckbuf) | ckbuf | no |
 | spice/root.sp | 4 | nothing | yes |
 | spice/spine.sp | 48 (12 roots) | root | no |
 
@@ -56,7 +56,9 @@ The last column shows what a tap slew mismatch costs: the detector moves by abou
 
 The divider is a twisted ring of four TSPC flops of the n type, clocked on `ckb` from its own ckbuf, so the count advances on the rising edges of `ck`. Flop 1 takes `o0 NAND (o2 OR o3)` in place of the inverted `o0`. That gate agrees with the plain ring on every legal state and sends every illegal state into the legal count within five edges, so no reset pin is needed. `clk_logic` is `o0` through two inverters.
 
-The strobes come from two more flops whose first stages decode the count one edge early (`o0 AND c` for `load`, `o1 AND o2` for `hold`). Each strobe flop's output is low for one reference period and high otherwise. An n-type TSPC output bumps only when it stays low across an edge, which these outputs never do, and a three-fin and a two-fin inverter turn them into `load` and `hold`. `load` is high in the fifth reference period after the rising edge of `clk_logic` (it rises four periods after it) and `hold` in the seventh.
+The strobes come from two more flops whose first stages decode the count one edge early (`o0 AND c` for `load`, `o1 AND o2` for `hold`). Each strobe flop's output is low for one reference period and high otherwise. An n-type TSPC output bumps only when it stays low across an edge, which these outputs never do. A two-fin inverter turns the hold flop's output into `hold`, which is high in the seventh reference period after the rising edge of `clk_logic`.
+
+`load` rises four periods after the rising edge of `clk_logic` and stays high for a period and a half. A third flop, clocked through an inverter on `ckb` so that it takes its input on the falling edge of `ck`, holds the load flop's output half a period longer (`le`), and `load` is high while either output is low (a NOR of their inverted copies, then a three-fin inverter). Cell 1's flops take the code at the falling edges of tap 1, whose place in the strobe depends on the cell delay. A strobe of one period holds exactly one falling edge, which some delays put at the strobe's edges. With a period and a half, one falling edge lies at least a quarter period inside the strobe at any delay, and a second capture of the same code changes nothing (`doc/notes/startup-load.md`). The extension flop runs on the other phase because a flop on the same phase would race the strobe flop, whose output rises at once on the clock edge but falls two stages later, and split the strobe. Each flop output drives only a one-fin inverter, because it floats for half of every period and the gate's switching would couple into it.
 
 The divider's clock buffer carries the wire load of `ckb`, and the divider adds none of its own. Until the fix in Double wire loads in the divider and the spine, `ckb` carried both.
 
@@ -104,7 +106,7 @@ ngspice does not find an operating point for the receiver with its detector load
 
 - The lane-end duty error of the spine has no share in the duty budget of the architecture (Present figures give it for the present root). With the first root, other sizings tried (six-fin first stage, 34 pmos fins, seven against six fins) spread wider across the corners.
 - The receiver and detector checks still load their taps with 2 fF for the cell input and a root without its branch. The flop check, the cell bench and the core use the real blocks.
-- The divider is 74 transistors against an aim of 30 to 60. The self-correcting ring needs four flops and one complex first stage, and retiming the strobes in their own flops is what keeps them free of the TSPC output bumps.
+- The divider is 93 transistors against an aim of 30 to 60. The self-correcting ring needs four flops and one complex first stage, retiming the strobes in their own flops is what keeps them free of the TSPC output bumps, and the load strobe's extension takes 19.
 - The hold strobe falls 34 to 70 ps after a rising edge of tap 0, less 1 to 5 % of a period (ck to hold and hold width above), which is about when the detector's decision from the tap 4 edge at that time arrives (resolution above). Whether the hold window takes that decision or the one before it depends on the corner. Both reflect the new code, but the timing should be checked in the loop.
 
 ## Present figures
@@ -128,6 +130,17 @@ Every divider run gave a `clk_logic` period of exactly 8 T from all three starti
 | ss, 3.0 GHz | 4.040 T | 0.959 T | 0.949 T | 13 mV, 31 mV | 57.2, 61.6, 64.8 ps |
 | ff, 1.5 GHz | 4.008 T | 0.992 T | 0.990 T | 1 mV, 3 mV | 29.7, 31.4, 32.3 ps |
 | ff, 3.0 GHz | 4.016 T | 0.985 T | 0.980 T | 1 mV, 3 mV | 29.7, 31.3, 32.2 ps |
+
+With the load strobe's extension the divider was run again (`signoff sim signoff/crossings/crossings.toml div8 --corner tt,ss,ff -j 3`, on the netlists of 8922cdd, schematic). Every run again gave a `clk_logic` period of exactly 8 T from all three starting states, `load` once per logic cycle in slot 4 and `hold` once in slot 6, and `clk_logic` and `hold` as in the table above. The load strobe's floor is its lowest level inside it, 30 ps from either edge.
+
+| Corner, clock | load width | load floor | Largest bump on load | ck to load |
+|---|---|---|---|---|
+| tt, 1.5 GHz | 1.486 T | 98.95 % | 1.6 mV | 60.8 ps |
+| tt, 3.0 GHz | 1.472 T | 98.90 % | 1.6 mV | 60.6 ps |
+| ss, 1.5 GHz | 1.477 T | 94.79 % | 9.4 mV | 88.5 ps |
+| ss, 3.0 GHz | 1.455 T | 94.75 % | 9.4 mV | 88.1 ps |
+| ff, 1.5 GHz | 1.490 T | 99.78 % | 0.4 mV | 45.2 ps |
+| ff, 3.0 GHz | 1.481 T | 99.76 % | 0.4 mV | 45.1 ps |
 
 The spine's sixteen paths agree within 0.001 ps at every corner and both frequencies.
 

@@ -33,14 +33,21 @@ CODE_NETS = [f"xcore.xline.q{cell}{index}" for cell in "abcd" for index in range
 # load strobe rises in the second and the fourth reference periods and stays high for a period and
 # a half each time. Cell 1 takes the first code at the falling edge of tap 1 in the second period
 # and the second code in the fourth, and cells 2 to 4 follow a quarter period apart each time. The
-# code pins switch between the two strobes. The strobe's flops and gate start with the strobe low,
-# because the extension flop's clock still settles at time zero and would take a strobe flop that
-# starts low for a strobe. The retime flops' own start-up state is never used,
-# because their clocks still settle at time zero. They start at code zero instead, which keeps
-# every cell short enough to pass the first code on in time.
+# strobe's flops and gate start with the strobe low: a strobe flop output left low at time zero is
+# taken by the extension flop, whose clock still settles then, and makes a strobe of a whole
+# period. The retime flops' own start-up state is never used, because their clocks still settle at
+# time zero. They start at code zero instead, which keeps every cell short enough to pass the first
+# code on in time.
 DIVIDER_START = {"o0": 1, "o1": 1, "o2": 1, "o3": 1, "lb": 1, "le": 1, "ld": 0, "led": 0, "nb": 1}
 STROBE_CHECK = [(0.75, 0), (1.6, 1), (2.4, 1), (3.05, 0), (3.6, 1), (4.4, 1), (5.1, 0), (5.5, 0)]
-CODE_SWITCH_PERIODS = 3.05
+# The code pins switch at 2.5 periods, while the first strobe is still high. It falls before the
+# next falling edge of tap 1 (2.85 against 2.94 periods at ss 2.5 GHz, where it ends latest), so
+# that edge takes the first code again; were it later, cell 1 would take the second code a period
+# early, after the measured cycle's edges had passed it. The switch's breakpoints move the steps of
+# the run, and the first measured cycle's tap-0 period with them: at tt 2.5 GHz it read -18 fs with
+# the switch at 2.5 periods and -78 fs with it at 2.85 or 3.05 periods or with no switch, against
+# the check's 50 fs (doc/notes/lanes-bench.md).
+CODE_SWITCH_PERIODS = 2.5
 CYCLE_STARTS = (1.75, 3.75)
 
 # Side runs: the offset read-back stops after one step, and the receiver runs about six of its

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import ACCOUNTING, BenchError, environment, includes, ngspice, progress, run_bench  # noqa: E402
 from lanes import LANES, TAPS, header_without_seed, receiver_start, settled_receiver, source  # noqa: E402
-from loop import CODE_NAMES, LEVELS, bits  # noqa: E402
+from loop import CODE_NAMES, LEVELS, SOURCE_VPP, bits  # noqa: E402
 
 from model import measure, startup  # noqa: E402
 
@@ -19,10 +19,10 @@ TOP = "xtop.xcore"
 # cell 1 a delay that puts a falling edge of tap 1 within 15 ps of the load strobe's rise at 2.5 GHz,
 # so the capture there is marginal and the next falling edge must take the code.
 START_CODES = {"tt": (28, 23), "ss": (23, 23)}
-# Lock codes at 2.5 GHz, as the search and acquisition reach them, held at the code pins
+# Codes near the lock at 2.5 GHz, held at the code pins
 DRIVEN_CODES = {"tt": (5, 19), "ss": (2, 3)}
-# The divider's count one period before the legal cycle's load strobe, with the strobe and its
-# gate low, so that no strobe starts at time zero
+# The divider's count one period before the legal cycle's load strobe, with both strobe flops high
+# and the gate holding the strobe low, so that no strobe starts at time zero
 DIVIDER_START = {"o0": 1, "o1": 0, "o2": 1, "o3": 1, "lb": 1, "le": 1, "hb": 1, "ld": 0, "led": 0, "nb": 1}
 STROBES = 2
 STOP_PERIODS = 12
@@ -35,7 +35,6 @@ MAX_STEP = 2e-12
 # threshold offset drawn from the seed, for this long
 POWER_UP_RAMP = 0.5e-9
 POWER_UP_STOP = 10e-9
-SOURCE_VPP = 0.2
 TAP_NETS = [f"xtop.{tap}" for tap in TAPS]
 CELL1 = [f"{TOP}.xline.qa{index}" for index in range(12)]
 CELL4 = [f"{TOP}.xline.qd{index}" for index in range(12)]

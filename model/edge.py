@@ -19,7 +19,7 @@ EDGES_PER_CYCLE = 8
 # logic cycle (load strobe), and the hold strobe in the seventh period keeps the decision made on
 # the sixth rising edge, the first that has passed all four cells at the new code. The strobe lasts
 # a period and a half, so that edge lies inside it at every code. A cell 1 longer than half a
-# period and the strobe's delay from tap 0 (45 to 90 ps) puts the fourth period's falling edge
+# period and the strobe's delay from tap 0 (43 to 82 ps) puts the fourth period's falling edge
 # inside it too, and the circuit then takes the code a period earlier than the model. Only a
 # power-up code gives such a cell.
 LOAD_EDGE = 4

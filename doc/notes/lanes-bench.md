@@ -21,7 +21,7 @@ Every transient starts from initial conditions (`uic`) with the supplies already
 
 The receiver inverts, so the pad falls at the start of each period and tap 0 rises about 28 ps later (tt, 2.5 GHz).
 
-The count 1111 lies off the divider's cycle. On its way back the load strobe rises in the second and the fourth reference periods and stays high for a period and a half each time, and it does not rise again before the run ends. Cell 1's code inputs hold the first code until 3.05 periods, between the two strobes, and the second code after that. At ss 2.5 GHz the first strobe falls at 2.85 periods and the second rises at 3.38, and at the other corners and 2.0 GHz the gap lies within the same span or starts earlier. Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform at eight moments and fails the run unless it is high at 1.6, 2.4, 3.6 and 4.4 periods and low at 0.75, 3.05, 5.1 and 5.5 periods. It also saves the 48 flop outputs and fails the run unless every cell holds the expected code while the measured cycle's rising and falling edges enter it.
+The count 1111 lies off the divider's cycle. On its way back the load strobe rises in the second and the fourth reference periods and stays high for a period and a half each time, and it does not rise again before the run ends. Cell 1's code inputs hold the first code until 2.5 periods and the second code after that. The first strobe is still high at the switch and falls before the next falling edge of tap 1 (at ss 2.5 GHz, where it ends latest, at 2.85 periods against 2.94), so that edge takes the first code again. Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform at eight moments and fails the run unless it is high at 1.6, 2.4, 3.6 and 4.4 periods and low at 0.75, 3.05, 5.1 and 5.5 periods. It also saves the 48 flop outputs and fails the run unless every cell holds the expected code while the measured cycle's rising and falling edges enter it.
 
 The cycle from the tap-0 rise near two periods runs wholly at the first code, and the cycle from the rise near four periods wholly at the second. The run stops at 6.0 periods, 0.3 periods after the last fall of tap 4 in the second cycle. It stopped at 5.7 periods until the clean-clone run of 459f1f3, where at ss 2.5 GHz that fall reached its 80 % point at 2.2794 ns (5.698 periods) and its 20 % point lay past the run's end, so the bench stopped on a missing edge. It uses trap with a largest step of 2 ps and the KLU solver. On one deck of 3.7 periods without mismatch (tt, 2.5 GHz, schematic) KLU took 57 CPU s and the sparse solver 78, and their line errors and spacings agreed within 1 fs.
 
@@ -164,6 +164,10 @@ Each seed's margin to the tap-0 period check, 0.05 ps less the largest period er
 | 8 | 33.6 fs | 35.8 fs |
 
 The first measured cycle sets every margin, at 14 to 25 fs short of the source period, while the second reads within 7 fs. The tt run gave the same spacing_error_ps and duty_pct as the clean-clone run of 51e0b6a (+2.19 ps, 51.23 %) and the same tap-0 periods (-24.2 to +3.1 fs). In the clean-clone run of f890efe (schematic) the least margin of each corner and frequency was 25.8 fs (tt 2.5 GHz, seed 3), 28.0 fs (tt 2.0 GHz, seed 3), 25.5 fs (ss 2.5 GHz, seed 2), 27.1 fs (ss 2.0 GHz, seed 7), 26.1 fs (ff 2.5 GHz, seed 2) and 29.4 fs (ff 2.0 GHz, seed 6), with every tap-0 period within -24.5 to +7.9 fs of the source's; the spacing and duty figures were those of the run of 51e0b6a to the digit.
+
+### The code switch's breakpoints
+
+The first measured cycle's tap-0 period depends on where the run's time steps fall, and the breakpoints of the code switch move them. With the load strobe of a period and a half the switch was first moved to 3.05 periods, between the two strobes, and the clean-clone run of 35c29fa then failed the check at tt 2.5 GHz (-0.078 ps), tt and ff 2.0 GHz (+0.062 and +0.070 ps) and ss 2.0 GHz (-0.144 ps), in the lanes and the jitter benches alike. The probe deck of that run at tt 2.5 GHz, run again by hand with only the switch moved, gave the same period errors of its second to fourth cycles (-27, -78 and +47 fs) with the switch at 2.85 or 3.05 periods, with no switch, and with the divider of one strobe period in place of the new one; a switch whose breakpoints coincide with the source's (0.99 to 1.01 ns) leaves the steps as with no switch. The tree before the change (`signoff sim signoff/outquad.toml lanes --corner tt --at fclk=2.5e9` on 9ef86cd) gave -18 fs there with its switch at 2.5 periods. The switch is back at 2.5 periods, and the same command with it on the mended tree gave -18.0 fs at tt 2.5 GHz, -18.8 fs at tt 2.0 GHz, -17.1 fs at ss 2.0 GHz and -16.7 fs at ff 2.0 GHz in the probe's first measured cycle, and a least margin over every run of the bench of 32.0, 27.8, 12.5 (seed 7 run again around its lock) and 33.5 fs (schematic).
 
 ## Solver tolerances
 

@@ -49,7 +49,7 @@ The startup bench on the mended circuit (`signoff sim signoff/outquad.toml start
 
 In both runs the code was taken at the falling edge 394.5 and 389.4 ps into the strobe, after the one at its rise, and cell 4 held it after the second strobe.
 
-`make startup-sweep` (`benches/startup_sweep.py` over `tests/cases/startup_sweep.csv`, on the tree of 8922cdd, schematic) ran the bench from the longest code, from codes that put a falling edge of tap 1 at the strobe's rise, and from code zero, whose second capture comes at the strobe's fall, at tt, ss and ff and at 2.0 and 2.5 GHz, at two crossings, and as power-ups from zero under four mismatch draws with a sine and with 20 ps edges at the pad. The codes were chosen from the committed delay tables and the strobe's measured delay from tap 0. In the power-ups the supplies ramp from zero in 0.5 ns with no initial condition, the runs last 10 ns, and the first strobe, during the ramp, is not judged. The bench's log line of those seven runs failed on a strobe that came before any rise of tap 0, so their waves were read again with `read_run` of the bench as committed after it (no run was repeated):
+`make startup-sweep` (`benches/startup_sweep.py` over `tests/cases/startup_sweep.csv`, on the tree of 8922cdd, schematic) ran the bench from the longest code, from codes that put a falling edge of tap 1 at the strobe's rise, and from code zero, whose second capture comes at the strobe's fall, at tt, ss and ff and at 2.0 and 2.5 GHz, at two crossings, and as power-ups from zero under four mismatch draws with a sine and with 20 ps edges at the pad. The codes were chosen from the committed delay tables and the strobe's measured delay from tap 0. In the power-ups the supplies ramp from zero in 0.5 ns with no initial condition, the runs last 10 ns, and the first strobe, during the ramp, is not judged. The bench's log line of those seven runs failed on a strobe that came before any rise of tap 0, so their waves were read again with `read_run` of the bench as committed in 28140c2 (no run was repeated):
 
 | Run | Corner, clock | Start | Code pins | Misses from the second strobe on | Line at the end | Tap 1 falls around the first strobe whose code is read, from its rise (strobe width) |
 |---|---|---|---|---|---|---|

@@ -23,7 +23,6 @@ FINE_PROBE = (40, 88)
 # The second measured cycle's tap 4 falls 1.5 periods after its tap 0 rise, at 5.68 periods at
 # ss 2.5 GHz, where a stop at 5.7 periods cut its 20 % crossing off; the run now ends 0.3 periods later
 STOP_PERIODS = 6.0
-CODE_EDGE = 20e-12
 MAX_STEP = 2e-12
 LANES = [f"l{lane}_{phase}" for lane in range(4) for phase in lanes.PHASES]
 TAPS = [f"tap{k}" for k in range(5)]
@@ -33,21 +32,17 @@ CODE_NETS = [f"xcore.xline.q{cell}{index}" for cell in "abcd" for index in range
 # load strobe rises in the second and the fourth reference periods and stays high for a period and
 # a half each time. Cell 1 takes the first code at the falling edge of tap 1 in the second period
 # and the second code in the fourth, and cells 2 to 4 follow a quarter period apart each time. The
-# strobe's flops and gate start with the strobe low: a strobe flop output left low at time zero is
-# taken by the extension flop, whose clock still settles then, and makes a strobe of a whole
-# period. The retime flops' own start-up state is never used, because their clocks still settle at
-# time zero. They start at code zero instead, which keeps every cell short enough to pass the first
-# code on in time.
+# code pins switch at three periods, between the two strobes, on the source's own edge: code pins
+# that change while the strobe is high leave a flop's dm at the weak level that the enable devices
+# pass once the strobe falls, and a flop then takes the bits that rise alone, and a switch with
+# breakpoints of its own moves the run's time steps and the measured cycles' tap-0 periods with
+# them (doc/notes/lanes-bench.md, The code switch). The strobe's flops and gate start with the
+# strobe low, because the extension flop's clock still settles at time zero. The retime flops' own
+# start-up state is never used, because their clocks still settle at time zero. They start at code
+# zero instead, which keeps every cell short enough to pass the first code on in time.
 DIVIDER_START = {"o0": 1, "o1": 1, "o2": 1, "o3": 1, "lb": 1, "le": 1, "ld": 0, "led": 0, "nb": 1}
 STROBE_CHECK = [(0.75, 0), (1.6, 1), (2.4, 1), (3.05, 0), (3.6, 1), (4.4, 1), (5.1, 0), (5.5, 0)]
-# The code pins switch at 2.5 periods, while the first strobe is still high. It falls before the
-# next falling edge of tap 1 (2.85 against 2.94 periods at ss 2.5 GHz, where it ends latest), so
-# that edge takes the first code again; were it later, cell 1 would take the second code a period
-# early, after the measured cycle's edges had passed it. The switch's breakpoints move the steps of
-# the run, and the first measured cycle's tap-0 period with them: at tt 2.5 GHz it read -18 fs with
-# the switch at 2.5 periods and -78 fs with it at 2.85 or 3.05 periods or with no switch, against
-# the check's 50 fs (doc/notes/lanes-bench.md).
-CODE_SWITCH_PERIODS = 2.5
+CODE_SWITCH_PERIODS = 3.0
 CYCLE_STARTS = (1.75, 3.75)
 
 # Side runs: the offset read-back stops after one step, and the receiver runs about six of its
@@ -89,12 +84,16 @@ def divider_start(vdd):
 
 
 def code_sources(vdd, period, first, second):
-    """Cell 1's code inputs, from the first code to the second between the two load strobes."""
-    switch = CODE_SWITCH_PERIODS * period
+    """Cell 1's code inputs, from the first code to the second between the two load strobes.
+
+    The switch takes the source's edge time and is centred on the source's edge, so that it adds no
+    breakpoint of its own.
+    """
+    start, end = CODE_SWITCH_PERIODS * period - SOURCE_EDGE / 2, CODE_SWITCH_PERIODS * period + SOURCE_EDGE / 2
     lines = []
     for name, before, after in zip(CODE_NAMES, bits(*first), bits(*second)):
-        lines.append(f"V{name} {name} 0 pwl(0 {before * vdd:.4g} {switch:.6e} {before * vdd:.4g} "
-                     f"{switch + CODE_EDGE:.6e} {after * vdd:.4g})")
+        lines.append(f"V{name} {name} 0 pwl(0 {before * vdd:.4g} {start:.6e} {before * vdd:.4g} "
+                     f"{end:.6e} {after * vdd:.4g})")
     return "\n".join(lines)
 
 

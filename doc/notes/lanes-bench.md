@@ -21,7 +21,7 @@ Every transient starts from initial conditions (`uic`) with the supplies already
 
 The receiver inverts, so the pad falls at the start of each period and tap 0 rises about 28 ps later (tt, 2.5 GHz).
 
-The count 1111 lies off the divider's cycle. On its way back the load strobe rises in the second and the fourth reference periods and stays high for a period and a half each time, and it does not rise again before the run ends. Cell 1's code inputs hold the first code until 2.5 periods and the second code after that. The first strobe is still high at the switch and falls before the next falling edge of tap 1 (at ss 2.5 GHz, where it ends latest, at 2.85 periods against 2.94), so that edge takes the first code again. Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform at eight moments and fails the run unless it is high at 1.6, 2.4, 3.6 and 4.4 periods and low at 0.75, 3.05, 5.1 and 5.5 periods. It also saves the 48 flop outputs and fails the run unless every cell holds the expected code while the measured cycle's rising and falling edges enter it.
+The count 1111 lies off the divider's cycle. On its way back the load strobe rises in the second and the fourth reference periods and stays high for a period and a half each time, and it does not rise again before the run ends. Cell 1's code inputs hold the first code until three periods and the second code after that. They switch on the source's edge at three periods, with its edge time, between the two strobes: the first strobe falls at 2.85 periods at ss 2.5 GHz, where it ends latest, and the second rises at 3.19 periods at ff 2.0 GHz, where it comes earliest (seed 1 of the runs in The code switch below). Cell 1 takes the first code at the falling edge of tap 1 in the second period and the second code at the same edge in the fourth, and cells 2 to 4 follow at their own falling edges, a quarter period apart. Every code change therefore falls in a quiet window, by the line's own retiming. The bench reads the strobe from the waveform at eight moments and fails the run unless it is high at 1.6, 2.4, 3.6 and 4.4 periods and low at 0.75, 3.05, 5.1 and 5.5 periods. It also saves the 48 flop outputs and fails the run unless every cell holds the expected code while the measured cycle's rising and falling edges enter it.
 
 The cycle from the tap-0 rise near two periods runs wholly at the first code, and the cycle from the rise near four periods wholly at the second. The run stops at 6.0 periods, 0.3 periods after the last fall of tap 4 in the second cycle. It stopped at 5.7 periods until the clean-clone run of 459f1f3, where at ss 2.5 GHz that fall reached its 80 % point at 2.2794 ns (5.698 periods) and its 20 % point lay past the run's end, so the bench stopped on a missing edge. It uses trap with a largest step of 2 ps and the KLU solver. On one deck of 3.7 periods without mismatch (tt, 2.5 GHz, schematic) KLU took 57 CPU s and the sparse solver 78, and their line errors and spacings agreed within 1 fs.
 
@@ -165,9 +165,15 @@ Each seed's margin to the tap-0 period check, 0.05 ps less the largest period er
 
 The first measured cycle sets every margin, at 14 to 25 fs short of the source period, while the second reads within 7 fs. The tt run gave the same spacing_error_ps and duty_pct as the clean-clone run of 51e0b6a (+2.19 ps, 51.23 %) and the same tap-0 periods (-24.2 to +3.1 fs). In the clean-clone run of f890efe (schematic) the least margin of each corner and frequency was 25.8 fs (tt 2.5 GHz, seed 3), 28.0 fs (tt 2.0 GHz, seed 3), 25.5 fs (ss 2.5 GHz, seed 2), 27.1 fs (ss 2.0 GHz, seed 7), 26.1 fs (ff 2.5 GHz, seed 2) and 29.4 fs (ff 2.0 GHz, seed 6), with every tap-0 period within -24.5 to +7.9 fs of the source's; the spacing and duty figures were those of the run of 51e0b6a to the digit.
 
-### The code switch's breakpoints
+### The code switch
 
-The first measured cycle's tap-0 period depends on where the run's time steps fall, and the breakpoints of the code switch move them. With the load strobe of a period and a half the switch was first moved to 3.05 periods, between the two strobes, and the clean-clone run of 35c29fa then failed the check at tt 2.5 GHz (-0.078 ps), tt and ff 2.0 GHz (+0.062 and +0.070 ps) and ss 2.0 GHz (-0.144 ps), in the lanes and the jitter benches alike. The probe deck of that run at tt 2.5 GHz, run again by hand with only the switch moved, gave the same period errors of its second to fourth cycles (-27, -78 and +47 fs) with the switch at 2.85 or 3.05 periods, with no switch, and with the divider of one strobe period in place of the new one; a switch whose breakpoints coincide with the source's (0.99 to 1.01 ns) leaves the steps as with no switch. The tree before the change (`signoff sim signoff/outquad.toml lanes --corner tt --at fclk=2.5e9` on 9ef86cd) gave -18 fs there with its switch at 2.5 periods. The switch is back at 2.5 periods, and the same command with it on the mended tree gave -18.0 fs at tt 2.5 GHz, -18.8 fs at tt 2.0 GHz, -17.1 fs at ss 2.0 GHz and -16.7 fs at ff 2.0 GHz in the probe's first measured cycle, and a least margin over every run of the bench of 32.0, 27.8, 12.5 (seed 7 run again around its lock) and 33.5 fs (schematic).
+The code pins must not change while the strobe is high: a flop's `dm` then sits at the weak level that the enable devices pass once the strobe falls, and the flop takes the bits that rise alone. The clean-clone run of b98397b, which switched them at 2.5 periods while the first strobe of a period and a half was still high, stopped at ss 2.5 GHz on seed 7's run again around its lock, where cell 4 held fine 127, a mix of the two codes.
+
+The switch must not add breakpoints of its own either. At a 2 ps largest step every step is the largest step and a breakpoint restarts them, and in the runs below that moved tap 0's measured period by tens of fs against the check's 50 fs. A switch at 3.05 periods, between the strobes, failed that check in the clean-clone run of 35c29fa at tt 2.5 GHz (-0.078 ps), tt and ff 2.0 GHz (+0.062 and +0.070 ps) and ss 2.0 GHz (-0.144 ps), in the lanes and the jitter benches alike; its breakpoints lay 8 ps before tap 0's rise at tt 2.5 GHz.
+
+A count of 1110 at time zero, whose strobes rise in the first and the fourth periods, was also run with the switch at 2.5 periods, on the tree of b98397b with only the count and the strobe's sample moments changed (`signoff sim signoff/outquad.toml lanes --corner ss`, schematic). It failed the check in the first measured cycle at ss, -0.053 ps at 2.5 GHz and -0.057 ps at 2.0 GHz, and moving the switch to 2.0, 2.25 or 2.5 periods, on the source's edge or off it, or removing it, left seed 3's cycle at -50.2 to -53.0 fs (ss 2.5 GHz, decks run by hand). Runs of 24 periods of that deck with no switch show why: tap 0's period steps once, by 40 to 50 fs, in the second cycle after the last cell takes the first code, when tap 4 first arrives at tap 0 (which fits the detector's sense amplifier kicking back onto tap 0 at its edge; no run separated that), and then settles by about 30 % a period, to within 0.2 fs of the source period from the 17th cycle on. With the count 1111 the step falls in the cycle between the two measured cycles (-46.3 fs there at seed 3, ss 2.5 GHz), and with 1110 in the first measured cycle.
+
+The bench therefore keeps the count 1111 and switches at three periods on the source's own edge, which adds no breakpoint. Every deck of the probe and the eight seeds at all six corners and frequencies, run by hand on the decks of the bench with only the count and the switch changed, kept both measured cycles within -37.7 fs (seed 7, ss 2.0 GHz) and the second within -14.8 fs; the cycle between them read up to -45.8 fs.
 
 ## Solver tolerances
 

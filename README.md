@@ -60,15 +60,15 @@ Each cell takes a code change at the falling edge of its own output, through its
 |---|---|---|---|---|---|
 | tt | 36.3 ps | coarse 0 to 7 | coarse 0 to 12 | coarse 0 to 15 | coarse 0 to 20 |
 | ss | 46.3 ps | coarse 0 to 2 | coarse 0 to 6 | coarse 0 to 7 | coarse 0 to 11 |
-| ff | 31.2 ps | coarse 0 to 12 | coarse 0 to 17 | coarse 0 to 20 | coarse 0 to 26 |
+| ff | 31.2 ps | coarse 0 to 11 | coarse 0 to 17 | coarse 0 to 20 | coarse 0 to 26 |
 
-The cell bench logs this table's row for its corner, with the low time, the limit and the last code inside the window, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (over both cells, both edges and coarse 0 and 31) to the delay at fine 0. The rows above are the cell bench's at each corner in the clean-clone run of f890efe (schematic), the same as its runs at tt, ss and ff before the range sweep was cut to two cells.
+The cell bench logs this table's row for its corner, with the low time, the limit and the last code inside the window, taking the worse edge of both measured cells. The columns for any fine code add the corner's largest fine span (over both cells, both edges and coarse 0 and 31) to the delay at fine 0. The rows above are the cell bench's at each corner in the clean-clone run of 8840f9e (schematic). The ff row's 2.5 GHz column for any fine code read coarse 0 to 12 before the worst duty rose from 51.86 to 51.93 % with the load strobe of a period and a half.
 
-Keep an override inside the ss columns at every corner. A step to a shorter code shortens the pulses around it at every tap after the first, by up to the delay that the cells before the tap lose, because each later cell takes the code a cell delay after the one before it. At ss the bench steps the whole line at 2.5 GHz, with tap 0 low for the worst low time, from each ss column's last code to code zero, and every tap keeps every edge, with pulses of at least 87.8 ps on tap 4. The same steps from the tt and ff columns' last codes at fine 0, (12,0) and (17,0), each lost a rising edge at tap 4, so those columns are not safe for a large step down (Quiet window from the worst tap low time, `doc/notes/cell-override-window.md`). In one run each at tt and ff with the ss columns' codes, the same steps kept every edge but left low pulses of 64 to 80 ps (under 0.2 periods) on taps 3 and 4, so lower an override in smaller steps where you can. Releasing an override restarts the search from minimum delay, which is such a step down.
+Keep an override inside the ss columns at every corner. A step to a shorter code shortens the pulses around it at every tap after the first, by up to the delay that the cells before the tap lose, because each later cell takes the code a cell delay after the one before it. At ss the bench steps the whole line at 2.5 GHz, with tap 0 low for the worst low time, from each ss column's last code to code zero, and every tap keeps every edge, with pulses of at least 87.5 ps on tap 4. The same steps from the tt and ff columns' last codes at fine 0, (12,0) and (17,0), each lost a rising edge at tap 4, so those columns are not safe for a large step down (Quiet window from the worst tap low time, `doc/notes/cell-override-window.md`). In one run each at tt and ff with the ss columns' codes, the same steps kept every edge but left low pulses of 64 to 80 ps (under 0.2 periods) on taps 3 and 4, so lower an override in smaller steps where you can. Releasing an override restarts the search from minimum delay, which is such a step down.
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on e3934f6, except where a row names another run. Every figure is the one that the run of 4c51a3b gave, except the jitter figures, which moved by 2 to 14 fs when the jitter bench's 11 ns window became two 1.5 ns windows at the ripple's trough and crest, and the worst duty at ss 2.0 GHz, 51.5416 % against 51.5415 %, which the seed receivers' settled start moved. That run took 72.9 minutes, inside the 80 planned and the 120 that CI allows, against 91.9 for the run of 4c51a3b (`bench_cpu` in `signoff/pending`, `doc/notes/ci-time.md`). No device gives junction areas yet, which the specification asks for (`junction_areas` in `signoff/pending`, `doc/notes/junction-areas.md`).
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 8840f9e, except where a row names another run. Every figure is the one that the run of e3934f6 gave, except those of the lanes and jitter benches, the safe override codes and override pulses, which the cell bench takes from the lanes bench's worst duty, and the start-up row, which is new. The load strobe of a period and a half added devices to the divider, which come before the spine in the netlist, so each seed now draws other offsets for the spine and the lane ends, and the lanes bench's code pins now switch at three periods, between the two strobes; the jitter figures moved by at most 0.04 ps. That run took 77.0 minutes, inside the 80 planned and the 120 that CI allows, against 72.9 for the run of e3934f6 (`bench_cpu` in `signoff/pending`, `doc/notes/ci-time.md`). No device gives junction areas yet, which the specification asks for (`junction_areas` in `signoff/pending`, `doc/notes/junction-areas.md`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -80,13 +80,14 @@ Every figure is from the schematic, in the `signoff run` of the clean-clone run 
 | Lock time from reset at 2.0 GHz | at most 1.5 us | 382 ns | 290 ns | 398 ns | model bench (edge model, schematic tables and detector sweep) |
 | Code trajectory, model against transistors, in % of the phase step | at most 20 % | 0.0 % | 0.0 % | 0.0 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
 | Settled phase, model against transistors, in % of the phase step | at most 20 % | 6.6 % | 3.7 % | 7.9 % | loop bench (edge model on schematic tables, closed transistor loop), 2.5 GHz |
-| Logic bench, failed checks against the model | 0 | 0 of 261, one listed miss | | | logic bench, the span tables of all three corners |
+| Logic bench, failed checks against the model | 0 | 0 of 267, one listed miss | | | logic bench, the span tables of all three corners |
+| Load strobes, from the second on, after which cell 1 does not hold the code at its pins, with every retime flop started at a power-up code | 0 | 0 | 0 | | startup bench, whole circuit, 2.5 GHz, start codes (28, 23) at tt and (23, 23) at ss |
 | Power of loop and spine, logic excluded | at most 2.0 mW | 1.27 mW | | | power bench, 2.5 GHz |
-| Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | +2.19 ps / +2.36 ps | +2.18 ps / +3.26 ps | +1.71 ps / -1.41 ps | lanes bench, 2.5 / 2.0 GHz |
-| Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 51.23 % / 50.96 % | 51.86 % / 51.54 % | 50.85 % / 51.02 % | lanes bench, 2.5 / 2.0 GHz |
-| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.45 ps / 2.84 ps | 3.09 ps / 3.71 ps | 1.81 ps / 2.12 ps | jitter bench, two 1.5 ns windows, 2.5 / 2.0 GHz (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`) |
+| Adjacent phase spacing error, 8 seeds, untrimmed | within 4 ps | +2.29 ps / +2.48 ps | +2.41 ps / +3.44 ps | +1.77 ps / +1.48 ps | lanes bench, 2.5 / 2.0 GHz |
+| Duty cycle at the lane ends, 8 seeds | 47 to 53 % | 51.29 % / 51.01 % | 51.93 % / 51.63 % | 50.87 % / 51.04 % | lanes bench, 2.5 / 2.0 GHz |
+| Peak-to-peak jitter, 10 mVpp 50 MHz ripple on vddc | at most 12 ps | 2.45 ps at (3, 74) / 2.84 ps at (7, 75) | 3.13 ps at (0, 70) / 3.71 ps at (3, 74) | 1.82 ps at (6, 56) / 2.12 ps at (10, 77) | jitter bench, two 1.5 ns windows, 2.5 / 2.0 GHz, each at the code (coarse, fine) that its coarse probe places and holds (ff 2.0 GHz at a 1.875 ps step, after a time step too small at 2.5 ps: `doc/notes/time-step-stops.md`). The figure is larger at lock codes with a smaller fine part, such as those that the search and calibration reach. |
 
-The cell bench also logs the quiet window and the safe override codes and counts every tap's rising edges. The resolving bench runs a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in one run that measures its first code again at its end as its resolution (0.008, 0.003 and 0.002 ps for cell 2 at tt, ss and ff). Its figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line, and it prints three of them under rows of `signoff/outquad.toml` taken from the architecture's delay cell: the cell's rise minus fall at fine 0 and that of the fine increments, each within 0.3 ps, and the segment residue o, within 0.15 ps. Every row is from the clean-clone run of e3934f6, the same as in that of 4c51a3b:
+The cell bench also logs the quiet window and the safe override codes and counts every tap's rising edges. The resolving bench runs a chain of two cells at a 0.5 ps largest step over the coarse codes 0, 1, 2, 4, 8, 15, 16, 30 and 31 at fine 0 and the fine codes 16, 64 and 112 at coarse 0 and 31, in one run that measures its first code again at its end as its resolution (0.008, 0.003 and 0.002 ps for cell 2 at tt, ss and ff). Its figures are those of cell 2, whose input edge comes from cell 1's fine stage and tap driver as in the line, and it prints three of them under rows of `signoff/outquad.toml` taken from the architecture's delay cell: the cell's rise minus fall at fine 0 and that of the fine increments, each within 0.3 ps, and the segment residue o, within 0.15 ps. Every row is from the clean-clone run of 8840f9e, the same as in those of e3934f6 and 4c51a3b:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -108,14 +109,14 @@ The lanes bench runs the receiver, line, spine and lane flops with each of 8 mis
 
 | Corner, frequency | Spacing error, worst seed | Duty, worst lane end | Duty without mismatch, worst lane end | Random part of the worst lane end, and largest of any | Seeds' detector offsets | Tap 0 period less the source's |
 |---|---|---|---|---|---|---|
-| tt, 2.5 GHz | +2.19 ps | 51.23 % | 50.92 % | +0.37 %, -0.88 % | -1.57 to +0.79 ps | -24.3 to +3.1 fs |
-| tt, 2.0 GHz | +2.36 ps | 50.96 % | 50.71 % | +0.26 %, -0.91 % | -1.57 to +0.80 ps | -22.0 to +5.7 fs |
-| ss, 2.5 GHz | +2.18 ps | 51.86 % | 51.30 % | +0.56 %, -1.47 % | -2.28 to +1.25 ps | -24.4 to +6.4 fs |
-| ss, 2.0 GHz | +3.26 ps | 51.54 % | 50.98 % | +0.56 %, -0.90 % | -2.30 to +1.25 ps | -22.9 to +7.9 fs |
-| ff, 2.5 GHz | +1.71 ps | 50.85 % | 50.66 % | +0.19 %, -0.87 % | -1.19 to +0.61 ps | -23.9 to -0.7 fs |
-| ff, 2.0 GHz | -1.41 ps | 51.02 % | 50.52 % | +0.63 %, -0.82 % | -1.19 to +0.60 ps | -20.6 to +2.2 fs |
+| tt, 2.5 GHz | +2.29 ps | 51.29 % | 50.91 % | +0.43 %, -0.89 % | -1.57 to +0.79 ps | -22.3 to +2.5 fs |
+| tt, 2.0 GHz | +2.48 ps | 51.01 % | 50.71 % | +0.30 %, -0.90 % | -1.57 to +0.80 ps | -23.1 to +5.3 fs |
+| ss, 2.5 GHz | +2.41 ps | 51.93 % | 51.30 % | +0.63 %, -1.48 % | -2.28 to +1.25 ps | -35.7 to +6.3 fs |
+| ss, 2.0 GHz | +3.44 ps | 51.63 % | 50.99 % | +0.64 %, -0.97 % | -2.30 to +1.25 ps | -37.7 to +8.0 fs |
+| ff, 2.5 GHz | +1.77 ps | 50.87 % | 50.66 % | +0.21 %, -0.90 % | -1.19 to +0.60 ps | -24.6 to +4.2 fs |
+| ff, 2.0 GHz | +1.48 ps | 51.04 % | 50.52 % | +0.65 %, -0.84 % | -1.19 to +0.60 ps | -16.5 to +2.1 fs |
 
-The duty now sits above 50 % at every corner: the systematic part is +0.4 to +1.3 %, and the random part of the worst lane end stays within the architecture's 1.5 % (at most 0.63 %). The largest random part of any lane end, -1.47 % at ss 2.5 GHz, lies on a lane end whose systematic part pulls the other way. The widest spacing error, +3.26 ps at ss 2.0 GHz, is seed 7's 270-to-0 spacing: its detector's offset is -2.30 ps, so its line locks 2.3 ps short of one period and that spacing takes most of it; the spacing row's 4 ps holds it with 0.74 ps to spare. These are the bench's own 8 seeds; no other seeds were run on this tree.
+The duty now sits above 50 % at every corner: the systematic part is +0.4 to +1.3 %, and the random part of the worst lane end stays within the architecture's 1.5 % (at most 0.65 %). The largest random part of any lane end, -1.48 % at ss 2.5 GHz, lies on a lane end whose systematic part pulls the other way. The widest spacing error, +3.44 ps at ss 2.0 GHz, is seed 7's 270-to-0 spacing: its detector's offset is -2.30 ps, so its line locks 2.3 ps short of one period and that spacing takes most of it; the spacing row's 4 ps holds it with 0.56 ps to spare. Under the offsets that each seed drew for the spine and lane ends before the divider's extension, it read +3.26 ps. These are the bench's own 8 seeds; no other seeds were run on this tree.
 
 The jitter bench runs the same circuit without mismatch under a 10 mVpp, 50 MHz ripple on vddc. It starts from the receiver's settled state as the lanes bench does and runs two short transients side by side, one with a 1.5 ns window from a ripple trough three periods in and one with a 1.5 ns window that ends 1 ns past a crest six periods in, since the line follows the supply within its own transit. The figure is each lane end's peak-to-peak lag over both windows, which gave the whole 11 ns window's within 14 fs at every corner and frequency. The bench fails when a cycle of tap 0 inside either window departs from the source's by more than 0.05 ps (`doc/notes/jitter-bench.md`).
 

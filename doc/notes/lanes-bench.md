@@ -173,7 +173,7 @@ The switch must not add breakpoints of its own either. At a 2 ps largest step ev
 
 A count of 1110 at time zero, whose strobes rise in the first and the fourth periods, was also run with the switch at 2.5 periods, on the tree of b98397b with only the count and the strobe's sample moments changed (`signoff sim signoff/outquad.toml lanes --corner ss`, schematic). It failed the check in the first measured cycle at ss, -0.053 ps at 2.5 GHz and -0.057 ps at 2.0 GHz, and moving the switch to 2.0, 2.25 or 2.5 periods, on the source's edge or off it, or removing it, left seed 3's cycle at -50.2 to -53.0 fs (ss 2.5 GHz, decks run by hand). Runs of 24 periods of that deck with no switch show why: tap 0's period steps once, by 40 to 50 fs, in the second cycle after the last cell takes the first code, when tap 4 first arrives at tap 0 (which fits the detector's sense amplifier kicking back onto tap 0 at its edge; no run separated that), and then settles by about 30 % a period, to within 0.2 fs of the source period from the 17th cycle on. With the count 1111 the step falls in the cycle between the two measured cycles (-46.3 fs there at seed 3, ss 2.5 GHz), and with 1110 in the first measured cycle.
 
-The bench therefore keeps the count 1111 and switches at three periods on the source's own edge, which adds no breakpoint. Every deck of the probe and the eight seeds at all six corners and frequencies, run by hand on the decks of the bench with only the count and the switch changed, kept both measured cycles within -37.7 fs (seed 7, ss 2.0 GHz) and the second within -14.8 fs; the cycle between them read up to -45.8 fs.
+The bench therefore keeps the count 1111 and switches at three periods on the source's own edge, which adds no breakpoint. Every deck of the probe and the eight seeds at all six corners and frequencies, run by hand on the decks of the bench with only the count and the switch changed, kept both measured cycles within -37.7 fs (seed 7, ss 2.0 GHz) and the second within -14.8 fs; the cycle between them read up to -45.8 fs. In the clean-clone run of 8840f9e, which switches there, the bench's least margin to the check was 27.7 fs at tt 2.5 GHz, 26.9 fs at tt 2.0 GHz, 14.3 fs at ss 2.5 GHz, 12.3 fs at ss 2.0 GHz (seed 7 at each), 25.4 fs at ff 2.5 GHz (seed 2) and 33.5 fs at ff 2.0 GHz (no mismatch), and the jitter bench's 27.5 fs (ff 2.5 GHz, its window from the ripple's trough). Margins of 12 to 14 fs at ss leave little room: a change to the line, the detector or the divider can move these cycles by that much, and the check then stops the bench.
 
 ## Solver tolerances
 

@@ -68,7 +68,7 @@ Keep an override inside the ss columns at every corner. A step to a shorter code
 
 ## Results
 
-Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 8840f9e, except where a row names another run. Every figure is the one that the run of e3934f6 gave, except those of the lanes and jitter benches, the safe override codes and override pulses, which the cell bench takes from the lanes bench's worst duty, and the start-up row, which is new. The load strobe of a period and a half added devices to the divider, which come before the spine in the netlist, so each seed now draws other offsets for the spine and the lane ends, and the lanes bench's code pins now switch at three periods, between the two strobes; the jitter figures moved by at most 0.04 ps. That run took 77.0 minutes, inside the 80 planned and the 120 that CI allows, against 72.9 for the run of e3934f6 (`bench_cpu` in `signoff/pending`, `doc/notes/ci-time.md`). No device gives junction areas yet, which the specification asks for (`junction_areas` in `signoff/pending`, `doc/notes/junction-areas.md`).
+Every figure is from the schematic, in the `signoff run` of the clean-clone run of `.ci/run` on 8840f9e, except where a row names another run. Every figure is the one that the run of e3934f6 gave, except those of the lanes and jitter benches, the safe override codes and override pulses, which the cell bench takes from the lanes bench's worst duty, and the start-up row, which is new. The load strobe of a period and a half added devices to the divider, which come before the spine in the netlist, so each seed now draws other offsets for the spine and the lane ends, and the lanes bench's code pins now switch at three periods, between the two strobes; the jitter figures moved by at most 0.04 ps. That run took 77.0 minutes, inside the 80 planned and the 120 that CI allows, against 72.9 for the run of e3934f6; the clean-clone run of eb2f40d, with documents alone changed, gave every figure the same and took 86.6 minutes, on the same decks (`bench_cpu` in `signoff/pending`, `doc/notes/ci-time.md`). No device gives junction areas yet, which the specification asks for (`junction_areas` in `signoff/pending`, `doc/notes/junction-areas.md`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

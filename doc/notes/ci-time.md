@@ -84,6 +84,7 @@ That run took 77.0 minutes in all, from the clone to the last line (spec check 3
 | 35c29fa (the load strobe of a period and a half and the startup bench; the lanes bench's code switch at 3.05 periods failed its tap-0 period check at four corners and frequencies, `doc/notes/lanes-bench.md`, The code switch) | failed | 3,436 s | 1,183 s | not summed |
 | b98397b (the landing record alone, its report not kept here: the spec check failed; the run here was stopped once the lanes bench at ss 2.5 GHz had failed on a mixed code) | 74.5 min, failed | | 1,048 s | not summed |
 | 8840f9e (the startup bench added, no cut made for it) | 77.0 min | 3,504 s | 1,094 s | 446 min |
+| eb2f40d (documents only since 8840f9e; every printed figure the same) | 86.6 min | 4,136 s | 1,033 s | 513 min |
 
 From bc6cbc3 to 8198a65 the spec check fell by 17 minutes: the power deck ran its transient twice and now runs it once after 12 settling periods instead of 20 (`doc/notes/power-bench-time.md`), the loop bench measures its model tables at the probe's coarse code alone (`doc/notes/loop-cpu.md`), the closed loop and the power deck run on the KLU solver, the cell and lanes decks keep only the nets they write, and no more ngspice runs than cores go at once. The power bench took 556 CPU s against 1,607, and the loop bench 1,915 to 2,278 against 2,625 to 3,147.
 
@@ -238,6 +239,8 @@ Since e3934f6 the divider's load strobe holds for a period and a half (19 more d
 | faults check | all | 5,732 | 5,458 | -274 |
 
 The startup bench took 475 CPU s. The model and resolving benches, whose decks did not change, took 6 to 13 % more CPU than in the run of e3934f6, and the cell bench, whose decks did not change either, -1 to +3 %; the whole-core benches took -1 to +16 % more. The 19 devices are under 1 % of a whole-core deck's devices, so most of the rise is the machine and the startup bench's runs sharing the slots, which these two runs do not separate. The spec check's 446 CPU minutes fill 55.7 minutes of eight cores, against its 58.4.
+
+The clean-clone run of eb2f40d, whose commit changed documents alone, printed every figure of 8840f9e to the digit and took 86.6 minutes (spec check 4,136 s, faults check 1,033 s), with 513 CPU minutes in the spec check's benches against 446 and 115 in the faults check's against 91: the same decks took 15 % more CPU a couple of hours later, and that run missed the 80 minutes by 6.6.
 
 ## Five attempts at the 80 minutes
 

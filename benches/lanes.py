@@ -89,7 +89,8 @@ def code_sources(vdd, period, first, second):
     The switch takes the source's edge time and is centred on the source's edge, so that it adds no
     breakpoint of its own.
     """
-    start, end = CODE_SWITCH_PERIODS * period - SOURCE_EDGE / 2, CODE_SWITCH_PERIODS * period + SOURCE_EDGE / 2
+    switch = CODE_SWITCH_PERIODS * period
+    start, end = switch - SOURCE_EDGE / 2, switch + SOURCE_EDGE / 2
     lines = []
     for name, before, after in zip(CODE_NAMES, bits(*first), bits(*second)):
         lines.append(f"V{name} {name} 0 pwl(0 {before * vdd:.4g} {start:.6e} {before * vdd:.4g} "
